@@ -7,7 +7,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import blocks  # noqa: E402
+import decks  # noqa: E402
+import loop  # noqa: E402
+import mode  # noqa: E402
 import rawfile  # noqa: E402
 
 
@@ -70,7 +72,7 @@ def test_initial_state_lines(tmp_path):
     write_raw(tmp_path / "state.raw",
               ["time", "v(xpll.ip)", "i(l.xpll.xcoili.l1)", "i(vdd)", "v(m.xpll.x1.msky130_fd_pr__nfet_01v8#dbody)"],
               [[0, 0, 0, 0, 0], [2e-8, 1.9, 0.012, -0.01, 0.5]])
-    lines = blocks.initial_state({"folder": tmp_path})
+    lines = decks.initial_state({"folder": tmp_path})
     assert ".ic v(xpll.ip)=1.900000000e+00" in lines
     assert "alter @l.xpll.xcoili.l1[ic] = 1.200000000e-02" in lines
     assert not any("vdd" in line or "dbody" in line for line in lines)
@@ -79,7 +81,7 @@ def test_initial_state_lines(tmp_path):
 def test_initial_state_needs_a_coil_current(tmp_path):
     write_raw(tmp_path / "state.raw", ["time", "v(xpll.ip)"], [[0, 1.0]])
     with pytest.raises(SystemExit):
-        blocks.initial_state({"folder": tmp_path})
+        decks.initial_state({"folder": tmp_path})
 
 
 # Quadrature
@@ -95,14 +97,14 @@ def tanks(lead_deg, frequency=3.2e9, points=40001):
 @pytest.mark.parametrize("lead", [90.0, 60.0, 270.0])
 def test_quadrature_reads_the_lead_of_i(lead):
     t, data = tanks(lead)
-    frequency, measured = blocks.quadrature(t, data)
+    frequency, measured = decks.quadrature(t, data)
     assert frequency == pytest.approx(3.2e9, rel=1e-4)
     assert measured == pytest.approx(lead, abs=0.05)
 
 
 def test_quadrature_other_mode_is_not_ninety():
     t, data = tanks(-90.0)
-    assert blocks.quadrature(t, data)[1] == pytest.approx(270.0, abs=0.05)
+    assert decks.quadrature(t, data)[1] == pytest.approx(270.0, abs=0.05)
 
 
 def test_quadrature_without_q_edges_fails():
@@ -110,16 +112,16 @@ def test_quadrature_without_q_edges_fails():
     data["v(qp)"] = np.full_like(t, 1.8)
     data["v(qn)"] = np.full_like(t, 1.7)
     with pytest.raises(SystemExit):
-        blocks.quadrature(t, data)
+        decks.quadrature(t, data)
 
 
 # Mirroring the Q tank
 
 def test_swapped_mirrors_q_and_its_coil():
-    names = [name for pair in blocks.TANK_SWAP for name in pair]
+    names = [name for pair in mode.TANK_SWAP for name in pair]
     state = [f".ic v({name})={index}" for index, name in enumerate(names)] + [
         ".ic v(ip)=1.9", "alter @l.xcoilq.l1[ic] = 1e-3", "alter @l.xcoilq.l2[ic] = -2e-3", "alter @l.xcoili.l1[ic] = 5e-3"]
-    out = blocks.swapped(state)
+    out = mode.swapped(state)
     values = {line.split("=")[0]: line.split("=")[1] for line in out if line.startswith(".ic")}
     assert values[".ic v(qp)"] == str(names.index("qn"))
     assert values[".ic v(qn)"] == str(names.index("qp"))
@@ -131,7 +133,7 @@ def test_swapped_mirrors_q_and_its_coil():
 
 def test_swapped_needs_every_tank_node():
     with pytest.raises(SystemExit):
-        blocks.swapped([".ic v(qp)=1.0"])
+        mode.swapped([".ic v(qp)=1.0"])
 
 
 # Lock code from the lock band
@@ -142,7 +144,7 @@ def band_runs(pairs):
 
 def test_lock_code_interpolates_between_adjacent_codes():
     runs = band_runs([(50, 3.1990e9), (51, 3.1996e9), (52, 3.2001e9), (53, 3.2008e9)])
-    code, gain, bracketed = blocks.lock_code(runs)
+    code, gain, bracketed = loop.lock_code(runs)
     assert bracketed
     assert gain == pytest.approx(0.5e6)
     assert code == pytest.approx(51.8)
@@ -150,11 +152,11 @@ def test_lock_code_interpolates_between_adjacent_codes():
 
 def test_lock_code_ignores_the_order_of_the_runs():
     runs = band_runs([(52, 3.2001e9), (50, 3.1990e9), (53, 3.2008e9), (51, 3.1996e9)])
-    assert blocks.lock_code(runs)[0] == pytest.approx(51.8)
+    assert loop.lock_code(runs)[0] == pytest.approx(51.8)
 
 
 def test_lock_code_extrapolates_and_says_so():
-    code, gain, bracketed = blocks.lock_code(band_runs([(66, 3.2074e9), (67, 3.2080e9)]))
+    code, gain, bracketed = loop.lock_code(band_runs([(66, 3.2074e9), (67, 3.2080e9)]))
     assert not bracketed
     assert gain == pytest.approx(0.6e6)
     assert code == pytest.approx(66 - 7.4 / 0.6)
@@ -162,30 +164,30 @@ def test_lock_code_extrapolates_and_says_so():
 
 def test_lock_code_passes_over_a_falling_step():
     runs = band_runs([(63, 3.200208e9), (64, 3.199873e9), (65, 3.200608e9), (66, 3.201031e9), (67, 3.201763e9)])
-    code, gain, bracketed = blocks.lock_code(runs)
+    code, gain, bracketed = loop.lock_code(runs)
     assert bracketed
     assert gain == pytest.approx(0.735e6)
     assert code == pytest.approx(64 + 0.127 / 0.735, abs=1e-6)
-    steps = blocks.steps_codes(runs)
+    steps = loop.steps_codes(runs)
     assert steps[0] < 0 < steps[1]
 
 
 def test_lock_code_needs_adjacent_codes_to_bracket():
-    code, _, bracketed = blocks.lock_code(band_runs([(10, 3.1990e9), (12, 3.2010e9)]))
+    code, _, bracketed = loop.lock_code(band_runs([(10, 3.1990e9), (12, 3.2010e9)]))
     assert not bracketed
     assert code == pytest.approx(11.0)
-    code, _, bracketed = blocks.lock_code(band_runs([(10, 3.1980e9), (11, 3.1990e9)]))
+    code, _, bracketed = loop.lock_code(band_runs([(10, 3.1980e9), (11, 3.1990e9)]))
     assert not bracketed
     assert code == pytest.approx(12.0)
 
 
 def test_lock_code_refuses_a_falling_or_single_band():
     with pytest.raises(ValueError):
-        blocks.lock_code(band_runs([(50, 3.2010e9), (51, 3.1990e9), (52, 3.1985e9)]))
+        loop.lock_code(band_runs([(50, 3.2010e9), (51, 3.1990e9), (52, 3.1985e9)]))
     with pytest.raises(ValueError):
-        blocks.lock_code(band_runs([(50, 3.2e9)]))
+        loop.lock_code(band_runs([(50, 3.2e9)]))
     with pytest.raises(ValueError):
-        blocks.lock_code(band_runs([(50, 3.1e9), (50, 3.3e9)]))
+        loop.lock_code(band_runs([(50, 3.1e9), (50, 3.3e9)]))
 
 
 # Sampling the logic at each reference cycle
@@ -230,7 +232,7 @@ def test_cycles_samples_each_reference_cycle():
     p = [1, 0, 1, 0, 0, 1, 1, 0, 1]
     codes = [52, 53, 52, 52, 53, 200, 1, 128, 52]
     t, data = logic_waveforms(errors, early, p, codes)
-    edges, fb, measured, early_out, p_next, tracking, fine = blocks.cycles(FakeCorner(), t, data)
+    edges, fb, measured, early_out, p_next, tracking, fine = loop.cycles(FakeCorner(), t, data)
     assert len(edges) == 8
     assert np.allclose(measured * 1e12, errors[:8], atol=0.01)
     assert early_out.tolist() == early[:8]
@@ -243,7 +245,7 @@ def test_cycles_refuses_a_slip():
     t, data = logic_waveforms([0] * 9, [0] * 9, [0] * 9, [0] * 9)
     data["v(fb_clk)"] = square(t, 2e-9 + 10e-9 * np.arange(4), 5e-9)
     with pytest.raises(ValueError):
-        blocks.cycles(FakeCorner(), t, data)
+        loop.cycles(FakeCorner(), t, data)
 
 
 # Bias state for the DAC and settling decks
@@ -251,10 +253,10 @@ def test_cycles_refuses_a_slip():
 def test_bias_state_renames_the_bias_and_dac_nodes():
     lines = [".ic v(xpll.nbias)=8.67e-01", ".ic v(xpll.xbias.vp)=6.5e-01", ".ic v(xpll.xdac.nlsb)=5.5e-01",
              ".ic v(xpll.ip)=1.9", ".ic v(xpll.xcore.ti)=0.8", "alter @l.xpll.xcoili.l1[ic] = 1e-3"]
-    found = blocks.bias_state(lines)
+    found = loop.bias_state(lines)
     assert found == {"nbias": 0.867, "xbias.vp": 0.65, "xdac.nlsb": 0.55}
 
 
 def test_bias_state_needs_the_bias_block():
     with pytest.raises(SystemExit):
-        blocks.bias_state([".ic v(xpll.ip)=1.9", ".ic v(xpll.nbias)=0.8"])
+        loop.bias_state([".ic v(xpll.ip)=1.9", ".ic v(xpll.nbias)=0.8"])
