@@ -6,7 +6,7 @@ CONFIG := signoff/gayqo.toml
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all loop plot mode osc layout model budget datasheet crossings logic unit test clean
+.PHONY: all loop plot mode osc layout model model-params budget datasheet crossings logic unit test clean
 
 all: test
 
@@ -23,16 +23,20 @@ mode:
 	signoff sim $(CONFIG) mode --corner $(CORNER)
 
 # Logic and measurement tests
+RTL := $(sort $(wildcard rtl/*.sv))
+
 logic: build/logic/bb_filter_tb.vvp
 	vvp -n $<
+	$(PYTHON) benches/blocks.py logic
 
-build/logic/bb_filter_tb.vvp: rtl/bb_filter.sv rtl/gayqo_ctrl.sv tests/bb_filter_tb.sv
+build/logic/bb_filter_tb.vvp: $(RTL) tests/bb_filter_tb.sv
 	mkdir -p build/logic
-	iverilog -g2012 -o $@ rtl/bb_filter.sv rtl/gayqo_ctrl.sv tests/bb_filter_tb.sv
+	iverilog -g2012 -o $@ $(RTL) tests/bb_filter_tb.sv
 
 synth:
 	mkdir -p build/synth
-	yosys -q -l build/synth/yosys.log -p "read_slang rtl/bb_filter.sv rtl/gayqo_ctrl.sv; synth -top gayqo_ctrl; stat" > /dev/null
+	yosys -q -l build/synth/yosys.log -p "read_slang $(RTL); synth -top gayqo_ctrl; tee -q -o build/synth/stat.txt stat" > /dev/null
+	@grep -E "cells$$|DFF" build/synth/stat.txt | sed 's/^ */synth: /'
 	@echo "synth: gayqo_ctrl maps in Yosys, log in build/synth/yosys.log"
 
 cosim:
@@ -43,8 +47,23 @@ cosim:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Loop model around the real logic, with its block runs and fit at one corner
+# Each corner has its own folder, because signoff sim empties its folder first
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/gayqo.model.$(CORNER)
+
+# Fitted parameters of the latest model runs into tests/cases/, one file a corner
+model-params:
+	@for corner in tt ss ff; do \
+	  latest=$$(ls -t build/signoff/gayqo.model.$$corner/spec/model/$$corner/model.params \
+	    build/signoff/gayqo/spec/model/$$corner/model.params 2>/dev/null | head -1); \
+	  if [ -z "$$latest" ]; then echo "model-params: no model run at $$corner (make model CORNER=$$corner)"; exit 1; fi; \
+	  echo "model-params: $$latest -> tests/cases/model_$$corner.params"; \
+	  cp $$latest tests/cases/model_$$corner.params; \
+	done
+
 # Targets of later work
-osc layout model budget datasheet crossings:
+osc layout budget datasheet crossings:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 # Everything from source, then sign-off on each configuration, then the open list

@@ -1,70 +1,34 @@
 * Coarse capacitor bank
 .subckt cap_bank p n b0 b1 b2 b3 vdd vss
 * Every unit is a 10 um square cap_mim_m3_1 (208 fF at tt), because units of 10 um or more
-* track the kit's capacitance corners within about 12 %. Bits below the MSB are series strings
-* of units, and the bit's switch sits between the two strings at the differential centre.
+* track the kit's capacitance corners within about 12 %. Bits 0 and 1 are series strings of
+* units, and each bit's switch sits between its two halves at the differential centre.
 
-* Bit 0, 34.7 fF a side, six units in series
+* Bit 0, 52 fF a side, four units in series
 xcb0p00 p b0p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb0p10 b0p1 b0p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb0p20 b0p2 b0p3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb0p30 b0p3 b0p4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb0p40 b0p4 b0p5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb0p50 b0p5 b0a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb0p30 b0p3 b0a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb0n00 n b0n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb0n10 b0n1 b0n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb0n20 b0n2 b0n3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb0n30 b0n3 b0n4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb0n40 b0n4 b0n5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb0n50 b0n5 b0b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb0n30 b0n3 b0b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Bit 1, 69 fF a side, three in series
+* Bit 1, 104 fF a side, two in series
 xcb1p00 p b1p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb1p10 b1p1 b1p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb1p20 b1p2 b1a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb1p10 b1p1 b1a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcb1n00 n b1n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb1n10 b1n1 b1n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb1n20 b1n2 b1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb1n10 b1n1 b1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Bit 2, 139 fF a side, two in parallel per stage
-xcb2p00 p b2p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb2p01 p b2p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb2p10 b2p1 b2p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb2p11 b2p1 b2p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb2p20 b2p2 b2a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb2p21 b2p2 b2a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb2n00 n b2n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb2n01 n b2n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb2n10 b2n1 b2n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb2n11 b2n1 b2n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb2n20 b2n2 b2b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb2n21 b2n2 b2b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Bit 2, 208 fF a side, one unit
+xcb2p00 p b2a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb2n00 n b2b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Bit 3, 277 fF a side, four in parallel per stage
-xcb3p00 p b3p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3p01 p b3p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3p02 p b3p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3p03 p b3p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3p10 b3p1 b3p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3p11 b3p1 b3p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3p12 b3p1 b3p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3p13 b3p1 b3p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3p20 b3p2 b3a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3p21 b3p2 b3a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3p22 b3p2 b3a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3p23 b3p2 b3a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3n00 n b3n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3n01 n b3n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3n02 n b3n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3n03 n b3n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3n10 b3n1 b3n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3n11 b3n1 b3n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3n12 b3n1 b3n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3n13 b3n1 b3n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3n20 b3n2 b3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3n21 b3n2 b3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3n22 b3n2 b3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3n23 b3n2 b3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Bit 3, 416 fF a side, two in parallel
+xcb3p00 p b3a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb3p01 p b3a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb3n00 n b3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb3n01 n b3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * String bleeders
 * The inner nodes of a string carry no DC path, so each gets about 46 kohm of high poly to vss.
@@ -72,25 +36,11 @@ xcb3n23 b3n2 b3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrb0p1 b0p1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb0p2 b0p2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb0p3 b0p3 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb0p4 b0p4 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb0p5 b0p5 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb0n1 b0n1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb0n2 b0n2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb0n3 b0n3 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb0n4 b0n4 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb0n5 b0n5 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb1p1 b1p1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb1p2 b1p2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb1n1 b1n1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb1n2 b1n2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb2p1 b2p1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb2p2 b2p2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb2n1 b2n1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb2n2 b2n2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb3p1 b3p1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb3p2 b3p2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb3n1 b3n1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb3n2 b3n2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * Bit inverters
 * Junction areas take 0.29 um contacted diffusion strips, shared between fingers
@@ -106,11 +56,11 @@ xpi3 b3i b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xni3 b3i b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Switches and their bias
-* Widths scale with the bit, about 6 ohm on across the MSB, so the bank keeps its Q above 40.
-xs0 b0a b0 b0b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xs1 b1a b1 b1b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xs2 b2a b2 b2b vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xs3 b3a b3 b3b vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+* Widths scale with the bit, about 4 ohm on across the MSB, so the bank keeps its Q above 40.
+xs0 b0a b0 b0b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xs1 b1a b1 b1b vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xs2 b2a b2 b2b vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xs3 b3a b3 b3b vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
 xra0 b0a b0i vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb0 b0b b0i vss sky130_fd_pr__res_high_po w=0.35 l=50
 xra1 b1a b1i vss sky130_fd_pr__res_high_po w=0.35 l=50

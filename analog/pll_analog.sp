@@ -46,8 +46,8 @@ xbias en_b nbias vdd vss bias
 * Tanks
 xcoili ip in vdd coil
 xcoilq qp qn vdd coil
-xcore ip in qp qn csi csq bank0_b bank1_b bank2_b bank3_b nbias vdd vss qvco_core
-xdac csi csq fine0_b fine1_b fine2_b fine3_b fine4_b fine5_b fine6_b fine7_b p_b nbias vdd vss fine_dac
+xcore ip in qp qn csi csq ti tq bank0_b bank1_b bank2_b bank3_b vdd vss qvco_core
+xdac csi csq ti tq fine0_b fine1_b fine2_b fine3_b fine4_b fine5_b fine6_b fine7_b p_b nbias vdd vss fine_dac
 
 * Feedback divider
 * The Q tank carries a matched dummy of the CML divider, loaded like the real one

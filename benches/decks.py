@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import time
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +15,8 @@ F_REF = 100e6
 N_DIV = 32
 F_OUT = F_REF * N_DIV
 STEP = 1 / (F_OUT * 200)
+# KLU and looser absolute tolerances cut the cost of a step, and moved no tank edge by 1 fs over 2 ns
+SOLVER_OPTIONS = ".option klu abstol=1e-10 vntol=1e-5"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 FINE_BITS = [f"fine{bit}" for bit in range(8)]
@@ -47,18 +48,20 @@ class Corner:
 
 
 def ngspice(deck_path, log_path):
-    """Run one deck on one thread; any error line or a non-zero exit stops the bench."""
-    started = time.process_time()
+    """Run one deck on one thread and return its CPU seconds; an error line or a non-zero exit stops the bench."""
     with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
-                              cwd=deck_path.parent)
+        child = subprocess.Popen(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
+                                 cwd=deck_path.parent)
+        # Reap the child here so that its own CPU time is known while other runs go on beside it
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
     text = Path(log_path).read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix", line)]
-    if done.returncode != 0 or bad:
-        raise SystemExit(f"blocks: ngspice failed on {deck_path.name} (exit {done.returncode}): "
+    if child.returncode != 0 or bad:
+        raise SystemExit(f"blocks: ngspice failed on {deck_path.name} (exit {child.returncode}): "
                          f"{bad[0] if bad else 'see ' + str(log_path)}")
-    return time.process_time() - started
+    return usage.ru_utime + usage.ru_stime
 
 
 def children_cpu():
@@ -98,6 +101,18 @@ def sampler_loads():
             f"cw_{phase} {phase} 0 30f",
         ]
     return "\n".join(lines) + "\n"
+
+
+def dac_outputs():
+    """The DAC's instance line in pll_analog and its output nets, the I coupling tail first."""
+    text = (ROOT / "analog/pll_analog.sp").read_text()
+    instance = next((line for line in text.splitlines() if line.startswith("xdac ")), None)
+    if instance is None:
+        raise SystemExit("blocks: analog/pll_analog.sp has no xdac instance")
+    outputs = [net for net in instance.split()[1:-1] if not net.endswith("_b") and net not in ("nbias", "vdd", "vss")]
+    if not outputs:
+        raise SystemExit(f"blocks: the DAC instance has no output net: {instance}")
+    return instance, outputs
 
 
 def pll_instance():
@@ -151,3 +166,62 @@ def quadrature(t, data, prefix=""):
     if not delays:
         raise SystemExit("blocks: no Q edge follows an I edge")
     return frequency, float(np.median(delays)) * frequency * 360.0
+
+
+# DAC currents at the lock code
+def bias_state(state_lines):
+    """The bias block's and the DAC's node voltages from a lock-band state, named as at the top of a deck."""
+    found = {}
+    for line in state_lines:
+        match = re.fullmatch(r"\.ic v\(xpll\.((?:xbias\.|xdac\.)?[\w.]+)\)=(\S+)", line)
+        if match and (match[1].startswith(("xbias.", "xdac.")) or match[1] == "nbias"):
+            found[match[1]] = float(match[2])
+    if "nbias" not in found or not any(name.startswith("xbias.") for name in found):
+        raise SystemExit("blocks: the state dump lacks the bias block's nodes")
+    return found
+
+
+def dac_lines(tails):
+    """The DAC as wired in pll_analog, its outputs held at their mean lock-band voltages by sources."""
+    instance, outputs = dac_outputs()
+    fields = instance.split()
+    nets = ["0" if net == "vss" else net for net in fields[1:-1]]
+    return [" ".join([fields[0], *nets, fields[-1]]),
+            *[f"vhold_{net} {net} 0 {tails[net]:.4f}" for net in outputs]], outputs[0]
+
+
+def dac_weight(corner, tails, bias, code):
+    """DAC currents at a code, the next code and the code with p, with the real bias block at its lock-band state."""
+    folder = corner.folder / "dac"
+    folder.mkdir(parents=True, exist_ok=True)
+    instance, control = dac_lines(tails)
+    lines = [
+        "* Gayqo fine DAC currents around the lock code",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f"vdd vdd 0 {corner.vdd}",
+        f"ven en 0 {corner.vdd}",
+        "xbias en nbias vdd 0 bias",
+        # A beta multiplier has a second, dead operating point, so the solution starts from the lock-band state
+        *[f".nodeset v({name})={value:.6e}" for name, value in bias.items() if not name.startswith("xdac.")],
+        f".param code={code} pcell=0",
+        *[f"vd{bit} fine{bit}_b 0 {{{corner.vdd}*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}"
+          for bit in range(8)],
+        f"vp p_b 0 {{pcell*{corner.vdd}}}",
+        *instance,
+        ".control",
+        "set num_threads=1",
+        "op", f"print i(vhold_{control})",
+        f"alterparam code={code + 1}", "reset", "op", f"print i(vhold_{control})",
+        f"alterparam code={code}", "alterparam pcell=1", "reset", "op", f"print i(vhold_{control})",
+        ".endc",
+        ".end",
+    ]
+    run_deck(folder, "dac", "\n".join(lines) + "\n")
+    found = [-float(value) for value in re.findall(rf"^i\(vhold_{control}\)\s*=\s*(\S+)", (folder / "dac.log").read_text(), re.M)]
+    if len(found) != 3:
+        raise SystemExit(f"blocks: the DAC run printed {len(found)} currents, not 3")
+    values = {"code": code, "low": found[0], "step": found[1] - found[0], "pw": found[2] - found[0]}
+    if not values["step"] > 0 or not values["pw"] > 0:
+        raise SystemExit(f"blocks: DAC steps into {control} are not positive: {values}")
+    return values["pw"] / values["step"], values

@@ -13,16 +13,17 @@ module gayqo_cosim #(
     parameter logic [7:0]  FINE_RESET         = INTEGRAL_RESET[17:10],
     parameter logic        P_RESET            = 1'b0,
     parameter logic        EARLY_RESET        = 1'b0,
-    parameter int          DWELL_CYCLES       = 128,
-    parameter int          SHIFT_AFTER_CYCLES = 192
+    parameter logic        START_RUNNING      = 1'b0,
+    parameter int          SHIFT_AFTER_CYCLES = 0
 ) (
     input  logic [3:0]  din,
     output logic [31:0] dout
 );
 
     // Use one vector each way, because d_cosim orders its nodes by port position
-    logic [3:0] trim0, trim1, trim2, trim3;
-    logic       locked, cal_fail;
+    logic [3:0]  trim0, trim1, trim2, trim3;
+    logic        locked, cal_fail, pready;
+    logic [15:0] prdata;
 
     gayqo_ctrl #(
         .BANK_RESET        (BANK_RESET),
@@ -35,13 +36,20 @@ module gayqo_cosim #(
         .FINE_RESET        (FINE_RESET),
         .P_RESET           (P_RESET),
         .EARLY_RESET       (EARLY_RESET),
-        .DWELL_CYCLES      (DWELL_CYCLES),
+        .START_RUNNING     (START_RUNNING),
         .SHIFT_AFTER_CYCLES(SHIFT_AFTER_CYCLES)
     ) ctrl (
         .ref_clk  (din[0]),
         .rst_n    (din[1]),
         .early    (din[2]),
         .fb_clk   (din[3]),
+        .psel     (1'b0),
+        .penable  (1'b0),
+        .pwrite   (1'b0),
+        .paddr    (4'd0),
+        .pwdata   (16'd0),
+        .prdata   (prdata),
+        .pready   (pready),
         .p        (dout[0]),
         .fine     (dout[8:1]),
         .bank     (dout[12:9]),

@@ -1,134 +1,44 @@
-"""Gayqo loop bench: lock band, settling run and transistor run."""
+"""Gayqo loop bench: lock band, settling run, step run and DJ run."""
 
 import concurrent.futures
-import os
-import re
 import time
 
 import numpy as np
 
+import fit
 import logic_build
+import model
 import measure
-from decks import (F_OUT, F_REF, FINE_BITS, N_DIV, STEP, Corner, children_cpu, deck_head,
-                   initial_state, ngspice, pll_instance, quadrature, reference, run_deck, sampler_loads, say,
-                   static_codes)
+import tune
+from decks import (F_OUT, F_REF, FINE_BITS, N_DIV, ROOT, SOLVER_OPTIONS, STEP, Corner, bias_state, children_cpu,
+                   dac_lines, dac_weight, deck_head, initial_state, pll_instance, reference, run_deck, sampler_loads,
+                   say)
 
 # Cosim output vector, most significant bit first
 LOGIC_OUTPUTS = ["tracking", *[f"trim{phase}_{bit}" for phase in (3, 2, 1, 0) for bit in (3, 2, 1, 0)],
                  "div_rst_n", "en", *[f"bank{bit}" for bit in (3, 2, 1, 0)], *[f"fine{bit}" for bit in range(7, -1, -1)], "p"]
 
-SETTLE_S = 15e-9
-MEASURE_S = 10.5e-9
-ANCHOR_S = 50e-9
-WARM_SETTLE_S = 5e-9
-COARSE_CODES = (16, 72, 128, 184, 240)
-BANK_STEP_HZ = 35e6
-INITIAL_ERROR_S = 10e-12
-TRANSISTOR_CYCLES = 10
-SETTLING_CYCLES = 260
+WORKERS = 3
+LOCK_SETTLE_S = 8e-9
+# A read spans a reference period, so that it holds an fb edge to place the next runs from
+LOCK_WINDOW_S = 10.5e-9
+STEP_GEAR = 1
+STEP_KP = 6
+TRACKING_GEAR = 3
+STEP_ERROR_S = 100e-12
+STEP_CYCLES = 10
+DJ_MAX_CYCLES = 30
+DJ_LEAD_CYCLES = 4
+SETTLING_CYCLES = 200
 SETTLING_STEP = 10e-12
 SETTLING_HOLD_S = 40e-9
+INITIAL_ERROR_S = 10e-12
 LOCK_WINDOW = 32
-
+LOOP_SIGNALS = ["v(xpll.ip)", "v(xpll.in)", "v(ref_clk)", "v(fb_clk)", "v(early)", "v(p)", "v(tracking)", "i(vdd)",
+                *[f"v({name})" for name in FINE_BITS]]
 
 
 # Lock band
-def band_deck(corner, bank, fine, p, dump, settle, window, state=()):
-    """The whole analog deck with the codes held; started cold from a kick on the I tank, or from a saved state."""
-    stop = settle + window
-    body = deck_head(corner, f"Gayqo lock band, bank {bank} fine {fine} p {p}")
-    body += reference(corner, 2e-9) + pll_instance() + sampler_loads() + static_codes(corner, bank, fine, p)
-    if state:
-        body += "\n".join(line for line in state if line.startswith(".ic")) + "\n"
-    else:
-        body += f".ic v(xpll.ip)={corner.vdd + 0.3} v(xpll.in)={corner.vdd - 0.3}\n"
-    body += "\n".join([
-        ".control",
-        "set num_threads=1",
-        *[line for line in state if line.startswith("alter")],
-        f"tran {STEP:.6e} {stop:.6e} {settle:.6e} {STEP:.6e}" + (" uic" if state else ""),
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata band.txt v(xpll.ip) v(xpll.in) v(xpll.qp) v(xpll.qn) v(ref_in) v(ref_clk) v(fb_clk) v(xpll.csi)",
-        *(["set filetype=binary", "write state.raw"] if dump else []),
-        ".endc",
-        ".end",
-        "",
-    ])
-    return body
-
-
-def run_band(corner, bank, fine, p, dump=False, settle=SETTLE_S, window=MEASURE_S, state=(), name="band"):
-    folder = corner.folder / f"{name}_b{bank}_f{fine}_p{p}"
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "band.sp"
-    deck.write_text(band_deck(corner, bank, fine, p, dump, settle, window, state))
-    ngspice(deck, folder / "band.log")
-    data = measure.read_wrdata(folder / "band.txt", ["v(xpll.ip)", "v(xpll.in)", "v(xpll.qp)", "v(xpll.qn)",
-                                                    "v(ref_in)", "v(ref_clk)", "v(fb_clk)", "v(xpll.csi)"])
-    t = data["time"]
-    frequency, lead_deg = quadrature(t, data, "xpll.")
-    source = measure.crossings(t, data["v(ref_in)"], corner.vdd / 2, "rise")
-    buffered = measure.crossings(t, data["v(ref_clk)"], corner.vdd / 2, "rise")
-    buffer_delay = float(np.median(buffered[:len(source)] - source[:len(buffered)]))
-    fb = measure.crossings(t, data["v(fb_clk)"], corner.vdd / 2, "rise")
-    tail = float(np.trapezoid(data["v(xpll.csi)"], t) / (t[-1] - t[0]))
-    return {"bank": bank, "fine": fine, "p": p, "frequency": frequency, "lead_deg": lead_deg, "tail": tail,
-            "buffer_delay": buffer_delay, "fb_edges": fb, "folder": folder, "stop": t[-1]}
-
-
-def bias_state(state_lines):
-    """The bias block's and the DAC's node voltages from a lock-band state, named as at the top of a deck."""
-    found = {}
-    for line in state_lines:
-        match = re.fullmatch(r"\.ic v\(xpll\.((?:xbias\.|xdac\.)?[\w.]+)\)=(\S+)", line)
-        if match and (match[1].startswith(("xbias.", "xdac.")) or match[1] == "nbias"):
-            found[match[1]] = float(match[2])
-    if "nbias" not in found or not any(name.startswith("xbias.") for name in found):
-        raise SystemExit("blocks: the state dump lacks the bias block's nodes")
-    return found
-
-
-def dac_weight(corner, tail, bias, code):
-    """DAC currents at a code, the next code and the code with p, with the real bias block at its lock-band state."""
-    folder = corner.folder / "dac"
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = [
-        "* Gayqo fine DAC currents around the lock code",
-        f'.include "{corner.header}"',
-        f'.include "{corner.netlist}"',
-        f"vdd vdd 0 {corner.vdd}",
-        f"ven en 0 {corner.vdd}",
-        "xbias en nbias vdd 0 bias",
-        # A beta multiplier has a second, dead operating point, so the solution starts from the lock-band state
-        *[f".nodeset v({name})={value:.6e}" for name, value in bias.items() if not name.startswith("xdac.")],
-        f"vouti outi 0 {tail:.4f}",
-        f"voutq outq 0 {tail:.4f}",
-        f".param code={code} pcell=0",
-        *[f"vd{bit} d{bit} 0 {{{corner.vdd}*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}" for bit in range(8)],
-        f"vp p 0 {{pcell*{corner.vdd}}}",
-        "xdac outi outq d0 d1 d2 d3 d4 d5 d6 d7 p nbias vdd 0 fine_dac",
-        ".control",
-        "set num_threads=1",
-        "op", "print i(vouti)",
-        f"alterparam code={code + 1}", "reset", "op", "print i(vouti)",
-        f"alterparam code={code}", "alterparam pcell=1", "reset", "op", "print i(vouti)",
-        ".endc",
-        ".end",
-    ]
-    deck = folder / "dac.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    ngspice(deck, folder / "dac.log")
-    text = (folder / "dac.log").read_text()
-    found = [-float(value) for value in re.findall(r"^i\(vouti\)\s*=\s*(\S+)", text, re.M)]
-    if len(found) != 3:
-        raise SystemExit(f"blocks: the DAC run printed {len(found)} currents, not 3")
-    values = {"code": code, "low": found[0], "step": found[1] - found[0], "pw": found[2] - found[0]}
-    if not values["step"] > 0 or not values["pw"] > 0:
-        raise SystemExit(f"blocks: DAC steps are not positive: {values}")
-    return values["pw"] / values["step"], values
-
-
 def lock_code(runs):
     """Fine code, with its fraction, at which the frequency read between adjacent codes reaches 3.2 GHz.
 
@@ -163,66 +73,62 @@ def steps_codes(runs):
     return np.diff(frequencies) / np.diff(codes) / slope
 
 
-def in_mode(run):
-    return abs(run["lead_deg"] - 90.0) < 20.0
+def step_codes(lock):
+    """Sign of the step run's phase step and the two codes it drives after the hold at floor(lock).
+
+    The integral moves half a code over the run, away from the step, so the step is taken on the side
+    where the fraction does not cross an integer and only two codes are visited.
+    """
+    below = int(np.floor(lock))
+    if lock - below >= 0.5:
+        return -1, [below - STEP_KP, below - STEP_KP + 1]
+    return 1, [below + STEP_KP, below + STEP_KP + 1]
 
 
-def coarse_band(corner, bank):
-    """Five quick runs across the fine range; the usable ones are those that settled with I leading Q."""
-    say(f"coarse lock band at bank {bank}")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
-        coarse = list(pool.map(lambda code: run_band(corner, bank, code, 0, settle=10e-9, window=4e-9, name="coarse"),
-                               COARSE_CODES))
-    for run in coarse:
-        say(f"  fine {run['fine']:3d}: {run['frequency'] / 1e9:.5f} GHz, I leads Q by {run['lead_deg']:.1f} deg")
-    return [run for run in coarse if in_mode(run)]
+def lock_band(corner, tuned):
+    """Codes around the tuned one and the step run's codes, each settled from the state of tune's run nearest them.
 
+    Each read starts where the tanks have already run near its code, because after a large code step the
+    tanks drift by tens of kHz a nanosecond for over 10 ns.
+    """
+    bank = tuned["bank"]
+    state = initial_state(tuned["nearest"])
+    found = {}
 
-def lock_band(corner, bank):
-    """Fine codes around the one that puts the oscillator on 3.2 GHz, read on the whole deck."""
-    # Step the bank until 3.2 GHz falls well inside the fine range
-    for _ in range(4):
-        usable = coarse_band(corner, bank)
-        if len(usable) < 2:
-            raise SystemExit(f"blocks: fewer than two coarse runs settled with I leading Q at bank {bank}")
-        estimate, _, _ = lock_code(usable)
-        if 24 <= estimate <= 231:
-            break
-        middle = float(np.interp(128, [run["fine"] for run in usable], [run["frequency"] for run in usable]))
-        step = int(round((middle - F_OUT) / BANK_STEP_HZ)) or int(np.sign(middle - F_OUT))
-        if not 0 <= bank + step <= 15 and bank in (0, 15):
-            raise SystemExit(f"blocks: no bank puts {F_OUT / 1e9} GHz inside the fine range (bank {bank}, code {estimate:.1f})")
-        bank = int(np.clip(bank + step, 0, 15))
-    else:
-        raise SystemExit("blocks: four coarse rounds found no bank for the lock band")
+    def read(codes):
+        codes = [code for code in codes if 0 <= code <= 255 and code not in found]
+        say(f"lock band at bank {bank}, codes {codes}: {LOCK_SETTLE_S * 1e9:.0f} ns to settle, "
+            f"{LOCK_WINDOW_S * 1e9:.1f} ns read")
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            for run in pool.map(lambda code: tune.run_band(corner, bank, code, settle=LOCK_SETTLE_S,
+                                                           window=LOCK_WINDOW_S, state=state, name="lock"), codes):
+                found[run["fine"]] = run
+                say(f"  fine {run['fine']:3d}: {run['frequency'] / 1e9:.6f} GHz, drift {run['drift'] / 1e6:+.3f} MHz "
+                    f"over the read, I leads Q by {run['lead_deg']:.1f} deg, {run['cpu_s']:.0f} s")
+                if not tune.in_mode(run):
+                    raise SystemExit(f"blocks: lock-band code {run['fine']} did not settle with I leading Q")
 
-    # Settle one run at the estimate for long enough, then start every code near it from its state
-    centre = int(np.clip(round(estimate), 2, 253))
-    say(f"anchor run at code {centre}, {ANCHOR_S * 1e9:.0f} ns")
-    anchor = run_band(corner, bank, centre, 0, dump=True, settle=ANCHOR_S - MEASURE_S, name="anchor")
-    say(f"  fine {centre:3d}: {anchor['frequency'] / 1e9:.6f} GHz, I leads Q by {anchor['lead_deg']:.1f} deg")
-    state = initial_state(anchor)
-    near = {}
-    for round_number in range(3):
-        centre = int(np.clip(round(estimate), 2, 253))
-        codes = [code for code in range(centre - 2, centre + 3) if code not in near]
-        say(f"lock band round {round_number + 1} around code {estimate:.2f}, started from the anchor")
-        with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
-            for run in pool.map(lambda code: run_band(corner, bank, code, 0, dump=True, settle=WARM_SETTLE_S,
-                                                      state=state), codes):
-                near[run["fine"]] = run
-                say(f"  fine {run['fine']:3d}: {run['frequency'] / 1e9:.6f} GHz, I leads Q by {run['lead_deg']:.1f} deg")
-        if not all(in_mode(run) for run in near.values()):
-            raise SystemExit("blocks: a lock-band run did not settle with I leading Q")
-        estimate, gain, bracketed = lock_code(list(near.values()))
-        if bracketed:
-            break
-    else:
-        raise SystemExit(f"blocks: three rounds did not bracket {F_OUT / 1e9} GHz")
-    runs = sorted(near.values(), key=lambda run: run["fine"])
-    say("lock band steps in mean codes: " + ", ".join(f"{step:.2f}" for step in steps_codes(runs)))
-    slope = np.polyfit([run["fine"] for run in runs], [run["frequency"] for run in runs], 1)[0]
-    return {"near": runs, "bank": bank, "slope": slope, "local_gain": gain, "lock_code": estimate}
+    # Bracket 3.2 GHz first, moving once along the line where the first three codes miss it
+    below = int(np.floor(tuned["code"]))
+    read([below - 1, below, below + 1])
+    estimate, gain, bracketed = lock_code(list(found.values()))
+    if not bracketed:
+        below = int(np.floor(estimate))
+        read([below - 1, below, below + 1])
+        estimate, gain, bracketed = lock_code(list(found.values()))
+    if not bracketed:
+        raise SystemExit(f"blocks: no rising step of the lock band brackets {F_OUT / 1e9} GHz (estimate {estimate:.2f})")
+
+    # Fill in four codes around lock and read the step run's codes
+    below = int(np.floor(estimate))
+    read([*range(below - 1, below + 3), *step_codes(estimate)[1]])
+    near = sorted((run for run in found.values() if abs(run["fine"] - below) < STEP_KP - 1), key=lambda run: run["fine"])
+    steps = steps_codes(near)
+    say("lock band steps in mean codes: " + ", ".join(f"{low['fine']}-{high['fine']} {step:.2f}"
+                                                       for low, high, step in zip(near, near[1:], steps)))
+    slope = np.polyfit([run["fine"] for run in near], [run["frequency"] for run in near], 1)[0]
+    return {"near": near, "all": sorted(found.values(), key=lambda run: run["fine"]), "bank": bank, "slope": slope,
+            "local_gain": gain, "lock_code": estimate, "steps": steps}
 
 
 # Logic in the loop
@@ -243,31 +149,35 @@ def logic_lines(corner, vvp, release_s=0.5e-9):
     ]
 
 
-def build_logic(corner, folder, bank, preset):
+def build_logic(folder, bank, gear, integral, sigma, p=0):
+    """The logic for d_cosim, started running in the given gear with the integral and accumulator preset.
+
+    The resets are those that the model's simulate() builds, so the two start from the same state.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     logic_build.build(folder / "logic.vvp", {
-        "GEAR_RESET": 3, "INTEGRAL_RESET": preset, "SIGMA_RESET": 0, "FINE_RESET": preset // 1024,
-        "BANK_RESET": bank, "EN_RESET": 1, "DIV_RST_N_RESET": 1, "TRIM_RESET": 0x8888, "P_RESET": 0,
-        "SHIFT_AFTER_CYCLES": 0,
+        "GEAR_RESET": gear, "INTEGRAL_RESET": integral, "SIGMA_RESET": sigma, "P_RESET": p, "BANK_RESET": bank,
+        "EN_RESET": 1, "DIV_RST_N_RESET": 1, "START_RUNNING": 1, "SHIFT_AFTER_CYCLES": 0,
     })
 
 
-# Transistor run
-def transistor_deck(corner, state_lines, reference_start, stop):
-    body = deck_head(corner, "Gayqo transistor loop in the tracking gear, started in lock")
+# Whole transistor deck with the logic
+def transistor_deck(corner, title, state_lines, reference_start, stop):
+    body = deck_head(corner, title)
     body += reference(corner, reference_start) + pll_instance() + sampler_loads()
     body += "\n".join([
         *logic_lines(corner, "logic.vvp"),
         # The lock-band deck's code sources are not in this deck
         *[line for line in state_lines if line.startswith(".ic") and not line.startswith(".ic v(cs_")],
+        SOLVER_OPTIONS,
+        ".save " + " ".join(LOOP_SIGNALS).replace("i(vdd)", "vdd#branch"),
         ".control",
         "set num_threads=1",
         *[line for line in state_lines if line.startswith("alter")],
         f"tran {STEP:.6e} {stop:.6e} 0 {STEP:.6e} uic",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata loop.txt v(xpll.ip) v(xpll.in) v(ref_clk) v(fb_clk) v(early) v(p) v(tracking) i(vdd) "
-        + " ".join(f"v({name})" for name in FINE_BITS),
+        "wrdata loop.txt " + " ".join(LOOP_SIGNALS),
         ".endc",
         ".end",
         "",
@@ -275,28 +185,36 @@ def transistor_deck(corner, state_lines, reference_start, stop):
     return body
 
 
+def reference_start(run, error_s):
+    """Start of the first reference edge that puts fb error_s after the buffered reference (fb minus ref)."""
+    if not len(run["fb_edges"]) or run["buffer_delay"] is None:
+        raise SystemExit("blocks: the lock-band run to start from shows no fb or reference edge")
+    period = N_DIV / run["frequency"]
+    fb_next = run["fb_edges"][-1] + period - run["stop"]
+    while fb_next - error_s < 3e-9:
+        fb_next += period
+    return fb_next - error_s - run["buffer_delay"] - 20e-12
+
 
 # Settling run
-def settling_deck(corner, band, weight, currents, reference_start, stop):
+def settling_deck(corner, band, currents, reference_start_s, stop):
     """Transistor DAC, detector, buffers and bias around a phase model of the oscillator and the dividers."""
     gain = band["local_gain"] / currents["step"]
     lock_current = currents["low"] + (band["lock_code"] - currents["code"]) * currents["step"]
-    tail = band["start"]["tail"]
-    fb_start = reference_start + 20e-12 + band["start"]["buffer_delay"] + INITIAL_ERROR_S
+    fb_start = reference_start_s + 20e-12 + band["start"]["buffer_delay"] + INITIAL_ERROR_S
     phase = f"2*pi*({F_REF:.6e}*(time-{fb_start:.9e})+v(phase)/{N_DIV})"
+    instance, control = dac_lines(band["tails"])
     lines = [
         deck_head(corner, "Gayqo settling run with the oscillator and dividers as a fitted phase model"),
-        reference(corner, reference_start),
+        reference(corner, reference_start_s),
         "xrefbuf ref_in 0 0 vdd vdd ref_clk sky130_fd_sc_hd__clkbuf_4",
         *[f"xb_{name} {name} 0 0 vdd vdd {name}_b sky130_fd_sc_hd__buf_2" for name in ("en", *FINE_BITS, "p")],
         "xbias en_b nbias vdd 0 bias",
-        "xdac csi csq " + " ".join(f"{name}_b" for name in FINE_BITS) + " p_b nbias vdd 0 fine_dac",
-        "* Coupling tails held at their mean voltage in the lock-band run",
-        f"vcsi csi 0 {tail:.4f}",
-        f"vcsq csq 0 {tail:.4f}",
-        "* Oscillator phase in cycles against 3.2 GHz, from the fitted gain and the I tail current",
+        "* DAC outputs held at their mean voltage in the lock-band run",
+        *instance,
+        "* Oscillator phase in cycles against 3.2 GHz, from the fitted gain and the I coupling tail current",
         # The phase model and the logic start once the DAC and bias have settled from their saved state
-        f"bphase 0 phase i = {gain:.6e}*(-i(vcsi)-{lock_current:.9e})*u(time-{SETTLING_HOLD_S:.6e})",
+        f"bphase 0 phase i = {gain:.6e}*(-i(vhold_{control})-{lock_current:.9e})*u(time-{SETTLING_HOLD_S:.6e})",
         "cphase phase 0 1",
         "rphase phase 0 1e12",
         "* Divided clock and its complement with 30 ps edges, through the TSPC stage's output resistance",
@@ -309,8 +227,10 @@ def settling_deck(corner, band, weight, currents, reference_start, stop):
         ".ic v(phase)=0",
         "* Bias and DAC start from the lock-band state, so the beta multiplier is not left at its dead point",
         *[f".ic v({name})={value:.6e}" for name, value in band["bias"].items()],
+        SOLVER_OPTIONS,
         ".control",
         "set num_threads=1",
+        # No tank is in this deck, so the LC step rule does not bind; edges still shorten the step where needed
         f"tran {SETTLING_STEP:.6e} {stop:.6e} 0 {SETTLING_STEP:.6e}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -322,121 +242,243 @@ def settling_deck(corner, band, weight, currents, reference_start, stop):
     return "\n".join(lines)
 
 
-
 def cycles(corner, t, data):
-    """Phase errors, early, p of the next cycle and the gear at each reference edge that has a whole cycle after it."""
+    """Phase error, early, p, fine and the gear at each reference edge with 6 ns of record after it.
+
+    early is read 5 ns after the edge, the codes 3 ns after it, so p and fine are those that the
+    decision of the previous cycle set.
+    """
     half = corner.vdd / 2
     ref_edges = measure.crossings(t, data["v(ref_clk)"], half, "rise")
     fb_edges = measure.crossings(t, data["v(fb_clk)"], half, "rise")
-    ref_edges = ref_edges[ref_edges + 14e-9 < t[-1]]
+    ref_edges = ref_edges[ref_edges + 6e-9 < t[-1]]
     errors = measure.phase_errors(ref_edges, fb_edges)
     early = (np.interp(ref_edges + 5e-9, t, data["v(early)"]) > half).astype(int)
-    p_next = (np.interp(ref_edges + 13e-9, t, data["v(p)"]) > half).astype(int)
+    p = (np.interp(ref_edges + 3e-9, t, data["v(p)"]) > half).astype(int)
     tracking = (np.interp(ref_edges + 3e-9, t, data["v(tracking)"]) > half).astype(int)
     fine = sum((np.interp(ref_edges + 3e-9, t, data[f"v({name})"]) > half).astype(int) << bit
                for bit, name in enumerate(FINE_BITS))
-    return ref_edges, fb_edges, errors, early, p_next, tracking, fine
+    return ref_edges, fb_edges, errors, early, p, tracking, fine
 
 
+def save_cycles(path, title, columns):
+    np.savetxt(path, np.column_stack(columns), header=f"{title}: ref_edge_s phase_error_s early p fine")
+
+
+# Model beside the runs
+def model_params(corner, band, weight, codes):
+    """Model parameters for this corner: the first estimates, with the measured p cell and this bank's law
+    replaced by the quadratic through the lock band at the given codes, written as the row at 0, 128 and 255."""
+    source = fit.read_params(ROOT / f"tests/cases/model_{corner.name}.params")
+    runs = {run["fine"]: run["frequency"] for run in band["all"]}
+    law = np.polyfit(codes, [runs[code] for code in codes], 2)
+    row = tuple(float(np.polyval(law, code)) for code in (0, 128, 255))
+    if min(row) < 1e9:
+        raise SystemExit(f"blocks: the model's law through codes {codes} leaves the band table's range: {row}")
+    table = dict(source["table"]) | {band["bank"]: row}
+    path = corner.folder / "model_loop.params"
+    fit.write_params(path, [f"Generated by benches/loop.py at {corner.name} from tests/cases/model_{corner.name}.params "
+                            f"with the measured p cell and the lock band's law through codes {codes}"],
+                     source["scalars"] | {"p_codes": weight}, table)
+    return path
+
+
+def sigma_record(record, sigma):
+    """The sigma-delta accumulator after each edge, rebuilt from the integral and checked against the codes.
+
+    The filter first updates at the third edge (index 2); each update adds the integral's fraction before
+    it, and the carry raises the code.
+    """
+    integral = np.round(np.asarray(record["integral"]) * 1024).astype(int)
+    fine = np.asarray(record["fine"])
+    gear = np.asarray(record["gear"])
+    values = [sigma, sigma]
+    for k in range(2, integral.size):
+        total = values[-1] + integral[k - 1] % 1024
+        values.append(total % 1024)
+        if gear[k] == TRACKING_GEAR and fine[k] != integral[k - 1] // 1024 + total // 1024:
+            raise SystemExit(f"blocks: the model's code {fine[k]} at cycle {k} does not follow its integral")
+    return np.array(values)
+
+
+def dj_window(record, lead, most):
+    """Cycle of the model's record to preset the DJ run from, and its length, so the largest swing falls inside.
+
+    The swing is the shortest stretch of the settled record that holds both its highest and its lowest
+    phase error. Returns the preset cycle, the run's length, and the model's peak to peak over the
+    run's settled cycles and over the whole settled record.
+    """
+    errors = measure._vector("errors_s", record["phase_error_s"], 2 * most)
+    settled = slice(errors.size // 2, errors.size)
+    values = errors[settled]
+    offset = settled.start
+    # Count cycles within 2% of the peak to peak as extremes, since the pattern repeats only to the fs
+    margin = max(0.02 * np.ptp(values), 1e-15)
+    highs = np.flatnonzero(values >= values.max() - margin)
+    lows = np.flatnonzero(values <= values.min() + margin)
+    high, low = min(((h, l) for h in highs for l in lows), key=lambda pair: abs(pair[0] - pair[1]))
+    first = offset + min(high, low) - lead
+    length = min(most, lead + abs(high - low) + 2)
+    window = errors[first + lead:first + length]
+    return {"first": int(first), "cycles": int(length), "window_pp_s": measure.peak_to_peak(window),
+            "pattern_pp_s": measure.peak_to_peak(values), "span": int(abs(high - low) + 1)}
+
+
+# Main
 def main():
     corner = Corner()
     started = time.time()
-    # Yield the cores to the typical corner, whose run is the longest chain of a whole sign-off run
-    if corner.name != "tt":
-        os.nice(10)
-    bank = int(os.environ.get("GAYQO_BANK", "8"))
-    say(f"corner {corner.name}, {corner.vdd} V, step {STEP * 1e12:.4f} ps, bank {bank}")
+    say(f"corner {corner.name}, {corner.vdd} V, step {STEP * 1e12:.4f} ps, {WORKERS} ngspice runs at a time")
+    cpu = {}
 
-    band = lock_band(corner, bank)
+    # Bank and code, then the lock band on settled tanks
+    try:
+        tuned = tune.tune(corner, F_OUT, workers=WORKERS, refine=False)
+    except tune.TuneError as error:
+        raise SystemExit(f"blocks: {error}") from None
+    cpu["tune"] = sum(run["cpu_s"] for run in tuned["runs"])
+    band = lock_band(corner, tuned)
+    cpu["lock_band"] = sum(run["cpu_s"] for run in band["all"])
     bank = band["bank"]
-    tail = float(np.mean([run["tail"] for run in band["near"]]))
-    bias = bias_state(initial_state(min(band["near"], key=lambda run: abs(run["fine"] - band["lock_code"]))))
-    weight, currents = dac_weight(corner, tail, bias, int(np.floor(band["lock_code"])))
-    band["bias"] = bias
-    say(f"DAC at {tail:.3f} V: {currents['low'] * 1e3:.4f} mA at code {currents['code']}, "
+    tails = {net: float(np.mean([run["tails"][net] for run in band["near"]])) for net in band["near"][0]["tails"]}
+    band["tails"] = tails
+    start = band["start"] = min(band["near"], key=lambda run: abs(run["fine"] + 0.5 - band["lock_code"]))
+    state = initial_state(start)
+    band["bias"] = bias_state(state)
+    weight, currents = dac_weight(corner, tails, band["bias"], int(np.floor(band["lock_code"])))
+    say("DAC outputs at " + ", ".join(f"{net} {value:.3f} V" for net, value in tails.items())
+        + f": {currents['low'] * 1e3:.4f} mA at code {currents['code']}, "
         f"step {currents['step'] * 1e6:.3f} uA, p cell {weight:.3f} of the step")
 
-    # p toggles about half the time in the tracking gear, so its mean adds half its weight
-    integral = band["lock_code"] - weight / 2
-    say(f"lock code {band['lock_code']:.4f}, fine gain {band['slope'] / 1e3:.1f} kHz a code "
-        f"({band['local_gain'] / 1e3:.1f} kHz at lock), integral preset {integral:.4f}")
-    if not 1 <= integral <= 254:
+    # Preset the integral; the step gear holds p low, and in tracking p is high about half the time
+    step_integral = int(round(band["lock_code"] * 1024))
+    track_integral = int(round((band["lock_code"] - weight / 2) * 1024))
+    preset_error = step_integral / 1024 - band["lock_code"]
+    track_error = track_integral / 1024 + weight / 2 - band["lock_code"]
+    say(f"lock code {band['lock_code']:.4f} at bank {bank}, local gain {band['local_gain'] / 1e6:.4f} MHz a code "
+        f"(mean {band['slope'] / 1e6:.4f}), runs start from the state at code {start['fine']}")
+    if not 1 <= band["lock_code"] - weight / 2 <= 254:
         raise SystemExit("blocks: the lock code lies at the end of the fine range")
-    preset = int(round(integral * 1024))
-    preset_error = preset / 1024 + weight / 2 - band["lock_code"]
-    if abs(preset_error) > 0.5:
+    if max(abs(preset_error), abs(track_error)) > 0.5:
         raise SystemExit(f"blocks: the preset lies {preset_error:.3f} codes from the lock code")
-    found = [run for run in band["near"] if run["fine"] == preset // 1024]
-    if not found:
-        raise SystemExit(f"blocks: no lock-band run at the preset's code {preset // 1024} to start from")
-    start = band["start"] = found[0]
 
-    # Place the reference ahead of the next fb edge after the state dump
-    period = N_DIV / start["frequency"]
-    if not len(start["fb_edges"]):
-        raise SystemExit("blocks: the lock-band run to start from shows no fb edge")
-    fb_next = start["fb_edges"][-1] + period - start["stop"]
-    while fb_next < 3e-9:
-        fb_next += period
-    reference_start = fb_next - INITIAL_ERROR_S - start["buffer_delay"] - 20e-12
-    say(f"first fb edge at {fb_next * 1e9:.4f} ns, reference buffer {start['buffer_delay'] * 1e12:.1f} ps")
+    # Give the model the frequencies at the codes that the step run drives
+    step_sign, codes = step_codes(band["lock_code"])
+    step_error = step_sign * STEP_ERROR_S
+    params = model_params(corner, band, weight, [int(np.floor(band["lock_code"])), *codes])
 
-    transistor_folder = corner.folder / "transistor"
-    settling_folder = corner.folder / "settling"
-    for folder in (transistor_folder, settling_folder):
-        build_logic(corner, folder, bank, preset)
-    transistor_stop = reference_start + TRANSISTOR_CYCLES / F_REF + 15e-9
+    # Place the DJ run on the model's largest swing
+    local = (band["lock_code"], band["local_gain"])
+    pattern = model.simulate(params, corner.folder / "model_pattern", bank, TRACKING_GEAR, track_integral / 1024, 0,
+                             0.0, 8 * DJ_MAX_CYCLES, local_gain=local)
+    dj = dj_window(pattern, DJ_LEAD_CYCLES, DJ_MAX_CYCLES)
+    first = dj["first"]
+    dj_preset = {"integral": int(round(pattern["integral"][first] * 1024)), "sigma": int(sigma_record(pattern, 0)[first]),
+                 "p": int(pattern["p"][first]), "error_s": float(pattern["phase_error_s"][first])}
+    dj_model = model.simulate(params, corner.folder / "model_dj", bank, TRACKING_GEAR, dj_preset["integral"] / 1024,
+                              dj_preset["sigma"], dj_preset["error_s"], dj["cycles"], local_gain=local,
+                              p_reset=dj_preset["p"])
+    dj_model_pp = measure.peak_to_peak(dj_model["phase_error_s"][DJ_LEAD_CYCLES:])
+    say(f"model pattern: {dj['pattern_pp_s'] * 1e12:.3f} ps peak to peak, largest swing over {dj['span']} cycles; "
+        f"DJ run from model cycle {first}: integral {dj_preset['integral'] / 1024:.4f}, accumulator {dj_preset['sigma']}, "
+        f"p {dj_preset['p']}, phase {dj_preset['error_s'] * 1e12:.2f} ps, {dj['cycles']} cycles")
+
+    # Build the three logics
+    folders = {name: corner.folder / name for name in ("settling", "step", "dj")}
+    build_logic(folders["settling"], bank, TRACKING_GEAR, track_integral, 0)
+    build_logic(folders["step"], bank, STEP_GEAR, step_integral, 0)
+    build_logic(folders["dj"], bank, TRACKING_GEAR, dj_preset["integral"], dj_preset["sigma"], dj_preset["p"])
+
+    # Run the three decks side by side
+    step_start = reference_start(start, step_error)
+    dj_start = reference_start(start, dj_preset["error_s"])
     settling_start = SETTLING_HOLD_S + 2e-9
-    settling_stop = settling_start + SETTLING_CYCLES / F_REF + 15e-9
-    say(f"transistor run: {TRANSISTOR_CYCLES} reference cycles; settling run: {SETTLING_CYCLES} cycles, step {SETTLING_STEP * 1e12:.0f} ps")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(run_deck, transistor_folder, "loop",
-                            transistor_deck(corner, initial_state(start), reference_start, transistor_stop)),
-                pool.submit(run_deck, settling_folder, "settle",
-                            settling_deck(corner, band, weight, currents, settling_start, settling_stop))]
-        for job in jobs:
-            job.result()
+    step_stop = step_start + STEP_CYCLES / F_REF + 6.5e-9
+    dj_stop = dj_start + dj["cycles"] / F_REF + 6.5e-9
+    settling_stop = settling_start + SETTLING_CYCLES / F_REF + 6.5e-9
+    say(f"step run: gear {STEP_GEAR}, {STEP_CYCLES} cycles from {step_error * 1e12:.0f} ps at codes {codes}; "
+        f"DJ run: tracking, {dj['cycles']} cycles; settling run: {SETTLING_CYCLES} cycles at "
+        f"{SETTLING_STEP * 1e12:.0f} ps from {INITIAL_ERROR_S * 1e12:.0f} ps")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {
+            "step": pool.submit(run_deck, folders["step"], "loop", transistor_deck(
+                corner, "Gayqo step run, whole deck in the gear with Kp = 6", state, step_start, step_stop)),
+            "dj": pool.submit(run_deck, folders["dj"], "loop", transistor_deck(
+                corner, "Gayqo DJ run, whole deck in the tracking gear", state, dj_start, dj_stop)),
+            "settling": pool.submit(run_deck, folders["settling"], "settle",
+                                    settling_deck(corner, band, currents, settling_start, settling_stop)),
+        }
+        for name, job in jobs.items():
+            cpu[name] = job.result()
+            say(f"{name} run done, {cpu[name]:.0f} s of CPU")
 
-    # Transistor run: count, sign, power
-    data = measure.read_wrdata(transistor_folder / "loop.txt",
-                               ["v(xpll.ip)", "v(xpll.in)", "v(ref_clk)", "v(fb_clk)", "v(early)", "v(p)", "v(tracking)",
-                                "i(vdd)", *[f"v({name})" for name in FINE_BITS]])
+    # Step run: count, sign, power and the model beside it
+    data = measure.read_wrdata(folders["step"] / "loop.txt", LOOP_SIGNALS)
     t = data["time"]
-    ref_edges, fb_edges, errors, early, p_next, tracking, fine = cycles(corner, t, data)
+    edges, fb_edges, errors, early, p, _, fine = cycles(corner, t, data)
+    if len(edges) < STEP_CYCLES + 1:
+        raise SystemExit(f"blocks: the step run holds {len(edges)} reference edges, not {STEP_CYCLES + 1}")
     osc = measure.crossings(t, data["v(xpll.ip)"] - data["v(xpll.in)"], 0.0, "rise")
     counts = measure.cycle_counts(osc, fb_edges[(fb_edges > osc[0]) & (fb_edges <= osc[-1])])
-    live = slice(3, len(errors))
-    sign_ok, checked, bad = measure.sign_check(errors[live], early[live], p_next[live])
-    power = measure.average_power(t, data["i(vdd)"], corner.vdd, ref_edges[live][0], ref_edges[-1])
-    say(f"transistor run: phase error {', '.join(f'{value * 1e12:.2f}' for value in errors)} ps")
-    say(f"transistor run: counts {counts.tolist()}, decisions checked {checked}, wrong at {list(bad)}")
+    step_errors = errors[:STEP_CYCLES + 1]
+    # The first update of the filter comes at the third edge, on the decision of the second
+    sign_ok, checked, bad = measure.step_sign_check(step_errors[1:-1], early[1:STEP_CYCLES], fine[2:STEP_CYCLES + 1],
+                                                    step_integral / 1024)
+    power = measure.average_power(t, data["i(vdd)"], corner.vdd, edges[0], edges[STEP_CYCLES])
+    say("step run phase error: " + ", ".join(f"{value * 1e12:.2f}" for value in step_errors) + " ps")
+    say(f"step run: counts {counts.tolist()}, codes {fine[:STEP_CYCLES + 1].tolist()}, "
+        f"decisions checked {checked}, wrong at cycles {[index + 1 for index in bad]}")
+    save_cycles(corner.folder / "step_cycles.txt", f"step run at {corner.name}", [edges, errors, early, p, fine])
+    record = model.simulate(params, corner.folder / "model_step", bank, STEP_GEAR, step_integral / 1024, 0,
+                            step_errors[0], STEP_CYCLES + 1)
+    model_errors = record["phase_error_s"]
+    agreement = measure.agreement_pct(step_errors[-1] - step_errors[0], model_errors[-1] - model_errors[0])
+    say("model phase error:    " + ", ".join(f"{value * 1e12:.2f}" for value in model_errors) + " ps")
+    say(f"model codes {record['fine'].tolist()}")
+
+    # DJ run: peak to peak over the settled cycles
+    data = measure.read_wrdata(folders["dj"] / "loop.txt", LOOP_SIGNALS)
+    dj_edges, _, dj_errors, dj_early, dj_p, _, dj_fine = cycles(corner, data["time"], data)
+    if len(dj_edges) < dj["cycles"]:
+        raise SystemExit(f"blocks: the DJ run holds {len(dj_edges)} reference edges, not {dj['cycles']}")
+    dj_pp = measure.peak_to_peak(dj_errors[DJ_LEAD_CYCLES:dj["cycles"]])
+    say("DJ run phase error: " + ", ".join(f"{value * 1e12:.2f}" for value in dj_errors) + " ps")
+    say(f"DJ run: codes {dj_fine.tolist()}, p {dj_p.tolist()}")
+    save_cycles(corner.folder / "dj_cycles.txt", f"DJ run at {corner.name}", [dj_edges, dj_errors, dj_early, dj_p, dj_fine])
 
     # Settling run: lock
-    data = measure.read_wrdata(settling_folder / "settle.txt", ["v(ref_clk)", "v(fb_clk)", "v(early)", "v(p)", "v(tracking)",
-                                                               "v(phase)", *[f"v({name})" for name in FINE_BITS]])
-    settle_edges, _, settle_errors, settle_early, settle_p, settle_tracking, settle_fine = cycles(corner, data["time"], data)
+    data = measure.read_wrdata(folders["settling"] / "settle.txt", ["v(ref_clk)", "v(fb_clk)", "v(early)", "v(p)", "v(tracking)",
+                                                                     "v(phase)", *[f"v({name})" for name in FINE_BITS]])
+    settle_edges, _, settle_errors, settle_early, settle_p, _, settle_fine = cycles(corner, data["time"], data)
     locked, details = measure.lock_decision(settle_errors, settle_early, LOCK_WINDOW)
     crossing = np.flatnonzero(np.sign(settle_errors) != np.sign(settle_errors[0]))
-    settle_sign, settle_checked, settle_bad = measure.sign_check(settle_errors[3:], settle_early[3:], settle_p[3:])
     say(f"settling run: phase error first {settle_errors[0] * 1e12:.2f} ps, first sign change at cycle "
         f"{crossing[0] if crossing.size else 'none'}, window {details}")
-    np.savetxt(corner.folder / "settling_cycles.txt",
-               np.column_stack([settle_edges, settle_errors, settle_early, settle_p, settle_fine]),
-               header=f"settling run at {corner.name}: ref_edge_s phase_error_s early p_next fine")
-    np.savetxt(corner.folder / "transistor_cycles.txt", np.column_stack([ref_edges, errors, early, p_next, fine]),
-               header=f"transistor run at {corner.name}: ref_edge_s phase_error_s early p_next fine")
+    if not locked:
+        say("settling run did not lock: " + measure.lock_failure(details, settle_errors, settle_early))
+    save_cycles(corner.folder / "settling_cycles.txt", f"settling run at {corner.name}",
+                [settle_edges, settle_errors, settle_early, settle_p, settle_fine])
 
+    # Figures
+    print(f"bank = {bank}")
     print(f"lock_code = {band['lock_code']:.4f}")
-    print(f"fine_gain_khz = {band['slope'] / 1e3:.2f}")
+    print(f"local_gain_mhz = {band['local_gain'] / 1e6:.4f}")
     print(f"preset_error_codes = {preset_error:.5f}")
-    print(f"transistor_initial_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"tracking_preset_error_codes = {track_error:.5f}")
+    print(f"step_initial_error_ps = {step_errors[0] * 1e12:.3f}")
+    print(f"dj_initial_error_ps = {dj_errors[0] * 1e12:.3f}")
     print(f"settling_initial_error_ps = {settle_errors[0] * 1e12:.3f}")
     print(f"settle_cycles = {int(crossing[0]) if crossing.size else -1}")
-    print(f"settling_sign_ok = {int(settle_sign)}")
     print(f"window_pp_ps = {details['pp_s'] * 1e12:.3f}")
     print(f"locked = {int(locked)}")
     print(f"count_ok = {int(bool(np.all(counts == N_DIV)))}")
     print(f"sign_ok = {int(sign_ok)}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"dj_pp_ps = {dj_pp * 1e12:.3f}")
+    print(f"model_dj_window_pp_ps = {dj_model_pp * 1e12:.3f}")
+    print(f"model_dj_pattern_pp_ps = {dj['pattern_pp_s'] * 1e12:.3f}")
+    print(f"agreement_pct = {agreement:.2f}")
+    for name, seconds in cpu.items():
+        print(f"{name}_cpu_s = {seconds:.1f}")
     print(f"loop_cpu_s = {children_cpu():.1f}")
     print(f"loop_wall_s = {time.time() - started:.1f}")

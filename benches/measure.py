@@ -281,3 +281,53 @@ def average_power(t, i_supply, vdd, t0, t1):
 
     charge = np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times))
     return float(-vdd * charge / (t1 - t0))
+
+
+def step_sign_check(errors_s, early, fine_next, centre, threshold_s=2e-12):
+    """Check each decision of a gear with a proportional step on the code.
+
+    errors_s[k] is fb minus reference at cycle k, early[k] the decision taken on it and fine_next[k]
+    the code in cycle k + 1. Early high must mean errors_s[k] < 0 wherever |errors_s[k]| >=
+    threshold_s, and the code must then lie below centre (the integral), or above it when early is
+    low. Returns (ok, decisions checked against the error, bad indices).
+    """
+    errors_s = _vector("errors_s", errors_s, 1)
+    early = _logic("early", early, errors_s.size)
+    fine_next = _vector("fine_next", fine_next, errors_s.size)
+    if fine_next.size != errors_s.size:
+        raise ValueError(f"fine_next: {fine_next.size} values, expected {errors_s.size}")
+    centre = _scalar("centre", centre)
+    threshold_s = _scalar("threshold_s", threshold_s)
+
+    checked = np.abs(errors_s) >= threshold_s
+    wrong_sign = checked & (early != (errors_s < 0))
+    wrong_code = np.where(early == 1, fine_next >= centre, fine_next <= centre)
+    bad = np.flatnonzero(wrong_sign | wrong_code).tolist()
+    count = int(checked.sum())
+    return count > 0 and not bad, count, bad
+
+
+def agreement_pct(transistor_change_s, model_change_s):
+    """Model against transistors on the phase change over a run, as a share of the transistors' change."""
+    transistor_change_s = _scalar("transistor_change_s", transistor_change_s)
+    model_change_s = _scalar("model_change_s", model_change_s)
+    if abs(transistor_change_s) < 1e-13:
+        raise ValueError("the transistor phase did not move, so no agreement can be taken")
+    return float(100.0 * abs(model_change_s - transistor_change_s) / abs(transistor_change_s))
+
+
+def lock_failure(details, errors_s, early):
+    """Plain reason why lock_decision refused the window."""
+    errors_s = _vector("errors_s", errors_s, details["window"])[-details["window"]:]
+    early = _logic("early", early[-details["window"]:], details["window"])
+    reasons = []
+    if min(details["early_high"], details["early_low"]) < LOCK_MIN_EACH:
+        side = "high" if details["early_high"] > details["early_low"] else "low"
+        reasons.append(f"early was {side} in {max(details['early_high'], details['early_low'])} of the last "
+                       f"{details['window']} cycles, so the phase is still walking one way")
+    if details["pp_s"] >= LOCK_PP_S:
+        reasons.append(f"the phase error moved {details['pp_s'] * 1e12:.2f} ps over the window "
+                       f"(limit {LOCK_PP_S * 1e12:.0f} ps)")
+    drift = (errors_s[-1] - errors_s[0]) / (errors_s.size - 1)
+    reasons.append(f"from {errors_s[0] * 1e12:.2f} to {errors_s[-1] * 1e12:.2f} ps, {drift * 1e12:+.3f} ps a cycle")
+    return "; ".join(reasons)

@@ -11,26 +11,37 @@ module gayqo_ctrl #(
     parameter logic [7:0]  FINE_RESET         = INTEGRAL_RESET[17:10],
     parameter logic        P_RESET            = 1'b0,
     parameter logic        EARLY_RESET        = 1'b0,
-    parameter int          DWELL_CYCLES       = 128,
-    parameter int          SHIFT_AFTER_CYCLES = 192
+    parameter logic        START_RUNNING      = 1'b0,
+    parameter int          SHIFT_AFTER_CYCLES = 0
 ) (
-    input  logic       ref_clk,
-    input  logic       fb_clk,
-    input  logic       rst_n,
-    input  logic       early,
-    output logic       en,
-    output logic       div_rst_n,
-    output logic [3:0] bank,
-    output logic [7:0] fine,
-    output logic       p,
-    output logic [3:0] trim0,
-    output logic [3:0] trim1,
-    output logic [3:0] trim2,
-    output logic [3:0] trim3,
-    output logic       locked,
-    output logic       cal_fail,
-    output logic       tracking
+    input  logic        ref_clk,
+    input  logic        fb_clk,
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [3:0]  paddr,
+    input  logic [15:0] pwdata,
+    output logic [15:0] prdata,
+    output logic        pready,
+    output logic        en,
+    output logic        div_rst_n,
+    output logic [3:0]  bank,
+    output logic [7:0]  fine,
+    output logic        p,
+    output logic [3:0]  trim0,
+    output logic [3:0]  trim1,
+    output logic [3:0]  trim2,
+    output logic [3:0]  trim3,
+    output logic        locked,
+    output logic        cal_fail,
+    output logic        tracking
 );
+
+    localparam logic [2:0] WAIT   = 3'd1;
+    localparam logic [2:0] SEARCH = 3'd2;
+    localparam logic [2:0] MANUAL = 3'd7;
 
     // Synchronise the reset release
     logic [1:0] reset_sync;
@@ -44,40 +55,147 @@ module gayqo_ctrl #(
 
     assign reset_n = reset_sync[1];
 
-    // Enable the bias and release the divider
+    // Registers
+    // A logic started running holds its loop for the bench, so it does not relock by itself.
+    logic        enable, manual, auto_relock;
+    logic [7:0]  manual_fine;
+    logic [3:0]  manual_bank;
+    logic [39:0] gear_settings;
+    logic [11:0] fine_gain;
+    logic [7:0]  search_code;
+    logic [10:0] startup_wait;
+    logic [7:0]  lock_window, loss_run;
+    logic [15:0] trims;
+    logic [79:0] slots;
+    logic [2:0]  state;
+    logic [1:0]  gear;
+
+    regs #(
+        .TRIM_RESET       (TRIM_RESET),
+        .AUTO_RELOCK_RESET(!START_RUNNING)
+    ) registers (
+        .ref_clk      (ref_clk),
+        .rst_n        (reset_n),
+        .psel         (psel),
+        .penable      (penable),
+        .pwrite       (pwrite),
+        .paddr        (paddr),
+        .pwdata       (pwdata),
+        .prdata       (prdata),
+        .pready       (pready),
+        .locked       (locked),
+        .cal_fail     (cal_fail),
+        .tracking     (tracking),
+        .gear         (gear),
+        .state        (state),
+        .fine         (fine),
+        .bank         (bank),
+        .slots        (slots),
+        .enable       (enable),
+        .manual       (manual),
+        .auto_relock  (auto_relock),
+        .manual_fine  (manual_fine),
+        .manual_bank  (manual_bank),
+        .gear_settings(gear_settings),
+        .fine_gain    (fine_gain),
+        .search_code  (search_code),
+        .startup_wait (startup_wait),
+        .lock_window  (lock_window),
+        .loss_run     (loss_run),
+        .trims        (trims)
+    );
+
+    assign {trim3, trim2, trim1, trim0} = trims;
+
+    // Sequence the start-up
+    logic search_start, search_done, search_fail, search_implausible;
+    logic filter_load, filter_run, from_manual, loss;
+
+    startup_seq #(
+        .START_RUNNING  (START_RUNNING),
+        .EN_RESET       (EN_RESET),
+        .DIV_RST_N_RESET(DIV_RST_N_RESET)
+    ) sequencer (
+        .ref_clk           (ref_clk),
+        .rst_n             (reset_n),
+        .enable            (enable),
+        .manual            (manual),
+        .auto_relock       (auto_relock),
+        .startup_wait      (startup_wait),
+        .search_done       (search_done),
+        .search_fail       (search_fail),
+        .search_implausible(search_implausible),
+        .loss              (loss),
+        .state             (state),
+        .en                (en),
+        .div_rst_n         (div_rst_n),
+        .search_start      (search_start),
+        .filter_load       (filter_load),
+        .filter_run        (filter_run),
+        .from_manual       (from_manual),
+        .cal_fail          (cal_fail)
+    );
+
+    // Count fb and search the bank
+    logic        count_start, count_done;
+    logic [9:0]  count;
+    logic [3:0]  search_bank, chosen_bank;
+    logic [17:0] preset_integral;
+
+    freq_counter counter (
+        .ref_clk(ref_clk),
+        .fb_clk (fb_clk),
+        .rst_n  (reset_n),
+        .start  (count_start),
+        .done   (count_done),
+        .count  (count)
+    );
+
+    band_search search (
+        .ref_clk        (ref_clk),
+        .rst_n          (reset_n),
+        .start          (search_start),
+        .search_code    (search_code),
+        .fine_gain      (fine_gain),
+        .kp_acquisition (gear_settings[5:0]),
+        .count_start    (count_start),
+        .count_done     (count_done),
+        .count          (count),
+        .bank           (search_bank),
+        .done           (search_done),
+        .fail           (search_fail),
+        .implausible    (search_implausible),
+        .chosen_bank    (chosen_bank),
+        .preset_integral(preset_integral),
+        .slots          (slots)
+    );
+
+    // Hold the band chosen for the loop
+    logic [3:0] loop_bank;
+
     always_ff @(posedge ref_clk or negedge reset_n)
-        if (!reset_n) begin
-            en        <= EN_RESET;
-            div_rst_n <= DIV_RST_N_RESET;
-        end else begin
-            en        <= 1'b1;
-            div_rst_n <= 1'b1;
-        end
+        if (!reset_n)
+            loop_bank <= BANK_RESET;
+        else if (filter_load)
+            loop_bank <= from_manual ? manual_bank : chosen_bank;
 
-    // Hold the band and the trims
-    assign bank  = BANK_RESET;
-    assign trim0 = TRIM_RESET[3:0];
-    assign trim1 = TRIM_RESET[7:4];
-    assign trim2 = TRIM_RESET[11:8];
-    assign trim3 = TRIM_RESET[15:12];
-
-    // Request the gear shifts after a fixed count
-    localparam int SHIFT_WIDTH =
-        (SHIFT_AFTER_CYCLES < 1) ? 1 : $clog2(SHIFT_AFTER_CYCLES + 1);
+    // Allow gear shifts after a fixed count from the reset release
+    localparam int SHIFT_WIDTH = (SHIFT_AFTER_CYCLES < 1) ? 1 : $clog2(SHIFT_AFTER_CYCLES + 1);
 
     logic [SHIFT_WIDTH-1:0] shift_count;
-    logic                   shift_request;
+    logic                   allow_shift;
 
-    assign shift_request = (shift_count >= SHIFT_WIDTH'(SHIFT_AFTER_CYCLES));
+    assign allow_shift = (shift_count >= SHIFT_WIDTH'(SHIFT_AFTER_CYCLES));
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n)
             shift_count <= '0;
-        else if (!shift_request)
+        else if (!allow_shift)
             shift_count <= shift_count + 1'b1;
 
     // Filter the detector sign
-    logic [1:0]  gear;
+    logic [7:0]  filter_fine;
+    logic        filter_p, filter_tracking, sign, shifted, railed;
     logic [17:0] integral;
 
     bb_filter #(
@@ -86,22 +204,50 @@ module gayqo_ctrl #(
         .GEAR_RESET    (GEAR_RESET),
         .FINE_RESET    (FINE_RESET),
         .P_RESET       (P_RESET),
-        .EARLY_RESET   (EARLY_RESET),
-        .DWELL_CYCLES  (DWELL_CYCLES)
+        .EARLY_RESET   (EARLY_RESET)
     ) filter (
         .ref_clk      (ref_clk),
         .rst_n        (reset_n),
         .early        (early),
-        .shift_request(shift_request),
-        .fine         (fine),
-        .p            (p),
+        .run          (filter_run),
+        .allow_shift  (allow_shift),
+        .load         (filter_load),
+        .load_integral(from_manual ? {manual_fine, 10'd0} : preset_integral),
+        .gear_settings(gear_settings),
+        .fine         (filter_fine),
+        .p            (filter_p),
         .gear         (gear),
-        .tracking     (tracking),
-        .integral     (integral)
+        .tracking     (filter_tracking),
+        .integral     (integral),
+        .sign         (sign),
+        .shifted      (shifted),
+        .railed       (railed)
     );
 
-    // Tie the status until lock detection exists
-    assign locked   = 1'b0;
-    assign cal_fail = 1'b0;
+    // Detect lock in the tracking gear
+    lock_detect lock (
+        .ref_clk (ref_clk),
+        .rst_n   (reset_n),
+        .run     (filter_run),
+        .restart (filter_load),
+        .tracking(filter_tracking),
+        .sign    (sign),
+        .shifted (shifted),
+        .railed  (railed),
+        .window  (lock_window),
+        .loss_run(loss_run),
+        .locked  (locked),
+        .loss    (loss)
+    );
+
+    // Drive the codes
+    assign fine = (state == MANUAL) ? manual_fine
+                : (state == WAIT || state == SEARCH) ? search_code
+                : filter_fine;
+    assign bank = (state == MANUAL) ? manual_bank
+                : (state == SEARCH) ? search_bank
+                : loop_bank;
+    assign p        = filter_p && filter_run;
+    assign tracking = filter_tracking && filter_run;
 
 endmodule

@@ -8,6 +8,10 @@ module bb_filter_tb;
     localparam real BETA_PS    = 1.25;
     localparam real P_WEIGHT   = 0.2;
     localparam int  LAST_GEAR  = 3;
+    localparam int  WINDOW     = 64;
+
+    // Gears 0 to 3 as {Ki exponent, Kp}: (24, 1/2), (8, 1/8), (1, 1/32), tracking with 1/1024
+    localparam logic [39:0] GEARS = {4'd10, 6'd0, 4'd5, 6'd1, 4'd3, 6'd8, 4'd1, 6'd24};
 
     int passed = 0;
     int failed = 0;
@@ -29,22 +33,31 @@ module bb_filter_tb;
     logic        acq_rst_n;
     logic        acq_early = 1'b0;
     logic        acq_shift = 1'b0;
+    logic        acq_load = 1'b0;
     logic [7:0]  acq_fine;
     logic        acq_p;
     logic [1:0]  acq_gear;
     logic        acq_tracking;
     logic [17:0] acq_integral;
+    logic        acq_sign, acq_shifted, acq_railed;
 
     bb_filter acq (
         .ref_clk      (ref_clk),
         .rst_n        (acq_rst_n),
         .early        (acq_early),
-        .shift_request(acq_shift),
+        .run          (1'b1),
+        .allow_shift  (acq_shift),
+        .load         (acq_load),
+        .load_integral(18'd100 << 10),
+        .gear_settings(GEARS),
         .fine         (acq_fine),
         .p            (acq_p),
         .gear         (acq_gear),
         .tracking     (acq_tracking),
-        .integral     (acq_integral)
+        .integral     (acq_integral),
+        .sign         (acq_sign),
+        .shifted      (acq_shifted),
+        .railed       (acq_railed)
     );
 
     // Start four filters in tracking at 100 plus each quarter code
@@ -57,6 +70,7 @@ module bb_filter_tb;
         logic [1:0]  gear;
         logic        tracking;
         logic [17:0] integral;
+        logic        sign, shifted, railed;
 
         bb_filter #(
             .INTEGRAL_RESET(18'(100 * 1024 + q * 256)),
@@ -65,39 +79,49 @@ module bb_filter_tb;
             .ref_clk      (ref_clk),
             .rst_n        (trk_rst_n),
             .early        (trk_early),
-            .shift_request(1'b0),
+            .run          (1'b1),
+            .allow_shift  (1'b0),
+            .load         (1'b0),
+            .load_integral(18'd0),
+            .gear_settings(GEARS),
             .fine         (trk_fine[q]),
             .p            (trk_p[q]),
             .gear         (gear),
             .tracking     (tracking),
-            .integral     (integral)
+            .integral     (integral),
+            .sign         (sign),
+            .shifted      (shifted),
+            .railed       (railed)
         );
     end
 
-    // Close the loop around the whole control at its defaults
-    logic       loop_rst_n;
-    logic       loop_early = 1'b0;
-    logic       loop_en, loop_div_rst_n, loop_p, loop_locked, loop_cal_fail, loop_tracking;
-    logic [3:0] loop_bank, loop_trim0, loop_trim1, loop_trim2, loop_trim3;
-    logic [7:0] loop_fine;
+    // Close the loop around a filter loaded with the preset
+    logic        loop_rst_n;
+    logic        loop_early = 1'b0;
+    logic        loop_load = 1'b0;
+    logic [17:0] loop_preset = 18'd128 << 10;
+    logic [7:0]  loop_fine;
+    logic        loop_p, loop_tracking, loop_sign, loop_shifted, loop_railed;
+    logic [1:0]  loop_gear;
+    logic [17:0] loop_integral;
 
-    gayqo_ctrl loop (
-        .ref_clk  (ref_clk),
-        .fb_clk   (1'b0),
-        .rst_n    (loop_rst_n),
-        .early    (loop_early),
-        .en       (loop_en),
-        .div_rst_n(loop_div_rst_n),
-        .bank     (loop_bank),
-        .fine     (loop_fine),
-        .p        (loop_p),
-        .trim0    (loop_trim0),
-        .trim1    (loop_trim1),
-        .trim2    (loop_trim2),
-        .trim3    (loop_trim3),
-        .locked   (loop_locked),
-        .cal_fail (loop_cal_fail),
-        .tracking (loop_tracking)
+    bb_filter loop (
+        .ref_clk      (ref_clk),
+        .rst_n        (loop_rst_n),
+        .early        (loop_early),
+        .run          (1'b1),
+        .allow_shift  (1'b1),
+        .load         (loop_load),
+        .load_integral(loop_preset),
+        .gear_settings(GEARS),
+        .fine         (loop_fine),
+        .p            (loop_p),
+        .gear         (loop_gear),
+        .tracking     (loop_tracking),
+        .integral     (loop_integral),
+        .sign         (loop_sign),
+        .shifted      (loop_shifted),
+        .railed       (loop_railed)
     );
 
     // Watch every gear shift of the acquisition filter
@@ -115,7 +139,7 @@ module bb_filter_tb;
         integral_before    = acq_integral;
         sigma_before       = acq.sigma;
         gear_before        = acq_gear;
-        sign_change_before = (acq.early_retimed != acq.early_previous);
+        sign_change_before = (acq.early_retimed != acq.sign);
     end
 
     always @(posedge ref_clk) begin
@@ -129,7 +153,7 @@ module bb_filter_tb;
                          $realtime, gear_before, acq_gear, integral_before, acq_integral);
             end
         end
-        if (acq_rst_n && !acq_tracking && acq_p)
+        if (acq_rst_n && acq_gear < 2'd2 && acq_p)
             p_errors++;
     end
 
@@ -201,28 +225,37 @@ module bb_filter_tb;
         check(acq_integral == 18'd0, "integral saturates at 0");
         check(acq_fine == 8'd0, "fine saturates at 0");
 
-        // Hold the sign with the request high, so no shift may happen
+        // Load a preset, as the sequencer does before acquisition
+        $display("bb_filter_tb: load");
+        @(posedge ref_clk);
+        #0.3 acq_load = 1'b1;
+        @(posedge ref_clk);
+        #0.3 acq_load = 1'b0;
+        check(acq_integral == 18'd100 << 10 && acq_fine == 8'd100 && acq_gear == 2'd0 && !acq_p,
+              "load sets the integral, the code and gear 0");
+
+        // Hold the sign with shifts allowed, so no shift may happen
         $display("bb_filter_tb: gear shift only on a sign change");
         repeat (4) acq_cycle(1'b0);
         acq_shift = 1'b1;
-        repeat (200) acq_cycle(1'b0);
+        repeat (600) acq_cycle(1'b0);
         check(acq_gear == 2'd0, "no shift without a sign change");
         check(shift_edges.size() == 0, "no shift edge recorded");
-        check(p_errors == 0, "p held low outside tracking");
+        check(p_errors == 0, "p held low below gear 2");
 
-        // Toggle the sign and walk every gear
-        previous_sign = 1'b0;
-        repeat (600) begin
-            previous_sign = ~previous_sign;
-            acq_cycle(previous_sign);
-        end
+        // Walk every gear with the sign in runs of three, so that most cycles have no sign change
+        for (int n = 0; n < 900; n++)
+            acq_cycle((n % 6) < 3);
         check(acq_gear == 2'(LAST_GEAR), "filter reaches the tracking gear");
         check(acq_tracking, "tracking output high in the last gear");
         check(shift_edges.size() == LAST_GEAR, "exactly three shifts");
         check(shift_errors == 0, "every shift on a sign change, one gear, integral unchanged");
-        check(p_errors == 0, "p held low outside tracking");
-        for (int i = 1; i < shift_edges.size(); i++)
-            check(shift_edges[i] - shift_edges[i - 1] >= 128, "each gear dwells 128 cycles");
+        check(p_errors == 0, "p held low below gear 2");
+        // Gear 1 waits for two balanced windows, gear 2 for three of its time constants (96 cycles)
+        if (shift_edges.size() == LAST_GEAR) begin
+            check(shift_edges[1] - shift_edges[0] >= 2 * WINDOW, "gear 1 waits for two balanced windows");
+            check(shift_edges[2] - shift_edges[1] >= 96, "gear 2 waits for three time constants");
+        end
 
         // Compare the code mean with the fraction over 1024 cycles
         $display("bb_filter_tb: sigma-delta mean in the tracking gear");
@@ -256,6 +289,8 @@ module bb_filter_tb;
         closed_loop(129.0);
         closed_loop(127.0);
         closed_loop(128.6);
+        closed_loop(168.0);
+        closed_loop(88.3);
 
         $display("bb_filter_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0)
@@ -274,6 +309,7 @@ module bb_filter_tb;
 
         $display("bb_filter_tb: closed loop, lock code %.2f, preset 128", lock_code);
         loop_rst_n = 1'b0;
+        #1;
         @(posedge ref_clk);
         #0.3 loop_rst_n = 1'b1;
 
@@ -293,7 +329,7 @@ module bb_filter_tb;
             if (tracking_edge < 0 && loop_tracking) begin
                 tracking_edge = n;
                 $display("bb_filter_tb: tracking from cycle %0d, integral %.4f",
-                         n, loop.filter.integral / 1024.0);
+                         n, loop_integral / 1024.0);
             end
             if (tracking_edge >= 0) begin
                 peak_ps = (phase_ps > peak_ps) ? phase_ps : (-phase_ps > peak_ps) ? -phase_ps : peak_ps;
@@ -301,7 +337,7 @@ module bb_filter_tb;
             if (tracking_edge >= 0 && n > tracking_edge + 3000) begin
                 phase_min = (phase_ps < phase_min) ? phase_ps : phase_min;
                 phase_max = (phase_ps > phase_max) ? phase_ps : phase_max;
-                integral_code = loop.filter.integral / 1024.0 - lock_code;
+                integral_code = loop_integral / 1024.0 - lock_code;
                 integral_code = (integral_code < 0.0) ? -integral_code : integral_code;
                 worst_integral = (integral_code > worst_integral) ? integral_code : worst_integral;
             end
@@ -309,7 +345,7 @@ module bb_filter_tb;
 
         $display("bb_filter_tb: peak |phase error| in tracking %.2f ps, settled peak to peak %.2f ps, worst |integral - lock| %.3f code",
                  peak_ps, phase_max - phase_min, worst_integral);
-        check(tracking_edge >= 0 && tracking_edge < 600, "loop reaches tracking within 600 cycles");
+        check(tracking_edge >= 0 && tracking_edge < 700, "loop reaches tracking within 700 cycles");
         check(worst_integral <= 0.2, "integral within 0.2 code of the lock code");
         check(peak_ps <= 20.0, "phase error within 20 ps after the last shift");
         check(phase_max - phase_min <= 2.5 * BETA_PS, "settled phase error within 2.5 beta peak to peak");

@@ -232,13 +232,20 @@ def test_cycles_samples_each_reference_cycle():
     p = [1, 0, 1, 0, 0, 1, 1, 0, 1]
     codes = [52, 53, 52, 52, 53, 200, 1, 128, 52]
     t, data = logic_waveforms(errors, early, p, codes)
-    edges, fb, measured, early_out, p_next, tracking, fine = loop.cycles(FakeCorner(), t, data)
-    assert len(edges) == 8
-    assert np.allclose(measured * 1e12, errors[:8], atol=0.01)
-    assert early_out.tolist() == early[:8]
-    assert p_next.tolist() == p[1:9]
-    assert fine.tolist() == codes[:8]
-    assert tracking.tolist() == [1] * 8
+    edges, fb, measured, early_out, p_out, tracking, fine = loop.cycles(FakeCorner(), t, data)
+    assert len(edges) == 9
+    assert np.allclose(measured * 1e12, errors, atol=0.01)
+    assert early_out.tolist() == early
+    assert p_out.tolist() == p
+    assert fine.tolist() == codes
+    assert tracking.tolist() == [1] * 9
+
+
+def test_cycles_drops_an_edge_without_6_ns_after_it():
+    t, data = logic_waveforms([0] * 9, [0] * 9, [0] * 9, [0] * 9)
+    keep = t < 2e-9 + 80e-9 + 5.9e-9
+    short = {name: values[keep] for name, values in data.items()}
+    assert len(loop.cycles(FakeCorner(), short["time"], short)[0]) == 8
 
 
 def test_cycles_refuses_a_slip():
@@ -253,10 +260,94 @@ def test_cycles_refuses_a_slip():
 def test_bias_state_renames_the_bias_and_dac_nodes():
     lines = [".ic v(xpll.nbias)=8.67e-01", ".ic v(xpll.xbias.vp)=6.5e-01", ".ic v(xpll.xdac.nlsb)=5.5e-01",
              ".ic v(xpll.ip)=1.9", ".ic v(xpll.xcore.ti)=0.8", "alter @l.xpll.xcoili.l1[ic] = 1e-3"]
-    found = loop.bias_state(lines)
+    found = decks.bias_state(lines)
     assert found == {"nbias": 0.867, "xbias.vp": 0.65, "xdac.nlsb": 0.55}
 
 
 def test_bias_state_needs_the_bias_block():
     with pytest.raises(SystemExit):
-        loop.bias_state([".ic v(xpll.ip)=1.9", ".ic v(xpll.nbias)=0.8"])
+        decks.bias_state([".ic v(xpll.ip)=1.9", ".ic v(xpll.nbias)=0.8"])
+
+
+# DJ window on the model's pattern
+
+def pattern_record(period, cycles=240):
+    """A limit cycle of +-1 ps with one swing to +4 ps and back to -2 ps every period cycles."""
+    errors = np.array([1e-12 if k % 2 else -1e-12 for k in range(cycles)])
+    for start in range(0, cycles, period):
+        if start + 3 < cycles:
+            errors[start + 1] = 4e-12
+            errors[start + 3] = -2e-12
+    return {"phase_error_s": errors}
+
+
+def test_dj_window_holds_the_largest_swing():
+    record = pattern_record(20)
+    found = loop.dj_window(record, 4, 30)
+    print(found)
+    assert found["span"] == 3
+    assert found["cycles"] == 4 + 3 + 1
+    assert found["pattern_pp_s"] == pytest.approx(6e-12)
+    assert found["window_pp_s"] == pytest.approx(6e-12)
+    window = record["phase_error_s"][found["first"] + 4:found["first"] + found["cycles"]]
+    assert window.max() == pytest.approx(4e-12) and window.min() == pytest.approx(-2e-12)
+
+
+def test_dj_window_low_before_high():
+    record = pattern_record(20)
+    record["phase_error_s"] = -record["phase_error_s"]
+    found = loop.dj_window(record, 4, 30)
+    window = record["phase_error_s"][found["first"] + 4:found["first"] + found["cycles"]]
+    assert window.max() == pytest.approx(2e-12) and window.min() == pytest.approx(-4e-12)
+
+
+def test_dj_window_is_capped():
+    errors = np.zeros(200)
+    errors[120], errors[170] = 3e-12, -3e-12
+    found = loop.dj_window({"phase_error_s": errors}, 4, 30)
+    assert found["cycles"] == 30
+    assert found["window_pp_s"] < found["pattern_pp_s"]
+
+
+def test_dj_window_needs_a_long_record():
+    with pytest.raises(ValueError):
+        loop.dj_window(pattern_record(20, cycles=50), 4, 30)
+
+
+# Step run codes
+
+@pytest.mark.parametrize("lock, sign, codes", [(85.73, -1, [79, 80]), (85.2, 1, [91, 92]), (85.5, -1, [79, 80]),
+                                               (9.0, 1, [15, 16])])
+def test_step_codes_keep_the_integral_inside_one_code(lock, sign, codes):
+    assert loop.step_codes(lock) == (sign, codes)
+    below = int(np.floor(lock))
+    # The integral travels half a code in the step's direction over the run
+    assert np.floor(lock + sign * (0.5 - 1e-9)) == below
+
+
+# Accumulator rebuilt from the model's record
+
+def tracking_record(integral_units, sigma, cycles=12):
+    integral = np.full(cycles, integral_units / 1024)
+    fine = [integral_units // 1024] * 2
+    total = sigma
+    for _ in range(2, cycles):
+        total += integral_units % 1024
+        fine.append(integral_units // 1024 + total // 1024)
+        total %= 1024
+    return {"integral": integral, "fine": np.array(fine), "gear": np.full(cycles, 3)}
+
+
+def test_sigma_record_follows_the_fraction():
+    record = tracking_record(87704, 19)
+    sigmas = loop.sigma_record(record, 19)
+    assert sigmas[:3].tolist() == [19, 19, (19 + 664) % 1024]
+    assert sigmas[3] == (19 + 2 * 664) % 1024
+    assert record["fine"][3] == 85 + 1
+
+
+def test_sigma_record_refuses_codes_that_do_not_follow():
+    record = tracking_record(87704, 19)
+    record["fine"][5] += 1
+    with pytest.raises(SystemExit):
+        loop.sigma_record(record, 19)

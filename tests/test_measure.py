@@ -446,3 +446,93 @@ def test_average_power_step_both_orders():
 def test_average_power_bad_raises(t, current, vdd, t0, t1):
     with pytest.raises(ValueError):
         measure.average_power(t, current, vdd, t0, t1)
+
+
+# step_sign_check
+
+def step_case():
+    errors = np.array([100, 93, 86, -4, 5, 80]) * PS
+    early = [0, 0, 0, 1, 0, 0]
+    fine_next = [106, 106, 106, 94, 106, 106]
+    return errors, early, fine_next
+
+
+def test_step_sign_check_good():
+    errors, early, fine_next = step_case()
+    assert measure.step_sign_check(errors, early, fine_next, 100.4) == (True, 6, [])
+
+
+@pytest.mark.parametrize("index", [0, 3])
+def test_step_sign_check_swapped_early(index):
+    errors, early, fine_next = step_case()
+    early[index] = 1 - early[index]
+    ok, _, bad = measure.step_sign_check(errors, early, fine_next, 100.4)
+    assert not ok and index in bad
+
+
+def test_step_sign_check_code_moved_the_wrong_way():
+    errors, early, fine_next = step_case()
+    fine_next[3] = 106
+    ok, _, bad = measure.step_sign_check(errors, early, fine_next, 100.4)
+    assert not ok and bad == [3]
+
+
+def test_step_sign_check_small_error_checks_the_code_only():
+    errors, early, fine_next = step_case()
+    errors[3] = 1 * PS
+    assert measure.step_sign_check(errors, early, fine_next, 100.4) == (True, 5, [])
+
+
+def test_step_sign_check_bad_raises():
+    errors, early, fine_next = step_case()
+    with pytest.raises(ValueError):
+        measure.step_sign_check(errors, early, fine_next[:-1], 100.4)
+    with pytest.raises(ValueError):
+        measure.step_sign_check(errors, [0, 0, 0, 2, 0, 0], fine_next, 100.4)
+    with pytest.raises(ValueError):
+        measure.step_sign_check(errors, early, fine_next, float("nan"))
+
+
+# agreement_pct
+
+def test_agreement_pct_known_answer():
+    assert measure.agreement_pct(-60 * PS, -66 * PS) == pytest.approx(10.0)
+    assert measure.agreement_pct(-60 * PS, -54 * PS) == pytest.approx(10.0)
+
+
+def test_agreement_pct_is_relative_to_the_transistors():
+    assert measure.agreement_pct(-30 * PS, -60 * PS) == pytest.approx(100.0)
+    assert measure.agreement_pct(-60 * PS, -30 * PS) == pytest.approx(50.0)
+
+
+def test_agreement_pct_opposite_sign_is_over_100():
+    assert measure.agreement_pct(-60 * PS, 60 * PS) == pytest.approx(200.0)
+
+
+def test_agreement_pct_bad_raises():
+    with pytest.raises(ValueError):
+        measure.agreement_pct(0.0, -60 * PS)
+    with pytest.raises(ValueError):
+        measure.agreement_pct("x", -60 * PS)
+
+
+# lock_failure
+
+def test_lock_failure_names_a_one_sided_window():
+    errors = np.linspace(40, 1, 40) * PS
+    early = [0] * 40
+    locked, details = measure.lock_decision(errors, early, 32)
+    assert not locked
+    text = measure.lock_failure(details, errors, early)
+    print(text)
+    assert "early was low in 32 of the last 32" in text
+    assert "ps over the window" in text
+    assert "-1.000 ps a cycle" in text
+
+
+def test_lock_failure_names_a_wide_window_only():
+    errors = np.array([12, -12] * 20) * PS
+    early = [0, 1] * 20
+    locked, details = measure.lock_decision(errors, early, 32)
+    text = measure.lock_failure(details, errors, early)
+    assert not locked and "walking" not in text and "24.00 ps over the window" in text

@@ -71,7 +71,7 @@ set rndseed=1
 
 * Build the logic in the tracking gear at integral 100.25
 echo cosim_smoke: building build/cosim_smoke.vvp
-shell python3 benches/logic_build.py build/cosim_smoke.vvp GEAR_RESET=3 INTEGRAL_RESET=102656 SIGMA_RESET=0 BANK_RESET=5 TRIM_RESET=17185
+shell python3 benches/logic_build.py build/cosim_smoke.vvp GEAR_RESET=3 INTEGRAL_RESET=102656 SIGMA_RESET=0 BANK_RESET=5 TRIM_RESET=17185 START_RUNNING=1 EN_RESET=1 DIV_RST_N_RESET=1
 
 * Run 11 reference cycles
 echo cosim_smoke: running 120 ns with a 10 ps maximum step

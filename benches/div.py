@@ -1,0 +1,164 @@
+"""Gayqo div bench: divider chain against input frequency."""
+
+import numpy as np
+
+import measure
+from decks import N_DIV, SOLVER_OPTIONS, Corner, children_cpu, run_deck, say
+from duty import TANK_RESISTANCE, weakest_swing
+
+FREQUENCIES_GHZ = [round(2.6 + 0.2 * index, 1) for index in range(11)]
+SETTLE_S = 5e-9
+COUNTED_PERIODS = 2
+POINTS_PER_CYCLE = 64
+
+
+# Measurements
+def division_counts(input_edges, output_edges, settle_s, periods):
+    """Input rising edges in each of the first `periods` output periods that start after settle_s."""
+    input_edges = np.asarray(input_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    for name, edges in (("input_edges", input_edges), ("output_edges", output_edges)):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise ValueError(f"{name}: expected finite, strictly increasing times")
+    if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise ValueError(f"periods: expected a positive integer, got {periods!r}")
+
+    # Keep whole output periods after the settling time
+    starts = output_edges[output_edges >= settle_s]
+    if starts.size < periods + 1:
+        return None
+    starts = starts[:periods + 1]
+    if input_edges.size == 0 or input_edges[0] >= starts[0] or input_edges[-1] < starts[-1]:
+        raise ValueError("the input record does not cover the counted output periods")
+    return np.diff(np.searchsorted(input_edges, starts, side="left")).astype(int)
+
+
+def divides_exactly(counts, ratio, periods):
+    """True when every one of `periods` counted output periods held exactly `ratio` input cycles."""
+    if counts is None:
+        return False
+    counts = np.asarray(counts)
+    if counts.size != periods:
+        raise ValueError(f"{counts.size} counts for {periods} periods")
+    return bool(np.all(counts == ratio))
+
+
+def highest_passing(frequencies, passed):
+    """Top of the run of passing frequencies that starts at the lowest one; a hole above it ends the run."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    passed = list(passed)
+    if frequencies.ndim != 1 or frequencies.size == 0 or frequencies.size != len(passed):
+        raise ValueError(f"{frequencies.size} frequencies for {len(passed)} results")
+    if not all(isinstance(result, (bool, np.bool_)) for result in passed):
+        raise ValueError("results must be True or False")
+    order = np.argsort(frequencies)
+    if np.any(np.diff(frequencies[order]) <= 0):
+        raise ValueError("frequencies repeat")
+    if not passed[order[0]]:
+        raise ValueError(f"the chain fails already at {frequencies[order[0]]:.3g}, the lowest frequency of the list")
+    top = frequencies[order[0]]
+    for index in order:
+        if not passed[index]:
+            break
+        top = frequencies[index]
+    return float(top)
+
+
+# Deck
+def chain_deck(corner, frequencies, amplitude, common_mode):
+    """CML divider and four TSPC stages as wired in the analog top level, fed by a sinusoid through the tank's
+    resistance, one transient a frequency."""
+    lines = [
+        "* Gayqo divider chain",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f"vdd vdd 0 {corner.vdd}",
+        f".param freq={frequencies[0]:.6e}",
+        "",
+        "* Hold enable and the divider reset as the code-line drivers would",
+        f"ven ens 0 {corner.vdd}",
+        "ren ens en 1k",
+        f"vrst rsts 0 {corner.vdd}",
+        "rrst rsts rstn 1k",
+        "cwrstn rstn 0 10f",
+        "xbias en nbias vdd 0 bias",
+        "",
+        "* Drive the I tank nodes",
+        f"vsip sip 0 sin({common_mode:.4f} {amplitude:.4f} {{freq}} 0 0 0)",
+        f"vsin sin 0 sin({common_mode:.4f} {amplitude:.4f} {{freq}} 0 0 180)",
+        f"rsip sip ip {TANK_RESISTANCE}",
+        f"rsin sin in {TANK_RESISTANCE}",
+        "",
+        "* Divide as in pll_analog",
+        "xdivi ip in divip divin div2 nbias vdd 0 cml_div2",
+        "xdiv4 div2 div4 div4b rstn vdd 0 tspc_div2",
+        "xdiv8 div4 div8 div8b rstn vdd 0 tspc_div2",
+        "xdiv16 div8 div16 div16b rstn vdd 0 tspc_div2",
+        "xdiv32 div16 fb fbb rstn vdd 0 tspc_div2",
+        "",
+        "* Load fb and its complement with the detector, clocked at the divided rate",
+        f"vck cks 0 pulse(0 {corner.vdd} {SETTLE_S:.6e} 40p 40p {{{N_DIV // 2}/freq-40p}} {{{N_DIV}/freq}})",
+        "rck cks ck 50",
+        "xbbpd ck fb fbb early late vdd 0 bbpd",
+        "",
+        "* Break the balanced state of both latches",
+        f".ic v(xdivi.mq)={corner.vdd} v(xdivi.mqb)={corner.vdd - 0.6} "
+        f"v(xdivi.outp)={corner.vdd - 0.6} v(xdivi.outn)={corner.vdd}",
+        SOLVER_OPTIONS,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for index, frequency in enumerate(frequencies):
+        step = 1 / (frequency * POINTS_PER_CYCLE)
+        stop = SETTLE_S + (COUNTED_PERIODS + 1.5) * N_DIV / frequency
+        lines += [f"alterparam freq={frequency:.6e}",
+                  "reset",
+                  f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+                  f"wrdata chain_{index} v(ip) v(in) v(fb) v(nbias)",
+                  f"echo chain run {index} done",
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_chain(corner, frequencies, amplitude, common_mode):
+    """Pass or fail, the counts and the median nbias at each frequency."""
+    folder = corner.folder / "chain"
+    folder.mkdir(parents=True, exist_ok=True)
+    run_deck(folder, "chain", chain_deck(corner, frequencies, amplitude, common_mode))
+    results = []
+    for index in range(len(frequencies)):
+        data = measure.read_wrdata(folder / f"chain_{index}", ["v(ip)", "v(in)", "v(fb)", "v(nbias)"])
+        t = data["time"]
+        inputs = measure.crossings(t, data["v(ip)"] - data["v(in)"], 0.0, "rise")
+        outputs = measure.crossings(t, data["v(fb)"], corner.vdd / 2, "rise")
+        counts = division_counts(inputs, outputs, SETTLE_S, COUNTED_PERIODS)
+        nbias = float(np.median(data["v(nbias)"][t > SETTLE_S]))
+        results.append((divides_exactly(counts, N_DIV, COUNTED_PERIODS), counts, nbias))
+    return results
+
+
+def main():
+    corner = Corner()
+    say(f"corner {corner.name}: divider chain from {FREQUENCIES_GHZ[0]} to {FREQUENCIES_GHZ[-1]} GHz")
+
+    # Find the drive
+    amplitude, common_mode = weakest_swing(corner)
+    say(f"drive: {amplitude:.3f} V a node around {common_mode:.3f} V through {TANK_RESISTANCE} ohm")
+
+    # Run the list
+    results = []
+    runs = run_chain(corner, [frequency * 1e9 for frequency in FREQUENCIES_GHZ], amplitude, common_mode)
+    for frequency_ghz, (passed, counts, nbias) in zip(FREQUENCIES_GHZ, runs):
+        counted = "no whole periods" if counts is None else " ".join(str(count) for count in counts)
+        say(f"{frequency_ghz:.1f} GHz: {'pass' if passed else 'FAIL'} (input cycles a period: {counted}; "
+            f"nbias {nbias:.3f} V)")
+        results.append(passed)
+
+    fmax = highest_passing(FREQUENCIES_GHZ, results)
+    if fmax == FREQUENCIES_GHZ[-1]:
+        say(f"the chain divides at the top of the list; it was not tried above {fmax} GHz")
+    print(f"fmax_ghz = {fmax:.2f}")
+    print(f"div_cpu_s = {children_cpu():.1f}")

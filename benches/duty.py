@@ -1,0 +1,282 @@
+"""Gayqo duty bench: converter trim search at the weakest tank swing."""
+
+import re
+
+import numpy as np
+
+import measure
+from decks import (F_OUT, SOLVER_OPTIONS, STEP, Corner, children_cpu, deck_head, pll_instance, quadrature,
+                   reference, run_deck, sampler_loads, say, static_codes)
+
+# The coil's parallel loss at 3.2 GHz, Q times the reactance of one 1.5 nH half
+TANK_RESISTANCE = 300
+TANK_CONDITIONS = ((15, 0),)
+TANK_SETTLE_S = 6e-9
+TANK_WINDOW_S = 1.6e-9
+TANK_DRIFT_LIMIT = 0.02
+PHASES = ("clk0", "clk90", "clk180", "clk270")
+TANK_NODES = ("ip", "in", "qp", "qn")
+# Start each node at its mean, so the coupling capacitors take no step. Q lags I by a quarter cycle.
+NODE_STARTS = {"ip": (0, 0), "in": (0, 180), "qp": (0.25, 0), "qn": (0.25, 180)}
+CONVERTER_INPUTS = {"clk0": ("ip", "in"), "clk90": ("qp", "qn"), "clk180": ("in", "ip"), "clk270": ("qn", "qp")}
+SEARCH_ROUNDS = 5
+MEASURED_CYCLES = 6
+DRIVE_SETTLE_S = 6e-9
+DRIVE_WINDOW_S = 2.5e-9
+DRIVE_STEP = 2 * STEP
+
+
+# Measurements
+def _record(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
+        raise ValueError(f"expected two 1-D arrays of one length, got shapes {t.shape} and {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise ValueError("times must be finite and strictly increasing, values finite")
+    return t, v
+
+
+def swing(t, v, edges):
+    """Node amplitude (half the peak to peak, median over cycles) and mean, over the cycles between edges."""
+    t, v = _record(t, v)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3:
+        raise ValueError(f"need at least three cycle edges, got {edges.size}")
+    amplitudes, means = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (t >= start) & (t < stop)
+        if np.count_nonzero(inside) < 8:
+            raise ValueError(f"fewer than 8 points in the cycle at {start:.4g} s")
+        amplitudes.append((v[inside].max() - v[inside].min()) / 2)
+        means.append(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    return float(np.median(amplitudes)), float(np.mean(means))
+
+
+def duty_cycle(t, v, level):
+    """High time over period in percent, averaged over every whole cycle between rising edges."""
+    t, v = _record(t, v)
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    if rises.size < 3:
+        raise ValueError(f"{rises.size} rising edges, at least 3 needed")
+    duties = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling edges in the cycle at {start:.4g} s")
+        duties.append((inside[0] - start) / (stop - start))
+    return 100.0 * float(np.mean(duties))
+
+
+def nearest_trim(duties):
+    """The trim code whose duty lies nearest 50%; a tie goes to the code nearer the centre code 8."""
+    if not isinstance(duties, dict) or not duties:
+        raise ValueError("duties: expected a non-empty {code: percent} dict")
+    for code, duty in duties.items():
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code <= 15:
+            raise ValueError(f"trim code {code!r} is not 0 to 15")
+        if not np.isfinite(duty) or not 0 < duty < 100:
+            raise ValueError(f"duty {duty!r} at code {code} is not a percentage")
+    return min(duties, key=lambda code: (abs(duties[code] - 50.0), abs(code - 8)))
+
+
+# Tank run
+def tank_deck(corner, bank, fine):
+    """The whole analog deck with its codes held, started from a kick on the I tank."""
+    stop = TANK_SETTLE_S + TANK_WINDOW_S
+    step = 2 * STEP
+    body = deck_head(corner, f"Gayqo tank swing, bank {bank} fine {fine}")
+    body += reference(corner, 2e-9) + pll_instance() + sampler_loads() + static_codes(corner, bank, fine, 0)
+    body += f".ic v(xpll.ip)={corner.vdd + 0.3} v(xpll.in)={corner.vdd - 0.3}\n"
+    body += "\n".join([
+        SOLVER_OPTIONS,
+        ".control",
+        "set num_threads=1",
+        f"tran {step:.6e} {stop:.6e} {TANK_SETTLE_S:.6e} {step:.6e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata tank.txt v(xpll.ip) v(xpll.in) v(xpll.qp) v(xpll.qn)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    return body
+
+
+def weakest_swing(corner):
+    """Smallest node amplitude over the tank conditions, with the common mode of that node."""
+    weakest = None
+    for bank, fine in TANK_CONDITIONS:
+        folder = corner.folder / f"tank_b{bank}_f{fine}"
+        folder.mkdir(parents=True, exist_ok=True)
+        run_deck(folder, "tank", tank_deck(corner, bank, fine))
+        names = [f"v(xpll.{node})" for node in TANK_NODES]
+        data = measure.read_wrdata(folder / "tank.txt", names)
+        t = data["time"]
+        frequency, lead = quadrature(t, data, "xpll.")
+        if abs(lead - 90) > 20:
+            raise SystemExit(f"blocks: the tanks settled with I leading Q by {lead:.1f} deg at bank {bank} fine {fine}")
+        edges = measure.crossings(t, data["v(xpll.ip)"] - data["v(xpll.in)"], 0.0, "rise")
+        half = len(edges) // 2
+        for node in TANK_NODES:
+            amplitude, mean = swing(t, data[f"v(xpll.{node})"], edges)
+            early, _ = swing(t, data[f"v(xpll.{node})"], edges[:half + 1])
+            late, _ = swing(t, data[f"v(xpll.{node})"], edges[half:])
+            if abs(late - early) > TANK_DRIFT_LIMIT * amplitude:
+                raise SystemExit(f"blocks: the swing of {node} still moves from {early:.3f} to {late:.3f} V "
+                                 f"at bank {bank} fine {fine}")
+            if weakest is None or amplitude < weakest[0]:
+                weakest = (amplitude, mean)
+        say(f"tank at bank {bank} fine {fine}: {frequency / 1e9:.4f} GHz, I leads Q by {lead:.1f} deg, "
+            f"weakest node so far {weakest[0]:.3f} V around {weakest[1]:.3f} V")
+    return weakest
+
+
+# Converter trim search
+def bracketed(duties):
+    """True when the codes tried hold the 50% crossing between two adjacent codes, or at an end of the range."""
+    nearest_trim(duties)
+    below = [code for code, duty in duties.items() if duty < 50.0]
+    above = [code for code, duty in duties.items() if duty >= 50.0]
+    if not below:
+        return 0 in above
+    if not above:
+        return 15 in below
+    return min(above) == max(below) + 1
+
+
+def converter_deck(corner, amplitude, common_mode):
+    """Four converters as wired in the analog top level, each tank node a sinusoid through the tank's resistance."""
+    stop = DRIVE_SETTLE_S + DRIVE_WINDOW_S
+    threshold = corner.vdd / 2
+    lines = [
+        "* Gayqo converter trim search",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f"vdd vdd 0 {corner.vdd}",
+        f"ven en 0 {corner.vdd}",
+        "xbias en nbias vdd 0 bias",
+        ".param " + " ".join(f"code{index}=8" for index in range(4)),
+        "",
+        "* Drive the tank nodes",
+    ]
+    for node, (delay, phase) in NODE_STARTS.items():
+        lines += [f"vs{node} s{node} 0 sin({common_mode:.4f} {amplitude:.4f} {F_OUT:.6e} {delay / F_OUT:.6e} 0 {phase})",
+                  f"rs{node} s{node} {node} {TANK_RESISTANCE}"]
+    lines += ["", "* Hold each trim through 1 kohm as the code-line buffers would"]
+    for index in range(4):
+        for bit in range(4):
+            level = f"{corner.vdd}*(floor(code{index}/{2 ** bit})-2*floor(code{index}/{2 ** (bit + 1)}))"
+            lines += [f"vt{index}_{bit} ts{index}_{bit} 0 {{{level}}}", f"rt{index}_{bit} ts{index}_{bit} t{index}_{bit} 1k"]
+    lines += ["", "* Convert"]
+    for index, phase in enumerate(PHASES):
+        positive, negative = CONVERTER_INPUTS[phase]
+        trims = " ".join(f"t{index}_{bit}" for bit in range(4))
+        lines.append(f"x{phase} {positive} {negative} {phase} {trims} nbias vdd 0 cml2cmos")
+    lines += [sampler_loads(), SOLVER_OPTIONS, *search_control(threshold, stop), ".end", ""]
+    return "\n".join(lines)
+
+
+def search_control(threshold, stop):
+    """Control block that bisects each converter's trim code toward 50% duty, one transient a round."""
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+    # Bisect between lo (duty below 50%) and hi, starting from the open range. A converter that has
+    # finished repeats a code that it has tried.
+    lines += [f"let lo{index} = -1" for index in range(4)] + [f"let hi{index} = 16" for index in range(4)]
+    lines.append(f"foreach round {' '.join(str(number) for number in range(1, SEARCH_ROUNDS + 1))}")
+    for index in range(4):
+        lines += [f"  let code{index} = ceil((lo{index} + hi{index}) / 2)",
+                  f"  if hi{index} - lo{index} <= 1",
+                  f"    let code{index} = lo{index}",
+                  f"    if hi{index} < 16",
+                  f"      let code{index} = hi{index}",
+                  "    end",
+                  "  end",
+                  f"  alterparam code{index}=$&code{index}"]
+    lines += ["  reset",
+              f"  tran {DRIVE_STEP:.6e} {stop:.6e} {DRIVE_SETTLE_S:.6e} {DRIVE_STEP:.6e}",
+              "  wrdata round_$round " + " ".join(f"v({phase})" for phase in PHASES),
+              "  echo search round $round codes " + " ".join(f"$&code{index}" for index in range(4))]
+
+    # Steer by a duty from the measured edges; the bench recomputes every duty from the written data
+    for index, phase in enumerate(PHASES):
+        for edge in ("rise", "fall"):
+            for count in (1, MEASURED_CYCLES + 1):
+                lines.append(f"  meas tran {edge[0]}{count}_{index} when v({phase})={threshold} {edge}={count} "
+                             f"td={DRIVE_SETTLE_S:.6e}")
+        first, last = f"r1_{index}", f"r{MEASURED_CYCLES + 1}_{index}"
+        lines += [f"  let period{index} = ({last} - {first}) / {MEASURED_CYCLES}",
+                  f"  let high{index} = (f1_{index} - {first} + f{MEASURED_CYCLES + 1}_{index} - {last}) / 2",
+                  f"  if high{index} < 0",
+                  f"    let high{index} = high{index} + period{index}",
+                  "  end",
+                  f"  if hi{index} - lo{index} > 1",
+                  f"    if high{index} < period{index} / 2",
+                  f"      let lo{index} = code{index}",
+                  "    else",
+                  f"      let hi{index} = code{index}",
+                  "    end",
+                  "  end"]
+    lines += ["  if " + " & ".join(f"(hi{index} - lo{index} <= 1)" for index in range(4)),
+              "    break",
+              "  end",
+              "end",
+              ".endc"]
+    return lines
+
+
+def read_search(folder, threshold):
+    """Duty of every phase at each trim code that the search tried, {phase: {code: percent}}."""
+    log = (folder / "trim.log").read_text(errors="replace")
+    rounds = re.findall(r"^search round (\d+) codes ([-\d. ]+)$", log, re.M)
+    if not rounds:
+        raise SystemExit("blocks: the trim search printed no round")
+    duties = {phase: {} for phase in PHASES}
+    for number, codes in rounds:
+        codes = [int(float(code)) for code in codes.split()]
+        if len(codes) != 4:
+            raise SystemExit(f"blocks: round {number} of the trim search printed {codes}")
+        data = measure.read_wrdata(folder / f"round_{number}", [f"v({phase})" for phase in PHASES])
+        for phase, code in zip(PHASES, codes):
+            duties[phase][code] = duty_cycle(data["time"], data[f"v({phase})"], threshold)
+        say(f"trim round {number}: " + ", ".join(f"{phase} code {code} {duties[phase][code]:.2f} %"
+                                                   for phase, code in zip(PHASES, codes)))
+    for phase in PHASES:
+        if not bracketed(duties[phase]):
+            raise SystemExit(f"blocks: the trim search of {phase} did not bracket 50 %: {duties[phase]}")
+    return duties
+
+
+def trim_search(corner, amplitude, common_mode):
+    folder = corner.folder / "trim"
+    folder.mkdir(parents=True, exist_ok=True)
+    run_deck(folder, "trim", converter_deck(corner, amplitude, common_mode))
+    return read_search(folder, corner.vdd / 2)
+
+
+def main():
+    corner = Corner()
+    say(f"corner {corner.name}: converter trim search at the weakest tank swing")
+
+    # Find the weakest swing
+    amplitude, common_mode = weakest_swing(corner)
+    say(f"drive: {amplitude:.3f} V a node around {common_mode:.3f} V through {TANK_RESISTANCE} ohm at {F_OUT / 1e9} GHz")
+
+    # Search the trims
+    duties = trim_search(corner, amplitude, common_mode)
+    chosen = {}
+    for phase in PHASES:
+        chosen[phase] = nearest_trim(duties[phase])
+        say(f"{phase}: trim {chosen[phase]}, duty {duties[phase][chosen[phase]]:.2f} %")
+    trimmed = [duties[phase][chosen[phase]] for phase in PHASES]
+
+    print(f"swing_v = {amplitude:.4f}")
+    for index, phase in enumerate(PHASES):
+        print(f"trim{index} = {chosen[phase]}")
+        print(f"duty{index}_untrimmed_pct = {duties[phase][8]:.3f}")
+        print(f"duty{index}_pct = {duties[phase][chosen[phase]]:.3f}")
+    print(f"duty_min_pct = {min(trimmed):.3f}")
+    print(f"duty_max_pct = {max(trimmed):.3f}")
+    print(f"duty_cpu_s = {children_cpu():.1f}")

@@ -1,0 +1,303 @@
+"""Gayqo model bench: block runs at the corner, the fit, and the loop model around the real logic."""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+import fit
+import measure
+import model_decks
+from decks import ROOT, Corner, children_cpu, initial_state, run_deck, say
+
+PARALLEL = 2
+MODEL_FILES = [ROOT / "model/gayqo_analog_model.sv"]
+P_STEP_CODES = 8
+LOCAL_SPAN_CODES = 3.0
+
+
+# Icarus
+def build(folder, top, testbench, parameters):
+    """Compile the RTL, the analog model and a testbench; parameters are -P overrides of the top."""
+    vvp = Path(folder) / f"{top}.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(path) for path in MODEL_FILES]
+    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", top]
+    command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
+    command += sources + [str(ROOT / testbench)]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if "error" in line.lower()]
+    if done.returncode != 0 or errors or not vvp.is_file():
+        raise SystemExit("blocks: iverilog failed on the model: " + "; ".join(errors[:5] or [done.stderr.strip()]))
+    return vvp
+
+
+def run_vvp(vvp, log):
+    done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=ROOT)
+    Path(log).write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"^(FATAL|ERROR|VVP ERROR)", done.stdout + done.stderr, re.M):
+        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
+        raise SystemExit(f"blocks: the model run failed (exit {done.returncode}): {' | '.join(tail)}")
+    return done.stdout
+
+
+# Block runs
+def dac_weight(corner, voltages):
+    """Weight of the p cell in mean codes near code 128, from DC runs of the DAC and the bias.
+
+    The DAC's tail nets are held at their mean voltages from the oscillator run at that code.
+    """
+    instance, held = model_decks.dac_instance()
+    nets = instance.split()[1:-1]
+    codes = {f"fine{bit}_b": bit for bit in range(8)}
+    lines = [
+        "* Gayqo model fit, p cell weight of the fine DAC",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f"vdd vdd 0 {corner.vdd}",
+        f"ven en 0 {corner.vdd}",
+        "xbias en nbias vdd 0 bias",
+        *[f"vhold_{net} {net} 0 {voltages[net]:.5f}" for net in held],
+        ".param code=128 pcell=0",
+        *[f"vcode_{net} {net} 0 {{{corner.vdd}*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}"
+          for net, bit in codes.items() if net in nets],
+        f"vcode_p p_b 0 {{pcell*{corner.vdd}}}",
+        "vvss vss 0 0",
+        instance,
+        ".control",
+        "set num_threads=1",
+        "op", f"print i(vhold_{held[0]})",
+        f"alterparam code={128 + P_STEP_CODES}", "reset", "op", f"print i(vhold_{held[0]})",
+        "alterparam code=128", "alterparam pcell=1", "reset", "op", f"print i(vhold_{held[0]})",
+        ".endc",
+        ".end",
+    ]
+    folder = corner.folder / "dac"
+    folder.mkdir(parents=True, exist_ok=True)
+    run_deck(folder, "dac", "\n".join(lines) + "\n")
+    found = [float(value) for value in re.findall(r"^i\(vhold_\w+\)\s*=\s*(\S+)", (folder / "dac.log").read_text(), re.M)]
+    if len(found) != 3:
+        raise SystemExit(f"blocks: the DAC run printed {len(found)} currents, not 3")
+    step = (found[1] - found[0]) / P_STEP_CODES
+    if step == 0:
+        raise SystemExit("blocks: the DAC current does not move with the code")
+    return (found[2] - found[0]) / step
+
+
+def measure_blocks(corner):
+    """The nine oscillator runs, the cold start, the divider and the detector, PARALLEL at a time."""
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        oscillator = {pool.submit(model_decks.run_osc, corner, bank, code): (bank, code)
+                      for bank in model_decks.FIT_BANKS for code in model_decks.FIT_CODES}
+        cold = pool.submit(cold_start, corner)
+        divider = pool.submit(divider_run, corner)
+        detector = pool.submit(detector_run, corner)
+        for job in concurrent.futures.as_completed(oscillator):
+            run = job.result()
+            say(f"oscillator bank {run['bank']:2d} fine {run['fine']:3d}: {run['frequency'] / 1e9:.5f} GHz, "
+                f"I leads Q by {run['lead_deg']:.1f} deg, {run['cpu']:.0f} s")
+            if abs(run["lead_deg"] - 90) > 20:
+                raise SystemExit(f"blocks: bank {run['bank']} fine {run['fine']} settled in the other mode")
+            results[(run["bank"], run["fine"])] = run
+        bias, oscillator, final_period = cold.result()
+        startup = bias + oscillator
+        delay, chain = divider.result()
+        offset, band, clock_to_output = detector.result()
+    say(f"cold start: bias and tails settled {bias * 1e9:.1f} ns after en, fb stable {oscillator * 1e9:.1f} ns "
+        f"later ({final_period * 1e9:.3f} ns period), {startup * 1e9:.1f} ns in all")
+    say(f"divider: {delay * 1e12:.1f} ps from the tank crossing to fb, {chain * 1e12:.1f} ps of it in the TSPC chain")
+    say(f"detector: offset {offset * 1e12:.2f} ps (turning band {band * 1e12:.2f} ps), "
+        f"clock to output {clock_to_output * 1e12:.0f} ps")
+    return {"osc": results, "startup": startup, "divider": delay, "offset": offset, "clock_to_output": clock_to_output}
+
+
+def cold_start(corner):
+    """en to a stable fb, in one run where the tanks start by themselves, else in two.
+
+    The second run starts a seeded thermal-noise source on the settled bias, so the sum is a little
+    longer than one start would be.
+    """
+    folder = corner.folder / "cold_bias"
+    folder.mkdir(parents=True, exist_ok=True)
+    run_deck(folder, "bias", model_decks.cold_bias_deck(corner))
+    data = measure.read_wrdata(folder / "bias.txt", ["v(en)", "v(xpll.nbias)", "v(fb_clk)"])
+    try:
+        en = measure.crossings(data["time"], data["v(en)"], corner.vdd / 2, "rise")
+        if not len(en):
+            raise ValueError("en never rises")
+        bias = model_decks.settle_time(data["time"], data["v(xpll.nbias)"], en[0])
+    except ValueError as error:
+        raise SystemExit(f"blocks: cold start, bias: {error}") from None
+    try:
+        whole, period = model_decks.stable_fb(data["time"], data["v(fb_clk)"], corner.vdd, en[0])
+        say(f"cold start: the tanks started by themselves in the bias run, fb stable {whole * 1e9:.1f} ns after en")
+        return bias, whole - bias, period
+    except ValueError:
+        pass
+    state = initial_state({"folder": folder})
+    folder = corner.folder / "cold_osc"
+    folder.mkdir(parents=True, exist_ok=True)
+    run_deck(folder, "cold", model_decks.cold_osc_deck(corner, state))
+    data = measure.read_wrdata(folder / "cold.txt", ["v(fb_clk)"])
+    try:
+        oscillator, period = model_decks.stable_fb(data["time"], data["v(fb_clk)"], corner.vdd)
+    except ValueError as error:
+        raise SystemExit(f"blocks: cold start, oscillation: {error}") from None
+    return bias, oscillator, period
+
+
+def divider_run(corner):
+    """The divider at three input frequencies, which pins down the CML delay past one input period."""
+    residuals, chains = {}, []
+    names = ["v(clkp)", "v(clkn)", "v(div2)", "v(div4)", "v(rstn)", "v(fb)"]
+    for f_in in model_decks.DIVIDER_FREQUENCIES:
+        folder = corner.folder / f"divider_{f_in / 1e9:.1f}g"
+        folder.mkdir(parents=True, exist_ok=True)
+        run_deck(folder, "divider", model_decks.divider_deck(corner, f_in))
+        data = measure.read_wrdata(folder / "divider.txt", names)
+        try:
+            residuals[f_in], chain = model_decks.divider_delay(data["time"], *[data[name] for name in names],
+                                                              corner.vdd, f_in)
+        except ValueError as error:
+            raise SystemExit(f"blocks: divider at {f_in / 1e9:.1f} GHz: {error}") from None
+        chains.append(chain)
+    try:
+        cml, _ = model_decks.resolve_delay(residuals)
+    except ValueError as error:
+        raise SystemExit(f"blocks: divider: {error}") from None
+    return cml + chains[0], chains[0]
+
+
+def detector_run(corner):
+    """A coarse skew sweep, then a fine one around the turning point."""
+    centre = 0.0
+    for name, skews in (("coarse", model_decks.COARSE_SKEWS_S), ("fine", None)):
+        if skews is None:
+            skews = centre + np.linspace(-model_decks.FINE_SPAN_S, model_decks.FINE_SPAN_S, model_decks.FINE_SKEWS)
+        folder = corner.folder / f"detector_{name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        run_deck(folder, "detector", model_decks.detector_deck(corner, skews, name))
+        data = measure.read_wrdata(folder / "detector.txt", ["v(ck)", "v(fb)", "v(early)"])
+        try:
+            pins, decisions, delays = model_decks.detector_decisions(data["time"], data["v(ck)"], data["v(fb)"],
+                                                                    data["v(early)"], corner.vdd)
+            threshold, band = model_decks.detector_threshold(pins, decisions)
+        except ValueError as error:
+            raise SystemExit(f"blocks: detector ({name}): {error}") from None
+        # Move the source skews so that the fine sweep is centred on the pins' turning point
+        centre = float(np.median(skews - pins[:len(skews)])) + threshold if len(pins) == len(skews) else threshold
+    return threshold, band, float(np.max(delays))
+
+
+def parameters(corner, blocks):
+    runs = {key: run["frequency"] for key, run in blocks["osc"].items()}
+    table, residual = fit.band_table(runs)
+    say(f"band table: 1/f^2 linear in the bank code, worst residual {residual / 1e6:.2f} MHz")
+    scalars = {
+        "divide": 32,
+        "startup_s": blocks["startup"],
+        "divider_delay_s": blocks["divider"],
+        "detector_offset_s": blocks["offset"],
+        "detector_delay_s": max(blocks["clock_to_output"], abs(blocks["offset"]) + 20e-12),
+        "p_codes": blocks["p_codes"],
+        "osc_jitter_s": 0.0,
+        "detector_noise_s": 0.0,
+        "seed": 1,
+    }
+    return scalars, table
+
+
+def main():
+    corner = Corner()
+    started = time.time()
+    say(f"model bench, corner {corner.name}, {corner.vdd} V, {PARALLEL} ngspice runs at a time")
+    blocks = measure_blocks(corner)
+    middle = blocks["osc"][(8, 128)]
+    blocks["p_codes"] = dac_weight(corner, middle["voltages"])
+    say(f"p cell: {blocks['p_codes']:.3f} codes at code 128")
+    scalars, table = parameters(corner, blocks)
+
+    # Write the fitted parameters
+    path = corner.folder / "model.params"
+    run_folder = os.path.relpath(corner.folder, ROOT)
+    fit.write_params(path, [
+        f"Generated by benches/model.py (bench model, corner {corner.name}) in {run_folder}; do not edit.",
+        "make model-params copies it into tests/cases/ from the latest model run.",
+    ], scalars, table)
+    for name, value in scalars.items():
+        say(f"  {name} = {value:.6g}")
+    for bank in (0, 8, 15):
+        say(f"  band {bank}: " + ", ".join(f"{value / 1e9:.5f}" for value in table[bank]) + " GHz at codes 0, 128, 255")
+
+    # Run the loop model
+    say("loop model in Icarus: lock, jitter transfer, lock-code fractions, residual cases, search run-off")
+    vvp = build(corner.folder, "gayqo_model_tb", "model/gayqo_model_tb.sv", {"PARAMS": f'"{path}"'})
+    text = run_vvp(vvp, corner.folder / "model.log")
+    try:
+        figures, failures = fit.model_figures(text)
+    except ValueError as error:
+        raise SystemExit(f"blocks: {error}") from None
+    for line in text.splitlines():
+        if line.startswith(("model:", "ASSERT")):
+            say(line)
+    for name in fit.FIGURES:
+        if name not in figures:
+            say(f"{name} not measured")
+            continue
+        value = figures[name]
+        print(f"{name} = {int(value) if name in ('assert_failures', 'runoff_flagged') else round(value, 4)}")
+    print(f"model_cpu_s = {children_cpu():.1f}")
+    say(f"wall time {time.time() - started:.0f} s")
+
+
+# Loop model started running, for the loop bench
+def simulate(params, folder, bank, gear, integral, sigma, phase_error_s, cycles, local_gain=None, p_reset=0):
+    """Run the model with gayqo_ctrl started running and return its per-cycle record.
+
+    params: a parameter file (path), such as the model bench's fitted model.params.
+    folder: a folder of the caller's for the build and the log.
+    bank, gear: BANK_RESET and GEAR_RESET of gayqo_ctrl (gear 3 is tracking).
+    integral, sigma: INTEGRAL_RESET (codes, the fraction kept to 1/1024) and SIGMA_RESET (0..1023).
+    phase_error_s: fb's first rise after the first reference edge minus that edge, in seconds; positive
+        when fb lags, which makes the loop speed up.
+    cycles: reference cycles to record.
+    local_gain: None, or (lock_code, hz_per_code): within 3 codes of lock_code the fine law of this bank
+        is replaced by 3.2 GHz + hz_per_code (code - lock_code).
+    p_reset: P_RESET of gayqo_ctrl.
+
+    Returns a dict of numpy arrays with one entry a reference edge: phase_error_s (nearest fb rise minus
+    the edge), early (the detector's decision at that edge), fine and p (the codes driven through the
+    cycle after it), gear and integral (codes).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    source = fit.read_params(params)
+    extra = {}
+    if local_gain is not None:
+        lock_code, gain = local_gain
+        extra = {"local_bank": bank, "local_code": lock_code, "local_hz": model_decks.F_OUT,
+                 "local_gain_hz": gain, "local_span_codes": LOCAL_SPAN_CODES}
+    first_ref_s = 5e-9
+    path = folder / "step.params"
+    fit.write_params(path, [f"Copy of {params} for a started run"], source["scalars"], source["table"], extra)
+    with open(path, "a") as handle:
+        handle.write(f"preset_first_fb_s {first_ref_s + phase_error_s:.9e}\n")
+    overrides = {
+        "PARAMS": f'"{path}"', "CYCLES": int(cycles), "FIRST_REF_NS": first_ref_s * 1e9,
+        "BANK_RESET": int(bank), "GEAR_RESET": int(gear), "INTEGRAL_RESET": int(round(integral * 1024)),
+        "SIGMA_RESET": int(sigma), "P_RESET": int(p_reset),
+    }
+    if not 0 <= overrides["INTEGRAL_RESET"] < 256 * 1024 or not 0 <= overrides["SIGMA_RESET"] < 1024:
+        raise ValueError("integral or sigma out of range")
+    vvp = build(folder, "gayqo_step_tb", "model/gayqo_step_tb.sv", overrides)
+    text = run_vvp(vvp, folder / "step.log")
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("cycle ")]
+    if len(rows) != cycles:
+        raise SystemExit(f"blocks: the step model printed {len(rows)} cycles, not {cycles}")
+    values = np.array([[float(field) for field in row] for row in rows])
+    return {"phase_error_s": values[:, 1] * 1e-12, "early": values[:, 2].astype(int), "fine": values[:, 3].astype(int),
+            "p": values[:, 4].astype(int), "gear": values[:, 5].astype(int), "integral": values[:, 6] / 1024}

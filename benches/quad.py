@@ -1,0 +1,185 @@
+"""Gayqo quad bench: quadrature error at the converter outputs near 3.2 GHz."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import rawfile
+from decks import F_OUT, Corner, children_cpu, dac_outputs, initial_state, run_deck, say
+from tune import TuneError, run_band, tune
+
+WORKERS = 2
+# Shorter runs than tune's own, so that a mismatch sample stays near its CPU budget. A code found a
+# few MHz off still lies inside one band, where the quadrature error moves little.
+COLD_SETTLE_CAP_S = 6e-9
+WARM_SETTLE_CAP_S = 2e-9
+WINDOW_S = 2e-9
+PHASES = ("clk0", "clk90", "clk180", "clk270")
+PAIRS = tuple(zip(PHASES, PHASES[1:] + PHASES[:1]))
+
+
+# Measurements
+def _edges(name, edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name}: expected finite, strictly increasing edge times")
+    return edges
+
+
+def pair_phases(edges, start):
+    """Phase in degrees from each output to the next one (clk0 to clk90, ..., clk270 to clk0).
+
+    Each value is the mean over the rising edges of the first output after start of the delay to
+    the next rising edge of the second, over the first output's own mean period.
+    """
+    if not isinstance(edges, dict) or set(edges) != set(PHASES):
+        raise ValueError(f"edges: expected rising edges of {', '.join(PHASES)}")
+    edges = {phase: _edges(phase, values) for phase, values in edges.items()}
+    phases = {}
+    for first, second in PAIRS:
+        own = edges[first][edges[first] >= start]
+        if own.size < 3:
+            raise ValueError(f"{first}: {own.size} rising edges after {start:.4g} s, at least 3 needed")
+        period = float(np.mean(np.diff(own)))
+        later = np.searchsorted(edges[second], own, side="right")
+        usable = later < edges[second].size
+        if np.count_nonzero(usable) < 2:
+            raise ValueError(f"{second}: no rising edge follows those of {first}")
+        delays = edges[second][later[usable]] - own[usable]
+        phases[(first, second)] = float(np.mean(delays)) / period * 360.0
+    return phases
+
+
+def quad_error(phases):
+    """Worst deviation from 90 degrees over the four adjacent pairs."""
+    if not isinstance(phases, dict) or set(phases) != set(PAIRS):
+        raise ValueError("phases: expected the four adjacent pairs")
+    values = np.array([phases[pair] for pair in PAIRS], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0) or np.any(values >= 360):
+        raise ValueError(f"phases out of range: {values}")
+    return float(np.max(np.abs(values - 90.0)))
+
+
+def raw_columns(path, names):
+    """Time and the named vectors of every point of a real binary raw file."""
+    all_names, points, offset = rawfile.read_header(path)
+    missing = [name for name in names if name not in all_names]
+    if missing or all_names[0] != "time":
+        raise ValueError(f"{path}: lacks {', '.join(missing) or 'time as its first vector'}")
+    size = Path(path).stat().st_size
+    if points < 2 or size < offset + points * len(all_names) * 8:
+        raise ValueError(f"{path}: {size - offset} data bytes for {points} points of {len(all_names)} vectors")
+    data = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(points, len(all_names)))
+    columns = {"time": np.array(data[:, 0])}
+    for name in names:
+        columns[name] = np.array(data[:, all_names.index(name)])
+    if not all(np.all(np.isfinite(values)) for values in columns.values()):
+        raise ValueError(f"{path}: NaN or infinity in the data")
+    return columns
+
+
+def tail_deck(corner, fine, levels):
+    """The DAC and the bias alone at a fine code, each DAC output held at its voltage from the quad run."""
+    instance, outputs = dac_outputs()
+    lines = [
+        f"* Gayqo DAC tails at fine code {fine}",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f"vdd vdd 0 {corner.vdd}",
+        "vvss vss 0 0",
+        f"ven en 0 {corner.vdd}",
+        "xbias en nbias vdd vss bias",
+        # The beta multiplier has a dead operating point, so the solution starts from the running one
+        f".nodeset v(nbias)={levels['nbias']:.6f}",
+    ]
+    for net in instance.split()[1:-1]:
+        found = re.fullmatch(r"fine(\d)_b", net)
+        if found:
+            lines.append(f"v{net} {net} 0 {corner.vdd * (fine >> int(found[1]) & 1)}")
+        elif net == "p_b":
+            lines.append(f"v{net} {net} 0 0")
+        elif net.endswith("_b"):
+            raise SystemExit(f"blocks: no level for the DAC input {net}")
+    lines += [f"v{net} {net} 0 {levels[net]:.6f}" for net in outputs]
+    lines += [instance, ".control", "set num_threads=1", "op", "print " + " ".join(f"i(v{net})" for net in outputs),
+              ".endc", ".end", ""]
+    return "\n".join(lines), outputs
+
+
+def coupling_ratio(corner, fine, levels):
+    """m of the I tank, coupling tail over core tail current, or None where the DAC has no core tail output."""
+    if not {"csi", "ti"} <= set(dac_outputs()[1]):
+        return None
+    text, outputs = tail_deck(corner, fine, levels)
+    folder = corner.folder / "tails"
+    folder.mkdir(parents=True, exist_ok=True)
+    run_deck(folder, "tails", text)
+    log = (folder / "tails.log").read_text(errors="replace")
+    currents = {}
+    for net in outputs:
+        found = re.findall(rf"^i\(v{net}\)\s*=\s*(\S+)", log, re.M)
+        if len(found) != 1:
+            raise SystemExit(f"blocks: the tail run printed {len(found)} values of i(v{net})")
+        currents[net] = -float(found[0])
+    if currents["ti"] <= 1e-6:
+        raise SystemExit(f"blocks: the core tail carries {currents['ti'] * 1e3:.4f} mA")
+    return currents["csi"] / currents["ti"]
+
+
+def main():
+    corner = Corner()
+    say(f"corner {corner.name}: quadrature error at the codes nearest {F_OUT / 1e9} GHz")
+
+    # Find the codes
+    def runner(bank, fine, settle, state_run):
+        if state_run:
+            return run_band(corner, bank, fine, settle=min(settle, WARM_SETTLE_CAP_S), window=WINDOW_S,
+                            state=initial_state(state_run), name="tune")
+        return run_band(corner, bank, fine, settle=min(settle, COLD_SETTLE_CAP_S), window=WINDOW_S, name="tune")
+
+    try:
+        found = tune(corner, runner=runner, workers=WORKERS)
+    except TuneError as error:
+        raise SystemExit(f"blocks: tune failed: {error}") from None
+    candidates = [run for run in found["runs"] if run["bank"] == found["bank"] and run.get("state")]
+    if not candidates:
+        raise SystemExit("blocks: tune kept no state of a run at its bank")
+    run = min(candidates, key=lambda run: abs(run["frequency"] - F_OUT))
+    say(f"codes: bank {run['bank']} fine {run['fine']}, {run['frequency'] / 1e9:.5f} GHz "
+        f"(tune puts {F_OUT / 1e9} GHz at code {found['code']:.2f})")
+
+    # Read the converter outputs and the tail voltages
+    tails = ["nbias", *dac_outputs()[1]]
+    names = [f"v({phase})" for phase in PHASES] + [f"v(xpll.{net})" for net in tails]
+    try:
+        data = raw_columns(run["state"], names)
+    except ValueError as error:
+        raise SystemExit(f"blocks: {error}") from None
+    t = data["time"]
+    edges = {phase: measure.crossings(t, data[f"v({phase})"], corner.vdd / 2, "rise") for phase in PHASES}
+    phases = pair_phases(edges, t[0])
+    error = quad_error(phases)
+    cycles = min(len(values) for values in edges.values())
+    say(f"{cycles} cycles from {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns, step {np.median(np.diff(t)) * 1e12:.4f} ps")
+    for (first, second), value in phases.items():
+        say(f"{first} to {second}: {value:.3f} deg")
+
+    # Read m from the tail currents
+    levels = {net: float(np.mean(data[f"v(xpll.{net})"])) for net in tails}
+    ratio = coupling_ratio(corner, run["fine"], levels)
+    if ratio is None:
+        say("m is not read: the DAC has no core tail output")
+    else:
+        say(f"m = {ratio:.3f} from the DAC tails at the mean tail voltages of the run")
+
+    print(f"frequency_ghz = {run['frequency'] / 1e9:.5f}")
+    if ratio is not None:
+        print(f"m = {ratio:.4f}")
+    print(f"bank = {run['bank']}")
+    print(f"fine = {run['fine']}")
+    for (first, second), value in phases.items():
+        print(f"phase_{first}_{second}_deg = {value:.3f}")
+    print(f"quad_error_deg = {error:.3f}")
+    print(f"quad_cpu_s = {children_cpu():.1f}")

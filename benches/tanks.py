@@ -1,0 +1,88 @@
+"""Oscillator deck shared by the osc and mode benches."""
+
+import numpy as np
+
+import measure
+from decks import sampler_loads
+
+EDGE_S = 50e-12
+TANK_NODES = ["v(ip)", "v(in)", "v(qp)", "v(qn)"]
+
+
+def code_levels(bank, fine, p):
+    levels = {f"b{bit}": bank >> bit & 1 for bit in range(4)}
+    levels |= {f"d{bit}": fine >> bit & 1 for bit in range(8)}
+    return levels | {"p": p, "en": 1, "t3": 1, "t2": 0, "t1": 0, "t0": 0}
+
+
+def code_sources(corner, schedule):
+    """Code lines through 1 kohm, stepping with 50 ps edges at each (start_s, bank, fine, p) of the schedule."""
+    if not schedule or schedule[0][0] != 0:
+        raise ValueError("the code schedule must start at time 0")
+    names = list(code_levels(0, 0, 0))
+    lines = []
+    for name in names:
+        points = []
+        level = None
+        for start, bank, fine, p in schedule:
+            new = code_levels(bank, fine, p)[name] * corner.vdd
+            if level is None:
+                points.append((0.0, new))
+            elif new != level:
+                points += [(start, level), (start + EDGE_S, new)]
+            level = new
+        if len(points) == 1:
+            lines.append(f"vc_{name} cs_{name} 0 {points[0][1]}")
+        else:
+            pairs = " ".join(f"{time:.6e} {value}" for time, value in points)
+            lines.append(f"vc_{name} cs_{name} 0 pwl({pairs})")
+        lines.append(f"rc_{name} cs_{name} {name} 1k")
+    return lines
+
+
+def oscillator_deck(corner, title, schedule, step, stop, save_from, state_lines=(), dump=False, probes=()):
+    """Both tanks with coils, DAC, bias, both CML dividers and the four converters with sampler loads."""
+    lines = [
+        f"* {title}",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f"vdd vdd 0 {corner.vdd}",
+        *code_sources(corner, schedule),
+        "xbias en nbias vdd 0 bias",
+        "xcoili ip in vdd coil",
+        "xcoilq qp qn vdd coil",
+        "xcore ip in qp qn csi csq ti tq b0 b1 b2 b3 vdd 0 qvco_core",
+        "xdac csi csq ti tq d0 d1 d2 d3 d4 d5 d6 d7 p nbias vdd 0 fine_dac",
+        "xdivi ip in divip divin div2 nbias vdd 0 cml_div2",
+        "xdivq qp qn divqp divqn divq2 nbias vdd 0 cml_div2",
+        *[f"xclk{name} {a} {b} clk{name} t0 t1 t2 t3 nbias vdd 0 cml2cmos"
+          for name, a, b in (("0", "ip", "in"), ("90", "qp", "qn"), ("180", "in", "ip"), ("270", "qn", "qp"))],
+        sampler_loads().rstrip("\n"),
+        *[line for line in state_lines if line.startswith(".ic")],
+        *([] if state_lines else [f".ic v(ip)={corner.vdd + 0.3} v(in)={corner.vdd - 0.3}"]),
+        ".control",
+        "set num_threads=1",
+        *[line for line in state_lines if line.startswith("alter")],
+        f"tran {step:.6e} {stop:.6e} {save_from:.6e} {step:.6e}" + (" uic" if state_lines else ""),
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata tanks.txt " + " ".join(TANK_NODES),
+        *([f"wrdata probes.txt {' '.join(probes)}"] if probes else []),
+        *(["set filetype=binary", "write state.raw"] if dump else []),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read_tanks(folder):
+    return measure.read_wrdata(folder / "tanks.txt", TANK_NODES)
+
+
+def window(data, start, stop):
+    """The samples of data with start <= time < stop."""
+    keep = (data["time"] >= start) & (data["time"] < stop)
+    if np.count_nonzero(keep) < 10:
+        raise ValueError(f"no data between {start:.3e} and {stop:.3e} s")
+    return {name: values[keep] for name, values in data.items()}

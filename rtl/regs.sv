@@ -1,0 +1,137 @@
+// Register block on APB
+
+module regs #(
+    parameter logic [15:0] TRIM_RESET        = 16'h8888,
+    parameter logic        AUTO_RELOCK_RESET = 1'b1,
+    parameter logic [39:0] GEAR_DEFAULTS     = {4'd10, 6'd0, 4'd5, 6'd1, 4'd3, 6'd8, 4'd1, 6'd24},
+    parameter logic [11:0] FINE_GAIN_DEFAULT = 12'd653,
+    parameter logic [7:0]  SEARCH_DEFAULT    = 8'd102,
+    parameter logic [7:0]  WAIT_DEFAULT      = 8'd13,
+    parameter logic [7:0]  WINDOW_DEFAULT    = 8'd32,
+    parameter logic [7:0]  LOSS_RUN_DEFAULT  = 8'd128
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [3:0]  paddr,
+    input  logic [15:0] pwdata,
+    output logic [15:0] prdata,
+    output logic        pready,
+    input  logic        locked,
+    input  logic        cal_fail,
+    input  logic        tracking,
+    input  logic [1:0]  gear,
+    input  logic [2:0]  state,
+    input  logic [7:0]  fine,
+    input  logic [3:0]  bank,
+    input  logic [79:0] slots,
+    output logic        enable,
+    output logic        manual,
+    output logic        auto_relock,
+    output logic [7:0]  manual_fine,
+    output logic [3:0]  manual_bank,
+    output logic [39:0] gear_settings,
+    output logic [11:0] fine_gain,
+    output logic [7:0]  search_code,
+    output logic [10:0] startup_wait,
+    output logic [7:0]  lock_window,
+    output logic [7:0]  loss_run,
+    output logic [15:0] trims
+);
+
+    localparam logic [3:0] CTRL      = 4'h0;
+    localparam logic [3:0] STATUS    = 4'h1;
+    localparam logic [3:0] CODES     = 4'h2;
+    localparam logic [3:0] GEAR0     = 4'h3;
+    localparam logic [3:0] FINE_GAIN = 4'h7;
+    localparam logic [3:0] SEARCH    = 4'h8;
+    localparam logic [3:0] LOCK      = 4'h9;
+    localparam logic [3:0] TRIMS     = 4'ha;
+    localparam logic [3:0] COUNT0    = 4'hb;
+
+    logic [7:0] wait_units;
+    logic       write;
+
+    assign pready       = 1'b1;
+    assign write        = psel && penable && pwrite;
+    assign startup_wait = {wait_units, 3'd0};
+
+    // Write the fields
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            enable        <= 1'b1;
+            manual        <= 1'b0;
+            auto_relock   <= AUTO_RELOCK_RESET;
+            manual_fine   <= '0;
+            manual_bank   <= '0;
+            gear_settings <= GEAR_DEFAULTS;
+            fine_gain     <= FINE_GAIN_DEFAULT;
+            search_code   <= SEARCH_DEFAULT;
+            wait_units    <= WAIT_DEFAULT;
+            lock_window   <= WINDOW_DEFAULT;
+            loss_run      <= LOSS_RUN_DEFAULT;
+            trims         <= TRIM_RESET;
+        end else if (write)
+            case (paddr)
+                CTRL: begin
+                    enable      <= pwdata[0];
+                    manual      <= pwdata[1];
+                    auto_relock <= pwdata[2];
+
+                    // Start manual mode from the live codes, so the oscillator does not jump
+                    if (pwdata[1] && !manual) begin
+                        manual_fine <= fine;
+                        manual_bank <= bank;
+                    end
+                end
+                CODES:
+                    if (manual) begin
+                        manual_fine <= pwdata[7:0];
+                        manual_bank <= pwdata[11:8];
+                    end
+                4'h3, 4'h4, 4'h5, 4'h6:
+                    gear_settings[10 * (paddr - GEAR0) +: 10] <= pwdata[9:0];
+                FINE_GAIN:
+                    fine_gain <= pwdata[11:0];
+                SEARCH: begin
+                    search_code <= pwdata[7:0];
+                    wait_units  <= pwdata[15:8];
+                end
+                LOCK: begin
+                    lock_window <= pwdata[7:0];
+                    loss_run    <= pwdata[15:8];
+                end
+                TRIMS:
+                    trims <= pwdata;
+                default: ;
+            endcase
+
+    // Read the fields
+    // The read data is registered at the end of the setup phase, so the access phase reads a flop.
+    logic [15:0] read_value;
+
+    always_comb
+        case (paddr)
+            CTRL:      read_value = {13'd0, auto_relock, manual, enable};
+            STATUS:    read_value = {8'd0, state, gear, tracking, cal_fail, locked};
+            CODES:     read_value = {4'd0, bank, fine};
+            4'h3, 4'h4, 4'h5, 4'h6:
+                       read_value = {6'd0, gear_settings[10 * (paddr - GEAR0) +: 10]};
+            FINE_GAIN: read_value = {4'd0, fine_gain};
+            SEARCH:    read_value = {wait_units, search_code};
+            LOCK:      read_value = {loss_run, lock_window};
+            TRIMS:     read_value = trims;
+            default:   read_value = slots[16 * (paddr - COUNT0) +: 16];
+        endcase
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            prdata <= '0;
+        else if (psel && !penable)
+            prdata <= read_value;
+        else if (!psel)
+            prdata <= '0;
+
+endmodule

@@ -1,0 +1,129 @@
+"""Quad bench measurements."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import quad  # noqa: E402
+
+PERIOD = 1 / 3.2e9
+
+
+def clocks(offsets_deg, cycles=12, jitter=0.0):
+    """Rising edges of the four outputs, each delayed by its offset in degrees."""
+    rng = np.random.default_rng(3)
+    base = np.arange(cycles) * PERIOD + 0.2e-9
+    return {phase: base + offset / 360 * PERIOD + jitter * rng.standard_normal(cycles)
+            for phase, offset in zip(quad.PHASES, offsets_deg)}
+
+
+# pair_phases
+
+def test_ideal_quadrature_gives_90_everywhere():
+    phases = quad.pair_phases(clocks([0, 90, 180, 270]), 0)
+    for value in phases.values():
+        assert value == pytest.approx(90.0, abs=1e-6)
+    assert quad.quad_error(phases) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_known_error_lands_on_its_pairs():
+    phases = quad.pair_phases(clocks([0, 93, 180, 268]), 0)
+    assert phases[("clk0", "clk90")] == pytest.approx(93.0, abs=1e-6)
+    assert phases[("clk90", "clk180")] == pytest.approx(87.0, abs=1e-6)
+    assert phases[("clk180", "clk270")] == pytest.approx(88.0, abs=1e-6)
+    assert phases[("clk270", "clk0")] == pytest.approx(92.0, abs=1e-6)
+    assert quad.quad_error(phases) == pytest.approx(3.0, abs=1e-6)
+
+
+def test_phases_add_up_to_a_cycle():
+    phases = quad.pair_phases(clocks([0, 95.5, 181, 266], jitter=0.2e-12), 0)
+    assert sum(phases.values()) == pytest.approx(360.0, abs=0.2)
+
+
+def test_other_mode_shows_as_a_large_error():
+    # Q leading I puts clk90 a quarter cycle before clk0
+    phases = quad.pair_phases(clocks([0, 270, 180, 90]), 0)
+    assert phases[("clk0", "clk90")] == pytest.approx(270.0, abs=1e-6)
+    assert quad.quad_error(phases) == pytest.approx(180.0, abs=1e-6)
+
+
+def test_swapped_outputs_are_caught():
+    phases = quad.pair_phases(clocks([0, 180, 90, 270]), 0)
+    assert phases[("clk0", "clk90")] == pytest.approx(180.0, abs=1e-6)
+    assert quad.quad_error(phases) == pytest.approx(180.0, abs=1e-6)
+
+
+def test_edges_before_start_are_left_out():
+    edges = clocks([0, 90, 180, 270])
+    # A stray early edge of clk90 must not count once start is past it
+    edges["clk90"] = np.sort(np.append(edges["clk90"], 0.05e-9))
+    phases = quad.pair_phases(edges, 0.15e-9)
+    assert quad.quad_error(phases) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_missing_or_garbled_edges_raise():
+    edges = clocks([0, 90, 180, 270])
+    with pytest.raises(ValueError):
+        quad.pair_phases({phase: edges[phase] for phase in quad.PHASES[:3]}, 0)
+    with pytest.raises(ValueError):
+        quad.pair_phases(edges | {"clk90": edges["clk90"][::-1]}, 0)
+    with pytest.raises(ValueError):
+        quad.pair_phases(edges | {"clk180": np.array([])}, 0)
+    with pytest.raises(ValueError):
+        quad.pair_phases(edges, 10e-9)
+
+
+# quad_error
+
+def test_quad_error_takes_the_worst_in_either_order():
+    phases = {pair: 90.0 for pair in quad.PAIRS}
+    phases[quad.PAIRS[0]] = 91.0
+    phases[quad.PAIRS[3]] = 87.5
+    assert quad.quad_error(phases) == pytest.approx(2.5)
+    phases[quad.PAIRS[0]], phases[quad.PAIRS[3]] = 87.5, 91.0
+    assert quad.quad_error(phases) == pytest.approx(2.5)
+
+
+def test_quad_error_refuses_garbled_input():
+    good = {pair: 90.0 for pair in quad.PAIRS}
+    with pytest.raises(ValueError):
+        quad.quad_error({pair: 90.0 for pair in quad.PAIRS[:3]})
+    with pytest.raises(ValueError):
+        quad.quad_error(good | {quad.PAIRS[1]: float("nan")})
+    with pytest.raises(ValueError):
+        quad.quad_error(good | {quad.PAIRS[2]: -5.0})
+
+
+# raw_columns
+
+def write_raw(path, names, rows, points=None):
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    header.append("Binary:")
+    path.write_bytes(("\n".join(header) + "\n").encode() + np.asarray(rows, "<f8").tobytes())
+    return path
+
+
+def test_raw_columns_reads_every_point_of_the_named_vectors(tmp_path):
+    rows = [[0.0, 1.0, 2.0, 3.0], [1e-12, 1.1, 2.1, 3.1], [2e-12, 1.2, 2.2, 3.2]]
+    path = write_raw(tmp_path / "a.raw", ["time", "v(clk0)", "v(x)", "v(clk90)"], rows)
+    columns = quad.raw_columns(path, ["v(clk90)", "v(clk0)"])
+    assert columns["time"].tolist() == [0.0, 1e-12, 2e-12]
+    assert columns["v(clk90)"].tolist() == [3.0, 3.1, 3.2]
+    assert columns["v(clk0)"].tolist() == [1.0, 1.1, 1.2]
+
+
+def test_raw_columns_refuses_missing_vectors_and_short_files(tmp_path):
+    rows = [[0.0, 1.0], [1e-12, 1.1]]
+    path = write_raw(tmp_path / "b.raw", ["time", "v(clk0)"], rows)
+    with pytest.raises(ValueError):
+        quad.raw_columns(path, ["v(clk90)"])
+    short = write_raw(tmp_path / "c.raw", ["time", "v(clk0)"], rows, points=5)
+    with pytest.raises(ValueError):
+        quad.raw_columns(short, ["v(clk0)"])
+    with pytest.raises(ValueError):
+        quad.raw_columns(tmp_path / "none.raw", ["v(clk0)"])

@@ -1,101 +1,174 @@
 # Loop logic
 
-The loop logic is clocked by the buffered reference (ref_clk, 100 MHz). Its core is bb_filter, a proportional-integral filter on the sign of the bang-bang detector, which sets the 8-bit fine code of the DAC and the proportional cell p. gayqo_ctrl is the top level. In this first version it contains the reset synchroniser, the filter and a timer that requests the gear shifts. The sequencer, band search, frequency counter, lock detection and register block will be added in their own modules later.
+The loop logic runs on the buffered reference (ref_clk, 100 MHz). Only the counter of the divided clock runs on fb_clk. The top level, gayqo_ctrl, holds one module a file:
+
+| Module | Function |
+|---|---|
+| startup_seq | reset, bias enable and start-up wait, search, preset, divider restart, loop, failure, manual mode, relock |
+| freq_counter | counts fb_clk over 256 reference cycles, passed to the reference in Gray code |
+| band_search | 4-bit binary search of the bank, with the count of every tried bank kept, and the fine preset |
+| bb_filter | proportional-integral filter on the detector sign, four gears, first-order sigma-delta on the fraction |
+| lock_detect | lock in the tracking gear, loss of lock from a long sign run or a railed integral |
+| regs | register block on an APB port |
+
+## Start-up
+
+Out of reset with the product defaults, the logic starts by itself, because the enable bit resets high. The sequencer steps through the states below. Its state is readable in the status register.
+
+| State | Code | en | div_rst_n | What happens |
+|---|---|---|---|---|
+| IDLE | 0 | low | low | enable bit low |
+| WAIT | 1 | high | high | the bias and every tail are on, and the sequencer waits the start-up time |
+| SEARCH | 2 | high | high | the bank search counts fb |
+| PRESET | 3 | high | low | the chosen bank and fine preset are loaded into the filter |
+| RESTART | 4 | high | low | the divider is held in reset for 8 cycles while the codes settle |
+| RUN | 5 | high | high | the filter runs through its gears, and lock is detected |
+| FAIL | 6 | high | high | cal_fail is high until the enable bit is cleared |
+| MANUAL | 7 | high | high | the codes come from the CODES register and the filter holds |
+
+The start-up wait must be twice the enable-to-stable-fb time that a cold start measures at the slowest corner. Its default is 104 cycles (1.04 µs), twice the 0.5 µs start-up time of the ss model parameters, and you can change it in the SEARCH register. div_rst_n is released on a rising reference edge at the end of RESTART, on the same edge on which the filter starts, so acquisition begins with the phase error that the divider latency leaves (about 1 ns).
+
+When lock is lost in RUN and the auto relock bit is set, the sequencer goes straight back to SEARCH. en stays high, so no start-up wait is needed. Clearing the enable bit returns the logic to IDLE from any state.
+
+In manual mode the filter holds, and the fine and bank codes come from the CODES register. Setting the manual bit copies the present codes into that register, so the oscillator does not jump. When you clear the manual bit, the sequencer closes the loop from the written codes through PRESET and RESTART, without a search. The logic bench uses this to start acquisition from a chosen residual.
+
+## Band search
+
+The search holds the fine code at the search code, which should be the frequency midpoint of the fine law (code 102 in the model estimates at tt). Each trial lets the tank settle for 8 cycles and counts fb over 256 reference cycles. One count is 12.5 MHz of oscillator frequency, and the count at lock is 256. A higher bank code adds capacitance and lowers the frequency, so a count of 256 or more keeps the trial bit set.
+
+Four trials (bank 8, then 4 or 12, and so on) give a boundary between two adjacent banks. The search keeps the bank and count of every trial and ends on the counted bank whose count is nearest 256. A fifth count is taken only when the chosen bank's neighbour on the other side of 256 was never counted. With this order of trials that happens at the bottom of the bank range (bank 0 after four slow trials).
+
+The fine preset comes from the chosen bank's own count:
+
+preset = search code − (count − 256) × fine gain
+
+with the fine gain in codes a count. The preset keeps 4 fractional bits and loads the integral with them. When the preset lands within Kp of gear 0 (24 codes) of either end of the code range, the counted neighbour on that side is taken instead (one bank up for a preset near code 0, one bank down for a preset near 255). If that neighbour was not counted or lands no better, the chosen bank is kept as long as its preset lies inside 0 to 255.
+
+cal_fail is asserted when:
+
+- the preset of the last bank at either end of the range lies outside 0 to 255, which means the search ran off that end, or
+- the first count (bank 8) lies outside 192 to 320 twice. The first time, the sequencer waits the start-up time again and retries the search.
 
 ## Filter
 
-The detector samples fb at the rising edge of ref_clk, and its output (early) is high when fb is ahead, which means the oscillator is fast. Because the sense amplifier becomes slow near lock, early is retimed in one flop on the falling edge of ref_clk. The sign taken by the detector at rising edge k is therefore captured half a cycle later and sets the codes at rising edge k+1. You must constrain the input delay of early from the detector's clock-to-output so that it arrives before the falling edge.
+The detector samples fb at the rising edge of ref_clk, and early is high when fb is ahead (the oscillator is fast). The integral is an unsigned 18-bit number with 8 integer and 10 fractional bits, saturating at 0 and at 255 + 1023/1024. A first-order sigma-delta carries the fraction into the 8-bit code, so the mean code equals the integral. Each cycle the integral decreases by Ki when early is high and increases by Ki otherwise, and
 
-The integral is an unsigned 18-bit number with 8 integer bits and 10 fractional bits. It saturates at 0 and at 255 + 1023/1024. When early is high the integral decreases by Ki, otherwise it increases by Ki. A first-order sigma-delta modulator adds the fraction to a 10-bit accumulator every cycle, and its carry adds one to the integer part, so the mean of the code equals the integral. The code is then
+fine = sat(integer part + carry − Kp) when early is high, sat(integer part + carry + Kp) otherwise.
 
-fine = sat(integer part + carry − Kp) when early is high, and sat(integer part + carry + Kp) otherwise,
+### Timing of the sign
 
-where sat limits the result to 0 to 255. The code is computed from the integral before this edge's update.
-
-In the tracking gear Kp is 0 and p is driven with the inverted sign instead. p steers one DAC cell of about 0.2 LSB and raises the frequency when it is high. In every other gear p is held low.
+early is retimed on the falling edge of ref_clk, because the sense amplifier resolves late near lock. The sign taken at rising edge k therefore sets the codes at edge k+1. Every next-state value (code, integral, gear, p, dwell and run counters) is computed twice during the full cycle, once for each sign, from the state of the last rising edge. The retimed sign only selects one set at the next rising edge, so the half-cycle path from the falling-edge flop is a 2-to-1 multiplexer. You must constrain the input delay of early from the rising edge (the detector's clock-to-output) so that it arrives before the falling edge.
 
 ### Gears
 
-| Gear | Kp (codes) | Ki (codes) | Ki (fraction units) | p |
-|---|---|---|---|---|
-| 0, acquisition | 24 | 1/2 | 512 | low |
-| 1 | 6 | 1/16 | 64 | low |
-| 2 | 2 | 1/128 | 8 | low |
-| 3, tracking | 0 | 1/1024 | 1 | not early |
+The gears are numbered 0 to 3, and the status register and the filter's gear output use these numbers.
 
-The filter goes down one gear when the shift request is high, at least DWELL_CYCLES cycles have passed in the present gear, and the retimed sign has just changed. The integral is not updated on the shift edge, and the code on that edge already uses the new gear. Because the sign has just changed, the code steps once toward the mean frequency. The gear never goes up except by reset. The output tracking is high in gear 3.
+| Gear | Kp (codes) | Ki (codes) | Ki (fraction units) | Ki exponent | p | Time constant Kp/Ki (cycles) | Minimum dwell, 3 Kp/Ki (cycles) | Balanced window when abs(sum) × Kp is at most |
+|---|---|---|---|---|---|---|---|---|
+| 0, acquisition | 24 | 1/2 | 512 | 1 | low | 48 | 144 | 64 |
+| 1 | 8 | 1/8 | 128 | 3 | low | 64 | 192 | 8 |
+| 2 | 1 | 1/32 | 32 | 5 | inverted sign | 32 | 96 | 2 |
+| 3, tracking | 0 | 1/1024 | 1 | 10 | inverted sign | | | |
 
-The tracking gear can only correct a frequency error of about 0.2 code quickly, through p. An integral error larger than that at entry makes the phase run away until Ki = 1/1024 catches up. The intermediate gears bring the integral within reach. The steps were chosen with a cycle-by-cycle model of this filter (β = 1.25 ps per code and cycle, one cycle of loop delay, preset 128.0, lock codes 127.0 to 129.0 in steps of 0.1, initial phase errors of −1000, −300, 0, 300 and 1000 ps, shift request after 192 cycles, dwell of 128 cycles). The results over every case are below.
+p drives one DAC cell of about 0.2 LSB that raises the frequency when high. It follows the inverted sign in gears 2 and 3 and is held low in gears 0 and 1. In gear 3 it is the whole proportional path. Because p is high half the time in lock, the integral settles about 0.1 code below the code that puts the oscillator exactly on frequency.
 
-| Gear sequence | Worst integral error at entry to tracking (code) | Worst phase error in tracking (ps) |
-|---|---|---|
-| 0, then tracking | 0.80 | 437 |
-| 0, (6, 1/16), tracking | 0.20 | 32 |
-| 0, (2, 1/128), tracking | 0.44 | 127 |
-| 0, (8, 1/32), (2, 1/256), tracking | 0.37 | 91 |
-| 0, (6, 1/16), (2, 1/128), tracking (chosen) | 0.12 | 12 |
+A gear hands over to the next when either of the following holds, and then only on a sign change:
 
-With the chosen sequence the loop is in tracking by cycle 451 in the worst case, and the settled pattern is 2.5 ps peak to peak (2β). A dwell of 64 cycles left 0.26 code at entry and 48 ps of phase error, which is why 128 was chosen. Note that this is slower than the 1.5 µs acquisition line of the lock-time budget. The lock detector can shorten it later by requesting the shifts as soon as the sign pattern allows.
+- it has dwelt three of its time constants, counting only cycles in which the sign has changed within the last 31 cycles (in gear 0 also only after the phase has crossed zero twice), or
+- two 64-cycle windows in a row were balanced. A window's sum counts +1 for each early and −1 for each late. The limit in the last column is 8 times the next gear's Kp, and 2 for the p cell of tracking, which keeps the error within the next gear's reach.
+
+The hand-over condition is registered, so a shift comes at the first sign change at least one cycle after the condition is met. This keeps the dwell compare off the path from the gear through Kp to the code. The integral is not changed at a shift, and the code on the shift edge already uses the new gear's Kp. The gear never goes up except by a new preset or reset.
+
+The gains were chosen with a cycle-by-cycle model of this filter, swept over a phase step β of 0.5, 0.8, 1.1 and 1.6 ps a code, residuals of ±20, ±30 and ±40 codes (one count is 25 to 40 codes), initial phase errors of −1000 to 1000 ps and lock fractions of 0, 0.25, 0.5 and 0.75. The chosen set entered tracking within 594 cycles in every case, with the integral at most 0.088 code from its tracking value and at most 4.8 ps of phase error after the entry. Raising only the intermediate Ki of the first plan (Kp 6 and 2) left up to 0.26 code at the entry, and the first plan's Ki of 1/16 and 1/128 took 700 to 900 cycles. Counting the dwell only while the sign keeps changing was added after the model showed a premature shift at β = 0.3 ps with a 1 ns initial phase error.
+
+The gains are registers, so you can set other gears without a new build.
+
+## Lock detection
+
+Lock is declared only in the tracking gear, when two lock windows in a row (32 cycles each by default) are balanced, which means that one sign outnumbers the other by at most a quarter of the window. A single window can be balanced by a slow phase swing passing through zero, which is why two are needed.
+
+Loss of lock is a run of one sign of at least the loss run (128 cycles by default), or the integral at either saturation limit. It is blanked for 256 cycles after every gear shift, after every loss and after each preset.
 
 ## Ports
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | ref_clk | in | 1 | buffered reference clock |
-| fb_clk | in | 1 | divided clock, not used yet (it will clock the frequency counter) |
-| rst_n | in | 1 | asynchronous reset, active low. Its release is synchronised to ref_clk by two flops |
+| fb_clk | in | 1 | divided clock, counted by the band search |
+| rst_n | in | 1 | asynchronous reset, active low, released on ref_clk through two flops |
 | early | in | 1 | detector sign, high when fb is ahead |
-| en | out | 1 | bias enable. Set high on the first edge after the reset release |
-| div_rst_n | out | 1 | divider reset, active low. Released on the first edge after the reset release |
-| bank | out | 4 | band code, held at BANK_RESET |
+| psel, penable, pwrite | in | 1 each | APB control |
+| paddr | in | 4 | APB word address |
+| pwdata | in | 16 | APB write data |
+| prdata | out | 16 | APB read data, registered at the end of the setup phase, zero while psel is low |
+| pready | out | 1 | always high (no wait states) |
+| en | out | 1 | bias and tail enable |
+| div_rst_n | out | 1 | divider reset, active low |
+| bank | out | 4 | band code |
 | fine | out | 8 | fine code of the DAC |
-| p | out | 1 | proportional cell of the tracking gear |
-| trim0 to trim3 | out | 4 each | duty trims, held at TRIM_RESET |
-| locked | out | 1 | tied low until lock detection exists |
-| cal_fail | out | 1 | tied low until the band search exists |
-| tracking | out | 1 | high when the filter is in the tracking gear |
+| p | out | 1 | proportional cell of gears 2 and 3 |
+| trim0 to trim3 | out | 4 each | duty trims |
+| locked | out | 1 | lock status |
+| cal_fail | out | 1 | calibration failure |
+| tracking | out | 1 | high when the filter runs in gear 3 |
 
-The register port (psel, penable, pwrite, paddr, pwdata, prdata, pready) is not present yet. locked and cal_fail are tied low because nothing in this version can detect lock or a failed search, and a constant low is the safe reading for a system that waits for them.
+## Registers
 
-bb_filter has the ports ref_clk, rst_n, early, shift_request, fine, p, gear (2 bits), tracking and integral (18 bits). gear and integral are for observation and for the register block.
+Every register is 16 bits wide. A write takes effect at the end of the APB access phase, and a read returns the value at the end of the setup phase. The reset values are those of a build with the product defaults.
+
+| Address | Name | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | 0 | enable | read, write | 1 |
+| | | 1 | manual | read, write | 0 |
+| | | 2 | auto relock | read, write | 1 (0 with START_RUNNING) |
+| 0x1 | STATUS | 0 | locked | read | |
+| | | 1 | cal_fail | read | |
+| | | 2 | tracking | read | |
+| | | 4:3 | gear | read | |
+| | | 7:5 | sequencer state | read | |
+| 0x2 | CODES | 7:0 | fine code | read, write in manual mode | |
+| | | 11:8 | bank code | read, write in manual mode | |
+| 0x3 to 0x6 | GEAR0 to GEAR3 | 5:0 | Kp in codes (unused in gear 3) | read, write | 24, 8, 1, 0 |
+| | | 9:6 | Ki exponent k, Ki = 2^−k codes (at most 10) | read, write | 1, 3, 5, 10 |
+| 0x7 | FINE_GAIN | 11:0 | fine gain in codes a count, 4 fractional bits | read, write | 653 (40.8) |
+| 0x8 | SEARCH | 7:0 | search code | read, write | 102 |
+| | | 15:8 | start-up wait in units of 8 cycles | read, write | 13 |
+| 0x9 | LOCK | 7:0 | lock window in cycles | read, write | 32 |
+| | | 15:8 | loss run in cycles | read, write | 128 |
+| 0xA | TRIMS | 15:0 | trim3, trim2, trim1, trim0, 4 bits each | read, write | TRIM_RESET |
+| 0xB to 0xF | COUNT0 to COUNT4 | 9:0 | count of the trial | read | 0 |
+| | | 13:10 | bank of the trial | read | 0 |
+| | | 15 | trial taken | read | 0 |
+
+CODES reads the live codes in every state. A write to CODES outside manual mode is ignored. The defaults of FINE_GAIN and SEARCH come from the model estimates at tt (40.8 codes a count at the midpoint code 102 of bank 11). The count registers hold the trials of the last search in the order in which they were taken.
 
 ## Parameters
 
-The reset values are parameters, so that the loop bench can build the logic already in the tracking gear at its preset codes while the product keeps its defaults.
+The reset values are parameters, so that the loop bench can build the logic already running at its preset codes while the product keeps its defaults.
 
 | Parameter | Width | Default | Meaning |
 |---|---|---|---|
-| BANK_RESET | 4 | 8 | band code |
+| BANK_RESET | 4 | 8 | bank code of the loop until the first preset |
 | EN_RESET | 1 | 0 | en during reset |
 | DIV_RST_N_RESET | 1 | 0 | div_rst_n during reset |
-| TRIM_RESET | 16 | 16'h8888 | trims packed as {trim3, trim2, trim1, trim0}. Code 8 is the centre |
+| TRIM_RESET | 16 | 16'h8888 | trims packed as {trim3, trim2, trim1, trim0}, code 8 is the centre |
 | INTEGRAL_RESET | 18 | 131072 (128.0) | integral, 8 integer and 10 fractional bits |
 | SIGMA_RESET | 10 | 0 | sigma-delta accumulator |
 | GEAR_RESET | 2 | 0 | gear (3 is tracking) |
-| FINE_RESET | 8 | integer part of INTEGRAL_RESET | fine code during reset |
-| P_RESET | 1 | 0 | p during reset |
+| FINE_RESET | 8 | integer part of INTEGRAL_RESET | fine code of the filter during reset |
+| P_RESET | 1 | 0 | p of the filter during reset |
 | EARLY_RESET | 1 | 0 | retimed sign and its previous value during reset |
-| DWELL_CYCLES | int | 128 | minimum cycles in each gear before a shift |
-| SHIFT_AFTER_CYCLES | int | 192 | cycles after the reset release before the shift request is asserted (gayqo_ctrl only) |
+| START_RUNNING | 1 | 0 | leave reset already in RUN |
+| SHIFT_AFTER_CYCLES | int | 0 | cycles after the reset release before any gear shift |
 
-The shift request is a timer for now, asserted SHIFT_AFTER_CYCLES cycles after the reset release and held. The sequencer and the lock detector will drive it later.
-
-## Rules for the parts to come
-
-The modules below are not built yet, and signoff/pending lists them. Each must keep the rule given here.
-
-| Module | Rule |
-|---|---|
-| band_search | Keep the count of every bank it tries. The fine preset must come from the count of the bank that the search ends on, not from the last count taken, because the last count can belong to a neighbouring bank that was tried and rejected. A logic case must end on a bank that was not counted last. |
-| lock_detect | Assert locked, and end the lock-time measurement, only once the filter is in the tracking gear and the phase has settled there. A lock window in the acquisition gear cannot see an integral error of one code. Loss-of-lock detection is blanked for 256 cycles after each shift. |
-| startup_seq | Assert en first, wait twice the measured enable-to-stable-fb time, then search. Retry an implausible first count once, then flag cal_fail. |
+With START_RUNNING = 1 the sequencer leaves reset in RUN, so the filter runs in gear GEAR_RESET at the reset codes from the first edge after the reset release, with no search and no divider restart. Set EN_RESET and DIV_RST_N_RESET to 1 as well, so that en and div_rst_n are high from the start. Auto relock resets low in such a build, so that a loss of lock in a transistor run cannot start a search. A filter started in gear 1 cannot shift for at least 64 cycles. You can hold it longer with SHIFT_AFTER_CYCLES.
 
 ## Running the logic in ngspice
 
-The loop bench runs the real RTL inside ngspice through the d_cosim code model and Icarus Verilog. benches/gayqo_cosim.sv wraps gayqo_ctrl with one input vector and one output vector and passes every parameter through. Build it with
+The loop bench runs the real RTL inside ngspice through the d_cosim code model and Icarus Verilog. benches/gayqo_cosim.sv wraps gayqo_ctrl with one input vector and one output vector, holds the APB port idle, and passes every parameter through. Build it with
 
 ```
-python3 benches/logic_build.py build/loop.vvp GEAR_RESET=3 INTEGRAL_RESET=102656
+python3 benches/logic_build.py build/loop.vvp START_RUNNING=1 EN_RESET=1 DIV_RST_N_RESET=1 GEAR_RESET=3 INTEGRAL_RESET=102656
 ```
 
 The script compiles the wrapper and rtl/*.sv with `iverilog -g2012 -s gayqo_cosim` and one `-P` option for each override, prints each step, and exits non-zero on any compiler error or unknown parameter. You can also import it and call `build(output, overrides)`. Keep the output path in lower case, because ngspice lowers the case of the sim_args strings and would not find the file otherwise.
@@ -124,64 +197,71 @@ acosim [d_fb d_early d_rst d_ref] [d_tracking d_trim3_3 ... d_fine0 d_p] gayqo_l
 
 The bridges and d_cosim default to 1 ns delays, which would move the codes by a tenth of a cycle, so every delay is set to a few picoseconds. Note that adc_bridge can add up to one time step of jitter to ref_clk. The wrapper has a timescale of 1 ns / 1 ps, and the shim finds the only top-level module in the .vvp file, so nothing else may be compiled into it. libvvp is found in /usr/local/lib/ngspice without a lib_args entry.
 
-tests/cases/cosim_smoke.sp builds its own .vvp with the filter in the tracking gear at an integral of 100.25 and runs 11 reference cycles. Run it from the repository root:
-
-```
-ngspice -b tests/cases/cosim_smoke.sp
-```
-
-It compares p and fine after every edge with a model of the filter in the control script, checks bank, trims, en, div_rst_n and tracking, prints the table below and exits with status 1 on any mismatch. The two-flop synchroniser delays the first update to the third edge. p follows the inverted sign one cycle later, and fine reads 101 on every fourth cycle, as the sigma-delta gives for a fraction of 0.25.
-
-| Cycle | early | p | fine |
-|---|---|---|---|
-| 1 | 1 | 0 | 100 |
-| 2 | 0 | 0 | 100 |
-| 3 | 0 | 1 | 100 |
-| 4 | 1 | 1 | 100 |
-| 5 | 1 | 0 | 101 |
-| 6 | 0 | 0 | 100 |
-| 7 | 0 | 1 | 100 |
-| 8 | 1 | 1 | 100 |
-| 9 | 1 | 0 | 101 |
-| 10 | 0 | 0 | 100 |
-
-The run takes about 1.3 s of CPU including the build.
+tests/cases/cosim_smoke.sp (`make cosim`) builds its own .vvp started in the tracking gear at an integral of 100.25 and runs 11 reference cycles. It compares p and fine after every edge with a model of the filter in the control script, checks bank, trims, en, div_rst_n and tracking, and exits with status 1 on any mismatch. The two-flop synchroniser delays the first update to the third edge. p follows the inverted sign one cycle later, and fine reads 101 on every fourth cycle, as the sigma-delta gives for a fraction of 0.25.
 
 ## Tests
 
-tests/bb_filter_tb.sv is a self-checking Icarus testbench. Run it with
+### Filter testbench
 
-```
-mkdir -p build
-iverilog -g2012 -o build/bb_filter_tb.vvp tests/bb_filter_tb.sv rtl/*.sv
-vvp -n build/bb_filter_tb.vvp
-```
-
-It prints each case as it starts and ends with a line of the form "N passed, M failed".
+tests/bb_filter_tb.sv is a self-checking Icarus testbench of bb_filter alone, run first by `make logic`. It ends with a line of the form "N passed, M failed" and stops with a fatal error on any failed check.
 
 | Case | Checks |
 |---|---|
-| reset values | integral 128.0, fine 128, p low, gear 0 at the product defaults |
+| reset values | integral 128.0, fine 128, p low, gear 0 |
 | retime | a sign moving just after the falling edge waits a cycle, a sign arriving 4 ns after the rising edge is taken at the next one |
 | saturation | integral and fine at 255 + 1023/1024 and 255, then at 0 and 0 |
-| gear shift | no shift while the sign holds, then three shifts, each on a sign change, one gear at a time, at least 128 cycles apart, with the integral unchanged, and p low outside tracking |
-| sigma-delta | code sum over 1024 cycles in tracking within one of 1024 times the integral for fractions 0, 0.25, 0.5 and 0.75, and p equals the inverted sign one cycle later |
-| closed loop | gayqo_ctrl at the product defaults around a phase model, lock codes 129.0, 127.0 and 128.6 |
+| load | the preset sets the integral, the code and gear 0 |
+| gear shift | no shift while the sign holds for 600 cycles, then three shifts with the sign in runs of three, each on a sign change, one gear at a time, with the integral unchanged, at least 128 cycles in gear 1 and 96 in gear 2, and p low in gears 0 and 1 |
+| sigma-delta | code sum over 1024 cycles in tracking within one of 1024 times the integral for fractions 0, 0.25, 0.5 and 0.75, and p equal to the inverted sign one cycle later |
+| closed loop | the filter from a preset of 128 around a phase model (β = 1.25 ps a code), lock codes 129.0, 127.0, 128.6, 168.0 and 88.3 |
 
-The phase model in the testbench takes the phase error as the time by which fb lags the reference. It decreases by β (code + 0.2 p − lock code) each cycle with β = 1.25 ps, and early is high when it is negative. A closed-loop case passes when the loop is in tracking within 600 cycles, the integral stays within 0.2 code of the lock code from 3000 cycles after the last shift, the phase error stays within 20 ps after the last shift, and the settled pattern is at most 2.5β peak to peak.
+A closed-loop case passes when the loop is in tracking within 700 cycles, the integral stays within 0.2 code of the lock code from 3000 cycles after the entry, the phase error stays within 20 ps after the entry, and the settled pattern is at most 2.5β peak to peak. All 47 checks pass. The loop entered tracking at cycles 449, 426, 425, 513 and 481, with at most 3.1 ps of phase error after the entry. Copies of the filter with the sign retimed on the rising edge, with the integral updated at the shift, or with a shift allowed without a sign change each failed at least one check.
 
-| Lock code | Tracking from cycle | Worst phase error in tracking (ps) | Settled peak to peak (ps) | Worst integral error (code) |
-|---|---|---|---|---|
-| 129.0 | 453 | 3.50 | 1.25 | 0.103 |
-| 127.0 | 456 | 3.75 | 1.25 | 0.103 |
-| 128.6 | 459 | 5.00 | 1.75 | 0.101 |
+### Logic bench
 
-All 38 checks pass. The testbench was also run against copies of the filter with a planted fault each (retiming on the rising edge, no integral hold at the shift, a shift without a sign change, the sigma-delta carry dropped, p inverted, no saturation at the top), and every copy failed at least one check.
+The logic bench (bench logic, `python3 benches/blocks.py logic`) runs tests/gayqo_logic_tb.sv in Icarus with the whole gayqo_ctrl at its product defaults around model/gayqo_analog_model.sv. One model instance a corner reads tests/cases/model_tt.params, model_ss.params or model_ff.params, and only the selected one sees en. The testbench drives the reference from a schedule, so a case can place 32 times the reference at any frequency or jump its phase. It first measures every band at fine codes 0, 102 and 255 through manual mode, then runs the cases below. It prints one line a case and counts every unknown output (X or Z) at 0.7 ns after every clock edge from 1 ns on, with the reset driven from X to low at 0.5 ns. It ends with the figures cases_run, failures and unknown_outputs. benches/logic.py builds it with `iverilog -g2012`, runs vvp, prints the figures and logic_cpu_s, and exits non-zero when the build or the run fails or a figure line is missing.
 
-The logic must also pass synthesis with
+| Case | Corner | Checks |
+|---|---|---|
+| lock from enable | tt, ss, ff | locked within 20 µs of the reset release, no cal_fail |
+| residual of plus and minus one count | tt, ss, ff | from manual codes one count (at the local gain) above and below the lock code: locked within 8 µs, the integral within 2 codes of the lock code ten cycles after every shift, tracking entered within 0.1 code of the tracking value (lock code − 0.1), lock held for 2000 cycles (20 µs) with no loss |
+| one code off the preset | tt | as above, one code above the lock code |
+| search off the low end, off the high end | tt | 3.2 GHz placed 30 MHz above bank 0 at code 255 or below bank 15 at code 0: cal_fail, bank 0 counted fifth, or bank 15 counted last |
+| implausible first count twice | tt | fb held low: cal_fail after the retry |
+| chosen bank counted before the last | tt | target 0.3 count above bank 10 at the search code: bank 10 chosen while bank 11 is counted last, preset from bank 10's own count, lock, preset within 1.2 counts of the lock integral |
+| half a step plus one count above a band | tt | target half a step plus one count above bank 11 at the search code: preset at least Kp from both ends, lock with no loss |
+| search code near an end | tt | search code 10: the counted neighbour is taken, preset at least Kp from both ends, lock with no loss |
+| reference phase jump | tt | a 3 ns jump in lock: loss of lock, then relock |
+| manual mode | tt | CODES ignored outside manual mode, CODES, TRIMS and GEAR1 written and read back, outputs follow, status and the fine gain default read |
+| reset in tracking | tt | reset asserted mid-cycle in tracking: every output known and at its reset value, then relock |
+| early arriving late | tt | the sign delayed by 4.5 ns: lock and 2000 cycles without loss |
 
-```
-TMPDIR=/tmp yosys -p "read_slang rtl/bb_filter.sv rtl/gayqo_ctrl.sv; synth -top gayqo_ctrl"
-```
+Results with the committed model estimates (not fitted):
 
-which gives about 400 generic cells, 60 of them flops, with no warnings from the reader.
+| Case | tt | ss | ff |
+|---|---|---|---|
+| lock from enable (µs) | 17.76 | 21.16 (over 20) | 17.69 (at 3.281 GHz) |
+| residual of +1 count: tracking, lock (µs), entry error (code) | 5.46, 6.75, 0.065 | no tracking in 12 µs (start railed at 255) | 5.42, 6.37, −0.035 |
+| residual of −1 count: tracking, lock (µs), entry error (code) | 5.57, 6.86, −0.060 | no tracking in 12 µs | 5.54, 6.80, 0.058 |
+| one code off: tracking, lock (µs), entry error (code) | 4.90, 6.19, 0.065 | | |
+
+Times of the residual cases run from the release of manual mode and include PRESET and RESTART (0.09 µs). The other cases pass. The search presets bank 10 at code 102 in the case whose last count is bank 11, the search with the search code at 10 takes bank 12 (preset 132.4) in place of bank 11, the 3 ns phase jump is detected and relocked after 16.9 µs, and no output is ever unknown (unknown_outputs = 0). The whole bench takes about 10 s of CPU.
+
+The ff estimate reaches no 3.2 GHz (bank 15 runs at 3.263 GHz at code 0), so the ff cases move the target to 3.281 GHz in bank 15. At ss the estimate's fine law is compressed to about 0.07 MHz a code at the lock code 196 of bank 4, which is 173 codes a count and a β of about 0.2 ps. That is far outside the 25 to 40 codes a count and the 0.5 to 1.6 ps that the gears were designed for, because a residual of one count is then seven times Kp of gear 0. Acquisition overshoots toward the end of the code range, and a railed integral counts as a loss of lock, which starts the search again. These ss cases stay in the bench as listed misses until the fine law at ss meets its target.
+
+The tt lock time from enable is made up of the start-up wait (1.04 µs), four counts (10.7 µs), the restart (0.1 µs), the gears (about 5.5 µs) and the settling and two lock windows in tracking (about 1.3 µs). The gears and tracking take about 1.2 µs more than the 5.6 µs of the lock-time budget, and the total stays under the specification's 20 µs.
+
+The fault tests/faults/logic_preset_last_count.patch presets the fine code from the last count of the search. With it, the case "chosen bank counted before the last" fails three checks (preset not from the chosen bank's count, no lock, preset more than a count from the lock integral) and "half a step plus one count above a band" fails on a loss of lock.
+
+### Synthesis
+
+`make synth` maps gayqo_ctrl in Yosys with read_slang and prints the cell and flop counts. The whole top maps to 4983 generic cells with 522 flops. Synthesised one at a time, the modules hold these flops:
+
+| Module | Flops | Generic cells |
+|---|---|---|
+| startup_seq | 19 | 149 |
+| freq_counter | 72 | 201 |
+| band_search | 188 | 2021 |
+| bb_filter | 84 | 1387 |
+| lock_detect | 38 | 281 |
+| regs | 115 | 916 |
