@@ -22,6 +22,10 @@ plot:
 mode:
 	signoff sim $(CONFIG) mode --corner $(CORNER)
 
+# Bank table, fine law and DNL of the oscillator at tt and TEMP
+osc:
+	signoff sim $(CONFIG) osc --corner tt --at temp=$(TEMP)
+
 # Logic and measurement tests
 RTL := $(sort $(wildcard rtl/*.sv))
 
@@ -63,7 +67,7 @@ model-params:
 	done
 
 # Targets of later work
-osc layout budget datasheet crossings:
+layout budget datasheet crossings:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 # Everything from source, then sign-off on each configuration, then the open list

@@ -10,9 +10,11 @@ from decks import (F_OUT, SOLVER_OPTIONS, STEP, Corner, children_cpu, deck_head,
 
 # The coil's parallel loss at 3.2 GHz, Q times the reactance of one 1.5 nH half
 TANK_RESISTANCE = 300
-TANK_CONDITIONS = ((15, 0),)
+# The lossiest bank with the smallest core share of the steered tail current. At tt the weakest node
+# swings 0.327 V here against 0.415 V at fine code 0.
+TANK_CONDITIONS = ((15, 255),)
 TANK_SETTLE_S = 6e-9
-TANK_WINDOW_S = 1.6e-9
+TANK_WINDOW_S = 2.5e-9
 TANK_DRIFT_LIMIT = 0.02
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 TANK_NODES = ("ip", "in", "qp", "qn")

@@ -1,6 +1,7 @@
 """Gayqo loop bench: lock band, settling run, step run and DJ run."""
 
 import concurrent.futures
+import re
 import time
 
 import numpy as np
@@ -22,14 +23,14 @@ WORKERS = 3
 LOCK_SETTLE_S = 8e-9
 # A read spans a reference period, so that it holds an fb edge to place the next runs from
 LOCK_WINDOW_S = 10.5e-9
+STEP_CODE_WINDOW_S = 5e-9
 STEP_GEAR = 1
-STEP_KP = 6
 TRACKING_GEAR = 3
 STEP_ERROR_S = 100e-12
 STEP_CYCLES = 10
 DJ_MAX_CYCLES = 30
 DJ_LEAD_CYCLES = 4
-SETTLING_CYCLES = 200
+SETTLING_CYCLES = 260
 SETTLING_STEP = 10e-12
 SETTLING_HOLD_S = 40e-9
 INITIAL_ERROR_S = 10e-12
@@ -73,16 +74,26 @@ def steps_codes(runs):
     return np.diff(frequencies) / np.diff(codes) / slope
 
 
-def step_codes(lock):
-    """Sign of the step run's phase step and the two codes it drives after the hold at floor(lock).
+def gear_gains(gear):
+    """Kp in codes and Ki in codes of a gear, from the register defaults in rtl/regs.sv."""
+    text = (ROOT / "rtl/regs.sv").read_text()
+    match = re.search(r"GEAR_DEFAULTS\s*=\s*\{([^}]*)\}", text)
+    fields = [int(value) for value in re.findall(r"\d+'d(\d+)", match[1])] if match else []
+    if len(fields) != 8:
+        raise SystemExit("blocks: rtl/regs.sv has no GEAR_DEFAULTS of four Kp and Ki pairs")
+    return fields[7 - 2 * gear], 2.0 ** -fields[6 - 2 * gear]
 
-    The integral moves half a code over the run, away from the step, so the step is taken on the side
-    where the fraction does not cross an integer and only two codes are visited.
+
+def step_codes(lock, kp):
+    """Sign of the step run's phase step and the three codes it drives after the hold at floor(lock).
+
+    The step makes the loop raise the code by Kp (or lower it, near the top of the range), and the
+    integral moves up to one code over the run, so the code takes three values.
     """
     below = int(np.floor(lock))
-    if lock - below >= 0.5:
-        return -1, [below - STEP_KP, below - STEP_KP + 1]
-    return 1, [below + STEP_KP, below + STEP_KP + 1]
+    if below + kp + 2 <= 255:
+        return 1, [below + kp, below + kp + 1, below + kp + 2]
+    return -1, [below - kp - 1, below - kp, below - kp + 1]
 
 
 def lock_band(corner, tuned):
@@ -95,13 +106,13 @@ def lock_band(corner, tuned):
     state = initial_state(tuned["nearest"])
     found = {}
 
-    def read(codes):
+    def read(codes, window=LOCK_WINDOW_S):
         codes = [code for code in codes if 0 <= code <= 255 and code not in found]
         say(f"lock band at bank {bank}, codes {codes}: {LOCK_SETTLE_S * 1e9:.0f} ns to settle, "
-            f"{LOCK_WINDOW_S * 1e9:.1f} ns read")
+            f"{window * 1e9:.1f} ns read")
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
             for run in pool.map(lambda code: tune.run_band(corner, bank, code, settle=LOCK_SETTLE_S,
-                                                           window=LOCK_WINDOW_S, state=state, name="lock"), codes):
+                                                           window=window, state=state, name="lock"), codes):
                 found[run["fine"]] = run
                 say(f"  fine {run['fine']:3d}: {run['frequency'] / 1e9:.6f} GHz, drift {run['drift'] / 1e6:+.3f} MHz "
                     f"over the read, I leads Q by {run['lead_deg']:.1f} deg, {run['cpu_s']:.0f} s")
@@ -119,10 +130,10 @@ def lock_band(corner, tuned):
     if not bracketed:
         raise SystemExit(f"blocks: no rising step of the lock band brackets {F_OUT / 1e9} GHz (estimate {estimate:.2f})")
 
-    # Fill in four codes around lock and read the step run's codes
+    # Read the step run's codes, which no run starts from, so a shorter read will do
     below = int(np.floor(estimate))
-    read([*range(below - 1, below + 3), *step_codes(estimate)[1]])
-    near = sorted((run for run in found.values() if abs(run["fine"] - below) < STEP_KP - 1), key=lambda run: run["fine"])
+    read(step_codes(estimate, gear_gains(STEP_GEAR)[0])[1], STEP_CODE_WINDOW_S)
+    near = sorted((run for run in found.values() if abs(run["fine"] - below) <= 3), key=lambda run: run["fine"])
     steps = steps_codes(near)
     say("lock band steps in mean codes: " + ", ".join(f"{low['fine']}-{high['fine']} {step:.2f}"
                                                        for low, high, step in zip(near, near[1:], steps)))
@@ -242,16 +253,17 @@ def settling_deck(corner, band, currents, reference_start_s, stop):
     return "\n".join(lines)
 
 
-def cycles(corner, t, data):
-    """Phase error, early, p, fine and the gear at each reference edge with 6 ns of record after it.
+def cycles(corner, t, data, first_edge_s):
+    """Phase error, early, p, fine and the gear at each reference edge from the source's first edge on.
 
-    early is read 5 ns after the edge, the codes 3 ns after it, so p and fine are those that the
-    decision of the previous cycle set.
+    Only edges with 6 ns of record after them count. early is read 5 ns after the edge, the codes 3 ns
+    after it, so p and fine are those that the decision of the previous cycle set.
     """
     half = corner.vdd / 2
     ref_edges = measure.crossings(t, data["v(ref_clk)"], half, "rise")
     fb_edges = measure.crossings(t, data["v(fb_clk)"], half, "rise")
-    ref_edges = ref_edges[ref_edges + 6e-9 < t[-1]]
+    # The buffered reference can cross on the way from its saved state, before the source's first edge
+    ref_edges = ref_edges[(ref_edges > first_edge_s) & (ref_edges + 6e-9 < t[-1])]
     errors = measure.phase_errors(ref_edges, fb_edges)
     early = (np.interp(ref_edges + 5e-9, t, data["v(early)"]) > half).astype(int)
     p = (np.interp(ref_edges + 3e-9, t, data["v(p)"]) > half).astype(int)
@@ -266,20 +278,23 @@ def save_cycles(path, title, columns):
 
 
 # Model beside the runs
-def model_params(corner, band, weight, codes):
+def model_params(corner, band, weight):
     """Model parameters for this corner: the first estimates, with the measured p cell and this bank's law
-    replaced by the quadratic through the lock band at the given codes, written as the row at 0, 128 and 255."""
+    replaced by a least-squares quadratic through the lock band, written as the row at codes 0, 128 and 255."""
     source = fit.read_params(ROOT / f"tests/cases/model_{corner.name}.params")
-    runs = {run["fine"]: run["frequency"] for run in band["all"]}
-    law = np.polyfit(codes, [runs[code] for code in codes], 2)
+    codes = [run["fine"] for run in band["all"]]
+    frequencies = [run["frequency"] for run in band["all"]]
+    law = np.polyfit(codes, frequencies, 2)
     row = tuple(float(np.polyval(law, code)) for code in (0, 128, 255))
     if min(row) < 1e9:
         raise SystemExit(f"blocks: the model's law through codes {codes} leaves the band table's range: {row}")
-    table = dict(source["table"]) | {band["bank"]: row}
+    residual = np.polyval(law, codes) - frequencies
+    say("model law less lock band: " + ", ".join(f"{code} {value / 1e3:+.0f}" for code, value in zip(codes, residual))
+        + " kHz")
     path = corner.folder / "model_loop.params"
     fit.write_params(path, [f"Generated by benches/loop.py at {corner.name} from tests/cases/model_{corner.name}.params "
-                            f"with the measured p cell and the lock band's law through codes {codes}"],
-                     source["scalars"] | {"p_codes": weight}, table)
+                            "with the measured p cell and the lock band's law"],
+                     source["scalars"] | {"p_codes": weight}, dict(source["table"]) | {band["bank"]: row})
     return path
 
 
@@ -362,10 +377,10 @@ def main():
     if max(abs(preset_error), abs(track_error)) > 0.5:
         raise SystemExit(f"blocks: the preset lies {preset_error:.3f} codes from the lock code")
 
-    # Give the model the frequencies at the codes that the step run drives
-    step_sign, codes = step_codes(band["lock_code"])
+    # Give the model the lock band's law, which holds the codes that the step run drives
+    step_sign, codes = step_codes(band["lock_code"], gear_gains(STEP_GEAR)[0])
     step_error = step_sign * STEP_ERROR_S
-    params = model_params(corner, band, weight, [int(np.floor(band["lock_code"])), *codes])
+    params = model_params(corner, band, weight)
 
     # Place the DJ run on the model's largest swing
     local = (band["lock_code"], band["local_gain"])
@@ -402,7 +417,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {
             "step": pool.submit(run_deck, folders["step"], "loop", transistor_deck(
-                corner, "Gayqo step run, whole deck in the gear with Kp = 6", state, step_start, step_stop)),
+                corner, f"Gayqo step run, whole deck in gear {STEP_GEAR}", state, step_start, step_stop)),
             "dj": pool.submit(run_deck, folders["dj"], "loop", transistor_deck(
                 corner, "Gayqo DJ run, whole deck in the tracking gear", state, dj_start, dj_stop)),
             "settling": pool.submit(run_deck, folders["settling"], "settle",
@@ -415,7 +430,7 @@ def main():
     # Step run: count, sign, power and the model beside it
     data = measure.read_wrdata(folders["step"] / "loop.txt", LOOP_SIGNALS)
     t = data["time"]
-    edges, fb_edges, errors, early, p, _, fine = cycles(corner, t, data)
+    edges, fb_edges, errors, early, p, _, fine = cycles(corner, t, data, step_start)
     if len(edges) < STEP_CYCLES + 1:
         raise SystemExit(f"blocks: the step run holds {len(edges)} reference edges, not {STEP_CYCLES + 1}")
     osc = measure.crossings(t, data["v(xpll.ip)"] - data["v(xpll.in)"], 0.0, "rise")
@@ -438,7 +453,7 @@ def main():
 
     # DJ run: peak to peak over the settled cycles
     data = measure.read_wrdata(folders["dj"] / "loop.txt", LOOP_SIGNALS)
-    dj_edges, _, dj_errors, dj_early, dj_p, _, dj_fine = cycles(corner, data["time"], data)
+    dj_edges, _, dj_errors, dj_early, dj_p, _, dj_fine = cycles(corner, data["time"], data, dj_start)
     if len(dj_edges) < dj["cycles"]:
         raise SystemExit(f"blocks: the DJ run holds {len(dj_edges)} reference edges, not {dj['cycles']}")
     dj_pp = measure.peak_to_peak(dj_errors[DJ_LEAD_CYCLES:dj["cycles"]])
@@ -449,7 +464,8 @@ def main():
     # Settling run: lock
     data = measure.read_wrdata(folders["settling"] / "settle.txt", ["v(ref_clk)", "v(fb_clk)", "v(early)", "v(p)", "v(tracking)",
                                                                      "v(phase)", *[f"v({name})" for name in FINE_BITS]])
-    settle_edges, _, settle_errors, settle_early, settle_p, _, settle_fine = cycles(corner, data["time"], data)
+    settle_edges, _, settle_errors, settle_early, settle_p, _, settle_fine = cycles(corner, data["time"], data,
+                                                                                    settling_start)
     locked, details = measure.lock_decision(settle_errors, settle_early, LOCK_WINDOW)
     crossing = np.flatnonzero(np.sign(settle_errors) != np.sign(settle_errors[0]))
     say(f"settling run: phase error first {settle_errors[0] * 1e12:.2f} ps, first sign change at cycle "

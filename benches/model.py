@@ -88,11 +88,11 @@ def dac_weight(corner, voltages):
 
 
 def measure_blocks(corner):
-    """The nine oscillator runs, the cold start, the divider and the detector, PARALLEL at a time."""
+    """The oscillator runs, the cold start, the divider and the detector, PARALLEL at a time."""
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         oscillator = {pool.submit(model_decks.run_osc, corner, bank, code): (bank, code)
-                      for bank in model_decks.FIT_BANKS for code in model_decks.FIT_CODES}
+                      for bank, code in model_decks.FIT_RUNS}
         cold = pool.submit(cold_start, corner)
         divider = pool.submit(divider_run, corner)
         detector = pool.submit(detector_run, corner)
@@ -216,7 +216,7 @@ def main():
     started = time.time()
     say(f"model bench, corner {corner.name}, {corner.vdd} V, {PARALLEL} ngspice runs at a time")
     blocks = measure_blocks(corner)
-    middle = blocks["osc"][(8, 128)]
+    middle = blocks["osc"][model_decks.FIT_RUNS[-1]]
     blocks["p_codes"] = dac_weight(corner, middle["voltages"])
     say(f"p cell: {blocks['p_codes']:.3f} codes at code 128")
     scalars, table = parameters(corner, blocks)

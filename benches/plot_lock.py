@@ -36,12 +36,16 @@ def main(folder, output):
     phase_axis.legend(fontsize=7, loc="upper right")
     phase_axis.axhline(0, color="0.6", lw=0.5)
     phase_axis.set_ylabel("fb - ref (ps)")
-    code_axis.step(cycle, settling[:, 4], where="post", lw=0.7)
+    code_axis.step(cycle, settling[:, 4], where="post", lw=0.4, color="0.6", label="fine")
+    width = min(16, len(settling))
+    mean = np.convolve(settling[:, 4], np.ones(width) / width, mode="valid")
+    code_axis.plot(cycle[width - 1:], mean, lw=1.0, label=f"mean over {width} cycles")
+    code_axis.legend(fontsize=7, loc="upper right")
     code_axis.set_ylabel("fine code")
     code_axis.set_xlabel("reference cycle")
-    figure.suptitle(f"Gayqo lock transient at {corner}: settling run of the two-run form, tracking gear\n"
-                    "(transistor DAC, detector, buffers, bias and logic around a fitted phase model of "
-                    "oscillator and dividers; schematic; benches/plot_lock.py)", fontsize=7)
+    figure.suptitle(f"Gayqo lock transient at {corner}, schematic: settling run of the two-run form, tracking gear\n"
+                    "transistor DAC, detector, buffers, bias and logic around a fitted phase model\n"
+                    "of oscillator and dividers (benches/plot_lock.py)", fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
     size = Path(output).stat().st_size

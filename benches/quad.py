@@ -10,7 +10,7 @@ import rawfile
 from decks import F_OUT, Corner, children_cpu, dac_outputs, initial_state, run_deck, say
 from tune import TuneError, run_band, tune
 
-WORKERS = 2
+WORKERS = 1
 # Shorter runs than tune's own, so that a mismatch sample stays near its CPU budget. A code found a
 # few MHz off still lies inside one band, where the quadrature error moves little.
 COLD_SETTLE_CAP_S = 6e-9
@@ -140,14 +140,17 @@ def main():
         return run_band(corner, bank, fine, settle=min(settle, COLD_SETTLE_CAP_S), window=WINDOW_S, name="tune")
 
     try:
-        found = tune(corner, runner=runner, workers=WORKERS)
+        found = tune(corner, runner=runner, workers=WORKERS, refine=False)
     except TuneError as error:
         raise SystemExit(f"blocks: tune failed: {error}") from None
-    candidates = [run for run in found["runs"] if run["bank"] == found["bank"] and run.get("state")]
-    if not candidates:
-        raise SystemExit("blocks: tune kept no state of a run at its bank")
-    run = min(candidates, key=lambda run: abs(run["frequency"] - F_OUT))
-    say(f"codes: bank {run['bank']} fine {run['fine']}, {run['frequency'] / 1e9:.5f} GHz "
+
+    # Run the code nearest the estimate
+    fine = int(np.clip(round(found["code"]), 0, 255))
+    run = run_band(corner, found["bank"], fine, settle=WARM_SETTLE_CAP_S, window=WINDOW_S,
+                   state=initial_state(found["confirm"]), name="quad")
+    if abs(run["lead_deg"] - 90) > 20:
+        raise SystemExit(f"blocks: bank {run['bank']} fine {fine} settled with I leading Q by {run['lead_deg']:.1f} deg")
+    say(f"codes: bank {run['bank']} fine {fine}, {run['frequency'] / 1e9:.5f} GHz "
         f"(tune puts {F_OUT / 1e9} GHz at code {found['code']:.2f})")
 
     # Read the converter outputs and the tail voltages

@@ -232,7 +232,7 @@ def test_cycles_samples_each_reference_cycle():
     p = [1, 0, 1, 0, 0, 1, 1, 0, 1]
     codes = [52, 53, 52, 52, 53, 200, 1, 128, 52]
     t, data = logic_waveforms(errors, early, p, codes)
-    edges, fb, measured, early_out, p_out, tracking, fine = loop.cycles(FakeCorner(), t, data)
+    edges, fb, measured, early_out, p_out, tracking, fine = loop.cycles(FakeCorner(), t, data, 0.0)
     assert len(edges) == 9
     assert np.allclose(measured * 1e12, errors, atol=0.01)
     assert early_out.tolist() == early
@@ -241,18 +241,23 @@ def test_cycles_samples_each_reference_cycle():
     assert tracking.tolist() == [1] * 9
 
 
+def test_cycles_starts_at_the_first_source_edge():
+    t, data = logic_waveforms([0] * 9, [0] * 9, [0] * 9, [0] * 9)
+    assert len(loop.cycles(FakeCorner(), t, data, 2.5e-9)[0]) == 8
+
+
 def test_cycles_drops_an_edge_without_6_ns_after_it():
     t, data = logic_waveforms([0] * 9, [0] * 9, [0] * 9, [0] * 9)
     keep = t < 2e-9 + 80e-9 + 5.9e-9
     short = {name: values[keep] for name, values in data.items()}
-    assert len(loop.cycles(FakeCorner(), short["time"], short)[0]) == 8
+    assert len(loop.cycles(FakeCorner(), short["time"], short, 0.0)[0]) == 8
 
 
 def test_cycles_refuses_a_slip():
     t, data = logic_waveforms([0] * 9, [0] * 9, [0] * 9, [0] * 9)
     data["v(fb_clk)"] = square(t, 2e-9 + 10e-9 * np.arange(4), 5e-9)
     with pytest.raises(ValueError):
-        loop.cycles(FakeCorner(), t, data)
+        loop.cycles(FakeCorner(), t, data, 0.0)
 
 
 # Bias state for the DAC and settling decks
@@ -314,15 +319,19 @@ def test_dj_window_needs_a_long_record():
         loop.dj_window(pattern_record(20, cycles=50), 4, 30)
 
 
-# Step run codes
+# Step run codes and gains
 
-@pytest.mark.parametrize("lock, sign, codes", [(85.73, -1, [79, 80]), (85.2, 1, [91, 92]), (85.5, -1, [79, 80]),
-                                               (9.0, 1, [15, 16])])
-def test_step_codes_keep_the_integral_inside_one_code(lock, sign, codes):
-    assert loop.step_codes(lock) == (sign, codes)
-    below = int(np.floor(lock))
-    # The integral travels half a code in the step's direction over the run
-    assert np.floor(lock + sign * (0.5 - 1e-9)) == below
+@pytest.mark.parametrize("lock, sign, codes", [(85.73, 1, [93, 94, 95]), (85.2, 1, [93, 94, 95]),
+                                               (245.9, 1, [253, 254, 255]), (246.5, -1, [237, 238, 239])])
+def test_step_codes_follow_kp_and_stay_inside_the_range(lock, sign, codes):
+    assert loop.step_codes(lock, 8) == (sign, codes)
+
+
+def test_gear_gains_of_the_step_gear():
+    kp, ki = loop.gear_gains(1)
+    print(f"gear 1: Kp {kp}, Ki {ki}")
+    assert kp >= 1 and 0 < ki < 1
+    assert loop.gear_gains(3)[0] == 0
 
 
 # Accumulator rebuilt from the model's record
