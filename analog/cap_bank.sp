@@ -1,34 +1,34 @@
 * Coarse capacitor bank
 .subckt cap_bank p n b0 b1 b2 b3 vdd vss
-* Every unit is a 10 um square cap_mim_m3_1 (208 fF at tt), because units of 10 um or more
+* Every unit is a 10.5 um square cap_mim_m3_1 (about 230 fF at tt), because units of 10 um or more
 * track the kit's capacitance corners within about 12 %. Bits 0 and 1 are series strings of
 * units, and each bit's switch sits between its two halves at the differential centre.
 
-* Bit 0, 52 fF a side, four units in series
-xcb0p00 p b0p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb0p10 b0p1 b0p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb0p20 b0p2 b0p3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb0p30 b0p3 b0a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb0n00 n b0n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb0n10 b0n1 b0n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb0n20 b0n2 b0n3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb0n30 b0n3 b0b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Bit 0, 57 fF a side, four units in series
+xcb0p00 p b0p1 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcb0p10 b0p1 b0p2 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcb0p20 b0p2 b0p3 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcb0p30 b0p3 b0a sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcb0n00 n b0n1 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcb0n10 b0n1 b0n2 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcb0n20 b0n2 b0n3 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcb0n30 b0n3 b0b sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
-* Bit 1, 104 fF a side, two in series
-xcb1p00 p b1p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb1p10 b1p1 b1a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb1n00 n b1n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb1n10 b1n1 b1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Bit 1, 115 fF a side, two in series
+xcb1p00 p b1p1 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcb1p10 b1p1 b1a sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcb1n00 n b1n1 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcb1n10 b1n1 b1b sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
-* Bit 2, 208 fF a side, one unit
-xcb2p00 p b2a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb2n00 n b2b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Bit 2, 230 fF a side, one unit
+xcb2p00 p b2a sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcb2n00 n b2b sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
-* Bit 3, 416 fF a side, two in parallel
-xcb3p00 p b3a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3p01 p b3a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3n00 n b3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcb3n01 n b3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Bit 3, 460 fF a side, two in parallel
+xcb3p00 p b3a sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcb3p01 p b3a sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcb3n00 n b3b sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xcb3n01 n b3b sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
 * String bleeders
 * The inner nodes of a string carry no DC path, so each gets about 46 kohm of high poly to vss.

@@ -131,4 +131,12 @@ cwcsi csi vss 20f
 cwcsq csq vss 20f
 cwti ti vss 20f
 cwtq tq vss 20f
+
+* Sum node bypass
+* The cells on each sum node change with the code, and so does its impedance at twice the carrier,
+* which the cascode passes on to the tail. Without these the step at code 128 was 0.9 LSB short at ff.
+xcbsumci sumci vss sky130_fd_pr__cap_mim_m3_1 w=43 l=43  $ about 3.7 pF
+xcbsumti sumti vss sky130_fd_pr__cap_mim_m3_1 w=43 l=43  $ about 3.7 pF
+xcbsumcq sumcq vss sky130_fd_pr__cap_mim_m3_1 w=43 l=43  $ about 3.7 pF
+xcbsumtq sumtq vss sky130_fd_pr__cap_mim_m3_1 w=43 l=43  $ about 3.7 pF
 .ends fine_dac

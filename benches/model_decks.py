@@ -9,7 +9,7 @@ from decks import F_OUT, FINE_BITS, ROOT, SOLVER_OPTIONS, STEP, deck_head, quadr
 
 # The end banks at three codes give the fit; the middle bank checks that 1/f^2 is straight in the bank code
 FIT_RUNS = ((0, 0), (0, 128), (0, 255), (15, 0), (15, 128), (15, 255), (8, 128))
-OSC_SETTLE_S = 3.3e-9
+OSC_SETTLE_S = 4.8e-9
 OSC_WINDOW_S = 1.2e-9
 BIAS_STEP = 0.25e-9
 BIAS_STOP_S = 200e-9

@@ -4,8 +4,6 @@ import concurrent.futures
 import json
 import re
 
-import numpy as np
-
 import tuning
 from decks import F_OUT, STEP, Corner, children_cpu, quadrature, run_deck, say
 from tanks import oscillator_deck, read_tanks, window
@@ -14,10 +12,13 @@ WORKERS = 4
 BAND_STEP = 1 / (F_OUT * 100)
 FIRST_S = 6.5e-9
 SEGMENT_S = 4e-9
-CHAIN_FIRST_S = 11e-9
 BAND_MEASURE_S = 2e-9
+# Stop each reading this long before the next code, because the code edge kicks the tanks
+GUARD_S = 0.3e-9
 
 # Fine law on the band nearest 3.2 GHz, each code read over the last MEASURE_S of its dwell
+# The first code waits out the start from the kick
+CHAIN_FIRST_S = 11e-9
 FINE_CODES = (15, 16, 31, 32, 63, 64, 88, 89, 90, 127, 128, 255)
 CARRY_DWELL_S = 5.5e-9
 STEP_DWELL_S = 3.5e-9
@@ -53,11 +54,11 @@ def band_run(corner, bank):
     times = segments(codes, FIRST_S, lambda previous, current: SEGMENT_S)
     schedule = [(start, bank, code, 0) for (start, _), code in zip(times, codes)]
     run_deck(folder, "tanks", oscillator_deck(corner, f"Gayqo tanks, bank {bank} at fine codes 0 and 255",
-                                              schedule, BAND_STEP, times[-1][1], FIRST_S - BAND_MEASURE_S))
+                                              schedule, BAND_STEP, times[-1][1], FIRST_S - GUARD_S - BAND_MEASURE_S))
     data = read_tanks(folder)
     result = {}
     for code, (_, stop) in zip(codes, times):
-        part = window(data, stop - BAND_MEASURE_S, stop)
+        part = window(data, stop - GUARD_S - BAND_MEASURE_S, stop - GUARD_S)
         frequency, lead = quadrature(part["time"], part)
         if abs(lead - 90) > 10:
             raise SystemExit(f"blocks: bank {bank} code {code} runs with I leading Q by {lead:.1f} deg")
@@ -79,21 +80,18 @@ def chain_run(corner, bank, codes):
     times = segments(codes, CHAIN_FIRST_S, dwell)
     schedule = [(start, bank, code, 0) for (start, _), code in zip(times, codes)]
     run_deck(folder, "tanks", oscillator_deck(corner, f"Gayqo fine law, bank {bank}, codes {codes}",
-                                              schedule, STEP, times[-1][1], CHAIN_FIRST_S - MEASURE_S))
+                                              schedule, STEP, times[-1][1], CHAIN_FIRST_S - GUARD_S - MEASURE_S))
     data = read_tanks(folder)
     result = {}
-    for code, (_, end) in zip(codes, times):
+    for code, (_, stop) in zip(codes, times):
+        end = stop - GUARD_S
         begin = end - MEASURE_S
         part = window(data, begin, end)
         frequency, _ = quadrature(part["time"], part)
-        early, _ = quadrature(*_split(window(data, begin, begin + MEASURE_S / 2)))
-        late, _ = quadrature(*_split(window(data, end - MEASURE_S / 2, end)))
+        halves = [window(data, begin, begin + MEASURE_S / 2), window(data, end - MEASURE_S / 2, end)]
+        early, late = (quadrature(half["time"], half)[0] for half in halves)
         result[code] = (frequency, late - early)
     return result
-
-
-def _split(part):
-    return part["time"], part
 
 
 def tail_currents(corner):

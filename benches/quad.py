@@ -11,8 +11,8 @@ from decks import F_OUT, Corner, children_cpu, dac_outputs, initial_state, run_d
 from tune import TuneError, run_band, tune
 
 WORKERS = 1
-# Shorter runs than tune's own, so that a mismatch sample stays near its CPU budget. A code found a
-# few MHz off still lies inside one band, where the quadrature error moves little.
+# Cap tune's settling times, which halves its cost. A code found a few MHz off still lies inside the
+# same band, where the quadrature error moves little.
 COLD_SETTLE_CAP_S = 6e-9
 WARM_SETTLE_CAP_S = 2e-9
 WINDOW_S = 2e-9

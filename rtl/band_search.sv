@@ -93,7 +93,8 @@ module band_search #(
     // A count above the target means a fast oscillator, so the preset lies below the search code.
     // The result has 10 fractional bits and is not yet limited to the code range.
     logic [2:0]         alternate_slot;
-    logic [9:0]         preset_count;
+    logic signed [24:0] multiplicand;
+    logic [11:0]        multiplier;
     logic signed [24:0] preset_product;
     logic signed [31:0] preset_value;
     logic               preset_in_range;
@@ -111,8 +112,10 @@ module band_search #(
     logic [3:0]  fallback_bank;
     logic [17:0] fallback_integral;
 
-    assign bank = (state == SETTLE || state == COUNT) ? (trial == 3'd4 ? neighbour_bank[3:0] : decided | (4'd8 >> trial))
-                                                      : chosen_bank;
+    // Drive the bank from a flop, set as each trial starts
+    logic [3:0] trial_bank;
+
+    assign bank = (state == SETTLE || state == COUNT) ? trial_bank : chosen_bank;
 
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
@@ -129,11 +132,13 @@ module band_search #(
             implausible       <= 1'b0;
             chosen_bank       <= 4'd8;
             chosen_slot       <= '0;
+            trial_bank        <= 4'd8;
             nearest           <= '0;
             nearest_distance  <= 10'h3ff;
             wanted_bank       <= '0;
             alternate_slot    <= '0;
-            preset_count      <= '0;
+            multiplicand      <= '0;
+            multiplier        <= '0;
             preset_product    <= '0;
             preset_integral   <= '0;
             fallback_valid    <= 1'b0;
@@ -160,6 +165,7 @@ module band_search #(
                         second           <= 1'b0;
                         fallback_valid   <= 1'b0;
                         nearest_distance <= 10'h3ff;
+                        trial_bank       <= 4'd8;
                         settle           <= 4'(SETTLE_CYCLES - 1);
                         for (int s = 0; s < SLOTS; s++)
                             slot_valid[s] <= 1'b0;
@@ -194,7 +200,8 @@ module band_search #(
                         else begin
                             if (count >= COUNT_TARGET)
                                 decided <= bank;
-                            trial <= trial + 3'd1;
+                            trial      <= trial + 3'd1;
+                            trial_bank <= ((count >= COUNT_TARGET) ? bank : decided) | (4'd4 >> trial);
                             if (trial == 3'd3)
                                 state <= CHOOSE;
                             else begin
@@ -218,6 +225,7 @@ module band_search #(
                     else if (wanted_bank == neighbour_bank && !wanted_counted) begin
                         fifth_taken <= 1'b1;
                         trial       <= 3'd4;
+                        trial_bank  <= neighbour_bank[3:0];
                         settle      <= 4'(SETTLE_CYCLES - 1);
                         state       <= SETTLE;
                     end else if (wanted_bank == neighbour_bank)
@@ -225,14 +233,22 @@ module band_search #(
                 end
 
                 LOAD: begin
-                    preset_count <= second ? slot_count[alternate_slot] : chosen_count;
-                    state        <= MULTIPLY;
+                    multiplicand   <= 25'($signed({1'b0, second ? slot_count[alternate_slot] : chosen_count})
+                                        - $signed({1'b0, COUNT_TARGET}));
+                    multiplier     <= fine_gain;
+                    preset_product <= '0;
+                    state          <= MULTIPLY;
                 end
 
+                // Multiply by shift and add, one bit of the fine gain a cycle
+                // A single-cycle multiplier missed setup at the slow corner in a trial of the flow.
                 MULTIPLY: begin
-                    preset_product <= ($signed({1'b0, preset_count}) - $signed({1'b0, COUNT_TARGET}))
-                                    * $signed({1'b0, fine_gain});
-                    state          <= JUDGE;
+                    if (multiplier[0])
+                        preset_product <= preset_product + multiplicand;
+                    multiplicand <= multiplicand <<< 1;
+                    multiplier   <= multiplier >> 1;
+                    if (multiplier[11:1] == '0)
+                        state <= JUDGE;
                 end
 
                 // Keep the chosen bank where its preset clears both ends by Kp

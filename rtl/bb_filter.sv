@@ -76,13 +76,17 @@ module bb_filter #(
     logic [17:0] time_constant;
     logic [17:0] dwell_limit;
     logic        shift_ready;
+    logic        window_done;
+    logic [6:0]  window_magnitude;
     logic        ready_now;
 
     assign kp_now        = gear_kp(gear_settings, gear);
     assign ki_log_now    = gear_ki_log(gear_settings, gear);
     assign ki_now        = 18'd1 << (4'd10 - ki_log_now);
     assign time_constant = {12'd0, kp_now} << ki_log_now;
-    assign dwell_limit   = time_constant + (time_constant << 1);
+    logic [17:0] dwell_limit_next;
+
+    assign dwell_limit_next = time_constant + (time_constant << 1);
     assign tracking      = (gear == TRACKING_GEAR);
     assign ready_now     = !tracking && allow_shift && (dwell >= dwell_limit || balanced);
 
@@ -130,14 +134,13 @@ module bb_filter #(
     end
 
     // Judge the sign balance of each window
+    // The magnitude is registered at the end of the window and judged on the next cycle.
     logic [7:0]  window_next;
-    logic [6:0]  window_magnitude;
     logic [12:0] window_weight;
     logic [9:0]  reach;
     logic        window_ok;
 
     assign window_next      = window_sum + (sign ? 8'd1 : 8'hff);
-    assign window_magnitude = window_next[7] ? 7'(-window_next) : window_next[6:0];
     assign window_weight    = {6'd0, window_magnitude} * {7'd0, kp_now};
     assign reach            = (gear + 2'd1 == TRACKING_GEAR) ? P_REACH
                             : {1'b0, gear_kp(gear_settings, gear + 2'd1), 3'd0};
@@ -146,72 +149,84 @@ module bb_filter #(
     // Update the state
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
-            integral       <= INTEGRAL_RESET;
-            sigma          <= SIGMA_RESET;
-            gear           <= GEAR_RESET;
-            fine           <= FINE_RESET;
-            p              <= P_RESET;
-            sign           <= EARLY_RESET;
-            shifted        <= 1'b0;
-            dwell          <= '0;
-            changes        <= '0;
-            run_length     <= '0;
-            window_count   <= '0;
-            window_sum     <= '0;
-            window_ok_last <= 1'b0;
-            balanced       <= 1'b0;
-            shift_ready    <= 1'b0;
+            integral         <= INTEGRAL_RESET;
+            sigma            <= SIGMA_RESET;
+            gear             <= GEAR_RESET;
+            fine             <= FINE_RESET;
+            p                <= P_RESET;
+            sign             <= EARLY_RESET;
+            shifted          <= 1'b0;
+            dwell            <= '0;
+            changes          <= '0;
+            run_length       <= '0;
+            window_count     <= '0;
+            window_sum       <= '0;
+            window_ok_last   <= 1'b0;
+            balanced         <= 1'b0;
+            shift_ready      <= 1'b0;
+            dwell_limit      <= '1;
+            window_done      <= 1'b0;
+            window_magnitude <= '0;
         end else if (load) begin
-            integral       <= load_integral;
-            sigma          <= '0;
-            gear           <= '0;
-            fine           <= load_integral[17:10];
-            p              <= 1'b0;
-            sign           <= early_retimed;
-            shifted        <= 1'b0;
-            dwell          <= '0;
-            changes        <= '0;
-            run_length     <= '0;
-            window_count   <= '0;
-            window_sum     <= '0;
-            window_ok_last <= 1'b0;
-            balanced       <= 1'b0;
-            shift_ready    <= 1'b0;
+            integral         <= load_integral;
+            sigma            <= '0;
+            gear             <= '0;
+            fine             <= load_integral[17:10];
+            p                <= 1'b0;
+            sign             <= early_retimed;
+            shifted          <= 1'b0;
+            dwell            <= '0;
+            changes          <= '0;
+            run_length       <= '0;
+            window_count     <= '0;
+            window_sum       <= '0;
+            window_ok_last   <= 1'b0;
+            balanced         <= 1'b0;
+            shift_ready      <= 1'b0;
+            dwell_limit      <= '1;
+            window_done      <= 1'b0;
         end else if (run) begin
-            integral <= early_retimed ? next_integral[1] : next_integral[0];
-            gear     <= early_retimed ? next_gear[1]     : next_gear[0];
-            fine     <= early_retimed ? next_fine[1]     : next_fine[0];
-            p        <= early_retimed ? next_p[1]        : next_p[0];
-            shifted  <= early_retimed ? next_shift[1]    : next_shift[0];
-            dwell    <= early_retimed ? next_dwell[1]    : next_dwell[0];
-            changes  <= early_retimed ? next_changes[1]  : next_changes[0];
-            run_length <= early_retimed ? next_run[1]    : next_run[0];
-            sigma    <= sigma_sum[9:0];
-            sign     <= early_retimed;
+            integral   <= early_retimed ? next_integral[1] : next_integral[0];
+            gear       <= early_retimed ? next_gear[1]     : next_gear[0];
+            fine       <= early_retimed ? next_fine[1]     : next_fine[0];
+            p          <= early_retimed ? next_p[1]        : next_p[0];
+            shifted    <= early_retimed ? next_shift[1]    : next_shift[0];
+            dwell      <= early_retimed ? next_dwell[1]    : next_dwell[0];
+            changes    <= early_retimed ? next_changes[1]  : next_changes[0];
+            run_length <= early_retimed ? next_run[1]      : next_run[0];
+            sigma      <= sigma_sum[9:0];
+            sign       <= early_retimed;
 
             // Restart the windows in each new gear
             // The hand-over condition is registered, so the dwell compare stays off the code path.
             if (early_retimed ? next_shift[1] : next_shift[0]) begin
                 shift_ready    <= 1'b0;
+                dwell_limit    <= '1;
                 window_count   <= '0;
                 window_sum     <= '0;
+                window_done    <= 1'b0;
                 window_ok_last <= 1'b0;
                 balanced       <= 1'b0;
-            end else if (window_count == 6'(WINDOW - 1)) begin
-                shift_ready    <= ready_now;
-                window_count   <= '0;
-                window_sum     <= '0;
-                window_ok_last <= window_ok;
-                balanced       <= window_ok && window_ok_last;
             end else begin
                 shift_ready  <= ready_now;
+                dwell_limit  <= dwell_limit_next;
+                window_done  <= (window_count == 6'(WINDOW - 1));
                 window_count <= window_count + 6'd1;
-                window_sum   <= window_next;
+                if (window_count == 6'(WINDOW - 1)) begin
+                    window_magnitude <= window_next[7] ? 7'(-window_next) : window_next[6:0];
+                    window_sum       <= '0;
+                end else
+                    window_sum <= window_next;
+                if (window_done) begin
+                    window_ok_last <= window_ok;
+                    balanced       <= window_ok && window_ok_last;
+                end
             end
         end else begin
             sign        <= early_retimed;
             shifted     <= 1'b0;
             shift_ready <= 1'b0;
+            window_done <= 1'b0;
         end
 
     assign railed = (integral == 18'd0) || (integral == 18'h3ffff);

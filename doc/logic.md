@@ -42,7 +42,7 @@ The fine preset comes from the chosen bank's own count:
 
 preset = search code − (count − 256) × fine gain
 
-with the fine gain in codes a count. The preset keeps 4 fractional bits and loads the integral with them. When the preset lands within Kp of gear 0 (24 codes) of either end of the code range, the counted neighbour on that side is taken instead (one bank up for a preset near code 0, one bank down for a preset near 255). If that neighbour was not counted or lands no better, the chosen bank is kept as long as its preset lies inside 0 to 255.
+with the fine gain in codes a count. The product is formed by shift and add, one bit of the fine gain a cycle, because a single-cycle multiplier missed setup at the slow corner. The preset keeps 4 fractional bits and loads the integral with them. When the preset lands within Kp of gear 0 (24 codes) of either end of the code range, the counted neighbour on that side is taken instead (one bank up for a preset near code 0, one bank down for a preset near 255). If that neighbour was not counted or lands no better, the chosen bank is kept as long as its preset lies inside 0 to 255.
 
 cal_fail is asserted when:
 
@@ -240,28 +240,28 @@ Results with the committed model estimates (not fitted):
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| lock from enable (µs) | 17.76 | 21.16 (over 20) | 17.69 (at 3.281 GHz) |
-| residual of +1 count: tracking, lock (µs), entry error (code) | 5.46, 6.75, 0.065 | no tracking in 12 µs (start railed at 255) | 5.42, 6.37, −0.035 |
-| residual of −1 count: tracking, lock (µs), entry error (code) | 5.56, 6.53, −0.028 | no tracking in 12 µs | 5.56, 6.51, 0.058 |
+| lock from enable (µs) | 18.41 | no lock in 30 µs | 17.26 (at 3.281 GHz) |
+| residual of +1 count: tracking, lock (µs), entry error (code) | 5.46, 6.75, 0.065 | no tracking in 12 µs (start railed at 255) | 5.42, 6.68, −0.067 |
+| residual of −1 count: tracking, lock (µs), entry error (code) | 5.56, 6.53, −0.028 | no tracking in 12 µs | 5.54, 6.49, 0.027 |
 | one code off: tracking, lock (µs), entry error (code) | 4.92, 6.21, 0.065 | | |
 
-Times of the residual cases run from the release of manual mode and include PRESET and RESTART (0.09 µs). The other cases pass. The search presets bank 10 at code 102 in the case whose last count is bank 11, the search with the search code at 10 takes bank 12 (preset 132.4) in place of bank 11, the 3 ns phase jump is detected and relocked after 15.9 µs, and no output is ever unknown (unknown_outputs = 0). The whole bench takes about 10 s of CPU.
+Times of the residual cases run from the release of manual mode and include PRESET and RESTART (0.09 µs). The other cases pass. The search presets bank 10 at code 102 in the case whose last count is bank 11, the search with the search code at 10 takes bank 12 (preset 132.4) in place of bank 11, the 3 ns phase jump is detected and relocked after 16.6 µs, and no output is ever unknown (unknown_outputs = 0). The whole bench takes about 10 s of CPU.
 
 The ff estimate reaches no 3.2 GHz (bank 15 runs at 3.263 GHz at code 0), so the ff cases move the target to 3.281 GHz in bank 15. At ss the estimate's fine law is compressed to about 0.07 MHz a code at the lock code 196 of bank 4, which is 173 codes a count and a β of about 0.2 ps. That is far outside the 25 to 40 codes a count and the 0.5 to 1.6 ps that the gears were designed for, because a residual of one count is then seven times Kp of gear 0. Acquisition overshoots toward the end of the code range, and a railed integral counts as a loss of lock, which starts the search again. These ss cases stay in the bench as listed misses until the fine law at ss meets its target.
 
-The tt lock time from enable is made up of the start-up wait (1.04 µs), four counts with their settling (10.7 µs), the preset and restart (0.1 µs), and the loop from acquisition to lock (about 5.9 µs here, and up to 6.8 µs from a residual of one count). The lock-time budget gives the loop 5.6 µs, so the loop runs up to about 1.2 µs over its line, while the total stays under the specification's 20 µs.
+The tt lock time from enable is made up of the start-up wait (1.04 µs), four counts with their settling (10.7 µs), the preset and restart (0.3 µs), and the loop from acquisition to lock (about 6.4 µs here, and 6.2 to 6.8 µs from the residual cases). The lock-time budget gives the loop 5.6 µs, so the loop runs up to about 1.2 µs over its line, while the total stays under the specification's 20 µs. From enable, the ss loop locked in 21.2 µs before the preset multiplier was made sequential and did not lock within 30 µs after, although the preset is the same and only comes about 13 cycles later. The ss estimate puts the loop at the edge of what it can acquire.
 
 The fault tests/faults/logic_preset_last_count.patch presets the fine code from the last count of the search. With it, the case "chosen bank counted before the last" fails three checks (preset not from the chosen bank's count, no lock, preset more than a count from the lock integral) and "half a step plus one count above a band" fails on a loss of lock.
 
 ### Synthesis
 
-`make synth` maps gayqo_ctrl in Yosys with read_slang and prints the cell and flop counts. The whole top maps to 4744 generic cells with 551 flops. Synthesised one at a time, the modules hold these flops:
+`make synth` maps gayqo_ctrl in Yosys with read_slang and prints the cell and flop counts. The whole top maps to 4368 generic cells with 610 flops. Synthesised one at a time, the modules hold these flops:
 
 | Module | Flops | Generic cells |
 |---|---|---|
 | startup_seq | 19 | 149 |
 | freq_counter | 72 | 201 |
-| band_search | 201 | 1750 |
-| bb_filter | 84 | 1387 |
+| band_search | 234 | 1276 |
+| bb_filter | 110 | 1475 |
 | lock_detect | 38 | 281 |
 | regs | 131 | 914 |

@@ -47,7 +47,7 @@ tests/cases/model_tt.params, model_ss.params and model_ff.params are generated b
 
 | Run | Deck | What it gives |
 |---|---|---|
-| Oscillator, 7 runs | pll_analog with the static code-line buffers replaced by wires, sampler loads on the converters, banks 0 and 15 at codes 0, 128 and 255 and bank 8 at code 128, 1.5625 ps step, 3.3 ns of settling and a 1.2 ns window | band table: at each code 1/f² is fitted as a line in the bank code, because each step of the binary bank adds the same capacitance. Bank 8 gives the residual of that line |
+| Oscillator, 7 runs | pll_analog with the static code-line buffers replaced by wires, sampler loads on the converters, banks 0 and 15 at codes 0, 128 and 255 and bank 8 at code 128, 1.5625 ps step, 4.8 ns of settling and a 1.2 ns window | band table: at each code 1/f² is fitted as a line in the bank code, because each step of the binary bank adds the same capacitance. Bank 8 gives the residual of that line |
 | DAC | DC runs of the DAC and the bias with the tails held at their mean voltage at bank 8, code 128 | p_codes against the mean step of codes 128 to 136 |
 | Cold start | the same loop without converters: en rises on the idle loop (0.25 ns step). Where the tanks do not start by themselves in that run, a seeded thermal-noise source of the tank loss starts them from the settled state (31 ps step) | startup_s, en to a stable fb (three periods within 1%), or the bias settling to 1% plus the time to a stable fb in the second run |
 | Divider | cml_div2 and four tspc_div2 on a sine through 50 ohm at 3.2, 2.9 and 2.6 GHz, fb loaded by the detector | divider_delay_s. The CML part is known only modulo one input period at one frequency, so three frequencies pin it down |
