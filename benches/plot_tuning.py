@@ -52,6 +52,7 @@ def main(folder, output):
     axis.set_title(f"Schematic, osc bench at {run['corner']}: bands 0 to 15 at fine codes 0 and 255\n"
                    f"run in {folder}", fontsize=8)
     axis.legend(fontsize=7, loc="upper left")
+    figure.text(0.99, 0.01, "made by benches/plot_tuning.py", fontsize=6, ha="right", color="grey")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)

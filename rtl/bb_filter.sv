@@ -198,8 +198,8 @@ module bb_filter #(
             sign       <= early_retimed;
 
             // Restart the windows in each new gear
-            // The hand-over condition is registered, so the dwell compare stays off the code path.
-            if (early_retimed ? next_shift[1] : next_shift[0]) begin
+            // They restart on the cycle after the shift, so that only shift_ready follows the retimed sign.
+            if (shifted) begin
                 shift_ready    <= 1'b0;
                 dwell_limit    <= '1;
                 window_count   <= '0;
@@ -208,7 +208,7 @@ module bb_filter #(
                 window_ok_last <= 1'b0;
                 balanced       <= 1'b0;
             end else begin
-                shift_ready  <= ready_now;
+                shift_ready  <= (early_retimed ? next_shift[1] : next_shift[0]) ? 1'b0 : ready_now;
                 dwell_limit  <= dwell_limit_next;
                 window_done  <= (window_count == 6'(WINDOW - 1));
                 window_count <= window_count + 6'd1;

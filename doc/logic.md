@@ -57,7 +57,7 @@ fine = sat(integer part + carry − Kp) when early is high, sat(integer part + c
 
 ### Timing of the sign
 
-early is retimed on the falling edge of ref_clk, because the sense amplifier resolves late near lock. The sign taken at rising edge k therefore sets the codes at edge k+1. Every next-state value (code, integral, gear, p, dwell and run counters) is computed twice during the full cycle, once for each sign, from the state of the last rising edge. The retimed sign only selects one set at the next rising edge, so the half-cycle path from the falling-edge flop is a 2-to-1 multiplexer. You must constrain the input delay of early from the rising edge (the detector's clock-to-output) so that it arrives before the falling edge.
+early is retimed on the falling edge of ref_clk, because the sense amplifier resolves late near lock. The sign taken at rising edge k therefore sets the codes at edge k+1. Every next-state value (code, integral, gear, p, dwell and run counters) is computed twice during the full cycle, once for each sign, from the state of the last rising edge. The retimed sign only selects one set at the next rising edge, so the half-cycle path from the falling-edge flop is a 2-to-1 multiplexer. For the same reason the balance windows of the gears restart on the cycle after a shift. You must constrain the input delay of early from the rising edge (the detector's clock-to-output) so that it arrives before the falling edge.
 
 ### Gears
 
@@ -255,13 +255,25 @@ The fault tests/faults/logic_preset_last_count.patch presets the fine code from 
 
 ### Synthesis
 
-`make synth` maps gayqo_ctrl in Yosys with read_slang and prints the cell and flop counts. The whole top maps to 4368 generic cells with 610 flops. Synthesised one at a time, the modules hold these flops:
+`make synth` maps gayqo_ctrl in Yosys with read_slang and prints the cell and flop counts. The whole top maps to 4359 generic cells with 610 flops. Synthesised one at a time, the modules hold these flops:
 
 | Module | Flops | Generic cells |
 |---|---|---|
 | startup_seq | 19 | 149 |
 | freq_counter | 72 | 201 |
 | band_search | 234 | 1276 |
-| bb_filter | 110 | 1475 |
+| bb_filter | 110 | 1513 |
 | lock_detect | 38 | 281 |
 | regs | 131 | 914 |
+
+### Trial through the OpenROAD flow
+
+The logic was taken once through the stock OpenROAD flow on sky130hd as a trial, up to global routing. The settings were those of the flow's own notes: corners slow (ss_100C_1v60) and fast (ff_n40C_1v95), a 5% derate, early constrained 1.0 ns after the rising reference edge, the APB inputs and every output 2 ns, fb_clk as an asynchronous 8 ns clock and a core utilisation of 40%. OpenSTA on the globally routed design (46% utilisation, no routing overflow) with global-route parasitics gave the slack below. Detailed routing was not run on this version, so the trial gives no route or antenna figure, and its script is not part of the project yet.
+
+| Check | Slow | Fast |
+|---|---|---|
+| setup slack (ns) | −0.01 | 3.52 |
+| hold slack (ns) | 0.32 | 0.15 |
+
+The worst setup paths at the slow corner are full-cycle paths: the balance judgement of the gear windows (−0.01 ns), the search's bank look-up (0.01 ns) and the code sum of the filter (0.04 ns). The paths from the falling-edge retime of early have 4.35 ns or more of slack. The earlier trials of this version found the preset multiplier (−10.55 ns at floorplan, then −0.35 ns as a single-cycle multiply), the nearest-count search (−0.23 ns), the bank output (−0.74 ns) and the read data of the register port (−0.93 ns) too slow, and each was registered or split over several cycles.
+
