@@ -26,6 +26,7 @@ LOCK_WINDOW_S = 10.5e-9
 STEP_CODE_WINDOW_S = 5e-9
 STEP_GEAR = 1
 TRACKING_GEAR = 3
+SETTLING_GEAR = 2
 STEP_ERROR_S = 100e-12
 STEP_CYCLES = 10
 DJ_MAX_CYCLES = 30
@@ -339,6 +340,29 @@ def dj_window(record, lead, most):
             "pattern_pp_s": measure.peak_to_peak(values), "span": int(abs(high - low) + 1)}
 
 
+def dj_start(params, folder, bank, pattern, local):
+    """DJ run preset from the model's pattern, with the lead whose rerun departs least from the pattern.
+
+    The logic holds its reset codes for two cycles, which can push the phase off the pattern, so four
+    leads are tried on the model and the one whose rerun keeps the pattern's shape best is kept.
+    """
+    sigmas = sigma_record(pattern, 0)
+    best = None
+    for lead in range(DJ_LEAD_CYCLES, DJ_LEAD_CYCLES + 4):
+        dj = dj_window(pattern, lead, DJ_MAX_CYCLES)
+        first = dj["first"]
+        preset = {"integral": int(round(pattern["integral"][first] * 1024)), "sigma": int(sigmas[first]),
+                  "p": int(pattern["p"][first]), "error_s": float(pattern["phase_error_s"][first])}
+        rerun = model.simulate(params, folder / f"lead{lead}", bank, TRACKING_GEAR, preset["integral"] / 1024,
+                               preset["sigma"], preset["error_s"], dj["cycles"], local_gain=local, p_reset=preset["p"])
+        # Judge the rerun by its shape, since a constant phase offset leaves the peak to peak alone
+        offset = rerun["phase_error_s"][lead:] - pattern["phase_error_s"][first + lead:first + dj["cycles"]]
+        dj |= {"lead": lead, "departure_s": float(np.max(np.abs(offset - offset.mean())))}
+        if best is None or dj["departure_s"] < best[0]["departure_s"]:
+            best = (dj, preset, rerun)
+    return best
+
+
 # Main
 def main():
     corner = Corner()
@@ -386,42 +410,38 @@ def main():
     local = (band["lock_code"], band["local_gain"])
     pattern = model.simulate(params, corner.folder / "model_pattern", bank, TRACKING_GEAR, track_integral / 1024, 0,
                              0.0, 8 * DJ_MAX_CYCLES, local_gain=local)
-    dj = dj_window(pattern, DJ_LEAD_CYCLES, DJ_MAX_CYCLES)
-    first = dj["first"]
-    dj_preset = {"integral": int(round(pattern["integral"][first] * 1024)), "sigma": int(sigma_record(pattern, 0)[first]),
-                 "p": int(pattern["p"][first]), "error_s": float(pattern["phase_error_s"][first])}
-    dj_model = model.simulate(params, corner.folder / "model_dj", bank, TRACKING_GEAR, dj_preset["integral"] / 1024,
-                              dj_preset["sigma"], dj_preset["error_s"], dj["cycles"], local_gain=local,
-                              p_reset=dj_preset["p"])
-    dj_model_pp = measure.peak_to_peak(dj_model["phase_error_s"][DJ_LEAD_CYCLES:])
+    dj, dj_preset, dj_model = dj_start(params, corner.folder / "model_dj", bank, pattern, local)
+    dj_model_pp = measure.peak_to_peak(dj_model["phase_error_s"][dj["lead"]:])
     say(f"model pattern: {dj['pattern_pp_s'] * 1e12:.3f} ps peak to peak, largest swing over {dj['span']} cycles; "
-        f"DJ run from model cycle {first}: integral {dj_preset['integral'] / 1024:.4f}, accumulator {dj_preset['sigma']}, "
-        f"p {dj_preset['p']}, phase {dj_preset['error_s'] * 1e12:.2f} ps, {dj['cycles']} cycles")
+        f"DJ run from model cycle {dj['first']}: integral {dj_preset['integral'] / 1024:.4f}, accumulator "
+        f"{dj_preset['sigma']}, p {dj_preset['p']}, phase {dj_preset['error_s'] * 1e12:.2f} ps, {dj['cycles']} cycles, "
+        f"read from cycle {dj['lead']}; the model's rerun departs from the pattern's shape by "
+        f"{dj['departure_s'] * 1e12:.3f} ps")
 
     # Build the three logics
     folders = {name: corner.folder / name for name in ("settling", "step", "dj")}
-    build_logic(folders["settling"], bank, TRACKING_GEAR, track_integral, 0)
+    build_logic(folders["settling"], bank, SETTLING_GEAR, track_integral, 0)
     build_logic(folders["step"], bank, STEP_GEAR, step_integral, 0)
     build_logic(folders["dj"], bank, TRACKING_GEAR, dj_preset["integral"], dj_preset["sigma"], dj_preset["p"])
 
     # Run the three decks side by side
-    step_start = reference_start(start, step_error)
-    dj_start = reference_start(start, dj_preset["error_s"])
-    settling_start = SETTLING_HOLD_S + 2e-9
-    step_stop = step_start + STEP_CYCLES / F_REF + 6.5e-9
-    dj_stop = dj_start + dj["cycles"] / F_REF + 6.5e-9
-    settling_stop = settling_start + SETTLING_CYCLES / F_REF + 6.5e-9
+    step_edge_s = reference_start(start, step_error)
+    dj_edge_s = reference_start(start, dj_preset["error_s"])
+    settling_edge_s = SETTLING_HOLD_S + 2e-9
+    step_stop = step_edge_s + STEP_CYCLES / F_REF + 6.5e-9
+    dj_stop = dj_edge_s + dj["cycles"] / F_REF + 6.5e-9
+    settling_stop = settling_edge_s + SETTLING_CYCLES / F_REF + 6.5e-9
     say(f"step run: gear {STEP_GEAR}, {STEP_CYCLES} cycles from {step_error * 1e12:.0f} ps at codes {codes}; "
         f"DJ run: tracking, {dj['cycles']} cycles; settling run: {SETTLING_CYCLES} cycles at "
         f"{SETTLING_STEP * 1e12:.0f} ps from {INITIAL_ERROR_S * 1e12:.0f} ps")
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {
             "step": pool.submit(run_deck, folders["step"], "loop", transistor_deck(
-                corner, f"Gayqo step run, whole deck in gear {STEP_GEAR}", state, step_start, step_stop)),
+                corner, f"Gayqo step run, whole deck in gear {STEP_GEAR}", state, step_edge_s, step_stop)),
             "dj": pool.submit(run_deck, folders["dj"], "loop", transistor_deck(
-                corner, "Gayqo DJ run, whole deck in the tracking gear", state, dj_start, dj_stop)),
+                corner, "Gayqo DJ run, whole deck in the tracking gear", state, dj_edge_s, dj_stop)),
             "settling": pool.submit(run_deck, folders["settling"], "settle",
-                                    settling_deck(corner, band, currents, settling_start, settling_stop)),
+                                    settling_deck(corner, band, currents, settling_edge_s, settling_stop)),
         }
         for name, job in jobs.items():
             cpu[name] = job.result()
@@ -430,7 +450,7 @@ def main():
     # Step run: count, sign, power and the model beside it
     data = measure.read_wrdata(folders["step"] / "loop.txt", LOOP_SIGNALS)
     t = data["time"]
-    edges, fb_edges, errors, early, p, _, fine = cycles(corner, t, data, step_start)
+    edges, fb_edges, errors, early, p, _, fine = cycles(corner, t, data, step_edge_s)
     if len(edges) < STEP_CYCLES + 1:
         raise SystemExit(f"blocks: the step run holds {len(edges)} reference edges, not {STEP_CYCLES + 1}")
     osc = measure.crossings(t, data["v(xpll.ip)"] - data["v(xpll.in)"], 0.0, "rise")
@@ -453,10 +473,10 @@ def main():
 
     # DJ run: peak to peak over the settled cycles
     data = measure.read_wrdata(folders["dj"] / "loop.txt", LOOP_SIGNALS)
-    dj_edges, _, dj_errors, dj_early, dj_p, _, dj_fine = cycles(corner, data["time"], data, dj_start)
+    dj_edges, _, dj_errors, dj_early, dj_p, _, dj_fine = cycles(corner, data["time"], data, dj_edge_s)
     if len(dj_edges) < dj["cycles"]:
         raise SystemExit(f"blocks: the DJ run holds {len(dj_edges)} reference edges, not {dj['cycles']}")
-    dj_pp = measure.peak_to_peak(dj_errors[DJ_LEAD_CYCLES:dj["cycles"]])
+    dj_pp = measure.peak_to_peak(dj_errors[dj["lead"]:dj["cycles"]])
     say("DJ run phase error: " + ", ".join(f"{value * 1e12:.2f}" for value in dj_errors) + " ps")
     say(f"DJ run: codes {dj_fine.tolist()}, p {dj_p.tolist()}")
     save_cycles(corner.folder / "dj_cycles.txt", f"DJ run at {corner.name}", [dj_edges, dj_errors, dj_early, dj_p, dj_fine])
@@ -464,9 +484,15 @@ def main():
     # Settling run: lock
     data = measure.read_wrdata(folders["settling"] / "settle.txt", ["v(ref_clk)", "v(fb_clk)", "v(early)", "v(p)", "v(tracking)",
                                                                      "v(phase)", *[f"v({name})" for name in FINE_BITS]])
-    settle_edges, _, settle_errors, settle_early, settle_p, _, settle_fine = cycles(corner, data["time"], data,
-                                                                                    settling_start)
+    settle_edges, _, settle_errors, settle_early, settle_p, settle_tracking, settle_fine = cycles(
+        corner, data["time"], data, settling_edge_s)
     locked, details = measure.lock_decision(settle_errors, settle_early, LOCK_WINDOW)
+    # Lock counts only in the tracking gear
+    shifted = np.flatnonzero(settle_tracking)
+    say(f"settling run: tracking gear from cycle {shifted[0] if shifted.size else 'never'}")
+    if not np.all(settle_tracking[-LOCK_WINDOW:]):
+        locked = False
+        say("settling run did not lock: the lock window is not all in the tracking gear")
     crossing = np.flatnonzero(np.sign(settle_errors) != np.sign(settle_errors[0]))
     say(f"settling run: phase error first {settle_errors[0] * 1e12:.2f} ps, first sign change at cycle "
         f"{crossing[0] if crossing.size else 'none'}, window {details}")

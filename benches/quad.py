@@ -7,7 +7,7 @@ import numpy as np
 
 import measure
 import rawfile
-from decks import F_OUT, Corner, children_cpu, dac_outputs, initial_state, run_deck, say
+from decks import F_OUT, Corner, children_cpu, dac_outputs, initial_state, quadrature, run_deck, say
 from tune import TuneError, run_band, tune
 
 WORKERS = 1
@@ -155,7 +155,8 @@ def main():
 
     # Read the converter outputs and the tail voltages
     tails = ["nbias", *dac_outputs()[1]]
-    names = [f"v({phase})" for phase in PHASES] + [f"v(xpll.{net})" for net in tails]
+    tank = [f"v(xpll.{node})" for node in ("ip", "in", "qp", "qn")]
+    names = [f"v({phase})" for phase in PHASES] + tank + [f"v(xpll.{net})" for net in tails]
     try:
         data = raw_columns(run["state"], names)
     except ValueError as error:
@@ -168,6 +169,10 @@ def main():
     say(f"{cycles} cycles from {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns, step {np.median(np.diff(t)) * 1e12:.4f} ps")
     for (first, second), value in phases.items():
         say(f"{first} to {second}: {value:.3f} deg")
+
+    # Separate the tanks' own quadrature from the converters'
+    _, tank_lead = quadrature(t, data, "xpll.")
+    say(f"the tanks alone: I leads Q by {tank_lead:.3f} deg between differential zero crossings")
 
     # Read m from the tail currents
     levels = {net: float(np.mean(data[f"v(xpll.{net})"])) for net in tails}
@@ -184,5 +189,6 @@ def main():
     print(f"fine = {run['fine']}")
     for (first, second), value in phases.items():
         print(f"phase_{first}_{second}_deg = {value:.3f}")
+    print(f"tank_lead_deg = {tank_lead:.3f}")
     print(f"quad_error_deg = {error:.3f}")
     print(f"quad_cpu_s = {children_cpu():.1f}")

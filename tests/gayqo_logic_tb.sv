@@ -10,8 +10,8 @@ module gayqo_logic_tb;
     localparam real LOCK_AFTER_PRESET_US = 8.0;
     localparam real ENTRY_LIMIT_CODES    = 0.1;
     localparam int  HOLD_CYCLES          = 2000;
-    localparam int  SEARCH_CODE          = 102;
-    localparam int  FINE_GAIN_DEFAULT    = 653;
+    localparam int  SEARCH_CODE          = 137;
+    localparam int  FINE_GAIN_DEFAULT    = 493;
     localparam real CODES_PER_COUNT      = FINE_GAIN_DEFAULT / 16.0;
     localparam int  KP_ACQUISITION       = 24;
 
@@ -463,10 +463,16 @@ module gayqo_logic_tb;
         check(preset_code >= KP_ACQUISITION && preset_code <= 255 - KP_ACQUISITION, "preset within Kp of an end");
         check(locked && losses == 0, "the loop did not lock without a loss");
 
-        // Search near the bottom of the law, so the nearest bank presets within Kp of code 0
+        // Search at code 10 with the target 0.3 count below bank 11 there
+        // Bank 11 then counts 256 or 257 and presets within Kp of code 0, so bank 12 must be taken.
         case_name = "tt search code near an end";
         cases_run++;
-        hz = band_low[0][11] + 0.1 * (band_high[0][11] - band_low[0][11]) - 5.0e6;
+        restart(0, NOMINAL_HZ);
+        enter_manual();
+        wait (dut.sequencer.state == 3'd7);
+        cycles(100);
+        measure(11, 10, hz);
+        hz = hz - 0.3 * COUNT_HZ;
         restart(0, hz);
         apb_write(SEARCH, 16'h0d0a);
         wait (dut.sequencer.state == 3'd3 || cal_fail);

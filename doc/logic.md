@@ -26,7 +26,7 @@ Out of reset with the product defaults, the logic starts by itself, because the 
 | FAIL | 6 | high | high | cal_fail is high until the enable bit is cleared |
 | MANUAL | 7 | high | high | the codes come from the CODES register and the filter holds |
 
-The start-up wait must be twice the enable-to-stable-fb time that a cold start measures at the slowest corner. Its default is 104 cycles (1.04 µs), twice the 0.5 µs start-up time of the ss model parameters, and you can change it in the SEARCH register. div_rst_n is released on a rising reference edge at the end of RESTART, on the same edge on which the filter starts, so acquisition begins with the phase error that the divider latency leaves (about 1 ns).
+The start-up wait must be twice the enable-to-stable-fb time that a cold start measures at the slowest corner. Its default is 104 cycles (1.04 µs), twice the 0.5 µs of the first ss estimate, and you can change it in the SEARCH register. The fitted ss model starts in 0.14 µs, so the wait can be shortened once a cold-start bench confirms that time. div_rst_n is released on a rising reference edge at the end of RESTART, on the same edge on which the filter starts, so acquisition begins with the phase error that the divider latency leaves (about 1 ns).
 
 When lock is lost in RUN and the auto relock bit is set, the sequencer goes straight back to SEARCH. en stays high, so no start-up wait is needed. Clearing the enable bit returns the logic to IDLE from any state.
 
@@ -34,7 +34,7 @@ In manual mode the filter holds, and the fine and bank codes come from the CODES
 
 ## Band search
 
-The search holds the fine code at the search code, which should be the frequency midpoint of the fine law (code 102 in the model estimates at tt). Each trial lets the tank settle for 8 cycles and counts fb over 256 reference cycles. One count is 12.5 MHz of oscillator frequency, and the count at lock is 256. A higher bank code adds capacitance and lowers the frequency, so a count of 256 or more keeps the trial bit set.
+The search holds the fine code at the search code, which should be the frequency midpoint of the fine law (code 137 in the fitted tt model). Each trial lets the tank settle for 8 cycles and counts fb over 256 reference cycles. One count is 12.5 MHz of oscillator frequency, and the count at lock is 256. A higher bank code adds capacitance and lowers the frequency, so a count of 256 or more keeps the trial bit set.
 
 Four trials (bank 8, then 4 or 12, and so on) give a boundary between two adjacent banks. The search keeps the bank and count of every trial and ends on the counted bank whose count is nearest 256. A fifth count is taken only when the chosen bank's neighbour on the other side of 256 was never counted. With this order of trials that happens at the bottom of the bank range (bank 0 after four slow trials).
 
@@ -130,8 +130,8 @@ Every register is 16 bits wide. A write takes effect at the end of the APB acces
 | | | 11:8 | bank code | read, write in manual mode | |
 | 0x3 to 0x6 | GEAR0 to GEAR3 | 5:0 | Kp in codes (unused in gear 3) | read, write | 24, 8, 1, 0 |
 | | | 9:6 | Ki exponent k, Ki = 2^−k codes (at most 10) | read, write | 1, 3, 5, 10 |
-| 0x7 | FINE_GAIN | 11:0 | fine gain in codes a count, 4 fractional bits | read, write | 653 (40.8) |
-| 0x8 | SEARCH | 7:0 | search code | read, write | 102 |
+| 0x7 | FINE_GAIN | 11:0 | fine gain in codes a count, 4 fractional bits | read, write | 493 (30.8) |
+| 0x8 | SEARCH | 7:0 | search code | read, write | 137 |
 | | | 15:8 | start-up wait in units of 8 cycles | read, write | 13 |
 | 0x9 | LOCK | 7:0 | lock window in cycles | read, write | 32 |
 | | | 15:8 | loss run in cycles | read, write | 128 |
@@ -140,7 +140,7 @@ Every register is 16 bits wide. A write takes effect at the end of the APB acces
 | | | 13:10 | bank of the trial | read | 0 |
 | | | 15 | trial taken | read | 0 |
 
-CODES reads the live codes in every state. A write to CODES outside manual mode is ignored. The defaults of FINE_GAIN and SEARCH come from the model estimates at tt (40.8 codes a count at the midpoint code 102 of bank 11). The count registers hold the trials of the last search in the order in which they were taken.
+CODES reads the live codes in every state. A write to CODES outside manual mode is ignored. The defaults of FINE_GAIN and SEARCH come from the fitted tt model (30.8 codes a count at the midpoint code 137 of bank 7). The count registers hold the trials of the last search in the order in which they were taken.
 
 ## Parameters
 
@@ -219,7 +219,7 @@ A closed-loop case passes when the loop is in tracking within 700 cycles, the in
 
 ### Logic bench
 
-The logic bench (bench logic, `python3 benches/blocks.py logic`) runs tests/gayqo_logic_tb.sv in Icarus with the whole gayqo_ctrl at its product defaults around model/gayqo_analog_model.sv. One model instance a corner reads tests/cases/model_tt.params, model_ss.params or model_ff.params, and only the selected one sees en. The testbench drives the reference from a schedule, so a case can place 32 times the reference at any frequency or jump its phase. It first measures every band at fine codes 0, 102 and 255 through manual mode, then runs the cases below. It prints one line a case and counts every unknown output (X or Z) at 0.7 ns after every clock edge from 1 ns on, with the reset driven from X to low at 0.5 ns. It ends with the figures cases_run, failures and unknown_outputs. benches/logic.py builds it with `iverilog -g2012`, runs vvp, prints the figures and logic_cpu_s, and exits non-zero when the build or the run fails or a figure line is missing.
+The logic bench (bench logic, `python3 benches/blocks.py logic`) runs tests/gayqo_logic_tb.sv in Icarus with the whole gayqo_ctrl at its product defaults around model/gayqo_analog_model.sv. One model instance a corner reads tests/cases/model_tt.params, model_ss.params or model_ff.params, and only the selected one sees en. The testbench drives the reference from a schedule, so a case can place 32 times the reference at any frequency or jump its phase. It first measures every band at fine codes 0, 137 and 255 through manual mode, then runs the cases below. It prints one line a case and counts every unknown output (X or Z) at 0.7 ns after every clock edge from 1 ns on, with the reset driven from X to low at 0.5 ns. It ends with the figures cases_run, failures and unknown_outputs. benches/logic.py builds it with `iverilog -g2012`, runs vvp, prints the figures and logic_cpu_s, and exits non-zero when the build or the run fails or a figure line is missing.
 
 | Case | Corner | Checks |
 |---|---|---|
@@ -230,28 +230,29 @@ The logic bench (bench logic, `python3 benches/blocks.py logic`) runs tests/gayq
 | implausible first count twice | tt | fb held low: cal_fail after the retry |
 | chosen bank counted before the last | tt | target 0.3 count above bank 10 at the search code: bank 10 chosen while bank 11 is counted last, preset from bank 10's own count, lock, preset within 1.2 counts of the lock integral |
 | half a step plus one count above a band | tt | target half a step plus one count above bank 11 at the search code: preset at least Kp from both ends, lock with no loss |
-| search code near an end | tt | search code 10: the counted neighbour is taken, preset at least Kp from both ends, lock with no loss |
+| search code near an end | tt | search code 10 and the target 0.3 count below bank 11 there: bank 12 is taken, preset at least Kp from both ends, lock with no loss |
 | reference phase jump | tt | a 3 ns jump in lock: loss of lock, then relock |
 | manual mode | tt | CODES ignored outside manual mode, CODES, TRIMS and GEAR1 written and read back, outputs follow, status and the fine gain default read |
 | reset in tracking | tt | reset asserted mid-cycle in tracking: every output known and at its reset value, then relock |
 | early arriving late | tt | the sign delayed by 4.5 ns: lock and 2000 cycles without loss |
 
-Results with the committed model estimates (not fitted):
+Results with the committed model parameters, which the model bench wrote from its fit:
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| lock from enable (µs) | 18.41 | no lock in 30 µs | 17.26 (at 3.281 GHz) |
-| residual of +1 count: tracking, lock (µs), entry error (code) | 5.46, 6.75, 0.065 | no tracking in 12 µs (start railed at 255) | 5.42, 6.68, −0.067 |
-| residual of −1 count: tracking, lock (µs), entry error (code) | 5.56, 6.53, −0.028 | no tracking in 12 µs | 5.54, 6.49, 0.027 |
-| one code off: tracking, lock (µs), entry error (code) | 4.92, 6.21, 0.065 | | |
+| lock from enable (µs) | 18.10 | 18.33 | 18.14 |
+| residual of +1 count: tracking, lock (µs), entry error (code) | 5.55, 6.84, 0.086 | 6.08, 7.05, 0.059 | 4.96, 5.93, 0.061 |
+| residual of −1 count: tracking, lock (µs), entry error (code) | 5.40, 6.69, −0.039 | 6.21, 7.50, −0.035 | 5.12, 6.09, 0.061 |
+| one code off: tracking, lock (µs), entry error (code) | 4.98, 6.27, 0.086 | | |
+| codes a count at the lock code | 32.5 (bank 7) | 44.3 (bank 3) | 23.2 (bank 13) |
 
-Times of the residual cases run from the release of manual mode and include PRESET and RESTART (0.09 µs). The other cases pass. The search presets bank 10 at code 102 in the case whose last count is bank 11, the search with the search code at 10 takes bank 12 (preset 132.4) in place of bank 11, the 3 ns phase jump is detected and relocked after 16.6 µs, and no output is ever unknown (unknown_outputs = 0). The whole bench takes about 10 s of CPU.
+Times of the residual cases run from the release of manual mode and include PRESET and RESTART (0.09 µs). Every case passes (cases_run = 20, failures = 0, unknown_outputs = 0). The search presets bank 10 from its own count in the case whose last count is bank 9, the search with the search code at 10 takes bank 12 (preset 71.6) in place of bank 11, and the 3 ns phase jump is detected and relocked after 17.0 µs. The whole bench takes about 12 s of CPU.
 
-The ff estimate reaches no 3.2 GHz (bank 15 runs at 3.263 GHz at code 0), so the ff cases move the target to 3.281 GHz in bank 15. At ss the estimate's fine law is compressed to about 0.07 MHz a code at the lock code 196 of bank 4, which is 173 codes a count and a β of about 0.2 ps. That is far outside the 25 to 40 codes a count and the 0.5 to 1.6 ps that the gears were designed for, because a residual of one count is then seven times Kp of gear 0. Acquisition overshoots toward the end of the code range, and a railed integral counts as a loss of lock, which starts the search again. These ss cases stay in the bench as listed misses until the fine law at ss meets its target.
+The tt lock time from enable is made up of the start-up wait (1.04 µs), four counts with their settling (10.7 µs), the preset and restart (0.3 µs), and the loop from acquisition to lock (about 6.1 µs here, and 6.3 to 7.5 µs from the residual cases). The lock-time budget gives the loop 5.6 µs, so the loop runs up to about 1.9 µs over its line at ss, while the total stays under the specification's 20 µs.
 
-The tt lock time from enable is made up of the start-up wait (1.04 µs), four counts with their settling (10.7 µs), the preset and restart (0.3 µs), and the loop from acquisition to lock (about 6.4 µs here, and 6.2 to 6.8 µs from the residual cases). The lock-time budget gives the loop 5.6 µs, so the loop runs up to about 1.2 µs over its line, while the total stays under the specification's 20 µs. From enable, the ss loop locked in 21.2 µs before the preset multiplier was made sequential and did not lock within 30 µs after, although the preset is the same and only comes about 13 cycles later. The ss estimate puts the loop at the edge of what it can acquire.
+The first estimates of the model parameters, before the fit, compressed the ss fine law to about 0.07 MHz a code at the lock code (173 codes a count, β of about 0.2 ps). From a residual of one count, seven times Kp of gear 0, acquisition then overshot to the end of the code range, the railed integral counted as a loss of lock, and the relock repeated the same search, so the ss cases failed. The gears are designed for 25 to 45 codes a count and a β of 0.5 to 1.6 ps.
 
-The fault tests/faults/logic_preset_last_count.patch presets the fine code from the last count of the search. With it, the case "chosen bank counted before the last" fails three checks (preset not from the chosen bank's count, no lock, preset more than a count from the lock integral) and "half a step plus one count above a band" fails on a loss of lock.
+The fault tests/faults/logic_preset_last_count.patch presets the fine code from the last count of the search. With it, the bench reports 7 failures: the case "chosen bank counted before the last" fails three checks (preset not from the chosen bank's count, no lock, preset more than a count from the lock integral), "half a step plus one count above a band" fails on a loss of lock, the ff lock from enable does not lock, and the relock after the phase jump does not lock.
 
 ### Synthesis
 
@@ -268,12 +269,11 @@ The fault tests/faults/logic_preset_last_count.patch presets the fine code from 
 
 ### Trial through the OpenROAD flow
 
-The logic was taken once through the stock OpenROAD flow on sky130hd as a trial, up to global routing. The settings were those of the flow's own notes: corners slow (ss_100C_1v60) and fast (ff_n40C_1v95), a 5% derate, early constrained 1.0 ns after the rising reference edge, the APB inputs and every output 2 ns, fb_clk as an asynchronous 8 ns clock and a core utilisation of 40%. OpenSTA on the globally routed design (46% utilisation, no routing overflow) with global-route parasitics gave the slack below. Detailed routing was not run on this version, so the trial gives no route or antenna figure, and its script is not part of the project yet.
+The logic was taken through the stock OpenROAD flow on sky130hd as a trial, up to global routing. The settings were corners slow (ss_100C_1v60) and fast (ff_n40C_1v95), a 5% derate, early constrained 1.0 ns after the rising reference edge, the APB inputs and every output 2 ns, fb_clk as an asynchronous 8 ns clock and a core utilisation of 40%. OpenSTA on the globally routed design (46% utilisation, no routing overflow) with global-route parasitics gave the slack below. Detailed routing was not run on this version, so the trial gives no route or antenna figure, and its script is not part of the project yet.
 
 | Check | Slow | Fast |
 |---|---|---|
-| setup slack (ns) | −0.01 | 3.52 |
-| hold slack (ns) | 0.32 | 0.15 |
+| setup slack (ns) | 0.01 | 3.50 |
+| hold slack (ns) | 0.38 | 0.18 |
 
-The worst setup paths at the slow corner are full-cycle paths: the balance judgement of the gear windows (−0.01 ns), the search's bank look-up (0.01 ns) and the code sum of the filter (0.04 ns). The paths from the falling-edge retime of early have 4.35 ns or more of slack. The earlier trials of this version found the preset multiplier (−10.55 ns at floorplan, then −0.35 ns as a single-cycle multiply), the nearest-count search (−0.23 ns), the bank output (−0.74 ns) and the read data of the register port (−0.93 ns) too slow, and each was registered or split over several cycles.
-
+The worst setup path at the slow corner is a full-cycle path, from the preset product through the range compares to the preset of the band search (0.01 ns). The half-cycle paths from the falling-edge retime of early have 0.38 ns or more, the worst being the select into the dwell counter. The earlier trials of this version found the preset multiplier (−10.55 ns at floorplan, then −0.35 ns as a single-cycle multiply), the nearest-count search (−0.23 ns), the bank output (−0.74 ns), the read data of the register port (−0.93 ns) and the restart of the gear windows on the shift edge (−0.01 ns, a half-cycle path) too slow, and each was registered, split over several cycles or moved a cycle later. Because the margin at the slow corner is about 0.01 ns before detailed routing, the full flow may still find a small setup miss.
