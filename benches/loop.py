@@ -33,7 +33,7 @@ DJ_MAX_CYCLES = 30
 DJ_LEAD_CYCLES = 4
 SETTLING_CYCLES = 260
 SETTLING_STEP = 10e-12
-SETTLING_HOLD_S = 40e-9
+SETTLING_HOLD_S = 100e-9
 INITIAL_ERROR_S = 10e-12
 LOCK_WINDOW = 32
 LOOP_SIGNALS = ["v(xpll.ip)", "v(xpll.in)", "v(ref_clk)", "v(fb_clk)", "v(early)", "v(p)", "v(tracking)", "i(vdd)",
@@ -328,8 +328,9 @@ def dj_window(record, lead, most):
     settled = slice(errors.size // 2, errors.size)
     values = errors[settled]
     offset = settled.start
-    # Count cycles within 2% of the peak to peak as extremes, since the pattern repeats only to the fs
-    margin = max(0.02 * np.ptp(values), 1e-15)
+    # Count cycles within 5% of the peak to peak as extremes, so that a slow pattern with many near
+    # extremes still gives a short run that holds nearly all of its swing
+    margin = max(0.05 * np.ptp(values), 1e-15)
     highs = np.flatnonzero(values >= values.max() - margin)
     lows = np.flatnonzero(values <= values.min() + margin)
     high, low = min(((h, l) for h in highs for l in lows), key=lambda pair: abs(pair[0] - pair[1]))

@@ -17,12 +17,12 @@ BAND_MEASURE_S = 2e-9
 GUARD_S = 0.3e-9
 
 # Fine law on the band nearest 3.2 GHz, each code read over the last MEASURE_S of its dwell
-# The first code waits out the start from the kick
-CHAIN_FIRST_S = 11e-9
+# The first code waits out the start from the kick, which at ss still moves 0.3 MHz after 10 ns
+CHAIN_FIRST_S = 14e-9
 FINE_CODES = (15, 16, 31, 32, 63, 64, 88, 89, 90, 127, 128, 255)
-CARRY_DWELL_S = 5.5e-9
+CARRY_DWELL_S = 6.5e-9
 STEP_DWELL_S = 3.5e-9
-JUMP_DWELL_S = 5e-9
+JUMP_DWELL_S = 7e-9
 MEASURE_S = 2e-9
 DNL_PAIRS = ((15, 16), (31, 32), (63, 64), (127, 128), (88, 89), (89, 90))
 GAIN_CODES = (16, 32, 64, 128, 255)
@@ -67,7 +67,7 @@ def band_run(corner, bank):
 
 
 def dwell(previous, current):
-    """A carry glitches the tanks for about 4 ns, and a jump of many codes settles in about 3 ns."""
+    """A carry glitches the tanks for about 4 ns, and a jump of many codes settles in 3 ns at tt and 5 ns at ss."""
     if abs(current - previous) != 1:
         return JUMP_DWELL_S
     return CARRY_DWELL_S if bin(previous ^ current).count("1") >= 3 else STEP_DWELL_S

@@ -16,6 +16,9 @@ WORKERS = 1
 COLD_SETTLE_CAP_S = 6e-9
 WARM_SETTLE_CAP_S = 2e-9
 WINDOW_S = 2e-9
+# The measured run settles longer, because at ss the outputs were still settling 10 ns after the
+# kick (1.87 deg there against 0.03 deg after 12 ns more)
+QUAD_SETTLE_S = 12e-9
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 PAIRS = tuple(zip(PHASES, PHASES[1:] + PHASES[:1]))
 
@@ -116,15 +119,25 @@ def coupling_ratio(corner, fine, levels):
     folder = corner.folder / "tails"
     folder.mkdir(parents=True, exist_ok=True)
     run_deck(folder, "tails", text)
-    log = (folder / "tails.log").read_text(errors="replace")
+    try:
+        return tail_ratio((folder / "tails.log").read_text(errors="replace"), outputs)
+    except ValueError as error:
+        raise SystemExit(f"blocks: {error}") from None
+
+
+def tail_ratio(log, outputs):
+    """Coupling over core tail current of the I tank from the printed source currents of a tail run."""
     currents = {}
     for net in outputs:
         found = re.findall(rf"^i\(v{net}\)\s*=\s*(\S+)", log, re.M)
         if len(found) != 1:
-            raise SystemExit(f"blocks: the tail run printed {len(found)} values of i(v{net})")
+            raise ValueError(f"the tail run printed {len(found)} values of i(v{net})")
+        # A source that feeds a DAC output reads negative
         currents[net] = -float(found[0])
-    if currents["ti"] <= 1e-6:
-        raise SystemExit(f"blocks: the core tail carries {currents['ti'] * 1e3:.4f} mA")
+    if "csi" not in currents or "ti" not in currents:
+        raise ValueError("the tail run has no csi or ti output")
+    if currents["ti"] <= 1e-6 or currents["csi"] <= 0:
+        raise ValueError(f"tail currents of {currents['csi'] * 1e3:.4f} and {currents['ti'] * 1e3:.4f} mA")
     return currents["csi"] / currents["ti"]
 
 
@@ -146,7 +159,7 @@ def main():
 
     # Run the code nearest the estimate
     fine = int(np.clip(round(found["code"]), 0, 255))
-    run = run_band(corner, found["bank"], fine, settle=WARM_SETTLE_CAP_S, window=WINDOW_S,
+    run = run_band(corner, found["bank"], fine, settle=QUAD_SETTLE_S, window=WINDOW_S,
                    state=initial_state(found["confirm"]), name="quad")
     if abs(run["lead_deg"] - 90) > 20:
         raise SystemExit(f"blocks: bank {run['bank']} fine {fine} settled with I leading Q by {run['lead_deg']:.1f} deg")

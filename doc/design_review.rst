@@ -16,22 +16,22 @@ The plan was reviewed against the specification before design work, and again by
      - Adding (Kp_acq - Kp_trk) times the sign to the integral at the gear shift moves it about 31 codes, so the loop slips and relocks forever.
      - High
      - The shift happens on a sign change and leaves the integral unchanged. Loss of lock is blanked for 256 cycles after the shift.
-     - tests/bb_filter_tb.sv checks that each shift waits for a sign change and keeps the integral. The lock-time row and the blanking are not covered yet, because the model and lock_detect are not built.
+     - tests/bb_filter_tb.sv checks that each shift waits for a sign change and keeps the integral. The logic bench checks the integral within 2 codes of the lock code ten cycles after every shift and no loss of lock for 20 us after lock, at the tt, ss and ff models. The model bench prints lock_time_us at every corner.
    * - R2
      - A truncated integral with a one-cycle delay gives a limit cycle of up to 6 beta, over the 4 ps row, with 2.2 to 3.8 dB of peaking.
      - High
      - 10 fractional bits, a first-order sigma-delta into the code, and a separate p cell of about 0.2 LSB in the tracking gear with Ki = 1/1024.
-     - tests/bb_filter_tb.sv checks the sigma-delta mean at fractions 0, 0.25, 0.5 and 0.75. loop.dj_pp_ps, the fraction sweep and the model rows are not covered yet (see signoff/pending).
+     - tests/bb_filter_tb.sv checks the sigma-delta mean at fractions 0, 0.25, 0.5 and 0.75. The model bench sweeps the lock-code fraction (limit_cycle_pp_ps) and prints peaking_db and bandwidth_mhz at every corner, and the loop bench's DJ run prints dj_pp_ps at every corner. jitter_rms_ps needs the noise budget and is not covered yet.
    * - R3
      - The search residual (up to 35.5 MHz) does not fit a plus or minus 35 MHz fine half-range, so acquisition rails and lock time reaches 21.9 us.
      - High
-     - Fine range of 90 to 130 MHz, preset of the fine code from the count, divider restart on a reference edge, Kp_acq = 24, Ki_acq = 1/2.
-     - Not covered yet. The sequencer, band search and model are later work. The fine range measured at tt is in doc/design_notes.md.
+     - Fine range of about 60 to 135 MHz by band and corner (at least 1.25 times the larger adjacent step), preset of the fine code from the chosen bank's count, divider restart on a reference edge, Kp_acq = 24, Ki_acq = 1/2.
+     - The logic bench's residual cases of plus and minus one count at each corner and its case with the lock code near code 0. The model bench places 3.2 GHz half a step plus one count from a band centre at every corner. The osc bench prints the fine range per band.
    * - R4
      - Binary MIM steps grow as f cubed and the MIM corners move the tank by about 5 %, so the first plan broke either the overlap or the ss top band.
      - High
      - Units of 10 um or more, steps of 27 to 48 MHz, coverage of 3.08 to 3.32 GHz on the schematic. The bank uses 10 um units only, in series strings for the lower bits.
-     - Not covered yet. The osc bench is later work.
+     - The osc bench at tt, ss and ff prints the step table, fmin_ghz, fmax_ghz and overlap_pct (rows osc_fmin, osc_fmax and osc_overlap). The same rows on the extracted core wait for the layout.
    * - R5
      - Starting the transistor loop through the register port takes 0.6 us of 3.2 GHz transient and restarts the oscillator in an arbitrary mode.
      - High
@@ -41,39 +41,69 @@ The plan was reviewed against the specification before design work, and again by
      - The first band-search count is taken before the oscillator runs, so the search lands 70 to 280 MHz off without cal_fail.
      - High
      - en powers the bias and every tail, then the sequencer waits twice the measured enable-to-fb time, and an implausible first count is retried once.
-     - Not covered yet. The bias start time is measured (benches/bias_tb.sp) but the sequencer and the cold-start bench are later work.
+     - The model bench measures en to stable fb at every corner (startup_s) and feeds it to the model. The logic bench case "implausible first count twice" flags cal_fail, and the model bench runs a 0.5 us cold start with the right band at 12.
    * - R7
      - The detector's clock-to-output grows near lock and races the logic's capturing edge.
      - Medium
      - early is retimed on the falling reference edge.
-     - tests/bb_filter_tb.sv drives a sign that arrives 4 ns late. Flow slack is not covered yet.
+     - tests/bb_filter_tb.sv and the logic bench drive a sign that arrives 4 to 4.5 ns late. Flow slack is not covered yet, because the flow script is not built.
    * - R8
      - A preset three codes off takes 779 cycles and a 263 ps excursion, and a fit at codes 0 and 255 misses the lock code by about a code.
      - Medium
      - The loop bench measures the lock band at five fine codes near lock on its own deck with the loop's time step, and presets the integral with its fraction.
-     - The loop bench prints preset_error_codes (the fit residual) and lock_code at each run.
+     - The loop bench reads the lock band at five or more codes on settled tanks and prints preset_error_codes, lock_code and agreement_pct at every corner.
    * - R9
      - A beta multiplier on res_xhigh_po moves to 0.6 and 1.8 times its current over corners, so the swing spans 0.27 to 0.8 V.
      - Medium
      - res_high_po.
-     - benches/bias_tb.sp, run by hand at tt, ss, ff and two crossings (0.76 to 1.31 times the tt current). The osc bench swing per corner is later work.
+     - benches/bias_tb.sp, run by hand at tt, ss, ff and two crossings (0.76 to 1.31 times the tt current). The osc bench prints the swing per corner (swing_min_v, swing_max_v), and the duty bench drives the converters at the smallest swing found at its corner. The crossing runs are not done yet.
    * - R10
      - Trap integration at 50 points a cycle shifts the tank by 4.2 MHz, and a 100-cycle transistor settling run takes 16 to 37 minutes.
      - Medium
      - One maximum step of 1/200 of a 3.2 GHz cycle in every deck that holds the tanks. The two-run form is used, because the transistor deck runs at about 90 s a reference cycle at tt.
-     - Every loop deck uses a 1.5625 ps step, and the loop bench prints its CPU time.
+     - Every deck that feeds a fit, a preset or the loop uses a 1.5625 ps step, and the osc bench states the trap shift of its 1/100 coverage sweep. Every bench prints its CPU time.
    * - Mode
      - A parallel-coupled quadrature oscillator can run in either of two modes. Loss in the bank switches favours the lower one, and at low m a tank pair started in the other mode stays there.
      - High
-     - Gate resistors of about 1.1 kohm on the coupling pairs lag the coupling current, which adds gain to the wanted mode, and the fixed coupling current holds m at 0.8 or more.
-     - The mode bench starts the tanks in the other mode at the weakest coupling and the lossiest bank, at tt, ss and ff, and row mode_start holds I leading Q by 80 to 100 degrees.
+     - Gate resistors on the coupling pairs (res_high_po, l = 0.8 um) lag the coupling current, which adds gain to the wanted mode, and the constant-sum DAC holds m at 1.12 or more.
+     - The mode bench starts the tanks in the other mode at fine code 0 at banks 15 and 0, at tt, ss and ff, and row mode_start holds the worse of the two leads to 80 to 100 degrees.
    * - S1
      - After the gear shift an integral error of one LSB goes unseen in the lock window and the tracking gear needs 820 cycles and a 460 ps excursion to remove it.
      - High
      - Two intermediate gears (Kp 6, Ki 1/16 and Kp 2, Ki 1/128) between acquisition and tracking, each shifting on a sign change. Lock is to be asserted only in the tracking gear.
-     - tests/bb_filter_tb.sv closes a behavioural loop from acquisition with the lock code one code off the preset and checks the integral within 0.2 code in tracking. The lock detector is later work.
+     - The logic bench case "one code off the preset" around the model, with lock declared only in the tracking gear and loss of lock blanked for 256 cycles after each shift.
    * - S2
      - The fine preset uses the last count, which may belong to a bank that was not chosen, leaving 42 MHz of error.
      - High
-     - The count of each tried bank is to be stored and the preset taken from the chosen bank's count.
-     - Not built yet. The band search is later work, and the case is listed in signoff/pending.
+     - The count of each tried bank is stored and the preset is taken from the chosen bank's own count.
+     - The logic bench case "chosen bank counted before the last", and the planted logic fault (a preset from the last count), which the bench catches.
+   * - V1
+     - Each gear removes integral error with a time constant of Kp/Ki cycles, longer than its 128-cycle dwell, so tracking starts about 0.5 code off against a p cell of 0.18 LSB and the sign stays one way past the blanking.
+     - High
+     - Gears of Kp 24, 8, 1 and the p cell with Ki of 1/2, 1/8, 1/32 and 1/1024. A gear shifts on a sign change after three of its time constants, or earlier once two 64-cycle sign windows in a row are balanced. p is driven in gear 2 as well, so tracking starts within 0.1 code.
+     - The logic bench locks from residuals of plus and minus one count at the fitted tt, ss and ff models and prints the integral error at the entry to tracking (0.035 to 0.086 code). The model bench prints tracking_entry_error_codes and lock_time_us at every corner.
+   * - V2
+     - With a compressing law, code 128 leaves 25.5 MHz above it at tt, so a target half a step plus one count above the chosen band rails the preset at code 255 and the relock makes the same choice.
+     - High
+     - The search holds the fine code at the frequency midpoint of the fine law, a register, and where the preset lands within Kp_acq of either end the counted neighbour is taken.
+     - The logic bench cases "half a step plus one count above a band" and "search code near an end". The model bench locks with 3.2 GHz placed half a step plus one count either side of a band centre at every corner.
+   * - V3
+     - From a 15 ps step the p cell corrects about 2 ps in ten cycles, so a preset 0.3 code off swamps a ten-cycle agreement in the tracking gear.
+     - High
+     - Count, sign and agreement come from a transistor run in the gear with Kp = 6 from a phase step of about 100 ps, and the model starts from the same codes, integral and phase.
+     - The loop bench's step run (whole transistor deck, gear 1 with Kp = 8, 100 ps step, ten cycles) against benches/model.py simulate() from the same codes, integral and phase, printing agreement_pct beside preset_error_codes at every corner.
+   * - V4
+     - A lock fraction near 0 or 1 gives a sigma-delta pattern of about 50 cycles, so two periods on transistors cost about 150 minutes of CPU.
+     - High
+     - The model predicts the pattern at the measured lock code, and the transistor DJ run starts with the accumulator and integral preset so that the largest excursion falls inside at most 30 cycles.
+     - The loop bench's DJ run (tracking gear, at most 30 cycles, accumulator and integral preset from the model's pattern) prints dj_pp_ps beside model_dj_window_pp_ps and model_dj_pattern_pp_ps at every corner.
+   * - V5
+     - At ff the top bank step is about 65 to 70 MHz, while the first cut's fine range there is about 58 MHz, so the overlap is zero or negative.
+     - High
+     - The fine DAC supplies every tail current of a tank and steers each unit between the core tail and the coupling tail at a constant sum of about 5.5 mA, so m runs from 1.12 to about 3.4. The lag resistors are 0.8 um long, the coupling pairs 30 um wide, and the DAC outputs sit behind cascodes.
+     - The osc bench at tt, ss and ff prints the bank table, the fine range per band (60 to 135 MHz), overlap_pct, fine_gain_ratio and dnl_lsb, and the mode bench starts the tanks in the other mode at code 0 (m = 1.12) at banks 15 and 0.
+   * - T1
+     - The half-cycle path from the falling-edge retime of early through the gear, Kp, the add and the saturation to fine missed setup at the slow corner by 0.04 to 2.77 ns in a trial of the stock OpenROAD flow.
+     - High
+     - bb_filter computes both candidate codes, integrals and gear decisions from the previous state during the full cycle, and the retimed sign only selects one of them at the rising edge.
+     - A trial of the stock OpenROAD flow, taken to global routing only, gave at least 0.38 ns of setup slack on the half-cycle paths and 0.01 ns overall at the slow corner. The flow script and its rows (flow_setup, flow_hold) are not built yet, so this is not covered by a run in CI.

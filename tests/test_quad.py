@@ -127,3 +127,28 @@ def test_raw_columns_refuses_missing_vectors_and_short_files(tmp_path):
         quad.raw_columns(short, ["v(clk0)"])
     with pytest.raises(ValueError):
         quad.raw_columns(tmp_path / "none.raw", ["v(clk0)"])
+
+
+# tail_ratio
+
+LOG = """
+i(vcsi) = -3.850000e-03
+i(vcsq) = -3.840000e-03
+i(vti) = -2.150000e-03
+i(vtq) = -2.160000e-03
+"""
+
+
+def test_tail_ratio_is_coupling_over_core():
+    assert quad.tail_ratio(LOG, ["csi", "csq", "ti", "tq"]) == pytest.approx(3.85 / 2.15)
+
+
+def test_tail_ratio_refuses_missing_or_reversed_currents():
+    with pytest.raises(ValueError):
+        quad.tail_ratio(LOG.replace("i(vti)", "i(vtx)"), ["csi", "csq", "ti", "tq"])
+    with pytest.raises(ValueError):
+        quad.tail_ratio(LOG.replace("-2.15", "2.15"), ["csi", "csq", "ti", "tq"])
+    with pytest.raises(ValueError):
+        quad.tail_ratio(LOG, ["csq", "tq"])
+    with pytest.raises(ValueError):
+        quad.tail_ratio(LOG + "i(vcsi) = -1e-3\n", ["csi", "ti"])

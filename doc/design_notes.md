@@ -18,6 +18,24 @@ Each entry is a design failure met while building Gayqo, with its cause and the 
 
 **The bank does not span the corners.** With the loop bench's bank walk, 3.2 GHz lies at bank 10, code 54 at tt and at bank 4, code 191 at ss, but at ff even bank 15 runs at 3.31 to 3.36 GHz across the fine range. The transistor and capacitor corners together move the tank by about 15 % between ss and ff, more than the 16 bands of about 30 MHz and the fine range cover. The bank step must grow toward the 48 MHz of the plan and the fixed capacitance must move the centre down. This stays open with the osc bench.
 
+**The fine range was short at ss with constant-sum steering.** With a sum of 5 mA a tank, 20 um coupling pairs and 1.2 um lag resistors the ss range was 33 MHz with a 0.15 V swing at bank 15, because a low swing and a large lag compress the law. A sum of about 5.5 to 6 mA and 0.8 um lag resistors raised the ss range to about 72 MHz at bank 0 and 60 MHz at bank 15 (osc bench, signoff sim at ss).
+
+**The DAC cascodes fell into triode at ss.** The coupling tail node dipped to 0.56 V, and the cascode gate bias, a plain diode, moved the wrong way over the corners. The coupling pairs are now 30 um wide, and the cascode gate comes from a short diode over a res_high_po (w = 1, l = 16).
+
+**A fatal model error at ff, -40 C.** The kit bins nfet_01v8 by total width, and a 5 to 7 um device at L = 0.15 um falls into a bin whose mobility goes negative there. The bank's bit-0 switch is 8 um, and no device of that size is left.
+
+**About +0.2 LSB of error at every DAC carry.** Cells of 2.5 and 5 um fell into other model bins than the larger cells. Every DAC cell is now built of 7 um fingers at L = 2 um.
+
+**The MSB step was 0.9 LSB short at ff.** The tail currents stepped correctly (5.2 uA), but the code-dependent impedance of the DAC's sum nodes at twice the carrier reached the tails through the cascodes. A 3.7 pF MIM bypass on each of the four sum nodes brought the step to within about 0.1 LSB.
+
+**The odd-even steps of the first lock band were the low bits' weight.** A rerun of the first-cut design at tt, bank 11, codes 88 to 93 with 4 ns dwells read settled steps of 1.97, 0.79, 1.90, -0.56 and 1.97 mean codes with under 0.03 MHz of drift inside each reading, so the pattern was not drift after the warm start. The first cut's bit-0 cell (w = 5 um) fell into another model bin than the other cells. In the new DAC the steps from 88 to 90 are +0.08 and +0.06 LSB at tt.
+
+**The osc bench read the ss DNL before the tanks settled.** The first ss run read -0.65 LSB at the step from 127 to 128, because codes 127 and 128 were still rising about 0.1 MHz a ns at the end of their dwells. The first, jump and carry dwells are now 14, 6.5 and 7 ns, and the ss rerun reads -0.2 LSB.
+
+**The bank did not reach 3.08 GHz at ff.** With 10 um units bank 15 ran at 3.104 GHz at code 0 at ff. 10.5 um units put it at 3.050 GHz.
+
+**Scratch decks disagreed with signoff.** Decks run outside signoff lacked `set ngbehavior=hsa` and gave about 9 % more DAC current. Every figure in the documents comes from signoff sim or signoff run.
+
 ## Loop bench
 
 **The whole transistor loop is too slow to settle in 30 minutes.** One reference cycle of the whole transistor deck at the 1.5625 ps step costs about 90 s of CPU at tt (3,079 equations, load time dominating), so a 130-cycle settling run would take over 3 hours. The loop bench uses the two-run form: a settling run with the oscillator and dividers as a fitted phase model around the transistor DAC, detector, buffers and bias, and ten reference cycles of the whole transistor deck started in lock.
@@ -52,4 +70,35 @@ Each entry is a design failure met while building Gayqo, with its cause and the 
 
 **Acquisition straight to tracking left the integral up to 0.8 code off.** A cycle model of the filter showed phase excursions over 400 ps in the tracking gear. Two intermediate gears (Kp 6, Ki 1/16 and Kp 2, Ki 1/128) with a dwell of 128 cycles bring the error under 0.12 code.
 
+**The gear plan left 0.26 to 1.8 code at the entry to tracking.** A cycle-by-cycle model over a beta of 0.5 to 1.6 ps, residuals of 20 to 40 codes, 1 ns of phase and four lock fractions showed that raising only the intermediate Ki of the first plan (Kp 6 and 2) left up to 0.26 code, and its Ki of 1/16 and 1/128 took 700 to 900 cycles. The gears are now Kp 24, 8 and 1 with Ki 1/2, 1/8 and 1/32, and p is driven in gear 2 as well as in tracking, which removed a 0.1 code offset at the entry. The worst entry error in that model is 0.088 code.
+
+**Gear 0 shifted too early at a small beta.** At beta = 0.3 ps with a 1 ns phase error the time-constant count ran out during the slew. The dwell now counts only after two phase crossings and while the sign keeps changing.
+
+**A false lock on a slow phase swing.** A single balanced window passed while a slow swing crossed zero. Lock now needs two balanced 64-cycle windows in a row.
+
+**The neighbour rule kept a preset near code 0.** When the chosen bank counted exactly 256 the preset near code 0 was kept and railed. The neighbour is now chosen by the end that the preset is near.
+
+**Paths found by flow trials.** A single-cycle preset multiplier missed setup by 10.55 ns at floorplan. It is now a shift-and-add, one bit a cycle. The nearest-count chain now tracks the nearest count as counts arrive, the bank output, the APB read data and the dwell compare are registered, and the balance windows restart on the cycle after a shift.
+
+**A bench build could start a search by itself.** With START_RUNNING set, a loss of lock started a search. Auto relock now resets low in such builds.
+
 **Icarus could not take part-selects inside always_comb.** Those parts are continuous assignments now.
+
+
+## Model
+
+**Icarus 13 cannot bind a parameter to a string-typed one.** The model's PARAMS parameter is untyped.
+
+**$isunknown on a concatenation read true with no unknown bit.** The model and its testbenches test the reduction XOR against x instead.
+
+**gayqo_ctrl was never reset in the model testbench.** A `logic rst_n = 1'b0` initialiser gave no falling edge at time 0. The testbenches drive rst_n from x to 0.
+
+**The divider delay was read modulo an input period.** The CML divider has no reset, so one input frequency gave 5 ps where the delay is about 330 ps. Three input frequencies now resolve it, and at ff fb is paired with the div2 edge that clocked the first TSPC stage.
+
+**Code-0 oscillator runs read 10 MHz low.** The weakest coupling (m = 1.12) settles slowest, and 3.3 ns was too short. The fit runs settle for 4.8 ns.
+
+**Jitter transfer read +8.7 dB at 0.1 MHz.** The phase was still ringing from a tracking entry error of 1.1 code when the modulation started. The testbench waits until the phase is within 10 ps peak to peak and removes a straight line before correlating.
+
+**The first-cut law lost lock under modulation at ss.** The p cell corrected 0.056 ps a cycle against a slope of 0.059 ps a cycle under the 3.1 ps, 0.3 MHz modulation, and peaking read 36.9 dB. The straighter law of the constant-sum DAC gives 0.34 dB.
+
+**Acquisition hunted with a first-estimate ss law.** About 1 ns of phase left by the divider restart on a 0.078 MHz a code law overshot the Ki = 1/2 integral. The fitted ss law (about 44 codes a count) locks. The gears assume about 25 to 45 codes a count.
