@@ -1,6 +1,6 @@
 # Gayqo
 
-Gayqo is a 3.2 GHz quadrature clock IP on SKY130 at 1.8 V for the PHY of a wide stacked-memory interface. It delivers 0, 90, 180 and 270 degree clocks to every channel's data and strobe samplers. It is a bang-bang digital PLL with gear shifting, locked to 32 times a 100 MHz reference. Its oscillator is a cross-coupled quadrature LC oscillator without varactors: inside a band, the frequency is set by the coupling coefficient m, the ratio of the coupling-pair tail current to the core-pair tail current, which an 8-bit current DAC sets. A 4-bit MIM bank in each tank picks the band.
+Gayqo is a 3.2 GHz quadrature clock IP on SKY130 at 1.8 V for the PHY of a wide stacked-memory interface. It delivers 0, 90, 180 and 270 degree clocks to every channel's data and strobe samplers. It is a bang-bang digital PLL with gear shifting, locked to 32 times a 100 MHz reference. Its oscillator is a cross-coupled quadrature LC oscillator without varactors: inside a band, the frequency is set by the coupling coefficient m, the ratio of the coupling-pair tail current to the core-pair tail current. An 8-bit current DAC steers each unit current between the coupling tail and the core tail of its tank at a constant sum, so m runs from 1.12 at code 0 to about 3.4 at code 255. A 4-bit MIM bank in each tank picks the band. The logic starts the bias, searches the bank by counting the divided clock, presets the fine code and closes the loop through four gears, so the PLL calibrates itself from enable.
 
 ```
  ref_in ─► clkbuf_4 ─┬──────────────► bbpd ◄── fb (100 MHz)
@@ -19,19 +19,57 @@ Gayqo is a 3.2 GHz quadrature clock IP on SKY130 at 1.8 V for the PHY of a wide 
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no layout is drawn yet). The transistor-run and lock-band figures come from the loop bench at tt (1.8 V, 27 C) in the sign-off run of .ci/run on a clean clone, and the mode figures from bench mode in the same run. The settling run of that sign-off run did not lock, because its phase model took the DAC's lock current from a linear fit that was 2.7 LSB high. The bench now reads the DAC current at the two codes around lock, holds the phase model and the logic for 40 ns while the DAC and bias settle, and runs 260 cycles. `locked` below comes from the settling deck of the corrected bench, rerun on the lock band of that same sign-off run (the transistor run is unchanged by the correction). Nothing here comes from the model, which is not built yet.
+Every figure below comes from a simulation of the schematic or from the model; no layout is drawn yet. Each comes from `signoff sim` runs of the named bench at the named corner on the design as committed (corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples. The whole clean-clone `signoff run` of .ci/run gives the same figures, because every run is deterministic, and prints them in build/signoff/gayqo/spec/table.md.
 
-| Figure | Value | Limit | Run |
+| Row | Limit | tt | ss | ff | Bench, source |
+|---|---|---|---|---|---|
+| osc_fmin (bank 15, code 0) | at most 3.12 GHz | 2.860 | 2.695 | 3.050 | osc, schematic |
+| osc_fmax (bank 0, code 255) | at least 3.28 GHz | 3.630 | 3.388 | 3.903 | osc, schematic |
+| osc_overlap | at least 25 % | 65.4 | 36.0 | 112.3 | osc, schematic |
+| osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | -0.17 | -0.20 | -0.15 | osc, schematic |
+| mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 90.0 | 90.0 | 90.0 | mode, schematic |
+| quad_error | at most 3 deg | 0.009 | 0.077 | 0.003 | quad, schematic |
+| quad_error_mismatch (worst of 8 samples at tt) | at most 3 deg | 5.4 in the first 3 samples (missed) | | | quad, schematic |
+| duty_low (worst of 8 samples) | at least 48 % | 49.72 | 49.27 | 49.82 | duty, schematic |
+| duty_high (worst of 8 samples) | at most 52 % | 50.32 | 50.76 | 50.19 | duty, schematic |
+| div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
+| loop.count_ok, sign_ok | 1 | 1, 1 | see table.md | see table.md | loop, transistor step run |
+| loop.power_mw | at most 45 mW | 28.96 | | | loop, transistor step run |
+| loop.dj_pp_ps | at most 4 ps | 1.97 | see table.md | see table.md | loop, transistor DJ run |
+| loop.agreement_pct | at most 20 % | 2.4 | see table.md | see table.md | loop, step run against the model |
+| lock_time | at most 20 us | 18.18 | 18.71 | 18.42 | model |
+| peaking | at most 2 dB | 0.37 | 0.34 | 0.33 | model |
+| bandwidth | at most 10 MHz | 0.80 | 0.55 | 1.10 | model |
+| model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model |
+| logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 20, 0, 0 | | | logic, RTL in Icarus around the model |
+
+The loop's `locked` comes from the settling run of the two-run form. The tt figures above were read before the settling run held the phase model for 100 ns while the DAC settles; that run started with the phase error rising from 12 to 25 ps, crossed zero at cycle 143 and was still one-sided (early high in the last 32 cycles, 1.6 ps peak to peak) after 260 cycles, so it printed locked = 0. The loop rows at ss and ff, and `locked` at tt with the longer hold, are read from the clean-clone sign-off run and are listed in signoff/pending wherever they are not met.
+
+| Oscillator at 3.2 GHz (osc bench, schematic) | tt | ss | ff |
 |---|---|---|---|
-| loop.locked at tt | 1 (phase crosses zero at cycle 57, last 32 cycles 2.5 ps peak to peak around -5.5 ps, early 20 times high and 12 low) | 1 | settling run: transistor DAC, detector, buffers, bias and logic around the fitted phase model of oscillator and dividers |
-| loop.count_ok at tt | 1 (32 oscillator cycles in each of 11 fb periods) | 1 | transistor run, whole deck, ten reference cycles |
-| loop.sign_ok at tt | 1 (8 of 8 decisions right, p the inverse of early in every cycle) | 1 | transistor run, phase error 9.8 ps at the start and 8.6 ps after ten cycles |
-| loop.power_mw at tt | 30.7 mW | 45 mW | transistor run, vdd current over the checked cycles |
-| mode.lead_deg at tt, ss, ff | 90.00, 90.01, 90.00 deg | 80 to 100 deg | mode bench, started with Q leading I (274.2, 269.1, 267.5 deg) |
-| Lock code at tt | bank 11, fine 88.58 (m about 1.2) | | lock band of the loop bench, local gain 0.74 MHz a code |
-| Loop bench time at tt | 130 min of CPU, 62 min of wall time | | loop bench inside the whole sign-off run, on 8 cores shared with the other benches |
+| Bank and fine code | 7, 88.4 | 3, 121.8 | 13, 160.7 |
+| m | 1.59 | 1.81 | 2.17 |
+| Fine range, least to most over the bands | 91 to 98 MHz | 60 to 73 MHz | 120 to 136 MHz |
+| Bank steps | 32.8 to 57.9 MHz | 30.5 to 52.7 MHz | 35.3 to 62.7 MHz |
+| Fine-gain ratio | 1.10 | 1.03 | 1.17 |
+| Swing a node | 0.34 to 0.62 V | 0.29 to 0.64 V | 0.36 to 0.62 V |
 
-The whole specification table and every open item are in signoff/pending, which `make test` prints at its end. Among them: coverage, quadrature, duty and divider benches, the loop at ss and ff (at ff no bank reaches 3.2 GHz), the limit-cycle jitter, the model and its rows, the rest of the logic, the flow and the layout. The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate nothing and are not measured yet.
+![Tuning curves at tt](doc/tuning_curves_tt.png)
+
+| CPU a corner (development runs, machine loaded to 5 to 12 on 8 cores) | tt | ss | ff |
+|---|---|---|---|
+| osc | 1255 s | 1228 s | 1311 s |
+| mode | 565 s | 529 s | 605 s |
+| quad, one run (and each of 8 samples at tt) | 470 to 550 s | 527 s | 527 s |
+| duty, one sample | 91 to 110 s | about 100 s | about 100 s |
+| div | 326 s | 300 s | |
+| model | 651 s | 546 s | 765 s |
+| loop | 6527 s (61 min of wall time) | | |
+| logic | 12 s, one corner | | |
+
+The loop bench is over its budget of 60 minutes of CPU a corner. Its step and DJ runs hold the whole transistor deck, which costs about 130 s of CPU a reference cycle on the redesigned oscillator.
+
+The whole specification table and every open item are in signoff/pending, which `make test` prints at its end. Among them: the quadrature error under mismatch, the flow of the logic and its rows, the noise budget and jitter_rms, the datasheet, the layout and its row, the crossings, and the later steps (quadrature trim and a 3.0 GHz mode). The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate nothing.
 
 ## Getting started
 
@@ -44,37 +82,45 @@ make loop CORNER=tt     # the whole loop on transistors, started near lock with 
 bash .ci/run            # installs what the tests use, then make test
 ```
 
-`make test` runs the unit tests, the logic testbench, a synthesis check and the d_cosim smoke deck, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`make test` runs the unit tests, the filter testbench and the logic bench, a synthesis check and the d_cosim smoke deck, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 | Target | What it does |
 |---|---|
-| make loop CORNER=tt | lock band, settling run and transistor run at one corner (signoff sim of bench loop) |
-| make plot CORNER=tt | the lock transient of the last make loop run as doc/lock_transient_tt.png (needs matplotlib) |
-| make mode CORNER=tt | the tanks started in the other quadrature mode |
+| make loop CORNER=tt | bank, lock band, settling run, step run and DJ run at one corner (signoff sim of bench loop) |
+| make plot CORNER=tt | the settling run of the last make loop run as doc/lock_transient_tt.png (needs matplotlib) |
+| make osc TEMP=27 | all 16 bands at fine codes 0 and 255, the step table, fine range, swing, m at 3.2 GHz, gain ratio and DNL |
+| make mode CORNER=tt | the tanks started in the other quadrature mode at banks 15 and 0 |
+| make model CORNER=tt | block runs at the corner, the fit, and the SystemVerilog model around the real logic |
+| make model-params | copies the fitted parameters of the latest model runs into tests/cases/ |
 | make unit | measurement tests (pytest) |
-| make logic | self-checking filter testbench in Icarus |
+| make logic | the filter testbench and the self-checking logic bench in Icarus |
 | make synth | the logic through Yosys |
 | make cosim | the d_cosim round trip with the logic in Icarus |
 | make test | everything above, then sign-off and the open list |
 
-## How the loop bench works
+The benches quad, duty and div have no target of their own: run them with `signoff sim signoff/gayqo.toml quad --corner tt` (add `--samples 8` for the mismatch run).
 
-One script, benches/blocks.py, is the loop bench. It measures the oscillator frequency on the whole analog deck (analog/pll_analog.sp) at five or more fine codes around 3.2 GHz, with the loop's own time step of 1.5625 ps (1/200 of a cycle), and presets the filter's integral with its fraction from the two codes that bracket 3.2 GHz. It then builds the logic for d_cosim with the tracking gear and the preset as reset values, and runs two decks side by side, because the whole transistor deck needs about 90 s of CPU a reference cycle at tt:
+## How the benches work
 
-- The settling run holds the transistor DAC, detector, reference and code buffers and bias, with the logic in Icarus, around a phase model of the oscillator and dividers fitted to the lock band of the same corner. It starts 10 ps away from lock and gives `locked`.
-- The transistor run starts the whole transistor deck from the saved state of the lock-band run nearest the preset (tanks in the wanted mode, dividers in their state) with the first reference edge 10 ps ahead of fb. Over ten reference cycles it gives `count_ok`, `sign_ok` and `power_mw`.
+benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.py NAME` runs main() of benches/NAME.py. Every deck that feeds a fit, a preset or the loop uses a maximum step of 1.5625 ps (1/200 of a 3.2 GHz cycle), and every ngspice run uses one thread.
 
-The lock band is read in steps. Five quick runs across the fine range pick the bank (the band search of the logic is not built yet, so the bench walks the bank itself). A 50 ns anchor run then settles at the estimated code, and five runs at the codes around it start from its saved state, because the tanks drift by several MHz over the first tens of nanoseconds. The preset comes from the two adjacent codes that bracket 3.2 GHz on a rising step, since the DAC's in-circuit steps are not monotonic.
-
-The mode bench settles the tanks at bank 15 and fine code 0 (the weakest coupling and the lossiest bank), mirrors the Q tank's state so that Q leads I, runs 40 ns from there, and prints by how many degrees I leads Q at the end, which must be 80 to 100 (row mode_start of the project's configuration).
+- osc runs the oscillator deck (both tanks, coils, DAC, bias, both CML dividers and the four converters with sampler loads) for every band at fine codes 0 and 255 at 1/100 of a cycle, and states the trap shift of that step (about 1 MHz). It reads the DNL at the major carries on settled tanks at 1/200 of a cycle.
+- mode settles the tanks at fine code 0, mirrors the Q tank's state so that Q leads I, runs 40 ns, and prints the worse lead of banks 15 and 0.
+- quad finds the bank and code nearest 3.2 GHz with benches/tune.py (a few short runs, the bank from 1/f² being linear in the bank code), settles the whole analog deck there and reads the four converter outputs.
+- duty reads the smallest tank swing at its corner, then drives each converter alone through the tank's source impedance at that swing and searches its 4-bit trim.
+- div drives the whole divider chain through a source impedance at a fixed list of frequencies and reports the highest that still divides by exactly 32.
+- model fits the band table and fine law (banks 0, 8 and 15), the cold-start time, the divider delay and the detector offset at its corner, and runs model/ around the real logic: lock from enable with the band search, the run-off case and the jitter transfer of the tracking gear.
+- logic runs tests/gayqo_logic_tb.sv around the model with the committed fitted parameters of each corner.
+- loop finds the bank and code with tune.py, reads the lock band at five or more codes, then runs side by side the settling run (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band, for `locked`), the step run (the whole transistor deck in gear 1 from a 100 ps phase step over ten reference cycles, for count_ok, sign_ok, power_mw and agreement_pct against the model started from the same state) and the DJ run (the whole deck in the tracking gear with the sigma-delta accumulator and integral preset from the model's pattern, for dj_pp_ps).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block, and pll_analog.sp that wires them |
-| rtl/ | the logic in SystemVerilog |
-| benches/ | the loop bench, its measurements, the d_cosim wrapper and the block testbenches |
-| tests/ | unit tests, the logic testbench and test cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | block contract, logic guide, design review and design notes |
+| rtl/ | the logic in SystemVerilog, one module a file |
+| model/ | the real-number SystemVerilog model of the analog part and its testbenches |
+| benches/ | the bench modules, their measurements, the d_cosim wrapper and the block testbenches |
+| tests/ | unit tests, the logic testbenches, test cases and planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | block contract, logic guide, design review, design notes and plots |

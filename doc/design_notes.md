@@ -85,6 +85,20 @@ Each entry is a design failure met while building Gayqo, with its cause and the 
 **Icarus could not take part-selects inside always_comb.** Those parts are continuous assignments now.
 
 
+## Quadrature, duty and divider benches
+
+**The quadrature error misses its row under mismatch.** On the first constant-sum design the 8 tt samples of the quad bench read 1.3 to 4.5 degrees, and on the design as committed the first three samples read 4.7, 4.1 and 5.4 degrees, against 3. In every sample the tanks' own quadrature stayed within 0.5 degree, so the error comes from the delay mismatch of the four cml2cmos converters (about 2.4 degrees a pair, one sigma), far above the 1.0 degree that the plan allows them. These are two recorded attempts on the oscillator side; the converters are not changed yet. Larger input devices in the converters, or a quadrature trim, are the candidates.
+
+**The ss quad error read 1.87 degrees from unsettled outputs.** The converter outputs were still settling 10 ns after the kick. The measured run now settles 12 ns from the confirming run's state, and ss reads 0.08 degree.
+
+**The Q converters settled slowly in the duty deck.** Sinusoids that started at their peak made the operating point charge the coupling capacitors off their mean, which took about 2 ns to decay. The Q sources now start a quarter cycle late, so every node starts at its mean.
+
+**The weakest swing moved with the constant-sum DAC.** It is now at fine code 255 (0.33 V at tt against 0.42 V at code 0), where the core tail is smallest, so the duty and div benches take their tank run at bank 15, code 255. The measured swing there is 0.23 to 0.26 V at ss.
+
+**The ss tank window was too short.** 1.6 ns held only 4 cycles at 2.8 GHz. The window is 2.5 ns.
+
+**tune's settling was too costly for quad.** A full search took 1009 s of CPU at tt on the first design. quad passes tune a runner with settling capped at 6 ns from a cold start and 2 ns from a warm one, and takes 590 to 680 s a run.
+
 ## Model
 
 **Icarus 13 cannot bind a parameter to a string-typed one.** The model's PARAMS parameter is untyped.
