@@ -26,12 +26,12 @@ Every figure below comes from a simulation of the schematic or from the model; n
 | osc_fmin (bank 15, code 0) | at most 3.12 GHz | 2.860 | 2.695 | 3.050 | osc, schematic |
 | osc_fmax (bank 0, code 255) | at least 3.28 GHz | 3.630 | 3.388 | 3.903 | osc, schematic |
 | osc_overlap | at least 25 % | 65.4 | 36.0 | 112.3 | osc, schematic |
-| osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | -0.17 | -0.20 | -0.15 | osc, schematic |
+| osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | -0.14 | -0.20 | -0.18 | osc, schematic |
 | mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 90.0 | 90.0 | 90.0 | mode, schematic |
 | quad_error | at most 3 deg | 0.009 | 0.077 | 0.003 | quad, schematic |
 | quad_error_mismatch (worst of 8 samples at tt) | at most 3 deg | 5.4 in the first 3 samples (missed) | | | quad, schematic |
-| duty_low (worst of 8 samples) | at least 48 % | 49.72 | 49.27 | 49.82 | duty, schematic |
-| duty_high (worst of 8 samples) | at most 52 % | 50.32 | 50.76 | 50.19 | duty, schematic |
+| duty_low (worst of 8 samples) | at least 48 % | 49.74 | 45.91 (missed) | 49.79 | duty, schematic |
+| duty_high (worst of 8 samples) | at most 52 % | 50.29 | 50.92 | 50.18 | duty, schematic |
 | div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
 | loop.count_ok, sign_ok | 1 | 1, 1 | see table.md | see table.md | loop, transistor step run |
 | loop.power_mw | at most 45 mW | 28.96 | | | loop, transistor step run |
