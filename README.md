@@ -30,8 +30,10 @@ Every figure below comes from a simulation of the schematic or from the model; n
 | mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 90.0 | 90.0 | 90.0 | mode, schematic |
 | quad_error | at most 3 deg | 0.009 | 0.077 | 0.003 | quad, schematic |
 | quad_error_mismatch (worst of 8 samples at tt) | at most 3 deg | 5.4 in the first 3 samples (missed) | | | quad, schematic |
-| duty_low (worst of 8 samples) | at least 48 % | 49.74 | 45.91 (missed) | 49.79 | duty, schematic |
-| duty_high (worst of 8 samples) | at most 52 % | 50.29 | 50.92 | 50.18 | duty, schematic |
+| duty_low (worst of 8 samples) | at least 48 % | 49.74 (7 samples) | 45.91 (missed, 7 samples) | 49.79 (7 samples) | duty, schematic |
+| duty_high (worst of 8 samples) | at most 52 % | 50.29 (7 samples) | 50.92 (7 samples) | 50.18 (7 samples) | duty, schematic |
+
+In the duty rows one sample at each corner stopped the bench (a trim search that did not bracket 50 %, or a tank run that had not settled), so both duty rows are listed in signoff/pending.
 | div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
 | loop.count_ok, sign_ok | 1 | 1, 1 | see table.md | see table.md | loop, transistor step run |
 | loop.power_mw | at most 45 mW | 28.96 | | | loop, transistor step run |

@@ -97,6 +97,8 @@ Each entry is a design failure met while building Gayqo, with its cause and the 
 
 **The duty trim runs out at ss.** With the committed DAC the weakest ss swing is 0.20 to 0.23 V a node (bank 15, code 255, where the core tail has its smallest share of the sum), against 0.23 to 0.26 V on the first constant-sum design. In the clean-clone sign-off run one ss mismatch sample ran clk90 at 25.4 % untrimmed, and the 4-bit trim reached only 45.9 % at code 15. A larger swing at the top codes (a larger tail sum, or a floor on the core share) or a wider trim is needed; this is the first recorded attempt.
 
+**The duty bench's trim search stops on three samples.** In the clean-clone sign-off run the bisection raised 'did not bracket 50 %' on ss sample 8 (clk90 read 50.01 % at code 8 and the search moved up) and on ff sample 7 (clk180 read 49.9993 % at code 10 and code 11 was never tried), and tt sample 5's tank run at bank 15, code 255 had not settled (swing still rising from 0.03 to 0.09 V). The search must keep the best code it has seen and try both neighbours, and the tank run must wait for a settled swing; both are open.
+
 **The ss tank window was too short.** 1.6 ns held only 4 cycles at 2.8 GHz. The window is 2.5 ns.
 
 **tune's settling was too costly for quad.** A full search took 1009 s of CPU at tt on the first design. quad passes tune a runner with settling capped at 6 ns from a cold start and 2 ns from a warm one, and takes 590 to 680 s a run.
