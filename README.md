@@ -19,7 +19,7 @@ Gayqo is a 3.2 GHz quadrature clock IP on SKY130 at 1.8 V for the PHY of a wide 
 
 ## Results
 
-Every figure below comes from a simulation of the schematic or from the model; no layout is drawn yet. Each comes from `signoff sim` runs of the named bench at the named corner on the design as committed (corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples. The whole clean-clone `signoff run` of .ci/run gives the same figures, because every run is deterministic, and prints them in build/signoff/gayqo/spec/table.md.
+Every figure below comes from a simulation of the schematic or from the model; no layout is drawn yet. Each comes from `signoff sim` runs of the named bench at the named corner on the design as committed (corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples. The osc, quad, duty, div and logic figures come from the clean-clone sign-off run of .ci/run (build/signoff/gayqo), the others from `signoff sim` development runs on the committed design unless a line says otherwise.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -35,17 +35,18 @@ Every figure below comes from a simulation of the schematic or from the model; n
 
 In the duty rows one sample at each corner stopped the bench (a trim search that did not bracket 50 %, or a tank run that had not settled), so both duty rows are listed in signoff/pending.
 | div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
-| loop.count_ok, sign_ok | 1 | 1, 1 | see table.md | see table.md | loop, transistor step run |
-| loop.power_mw | at most 45 mW | 28.96 | | | loop, transistor step run |
-| loop.dj_pp_ps | at most 4 ps | 1.97 | see table.md | see table.md | loop, transistor DJ run |
-| loop.agreement_pct | at most 20 % | 2.4 | see table.md | see table.md | loop, step run against the model |
+| loop.locked | 1 | see below | 1 | 1 | loop, settling run |
+| loop.count_ok, sign_ok | 1 | 1, 1 | 1, 1 | 1, 1 | loop, transistor step run |
+| loop.power_mw | at most 45 mW (tt) | 28.96 | 27.39 | 30.88 | loop, transistor step run |
+| loop.dj_pp_ps | at most 4 ps | 1.97 | 0.65 | 0.48 | loop, transistor DJ run |
+| loop.agreement_pct | at most 20 % | 2.4 | 41.5 (missed) | 3.7 | loop, step run against the model |
 | lock_time | at most 20 us | 18.18 | 18.71 | 18.42 | model |
 | peaking | at most 2 dB | 0.37 | 0.34 | 0.33 | model |
 | bandwidth | at most 10 MHz | 0.80 | 0.55 | 1.10 | model |
 | model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model |
 | logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 20, 0, 0 | | | logic, RTL in Icarus around the model |
 
-The loop's `locked` comes from the settling run of the two-run form. The tt figures above were read before the settling run held the phase model for 100 ns while the DAC settles; that run started with the phase error rising from 12 to 25 ps, crossed zero at cycle 143 and was still one-sided (early high in the last 32 cycles, 1.6 ps peak to peak) after 260 cycles, so it printed locked = 0. The loop rows at ss and ff, and `locked` at tt with the longer hold, are read from the clean-clone sign-off run and are listed in signoff/pending wherever they are not met.
+The loop's `locked` comes from the settling run of the two-run form. The tt figures above were read before the settling run held the phase model for 100 ns while the DAC settles; that run started with the phase error rising from 12 to 25 ps, crossed zero at cycle 143 and was still one-sided (early high in the last 32 cycles, 1.6 ps peak to peak) after 260 cycles, so it printed locked = 0. The settling run now holds the phase model for 100 ns and starts in gear 2, from which the logic shifts to tracking by itself. With that bench ss locks (first sign change at cycle 15, 0.94 ps peak to peak over the last 32 cycles) and ff locks (cycle 11, 1.6 ps). The tt run with it had not finished when these figures were written. At ss the step run's phase rises 11 ps in the cycle after the code steps by Kp = 8, while the DAC's bypassed sum nodes settle, which the model lacks, so agreement_pct misses there.
 
 | Oscillator at 3.2 GHz (osc bench, schematic) | tt | ss | ff |
 |---|---|---|---|
