@@ -19,7 +19,7 @@ Gayqo is a 3.2 GHz quadrature clock IP on SKY130 at 1.8 V for the PHY of a wide 
 
 ## Results
 
-Every figure below comes from a simulation of the schematic or from the model; no layout is drawn yet. Each comes from `signoff sim` runs of the named bench at the named corner on the design as committed (corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples. The osc, quad, duty, div and logic figures come from the clean-clone sign-off run of .ci/run (build/signoff/gayqo), the others from `signoff sim` development runs on the committed design unless a line says otherwise.
+Every figure below comes from a simulation of the schematic or from the model; no layout is drawn yet. Each comes from `signoff sim` runs of the named bench at the named corner on the design as committed (corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples. The osc, mode, quad, duty, div, model and logic figures come from the clean-clone sign-off run of .ci/run (build/signoff/gayqo), the others from `signoff sim` development runs on the committed design unless a line says otherwise.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -40,9 +40,9 @@ In the duty rows one sample at each corner stopped the bench (a trim search that
 | loop.power_mw | at most 45 mW (tt) | 28.96 | 27.39 | 30.88 | loop, transistor step run |
 | loop.dj_pp_ps | at most 4 ps | 1.97 | 0.65 | 0.48 | loop, transistor DJ run |
 | loop.agreement_pct | at most 20 % | 2.4 | 41.5 (missed) | 3.7 | loop, step run against the model |
-| lock_time | at most 20 us | 18.18 | 18.71 | 18.42 | model |
-| peaking | at most 2 dB | 0.37 | 0.34 | 0.33 | model |
-| bandwidth | at most 10 MHz | 0.80 | 0.55 | 1.10 | model |
+| lock_time | at most 20 us | 18.45 | 18.72 | 18.44 | model |
+| peaking | at most 2 dB | 0.33 | 0.30 | 0.35 | model |
+| bandwidth | at most 10 MHz | 0.78 | 0.54 | 1.10 | model |
 | model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model |
 | logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 20, 0, 0 | | | logic, RTL in Icarus around the model |
 
