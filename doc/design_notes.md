@@ -48,6 +48,10 @@ Each entry is a design failure met while building Gayqo, with its cause and the 
 
 **A DAC weight read from a let vector failed.** ngspice drops vectors made by let when a new operating point starts a new plot. The bench prints the current after each operating point and takes the differences in Python.
 
+**The settling run at tt was still one-sided after 260 cycles on the constant-sum DAC.** Started in the tracking gear 12 ps from lock, the phase first rose to 25 ps while the DAC's bypassed sum nodes settled from their saved state, then fell at about 0.2 ps a cycle through p alone, crossed zero at cycle 143 with the integral wound up, and held at -7.5 ps with early high in all of the last 32 cycles (loop bench at tt, development run). The settling run now holds the phase model and the logic for 100 ns and starts in gear 2 (Kp = 1, p driven), from which the logic shifts to tracking by itself. With it ss locks at cycle 15 and ff at cycle 11 (development runs).
+
+**The whole transistor deck costs about 130 s of CPU a reference cycle on the constant-sum DAC.** The step and DJ runs at tt took 1298 s for 10 cycles and 1797 s for 14 on a machine loaded to about 10. The bench saves only the vectors it reads, but the cost a cycle was not cut, so the loop bench stays over its CPU budget.
+
 ## Divider
 
 **Starved CML tails.** With the clock gates biased at 1.0 V the tail node sat at 0.11 to 0.16 V and the tail gave 307 of its 400 uA. The clock common mode was raised to 1.18 V.
