@@ -43,7 +43,7 @@ def main(folder, output):
     code_axis.legend(fontsize=7, loc="upper right")
     code_axis.set_ylabel("fine code")
     code_axis.set_xlabel("reference cycle")
-    figure.suptitle(f"Gayqo lock transient at {corner}, schematic: settling run of the two-run form, tracking gear\n"
+    figure.suptitle(f"Gayqo lock transient at {corner}, schematic: settling run of the two-run form, gear 2 into tracking\n"
                     "transistor DAC, detector, buffers, bias and logic around a fitted phase model\n"
                     "of oscillator and dividers (benches/plot_lock.py)", fontsize=7)
     figure.tight_layout()

@@ -35,7 +35,7 @@ Every figure below comes from a simulation of the schematic or from the model; n
 
 In the duty rows one sample at each corner stopped the bench (a trim search that did not bracket 50 %, or a tank run that had not settled), so both duty rows are listed in signoff/pending.
 | div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
-| loop.locked | 1 | see below | 1 | 1 | loop, settling run |
+| loop.locked | 1 | 1 (see below) | 1 | 1 | loop, settling run |
 | loop.count_ok, sign_ok | 1 | 1, 1 | 1, 1 | 1, 1 | loop, transistor step run |
 | loop.power_mw | at most 45 mW (tt) | 28.96 | 27.39 | 30.88 | loop, transistor step run |
 | loop.dj_pp_ps | at most 4 ps | 1.97 | 0.65 | 0.48 | loop, transistor DJ run |
@@ -46,7 +46,10 @@ In the duty rows one sample at each corner stopped the bench (a trim search that
 | model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model |
 | logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 20, 0, 0 | | | logic, RTL in Icarus around the model |
 
-The loop's `locked` comes from the settling run of the two-run form. The tt figures above were read before the settling run held the phase model for 100 ns while the DAC settles; that run started with the phase error rising from 12 to 25 ps, crossed zero at cycle 143 and was still one-sided (early high in the last 32 cycles, 1.6 ps peak to peak) after 260 cycles, so it printed locked = 0. The settling run now holds the phase model for 100 ns and starts in gear 2, from which the logic shifts to tracking by itself. With that bench ss locks (first sign change at cycle 15, 0.94 ps peak to peak over the last 32 cycles) and ff locks (cycle 11, 1.6 ps). The tt run with it had not finished when these figures were written. At ss the step run's phase rises 11 ps in the cycle after the code steps by Kp = 8, while the DAC's bypassed sum nodes settle, which the model lacks, so agreement_pct misses there.
+The loop's `locked` comes from the settling run of the two-run form. The tt figures above were read before the settling run held the phase model for 100 ns while the DAC settles; that run started with the phase error rising from 12 to 25 ps, crossed zero at cycle 143 and was still one-sided (early high in the last 32 cycles, 1.6 ps peak to peak) after 260 cycles, so it printed locked = 0. The settling run now holds the phase model for 100 ns and starts in gear 2, from which the logic shifts to tracking by itself. With that bench ss locks (first sign change at cycle 15, 0.94 ps peak to peak over the last 32 cycles) and ff locks (cycle 11, 1.6 ps). At tt the settling deck of the committed bench, rerun on the lock band of the tt development run (a rerun outside signoff sim), locks as well: the phase crosses zero at cycle 15, the logic enters tracking at cycle 100, and the last 32 cycles hold 1.46 ps peak to peak with early high 17 times. The plot below comes from that rerun.
+
+![Lock transient at tt](doc/lock_transient_tt.png)
+ At ss the step run's code jumps from 121 to 129 across the DAC's top-bit carry, where the tank dips by about 33 MHz for 2 ns; the phase takes an extra 11 to 17 ps in that cycle, which the model lacks, so agreement_pct misses there. Outside that cycle the step responses agree within 3 %.
 
 | Oscillator at 3.2 GHz (osc bench, schematic) | tt | ss | ff |
 |---|---|---|---|

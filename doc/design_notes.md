@@ -50,6 +50,8 @@ Each entry is a design failure met while building Gayqo, with its cause and the 
 
 **The settling run at tt was still one-sided after 260 cycles on the constant-sum DAC.** Started in the tracking gear 12 ps from lock, the phase first rose to 25 ps while the DAC's bypassed sum nodes settled from their saved state, then fell at about 0.2 ps a cycle through p alone, crossed zero at cycle 143 with the integral wound up, and held at -7.5 ps with early high in all of the last 32 cycles (loop bench at tt, development run). The settling run now holds the phase model and the logic for 100 ns and starts in gear 2 (Kp = 1, p driven), from which the logic shifts to tracking by itself. With it ss locks at cycle 15 and ff at cycle 11 (development runs).
 
+**The DAC glitches at its top-bit carry.** In the ss step run the code goes from 121 to 129, so bits 3 to 6 turn off and bit 7 turns on within 1 ps, and the tank dips by about 33 MHz for about 2 ns, a phase hit of 11 to 17 ps in one cycle. The model has no such glitch, so agreement_pct reads 41.5 % at ss. A lock code at 127 or 128 would take the same hit every cycle. The cure belongs in the DAC (matched switching of the carry cells, or a segmented top bit) and is open.
+
 **The whole transistor deck costs about 130 s of CPU a reference cycle on the constant-sum DAC.** The step and DJ runs at tt took 1298 s for 10 cycles and 1797 s for 14 on a machine loaded to about 10. The bench saves only the vectors it reads, but the cost a cycle was not cut, so the loop bench stays over its CPU budget.
 
 ## Divider
