@@ -342,7 +342,7 @@ def dj_window(record, lead, most):
 
 
 def dj_start(params, folder, bank, pattern, local):
-    """DJ run preset from the model's pattern, with the lead whose rerun departs least from the pattern.
+    """DJ run preset from the model's pattern, with the number of lead cycles whose rerun departs least from the pattern.
 
     The logic holds its reset codes for two cycles, which can push the phase off the pattern, so four
     leads are tried on the model and the one whose rerun keeps the pattern's shape best is kept.

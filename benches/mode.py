@@ -49,7 +49,7 @@ def swapped(state_lines):
 
 
 def worst_lead(leads):
-    """The lead farthest from 90 degrees, from {bank: lead}."""
+    """The phase lead farthest from 90 degrees, from {bank: lead}."""
     if not leads:
         raise ValueError("no lead to judge")
     for bank, lead in leads.items():
@@ -60,7 +60,7 @@ def worst_lead(leads):
 
 
 def one_bank(corner, bank):
-    """Settle in the wanted mode, mirror the Q tank and read the lead 35 ns later."""
+    """Settle in the wanted mode, mirror the Q tank and read the phase lead 35 ns later."""
     schedule = [(0.0, bank, MODE_FINE, 0)]
 
     # Settle in the wanted mode
