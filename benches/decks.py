@@ -47,6 +47,18 @@ class Corner:
                 raise SystemExit(f"blocks: {path} is missing")
 
 
+# ngspice reports these and still exits 0 in batch mode
+NGSPICE_FAILURES = re.compile(
+    r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix|no such command"
+    r"|Undefined parameter|Cannot compute substitute|Could not find include file|Unable to open|unknown subckt"
+    r"|^\s*meas\S*\s.*\sfailed!|no simulations run")
+
+
+def failed_lines(text):
+    """Lines of an ngspice log that show a failed deck, command or measure."""
+    return [line for line in text.splitlines() if NGSPICE_FAILURES.search(line)]
+
+
 def ngspice(deck_path, log_path):
     """Run one deck on one thread and return its CPU seconds; an error line or a non-zero exit stops the bench."""
     with open(log_path, "w") as log:
@@ -56,8 +68,7 @@ def ngspice(deck_path, log_path):
         _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
     text = Path(log_path).read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix", line)]
+    bad = failed_lines(text)
     if child.returncode != 0 or bad:
         raise SystemExit(f"blocks: ngspice failed on {deck_path.name} (exit {child.returncode}): "
                          f"{bad[0] if bad else 'see ' + str(log_path)}")

@@ -9,7 +9,7 @@ from decks import ROOT, children_cpu, say
 
 TOP = "gayqo_logic_tb"
 TESTBENCH = ROOT / "tests/gayqo_logic_tb.sv"
-MODEL = ROOT / "model/gayqo_analog_model.sv"
+MODEL = [ROOT / "model/gayqo_analog_model.sv", ROOT / "model/gayqo_harness.sv"]
 FIGURES = ("cases_run", "failures", "unknown_outputs")
 
 
@@ -17,10 +17,10 @@ def sources():
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if not rtl:
         raise SystemExit("logic: no sources in rtl/")
-    for path in (TESTBENCH, MODEL):
+    for path in (TESTBENCH, *MODEL):
         if not path.is_file():
             raise SystemExit(f"logic: {path.relative_to(ROOT)} is missing")
-    return [TESTBENCH, MODEL, *rtl]
+    return [TESTBENCH, *MODEL, *rtl]
 
 
 def build(folder):

@@ -15,7 +15,7 @@ import model_decks
 from decks import ROOT, Corner, children_cpu, initial_state, run_deck, say
 
 PARALLEL = 2
-MODEL_FILES = [ROOT / "model/gayqo_analog_model.sv"]
+MODEL_FILES = [ROOT / "model/gayqo_analog_model.sv", ROOT / "model/gayqo_harness.sv"]
 P_STEP_CODES = 8
 LOCAL_SPAN_CODES = 3.0
 

@@ -2,10 +2,10 @@
 `timescale 1ns / 1fs
 
 // Probes into the logic
-`define STATE    dut.state
-`define GEAR     dut.gear
-`define INTEGRAL dut.integral
-`define KP(g)    int'(dut.gear_settings[10 * (g) +: 6])
+`define STATE    dut.ctrl.state
+`define GEAR     dut.ctrl.gear
+`define INTEGRAL dut.ctrl.integral
+`define KP(g)    int'(dut.ctrl.gear_settings[10 * (g) +: 6])
 
 module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
 
@@ -15,6 +15,7 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
     localparam int  LOCK_CYCLES_MAX = 4000;
     localparam int  FRACTION_SETTLE = 2048;
     localparam int  FRACTION_WINDOW = 1024;
+    localparam real RAMP_CODES_PER_CYCLE = 1.0 / 4096.0;
     localparam logic [2:0] SEARCH = 3'd2, PRESET = 3'd3, RESTART = 3'd4, RUN = 3'd5;
     localparam logic [1:0] P_GEAR = 2'd2;
 
@@ -63,55 +64,16 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
     endtask
 
     // Logic and analog model
-    logic        rst_n;
-    logic        early, fb_clk;
-    logic        en, div_rst_n, p, locked, cal_fail, tracking, pready;
-    logic [3:0]  bank, trim0, trim1, trim2, trim3;
-    logic [7:0]  fine;
-    logic [15:0] prdata;
+    logic rst_n;
 
-    gayqo_ctrl dut (
-        .ref_clk  (ref_clk),
-        .fb_clk   (fb_clk),
-        .rst_n    (rst_n),
-        .early    (early),
-        .psel     (1'b0),
-        .penable  (1'b0),
-        .pwrite   (1'b0),
-        .paddr    (4'd0),
-        .pwdata   (16'd0),
-        .prdata   (prdata),
-        .pready   (pready),
-        .en       (en),
-        .div_rst_n(div_rst_n),
-        .bank     (bank),
-        .fine     (fine),
-        .p        (p),
-        .trim0    (trim0),
-        .trim1    (trim1),
-        .trim2    (trim2),
-        .trim3    (trim3),
-        .locked   (locked),
-        .cal_fail (cal_fail),
-        .tracking (tracking)
-    );
-
-    gayqo_analog_model #(.PARAMS(PARAMS)) analog (
-        .ref_clk  (ref_clk),
-        .en       (en),
-        .div_rst_n(div_rst_n),
-        .p        (p),
-        .bank     (bank),
-        .fine     (fine),
-        .fb_clk   (fb_clk),
-        .early    (early));
+    gayqo_harness #(.PARAMS(PARAMS)) dut (.ref_clk(ref_clk), .rst_n(rst_n));
 
     // Phase of fb against the unmodulated reference, one value a cycle
     real fb_rise_ns = -1.0;
     real phase_ps = 0.0;
     real input_ps = 0.0;
 
-    always @(posedge fb_clk)
+    always @(posedge dut.fb_clk)
         fb_rise_ns = $realtime;
 
     // Check the invariants on every cycle
@@ -126,33 +88,35 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
         real integral_codes;
         #(REF_NS / 4.0);
         if (checking) begin
-            check((^{en, div_rst_n, bank, fine, p, locked, cal_fail, tracking, trim0, trim1, trim2,
-                     trim3, prdata, pready, fb_clk, early}) !== 1'bx, "an output is unknown after reset");
-            check(!locked || tracking, "locked outside the tracking gear");
-            check(`GEAR >= P_GEAR || !p, "p high in a gear without the p cell");
+            check((^{dut.en, dut.div_rst_n, dut.bank, dut.fine, dut.p, dut.locked, dut.cal_fail, dut.tracking,
+                     dut.trim0, dut.trim1, dut.trim2, dut.trim3, dut.prdata, dut.pready, dut.fb_clk, dut.early}) !== 1'bx,
+                  "an output is unknown after reset");
+            check(!dut.locked || dut.tracking, "locked outside the tracking gear");
+            check(`GEAR >= P_GEAR || !dut.p, "p high in a gear without the p cell");
 
             // Hold the bank from the divider restart on
             if (`STATE == RESTART && !bank_held) begin
-                chosen_bank = bank;
+                chosen_bank = dut.bank;
                 bank_held = 1;
             end else if (`STATE != RESTART && `STATE != RUN)
                 bank_held = 0;
             if (bank_held)
-                check(bank == chosen_bank, $sformatf("bank moved from %0d to %0d after the search", chosen_bank, bank));
+                check(dut.bank == chosen_bank,
+                      $sformatf("bank moved from %0d to %0d after the search", chosen_bank, dut.bank));
 
             // Keep the code near the integral and its steps within the gear
             if (`STATE == RUN) begin
                 kp = (`GEAR == 2'd3) ? 0 : `KP(`GEAR);
                 integral_codes = real'(`INTEGRAL) / 1024.0;
-                check(real'(fine) <= integral_codes + kp + 2 && real'(fine) >= integral_codes - kp - 2,
-                      $sformatf("fine %0d is more than Kp + 2 from the integral %0.3f in gear %0d", fine,
+                check(real'(dut.fine) <= integral_codes + kp + 2 && real'(dut.fine) >= integral_codes - kp - 2,
+                      $sformatf("fine %0d is more than Kp + 2 from the integral %0.3f in gear %0d", dut.fine,
                                 integral_codes, `GEAR));
                 if (previous_fine >= 0) begin
-                    step = (fine > previous_fine) ? fine - previous_fine : previous_fine - fine;
+                    step = (dut.fine > previous_fine) ? dut.fine - previous_fine : previous_fine - dut.fine;
                     allowed = 2 * ((kp > previous_kp) ? kp : previous_kp) + 2;
                     check(step <= allowed, $sformatf("fine stepped by %0d codes in gear %0d", step, `GEAR));
                 end
-                previous_fine = fine;
+                previous_fine = dut.fine;
                 previous_kp = kp;
             end else
                 previous_fine = -1;
@@ -188,7 +152,7 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
         logic [1:0] gear_seen;
 
         restart();
-        wait (en === 1'b1);
+        wait (dut.en === 1'b1);
         enable_ns = $realtime;
         search_ns = 0.0;
         preset_ns = 0.0;
@@ -197,7 +161,7 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
         entry_error = 0.0;
         cycles = 0;
         gear_seen = 2'd0;
-        while (cycles < LOCK_CYCLES_MAX && !locked && !cal_fail) begin
+        while (cycles < LOCK_CYCLES_MAX && !dut.locked && !dut.cal_fail) begin
             @(posedge ref_clk);
             #1;
             cycles++;
@@ -211,14 +175,14 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
                 gear_ns[`GEAR] = $realtime;
                 gear_seen = `GEAR;
                 if (`GEAR == 2'd3)
-                    entry_error = real'(`INTEGRAL) / 1024.0 - lock_code_of(bank, 32.0e9 / ref_period_ns);
+                    entry_error = real'(`INTEGRAL) / 1024.0 - lock_code_of(dut.bank, 32.0e9 / ref_period_ns);
             end
         end
-        flagged = cal_fail;
+        flagged = dut.cal_fail;
         lock_ns = $realtime;
         lock_us = (lock_ns - enable_ns) * 1.0e-3;
-        if (locked) begin
-            $display("model: %s locked at bank %0d in %0.3f us", label, bank, lock_us);
+        if (dut.locked) begin
+            $display("model: %s locked at bank %0d in %0.3f us", label, dut.bank, lock_us);
             $display("model:   start-up wait %0.3f us, search %0.3f us, preset and restart %0.3f us, acquisition %0.3f us, gear 1 %0.3f us, gear 2 %0.3f us, tracking and lock window %0.3f us",
                      (search_ns - enable_ns) * 1.0e-3, (preset_ns - search_ns) * 1.0e-3, (run_ns - preset_ns) * 1.0e-3,
                      (gear_ns[1] - run_ns) * 1.0e-3, (gear_ns[2] - gear_ns[1]) * 1.0e-3,
@@ -226,7 +190,7 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
             $display("model:   integral error at the entry to tracking %0.3f codes", entry_error);
         end else
             $display("model: %s did not lock (cal_fail %b, state %0d, gear %0d, bank %0d) after %0.3f us", label,
-                     cal_fail, `STATE, `GEAR, bank, lock_us);
+                     dut.cal_fail, `STATE, `GEAR, dut.bank, lock_us);
     endtask
 
     // Fine code, with fraction, that puts the model on a frequency with p on half the time
@@ -236,7 +200,7 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
         high = 255.0;
         repeat (40) begin
             middle = (low + high) / 2.0;
-            if (analog.frequency(band, middle + analog.p_codes / 2.0) < target_hz)
+            if (dut.analog.frequency(band, middle + dut.analog.p_codes / 2.0) < target_hz)
                 low = middle;
             else
                 high = middle;
@@ -265,7 +229,7 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
             #(REF_NS * 0.75);
             input_samples[k] = input_ps;
             output_samples[k] = phase_ps;
-            if (!locked)
+            if (!dut.locked)
                 lost = 1;
         end
         modulation_cycles = 0;
@@ -299,6 +263,29 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
         gain_db = 10.0 * $log10((out_sin * out_sin + out_cos * out_cos) / (in_sin * in_sin + in_cos * in_cos));
     endtask
 
+    // Ramp the reference to the frequency of a lock code
+    // Ki of the tracking gear moves the integral by at most 1/1024 code a cycle, and a step of half a
+    // code runs the phase off until lock is lost. The ramp runs at a quarter of that pace.
+    task automatic ramp_to_code(input int band, input real from_code, input real to_code);
+        int steps;
+        real code, distance;
+        distance = (to_code > from_code) ? to_code - from_code : from_code - to_code;
+        steps = $rtoi($ceil(distance / RAMP_CODES_PER_CYCLE));
+        for (int k = 1; k <= steps; k++) begin
+            @(posedge ref_clk);
+            code = from_code + (to_code - from_code) * real'(k) / real'(steps);
+            set_ref_period(32.0e9 / dut.analog.frequency(band, code + dut.analog.p_codes / 2.0));
+        end
+    endtask
+
+    // Note any cycle out of lock while a case that needs lock runs
+    bit watch_lock = 0;
+    bit lock_dropped = 0;
+
+    always @(posedge ref_clk)
+        if (watch_lock && !dut.locked)
+            lock_dropped = 1;
+
     // Peak to peak of the fb phase over a window
     task automatic phase_spread(input int window, output real spread_ps);
         real low, high;
@@ -331,8 +318,8 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
     initial begin : run
         real lock_us, entry_error, worst_lock_us, worst_entry, gain_db, peaking_db, bandwidth_mhz;
         real previous_db, previous_mhz, modulation_mhz, centre_hz, step_hz, target_hz, spread_ps, base_code;
-        real worst_spread_ps;
-        bit entry_seen, transfer_measured;
+        real worst_spread_ps, code_now;
+        bit entry_seen, transfer_measured, fraction_measured;
         bit flagged, lost, high_flagged, low_flagged;
         int nominal_bank;
         real startup_saved;
@@ -342,24 +329,25 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
         periods = '{1000, 333, 100, 50, 20, 10, 5, 3};
         direction = '{"minus", "plus"};
         $display("model: parameters %s", PARAMS);
-        wait (analog.loaded);
+        wait (dut.analog.loaded);
 
         // Lock at 3.2 GHz
         lock_from_enable("3.2 GHz", lock_us, entry_error, flagged);
-        check(locked, "the loop did not lock from enable at 3.2 GHz");
-        worst_lock_us = locked ? lock_us : LOCK_CYCLES_MAX * REF_NS * 1.0e-3;
+        check(dut.locked, "the loop did not lock from enable at 3.2 GHz");
+        worst_lock_us = dut.locked ? lock_us : LOCK_CYCLES_MAX * REF_NS * 1.0e-3;
         worst_entry = entry_error;
-        entry_seen = locked;
-        nominal_bank = bank;
+        entry_seen = dut.locked;
+        nominal_bank = dut.bank;
 
         // Measure the jitter transfer of the tracking gear
         peaking_db = -100.0;
         worst_spread_ps = 0.0;
         transfer_measured = 0;
+        fraction_measured = 0;
         bandwidth_mhz = 0.0;
         previous_db = 0.0;
         previous_mhz = 0.0;
-        if (locked) begin
+        if (dut.locked) begin
             settle_phase(spread_ps);
             foreach (periods[i]) begin
                 transfer_gain(periods[i], gain_db, lost);
@@ -383,60 +371,74 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
                 $display("model: the gain stays above -3 dB up to %0.3f MHz, printed as the bandwidth", previous_mhz);
             end
 
+            transfer_measured = 1;
+
             // Sweep the lock-code fraction
-            base_code = $floor(lock_code_of(bank, 32.0e9 / ref_period_ns));
+            // A case that loses lock ends the sweep, because the relock may take another bank.
+            code_now = lock_code_of(dut.bank, 32.0e9 / ref_period_ns);
+            base_code = $floor(code_now);
             worst_spread_ps = 0.0;
-            for (int quarter = 0; quarter < 4; quarter++) begin
-                target_hz = analog.frequency(bank, base_code + 0.25 * quarter + analog.p_codes / 2.0);
-                set_ref_period(32.0e9 / target_hz);
+            fraction_measured = 1;
+            for (int quarter = 0; quarter < 4 && fraction_measured; quarter++) begin
+                lock_dropped = 0;
+                watch_lock = 1;
+                ramp_to_code(nominal_bank, code_now, base_code + 0.25 * quarter);
+                code_now = base_code + 0.25 * quarter;
                 repeat (FRACTION_SETTLE) @(posedge ref_clk);
                 phase_spread(FRACTION_WINDOW, spread_ps);
-                $display("model: lock code %0.2f: limit cycle %0.2f ps peak to peak, integral %0.4f, locked %b",
-                         base_code + 0.25 * quarter, spread_ps, real'(`INTEGRAL) / 1024.0, locked);
-                check(locked, $sformatf("lock lost at lock code %0.2f", base_code + 0.25 * quarter));
+                watch_lock = 0;
+                if (lock_dropped) begin
+                    fraction_measured = 0;
+                    $display("model: lock code %0.2f: lock lost in the ramp, the settling or the window (bank %0d, locked %b)",
+                             code_now, dut.bank, dut.locked);
+                    $display("model: the lock-code sweep stops at the lost case");
+                end else
+                    $display("model: lock code %0.2f: limit cycle %0.2f ps peak to peak, integral %0.4f",
+                             code_now, spread_ps, real'(`INTEGRAL) / 1024.0);
+                check(!lock_dropped, $sformatf("lock lost at lock code %0.2f", code_now));
                 if (spread_ps > worst_spread_ps)
                     worst_spread_ps = spread_ps;
             end
             set_ref_period(REF_NS);
-            transfer_measured = 1;
         end
 
         // Lock with the target one count and half a step from a band centre
-        centre_hz = (analog.frequency(nominal_bank, 0.0) + analog.frequency(nominal_bank, 255.0)) / 2.0;
-        step_hz = (analog.frequency((nominal_bank > 0) ? nominal_bank - 1 : 0, 128.0)
-                   - analog.frequency((nominal_bank < 15) ? nominal_bank + 1 : 15, 128.0))
+        centre_hz = (dut.analog.frequency(nominal_bank, 0.0) + dut.analog.frequency(nominal_bank, 255.0)) / 2.0;
+        step_hz = (dut.analog.frequency((nominal_bank > 0) ? nominal_bank - 1 : 0, 128.0)
+                   - dut.analog.frequency((nominal_bank < 15) ? nominal_bank + 1 : 15, 128.0))
                   / ((nominal_bank > 0 && nominal_bank < 15) ? 2.0 : 1.0);
         for (int sign = 1; sign >= -1; sign -= 2) begin
             target_hz = centre_hz + sign * (step_hz / 2.0 + 12.5e6);
             set_ref_period(32.0e9 / target_hz);
             lock_from_enable($sformatf("%0.4f GHz (centre of bank %0d %0s half a step and one count)",
                              target_hz * 1.0e-9, nominal_bank, direction[sign > 0]), lock_us, entry_error, flagged);
-            check(locked, $sformatf("the loop did not lock at %0.4f GHz", target_hz * 1.0e-9));
-            if (!locked)
+            check(dut.locked, $sformatf("the loop did not lock at %0.4f GHz", target_hz * 1.0e-9));
+            if (!dut.locked)
                 lock_us = LOCK_CYCLES_MAX * REF_NS * 1.0e-3;
             if (lock_us > worst_lock_us)
                 worst_lock_us = lock_us;
-            if (locked && (!entry_seen || (entry_error < 0.0 ? -entry_error : entry_error)
+            if (dut.locked && (!entry_seen || (entry_error < 0.0 ? -entry_error : entry_error)
                                           > (worst_entry < 0.0 ? -worst_entry : worst_entry)))
                 worst_entry = entry_error;
-            entry_seen |= locked;
+            entry_seen |= dut.locked;
         end
 
         // Start the oscillator 0.5 us after en with the target in bank 12
-        startup_saved = analog.startup_s;
-        analog.startup_s = 0.5e-6;
-        set_ref_period(32.0e9 / analog.frequency(12, 128.0));
+        startup_saved = dut.analog.startup_s;
+        dut.analog.startup_s = 0.5e-6;
+        set_ref_period(32.0e9 / dut.analog.frequency(12, 128.0));
         lock_from_enable("bank 12 with a 0.5 us cold start", lock_us, entry_error, flagged);
-        check(locked && bank == 4'd12, $sformatf("a 0.5 us cold start ended at bank %0d, locked %b", bank, locked));
-        analog.startup_s = startup_saved;
+        check(dut.locked && dut.bank == 4'd12,
+              $sformatf("a 0.5 us cold start ended at bank %0d, locked %b", dut.bank, dut.locked));
+        dut.analog.startup_s = startup_saved;
 
         // Run the search off both ends of the bank range
-        set_ref_period(32.0e9 / (analog.frequency(0, 255.0) * 1.02));
+        set_ref_period(32.0e9 / (dut.analog.frequency(0, 255.0) * 1.02));
         lock_from_enable("above bank 0", lock_us, entry_error, high_flagged);
-        check(high_flagged && !locked, "a target above bank 0 did not flag cal_fail");
-        set_ref_period(32.0e9 / (analog.frequency(15, 0.0) * 0.98));
+        check(high_flagged && !dut.locked, "a target above bank 0 did not flag cal_fail");
+        set_ref_period(32.0e9 / (dut.analog.frequency(15, 0.0) * 0.98));
         lock_from_enable("below bank 15", lock_us, entry_error, low_flagged);
-        check(low_flagged && !locked, "a target below bank 15 did not flag cal_fail");
+        check(low_flagged && !dut.locked, "a target below bank 15 did not flag cal_fail");
         set_ref_period(REF_NS);
 
         // Print only what was measured
@@ -447,9 +449,12 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
         if (transfer_measured) begin
             $display("peaking_db = %0.3f", peaking_db);
             $display("bandwidth_mhz = %0.3f", bandwidth_mhz);
-            $display("limit_cycle_pp_ps = %0.3f", worst_spread_ps);
         end else
             $display("model: no lock at 3.2 GHz, so the jitter transfer and the limit cycle were not measured");
+        if (fraction_measured)
+            $display("limit_cycle_pp_ps = %0.3f", worst_spread_ps);
+        else if (transfer_measured)
+            $display("model: a lock-code fraction lost lock, so no limit cycle is printed");
         $display("runoff_flagged = %0d", high_flagged && low_flagged);
         $display("assert_failures = %0d", assert_failures);
         $finish;

@@ -29,65 +29,25 @@ module gayqo_step_tb #(
     end
 
     // Logic started running, and the analog model with its first fb edge preset
-    logic        rst_n;
-    logic        early, fb_clk;
-    logic        en, div_rst_n, p, locked, cal_fail, tracking, pready;
-    logic [3:0]  bank, trim0, trim1, trim2, trim3;
-    logic [7:0]  fine;
-    logic [15:0] prdata;
+    logic rst_n;
 
-    gayqo_ctrl #(
+    gayqo_harness #(
+        .PARAMS            (PARAMS),
+        .STARTED           (1'b1),
         .BANK_RESET        (BANK_RESET),
-        .EN_RESET          (1'b1),
-        .DIV_RST_N_RESET   (1'b1),
         .INTEGRAL_RESET    (INTEGRAL_RESET),
         .SIGMA_RESET       (SIGMA_RESET),
         .GEAR_RESET        (GEAR_RESET),
         .P_RESET           (P_RESET),
-        .START_RUNNING     (1'b1),
         .SHIFT_AFTER_CYCLES(SHIFT_AFTER)
-    ) dut (
-        .ref_clk  (ref_clk),
-        .fb_clk   (fb_clk),
-        .rst_n    (rst_n),
-        .early    (early),
-        .psel     (1'b0),
-        .penable  (1'b0),
-        .pwrite   (1'b0),
-        .paddr    (4'd0),
-        .pwdata   (16'd0),
-        .prdata   (prdata),
-        .pready   (pready),
-        .en       (en),
-        .div_rst_n(div_rst_n),
-        .bank     (bank),
-        .fine     (fine),
-        .p        (p),
-        .trim0    (trim0),
-        .trim1    (trim1),
-        .trim2    (trim2),
-        .trim3    (trim3),
-        .locked   (locked),
-        .cal_fail (cal_fail),
-        .tracking (tracking)
-    );
-
-    gayqo_analog_model #(.PARAMS(PARAMS)) analog (
-        .ref_clk  (ref_clk),
-        .en       (en),
-        .div_rst_n(div_rst_n),
-        .p        (p),
-        .bank     (bank),
-        .fine     (fine),
-        .fb_clk   (fb_clk),
-        .early    (early));
+    ) dut (.ref_clk(ref_clk), .rst_n(rst_n));
 
     // Record each reference cycle
     // The phase error pairs each reference edge with the nearest fb rise; early is the decision of that
     // edge and fine and p are the codes that the logic drives through the cycle after it.
     real fb_rises [$];
 
-    always @(posedge fb_clk)
+    always @(posedge dut.fb_clk)
         fb_rises.push_back($realtime);
 
     initial begin : record
@@ -102,8 +62,8 @@ module gayqo_step_tb #(
             foreach (fb_rises[i])
                 if ((fb_rises[i] - edge_ns) * (fb_rises[i] - edge_ns) < (nearest_ns - edge_ns) * (nearest_ns - edge_ns))
                     nearest_ns = fb_rises[i];
-            $display("cycle %0d %0.6f %b %0d %b %0d %0d", k, (nearest_ns - edge_ns) * 1.0e3, early, fine, p,
-                     dut.gear, dut.integral);
+            $display("cycle %0d %0.6f %b %0d %b %0d %0d", k, (nearest_ns - edge_ns) * 1.0e3, dut.early, dut.fine, dut.p,
+                     dut.ctrl.gear, dut.ctrl.integral);
         end
         $finish;
     end

@@ -54,87 +54,27 @@ module gayqo_logic_tb;
         end
     end
 
-    // Logic under test
-    logic        rst_n;
-    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-    logic [3:0]  paddr = '0;
-    logic [15:0] pwdata = '0;
-    logic [15:0] prdata;
-    logic        pready;
-    logic        early_logic, fb_logic;
-    logic        en, div_rst_n, p, locked, cal_fail, tracking;
-    logic [3:0]  bank, trim0, trim1, trim2, trim3;
-    logic [7:0]  fine;
+    // Logic and the analog model of each corner
+    logic  rst_n;
+    string corner_names [3] = '{"tt", "ss", "ff"};
 
-    gayqo_ctrl dut (
-        .ref_clk  (ref_clk),
-        .fb_clk   (fb_logic),
-        .rst_n    (rst_n),
-        .early    (early_logic),
-        .psel     (psel),
-        .penable  (penable),
-        .pwrite   (pwrite),
-        .paddr    (paddr),
-        .pwdata   (pwdata),
-        .prdata   (prdata),
-        .pready   (pready),
-        .en       (en),
-        .div_rst_n(div_rst_n),
-        .bank     (bank),
-        .fine     (fine),
-        .p        (p),
-        .trim0    (trim0),
-        .trim1    (trim1),
-        .trim2    (trim2),
-        .trim3    (trim3),
-        .locked   (locked),
-        .cal_fail (cal_fail),
-        .tracking (tracking)
-    );
-
-    // Models of the analog part at each corner
-    // Only the selected corner sees en, so the others stay idle.
-    int          corner = 0;
-    string       corner_names [3] = '{"tt", "ss", "ff"};
-    logic [2:0]  model_fb, model_early;
-
-    gayqo_analog_model #(.PARAMS("tests/cases/model_tt.params")) model_tt (
-        .ref_clk(ref_clk), .en(en && corner == 0), .div_rst_n(div_rst_n), .p(p), .bank(bank), .fine(fine),
-        .fb_clk(model_fb[0]), .early(model_early[0]));
-
-    gayqo_analog_model #(.PARAMS("tests/cases/model_ss.params")) model_ss (
-        .ref_clk(ref_clk), .en(en && corner == 1), .div_rst_n(div_rst_n), .p(p), .bank(bank), .fine(fine),
-        .fb_clk(model_fb[1]), .early(model_early[1]));
-
-    gayqo_analog_model #(.PARAMS("tests/cases/model_ff.params")) model_ff (
-        .ref_clk(ref_clk), .en(en && corner == 2), .div_rst_n(div_rst_n), .p(p), .bank(bank), .fine(fine),
-        .fb_clk(model_fb[2]), .early(model_early[2]));
-
-    // Stop fb or delay the sign between the model and the logic
-    bit  fb_stuck = 0;
-    real early_delay_ns = 0.0;
-
-    assign fb_logic = model_fb[corner] && !fb_stuck;
-
-    always @(model_early[corner])
-        early_logic <= #(early_delay_ns) model_early[corner];
-
-    initial early_logic = 1'b0;
+    gayqo_harness #(.CORNERS(3)) dut (.ref_clk(ref_clk), .rst_n(rst_n));
 
     // Count unknown outputs from 1 ns on, twice a cycle
     // The reset is driven from X to low at 0.5 ns, so the asynchronous reset sees an edge before the first clock.
     logic [41:0] outputs;
 
-    assign outputs = {en, div_rst_n, bank, fine, p, trim0, trim1, trim2, trim3, locked, cal_fail, tracking, pready, prdata[0]};
+    assign outputs = {dut.en, dut.div_rst_n, dut.bank, dut.fine, dut.p, dut.trim0, dut.trim1, dut.trim2, dut.trim3,
+                      dut.locked, dut.cal_fail, dut.tracking, dut.pready, dut.prdata[0]};
 
     initial #0.5 rst_n = 1'b0;
 
     always @(ref_clk or rst_n) begin
         #0.7;
-        if ($realtime > 1.0 && ((^{outputs, prdata}) === 1'bx)) begin
+        if ($realtime > 1.0 && ((^{outputs, dut.prdata}) === 1'bx)) begin
             unknown_outputs++;
             if (unknown_outputs <= 5)
-                $display("logic_tb: unknown output at %0.1f ns: %b %b", $realtime, outputs, prdata);
+                $display("logic_tb: unknown output at %0.1f ns: %b %b", $realtime, outputs, dut.prdata);
         end
     end
 
@@ -149,41 +89,21 @@ module gayqo_logic_tb;
 
     always @(posedge ref_clk) begin
         #0.1;
-        if (dut.filter.shifted)
+        if (dut.ctrl.filter.shifted)
             shift_countdown = 10;
         else if (shift_countdown > 0) begin
             shift_countdown--;
             if (shift_countdown == 0)
-                after_shift.push_back(real'(dut.filter.integral) / 1024.0);
+                after_shift.push_back(real'(dut.ctrl.filter.integral) / 1024.0);
         end
-        if (tracking && !tracking_before) begin
-            entry_integral = real'(dut.filter.integral) / 1024.0;
+        if (dut.tracking && !tracking_before) begin
+            entry_integral = real'(dut.ctrl.filter.integral) / 1024.0;
             entry_ns = $realtime;
         end
-        tracking_before = tracking;
-        if (dut.loss)
+        tracking_before = dut.tracking;
+        if (dut.ctrl.loss)
             losses++;
     end
-
-    // Access the registers
-    task automatic apb_write(input logic [3:0] address, input logic [15:0] data);
-        @(posedge ref_clk);
-        #1 psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = data;
-        @(posedge ref_clk);
-        #1 penable = 1'b1;
-        @(posedge ref_clk);
-        #1 psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
-    endtask
-
-    task automatic apb_read(input logic [3:0] address, output logic [15:0] data);
-        @(posedge ref_clk);
-        #1 psel = 1'b1; pwrite = 1'b0; paddr = address;
-        @(posedge ref_clk);
-        #1 penable = 1'b1;
-        #1 data = prdata;
-        @(posedge ref_clk);
-        #1 psel = 1'b0; penable = 1'b0;
-    endtask
 
     task automatic cycles(input int n);
         repeat (n) @(posedge ref_clk);
@@ -192,10 +112,10 @@ module gayqo_logic_tb;
     // Restart the logic and the selected model at a reference frequency
     task automatic restart(input int new_corner, input real target_hz);
         rst_n = 1'b0;
-        fb_stuck = 0;
-        early_delay_ns = 0.0;
+        dut.fb_stuck = 0;
+        dut.early_delay_ns = 0.0;
         cycles(2);
-        corner = new_corner;
+        dut.corner = new_corner;
         ref_period_ns = 32.0e9 / target_hz;
         cycles(2);
         #2.3 rst_n = 1'b1;
@@ -208,7 +128,7 @@ module gayqo_logic_tb;
     task automatic wait_lock(input real limit_us, output real taken_us);
         real start_ns;
         start_ns = $realtime;
-        while (!locked && !cal_fail && $realtime - start_ns < limit_us * 1.0e3 * 1.5)
+        while (!dut.locked && !dut.cal_fail && $realtime - start_ns < limit_us * 1.0e3 * 1.5)
             @(posedge ref_clk);
         taken_us = ($realtime - start_ns) / 1.0e3;
     endtask
@@ -220,16 +140,16 @@ module gayqo_logic_tb;
 
     task automatic measure(input int bank_code, input int fine_code, output real hz);
         real first_ns;
-        apb_write(CODES, 16'((bank_code << 8) | fine_code));
+        dut.apb_write(CODES, 16'((bank_code << 8) | fine_code));
         cycles(2);
-        @(posedge fb_logic);
+        @(posedge dut.fb_logic);
         first_ns = $realtime;
-        repeat (16) @(posedge fb_logic);
+        repeat (16) @(posedge dut.fb_logic);
         hz = 32.0 * 16.0 / (($realtime - first_ns) * 1.0e-9);
     endtask
 
     task automatic enter_manual();
-        apb_write(CTRL, 16'b111);
+        dut.apb_write(CTRL, 16'b111);
         cycles(4);
     endtask
 
@@ -237,7 +157,7 @@ module gayqo_logic_tb;
         real hz;
         restart(c, NOMINAL_HZ);
         enter_manual();
-        wait (dut.sequencer.state == 3'd7);
+        wait (dut.ctrl.sequencer.state == 3'd7);
         cycles(100);
         for (int b = 0; b < 16; b++) begin
             measure(b, 0, hz);
@@ -313,8 +233,8 @@ module gayqo_logic_tb;
         lock_code(b, hz, code, codes_per_count);
         manual_code = $rtoi($floor(code + offset_counts * codes_per_count + offset_codes + 0.5));
         manual_code = (manual_code < 0) ? 0 : (manual_code > 255) ? 255 : manual_code;
-        apb_write(CODES, 16'((b << 8) | manual_code));
-        apb_write(CTRL, 16'b101);
+        dut.apb_write(CODES, 16'((b << 8) | manual_code));
+        dut.apb_write(CTRL, 16'b101);
         wait_lock(LOCK_AFTER_PRESET_US, taken_us);
         error = entry_integral - (code - 0.1);
         if (entry_integral < 0.0)
@@ -323,8 +243,8 @@ module gayqo_logic_tb;
         else
             $display("logic_tb: %s: bank %0d, lock code %0.2f (%0.1f codes a count), start code %0d, tracking after %0.3f us, entry error %0.3f code, locked %b after %0.3f us",
                      case_name, b, code, codes_per_count, manual_code, (entry_ns - $realtime) / 1.0e3 + taken_us,
-                     error, locked, taken_us);
-        check(locked, "the loop did not lock");
+                     error, dut.locked, taken_us);
+        check(dut.locked, "the loop did not lock");
         check(taken_us <= LOCK_AFTER_PRESET_US, $sformatf("lock took %0.3f us", taken_us));
         check(entry_integral >= 0.0, "tracking never entered");
         if (entry_integral >= 0.0)
@@ -334,7 +254,7 @@ module gayqo_logic_tb;
             check(after_shift[i] - code <= 2.0 && code - after_shift[i] <= 2.0,
                   $sformatf("integral %0.2f ten cycles after shift %0d", after_shift[i], i + 1));
         cycles(HOLD_CYCLES);
-        check(locked && losses == 0, $sformatf("lock was not held for %0d cycles", HOLD_CYCLES));
+        check(dut.locked && losses == 0, $sformatf("lock was not held for %0d cycles", HOLD_CYCLES));
     endtask
 
     // Run the whole start-up from enable
@@ -344,8 +264,8 @@ module gayqo_logic_tb;
         restart(c, hz);
         wait_lock(LOCK_FROM_ENABLE_US, taken_us);
         $display("logic_tb: %s: target %0.4f GHz, bank %0d, fine %0d, cal_fail %b, locked after %0.3f us from enable",
-                 case_name, hz / 1e9, bank, fine, cal_fail, taken_us);
-        check(locked && !cal_fail, "the loop did not lock from enable");
+                 case_name, hz / 1e9, dut.bank, dut.fine, dut.cal_fail, taken_us);
+        check(dut.locked && !dut.cal_fail, "the loop did not lock from enable");
         check(taken_us <= LOCK_FROM_ENABLE_US, $sformatf("lock took %0.3f us", taken_us));
     endtask
 
@@ -358,7 +278,7 @@ module gayqo_logic_tb;
         logic [15:0] data;
         valid = 0;
         for (int s = 0; s < 5; s++) begin
-            apb_read(COUNT0 + 4'(s), data);
+            dut.apb_read(COUNT0 + 4'(s), data);
             banks[s] = data[13:10];
             counts[s] = data[9:0];
             if (data[15])
@@ -398,8 +318,9 @@ module gayqo_logic_tb;
         restart(0, band_high[0][0] + 30.0e6);
         wait_lock(LOCK_FROM_ENABLE_US, taken_us);
         read_slots();
-        $display("logic_tb: %s: cal_fail %b after %0.3f us, last bank counted %0d", case_name, cal_fail, taken_us, banks[valid - 1]);
-        check(cal_fail && !locked, "no cal_fail");
+        $display("logic_tb: %s: cal_fail %b after %0.3f us, last bank counted %0d", case_name, dut.cal_fail, taken_us,
+                 banks[valid - 1]);
+        check(dut.cal_fail && !dut.locked, "no cal_fail");
         check(valid == 5 && banks[4] == 0, "bank 0 was not counted");
 
         case_name = "tt search off the high end";
@@ -407,18 +328,19 @@ module gayqo_logic_tb;
         restart(0, band_low[0][15] - 30.0e6);
         wait_lock(LOCK_FROM_ENABLE_US, taken_us);
         read_slots();
-        $display("logic_tb: %s: cal_fail %b after %0.3f us, last bank counted %0d", case_name, cal_fail, taken_us, banks[valid - 1]);
-        check(cal_fail && !locked, "no cal_fail");
+        $display("logic_tb: %s: cal_fail %b after %0.3f us, last bank counted %0d", case_name, dut.cal_fail, taken_us,
+                 banks[valid - 1]);
+        check(dut.cal_fail && !dut.locked, "no cal_fail");
         check(valid == 4 && banks[3] == 15, "bank 15 was not the last counted");
 
         // Keep fb stopped, as from an oscillator that never starts
         case_name = "tt implausible first count twice";
         cases_run++;
         restart(0, NOMINAL_HZ);
-        fb_stuck = 1;
+        dut.fb_stuck = 1;
         wait_lock(LOCK_FROM_ENABLE_US, taken_us);
-        $display("logic_tb: %s: cal_fail %b after %0.3f us", case_name, cal_fail, taken_us);
-        check(cal_fail && !locked, "no cal_fail");
+        $display("logic_tb: %s: cal_fail %b after %0.3f us", case_name, dut.cal_fail, taken_us);
+        check(dut.cal_fail && !dut.locked, "no cal_fail");
         check(taken_us > 2.0 * (1.04 + 2.56), "cal_fail came before the retry");
 
         // End the search on a bank that was not counted last
@@ -427,14 +349,14 @@ module gayqo_logic_tb;
         cases_run++;
         hz = band_middle[0][10] + 0.3 * COUNT_HZ;
         restart(0, hz);
-        wait (dut.sequencer.state == 3'd3 || cal_fail);
+        wait (dut.ctrl.sequencer.state == 3'd3 || dut.cal_fail);
         read_slots();
-        chosen = dut.search.chosen_bank;
+        chosen = dut.ctrl.search.chosen_bank;
         near_slot = 0;
         for (int s = 0; s < valid; s++)
             if (banks[s] == chosen)
                 near_slot = s;
-        preset_code = real'(dut.search.preset_integral) / 1024.0;
+        preset_code = real'(dut.ctrl.search.preset_integral) / 1024.0;
         expected_code = SEARCH_CODE - real'(counts[near_slot] - 256) * CODES_PER_COUNT;
         $display("logic_tb: %s: banks counted %0d %0d %0d %0d, counts %0d %0d %0d %0d, chosen %0d, preset %0.2f, expected %0.2f",
                  case_name, banks[0], banks[1], banks[2], banks[3], counts[0], counts[1], counts[2], counts[3],
@@ -442,9 +364,10 @@ module gayqo_logic_tb;
         check(chosen == 10 && banks[valid - 1] != chosen, "the case did not end on a bank counted before the last");
         check(preset_code - expected_code < 0.1 && expected_code - preset_code < 0.1, "preset not from the chosen bank's count");
         wait_lock(LOCK_FROM_ENABLE_US, taken_us);
-        code = real'(dut.filter.integral) / 1024.0;
-        $display("logic_tb: %s: locked %b, lock integral %0.2f, preset %0.2f codes from it", case_name, locked, code, preset_code - code);
-        check(locked, "the loop did not lock");
+        code = real'(dut.ctrl.filter.integral) / 1024.0;
+        $display("logic_tb: %s: locked %b, lock integral %0.2f, preset %0.2f codes from it", case_name, dut.locked, code,
+                 preset_code - code);
+        check(dut.locked, "the loop did not lock");
         check(preset_code - code <= 1.2 * CODES_PER_COUNT && code - preset_code <= 1.2 * CODES_PER_COUNT,
               "preset more than a count from the lock code");
 
@@ -454,14 +377,14 @@ module gayqo_logic_tb;
         step_hz = band_middle[0][10] - band_middle[0][11];
         hz = band_middle[0][11] + 0.5 * step_hz + COUNT_HZ;
         restart(0, hz);
-        wait (dut.sequencer.state == 3'd3 || cal_fail);
-        preset_code = real'(dut.search.preset_integral) / 1024.0;
-        chosen = dut.search.chosen_bank;
+        wait (dut.ctrl.sequencer.state == 3'd3 || dut.cal_fail);
+        preset_code = real'(dut.ctrl.search.preset_integral) / 1024.0;
+        chosen = dut.ctrl.search.chosen_bank;
         wait_lock(LOCK_AFTER_PRESET_US + 13.0, taken_us);
         $display("logic_tb: %s: step %0.1f MHz, chosen bank %0d, preset %0.2f, fine %0d, locked %b after %0.3f us from the preset",
-                 case_name, step_hz / 1e6, chosen, preset_code, fine, locked, taken_us);
+                 case_name, step_hz / 1e6, chosen, preset_code, dut.fine, dut.locked, taken_us);
         check(preset_code >= KP_ACQUISITION && preset_code <= 255 - KP_ACQUISITION, "preset within Kp of an end");
-        check(locked && losses == 0, "the loop did not lock without a loss");
+        check(dut.locked && losses == 0, "the loop did not lock without a loss");
 
         // Search at code 10 with the target 0.3 count below bank 11 there
         // Bank 11 then counts 256 or 257 and presets within Kp of code 0, so bank 12 must be taken.
@@ -469,26 +392,26 @@ module gayqo_logic_tb;
         cases_run++;
         restart(0, NOMINAL_HZ);
         enter_manual();
-        wait (dut.sequencer.state == 3'd7);
+        wait (dut.ctrl.sequencer.state == 3'd7);
         cycles(100);
         measure(11, 10, hz);
         hz = hz - 0.3 * COUNT_HZ;
         restart(0, hz);
-        apb_write(SEARCH, 16'h0d0a);
-        wait (dut.sequencer.state == 3'd3 || cal_fail);
+        dut.apb_write(SEARCH, 16'h0d0a);
+        wait (dut.ctrl.sequencer.state == 3'd3 || dut.cal_fail);
         read_slots();
-        preset_code = real'(dut.search.preset_integral) / 1024.0;
-        chosen = dut.search.chosen_bank;
+        preset_code = real'(dut.ctrl.search.preset_integral) / 1024.0;
+        chosen = dut.ctrl.search.chosen_bank;
         near_slot = 0;
         for (int s = 1; s < valid; s++)
             if ((counts[s] > 256 ? counts[s] - 256 : 256 - counts[s]) < (counts[near_slot] > 256 ? counts[near_slot] - 256 : 256 - counts[near_slot]))
                 near_slot = s;
         wait_lock(LOCK_AFTER_PRESET_US + 13.0, taken_us);
         $display("logic_tb: %s: nearest count %0d at bank %0d, chosen bank %0d, preset %0.2f, locked %b after %0.3f us",
-                 case_name, counts[near_slot], banks[near_slot], chosen, preset_code, locked, taken_us);
+                 case_name, counts[near_slot], banks[near_slot], chosen, preset_code, dut.locked, taken_us);
         check(chosen != banks[near_slot], "the counted neighbour was not taken");
         check(preset_code >= KP_ACQUISITION && preset_code <= 255 - KP_ACQUISITION, "preset within Kp of an end");
-        check(locked && losses == 0, "the loop did not lock without a loss");
+        check(dut.locked && losses == 0, "the loop did not lock without a loss");
 
         // Move the reference phase in lock and wait for the relock
         case_name = "tt reference phase jump";
@@ -497,37 +420,38 @@ module gayqo_logic_tb;
         restart(0, hz);
         wait_lock(LOCK_FROM_ENABLE_US, taken_us);
         cycles(100);
-        check(locked, "not locked before the jump");
+        check(dut.locked, "not locked before the jump");
         ref_jump_ns = 3.0;
-        for (int n = 0; n < 2000 && locked; n++)
+        for (int n = 0; n < 2000 && dut.locked; n++)
             @(posedge ref_clk);
         wait_lock(LOCK_FROM_ENABLE_US, code);
         $display("logic_tb: %s: lock lost after the 3 ns jump, %0d loss events, relocked %b after %0.3f us",
-                 case_name, losses, locked, code);
+                 case_name, losses, dut.locked, code);
         check(losses > 0, "no loss of lock after the jump");
-        check(locked, "no relock");
+        check(dut.locked, "no relock");
 
         // Write and read back in manual mode
         case_name = "tt manual mode";
         cases_run++;
         restart(0, NOMINAL_HZ);
         cycles(10);
-        apb_write(CODES, 16'h0a55);
-        apb_read(CODES, data);
+        dut.apb_write(CODES, 16'h0a55);
+        dut.apb_read(CODES, data);
         check(data[11:8] != 4'ha || data[7:0] != 8'h55, "a code write took effect outside manual mode");
         enter_manual();
-        apb_write(CODES, 16'h0a55);
-        apb_read(CODES, data);
-        check(data == 16'h0a55 && bank == 4'ha && fine == 8'h55, $sformatf("codes read back %h", data));
-        apb_write(TRIMS, 16'h3c5a);
-        apb_read(TRIMS, data);
-        check(data == 16'h3c5a && {trim3, trim2, trim1, trim0} == 16'h3c5a, $sformatf("trims read back %h", data));
-        apb_write(GEAR1, 16'h0107);
-        apb_read(GEAR1, data);
+        dut.apb_write(CODES, 16'h0a55);
+        dut.apb_read(CODES, data);
+        check(data == 16'h0a55 && dut.bank == 4'ha && dut.fine == 8'h55, $sformatf("codes read back %h", data));
+        dut.apb_write(TRIMS, 16'h3c5a);
+        dut.apb_read(TRIMS, data);
+        check(data == 16'h3c5a && {dut.trim3, dut.trim2, dut.trim1, dut.trim0} == 16'h3c5a,
+              $sformatf("trims read back %h", data));
+        dut.apb_write(GEAR1, 16'h0107);
+        dut.apb_read(GEAR1, data);
         check(data == 16'h0107, $sformatf("gear 1 read back %h", data));
-        apb_read(STATUS, data);
+        dut.apb_read(STATUS, data);
         check(data[7:5] == 3'd7 && !data[0] && !data[1], $sformatf("status %h in manual mode", data));
-        apb_read(FINE_GAIN, data);
+        dut.apb_read(FINE_GAIN, data);
         check(data == 16'(FINE_GAIN_DEFAULT), $sformatf("fine gain default %0d", data));
         $display("logic_tb: %s: codes, trims, gear 1 and status read back", case_name);
 
@@ -537,29 +461,31 @@ module gayqo_logic_tb;
         hz = target_of(0);
         restart(0, hz);
         wait_lock(LOCK_FROM_ENABLE_US, taken_us);
-        check(tracking, "not tracking before the reset");
+        check(dut.tracking, "not tracking before the reset");
         #3.7 rst_n = 1'b0;
         #1;
         check((^outputs) !== 1'bx, "outputs unknown in reset");
-        check(!locked && !tracking && !cal_fail && !p && !en && !div_rst_n && bank == 4'd8 && fine == 8'd128 &&
-              {trim3, trim2, trim1, trim0} == 16'h8888, "outputs not at their reset values");
+        check(!dut.locked && !dut.tracking && !dut.cal_fail && !dut.p && !dut.en && !dut.div_rst_n && dut.bank == 4'd8 &&
+              dut.fine == 8'd128 && {dut.trim3, dut.trim2, dut.trim1, dut.trim0} == 16'h8888,
+              "outputs not at their reset values");
         cycles(3);
         rst_n = 1'b1;
         wait_lock(LOCK_FROM_ENABLE_US, taken_us);
-        $display("logic_tb: %s: outputs at reset values, relocked %b after %0.3f us", case_name, locked, taken_us);
-        check(locked, "no lock after the reset");
+        $display("logic_tb: %s: outputs at reset values, relocked %b after %0.3f us", case_name, dut.locked, taken_us);
+        check(dut.locked, "no lock after the reset");
 
         // Delay the sign to just before the falling edge
         case_name = "tt early arriving late";
         cases_run++;
         hz = target_of(0);
         restart(0, hz);
-        early_delay_ns = 0.45 * ref_period_ns;
+        dut.early_delay_ns = 0.45 * ref_period_ns;
         wait_lock(LOCK_FROM_ENABLE_US, taken_us);
-        $display("logic_tb: %s: sign delayed %0.2f ns, locked %b after %0.3f us", case_name, early_delay_ns, locked, taken_us);
-        check(locked, "the loop did not lock with a late sign");
+        $display("logic_tb: %s: sign delayed %0.2f ns, locked %b after %0.3f us", case_name, dut.early_delay_ns, dut.locked,
+                 taken_us);
+        check(dut.locked, "the loop did not lock with a late sign");
         cycles(HOLD_CYCLES);
-        check(locked && losses == 0, "lock not held with a late sign");
+        check(dut.locked && losses == 0, "lock not held with a late sign");
 
         $display("cases_run = %0d", cases_run);
         $display("failures = %0d", failures);

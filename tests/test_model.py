@@ -331,3 +331,60 @@ def test_model_fails_on_a_missing_or_garbled_file(tmp_path):
     path.write_text(path.read_text().replace("seed 1\n", ""))
     done = run_check(tmp_path, path)
     assert done.returncode != 0 and "has no seed" in done.stdout + done.stderr
+
+
+# The loop harness in Icarus
+HARNESS_TB = """`timescale 1ns / 1fs
+module harness_tb;
+    logic ref_clk = 0, rst_n;
+    int fb_rises = 0;
+    gayqo_harness #(.CORNERS(`CORNERS)) dut(.ref_clk(ref_clk), .rst_n(rst_n));
+    always #5 ref_clk = !ref_clk;
+    always @(posedge dut.fb_logic) fb_rises++;
+    initial begin
+        dut.corner = `SELECT;
+        dut.fb_stuck = `STUCK;
+        #0.5 rst_n = 0;
+        #20 rst_n = 1;
+        #1500;
+        $display("running %0d %0d %0d fb_rises %0d", dut.analog.running, dut.other_corners.analog_ss.running,
+                 dut.other_corners.analog_ff.running, fb_rises);
+        $finish;
+    end
+endmodule
+"""
+
+
+def run_harness(tmp_path, corners=3, select=0, stuck=0, text=HARNESS_TB):
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not installed")
+    tb = tmp_path / "harness_tb.sv"
+    tb.write_text(text.replace("`CORNERS", str(corners)).replace("`SELECT", str(select)).replace("`STUCK", str(stuck)))
+    vvp = tmp_path / "harness.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    sources += [str(ROOT / "model/gayqo_analog_model.sv"), str(ROOT / "model/gayqo_harness.sv"), str(tb)]
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "harness_tb", *sources], check=True,
+                   capture_output=True)
+    return subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=ROOT)
+
+
+def test_harness_runs_only_the_selected_corner(tmp_path):
+    for select, running in ((2, "0 0 1"), (1, "0 1 0")):
+        done = run_harness(tmp_path, select=select)
+        assert done.returncode == 0, done.stdout + done.stderr
+        assert f"running {running} " in done.stdout
+        assert int(done.stdout.split("fb_rises")[1].split()[0]) > 10
+
+
+def test_harness_holds_fb_when_stuck(tmp_path):
+    done = run_harness(tmp_path, select=0, stuck=1)
+    assert "running 1 0 0 fb_rises 0" in done.stdout
+
+
+def test_harness_refuses_an_unmodelled_corner_count(tmp_path):
+    # Print no probe of the other corners, which a count of 2 does not build
+    text = HARNESS_TB.replace(", dut.other_corners.analog_ss.running,\n                 dut.other_corners.analog_ff.running", "")
+    text = text.replace("running %0d %0d %0d", "running %0d")
+    done = run_harness(tmp_path, corners=2, text=text)
+    assert done.returncode != 0 or "FATAL" in done.stdout + done.stderr
+    assert "CORNERS must be 1 or 3" in done.stdout + done.stderr

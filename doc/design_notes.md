@@ -90,6 +90,8 @@ Each entry is a design failure met while building Gayqo, with its cause and the 
 
 **Icarus could not take part-selects inside always_comb.** Those parts are continuous assignments now.
 
+**The entry to tracking meets 0.1 code only at some start phases.** In a trial build of the logic bench with one model instance for all three corners (model), every case started from another oscillator phase at the divider release. The ss residual of plus one count then entered tracking 0.121 code from the tracking value, against 0.1, and the entry errors of the seven handover cases spread from −0.071 to 0.121 code, against −0.039 to 0.086 code with one instance a corner. The committed bench keeps one instance a corner and passes all 20 cases. How far the 0.1 code entry depends on the start phase is still open.
+
 
 ## Quadrature, duty and divider benches
 
@@ -126,3 +128,5 @@ Each entry is a design failure met while building Gayqo, with its cause and the 
 **The first-cut law lost lock under modulation at ss.** The p cell corrected 0.056 ps a cycle against a slope of 0.059 ps a cycle under the 3.1 ps, 0.3 MHz modulation, and peaking read 36.9 dB. The straighter law of the constant-sum DAC gives 0.34 dB.
 
 **Acquisition hunted with a first-estimate ss law.** About 1 ns of phase left by the divider restart on a 0.078 MHz a code law overshot the Ki = 1/2 integral. The fitted ss law (about 44 codes a count) locks. The gears assume about 25 to 45 codes a count.
+
+**The ff lock-code sweep read 9993 ps.** In the last clean-clone sign-off run the model bench printed limit_cycle_pp_ps = 9993 at ff (model) and no failed assertion. The testbench stepped the reference to the frequency of the code below the lock code, 0.53 code at ff, while the tracking gear moves the integral by at most 1/1024 code a cycle. The phase ran off by about 0.6 ps a cycle, lock was lost after 132 cycles, and auto relock took bank 13 near code 164. The next three targets were then taken from bank 13, a bank step away, and their windows held relocks. The testbench read locked only at the end of each window, so it counted no failure. The reference is now ramped at 1/4096 code a cycle, lock is checked on every cycle of each fraction case, and a case that loses lock fails an assertion, ends the sweep and leaves limit_cycle_pp_ps unprinted. The model bench at ff (build/signoff/gayqo.model.ff, model) now reads 3.145 ps. The lock cases after the sweep start at another reference phase, so lock_time_us at tt moved from 18.450 to 18.491 µs (build/signoff/gayqo.model.tt, model).

@@ -219,7 +219,7 @@ A closed-loop case passes when the loop is in tracking within 700 cycles, the in
 
 ### Logic bench
 
-The logic bench (bench logic, `python3 benches/blocks.py logic`) runs tests/gayqo_logic_tb.sv in Icarus with the whole gayqo_ctrl at its product defaults around model/gayqo_analog_model.sv. One model instance a corner reads tests/cases/model_tt.params, model_ss.params or model_ff.params, and only the selected one sees en. The testbench drives the reference from a schedule, so a case can place 32 times the reference at any frequency or jump its phase. It first measures every band at fine codes 0, 137 and 255 through manual mode, then runs the cases below. It prints one line a case and counts every unknown output (X or Z) at 0.7 ns after every clock edge from 1 ns on, with the reset driven from X to low at 0.5 ns. It ends with the figures cases_run, failures and unknown_outputs. benches/logic.py builds it with `iverilog -g2012`, runs vvp, prints the figures and logic_cpu_s, and exits non-zero when the build or the run fails or a figure line is missing.
+The logic bench (bench logic, `python3 benches/blocks.py logic`) runs tests/gayqo_logic_tb.sv in Icarus with the whole gayqo_ctrl at its product defaults around model/gayqo_analog_model.sv, both wired by the loop harness model/gayqo_harness.sv with CORNERS = 3. One model instance a corner reads tests/cases/model_tt.params, model_ss.params or model_ff.params, and only the selected one sees en. The testbench drives the reference from a schedule, so a case can place 32 times the reference at any frequency or jump its phase. It first measures every band at fine codes 0, 137 and 255 through manual mode, then runs the cases below. It prints one line a case and counts every unknown output (X or Z) at 0.7 ns after every clock edge from 1 ns on, with the reset driven from X to low at 0.5 ns. It ends with the figures cases_run, failures and unknown_outputs. benches/logic.py builds it with `iverilog -g2012`, runs vvp, prints the figures and logic_cpu_s, and exits non-zero when the build or the run fails or a figure line is missing.
 
 | Case | Corner | Checks |
 |---|---|---|

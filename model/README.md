@@ -61,10 +61,21 @@ At most two ngspice runs go at once. The bench prints each block figure as it ar
 | tracking_entry_error_codes | integral minus the lock code at the entry to the tracking gear, the largest of the three |
 | peaking_db | largest gain of fb phase over reference phase in the tracking gear |
 | bandwidth_mhz | modulation frequency where that gain falls to -3 dB |
-| limit_cycle_pp_ps | largest peak to peak of the fb phase over the four lock-code fractions |
+| limit_cycle_pp_ps | largest peak to peak of the fb phase over the four lock-code fractions, printed only when all four held lock |
 | runoff_flagged | 1 when targets 2% above bank 0 and 2% below bank 15 both end in cal_fail |
 | assert_failures | invariant checks that failed |
 | model_cpu_s | CPU seconds of the whole bench, ngspice and Icarus included |
+
+## Harness
+
+model/gayqo_harness.sv wires gayqo_ctrl to the analog model once for every testbench of the loop: the model bench's gayqo_model_tb and gayqo_step_tb, and the logic bench's gayqo_logic_tb. A testbench drives ref_clk and rst_n and reaches everything else by hierarchical name (dut.locked, dut.ctrl.state, dut.analog.frequency()). The harness also holds the register bus with its apb_write and apb_read tasks, and two hooks between the model and the logic: fb_stuck stops fb, and early_delay_ns delays the sign.
+
+| Parameter | Default | Function |
+|---|---|---|
+| PARAMS | tests/cases/model_tt.params | parameter file of the model |
+| CORNERS | 1 | 1, or 3 for a model of tt (PARAMS), ss and ff, the latter two reading the files in tests/cases/. Only the model that corner selects sees en and drives the logic |
+| STARTED | 0 | builds gayqo_ctrl with en and the divider released and START_RUNNING set |
+| BANK_RESET, INTEGRAL_RESET, SIGMA_RESET, GEAR_RESET, P_RESET, SHIFT_AFTER_CYCLES | product defaults | passed to gayqo_ctrl |
 
 ## Testbench
 
@@ -74,7 +85,7 @@ gayqo_model_tb runs gayqo_ctrl at its product defaults. Each case restarts the l
 |---|---|---|
 | Lock | 100 MHz reference | locked within 20 µs |
 | Jitter transfer | after lock and settling, a sinusoidal reference phase of 3.125 ps peak (0.01 UI of the output) at periods of 1000, 333, 100, 50, 20, 10, 5 and 3 reference cycles | lock holds. A straight line is taken out of the output phase before the correlation, so a slow drift does not count as gain |
-| Lock-code fraction | the reference moved so that the lock code sits at fractions 0, 0.25, 0.5 and 0.75 | lock holds. The limit cycle's peak to peak is printed |
+| Lock-code fraction | the reference ramped at 1/4096 code a cycle, so that the lock code sits at fractions 0, 0.25, 0.5 and 0.75 of the code below the 3.2 GHz lock code, then 2048 cycles of settling and a 1024-cycle window | lock holds on every cycle of the ramp, the settling and the window. The limit cycle's peak to peak is printed. A case that loses lock fails an assertion and ends the sweep |
 | Search residual | target at the 3.2 GHz bank's centre plus and minus half a step and one count | locked |
 | Slow start | startup_s of 0.5 µs, target at the centre of bank 12 | locked at bank 12 |
 | Run-off | target 2% above bank 0, then 2% below bank 15 | cal_fail and no lock |
@@ -88,4 +99,4 @@ These invariants are checked on every reference cycle once the reset is released
 
 ## Started runs for the loop bench
 
-benches/model.py has `simulate()`, which builds gayqo_ctrl with START_RUNNING = 1 at given bank, gear, integral and sigma resets around the model (model/gayqo_step_tb.sv), places the first fb rise at a given phase error and returns the phase error, early, fine, p, gear and integral of every reference cycle. The loop bench uses it for the model side of the phase-step agreement and for the predicted limit-cycle pattern, and can pass the local gain that it measured near the lock code.
+benches/model.py has `simulate()`, which builds the harness with STARTED = 1 at given bank, gear, integral and sigma resets around the model (model/gayqo_step_tb.sv), places the first fb rise at a given phase error and returns the phase error, early, fine, p, gear and integral of every reference cycle. The loop bench uses it for the model side of the phase-step agreement and for the predicted limit-cycle pattern, and can pass the local gain that it measured near the lock code.
