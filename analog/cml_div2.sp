@@ -1,6 +1,7 @@
 * CML divide-by-2
-* Latch state nodes: mq, mqb (master) and outp, outn (slave). A loop deck sets these by .ic
-* with one side of each latch high (outp follows mq, mq follows outn).
+* Latch state nodes: mq, mqb (master) and the outputs outp, outn (slave). A deck sets these by .ic
+* with one side of each latch high (outp follows mq, mq follows outn), naming the outputs by the nets
+* they are wired to, since ports take no hierarchical name.
 
 .subckt cml_div2 clkp clkn outp outn out nbias vdd vss
 

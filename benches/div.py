@@ -103,7 +103,7 @@ def chain_deck(corner, frequencies, amplitude, common_mode):
         "",
         "* Break the balanced state of both latches",
         f".ic v(xdivi.mq)={corner.vdd} v(xdivi.mqb)={corner.vdd - 0.6} "
-        f"v(xdivi.outp)={corner.vdd - 0.6} v(xdivi.outn)={corner.vdd}",
+        f"v(divip)={corner.vdd - 0.6} v(divin)={corner.vdd}",
         SOLVER_OPTIONS,
         ".control",
         "set num_threads=1",
