@@ -24,8 +24,9 @@ DIVIDER_RELEASE_S = 4e-9
 RESOLVE_SPREAD_S = 30e-12
 DIVIDER_STOP_S = 12e-9
 DETECTOR_STEP = 1e-12
-COARSE_SKEWS_S = np.arange(-60e-12, 60.1e-12, 10e-12)
+COARSE_SKEWS_S = np.arange(-150e-12, 150.1e-12, 15e-12)
 BUFFER_GUESS_S = 110e-12
+DIVIDER_STAGE_GUESS_S = 150e-12
 FINE_SPAN_S = 6e-12
 FINE_SKEWS = 13
 # Parallel loss of one tank at Q = 10 and 3 nH, and kT at 300 K: the noise only seeds the start-up
@@ -309,39 +310,44 @@ def resolve_delay(residuals, most_periods=2):
 
 # Detector offset
 def detector_deck(corner, skews, name):
-    """Reference through the kit's clock buffer, fb and its complement through 200 ohm with 30 ps edges.
+    """Reference through the kit's clock buffer, fb and its complement from the last divider stage.
 
-    Cycle k places fb's rise skews[k] after the source reference edge; the skews at the pins are read back.
+    The detector's turning point moves by several picoseconds with the shape of the fb edges, so fb and
+    fb_clkb come from a tspc_div2, clocked at 200 MHz through 200 ohm. Cycle k places fb's rise about
+    skews[k] after the buffered reference edge; the skews at the pins are read back.
     """
     period = 10e-9
     first = 5e-9
     ref = ["0 0"]
-    fb = ["0 0"]
-    fbb = [f"0 {corner.vdd}"]
+    clock = ["0 0"]
     for k, skew in enumerate(skews):
         edge = first + k * period
         ref += [f"{edge:.6e} 0", f"{edge + 40e-12:.6e} {corner.vdd}", f"{edge + period / 2:.6e} {corner.vdd}",
                 f"{edge + period / 2 + 40e-12:.6e} 0"]
-        rise = edge + 20e-12 + BUFFER_GUESS_S + skew
-        times = [rise - 15e-12, rise + 15e-12, rise - 15e-12 + period / 2, rise + 15e-12 + period / 2]
-        fb += [f"{times[0]:.6e} 0", f"{times[1]:.6e} {corner.vdd}", f"{times[2]:.6e} {corner.vdd}", f"{times[3]:.6e} 0"]
-        fbb += [f"{times[0]:.6e} {corner.vdd}", f"{times[1]:.6e} 0", f"{times[2]:.6e} 0", f"{times[3]:.6e} {corner.vdd}"]
+
+        # Rise the stage's clock for fb's rise, and again half a period later for its fall
+        rise = edge + 20e-12 + BUFFER_GUESS_S + skew - DIVIDER_STAGE_GUESS_S
+        for start in (rise, rise + period / 2):
+            clock += [f"{start - 15e-12:.6e} 0", f"{start + 15e-12:.6e} {corner.vdd}",
+                      f"{start + period / 4 - 15e-12:.6e} {corner.vdd}", f"{start + period / 4 + 15e-12:.6e} 0"]
     stop = first + len(skews) * period
     body = deck_head(corner, f"Gayqo model fit, detector offset ({name})")
     body += "\n".join([
         f"vrefsrc refsrc 0 pwl({' '.join(ref)})",
         "rrefsrc refsrc ref_in 50",
         "xrefbuf ref_in 0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_4",
-        f"vfbsrc fbsrc 0 pwl({' '.join(fb)})",
-        f"vfbbsrc fbbsrc 0 pwl({' '.join(fbb)})",
-        "rfb fbsrc fb 200",
-        "rfbb fbbsrc fbb 200",
+        f"vclocksrc clocksrc 0 pwl({' '.join(clock)})",
+        "rclock clocksrc div16 200",
+        # Release the stage with fb low, so the first clock rise raises fb
+        f"vrst rstn 0 pwl(0 0 {first / 2:.6e} 0 {first / 2 + 50e-12:.6e} {corner.vdd})",
+        "xdiv32 div16 fb fbb rstn vdd 0 tspc_div2",
         "xbbpd ck fb fbb early late vdd 0 bbpd",
         "cearly early 0 5f",
         SOLVER_OPTIONS,
         ".control",
         "set num_threads=1",
-        f"tran {DETECTOR_STEP:.6e} {stop:.6e} 0 {DETECTOR_STEP * 5:.6e}",
+        # Step as the loop decks do, since the divider's own edges set the turning point
+        f"tran {DETECTOR_STEP:.6e} {stop:.6e} 0 {STEP:.6e}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata detector.txt v(ck) v(fb) v(early)",

@@ -52,6 +52,8 @@ Each entry is a design failure met while building Gayqo, with its cause and the 
 
 **The DAC glitches at its top-bit carry.** In the ss step run the code goes from 121 to 129, so bits 3 to 6 turn off and bit 7 turns on within 1 ps, and the tank dips by about 33 MHz for about 2 ns, a phase hit of 11 to 17 ps in one cycle. The model has no such glitch, so agreement_pct reads 41.5 % at ss. A lock code at 127 or 128 would take the same hit every cycle. The cure belongs in the DAC (matched switching of the carry cells, or a segmented top bit) and is open.
 
+**The DJ run at tt started 4 ps from the detector's turning point.** The clean-clone sign-off run read dj_pp = 5.21 ps at tt (limit 4). A rerun of the same bench (loop bench at tt, development run) gave the same 5.21 ps: over its 24 cycles the phase walked steadily from -2.3 to -7.0 ps with early low until -6.2 ps, so the run held the approach to lock and not the limit cycle. The model placed the run on its pattern with a detector offset of -1.64 ps, but in the whole deck the detector turned between -5.1 and -6.2 ps. The model bench measured the offset with fb and its complement as 30 ps ramps, and the turning point moves with the shape of the fb edges: in the same detector deck it read -1.6 ps with ramps, -3.5 ps with tanh-shaped edges and -5.7 ps with fb and fb_clkb from a real tspc_div2 stage. It does not depend on the previous decision (-1.6 ps after an early and after a late decision) or on the step. The fb/fb_clkb crossing of the real divider sits only 0.3 ps from fb's own rise (lock-band run at tt), so the complement's skew is not the cause. The model bench's detector deck now clocks a tspc_div2 stage at 200 MHz to make fb and fb_clkb and steps as the loop decks do. It reads -5.31, -4.60 and -2.21 ps at tt, ss and ff (model bench, development runs), against -1.64, +2.32 and -4.20 ps before, and the fitted parameters in tests/cases/ were regenerated from those runs. The offset is a static phase between the reference and fb, which the application does not see.
+
 **The whole transistor deck costs about 130 s of CPU a reference cycle on the constant-sum DAC.** The step and DJ runs at tt took 1298 s for 10 cycles and 1797 s for 14 on a machine loaded to about 10. The bench saves only the vectors it reads, but the cost a cycle was not cut, so the loop bench stays over its CPU budget.
 
 ## Divider
