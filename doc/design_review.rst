@@ -96,7 +96,7 @@ The plan was reviewed against the specification before design work, and again by
      - A lock fraction near 0 or 1 gives a sigma-delta pattern of about 50 cycles, so two periods on transistors cost about 150 minutes of CPU.
      - High
      - The model predicts the pattern at the measured lock code, and the transistor DJ run starts with the accumulator and integral preset so that the largest excursion falls inside at most 30 cycles.
-     - The loop bench's DJ run (tracking gear, at most 30 cycles, accumulator and integral preset from the model's pattern) prints dj_pp_ps beside model_dj_window_pp_ps and model_dj_pattern_pp_ps at every corner.
+     - The loop bench's DJ run (tracking gear, at most 30 cycles, accumulator and integral preset from the model's pattern) prints dj_pp_ps beside model_dj_window_pp_ps and model_dj_pattern_pp_ps at every corner. The phase preset holds the detector's offset as measured with fb from a real divider stage, since with the ramp-driven offset the tt run spent its 24 cycles walking 4 ps to lock.
    * - V5
      - At ff the top bank step is about 65 to 70 MHz, while the first cut's fine range there is about 58 MHz, so the overlap is zero or negative.
      - High
