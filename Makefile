@@ -6,13 +6,17 @@ CONFIG := signoff/gayqo.toml
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all loop plot mode osc layout model model-params budget datasheet crossings logic unit test clean
+.PHONY: all loop carry plot mode osc layout model model-params budget datasheet crossings logic unit test clean
 
 all: test
 
 # Transistor loop started near lock
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Fine code steps across the DAC's carries at bank 3, where ss locks (make carry CORNER=ss)
+carry:
+	signoff sim $(CONFIG) carry --corner $(CORNER)
 
 # Lock transient plot from the last make loop run (needs matplotlib)
 plot:

@@ -1,0 +1,76 @@
+"""Carry glitch measurement tests."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import carry  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+F_BEFORE = 3.2e9
+F_AFTER = 3.2002e9
+STEP_S = 5 * NS
+
+
+def edges_for(bumps, stop=11 * NS, points=2_000_001):
+    """Rising edges of a tank at F_BEFORE that steps to F_AFTER at STEP_S, with (start, length, Hz) bumps added."""
+    t = np.linspace(0, stop, points)
+    frequency = np.where(t < STEP_S, F_BEFORE, F_AFTER)
+    for start, length, offset in bumps:
+        frequency = frequency + np.where((t >= start) & (t < start + length), offset, 0.0)
+    phase = np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(t))]) + 0.3
+    cycles = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    return np.interp(cycles, phase, t)
+
+
+def measured(bumps):
+    print(f"carry_hit on a step with bumps {bumps}")
+    return carry.carry_hit(edges_for(bumps), STEP_S, 2 * NS, 2.5 * NS)
+
+
+def test_dip_reads_late_edges():
+    result = measured([(STEP_S + 0.5 * NS, 2 * NS, -30e6)])
+    # 30 MHz for 2 ns loses 0.06 cycles, 18.75 ps at 3.2 GHz
+    assert result["hit_s"] == pytest.approx(0.06 / F_AFTER, abs=0.3 * PS)
+    assert result["peak_hz"] == pytest.approx(-30e6, rel=0.05)
+    assert result["duration_s"] == pytest.approx(2 * NS, abs=0.35 * NS)
+    assert result["f_before"] == pytest.approx(F_BEFORE, abs=0.02e6)
+    assert result["f_after"] == pytest.approx(F_AFTER, abs=0.02e6)
+
+
+def test_bump_reads_early_edges():
+    result = measured([(STEP_S + 0.5 * NS, 1 * NS, 20e6)])
+    assert result["hit_s"] == pytest.approx(-0.02 / F_AFTER, abs=0.3 * PS)
+    assert result["peak_hz"] == pytest.approx(20e6, rel=0.05)
+    assert result["duration_s"] == pytest.approx(1 * NS, abs=0.35 * NS)
+
+
+def test_clean_step_reads_no_hit():
+    result = measured([])
+    assert abs(result["hit_s"]) < 0.05 * PS
+
+
+@pytest.mark.parametrize("order", [(-30e6, 10e6), (10e6, -30e6)])
+def test_peak_is_the_larger_deviation_in_either_order(order):
+    first, second = order
+    result = measured([(STEP_S + 0.5 * NS, 1 * NS, first), (STEP_S + 2 * NS, 1 * NS, second)])
+    assert result["peak_hz"] == pytest.approx(-30e6, rel=0.05)
+    assert result["hit_s"] == pytest.approx(0.02 / F_AFTER, abs=0.3 * PS)
+
+
+def test_missing_or_garbled_edges_fail():
+    edges = edges_for([])
+    with pytest.raises(ValueError):
+        carry.carry_hit([], STEP_S, 2 * NS, 2.5 * NS)
+    with pytest.raises(ValueError):
+        carry.carry_hit(np.where(np.arange(edges.size) == 5, np.nan, edges), STEP_S, 2 * NS, 2.5 * NS)
+    with pytest.raises(ValueError):
+        carry.carry_hit(edges[::-1], STEP_S, 2 * NS, 2.5 * NS)
+    with pytest.raises(ValueError):
+        carry.carry_hit(edges[edges < 6 * NS], STEP_S, 2 * NS, 2.5 * NS)
+    with pytest.raises(ValueError):
+        carry.carry_hit(edges, "five", 2 * NS, 2.5 * NS)

@@ -19,7 +19,7 @@ Every analog block is one subcircuit in analog/, on the SKY130 devices, supplied
 | coil | coil.sp | a b ct | pi model of the 3 nH differential coil (1.5 nH a half), Q = 10 at 3.2 GHz |
 | qvco_core | qvco_core.sp | ip in qp qn csi csq ti tq b0 b1 b2 b3 vdd vss | both tanks, their core pairs, the coupling pairs with their lag resistors (res_high_po, l = 0.8 µm) and both banks. csi and csq are the coupling pairs' common sources and ti and tq the core pairs', all fed by the fine DAC, so the core holds no tail device |
 | cap_bank | cap_bank.sp | p n b0 b1 b2 b3 vdd vss | 4-bit binary bank of cap_mim_m3_1 switched by nfet_01v8 |
-| fine_dac | fine_dac.sp | csi csq ti tq d0 d1 d2 d3 d4 d5 d6 d7 p nbias vdd vss | supplies every tail current of both tanks through cascodes. Each unit (about 5.2 µA) is steered between the coupling tail and the core tail of its tank at a constant sum of about 5.5 mA a tank, so m = I_c/(S − I_c) runs from 1.12 at code 0 to about 3.4 at code 255. p steers a cell of about 0.2 LSB the same way |
+| fine_dac | fine_dac.sp | csi csq ti tq d0 d1 d2 d3 d4 d5 d6 d7 p nbias vdd vss | supplies every tail current of both tanks through cascodes. Each unit (about 5.2 µA) is steered between the coupling tail and the core tail of its tank at a constant sum of about 5.5 mA a tank, so m = I_c/(S − I_c) runs from 1.12 at code 0 to about 3.4 at code 255. p steers a cell of about 0.2 LSB the same way. Every code line, p included, drives its own true and complement switch drivers of equal delay, so the switches of a carry change together and every cell always has a path. The core-side switches are a quarter as strong as the coupling-side ones, so a cell node sits at nearly the same voltage on either side near code 128 |
 | cml_div2 | cml_div2.sp | clkp clkn outp outn out nbias vdd vss | CML divide-by-2 on a tank; out is a CMOS copy for the TSPC chain. A second copy loads the Q tank as a dummy |
 | tspc_div2 | tspc_div2.sp | clk q qb rstn vdd vss | TSPC divide-by-2, rstn low forces q low |
 | cml2cmos | cml2cmos.sp | inp inn out t0 t1 t2 t3 nbias vdd vss | AC-coupled self-biased converter, t3..t0 trim the duty cycle, code 8 is the centre |

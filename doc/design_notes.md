@@ -28,6 +28,20 @@ Each entry is a design failure met while building Gayqo, with its cause and the 
 
 **The MSB step was 0.9 LSB short at ff.** The tail currents stepped correctly (5.2 uA), but the code-dependent impedance of the DAC's sum nodes at twice the carrier reached the tails through the cascodes. A 3.7 pF MIM bypass on each of the four sum nodes brought the step to within about 0.1 LSB.
 
+**The DAC glitched at its top-bit carry.** In the ss step run of the loop bench the code went from 121 to 129, and the tank dipped by about 33 MHz for about 2 ns, a phase hit of 11 to 17 ps in one cycle that the model lacks, so agreement_pct read 41.5 % at ss. A lock code at 127 or 128 would have taken the same hit every cycle through the sigma-delta. The carry bench (make carry CORNER=ss) steps the code at bank 3 through the kit's code-line buffers from a settled state, and it found two causes. Each true switch gate hung straight on its buffered code line and each complement came from a minimum inverter, so at the step from 127 to 128 the complement gates of bits 6 and 7 crossed half supply 0.84 and 2.2 ns after the step, against 0.36 and 0.58 ns for the true gates. Cells with neither switch on let their nodes fall to between 0.07 and 0.12 V. Also, the core sum node sits 63 mV above the coupling one at code 127 (0.373 against 0.310 V), so with equal switches every cell node moved by about 61 mV when its cell changed sides. The charge for that came out of the tails as a dip whichever way the code moved.
+
+Every bit now has its own switch drivers, an inverter and a pass gate of equal size, each driving an output stage scaled to its own switch gates. Pads give every code line bit 7's load and every stage bit 7's fanout, so the true gates of bits 3 to 7 cross half supply within 35 ps of each other at ss. The core switches are a quarter as strong as the coupling ones, which brings the two cell nodes at code 127 to within 9 mV (0.292 and 0.302 V). The phase hit is taken against an ideal step at the code source, so it includes the delay of the buffers and drivers (about 0.4 ns, worth about 0.3 ps on the 2.5 MHz step from 121 to 129).
+
+| Step | Before | After |
+|---|---|---|
+| 127 to 128 | −35.3 MHz over 1.26 ns, +15.85 ps | −1.0 MHz over 0.62 ns, +0.19 ps |
+| 128 to 127 | −12.3 MHz over 1.56 ns, +2.27 ps | +1.6 MHz over 0.31 ns, −0.34 ps |
+| 121 to 129 | −35.6 MHz over 1.26 ns, +16.29 ps | −2.5 MHz over 0.62 ns, +0.70 ps |
+
+Each entry gives the largest cycle deviation from the settled frequency, the time over which it stays above half that, and the phase hit, where a positive hit is a late tank (carry bench at ss, schematic, development runs before and after the change). The coupling tail is unchanged at every code, but the weaker core switches hold each core-side cell node lower, so the core tail is 11.3 uA (0.42 %) lower at code 0, 5.0 uA at code 127 and unchanged at code 255 (the same runs, DAC and bias alone at the lock-band state). That moved code 121 at bank 3 from 3.19987 to 3.20008 GHz, about 0.7 LSB, and shortens the fine range by about one LSB. The osc and mode benches have not been rerun on the new DAC. The drivers and pads raise the DAC from 86 to 200 MOSFETs. After the change the ss loop bench (development run, schematic) read agreement_pct 3.66 %, with its step run going from code 120 to 128, and locked 1, count_ok 1, sign_ok 1, power_mw 27.378, dj_pp_ps 0.935, in 7193 s of CPU and 49 minutes of wall time.
+
+**The carry still dips at tt and ff.** The core switches were sized for ss, where the cell nodes at code 127 end within 9 mV of each other. The triode drop of a switch does not follow the gap between the sum nodes over the corners, so at code 127 the two cell nodes stay 22 mV apart at tt (0.262 and 0.284 V) and 27 mV apart at ff (0.260 and 0.288 V). On the carry bench at bank 3, which runs at 3.41 GHz at tt and 3.65 GHz at ff, the tank still dips in both directions. The steps from 127 to 128, 128 to 127 and 121 to 129 read +0.72, +0.20 and +1.25 ps at tt and +1.38, +0.89 and +1.94 ps at ff, with dips of 2.3 to 12.4 MHz for 0.27 to 0.59 ns (carry bench at tt and ff, schematic, development runs on the new DAC). This attempt leaves the hit under 2 ps at every corner but above 1 ps at tt and ff, and the cure that holds the cell nodes together at every corner is still open. The loop benches at tt and ff have not been rerun on the new DAC.
+
 **The odd-even steps of the first lock band were the low bits' weight.** A rerun of the first-cut design at tt, bank 11, codes 88 to 93 with 4 ns dwells read settled steps of 1.97, 0.79, 1.90, -0.56 and 1.97 mean codes with under 0.03 MHz of drift inside each reading, so the pattern was not drift after the warm start. The first cut's bit-0 cell (w = 5 um) fell into another model bin than the other cells. In the new DAC the steps from 88 to 90 are +0.08 and +0.06 LSB at tt.
 
 **The osc bench read the ss DNL before the tanks settled.** The first ss run read -0.65 LSB at the step from 127 to 128, because codes 127 and 128 were still rising about 0.1 MHz a ns at the end of their dwells. The first, jump and carry dwells are now 14, 6.5 and 7 ns, and the ss rerun reads -0.2 LSB.
@@ -49,8 +63,6 @@ Each entry is a design failure met while building Gayqo, with its cause and the 
 **A DAC weight read from a let vector failed.** ngspice drops vectors made by let when a new operating point starts a new plot. The bench prints the current after each operating point and takes the differences in Python.
 
 **The settling run at tt was still one-sided after 260 cycles on the constant-sum DAC.** Started in the tracking gear 12 ps from lock, the phase first rose to 25 ps while the DAC's bypassed sum nodes settled from their saved state, then fell at about 0.2 ps a cycle through p alone, crossed zero at cycle 143 with the integral wound up, and held at -7.5 ps with early high in all of the last 32 cycles (loop bench at tt, development run). The settling run now holds the phase model and the logic for 100 ns and starts in gear 2 (Kp = 1, p driven), from which the logic shifts to tracking by itself. With it ss locks at cycle 15 and ff at cycle 11 (development runs).
-
-**The DAC glitches at its top-bit carry.** In the ss step run the code goes from 121 to 129, so bits 3 to 6 turn off and bit 7 turns on within 1 ps, and the tank dips by about 33 MHz for about 2 ns, a phase hit of 11 to 17 ps in one cycle. The model has no such glitch, so agreement_pct reads 41.5 % at ss. A lock code at 127 or 128 would take the same hit every cycle. The cure belongs in the DAC (matched switching of the carry cells, or a segmented top bit) and is open.
 
 **The DJ run at tt started 4 ps from the detector's turning point.** The clean-clone sign-off run read dj_pp = 5.21 ps at tt (limit 4). A rerun of the same bench (loop bench at tt, development run) gave the same 5.21 ps: over its 24 cycles the phase walked steadily from -2.3 to -7.0 ps with early low until -6.2 ps, so the run held the approach to lock and not the limit cycle. The model placed the run on its pattern with a detector offset of -1.64 ps, but in the whole deck the detector turned between -5.1 and -6.2 ps. The model bench measured the offset with fb and its complement as 30 ps ramps, and the turning point moves with the shape of the fb edges: in the same detector deck it read -1.6 ps with ramps, -3.5 ps with tanh-shaped edges and -5.7 ps with fb and fb_clkb from a real tspc_div2 stage. It does not depend on the previous decision (-1.6 ps after an early and after a late decision) or on the step. The fb/fb_clkb crossing of the real divider sits only 0.3 ps from fb's own rise (lock-band run at tt), so the complement's skew is not the cause. The model bench's detector deck now clocks a tspc_div2 stage at 200 MHz to make fb and fb_clkb and steps as the loop decks do. It reads -5.31, -4.60 and -2.21 ps at tt, ss and ff (model bench, development runs), against -1.64, +2.32 and -4.20 ps before, and the fitted parameters in tests/cases/ were regenerated from those runs. The offset is a static phase between the reference and fb, which the application does not see.
 
