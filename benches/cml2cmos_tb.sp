@@ -18,6 +18,10 @@ rsp srcp inp 50
 rsn srcn inn 50
 ediff diff 0 inp inn 1
 
+* Reference the fundamental, for the input capacitance
+bcos fcos 0 v=cos(2*pi*freq*time)
+bsin fsin 0 v=sin(2*pi*freq*time)
+
 * Set the trim code, t3 is the MSB
 vt0 t0 0 {vdd*(code - 2*floor(code/2))}
 vt1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
@@ -52,10 +56,23 @@ cwire out 0 30f  $ wire-load estimate, route to the sampler
 .meas tran out_high max v(out) from=4n to=8n
 .meas tran out_low min v(out) from=4n to=8n
 
+* Project each input's voltage and current on the fundamental over 12 whole cycles
+.meas tran vcp integ par('(v(inp)-v(vdd))*v(fcos)') from=4n to={4n+12*period}
+.meas tran vsp integ par('(v(inp)-v(vdd))*v(fsin)') from=4n to={4n+12*period}
+.meas tran icp integ par('-i(vip)*v(fcos)') from=4n to={4n+12*period}
+.meas tran isp integ par('-i(vip)*v(fsin)') from=4n to={4n+12*period}
+.meas tran vcn integ par('(v(inn)-v(vdd))*v(fcos)') from=4n to={4n+12*period}
+.meas tran vsn integ par('(v(inn)-v(vdd))*v(fsin)') from=4n to={4n+12*period}
+.meas tran icn integ par('-i(vin)*v(fcos)') from=4n to={4n+12*period}
+.meas tran isn integ par('-i(vin)*v(fsin)') from=4n to={4n+12*period}
+
 * Take the first falling edge after each rising edge
 .meas tran duty_pct param='50*((f1>r1 ? f1 : f2) - r1 + (f5>r5 ? f5 : f6) - r5)/((r5-r1)/4)'
 .meas tran delay_ps param='1e12*((r1>tin ? r1 : r2) - tin)'
 .meas tran power_mw param='-1e3*isup*vdd'
+
+* Add both inputs, because every tank node drives one inp and one inn
+.meas tran cin_ff param='1e15*((icp*vsp-isp*vcp)/(vcp*vcp+vsp*vsp)+(icn*vsn-isn*vcn)/(vcn*vcn+vsn*vsn))/(6.2831853*freq)'
 
 .control
 set num_threads=1

@@ -16,12 +16,18 @@ TANK_CONDITIONS = ((15, 255),)
 TANK_SETTLE_S = 6e-9
 TANK_WINDOW_S = 2.5e-9
 TANK_DRIFT_LIMIT = 0.02
+# A tank that is still starting is run again with twice the settling time, at most this many times
+TANK_RETRIES = 3
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 TANK_NODES = ("ip", "in", "qp", "qn")
 # Start each node at its mean, so the coupling capacitors take no step. Q lags I by a quarter cycle.
 NODE_STARTS = {"ip": (0, 0), "in": (0, 180), "qp": (0.25, 0), "qn": (0.25, 180)}
 CONVERTER_INPUTS = {"clk0": ("ip", "in"), "clk90": ("qp", "qn"), "clk180": ("in", "ip"), "clk270": ("qn", "qp")}
 SEARCH_ROUNDS = 5
+# Runs after the bisection that fill in the untried neighbours of each best code
+CHECK_ROUNDS = 6
+# A code run twice must read the same duty, or the two runs did not draw the same mismatch
+REPEAT_TOLERANCE_PCT = 0.05
 MEASURED_CYCLES = 6
 DRIVE_SETTLE_S = 6e-9
 DRIVE_WINDOW_S = 2.5e-9
@@ -83,10 +89,38 @@ def nearest_trim(duties):
     return min(duties, key=lambda code: (abs(duties[code] - 50.0), abs(code - 8)))
 
 
+class TrimRangeError(ValueError):
+    """The trim range ends short of 50% duty."""
+
+
+def missing_neighbours(duties):
+    """Codes next to the best code so far that have not been tried."""
+    best = nearest_trim(duties)
+    return [code for code in (best - 1, best + 1) if 0 <= code <= 15 and code not in duties]
+
+
+def choose_trim(duties):
+    """The best code once both of its neighbours are tried; an end code must lie within half a step of 50%."""
+    best = nearest_trim(duties)
+    missing = missing_neighbours(duties)
+    if missing:
+        raise ValueError(f"code {best} is best but its neighbours {missing} were not tried")
+    if best == 15 and duties[best] < 50.0:
+        inner = 14
+    elif best == 0 and duties[best] > 50.0:
+        inner = 1
+    else:
+        return best
+    if abs(duties[best] - 50.0) > abs(duties[best] - duties[inner]) / 2:
+        raise TrimRangeError(f"the trim range ends at code {best} with {duties[best]:.2f} % "
+                             f"(code {inner} {duties[inner]:.2f} %), short of 50 %")
+    return best
+
+
 # Tank run
-def tank_deck(corner, bank, fine):
+def tank_deck(corner, bank, fine, settle):
     """The whole analog deck with its codes held, started from a kick on the I tank."""
-    stop = TANK_SETTLE_S + TANK_WINDOW_S
+    stop = settle + TANK_WINDOW_S
     step = 2 * STEP
     body = deck_head(corner, f"Gayqo tank swing, bank {bank} fine {fine}")
     body += reference(corner, 2e-9) + pll_instance() + sampler_loads() + static_codes(corner, bank, fine, 0)
@@ -95,7 +129,7 @@ def tank_deck(corner, bank, fine):
         SOLVER_OPTIONS,
         ".control",
         "set num_threads=1",
-        f"tran {step:.6e} {stop:.6e} {TANK_SETTLE_S:.6e} {step:.6e}",
+        f"tran {step:.6e} {stop:.6e} {settle:.6e} {step:.6e}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata tank.txt v(xpll.ip) v(xpll.in) v(xpll.qp) v(xpll.qn)",
@@ -106,28 +140,58 @@ def tank_deck(corner, bank, fine):
     return body
 
 
+def tank_swings(t, data):
+    """{node: (amplitude, mean, early amplitude, late amplitude)} over the window, halves split at an I edge."""
+    edges = measure.crossings(t, data["v(xpll.ip)"] - data["v(xpll.in)"], 0.0, "rise")
+    half = len(edges) // 2
+    swings = {}
+    for node in TANK_NODES:
+        values = data[f"v(xpll.{node})"]
+        amplitude, mean = swing(t, values, edges)
+        early, _ = swing(t, values, edges[:half + 1])
+        late, _ = swing(t, values, edges[half:])
+        swings[node] = (amplitude, mean, early, late)
+    return swings
+
+
+def unsettled(swings):
+    """The first node whose swing moves by more than the drift limit across the window, or None."""
+    for node, (amplitude, _, early, late) in swings.items():
+        if abs(late - early) > TANK_DRIFT_LIMIT * amplitude:
+            return node
+    return None
+
+
 def weakest_swing(corner):
     """Smallest node amplitude over the tank conditions, with the common mode of that node."""
     weakest = None
     for bank, fine in TANK_CONDITIONS:
         folder = corner.folder / f"tank_b{bank}_f{fine}"
         folder.mkdir(parents=True, exist_ok=True)
-        run_deck(folder, "tank", tank_deck(corner, bank, fine))
         names = [f"v(xpll.{node})" for node in TANK_NODES]
-        data = measure.read_wrdata(folder / "tank.txt", names)
-        t = data["time"]
+
+        # Run longer while the swing still moves
+        settle = TANK_SETTLE_S
+        for attempt in range(TANK_RETRIES + 1):
+            run_deck(folder, "tank", tank_deck(corner, bank, fine, settle))
+            data = measure.read_wrdata(folder / "tank.txt", names)
+            t = data["time"]
+            swings = tank_swings(t, data)
+            moving = unsettled(swings)
+            if moving is None:
+                break
+            _, _, early, late = swings[moving]
+            say(f"tank at bank {bank} fine {fine}: the swing of {moving} moves from {early:.3f} to {late:.3f} V "
+                f"after {settle * 1e9:.0f} ns")
+            if attempt == TANK_RETRIES:
+                raise SystemExit(f"blocks: the swing of {moving} still moves from {early:.3f} to {late:.3f} V "
+                                 f"at bank {bank} fine {fine} after {settle * 1e9:.0f} ns")
+            settle *= 2
+
         frequency, lead = quadrature(t, data, "xpll.")
         if abs(lead - 90) > 20:
             raise SystemExit(f"blocks: the tanks settled with I leading Q by {lead:.1f} deg at bank {bank} fine {fine}")
-        edges = measure.crossings(t, data["v(xpll.ip)"] - data["v(xpll.in)"], 0.0, "rise")
-        half = len(edges) // 2
-        for node in TANK_NODES:
-            amplitude, mean = swing(t, data[f"v(xpll.{node})"], edges)
-            early, _ = swing(t, data[f"v(xpll.{node})"], edges[:half + 1])
-            late, _ = swing(t, data[f"v(xpll.{node})"], edges[half:])
-            if abs(late - early) > TANK_DRIFT_LIMIT * amplitude:
-                raise SystemExit(f"blocks: the swing of {node} still moves from {early:.3f} to {late:.3f} V "
-                                 f"at bank {bank} fine {fine}")
+        for amplitude, mean, _, _ in swings.values():
             if weakest is None or amplitude < weakest[0]:
                 weakest = (amplitude, mean)
         say(f"tank at bank {bank} fine {fine}: {frequency / 1e9:.4f} GHz, I leads Q by {lead:.1f} deg, "
@@ -136,22 +200,16 @@ def weakest_swing(corner):
 
 
 # Converter trim search
-def bracketed(duties):
-    """True when the codes tried hold the 50% crossing between two adjacent codes, or at an end of the range."""
-    nearest_trim(duties)
-    below = [code for code, duty in duties.items() if duty < 50.0]
-    above = [code for code, duty in duties.items() if duty >= 50.0]
-    if not below:
-        return 0 in above
-    if not above:
-        return 15 in below
-    return min(above) == max(below) + 1
+def converter_deck(corner, amplitude, common_mode, codes=(8, 8, 8, 8), control=None):
+    """Four converters as wired in the analog top level, each tank node a sinusoid through the tank's resistance.
 
-
-def converter_deck(corner, amplitude, common_mode):
-    """Four converters as wired in the analog top level, each tank node a sinusoid through the tank's resistance."""
+    The control block defaults to the bisection. The netlist does not depend on it or on the codes, so
+    every deck of one sample draws the same mismatch.
+    """
     stop = DRIVE_SETTLE_S + DRIVE_WINDOW_S
     threshold = corner.vdd / 2
+    if control is None:
+        control = search_control(threshold, stop)
     lines = [
         "* Gayqo converter trim search",
         f'.include "{corner.header}"',
@@ -159,7 +217,7 @@ def converter_deck(corner, amplitude, common_mode):
         f"vdd vdd 0 {corner.vdd}",
         f"ven en 0 {corner.vdd}",
         "xbias en nbias vdd 0 bias",
-        ".param " + " ".join(f"code{index}=8" for index in range(4)),
+        ".param " + " ".join(f"code{index}={code}" for index, code in enumerate(codes)),
         "",
         "* Drive the tank nodes",
     ]
@@ -176,7 +234,7 @@ def converter_deck(corner, amplitude, common_mode):
         positive, negative = CONVERTER_INPUTS[phase]
         trims = " ".join(f"t{index}_{bit}" for bit in range(4))
         lines.append(f"x{phase} {positive} {negative} {phase} {trims} nbias vdd 0 cml2cmos")
-    lines += [sampler_loads(), SOLVER_OPTIONS, *search_control(threshold, stop), ".end", ""]
+    lines += [sampler_loads(), SOLVER_OPTIONS, *control, ".end", ""]
     return "\n".join(lines)
 
 
@@ -229,8 +287,29 @@ def search_control(threshold, stop):
     return lines
 
 
+def fixed_control(name, stop):
+    """Control block that runs the held codes once."""
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"tran {DRIVE_STEP:.6e} {stop:.6e} {DRIVE_SETTLE_S:.6e} {DRIVE_STEP:.6e}",
+            f"wrdata {name} " + " ".join(f"v({phase})" for phase in PHASES), ".endc"]
+
+
+def read_round(folder, name, codes, threshold, duties):
+    """Add the duty of each phase at its code in one written run to duties; a repeated code must agree."""
+    data = measure.read_wrdata(folder / name, [f"v({phase})" for phase in PHASES])
+    for phase, code in zip(PHASES, codes):
+        value = duty_cycle(data["time"], data[f"v({phase})"], threshold)
+        earlier = duties[phase].get(code)
+        if earlier is not None and abs(value - earlier) > REPEAT_TOLERANCE_PCT:
+            raise SystemExit(f"blocks: {phase} read {value:.3f} % at code {code} in {name} against {earlier:.3f} % "
+                             "before, so the runs did not draw the same mismatch")
+        duties[phase][code] = value
+    say(f"trim {name}: " + ", ".join(f"{phase} code {code} {duties[phase][code]:.2f} %"
+                                      for phase, code in zip(PHASES, codes)))
+
+
 def read_search(folder, threshold):
-    """Duty of every phase at each trim code that the search tried, {phase: {code: percent}}."""
+    """Duty of every phase at each trim code that the bisection tried, {phase: {code: percent}}."""
     log = (folder / "trim.log").read_text(errors="replace")
     rounds = re.findall(r"^search round (\d+) codes ([-\d. ]+)$", log, re.M)
     if not rounds:
@@ -240,22 +319,32 @@ def read_search(folder, threshold):
         codes = [int(float(code)) for code in codes.split()]
         if len(codes) != 4:
             raise SystemExit(f"blocks: round {number} of the trim search printed {codes}")
-        data = measure.read_wrdata(folder / f"round_{number}", [f"v({phase})" for phase in PHASES])
-        for phase, code in zip(PHASES, codes):
-            duties[phase][code] = duty_cycle(data["time"], data[f"v({phase})"], threshold)
-        say(f"trim round {number}: " + ", ".join(f"{phase} code {code} {duties[phase][code]:.2f} %"
-                                                   for phase, code in zip(PHASES, codes)))
-    for phase in PHASES:
-        if not bracketed(duties[phase]):
-            raise SystemExit(f"blocks: the trim search of {phase} did not bracket 50 %: {duties[phase]}")
+        read_round(folder, f"round_{number}", codes, threshold, duties)
     return duties
 
 
 def trim_search(corner, amplitude, common_mode):
+    """Bisect every trim, then try the untried neighbours of each best code until none is left."""
     folder = corner.folder / "trim"
     folder.mkdir(parents=True, exist_ok=True)
+    threshold = corner.vdd / 2
     run_deck(folder, "trim", converter_deck(corner, amplitude, common_mode))
-    return read_search(folder, corner.vdd / 2)
+    duties = read_search(folder, threshold)
+
+    # Fill in neighbours; a phase with none left repeats its best code as a check on the mismatch draw
+    for number in range(1, CHECK_ROUNDS + 1):
+        wanted = {phase: missing_neighbours(duties[phase]) for phase in PHASES}
+        if not any(wanted.values()):
+            break
+        codes = [wanted[phase][0] if wanted[phase] else nearest_trim(duties[phase]) for phase in PHASES]
+        name = f"check_{number}"
+        control = fixed_control(name, DRIVE_SETTLE_S + DRIVE_WINDOW_S)
+        run_deck(folder, name, converter_deck(corner, amplitude, common_mode, codes, control))
+        read_round(folder, name, codes, threshold, duties)
+    else:
+        if any(missing_neighbours(duties[phase]) for phase in PHASES):
+            raise SystemExit(f"blocks: neighbours of the best codes still untried after {CHECK_ROUNDS} check runs")
+    return duties
 
 
 def main():
@@ -268,9 +357,13 @@ def main():
 
     # Search the trims
     duties = trim_search(corner, amplitude, common_mode)
-    chosen = {}
+    chosen, short = {}, []
     for phase in PHASES:
-        chosen[phase] = nearest_trim(duties[phase])
+        try:
+            chosen[phase] = choose_trim(duties[phase])
+        except TrimRangeError as error:
+            chosen[phase] = nearest_trim(duties[phase])
+            short.append(f"{phase}: {error}")
         say(f"{phase}: trim {chosen[phase]}, duty {duties[phase][chosen[phase]]:.2f} %")
     trimmed = [duties[phase][chosen[phase]] for phase in PHASES]
 
@@ -282,3 +375,5 @@ def main():
     print(f"duty_min_pct = {min(trimmed):.3f}")
     print(f"duty_max_pct = {max(trimmed):.3f}")
     print(f"duty_cpu_s = {children_cpu():.1f}")
+    if short:
+        raise SystemExit("blocks: " + "; ".join(short))

@@ -15,12 +15,40 @@ WORKERS = 1
 # same band, where the quadrature error moves little.
 COLD_SETTLE_CAP_S = 6e-9
 WARM_SETTLE_CAP_S = 2e-9
+# A cold start that still drifts this much across its window runs again with twice the settling,
+# at most COLD_RETRIES times. A slow start left one tt sample 41 MHz off after 6 ns.
+COLD_DRIFT_LIMIT_HZ = 3e6
+COLD_RETRIES = 2
+# The measured run must land this near 3.2 GHz, or tune was misled and the error belongs to another code
+FREQUENCY_TOLERANCE_HZ = 10e6
 WINDOW_S = 2e-9
 # The measured run settles longer, because at ss the outputs were still settling 10 ns after the
 # kick (1.87 deg there against 0.03 deg after 12 ns more)
 QUAD_SETTLE_S = 12e-9
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 PAIRS = tuple(zip(PHASES, PHASES[1:] + PHASES[:1]))
+
+
+def settled_run(run_once, settle, limit=COLD_DRIFT_LIMIT_HZ, retries=COLD_RETRIES):
+    """run_once(settle) until the drift across its window is within limit, doubling the settling each time."""
+    for attempt in range(retries + 1):
+        run = run_once(settle)
+        if not np.isfinite(run["drift"]):
+            raise TuneError(f"bank {run['bank']} fine {run['fine']}: drift is not a number")
+        if abs(run["drift"]) <= limit:
+            return run
+        say(f"  tune bank {run['bank']:2d} fine {run['fine']:3d}: drift {run['drift'] / 1e6:+.2f} MHz "
+            f"after {settle * 1e9:.0f} ns" + (", settling twice as long" if attempt < retries else ""))
+        settle *= 2
+    raise TuneError(f"bank {run['bank']} fine {run['fine']} still drifts {run['drift'] / 1e6:+.2f} MHz "
+                    f"after {settle / 2 * 1e9:.0f} ns")
+
+
+def near_target(frequency, target=F_OUT, tolerance=FREQUENCY_TOLERANCE_HZ):
+    """True when frequency (Hz) lies within tolerance of target."""
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise ValueError(f"frequency {frequency!r} is not a positive number")
+    return abs(frequency - target) <= tolerance
 
 
 # Measurements
@@ -150,7 +178,8 @@ def main():
         if state_run:
             return run_band(corner, bank, fine, settle=min(settle, WARM_SETTLE_CAP_S), window=WINDOW_S,
                             state=initial_state(state_run), name="tune")
-        return run_band(corner, bank, fine, settle=min(settle, COLD_SETTLE_CAP_S), window=WINDOW_S, name="tune")
+        return settled_run(lambda time: run_band(corner, bank, fine, settle=time, window=WINDOW_S, name="tune"),
+                           min(settle, COLD_SETTLE_CAP_S))
 
     try:
         found = tune(corner, runner=runner, workers=WORKERS, refine=False)
@@ -165,6 +194,9 @@ def main():
         raise SystemExit(f"blocks: bank {run['bank']} fine {fine} settled with I leading Q by {run['lead_deg']:.1f} deg")
     say(f"codes: bank {run['bank']} fine {fine}, {run['frequency'] / 1e9:.5f} GHz "
         f"(tune puts {F_OUT / 1e9} GHz at code {found['code']:.2f})")
+    if not near_target(run["frequency"]):
+        raise SystemExit(f"blocks: bank {run['bank']} fine {fine} ran at {run['frequency'] / 1e9:.5f} GHz, more than "
+                         f"{FREQUENCY_TOLERANCE_HZ / 1e6:.0f} MHz from {F_OUT / 1e9} GHz")
 
     # Read the converter outputs and the tail voltages
     tails = ["nbias", *dac_outputs()[1]]

@@ -87,7 +87,7 @@ def test_swing_refuses_too_few_cycles_or_points():
         duty.swing(t[::200], v[::200], np.arange(7) * PERIOD)
 
 
-# nearest_trim and bracketed
+# nearest_trim, missing_neighbours and choose_trim
 
 def test_nearest_trim_picks_the_code_nearest_50():
     duties = {8: 51.0, 4: 48.8, 6: 49.8, 7: 50.3}
@@ -111,13 +111,122 @@ def test_nearest_trim_refuses_garbled_input():
             duty.nearest_trim(bad)
 
 
-def test_bracketed_needs_adjacent_codes_or_an_end():
-    assert duty.bracketed({8: 50.1, 4: 48.0, 6: 49.0, 7: 49.6})
-    assert not duty.bracketed({8: 50.1, 4: 48.0, 6: 49.0})
-    assert duty.bracketed({8: 50.5, 4: 50.3, 2: 50.2, 1: 50.1, 0: 50.05})
-    assert not duty.bracketed({8: 50.5, 4: 50.3, 2: 50.2, 1: 50.1})
-    assert duty.bracketed({8: 49.0, 12: 49.5, 14: 49.7, 15: 49.9})
-    assert not duty.bracketed({8: 49.0, 12: 49.5, 14: 49.7})
+def test_missing_neighbours_of_a_far_side_centre():
+    # The centre code reads just above 50% and the bisection moved away from it
+    duties = {8: 50.01, 12: 52.9, 10: 51.5, 9: 50.8}
+    assert duty.missing_neighbours(duties) == [7]
+    assert duty.missing_neighbours({8: 49.99, 4: 47.1, 6: 48.5, 7: 49.2}) == [9]
+    assert duty.missing_neighbours({10: 49.9993, 8: 48.4, 12: 51.6, 9: 49.2}) == [11]
+
+
+def test_missing_neighbours_stop_at_the_ends():
+    assert duty.missing_neighbours({15: 49.0, 14: 48.2}) == []
+    assert duty.missing_neighbours({0: 50.5, 8: 57.0}) == [1]
+
+
+def test_choose_trim_keeps_the_best_code_seen():
+    duties = {8: 50.01, 12: 52.9, 10: 51.5, 9: 50.8, 7: 49.3}
+    assert duty.choose_trim(duties) == 8
+    assert duty.choose_trim({8: 49.99, 4: 47.1, 6: 48.5, 7: 49.2, 9: 50.7}) == 8
+    assert duty.choose_trim({9: 50.4, 8: 49.5, 10: 51.2}) == 9
+    assert duty.choose_trim({10: 50.2, 9: 49.7, 11: 51.2}) == 10
+
+
+def test_choose_trim_needs_both_neighbours():
+    with pytest.raises(ValueError, match="neighbours"):
+        duty.choose_trim({10: 49.9993, 8: 48.4, 12: 51.6, 9: 49.2})
+    with pytest.raises(ValueError, match="neighbours"):
+        duty.choose_trim({8: 50.01, 12: 52.9, 10: 51.5, 9: 50.8})
+
+
+def test_choose_trim_accepts_an_end_within_half_a_step():
+    assert duty.choose_trim({15: 49.7, 14: 49.0, 8: 44.0}) == 15
+    assert duty.choose_trim({0: 50.3, 1: 51.0, 8: 56.0}) == 0
+
+
+def test_choose_trim_fails_when_the_range_ends_short_of_50():
+    # The ss sample whose clk90 ran 25.4% untrimmed and ended at 45.9% at code 15
+    with pytest.raises(duty.TrimRangeError, match="code 15"):
+        duty.choose_trim({8: 25.4, 12: 36.0, 14: 43.6, 15: 45.9})
+    with pytest.raises(duty.TrimRangeError, match="code 0"):
+        duty.choose_trim({8: 61.0, 4: 57.0, 2: 55.0, 1: 54.1, 0: 53.2})
+    assert issubclass(duty.TrimRangeError, ValueError)
+
+
+def test_choose_trim_refuses_garbled_input():
+    for bad in ({}, {16: 50.0}, {8: float("nan")}, None):
+        with pytest.raises(ValueError):
+            duty.choose_trim(bad)
+
+
+# Tank settling
+
+def tank_record(growth):
+    """Four tank nodes in quadrature for 8 cycles, their swing multiplied by growth over the record."""
+    t = np.linspace(0, 8 * PERIOD, 8 * 400, endpoint=False)
+    amplitude = 0.3 * growth ** (t / t[-1])
+    starts = {"ip": 0.0, "in": np.pi, "qp": -np.pi / 2, "qn": np.pi / 2}
+    data = {"time": t}
+    for node, start in starts.items():
+        data[f"v(xpll.{node})"] = 1.8 + amplitude * np.sin(2 * np.pi * 3.2e9 * t + start)
+    if growth < 1:
+        data["v(xpll.qn)"] = 1.8 + 0.3 * np.sin(2 * np.pi * 3.2e9 * t + np.pi / 2)
+    return t, data
+
+
+def test_settled_tank_reads_its_swing():
+    t, data = tank_record(1.0)
+    swings = duty.tank_swings(t, data)
+    assert swings["ip"][0] == pytest.approx(0.3, rel=0.01)
+    assert swings["qn"][1] == pytest.approx(1.8, abs=0.005)
+    assert duty.unsettled(swings) is None
+
+
+def test_growing_or_shrinking_tank_is_unsettled():
+    t, data = tank_record(3.0)
+    swings = duty.tank_swings(t, data)
+    assert duty.unsettled(swings) == "ip"
+    assert swings["ip"][3] > 1.5 * swings["ip"][2]
+    t, data = tank_record(0.9)
+    assert duty.unsettled(duty.tank_swings(t, data)) == "ip"
+    t, data = tank_record(1.03)
+    assert duty.unsettled(duty.tank_swings(t, data)) is None
+
+
+def test_tank_swings_refuse_a_garbled_record():
+    t, data = tank_record(1.0)
+    data["v(xpll.qp)"] = data["v(xpll.qp)"][:-5]
+    with pytest.raises(ValueError):
+        duty.tank_swings(t, data)
+
+
+# read_round
+
+def write_round(path, fractions):
+    t, _ = square(0.5)
+    columns = [t] + [square(fraction)[1] for fraction in fractions]
+    header = "time " + " ".join(f"v({phase})" for phase in duty.PHASES)
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+
+
+def test_read_round_adds_each_phase_at_its_code(tmp_path):
+    write_round(tmp_path / "check_1", [0.47, 0.5, 0.531, 0.49])
+    duties = {phase: {8: 45.0} for phase in duty.PHASES}
+    duty.read_round(tmp_path, "check_1", [7, 9, 15, 0], 0.9, duties)
+    assert duties["clk0"][7] == pytest.approx(47.0, abs=0.02)
+    assert duties["clk90"][9] == pytest.approx(50.0, abs=0.02)
+    assert duties["clk180"][15] == pytest.approx(53.1, abs=0.02)
+    assert duties["clk270"][0] == pytest.approx(49.0, abs=0.02)
+
+
+def test_read_round_stops_when_a_repeated_code_disagrees(tmp_path):
+    write_round(tmp_path / "check_1", [0.47, 0.5, 0.531, 0.49])
+    duties = {phase: {8: 50.0} for phase in duty.PHASES}
+    duties["clk180"][15] = 53.0
+    with pytest.raises(SystemExit, match="same mismatch"):
+        duty.read_round(tmp_path, "check_1", [7, 9, 15, 0], 0.9, duties)
+    with pytest.raises((OSError, ValueError)):
+        duty.read_round(tmp_path, "check_2", [7, 9, 15, 0], 0.9, duties)
 
 
 # Deck
@@ -150,9 +259,10 @@ def search_deck(percent_at_zero, percent_per_code):
     return "\n".join(lines + [".end", ""])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_search_finds_the_code_nearest_50_and_both_ends(tmp_path):
     print("test: trim search on ideal clocks in ngspice", flush=True)
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
     # Crossings at codes 10 and 3, then duties that stay below and above 50% over the whole range
     decks.run_deck(tmp_path, "trim", search_deck([40.3, 46.8, 30.0, 60.0], 1.0))
     duties = duty.read_search(tmp_path, 0.9)

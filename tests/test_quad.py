@@ -152,3 +152,53 @@ def test_tail_ratio_refuses_missing_or_reversed_currents():
         quad.tail_ratio(LOG, ["csq", "tq"])
     with pytest.raises(ValueError):
         quad.tail_ratio(LOG + "i(vcsi) = -1e-3\n", ["csi", "ti"])
+
+
+# settled_run
+
+def fake_band(drifts):
+    """A run_once that reads its drift (MHz) from the settling time in ns, recording each call."""
+    calls = []
+
+    def run_once(settle):
+        calls.append(round(settle * 1e9))
+        return {"bank": 8, "fine": 128, "frequency": 3.2e9, "drift": drifts[round(settle * 1e9)] * 1e6}
+    return run_once, calls
+
+
+def test_settled_run_keeps_a_settled_start():
+    run_once, calls = fake_band({6: -0.3})
+    assert quad.settled_run(run_once, 6e-9)["drift"] == pytest.approx(-0.3e6)
+    assert calls == [6]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_run_doubles_the_settling_either_way(sign):
+    run_once, calls = fake_band({6: sign * 41.2, 12: sign * 5.0, 24: sign * 0.4})
+    assert quad.settled_run(run_once, 6e-9)["drift"] == pytest.approx(sign * 0.4e6)
+    assert calls == [6, 12, 24]
+
+
+def test_settled_run_fails_when_the_start_never_settles():
+    run_once, calls = fake_band({6: -41.2, 12: -20.0, 24: -10.0})
+    with pytest.raises(quad.TuneError, match="still drifts -10.00 MHz after 24 ns"):
+        quad.settled_run(run_once, 6e-9)
+    assert calls == [6, 12, 24]
+    run_once, _ = fake_band({6: float("nan")})
+    with pytest.raises(quad.TuneError):
+        quad.settled_run(run_once, 6e-9)
+
+
+# near_target
+
+def test_near_target_takes_10_mhz_either_side():
+    assert quad.near_target(3.19943e9)
+    assert quad.near_target(3.209e9) and quad.near_target(3.191e9)
+    assert not quad.near_target(3.13087e9)
+    assert not quad.near_target(3.211e9)
+
+
+def test_near_target_refuses_a_garbled_frequency():
+    for bad in (float("nan"), 0.0, -3.2e9):
+        with pytest.raises(ValueError):
+            quad.near_target(bad)

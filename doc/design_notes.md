@@ -109,7 +109,7 @@ Each entry gives the largest cycle deviation from the settled frequency, the tim
 
 ## Quadrature, duty and divider benches
 
-**The quadrature error misses its row under mismatch.** On the first constant-sum design the 8 tt samples of the quad bench read 1.3 to 4.5 degrees, and on the design as committed the first three samples read 4.7, 4.1 and 5.4 degrees, against 3. In every sample the tanks' own quadrature stayed within 0.5 degree, so the error comes from the delay mismatch of the four cml2cmos converters (about 2.4 degrees a pair, one sigma), far above the 1.0 degree that the plan allows them. These are two recorded attempts on the oscillator side; the converters are not changed yet. Larger input devices in the converters, or a quadrature trim, are the candidates.
+**The quadrature error missed its row under mismatch.** On the first constant-sum design the 8 tt samples of the quad bench read 1.3 to 4.5 degrees, and on the committed DAC the first three samples of the clean-clone run read 4.7, 4.1 and 5.4 degrees, against 3. The tanks' own quadrature stayed within 0.5 degree in every sample, so the error came from the delay mismatch of the four converters. These were two recorded attempts on the oscillator side. Scratch runs that put a gate offset on one converter device at a time found the spread in every inverter on the rising path, most of all in the input inverter's nfet, and none in the trim switches. The input inverter cannot simply grow, because a larger gate behind the same coupling capacitor loads the tank more, and a smaller coupling capacitor cuts the swing that reaches the gate. The converter now uses inp alone. Each tank node drives one converter input instead of two, and the input inverter takes the capacitance that the inn path used (8 and 4 um instead of 4 and 2 um). The second inverter has its own coupling capacitor and bias resistor, the keeper and the inn path are gone, and the trim stage's nfet is 4 by 0.3 um. This is the third recorded attempt. In the run quad_tt_mm (signoff sim quad --corner tt --samples 8, schematic) the samples read 0.39, 1.97, 2.59, 1.41, 2.68, 2.38, 1.25 and 1.77 degrees and the nominal run 0.21 degree, with the tanks' own quadrature within 0.5 degree. signoff sim reports the row met, but sample 5 was measured at 3.131 GHz (see below), so the worst sample at 3.2 GHz is sample 3 with 2.59 degrees, which leaves little margin. The input inverter remains the largest share, and a layout's parasitics will add to it.
 
 **The ss quad error read 1.87 degrees from unsettled outputs.** The converter outputs were still settling 10 ns after the kick. The measured run now settles 12 ns from the confirming run's state, and ss reads 0.08 degree.
 
@@ -117,9 +117,13 @@ Each entry gives the largest cycle deviation from the settled frequency, the tim
 
 **The weakest swing moved with the constant-sum DAC.** It is now at fine code 255 (0.33 V at tt against 0.42 V at code 0), where the core tail is smallest, so the duty and div benches take their tank run at bank 15, code 255. The measured swing there is 0.23 to 0.26 V at ss.
 
-**The duty trim runs out at ss.** With the committed DAC the weakest ss swing is 0.20 to 0.23 V a node (bank 15, code 255, where the core tail has its smallest share of the sum), against 0.23 to 0.26 V on the first constant-sum design. In the clean-clone sign-off run one ss mismatch sample ran clk90 at 25.4 % untrimmed, and the 4-bit trim reached only 45.9 % at code 15. A larger swing at the top codes (a larger tail sum, or a floor on the core share) or a wider trim is needed; this is the first recorded attempt.
+**The duty trim ran out at ss.** With the committed DAC the weakest ss swing is 0.20 to 0.23 V a node (bank 15, code 255, where the core tail has its smallest share of the sum). In the clean-clone sign-off run one ss mismatch sample ran clk90 at 25.4 % untrimmed, and the 4-bit trim reached only 45.9 % at code 15. That was the first recorded attempt. The cause lay in the converter. Its second inverter took its DC level from the first inverter's self-bias, so every threshold mismatch between the two inverters became an offset on the first inverter's output, which swings little at 0.2 V in. In the run duty_ss_base (the committed converter with the mended search below) the untrimmed duty ranged from 32 to 63 %, and samples 3, 4 and 6 ended at code 15 short of 50 % (48.22, 48.14 and 45.91 %). The second inverter now biases itself behind its own coupling capacitor, so the offset between the two inverters no longer reaches the duty. This is the second recorded attempt. In duty_ss_new (signoff sim duty --corner ss --samples 8, schematic) the untrimmed duty ranges from 46.5 to 48.3 %, the search ends at codes 10 to 12, and the trimmed duty reads 49.53 to 50.67 %. In duty_tt_new the untrimmed duty ranges from 48.5 to 49.7 % and the trimmed duty reads 49.67 to 50.32 %.
 
-**The duty bench's trim search stops on three samples.** In the clean-clone sign-off run the bisection raised 'did not bracket 50 %' on ss sample 8 (clk90 read 50.01 % at code 8 and the search moved up) and on ff sample 7 (clk180 read 49.9993 % at code 10 and code 11 was never tried), and tt sample 5's tank run at bank 15, code 255 had not settled (swing still rising from 0.03 to 0.09 V). The search must keep the best code it has seen and try both neighbours, and the tank run must wait for a settled swing; both are open.
+**The duty bench's trim search stopped on three samples.** In the clean-clone sign-off run the bisection raised 'did not bracket 50 %' on ss sample 8 (clk90 read 50.01 % at code 8 and the search moved up) and on ff sample 7 (clk180 read 49.9993 % at code 10 and code 11 was never tried), and tt sample 5's tank run at bank 15, code 255 had not settled (swing still rising from 0.03 to 0.09 V). The search steers by the duty that ngspice measures, while the bench recomputes every duty from the written data, and the two can fall on either side of 50 % near the crossing. After the bisection the bench now runs the untried neighbours of each phase's best code in check runs until both are tried, and keeps the best code of all. It stops plainly when the range ends short of 50 % by more than half the last step. A code run twice must read the same duty within 0.05 %, which also shows that a check deck draws the same mismatch as the search deck. A tank run whose swing still moves is run again with twice the settling, at most three times. In the run duty_tt_base (committed converter, tt samples 1 to 5) sample 5's tank settled on the second run at 12 ns, and the five samples read 49.74 to 50.14 %. In duty_ss_base ss sample 8 reads 49.39 to 50.01 %.
+
+**quad tt sample 5 measured far from 3.2 GHz.** The tanks of this sample start slowly. In quad_tt_mm the cold confirming run at bank 8 was still growing after its 6 ns cap (0.31 to 0.82 V differential across the window, drifting 41 MHz), so tune moved to bank 9, and the measured run sat at 3.131 GHz. Its 2.68 degrees belong to that code, and the sample took 965 s of CPU against about 490 s for the others. The clean-clone run of this sample stopped after its first line, which this rerun does not explain. A cold run in quad that drifts more than 3 MHz now runs again with twice the settling, at most twice, and the bench stops when the measured run lands more than 10 MHz from 3.2 GHz. A rerun of this sample with the change is still open.
+
+**The ff operating point of the whole deck can fail.** At ff, -40 C the kicked tank deck already failed dynamic gmin stepping with the committed converter and converged by true gmin stepping. With the new converter the duty bench's tank run of ff sample 1 failed true gmin and source stepping as well and fell back to ngspice's transient operating point, which had not finished when the bench's 15-minute limit stopped the sample. The same deck, with or without a .nodeset of the converter's self-biased nodes, converged by true gmin stepping when run by hand with ngspice, but inside signoff sim (duty_ff_new) it failed twice. The other seven ff samples converged and read 49.75 to 50.26 % after trim. This is open, and every bench that kicks the tanks at ff (quad, osc, loop, mode, div, model) should be watched for the same fallback.
 
 **The ss tank window was too short.** 1.6 ns held only 4 cycles at 2.8 GHz. The window is 2.5 ns.
 
