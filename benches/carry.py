@@ -7,7 +7,7 @@ import numpy as np
 
 import measure
 import tune
-from decks import (CODE_LINES, ROOT, SOLVER_OPTIONS, STEP, Corner, bias_state, children_cpu, dac_lines, deck_head,
+from decks import (CODE_LINES, ROOT, SOLVER_OPTIONS, STEP, Corner, bias_state, children_cpu, dac_alone, dac_lines, deck_head,
                    initial_state, pll_instance, reference, run_deck, sampler_loads, say)
 
 BANK = 3
@@ -159,17 +159,7 @@ def static_tails(corner, tails, bias):
     folder.mkdir(parents=True, exist_ok=True)
     instance, _ = dac_lines(tails)
     lines = [
-        "* Gayqo fine DAC tails at the carry codes",
-        f'.include "{corner.header}"',
-        f'.include "{corner.netlist}"',
-        f"vdd vdd 0 {corner.vdd}",
-        f"ven en 0 {corner.vdd}",
-        "xbias en nbias vdd 0 bias",
-        *[f".nodeset v({name})={value:.6e}" for name, value in bias.items() if not name.startswith("xdac.")],
-        ".param code=0",
-        *[f"vd{bit} fine{bit}_b 0 {{{corner.vdd}*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}"
-          for bit in range(8)],
-        "vp p_b 0 0",
+        *dac_alone(corner, "Gayqo fine DAC tails at the carry codes", bias, 0, 0),
         *instance,
         ".control",
         "set num_threads=1",
@@ -214,10 +204,10 @@ def main():
         say(f"carry {name}: {result['f_before'] / 1e9:.5f} to {result['f_after'] / 1e9:.5f} GHz, "
             f"peak deviation {result['peak_hz'] / 1e6:+.2f} MHz over {result['duration_s'] * 1e9:.2f} ns, "
             f"phase hit {result['hit_s'] * 1e12:+.2f} ps, {result['cpu_s']:.0f} s of CPU")
-        say(f"  cycle deviation MHz: " + " ".join(f"{value / 1e6:+.1f}" for value in result["deviation"][:12]))
-        say(f"  gate crossings ps after the step: " + " ".join(
+        say("  cycle deviation MHz: " + " ".join(f"{value / 1e6:+.1f}" for value in result["deviation"][:12]))
+        say("  gate crossings ps after the step: " + " ".join(
             f"{net} {(time - STEP_AT_S) * 1e12:.0f}" for net, time in result["gate_crossings"].items()))
-        say(f"  lowest cell node V: " + " ".join(f"c{bit}i {value:.3f}" for bit, value in result["cell_low"].items()))
+        say("  lowest cell node V: " + " ".join(f"c{bit}i {value:.3f}" for bit, value in result["cell_low"].items()))
         worst = max(worst, abs(result["hit_s"]), key=abs)
     print(f"carry_hit_ps = {worst * 1e12:.3f}")
     print(f"carry_cpu_s = {children_cpu():.1f}")

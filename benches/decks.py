@@ -201,13 +201,10 @@ def dac_lines(tails):
             *[f"vhold_{net} {net} 0 {tails[net]:.4f}" for net in outputs]], outputs[0]
 
 
-def dac_weight(corner, tails, bias, code):
-    """DAC currents at a code, the next code and the code with p, with the real bias block at its lock-band state."""
-    folder = corner.folder / "dac"
-    folder.mkdir(parents=True, exist_ok=True)
-    instance, control = dac_lines(tails)
-    lines = [
-        "* Gayqo fine DAC currents around the lock code",
+def dac_alone(corner, title, bias, code, p_level):
+    """Head of a deck with the DAC and the bias block alone, the fine code a parameter driving its buffered lines."""
+    return [
+        f"* {title}",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
         f"vdd vdd 0 {corner.vdd}",
@@ -218,7 +215,17 @@ def dac_weight(corner, tails, bias, code):
         f".param code={code} pcell=0",
         *[f"vd{bit} fine{bit}_b 0 {{{corner.vdd}*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}"
           for bit in range(8)],
-        f"vp p_b 0 {{pcell*{corner.vdd}}}",
+        f"vp p_b 0 {p_level}",
+    ]
+
+
+def dac_weight(corner, tails, bias, code):
+    """DAC currents at a code, the next code and the code with p, with the real bias block at its lock-band state."""
+    folder = corner.folder / "dac"
+    folder.mkdir(parents=True, exist_ok=True)
+    instance, control = dac_lines(tails)
+    lines = [
+        *dac_alone(corner, "Gayqo fine DAC currents around the lock code", bias, code, "{pcell*%s}" % corner.vdd),
         *instance,
         ".control",
         "set num_threads=1",
