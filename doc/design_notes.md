@@ -123,7 +123,7 @@ Each entry gives the largest cycle deviation from the settled frequency, the tim
 
 **quad tt sample 5 measured far from 3.2 GHz.** The tanks of this sample start slowly. In quad_tt_mm the cold confirming run at bank 8 was still growing after its 6 ns cap (0.31 to 0.82 V differential across the window, drifting 41 MHz), so tune moved to bank 9, and the measured run sat at 3.131 GHz. Its 2.68 degrees belong to that code, and the sample took 965 s of CPU against about 490 s for the others. The clean-clone run of this sample stopped after its first line, which this rerun does not explain. A cold run in quad that drifts more than 3 MHz now runs again with twice the settling, at most twice, and the bench stops when the measured run lands more than 10 MHz from 3.2 GHz. A rerun of this sample with the change is still open.
 
-**The ff operating point of the whole deck can fail.** At ff, -40 C the kicked tank deck already failed dynamic gmin stepping with the committed converter and converged by true gmin stepping. With the new converter the duty bench's tank run of ff sample 1 failed true gmin and source stepping as well and fell back to ngspice's transient operating point, which had not finished when the bench's 15-minute limit stopped the sample. The same deck, with or without a .nodeset of the converter's self-biased nodes, converged by true gmin stepping when run by hand with ngspice, but inside signoff sim (duty_ff_new) it failed twice. The other seven ff samples converged and read 49.75 to 50.26 % after trim. This is open, and every bench that kicks the tanks at ff (quad, osc, loop, mode, div, model) should be watched for the same fallback.
+**The ff operating point of the whole deck can fail.** At ff, -40 C the kicked tank deck already failed dynamic gmin stepping with the committed converter and converged by true gmin stepping. With the new converter the duty bench's tank run of ff sample 1 failed true gmin and source stepping as well and fell back to ngspice's transient operating point, which had not finished when the bench's 15-minute limit stopped the sample. The same deck, with or without a .nodeset of the converter's self-biased nodes, converged by true gmin stepping when run by hand with ngspice, but inside signoff sim (duty_ff_new) it failed twice. The other seven ff samples converged and read 49.75 to 50.26 % after trim. A later run of the committed converter and duty bench at ff (8 samples, signoff sim development run) converged on every sample, and sample 1 read 49.99 to 50.12 % after trim in 68 s of CPU. The failure was not reproduced, so its cause is still open, and every bench that kicks the tanks at ff (quad, osc, loop, mode, div, model) should be watched for the same fallback.
 
 **The ss tank window was too short.** 1.6 ns held only 4 cycles at 2.8 GHz. The window is 2.5 ns.
 
