@@ -19,63 +19,62 @@ Gayqo is a 3.2 GHz quadrature clock IP on SKY130 at 1.8 V for the PHY of a wide 
 
 ## Results
 
-Every figure below comes from a simulation of the schematic or from the model; no layout is drawn yet. Each comes from `signoff sim` runs of the named bench at the named corner on the design as committed (corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples. The osc, mode, quad, duty, div, model and logic figures come from the clean-clone sign-off run of .ci/run (build/signoff/gayqo), the others from `signoff sim` development runs on the committed design unless a line says otherwise.
+Every figure below comes from a simulation of the schematic or from the model; no layout is drawn yet. Unless a line says otherwise, each comes from the clean-clone sign-off run of .ci/run on the design as committed (build/signoff/gayqo, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| osc_fmin (bank 15, code 0) | at most 3.12 GHz | 2.860 | 2.695 | 3.050 | osc, schematic |
-| osc_fmax (bank 0, code 255) | at least 3.28 GHz | 3.630 | 3.388 | 3.903 | osc, schematic |
-| osc_overlap | at least 25 % | 65.4 | 36.0 | 112.3 | osc, schematic |
-| osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | -0.14 | -0.20 | -0.18 | osc, schematic |
+| osc_fmin (bank 15, code 0) | at most 3.12 GHz | 2.860 | 2.695 | 3.049 | osc, schematic |
+| osc_fmax (bank 0, code 255) | at least 3.28 GHz | 3.633 | 3.392 | 3.905 | osc, schematic |
+| osc_overlap | at least 25 % | 70.9 | 41.6 | 114.6 | osc, schematic |
+| osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | 0.22 | 0.28 | -0.18 | osc, schematic |
 | mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 90.0 | 90.0 | 90.0 | mode, schematic |
-| quad_error | at most 3 deg | 0.009 | 0.077 | 0.003 | quad, schematic |
-| quad_error_mismatch (worst of 8 samples at tt) | at most 3 deg | 5.4 in the first 3 samples (missed) | | | quad, schematic |
-| duty_low (worst of 8 samples) | at least 48 % | 49.74 (7 samples) | 45.91 (missed, 7 samples) | 49.79 (7 samples) | duty, schematic |
-| duty_high (worst of 8 samples) | at most 52 % | 50.29 (7 samples) | 50.92 (7 samples) | 50.18 (7 samples) | duty, schematic |
-
-In the duty rows one sample at each corner stopped the bench (a trim search that did not bracket 50 %, or a tank run that had not settled), so both duty rows are listed in signoff/pending.
+| quad_error | at most 3 deg | 0.207 | 1.037 | 0.022 | quad, schematic |
+| quad_error_mismatch (worst of 8 samples at tt) | at most 3 deg | 2.65 (8 samples, 0.69 to 2.65) | | | quad, schematic |
+| duty_low (worst of 8 samples) | at least 48 % | 49.67 | 49.53 | 49.75 | duty, schematic |
+| duty_high (worst of 8 samples) | at most 52 % | 50.32 | 50.66 | 50.26 | duty, schematic |
 | div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
-| loop.locked | 1 | 1 (see below) | 1 | 1 | loop, settling run |
+| loop.locked | 1 | 1 | 1 | 1 | loop, settling run |
 | loop.count_ok, sign_ok | 1 | 1, 1 | 1, 1 | 1, 1 | loop, transistor step run |
-| loop.power_mw | at most 45 mW (tt) | 28.96 | 27.38 | 30.88 | loop, transistor step run |
-| loop.dj_pp_ps | at most 4 ps | 1.97 | 0.94 | 0.48 | loop, transistor DJ run |
-| loop.agreement_pct | at most 20 % | 2.4 | 3.7 | 3.7 | loop, step run against the model |
-| lock_time | at most 20 us | 18.45 | 18.72 | 18.44 | model |
-| peaking | at most 2 dB | 0.33 | 0.30 | 0.35 | model |
-| bandwidth | at most 10 MHz | 0.78 | 0.54 | 1.10 | model |
+| loop.power_mw | at most 45 mW (tt) | 27.997 | 26.494 | 29.860 | loop, transistor step run |
+| loop.dj_pp_ps | at most 4 ps | 1.198 (model 0.635) | 0.897 (model 1.530) | 1.419 (model 1.265) | loop, transistor DJ run |
+| loop.agreement_pct | at most 20 % | 5.01 | 3.65 | 4.41 | loop, step run against the model |
+| lock_time | at most 20 us | 18.10 | 19.31 | 18.61 | model |
+| peaking | at most 2 dB | 0.45 | 0.47 | 0.41 | model |
+| bandwidth | at most 10 MHz | 0.76 | 0.55 | 1.24 | model |
 | model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model |
 | logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 20, 0, 0 | | | logic, RTL in Icarus around the model |
 
-The loop's `locked` comes from the settling run of the two-run form. The tt figures above were read before the settling run held the phase model for 100 ns while the DAC settles; that run started with the phase error rising from 12 to 25 ps, crossed zero at cycle 143 and was still one-sided (early high in the last 32 cycles, 1.6 ps peak to peak) after 260 cycles, so it printed locked = 0. The settling run now holds the phase model for 100 ns and starts in gear 2, from which the logic shifts to tracking by itself. With that bench ss locks (first sign change at cycle 15, 0.94 ps peak to peak over the last 32 cycles) and ff locks (cycle 11, 1.6 ps). At tt the settling deck of the committed bench, rerun on the lock band of the tt development run (a rerun outside signoff sim), locks as well: the phase crosses zero at cycle 15, the logic enters tracking at cycle 100, and the last 32 cycles hold 1.46 ps peak to peak with early high 17 times. The plot below comes from that rerun.
+The loop's `locked` comes from the settling run of the two-run form (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band). In the clean-clone run the phase first changes sign at cycle 12, 16 and 10 at tt, ss and ff, the logic shifts from gear 2 into tracking by itself, and the last 32 cycles hold 1.26, 0.98 and 1.49 ps peak to peak. The DJ run's model figure is the model's peak to peak over the same window. At ss the step run's code crosses the DAC's top-bit carry (127 to 128) and still agrees with the model within 3.65 %. The lock code sits at 88.78 (tt, bank 7), 119.95 (ss, bank 3) and 89.64 (ff, bank 12), with a local gain of 0.389, 0.316 and 0.504 MHz a code. The plot shows the tt settling run of the clean-clone run.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
-The ss loop figures come from a development run (loop bench, schematic) after the DAC gained its own switch drivers, and the tt and ff figures from runs before that change. In that ss run the step run's code goes from 120 to 128 across the DAC's top-bit carry, and the step response agrees with the model within 3.7 %. Before the change the tank dipped by about 33 MHz for 2 ns at that carry and agreement_pct read 41.5 % at ss.
 
-| Oscillator at 3.2 GHz (osc bench, schematic) | tt | ss | ff |
+| Oscillator at 3.2 GHz (osc bench, schematic, clean-clone run) | tt | ss | ff |
 |---|---|---|---|
-| Bank and fine code | 7, 88.4 | 3, 121.8 | 13, 160.7 |
-| m | 1.59 | 1.81 | 2.17 |
-| Fine range, least to most over the bands | 91 to 98 MHz | 60 to 73 MHz | 120 to 136 MHz |
-| Bank steps | 32.8 to 57.9 MHz | 30.5 to 52.7 MHz | 35.3 to 62.7 MHz |
-| Fine-gain ratio | 1.10 | 1.03 | 1.17 |
-| Swing a node | 0.34 to 0.62 V | 0.29 to 0.64 V | 0.36 to 0.62 V |
+| Bank and fine code | 7, 89.3 | 3, 120.5 | 13, 163.9 |
+| m | 1.60 | 1.81 | 2.20 |
+| Fine range, least to most over the bands | 95.2 to 100.3 MHz | 62.1 to 76.0 MHz | 122.2 to 137.0 MHz |
+| Bank steps | 32.9 to 57.9 MHz | 30.6 to 52.7 MHz | 35.4 to 62.8 MHz |
+| Fine-gain ratio | 1.12 | 1.05 | 1.18 |
+| Swing a node | 0.32 to 0.62 V | 0.26 to 0.65 V | 0.35 to 0.63 V |
+
+The osc bench picks the band at 1/100 of a cycle, so its bank and code at 3.2 GHz differ a little from the loop bench's, which reads the lock band at 1/200 of a cycle (ff: bank 13 against 12, both in range).
 
 ![Tuning curves at tt](doc/tuning_curves_tt.png)
 
-| CPU a corner (development runs, machine loaded to 5 to 12 on 8 cores) | tt | ss | ff |
+| CPU a corner (clean-clone run, 8 cores) | tt | ss | ff |
 |---|---|---|---|
-| osc | 1255 s | 1228 s | 1311 s |
-| mode | 565 s | 529 s | 605 s |
-| quad, one run (and each of 8 samples at tt) | 470 to 550 s | 527 s | 527 s |
-| duty, one sample | 91 to 110 s | about 100 s | about 100 s |
-| div | 326 s | 300 s | |
-| model | 651 s | 546 s | 765 s |
-| loop | 6527 s (61 min of wall time) | 7193 s (49 min of wall time) | |
-| logic | 12 s, one corner | | |
+| osc | 1406 s | 1411 s | 1440 s |
+| mode | 584 s | 579 s | 599 s |
+| quad, nominal (8 samples at tt: 543 to 629 s each) | 627 s | 615 s | 635 s |
+| duty, one sample (24 samples) | 62 to 90 s | | |
+| div | 257 s | 251 s | 295 s |
+| model | 683 s | 650 s | 975 s |
+| loop | 7254 s (67 min of wall time) | 7480 s (65 min) | 7349 s (67 min) |
+| logic | 9 s, one corner | | |
 
-The loop bench is over its budget of 60 minutes of CPU a corner. Its step and DJ runs hold the whole transistor deck, which costs about 130 s of CPU a reference cycle on the redesigned oscillator.
+The whole clean-clone .ci/run took 96.8 minutes of wall time on 8 cores, against a budget of 75. The loop bench is over its budget of 60 minutes of CPU a corner: its step and DJ runs hold the whole transistor deck (about 130 s of CPU a reference cycle), and its settling run now takes about 2200 s, up from about 750 s, since the DAC's switch drivers switch on every reference cycle.
 
-The whole specification table and every open item are in signoff/pending, which `make test` prints at its end. Among them: the quadrature error under mismatch, the flow of the logic and its rows, the noise budget and jitter_rms, the datasheet, the layout and its row, the crossings, and the later steps (quadrature trim and a 3.0 GHz mode). The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate nothing.
+The whole specification table and every open item are in signoff/pending, which `make test` prints at its end. Among them: the flow of the logic and its rows, the noise budget and jitter_rms, the datasheet, the layout and its row, the crossings, and the later steps (quadrature trim and a 3.0 GHz mode). The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate nothing.
 
 ## Getting started
 
@@ -96,6 +95,7 @@ bash .ci/run            # installs what the tests use, then make test
 | make plot CORNER=tt | the settling run of the last make loop run as doc/lock_transient_tt.png (needs matplotlib) |
 | make osc TEMP=27 | all 16 bands at fine codes 0 and 255, the step table, fine range, swing, m at 3.2 GHz, gain ratio and DNL |
 | make mode CORNER=tt | the tanks started in the other quadrature mode at banks 15 and 0 |
+| make carry CORNER=ss | fine code steps across the DAC's major carries at bank 3 from a settled tank, with the frequency dip and phase hit of each |
 | make model CORNER=tt | block runs at the corner, the fit, and the SystemVerilog model around the real logic |
 | make model-params | copies the fitted parameters of the latest model runs into tests/cases/ |
 | make unit | measurement tests (pytest) |
@@ -114,6 +114,7 @@ benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.p
 - mode settles the tanks at fine code 0, mirrors the Q tank's state so that Q leads I, runs 40 ns, and prints the worse lead of banks 15 and 0.
 - quad finds the bank and code nearest 3.2 GHz with benches/tune.py (a few short runs, the bank from 1/f² being linear in the bank code), settles the whole analog deck there and reads the four converter outputs.
 - duty reads the smallest tank swing at its corner, then drives each converter alone through the tank's source impedance at that swing and searches its 4-bit trim.
+- carry settles the whole deck at bank 3, code 121, then steps the code from 127 to 128, 128 to 127 and 121 to 129 through the code-line buffers and prints each step's cycle-by-cycle frequency, largest deviation and phase hit. No row reads it.
 - div drives the whole divider chain through a source impedance at a fixed list of frequencies and reports the highest that still divides by exactly 32.
 - model fits the band table and fine law (banks 0, 8 and 15), the cold-start time, the divider delay and the detector offset at its corner, and runs model/ around the real logic: lock from enable with the band search, the run-off case and the jitter transfer of the tracking gear.
 - logic runs tests/gayqo_logic_tb.sv around the model with the committed fitted parameters of each corner.

@@ -66,6 +66,8 @@ Each entry gives the largest cycle deviation from the settled frequency, the tim
 
 **The DJ run at tt started 4 ps from the detector's turning point.** The clean-clone sign-off run read dj_pp = 5.21 ps at tt (limit 4). A rerun of the same bench (loop bench at tt, development run) gave the same 5.21 ps: over its 24 cycles the phase walked steadily from -2.3 to -7.0 ps with early low until -6.2 ps, so the run held the approach to lock and not the limit cycle. The model placed the run on its pattern with a detector offset of -1.64 ps, but in the whole deck the detector turned between -5.1 and -6.2 ps. The model bench measured the offset with fb and its complement as 30 ps ramps, and the turning point moves with the shape of the fb edges: in the same detector deck it read -1.6 ps with ramps, -3.5 ps with tanh-shaped edges and -5.7 ps with fb and fb_clkb from a real tspc_div2 stage. It does not depend on the previous decision (-1.6 ps after an early and after a late decision) or on the step. The fb/fb_clkb crossing of the real divider sits only 0.3 ps from fb's own rise (lock-band run at tt), so the complement's skew is not the cause. The model bench's detector deck now clocks a tspc_div2 stage at 200 MHz to make fb and fb_clkb and steps as the loop decks do. It reads -5.31, -4.60 and -2.21 ps at tt, ss and ff (model bench, development runs), against -1.64, +2.32 and -4.20 ps before, and the fitted parameters in tests/cases/ were regenerated from those runs. The offset is a static phase between the reference and fb, which the application does not see.
 
+**The settling run tripled in cost with the DAC's switch drivers.** The settling deck holds the transistor DAC, whose drivers and pads added about 110 MOSFETs that switch with the sigma-delta on every reference cycle. In the clean-clone sign-off run the settling run took 2176 to 2248 s of CPU against 740 to 962 s before (loop bench, schematic), and it now runs about as long as the DJ run, so the loop bench took 121 to 125 CPU-minutes a corner and the whole .ci/run 96.8 minutes. Fewer settling cycles (tracking starts near cycle 100 and the lock window is 32 cycles) would cut it, and this is open.
+
 **The whole transistor deck costs about 130 s of CPU a reference cycle on the constant-sum DAC.** The step and DJ runs at tt took 1298 s for 10 cycles and 1797 s for 14 on a machine loaded to about 10. The bench saves only the vectors it reads, but the cost a cycle was not cut, so the loop bench stays over its CPU budget.
 
 ## Divider
