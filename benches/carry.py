@@ -7,8 +7,8 @@ import numpy as np
 
 import measure
 import tune
-from decks import (CODE_LINES, ROOT, SOLVER_OPTIONS, STEP, Corner, bias_state, children_cpu, dac_alone, dac_lines, deck_head,
-                   initial_state, pll_instance, reference, run_deck, sampler_loads, say)
+from decks import (ROOT, SOLVER_OPTIONS, STEP, Corner, bias_state, children_cpu, dac_alone, dac_lines, deck_head,
+                   initial_state, pll_instance, reference, run_deck, sampler_loads, say, static_codes)
 
 BANK = 3
 START_CODE = 121
@@ -87,23 +87,6 @@ def switch_gates(bits=range(3, 8)):
     return gates
 
 
-def step_codes(corner, first, second):
-    """Code lines through 1 kohm as the logic holds them, the fine lines stepping from first to second."""
-    levels = {"en": 1, "div_rst_n": 1, "p": 0}
-    levels |= {f"bank{bit}": BANK >> bit & 1 for bit in range(4)}
-    levels |= {f"trim{phase}_{bit}": int(bit == 3) for phase in range(4) for bit in range(4)}
-    lines = []
-    for name in CODE_LINES:
-        if name.startswith("fine"):
-            bit = int(name[4:])
-            low, high = (first >> bit & 1) * corner.vdd, (second >> bit & 1) * corner.vdd
-            source = f"pwl(0 {low} {STEP_AT_S:.6e} {low} {STEP_AT_S + EDGE_S:.6e} {high})"
-        else:
-            source = f"{corner.vdd * levels[name]}"
-        lines += [f"vc_{name} cs_{name} 0 {source}", f"rc_{name} cs_{name} {name} 1k"]
-    return "\n".join(lines) + "\n"
-
-
 def carry_deck(corner, first, second, state):
     gates = switch_gates()
     probes = ["v(xpll.ip)", "v(xpll.in)", *[f"v(xpll.fine{bit}_b)" for bit in gates],
@@ -111,7 +94,8 @@ def carry_deck(corner, first, second, state):
               *[f"v(xpll.xdac.c{bit}i)" for bit in gates]]
     probes = list(dict.fromkeys(probes))
     body = deck_head(corner, f"Gayqo fine carry {first} to {second}, bank {BANK}")
-    body += reference(corner, 2e-9) + pll_instance() + sampler_loads() + step_codes(corner, first, second)
+    body += reference(corner, 2e-9) + pll_instance() + sampler_loads()
+    body += static_codes(corner, BANK, first, 0, (second, STEP_AT_S, EDGE_S))
     body += "\n".join(line for line in state if line.startswith(".ic")) + "\n"
     body += "\n".join([
         ".save " + " ".join(probes),

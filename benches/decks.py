@@ -130,15 +130,23 @@ def pll_instance():
     return "xpll " + " ".join(PLL_PORTS) + " pll_analog\n"
 
 
-def static_codes(corner, bank, fine, p):
-    """Code lines held by sources through 1 kohm, as the logic's drivers would hold them."""
+def static_codes(corner, bank, fine, p, fine_step=None):
+    """Code lines held by sources through 1 kohm, as the logic's drivers would hold them.
+
+    fine_step = (code, time, edge) moves the fine lines to another code at that time, over that edge.
+    """
     levels = {"en": 1, "div_rst_n": 1, "p": p}
     levels |= {f"bank{bit}": bank >> bit & 1 for bit in range(4)}
     levels |= {f"fine{bit}": fine >> bit & 1 for bit in range(8)}
     levels |= {f"trim{phase}_{bit}": int(bit == 3) for phase in range(4) for bit in range(4)}
     lines = []
     for name in CODE_LINES:
-        lines += [f"vc_{name} cs_{name} 0 {corner.vdd * levels[name]}", f"rc_{name} cs_{name} {name} 1k"]
+        source = f"{corner.vdd * levels[name]}"
+        if fine_step is not None and name.startswith("fine"):
+            second, time, edge = fine_step
+            high = (second >> int(name[4:]) & 1) * corner.vdd
+            source = f"pwl(0 {source} {time:.6e} {source} {time + edge:.6e} {high})"
+        lines += [f"vc_{name} cs_{name} 0 {source}", f"rc_{name} cs_{name} {name} 1k"]
     return "\n".join(lines) + "\n"
 
 
