@@ -4,9 +4,10 @@ CORNER ?= tt
 TEMP ?= 27
 CONFIG := signoff/gayqo.toml
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
 
-.PHONY: all loop carry plot mode osc layout model model-params budget datasheet crossings logic unit test clean
+.PHONY: all loop carry plot mode osc layout gds layout-plot model model-params budget datasheet crossings logic unit test clean
 
 all: test
 
@@ -70,19 +71,69 @@ model-params:
 	  cp $$latest tests/cases/model_$$corner.params; \
 	done
 
+# Drawn oscillator core with both banks, its extraction (capacitance only) and the fingers merged
+# back into their devices, which the benches simulate in half the time of one device a finger
+layout: gds
+	signoff extract signoff/qvco_core.toml qvco_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/qvco_core.spice build/extracted/qvco_core_merged.spice
+
+gds:
+	$(PYTHON_EXE) layout/qvco_core.py
+
+# Layout picture from the last make layout
+layout-plot:
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/qvco_core.gds doc/layout_qvco_core.png
+
+# Each block's shortest bench and the divider chain at the crossing corners and the sign-off corners, into doc/crossings.md
+# A finished run keeps its log, so a second make crossings only rewrites the table
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_cold ff_hot_low ss_passive_low ff_passive_high
+SIGNOFF_CORNERS := tt ss ff
+BLOCK_BENCHES := tspc_div2_tb cml_div2_tb cml2cmos_tb bbpd_tb bias_tb div
+CROSSING_RUNS := $(foreach bench,$(BLOCK_BENCHES) mode,$(foreach corner,$(SIGNOFF_CORNERS) $(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+BLOCK_RUNS := $(filter-out build/crossings/mode.%,$(CROSSING_RUNS))
+MODE_RUNS := $(filter build/crossings/mode.%,$(CROSSING_RUNS))
+ANALOG := $(wildcard analog/*.sp)
+
+# Block testbenches and the divider chain two at a time, then the mode bench alone, since it runs two decks at once itself
+crossings:
+	$(MAKE) -j2 $(BLOCK_RUNS)
+	$(MAKE) -j1 $(MODE_RUNS)
+	$(PYTHON) benches/crossings.py build/crossings doc/crossings.md
+
+build/crossings/%.log: $(ANALOG) $(CROSSINGS) $(CONFIG) $(filter-out benches/crossings.py,$(wildcard benches/*.py)) $(wildcard benches/*_tb.sp)
+	@mkdir -p build/crossings
+	@bench=$(basename $*); corner=$(subst .,,$(suffix $*)); \
+	case " $(SIGNOFF_CORNERS) " in *" $$corner "*) config=$(CONFIG);; *) config=$(CROSSINGS);; esac; \
+	echo "crossings: $$bench at $$corner ($$config)"; \
+	/usr/bin/time -f "cpu_user_s = %U\ncpu_system_s = %S" -o $@.cpu signoff sim $$config $$bench --corner $$corner --out build/crossings/$* > $@.part 2>&1; \
+	status=$$?; cat $@.cpu >> $@.part; echo "exit = $$status" >> $@.part; rm -f $@.cpu; mv $@.part $@; \
+	tail -3 $@ | sed "s/^/crossings: $$bench $$corner: /"
+
 # Targets of later work
-layout budget datasheet crossings:
+budget datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 # Everything from source, then sign-off on each configuration, then the open list
-test: unit logic synth cosim
+# The other configurations run beside the whole block's, which prints as it goes
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
+test: unit logic synth cosim layout
 	@mkdir -p build
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
-	  tail -1 build/signoff_$$(basename $$config .toml).log | grep -qE "^SIGNOFF (PASS|OPEN)" || exit 1; \
-	done
+	@for config in $(OTHER_CONFIGS); do \
+	  echo "signoff run $$config in the background, log in build/signoff_$$(basename $$config .toml).log"; \
+	  signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	echo "signoff run $(CONFIG)"; \
+	signoff run $(CONFIG) | tee build/signoff_$$(basename $(CONFIG) .toml).log; \
+	wait
+	@status=0; for config in $(OTHER_CONFIGS); do \
+	  echo "signoff run $$config:"; cat build/signoff_$$(basename $$config .toml).log; \
+	done; \
+	for config in $(CONFIGS); do \
+	  tail -1 build/signoff_$$(basename $$config .toml).log | grep -qE "^SIGNOFF (PASS|OPEN)" || status=1; \
+	done; exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -1,44 +1,46 @@
 * Coarse capacitor bank
 .subckt cap_bank p n b0 b1 b2 b3 vdd vss
-* Every unit is a 10.5 um square cap_mim_m3_1 (about 230 fF at tt), because units of 10 um or more
-* track the kit's capacitance corners within about 12 %. Bits 0 and 1 are series strings of
+* Every unit is a 10 um square cap_mim_m3_1 (about 208 fF at tt), because units of 10 um or more
+* track the kit's capacitance corners within about 12 %. With 10.5 um units the drawn bank's steps
+* at ss reached 54 MHz against a fine range of 61 MHz. Bits 0 and 1 are series strings of
 * units, and each bit's switch sits between its two halves at the differential centre.
 
-* Bit 0, 57 fF a side, four units in series
-xcb0p00 p b0p1 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcb0p10 b0p1 b0p2 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcb0p20 b0p2 b0p3 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcb0p30 b0p3 b0a sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcb0n00 n b0n1 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcb0n10 b0n1 b0n2 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcb0n20 b0n2 b0n3 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcb0n30 b0n3 b0b sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+* Bit 0, 69 fF a side, three units in series
+* Each inner node of a drawn string carries 7 to 15 fF of plate and wiring capacitance to ground,
+* which took a four-unit string to 0.62 of its binary weight after extraction. Three units bring
+* it back to about a quarter of bit 2.
+xcb0p00 p b0p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb0p10 b0p1 b0p2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb0p20 b0p2 b0a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb0n00 n b0n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb0n10 b0n1 b0n2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb0n20 b0n2 b0b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Bit 1, 115 fF a side, two in series
-xcb1p00 p b1p1 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcb1p10 b1p1 b1a sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcb1n00 n b1n1 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcb1n10 b1n1 b1b sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+* Bit 1, 109 fF a side, two units of 10 x 10.5 um in series
+* The longer units make up for the string's inner node, which left the drawn bank's step from
+* bank 3 to 4 at 50.6 MHz against 62.8 MHz of fine range at ss with square units.
+xcb1p00 p b1p1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10.5
+xcb1p10 b1p1 b1a sky130_fd_pr__cap_mim_m3_1 w=10 l=10.5
+xcb1n00 n b1n1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10.5
+xcb1n10 b1n1 b1b sky130_fd_pr__cap_mim_m3_1 w=10 l=10.5
 
-* Bit 2, 230 fF a side, one unit
-xcb2p00 p b2a sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcb2n00 n b2b sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+* Bit 2, 208 fF a side, one unit
+xcb2p00 p b2a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb2n00 n b2b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Bit 3, 460 fF a side, two in parallel
-xcb3p00 p b3a sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcb3p01 p b3a sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcb3n00 n b3b sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xcb3n01 n b3b sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+* Bit 3, 416 fF a side, two in parallel
+xcb3p00 p b3a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb3p01 p b3a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb3n00 n b3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb3n01 n b3b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * String bleeders
 * The inner nodes of a string carry no DC path, so each gets about 46 kohm of high poly to vss.
 * At that value a bleeder adds under 1 % to the tank loss.
 xrb0p1 b0p1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb0p2 b0p2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb0p3 b0p3 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb0n1 b0n1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb0n2 b0n2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrb0n3 b0n3 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb1p1 b1p1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb1n1 b1n1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 
@@ -69,9 +71,4 @@ xra2 b2a b2i vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb2 b2b b2i vss sky130_fd_pr__res_high_po w=0.35 l=50
 xra3 b3a b3i vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb3 b3b b3i vss sky130_fd_pr__res_high_po w=0.35 l=50
-
-* Wire load estimate
-* Each tank side crosses the bank on about 300 um of metal 4
-cwp p vss 25f
-cwn n vss 25f
 .ends cap_bank

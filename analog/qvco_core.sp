@@ -32,18 +32,13 @@ xbi ip in b0 b1 b2 b3 vdd vss cap_bank
 xbq qp qn b0 b1 b2 b3 vdd vss cap_bank
 
 * Fixed tank capacitance
-* Differential units across each tank
-xfi1 ip in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xfi2 ip in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xfi3 ip in sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xfq1 qp qn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xfq2 qp qn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xfq3 qp qn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* Wire load estimates
-* Core to coil and to the loads, about 150 um a node
-cwip ip vss 15f
-cwin in vss 15f
-cwqp qp vss 15f
-cwqn qn vss 15f
+* Differential units across each tank, 10 x 8.7 um so that the drawn core covers ss at the top
+* and ff at the bottom after its wiring and plate parasitics (about 4.5 % lower than the
+* schematic's estimates with 10 um squares)
+xfi1 ip in sky130_fd_pr__cap_mim_m3_1 w=10 l=8.7
+xfi2 ip in sky130_fd_pr__cap_mim_m3_1 w=10 l=8.7
+xfi3 ip in sky130_fd_pr__cap_mim_m3_1 w=10 l=8.7
+xfq1 qp qn sky130_fd_pr__cap_mim_m3_1 w=10 l=8.7
+xfq2 qp qn sky130_fd_pr__cap_mim_m3_1 w=10 l=8.7
+xfq3 qp qn sky130_fd_pr__cap_mim_m3_1 w=10 l=8.7
 .ends qvco_core

@@ -14,11 +14,17 @@ OTHER_S = 40e-9
 JUDGED_FROM_S = 35e-9
 
 # Mode start
-STRING_STAGES = {0: 4, 1: 2}
+STRING_STAGES = {0: 3, 1: 2}
 TANK_SWAP = [("qp", "qn"), ("xcoilq.a1", "xcoilq.b1"), ("xcoilq.s1", "xcoilq.s2"), ("xcore.gqp", "xcore.gqn"),
              *[(f"xcore.xbq.b{bit}a", f"xcore.xbq.b{bit}b") for bit in range(4)],
              *[(f"xcore.xbq.b{bit}p{stage}", f"xcore.xbq.b{bit}n{stage}")
                for bit, stages in STRING_STAGES.items() for stage in range(1, stages)]]
+
+
+def extracted_name(name):
+    """The node's name in the extracted core, which is flat below xcore (xcore.xbq.b0a becomes xcore.xbq_b0a)."""
+    head, dot, rest = name.partition("xcore.")
+    return head + dot + rest.replace(".", "_") if dot else name
 
 
 def swapped(state_lines):
@@ -32,8 +38,12 @@ def swapped(state_lines):
         if found:
             values[found[1]] = found[2]
     for first, second in TANK_SWAP:
-        if first not in values or second not in values:
-            raise SystemExit(f"blocks: the state dump lacks {first} or {second}")
+        for name in (first, second):
+            flat = extracted_name(name)
+            if name not in values and flat in values:
+                partner[flat] = extracted_name(partner.pop(name))
+            elif name not in values:
+                raise SystemExit(f"blocks: the state dump lacks {name}")
     out = []
     for line in state_lines:
         found = re.match(r"\.ic v\(([^)]+)\)=(\S+)$", line)

@@ -131,6 +131,17 @@ def test_swapped_mirrors_q_and_its_coil():
     assert "alter @l.xcoili.l1[ic] = 5e-3" in out
 
 
+def test_swapped_reads_the_extracted_core_names():
+    names = [mode.extracted_name(name) for pair in mode.TANK_SWAP for name in pair]
+    assert "xcore.xbq_b0a" in names and "xcore.gqp" in names
+    state = [f".ic v({name})={index}" for index, name in enumerate(names)]
+    values = {line.split("=")[0]: line.split("=")[1] for line in mode.swapped(state)}
+    assert values[".ic v(xcore.xbq_b0a)"] == str(names.index("xcore.xbq_b0b"))
+    assert values[".ic v(xcore.xbq_b0p1)"] == str(names.index("xcore.xbq_b0n1"))
+    assert values[".ic v(xcore.gqn)"] == str(names.index("xcore.gqp"))
+    assert values[".ic v(qp)"] == str(names.index("qn"))
+
+
 def test_swapped_needs_every_tank_node():
     with pytest.raises(SystemExit):
         mode.swapped([".ic v(qp)=1.0"])

@@ -1,0 +1,219 @@
+# Crossing corners
+
+The sign-off corners pair slow transistors with a hot die, the low supply and high resistors and capacitors, and fast transistors with a cold die, the high supply and low passives. The crossing corners are the pairings that the sign-off corners never visit. Each block's shortest bench is run once at each of them and once at each sign-off corner, and the tables below set the figures side by side. The oscillator core and the fine DAC are covered by the mode bench. The div bench, which holds the divider chain's row, runs as well, because the divider's own testbench moves at ss_cold.
+
+You run them with `make crossings`. It runs the five block testbenches and the div bench two at a time and then the mode bench alone, and writes this file from the runs in build/crossings. A finished run keeps its log there, so a second `make crossings` only rewrites the tables. The crossing corners are defined in benches/crossings.toml, which holds no row and gates nothing. It is of kind models, so the kit's standard cells in the testbenches are the kit's own SPICE, as in sign-off.
+
+## Corners
+
+| Corner | Process | Supply | Temperature | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical | typical |
+| ss | ss | 1.71 V | 125 C | high | high |
+| ff | ff | 1.89 V | -40 C | low | low |
+| ss_cold | ss | 1.71 V | -40 C | typical | typical |
+| ff_hot_low | ff | 1.71 V | 125 C | typical | typical |
+| ss_passive_low | ss | 1.8 V | 27 C | low | low |
+| ff_passive_high | ff | 1.8 V | 27 C | high | high |
+
+## Findings
+
+Every figure here comes from the runs in the tables below (schematic) unless it names another run. These runs predate the drawn core. The schematic core then had 10 um square fixed units, 10.5 um bank units, a four-unit bit 0 string and wire-load estimates in place of the extraction, so the mode figures below belong to that core and have not been repeated on the drawn one. The other blocks are unchanged since.
+
+The mode bench returned the tanks to I leading Q by 90.0 degrees at every crossing, from starts between 261 and 277 degrees. Its settling runs at fine code 0 put bank 15 at 2.685 to 3.051 GHz and bank 0 at 3.332 to 3.761 GHz at the crossings (log lines of the same runs), so the oscillator still reaches below 3.12 GHz and above 3.28 GHz there.
+
+Of the rows that these runs cover, the divider chain's is the one that a crossing breaks. At ss_cold the div bench divides by 32 only up to 2.8 GHz, against at least 4.0 GHz for div_fmax, so the loop cannot divide its 3.2 GHz output at that corner. The CML latches still divide, but the CMOS copy of their output loses its swing and the first TSPC stage stops. The divider testbench shows the same stage at 40.4 % duty there. The cause is in Design notes, section Divider, and the miss is open.
+
+The detector testbench fails at ss_cold and ss_passive_low, where every decision reads early and the clock-to-early measures find nothing. The fault lies in the testbench's db timing, which was set at tt, and measured from the d/db crossing every decision was right. Design notes, section Detector, gives the runs. Because the testbench picks its fb delay by the supply, which no longer tells the corner at a crossing, each crossing corner in benches/crossings.toml sets its own align.
+
+The bias current spans 38.0 to 69.9 uA at the crossings against 49.6 to 50.5 uA at the sign-off corners, because mobility and resistance no longer cancel (Design notes, section Bias). Every tail follows it. The osc, quad and duty benches have not run at the crossings.
+
+The other blocks work at every crossing. The TSPC chain divides by 16 at every corner, with its q to qb skew up to 9.84 ps at ss_cold (7.41 ps at ss). The converter's duty at code 8 stays between 48.56 and 49.92 %, and its delay reaches 217.4 ps at ss_cold (208.5 ps at ss).
+
+## Reading the tables
+
+Every figure comes from a simulation of the schematic. A limit is given where a row of the specification holds that figure, and a figure outside it is marked (miss). Where a figure has no limit, compare it with the tt column. A figure that a bench printed more than once shows each value in print order. A failed run keeps its column, with the reason in the run row and whatever figures its log printed before it stopped. "none" means that the run printed no such figure.
+
+## Blocks
+
+### tspc_div2
+
+Bench tspc_div2_tb, schematic. Each column is the run build/crossings/tspc_div2_tb.CORNER, made by `signoff sim CONFIG tspc_div2_tb --corner CORNER` with signoff/gayqo.toml at tt, ss and ff and benches/crossings.toml at the crossings.
+
+| Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|---|
+| run | | ok | ok | ok | ok | ok | ok | ok |
+| CPU (s) | | 33 | 27 | 35 | 34 | 33 | 37 | 36 |
+| tfirst |  | 1.225e-08 / 1.382e-08 | 1.249e-08 / 1.405e-08 | 1.159e-08 / 1.365e-08 | 1.249e-08 / 1.406e-08 | 1.223e-08 / 1.379e-08 | 1.239e-08 / 1.396e-08 | 1.165e-08 / 1.372e-08 |
+| tlast |  | 4.425e-08 / 5.382e-08 | 4.449e-08 / 5.405e-08 | 4.359e-08 / 5.365e-08 | 4.449e-08 / 5.406e-08 | 4.423e-08 / 5.379e-08 | 4.439e-08 / 5.396e-08 | 4.365e-08 / 5.372e-08 |
+| fout_2g0_mhz |  | 125 | 125 | 125 | 125 | 125 | 125 | 125 |
+| ratio_2g0 |  | 16 | 16 | 16 | 16 | 16 | 16 | 16 |
+| qreset |  | 2.869e-07 | 7.659e-06 | 4.117e-08 | 1.325e-09 | 0.0002043 | 1.822e-08 | 3.476e-06 |
+| qbreset |  | 1.8 | 1.71 | 1.89 | 1.71 | 1.71 | 1.8 | 1.8 |
+| tcq |  | 1.961e-10 | 2.545e-10 | 1.557e-10 | 2.52e-10 | 1.898e-10 | 2.301e-10 | 1.712e-10 |
+| skewrise |  | 4.831e-13 | 7.407e-12 | -7.345e-12 | 9.84e-12 | -2.912e-12 | 7.043e-12 | -5.524e-12 |
+| skewfall |  | -1.569e-12 | 6.955e-13 | -6.143e-13 | 7.902e-12 | -8.692e-12 | 5.127e-12 | -2.481e-12 |
+| isup |  | -0.0001918 | -0.0001889 | -0.0001962 | -0.0001761 | -0.000193 | -0.0001918 | -0.0001919 |
+| fout_mhz |  | 100 | 100 | 100 | 100 | 100 | 100 | 100 |
+| ratio |  | 16 | 16 | 16 | 16 | 16 | 16 | 16 |
+| tcq_ps |  | 196.1 | 254.5 | 155.7 | 252 | 189.8 | 230.1 | 171.2 |
+| skew_rise_ps |  | 0.4831 | 7.407 | -7.345 | 9.84 | -2.912 | 7.043 | -5.524 |
+| skew_fall_ps |  | -1.569 | 0.6955 | -0.6143 | 7.902 | -8.692 | 5.127 | -2.481 |
+| skew_ps |  | 1.569 | 7.407 | 7.345 | 9.84 | 8.692 | 7.043 | 5.524 |
+| power_uw |  | 345.3 | 323 | 370.9 | 301.1 | 330.1 | 345.3 | 345.5 |
+| q_reset_mv |  | 0.0002869 | 0.007659 | 4.117e-05 | 1.325e-06 | 0.2043 | 1.822e-05 | 0.003476 |
+| qb_reset_v |  | 1.8 | 1.71 | 1.89 | 1.71 | 1.71 | 1.8 | 1.8 |
+
+### cml_div2
+
+Bench cml_div2_tb, schematic. Each column is the run build/crossings/cml_div2_tb.CORNER, made by `signoff sim CONFIG cml_div2_tb --corner CORNER` with signoff/gayqo.toml at tt, ss and ff and benches/crossings.toml at the crossings.
+
+| Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|---|
+| run | | ok | ok | ok | ok | ok | ok | ok |
+| CPU (s) | | 5 | 6 | 6 | 6 | 6 | 6 | 5 |
+| tfirst |  | 8.445e-09 | 8.506e-09 | 8.397e-09 | 8.594e-09 | 8.431e-09 | 8.481e-09 | 8.427e-09 |
+| tlast |  | 1.47e-08 | 1.476e-08 | 1.465e-08 | 1.484e-08 | 1.468e-08 | 1.473e-08 | 1.468e-08 |
+| tfall |  | 8.768e-09 | 8.833e-09 | 8.718e-09 | 8.847e-09 | 8.753e-09 | 8.808e-09 | 8.747e-09 |
+| isupply |  | -0.0005649 | -0.0005033 | -0.0006018 | -0.0005126 | -0.0005662 | -0.0005576 | -0.0005717 |
+| fout_ghz |  | 1.6 | 1.6 | 1.6 | 1.6 | 1.6 | 1.6 | 1.6 |
+| ratio |  | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| power_mw |  | 1.017 | 0.8606 | 1.137 | 0.8766 | 0.9682 | 1.004 | 1.029 |
+| duty_pct |  | 51.65 | 52.33 | 51.37 | 40.42 | 51.58 | 52.23 | 51.18 |
+
+### cml2cmos
+
+Bench cml2cmos_tb, schematic. Each column is the run build/crossings/cml2cmos_tb.CORNER, made by `signoff sim CONFIG cml2cmos_tb --corner CORNER` with signoff/gayqo.toml at tt, ss and ff and benches/crossings.toml at the crossings.
+
+| Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|---|
+| run | | ok | ok | ok | ok | ok | ok | ok |
+| CPU (s) | | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
+| tin |  | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 |
+| r1 |  | 4.233e-09 | 4.271e-09 | 4.194e-09 | 4.28e-09 | 4.226e-09 | 4.256e-09 | 4.211e-09 |
+| r2 |  | 4.546e-09 | 4.584e-09 | 4.506e-09 | 4.593e-09 | 4.539e-09 | 4.568e-09 | 4.523e-09 |
+| r5 |  | 5.483e-09 | 5.521e-09 | 5.444e-09 | 5.53e-09 | 5.476e-09 | 5.506e-09 | 5.461e-09 |
+| r6 |  | 5.796e-09 | 5.834e-09 | 5.756e-09 | 5.843e-09 | 5.788e-09 | 5.818e-09 | 5.773e-09 |
+| f1 |  | 4.076e-09 | 4.112e-09 | 4.039e-09 | 4.121e-09 | 4.065e-09 | 4.099e-09 | 4.053e-09 |
+| f2 |  | 4.389e-09 | 4.425e-09 | 4.352e-09 | 4.434e-09 | 4.378e-09 | 4.412e-09 | 4.366e-09 |
+| f5 |  | 5.326e-09 | 5.362e-09 | 5.289e-09 | 5.371e-09 | 5.315e-09 | 5.349e-09 | 5.304e-09 |
+| f6 |  | 5.639e-09 | 5.675e-09 | 5.602e-09 | 5.684e-09 | 5.628e-09 | 5.662e-09 | 5.616e-09 |
+| isup |  | -0.0007424 | -0.0006972 | -0.0007903 | -0.0006377 | -0.000767 | -0.0007183 | -0.0007707 |
+| out_high |  | 1.886 | 1.77 | 1.982 | 1.792 | 1.784 | 1.882 | 1.886 |
+| out_low |  | -0.04484 | -0.03617 | -0.04359 | -0.06379 | -0.02829 | -0.05049 | -0.03812 |
+| vcp |  | -1.375e-11 | -1.373e-11 | -1.402e-11 | -1.174e-11 | -1.468e-11 | -1.241e-11 | -1.488e-11 |
+| vsp |  | 9.333e-10 | 9.336e-10 | 9.33e-10 | 9.338e-10 | 9.337e-10 | 9.33e-10 | 9.337e-10 |
+| icp |  | 2.75e-13 | 2.747e-13 | 2.803e-13 | 2.348e-13 | 2.936e-13 | 2.481e-13 | 2.977e-13 |
+| isp |  | 8.415e-14 | 7.874e-14 | 8.898e-14 | 7.408e-14 | 7.578e-14 | 8.93e-14 | 7.528e-14 |
+| vcn |  | -5.637e-16 | -5.637e-16 | -5.637e-16 | -5.637e-16 | -5.637e-16 | -5.637e-16 | -5.637e-16 |
+| vsn |  | -9.375e-10 | -9.375e-10 | -9.375e-10 | -9.375e-10 | -9.375e-10 | -9.375e-10 | -9.375e-10 |
+| icn |  | -5.796e-30 | -6.884e-30 | -7.062e-30 | -6.884e-30 | -6.884e-30 | -5.796e-30 | -5.796e-30 |
+| isn |  | -5.698e-29 | -5.688e-29 | 7.631e-30 | -5.688e-29 | -5.688e-29 | -5.698e-29 | -5.698e-29 |
+| duty_pct |  | 49.78 | 49.03 | 50.64 | 49.17 | 48.56 | 49.92 | 49.67 |
+| delay_ps |  | 170.4 | 208.5 | 130.7 | 217.4 | 163.1 | 193 | 148.1 |
+| power_mw |  | 1.336 | 1.192 | 1.494 | 1.09 | 1.312 | 1.293 | 1.387 |
+| cin_ff |  | 14.72 | 14.69 | 15.01 | 12.55 | 15.7 | 13.29 | 15.92 |
+
+### bbpd
+
+Bench bbpd_tb, schematic. Each column is the run build/crossings/bbpd_tb.CORNER, made by `signoff sim CONFIG bbpd_tb --corner CORNER` with signoff/gayqo.toml at tt, ss and ff and benches/crossings.toml at the crossings.
+
+| Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|---|
+| run | | ok | ok | ok | failed: the measure tcq_rise, tcq_fall found nothing, and other figures rest on it | ok | failed: the measure tcq_rise, tcq_fall found nothing, and other figures rest on it | ok |
+| CPU (s) | | 48 | 50 | 48 | 49 | 50 | 52 | 51 |
+| tck1 |  | 1.211e-08 | 1.215e-08 | 1.209e-08 | 1.214e-08 | 1.211e-08 | 1.214e-08 | 1.21e-08 |
+| tck2 |  | 2.211e-08 | 2.215e-08 | 2.209e-08 | 2.214e-08 | 2.211e-08 | 2.214e-08 | 2.21e-08 |
+| tck3 |  | 3.211e-08 | 3.215e-08 | 3.209e-08 | 3.214e-08 | 3.211e-08 | 3.214e-08 | 3.21e-08 |
+| tck4 |  | 4.211e-08 | 4.215e-08 | 4.209e-08 | 4.214e-08 | 4.211e-08 | 4.214e-08 | 4.21e-08 |
+| tck5 |  | 5.211e-08 | 5.215e-08 | 5.209e-08 | 5.214e-08 | 5.211e-08 | 5.214e-08 | 5.21e-08 |
+| tck6 |  | 6.211e-08 | 6.215e-08 | 6.209e-08 | 6.214e-08 | 6.211e-08 | 6.214e-08 | 6.21e-08 |
+| td1 |  | 1.211e-08 | 1.215e-08 | 1.209e-08 | 1.215e-08 | 1.211e-08 | 1.214e-08 | 1.21e-08 |
+| td2 |  | 2.211e-08 | 2.215e-08 | 2.209e-08 | 2.214e-08 | 2.211e-08 | 2.214e-08 | 2.21e-08 |
+| td3 |  | 3.211e-08 | 3.215e-08 | 3.209e-08 | 3.215e-08 | 3.211e-08 | 3.214e-08 | 3.21e-08 |
+| td4 |  | 4.211e-08 | 4.215e-08 | 4.209e-08 | 4.214e-08 | 4.211e-08 | 4.214e-08 | 4.21e-08 |
+| td5 |  | 5.211e-08 | 5.215e-08 | 5.209e-08 | 5.215e-08 | 5.211e-08 | 5.214e-08 | 5.21e-08 |
+| td6 |  | 6.211e-08 | 6.215e-08 | 6.209e-08 | 6.214e-08 | 6.211e-08 | 6.214e-08 | 6.21e-08 |
+| skew1_ps |  | 0.9648 | 1.996 | 1.978 | 2.041 | 2.021 | 0.9054 | 0.9981 |
+| skew2_ps |  | -1.037 | -2.005 | -2.022 | -1.941 | -1.983 | -1.094 | -1.006 |
+| skew3_ps |  | 0.9648 | 1.996 | 1.978 | 2.041 | 2.021 | 0.9054 | 0.9981 |
+| skew4_ps |  | -1.037 | -2.005 | -2.022 | -1.941 | -1.983 | -1.094 | -1.006 |
+| skew5_ps |  | 0.9648 | 1.996 | 1.978 | 2.041 | 2.021 | 0.9054 | 0.9981 |
+| skew6_ps |  | -1.037 | -2.005 | -2.022 | -1.941 | -1.983 | -1.094 | -1.006 |
+| early1 |  | 2.161e-09 | 2.319e-08 | 2.114e-09 | 1.71 | -4.302e-08 | 1.8 | 1.961e-09 |
+| early2 |  | 1.8 | 1.71 | 1.89 | 1.71 | 1.71 | 1.8 | 1.8 |
+| early3 |  | 2.161e-09 | 2.319e-08 | 2.114e-09 | 1.71 | -4.302e-08 | 1.8 | 1.961e-09 |
+| early4 |  | 1.8 | 1.71 | 1.89 | 1.71 | 1.71 | 1.8 | 1.8 |
+| early5 |  | 2.161e-09 | 2.319e-08 | 2.114e-09 | 1.71 | -4.302e-08 | 1.8 | 1.961e-09 |
+| early6 |  | 1.8 | 1.71 | 1.89 | 1.71 | 1.71 | 1.8 | 1.8 |
+| decisions_ok |  | 6 | 6 | 6 | 3 | 6 | 3 | 6 |
+| tcq_rise |  | 3.579e-10 | 4.442e-10 | 2.599e-10 | none | 3.174e-10 | none | 3.267e-10 |
+| tcq_fall |  | 2.537e-10 | 3.746e-10 | 1.753e-10 | none | 2.256e-10 | none | 2.021e-10 |
+| tcq_ps |  | 357.9 | 444.2 | 259.9 | failed | 317.4 | failed | 326.7 |
+| idet |  | -1.122e-05 | -1.117e-05 | -1.126e-05 | -7.52e-06 | -1.184e-05 | -8.363e-06 | -1.134e-05 |
+| power_mw |  | 0.0202 | 0.0191 | 0.02129 | 0.01286 | 0.02025 | 0.01505 | 0.02041 |
+| qck |  | 1.397e-14 | 1.318e-14 | 1.493e-14 | 1.235e-14 | 1.398e-14 | 1.354e-14 | 1.44e-14 |
+| qd |  | 6.182e-15 | 5.918e-15 | 6.533e-15 | 5.453e-15 | 6.206e-15 | 6.017e-15 | 6.347e-15 |
+| qdb |  | 6.181e-15 | 5.916e-15 | 6.533e-15 | 5.453e-15 | 6.207e-15 | 6.018e-15 | 6.346e-15 |
+| cin_ck_ff |  | 7.758 | 7.707 | 7.902 | 7.223 | 8.177 | 7.521 | 8 |
+| cin_d_ff |  | 3.434 | 3.461 | 3.457 | 3.189 | 3.629 | 3.343 | 3.526 |
+| cin_db_ff |  | 3.434 | 3.46 | 3.457 | 3.189 | 3.63 | 3.343 | 3.525 |
+| trise_ck |  | 7e-11 | 9.086e-11 | 6.066e-11 | 8.999e-11 | 7.309e-11 | 8.155e-11 | 6.484e-11 |
+| trise_d |  | 4.316e-11 | 5.143e-11 | 4.005e-11 | 5.933e-11 | 4.329e-11 | 5.032e-11 | 4.073e-11 |
+| trise_ck_ps |  | 70 | 90.86 | 60.66 | 89.99 | 73.09 | 81.55 | 64.84 |
+| trise_d_ps |  | 43.16 | 51.43 | 40.05 | 59.33 | 43.29 | 50.31 | 40.73 |
+
+### bias
+
+Bench bias_tb, schematic. Each column is the run build/crossings/bias_tb.CORNER, made by `signoff sim CONFIG bias_tb --corner CORNER` with signoff/gayqo.toml at tt, ss and ff and benches/crossings.toml at the crossings.
+
+| Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|---|
+| run | | ok | ok | ok | ok | ok | ok | ok |
+| CPU (s) | | 4 | 4 | 5 | 4 | 4 | 4 | 3 |
+| ten1 |  | 1.012e-08 | 1.016e-08 | 1.01e-08 | 1.016e-08 | 1.012e-08 | 1.015e-08 | 1.011e-08 |
+| toff1 |  | 1e-06 | 1e-06 | 1e-06 | 1e-06 | 1e-06 | 1e-06 | 1e-06 |
+| ten2 |  | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 |
+| toff2 |  | 1.6e-06 | 1.6e-06 | 1.6e-06 | 1.6e-06 | 1.6e-06 | 1.6e-06 | 1.6e-06 |
+| ten3 |  | 1.603e-06 | 1.603e-06 | 1.603e-06 | 1.603e-06 | 1.603e-06 | 1.603e-06 | 1.603e-06 |
+| vfin1 |  | 0.867 | 0.8785 | 0.857 | 0.8652 | 0.8702 | 0.9425 | 0.8116 |
+| vfin2 |  | 0.867 | 0.8785 | 0.857 | 0.8652 | 0.8702 | 0.9425 | 0.8116 |
+| vfin3 |  | 0.867 | 0.8785 | 0.857 | 0.8652 | 0.8702 | 0.9425 | 0.8116 |
+| voff |  | 3.4e-07 | 4.219e-08 | -1.368e-06 | -2.852e-07 | 3.123e-08 | 2.718e-07 | -5.387e-07 |
+| iref |  | 4.966e-05 | 5.053e-05 | 4.964e-05 | 3.912e-05 | 5.968e-05 | 6.988e-05 | 3.798e-05 |
+| ioff |  | -9.332e-11 | -3.54e-10 | -1.567e-10 | -2.296e-10 | -5.233e-10 | -1.591e-10 | -7.736e-11 |
+| isup |  | -0.0001521 | -0.000154 | -0.0001532 | -0.0001198 | -0.0001822 | -0.0002128 | -0.0001173 |
+| iref_ua |  | 49.66 | 50.53 | 49.64 | 39.12 | 59.68 | 69.88 | 37.98 |
+| vnbias_v |  | 0.867 | 0.8785 | 0.857 | 0.8652 | 0.8702 | 0.9425 | 0.8116 |
+| power_mw |  | 0.2738 | 0.2633 | 0.2896 | 0.2049 | 0.3116 | 0.3831 | 0.2111 |
+| tstart_ns |  | 105.7 | 124 | 91.6 | 113.3 | 108.7 | 92.84 | 117.9 |
+| trestart_ns |  | 105.7 | 124 | 91.6 | 113.3 | 108.7 | 92.84 | 117.9 |
+| tglitch_ns |  | 87.67 | 89.53 | 85.24 | 88.8 | 86.7 | 71.85 | 103.9 |
+| voff_mv |  | 0.00034 | 4.219e-05 | -0.001368 | -0.0002852 | 3.123e-05 | 0.0002718 | -0.0005387 |
+| ioff_na |  | 0.09332 | 0.354 | 0.1567 | 0.2296 | 0.5233 | 0.1591 | 0.07736 |
+
+### qvco_core and fine_dac
+
+Bench mode, schematic. Each column is the run build/crossings/mode.CORNER, made by `signoff sim CONFIG mode --corner CORNER` with signoff/gayqo.toml at tt, ss and ff and benches/crossings.toml at the crossings.
+
+| Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|---|
+| run | | ok | ok | ok | ok | ok | ok | ok |
+| CPU (s) | | 572 | 570 | 461 | 481 | 526 | 600 | 608 |
+| start_lead_deg_bank15 |  | 276.1 | 271.4 | 262.3 | 272.8 | 277.2 | 271.2 | 261.3 |
+| lead_deg_bank15 |  | 90 | 90 | 90 | 90 | 90 | 90 | 90 |
+| start_lead_deg_bank0 |  | 269.8 | 274 | 266.8 | 265.2 | 273.5 | 267.4 | 271.8 |
+| lead_deg_bank0 |  | 90 | 90 | 90 | 90 | 90 | 90 | 90 |
+| lead_deg | 80 to 100 deg (mode_start) | 90 | 90 | 90 | 90 | 90 | 90 | 90 |
+| mode_cpu_s |  | 568.6 | 566.9 | 457.8 | 478.2 | 523.6 | 597.2 | 605.2 |
+
+### Divider chain
+
+Bench div, schematic. Each column is the run build/crossings/div.CORNER, made by `signoff sim CONFIG div --corner CORNER` with signoff/gayqo.toml at tt, ss and ff and benches/crossings.toml at the crossings.
+
+| Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|---|
+| run | | ok | ok | ok | ok | ok | ok | ok |
+| CPU (s) | | 309 | 308 | 284 | 274 | 268 | 303 | 316 |
+| fmax_ghz | at least 4.0 GHz (div_fmax) | 4.6 | 4.6 | 4.6 | 2.8 (miss) | 4.6 | 4.6 | 4.6 |
+| div_cpu_s |  | 305.8 | 304.1 | 280.7 | 271.3 | 264.3 | 299.9 | 312.5 |
