@@ -20,6 +20,10 @@ LOGIC_OUTPUTS = ["tracking", *[f"trim{phase}_{bit}" for phase in (3, 2, 1, 0) fo
                  "div_rst_n", "en", *[f"bank{bit}" for bit in (3, 2, 1, 0)], *[f"fine{bit}" for bit in range(7, -1, -1)], "p"]
 
 WORKERS = 3
+# Every whole-deck run of this bench steps at 1/100 of a 3.2 GHz cycle, which halves its cost. The
+# trapezoidal rule then runs the tanks about 1 MHz fast, the same in the lock band as in the step
+# and DJ runs, so the lock code and the model's law stay consistent with the runs they place.
+LOOP_STEP = 2 * STEP
 LOCK_SETTLE_S = 8e-9
 # A read spans a reference period, so that it holds an fb edge to place the next runs from
 LOCK_WINDOW_S = 10.5e-9
@@ -31,8 +35,8 @@ STEP_ERROR_S = 100e-12
 STEP_CYCLES = 10
 DJ_MAX_CYCLES = 30
 DJ_LEAD_CYCLES = 4
-SETTLING_CYCLES = 260
-SETTLING_STEP = 10e-12
+SETTLING_CYCLES = 224
+SETTLING_STEP = 20e-12
 SETTLING_HOLD_S = 100e-9
 INITIAL_ERROR_S = 10e-12
 LOCK_WINDOW = 32
@@ -112,8 +116,8 @@ def lock_band(corner, tuned):
         say(f"lock band at bank {bank}, codes {codes}: {LOCK_SETTLE_S * 1e9:.0f} ns to settle, "
             f"{window * 1e9:.1f} ns read")
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            for run in pool.map(lambda code: tune.run_band(corner, bank, code, settle=LOCK_SETTLE_S,
-                                                           window=window, state=state, name="lock"), codes):
+            for run in pool.map(lambda code: tune.run_band(corner, bank, code, settle=LOCK_SETTLE_S, window=window,
+                                                           state=state, name="lock", step=LOOP_STEP), codes):
                 found[run["fine"]] = run
                 say(f"  fine {run['fine']:3d}: {run['frequency'] / 1e9:.6f} GHz, drift {run['drift'] / 1e6:+.3f} MHz "
                     f"over the read, I leads Q by {run['lead_deg']:.1f} deg, {run['cpu_s']:.0f} s")
@@ -186,7 +190,7 @@ def transistor_deck(corner, title, state_lines, reference_start, stop):
         ".control",
         "set num_threads=1",
         *[line for line in state_lines if line.startswith("alter")],
-        f"tran {STEP:.6e} {stop:.6e} 0 {STEP:.6e} uic",
+        f"tran {LOOP_STEP:.6e} {stop:.6e} 0 {LOOP_STEP:.6e} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata loop.txt " + " ".join(LOOP_SIGNALS),
@@ -368,12 +372,12 @@ def dj_start(params, folder, bank, pattern, local):
 def main():
     corner = Corner()
     started = time.time()
-    say(f"corner {corner.name}, {corner.vdd} V, step {STEP * 1e12:.4f} ps, {WORKERS} ngspice runs at a time")
+    say(f"corner {corner.name}, {corner.vdd} V, step {LOOP_STEP * 1e12:.4f} ps, {WORKERS} ngspice runs at a time")
     cpu = {}
 
     # Bank and code, then the lock band on settled tanks
     try:
-        tuned = tune.tune(corner, F_OUT, workers=WORKERS, refine=False)
+        tuned = tune.tune(corner, F_OUT, workers=WORKERS, refine=False, step=LOOP_STEP)
     except tune.TuneError as error:
         raise SystemExit(f"blocks: {error}") from None
     cpu["tune"] = sum(run["cpu_s"] for run in tuned["runs"])

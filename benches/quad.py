@@ -7,7 +7,7 @@ import numpy as np
 
 import measure
 import rawfile
-from decks import F_OUT, Corner, children_cpu, dac_outputs, initial_state, quadrature, run_deck, say
+from decks import F_OUT, STEP, Corner, children_cpu, dac_outputs, initial_state, quadrature, run_deck, say
 from tune import TuneError, run_band, tune
 
 WORKERS = 1
@@ -22,6 +22,10 @@ COLD_RETRIES = 2
 # The measured run must land this near 3.2 GHz, or tune was misled and the error belongs to another code
 FREQUENCY_TOLERANCE_HZ = 10e6
 WINDOW_S = 2e-9
+# Tune's runs step at 1/100 of a cycle, which halves their cost. The trapezoidal rule then runs the
+# tanks about 1 MHz fast, two or three codes, and the measured run at 1/200 still lands well inside
+# FREQUENCY_TOLERANCE_HZ.
+TUNE_STEP = 2 * STEP
 # The measured run settles longer, because at ss the outputs were still settling 10 ns after the
 # kick (1.87 deg there against 0.03 deg after 12 ns more)
 QUAD_SETTLE_S = 12e-9
@@ -177,8 +181,9 @@ def main():
     def runner(bank, fine, settle, state_run):
         if state_run:
             return run_band(corner, bank, fine, settle=min(settle, WARM_SETTLE_CAP_S), window=WINDOW_S,
-                            state=initial_state(state_run), name="tune")
-        return settled_run(lambda time: run_band(corner, bank, fine, settle=time, window=WINDOW_S, name="tune"),
+                            state=initial_state(state_run), name="tune", step=TUNE_STEP)
+        return settled_run(lambda time: run_band(corner, bank, fine, settle=time, window=WINDOW_S, name="tune",
+                                                 step=TUNE_STEP),
                            min(settle, COLD_SETTLE_CAP_S))
 
     try:

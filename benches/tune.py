@@ -29,7 +29,7 @@ def band_signals():
     return BAND_SIGNALS + [f"v(xpll.{net})" for net in dac_outputs()[1]]
 
 
-def band_deck(corner, bank, fine, p, dump, settle, window, state=()):
+def band_deck(corner, bank, fine, p, dump, settle, window, state=(), step=STEP):
     """The whole analog deck with the codes held, started from a kick on the I tank or from a saved state."""
     stop = settle + window
     signals = band_signals()
@@ -48,7 +48,7 @@ def band_deck(corner, bank, fine, p, dump, settle, window, state=()):
         ".control",
         "set num_threads=1",
         *[line for line in state if line.startswith("alter")],
-        f"tran {STEP:.6e} {stop:.6e} {settle:.6e} {STEP:.6e}" + (" uic" if state else ""),
+        f"tran {step:.6e} {stop:.6e} {settle:.6e} {step:.6e}" + (" uic" if state else ""),
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata band.txt " + " ".join(signals),
@@ -60,12 +60,13 @@ def band_deck(corner, bank, fine, p, dump, settle, window, state=()):
     return body
 
 
-def run_band(corner, bank, fine, p=0, dump=True, settle=COLD_SETTLE_S, window=WINDOW_S, state=(), name="band"):
+def run_band(corner, bank, fine, p=0, dump=True, settle=COLD_SETTLE_S, window=WINDOW_S, state=(), name="band",
+             step=STEP):
     """One whole-deck run; returns its frequency, drift across the window, quadrature, DAC output voltages and folder."""
     folder = corner.folder / f"{name}_b{bank}_f{fine}_p{p}"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "band.sp"
-    deck.write_text(band_deck(corner, bank, fine, p, dump, settle, window, state))
+    deck.write_text(band_deck(corner, bank, fine, p, dump, settle, window, state, step))
     cpu = ngspice(deck, folder / "band.log")
     data = measure.read_wrdata(folder / "band.txt", band_signals())
     t = data["time"]
@@ -155,7 +156,7 @@ def local_code(runs, target):
     return float(np.clip(closest["fine"] + (target - closest["frequency"]) / gain, 0, CODES - 1)), gain
 
 
-def tune(corner, target=F_OUT, runner=None, workers=WORKERS, refine=True):
+def tune(corner, target=F_OUT, runner=None, workers=WORKERS, refine=True, step=STEP):
     """Find the bank and fine code nearest target (Hz) on the whole analog deck with static codes.
 
     Runs, with up to `workers` decks at once:
@@ -187,7 +188,7 @@ def tune(corner, target=F_OUT, runner=None, workers=WORKERS, refine=True):
     if runner is None:
         def runner(bank, fine, settle, state_run):
             state = initial_state(state_run) if state_run else ()
-            return run_band(corner, bank, fine, settle=settle, state=state, name="tune")
+            return run_band(corner, bank, fine, settle=settle, state=state, name="tune", step=step)
     runs = []
 
     def batch(jobs):
