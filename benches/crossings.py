@@ -20,6 +20,8 @@ BLOCKS = [
     ("qvco_core and fine_dac", "mode"),
     ("Divider chain", "div"),
 ]
+# What each bench simulates: the mode bench holds the drawn core's extraction from make layout
+SOURCES = {"mode": "extracted qvco_core (build/extracted/qvco_core_merged.spice from make layout), the other cells schematic"}
 
 # A figure line of ngspice or of a bench script, with the trailing fields of a .meas
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)((?:\s+(?:targ|trig|from|to|at)\s*=\s*\S+)*)\s*$")
@@ -176,7 +178,7 @@ def block_table(block, bench, runs, limits):
     lines = [
         f"### {block}",
         "",
-        f"Bench {bench}, schematic. Each column is the run build/crossings/{bench}.CORNER, made by "
+        f"Bench {bench}, {SOURCES.get(bench, 'schematic')}. Each column is the run build/crossings/{bench}.CORNER, made by "
         f"`signoff sim CONFIG {bench} --corner CORNER` with {SIGNOFF_CONFIG} at tt, ss and ff "
         f"and {CROSSINGS_CONFIG} at the crossings.",
         "",
@@ -211,7 +213,7 @@ You run them with `make crossings`. It runs the five block testbenches and the d
 
 READING = """## Reading the tables
 
-Every figure comes from a simulation of the schematic. A limit is given where a row of the specification holds that figure, and a figure outside it is marked (miss). Where a figure has no limit, compare it with the tt column. A figure that a bench printed more than once shows each value in print order. A failed run keeps its column, with the reason in the run row and whatever figures its log printed before it stopped. "none" means that the run printed no such figure.
+Every figure comes from a simulation of the schematic, except the mode bench's, which holds the extracted qvco_core. A limit is given where a row of the specification holds that figure, and a figure outside it is marked (miss). Where a figure has no limit, compare it with the tt column. A figure that a bench printed more than once shows each value in print order. A failed run keeps its column, with the reason in the run row and whatever figures its log printed before it stopped. "none" means that the run printed no such figure.
 """
 
 

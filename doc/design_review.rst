@@ -31,7 +31,7 @@ The plan was reviewed against the specification before design work, and again by
      - Binary MIM steps grow as f cubed and the MIM corners move the tank by about 5 %, so the first plan broke either the overlap or the ss top band.
      - High
      - Units of 10 um or more, steps of 27 to 48 MHz, coverage of 3.08 to 3.32 GHz on the schematic. The bank uses 10 um units only, in series strings for the lower bits.
-     - The osc bench at tt, ss and ff prints the step table, fmin_ghz, fmax_ghz and overlap_pct (rows osc_fmin, osc_fmax and osc_overlap). The same rows on the extracted core wait for the layout.
+     - The osc bench at tt, ss and ff prints the step table, fmin_ghz, fmax_ghz and overlap_pct (rows osc_fmin, osc_fmax and osc_overlap), on the extracted core since the layout was drawn. Extraction lowered the bands by about 4.5 % and weakened the series strings of bits 0 and 1, so the fixed units, bit 0 and the unit size were changed (design notes, Drawn core).
    * - R5
      - Starting the transistor loop through the register port takes 0.6 us of 3.2 GHz transient and restarts the oscillator in an arbitrary mode.
      - High
@@ -107,3 +107,18 @@ The plan was reviewed against the specification before design work, and again by
      - High
      - bb_filter computes both candidate codes, integrals and gear decisions from the previous state during the full cycle, and the retimed sign only selects one of them at the rising edge.
      - A trial of the stock OpenROAD flow, taken to global routing only, gave at least 0.38 ns of setup slack on the half-cycle paths and 0.01 ns overall at the slow corner. The flow script and its rows (flow_setup, flow_hold) are not built yet, so this is not covered by a run in CI.
+   * - L1
+     - A drawn core whose I and Q tanks differ in wiring gives each tank its own capacitance, so the two resonate apart and the quadrature error grows with the difference.
+     - High
+     - The layout draws one tank and places it twice, the Q tank mirrored about the cell's axis, so every device, bank and bus is the same in both. Only the four crossings to the other tank's lag resistors differ, by 2.5 um of met2.
+     - The core bench (signoff/qvco_core.toml, row core_quad_error, at most 2 degrees) reads the quadrature error of the extracted core at tt, ss and ff, and the quad bench of signoff/gayqo.toml reads it at the converter outputs on the extracted core, with 8 mismatch samples at tt.
+   * - L2
+     - A crossing of the tank nodes to the other tank's coupling gates drawn the wrong way round gives the other quadrature sequence, or a tank that drives its own coupling pair, and the oscillator then runs in the wrong mode or not at all.
+     - High
+     - The crossings are four straight met2 lines, each from a tank node to the far end of one lag resistor, with the I nodes crossed onto the Q coupling gates as in the schematic.
+     - LVS of signoff/qvco_core.toml matches every net. The planted fault tests/faults/layout_crossed_coupling.patch swaps the two I crossings and LVS refuses it. The mode bench starts the extracted tanks in the other mode at banks 0 and 15.
+   * - L3
+     - A bank switch drawn narrower than its schematic, or a string node loaded by its wiring, lowers the tank's Q and bends the binary steps, which can open a gap between bands.
+     - High
+     - The switches are drawn finger for finger at the schematic's widths (4 to 24 fingers of 2 um), and bit 0 is a string of three units and bit 1 of two longer units, so the drawn steps stay binary under the strings' node capacitance.
+     - LVS compares every switch width within 1 %. The osc bench on the extracted core at tt, ss and ff prints the step table, the fine range per band, overlap_pct, fmin_ghz and fmax_ghz (rows osc_overlap, osc_fmin, osc_fmax).

@@ -140,6 +140,9 @@ def test_doc_lists_every_corner_and_marks_failures(tmp_path):
     assert "failed: no run (its log is missing)" in run_row
     for block, _ in crossings.BLOCKS:
         assert f"### {block}" in text
+    mode_table = text.split("### qvco_core and fine_dac")[1].split("###")[0]
+    assert "Bench mode, extracted qvco_core" in mode_table
+    assert "Bench div, schematic." in text.split("### Divider chain")[1]
 
 
 def test_rewrite_keeps_the_findings(tmp_path):

@@ -74,7 +74,7 @@ The osc bench picks the band at 1/100 of a cycle, so its bank and code at 3.2 GH
 
 The whole clean-clone .ci/run took 96.8 minutes of wall time on 8 cores, against a budget of 75. The loop bench is over its budget of 60 minutes of CPU a corner: its step and DJ runs hold the whole transistor deck (about 130 s of CPU a reference cycle), and its settling run now takes about 2200 s, up from about 750 s, since the DAC's switch drivers switch on every reference cycle.
 
-The whole specification table and every open item are in signoff/pending, which `make test` prints at its end. Among them: the flow of the logic and its rows, the noise budget and jitter_rms, the datasheet, the layout and its row, the crossings, and the later steps (quadrature trim and a 3.0 GHz mode). The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate nothing.
+The whole specification table and every open item are in signoff/pending, which `make test` prints at its end. Among them: the flow of the logic and its rows, the noise budget and jitter_rms, the datasheet, the layout and its row, the divider chain at the slow-cold crossing corner, and the later steps (quadrature trim and a 3.0 GHz mode). The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate nothing.
 
 ## Getting started
 
@@ -98,6 +98,9 @@ bash .ci/run            # installs what the tests use, then make test
 | make carry CORNER=ss | fine code steps across the DAC's major carries at bank 3 from a settled tank, with the frequency dip and phase hit of each |
 | make model CORNER=tt | block runs at the corner, the fit, and the SystemVerilog model around the real logic |
 | make model-params | copies the fitted parameters of the latest model runs into tests/cases/ |
+| make layout | draws qvco_core with both banks (build/layout/qvco_core.gds), extracts it with `signoff extract` and merges each transistor's fingers into one device for the benches |
+| make layout-plot | the layout as doc/layout_qvco_core.png |
+| make crossings | the five block testbenches, the div bench and the mode bench at tt, ss, ff and the four crossing corners, written into the Crossing corners document |
 | make unit | measurement tests (pytest) |
 | make logic | the filter testbench and the self-checking logic bench in Icarus |
 | make synth | the logic through Yosys |
@@ -108,13 +111,14 @@ The benches quad, duty and div have no target of their own: run them with `signo
 
 ## How the benches work
 
-benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.py NAME` runs main() of benches/NAME.py. Every deck that feeds a fit, a preset or the loop uses a maximum step of 1.5625 ps (1/200 of a 3.2 GHz cycle), and every ngspice run uses one thread.
+benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.py NAME` runs main() of benches/NAME.py. Every deck that feeds a fit or a preset uses a maximum step of 1.5625 ps (1/200 of a 3.2 GHz cycle), except that the loop bench runs all its whole-deck runs (tune, lock band, step and DJ runs) at 1/100 of a cycle, so that the lock band and the runs that it places share one trapezoidal shift, and quad's search for the code runs at 1/100 before its measured run at 1/200. Every ngspice run uses one thread.
 
 - osc runs the oscillator deck (both tanks, coils, DAC, bias, both CML dividers and the four converters with sampler loads) for every band at fine codes 0 and 255 at 1/100 of a cycle, and states the trap shift of that step (about 1 MHz). It reads the DNL at the major carries on settled tanks at 1/200 of a cycle.
 - mode settles the tanks at fine code 0, mirrors the Q tank's state so that Q leads I, runs 40 ns, and prints the worse lead of banks 15 and 0.
 - quad finds the bank and code nearest 3.2 GHz with benches/tune.py (a few short runs, the bank from 1/f² being linear in the bank code), settles the whole analog deck there and reads the four converter outputs.
 - duty reads the smallest tank swing at its corner, then drives each converter alone through the tank's source impedance at that swing and searches its 4-bit trim.
 - carry settles the whole deck at bank 3, code 121, then steps the code from 127 to 128, 128 to 127 and 121 to 129 through the code-line buffers and prints each step's cycle-by-cycle frequency, largest deviation and phase hit. No row reads it.
+- core runs the drawn qvco_core alone between its two coils, its tails from the real DAC and bias, for the row core_quad_error of signoff/qvco_core.toml (`signoff sim signoff/qvco_core.toml core --corner tt`). It starts from fixed codes per corner, and where the tanks land more than 10 MHz from 3.2 GHz it corrects at most twice: first the bank, from 1/f² being linear in the bank, with the code that puts 3.2 GHz nearest the middle of the range, then the code alone. It reads the quadrature error between the differential tank voltages as quad reads it between the converter outputs, on the ports only, so the same bench runs on the extracted core.
 - div drives the whole divider chain through a source impedance at a fixed list of frequencies and reports the highest that still divides by exactly 32.
 - model fits the band table and fine law (banks 0, 8 and 15), the cold-start time, the divider delay and the detector offset at its corner, and runs model/ around the real logic: lock from enable with the band search, the run-off case and the jitter transfer of the tracking gear.
 - logic runs tests/gayqo_logic_tb.sv around the model with the committed fitted parameters of each corner.
@@ -125,6 +129,7 @@ benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.p
 | Folder | Contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block, and pll_analog.sp that wires them |
+| layout/ | the klayout.db script that draws qvco_core, the finger merge of its extraction and the layout plot |
 | rtl/ | the logic in SystemVerilog, one module a file |
 | model/ | the real-number SystemVerilog model of the analog part and its testbenches |
 | benches/ | the bench modules, their measurements, the d_cosim wrapper and the block testbenches |

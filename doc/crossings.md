@@ -18,9 +18,9 @@ You run them with `make crossings`. It runs the five block testbenches and the d
 
 ## Findings
 
-Every figure here comes from the runs in the tables below (schematic) unless it names another run. These runs predate the drawn core. The schematic core then had 10 um square fixed units, 10.5 um bank units, a four-unit bit 0 string and wire-load estimates in place of the extraction, so the mode figures below belong to that core and have not been repeated on the drawn one. The other blocks are unchanged since.
+Every figure here comes from the runs in the tables below unless it names another run. The mode bench ran on the extracted qvco_core (the layout of layout/qvco_core.py, extracted by `make layout`), and every other bench on the schematic.
 
-The mode bench returned the tanks to I leading Q by 90.0 degrees at every crossing, from starts between 261 and 277 degrees. Its settling runs at fine code 0 put bank 15 at 2.685 to 3.051 GHz and bank 0 at 3.332 to 3.761 GHz at the crossings (log lines of the same runs), so the oscillator still reaches below 3.12 GHz and above 3.28 GHz there.
+The mode bench returned the extracted tanks to I leading Q by 89.49 to 89.74 degrees at every corner, crossings included, from starts between 261 and 278 degrees, so the drawn core keeps its quadrature sequence across the crossings. An earlier set of these runs on the schematic core, before the layout, read 90.0 degrees everywhere.
 
 Of the rows that these runs cover, the divider chain's is the one that a crossing breaks. At ss_cold the div bench divides by 32 only up to 2.8 GHz, against at least 4.0 GHz for div_fmax, so the loop cannot divide its 3.2 GHz output at that corner. The CML latches still divide, but the CMOS copy of their output loses its swing and the first TSPC stage stops. The divider testbench shows the same stage at 40.4 % duty there. The cause is in Design notes, section Divider, and the miss is open.
 
@@ -32,7 +32,7 @@ The other blocks work at every crossing. The TSPC chain divides by 16 at every c
 
 ## Reading the tables
 
-Every figure comes from a simulation of the schematic. A limit is given where a row of the specification holds that figure, and a figure outside it is marked (miss). Where a figure has no limit, compare it with the tt column. A figure that a bench printed more than once shows each value in print order. A failed run keeps its column, with the reason in the run row and whatever figures its log printed before it stopped. "none" means that the run printed no such figure.
+Every figure comes from a simulation of the schematic, except the mode bench's, which holds the extracted qvco_core. A limit is given where a row of the specification holds that figure, and a figure outside it is marked (miss). Where a figure has no limit, compare it with the tt column. A figure that a bench printed more than once shows each value in print order. A failed run keeps its column, with the reason in the run row and whatever figures its log printed before it stopped. "none" means that the run printed no such figure.
 
 ## Blocks
 
@@ -43,7 +43,7 @@ Bench tspc_div2_tb, schematic. Each column is the run build/crossings/tspc_div2_
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 33 | 27 | 35 | 34 | 33 | 37 | 36 |
+| CPU (s) | | 17 | 16 | 20 | 19 | 18 | 19 | 23 |
 | tfirst |  | 1.225e-08 / 1.382e-08 | 1.249e-08 / 1.405e-08 | 1.159e-08 / 1.365e-08 | 1.249e-08 / 1.406e-08 | 1.223e-08 / 1.379e-08 | 1.239e-08 / 1.396e-08 | 1.165e-08 / 1.372e-08 |
 | tlast |  | 4.425e-08 / 5.382e-08 | 4.449e-08 / 5.405e-08 | 4.359e-08 / 5.365e-08 | 4.449e-08 / 5.406e-08 | 4.423e-08 / 5.379e-08 | 4.439e-08 / 5.396e-08 | 4.365e-08 / 5.372e-08 |
 | fout_2g0_mhz |  | 125 | 125 | 125 | 125 | 125 | 125 | 125 |
@@ -71,7 +71,7 @@ Bench cml_div2_tb, schematic. Each column is the run build/crossings/cml_div2_tb
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 5 | 6 | 6 | 6 | 6 | 6 | 5 |
+| CPU (s) | | 4 | 4 | 4 | 4 | 4 | 3 | 3 |
 | tfirst |  | 8.445e-09 | 8.506e-09 | 8.397e-09 | 8.594e-09 | 8.431e-09 | 8.481e-09 | 8.427e-09 |
 | tlast |  | 1.47e-08 | 1.476e-08 | 1.465e-08 | 1.484e-08 | 1.468e-08 | 1.473e-08 | 1.468e-08 |
 | tfall |  | 8.768e-09 | 8.833e-09 | 8.718e-09 | 8.847e-09 | 8.753e-09 | 8.808e-09 | 8.747e-09 |
@@ -88,7 +88,7 @@ Bench cml2cmos_tb, schematic. Each column is the run build/crossings/cml2cmos_tb
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
+| CPU (s) | | 2 | 3 | 3 | 3 | 3 | 3 | 3 |
 | tin |  | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 |
 | r1 |  | 4.233e-09 | 4.271e-09 | 4.194e-09 | 4.28e-09 | 4.226e-09 | 4.256e-09 | 4.211e-09 |
 | r2 |  | 4.546e-09 | 4.584e-09 | 4.506e-09 | 4.593e-09 | 4.539e-09 | 4.568e-09 | 4.523e-09 |
@@ -121,7 +121,7 @@ Bench bbpd_tb, schematic. Each column is the run build/crossings/bbpd_tb.CORNER,
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | failed: the measure tcq_rise, tcq_fall found nothing, and other figures rest on it | ok | failed: the measure tcq_rise, tcq_fall found nothing, and other figures rest on it | ok |
-| CPU (s) | | 48 | 50 | 48 | 49 | 50 | 52 | 51 |
+| CPU (s) | | 32 | 30 | 29 | 25 | 25 | 27 | 31 |
 | tck1 |  | 1.211e-08 | 1.215e-08 | 1.209e-08 | 1.214e-08 | 1.211e-08 | 1.214e-08 | 1.21e-08 |
 | tck2 |  | 2.211e-08 | 2.215e-08 | 2.209e-08 | 2.214e-08 | 2.211e-08 | 2.214e-08 | 2.21e-08 |
 | tck3 |  | 3.211e-08 | 3.215e-08 | 3.209e-08 | 3.214e-08 | 3.211e-08 | 3.214e-08 | 3.21e-08 |
@@ -170,7 +170,7 @@ Bench bias_tb, schematic. Each column is the run build/crossings/bias_tb.CORNER,
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 4 | 4 | 5 | 4 | 4 | 4 | 3 |
+| CPU (s) | | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
 | ten1 |  | 1.012e-08 | 1.016e-08 | 1.01e-08 | 1.016e-08 | 1.012e-08 | 1.015e-08 | 1.011e-08 |
 | toff1 |  | 1e-06 | 1e-06 | 1e-06 | 1e-06 | 1e-06 | 1e-06 | 1e-06 |
 | ten2 |  | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 |
@@ -194,18 +194,18 @@ Bench bias_tb, schematic. Each column is the run build/crossings/bias_tb.CORNER,
 
 ### qvco_core and fine_dac
 
-Bench mode, schematic. Each column is the run build/crossings/mode.CORNER, made by `signoff sim CONFIG mode --corner CORNER` with signoff/gayqo.toml at tt, ss and ff and benches/crossings.toml at the crossings.
+Bench mode, extracted qvco_core (build/extracted/qvco_core_merged.spice from make layout), the other cells schematic. Each column is the run build/crossings/mode.CORNER, made by `signoff sim CONFIG mode --corner CORNER` with signoff/gayqo.toml at tt, ss and ff and benches/crossings.toml at the crossings.
 
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 572 | 570 | 461 | 481 | 526 | 600 | 608 |
-| start_lead_deg_bank15 |  | 276.1 | 271.4 | 262.3 | 272.8 | 277.2 | 271.2 | 261.3 |
-| lead_deg_bank15 |  | 90 | 90 | 90 | 90 | 90 | 90 | 90 |
-| start_lead_deg_bank0 |  | 269.8 | 274 | 266.8 | 265.2 | 273.5 | 267.4 | 271.8 |
-| lead_deg_bank0 |  | 90 | 90 | 90 | 90 | 90 | 90 | 90 |
-| lead_deg | 80 to 100 deg (mode_start) | 90 | 90 | 90 | 90 | 90 | 90 | 90 |
-| mode_cpu_s |  | 568.6 | 566.9 | 457.8 | 478.2 | 523.6 | 597.2 | 605.2 |
+| CPU (s) | | 268 | 293 | 350 | 326 | 339 | 225 | 236 |
+| start_lead_deg_bank15 |  | 275.6 | 278.2 | 275 | 268 | 270.4 | 261.2 | 264.2 |
+| lead_deg_bank15 |  | 89.7 | 89.74 | 89.66 | 89.7 | 89.7 | 89.68 | 89.73 |
+| start_lead_deg_bank0 |  | 262.5 | 270.8 | 272.6 | 265.2 | 269 | 263.1 | 261.7 |
+| lead_deg_bank0 |  | 89.54 | 89.56 | 89.49 | 89.53 | 89.54 | 89.53 | 89.55 |
+| lead_deg | 80 to 100 deg (mode_start) | 89.54 | 89.56 | 89.49 | 89.53 | 89.54 | 89.53 | 89.55 |
+| mode_cpu_s |  | 264.9 | 289.1 | 346.5 | 322.4 | 335.4 | 222.1 | 232.2 |
 
 ### Divider chain
 
@@ -214,6 +214,6 @@ Bench div, schematic. Each column is the run build/crossings/div.CORNER, made by
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 309 | 308 | 284 | 274 | 268 | 303 | 316 |
+| CPU (s) | | 200 | 199 | 216 | 151 | 138 | 149 | 198 |
 | fmax_ghz | at least 4.0 GHz (div_fmax) | 4.6 | 4.6 | 4.6 | 2.8 (miss) | 4.6 | 4.6 | 4.6 |
-| div_cpu_s |  | 305.8 | 304.1 | 280.7 | 271.3 | 264.3 | 299.9 | 312.5 |
+| div_cpu_s |  | 196.2 | 195.6 | 212.2 | 147.5 | 134.9 | 146.4 | 193.8 |

@@ -50,6 +50,28 @@ Each entry gives the largest cycle deviation from the settled frequency, the tim
 
 **Scratch decks disagreed with signoff.** Decks run outside signoff lacked `set ngbehavior=hsa` and gave about 9 % more DAC current. Every figure in the documents comes from signoff sim or signoff run.
 
+## Drawn core
+
+The first five entries below come from development runs of `signoff run signoff/qvco_core.toml --only drc,lvs,pex` on the layout that layout/qvco_core.py draws. The later ones come from the benches on the extracted core, each named with its run.
+
+**The guard ring's corners failed licon.1 and licon.3 in both decks.** The ring's four sides were drawn as full-length tap strips, so the contact rows of two sides overlapped at each corner and merged into shapes that were not 0.17 um squares. The side strips now stop at the inner edge of the top and bottom strips.
+
+**Gate straps failed li.5 at their last contact.** The li strap over a gate bar ended flush with its outermost contact, which left that contact without 0.08 um of li in either direction. Every strap now runs 0.08 um past its end contacts.
+
+**The inverter drains failed met1.4 and m1.5.** The drain's met1 ended 0.02 um past the pfet's drain contact. It now ends 0.12 um past it.
+
+**The bank ground reached vss only through the substrate.** The bleeders, the bit inverters and their p-taps sat on a ground line inside each bank with no metal path to the labelled vss of the core's guard ring, and the LVS check refuses a device that reaches its net only through the substrate, although netgen matched. A met2 line now runs from each bank's ground line down the middle of the switch column to the guard ring, and a short met3 piece joins the two banks' ground lines, because the two tanks were also joined only through the substrate.
+
+**Narrow top-plate bridges failed met4.5a in Magic.** To cut the overlap of the tank node metal with the bottom plates, the met4 bridges from the top plates to the node bus were narrowed from 8 to 2 um. Magic then flagged each 2 um bridge between two wide met4 shapes (the top plate and the bus), and the KLayout deck did not. Bridges of 4 um pass both decks, and the extracted capacitance of ip fell from 158 to 150 fF (signoff extract, extracted layout).
+
+**Extraction lowered every band by about 4.5 %.** The schematic carried 15 fF a tank node for the core's wiring and 25 fF a node for the bank's, and the extracted core carries more: about 43 fF between the two nodes of each tank (mostly fringe between the fixed units' plates), 25 to 32 fF from each node to ground and about 12 fF across every MIM unit beside its own capacitance. The core bench at ff (development run of signoff/qvco_core.toml, extracted layout) ran bank 13, code 134 at 3.058 GHz against 3.2005 GHz on the schematic, and the osc bench at ss (development run build/signoff/osc.ss, extracted layout) found no band at 3.2 GHz: bank 0 ran 3.131 to 3.193 GHz. The fixed units went from 10 x 10 to 10 x 8.7 um, which takes about 80 fF of differential capacitance off each tank.
+
+**The four-unit bit 0 string fell to 0.62 of its weight.** In the same ss run the step of bit 0 was 22 to 27 MHz against about 52 MHz on the schematic, and the step from bank 3 to 4 left a gap (overlap -0.2 %). Each inner node of a drawn string carries 7 to 15 fF to ground from its bottom plate and its tap to the bleeder, and in a four-unit string these nodes hold a large share of the off state's capacitance while they shunt the on state's. Bit 0 is now three units in series, with two bleeders a side.
+
+**With 10.5 um units the ss steps reached 54 MHz against 61 to 63 MHz of fine range.** After the two changes above the ss osc run (development run build/signoff/osc.ss, extracted layout) read fmax 3.369 GHz and fmin 2.694 GHz, but an overlap of 17.3 % at bank 0 to 1 and 18.3 % at bank 3 to 4 (the row needs 25 %). The fine range after extraction is 61 to 65 MHz at ss against 62 to 76 MHz on the schematic, and 88 to 111 MHz at ff against 122 to 137 MHz. The units are now 10 um squares, which shrinks every step by about 9 %, and bit 1's two units are 10 x 10.5 um, because its inner node takes about 5 % of its weight. With square 10 um units throughout, ss read an overlap of 25.2 % at bank 3 to 4 (build/signoff/osc2.ss), which left no margin. Bit 1 then went to 10 x 10.5 um, which brought the overlap at ss to 30.3 % at bank 0 to 1 and 36.2 % at bank 3 to 4 (development run build/signoff/osc3.ss, extracted layout, fmin 2.737 GHz, fmax 3.371 GHz), and 59.8 % at tt and 80.1 % at ff (build/signoff/osc3.tt and osc3.ff, fmin 2.898 and 3.080 GHz, fmax 3.581 and 3.784 GHz).
+
+**Extraction shrinks the fine range more than the frequency alone explains.** At ff, bank 0, the deck of the osc bench with the schematic core (10 x 8.7 um fixed units, no wire estimates) ran from 4.061 to 4.204 GHz over the fine range (143 MHz), and with the extracted core from 3.692 to 3.781 GHz (89 MHz). The extracted netlist with its capacitors removed gave 144 MHz, so the devices are not the cause. Removing only the capacitors on the tail and gate nets (ti, tq, csi, csq and the four lag nodes) gave 3.732 to 3.832 GHz (101 MHz). These were scratch runs of the osc bench's bank deck at ff, 25 ns each. The remaining loss is not explained and stays open, and the fine range is what limits the overlap at ss.
+
 ## Loop bench
 
 **The whole transistor loop is too slow to settle in 30 minutes.** One reference cycle of the whole transistor deck at the 1.5625 ps step costs about 90 s of CPU at tt (3,079 equations, load time dominating), so a 130-cycle settling run would take over 3 hours. The loop bench uses the two-run form: a settling run with the oscillator and dividers as a fitted phase model around the transistor DAC, detector, buffers and bias, and ten reference cycles of the whole transistor deck started in lock.
@@ -70,6 +92,8 @@ Each entry gives the largest cycle deviation from the settled frequency, the tim
 
 **The whole transistor deck costs about 130 s of CPU a reference cycle on the constant-sum DAC.** The step and DJ runs at tt took 1298 s for 10 cycles and 1797 s for 14 on a machine loaded to about 10. The bench saves only the vectors it reads, but the cost a cycle was not cut, so the loop bench stays over its CPU budget.
 
+**The loop bench took 121 to 125 minutes of CPU a corner.** In the clean-clone sign-off run of the previous design the loop bench took 7254 to 7480 s at tt, ss and ff, and the whole .ci/run 96.8 minutes, because every whole-deck run stepped at 1/200 of a cycle and the settling run (about 2200 s) ran 260 cycles at 10 ps. Every point of those runs sat at the maximum step, and a 130 ns probe of the settling deck spent 70 % of its time loading the device equations. The whole-deck runs of the loop bench (tune, lock band, step and DJ runs) now step at 1/100 of a cycle. The trapezoidal rule then runs the tanks about 1 MHz fast, but the lock band and the runs that it places share the step, so the lock code stays consistent. The settling run steps at 20 ps and stops after 224 cycles, because in that sign-off run it first met the lock test at cycle 138, 196 and 144 (tt, ss and ff) with tracking from cycle 99 to 101. A 20 ps rerun of the tt settling deck followed the 10 ps run within 0.6 ps a cycle over its first 20 cycles, and within 0.4 ps at 30 ps, before the bang-bang decisions parted the two runs. The loop bench at tt (development run build/signoff/loop.tt, schematic with its wire-load estimates) then read locked 1, count_ok 1, sign_ok 1, power_mw 27.995, dj_pp_ps 1.240 and agreement_pct 4.81 in 3902 s of CPU (tune 466, lock band 679, step 679, DJ 1079, settling 995 s), against 1.198 ps and 5.01 % in the sign-off run.
+
 ## Divider
 
 **Starved CML tails.** With the clock gates biased at 1.0 V the tail node sat at 0.11 to 0.16 V and the tail gave 307 of its 400 uA. The clock common mode was raised to 1.18 V.
@@ -80,6 +104,12 @@ Each entry gives the largest cycle deviation from the settled frequency, the tim
 
 **Large q to qb skew in the TSPC stage.** An always-on pass gate on the q side gave 20 to 30 ps of skew at tt. The stage now drives q through three inverters and qb through two. Up to 7.4 ps remains at ss and ff and 9.8 ps at the slow-cold crossing.
 
+**The divider chain stops above 2.8 GHz at ss_cold.** The div bench read fmax_ghz 2.80 at ss_cold, against at least 4.0 GHz for div_fmax, and 4.60 at the other three crossings (make crossings, schematic). From 3.0 GHz up fb never toggled, so the loop cannot divide its 3.2 GHz output at that corner. The CML latches still divide there. In a hand run of that bench's ss_cold chain deck at 3.2 GHz with more nodes written (build/crossings/hand), the latch outputs swing 0.48 V each way with every edge present, but the CMOS copy (div2) swings only 0.20 to 0.93 V and the first TSPC stage never toggles. At 2.8 GHz div2 swings 0.06 to 1.04 V and the chain divides by 32. The converter's first inverter biases itself at its own threshold, 0.77 V at ss_cold against 0.85 V at tt and ss, which leaves both of its devices little overdrive with slow transistors at -40 C and 1.71 V. In hand runs of the ss_cold cml_div2_tb deck with its waveforms written, that inverter's output swings 0.39 to 1.25 V (0.17 to 1.65 V at tt), the output inverter rises 72 ps later than it falls, and out reaches only 1.28 V, which gives the 40.4 % duty that make crossings read against 51.7 % at tt. In the chain the bias block's 39 uA at ss_cold (see Bias) also shrinks the latch swing that feeds the converter. The converter needs more gain at ss_cold, and the miss is open.
+
+## Detector
+
+**The detector testbench failed at ss_cold and ss_passive_low.** The testbench picks its fb delay (align) by the supply, so with the deck's own value fb landed 12 to 38 ps off the reference at every crossing (runs in build/scratch) and early never toggled. Each crossing corner of the crossing configuration now sets align from the skew that such a run measured. With fb centred, the ss_cold and ss_passive_low runs of make crossings still read decisions_ok 3 of 6, with every decision early, and the clock-to-early measures found nothing. The testbench measures the skew where d crosses mid-rail, but the detector compares d with db, and the fixed 14.5 ps delay of db was set at tt. In hand runs of the same decks (build/crossings/hand) the d/db crossing sat 9.1 ps (ss_cold) and 2.7 ps (ss_passive_low) ahead of d's mid-rail crossing, against 0.01 ps at tt, so every decision of both runs was right when measured from the d/db crossing. With fb moved later in 4 ps steps, the ss_cold detector turned between +0.9 and +4.9 ps from the d/db crossing and clocked early in 453 ps (444 ps at ss). The loop takes such an offset as a static phase. The testbench still needs its skew measured at the d/db crossing, or db timed at each corner, and that is open.
+
 ## Bias
 
 **Bias resistor too long.** A square-law estimate gave l = 16 um (about 4 kohm) and 21 uA, because the drop across the resistor is only about 0.12 V. An operating-point sweep set l = 9.25 um.
@@ -87,6 +117,8 @@ Each entry gives the largest cycle deviation from the settled frequency, the tim
 **pfet mirror short of headroom.** At W = 10 um the pfets needed 1.38 V of Vsg at 50 uA, which pushed the wide nfet into triode at 1.71 V. They are now W = 40 um.
 
 **Junction areas left at zero.** The kit's transistor subcircuit defaults to zero junction areas, so nf alone does not give them. The bias and TSPC devices carry explicit values.
+
+**Bias current at the crossing corners.** The beta multiplier's current goes as 1/(µCox R²). At the sign-off corners mobility and resistance move the same way and cancel, so iref stays within 49.6 to 50.5 uA, but at the crossings they add. bias_tb read 39.1 uA at ss_cold, 59.7 uA at ff_hot_low, 69.9 uA at ss_passive_low and 38.0 uA at ff_passive_high (make crossings, schematic). Every tail mirrors that current, so the tanks, the CML dividers and the converters run at 76 to 141 % of their tt current there. The mode bench still returned to I leading Q at every crossing, and the divider chain fails at ss_cold (see Divider). The osc, quad and duty benches have not run at the crossings, so whether their rows hold there is still open.
 
 ## Logic
 
@@ -130,6 +162,8 @@ Each entry gives the largest cycle deviation from the settled frequency, the tim
 **The ss tank window was too short.** 1.6 ns held only 4 cycles at 2.8 GHz. The window is 2.5 ns.
 
 **tune's settling was too costly for quad.** A full search took 1009 s of CPU at tt on the first design. quad passes tune a runner with settling capped at 6 ns from a cold start and 2 ns from a warm one, and takes 590 to 680 s a run.
+
+**The core bench's first correction parked the fine code at 0.** The core bench starts from fixed codes and corrects them from the measured frequency. In scratch runs of the bench with 90 fF added on each tank node, which lowered the tanks by about 72 MHz as an extraction would, the tt correction from bank 7, code 41 rounded 1.57 banks to 2 and then asked for code 0, because the starting code sat near the bottom of the range. The correction now takes, of the two banks around 3.2 GHz, the one whose code lies nearer the middle of the range, and a second correction may move the code alone. The tt starting codes moved to bank 8, code 159 by the same rule. In the same scratch runs (build/scratch/tt, ss and ff, schematic with the added load, run outside signoff sim with its header, netlist and .spiceinit) one correction then landed within 3 MHz of 3.2 GHz at every corner: bank 6, code 110 at tt, bank 2, code 135 at ss and bank 11, code 118 at ff.
 
 ## Model
 
