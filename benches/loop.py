@@ -21,7 +21,7 @@ LOGIC_OUTPUTS = ["tracking", *[f"trim{phase}_{bit}" for phase in (3, 2, 1, 0) fo
 
 WORKERS = 3
 # Every whole-deck run of this bench steps at 1/100 of a 3.2 GHz cycle, which halves its cost. The
-# trapezoidal rule then runs the tanks about 1 MHz fast, the same in the lock band as in the step
+# trapezoidal rule then runs the tanks about 1 MHz slow, the same in the lock band as in the step
 # and DJ runs, so the lock code and the model's law stay consistent with the runs they place.
 LOOP_STEP = 2 * STEP
 LOCK_SETTLE_S = 8e-9

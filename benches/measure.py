@@ -331,3 +331,20 @@ def lock_failure(details, errors_s, early):
     drift = (errors_s[-1] - errors_s[0]) / (errors_s.size - 1)
     reasons.append(f"from {errors_s[0] * 1e12:.2f} to {errors_s[-1] * 1e12:.2f} ps, {drift * 1e12:+.3f} ps a cycle")
     return "; ".join(reasons)
+
+
+def core_source(folder):
+    """"extracted core" or "schematic": what the run in folder simulated for qvco_core, read from the
+    cells.spice that signoff wrote there, whose heading names each cell and marks an extracted one."""
+    path = Path(folder) / "cells.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+    headings = [line[2:].strip() for line in text.splitlines() if line.startswith("* ")]
+    if "qvco_core, extracted by the project" in headings or any(
+            line.startswith("qvco_core, extracted") for line in headings):
+        return "extracted core"
+    if "qvco_core" in headings:
+        return "schematic"
+    raise ValueError(f"{path}: names no qvco_core")

@@ -10,6 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+import measure  # noqa: E402
+
 
 def load(path):
     if not path.is_file():
@@ -43,9 +45,13 @@ def main(folder, output):
     code_axis.legend(fontsize=7, loc="upper right")
     code_axis.set_ylabel("fine code")
     code_axis.set_xlabel("reference cycle")
-    figure.suptitle(f"Gayqo lock transient at {corner}, schematic: settling run of the two-run form, gear 2 into tracking\n"
-                    "transistor DAC, detector, buffers, bias and logic around a fitted phase model\n"
-                    "of oscillator and dividers (benches/plot_lock.py)", fontsize=7)
+    try:
+        source = measure.core_source(folder)
+    except ValueError as error:
+        raise SystemExit(f"plot_lock: {error}") from None
+    figure.suptitle(f"Gayqo lock transient at {corner}: settling run of the two-run form, gear 2 into tracking\n"
+                    "transistor DAC, detector, buffers, bias and logic around a phase model of oscillator\n"
+                    f"and dividers fitted to the lock band on the {source} (benches/plot_lock.py)", fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
     size = Path(output).stat().st_size

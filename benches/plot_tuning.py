@@ -7,10 +7,11 @@ from pathlib import Path
 
 import matplotlib
 
+import measure
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def load(folder):
@@ -30,6 +31,7 @@ def load(folder):
 
 
 def main(folder, output):
+    load_folder = folder
     run, bands, fine, fine_bank = load(folder)
     print(f"plot_tuning: {len(bands)} bands and {len(fine)} fine codes from {folder}")
 
@@ -46,10 +48,15 @@ def main(folder, output):
     axis.set_xlim(0, 270)
     axis.set_xlabel("fine code")
     axis.set_ylabel("frequency (GHz)")
+    # The run's folder from build/ on, so that a run made in another checkout reads the same
     folder = Path(run["folder"])
-    if folder.is_relative_to(ROOT):
-        folder = folder.relative_to(ROOT)
-    axis.set_title(f"Schematic, osc bench at {run['corner']}: bands 0 to 15 at fine codes 0 and 255\n"
+    if "build" in folder.parts:
+        folder = Path(*folder.parts[folder.parts.index("build"):])
+    try:
+        source = measure.core_source(load_folder)
+    except ValueError as error:
+        raise SystemExit(f"plot_tuning: {error}") from None
+    axis.set_title(f"{source.capitalize()}, osc bench at {run['corner']}: bands 0 to 15 at fine codes 0 and 255\n"
                    f"run in {folder}", fontsize=8)
     axis.legend(fontsize=7, loc="upper left")
     figure.text(0.99, 0.01, "made by benches/plot_tuning.py", fontsize=6, ha="right", color="grey")

@@ -23,7 +23,7 @@ COLD_RETRIES = 2
 FREQUENCY_TOLERANCE_HZ = 10e6
 WINDOW_S = 2e-9
 # Tune's runs step at 1/100 of a cycle, which halves their cost. The trapezoidal rule then runs the
-# tanks about 1 MHz fast, two or three codes, and the measured run at 1/200 still lands well inside
+# tanks about 1 MHz slow, two or three codes, and the measured run at 1/200 still lands well inside
 # FREQUENCY_TOLERANCE_HZ.
 TUNE_STEP = 2 * STEP
 # The measured run settles longer, because at ss the outputs were still settling 10 ns after the

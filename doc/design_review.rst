@@ -25,12 +25,12 @@ The plan was reviewed against the specification before design work, and again by
    * - R3
      - The search residual (up to 35.5 MHz) does not fit a plus or minus 35 MHz fine half-range, so acquisition rails and lock time reaches 21.9 us.
      - High
-     - Fine range of about 60 to 135 MHz by band and corner (at least 1.25 times the larger adjacent step), preset of the fine code from the chosen bank's count, divider restart on a reference edge, Kp_acq = 24, Ki_acq = 1/2.
+     - Fine range of 58 to 110 MHz by band and corner on the extracted core (clean-clone sign-off run; at least 1.25 times the larger adjacent step), preset of the fine code from the chosen bank's count, divider restart on a reference edge, Kp_acq = 24, Ki_acq = 1/2.
      - The logic bench's residual cases of plus and minus one count at each corner and its case with the lock code near code 0. The model bench places 3.2 GHz half a step plus one count from a band centre at every corner. The osc bench prints the fine range per band.
    * - R4
      - Binary MIM steps grow as f cubed and the MIM corners move the tank by about 5 %, so the first plan broke either the overlap or the ss top band.
      - High
-     - Units of 10 um or more, steps of 27 to 48 MHz, coverage of 3.08 to 3.32 GHz on the schematic. The bank uses 10 um units only, in series strings for the lower bits.
+     - Units of 10 um or more, steps of 29 to 52 MHz and coverage of 3.08 to 3.37 GHz on the extracted core (clean-clone sign-off run). The bank uses 10 um units only, in series strings for the lower bits.
      - The osc bench at tt, ss and ff prints the step table, fmin_ghz, fmax_ghz and overlap_pct (rows osc_fmin, osc_fmax and osc_overlap), on the extracted core since the layout was drawn. Extraction lowered the bands by about 4.5 % and weakened the series strings of bits 0 and 1, so the fixed units, bit 0 and the unit size were changed (design notes, Drawn core).
    * - R5
      - Starting the transistor loop through the register port takes 0.6 us of 3.2 GHz transient and restarts the oscillator in an arbitrary mode.
@@ -101,7 +101,7 @@ The plan was reviewed against the specification before design work, and again by
      - At ff the top bank step is about 65 to 70 MHz, while the first cut's fine range there is about 58 MHz, so the overlap is zero or negative.
      - High
      - The fine DAC supplies every tail current of a tank and steers each unit between the core tail and the coupling tail at a constant sum of about 5.5 mA, so m runs from 1.12 to about 3.4. The lag resistors are 0.8 um long, the coupling pairs 30 um wide, and the DAC outputs sit behind cascodes.
-     - The osc bench at tt, ss and ff prints the bank table, the fine range per band (60 to 135 MHz), overlap_pct, fine_gain_ratio and dnl_lsb, and the mode bench starts the tanks in the other mode at code 0 (m = 1.12) at banks 15 and 0.
+     - The osc bench at tt, ss and ff prints the bank table, the fine range per band (58 to 110 MHz on the extracted core in the clean-clone sign-off run), overlap_pct, fine_gain_ratio and dnl_lsb, and the mode bench starts the tanks in the other mode at code 0 (m = 1.12) at banks 15 and 0.
    * - T1
      - The half-cycle path from the falling-edge retime of early through the gear, Kp, the add and the saturation to fine missed setup at the slow corner by 0.04 to 2.77 ns in a trial of the stock OpenROAD flow.
      - High

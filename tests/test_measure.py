@@ -536,3 +536,24 @@ def test_lock_failure_names_a_wide_window_only():
     locked, details = measure.lock_decision(errors, early, 32)
     text = measure.lock_failure(details, errors, early)
     assert not locked and "walking" not in text and "24.00 ps over the window" in text
+
+
+def test_core_source_reads_the_cells_heading(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "cells.spice").write_text("* The cells of bench osc\n* qvco_core, extracted by the project\n"
+                                           "* qvco_core\n.subckt qvco_core ip in\n.ends\n* coil\n")
+    schematic = tmp_path / "schematic"
+    schematic.mkdir()
+    (schematic / "cells.spice").write_text("* The cells of bench osc\n* qvco_core\n.subckt qvco_core ip in\n.ends\n"
+                                           "* coil, extracted by the project\n")
+    assert measure.core_source(extracted) == "extracted core"
+    assert measure.core_source(schematic) == "schematic"
+
+
+def test_core_source_fails_without_the_core(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        measure.core_source(tmp_path)
+    (tmp_path / "cells.spice").write_text("* The cells of bench div\n* cml_div2\n")
+    with pytest.raises(ValueError, match="names no qvco_core"):
+        measure.core_source(tmp_path)

@@ -19,62 +19,70 @@ Gayqo is a 3.2 GHz quadrature clock IP on SKY130 at 1.8 V for the PHY of a wide 
 
 ## Results
 
-Every figure below comes from a simulation of the schematic or from the model; no layout is drawn yet. Unless a line says otherwise, each comes from the clean-clone sign-off run of .ci/run on the design as committed (build/signoff/gayqo, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples.
+The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. Unless a line says otherwise, each figure comes from the clean-clone sign-off run of .ci/run on the design as committed (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| osc_fmin (bank 15, code 0) | at most 3.12 GHz | 2.860 | 2.695 | 3.049 | osc, schematic |
-| osc_fmax (bank 0, code 255) | at least 3.28 GHz | 3.633 | 3.392 | 3.905 | osc, schematic |
-| osc_overlap | at least 25 % | 70.9 | 41.6 | 114.6 | osc, schematic |
-| osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | 0.22 | 0.28 | -0.18 | osc, schematic |
-| mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 90.0 | 90.0 | 90.0 | mode, schematic |
-| quad_error | at most 3 deg | 0.207 | 1.037 | 0.022 | quad, schematic |
-| quad_error_mismatch (worst of 8 samples at tt) | at most 3 deg | 2.65 (8 samples, 0.69 to 2.65) | | | quad, schematic |
-| duty_low (worst of 8 samples) | at least 48 % | 49.67 | 49.53 | 49.75 | duty, schematic |
-| duty_high (worst of 8 samples) | at most 52 % | 50.32 | 50.66 | 50.26 | duty, schematic |
+| osc_fmin (bank 15, code 0) | at most 3.12 GHz | 2.898 | 2.737 | 3.080 | osc, extracted |
+| osc_fmax (bank 0, code 255) | at least 3.28 GHz | 3.581 | 3.372 | 3.784 | osc, extracted |
+| osc_overlap | at least 25 % | 59.8 | 30.5 | 80.1 | osc, extracted |
+| osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | 0.24 | 0.30 | 0.28 | osc, extracted |
+| mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 89.54 | 89.56 | 89.49 | mode, extracted |
+| core_quad_error (drawn core alone between its coils) | at most 2 deg | 0.318 | 0.277 | 0.346 | core, extracted |
+| quad_error | at most 3 deg | 0.311 | 1.154 | 0.367 | quad, extracted |
+| quad_error_mismatch (worst of 8 samples at tt) | at most 3 deg | 2.134 (8 samples, 0.192 to 2.134) | | | quad, extracted |
+| duty_low (worst of 8 samples) | at least 48 % | 49.74 | 49.49 | 49.74 | duty, swing from the extracted core, converter schematic |
+| duty_high (worst of 8 samples) | at most 52 % | 50.26 | 50.44 | 50.26 | duty, swing from the extracted core, converter schematic |
 | div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
-| loop.locked | 1 | 1 | 1 | 1 | loop, settling run |
-| loop.count_ok, sign_ok | 1 | 1, 1 | 1, 1 | 1, 1 | loop, transistor step run |
-| loop.power_mw | at most 45 mW (tt) | 27.997 | 26.494 | 29.860 | loop, transistor step run |
-| loop.dj_pp_ps | at most 4 ps | 1.198 (model 0.635) | 0.897 (model 1.530) | 1.419 (model 1.265) | loop, transistor DJ run |
-| loop.agreement_pct | at most 20 % | 5.01 | 3.65 | 4.41 | loop, step run against the model |
-| lock_time | at most 20 us | 18.10 | 19.31 | 18.61 | model |
-| peaking | at most 2 dB | 0.45 | 0.47 | 0.41 | model |
-| bandwidth | at most 10 MHz | 0.76 | 0.55 | 1.24 | model |
+| loop.locked | 1 | 1 | 1 | 1 | loop, settling run, phase model fitted to the extracted core |
+| loop.count_ok, sign_ok | 1 | 1, 1 | 1, 1 | 1, 1 | loop, transistor step run, extracted |
+| loop.power_mw | at most 45 mW (tt) | 27.872 | 26.516 | 29.795 | loop, transistor step run, extracted |
+| loop.dj_pp_ps | at most 4 ps | 1.219 (model 1.818) | 1.038 (model 0.829) | 1.139 (model 1.171) | loop, transistor DJ run, extracted |
+| loop.agreement_pct | at most 20 % | 1.66 | 2.61 | 2.73 | loop, step run against the model, extracted |
+| lock_time | at most 20 us | 18.12 | 18.89 | 18.67 | model, fitted to the extracted core |
+| peaking | at most 2 dB | 0.38 | 0.32 | 0.27 | model, fitted to the extracted core |
+| bandwidth | at most 10 MHz | 0.66 | 0.49 | 1.02 | model, fitted to the extracted core |
 | model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model |
 | logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 20, 0, 0 | | | logic, RTL in Icarus around the model |
 
-The loop's `locked` comes from the settling run of the two-run form (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band). In the clean-clone run the phase first changes sign at cycle 12, 16 and 10 at tt, ss and ff, the logic shifts from gear 2 into tracking by itself, and the last 32 cycles hold 1.26, 0.98 and 1.49 ps peak to peak. The DJ run's model figure is the model's peak to peak over the same window. At ss the step run's code crosses the DAC's top-bit carry (127 to 128) and still agrees with the model within 3.65 %. The lock code sits at 88.78 (tt, bank 7), 119.95 (ss, bank 3) and 89.64 (ff, bank 12), with a local gain of 0.389, 0.316 and 0.504 MHz a code. The plot shows the tt settling run of the clean-clone run.
+The loop's `locked` comes from the settling run of the two-run form (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band of the extracted core). In the clean-clone run the phase first changes sign at cycle 16, 16 and 11 at tt, ss and ff, the logic shifts from gear 2 into tracking by itself at cycle 100 or 101, and the last 32 cycles hold 1.08, 0.89 and 1.38 ps peak to peak. The DJ run's model figure is the model's peak to peak over the same window. The lock code sits at 187.96 (tt, bank 8), 95.63 (ss, bank 3) and 135.24 (ff, bank 13), with a local gain of 0.339, 0.284 and 0.443 MHz a code. The plot shows the tt settling run of the clean-clone run.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
-| Oscillator at 3.2 GHz (osc bench, schematic, clean-clone run) | tt | ss | ff |
+| Oscillator at 3.2 GHz (osc bench, extracted, clean-clone run) | tt | ss | ff |
 |---|---|---|---|
-| Bank and fine code | 7, 89.3 | 3, 120.5 | 13, 163.9 |
-| m | 1.60 | 1.81 | 2.20 |
-| Fine range, least to most over the bands | 95.2 to 100.3 MHz | 62.1 to 76.0 MHz | 122.2 to 137.0 MHz |
-| Bank steps | 32.9 to 57.9 MHz | 30.6 to 52.7 MHz | 35.4 to 62.8 MHz |
-| Fine-gain ratio | 1.12 | 1.05 | 1.18 |
-| Swing a node | 0.32 to 0.62 V | 0.26 to 0.65 V | 0.35 to 0.63 V |
+| Bank and fine code | 8, 186.5 | 3, 93.2 | 13, 133.8 |
+| m | 2.43 | 1.62 | 1.93 |
+| Fine range, least to most over the bands | 78.2 to 85.2 MHz | 58.4 to 64.7 MHz | 88.5 to 109.7 MHz |
+| Bank steps | 30.4 to 50.0 MHz | 28.8 to 47.2 MHz | 31.1 to 52.3 MHz |
+| Fine-gain ratio | 1.04 | 1.04 | 1.06 |
+| Swing a node | 0.36 to 0.67 V | 0.29 to 0.68 V | 0.39 to 0.68 V |
 
-The osc bench picks the band at 1/100 of a cycle, so its bank and code at 3.2 GHz differ a little from the loop bench's, which reads the lock band at 1/200 of a cycle (ff: bank 13 against 12, both in range).
+Extraction lowered every band by about 4.5 % against the schematic with its wire-load estimates, and it shrank the fine range more than the frequency alone explains (Design notes, section Drawn core), so the fine range at ss now sets the overlap (30.5 % at bank 0 to 1, against the 25 % of the row). Both benches put 3.2 GHz in the same bank, and the loop bench's lock code sits 1.4 to 2.4 codes above the osc bench's, because the loop bench reads its lock band at 1/100 of a cycle, where the trapezoidal rule runs the tanks about 0.8 MHz slower than at the 1/200 of the osc bench's fine law.
 
 ![Tuning curves at tt](doc/tuning_curves_tt.png)
 
-| CPU a corner (clean-clone run, 8 cores) | tt | ss | ff |
-|---|---|---|---|
-| osc | 1406 s | 1411 s | 1440 s |
-| mode | 584 s | 579 s | 599 s |
-| quad, nominal (8 samples at tt: 543 to 629 s each) | 627 s | 615 s | 635 s |
-| duty, one sample (24 samples) | 62 to 90 s | | |
-| div | 257 s | 251 s | 295 s |
-| model | 683 s | 650 s | 975 s |
-| loop | 7254 s (67 min of wall time) | 7480 s (65 min) | 7349 s (67 min) |
-| logic | 9 s, one corner | | |
+### The drawn core
 
-The whole clean-clone .ci/run took 96.8 minutes of wall time on 8 cores, against a budget of 75. The loop bench is over its budget of 60 minutes of CPU a corner: its step and DJ runs hold the whole transistor deck (about 130 s of CPU a reference cycle), and its settling run now takes about 2200 s, up from about 750 s, since the DAC's switch drivers switch on every reference cycle.
+![Layout of qvco_core](doc/layout_qvco_core.png)
 
-The whole specification table and every open item are in signoff/pending, which `make test` prints at its end. Among them: the flow of the logic and its rows, the noise budget and jitter_rms, the datasheet, the layout and its row, the divider chain at the slow-cold crossing corner, and the later steps (quadrature trim and a 3.0 GHz mode). The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate nothing.
+qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`, LVS figure of the clean-clone run), and its extraction adds 1301.3 fF of wiring capacitance in all (pex figure of the same run). The I and Q tanks are one drawn tank placed twice, the Q tank mirrored about the cell's vertical axis; each bank sits beside its tank with each bit's switch at the differential centre of its units, and the coil terminals are pins at the cell's edge. DRC has zero errors in both decks, LVS matches, and the planted layout fault (the two I crossings to the Q coupling gates swapped, tests/faults/layout_crossed_coupling.patch) is refused by LVS. The mode bench on the extracted core also ran at the four crossing corners (make crossings, doc/crossings.md), with I leading Q by 89.49 to 89.74 degrees everywhere.
+
+| CPU a corner (clean-clone run, 8 cores) | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| osc | 853 s | 862 s | 900 s | 20 min |
+| mode | 540 s | 533 s | 480 s | 6 min |
+| quad, nominal (8 samples at tt: 229 to 329 s each) | 312 s | 289 s | 338 s | 5 min, and 15 for the 8 samples |
+| duty, one sample (8 samples a corner) | 37 to 51 s | 40 to 59 s | 62 to 79 s | 3 min a sample |
+| div | 217 s | 223 s | 236 s | 5 min |
+| model | 573 s | 546 s | 796 s | 15 min |
+| loop | 2786 s (30 min of wall time) | 3258 s (36 min) | 2676 s (26 min) | 60 min |
+| core (signoff/qvco_core.toml) | 73 s | 149 s | 146 s | |
+| logic | 7 s, one corner | | | |
+
+The whole clean-clone .ci/run took 52.7 minutes of wall time on 8 cores, against a budget of 75. The loop bench is within its 60 minutes of CPU a corner since its whole-deck runs step at 1/100 of a cycle and its settling run at 20 ps for 224 cycles. The mode bench and the quad bench's mismatch samples are over their budgets, which is open in signoff/pending.
+
+The whole specification table and every open item are in signoff/pending, which `make test` prints at its end. Among them: the flow of the logic and its rows, the noise budget and jitter_rms, the datasheet, the divider chain and the detector testbench at the slow-cold crossing corner, and the later steps (quadrature trim and a 3.0 GHz mode). The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate nothing.
 
 ## Getting started
 

@@ -72,6 +72,8 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **Extraction shrinks the fine range more than the frequency alone explains.** At ff, bank 0, the deck of the osc bench with the schematic core (10 x 8.7 um fixed units, no wire estimates) ran from 4.061 to 4.204 GHz over the fine range (143 MHz), and with the extracted core from 3.692 to 3.781 GHz (89 MHz). The extracted netlist with its capacitors removed gave 144 MHz, so the devices are not the cause. Removing only the capacitors on the tail and gate nets (ti, tq, csi, csq and the four lag nodes) gave 3.732 to 3.832 GHz (101 MHz). These were scratch runs of the osc bench's bank deck at ff, 25 ns each. The remaining loss is not explained and stays open, and the fine range is what limits the overlap at ss.
 
+**The extracted core doubled the cost of every deck that holds it.** Magic's netlist lists each finger as its own transistor, 188 in all, and a 6 ns deck of the osc bench at ff took 46 s of CPU on it against 28.6 s on the schematic (development runs). layout/merge_fingers.py merges the parallel fingers of each transistor (same model, gate, bulk, length and width, the same two nets as drain and source) into one device with nf, the summed width and the summed junction areas, and keeps every extracted capacitor. The merged netlist has 32 devices, ran the same deck in 24 s and put bank 0 at ff within 0.3 MHz of Magic's netlist. The benches of signoff/gayqo.toml and benches/crossings.toml simulate the merged netlist, and the sign-off of signoff/qvco_core.toml (LVS, the core bench and its row) runs on Magic's netlist as extracted.
+
 ## Loop bench
 
 **The whole transistor loop is too slow to settle in 30 minutes.** One reference cycle of the whole transistor deck at the 1.5625 ps step costs about 90 s of CPU at tt (3,079 equations, load time dominating), so a 130-cycle settling run would take over 3 hours. The loop bench uses the two-run form: a settling run with the oscillator and dividers as a fitted phase model around the transistor DAC, detector, buffers and bias, and ten reference cycles of the whole transistor deck started in lock.
@@ -92,7 +94,7 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The whole transistor deck costs about 130 s of CPU a reference cycle on the constant-sum DAC.** The step and DJ runs at tt took 1298 s for 10 cycles and 1797 s for 14 on a machine loaded to about 10. The bench saves only the vectors it reads, but the cost a cycle was not cut, so the loop bench stays over its CPU budget.
 
-**The loop bench took 121 to 125 minutes of CPU a corner.** In the clean-clone sign-off run of the previous design the loop bench took 7254 to 7480 s at tt, ss and ff, and the whole .ci/run 96.8 minutes, because every whole-deck run stepped at 1/200 of a cycle and the settling run (about 2200 s) ran 260 cycles at 10 ps. Every point of those runs sat at the maximum step, and a 130 ns probe of the settling deck spent 70 % of its time loading the device equations. The whole-deck runs of the loop bench (tune, lock band, step and DJ runs) now step at 1/100 of a cycle. The trapezoidal rule then runs the tanks about 1 MHz fast, but the lock band and the runs that it places share the step, so the lock code stays consistent. The settling run steps at 20 ps and stops after 224 cycles, because in that sign-off run it first met the lock test at cycle 138, 196 and 144 (tt, ss and ff) with tracking from cycle 99 to 101. A 20 ps rerun of the tt settling deck followed the 10 ps run within 0.6 ps a cycle over its first 20 cycles, and within 0.4 ps at 30 ps, before the bang-bang decisions parted the two runs. The loop bench at tt (development run build/signoff/loop.tt, schematic with its wire-load estimates) then read locked 1, count_ok 1, sign_ok 1, power_mw 27.995, dj_pp_ps 1.240 and agreement_pct 4.81 in 3902 s of CPU (tune 466, lock band 679, step 679, DJ 1079, settling 995 s), against 1.198 ps and 5.01 % in the sign-off run.
+**The loop bench took 121 to 125 minutes of CPU a corner.** In the clean-clone sign-off run of the previous design the loop bench took 7254 to 7480 s at tt, ss and ff, and the whole .ci/run 96.8 minutes, because every whole-deck run stepped at 1/200 of a cycle and the settling run (about 2200 s) ran 260 cycles at 10 ps. Every point of those runs sat at the maximum step, and a 130 ns probe of the settling deck spent 70 % of its time loading the device equations. The whole-deck runs of the loop bench (tune, lock band, step and DJ runs) now step at 1/100 of a cycle. The trapezoidal rule then runs the tanks about 1 MHz slow, but the lock band and the runs that it places share the step, so the lock code stays consistent. The settling run steps at 20 ps and stops after 224 cycles, because in that sign-off run it first met the lock test at cycle 138, 196 and 144 (tt, ss and ff) with tracking from cycle 99 to 101. A 20 ps rerun of the tt settling deck followed the 10 ps run within 0.6 ps a cycle over its first 20 cycles, and within 0.4 ps at 30 ps, before the bang-bang decisions parted the two runs. The loop bench at tt (development run build/signoff/loop.tt, schematic with its wire-load estimates) then read locked 1, count_ok 1, sign_ok 1, power_mw 27.995, dj_pp_ps 1.240 and agreement_pct 4.81 in 3902 s of CPU (tune 466, lock band 679, step 679, DJ 1079, settling 995 s), against 1.198 ps and 5.01 % in the sign-off run. In the clean-clone sign-off run on the extracted core the loop bench took 2786, 3258 and 2676 s of CPU at tt, ss and ff, within its 60 minutes, and the whole .ci/run 52.7 minutes.
 
 ## Divider
 
