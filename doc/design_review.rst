@@ -25,7 +25,7 @@ The plan was reviewed against the specification before design work, and again by
    * - R3
      - The search residual (up to 35.5 MHz) does not fit a plus or minus 35 MHz fine half-range, so acquisition rails and lock time reaches 21.9 us.
      - High
-     - Fine range of 58 to 110 MHz by band and corner on the extracted core (clean-clone sign-off run; at least 1.25 times the larger adjacent step), preset of the fine code from the chosen bank's count, divider restart on a reference edge, Kp_acq = 24, Ki_acq = 1/2.
+     - Fine range of 58 to 110 MHz by band and corner on the extracted core (clean-clone sign-off run; at least 1.25 times the larger adjacent step), preset of the fine code from the chosen bank's count, divider restart on a reference edge, Kp_acq = 24, Ki_acq = 1 (1/2 until the extracted core's ss gain of 51.8 codes a count made the residual case at ss lock in 8.02 us, over its 8 us).
      - The logic bench's residual cases of plus and minus one count at each corner and its case with the lock code near code 0. The model bench places 3.2 GHz half a step plus one count from a band centre at every corner. The osc bench prints the fine range per band.
    * - R4
      - Binary MIM steps grow as f cubed and the MIM corners move the tank by about 5 %, so the first plan broke either the overlap or the ss top band.
@@ -80,7 +80,7 @@ The plan was reviewed against the specification before design work, and again by
    * - V1
      - Each gear removes integral error with a time constant of Kp/Ki cycles, longer than its 128-cycle dwell, so tracking starts about 0.5 code off against a p cell of 0.18 LSB and the sign stays one way past the blanking.
      - High
-     - Gears of Kp 24, 8, 1 and the p cell with Ki of 1/2, 1/8, 1/32 and 1/1024. A gear shifts on a sign change after three of its time constants, or earlier once two 64-cycle sign windows in a row are balanced. p is driven in gear 2 as well, so tracking starts within 0.1 code.
+     - Gears of Kp 24, 8, 1 and the p cell with Ki of 1, 1/8, 1/32 and 1/1024. A gear shifts on a sign change after three of its time constants, or earlier once two 64-cycle sign windows in a row are balanced. p is driven in gear 2 as well, so tracking starts within 0.1 code.
      - The logic bench locks from residuals of plus and minus one count at the fitted tt, ss and ff models and prints the integral error at the entry to tracking (0.035 to 0.086 code). The model bench prints tracking_entry_error_codes and lock_time_us at every corner.
    * - V2
      - With a compressing law, code 128 leaves 25.5 MHz above it at tt, so a target half a step plus one count above the chosen band rails the preset at code 255 and the relock makes the same choice.

@@ -10,8 +10,8 @@ module bb_filter_tb;
     localparam int  LAST_GEAR  = 3;
     localparam int  WINDOW     = 64;
 
-    // Gears 0 to 3 as {Ki exponent, Kp}: (24, 1/2), (8, 1/8), (1, 1/32), tracking with 1/1024
-    localparam logic [39:0] GEARS = {4'd10, 6'd0, 4'd5, 6'd1, 4'd3, 6'd8, 4'd1, 6'd24};
+    // Gears 0 to 3 as {Ki exponent, Kp}: (24, 1), (8, 1/8), (1, 1/32), tracking with 1/1024
+    localparam logic [39:0] GEARS = {4'd10, 6'd0, 4'd5, 6'd1, 4'd3, 6'd8, 4'd0, 6'd24};
 
     int passed = 0;
     int failed = 0;

@@ -126,7 +126,7 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **Acquisition straight to tracking left the integral up to 0.8 code off.** A cycle model of the filter showed phase excursions over 400 ps in the tracking gear. Two intermediate gears (Kp 6, Ki 1/16 and Kp 2, Ki 1/128) with a dwell of 128 cycles bring the error under 0.12 code.
 
-**The gear plan left 0.26 to 1.8 code at the entry to tracking.** A cycle-by-cycle model over a beta of 0.5 to 1.6 ps, residuals of 20 to 40 codes, 1 ns of phase and four lock fractions showed that raising only the intermediate Ki of the first plan (Kp 6 and 2) left up to 0.26 code, and its Ki of 1/16 and 1/128 took 700 to 900 cycles. The gears are now Kp 24, 8 and 1 with Ki 1/2, 1/8 and 1/32, and p is driven in gear 2 as well as in tracking, which removed a 0.1 code offset at the entry. The worst entry error in that model is 0.088 code.
+**The gear plan left 0.26 to 1.8 code at the entry to tracking.** A cycle-by-cycle model over a beta of 0.5 to 1.6 ps, residuals of 20 to 40 codes, 1 ns of phase and four lock fractions showed that raising only the intermediate Ki of the first plan (Kp 6 and 2) left up to 0.26 code, and its Ki of 1/16 and 1/128 took 700 to 900 cycles. The gears are now Kp 24, 8 and 1 with Ki 1/2, 1/8 and 1/32, and p is driven in gear 2 as well as in tracking, which removed a 0.1 code offset at the entry. The worst entry error in that model is 0.088 code. Ki of gear 0 later went to 1 for the extracted core (below).
 
 **Gear 0 shifted too early at a small beta.** At beta = 0.3 ps with a 1 ns phase error the time-constant count ran out during the slew. The dwell now counts only after two phase crossings and while the sign keeps changing.
 
@@ -184,5 +184,7 @@ The first five entries below come from development runs of `signoff run signoff/
 **The first-cut law lost lock under modulation at ss.** The p cell corrected 0.056 ps a cycle against a slope of 0.059 ps a cycle under the 3.1 ps, 0.3 MHz modulation, and peaking read 36.9 dB. The straighter law of the constant-sum DAC gives 0.34 dB.
 
 **Acquisition hunted with a first-estimate ss law.** About 1 ns of phase left by the divider restart on a 0.078 MHz a code law overshot the Ki = 1/2 integral. The fitted ss law (about 44 codes a count) locks. The gears assume about 25 to 45 codes a count.
+
+**The logic bench missed two cases on the extracted core's model parameters.** The committed parameters of the logic bench still came from the schematic core. With those that the model bench fitted to the extracted core in the clean-clone sign-off run, the residual case of −1 count at ss locked after 8.019 us against its 8 us, and the same case at ff entered tracking 0.101 code from the tracking value against 0.1 (`make logic`). The extracted core's ss fine gain is 0.284 MHz a code, 51.8 codes a count against the 25 to 45 that the gears were designed for, so with Ki of gear 0 at 1/2 the integral took over 100 cycles to cross a count while the phase ran ahead (about 2.4 ns by estimate: 14.8 MHz of offset falling to zero over 104 cycles), and gear 0 alone took 3.8 us at ss against 2.6 us at tt. Ki of gear 0 is now 1, which halves that ramp. In the debug copies of the logic bench, Kp 24 with Ki 1 passed every case and locked the ss case in 6.84 us; Kp 16 with Ki 1 and Kp 32 with Ki 1 each failed a case (the integral 2 codes off ten cycles after the first shift, or an entry error of 0.101 code), and Kp 32 with Ki 1/2 passed but locked the ss case only in 7.87 us. The entry error of every case stays quantised to the 1/32-code steps of gear 2 and reached 0.079 code.
 
 **The ff lock-code sweep read 9993 ps.** In the last clean-clone sign-off run the model bench printed limit_cycle_pp_ps = 9993 at ff (model) and no failed assertion. The testbench stepped the reference to the frequency of the code below the lock code, 0.53 code at ff, while the tracking gear moves the integral by at most 1/1024 code a cycle. The phase ran off by about 0.6 ps a cycle, lock was lost after 132 cycles, and auto relock took bank 13 near code 164. The next three targets were then taken from bank 13, a bank step away, and their windows held relocks. The testbench read locked only at the end of each window, so it counted no failure. The reference is now ramped at 1/4096 code a cycle, lock is checked on every cycle of each fraction case, and a case that loses lock fails an assertion, ends the sweep and leaves limit_cycle_pp_ps unprinted. The model bench at ff (build/signoff/gayqo.model.ff, model) now reads 3.145 ps. The lock cases after the sweep start at another reference phase, so lock_time_us at tt moved from 18.450 to 18.491 µs (build/signoff/gayqo.model.tt, model).

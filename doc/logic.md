@@ -65,7 +65,7 @@ The gears are numbered 0 to 3, and the status register and the filter's gear out
 
 | Gear | Kp (codes) | Ki (codes) | Ki (fraction units) | Ki exponent | p | Time constant Kp/Ki (cycles) | Minimum dwell, 3 Kp/Ki (cycles) | Balanced window when abs(sum) × Kp is at most |
 |---|---|---|---|---|---|---|---|---|
-| 0, acquisition | 24 | 1/2 | 512 | 1 | low | 48 | 144 | 64 |
+| 0, acquisition | 24 | 1 | 1024 | 0 | low | 24 | 72 | 64 |
 | 1 | 8 | 1/8 | 128 | 3 | low | 64 | 192 | 8 |
 | 2 | 1 | 1/32 | 32 | 5 | inverted sign | 32 | 96 | 2 |
 | 3, tracking | 0 | 1/1024 | 1 | 10 | inverted sign | | | |
@@ -79,7 +79,7 @@ A gear hands over to the next when either of the following holds, and then only 
 
 The hand-over condition is registered, so a shift comes at the first sign change at least one cycle after the condition is met. This keeps the dwell compare off the path from the gear through Kp to the code. The integral is not changed at a shift, and the code on the shift edge already uses the new gear's Kp. The gear never goes up except by a new preset or reset.
 
-The gains were chosen with a cycle-by-cycle model of this filter, swept over a phase step β of 0.5, 0.8, 1.1 and 1.6 ps a code, residuals of ±20, ±30 and ±40 codes (one count is 25 to 40 codes), initial phase errors of −1000 to 1000 ps and lock fractions of 0, 0.25, 0.5 and 0.75. The chosen set entered tracking within 594 cycles in every case, with the integral at most 0.088 code from its tracking value and at most 4.8 ps of phase error after the entry. Raising only the intermediate Ki of the first plan (Kp 6 and 2) left up to 0.26 code at the entry, and the first plan's Ki of 1/16 and 1/128 took 700 to 900 cycles. Counting the dwell only while the sign keeps changing was added after the model showed a premature shift at β = 0.3 ps with a 1 ns initial phase error.
+The gains were chosen with a cycle-by-cycle model of this filter, swept over a phase step β of 0.5, 0.8, 1.1 and 1.6 ps a code, residuals of ±20, ±30 and ±40 codes (one count is 25 to 40 codes), initial phase errors of −1000 to 1000 ps and lock fractions of 0, 0.25, 0.5 and 0.75. The chosen set entered tracking within 594 cycles in every case, with the integral at most 0.088 code from its tracking value and at most 4.8 ps of phase error after the entry. Raising only the intermediate Ki of the first plan (Kp 6 and 2) left up to 0.26 code at the entry, and the first plan's Ki of 1/16 and 1/128 took 700 to 900 cycles. Counting the dwell only while the sign keeps changing was added after the model showed a premature shift at β = 0.3 ps with a 1 ns initial phase error. Ki of gear 0 was 1/2 in that model. It went to 1 when the extracted core lowered the ss fine gain to 51.8 codes a count, beyond the swept 40: with 1/2 the residual case of −1 count at ss took 8.02 µs to lock, over its 8 µs (logic bench with the model parameters of the clean-clone sign-off run on the extracted core), and with 1 it took 6.84 µs. The filter testbench and every case of the logic bench pass with it.
 
 The gains are registers, so you can set other gears without a new build.
 
@@ -215,7 +215,7 @@ tests/bb_filter_tb.sv is a self-checking Icarus testbench of bb_filter alone, ru
 | sigma-delta | code sum over 1024 cycles in tracking within one of 1024 times the integral for fractions 0, 0.25, 0.5 and 0.75, and p equal to the inverted sign one cycle later |
 | closed loop | the filter from a preset of 128 around a phase model (β = 1.25 ps a code), lock codes 129.0, 127.0, 128.6, 168.0 and 88.3 |
 
-A closed-loop case passes when the loop is in tracking within 700 cycles, the integral stays within 0.2 code of the lock code from 3000 cycles after the entry, the phase error stays within 20 ps after the entry, and the settled pattern is at most 2.5β peak to peak. All 47 checks pass. The loop entered tracking at cycles 449, 426, 425, 513 and 481, with at most 3.1 ps of phase error after the entry. Copies of the filter with the sign retimed on the rising edge, with the integral updated at the shift, or with a shift allowed without a sign change each failed at least one check.
+A closed-loop case passes when the loop is in tracking within 700 cycles, the integral stays within 0.2 code of the lock code from 3000 cycles after the entry, the phase error stays within 20 ps after the entry, and the settled pattern is at most 2.5β peak to peak. All 47 checks pass (`make logic`, Ki of gear 0 at 1). The loop entered tracking at cycles 372, 376, 378, 378 and 418, with at most 3.75 ps of phase error after the entry, against cycles 425 to 513 and 3.1 ps with Ki of gear 0 at 1/2. Copies of the filter with the sign retimed on the rising edge, with the integral updated at the shift, or with a shift allowed without a sign change each failed at least one check; those copies ran with Ki of gear 0 at 1/2 and were not repeated with 1.
 
 ### Logic bench
 
@@ -236,23 +236,23 @@ The logic bench (bench logic, `python3 benches/blocks.py logic`) runs tests/gayq
 | reset in tracking | tt | reset asserted mid-cycle in tracking: every output known and at its reset value, then relock |
 | early arriving late | tt | the sign delayed by 4.5 ns: lock and 2000 cycles without loss |
 
-Results with the committed model parameters, which the model bench wrote from its fit:
+Results with the committed model parameters, which the model bench wrote from its fit to the extracted core in the clean-clone sign-off run (tests/cases/model_*.params), from `make logic`:
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| lock from enable (µs) | 18.10 | 18.33 | 18.14 |
-| residual of +1 count: tracking, lock (µs), entry error (code) | 5.55, 6.84, 0.086 | 6.08, 7.05, 0.059 | 4.96, 5.93, 0.061 |
-| residual of −1 count: tracking, lock (µs), entry error (code) | 5.40, 6.69, −0.039 | 6.21, 7.50, −0.035 | 5.12, 6.09, 0.061 |
-| one code off: tracking, lock (µs), entry error (code) | 4.98, 6.27, 0.086 | | |
-| codes a count at the lock code | 32.5 (bank 7) | 44.3 (bank 3) | 23.2 (bank 13) |
+| lock from enable (µs) | 17.59 | 17.98 | 17.65 |
+| residual of +1 count: tracking, lock (µs), entry error (code) | 4.76, 5.73, −0.014 | 5.15, 6.44, 0.077 | 4.48, 5.77, 0.069 |
+| residual of −1 count: tracking, lock (µs), entry error (code) | 4.65, 5.94, −0.046 | 5.55, 6.84, 0.077 | 4.37, 5.34, −0.024 |
+| one code off: tracking, lock (µs), entry error (code) | 4.41, 5.70, 0.079 | | |
+| codes a count at the lock code | 36.1 (bank 8) | 51.8 (bank 3) | 28.8 (bank 13) |
 
-Times of the residual cases run from the release of manual mode and include PRESET and RESTART (0.09 µs). Every case passes (cases_run = 20, failures = 0, unknown_outputs = 0). The search presets bank 10 from its own count in the case whose last count is bank 9, the search with the search code at 10 takes bank 12 (preset 71.6) in place of bank 11, and the 3 ns phase jump is detected and relocked after 17.0 µs. The whole bench takes about 12 s of CPU.
+Times of the residual cases run from the release of manual mode and include PRESET and RESTART (0.09 µs). Every case passes (cases_run = 20, failures = 0, unknown_outputs = 0). The search presets bank 10 from its own count in the case whose last count is bank 9, the search with the search code at 10 takes bank 12 (preset 71.6) in place of bank 11, and the 3 ns phase jump is detected and relocked after 16.6 µs. The whole bench takes about 5 s of CPU.
 
-The tt lock time from enable is made up of the start-up wait (1.04 µs), four counts with their settling (10.7 µs), the preset and restart (0.3 µs), and the loop from acquisition to lock (about 6.1 µs here, and 6.3 to 7.5 µs from the residual cases). The lock-time budget gives the loop 5.6 µs, so the loop runs up to about 1.9 µs over its line at ss, while the total stays under the specification's 20 µs.
+The tt lock time from enable is made up of the start-up wait (1.04 µs), four counts with their settling (10.7 µs), the preset and restart (0.3 µs), and the loop from acquisition to lock (about 5.5 µs here, and 5.3 to 6.8 µs from the residual cases). The lock-time budget gives the loop 5.6 µs, so the loop runs up to about 1.2 µs over its line at ss, while the total stays under the specification's 20 µs.
 
-The first estimates of the model parameters, before the fit, compressed the ss fine law to about 0.07 MHz a code at the lock code (173 codes a count, β of about 0.2 ps). From a residual of one count, seven times Kp of gear 0, acquisition then overshot to the end of the code range, the railed integral counted as a loss of lock, and the relock repeated the same search, so the ss cases failed. The gears are designed for 25 to 45 codes a count and a β of 0.5 to 1.6 ps.
+The first estimates of the model parameters, before the fit, compressed the ss fine law to about 0.07 MHz a code at the lock code (173 codes a count, β of about 0.2 ps). From a residual of one count, seven times Kp of gear 0, acquisition then overshot to the end of the code range, the railed integral counted as a loss of lock, and the relock repeated the same search, so the ss cases failed. The gears were designed for 25 to 45 codes a count and a β of 0.5 to 1.6 ps; the extracted core reaches 51.8 codes a count at ss, which the logic bench covers with Ki of gear 0 at 1.
 
-The fault tests/faults/logic_preset_last_count.patch presets the fine code from the last count of the search. With it, the bench reports 7 failures: the case "chosen bank counted before the last" fails three checks (preset not from the chosen bank's count, no lock, preset more than a count from the lock integral), "half a step plus one count above a band" fails on a loss of lock, the ff lock from enable does not lock, and the relock after the phase jump does not lock.
+The fault tests/faults/logic_preset_last_count.patch presets the fine code from the last count of the search. With it, the bench reports 11 failures (a copy of the design with the patch applied, logic bench with the committed model parameters): the tt lock from enable does not lock within 30 µs, the case "chosen bank counted before the last" fails two checks (preset not from the chosen bank's count, preset more than a count from the lock code), "half a step plus one count above a band" fails on a loss of lock, and the phase jump, reset-in-tracking and late-sign cases fail because the loop was not locked before them.
 
 ### Synthesis
 
