@@ -39,8 +39,8 @@ The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and
 | loop.power_mw | at most 45 mW (tt) | 27.872 | 26.516 | 29.795 | loop, transistor step run, extracted |
 | loop.dj_pp_ps | at most 4 ps | 1.219 (model 1.818) | 1.038 (model 0.829) | 1.139 (model 1.171) | loop, transistor DJ run, extracted |
 | loop.agreement_pct | at most 20 % | 1.66 | 2.61 | 2.73 | loop, step run against the model, extracted |
-| lock_time | at most 20 us | 18.12 | 18.89 | 18.67 | model, fitted to the extracted core |
-| peaking | at most 2 dB | 0.38 | 0.32 | 0.27 | model, fitted to the extracted core |
+| lock_time | at most 20 us | 18.08 | 17.96 | 17.56 | model, fitted to the extracted core |
+| peaking | at most 2 dB | 0.26 | 0.33 | 0.27 | model, fitted to the extracted core |
 | bandwidth | at most 10 MHz | 0.66 | 0.49 | 1.02 | model, fitted to the extracted core |
 | model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model |
 | logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 20, 0, 0 | | | logic, RTL in Icarus around the model |
@@ -70,17 +70,17 @@ qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`,
 
 | CPU a corner (clean-clone run, 8 cores) | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| osc | 853 s | 862 s | 900 s | 20 min |
-| mode | 540 s | 533 s | 480 s | 6 min |
-| quad, nominal (8 samples at tt: 229 to 329 s each) | 312 s | 289 s | 338 s | 5 min, and 15 for the 8 samples |
-| duty, one sample (8 samples a corner) | 37 to 51 s | 40 to 59 s | 62 to 79 s | 3 min a sample |
-| div | 217 s | 223 s | 236 s | 5 min |
-| model | 573 s | 546 s | 796 s | 15 min |
-| loop | 2786 s (30 min of wall time) | 3258 s (36 min) | 2676 s (26 min) | 60 min |
-| core (signoff/qvco_core.toml) | 73 s | 149 s | 146 s | |
+| osc | 791 s | 813 s | 792 s | 20 min |
+| mode | 393 s | 391 s | 363 s | 6 min |
+| quad, nominal (8 samples at tt: 306 to 379 s each) | 355 s | 307 s | 310 s | 5 min, and 15 for the 8 samples |
+| duty, one sample (8 samples a corner) | 47 to 69 s | 51 to 73 s | 58 to 73 s | 3 min a sample |
+| div | 184 s | 180 s | 214 s | 5 min |
+| model | 475 s | 434 s | 659 s | 15 min |
+| loop | 2253 s (24 min of wall time) | 2632 s (29 min) | 2130 s (20 min) | 60 min |
+| core (signoff/qvco_core.toml) | 58 s | 117 s | 111 s | |
 | logic | 7 s, one corner | | | |
 
-The whole clean-clone .ci/run took 52.7 minutes of wall time on 8 cores, against a budget of 75. The loop bench is within its 60 minutes of CPU a corner since its whole-deck runs step at 1/100 of a cycle and its settling run at 20 ps for 224 cycles. The mode bench and the quad bench's mismatch samples are over their budgets, which is open in signoff/pending.
+The whole clean-clone .ci/run took 46.5 minutes of wall time on 8 cores, against a budget of 75. The loop bench is within its 60 minutes of CPU a corner since its whole-deck runs step at 1/100 of a cycle and its settling run at 20 ps for 224 cycles. The mode bench, the quad bench and its mismatch samples are over their budgets, which is open in signoff/pending.
 
 The whole specification table and every open item are in signoff/pending, which `make test` prints at its end. Among them: the flow of the logic and its rows, the noise budget and jitter_rms, the datasheet, the divider chain and the detector testbench at the slow-cold crossing corner, and the later steps (quadrature trim and a 3.0 GHz mode). The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate nothing.
 

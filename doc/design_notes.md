@@ -94,7 +94,7 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The whole transistor deck costs about 130 s of CPU a reference cycle on the constant-sum DAC.** The step and DJ runs at tt took 1298 s for 10 cycles and 1797 s for 14 on a machine loaded to about 10. The bench saves only the vectors it reads, but the cost a cycle was not cut, so the loop bench stays over its CPU budget.
 
-**The loop bench took 121 to 125 minutes of CPU a corner.** In the clean-clone sign-off run of the previous design the loop bench took 7254 to 7480 s at tt, ss and ff, and the whole .ci/run 96.8 minutes, because every whole-deck run stepped at 1/200 of a cycle and the settling run (about 2200 s) ran 260 cycles at 10 ps. Every point of those runs sat at the maximum step, and a 130 ns probe of the settling deck spent 70 % of its time loading the device equations. The whole-deck runs of the loop bench (tune, lock band, step and DJ runs) now step at 1/100 of a cycle. The trapezoidal rule then runs the tanks about 1 MHz slow, but the lock band and the runs that it places share the step, so the lock code stays consistent. The settling run steps at 20 ps and stops after 224 cycles, because in that sign-off run it first met the lock test at cycle 138, 196 and 144 (tt, ss and ff) with tracking from cycle 99 to 101. A 20 ps rerun of the tt settling deck followed the 10 ps run within 0.6 ps a cycle over its first 20 cycles, and within 0.4 ps at 30 ps, before the bang-bang decisions parted the two runs. The loop bench at tt (development run build/signoff/loop.tt, schematic with its wire-load estimates) then read locked 1, count_ok 1, sign_ok 1, power_mw 27.995, dj_pp_ps 1.240 and agreement_pct 4.81 in 3902 s of CPU (tune 466, lock band 679, step 679, DJ 1079, settling 995 s), against 1.198 ps and 5.01 % in the sign-off run. In the clean-clone sign-off run on the extracted core the loop bench took 2786, 3258 and 2676 s of CPU at tt, ss and ff, within its 60 minutes, and the whole .ci/run 52.7 minutes.
+**The loop bench took 121 to 125 minutes of CPU a corner.** In the clean-clone sign-off run of the previous design the loop bench took 7254 to 7480 s at tt, ss and ff, and the whole .ci/run 96.8 minutes, because every whole-deck run stepped at 1/200 of a cycle and the settling run (about 2200 s) ran 260 cycles at 10 ps. Every point of those runs sat at the maximum step, and a 130 ns probe of the settling deck spent 70 % of its time loading the device equations. The whole-deck runs of the loop bench (tune, lock band, step and DJ runs) now step at 1/100 of a cycle. The trapezoidal rule then runs the tanks about 1 MHz slow, but the lock band and the runs that it places share the step, so the lock code stays consistent. The settling run steps at 20 ps and stops after 224 cycles, because in that sign-off run it first met the lock test at cycle 138, 196 and 144 (tt, ss and ff) with tracking from cycle 99 to 101. A 20 ps rerun of the tt settling deck followed the 10 ps run within 0.6 ps a cycle over its first 20 cycles, and within 0.4 ps at 30 ps, before the bang-bang decisions parted the two runs. The loop bench at tt (development run build/signoff/loop.tt, schematic with its wire-load estimates) then read locked 1, count_ok 1, sign_ok 1, power_mw 27.995, dj_pp_ps 1.240 and agreement_pct 4.81 in 3902 s of CPU (tune 466, lock band 679, step 679, DJ 1079, settling 995 s), against 1.198 ps and 5.01 % in the sign-off run. In the clean-clone sign-off run on the extracted core the loop bench took 2253, 2632 and 2130 s of CPU at tt, ss and ff, within its 60 minutes, and the whole .ci/run 46.5 minutes.
 
 ## Divider
 
