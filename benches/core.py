@@ -5,7 +5,7 @@ import numpy as np
 import measure
 from decks import F_OUT, ROOT, SOLVER_OPTIONS, STEP, Corner, children_cpu, quadrature, run_deck, say
 from quad import COLD_DRIFT_LIMIT_HZ, COLD_RETRIES, pair_phases, quad_error, settled_run
-from tanks import TANK_NODES, code_sources, read_tanks
+from tanks import CORE_INSTANCES, TANK_NODES, code_sources, read_tanks
 from tune import BANKS, CODES, MIDDLE_CODE, TuneError, in_mode
 
 BLOCKS = ("analog/coil.sp", "analog/fine_dac.sp", "analog/bias.sp")
@@ -86,11 +86,7 @@ def core_deck(corner, bank, fine, settle):
         *[f'.include "{ROOT / path}"' for path in BLOCKS],
         f"vdd vdd 0 {corner.vdd}",
         *codes,
-        "xbias en nbias vdd 0 bias",
-        "xcoili ip in vdd coil",
-        "xcoilq qp qn vdd coil",
-        "xcore ip in qp qn csi csq ti tq b0 b1 b2 b3 vdd 0 qvco_core",
-        "xdac csi csq ti tq d0 d1 d2 d3 d4 d5 d6 d7 p nbias vdd 0 fine_dac",
+        *CORE_INSTANCES,
         f".ic v(ip)={corner.vdd + 0.3} v(in)={corner.vdd - 0.3}",
         ".save " + " ".join(TANK_NODES),
         SOLVER_OPTIONS,

@@ -40,6 +40,16 @@ def code_sources(corner, schedule):
     return lines
 
 
+# The core between its coils, its tails from the DAC and the DAC's current from the bias
+CORE_INSTANCES = [
+    "xbias en nbias vdd 0 bias",
+    "xcoili ip in vdd coil",
+    "xcoilq qp qn vdd coil",
+    "xcore ip in qp qn csi csq ti tq b0 b1 b2 b3 vdd 0 qvco_core",
+    "xdac csi csq ti tq d0 d1 d2 d3 d4 d5 d6 d7 p nbias vdd 0 fine_dac",
+]
+
+
 def oscillator_deck(corner, title, schedule, step, stop, save_from, state_lines=(), dump=False, probes=()):
     """Both tanks with coils, DAC, bias, both CML dividers and the four converters with sampler loads."""
     lines = [
@@ -48,11 +58,7 @@ def oscillator_deck(corner, title, schedule, step, stop, save_from, state_lines=
         f'.include "{corner.netlist}"',
         f"vdd vdd 0 {corner.vdd}",
         *code_sources(corner, schedule),
-        "xbias en nbias vdd 0 bias",
-        "xcoili ip in vdd coil",
-        "xcoilq qp qn vdd coil",
-        "xcore ip in qp qn csi csq ti tq b0 b1 b2 b3 vdd 0 qvco_core",
-        "xdac csi csq ti tq d0 d1 d2 d3 d4 d5 d6 d7 p nbias vdd 0 fine_dac",
+        *CORE_INSTANCES,
         "xdivi ip in divip divin div2 nbias vdd 0 cml_div2",
         "xdivq qp qn divqp divqn divq2 nbias vdd 0 cml_div2",
         *[f"xclk{name} {a} {b} clk{name} t0 t1 t2 t3 nbias vdd 0 cml2cmos"
