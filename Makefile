@@ -110,8 +110,12 @@ build/crossings/%.log: $(ANALOG) $(CROSSINGS) $(CONFIG) $(filter-out benches/cro
 	status=$$?; cat $@.cpu >> $@.part; echo "exit = $$status" >> $@.part; rm -f $@.cpu; mv $@.part $@; \
 	tail -3 $@ | sed "s/^/crossings: $$bench $$corner: /"
 
+# Datasheet from the latest sign-off tables of build/signoff/ and the committed plots
+datasheet:
+	$(PYTHON) benches/datasheet.py
+
 # Targets of later work
-budget datasheet:
+budget:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 # Everything from source, then sign-off on each configuration, then the open list
