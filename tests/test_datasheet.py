@@ -10,16 +10,18 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import datasheet  # noqa: E402
+import datasheet_rtl as rtl  # noqa: E402
+import datasheet_runs as runs  # noqa: E402
 
 
 def small_rows(values_text=None, tmp_path=None):
-    config = datasheet.load_config("datasheet.toml", CASES)
-    table = datasheet.read_table(CASES / "datasheet_table.md")
+    config = runs.load_config("datasheet.toml", CASES)
+    table = runs.read_table(CASES / "datasheet_table.md")
     values_path = CASES / "datasheet_values.csv"
     if values_text is not None:
         values_path = tmp_path / "values.csv"
         values_path.write_text(values_text)
-    return datasheet.join_rows(config, table, datasheet.read_values(values_path))
+    return runs.join_rows(config, table, runs.read_values(values_path))
 
 
 def by_row(cells):
@@ -35,7 +37,7 @@ def write(path, text):
 # Sign-off tables
 
 def test_known_table_gives_known_rows():
-    rows = datasheet.read_table(CASES / "datasheet_table.md")
+    rows = runs.read_table(CASES / "datasheet_table.md")
     assert [row["about"] for row in rows][:3] == ["Lowest frequency", "Quadrature error under mismatch",
                                                   "Divider top frequency"]
     assert rows[0]["limit"] == "at most 3.12" and rows[0]["worst"] == 3.05 and rows[0]["where"] == "ff"
@@ -45,7 +47,7 @@ def test_known_table_gives_known_rows():
 
 
 def test_values_keep_corner_and_sample():
-    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    values = runs.read_values(CASES / "datasheet_values.csv")
     mismatch = [value for value in values if value["row"] == "quad_mismatch"]
     assert [(value["corner"], value["sample"], value["value"]) for value in mismatch] == [
         ("tt", 1, 0.2), ("tt", 2, 2.1)]
@@ -53,8 +55,8 @@ def test_values_keep_corner_and_sample():
 
 def test_corner_tables_hold_known_values():
     rows = small_rows()
-    tt = by_row(datasheet.corner_rows(rows, "tt"))
-    ss = by_row(datasheet.corner_rows(rows, "ss"))
+    tt = by_row(runs.corner_rows(rows, "tt"))
+    ss = by_row(runs.corner_rows(rows, "ss"))
     assert tt["Lowest frequency"][:2] == ["at most 3.12 GHz", "2.9"]
     assert ss["Lowest frequency"][1] == "2.75"
     assert ss["Divider top frequency"][1] == "3.8"
@@ -64,7 +66,7 @@ def test_corner_tables_hold_known_values():
 
 def test_rows_of_fewer_corners_stay_out_of_the_others():
     rows = small_rows()
-    ss = by_row(datasheet.corner_rows(rows, "ss"))
+    ss = by_row(runs.corner_rows(rows, "ss"))
     assert "Quadrature error under mismatch" not in ss
     assert "Integrated jitter, stretch goal (stretch)" not in ss
 
@@ -74,13 +76,13 @@ def test_sample_range_does_not_depend_on_order(tmp_path, order):
     text = (CASES / "datasheet_values.csv").read_text()
     text = text.replace("tt sample 1,0.2", f"tt sample 1,{order[0]}").replace("tt sample 2,2.1",
                                                                               f"tt sample 2,{order[1]}")
-    tt = by_row(datasheet.corner_rows(small_rows(text, tmp_path), "tt"))
+    tt = by_row(runs.corner_rows(small_rows(text, tmp_path), "tt"))
     assert tt["Quadrature error under mismatch"][1] == "0.2 to 2.1 (2 samples)"
 
 
 def test_sources_come_from_the_configuration():
     rows = small_rows()
-    tt = by_row(datasheet.corner_rows(rows, "tt"))
+    tt = by_row(runs.corner_rows(rows, "tt"))
     assert tt["Lowest frequency"][3] == "extracted layout"
     assert tt["Divider top frequency"][3] == "schematic divider chain"
     assert tt["Small-signal gain"][3] == "schematic"
@@ -91,32 +93,32 @@ def test_sources_without_the_extracted_key_are_schematic(tmp_path):
     for name in ("datasheet_limits.toml", "datasheet.toml"):
         text = (CASES / name).read_text()
         write(tmp_path / name, text.replace('extracted = "core_extracted.spice"\n', ""))
-    config = datasheet.load_config("datasheet.toml", tmp_path)
+    config = runs.load_config("datasheet.toml", tmp_path)
     spec = {"figure": "osc.fmin_ghz"}
-    assert datasheet.source(config, spec, "schematic") == "schematic"
-    assert datasheet.source(config, {"figure": "model.lock_time_us"}, "schematic") == "model, fitted to the schematic"
+    assert runs.source(config, spec, "schematic") == "schematic"
+    assert runs.source(config, {"figure": "model.lock_time_us"}, "schematic") == "model, fitted to the schematic"
 
 
 def test_a_layout_netlist_is_extracted_by_magic():
-    config = datasheet.load_config("datasheet.toml", CASES)
-    assert datasheet.source(config, {"figure": "amp.gain_db"}, "layout") == "extracted layout (Magic)"
+    config = runs.load_config("datasheet.toml", CASES)
+    assert runs.source(config, {"figure": "amp.gain_db"}, "layout") == "extracted layout (Magic)"
 
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(ValueError, match="cannot read"):
-        datasheet.read_table(tmp_path / "table.md")
+        runs.read_table(tmp_path / "table.md")
 
 
 def test_table_without_its_header_fails(tmp_path):
     lines = (CASES / "datasheet_table.md").read_text().splitlines()
     with pytest.raises(ValueError, match="no table headed"):
-        datasheet.read_table(write(tmp_path / "table.md", "\n".join(lines[2:])))
+        runs.read_table(write(tmp_path / "table.md", "\n".join(lines[2:])))
 
 
 def test_table_without_rows_fails(tmp_path):
     lines = (CASES / "datasheet_table.md").read_text().splitlines()
     with pytest.raises(ValueError, match="no rows"):
-        datasheet.read_table(write(tmp_path / "table.md", "\n".join(lines[:2])))
+        runs.read_table(write(tmp_path / "table.md", "\n".join(lines[:2])))
 
 
 @pytest.mark.parametrize("row", [
@@ -128,19 +130,19 @@ def test_table_without_rows_fails(tmp_path):
 def test_garbled_table_row_fails(tmp_path, row):
     lines = (CASES / "datasheet_table.md").read_text().splitlines()
     with pytest.raises(ValueError):
-        datasheet.read_table(write(tmp_path / "table.md", "\n".join(lines[:2] + [row])))
+        runs.read_table(write(tmp_path / "table.md", "\n".join(lines[:2] + [row])))
 
 
 @pytest.mark.parametrize("line", ["fmin,tt,abc,GHz,schematic", "fmin,tt,2.9,GHz", "fmin,tt sample x,2.9,GHz,schematic",
                                   "fmin,tt,,GHz,schematic"])
 def test_garbled_value_line_fails(tmp_path, line):
     with pytest.raises(ValueError):
-        datasheet.read_values(write(tmp_path / "values.csv", "row,where,value,unit,netlist\n" + line + "\n"))
+        runs.read_values(write(tmp_path / "values.csv", "row,where,value,unit,netlist\n" + line + "\n"))
 
 
 def test_values_without_their_header_fail(tmp_path):
     with pytest.raises(ValueError, match="header"):
-        datasheet.read_values(write(tmp_path / "values.csv", "fmin,tt,2.9,GHz,schematic\n"))
+        runs.read_values(write(tmp_path / "values.csv", "fmin,tt,2.9,GHz,schematic\n"))
 
 
 def test_value_of_an_unknown_row_fails(tmp_path):
@@ -158,25 +160,25 @@ def test_measured_row_without_values_fails(tmp_path):
 
 def test_report_without_verdict_fails(tmp_path):
     with pytest.raises(ValueError, match="no verdict"):
-        datasheet.read_report(write(tmp_path / "report.json", '{"figures": {}, "checks": {}}'))
+        runs.read_report(write(tmp_path / "report.json", '{"figures": {}, "checks": {}}'))
 
 
 def test_pending_line_without_reason_fails(tmp_path):
     with pytest.raises(ValueError, match="without its reason"):
-        datasheet.read_pending(write(tmp_path / "pending", "quad_trim   later work\nmode_3g0\n"))
+        runs.read_pending(write(tmp_path / "pending", "quad_trim   later work\nmode_3g0\n"))
 
 
 def test_bench_figures_read_name_equals_number(tmp_path):
     log = write(tmp_path / "command.log", "blocks: step run\npower_mw = 27.872\nlocked = 1\nnote = none\n")
-    assert datasheet.bench_figures(log) == {"power_mw": "27.872", "locked": "1"}
+    assert runs.bench_figures(log) == {"power_mw": "27.872", "locked": "1"}
 
 
 # Ports and registers
 
 def test_ports_split_into_yours_and_the_nets_between_the_parts():
-    analog = datasheet.spice_ports(ROOT / "analog/pll_analog.sp", "pll_analog")
-    logic = datasheet.sv_ports(ROOT / "rtl/gayqo_ctrl.sv", "gayqo_ctrl")
-    outside, links, own = datasheet.connections(analog, logic)
+    analog = rtl.spice_ports(ROOT / "analog/pll_analog.sp", "pll_analog")
+    logic = rtl.sv_ports(ROOT / "rtl/gayqo_ctrl.sv", "gayqo_ctrl")
+    outside, links, own = rtl.connections(analog, logic)
     assert outside == ["ref_in", "clk0", "clk90", "clk180", "clk270", "vdd", "vss"]
     assert links["bank"] == ["bank0", "bank1", "bank2", "bank3"]
     assert links["trim2"] == ["trim2_0", "trim2_1", "trim2_2", "trim2_3"]
@@ -185,27 +187,27 @@ def test_ports_split_into_yours_and_the_nets_between_the_parts():
 
 
 def test_port_without_a_description_fails():
-    logic = datasheet.sv_ports(ROOT / "rtl/gayqo_ctrl.sv", "gayqo_ctrl")
-    analog = datasheet.spice_ports(ROOT / "analog/pll_analog.sp", "pll_analog") + ["vbias"]
+    logic = rtl.sv_ports(ROOT / "rtl/gayqo_ctrl.sv", "gayqo_ctrl")
+    analog = rtl.spice_ports(ROOT / "analog/pll_analog.sp", "pll_analog") + ["vbias"]
     with pytest.raises(ValueError, match="vbias"):
-        datasheet.connections(analog, logic)
+        rtl.connections(analog, logic)
 
 
 def test_bus_with_a_missing_pin_fails():
-    logic = datasheet.sv_ports(ROOT / "rtl/gayqo_ctrl.sv", "gayqo_ctrl")
-    analog = [port for port in datasheet.spice_ports(ROOT / "analog/pll_analog.sp", "pll_analog") if port != "fine3"]
+    logic = rtl.sv_ports(ROOT / "rtl/gayqo_ctrl.sv", "gayqo_ctrl")
+    analog = [port for port in rtl.spice_ports(ROOT / "analog/pll_analog.sp", "pll_analog") if port != "fine3"]
     with pytest.raises(ValueError, match="7 pins of fine"):
-        datasheet.connections(analog, logic)
+        rtl.connections(analog, logic)
 
 
 def test_missing_subcircuit_fails():
     with pytest.raises(ValueError, match="no .subckt"):
-        datasheet.spice_ports(ROOT / "analog/pll_analog.sp", "pll_top")
+        rtl.spice_ports(ROOT / "analog/pll_analog.sp", "pll_top")
 
 
 def test_registers_from_the_rtl():
     registers = {register["name"]: register for register in
-                 datasheet.registers(ROOT / "rtl/regs.sv", ROOT / "rtl/gayqo_ctrl.sv")}
+                 rtl.registers(ROOT / "rtl/regs.sv", ROOT / "rtl/gayqo_ctrl.sv")}
     assert len(registers) == 16
     ctrl = registers["CTRL"]
     assert ctrl["address"] == 0 and [(field["low"], field["reset"]) for field in ctrl["fields"]] == [
@@ -223,24 +225,24 @@ def test_registers_from_the_rtl():
 def test_register_block_without_its_read_multiplexer_fails(tmp_path):
     text = (ROOT / "rtl/regs.sv").read_text().replace("always_comb", "always_latch")
     with pytest.raises(ValueError, match="no read multiplexer"):
-        datasheet.registers(write(tmp_path / "regs.sv", text), ROOT / "rtl/gayqo_ctrl.sv")
+        rtl.registers(write(tmp_path / "regs.sv", text), ROOT / "rtl/gayqo_ctrl.sv")
 
 
 def test_register_field_without_a_description_fails(tmp_path):
     text = (ROOT / "rtl/regs.sv").read_text().replace("{13'd0, auto_relock, manual, enable}",
                                                        "{12'd0, pready, auto_relock, manual, enable}")
     with pytest.raises(ValueError, match="pready"):
-        datasheet.registers(write(tmp_path / "regs.sv", text), ROOT / "rtl/gayqo_ctrl.sv")
+        rtl.registers(write(tmp_path / "regs.sv", text), ROOT / "rtl/gayqo_ctrl.sv")
 
 
 def test_read_value_of_the_wrong_width_fails(tmp_path):
     text = (ROOT / "rtl/regs.sv").read_text().replace("{13'd0, auto_relock", "{12'd0, auto_relock")
     with pytest.raises(ValueError, match="15 bits"):
-        datasheet.registers(write(tmp_path / "regs.sv", text), ROOT / "rtl/gayqo_ctrl.sv")
+        rtl.registers(write(tmp_path / "regs.sv", text), ROOT / "rtl/gayqo_ctrl.sv")
 
 
 def test_states_from_the_sequencer():
-    states = datasheet.states(ROOT / "rtl/startup_seq.sv")
+    states = rtl.states(ROOT / "rtl/startup_seq.sv")
     assert states[0] == ("IDLE", 0) and states[-1] == ("MANUAL", 7) and len(states) == 8
 
 
@@ -311,3 +313,14 @@ def test_document_without_a_loop_log_fails(tmp_path):
     (root / "build/signoff/gayqo/spec/loop/ss/command.log").unlink()
     with pytest.raises(ValueError, match="loop/ss/command.log"):
         datasheet.build(root)
+
+
+def test_flow_figures_join_the_power_table(tmp_path):
+    root = project_copy(tmp_path)
+    write(root / "build/signoff/gayqo/spec/flow/tt/command.log",
+          "flow: detailed route\nroute_violations = 0\ncore_area_um2 = 41234.5\npower_mw = 2.1\n")
+    datasheet.build(root)
+    text = (root / "doc/datasheet.md").read_text()
+    assert "| Logic, core_area_um2 | 41234.5 |  |  | flow | routed logic (OpenROAD) |" in text
+    assert "| Logic, power_mw | 2.1 |  |  | flow |" in text
+    assert "route_violations" not in text.split("## Power and area")[1].split("## Plots")[0]

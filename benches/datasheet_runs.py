@@ -1,0 +1,273 @@
+"""Gayqo sign-off runs for the datasheet."""
+
+import csv
+import datetime
+import json
+import re
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss", "ff")
+MAIN_RUN = "gayqo"
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+
+# Sources of figures that are not the circuit that their bench simulates
+BENCH_SOURCES = {
+    "model": "model, fitted to the {core}",
+    "logic": "RTL in Icarus",
+    "flow": "routed logic (OpenROAD)",
+    "div": "schematic divider chain",
+}
+FIGURE_SOURCES = {
+    "loop.locked": "model fitted to the {core}, schematic DAC, detector and bias",
+    "loop.agreement_pct": "{core} against the model",
+    "duty.duty_min_pct": "schematic converter at the {core}'s swing",
+    "duty.duty_max_pct": "schematic converter at the {core}'s swing",
+}
+FIGURE_RUNS = {
+    "loop.locked": "loop, settling run",
+    "loop.count_ok": "loop, step run",
+    "loop.sign_ok": "loop, step run",
+    "loop.power_mw": "loop, step run",
+    "loop.agreement_pct": "loop, step run and model",
+    "loop.dj_pp_ps": "loop, DJ run",
+}
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+
+
+# Configuration
+
+def load_config(path, root=ROOT):
+    """Spec rows, benches and extracted cells of a sign-off configuration with its included files."""
+    path = Path(root) / path
+    try:
+        data = tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+    includes = data.get("include", [])
+    specs, corners = [], list(data.get("corner", []))
+    specs += data.get("spec", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        included = load_config(include, root)
+        specs = included["specs"] + specs
+        corners += included["corners"]
+    benches = {}
+    for bench in data.get("bench", []):
+        cells = bench.get("cell", [])
+        benches[bench["name"]] = [cells] if isinstance(cells, str) else list(cells)
+    extracted = {cell["name"] for cell in data.get("cell", []) if "extracted" in cell}
+    for spec in specs:
+        if "name" not in spec or "figure" not in spec:
+            raise ValueError(f"{path}: a [[spec]] lacks its name or figure")
+    return {"name": data.get("name", path.stem), "specs": specs, "corners": corners, "benches": benches,
+            "extracted": extracted, "path": path}
+
+
+def spec_corners(spec):
+    """Corners at which a row holds: its own list, tt alone for a mismatch row, else every corner."""
+    if "corners" in spec:
+        return list(spec["corners"])
+    return ["tt"] if spec.get("samples") else list(CORNERS)
+
+
+def source(config, spec, netlist):
+    """Model, schematic or extracted layout, from the configuration rather than the table's status.
+
+    The Status column of signoff's table says "met on the schematic" also for rows whose bench holds
+    the extracted qvco_core through the [[cell]] extracted key, so the source is derived here: the
+    netlist column for a block signed off on its own layout, the figure's own kind for the model,
+    logic, flow and the benches whose measured block is schematic, and otherwise whether the bench
+    holds a cell that the configuration extracts."""
+    if netlist == "layout":
+        return "extracted layout (Magic)"
+    figure = spec["figure"]
+    bench = figure.split(".")[0]
+    cells = config["benches"].get(bench, [])
+    core = "extracted layout" if any(cell in config["extracted"] for cell in cells) else "schematic"
+    if figure in FIGURE_SOURCES:
+        return FIGURE_SOURCES[figure].format(core=core)
+    if bench in BENCH_SOURCES:
+        return BENCH_SOURCES[bench].format(core=core)
+    return core
+
+
+# Sign-off tables
+
+def split_row(line, path, number):
+    if not (line.startswith("|") and line.endswith("|")):
+        raise ValueError(f"{path}:{number}: not a table row: {line!r}")
+    return [cell.strip() for cell in line[1:-1].split("|")]
+
+
+def number_or_blank(text, path, number, column):
+    if text == "":
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise ValueError(f"{path}:{number}: {column} {text!r} is not a number") from None
+
+
+def read_table(path):
+    """Rows of signoff's table.md: about, limit, worst, unit, where, least, greatest, status."""
+    lines = [line.strip() for line in read_text(path).splitlines()]
+    numbered = [(number, line) for number, line in enumerate(lines, 1) if line]
+    if len(numbered) < 2 or split_row(numbered[0][1], path, numbered[0][0]) != TABLE_COLUMNS:
+        raise ValueError(f"{path}: no table headed {' | '.join(TABLE_COLUMNS)}")
+    if not re.fullmatch(r"\|(\s*-+\s*\|)+", numbered[1][1]):
+        raise ValueError(f"{path}:{numbered[1][0]}: expected the table's rule line")
+    rows = []
+    for number, line in numbered[2:]:
+        cells = split_row(line, path, number)
+        if len(cells) != len(TABLE_COLUMNS):
+            raise ValueError(f"{path}:{number}: {len(cells)} cells where the table has {len(TABLE_COLUMNS)}")
+        about, limit, worst, unit, where, least, greatest, status = cells
+        if not about or not limit or not status:
+            raise ValueError(f"{path}:{number}: row, limit or status is empty")
+        row = {"about": about, "limit": limit, "unit": unit, "where": where, "status": status,
+               "worst": number_or_blank(worst, path, number, "Worst"),
+               "least": number_or_blank(least, path, number, "Least"),
+               "greatest": number_or_blank(greatest, path, number, "Greatest")}
+        row.update(status_parts(status, path, number))
+        rows.append(row)
+    if not rows:
+        raise ValueError(f"{path}: the table has no rows")
+    return rows
+
+
+def status_parts(status, path, number):
+    """The status without signoff's netlist wording, and whether the row is a stretch row."""
+    stretch = status.endswith(" (stretch)")
+    base = status.removesuffix(" (stretch)")
+    base = re.sub(r" on the (schematic|layout|extracted \w+)$", "", base)
+    if not re.fullmatch(r"[a-z][a-z ]*", base):
+        raise ValueError(f"{path}:{number}: status {status!r} is not understood")
+    return {"state": base, "stretch": stretch}
+
+
+def read_values(path):
+    """Values of signoff's values.csv, one a row, place and sample."""
+    text = read_text(path)
+    reader = csv.reader(text.splitlines())
+    header = next(reader, None)
+    if header != VALUE_COLUMNS:
+        raise ValueError(f"{path}: header {header} is not {VALUE_COLUMNS}")
+    values = []
+    for number, cells in enumerate(reader, 2):
+        if not cells:
+            continue
+        if len(cells) != len(VALUE_COLUMNS):
+            raise ValueError(f"{path}:{number}: {len(cells)} fields where the header has {len(VALUE_COLUMNS)}")
+        row, where, value, unit, netlist = (cell.strip() for cell in cells)
+        match = re.fullmatch(r"([a-z]\w*)(?: sample (\d+))?", where)
+        if not row or not match:
+            raise ValueError(f"{path}:{number}: row {row!r} or place {where!r} is not understood")
+        values.append({"row": row, "corner": match[1], "sample": int(match[2]) if match[2] else None,
+                       "text": value, "value": number_or_blank(value, path, number, "value"),
+                       "unit": unit, "netlist": netlist})
+        if values[-1]["value"] is None:
+            raise ValueError(f"{path}:{number}: no value")
+    return values
+
+
+def read_report(path):
+    """Verdict, figures, check statuses and the time of a signoff report.json."""
+    try:
+        report = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+    for key in ("verdict", "figures", "checks"):
+        if key not in report:
+            raise ValueError(f"{path}: no {key}")
+    written = datetime.datetime.fromtimestamp(Path(path).stat().st_mtime, datetime.timezone.utc)
+    return {"verdict": report["verdict"], "figures": report["figures"], "checks": report["checks"],
+            "commit": report.get("commit"), "time": report.get("time") or f"{written:%Y-%m-%d %H:%M} UTC"}
+
+
+def read_pending(path):
+    """Open items as key and reason."""
+    items = []
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise ValueError(f"{path}:{number}: an open item without its reason: {line!r}")
+        items.append((parts[0], parts[1].strip()))
+    return items
+
+
+def bench_figures(path):
+    """Figures that a bench printed as "name = number" in its command log."""
+    figures = {}
+    for line in read_text(path).splitlines():
+        match = re.fullmatch(r"([a-z]\w*) = (-?[0-9.]+(?:e[-+]?\d+)?)", line.strip())
+        if match:
+            figures[match[1]] = match[2]
+    return figures
+
+
+# Results
+
+def join_rows(config, table, values):
+    """Each spec row of the configuration with its table row and its values."""
+    by_about = {}
+    for spec in config["specs"]:
+        by_about.setdefault(spec.get("about", spec["name"]), []).append(spec)
+    names = {spec["name"] for spec in config["specs"]}
+    for value in values:
+        if value["row"] not in names:
+            raise ValueError(f"{config['path']}: values.csv names row {value['row']!r}, which it does not hold")
+    rows = []
+    for entry in table:
+        specs = by_about.get(entry["about"], [])
+        if len(specs) != 1:
+            raise ValueError(f"{config['path']}: {len(specs)} rows are about {entry['about']!r}")
+        spec = specs[0]
+        found = [value for value in values if value["row"] == spec["name"]]
+        if entry["state"] != "not measured" and not found:
+            raise ValueError(f"values.csv has no value of row {spec['name']}, which table.md reports {entry['state']}")
+        rows.append({**entry, "spec": spec, "values": found, "config": config})
+    return rows
+
+
+def shown(text):
+    return text[:-2] if text.endswith(".0") else text
+
+
+def corner_value(row, corner):
+    """The row's value at a corner, a range over its samples, or None where nothing was measured."""
+    found = [value for value in row["values"] if value["corner"] == corner]
+    if not found:
+        return None
+    if len(found) == 1 and found[0]["sample"] is None:
+        return shown(found[0]["text"])
+    low = min(found, key=lambda value: value["value"])
+    high = max(found, key=lambda value: value["value"])
+    return f"{shown(low['text'])} to {shown(high['text'])} ({len(found)} samples)"
+
+
+def corner_rows(rows, corner):
+    """Cells of the results table at one corner."""
+    cells = []
+    for row in rows:
+        spec = row["spec"]
+        if corner not in spec_corners(spec):
+            continue
+        value = corner_value(row, corner)
+        unit = f" {row['unit']}" if row["unit"] else ""
+        netlist = row["values"][0]["netlist"] if row["values"] else ""
+        label = row["about"] + (" (stretch)" if row["stretch"] else "")
+        run = FIGURE_RUNS.get(spec["figure"], spec["figure"].split(".")[0])
+        if row["config"]["name"] != MAIN_RUN:
+            run += f" ({row['config']['name']} run)"
+        cells.append([label, row["limit"] + unit, value if value is not None else "not measured", run,
+                      source(row["config"], spec, netlist)])
+    return cells

@@ -52,7 +52,7 @@ Bit k of a bus goes to the pll_analog pin whose name ends in k. Every code line 
 
 ## Start-up and lock
 
-Once you release rst_n with the reference running, the logic starts by itself, because the enable bit resets high. The sequencer raises en and waits the start-up wait (104 reference cycles with the reset value of the SEARCH register) for the bias and the tanks to settle. The bank search then holds the fine code at the search code and counts fb over 256 reference cycles a trial, four trials in a binary search, with a fifth at the ends of the bank range. It ends on the counted bank whose count is nearest 256 and presets the fine code from that count and the fine gain. The divider is held in reset for 8 cycles while the codes settle and is released on a reference edge, so acquisition starts within about 1 ns of phase. The filter then runs through gears 0 to 3. With the reset values, Kp is 24, 8, 1 codes in gears 0 to 2, and Ki is 2^-0, 2^-3, 2^-5, 2^-10 codes in gears 0 to 3. In the tracking gear (gear 3) the proportional path is the p cell alone. Lock is declared in the tracking gear when two lock windows in a row are balanced, and locked is asserted.
+Once you release rst_n with the reference running, the logic starts by itself, because the enable bit resets high. The sequencer raises en and waits the start-up wait (104 reference cycles with the reset value of the SEARCH register) for the bias and the tanks to settle. The bank search then holds the fine code at the search code and counts fb over 256 reference cycles a trial, four trials in a binary search, with a fifth at the ends of the bank range. It ends on the counted bank whose count is nearest 256 and presets the fine code from that count and the fine gain. The divider is held in reset for 8 cycles while the codes settle and is released on a reference edge, so acquisition starts within about 1 ns of phase. The filter then runs through gears 0 to 3. With the reset values, Kp is 24, 8 and 1 codes in gears 0 to 2, and Ki is 1, 1/8, 1/32 and 1/1024 codes in gears 0 to 3. In the tracking gear (gear 3) the proportional path is the p cell alone. Lock is declared in the tracking gear when two lock windows in a row are balanced, and locked is asserted.
 
 You can follow the sequence in the STATUS register:
 
@@ -125,7 +125,7 @@ Every figure comes from the sign-off runs named at the top, at these corners:
 | ss | ss | 1.71 V | 125 C | high |
 | ff | ff | 1.89 V | -40 C | low |
 
-The Run column names the bench, whose logs are in spec/BENCH/CORNER of its run folder. A row with mismatch samples gives the range over its fixed-seed samples. The Source column says what was simulated. Extracted layout means qvco_core as extracted by Magic (capacitance only, the fingers of each transistor merged) with the other blocks as schematic and the coils as pi models. The duty and div benches drive their schematic block at the tank swing of a run of the whole oscillator. Model figures come from the real-number model around the real logic, fitted to block runs at the same corner. A row that holds at fewer corners is listed only at those.
+The Run column names the bench, whose logs are in spec/BENCH/CORNER of its run folder. A row with mismatch samples gives the range over its fixed-seed samples. The Source column says what was simulated. Extracted layout means qvco_core as extracted by Magic (capacitance only, the fingers of each transistor merged) with the other blocks as schematic and the coils as pi models. The core's own run simulates Magic's netlist as it comes, marked extracted layout (Magic). The duty and div benches drive their schematic block at the tank swing of a run of the whole oscillator. Model figures come from the real-number model around the real logic, fitted to block runs at the same corner. A row that holds at fewer corners is listed only at those.
 
 ### tt
 
