@@ -12,7 +12,8 @@ from datasheet_runs import (BENCH_SOURCES, CORNERS, ROOT, bench_figures, corner_
 CONFIGS = ("signoff/gayqo.toml", "signoff/qvco_core.toml")
 OUTPUT = "doc/datasheet.md"
 
-# Plots, in the order shown; an optional one is listed as not yet generated until its file exists
+# Plots in the order shown
+# An optional plot is listed as not yet generated until its file exists, so the document builds before it.
 PLOTS = [
     {"file": "doc/tuning_curves_tt.png", "title": "Tuning curves at tt",
      "caption": "osc bench at tt on the extracted layout of qvco_core", "made": "benches/plot_tuning.py"},
@@ -142,7 +143,8 @@ def render(root, runs, analog, logic, links, own, register_map, state_list, pend
     add("You place pll_analog and gayqo_ctrl side by side and wire the nets of the second table between them. "
         "These are the ports that you connect to the rest of the chip:\n")
     port_rows = [[port, "pll_analog", ANALOG_PORTS[port][0], 1, ANALOG_PORTS[port][1]] for port in analog]
-    port_rows += [[port, "gayqo_ctrl", logic[port][0], logic[port][1], LOGIC_PORTS[port]] for port in own]
+    port_rows += [[port, "gayqo_ctrl", logic[port][0].removesuffix("put"), logic[port][1], LOGIC_PORTS[port]]
+                  for port in own]
     add(table(["Port", "Part", "Direction", "Width", "Function"], port_rows) + "\n")
     add("The APB port runs on ref_clk, the reference as buffered inside pll_analog, so you must drive it from the "
         "reference clock domain. A write takes effect at the end of the access phase, and prdata is registered at "
@@ -152,7 +154,7 @@ def render(root, runs, analog, logic, links, own, register_map, state_list, pend
     for name, names in links.items():
         direction = "pll_analog to gayqo_ctrl" if logic[name][0] == "input" else "gayqo_ctrl to pll_analog"
         link_rows.append([name, logic[name][1], direction, pins(names), LINKS[name]])
-    add(table(["Net", "Width", "Driven from", "pll_analog pins", "Function"], link_rows) + "\n")
+    add(table(["Net", "Width", "Direction", "pll_analog pins", "Function"], link_rows) + "\n")
     add("Bit k of a bus goes to the pll_analog pin whose name ends in k. Every code line reaches its block "
         "through a kit buffer (sky130_fd_sc_hd__buf_2) inside pll_analog. The logic retimes early on the falling "
         "edge of ref_clk, so when you implement the logic you must constrain the input delay of early from the "

@@ -46,7 +46,7 @@ LINKS = {
     "trim3": "duty trim of clk270",
 }
 
-# Register fields by the signal that they read, with their meaning and the format of the reset value
+# Register fields by the signal they read
 FIELDS = {
     "enable": ("enable", "starts the sequence when set, returns it to IDLE when cleared"),
     "manual": ("manual", "codes from CODES, filter held"),

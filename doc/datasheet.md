@@ -19,21 +19,21 @@ You place pll_analog and gayqo_ctrl side by side and wire the nets of the second
 | clk270 | pll_analog | out | 1 | 270 degree clock, one sampler load |
 | vdd | pll_analog | supply | 1 | 1.8 V (1.71 to 1.89 V), analog blocks and code-line buffers |
 | vss | pll_analog | ground | 1 | ground |
-| rst_n | gayqo_ctrl | input | 1 | asynchronous reset, active low, released on ref_clk through two flops |
-| psel | gayqo_ctrl | input | 1 | APB select |
-| penable | gayqo_ctrl | input | 1 | APB enable |
-| pwrite | gayqo_ctrl | input | 1 | APB write |
-| paddr | gayqo_ctrl | input | 4 | APB word address |
-| pwdata | gayqo_ctrl | input | 16 | APB write data |
-| prdata | gayqo_ctrl | output | 16 | APB read data, zero while psel is low |
-| pready | gayqo_ctrl | output | 1 | always high, no wait states |
-| locked | gayqo_ctrl | output | 1 | lock status |
-| cal_fail | gayqo_ctrl | output | 1 | calibration failure |
-| tracking | gayqo_ctrl | output | 1 | high while the filter runs in the tracking gear |
+| rst_n | gayqo_ctrl | in | 1 | asynchronous reset, active low, released on ref_clk through two flops |
+| psel | gayqo_ctrl | in | 1 | APB select |
+| penable | gayqo_ctrl | in | 1 | APB enable |
+| pwrite | gayqo_ctrl | in | 1 | APB write |
+| paddr | gayqo_ctrl | in | 4 | APB word address |
+| pwdata | gayqo_ctrl | in | 16 | APB write data |
+| prdata | gayqo_ctrl | out | 16 | APB read data, zero while psel is low |
+| pready | gayqo_ctrl | out | 1 | always high, no wait states |
+| locked | gayqo_ctrl | out | 1 | lock status |
+| cal_fail | gayqo_ctrl | out | 1 | calibration failure |
+| tracking | gayqo_ctrl | out | 1 | high while the filter runs in the tracking gear |
 
 The APB port runs on ref_clk, the reference as buffered inside pll_analog, so you must drive it from the reference clock domain. A write takes effect at the end of the access phase, and prdata is registered at the end of the setup phase. The logic and the detector share that one buffered edge, so their clocks cannot skew apart.
 
-| Net | Width | Driven from | pll_analog pins | Function |
+| Net | Width | Direction | pll_analog pins | Function |
 |---|---|---|---|---|
 | ref_clk | 1 | pll_analog to gayqo_ctrl | ref_clk | buffered reference, clocks the logic and its APB port |
 | fb_clk | 1 | pll_analog to gayqo_ctrl | fb_clk | divided clock (100 MHz in lock), counted by the band search |
