@@ -129,7 +129,7 @@ Every register is 16 bits wide. A write takes effect at the end of the APB acces
 | 0x2 | CODES | 7:0 | fine code | read, write in manual mode | |
 | | | 11:8 | bank code | read, write in manual mode | |
 | 0x3 to 0x6 | GEAR0 to GEAR3 | 5:0 | Kp in codes (unused in gear 3) | read, write | 24, 8, 1, 0 |
-| | | 9:6 | Ki exponent k, Ki = 2^−k codes (at most 10) | read, write | 1, 3, 5, 10 |
+| | | 9:6 | Ki exponent k, Ki = 2^−k codes (at most 10) | read, write | 0, 3, 5, 10 |
 | 0x7 | FINE_GAIN | 11:0 | fine gain in codes a count, 4 fractional bits | read, write | 493 (30.8) |
 | 0x8 | SEARCH | 7:0 | search code | read, write | 137 |
 | | | 15:8 | start-up wait in units of 8 cycles | read, write | 13 |
