@@ -10,6 +10,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
     output logic       fb_clk, early);
 
     localparam int BANKS = 16;
+    localparam int FLICKER_POLES = 7;
 
     // Parameters read from PARAMS
     real band_hz [BANKS][3];
@@ -21,6 +22,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
     real p_codes;
     real osc_jitter_s;
     real detector_noise_s;
+    real osc_flicker_fm_hz2;
     integer seed;
     integer local_bank;
     real local_code;
@@ -43,6 +45,11 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
     real rise_ns [2] = '{-1.0e9, -1.0e9};
     real fall_ns [2] = '{-1.0e9, -1.0e9};
     event wake;
+
+    // Flicker FM state
+    real flicker_state [FLICKER_POLES];
+    real flicker_hz = 0.0;
+    real flicker_time_ns = 0.0;
 
     initial begin
         fb_clk = 1'b0;
@@ -87,6 +94,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
         local_gain_hz = 0.0;
         local_span_codes = 0.0;
         preset_first_fb_s = -1.0;
+        osc_flicker_fm_hz2 = 0.0;
         file = $fopen(PARAMS, "r");
         if (file == 0)
             $fatal(1, "gayqo_analog_model: cannot open %s", PARAMS);
@@ -128,6 +136,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
             else if (name == "p_codes") p_codes = value;
             else if (name == "osc_jitter_s") osc_jitter_s = value;
             else if (name == "detector_noise_s") detector_noise_s = value;
+            else if (name == "osc_flicker_fm_hz2") osc_flicker_fm_hz2 = value;
             else if (name == "seed") seed = integer'(value);
             else if (name == "local_bank") local_bank = integer'(value);
             else if (name == "local_code") local_code = value;
@@ -153,11 +162,49 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
             $fatal(1, "gayqo_analog_model: detector_delay_s must exceed the offset and noise in %s", PARAMS);
         if (startup_s < 0.0 || divider_delay_s < 0.0 || osc_jitter_s < 0.0 || detector_noise_s < 0.0)
             $fatal(1, "gayqo_analog_model: a time in %s is negative", PARAMS);
+        if (osc_flicker_fm_hz2 < 0.0)
+            $fatal(1, "gayqo_analog_model: osc_flicker_fm_hz2 in %s is negative", PARAMS);
         if (preset_first_fb_s >= 0.0 && preset_first_fb_s <= divider_delay_s)
             $fatal(1, "gayqo_analog_model: preset_first_fb_s must exceed divider_delay_s in %s", PARAMS);
         preset_hold = (preset_first_fb_s >= 0.0);
+
+        // Start every flicker source from its stationary spread
+        if (osc_flicker_fm_hz2 > 0.0) begin
+            for (int i = 0; i < FLICKER_POLES; i++)
+                flicker_state[i] = flicker_rms_hz(i) * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
+            flicker_hz = 0.0;
+            for (int i = 0; i < FLICKER_POLES; i++)
+                flicker_hz += flicker_state[i];
+        end
         loaded = 1;
     end
+
+    // Flicker FM as a sum of first-order low-passed white sources
+    // One pole a decade from 100 Hz to 10 MHz, each source with a variance of h ln 10, sums to S_f = h/f
+    // within 0.25 dB between the poles. Each source is stepped exactly over the time since its last step,
+    // once a divider toggle (5 ns at 3.2 GHz). Sampled at that rate the sum falls 4 dB short near 100 MHz,
+    // so a last pole at 45 MHz with half the variance fills it in. The held sum then follows h/f within
+    // 0.5 dB from 1 kHz to 100 MHz.
+    function automatic real flicker_pole_hz(input int index);
+        return (index < FLICKER_POLES - 1) ? 100.0 * 10.0 ** index : 45.0e6;
+    endfunction
+
+    function automatic real flicker_rms_hz(input int index);
+        return $sqrt(osc_flicker_fm_hz2 * $ln(10.0) * ((index < FLICKER_POLES - 1) ? 1.0 : 0.5));
+    endfunction
+
+    task automatic step_flicker();
+        real elapsed_s, decay;
+        elapsed_s = ($realtime - flicker_time_ns) * 1.0e-9;
+        flicker_time_ns = $realtime;
+        flicker_hz = 0.0;
+        for (int i = 0; i < FLICKER_POLES; i++) begin
+            decay = $exp(-2.0 * 3.14159265358979 * flicker_pole_hz(i) * elapsed_s);
+            flicker_state[i] = decay * flicker_state[i]
+                + $sqrt(1.0 - decay * decay) * flicker_rms_hz(i) * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
+            flicker_hz += flicker_state[i];
+        end
+    endtask
 
     // Frequency from bank, code and p
     // Each band holds a quadratic through codes 0, 128 and 255. A local gain from the loop bench
@@ -187,7 +234,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
         if (!running)
             freq_hz = 0.0;
         else if ((^{bank, fine, p}) !== 1'bx)
-            freq_hz = frequency(int'(bank), real'(fine) + (p ? p_codes : 0.0));
+            freq_hz = frequency(int'(bank), real'(fine) + (p ? p_codes : 0.0)) + flicker_hz;
         counting = running && (div_rst_n === 1'b1);
     endtask
 
@@ -284,6 +331,10 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
                 if (fb_raw && osc_jitter_s > 0.0) begin
                     kick = osc_jitter_s * freq_hz * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
                     phase = phase - kick;
+                end
+                if (osc_flicker_fm_hz2 > 0.0) begin
+                    step_flicker();
+                    update_frequency();
                 end
             end
         end
