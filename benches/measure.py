@@ -348,3 +348,49 @@ def core_source(folder):
     if "qvco_core" in headings:
         return "schematic"
     raise ValueError(f"{path}: names no qvco_core")
+
+
+def integrated_jitter(phase_s, sample_hz, low_hz, high_hz, carrier_hz=3.2e9):
+    """rms timing jitter in seconds over [low_hz, high_hz], and the spectrum at the carrier.
+
+    phase_s holds one timing error a sample (for example the fb phase of every reference cycle). The
+    one-sided PSD is a Welch average of Hann-windowed segments with 50 % overlap, each with its own
+    least-squares line removed. A segment is the shortest power of two of samples whose bin is at most
+    low_hz wide, and at least three segments are needed. Bins are integrated with the share of each
+    bin inside the band. Returns (rms_s, offset_hz, l_dbc_hz) with L = (2 pi carrier)^2 S / 2 at every
+    bin above DC.
+    """
+    sample_hz = _scalar("sample_hz", sample_hz)
+    low_hz = _scalar("low_hz", low_hz)
+    high_hz = _scalar("high_hz", high_hz)
+    carrier_hz = _scalar("carrier_hz", carrier_hz)
+    if sample_hz <= 0 or carrier_hz <= 0:
+        raise ValueError("sample_hz and carrier_hz must be positive")
+    if not 0 < low_hz < high_hz <= sample_hz / 2:
+        raise ValueError(f"band {low_hz:.6g} to {high_hz:.6g} Hz is not inside 0 to {sample_hz / 2:.6g} Hz")
+    length = 1 << int(np.ceil(np.log2(sample_hz / low_hz)))
+    phase_s = _vector("phase_s", phase_s, 2 * length)
+
+    # Average the segments
+    step = length // 2
+    starts = range(0, phase_s.size - length + 1, step)
+    window = np.hanning(length + 1)[:-1]
+    index = np.arange(length, dtype=float) - (length - 1) / 2
+    power = np.zeros(length // 2 + 1)
+    for start in starts:
+        segment = phase_s[start:start + length]
+        slope = np.dot(index, segment) / np.dot(index, index)
+        segment = segment - segment.mean() - slope * index
+        power += np.abs(np.fft.rfft(segment * window)) ** 2
+    psd = power / len(starts) / (sample_hz * np.sum(window ** 2))
+    psd[1:-1] *= 2
+
+    # Integrate the band bin by bin
+    bin_hz = sample_hz / length
+    centres = np.arange(psd.size) * bin_hz
+    inside = np.clip(np.minimum(centres + bin_hz / 2, high_hz) - np.maximum(centres - bin_hz / 2, low_hz), 0, None)
+    rms_s = float(np.sqrt(np.sum(psd * inside)))
+
+    # Floor empty bins at 1e-300 s^2/Hz, so that a noiseless record still gives finite levels
+    level = (2 * np.pi * carrier_hz) ** 2 * np.maximum(psd[1:], 1e-300) / 2
+    return rms_s, centres[1:], 10 * np.log10(level)

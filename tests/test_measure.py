@@ -557,3 +557,66 @@ def test_core_source_fails_without_the_core(tmp_path):
     (tmp_path / "cells.spice").write_text("* The cells of bench div\n* cml_div2\n")
     with pytest.raises(ValueError, match="names no qvco_core"):
         measure.core_source(tmp_path)
+
+
+# integrated_jitter
+
+SAMPLE_HZ = 100e6
+CYCLES = 1 << 16
+
+
+def tone(frequency, amplitude=1 * PS, cycles=CYCLES):
+    k = np.arange(cycles)
+    return amplitude * np.sin(2 * np.pi * frequency * k / SAMPLE_HZ + 0.3)
+
+
+def test_jitter_of_a_tone_in_the_band():
+    rms, offsets, levels = measure.integrated_jitter(tone(1.234e6), SAMPLE_HZ, 10e3, 50e6)
+    assert rms == pytest.approx(PS / np.sqrt(2), rel=0.02)
+    assert offsets[np.argmax(levels)] == pytest.approx(1.234e6, abs=SAMPLE_HZ / 16384)
+
+
+def test_jitter_of_a_tone_outside_the_band():
+    assert measure.integrated_jitter(tone(30e6), SAMPLE_HZ, 10e3, 10e6)[0] < 0.01 * PS
+    assert measure.integrated_jitter(tone(30e3), SAMPLE_HZ, 1e6, 50e6)[0] < 0.01 * PS
+
+
+def test_jitter_adds_two_tones_in_either_order():
+    pair = tone(2e6, 2 * PS) + tone(20e6, 1 * PS)
+    both = measure.integrated_jitter(pair, SAMPLE_HZ, 10e3, 50e6)[0]
+    assert both == pytest.approx(np.sqrt(5 / 2) * PS, rel=0.02)
+    assert measure.integrated_jitter(pair, SAMPLE_HZ, 10e3, 10e6)[0] == pytest.approx(np.sqrt(2) * PS, rel=0.02)
+    assert measure.integrated_jitter(pair, SAMPLE_HZ, 10e6, 50e6)[0] == pytest.approx(PS / np.sqrt(2), rel=0.02)
+
+
+def test_jitter_takes_the_band_share_of_white_noise():
+    sigma = 1 * PS
+    white = np.random.default_rng(7).normal(0, sigma, CYCLES)
+    rms = measure.integrated_jitter(white, SAMPLE_HZ, 1e6, 26e6)[0]
+    assert rms == pytest.approx(sigma * np.sqrt(0.5), rel=0.03)
+
+    # One-sided S = 2 sigma^2 / fs, so L = (2 pi f0)^2 sigma^2 / fs
+    _, _, levels = measure.integrated_jitter(white, SAMPLE_HZ, 10e3, 50e6, carrier_hz=3.2e9)
+    expected = 10 * np.log10((2 * np.pi * 3.2e9) ** 2 * sigma ** 2 / SAMPLE_HZ)
+    assert 10 * np.log10(np.mean(10 ** (levels / 10))) == pytest.approx(expected, abs=0.3)
+
+
+def test_jitter_ignores_a_ramp():
+    ramp = np.arange(CYCLES) * 1e-15
+    assert measure.integrated_jitter(ramp + tone(3e6), SAMPLE_HZ, 10e3, 50e6)[0] == pytest.approx(PS / np.sqrt(2), rel=0.02)
+
+
+@pytest.mark.parametrize("phase, sample, low, high", [
+    ([], SAMPLE_HZ, 10e3, 50e6),
+    (np.zeros(2 * 16384 - 1), SAMPLE_HZ, 10e3, 50e6),
+    (np.r_[np.zeros(CYCLES - 1), np.nan], SAMPLE_HZ, 10e3, 50e6),
+    (["1e-12"] * 3 + ["x"] * (CYCLES - 3), SAMPLE_HZ, 10e3, 50e6),
+    (np.zeros((2, CYCLES)), SAMPLE_HZ, 10e3, 50e6),
+    (np.zeros(CYCLES), SAMPLE_HZ, 10e3, 60e6),
+    (np.zeros(CYCLES), SAMPLE_HZ, 1e6, 1e6),
+    (np.zeros(CYCLES), -SAMPLE_HZ, 10e3, 50e6),
+    (np.zeros(CYCLES), SAMPLE_HZ, "low", 50e6),
+], ids=["empty", "short", "nan", "text", "2-D", "above Nyquist", "no band", "negative rate", "garbled band"])
+def test_jitter_bad_raises(phase, sample, low, high):
+    with pytest.raises(ValueError):
+        measure.integrated_jitter(phase, sample, low, high)
