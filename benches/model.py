@@ -1,9 +1,11 @@
 """Gayqo model bench: block runs at the corner, the fit, and the loop model around the real logic."""
 
 import concurrent.futures
+import json
 import os
 import re
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -12,12 +14,16 @@ import numpy as np
 import fit
 import measure
 import model_decks
-from decks import ROOT, Corner, children_cpu, initial_state, run_deck, say
+from decks import F_OUT, N_DIV, ROOT, Corner, children_cpu, initial_state, run_deck, say
 
 PARALLEL = 2
 MODEL_FILES = [ROOT / "model/gayqo_analog_model.sv", ROOT / "model/gayqo_harness.sv"]
 P_STEP_CODES = 8
 LOCAL_SPAN_CODES = 3.0
+NOISE_NAMES = ("osc_white_fm_s", "osc_flicker_fm_hz2", "detector_noise_s")
+JITTER_SETTLE_CYCLES = 8192
+JITTER_CYCLES = 65536
+JITTER_BAND_HZ = (10e3, 50e6)
 
 
 # Icarus
@@ -250,8 +256,149 @@ def main():
             continue
         value = figures[name]
         print(f"{name} = {int(value) if name in ('assert_failures', 'runoff_flagged') else round(value, 4)}")
+
+    # Locked jitter run at tt, with the noise budget's figures
+    if corner.name == "tt":
+        try:
+            import noise
+        except ModuleNotFoundError as error:
+            if error.name != "noise":
+                raise
+            say("benches/noise.py is missing, so there is no noise budget, no jitter run and no jitter_rms_ps")
+        else:
+            # The one place where the noise budget enters the model
+            budget = noise.budget(corner)
+            report_jitter(jitter(path, corner.folder / "jitter", budget, corner.folder / "jitter_psd.csv"))
     print(f"model_cpu_s = {children_cpu():.1f}")
     say(f"wall time {time.time() - started:.0f} s")
+
+
+# Noise and the locked jitter run
+def white_fm_kick_s(white_fm_s, f0=F_OUT, divide=N_DIV):
+    """osc_jitter_s, the rms timing kick a fb period, for white FM with L(df) = f0^2 c / df^2.
+
+    The kicks add up to a random walk of the timing, so c T_fb = kick^2 with T_fb = divide / f0.
+    """
+    white_fm_s = float(white_fm_s)
+    if not np.isfinite(white_fm_s) or white_fm_s < 0 or f0 <= 0 or divide <= 0:
+        raise ValueError(f"white FM c = {white_fm_s!r} s at {f0} Hz and divide {divide} gives no kick")
+    return float(np.sqrt(white_fm_s * divide / f0))
+
+
+def noise_params(params, budget, path):
+    """Copy the parameter file params to path with the noise of budget, a dict of NOISE_NAMES."""
+    if not isinstance(budget, dict):
+        raise ValueError(f"the noise budget is a {type(budget).__name__}, not a dict")
+    missing = [name for name in NOISE_NAMES if name not in budget]
+    if missing:
+        raise ValueError(f"the noise budget has no {', '.join(missing)}")
+    values = {}
+    for name in NOISE_NAMES:
+        try:
+            values[name] = float(budget[name])
+        except (TypeError, ValueError):
+            raise ValueError(f"the noise budget gives {name} = {budget[name]!r}, not a number") from None
+        if not np.isfinite(values[name]) or values[name] < 0:
+            raise ValueError(f"the noise budget gives {name} = {values[name]!r}")
+    source = fit.read_params(params)
+    scalars = dict(source["scalars"])
+    scalars["osc_jitter_s"] = white_fm_kick_s(values["osc_white_fm_s"])
+    scalars["detector_noise_s"] = values["detector_noise_s"]
+    extra = dict(source["extra"]) | {"osc_flicker_fm_hz2": values["osc_flicker_fm_hz2"]}
+    header = [f"Copy of {params} with noise: white FM c {values['osc_white_fm_s']:.4g} s, "
+              f"flicker FM h {values['osc_flicker_fm_hz2']:.4g} Hz^2, detector {values['detector_noise_s']:.4g} s rms"]
+    fit.write_params(path, header, scalars, source["table"], extra)
+    return path
+
+
+def read_record(path, cycles):
+    """fb phase errors in seconds from a jitter record, one `cycle phase_ps` line a reference cycle."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    values = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        try:
+            if len(fields) != 2 or int(fields[0]) != number - 1:
+                raise ValueError
+            values.append(float(fields[1]))
+        except ValueError:
+            raise ValueError(f"{path}: line {number} is garbled: {line!r}") from None
+    if len(values) != cycles:
+        raise ValueError(f"{path}: {len(values)} cycles, not {cycles}")
+    phase = np.array(values) * 1e-12
+    if not np.all(np.isfinite(phase)):
+        raise ValueError(f"{path}: a phase is not finite")
+    return phase
+
+
+def jitter_record(params, folder, name, settle=JITTER_SETTLE_CYCLES, cycles=JITTER_CYCLES):
+    """Lock the model from enable, settle, and return the fb phase error of every following reference cycle."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    record = folder / f"{name}.txt"
+    if record.exists():
+        record.unlink()
+    vvp = build(folder, "gayqo_jitter_tb", "model/gayqo_jitter_tb.sv",
+                {"PARAMS": f'"{params}"', "RECORD": f'"{record}"', "SETTLE": int(settle), "CYCLES": int(cycles)})
+    vvp = vvp.rename(folder / f"{name}.vvp")
+    text = run_vvp(vvp, folder / f"{name}.log")
+    for line in text.splitlines():
+        if line.startswith("jitter:"):
+            say(f"{name} {line}")
+    found = dict(re.findall(r"^(record_cycles|lock_lost_cycles) = (\d+)\s*$", text, re.M))
+    if sorted(found) != ["lock_lost_cycles", "record_cycles"] or int(found["record_cycles"]) != cycles:
+        raise SystemExit(f"blocks: the {name} jitter run did not finish its record, log in {folder / name}.log")
+    if int(found["lock_lost_cycles"]):
+        raise SystemExit(f"blocks: the {name} jitter run lost lock in {found['lock_lost_cycles']} cycles")
+    try:
+        return read_record(record, cycles)
+    except ValueError as error:
+        raise SystemExit(f"blocks: {error}") from None
+
+
+def jitter(params, folder, budget, spectrum, settle=JITTER_SETTLE_CYCLES, cycles=JITTER_CYCLES):
+    """Integrated jitter of the locked model with the budget's noise and of its noiseless limit cycle.
+
+    Writes noise.params, quiet.params and both records into folder, and the noisy run's spectrum at the
+    3.2 GHz output over the band into the file spectrum (columns offset_hz, l_dbc_hz). Returns the two
+    rms figures in ps and the CPU seconds of both runs.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = children_cpu()
+    try:
+        noisy_params = noise_params(params, budget, folder / "noise.params")
+        quiet_params = noise_params(params, dict.fromkeys(NOISE_NAMES, 0.0), folder / "quiet.params")
+    except ValueError as error:
+        raise SystemExit(f"blocks: {error}") from None
+    for name, value in fit.read_params(noisy_params)["scalars"].items():
+        if name in ("osc_jitter_s", "detector_noise_s"):
+            say(f"jitter run: {name} = {value:.4g}")
+    say(f"jitter run: osc_flicker_fm_hz2 = {float(budget['osc_flicker_fm_hz2']):.4g}")
+    sample_hz = F_OUT / N_DIV
+    figures = {}
+    for name, source in (("quiet", quiet_params), ("noisy", noisy_params)):
+        phase = jitter_record(source, folder, name, settle, cycles)
+        try:
+            rms, offsets, levels = measure.integrated_jitter(phase, sample_hz, *JITTER_BAND_HZ, F_OUT)
+        except ValueError as error:
+            raise SystemExit(f"blocks: {name} jitter record: {error}") from None
+        figures[name] = rms * 1e12
+        if name == "noisy":
+            keep = (offsets >= JITTER_BAND_HZ[0]) & (offsets <= JITTER_BAND_HZ[1])
+            lines = ["offset_hz,l_dbc_hz"] + [f"{offset:.6g},{level:.3f}" for offset, level in
+                                             zip(offsets[keep], levels[keep])]
+            Path(spectrum).write_text("\n".join(lines) + "\n")
+    return {"jitter_rms_ps": figures["noisy"], "limit_cycle_rms_ps": figures["quiet"],
+            "cpu_s": children_cpu() - started}
+
+
+def report_jitter(result):
+    say(f"jitter runs: {result['cpu_s']:.1f} s of CPU")
+    print(f"jitter_rms_ps = {result['jitter_rms_ps']:.4f}")
+    print(f"limit_cycle_rms_ps = {result['limit_cycle_rms_ps']:.4f}")
 
 
 # Loop model started running, for the loop bench
@@ -301,3 +448,15 @@ def simulate(params, folder, bank, gear, integral, sigma, phase_error_s, cycles,
     values = np.array([[float(field) for field in row] for row in rows])
     return {"phase_error_s": values[:, 1] * 1e-12, "early": values[:, 2].astype(int), "fine": values[:, 3].astype(int),
             "p": values[:, 4].astype(int), "gear": values[:, 5].astype(int), "integral": values[:, 6] / 1024}
+
+
+# Jitter run by hand on a parameter file and a noise budget written as JSON
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: model.py PARAMS BUDGET.json FOLDER")
+    try:
+        hand_budget = json.loads(Path(sys.argv[2]).read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"blocks: cannot read the noise budget {sys.argv[2]}: {error}") from None
+    out = Path(sys.argv[3])
+    report_jitter(jitter(Path(sys.argv[1]).resolve(), out, hand_budget, out / "jitter_psd.csv"))

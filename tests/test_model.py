@@ -1,5 +1,6 @@
 """Tests of the model bench's fit, its block measurements and the analog model."""
 
+import json
 import shutil
 import subprocess
 import sys
@@ -12,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import fit  # noqa: E402
+import measure  # noqa: E402
+import model  # noqa: E402
 import model_decks  # noqa: E402
 
 
@@ -388,3 +391,140 @@ def test_harness_refuses_an_unmodelled_corner_count(tmp_path):
     done = run_harness(tmp_path, corners=2, text=text)
     assert done.returncode != 0 or "FATAL" in done.stdout + done.stderr
     assert "CORNERS must be 1 or 3" in done.stdout + done.stderr
+
+
+# Noise of the analog model
+STANDIN = ROOT / "tests/cases/noise_standin.json"
+FREE_TB = """`timescale 1ns / 1fs
+module free_tb;
+    logic ref_clk = 0, en = 0, div_rst_n = 0, p = 0;
+    logic [3:0] bank = 8;
+    logic [7:0] fine = 128;
+    logic fb_clk, early;
+    int rises = 0;
+    gayqo_analog_model #(.PARAMS(`PARAMS)) dut(.*);
+    always @(posedge fb_clk) begin
+        rises++;
+        if (rises > `PERIODS) $finish;
+        $display("rise %0.6f", $realtime);
+    end
+    initial begin
+        #2 en = 1;
+        #500 div_rst_n = 1;
+    end
+endmodule
+"""
+
+
+def free_running_phase(tmp_path, extra_scalars, extra=None, periods=16384):
+    """Timing error of every fb rise of the model alone at 3.2 GHz (bank 8, code 128), against a fixed period."""
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not installed")
+    table = {bank: (3.1e9 + 10e6 * (8 - bank), 3.2e9 + 10e6 * (8 - bank), 3.25e9 + 10e6 * (8 - bank))
+             for bank in range(16)}
+    path = tmp_path / "free.params"
+    fit.write_params(path, ["test"], scalars() | extra_scalars, table, extra)
+    tb = tmp_path / "free_tb.sv"
+    tb.write_text(FREE_TB.replace("`PARAMS", f'"{path}"').replace("`PERIODS", str(periods)))
+    vvp = tmp_path / "free.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/gayqo_analog_model.sv"), str(tb)],
+                   check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    rises = np.array([float(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("rise ")]) * 1e-9
+    assert rises.size == periods
+    return rises - rises[0] - np.arange(rises.size) * 32 / 3.2e9
+
+
+def level_error_db(phase, expected, low=100e3, high=10e6):
+    """Mean of the measured spectrum over the expected one, in dB, between low and high."""
+    _, offsets, levels = measure.integrated_jitter(phase, 100e6, 50e3, 50e6)
+    inside = (offsets >= low) & (offsets <= high)
+    return 10 * np.log10(np.mean(10 ** ((levels[inside] - expected(offsets[inside])) / 10)))
+
+
+def test_model_white_fm_follows_the_kick(tmp_path):
+    kick = 7.85e-14
+    phase = free_running_phase(tmp_path, {"osc_jitter_s": kick})
+    error = level_error_db(phase, lambda f: 10 * np.log10(3.2e9 ** 2 * kick ** 2 / (32 / 3.2e9) / f ** 2))
+    print(f"white FM: {error:+.2f} dB against f0^2 c / f^2")
+    assert error == pytest.approx(0.0, abs=1.0)
+
+
+def test_model_flicker_fm_follows_h_over_f(tmp_path):
+    h = 3.79e6
+    phase = free_running_phase(tmp_path, {}, {"osc_flicker_fm_hz2": h})
+    error = level_error_db(phase, lambda f: 10 * np.log10(h / 2 / f ** 3))
+    print(f"flicker FM: {error:+.2f} dB against h / 2 f^3")
+    assert error == pytest.approx(0.0, abs=1.0)
+
+
+def test_model_noise_is_seeded(tmp_path):
+    first = free_running_phase(tmp_path, {"osc_jitter_s": 1e-13}, {"osc_flicker_fm_hz2": 1e7}, periods=256)
+    again = free_running_phase(tmp_path, {"osc_jitter_s": 1e-13}, {"osc_flicker_fm_hz2": 1e7}, periods=256)
+    other = free_running_phase(tmp_path, {"osc_jitter_s": 1e-13, "seed": 2}, {"osc_flicker_fm_hz2": 1e7}, periods=256)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+
+
+def test_model_refuses_negative_flicker(tmp_path):
+    path, _ = check_params(tmp_path)
+    path.write_text(path.read_text() + "osc_flicker_fm_hz2 -1\n")
+    done = run_check(tmp_path, path)
+    assert done.returncode != 0 and "osc_flicker_fm_hz2" in done.stdout + done.stderr
+
+
+# Noise budget into the model
+def test_white_fm_kick_is_the_root_of_c_times_the_fb_period():
+    # L(1 MHz) = -112 dBc/Hz at 3.2 GHz gives c = 6.16e-19 s and 78.5 fs a 10 ns period
+    assert model.white_fm_kick_s(6.1617e-19) == pytest.approx(78.5e-15, rel=1e-3)
+    assert model.white_fm_kick_s(4 * 6.1617e-19) == pytest.approx(2 * 78.5e-15, rel=1e-3)
+    assert model.white_fm_kick_s(0.0) == 0.0
+    with pytest.raises(ValueError):
+        model.white_fm_kick_s(-1e-19)
+
+
+def test_noise_params_write_the_budget_into_a_copy(tmp_path):
+    budget = json.loads(STANDIN.read_text())
+    path = model.noise_params(ROOT / "tests/cases/model_tt.params", budget, tmp_path / "noise.params")
+    read = fit.read_params(path)
+    source = fit.read_params(ROOT / "tests/cases/model_tt.params")
+    assert read["scalars"]["osc_jitter_s"] == pytest.approx(model.white_fm_kick_s(budget["osc_white_fm_s"]), rel=1e-6)
+    assert read["scalars"]["detector_noise_s"] == pytest.approx(budget["detector_noise_s"])
+    assert read["extra"]["osc_flicker_fm_hz2"] == pytest.approx(budget["osc_flicker_fm_hz2"])
+    assert read["scalars"]["detector_offset_s"] == source["scalars"]["detector_offset_s"]
+    assert read["table"][8] == pytest.approx(source["table"][8])
+
+
+@pytest.mark.parametrize("change", [
+    {"osc_white_fm_s": None}, {"detector_noise_s": -1e-13}, {"osc_flicker_fm_hz2": "large"},
+    {"osc_white_fm_s": float("nan")}], ids=["missing", "negative", "text", "nan"])
+def test_noise_params_refuse_a_bad_budget(tmp_path, change):
+    budget = json.loads(STANDIN.read_text())
+    for name, value in change.items():
+        if value is None:
+            del budget[name]
+        else:
+            budget[name] = value
+    with pytest.raises(ValueError):
+        model.noise_params(ROOT / "tests/cases/model_tt.params", budget, tmp_path / "noise.params")
+    with pytest.raises(ValueError):
+        model.noise_params(ROOT / "tests/cases/model_tt.params", [1, 2, 3], tmp_path / "noise.params")
+
+
+def test_read_record_reads_picoseconds(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("0 -5.25\n1 1.5\n2 0.000001\n")
+    assert model.read_record(path, 3) == pytest.approx([-5.25e-12, 1.5e-12, 1e-18])
+
+
+@pytest.mark.parametrize("text", ["0 -5.25\n1 1.5\n", "0 -5.25\n1 x\n2 1\n", "0 -5.25\n2 1.5\n1 1\n",
+                                  "0 -5.25 1\n1 1.5\n2 1\n", "0 -5.25\n1 nan\n2 1\n"],
+                         ids=["short", "garbled", "out of order", "extra column", "nan"])
+def test_read_record_refuses_a_bad_record(tmp_path, text):
+    path = tmp_path / "record.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        model.read_record(path, 3)
+    with pytest.raises(ValueError, match="no such file"):
+        model.read_record(tmp_path / "absent.txt", 3)
