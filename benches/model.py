@@ -256,19 +256,8 @@ def main():
             continue
         value = figures[name]
         print(f"{name} = {int(value) if name in ('assert_failures', 'runoff_flagged') else round(value, 4)}")
-
-    # Locked jitter run at tt, with the noise budget's figures
     if corner.name == "tt":
-        try:
-            import noise
-        except ModuleNotFoundError as error:
-            if error.name != "noise":
-                raise
-            say("benches/noise.py is missing, so there is no noise budget, no jitter run and no jitter_rms_ps")
-        else:
-            # The one place where the noise budget enters the model
-            budget = noise.budget(corner)
-            report_jitter(jitter(path, corner.folder / "jitter", budget, corner.folder / "jitter_psd.csv"))
+        jitter_at_tt(corner, path)
     print(f"model_cpu_s = {children_cpu():.1f}")
     say(f"wall time {time.time() - started:.0f} s")
 
@@ -395,6 +384,23 @@ def jitter(params, folder, budget, spectrum, settle=JITTER_SETTLE_CYCLES, cycles
             "cpu_s": children_cpu() - started}
 
 
+def jitter_at_tt(corner, params):
+    """The locked jitter run on the fitted parameters with the noise budget of the corner."""
+    try:
+        import noise
+    except ModuleNotFoundError as error:
+        if error.name != "noise":
+            raise
+        say("benches/noise.py is missing, so there is no noise budget, no jitter run and no jitter_rms_ps")
+        return None
+
+    # The one place where the noise budget enters the model
+    budget = noise.budget(corner)
+    result = jitter(params, corner.folder / "jitter", budget, corner.folder / "jitter_psd.csv")
+    report_jitter(result)
+    return result
+
+
 def report_jitter(result):
     say(f"jitter runs: {result['cpu_s']:.1f} s of CPU")
     print(f"jitter_rms_ps = {result['jitter_rms_ps']:.4f}")
@@ -458,5 +464,5 @@ if __name__ == "__main__":
         hand_budget = json.loads(Path(sys.argv[2]).read_text())
     except (OSError, ValueError) as error:
         raise SystemExit(f"blocks: cannot read the noise budget {sys.argv[2]}: {error}") from None
-    out = Path(sys.argv[3])
+    out = Path(sys.argv[3]).resolve()
     report_jitter(jitter(Path(sys.argv[1]).resolve(), out, hand_budget, out / "jitter_psd.csv"))

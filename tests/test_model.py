@@ -528,3 +528,38 @@ def test_read_record_refuses_a_bad_record(tmp_path, text):
         model.read_record(path, 3)
     with pytest.raises(ValueError, match="no such file"):
         model.read_record(tmp_path / "absent.txt", 3)
+
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.name = "tt"
+
+
+def test_jitter_at_tt_without_a_budget_prints_no_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "noise", None)
+    assert model.jitter_at_tt(FakeCorner(tmp_path), ROOT / "tests/cases/model_tt.params") is None
+    output = capsys.readouterr().out
+    assert "jitter_rms_ps =" not in output and "no jitter_rms_ps" in output
+
+
+def test_jitter_at_tt_passes_the_budget_of_its_corner(tmp_path, monkeypatch, capsys):
+    corner = FakeCorner(tmp_path)
+    asked, ran = [], []
+    budget = json.loads(STANDIN.read_text())
+    monkeypatch.setitem(sys.modules, "noise", type(sys)("noise"))
+    sys.modules["noise"].budget = lambda which: asked.append(which) or budget
+    monkeypatch.setattr(model, "jitter", lambda *arguments: ran.append(arguments) or
+                        {"jitter_rms_ps": 0.9, "limit_cycle_rms_ps": 0.5, "cpu_s": 1.0})
+    model.jitter_at_tt(corner, tmp_path / "model.params")
+    assert asked == [corner]
+    assert ran == [(tmp_path / "model.params", tmp_path / "jitter", budget, tmp_path / "jitter_psd.csv")]
+    output = capsys.readouterr().out
+    assert "jitter_rms_ps = 0.9000" in output and "limit_cycle_rms_ps = 0.5000" in output
+
+
+def test_jitter_refuses_a_garbled_budget_before_any_run(tmp_path):
+    with pytest.raises(SystemExit, match="osc_flicker_fm_hz2"):
+        model.jitter(ROOT / "tests/cases/model_tt.params", tmp_path, {"osc_white_fm_s": 1e-19, "detector_noise_s": 0.0},
+                     tmp_path / "jitter_psd.csv")
+    assert not (tmp_path / "jitter_psd.csv").exists()

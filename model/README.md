@@ -32,10 +32,12 @@ Each line holds a name and a value, and a line that starts with # is a comment. 
 | detector_offset_s | s | fb skew at which early turns, negative when fb must lead |
 | detector_delay_s | s | reference edge to the decision, more than the offset |
 | p_codes | codes | weight of the p cell |
-| osc_jitter_s | s rms | phase kick on every fb period from a seeded generator, 0 for a noiseless run |
+| osc_jitter_s | s rms | phase kick on every fb period from a seeded generator, the oscillator's white FM, 0 for a noiseless run |
 | detector_noise_s | s rms | white noise on the detector's sampling instant, 0 for a noiseless run |
-| seed | | seed of both generators |
+| seed | | seed of every generator |
 | band B f0 f128 f255 | Hz | frequencies of bank B at codes 0, 128 and 255 |
+
+The optional line osc_flicker_fm_hz2 (Hz², default 0) adds the oscillator's flicker FM, a one-sided frequency-noise PSD of h/f at the output. It is built from seven seeded white sources, each through a first-order low-pass, one pole a decade from 100 Hz to 10 MHz with a variance of h ln 10 each and a last pole at 45 MHz with half that variance. Every source is stepped exactly over the time since its last step, once a divider toggle (every 16 oscillator cycles), and the sum is added to the frequency. Stepped at 5 ns, the sum follows h/f within 0.5 dB from 1 kHz to 100 MHz. A white FM of L(Δf) = f0² c / Δf² is given as osc_jitter_s = sqrt(c T_fb), with T_fb = 32/f0 (`white_fm_kick_s` in benches/model.py). With every noise input at 0 the model draws no random number, so its figures are those of a noiseless run.
 
 Optional lines replace the fitted law near the lock code with a measured local gain (local_bank, local_code, local_hz, local_gain_hz, local_span_codes), and preset_first_fb_s starts a run with the oscillator running and the first fb rise at that time, ignoring the first rise of en and div_rst_n.
 
@@ -52,6 +54,7 @@ tests/cases/model_tt.params, model_ss.params and model_ff.params are generated b
 | Cold start | the same loop without converters: en rises on the idle loop (0.25 ns step). Where the tanks do not start by themselves in that run, a seeded thermal-noise source of the tank loss starts them from the settled state (31 ps step) | startup_s, en to a stable fb (three periods within 1%), or the bias settling to 1% plus the time to a stable fb in the second run |
 | Divider | cml_div2 and four tspc_div2 on a sine through 50 ohm at 3.2, 2.9 and 2.6 GHz, fb loaded by the detector | divider_delay_s. The CML part is known only modulo one input period at one frequency, so three frequencies pin it down |
 | Detector | bbpd with the reference through the kit's clock buffer and fb through 200 ohm, a coarse and a fine skew sweep | detector_offset_s and the clock-to-output time |
+| Jitter, tt only | model/gayqo_jitter_tb.sv in Icarus, twice: locked from enable at 3.2 GHz, 8192 cycles of settling in the tracking gear, then the fb phase of 65536 reference cycles, once with the noise of the noise budget and once without noise | jitter_rms_ps, limit_cycle_rms_ps and jitter_psd.csv |
 
 At most two ngspice runs go at once. The bench prints each block figure as it arrives, the fitted parameters, the model's progress and these figures:
 
@@ -64,7 +67,23 @@ At most two ngspice runs go at once. The bench prints each block figure as it ar
 | limit_cycle_pp_ps | largest peak to peak of the fb phase over the four lock-code fractions, printed only when all four held lock |
 | runoff_flagged | 1 when targets 2% above bank 0 and 2% below bank 15 both end in cal_fail |
 | assert_failures | invariant checks that failed |
+| jitter_rms_ps | integrated jitter of the fb phase from 10 kHz to 50 MHz with the noise of the budget, limit cycle included, at tt. An estimate from simulated device noise fed to the model |
+| limit_cycle_rms_ps | the same integral over the run without noise, the limit cycle alone |
 | model_cpu_s | CPU seconds of the whole bench, ngspice and Icarus included |
+
+## Jitter run
+
+At tt the model bench asks benches/noise.py for the noise budget of the corner (`noise.budget(corner)`), which gives the oscillator's white FM c (s), its flicker FM h (Hz²) and the rms timing noise at the detector's decision (s, detector, divider and reference together). The bench writes these into noise.params, a copy of model.params, and a noiseless copy into quiet.params (both in the run folder's jitter/), and runs gayqo_jitter_tb on each. Where benches/noise.py is missing, the bench says so and prints no jitter_rms_ps, so the row fails.
+
+The fb phase samples the oscillator's phase every 10 ns, so the record covers 10 kHz to 50 MHz. `integrated_jitter` in benches/measure.py takes a one-sided PSD as a Welch average of Hann-windowed segments of 16384 cycles with 50 % overlap, each with its own linear trend removed, and integrates it over the band. The noisy run's spectrum is written as L(Δf) at the 3.2 GHz output into jitter_psd.csv (columns offset_hz and l_dbc_hz) in the run folder. The loop locks at its natural lock code for 3.2 GHz, so the limit cycle is the one of that code's fraction.
+
+Both runs take about 20 s of CPU together (hand run on tests/cases/model_tt.params). You can run them by hand on any parameter file and a budget written as JSON:
+
+```
+python3 benches/model.py tests/cases/model_tt.params tests/cases/noise_standin.json build/jitter
+```
+
+tests/cases/noise_standin.json holds stand-in values of a typical LC oscillator for tests and hand runs (L(1 MHz) = -112 dBc/Hz of white FM, a flicker corner at 300 kHz and 0.5 ps at the detector). They are not a budget of this design.
 
 ## Harness
 
