@@ -110,8 +110,12 @@ build/crossings/%.log: $(ANALOG) $(CROSSINGS) $(CONFIG) $(filter-out benches/cro
 	status=$$?; cat $@.cpu >> $@.part; echo "exit = $$status" >> $@.part; rm -f $@.cpu; mv $@.part $@; \
 	tail -3 $@ | sed "s/^/crossings: $$bench $$corner: /"
 
+# Noise budget by source from the latest model run at tt, with doc/phase_noise_tt.png (needs matplotlib)
+budget:
+	$(PYTHON) benches/budget.py
+
 # Targets of later work
-budget datasheet:
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 # Everything from source, then sign-off on each configuration, then the open list

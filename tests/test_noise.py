@@ -1,0 +1,151 @@
+"""Noise source tests: ISF phase steps, Fourier fit, white and flicker FM, reference floor."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import noise  # noqa: E402
+
+F0 = 3.2e9
+PERIOD = 1 / F0
+
+
+def sine_rises(phase_steps_at, stop=40 * PERIOD, step=PERIOD / 200):
+    """Rising zero crossings of a sine whose phase jumps by each (time, step in rad)."""
+    t = np.arange(0, stop, step)
+    phase = 2 * math.pi * F0 * t
+    for moment, jump in phase_steps_at:
+        phase = phase + np.where(t >= moment, jump, 0.0)
+    return measure.crossings(t, np.sin(phase), 0.0, "rise")
+
+
+# Phase steps
+
+def test_phase_step_of_a_sine_with_a_known_jump():
+    reference = sine_rises([])
+    kicked = sine_rises([(10.3 * PERIOD, 0.02), (25.6 * PERIOD, -0.005)])
+    steps = noise.phase_steps(reference, kicked, [10.3 * PERIOD, 25.6 * PERIOD], PERIOD)
+    assert steps == pytest.approx([0.02, -0.005], abs=2e-4)
+
+
+def test_phase_step_sign_follows_an_early_edge():
+    reference = sine_rises([])
+    kicked = sine_rises([(12.4 * PERIOD, 0.01)])
+    assert noise.phase_steps(reference, kicked, [12.4 * PERIOD], PERIOD)[0] > 0
+    kicked = sine_rises([(12.4 * PERIOD, -0.01)])
+    assert noise.phase_steps(reference, kicked, [12.4 * PERIOD], PERIOD)[0] < 0
+
+
+def test_phase_step_refuses_unequal_runs_and_large_kicks():
+    reference = sine_rises([])
+    with pytest.raises(ValueError):
+        noise.phase_steps(reference, reference[:-1], [10 * PERIOD], PERIOD)
+    with pytest.raises(ValueError):
+        noise.phase_steps(reference, sine_rises([(10.2 * PERIOD, 2.0)]), [10.2 * PERIOD], PERIOD)
+    with pytest.raises(ValueError):
+        noise.phase_steps(reference, reference, [0.5 * PERIOD], PERIOD)
+    with pytest.raises(ValueError):
+        noise.phase_steps(reference, reference, [np.nan], PERIOD)
+
+
+def test_kick_phase_reads_the_fraction_of_the_cycle():
+    rises = np.arange(10) * PERIOD
+    assert noise.kick_phases(rises, [3.25 * PERIOD])[0] == pytest.approx(math.pi / 2)
+    with pytest.raises(ValueError):
+        noise.kick_phases(rises, [20 * PERIOD])
+
+
+# ISF fit
+
+def test_fourier_fit_recovers_a_known_isf():
+    x = 2 * math.pi * (np.arange(20) + 0.5) / 20
+    y = 3.0 + 2.0 * np.cos(x) - 1.5 * np.sin(2 * x)
+    coefficients, residual = noise.fourier_fit(x, y, 3)
+    assert coefficients[:5] == pytest.approx([3.0, 2.0, 0.0, 0.0, -1.5], abs=1e-9)
+    assert residual < 1e-9
+    assert noise.fourier_eval(coefficients, [0.0])[0] == pytest.approx(5.0)
+
+
+def test_fourier_fit_at_twice_the_carrier():
+    x = np.linspace(0, math.pi, 10, endpoint=False) + 0.1
+    y = 1.0 + 0.5 * np.sin(2 * x)
+    coefficients, _ = noise.fourier_fit(x, y, 2, order=2)
+    assert noise.fourier_eval(coefficients, [math.pi / 4 + math.pi], order=2)[0] == pytest.approx(1.5)
+
+
+def test_fourier_fit_needs_more_points_than_terms():
+    with pytest.raises(ValueError):
+        noise.fourier_fit([0.0, 1.0, 2.0], [1.0, 2.0, 3.0], 1)
+    with pytest.raises(ValueError):
+        noise.fourier_fit([0.0, 1.0, "x", 3.0, 4.0], [1.0] * 5, 1)
+
+
+# White and flicker FM
+
+def test_white_fm_of_a_constant_isf():
+    # h = 1e12 rad/C with S = 4e-22 A^2/Hz gives c = h^2 S / (2 w0^2)
+    c = noise.white_fm(np.full(8, 1e12), np.full(8, 4e-22), F0)
+    assert c == pytest.approx(1e24 * 4e-22 / (2 * (2 * math.pi * F0) ** 2))
+    level = noise.phase_noise_dbc([1e6], c, 0.0, F0)[0]
+    assert level == pytest.approx(10 * math.log10(1e24 * 4e-22 / (2 * (2 * math.pi * 1e6) ** 2)))
+
+
+def test_white_fm_weights_the_noise_where_the_isf_is():
+    h = np.array([1.0, 0.0, 1.0, 0.0]) * 1e12
+    on = noise.white_fm(h, [1e-22, 0, 1e-22, 0], F0)
+    off = noise.white_fm(h, [0, 1e-22, 0, 1e-22], F0)
+    assert off == 0.0 and on > 0
+
+
+def test_flicker_fm_takes_the_cycle_mean():
+    # A sine ISF under a constant flicker source has no mean, so no 1/f^3 noise
+    x = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    assert noise.flicker_fm(1e12 * np.sin(x), np.full(16, 1e-14)) == pytest.approx(0.0, abs=1e-12)
+    h = noise.flicker_fm(np.full(16, 2e12), np.full(16, 1e-14))
+    assert h == pytest.approx((2e12 * 1e-7) ** 2 / (4 * math.pi ** 2))
+    assert noise.phase_noise_dbc([1e4], 0.0, h, F0)[0] == pytest.approx(10 * math.log10(h / (2 * 1e12)))
+
+
+def test_fm_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        noise.white_fm([1.0, 2.0], [1.0], F0)
+    with pytest.raises(ValueError):
+        noise.white_fm([1.0], [-1.0], F0)
+    with pytest.raises(ValueError):
+        noise.flicker_fm([1.0], [np.nan])
+    with pytest.raises(ValueError):
+        noise.phase_noise_dbc([0.0], 1e-18, 0.0, F0)
+
+
+def test_frequency_noise_fit_splits_white_and_flicker():
+    f = np.logspace(4, 8, 21)
+    white, h = noise.fit_frequency_noise(f, 50.0 + 2e7 / f)
+    assert white == pytest.approx(50.0, rel=1e-6)
+    assert h == pytest.approx(2e7, rel=1e-6)
+    with pytest.raises(ValueError):
+        noise.fit_frequency_noise(f, np.zeros_like(f))
+
+
+def test_flicker_coefficient_of_a_one_over_f_psd():
+    f = np.logspace(4, 8, 21)
+    assert noise.flicker_coefficient(f, 3e-14 / f) == pytest.approx(3e-14)
+    assert noise.flicker_coefficient(f, np.zeros_like(f)) == 0.0
+
+
+def test_reference_floor_jitter():
+    # -150 dBc/Hz over 10 kHz to 50 MHz at 100 MHz is 0.503 ps
+    assert noise.reference_jitter(-150.0) == pytest.approx(0.5033e-12, rel=1e-3)
+    assert noise.reference_jitter(-144.0) == pytest.approx(2 * noise.reference_jitter(-150.0), rel=0.01)
+
+
+def test_spice_numbers():
+    assert noise.spice_number("1.5n") == pytest.approx(1.5e-9)
+    assert noise.spice_number("60f") == pytest.approx(60e-15)
+    assert noise.spice_number("2meg") == pytest.approx(2e6)
+    with pytest.raises(ValueError):
+        noise.spice_number("ohm")
