@@ -1,4 +1,4 @@
-"""Gayqo noise sources at the lock point: oscillator ISF, device noise, DAC and bias, detector, divider."""
+"""Gayqo noise sources at the lock point."""
 
 import concurrent.futures
 import math
@@ -18,9 +18,8 @@ LOCK_BANK = 8
 LOCK_FINE = 188
 BOLTZMANN = 1.380649e-23
 
-# The ISF runs step at 1/100 of a cycle. Kicked and unkicked runs share every breakpoint, so the trap
-# shift of about 1 MHz cancels in the phase difference, and the ISF changes by far less than its
-# 0.03 % of frequency.
+# The ISF runs step at 1/100 of a cycle. Kicked and unkicked runs share every breakpoint, so the
+# trap shift of about 1 MHz (0.03 %) cancels in their phase difference.
 ISF_STEP = 1 / (F_OUT * 100)
 SETTLE_S = 8e-9
 KICK_CHARGE_C = 10e-15
@@ -48,10 +47,10 @@ GRID_HZ = np.logspace(4, 8, 41)
 BAND_HZ = (1e4, 50e6)
 REFERENCE_FLOOR_DBC = -150.0
 
-# Devices of the oscillator classes: name, schematic file, instance, drain, gate, source probes
+# Oscillator devices by instance, drain, gate and source net, and each coupling pair's gate resistor
 CORE_DEVICES = [("xm1", "ip", "in", "ti"), ("xm2", "in", "ip", "ti"), ("xm5", "qp", "qn", "tq"), ("xm6", "qn", "qp", "tq")]
-COUPLING_DEVICES = [("xm3", "ip", "xcore.gqp", "csi", "xr3", "qp"), ("xm4", "in", "xcore.gqn", "csi", "xr4", "qn"),
-                    ("xm7", "qp", "xcore.gin", "csq", "xr7", "in"), ("xm8", "qn", "xcore.gip", "csq", "xr8", "ip")]
+COUPLING_DEVICES = [("xm3", "ip", "xcore.gqp", "csi", "xr3"), ("xm4", "in", "xcore.gqn", "csi", "xr4"),
+                    ("xm7", "qp", "xcore.gin", "csq", "xr7"), ("xm8", "qn", "xcore.gip", "csq", "xr8")]
 TAIL_DEVICES = [("xkci", "csi", "xdac.ncas", "xdac.sumci"), ("xkti", "ti", "xdac.ncas", "xdac.sumti"),
                 ("xkcq", "csq", "xdac.ncas", "xdac.sumcq"), ("xktq", "tq", "xdac.ncas", "xdac.sumtq")]
 TAIL_NODES = {"xkci": "csi", "xkti": "ti", "xkcq": "csq", "xktq": "tq"}
@@ -428,7 +427,7 @@ def oscillator_copies(phases, bias, vdd):
             tag = f"{name}_{index}"
             copies.append((tag, noise_copy(tag, device_lines("analog/qvco_core.sp", name), bias[drain][index],
                                            bias[gate][index], bias[source][index])))
-        for name, drain, gate, source, resistor, _ in COUPLING_DEVICES:
+        for name, drain, gate, source, resistor in COUPLING_DEVICES:
             tag = f"{name}_{index}"
             copies.append((tag, noise_copy(tag, device_lines("analog/qvco_core.sp", name), bias[drain][index],
                                            bias[gate][index], bias[source][index],
