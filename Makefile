@@ -114,9 +114,9 @@ build/crossings/%.log: $(ANALOG) $(CROSSINGS) $(CONFIG) $(filter-out benches/cro
 datasheet:
 	$(PYTHON) benches/datasheet.py
 
-# Targets of later work
+# Noise budget by source from the latest model run at tt, with doc/phase_noise_tt.png (needs matplotlib)
 budget:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+	$(PYTHON) benches/budget.py
 
 # Everything from source, then sign-off on each configuration, then the open list
 # The other configurations run beside the whole block's, which prints as it goes

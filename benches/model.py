@@ -386,13 +386,7 @@ def jitter(params, folder, budget, spectrum, settle=JITTER_SETTLE_CYCLES, cycles
 
 def jitter_at_tt(corner, params):
     """The locked jitter run on the fitted parameters with the noise budget of the corner."""
-    try:
-        import noise
-    except ModuleNotFoundError as error:
-        if error.name != "noise":
-            raise
-        say("benches/noise.py is missing, so there is no noise budget, no jitter run and no jitter_rms_ps")
-        return None
+    import noise
 
     # The one place where the noise budget enters the model
     budget = noise.budget(corner)

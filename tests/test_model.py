@@ -536,13 +536,6 @@ class FakeCorner:
         self.name = "tt"
 
 
-def test_jitter_at_tt_without_a_budget_prints_no_figure(tmp_path, monkeypatch, capsys):
-    monkeypatch.setitem(sys.modules, "noise", None)
-    assert model.jitter_at_tt(FakeCorner(tmp_path), ROOT / "tests/cases/model_tt.params") is None
-    output = capsys.readouterr().out
-    assert "jitter_rms_ps =" not in output and "no jitter_rms_ps" in output
-
-
 def test_jitter_at_tt_passes_the_budget_of_its_corner(tmp_path, monkeypatch, capsys):
     corner = FakeCorner(tmp_path)
     asked, ran = [], []
