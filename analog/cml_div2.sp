@@ -41,16 +41,23 @@ xstail stail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 
 
 * Convert to CMOS
 * outn drives a copy of the outp input stage that goes nowhere. It keeps the two latch loads equal.
-xcap ap outp sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 34 fF, ten times the inverter input
+* At ss, 1.71 V, -40 C the self-biased inverter sits near both thresholds and has little gain, so
+* three inverters follow it, the first small to keep its load light. They keep its 2:1 ratio, so their
+* thresholds stay near its bias point and its small swing is not pushed into one rail.
+xcap ap outp sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 34 fF, about 90 % of the latch swing reaches the gate at tt
 xcan an outn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xipp bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ p twice n, threshold near mid-rail
-xipn bp ap vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xinp bn an vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xinn bn an vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xipp bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ p twice n, threshold near mid-rail; 2 um for gain at ss, -40 C
+xipn bp ap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinp bn an vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinn bn an vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrfp bp ap vss sky130_fd_pr__res_high_po_0p35 l=40  $ 38 k self-bias, high-pass near 120 MHz
 xrfn bn an vss sky130_fd_pr__res_high_po_0p35 l=40
-xodp out bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the TSPC clock input and its wire
-xodn out bp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgp b2 bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half of xipp, a fan-out of one half on bp
+xgn b2 bp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xdp b3 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fan-out of two
+xdn b3 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xodp out b3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the TSPC clock input, about 12 fF with wire, in 4 inversions so out keeps the phase of outp
+xodn out b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Add wire-load estimates
 cwmq mq vss 3f
@@ -61,6 +68,8 @@ cwclkp clkp vss 3f
 cwclkn clkn vss 3f
 cwcp cp vss 2f
 cwcn cn vss 2f
+cwb2 b2 vss 0.5f
+cwb3 b3 vss 0.5f
 cwout out vss 3f
 
 .ends cml_div2
