@@ -9,10 +9,10 @@
 .param t0=2n
 .param trf=30p
 
-* Source delay of fb that lines up d with ck at the pins for dt = 0
+* Source delay of fb that lines up the d/db crossing with ck at the pins for dt = 0
 * The kit buffer and inverters differ in delay by corner, so the supply picks the tt, ss or ff value.
-.param align={vdd<1.75 ? 98.6p : (vdd>1.85 ? 45.2p : 64.1p)}
-* Extra delay on db so that d and db cross mid-rail together
+.param align={vdd<1.75 ? 98.2p : (vdd>1.85 ? 46.0p : 64.1p)}
+* Extra delay on db so that d and db cross mid-rail together at tt
 .param dbdelay=14.5p
 
 * Supplies
@@ -78,18 +78,20 @@ clate late 0 2f
 .tran 1p {t0+7*period} 0 1p
 
 * Measure fb - ck at the pins
+* The detector compares d with db, so the fb edge is taken where they cross, not where d crosses mid-rail.
+* The two differ by up to about 9 ps at the crossing corners, because db's extra delay was set at tt.
 .meas tran tck1 when v(ck)={vdd/2} rise=2
 .meas tran tck2 when v(ck)={vdd/2} rise=3
 .meas tran tck3 when v(ck)={vdd/2} rise=4
 .meas tran tck4 when v(ck)={vdd/2} rise=5
 .meas tran tck5 when v(ck)={vdd/2} rise=6
 .meas tran tck6 when v(ck)={vdd/2} rise=7
-.meas tran td1 when v(d)={vdd/2} rise=2
-.meas tran td2 when v(d)={vdd/2} rise=3
-.meas tran td3 when v(d)={vdd/2} rise=4
-.meas tran td4 when v(d)={vdd/2} rise=5
-.meas tran td5 when v(d)={vdd/2} rise=6
-.meas tran td6 when v(d)={vdd/2} rise=7
+.meas tran td1 when v(d)=v(db) rise=2
+.meas tran td2 when v(d)=v(db) rise=3
+.meas tran td3 when v(d)=v(db) rise=4
+.meas tran td4 when v(d)=v(db) rise=5
+.meas tran td5 when v(d)=v(db) rise=6
+.meas tran td6 when v(d)=v(db) rise=7
 .meas tran skew1_ps param='(td1-tck1)*1e12'
 .meas tran skew2_ps param='(td2-tck2)*1e12'
 .meas tran skew3_ps param='(td3-tck3)*1e12'
