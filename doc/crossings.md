@@ -18,13 +18,13 @@ You run them with `make crossings`. It runs the five block testbenches and the d
 
 ## Findings
 
-Every figure here comes from the runs in the tables below unless it names another run. The mode bench ran on the extracted qvco_core (the layout of layout/qvco_core.py, extracted by `make layout`), and every other bench on the schematic.
+Every figure here comes from the runs in the tables below unless it names another run. The mode bench ran on the extracted qvco_core (the layout of layout/qvco_core.py, extracted by `make layout`), and every other bench on the schematic. The mode runs were kept from before the change to the divider's converter, which does not touch the tank load. Every other run was made on the design as committed.
 
 The mode bench returned the extracted tanks to I leading Q by 89.49 to 89.74 degrees at every corner, crossings included, from starts between 261 and 278 degrees, so the drawn core keeps its quadrature sequence across the crossings. An earlier set of these runs on the schematic core, before the layout, read 90.0 degrees everywhere.
 
-Of the rows that these runs cover, the divider chain's is the one that a crossing breaks. At ss_cold the div bench divides by 32 only up to 2.8 GHz, against at least 4.0 GHz for div_fmax, so the loop cannot divide its 3.2 GHz output at that corner. The CML latches still divide, but the CMOS copy of their output loses its swing and the first TSPC stage stops. The divider testbench shows the same stage at 40.4 % duty there. The cause is in Design notes, section Divider, and the miss is open.
+The divider chain divides by 32 up to 4.6 GHz, the top of the div bench's list, at every corner, against at least 4.0 GHz for div_fmax. At ss_cold it used to stop above 2.8 GHz, because the converter's self-biased inverter had too little gain there to give the first TSPC stage a full clock (Design notes, section Divider). Three inverters now follow that inverter. The divider testbench reads 51.37 to 54.02 % duty at every corner, where ss_cold read 40.42 % before, and the divider draws 623.6 uA at tt, against 564.9 uA before.
 
-The detector testbench fails at ss_cold and ss_passive_low, where every decision reads early and the clock-to-early measures find nothing. The fault lies in the testbench's db timing, which was set at tt, and measured from the d/db crossing every decision was right. Design notes, section Detector, gives the runs. Because the testbench picks its fb delay by the supply, which no longer tells the corner at a crossing, each crossing corner in benches/crossings.toml sets its own align.
+The detector testbench now takes the fb edge where d crosses db, which is the pair that the detector compares, and each corner's align puts that crossing on the reference edge. Every decision is right at all seven corners. At ss_cold the detector turns between 3.1 and 3.6 ps after the crossing, so benches/crossings.toml runs that corner with a 5 ps skew instead of 2 ps (Design notes, section Detector). The loop takes that offset as a static phase. The clock-to-early delay reaches 420.6 ps at ss_cold and 416.7 ps at ss_passive_low, against 441.0 ps at ss.
 
 The bias current spans 38.0 to 69.9 uA at the crossings against 49.6 to 50.5 uA at the sign-off corners, because mobility and resistance no longer cancel (Design notes, section Bias). Every tail follows it. The osc, quad and duty benches have not run at the crossings.
 
@@ -43,7 +43,7 @@ Bench tspc_div2_tb, schematic. Each column is the run build/crossings/tspc_div2_
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 17 | 16 | 20 | 19 | 18 | 19 | 23 |
+| CPU (s) | | 22 | 21 | 28 | 22 | 21 | 22 | 22 |
 | tfirst |  | 1.225e-08 / 1.382e-08 | 1.249e-08 / 1.405e-08 | 1.159e-08 / 1.365e-08 | 1.249e-08 / 1.406e-08 | 1.223e-08 / 1.379e-08 | 1.239e-08 / 1.396e-08 | 1.165e-08 / 1.372e-08 |
 | tlast |  | 4.425e-08 / 5.382e-08 | 4.449e-08 / 5.405e-08 | 4.359e-08 / 5.365e-08 | 4.449e-08 / 5.406e-08 | 4.423e-08 / 5.379e-08 | 4.439e-08 / 5.396e-08 | 4.365e-08 / 5.372e-08 |
 | fout_2g0_mhz |  | 125 | 125 | 125 | 125 | 125 | 125 | 125 |
@@ -71,15 +71,15 @@ Bench cml_div2_tb, schematic. Each column is the run build/crossings/cml_div2_tb
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 4 | 4 | 4 | 4 | 4 | 3 | 3 |
-| tfirst |  | 8.445e-09 | 8.506e-09 | 8.397e-09 | 8.594e-09 | 8.431e-09 | 8.481e-09 | 8.427e-09 |
-| tlast |  | 1.47e-08 | 1.476e-08 | 1.465e-08 | 1.484e-08 | 1.468e-08 | 1.473e-08 | 1.468e-08 |
-| tfall |  | 8.768e-09 | 8.833e-09 | 8.718e-09 | 8.847e-09 | 8.753e-09 | 8.808e-09 | 8.747e-09 |
-| isupply |  | -0.0005649 | -0.0005033 | -0.0006018 | -0.0005126 | -0.0005662 | -0.0005576 | -0.0005717 |
+| CPU (s) | | 4 | 4 | 3 | 4 | 4 | 3 | 4 |
+| tfirst |  | 8.486e-09 | 8.564e-09 | 8.429e-09 | 8.611e-09 | 8.477e-09 | 8.52e-09 | 8.466e-09 |
+| tlast |  | 1.474e-08 | 1.481e-08 | 1.468e-08 | 1.486e-08 | 1.473e-08 | 1.477e-08 | 1.472e-08 |
+| tfall |  | 8.812e-09 | 8.894e-09 | 8.754e-09 | 8.943e-09 | 8.798e-09 | 8.858e-09 | 8.787e-09 |
+| isupply |  | -0.0006236 | -0.0005606 | -0.0006683 | -0.0005737 | -0.0006319 | -0.0006164 | -0.0006331 |
 | fout_ghz |  | 1.6 | 1.6 | 1.6 | 1.6 | 1.6 | 1.6 | 1.6 |
 | ratio |  | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
-| power_mw |  | 1.017 | 0.8606 | 1.137 | 0.8766 | 0.9682 | 1.004 | 1.029 |
-| duty_pct |  | 51.65 | 52.33 | 51.37 | 40.42 | 51.58 | 52.23 | 51.18 |
+| power_mw |  | 1.123 | 0.9586 | 1.263 | 0.981 | 1.081 | 1.11 | 1.14 |
+| duty_pct |  | 52.27 | 52.82 | 51.99 | 53.19 | 51.37 | 54.02 | 51.41 |
 
 ### cml2cmos
 
@@ -88,7 +88,7 @@ Bench cml2cmos_tb, schematic. Each column is the run build/crossings/cml2cmos_tb
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 2 | 3 | 3 | 3 | 3 | 3 | 3 |
+| CPU (s) | | 3 | 3 | 3 | 2 | 3 | 2 | 3 |
 | tin |  | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 |
 | r1 |  | 4.233e-09 | 4.271e-09 | 4.194e-09 | 4.28e-09 | 4.226e-09 | 4.256e-09 | 4.211e-09 |
 | r2 |  | 4.546e-09 | 4.584e-09 | 4.506e-09 | 4.593e-09 | 4.539e-09 | 4.568e-09 | 4.523e-09 |
@@ -120,8 +120,8 @@ Bench bbpd_tb, schematic. Each column is the run build/crossings/bbpd_tb.CORNER,
 
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
-| run | | ok | ok | ok | failed: the measure tcq_rise, tcq_fall found nothing, and other figures rest on it | ok | failed: the measure tcq_rise, tcq_fall found nothing, and other figures rest on it | ok |
-| CPU (s) | | 32 | 30 | 29 | 25 | 25 | 27 | 31 |
+| run | | ok | ok | ok | ok | ok | ok | ok |
+| CPU (s) | | 32 | 33 | 32 | 31 | 31 | 30 | 30 |
 | tck1 |  | 1.211e-08 | 1.215e-08 | 1.209e-08 | 1.214e-08 | 1.211e-08 | 1.214e-08 | 1.21e-08 |
 | tck2 |  | 2.211e-08 | 2.215e-08 | 2.209e-08 | 2.214e-08 | 2.211e-08 | 2.214e-08 | 2.21e-08 |
 | tck3 |  | 3.211e-08 | 3.215e-08 | 3.209e-08 | 3.214e-08 | 3.211e-08 | 3.214e-08 | 3.21e-08 |
@@ -134,33 +134,33 @@ Bench bbpd_tb, schematic. Each column is the run build/crossings/bbpd_tb.CORNER,
 | td4 |  | 4.211e-08 | 4.215e-08 | 4.209e-08 | 4.214e-08 | 4.211e-08 | 4.214e-08 | 4.21e-08 |
 | td5 |  | 5.211e-08 | 5.215e-08 | 5.209e-08 | 5.215e-08 | 5.211e-08 | 5.214e-08 | 5.21e-08 |
 | td6 |  | 6.211e-08 | 6.215e-08 | 6.209e-08 | 6.214e-08 | 6.211e-08 | 6.214e-08 | 6.21e-08 |
-| skew1_ps |  | 0.9648 | 1.996 | 1.978 | 2.041 | 2.021 | 0.9054 | 0.9981 |
-| skew2_ps |  | -1.037 | -2.005 | -2.022 | -1.941 | -1.983 | -1.094 | -1.006 |
-| skew3_ps |  | 0.9648 | 1.996 | 1.978 | 2.041 | 2.021 | 0.9054 | 0.9981 |
-| skew4_ps |  | -1.037 | -2.005 | -2.022 | -1.941 | -1.983 | -1.094 | -1.006 |
-| skew5_ps |  | 0.9648 | 1.996 | 1.978 | 2.041 | 2.021 | 0.9054 | 0.9981 |
-| skew6_ps |  | -1.037 | -2.005 | -2.022 | -1.941 | -1.983 | -1.094 | -1.006 |
-| early1 |  | 2.161e-09 | 2.319e-08 | 2.114e-09 | 1.71 | -4.302e-08 | 1.8 | 1.961e-09 |
+| skew1_ps |  | 0.9531 | 1.982 | 1.991 | 5 | 1.984 | 1.009 | 0.9871 |
+| skew2_ps |  | -1.048 | -2.017 | -2.011 | -4.996 | -2.015 | -0.9909 | -1.017 |
+| skew3_ps |  | 0.9531 | 1.982 | 1.991 | 5 | 1.984 | 1.009 | 0.9871 |
+| skew4_ps |  | -1.048 | -2.017 | -2.011 | -4.996 | -2.015 | -0.9909 | -1.017 |
+| skew5_ps |  | 0.9531 | 1.982 | 1.991 | 5 | 1.984 | 1.009 | 0.9871 |
+| skew6_ps |  | -1.048 | -2.017 | -2.011 | -4.996 | -2.015 | -0.9909 | -1.017 |
+| early1 |  | 2.161e-09 | 2.319e-08 | 2.113e-09 | 1.586e-09 | -4.301e-08 | 2.37e-09 | 1.961e-09 |
 | early2 |  | 1.8 | 1.71 | 1.89 | 1.71 | 1.71 | 1.8 | 1.8 |
-| early3 |  | 2.161e-09 | 2.319e-08 | 2.114e-09 | 1.71 | -4.302e-08 | 1.8 | 1.961e-09 |
+| early3 |  | 2.161e-09 | 2.319e-08 | 2.113e-09 | 1.586e-09 | -4.301e-08 | 2.37e-09 | 1.961e-09 |
 | early4 |  | 1.8 | 1.71 | 1.89 | 1.71 | 1.71 | 1.8 | 1.8 |
-| early5 |  | 2.161e-09 | 2.319e-08 | 2.114e-09 | 1.71 | -4.302e-08 | 1.8 | 1.961e-09 |
+| early5 |  | 2.161e-09 | 2.319e-08 | 2.113e-09 | 1.586e-09 | -4.301e-08 | 2.37e-09 | 1.961e-09 |
 | early6 |  | 1.8 | 1.71 | 1.89 | 1.71 | 1.71 | 1.8 | 1.8 |
-| decisions_ok |  | 6 | 6 | 6 | 3 | 6 | 3 | 6 |
-| tcq_rise |  | 3.579e-10 | 4.442e-10 | 2.599e-10 | none | 3.174e-10 | none | 3.267e-10 |
-| tcq_fall |  | 2.537e-10 | 3.746e-10 | 1.753e-10 | none | 2.256e-10 | none | 2.021e-10 |
-| tcq_ps |  | 357.9 | 444.2 | 259.9 | failed | 317.4 | failed | 326.7 |
-| idet |  | -1.122e-05 | -1.117e-05 | -1.126e-05 | -7.52e-06 | -1.184e-05 | -8.363e-06 | -1.134e-05 |
-| power_mw |  | 0.0202 | 0.0191 | 0.02129 | 0.01286 | 0.02025 | 0.01505 | 0.02041 |
-| qck |  | 1.397e-14 | 1.318e-14 | 1.493e-14 | 1.235e-14 | 1.398e-14 | 1.354e-14 | 1.44e-14 |
+| decisions_ok |  | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| tcq_rise |  | 3.579e-10 | 4.41e-10 | 2.717e-10 | 4.206e-10 | 3.084e-10 | 4.167e-10 | 3.124e-10 |
+| tcq_fall |  | 2.537e-10 | 4.018e-10 | 1.715e-10 | 3.294e-10 | 2.353e-10 | 3.594e-10 | 2.04e-10 |
+| tcq_ps |  | 357.9 | 441 | 271.7 | 420.6 | 308.4 | 416.7 | 312.4 |
+| idet |  | -1.122e-05 | -1.124e-05 | -1.131e-05 | -1.014e-05 | -1.184e-05 | -1.13e-05 | -1.127e-05 |
+| power_mw |  | 0.0202 | 0.01923 | 0.02137 | 0.01733 | 0.02025 | 0.02035 | 0.02029 |
+| qck |  | 1.397e-14 | 1.318e-14 | 1.494e-14 | 1.235e-14 | 1.398e-14 | 1.354e-14 | 1.44e-14 |
 | qd |  | 6.182e-15 | 5.918e-15 | 6.533e-15 | 5.453e-15 | 6.206e-15 | 6.017e-15 | 6.347e-15 |
 | qdb |  | 6.181e-15 | 5.916e-15 | 6.533e-15 | 5.453e-15 | 6.207e-15 | 6.018e-15 | 6.346e-15 |
-| cin_ck_ff |  | 7.758 | 7.707 | 7.902 | 7.223 | 8.177 | 7.521 | 8 |
-| cin_d_ff |  | 3.434 | 3.461 | 3.457 | 3.189 | 3.629 | 3.343 | 3.526 |
+| cin_ck_ff |  | 7.758 | 7.707 | 7.903 | 7.224 | 8.177 | 7.521 | 8 |
+| cin_d_ff |  | 3.434 | 3.461 | 3.457 | 3.189 | 3.63 | 3.343 | 3.526 |
 | cin_db_ff |  | 3.434 | 3.46 | 3.457 | 3.189 | 3.63 | 3.343 | 3.525 |
-| trise_ck |  | 7e-11 | 9.086e-11 | 6.066e-11 | 8.999e-11 | 7.309e-11 | 8.155e-11 | 6.484e-11 |
-| trise_d |  | 4.316e-11 | 5.143e-11 | 4.005e-11 | 5.933e-11 | 4.329e-11 | 5.032e-11 | 4.073e-11 |
-| trise_ck_ps |  | 70 | 90.86 | 60.66 | 89.99 | 73.09 | 81.55 | 64.84 |
+| trise_ck |  | 7e-11 | 9.083e-11 | 6.071e-11 | 9.02e-11 | 7.3e-11 | 8.176e-11 | 6.481e-11 |
+| trise_d |  | 4.316e-11 | 5.143e-11 | 4.005e-11 | 5.933e-11 | 4.329e-11 | 5.031e-11 | 4.073e-11 |
+| trise_ck_ps |  | 70 | 90.83 | 60.71 | 90.2 | 73 | 81.76 | 64.81 |
 | trise_d_ps |  | 43.16 | 51.43 | 40.05 | 59.33 | 43.29 | 50.31 | 40.73 |
 
 ### bias
@@ -214,6 +214,6 @@ Bench div, schematic. Each column is the run build/crossings/div.CORNER, made by
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 200 | 199 | 216 | 151 | 138 | 149 | 198 |
-| fmax_ghz | at least 4.0 GHz (div_fmax) | 4.6 | 4.6 | 4.6 | 2.8 (miss) | 4.6 | 4.6 | 4.6 |
-| div_cpu_s |  | 196.2 | 195.6 | 212.2 | 147.5 | 134.9 | 146.4 | 193.8 |
+| CPU (s) | | 162 | 156 | 223 | 209 | 202 | 218 | 195 |
+| fmax_ghz | at least 4.0 GHz (div_fmax) | 4.6 | 4.6 | 4.6 | 4.6 | 4.6 | 4.6 | 4.6 |
+| div_cpu_s |  | 159.6 | 152.4 | 218.9 | 205.1 | 198.3 | 213.8 | 191.5 |
