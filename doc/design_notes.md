@@ -106,11 +106,11 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **Large q to qb skew in the TSPC stage.** An always-on pass gate on the q side gave 20 to 30 ps of skew at tt. The stage now drives q through three inverters and qb through two. Up to 7.4 ps remains at ss and ff and 9.8 ps at the slow-cold crossing.
 
-**The divider chain stops above 2.8 GHz at ss_cold.** The div bench read fmax_ghz 2.80 at ss_cold, against at least 4.0 GHz for div_fmax, and 4.60 at the other three crossings (make crossings, schematic). From 3.0 GHz up fb never toggled, so the loop cannot divide its 3.2 GHz output at that corner. The CML latches still divide there. In a hand run of that bench's ss_cold chain deck at 3.2 GHz with more nodes written (build/crossings/hand), the latch outputs swing 0.48 V each way with every edge present, but the CMOS copy (div2) swings only 0.20 to 0.93 V and the first TSPC stage never toggles. At 2.8 GHz div2 swings 0.06 to 1.04 V and the chain divides by 32. The converter's first inverter biases itself at its own threshold, 0.77 V at ss_cold against 0.85 V at tt and ss, which leaves both of its devices little overdrive with slow transistors at -40 C and 1.71 V. In hand runs of the ss_cold cml_div2_tb deck with its waveforms written, that inverter's output swings 0.39 to 1.25 V (0.17 to 1.65 V at tt), the output inverter rises 72 ps later than it falls, and out reaches only 1.28 V, which gives the 40.4 % duty that make crossings read against 51.7 % at tt. In the chain the bias block's 39 uA at ss_cold (see Bias) also shrinks the latch swing that feeds the converter. The self-biased inverter is now 2 by 1 um instead of 1.5 by 0.75 um, and three inverters of 1 by 0.5, 2 by 1 and 4 by 2 um follow it instead of one of 2 by 1 um, so out keeps the phase of outp and the first TSPC stage gets a full swing. Each added inverter keeps the 2:1 ratio of the self-biased one. In hand runs of the chain deck, a first try whose second inverter was 0.84 by 0.42 um stuck at one rail from 4.4 GHz at ss_cold, because its threshold sat off the first inverter's bias point and the small swing could not cross it, and one with 2 by 1 um in the first two stages stuck at 4.6 GHz. The div bench now divides by 32 up to the top of its list, 4.6 GHz, at all seven corners (make crossings, schematic), and in a hand run of the ss_cold chain deck up to 5.0 GHz (not at 5.4 GHz). The divider draws 623.6 uA at tt in cml_div2_tb against 564.9 uA before, and its delay from the tank crossing to fb, in hand runs of the model bench's divider decks, grew from 988.2 to 1009.7 ps at tt (the CML divider and converter 35.6 ps slower, the TSPC chain 14.1 ps faster on the sharper clock).
+**The divider chain stops above 2.8 GHz at ss_cold.** The div bench read fmax_ghz 2.80 at ss_cold, against at least 4.0 GHz for div_fmax, and 4.60 at the other three crossings (make crossings, schematic). From 3.0 GHz up fb never toggled, so the loop cannot divide its 3.2 GHz output at that corner. The CML latches still divide there. In a hand run of that bench's ss_cold chain deck at 3.2 GHz with more nodes written (build/crossings/hand), the latch outputs swing 0.48 V each way with every edge present, but the CMOS copy (div2) swings only 0.20 to 0.93 V and the first TSPC stage never toggles. At 2.8 GHz div2 swings 0.06 to 1.04 V and the chain divides by 32. The converter's first inverter biases itself at its own threshold, 0.77 V at ss_cold against 0.85 V at tt and ss, which leaves both of its devices little overdrive with slow transistors at -40 C and 1.71 V. In hand runs of the ss_cold cml_div2_tb deck with its waveforms written, that inverter's output swings 0.39 to 1.25 V (0.17 to 1.65 V at tt), the output inverter rises 72 ps later than it falls, and out reaches only 1.28 V, which gives the 40.4 % duty that make crossings read against 51.7 % at tt. In the chain the bias block's 39 uA at ss_cold (see Bias) also shrinks the latch swing that feeds the converter. The self-biased inverter is now 2 by 1 um instead of 1.5 by 0.75 um, and three inverters of 1 by 0.5, 2 by 1 and 4 by 2 um follow it instead of one of 2 by 1 um, so out keeps the phase of outp and the first TSPC stage gets a full swing. In hand runs of the ss_cold chain deck (build/scratch/div), the same three inverters behind the old 1.5 by 0.75 um one left div2 stuck at one rail at 4.6 GHz, with a second inverter of 0.84 by 0.42 um already at 4.4 GHz, and 2 by 1 um in all of the first three stages stuck at 4.6 GHz. A stage whose threshold sits off the self-biased inverter's bias point can push a small swing into one rail, so every added inverter keeps the 2:1 ratio of the self-biased one. The div bench now divides by 32 up to the top of its list, 4.6 GHz, at all seven corners (make crossings, schematic), and in a hand run of the ss_cold chain deck up to 5.0 GHz (not at 5.4 GHz). The divider draws 623.6 uA at tt in cml_div2_tb against 564.9 uA before, and its delay from the tank crossing to fb, in hand runs of the model bench's divider decks, grew from 988.2 to 1009.7 ps at tt (the CML divider and converter 35.6 ps slower, the TSPC chain 14.1 ps faster on the sharper clock).
 
 ## Detector
 
-**The detector testbench failed at ss_cold and ss_passive_low.** The testbench picks its fb delay (align) by the supply, so with the deck's own value fb landed 12 to 38 ps off the reference at every crossing (runs in build/scratch) and early never toggled. Each crossing corner of the crossing configuration now sets align from the skew that such a run measured. With fb centred, the ss_cold and ss_passive_low runs of make crossings still read decisions_ok 3 of 6, with every decision early, and the clock-to-early measures found nothing. The testbench measures the skew where d crosses mid-rail, but the detector compares d with db, and the fixed 14.5 ps delay of db was set at tt. In hand runs of the same decks (build/crossings/hand) the d/db crossing sat 9.1 ps (ss_cold) and 2.7 ps (ss_passive_low) ahead of d's mid-rail crossing, against 0.01 ps at tt, so every decision of both runs was right when measured from the d/db crossing. With fb moved later in 4 ps steps, the ss_cold detector turned between +0.9 and +4.9 ps from the d/db crossing and clocked early in 453 ps (444 ps at ss). The loop takes such an offset as a static phase. The testbench now takes the fb edge where d and db cross, and align was set again at every corner so that this crossing lands on the reference edge (64.1, 98.2 and 46.0 ps at tt, ss and ff, and 91.3, 59.8, 85.1 and 51.8 ps at ss_cold, ff_hot_low, ss_passive_low and ff_passive_high). Centred that way, the ss_cold detector still called +2 ps early. In hand runs with a skew of 0.5 ps it turned between +3.1 and +3.6 ps from the d/db crossing at ss_cold, between +0.4 and +0.9 ps at ss_passive_low and between +0.2 and +1.2 ps at ff_hot_low. With db delayed by 26.5 ps instead of 14.5 ps, so that d and db crossed at mid-rail, the ss_cold turn moved to between +1.5 and +2.5 ps, so about 1 ps of it comes from the testbench's drive and the rest from the detector. The crossing configuration therefore sets a skew of 5 ps at ss_cold, against 2 ps at the other 1.71 V corners, and the testbench then passes at all seven corners with every decision right (make crossings). The detector's late turn of up to 3.6 ps at ss_cold is a static phase for the loop and is left as it is.
+**The detector testbench failed at ss_cold and ss_passive_low.** The testbench picks its fb delay (align) by the supply, so with the deck's own value fb landed 12 to 38 ps off the reference at every crossing (runs in build/scratch) and early never toggled. Each crossing corner of the crossing configuration now sets align from the skew that such a run measured. With fb centred, the ss_cold and ss_passive_low runs of make crossings still read decisions_ok 3 of 6, with every decision early, and the clock-to-early measures found nothing. The testbench measures the skew where d crosses mid-rail, but the detector compares d with db, and the fixed 14.5 ps delay of db was set at tt. In hand runs of the same decks (build/crossings/hand) the d/db crossing sat 9.1 ps (ss_cold) and 2.7 ps (ss_passive_low) ahead of d's mid-rail crossing, against 0.01 ps at tt, so every decision of both runs was right when measured from the d/db crossing. With fb moved later in 4 ps steps, the ss_cold detector turned between +0.9 and +4.9 ps from the d/db crossing and clocked early in 453 ps (444 ps at ss). The loop takes such an offset as a static phase. The testbench now takes the fb edge where d and db cross, and align was set again at every corner so that this crossing lands on the reference edge (64.1, 98.2 and 46.0 ps at tt, ss and ff, and 91.3, 59.8, 85.1 and 51.8 ps at ss_cold, ff_hot_low, ss_passive_low and ff_passive_high). Centred that way, the ss_cold detector still called +2 ps early. In hand runs (build/scratch/div/bb) with a skew of 0.5 ps it turned between +3.1 and +3.6 ps from the d/db crossing at ss_cold, between +0.4 and +0.9 ps at ss_passive_low and between +0.2 and +1.2 ps at ff_hot_low. With db delayed by 26.5 ps instead of 14.5 ps, so that d and db crossed at mid-rail, the ss_cold turn moved to between +1.5 and +2.5 ps, so about 1 ps of it comes from the testbench's drive and the rest from the detector. The crossing configuration therefore sets a skew of 5 ps at ss_cold, against 2 ps at the other 1.71 V corners, and the testbench then passes at all seven corners with every decision right (make crossings). The detector's late turn of up to 3.6 ps at ss_cold is a static phase for the loop and is left as it is.
 
 ## Bias
 
