@@ -24,7 +24,7 @@ The mode bench returned the extracted tanks to I leading Q by 89.49 to 89.74 deg
 
 The divider chain divides by 32 up to 4.6 GHz, the top of the div bench's list, at every corner, against at least 4.0 GHz for div_fmax. At ss_cold it used to stop above 2.8 GHz, because the converter's self-biased inverter had too little gain there to give the first TSPC stage a full clock (Design notes, section Divider). Three inverters now follow that inverter. The divider testbench reads 51.37 to 54.02 % duty at every corner, where ss_cold read 40.42 % before, and the divider draws 623.6 uA at tt, against 564.9 uA before.
 
-The detector testbench now takes the fb edge where d crosses db, which is the pair that the detector compares, and each corner's align puts that crossing on the reference edge. Every decision is right at all seven corners. At ss_cold the detector turns between 3.1 and 3.6 ps after the crossing, so benches/crossings.toml runs that corner with a 5 ps skew instead of 2 ps (Design notes, section Detector). The loop takes that offset as a static phase. The clock-to-early delay reaches 420.6 ps at ss_cold and 416.7 ps at ss_passive_low, against 441.0 ps at ss.
+The detector testbench now takes the fb edge where d crosses db, which is the pair that the detector compares, and each corner's align puts that crossing on the reference edge. Every decision is right at six of the seven corners. At ss_cold the detector turns between 3.1 and 3.6 ps after the crossing (hand runs, Design notes, section Detector), later than the testbench's 2 ps skew, so that run fails and stays a listed miss. The loop takes that offset as a static phase. The clock-to-early delay reaches 420.6 ps at ss_cold and 416.7 ps at ss_passive_low, against 441.0 ps at ss.
 
 The bias current spans 38.0 to 69.9 uA at the crossings against 49.6 to 50.5 uA at the sign-off corners, because mobility and resistance no longer cancel (Design notes, section Bias). Every tail follows it. The osc, quad and duty benches have not run at the crossings.
 
@@ -120,8 +120,8 @@ Bench bbpd_tb, schematic. Each column is the run build/crossings/bbpd_tb.CORNER,
 
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
-| run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 32 | 33 | 32 | 31 | 31 | 30 | 30 |
+| run | | ok | ok | ok | failed: the measure tcq_rise, tcq_fall found nothing, and other figures rest on it | ok | ok | ok |
+| CPU (s) | | 32 | 33 | 32 | 32 | 31 | 30 | 30 |
 | tck1 |  | 1.211e-08 | 1.215e-08 | 1.209e-08 | 1.214e-08 | 1.211e-08 | 1.214e-08 | 1.21e-08 |
 | tck2 |  | 2.211e-08 | 2.215e-08 | 2.209e-08 | 2.214e-08 | 2.211e-08 | 2.214e-08 | 2.21e-08 |
 | tck3 |  | 3.211e-08 | 3.215e-08 | 3.209e-08 | 3.214e-08 | 3.211e-08 | 3.214e-08 | 3.21e-08 |
@@ -134,33 +134,33 @@ Bench bbpd_tb, schematic. Each column is the run build/crossings/bbpd_tb.CORNER,
 | td4 |  | 4.211e-08 | 4.215e-08 | 4.209e-08 | 4.214e-08 | 4.211e-08 | 4.214e-08 | 4.21e-08 |
 | td5 |  | 5.211e-08 | 5.215e-08 | 5.209e-08 | 5.215e-08 | 5.211e-08 | 5.214e-08 | 5.21e-08 |
 | td6 |  | 6.211e-08 | 6.215e-08 | 6.209e-08 | 6.214e-08 | 6.211e-08 | 6.214e-08 | 6.21e-08 |
-| skew1_ps |  | 0.9531 | 1.982 | 1.991 | 5 | 1.984 | 1.009 | 0.9871 |
-| skew2_ps |  | -1.048 | -2.017 | -2.011 | -4.996 | -2.015 | -0.9909 | -1.017 |
-| skew3_ps |  | 0.9531 | 1.982 | 1.991 | 5 | 1.984 | 1.009 | 0.9871 |
-| skew4_ps |  | -1.048 | -2.017 | -2.011 | -4.996 | -2.015 | -0.9909 | -1.017 |
-| skew5_ps |  | 0.9531 | 1.982 | 1.991 | 5 | 1.984 | 1.009 | 0.9871 |
-| skew6_ps |  | -1.048 | -2.017 | -2.011 | -4.996 | -2.015 | -0.9909 | -1.017 |
-| early1 |  | 2.161e-09 | 2.319e-08 | 2.113e-09 | 1.586e-09 | -4.301e-08 | 2.37e-09 | 1.961e-09 |
+| skew1_ps |  | 0.9531 | 1.982 | 1.991 | 1.996 | 1.984 | 1.009 | 0.9871 |
+| skew2_ps |  | -1.048 | -2.017 | -2.011 | -2.004 | -2.015 | -0.9909 | -1.017 |
+| skew3_ps |  | 0.9531 | 1.982 | 1.991 | 1.996 | 1.984 | 1.009 | 0.9871 |
+| skew4_ps |  | -1.048 | -2.017 | -2.011 | -2.004 | -2.015 | -0.9909 | -1.017 |
+| skew5_ps |  | 0.9531 | 1.982 | 1.991 | 1.996 | 1.984 | 1.009 | 0.9871 |
+| skew6_ps |  | -1.048 | -2.017 | -2.011 | -2.004 | -2.015 | -0.9909 | -1.017 |
+| early1 |  | 2.161e-09 | 2.319e-08 | 2.113e-09 | 1.71 | -4.301e-08 | 2.37e-09 | 1.961e-09 |
 | early2 |  | 1.8 | 1.71 | 1.89 | 1.71 | 1.71 | 1.8 | 1.8 |
-| early3 |  | 2.161e-09 | 2.319e-08 | 2.113e-09 | 1.586e-09 | -4.301e-08 | 2.37e-09 | 1.961e-09 |
+| early3 |  | 2.161e-09 | 2.319e-08 | 2.113e-09 | 1.71 | -4.301e-08 | 2.37e-09 | 1.961e-09 |
 | early4 |  | 1.8 | 1.71 | 1.89 | 1.71 | 1.71 | 1.8 | 1.8 |
-| early5 |  | 2.161e-09 | 2.319e-08 | 2.113e-09 | 1.586e-09 | -4.301e-08 | 2.37e-09 | 1.961e-09 |
+| early5 |  | 2.161e-09 | 2.319e-08 | 2.113e-09 | 1.71 | -4.301e-08 | 2.37e-09 | 1.961e-09 |
 | early6 |  | 1.8 | 1.71 | 1.89 | 1.71 | 1.71 | 1.8 | 1.8 |
-| decisions_ok |  | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
-| tcq_rise |  | 3.579e-10 | 4.41e-10 | 2.717e-10 | 4.206e-10 | 3.084e-10 | 4.167e-10 | 3.124e-10 |
-| tcq_fall |  | 2.537e-10 | 4.018e-10 | 1.715e-10 | 3.294e-10 | 2.353e-10 | 3.594e-10 | 2.04e-10 |
-| tcq_ps |  | 357.9 | 441 | 271.7 | 420.6 | 308.4 | 416.7 | 312.4 |
-| idet |  | -1.122e-05 | -1.124e-05 | -1.131e-05 | -1.014e-05 | -1.184e-05 | -1.13e-05 | -1.127e-05 |
-| power_mw |  | 0.0202 | 0.01923 | 0.02137 | 0.01733 | 0.02025 | 0.02035 | 0.02029 |
+| decisions_ok |  | 6 | 6 | 6 | 3 | 6 | 6 | 6 |
+| tcq_rise |  | 3.579e-10 | 4.41e-10 | 2.717e-10 | none | 3.084e-10 | 4.167e-10 | 3.124e-10 |
+| tcq_fall |  | 2.537e-10 | 4.018e-10 | 1.715e-10 | none | 2.353e-10 | 3.594e-10 | 2.04e-10 |
+| tcq_ps |  | 357.9 | 441 | 271.7 | failed | 308.4 | 416.7 | 312.4 |
+| idet |  | -1.122e-05 | -1.124e-05 | -1.131e-05 | -7.673e-06 | -1.184e-05 | -1.13e-05 | -1.127e-05 |
+| power_mw |  | 0.0202 | 0.01923 | 0.02137 | 0.01312 | 0.02025 | 0.02035 | 0.02029 |
 | qck |  | 1.397e-14 | 1.318e-14 | 1.494e-14 | 1.235e-14 | 1.398e-14 | 1.354e-14 | 1.44e-14 |
 | qd |  | 6.182e-15 | 5.918e-15 | 6.533e-15 | 5.453e-15 | 6.206e-15 | 6.017e-15 | 6.347e-15 |
 | qdb |  | 6.181e-15 | 5.916e-15 | 6.533e-15 | 5.453e-15 | 6.207e-15 | 6.018e-15 | 6.346e-15 |
 | cin_ck_ff |  | 7.758 | 7.707 | 7.903 | 7.224 | 8.177 | 7.521 | 8 |
 | cin_d_ff |  | 3.434 | 3.461 | 3.457 | 3.189 | 3.63 | 3.343 | 3.526 |
 | cin_db_ff |  | 3.434 | 3.46 | 3.457 | 3.189 | 3.63 | 3.343 | 3.525 |
-| trise_ck |  | 7e-11 | 9.083e-11 | 6.071e-11 | 9.02e-11 | 7.3e-11 | 8.176e-11 | 6.481e-11 |
+| trise_ck |  | 7e-11 | 9.083e-11 | 6.071e-11 | 9.033e-11 | 7.3e-11 | 8.176e-11 | 6.481e-11 |
 | trise_d |  | 4.316e-11 | 5.143e-11 | 4.005e-11 | 5.933e-11 | 4.329e-11 | 5.031e-11 | 4.073e-11 |
-| trise_ck_ps |  | 70 | 90.83 | 60.71 | 90.2 | 73 | 81.76 | 64.81 |
+| trise_ck_ps |  | 70 | 90.83 | 60.71 | 90.33 | 73 | 81.76 | 64.81 |
 | trise_d_ps |  | 43.16 | 51.43 | 40.05 | 59.33 | 43.29 | 50.31 | 40.73 |
 
 ### bias

@@ -110,7 +110,7 @@ The first five entries below come from development runs of `signoff run signoff/
 
 ## Detector
 
-**The detector testbench failed at ss_cold and ss_passive_low.** The testbench picks its fb delay (align) by the supply, so with the deck's own value fb landed 12 to 38 ps off the reference at every crossing (runs in build/scratch) and early never toggled. Each crossing corner of the crossing configuration now sets align from the skew that such a run measured. With fb centred, the ss_cold and ss_passive_low runs of make crossings still read decisions_ok 3 of 6, with every decision early, and the clock-to-early measures found nothing. The testbench measures the skew where d crosses mid-rail, but the detector compares d with db, and the fixed 14.5 ps delay of db was set at tt. In hand runs of the same decks (build/crossings/hand) the d/db crossing sat 9.1 ps (ss_cold) and 2.7 ps (ss_passive_low) ahead of d's mid-rail crossing, against 0.01 ps at tt, so every decision of both runs was right when measured from the d/db crossing. With fb moved later in 4 ps steps, the ss_cold detector turned between +0.9 and +4.9 ps from the d/db crossing and clocked early in 453 ps (444 ps at ss). The loop takes such an offset as a static phase. The testbench now takes the fb edge where d and db cross, and align was set again at every corner so that this crossing lands on the reference edge (64.1, 98.2 and 46.0 ps at tt, ss and ff, and 91.3, 59.8, 85.1 and 51.8 ps at ss_cold, ff_hot_low, ss_passive_low and ff_passive_high). Centred that way, the ss_cold detector still called +2 ps early. In hand runs (build/scratch/div/bb) with a skew of 0.5 ps it turned between +3.1 and +3.6 ps from the d/db crossing at ss_cold, between +0.4 and +0.9 ps at ss_passive_low and between +0.2 and +1.2 ps at ff_hot_low. With db delayed by 26.5 ps instead of 14.5 ps, so that d and db crossed at mid-rail, the ss_cold turn moved to between +1.5 and +2.5 ps, so about 1 ps of it comes from the testbench's drive and the rest from the detector. The crossing configuration therefore sets a skew of 5 ps at ss_cold, against 2 ps at the other 1.71 V corners, and the testbench then passes at all seven corners with every decision right (make crossings). The detector's late turn of up to 3.6 ps at ss_cold is a static phase for the loop and is left as it is.
+**The detector testbench failed at ss_cold and ss_passive_low.** The testbench picks its fb delay (align) by the supply, so with the deck's own value fb landed 12 to 38 ps off the reference at every crossing (runs in build/scratch) and early never toggled. Each crossing corner of the crossing configuration now sets align from the skew that such a run measured. With fb centred, the ss_cold and ss_passive_low runs of make crossings still read decisions_ok 3 of 6, with every decision early, and the clock-to-early measures found nothing. The testbench measures the skew where d crosses mid-rail, but the detector compares d with db, and the fixed 14.5 ps delay of db was set at tt. In hand runs of the same decks (build/crossings/hand) the d/db crossing sat 9.1 ps (ss_cold) and 2.7 ps (ss_passive_low) ahead of d's mid-rail crossing, against 0.01 ps at tt, so every decision of both runs was right when measured from the d/db crossing. With fb moved later in 4 ps steps, the ss_cold detector turned between +0.9 and +4.9 ps from the d/db crossing and clocked early in 453 ps (444 ps at ss). The loop takes such an offset as a static phase. The testbench now takes the fb edge where d and db cross, and align was set again at every corner so that this crossing lands on the reference edge (64.1, 98.2 and 46.0 ps at tt, ss and ff, and 91.3, 59.8, 85.1 and 51.8 ps at ss_cold, ff_hot_low, ss_passive_low and ff_passive_high). Centred that way, the ss_cold detector still called +2 ps early. In hand runs (build/scratch/div/bb) with a skew of 0.5 ps it turned between +3.1 and +3.6 ps from the d/db crossing at ss_cold, between +0.4 and +0.9 ps at ss_passive_low and between +0.2 and +1.2 ps at ff_hot_low. With db delayed by 26.5 ps instead of 14.5 ps, so that d and db crossed at mid-rail, the ss_cold turn moved to between +1.5 and +2.5 ps, so about 1 ps of it comes from the testbench's drive and the rest from the detector. The testbench keeps its 2 ps skew at every corner, so at ss_cold the late turn leaves decisions that the testbench reads as wrong and the run fails (make crossings), while the six other corners pass with every decision right. The late turn of up to 3.6 ps is a static phase for the loop, but it stays a listed miss of the detector at ss_cold in the open list.
 
 ## Bias
 
@@ -120,7 +120,7 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **Junction areas left at zero.** The kit's transistor subcircuit defaults to zero junction areas, so nf alone does not give them. The bias and TSPC devices carry explicit values.
 
-**Bias current at the crossing corners.** The beta multiplier's current goes as 1/(µCox R²). At the sign-off corners mobility and resistance move the same way and cancel, so iref stays within 49.6 to 50.5 uA, but at the crossings they add. bias_tb read 39.1 uA at ss_cold, 59.7 uA at ff_hot_low, 69.9 uA at ss_passive_low and 38.0 uA at ff_passive_high (make crossings, schematic). Every tail mirrors that current, so the tanks, the CML dividers and the converters run at 76 to 141 % of their tt current there. The mode bench still returned to I leading Q at every crossing, and the divider chain fails at ss_cold (see Divider). The osc, quad and duty benches have not run at the crossings, so whether their rows hold there is still open.
+**Bias current at the crossing corners.** The beta multiplier's current goes as 1/(µCox R²). At the sign-off corners mobility and resistance move the same way and cancel, so iref stays within 49.6 to 50.5 uA, but at the crossings they add. bias_tb read 39.1 uA at ss_cold, 59.7 uA at ff_hot_low, 69.9 uA at ss_passive_low and 38.0 uA at ff_passive_high (make crossings, schematic). Every tail mirrors that current, so the tanks, the CML dividers and the converters run at 76 to 141 % of their tt current there. The mode bench still returned to I leading Q at every crossing, and the divider chain, which once stopped at ss_cold, now divides there (see Divider). The osc, quad and duty benches have not run at the crossings, so whether their rows hold there is still open.
 
 ## Logic
 
