@@ -30,6 +30,10 @@ KICK_SPACING_CYCLES = 7
 LEAD_CYCLES = 3
 READ_CYCLES = 2
 BIAS_POINTS = 16
+# The tails' gains come from DC currents into the tail nodes. The tanks settle within 6 ns of the step.
+INJECTION_A = 50e-6
+INJECTION_STOP_S = 16e-9
+INJECTION_FROM_S = 6e-9
 DEVICE_DECK = 12
 TANK_HARMONICS = 4
 TAIL_HARMONICS = 2
@@ -289,6 +293,47 @@ def fit_isf(points):
 def node_isf(fits, node, x):
     coefficients, order, _ = fits[NODE_GROUP[node]]
     return fourier_eval(coefficients, np.asarray(x) - NODE_SHIFT[node], order)
+
+
+def injection_gain(f_plus, f_minus, current, nodes):
+    """Hz/A into one node from the frequencies with +current and -current into each of nodes alike."""
+    values = np.array([f_plus, f_minus, current], float)
+    if not np.all(np.isfinite(values)) or f_plus <= 0 or f_minus <= 0 or current <= 0 or nodes < 1:
+        raise ValueError(f"no injection gain from {f_plus}, {f_minus} Hz at {current} A into {nodes} nodes")
+    return (f_plus - f_minus) / (2 * current * nodes)
+
+
+def injection_run(corner, state, bank, fine, nodes, current):
+    name = f"noise_inject_{'_'.join(nodes)}_{'plus' if current > 0 else 'minus'}"
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = oscillator_deck(corner, f"Gayqo noise, {current * 1e6:+.0f} uA into {' and '.join(nodes)}",
+                           [(0.0, bank, fine, 0)], ISF_STEP, INJECTION_STOP_S, 0.0, state_lines=state)
+    sources = "\n".join(f"iinject_{node} 0 {node} dc {current:.6e}" for node in nodes)
+    deck = deck.replace(".control", sources + "\n.control", 1)
+    cpu = run_deck(folder, "tanks", deck)
+    data = read_tanks(folder)
+    rises = measure.crossings(data["time"], data["v(ip)"] - data["v(in)"], 0.0, "rise")
+    return measure.frequency(rises[rises > INJECTION_FROM_S]), cpu
+
+
+def tail_gains(corner, state, bank, fine, current=INJECTION_A):
+    """Hz/A of a DC current into each tail node, from runs with +-current into both tanks' nodes of a group.
+
+    Injected current adds to the node, so a larger tail current reads as a negative injection.
+    """
+    runs = [(group, sign) for group in ("coupling_tail", "core_tail") for sign in (1, -1)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        results = list(pool.map(lambda item: injection_run(corner, state, bank, fine, GROUPS[item[0]],
+                                                           item[1] * current), runs))
+    found = dict(zip(runs, results))
+    gains = {}
+    for group in ("coupling_tail", "core_tail"):
+        gain = injection_gain(found[(group, 1)][0], found[(group, -1)][0], current, len(GROUPS[group]))
+        gains |= {node: gain for node in GROUPS[group]}
+    say(f"tail injection runs: {current * 1e6:.0f} uA into each tail node of a group, "
+        f"{sum(cpu for _, cpu in results):.0f} s in all")
+    return gains
 
 
 # Device noise
@@ -654,12 +699,16 @@ def budget(corner, bank=LOCK_BANK, fine=LOCK_FINE):
     device = device_noise(corner, copies)
     results = oscillator_sources(fits, phases, device, f0, device["xs3"]["white"])
 
-    # DAC and bias through the tails' mean sensitivities
-    gains = {node: float(node_isf(fits, node, np.linspace(0, 2 * math.pi, 64, endpoint=False)).mean() / (2 * math.pi))
+    # DAC and bias through the tails' DC gains
+    # The core and coupling tails' gains cancel for a common change, so a few percent of error in
+    # either ISF mean is a large error in the bias's share. DC injection runs measure them directly.
+    means = {node: float(node_isf(fits, node, np.linspace(0, 2 * math.pi, 64, endpoint=False)).mean() / (2 * math.pi))
              for node in TAIL_NODES.values()}
-    say("tail gains from the ISF means: " + ", ".join(f"{node} {value * 1e-9:.3f} MHz/mA" for node, value in gains.items()))
+    say("tail gains from the ISF means: " + ", ".join(f"{node} {value * 1e-9:.3f} MHz/mA" for node, value in means.items()))
+    gains = tail_gains(corner, state, bank, fine)
+    say("tail gains from DC injection: " + ", ".join(f"{node} {value * 1e-9:.3f} MHz/mA" for node, value in gains.items()))
     dac = dac_noise(corner, state, bias, gains, fine)
-    say(f"fine gain from the ISF means and the DAC's step: {dac['with_bias']['gain_hz_per_code'] / 1e6:.3f} MHz a code")
+    say(f"fine gain from the injection gains and the DAC's step: {dac['with_bias']['gain_hz_per_code'] / 1e6:.3f} MHz a code")
     frequency = dac["with_bias"]["frequency"]
     spectra = {"dac": dac["nbias_held"]["psd"],
                "bias": np.maximum(dac["with_bias"]["psd"] - dac["nbias_held"]["psd"], 1e-30)}

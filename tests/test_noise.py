@@ -149,3 +149,19 @@ def test_spice_numbers():
     assert noise.spice_number("2meg") == pytest.approx(2e6)
     with pytest.raises(ValueError):
         noise.spice_number("ohm")
+
+
+# Tail gains from DC injection
+
+def test_injection_gain_of_a_known_slope():
+    # -11 MHz/mA into each of two nodes, 50 uA either way
+    gain = noise.injection_gain(3.2e9 - 1.1e6, 3.2e9 + 1.1e6, 50e-6, 2)
+    assert gain == pytest.approx(-11e9)
+    assert noise.injection_gain(3.2e9 + 1.1e6, 3.2e9 - 1.1e6, 50e-6, 2) == pytest.approx(11e9)
+    assert noise.injection_gain(3.2e9 + 1.1e6, 3.2e9 - 1.1e6, 50e-6, 1) == pytest.approx(22e9)
+
+
+def test_injection_gain_refuses_garbled_input():
+    for bad in ((np.nan, 3.2e9, 50e-6, 2), (3.2e9, 0.0, 50e-6, 2), (3.2e9, 3.2e9, 0.0, 2), (3.2e9, 3.2e9, 50e-6, 0)):
+        with pytest.raises(ValueError):
+            noise.injection_gain(*bad)
