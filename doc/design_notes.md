@@ -188,3 +188,22 @@ The first five entries below come from development runs of `signoff run signoff/
 **The logic bench missed two cases on the extracted core's model parameters.** The committed parameters of the logic bench still came from the schematic core. With those that the model bench fitted to the extracted core in the clean-clone sign-off run, the residual case of −1 count at ss locked after 8.019 us against its 8 us, and the same case at ff entered tracking 0.101 code from the tracking value against 0.1 (`make logic`). The extracted core's ss fine gain is 0.284 MHz a code, 51.8 codes a count against the 25 to 45 that the gears were designed for, so with Ki of gear 0 at 1/2 the integral took over 100 cycles to cross a count while the phase ran ahead (about 2.4 ns by estimate: 14.8 MHz of offset falling to zero over 104 cycles), and gear 0 alone took 3.8 us at ss against 2.6 us at tt. Ki of gear 0 is now 1, which halves that ramp. In the debug copies of the logic bench, Kp 24 with Ki 1 passed every case and locked the ss case in 6.84 us; Kp 16 with Ki 1 and Kp 32 with Ki 1 each failed a case (the integral 2 codes off ten cycles after the first shift, or an entry error of 0.101 code), and Kp 32 with Ki 1/2 passed but locked the ss case only in 7.87 us. The entry error of every case stays quantised to the 1/32-code steps of gear 2 and reached 0.079 code.
 
 **The ff lock-code sweep read 9993 ps.** In the last clean-clone sign-off run the model bench printed limit_cycle_pp_ps = 9993 at ff (model) and no failed assertion. The testbench stepped the reference to the frequency of the code below the lock code, 0.53 code at ff, while the tracking gear moves the integral by at most 1/1024 code a cycle. The phase ran off by about 0.6 ps a cycle, lock was lost after 132 cycles, and auto relock took bank 13 near code 164. The next three targets were then taken from bank 13, a bank step away, and their windows held relocks. The testbench read locked only at the end of each window, so it counted no failure. The reference is now ramped at 1/4096 code a cycle, lock is checked on every cycle of each fraction case, and a case that loses lock fails an assertion, ends the sweep and leaves limit_cycle_pp_ps unprinted. The model bench at ff (build/signoff/gayqo.model.ff, model) now reads 3.145 ps. The lock cases after the sweep start at another reference phase, so lock_time_us at tt moved from 18.450 to 18.491 µs (build/signoff/gayqo.model.tt, model).
+
+## Noise
+
+**The bias block's flicker noise broke lock in the noisy model run.** The noise budget at tt (bank 8, fine 188, extracted core) gave the bias block a flicker FM of h = 1.64e8 Hz², 13 times the DAC's own, and the noisy jitter run of the model bench lost lock after 36564 of 65536 cycles. A common change of all four tails does not cancel in m, because the core tails' gain is not the coupling tails' gain scaled by the current ratio. A .noise of the DAC with the bias block put most of the bias's share in xnref (about 60 %), xnout, xnwide and the pfet mirror, all of them small devices at L = 1 um. Larger devices could not buy the 30 dB that was needed. The fine DAC now takes nbias to its tail gates through a res_xhigh_po of about 10 Mohm (a corner near 2 kHz against the tails' 9 pF). With only that filter, the DAC's own noise at 100 kHz rose from 154 to 409 Hz²/Hz in scratch .noise runs. The sum nodes then drive the high-impedance tail gates through the tails' gate-drain capacitance, and the sum nodes carry the flicker of the cascode diode xcas and of its feed. The cascode gate is therefore filtered as well (about 4 Mohm and a 2.5 pF MIM). A timer run from nbias shorts both filters through pass gates until about 0.4 to 0.8 us after the bias comes up (428, 584 and 816 ns at ff, tt and ss), so the tails settle with the bias and the filters need no control line. The DC tail currents at codes 0, 128 and 255 are unchanged at tt and ff, and 0.04 % lower at ss (DAC and bias alone, scratch DC decks).
+
+**The ISF means underestimated the core tails' gain.** DC currents of ±50 uA into both tanks' tail nodes (injection runs of the noise budget) gave -11.48 MHz/mA into each coupling tail and +18.88 MHz/mA into each core tail, against -11.21 and +16.95 MHz/mA from the ISF means. The coupling tail agrees within 3 %, but the core tail's 11 % error is magnified in a common change. A 1 mV step of nbias driven from a source in the oscillator deck moved the tanks by +0.153 MHz, against +0.184 MHz from the injection gains and the tail currents' change (0.62 %) and +0.215 MHz from the ISF means. The remainder is the dividers' and converters' own use of nbias, which the DAC deck of the budget leaves out, so its bias share stays about 1.6 dB high. The budget now takes the DAC's and the bias's noise through the injection gains.
+
+| Source at tt | Before | After |
+|---|---|---|
+| DAC, L at 100 kHz and 1 MHz | -82.0, -109.7 dBc/Hz | -88.3, -115.8 dBc/Hz |
+| DAC, h and c | 1.24e7 Hz², 8.9e-20 s | 3.65e6 Hz², 3.1e-20 s |
+| Bias, L at 100 kHz and 1 MHz | -71.1, -98.2 dBc/Hz | -109.8 dBc/Hz, and below the resolution of the difference at 1 MHz |
+| Bias, h | 1.64e8 Hz² | about 0 |
+| Oscillator in all, h and c | 1.76e8 Hz², 5.5e-19 s | 3.72e6 Hz², 5.0e-19 s |
+| jitter_rms, limit-cycle rms | no figure, lock lost | 0.430 ps, 0.414 ps |
+| Lock of the noisy jitter run | 39.4 us | 19.2 us |
+| lock_time, startup_s | 18.08 us, 111.6 ns | 17.65 us, 157.6 ns |
+
+The figures come from the model bench at tt on the extracted core (run build/signoff/gayqo.model.tt.before before the change and build/signoff/gayqo.model.tt after it), and the phase noise figures are estimates from simulated sensitivities and device noise. The bias's share after the change is the difference of two .noise runs, with nbias from the bias block and held by a source, so at 1 MHz it is lost in their difference. Note that startup_s reads the settling of nbias alone. In transients of the DAC and bias alone, the tail currents come within 1 % of their final values 514, about 500 and 398 ns after en at ss, tt and ff, before the change as after it, because the LSB diode and the cells' gates charge from 60 uA.
