@@ -21,7 +21,7 @@ The plan was reviewed against the specification before design work, and again by
      - A truncated integral with a one-cycle delay gives a limit cycle of up to 6 beta, over the 4 ps row, with 2.2 to 3.8 dB of peaking.
      - High
      - 10 fractional bits, a first-order sigma-delta into the code, and a separate p cell of about 0.2 LSB in the tracking gear with Ki = 1/1024.
-     - tests/bb_filter_tb.sv checks the sigma-delta mean at fractions 0, 0.25, 0.5 and 0.75. The model bench sweeps the lock-code fraction (limit_cycle_pp_ps) and prints peaking_db and bandwidth_mhz at every corner, and the loop bench's DJ run prints dj_pp_ps at every corner. jitter_rms_ps needs the noise budget and is not covered yet.
+     - tests/bb_filter_tb.sv checks the sigma-delta mean at fractions 0, 0.25, 0.5 and 0.75. The model bench sweeps the lock-code fraction (limit_cycle_pp_ps) and prints peaking_db and bandwidth_mhz at every corner, and the loop bench's DJ run prints dj_pp_ps at every corner. The model bench at tt runs the locked loop with the noise budget's sources as seeded noise and prints jitter_rms_ps (row jitter_rms) and limit_cycle_rms_ps.
    * - R3
      - The search residual (up to 35.5 MHz) does not fit a plus or minus 35 MHz fine half-range, so acquisition rails and lock time reaches 21.9 us.
      - High
@@ -117,6 +117,11 @@ The plan was reviewed against the specification before design work, and again by
      - High
      - The crossings are four straight met2 lines, each from a tank node to the far end of one lag resistor, with the I nodes crossed onto the Q coupling gates as in the schematic.
      - LVS of signoff/qvco_core.toml matches every net. The planted fault tests/faults/layout_crossed_coupling.patch swaps the two I crossings and LVS refuses it. The mode bench starts the extracted tanks in the other mode at banks 0 and 15.
+   * - N1
+     - The noise budget put the bias block's flicker, mirrored about 63 times from its 50 uA unit into each tail, at -98 dBc/Hz at 1 MHz (estimate), and the model's noisy run at tt lost lock after 36564 cycles.
+     - High
+     - The fine DAC takes nbias onto its tail gates through about 10 Mohm into 9 pF and onto its cascode gates through about 4 Mohm and 2.5 pF, with a bypass timed from nbias that shorts both filters for the first 0.4 to 0.8 us after the bias comes up.
+     - The model bench at tt runs the noise budget on the extracted core and the locked jitter run, which must hold lock to print jitter_rms_ps (row jitter_rms), and its cold start gives startup_s for lock_time at every corner.
    * - L3
      - A bank switch drawn narrower than its schematic, or a string node loaded by its wiring, lowers the tank's Q and bends the binary steps, which can open a gap between bands.
      - High
