@@ -117,13 +117,13 @@ The plan was reviewed against the specification before design work, and again by
      - High
      - The crossings are four straight met2 lines, each from a tank node to the far end of one lag resistor, with the I nodes crossed onto the Q coupling gates as in the schematic.
      - LVS of signoff/qvco_core.toml matches every net. The planted fault tests/faults/layout_crossed_coupling.patch swaps the two I crossings and LVS refuses it. The mode bench starts the extracted tanks in the other mode at banks 0 and 15.
-   * - N1
-     - The noise budget put the bias block's flicker, mirrored about 63 times from its 50 uA unit into each tail, at -98 dBc/Hz at 1 MHz (estimate), and the model's noisy run at tt lost lock after 36564 cycles.
-     - High
-     - The fine DAC takes nbias onto its tail gates through about 10 Mohm into 9 pF and onto its cascode gates through about 4 Mohm and 2.5 pF, with a bypass timed from nbias that shorts both filters for the first 0.4 to 0.8 us after the bias comes up.
-     - The model bench at tt runs the noise budget on the extracted core and the locked jitter run, which must hold lock to print jitter_rms_ps (row jitter_rms), and its cold start gives startup_s for lock_time at every corner.
    * - L3
      - A bank switch drawn narrower than its schematic, or a string node loaded by its wiring, lowers the tank's Q and bends the binary steps, which can open a gap between bands.
      - High
      - The switches are drawn finger for finger at the schematic's widths (4 to 24 fingers of 2 um), and bit 0 is a string of three units and bit 1 of two longer units, so the drawn steps stay binary under the strings' node capacitance.
      - LVS compares every switch width within 1 %. The osc bench on the extracted core at tt, ss and ff prints the step table, the fine range per band, overlap_pct, fmin_ghz and fmax_ghz (rows osc_overlap, osc_fmin, osc_fmax).
+   * - N1
+     - The noise budget put the bias block's flicker, mirrored about 63 times from its 50 uA unit into each tail, at -98 dBc/Hz at 1 MHz (estimate), and the model's noisy run at tt lost lock after 36564 cycles.
+     - High
+     - The fine DAC takes nbias onto its tail gates through about 10 Mohm into 9 pF and onto its cascode gates through about 4 Mohm and 2.5 pF, with a bypass timed from nbias that shorts both filters for the first 0.4 to 0.8 us after the bias comes up.
+     - The model bench at tt runs the noise budget on the extracted core and the locked jitter run, which must hold lock to print jitter_rms_ps (row jitter_rms), and its cold start gives startup_s for lock_time at every corner.
