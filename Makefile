@@ -7,7 +7,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
 
-.PHONY: all loop carry plot mode osc layout gds layout-plot model model-params budget datasheet crossings logic unit test clean
+.PHONY: all loop carry plot mode osc layout gds layout-plot model model-params budget datasheet crossings logic unit flow test clean
 
 all: test
 
@@ -71,6 +71,14 @@ model-params:
 	  cp $$latest tests/cases/model_$$corner.params; \
 	done
 
+# The logic through the OpenROAD flow on sky130hd, then OpenSTA on the routed design at each corner
+# make test leaves it to the flow bench, which runs it during sign-off beside the long benches
+# whenever build/flow is missing or older than the RTL or flow/.
+flow: build/flow/flow_run.txt
+
+build/flow/flow_run.txt: $(RTL) $(wildcard flow/*)
+	$(PYTHON) flow/run_flow.py build/flow
+
 # Drawn oscillator core with both banks, its extraction (capacitance only) and the fingers merged
 # back into their devices, which the benches simulate in half the time of one device a finger
 layout: gds
@@ -116,6 +124,7 @@ budget datasheet:
 
 # Everything from source, then sign-off on each configuration, then the open list
 # The other configurations run beside the whole block's, which prints as it goes
+# The flow of the logic is not listed, because the flow bench runs it inside sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
