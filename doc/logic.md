@@ -267,13 +267,50 @@ The fault tests/faults/logic_preset_last_count.patch presets the fine code from 
 | lock_detect | 38 | 281 |
 | regs | 131 | 914 |
 
-### Trial through the OpenROAD flow
+## Place and route
 
-The logic was taken through the stock OpenROAD flow on sky130hd as a trial, up to global routing. The settings were corners slow (ss_100C_1v60) and fast (ff_n40C_1v95), a 5% derate, early constrained 1.0 ns after the rising reference edge, the APB inputs and every output 2 ns, fb_clk as an asynchronous 8 ns clock and a core utilisation of 40%. OpenSTA on the globally routed design (46% utilisation, no routing overflow) with global-route parasitics gave the slack below. Detailed routing was not run on this version, so the trial gives no route or antenna figure, and its script is not part of the project yet.
+`make flow` takes gayqo_ctrl through the stock OpenROAD flow ($FLOW_HOME) on sky130hd, from synthesis with the slang front end to the routed and filled design, and then times the result with OpenSTA. Every output goes to build/flow, and the flow itself runs on 2 cores. The flow repairs timing at two corners, slow (sky130_fd_sc_hd__ss_100C_1v60) and fast (ff_n40C_1v95), with a hold margin of 0.1 ns and a core utilisation of 40%. The ripple adder map is left out, because in an earlier trial of the flow it cost about 2 ns on the carry chains at the slow corner. flow/config.mk holds these settings, flow/constraint.sdc the constraints and flow/run_flow.py the driver.
 
-| Check | Slow | Fast |
+After the flow, flow/slack.tcl loads 6_final.odb with its SDC and SPEF into OpenSTA and prints the worst setup and hold slack at each corner (build/flow/slack.log). The platform has one set of OpenRCX rules and no max-RC set, so the slow corner is timed with the same parasitics as the fast one, and its slack is optimistic against a max-RC corner.
+
+The flow bench (`python3 benches/flow.py`, bench flow of signoff/gayqo.toml) reads the flow's own reports and prints route_violations, antenna_violations, setup_slack_ns and hold_slack_ns for the rows flow_route, flow_antenna, flow_setup and flow_hold, with the cell and die area, the power and the flow's CPU time. It runs the flow itself when build/flow is missing or older than rtl/ or flow/, so that within `make test` the flow runs beside the long benches of the sign-off run. A missing report or a line that does not parse stops the bench with an error.
+
+### Constraints
+
+| Port or path | Constraint | Reason |
 |---|---|---|
-| setup slack (ns) | 0.01 | 3.50 |
-| hold slack (ns) | 0.38 | 0.18 |
+| ref_clk | 10 ns | the 100 MHz reference |
+| fb_clk | 8.45 ns | the highest oscillator frequency seen (3.784 GHz at ff, bank 0, code 255) divided by 32 |
+| every cell and net delay | derated by 0.95 early and 1.05 late | margin on the library corners |
+| fb_clk to ref_clk | at most 8.45 ns, no hold check | the count crosses in Gray code through two flops a bit, so the bits of one count must land within one fb period |
+| ref_clk to fb_clk | false path | the released reset reaches the counter only through its own two-flop synchroniser |
+| rst_n | false path | asynchronous, released through two ref_clk flops |
+| early | 0.43 ns after the rising edge | worst clock-to-output of the detector, see below |
+| APB inputs, prdata, pready, locked, cal_fail, tracking | 2 ns | the host on ref_clk keeps the rest of the cycle |
+| code lines (en, div_rst_n, bank, fine, p, trims) | settled 5 ns after the rising edge, no hold requirement | see below |
+| loads on the outputs | 5 fF | the input of buf_2 (1.7 fF) and its wire |
 
-The worst setup path at the slow corner is a full-cycle path, from the preset product through the range compares to the preset of the band search (0.01 ns). The half-cycle paths from the falling-edge retime of early have 0.38 ns or more, the worst being the select into the dwell counter. The earlier trials of this version found the preset multiplier (−10.55 ns at floorplan, then −0.35 ns as a single-cycle multiply), the nearest-count search (−0.23 ns), the bank output (−0.74 ns), the read data of the register port (−0.93 ns) and the restart of the gear windows on the shift edge (−0.01 ns, a half-cycle path) too slow, and each was registered, split over several cycles or moved a cycle later. Because the margin at the slow corner is about 0.01 ns before detailed routing, the full flow may still find a small setup miss.
+The input delay of early is the largest clock-to-output of the detector from the buffered reference edge in the detector runs of the model bench of the clean-clone sign-off run (0.277, 0.427 and 0.252 ns at tt, ss and ff), rounded up. early is taken by the falling-edge flop, but its delay must be given from the rising edge. With -clock_fall, OpenSTA times it against a false full cycle and reports a false hold miss.
+
+The code lines drive the kit's buf_2 of each line in the analog part, which nothing clocks, so they have no hold requirement. The loop model and the loop bench change the codes on the reference edge. A code that settles within half a cycle adds at most half a cycle to the loop's one cycle of delay.
+
+### Results
+
+From `make flow` on the committed RTL (build/flow, routed layout with OpenRCX parasitics):
+
+| Figure | Slow | Fast |
+|---|---|---|
+| setup slack (ns) | 0.094 | 3.248 |
+| hold slack (ns) | 0.276 | 0.120 |
+| half-cycle paths from the retimed early, setup slack (ns) | 0.733 | 3.635 |
+| early into the falling-edge flop, setup and hold slack (ns) | 4.626, 4.676 | 4.691, 5.114 |
+| fb_clk to ref_clk, slack against 8.45 ns | 7.841 | 8.339 |
+| power at the default activities (mW) | 6.71 | 9.73 |
+
+Detailed routing ends with 0 violations, and the antenna check finds 0 net and 0 pin violations after the flow placed 2 diodes. The design has 610 flops and 3671 other logic cells in 46058 µm² of cells on a die of 321.4 x 321.4 µm (103279 µm²). The flow took 2275 s of CPU and 1297 s of wall time on 2 cores of a loaded machine.
+
+The worst setup path at the slow corner is the bank output (0.094 ns), from the sequencer state through the code select to the port, against the half-cycle budget of the code lines. In the loop, the filter's codes reach the ports at most 3.84 ns after the reference edge at the slow corner and at least 0.88 ns after it at the fast corner, where the loop bench changes them after a few picoseconds. The worst hold figure is the removal check of the synchronised reset at a register flop at the fast corner (0.120 ns).
+
+Power comes from OpenSTA with its default switching activities, not from a simulated workload. At the typical corner (tt_025C_1v80, same parasitics) it is 8.44 mW, of which the clock tree takes 2.68 mW and the flops 3.03 mW, so the logic alone is over the 2.0 mW that the power budget gives it.
+
+Earlier trials of this logic through the flow, before the script existed, found the preset multiplier, the nearest-count search, the bank output, the read data of the register port and the restart of the gear windows on the shift edge too slow. Each was registered, split over several cycles or moved a cycle later, and the filter computes both candidate next states so that only a select follows the falling-edge flop.
