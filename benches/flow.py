@@ -156,7 +156,7 @@ def main():
     except ValueError as problem:
         raise SystemExit(f"flow: {problem}")
 
-    # Per corner, then the worst
+    # Print each corner, then the worst
     for corner in CORNERS:
         say(f"{corner}: setup {slack[corner, 'setup']:.3f} ns, hold {slack[corner, 'hold']:.3f} ns, "
             f"power {watts[corner]:.2f} mW")

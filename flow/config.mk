@@ -17,7 +17,7 @@ export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Synthesis
-# The ripple adder map lengthens the carry chains of the filter and the preset by about 2 ns at the slow corner.
+# The ripple adder map is left out, because in an earlier trial it cost about 2 ns at the slow corner.
 export ADDER_MAP_FILE :=
 
 # Floorplan and repair

@@ -61,14 +61,14 @@ def main():
     logs = work / "logs" / PLATFORM / DESIGN / VARIANT
     start = time.monotonic()
 
-    # Synthesis to the final report, without the merged GDS
+    # Run synthesis to the final report, without the merged GDS
     say(f"make in {flow_home}, WORK_HOME={work}, NUM_CORES={NUM_CORES}")
     env = dict(os.environ, TMPDIR="/tmp")
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"FLOW_VARIANT={VARIANT}",
          f"NUM_CORES={NUM_CORES}", str(logs / "6_report.log"), str(results / "6_final.sdc")],
         work / "flow.log", env)
 
-    # Slack per corner
+    # Time the routed design at each corner
     lib_dir = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
     env.update(RESULTS=str(results),
                SLOW_LIB=str(lib_dir / "sky130_fd_sc_hd__ss_100C_1v60.lib"),

@@ -1,6 +1,6 @@
 # Slack of the routed logic per corner
 
-# Design, constraints and parasitics
+# Load the design, constraints and parasitics
 define_corners slow fast typical
 read_liberty -corner slow $::env(SLOW_LIB)
 read_liberty -corner fast $::env(FAST_LIB)
@@ -11,17 +11,17 @@ read_sdc $::env(RESULTS)/6_final.sdc
 read_spef $::env(RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
 
-# Worst slack
+# Print the worst slack
 foreach corner {slow fast} {
   puts [format "slack: %s setup_ns = %.4f" $corner [sta::worst_slack -max -corner $corner]]
   puts [format "slack: %s hold_ns = %.4f" $corner [sta::worst_slack -min -corner $corner]]
 }
 
-# Power at the typical corner, with the default activities of the flow's own estimate
+# Estimate power at the typical corner with the flow's default activities
 puts "Corner: typical"
 report_power -corner typical
 
-# Worst paths for the log
+# Log the worst paths
 foreach corner {slow fast} {
   puts "slack: worst setup path at $corner"
   report_checks -path_delay max -corner $corner -format full_clock -digits 3
