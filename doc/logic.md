@@ -307,7 +307,7 @@ From `make flow` on the committed RTL (build/flow, routed layout with OpenRCX pa
 | fb_clk to ref_clk, slack against 8.45 ns | 7.841 | 8.339 |
 | power at the default activities (mW) | 6.71 | 9.73 |
 
-Detailed routing ends with 0 violations, and the antenna check finds 0 net and 0 pin violations after the flow placed 2 diodes. The design has 610 flops and 3671 other logic cells in 46058 µm² of cells on a die of 321.4 x 321.4 µm (103279 µm²). The flow took 2275 s of CPU and 1297 s of wall time on 2 cores of a loaded machine.
+Detailed routing ends with 0 violations, and the antenna check finds 0 net and 0 pin violations after the flow placed 2 diodes. The design has 610 flops and 3671 other logic cells in 46058 µm² of cells on a die of 321.4 x 321.4 µm (103279 µm²). Three runs gave the same figures and took 2275 to 2455 s of CPU and 1297 to 1388 s of wall time on 2 cores of a shared machine, most of it in detailed routing.
 
 The worst setup path at the slow corner is the bank output (0.094 ns), from the sequencer state through the code select to the port, against the half-cycle budget of the code lines. In the loop, the filter's codes reach the ports at most 3.84 ns after the reference edge at the slow corner and at least 0.88 ns after it at the fast corner, where the loop bench changes them after a few picoseconds. The worst hold figure is the removal check of the synchronised reset at a register flop at the fast corner (0.120 ns).
 
