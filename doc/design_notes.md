@@ -142,6 +142,13 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The entry to tracking meets 0.1 code only at some start phases.** In a trial build of the logic bench with one model instance for all three corners (model), every case started from another oscillator phase at the divider release. The ss residual of plus one count then entered tracking 0.121 code from the tracking value, against 0.1, and the entry errors of the seven handover cases spread from −0.071 to 0.121 code, against −0.039 to 0.086 code with one instance a corner. The committed bench keeps one instance a corner and passes all 20 cases. How far the 0.1 code entry depends on the start phase is still open.
 
+**The code lines missed a 2 ns output budget after the clock tree.** With the codes required within 2 ns of the reference edge, the routed logic missed by 2.1 ns at the slow corner, because the clock tree alone takes about 1.2 ns at ss_100C_1v60 before the clock-to-output and the code select (make flow). The code lines now have half a cycle, which the bank output meets by 0.094 ns, the worst setup slack of the flow.
+
+**The flow's own log holds neither power nor area.** The flow bench reads the power from 6_finish.rpt and the area from 6_report.json, and fails when either is missing.
+
+**Detailed routing dominates the flow's CPU.** About 5,000 cells (610 flops) take 38 to 41 minutes of CPU on 2 cores, most of it in detailed routing, which starts with about 3,000 violations and runs its pin access three times. The flow bench therefore runs the flow inside sign-off, beside the long benches, rather than ahead of them.
+
+**The loop benches and the model leave out the logic's output delay.** In the routed logic the codes reach the ports 0.88 ns (fast) to 3.84 ns (slow) after the reference edge, about 1.1 ns of it in the clock tree, while the loop bench's cosimulation and the model change them within about 55 ps (make flow, OpenSTA on the routed design). A bang-bang loop's limit cycle grows with its delay, so up to 0.4 cycle of extra delay is not yet in dj_pp, jitter_rms or peaking, and this stays open.
 
 ## Quadrature, duty and divider benches
 
@@ -188,6 +195,10 @@ The first five entries below come from development runs of `signoff run signoff/
 **The logic bench missed two cases on the extracted core's model parameters.** The committed parameters of the logic bench still came from the schematic core. With those that the model bench fitted to the extracted core in the clean-clone sign-off run, the residual case of −1 count at ss locked after 8.019 us against its 8 us, and the same case at ff entered tracking 0.101 code from the tracking value against 0.1 (`make logic`). The extracted core's ss fine gain is 0.284 MHz a code, 51.8 codes a count against the 25 to 45 that the gears were designed for, so with Ki of gear 0 at 1/2 the integral took over 100 cycles to cross a count while the phase ran ahead (about 2.4 ns by estimate: 14.8 MHz of offset falling to zero over 104 cycles), and gear 0 alone took 3.8 us at ss against 2.6 us at tt. Ki of gear 0 is now 1, which halves that ramp. In the debug copies of the logic bench, Kp 24 with Ki 1 passed every case and locked the ss case in 6.84 us; Kp 16 with Ki 1 and Kp 32 with Ki 1 each failed a case (the integral 2 codes off ten cycles after the first shift, or an entry error of 0.101 code), and Kp 32 with Ki 1/2 passed but locked the ss case only in 7.87 us. The entry error of every case stays quantised to the 1/32-code steps of gear 2 and reached 0.079 code.
 
 **The ff lock-code sweep read 9993 ps.** In the last clean-clone sign-off run the model bench printed limit_cycle_pp_ps = 9993 at ff (model) and no failed assertion. The testbench stepped the reference to the frequency of the code below the lock code, 0.53 code at ff, while the tracking gear moves the integral by at most 1/1024 code a cycle. The phase ran off by about 0.6 ps a cycle, lock was lost after 132 cycles, and auto relock took bank 13 near code 164. The next three targets were then taken from bank 13, a bank step away, and their windows held relocks. The testbench read locked only at the end of each window, so it counted no failure. The reference is now ramped at 1/4096 code a cycle, lock is checked on every cycle of each fraction case, and a case that loses lock fails an assertion, ends the sweep and leaves limit_cycle_pp_ps unprinted. The model bench at ff (build/signoff/gayqo.model.ff, model) now reads 3.145 ps. The lock cases after the sweep start at another reference phase, so lock_time_us at tt moved from 18.450 to 18.491 µs (build/signoff/gayqo.model.tt, model).
+
+**The flicker source fell short near the top of the band.** First-order sources stepped every 5 ns with one pole a decade up to 10 MHz gave about 4 dB less than h/f near 100 MHz, because a sampled low-pass flattens near half its rate. An extra pole at 45 MHz with half the variance brings the sum within 0.5 dB of h/f from 1 kHz to 100 MHz.
+
+**Noise hardly adds to the limit cycle.** With the noise budget's sources the model's integrated jitter at tt is 0.430 ps against 0.414 ps for the noiseless limit cycle (model bench at tt, extracted core). The proportional step fires every cycle either way, and the noise mostly turns the periodic pattern into broadband jitter.
 
 ## Noise
 
