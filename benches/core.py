@@ -6,7 +6,7 @@ import measure
 from decks import F_OUT, ROOT, SOLVER_OPTIONS, STEP, Corner, children_cpu, quadrature, run_deck, say
 from quad import COLD_DRIFT_LIMIT_HZ, COLD_RETRIES, pair_phases, quad_error, settled_run
 from tanks import CORE_INSTANCES, TANK_NODES, code_sources, read_tanks
-from tune import BANKS, CODES, MIDDLE_CODE, TuneError, in_mode
+from tune import TuneError, in_mode, next_codes
 
 BLOCKS = ("analog/coil.sp", "analog/fine_dac.sp", "analog/bias.sp")
 TRIM_LINES = ("t0", "t1", "t2", "t3")
@@ -25,28 +25,6 @@ TOLERANCE_HZ = 10e6
 CORRECTIONS = 2
 MIN_SWING_V = 0.1
 PHASE_OF_EDGE = {"clk0": ("i", "rise"), "clk90": ("q", "rise"), "clk180": ("i", "fall"), "clk270": ("q", "fall")}
-
-
-def next_codes(bank, fine, frequency, bank_step, gain, target=F_OUT, hold_bank=False):
-    """Bank and fine code expected to run at target, from one run at bank and fine.
-
-    1/f^2 is taken as linear in the bank, with bank_step (Hz a bank at target) as its slope. Of the two
-    banks around target, the one whose code for target lies nearer the middle of the range is taken,
-    and the code follows at gain (Hz a code). With hold_bank, only the code moves.
-    """
-    values = np.array([frequency, bank_step, gain, target], dtype=float)
-    if not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise ValueError(f"frequency, bank step, gain and target must be positive: {values}")
-    slope = 2 * bank_step / target ** 3
-    offset = (target ** -2 - frequency ** -2) / slope
-
-    def code_at(moved):
-        expected = (frequency ** -2 + (moved - bank) * slope) ** -0.5
-        return fine + (target - expected) / gain
-
-    banks = {bank} if hold_bank else {int(np.clip(bank + step(offset), 0, BANKS - 1)) for step in (np.floor, np.ceil)}
-    moved = min(banks, key=lambda candidate: (abs(code_at(candidate) - MIDDLE_CODE), candidate))
-    return moved, int(np.clip(round(code_at(moved)), 0, CODES - 1))
 
 
 def differentials(data):

@@ -3,15 +3,15 @@
 import concurrent.futures
 import re
 
-from decks import F_OUT, Corner, children_cpu, initial_state, quadrature, run_deck, say
+from decks import F_OUT, SOLVER_OPTIONS, Corner, children_cpu, initial_state, quadrature, run_deck, say
 from tanks import oscillator_deck, read_tanks, window
 
 STEP = 1 / (F_OUT * 100)
 MODE_BANKS = (15, 0)
 MODE_FINE = 0
 SETTLE_S = 25e-9
-OTHER_S = 40e-9
 JUDGED_FROM_S = 35e-9
+OTHER_S = JUDGED_FROM_S + 2e-9
 
 # Mode start
 STRING_STAGES = {0: 3, 1: 2}
@@ -70,14 +70,15 @@ def worst_lead(leads):
 
 
 def one_bank(corner, bank):
-    """Settle in the wanted mode, mirror the Q tank and read the phase lead 35 ns later."""
+    """Settle in the wanted mode, mirror the Q tank and read the phase lead 35 ns later, over 2 ns."""
     schedule = [(0.0, bank, MODE_FINE, 0)]
 
     # Settle in the wanted mode
     folder = corner.folder / f"bank{bank}_wanted"
     folder.mkdir(parents=True, exist_ok=True)
     run_deck(folder, "tanks", oscillator_deck(corner, f"Gayqo tanks settling in the wanted mode, bank {bank}",
-                                              schedule, STEP, SETTLE_S, SETTLE_S - 5e-9, dump=True))
+                                              schedule, STEP, SETTLE_S, SETTLE_S - 5e-9, dump=True,
+                                              options=[SOLVER_OPTIONS]))
     data = read_tanks(folder)
     frequency, settled_lead = quadrature(data["time"], data)
     say(f"bank {bank}, wanted mode: {frequency / 1e9:.4f} GHz, I leads Q by {settled_lead:.1f} deg")
@@ -87,7 +88,8 @@ def one_bank(corner, bank):
     folder = corner.folder / f"bank{bank}_other"
     folder.mkdir(parents=True, exist_ok=True)
     run_deck(folder, "tanks", oscillator_deck(corner, f"Gayqo tanks started in the other mode, bank {bank}",
-                                              schedule, STEP, OTHER_S, 0, state))
+                                              schedule, STEP, OTHER_S, 0, state, options=[SOLVER_OPTIONS],
+                                              written_only=True))
     data = read_tanks(folder)
     first = window(data, 0, 1.5e-9)
     last = window(data, JUDGED_FROM_S, OTHER_S + 1e-12)

@@ -8,27 +8,40 @@ import numpy as np
 import measure
 import rawfile
 from decks import F_OUT, STEP, Corner, children_cpu, dac_outputs, initial_state, quadrature, run_deck, say
-from tune import TuneError, run_band, tune
+from tune import TuneError, next_codes, run_band, tune
+from tuning import trap_shift
 
-WORKERS = 1
-# Cap tune's settling times, which halves its cost. A code found a few MHz off still lies inside the
-# same band, where the quadrature error moves little.
-COLD_SETTLE_CAP_S = 6e-9
-WARM_SETTLE_CAP_S = 2e-9
-# A cold start that still drifts this much across its window runs again with twice the settling,
-# at most COLD_RETRIES times. A slow start left one tt sample 41 MHz off after 6 ns.
+# Starting codes a corner: tune's codes for 3.2 GHz at 1/100 of a cycle on the extracted core, the bank
+# step from 1/f^2 across banks 0 and 15, and the loop bench's fine gain at its lock code
+GUESSES = {"tt": (8, 188), "ss": (3, 95), "ff": (13, 135)}
+BANK_STEP_HZ = {"tt": 39e6, "ss": 45e6, "ff": 33e6}
+FINE_GAIN_HZ = {"tt": 0.339e6, "ss": 0.284e6, "ff": 0.443e6}
+# Every run steps at 1/100 of a cycle. The trapezoidal rule then runs the tanks about 1 MHz slow, and
+# the quadrature error moved by at most 0.02 deg against 1/200 over a 30 ns start at tt.
+RUN_STEP = 2 * STEP
+PROBE_S = 6e-9
+MOVE_SETTLE_S = 2e-9
+WINDOW_S = 2e-9
+# A run within this of 3.2 GHz keeps its codes. At most CORRECTIONS moves follow, and only the first
+# may change the bank.
+CODE_TOLERANCE_HZ = 2e6
+CORRECTIONS = 2
+# A start that still drifts this much across its window runs on from its end, at most COLD_RETRIES
+# times. A slow start left one tt sample 41 MHz off after 6 ns.
 COLD_DRIFT_LIMIT_HZ = 3e6
 COLD_RETRIES = 2
-# The measured run must land this near 3.2 GHz, or tune was misled and the error belongs to another code
+# The measured run must land this near 3.2 GHz, or the error belongs to another code
 FREQUENCY_TOLERANCE_HZ = 10e6
-WINDOW_S = 2e-9
-# Tune's runs step at 1/100 of a cycle, which halves their cost. The trapezoidal rule then runs the
-# tanks about 1 MHz slow, two or three codes, and the measured run at 1/200 still lands well inside
-# FREQUENCY_TOLERANCE_HZ.
+# The window opens 20 ns after the kick. The converters' coupling bias still settles there, with a
+# time constant of about 4 ns at tt and 6 ns at ss: a 40 ns start at ss read 1.17 deg from 20 ns and
+# 0.42 deg from 38 ns.
+MEASURED_FROM_S = 20e-9
+
+# Search where a corner has no starting codes
+WORKERS = 1
+COLD_SETTLE_CAP_S = 6e-9
+WARM_SETTLE_CAP_S = 2e-9
 TUNE_STEP = 2 * STEP
-# The measured run settles longer, because at ss the outputs were still settling 10 ns after the
-# kick (1.87 deg there against 0.03 deg after 12 ns more)
-QUAD_SETTLE_S = 12e-9
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 PAIRS = tuple(zip(PHASES, PHASES[1:] + PHASES[:1]))
 
@@ -46,6 +59,43 @@ def settled_run(run_once, settle, limit=COLD_DRIFT_LIMIT_HZ, retries=COLD_RETRIE
         settle *= 2
     raise TuneError(f"bank {run['bank']} fine {run['fine']} still drifts {run['drift'] / 1e6:+.2f} MHz "
                     f"after {settle / 2 * 1e9:.0f} ns")
+
+
+def settled_start(first, again, limit=COLD_DRIFT_LIMIT_HZ, retries=COLD_RETRIES):
+    """first(), then again(run) from the end of the last run, until the drift across the window is within limit."""
+    run = first()
+    for attempt in range(retries + 1):
+        if not np.isfinite(run["drift"]):
+            raise TuneError(f"bank {run['bank']} fine {run['fine']}: drift is not a number")
+        if abs(run["drift"]) <= limit:
+            return run
+        say(f"  bank {run['bank']:2d} fine {run['fine']:3d}: drift {run['drift'] / 1e6:+.2f} MHz "
+            f"{run['since_kick'] * 1e9:.0f} ns after the kick" + (", running on" if attempt < retries else ""))
+        if attempt < retries:
+            run = again(run)
+    raise TuneError(f"bank {run['bank']} fine {run['fine']} still drifts {run['drift'] / 1e6:+.2f} MHz "
+                    f"{run['since_kick'] * 1e9:.0f} ns after the kick")
+
+
+def approach(run, move, bank_step, gain, target=F_OUT, tolerance=CODE_TOLERANCE_HZ, corrections=CORRECTIONS):
+    """move(run, bank, fine) toward target until a run lands within tolerance, at most corrections times."""
+    for correction in range(corrections):
+        if abs(run["frequency"] - target) <= tolerance:
+            break
+        bank, fine = next_codes(run["bank"], run["fine"], run["frequency"], bank_step, gain, target,
+                                hold_bank=correction > 0)
+        if (bank, fine) == (run["bank"], run["fine"]):
+            break
+        say(f"  {(run['frequency'] - target) / 1e6:+.2f} MHz off, moving to bank {bank} fine {fine}")
+        run = move(run, bank, fine)
+    return run
+
+
+def measured_settle(since_kick, start=MEASURED_FROM_S, least=MOVE_SETTLE_S):
+    """Settling of the measured run, so that its window opens start after the kick and least after the last move."""
+    if not np.isfinite(since_kick) or since_kick < 0:
+        raise ValueError(f"time since the kick {since_kick!r} is not a time")
+    return max(start - since_kick, least)
 
 
 def near_target(frequency, target=F_OUT, tolerance=FREQUENCY_TOLERANCE_HZ):
@@ -173,11 +223,20 @@ def tail_ratio(log, outputs):
     return currents["csi"] / currents["ti"]
 
 
-def main():
-    corner = Corner()
-    say(f"corner {corner.name}: quadrature error at the codes nearest {F_OUT / 1e9} GHz")
+def chained(corner, bank, fine, length, previous=None, name="probe"):
+    """One whole-deck run of length at RUN_STEP, from a kick or from the end of previous; its window is its last WINDOW_S."""
+    state = initial_state(previous) if previous else ()
+    run = run_band(corner, bank, fine, settle=length - WINDOW_S, window=WINDOW_S, state=state, name=name,
+                   step=RUN_STEP)
+    run["since_kick"] = (previous["since_kick"] if previous else 0.0) + length
+    say(f"  {name} bank {bank:2d} fine {fine:3d}: {run['frequency'] / 1e9:.5f} GHz, drift "
+        f"{run['drift'] / 1e6:+.2f} MHz, I leads Q by {run['lead_deg']:.1f} deg, "
+        f"{run['since_kick'] * 1e9:.0f} ns after the kick, {run['cpu_s']:.0f} s of CPU")
+    return run
 
-    # Find the codes
+
+def search(corner):
+    """Bank and code from tune's search, for a corner without starting codes."""
     def runner(bank, fine, settle, state_run):
         if state_run:
             return run_band(corner, bank, fine, settle=min(settle, WARM_SETTLE_CAP_S), window=WINDOW_S,
@@ -186,22 +245,48 @@ def main():
                                                  step=TUNE_STEP),
                            min(settle, COLD_SETTLE_CAP_S))
 
-    try:
-        found = tune(corner, runner=runner, workers=WORKERS, refine=False)
-    except TuneError as error:
-        raise SystemExit(f"blocks: tune failed: {error}") from None
+    found = tune(corner, runner=runner, workers=WORKERS, refine=False)
+    return found["bank"], int(np.clip(round(found["code"]), 0, 255))
 
-    # Run the code nearest the estimate
-    fine = int(np.clip(round(found["code"]), 0, 255))
-    run = run_band(corner, found["bank"], fine, settle=QUAD_SETTLE_S, window=WINDOW_S,
-                   state=initial_state(found["confirm"]), name="quad")
+
+def main():
+    corner = Corner()
+    say(f"corner {corner.name}: quadrature error at the codes nearest {F_OUT / 1e9} GHz")
+
+    # Start from the corner's codes and move toward the target
+    probes = iter(range(COLD_RETRIES + 1))
+    moves = iter(range(CORRECTIONS))
+    try:
+        if corner.name in GUESSES:
+            start = GUESSES[corner.name]
+        else:
+            say(f"no starting codes for corner {corner.name}, searching")
+            start = search(corner)
+        run = settled_start(lambda: chained(corner, *start, PROBE_S, name=f"probe{next(probes)}"),
+                            lambda last: chained(corner, last["bank"], last["fine"], PROBE_S, last,
+                                                 name=f"probe{next(probes)}"))
+        if corner.name in GUESSES:
+            run = approach(run, lambda last, bank, fine: chained(corner, bank, fine, MOVE_SETTLE_S + WINDOW_S, last,
+                                                                  name=f"move{next(moves)}"),
+                           BANK_STEP_HZ[corner.name], FINE_GAIN_HZ[corner.name])
+    except (TuneError, ValueError) as error:
+        raise SystemExit(f"blocks: finding the codes failed: {error}") from None
+
+    # Run on at those codes to the window
+    settle = measured_settle(run["since_kick"])
+    run = chained(corner, run["bank"], run["fine"], settle + WINDOW_S, run, name="quad")
     if abs(run["lead_deg"] - 90) > 20:
-        raise SystemExit(f"blocks: bank {run['bank']} fine {fine} settled with I leading Q by {run['lead_deg']:.1f} deg")
-    say(f"codes: bank {run['bank']} fine {fine}, {run['frequency'] / 1e9:.5f} GHz "
-        f"(tune puts {F_OUT / 1e9} GHz at code {found['code']:.2f})")
+        raise SystemExit(f"blocks: bank {run['bank']} fine {run['fine']} settled with I leading Q by "
+                         f"{run['lead_deg']:.1f} deg")
+    if abs(run["drift"]) > COLD_DRIFT_LIMIT_HZ:
+        raise SystemExit(f"blocks: bank {run['bank']} fine {run['fine']} still drifts {run['drift'] / 1e6:+.2f} MHz "
+                         f"in the measured window")
+    say(f"codes: bank {run['bank']} fine {run['fine']}, {run['frequency'] / 1e9:.5f} GHz at a step of "
+        f"{RUN_STEP * 1e12:.4f} ps, where the trapezoidal rule runs the tanks "
+        f"{trap_shift(F_OUT, RUN_STEP) / 1e6:.2f} MHz slow")
     if not near_target(run["frequency"]):
-        raise SystemExit(f"blocks: bank {run['bank']} fine {fine} ran at {run['frequency'] / 1e9:.5f} GHz, more than "
-                         f"{FREQUENCY_TOLERANCE_HZ / 1e6:.0f} MHz from {F_OUT / 1e9} GHz")
+        raise SystemExit(f"blocks: bank {run['bank']} fine {run['fine']} ran at {run['frequency'] / 1e9:.5f} GHz, more "
+                         f"than {FREQUENCY_TOLERANCE_HZ / 1e6:.0f} MHz from {F_OUT / 1e9} GHz")
 
     # Read the converter outputs and the tail voltages
     tails = ["nbias", *dac_outputs()[1]]

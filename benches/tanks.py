@@ -50,8 +50,12 @@ CORE_INSTANCES = [
 ]
 
 
-def oscillator_deck(corner, title, schedule, step, stop, save_from, state_lines=(), dump=False, probes=()):
-    """Both tanks with coils, DAC, bias, both CML dividers and the four converters with sampler loads."""
+def oscillator_deck(corner, title, schedule, step, stop, save_from, state_lines=(), dump=False, probes=(), options=(),
+                    written_only=False):
+    """Both tanks with coils, DAC, bias, both CML dividers and the four converters with sampler loads.
+
+    options are extra option lines. With written_only the run keeps only the vectors that it writes.
+    """
     lines = [
         f"* {title}",
         f'.include "{corner.header}"',
@@ -66,6 +70,8 @@ def oscillator_deck(corner, title, schedule, step, stop, save_from, state_lines=
         sampler_loads().rstrip("\n"),
         *[line for line in state_lines if line.startswith(".ic")],
         *([] if state_lines else [f".ic v(ip)={corner.vdd + 0.3} v(in)={corner.vdd - 0.3}"]),
+        *options,
+        *([".save " + " ".join([*TANK_NODES, *probes])] if written_only else []),
         ".control",
         "set num_threads=1",
         *[line for line in state_lines if line.startswith("alter")],

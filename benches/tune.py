@@ -142,6 +142,28 @@ def adjacent_code(runs, target):
     return None
 
 
+def next_codes(bank, fine, frequency, bank_step, gain, target=F_OUT, hold_bank=False):
+    """Bank and fine code expected to run at target, from one run at bank and fine.
+
+    1/f^2 is taken as linear in the bank, with bank_step (Hz a bank at target) as its slope. Of the two
+    banks around target, the one whose code for target lies nearer the middle of the range is taken,
+    and the code follows at gain (Hz a code). With hold_bank, only the code moves.
+    """
+    values = np.array([frequency, bank_step, gain, target], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"frequency, bank step, gain and target must be positive: {values}")
+    slope = 2 * bank_step / target ** 3
+    offset = (target ** -2 - frequency ** -2) / slope
+
+    def code_at(moved):
+        expected = (frequency ** -2 + (moved - bank) * slope) ** -0.5
+        return fine + (target - expected) / gain
+
+    banks = {bank} if hold_bank else {int(np.clip(bank + step(offset), 0, BANKS - 1)) for step in (np.floor, np.ceil)}
+    moved = min(banks, key=lambda candidate: (abs(code_at(candidate) - MIDDLE_CODE), candidate))
+    return moved, int(np.clip(round(code_at(moved)), 0, CODES - 1))
+
+
 def local_code(runs, target):
     """Code and gain from the line through the adjacent-code runs nearest the target."""
     runs = sorted(runs, key=lambda run: abs(run["frequency"] - target))

@@ -202,3 +202,111 @@ def test_near_target_refuses_a_garbled_frequency():
     for bad in (float("nan"), 0.0, -3.2e9):
         with pytest.raises(ValueError):
             quad.near_target(bad)
+
+
+# settled_start
+
+def chain(drifts):
+    """first and again for settled_start: each run carries the next drift (MHz) and 6 ns more since the kick."""
+    calls = []
+
+    def make(previous):
+        index = len(calls)
+        calls.append(previous)
+        since = (previous["since_kick"] if previous else 0.0) + 6e-9
+        return {"bank": 8, "fine": 188, "frequency": 3.2e9, "drift": drifts[index] * 1e6, "since_kick": since}
+    return (lambda: make(None)), make, calls
+
+
+def test_settled_start_keeps_a_settled_first_run():
+    first, again, calls = chain([0.4])
+    assert quad.settled_start(first, again)["since_kick"] == pytest.approx(6e-9)
+    assert calls == [None]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_start_runs_on_from_the_last_end_either_way(sign):
+    first, again, calls = chain([sign * 41.2, sign * 5.0, sign * 0.4])
+    run = quad.settled_start(first, again)
+    assert run["drift"] == pytest.approx(sign * 0.4e6)
+    assert run["since_kick"] == pytest.approx(18e-9)
+    # Each run starts from the end of the one before
+    assert calls[0] is None
+    assert calls[1]["drift"] == pytest.approx(sign * 41.2e6)
+    assert calls[2]["drift"] == pytest.approx(sign * 5.0e6)
+
+
+def test_settled_start_fails_when_the_drift_stays():
+    first, again, calls = chain([-41.2, -20.0, -10.0, 0.0])
+    with pytest.raises(quad.TuneError, match="still drifts -10.00 MHz 18 ns after the kick"):
+        quad.settled_start(first, again)
+    assert len(calls) == 3
+    first, again, _ = chain([float("nan")])
+    with pytest.raises(quad.TuneError):
+        quad.settled_start(first, again)
+
+
+# approach
+
+GAIN = 0.34e6
+BANK_STEP = 48e6
+
+
+def mover(frequency_of):
+    """move for approach: a run at the new codes reads frequency_of(bank, fine)."""
+    moves = []
+
+    def move(last, bank, fine):
+        moves.append((last["bank"], last["fine"], bank, fine))
+        return {"bank": bank, "fine": fine, "frequency": frequency_of(bank, fine)}
+    return move, moves
+
+
+def test_approach_keeps_a_run_within_tolerance():
+    move, moves = mover(lambda bank, fine: 0.0)
+    run = {"bank": 8, "fine": 188, "frequency": 3.2e9 + 1.9e6}
+    assert quad.approach(run, move, BANK_STEP, GAIN) is run
+    assert moves == []
+
+
+@pytest.mark.parametrize("codes_off", [10, -10])
+def test_approach_moves_the_code_by_the_gain_either_way(codes_off):
+    move, moves = mover(lambda bank, fine: 3.2e9 + 0.1e6)
+    run = {"bank": 8, "fine": 188, "frequency": 3.2e9 + codes_off * GAIN}
+    moved = quad.approach(run, move, BANK_STEP, GAIN)
+    assert moves == [(8, 188, 8, 188 - codes_off)]
+    assert moved["fine"] == 188 - codes_off
+
+
+def test_approach_moves_the_bank_only_first_and_stops_after_two_moves():
+    # Every run reads 3 MHz high, so both moves are taken and the last run is kept
+    move, moves = mover(lambda bank, fine: 3.2e9 + 3e6)
+    run = {"bank": 8, "fine": 128, "frequency": 3.2e9 + BANK_STEP}
+    last = quad.approach(run, move, BANK_STEP, GAIN)
+    assert [entry[2] for entry in moves] == [9, 9]
+    assert len(moves) == quad.CORRECTIONS
+    assert last["frequency"] == pytest.approx(3.2e9 + 3e6)
+
+
+def test_approach_refuses_a_garbled_frequency():
+    move, _ = mover(lambda bank, fine: 3.2e9)
+    with pytest.raises(ValueError):
+        quad.approach({"bank": 8, "fine": 188, "frequency": float("nan")}, move, BANK_STEP, GAIN)
+
+
+# measured_settle
+
+def test_measured_window_opens_20_ns_after_the_kick():
+    assert quad.measured_settle(6e-9) == pytest.approx(14e-9)
+    assert quad.measured_settle(14e-9) == pytest.approx(6e-9)
+
+
+def test_measured_run_settles_at_least_after_the_last_move():
+    assert quad.measured_settle(19e-9) == pytest.approx(2e-9)
+    assert quad.measured_settle(30e-9) == pytest.approx(2e-9)
+
+
+def test_measured_settle_refuses_a_garbled_time():
+    for bad in (float("nan"), -1e-9):
+        with pytest.raises(ValueError):
+            quad.measured_settle(bad)
