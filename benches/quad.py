@@ -1,5 +1,6 @@
 """Gayqo quad bench: quadrature error at the converter outputs near 3.2 GHz."""
 
+import itertools
 import re
 from pathlib import Path
 
@@ -8,10 +9,10 @@ import numpy as np
 import measure
 import rawfile
 from decks import F_OUT, STEP, Corner, children_cpu, dac_outputs, initial_state, quadrature, run_deck, say
-from tune import TuneError, next_codes, run_band, tune
+from tune import CODES, TuneError, next_codes, run_band, tune
 from tuning import trap_shift
 
-# Starting codes a corner: tune's codes for 3.2 GHz at 1/100 of a cycle on the extracted core, the bank
+# Starting codes of each corner: tune's codes for 3.2 GHz at 1/100 of a cycle on the extracted core, the bank
 # step from 1/f^2 across banks 0 and 15, and the loop bench's fine gain at its lock code
 GUESSES = {"tt": (8, 188), "ss": (3, 95), "ff": (13, 135)}
 BANK_STEP_HZ = {"tt": 39e6, "ss": 45e6, "ff": 33e6}
@@ -23,7 +24,8 @@ PROBE_S = 6e-9
 MOVE_SETTLE_S = 2e-9
 WINDOW_S = 2e-9
 # A run within this of 3.2 GHz keeps its codes. At most CORRECTIONS moves follow, and only the first
-# may change the bank.
+# may change the bank. A bank change starts again from a kick, because the switched strings of the
+# bank take over 10 ns to settle (bank 8 to 7 at tt still drifted 29 MHz 4 ns after the change).
 CODE_TOLERANCE_HZ = 2e6
 CORRECTIONS = 2
 # A start that still drifts this much across its window runs on from its end, at most COLD_RETRIES
@@ -42,6 +44,7 @@ WORKERS = 1
 COLD_SETTLE_CAP_S = 6e-9
 WARM_SETTLE_CAP_S = 2e-9
 TUNE_STEP = 2 * STEP
+
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 PAIRS = tuple(zip(PHASES, PHASES[1:] + PHASES[:1]))
 
@@ -78,12 +81,16 @@ def settled_start(first, again, limit=COLD_DRIFT_LIMIT_HZ, retries=COLD_RETRIES)
 
 
 def approach(run, move, bank_step, gain, target=F_OUT, tolerance=CODE_TOLERANCE_HZ, corrections=CORRECTIONS):
-    """move(run, bank, fine) toward target until a run lands within tolerance, at most corrections times."""
+    """move(run, bank, fine) toward target until a run lands within tolerance, at most corrections times.
+
+    The bank holds unless the first move would run the code off either end of its range.
+    """
     for correction in range(corrections):
         if abs(run["frequency"] - target) <= tolerance:
             break
-        bank, fine = next_codes(run["bank"], run["fine"], run["frequency"], bank_step, gain, target,
-                                hold_bank=correction > 0)
+        bank, fine = next_codes(run["bank"], run["fine"], run["frequency"], bank_step, gain, target, hold_bank=True)
+        if correction == 0 and fine in (0, CODES - 1):
+            bank, fine = next_codes(run["bank"], run["fine"], run["frequency"], bank_step, gain, target)
         if (bank, fine) == (run["bank"], run["fine"]):
             break
         say(f"  {(run['frequency'] - target) / 1e6:+.2f} MHz off, moving to bank {bank} fine {fine}")
@@ -224,7 +231,7 @@ def tail_ratio(log, outputs):
 
 
 def chained(corner, bank, fine, length, previous=None, name="probe"):
-    """One whole-deck run of length at RUN_STEP, from a kick or from the end of previous; its window is its last WINDOW_S."""
+    """A whole-deck run of length at RUN_STEP from a kick, or from the end of previous, read over its last WINDOW_S."""
     state = initial_state(previous) if previous else ()
     run = run_band(corner, bank, fine, settle=length - WINDOW_S, window=WINDOW_S, state=state, name=name,
                    step=RUN_STEP)
@@ -233,6 +240,19 @@ def chained(corner, bank, fine, length, previous=None, name="probe"):
         f"{run['drift'] / 1e6:+.2f} MHz, I leads Q by {run['lead_deg']:.1f} deg, "
         f"{run['since_kick'] * 1e9:.0f} ns after the kick, {run['cpu_s']:.0f} s of CPU")
     return run
+
+
+def started(corner, bank, fine, count):
+    """A start from a kick at bank and fine, run on from its end until it no longer drifts."""
+    return settled_start(lambda: chained(corner, bank, fine, PROBE_S, name=f"probe{next(count)}"),
+                         lambda last: chained(corner, bank, fine, PROBE_S, last, name=f"probe{next(count)}"))
+
+
+def moved(corner, last, bank, fine, count):
+    """The codes changed at the end of last, or a new start where the bank changes."""
+    if bank != last["bank"]:
+        return started(corner, bank, fine, count)
+    return chained(corner, bank, fine, MOVE_SETTLE_S + WINDOW_S, last, name=f"move{next(count)}")
 
 
 def search(corner):
@@ -254,21 +274,15 @@ def main():
     say(f"corner {corner.name}: quadrature error at the codes nearest {F_OUT / 1e9} GHz")
 
     # Start from the corner's codes and move toward the target
-    probes = iter(range(COLD_RETRIES + 1))
-    moves = iter(range(CORRECTIONS))
+    count = itertools.count()
     try:
         if corner.name in GUESSES:
-            start = GUESSES[corner.name]
+            run = started(corner, *GUESSES[corner.name], count)
+            run = approach(run, lambda last, bank, fine: moved(corner, last, bank, fine, count),
+                           BANK_STEP_HZ[corner.name], FINE_GAIN_HZ[corner.name])
         else:
             say(f"no starting codes for corner {corner.name}, searching")
-            start = search(corner)
-        run = settled_start(lambda: chained(corner, *start, PROBE_S, name=f"probe{next(probes)}"),
-                            lambda last: chained(corner, last["bank"], last["fine"], PROBE_S, last,
-                                                 name=f"probe{next(probes)}"))
-        if corner.name in GUESSES:
-            run = approach(run, lambda last, bank, fine: chained(corner, bank, fine, MOVE_SETTLE_S + WINDOW_S, last,
-                                                                  name=f"move{next(moves)}"),
-                           BANK_STEP_HZ[corner.name], FINE_GAIN_HZ[corner.name])
+            run = started(corner, *search(corner), count)
     except (TuneError, ValueError) as error:
         raise SystemExit(f"blocks: finding the codes failed: {error}") from None
 

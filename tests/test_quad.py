@@ -288,6 +288,28 @@ def test_approach_moves_the_bank_only_first_and_stops_after_two_moves():
     assert last["frequency"] == pytest.approx(3.2e9 + 3e6)
 
 
+def test_approach_holds_the_bank_while_the_code_stays_in_range():
+    # 3.74 MHz low at code 188: bank 7 would put the code nearer the middle, but the bank holds
+    move, moves = mover(lambda bank, fine: 3.2e9 - 0.1e6)
+    run = {"bank": 8, "fine": 188, "frequency": 3.2e9 - 3.74e6}
+    quad.approach(run, move, 39e6, GAIN)
+    assert moves == [(8, 188, 8, 199)]
+
+
+def test_moved_starts_again_from_a_kick_only_where_the_bank_changes(monkeypatch):
+    calls = []
+
+    def fake_chained(corner, bank, fine, length, previous=None, name="probe"):
+        calls.append((bank, fine, previous, name))
+        return {"bank": bank, "fine": fine, "frequency": 3.2e9, "drift": 0.0, "since_kick": length}
+    monkeypatch.setattr(quad, "chained", fake_chained)
+    last = {"bank": 8, "fine": 188, "since_kick": 6e-9}
+    count = iter(range(10))
+    quad.moved(None, last, 8, 199, count)
+    quad.moved(None, last, 9, 120, count)
+    assert calls == [(8, 199, last, "move0"), (9, 120, None, "probe1")]
+
+
 def test_approach_refuses_a_garbled_frequency():
     move, _ = mover(lambda bank, fine: 3.2e9)
     with pytest.raises(ValueError):
