@@ -24,8 +24,9 @@ PROBE_S = 6e-9
 MOVE_SETTLE_S = 2e-9
 WINDOW_S = 2e-9
 # A run within this of 3.2 GHz keeps its codes. At most CORRECTIONS moves follow, and only the first
-# may change the bank. A bank change starts again from a kick, because the switched strings of the
-# bank take over 10 ns to settle (bank 8 to 7 at tt still drifted 29 MHz 4 ns after the change).
+# may change the bank. A bank change starts again from a kick, because a bank changed in a running
+# state settles slowly: from bank 8 to 7 at tt the tanks ran 318 MHz high 4 ns after the change and
+# still drifted 4.8 MHz 16 ns after it.
 CODE_TOLERANCE_HZ = 2e6
 CORRECTIONS = 2
 # A start that still drifts this much across its window runs on from its end, at most COLD_RETRIES

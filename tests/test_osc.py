@@ -205,6 +205,8 @@ def test_swing_is_the_node_amplitude():
 
 class FakeCorner:
     vdd = 1.8
+    header = "header.spice"
+    netlist = "cells.spice"
 
 
 def test_code_sources_step_only_the_lines_that_change():
@@ -219,6 +221,16 @@ def test_code_sources_step_only_the_lines_that_change():
         tanks.code_sources(FakeCorner(), [(1e-9, 8, 63, 0)])
 
 
+def test_written_only_keeps_the_tank_nodes_and_the_probes():
+    deck = tanks.oscillator_deck(FakeCorner(), "t", [(0.0, 0, 0, 0)], 3e-12, 1e-9, 0, probes=["v(clk0)"],
+                                 options=[".option klu"], written_only=True).splitlines()
+    assert ".save v(ip) v(in) v(qp) v(qn) v(clk0)" in deck
+    assert deck.index(".option klu") < deck.index(".control")
+    # Without it every vector stays, as the state dump needs
+    plain = tanks.oscillator_deck(FakeCorner(), "t", [(0.0, 0, 0, 0)], 3e-12, 1e-9, 0, dump=True)
+    assert ".save" not in plain and ".option" not in plain
+
+
 # Mode bench
 
 def test_worst_lead_is_farthest_from_ninety_in_both_orders():
@@ -226,6 +238,11 @@ def test_worst_lead_is_farthest_from_ninety_in_both_orders():
     assert mode.worst_lead({0: 84.0, 15: 91.0}) == (0, 84.0)
     assert mode.worst_lead({15: 270.0, 0: 90.0}) == (15, 270.0)
     assert mode.worst_lead({0: 90.0, 15: 270.0}) == (15, 270.0)
+
+
+def test_mode_judges_two_ns_from_35_ns():
+    assert mode.JUDGED_FROM_S == pytest.approx(35e-9)
+    assert mode.OTHER_S - mode.JUDGED_FROM_S == pytest.approx(2e-9)
 
 
 def test_worst_lead_refuses_nothing_or_garbage():
