@@ -35,10 +35,9 @@ COLD_DRIFT_LIMIT_HZ = 3e6
 COLD_RETRIES = 2
 # The measured run must land this near 3.2 GHz, or the error belongs to another code
 FREQUENCY_TOLERANCE_HZ = 10e6
-# The window opens 20 ns after the kick. The converters' coupling bias still settles there, with a
-# time constant of about 4 ns at tt and 6 ns at ss: a 40 ns start at ss read 1.17 deg from 20 ns and
-# 0.42 deg from 38 ns.
-MEASURED_FROM_S = 20e-9
+# Open the window 38 ns after the kick, six time constants of the converters' coupling bias at ss
+# (about 4 ns at tt and 6 ns at ss). A 40 ns start at ss read 1.17 deg from 20 ns and 0.42 deg from 38 ns.
+MEASURED_FROM_S = 38e-9
 
 # Search where a corner has no starting codes
 WORKERS = 1

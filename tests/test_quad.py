@@ -318,14 +318,14 @@ def test_approach_refuses_a_garbled_frequency():
 
 # measured_settle
 
-def test_measured_window_opens_20_ns_after_the_kick():
-    assert quad.measured_settle(6e-9) == pytest.approx(14e-9)
-    assert quad.measured_settle(14e-9) == pytest.approx(6e-9)
+def test_measured_window_opens_38_ns_after_the_kick():
+    assert quad.measured_settle(6e-9) == pytest.approx(32e-9)
+    assert quad.measured_settle(14e-9) == pytest.approx(24e-9)
 
 
 def test_measured_run_settles_at_least_after_the_last_move():
-    assert quad.measured_settle(19e-9) == pytest.approx(2e-9)
-    assert quad.measured_settle(30e-9) == pytest.approx(2e-9)
+    assert quad.measured_settle(37e-9) == pytest.approx(2e-9)
+    assert quad.measured_settle(50e-9) == pytest.approx(2e-9)
 
 
 def test_measured_settle_refuses_a_garbled_time():
