@@ -108,6 +108,9 @@ bash .ci/run            # installs what the tests use, then make test
 | make model-params | copies the fitted parameters of the latest model runs into tests/cases/ |
 | make layout | draws qvco_core with both banks (build/layout/qvco_core.gds), extracts it with `signoff extract` and merges each transistor's fingers into one device for the benches |
 | make layout-plot | the layout as doc/layout_qvco_core.png |
+| make flow | gayqo_ctrl through the stock OpenROAD flow on sky130hd, then OpenSTA on the routed design at the slow and fast corners (build/flow) |
+| make budget | the phase noise by source and each source's share of the integrated jitter, from the latest model run at tt, as doc/phase_noise_tt.png (needs matplotlib) |
+| make datasheet | doc/datasheet.md from the latest sign-off runs in build/signoff/ and the plots in doc/ |
 | make crossings | the five block testbenches, the div bench and the mode bench at tt, ss, ff and the four crossing corners, written into the Crossing corners document |
 | make unit | measurement tests (pytest) |
 | make logic | the filter testbench and the self-checking logic bench in Icarus |
@@ -119,16 +122,17 @@ The benches quad, duty and div have no target of their own: run them with `signo
 
 ## How the benches work
 
-benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.py NAME` runs main() of benches/NAME.py. Every deck that feeds a fit or a preset uses a maximum step of 1.5625 ps (1/200 of a 3.2 GHz cycle), except that the loop bench runs all its whole-deck runs (tune, lock band, step and DJ runs) at 1/100 of a cycle, so that the lock band and the runs that it places share one trapezoidal shift, and quad's search for the code runs at 1/100 before its measured run at 1/200. Every ngspice run uses one thread.
+benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.py NAME` runs main() of benches/NAME.py. Every deck that feeds a fit or a preset uses a maximum step of 1.5625 ps (1/200 of a 3.2 GHz cycle), except that the loop bench runs all its whole-deck runs (tune, lock band, step and DJ runs) at 1/100 of a cycle, so that the lock band and the runs that it places share one trapezoidal shift, and the quad and mode benches run every deck at 1/100 of a cycle. Every ngspice run uses one thread.
 
 - osc runs the oscillator deck (both tanks, coils, DAC, bias, both CML dividers and the four converters with sampler loads) for every band at fine codes 0 and 255 at 1/100 of a cycle, and states the trap shift of that step (about 1 MHz). It reads the DNL at the major carries on settled tanks at 1/200 of a cycle.
-- mode settles the tanks at fine code 0, mirrors the Q tank's state so that Q leads I, runs 40 ns, and prints the worse lead of banks 15 and 0.
-- quad finds the bank and code nearest 3.2 GHz with benches/tune.py (a few short runs, the bank from 1/f² being linear in the bank code), settles the whole analog deck there and reads the four converter outputs.
+- mode settles the tanks at fine code 0, mirrors the Q tank's state so that Q leads I, runs 37 ns, judges the lead from 35 to 37 ns, and prints the worse lead of banks 15 and 0.
+- quad starts the whole analog deck from each corner's codes, moves the fine code where a 6 ns probe lands more than 2 MHz from 3.2 GHz, and reads the four converter outputs from 38 ns after the kick, once the converters' coupling bias has settled. A corner without starting codes falls back to the search of benches/tune.py.
 - duty reads the smallest tank swing at its corner, then drives each converter alone through the tank's source impedance at that swing and searches its 4-bit trim.
 - carry settles the whole deck at bank 3, code 121, then steps the code from 127 to 128, 128 to 127 and 121 to 129 through the code-line buffers and prints each step's cycle-by-cycle frequency, largest deviation and phase hit. No row reads it.
 - core runs the drawn qvco_core alone between its two coils, its tails from the real DAC and bias, for the row core_quad_error of signoff/qvco_core.toml (`signoff sim signoff/qvco_core.toml core --corner tt`). It starts from fixed codes per corner, and where the tanks land more than 10 MHz from 3.2 GHz it corrects at most twice: first the bank, from 1/f² being linear in the bank, with the code that puts 3.2 GHz nearest the middle of the range, then the code alone. It reads the quadrature error between the differential tank voltages as quad reads it between the converter outputs, on the ports only, so the same bench runs on the extracted core.
 - div drives the whole divider chain through a source impedance at a fixed list of frequencies and reports the highest that still divides by exactly 32.
-- model fits the band table and fine law (banks 0, 8 and 15), the cold-start time, the divider delay and the detector offset at its corner, and runs model/ around the real logic: lock from enable with the band search, the run-off case and the jitter transfer of the tracking gear.
+- model fits the band table and fine law (banks 0, 8 and 15), the cold-start time, the divider delay and the detector offset at its corner, and runs model/ around the real logic: lock from enable with the band search, the run-off case and the jitter transfer of the tracking gear. At tt it also runs the noise budget (benches/noise.py) and the locked loop with those sources as seeded noise for 65,536 reference cycles, for jitter_rms_ps.
+- flow runs `make flow` when build/flow is missing or older than rtl/ and flow/, then reads the route and antenna violations from the flow's logs and the setup and hold slack of each corner from OpenSTA on the routed design.
 - logic runs tests/gayqo_logic_tb.sv around the model with the committed fitted parameters of each corner.
 - loop finds the bank and code with tune.py, reads the lock band at five or more codes, then runs side by side the settling run (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band, for `locked`), the step run (the whole transistor deck in gear 1 from a 100 ps phase step over ten reference cycles, for count_ok, sign_ok, power_mw and agreement_pct against the model started from the same state) and the DJ run (the whole deck in the tracking gear with the sigma-delta accumulator and integral preset from the model's pattern, for dj_pp_ps).
 
