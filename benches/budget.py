@@ -84,17 +84,25 @@ def read_jitters(path):
     return jitters
 
 
-def read_bandwidth(folder):
-    """The tracking gear's bandwidth in Hz, as the model bench printed it."""
+def read_figure(folder, name):
+    """The last value of a figure that the model bench printed as 'name = value'."""
     path = Path(folder) / "command.log"
     if not path.is_file():
         raise ValueError(f"{path}: missing")
-    found = re.findall(r"^bandwidth_mhz = (\S+)$", path.read_text(errors="replace"), re.M)
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", path.read_text(errors="replace"), re.M)
     if not found:
-        raise ValueError(f"{path}: no bandwidth_mhz line")
-    value = float(found[-1]) * 1e6
+        raise ValueError(f"{path}: no {name} line")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise ValueError(f"{path}: {name} = {found[-1]!r} is not a number") from None
+
+
+def read_bandwidth(folder):
+    """The tracking gear's bandwidth in Hz, as the model bench printed it."""
+    value = read_figure(folder, "bandwidth_mhz") * 1e6
     if not value > 0:
-        raise ValueError(f"{path}: bandwidth_mhz is not positive")
+        raise ValueError(f"{Path(folder) / 'command.log'}: bandwidth_mhz is not positive")
     return value
 
 
@@ -189,8 +197,10 @@ def main():
         print(f"{source:<16}{value * 1e12:>10.4f}{100 * value ** 2 / squares:>11.1f}")
     print(f"{'rss':<16}{math.sqrt(squares) * 1e12:>10.4f}{100.0:>11.1f}")
     if closed_loop is not None:
+        # The model's own Welch bins start just above 10 kHz, so its printed figure is taken, not the curve
         print(f"budget: closed-loop total of the model (limit cycle included) "
-              f"{integrate_jitter(*closed_loop) * 1e12:.4f} ps rms")
+              f"{read_figure(folder, 'jitter_rms_ps'):.4f} ps rms, limit cycle alone "
+              f"{read_figure(folder, 'limit_cycle_rms_ps'):.4f} ps rms")
     else:
         print("budget: no jitter_psd.csv in the model run, so no closed-loop total")
 

@@ -92,3 +92,13 @@ def test_missing_or_garbled_files_fail(tmp_path):
 def test_no_run_fails(tmp_path):
     with pytest.raises(SystemExit):
         budget.latest_run(tmp_path)
+
+
+def test_read_figure_takes_the_last_value_and_refuses_a_garbled_one(tmp_path):
+    (tmp_path / "command.log").write_text("jitter_rms_ps = 0.5\njitter_rms_ps = 0.43\n")
+    assert budget.read_figure(tmp_path, "jitter_rms_ps") == pytest.approx(0.43)
+    with pytest.raises(ValueError, match="no limit_cycle_rms_ps"):
+        budget.read_figure(tmp_path, "limit_cycle_rms_ps")
+    (tmp_path / "command.log").write_text("jitter_rms_ps = fast\n")
+    with pytest.raises(ValueError, match="not a number"):
+        budget.read_figure(tmp_path, "jitter_rms_ps")
