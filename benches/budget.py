@@ -18,6 +18,7 @@ F_OUT = 3.2e9
 F_REF = 100e6
 BAND_HZ = (1e4, 50e6)
 PLOT = ROOT / "doc/phase_noise_tt.png"
+PLOT_FLOOR_DBC = -180.0
 
 
 def latest_run(root=ROOT):
@@ -152,13 +153,16 @@ def plot(curves, closed_loop, folder, core, path=PLOT):
     figure, axis = plt.subplots(figsize=(8, 5))
     total = None
     for source, (offsets, levels) in curves.items():
-        axis.semilogx(offsets, levels, label=source.replace("_", " "))
+        # Leave out levels below the floor, where a source is the small difference of two runs
+        shown = np.where(levels >= PLOT_FLOOR_DBC, levels, np.nan)
+        axis.semilogx(offsets, shown, label=source.replace("_", " "))
         power = 10 ** (levels / 10)
         total = power if total is None else total + np.interp(offsets, curves[source][0], power)
     first = next(iter(curves.values()))[0]
     axis.semilogx(first, 10 * np.log10(total), "k--", label="free-running sum")
     if closed_loop is not None:
         axis.semilogx(closed_loop[0], closed_loop[1], "k-", linewidth=2, label="closed loop (model)")
+    axis.set_ylim(bottom=PLOT_FLOOR_DBC)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L (dBc/Hz) at 3.2 GHz")
     axis.set_title("Phase noise at tt by source, an estimate from simulated sensitivities and device noise")
