@@ -7,14 +7,14 @@ xpinv enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 xninv enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half the pfet, near-symmetric edges
 
 * Mirror the branch currents
-xpdiode vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ Vsg near 1.15 V at 50 uA, keeps xnwide saturated at 1.71 V
-xpcore vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ matches xpdiode, L = 1 um for output resistance
-xpout nbias vp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ same Vsd as xpcore, so nbias equals vn
+xpdiode vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 nf=8 ad=17.4 as=21.75 pd=126.96 ps=158.7  $ Vsg near 1.15 V at 50 uA, keeps xnwide saturated at 1.71 V; 3 um long for a ninth of the flicker
+xpcore vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 nf=8 ad=17.4 as=21.75 pd=126.96 ps=158.7  $ matches xpdiode
+xpout nbias vp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 nf=8 ad=17.4 as=21.75 pd=126.96 ps=158.7  $ same Vsd as xpcore, so nbias equals vn
 
 * Set the current
-xnref vn vn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one unit
-xnwide vp vn vsrc vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ four units, about 0.12 V across xrset
-xrset vsrc vss vss sky130_fd_pr__res_high_po_1p41 l=9.25  $ about 2.4 k, sized for 50 uA at tt
+xnref vn vn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ one unit's W/L at three times its size, because its flicker led the tails' noise
+xnwide vp vn vsrc vss sky130_fd_pr__nfet_01v8 w=60 l=3 nf=4 ad=8.7 as=13.05 pd=63.48 ps=95.22  $ four of xnref, about 0.12 V across xrset
+xrset vsrc vss vss sky130_fd_pr__res_high_po_1p41 l=8.93  $ about 2.3 k, sized for 50 uA at tt with the 3 um mirror
 
 * Copy to the reference diode
 xnout nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ the unit that every tail mirrors

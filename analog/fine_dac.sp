@@ -3,41 +3,15 @@
 
 * LSB reference
 * Junction areas take 0.29 um contacted diffusion strips, shared between fingers
-xr0 nr ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one nbias unit, 50 uA
+xr0 nr nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one nbias unit, 50 uA
 xr1 nr nr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ pfet diode of the copy
 xr2 nlsb nr vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ 60 uA into the LSB diode
 xr3 nlsb nlsb vss vss sky130_fd_pr__nfet_01v8 w=70 l=2 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48  $ ten LSB fingers, so one finger at nlsb sinks 6 uA
 
 * Cascode bias
-xr4 ncasd nr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 50 uA
-xcas ncasd ncasd ncr vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ near the cascodes' current density
+xr4 ncas nr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 50 uA
+xcas ncas ncas ncr vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ near the cascodes' current density
 xrcas ncr vss vss sky130_fd_pr__res_high_po w=1 l=16  $ about 6 kohm, holds the sum nodes near 0.3 V
-
-* Bias filters
-* The bias block's flicker noise moves every tail at once, and the cascode diode's moves every sum
-* node, so both reach the tails through low-pass filters. The cascode gate is filtered too, because
-* with only the tail gates filtered the sum nodes drive them through the tails' gate-drain capacitance.
-xrfg nbias ngate vss sky130_fd_pr__res_xhigh_po_0p35 l=1750  $ about 10 Mohm into 9 pF of tail gates, corner near 2 kHz
-xrfc ncasd ncas vss sky130_fd_pr__res_xhigh_po_0p35 l=700  $ about 4 Mohm, corner near 15 kHz with xcfc
-xcfc ncas vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ about 2.5 pF, the cascode gates alone hold under 1 pF
-
-* Filter bypass
-* Both filters are shorted until about 0.4 us after nbias comes up, so the tails settle with the bias.
-* The timer runs from nbias, so no control line is needed, and it resets when the bias is off.
-xton nt nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a fifth of a unit, about 10 uA
-xtpu nt vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few uA, so xton pulls nt low; longer pfets fail the kit's ss model check
-xtin ntb nt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest inverter
-xtip ntb nt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ smallest inverter
-xrdel ntb ndel vss sky130_fd_pr__res_xhigh_po_0p35 l=105  $ about 600 kohm with xcdel, about 0.6 us
-xcdel ndel vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF
-xbin nby ndel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest inverter
-xbip nby ndel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ smallest inverter
-xbbn nbyb nby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest inverter
-xbbp nbyb nby vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ smallest inverter
-xbgn nbias nby ngate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 2 kohm, 9 pF follows nbias within 20 ns
-xbgp nbias nbyb ngate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pass gate, nbias sits near mid supply
-xbcn ncasd nby ncas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 3.5 pF of cascode gate and xcfc
-xbcp ncasd nbyb ncas vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pass gate
 
 * Cascodes
 * Every tail current enters its tank through one of these, so the cell switches and their
@@ -49,10 +23,10 @@ xktq tq ncas sumtq vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.
 
 * Fixed tails
 * 63 nbias units on the coupling side and 26 on the core side give m = 1.1 at code 0 and 3.6 at code 255
-xfci sumci ngate vss vss sky130_fd_pr__nfet_01v8 w=315 l=1 nf=63 ad=46.4 as=46.4 pd=338.6 ps=338.6  $ 3.15 mA
-xfti sumti ngate vss vss sky130_fd_pr__nfet_01v8 w=130 l=1 nf=26 ad=18.85 as=20.3 pd=137.5 ps=148.1  $ 1.3 mA
-xfcq sumcq ngate vss vss sky130_fd_pr__nfet_01v8 w=315 l=1 nf=63 ad=46.4 as=46.4 pd=338.6 ps=338.6  $ 3.15 mA
-xftq sumtq ngate vss vss sky130_fd_pr__nfet_01v8 w=130 l=1 nf=26 ad=18.85 as=20.3 pd=137.5 ps=148.1  $ 1.3 mA
+xfci sumci nbias vss vss sky130_fd_pr__nfet_01v8 w=315 l=1 nf=63 ad=46.4 as=46.4 pd=338.6 ps=338.6  $ 3.15 mA
+xfti sumti nbias vss vss sky130_fd_pr__nfet_01v8 w=130 l=1 nf=26 ad=18.85 as=20.3 pd=137.5 ps=148.1  $ 1.3 mA
+xfcq sumcq nbias vss vss sky130_fd_pr__nfet_01v8 w=315 l=1 nf=63 ad=46.4 as=46.4 pd=338.6 ps=338.6  $ 3.15 mA
+xftq sumtq nbias vss vss sky130_fd_pr__nfet_01v8 w=130 l=1 nf=26 ad=18.85 as=20.3 pd=137.5 ps=148.1  $ 1.3 mA
 
 * Code cells
 * Each cell steers its current between the coupling and the core tail of its own tank, so the sum

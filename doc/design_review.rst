@@ -125,5 +125,5 @@ The plan was reviewed against the specification before design work, and again by
    * - N1
      - The noise budget put the bias block's flicker, mirrored about 63 times from its 50 uA unit into each tail, at -98 dBc/Hz at 1 MHz (estimate), and the model's noisy run at tt lost lock after 36564 cycles.
      - High
-     - The fine DAC takes nbias onto its tail gates through about 10 Mohm into 9 pF and onto its cascode gates through about 4 Mohm and 2.5 pF, with a bypass timed from nbias that shorts both filters for the first 0.4 to 0.8 us after the bias comes up.
+     - The bias block's reference, its wide device and its pfet mirror are three times as wide and as long, for about a ninth of their flicker. An RC filter on the DAC's tail gates, tried first, held the model's lock but broke the transistor loop bench at tt (dj_pp 3.447 ps, no lock in the settling run) and was taken out.
      - The model bench at tt runs the noise budget on the extracted core and the locked jitter run, which must hold lock to print jitter_rms_ps (row jitter_rms), and its cold start gives startup_s for lock_time at every corner.

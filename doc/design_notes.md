@@ -202,19 +202,12 @@ The first five entries below come from development runs of `signoff run signoff/
 
 ## Noise
 
-**The bias block's flicker noise broke lock in the noisy model run.** The noise budget at tt (bank 8, fine 188, extracted core) gave the bias block a flicker FM of h = 1.64e8 Hz², 13 times the DAC's own, and the noisy jitter run of the model bench lost lock after 36564 of 65536 cycles. A common change of all four tails does not cancel in m, because the core tails' gain is not the coupling tails' gain scaled by the current ratio. A .noise of the DAC with the bias block put most of the bias's share in xnref (about 60 %), xnout, xnwide and the pfet mirror, all of them small devices at L = 1 um. Larger devices could not buy the 30 dB that was needed. The fine DAC now takes nbias to its tail gates through a res_xhigh_po of about 10 Mohm (a corner near 2 kHz against the tails' 9 pF). With only that filter, the DAC's own noise at 100 kHz rose from 154 to 409 Hz²/Hz in scratch .noise runs. The sum nodes then drive the high-impedance tail gates through the tails' gate-drain capacitance, and the sum nodes carry the flicker of the cascode diode xcas and of its feed. The cascode gate is therefore filtered as well (about 4 Mohm and a 2.5 pF MIM). A timer run from nbias shorts both filters through pass gates until about 0.4 to 0.8 us after the bias comes up (428, 584 and 816 ns at ff, tt and ss), so the tails settle with the bias and the filters need no control line. The DC tail currents at codes 0, 128 and 255 are unchanged at tt and ff, and 0.04 % lower at ss (DAC and bias alone, scratch DC decks).
+**The bias block's flicker noise broke lock in the noisy model run.** The noise budget at tt (bank 8, fine 188, extracted core) gave the bias block a flicker FM of h = 1.64e8 Hz², 13 times the DAC's own, and the noisy jitter run of the model bench lost lock after 36564 of 65536 cycles (run build/signoff/gayqo.model.tt.before of that change). A common change of all four tails does not cancel in m, because the core tails' gain is not the coupling tails' gain scaled by the current ratio. A .noise of the DAC with the bias block put most of the bias's share in xnref (about 60 %), xnout, xnwide and the pfet mirror, all of them small devices at L = 1 um, whose 50 uA unit every tail mirrors about 63 times.
+
+**An RC filter on the DAC's tail gates broke the transistor loop.** The first fix took nbias to the fine DAC's tail gates through about 10 Mohm (a corner near 2 kHz against the tails' 9 pF) and its cascode gate through about 4 Mohm and 2.5 pF, with a timer run from nbias that shorted both filters for the first 0.4 to 0.8 us. The model then held lock and read jitter_rms 0.430 ps. On transistors it failed. The loop bench at tt (run build/signoff/loop.dacf.tt, extracted core) read dj_pp 3.447 ps against 1.219 before, with the DJ run's phase walking steadily from -5.7 to -9.2 ps over 18 cycles, and its settling run never reached the tracking gear (44.9 ps over the lock window). With about 90 us on the gates, every code step kicks the tail gates through the tails' gate-drain capacitance and the kick stays for the whole of a short run, so the lock band read in short runs no longer holds in the longer ones. The filter was taken out.
+
+**The bias block now uses larger devices.** xnref, xnwide and the three pfets of the mirror are three times as wide and three times as long (W/L unchanged), which cuts their flicker by about nine times, and xrset is 8.93 um long instead of 9.25 um to bring the current back from 46.3 uA. xnout stays one unit, because every tail mirrors it at L = 1 um. bias_tb reads 49.1, 51.7 and 48.8 uA at tt, ss and ff (49.7 uA at tt before) and a start-up of 132, 210 and 89 ns (runs build/signoff/bias4.CORNER, schematic). The model bench at tt (run build/signoff/gayqo.model.tt, extracted core) then gave the bias h = 4.69e7 Hz² (-101.4 dBc/Hz at 1 MHz), the oscillator in all h = 5.96e7 Hz² and c = 5.74e-19 s, and the noisy run held lock and read jitter_rms 0.639 ps with 0.357 ps from the limit cycle alone. The bias still leads the flicker, and xnout is the next device to enlarge.
 
 **The ISF means underestimated the core tails' gain.** DC currents of ±50 uA into both tanks' tail nodes (injection runs of the noise budget) gave -11.48 MHz/mA into each coupling tail and +18.88 MHz/mA into each core tail, against -11.21 and +16.95 MHz/mA from the ISF means. The coupling tail agrees within 3 %, but the core tail's 11 % error is magnified in a common change. A 1 mV step of nbias driven from a source in the oscillator deck moved the tanks by +0.153 MHz, against +0.184 MHz from the injection gains and the tail currents' change (0.62 %) and +0.215 MHz from the ISF means. The remainder is the dividers' and converters' own use of nbias, which the DAC deck of the budget leaves out, so its bias share stays about 1.6 dB high. The budget now takes the DAC's and the bias's noise through the injection gains.
 
-| Source at tt | Before | After |
-|---|---|---|
-| DAC, L at 100 kHz and 1 MHz | -82.0, -109.7 dBc/Hz | -88.3, -115.8 dBc/Hz |
-| DAC, h and c | 1.24e7 Hz², 8.9e-20 s | 3.65e6 Hz², 3.1e-20 s |
-| Bias, L at 100 kHz and 1 MHz | -71.1, -98.2 dBc/Hz | -109.8 dBc/Hz, and below the resolution of the difference at 1 MHz |
-| Bias, h | 1.64e8 Hz² | about 0 |
-| Oscillator in all, h and c | 1.76e8 Hz², 5.5e-19 s | 3.72e6 Hz², 5.0e-19 s |
-| jitter_rms, limit-cycle rms | no figure, lock lost | 0.430 ps, 0.414 ps |
-| Lock of the noisy jitter run | 39.4 us | 19.2 us |
-| lock_time, startup_s | 18.08 us, 111.6 ns | 17.65 us, 157.6 ns |
-
-The figures come from the model bench at tt on the extracted core (run build/signoff/gayqo.model.tt.before before the change and build/signoff/gayqo.model.tt after it), and the phase noise figures are estimates from simulated sensitivities and device noise. The bias's share after the change is the difference of two .noise runs, with nbias from the bias block and held by a source, so at 1 MHz it is lost in their difference. Note that startup_s reads the settling of nbias alone. In transients of the DAC and bias alone, the tail currents come within 1 % of their final values 514, about 500 and 398 ns after en at ss, tt and ff, before the change as after it, because the LSB diode and the cells' gates charge from 60 uA.
+**startup_s reads the settling of nbias alone.** In transients of the DAC and bias alone (scratch runs, schematic), the tail currents come within 1 % of their final values about 400 to 520 ns after en at ff to ss, because the LSB diode and the cells' gates charge from 60 uA. That is inside the logic's start-up wait of about 1.05 us.
