@@ -26,7 +26,7 @@ The divider chain divides by 32 up to 4.6 GHz, the top of the div bench's list, 
 
 The detector testbench now takes the fb edge where d crosses db, which is the pair that the detector compares, and each corner's align puts that crossing on the reference edge. Every decision is right at six of the seven corners. At ss_cold the detector turns between 3.1 and 3.6 ps after the crossing (hand runs, Design notes, section Detector), later than the testbench's 2 ps skew, so that run fails and stays a listed miss. The loop takes that offset as a static phase. The clock-to-early delay reaches 420.6 ps at ss_cold and 416.7 ps at ss_passive_low, against 441.0 ps at ss.
 
-The bias current spans 38.0 to 69.9 uA at the crossings against 49.6 to 50.5 uA at the sign-off corners, because mobility and resistance no longer cancel (Design notes, section Bias). Every tail follows it. The osc, quad and duty benches have not run at the crossings.
+The bias current spans 37.7 to 69.0 uA at the crossings against 48.8 to 51.7 uA at the sign-off corners, because mobility and resistance no longer cancel (Design notes, section Bias). Every tail follows it. The bias block was enlarged against its flicker noise after the other runs of these tables, so only the bias testbench's column reflects it, and the other block runs and the mode runs hold the earlier bias (49.6 to 50.5 uA at the sign-off corners, 38.0 to 69.9 uA at the crossings). The osc, quad and duty benches have not run at the crossings.
 
 The other blocks work at every crossing. The TSPC chain divides by 16 at every corner, with its q to qb skew up to 9.84 ps at ss_cold (7.41 ps at ss). The converter's duty at code 8 stays between 48.56 and 49.92 %, and its delay reaches 217.4 ps at ss_cold (208.5 ps at ss).
 
@@ -176,21 +176,21 @@ Bench bias_tb, schematic. Each column is the run build/crossings/bias_tb.CORNER,
 | ten2 |  | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 |
 | toff2 |  | 1.6e-06 | 1.6e-06 | 1.6e-06 | 1.6e-06 | 1.6e-06 | 1.6e-06 | 1.6e-06 |
 | ten3 |  | 1.603e-06 | 1.603e-06 | 1.603e-06 | 1.603e-06 | 1.603e-06 | 1.603e-06 | 1.603e-06 |
-| vfin1 |  | 0.867 | 0.8785 | 0.857 | 0.8652 | 0.8702 | 0.9425 | 0.8116 |
-| vfin2 |  | 0.867 | 0.8785 | 0.857 | 0.8652 | 0.8702 | 0.9425 | 0.8116 |
-| vfin3 |  | 0.867 | 0.8785 | 0.857 | 0.8652 | 0.8702 | 0.9425 | 0.8116 |
-| voff |  | 3.4e-07 | 4.219e-08 | -1.368e-06 | -2.852e-07 | 3.123e-08 | 2.718e-07 | -5.387e-07 |
-| iref |  | 4.966e-05 | 5.053e-05 | 4.964e-05 | 3.912e-05 | 5.968e-05 | 6.988e-05 | 3.798e-05 |
-| ioff |  | -9.332e-11 | -3.54e-10 | -1.567e-10 | -2.296e-10 | -5.233e-10 | -1.591e-10 | -7.736e-11 |
-| isup |  | -0.0001521 | -0.000154 | -0.0001532 | -0.0001198 | -0.0001822 | -0.0002128 | -0.0001173 |
-| iref_ua |  | 49.66 | 50.53 | 49.64 | 39.12 | 59.68 | 69.88 | 37.98 |
-| vnbias_v |  | 0.867 | 0.8785 | 0.857 | 0.8652 | 0.8702 | 0.9425 | 0.8116 |
-| power_mw |  | 0.2738 | 0.2633 | 0.2896 | 0.2049 | 0.3116 | 0.3831 | 0.2111 |
-| tstart_ns |  | 105.7 | 124 | 91.6 | 113.3 | 108.7 | 92.84 | 117.9 |
-| trestart_ns |  | 105.7 | 124 | 91.6 | 113.3 | 108.7 | 92.84 | 117.9 |
-| tglitch_ns |  | 87.67 | 89.53 | 85.24 | 88.8 | 86.7 | 71.85 | 103.9 |
-| voff_mv |  | 0.00034 | 4.219e-05 | -0.001368 | -0.0002852 | 3.123e-05 | 0.0002718 | -0.0005387 |
-| ioff_na |  | 0.09332 | 0.354 | 0.1567 | 0.2296 | 0.5233 | 0.1591 | 0.07736 |
+| vfin1 |  | 0.8653 | 0.8827 | 0.855 | 0.8613 | 0.8843 | 0.9403 | 0.8108 |
+| vfin2 |  | 0.8653 | 0.8827 | 0.855 | 0.8613 | 0.8843 | 0.9403 | 0.8108 |
+| vfin3 |  | 0.8653 | 0.8827 | 0.855 | 0.8613 | 0.8843 | 0.9403 | 0.8108 |
+| voff |  | 1.177e-07 | 7.881e-07 | 1.821e-06 | 1.304e-06 | 1.472e-07 | 6.985e-07 | -1.354e-07 |
+| iref |  | 4.909e-05 | 5.171e-05 | 4.884e-05 | 3.775e-05 | 6.403e-05 | 6.901e-05 | 3.774e-05 |
+| ioff |  | -1.596e-08 | -2.512e-08 | -1.509e-08 | -6.087e-08 | -7.246e-09 | -3.117e-08 | -8.727e-09 |
+| isup |  | -0.0001503 | -0.0001574 | -0.0001507 | -0.0001155 | -0.0001951 | -0.0002099 | -0.0001165 |
+| iref_ua |  | 49.09 | 51.71 | 48.84 | 37.75 | 64.03 | 69.01 | 37.74 |
+| vnbias_v |  | 0.8653 | 0.8827 | 0.855 | 0.8613 | 0.8843 | 0.9403 | 0.8108 |
+| power_mw |  | 0.2705 | 0.2691 | 0.2848 | 0.1975 | 0.3336 | 0.3778 | 0.2097 |
+| tstart_ns |  | 131.7 | 209.5 | 89.23 | 133.8 | 189.2 | 156.8 | 115.9 |
+| trestart_ns |  | 131.7 | 209 | 89.23 | 133.3 | 189.2 | 156.8 | 115.9 |
+| tglitch_ns |  | 85.65 | 159 | 63.74 | 69.3 | 159.7 | 113.8 | 77.41 |
+| voff_mv |  | 0.0001177 | 0.0007881 | 0.001821 | 0.001304 | 0.0001472 | 0.0006985 | -0.0001354 |
+| ioff_na |  | 15.96 | 25.12 | 15.09 | 60.87 | 7.246 | 31.17 | 8.727 |
 
 ### qvco_core and fine_dac
 
