@@ -19,46 +19,48 @@ Gayqo is a 3.2 GHz quadrature clock IP on SKY130 at 1.8 V for the PHY of a wide 
 
 ## Results
 
-The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. Unless a line says otherwise, each figure comes from the clean-clone sign-off run of .ci/run on the design as committed (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples.
+The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. Unless a line says otherwise, each figure comes from the first clean-clone sign-off run of .ci/run on the design as committed (the commit before the open list gained quad_error_mismatch) (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | osc_fmin (bank 15, code 0) | at most 3.12 GHz | 2.898 | 2.737 | 3.080 | osc, extracted |
 | osc_fmax (bank 0, code 255) | at least 3.28 GHz | 3.581 | 3.372 | 3.784 | osc, extracted |
-| osc_overlap | at least 25 % | 59.8 | 30.5 | 80.1 | osc, extracted |
-| osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | 0.24 | 0.30 | 0.28 | osc, extracted |
-| mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 89.54 | 89.56 | 89.49 | mode, extracted |
-| core_quad_error (drawn core alone between its coils) | at most 2 deg | 0.318 | 0.277 | 0.346 | core, extracted |
-| quad_error | at most 3 deg | 0.311 | 1.154 | 0.367 | quad, extracted |
-| quad_error_mismatch (worst of 8 samples at tt) | at most 3 deg | 2.134 (8 samples, 0.192 to 2.134) | | | quad, extracted |
-| duty_low (worst of 8 samples) | at least 48 % | 49.74 | 49.49 | 49.74 | duty, swing from the extracted core, converter schematic |
-| duty_high (worst of 8 samples) | at most 52 % | 50.26 | 50.44 | 50.26 | duty, swing from the extracted core, converter schematic |
+| osc_overlap | at least 25 % | 58.7 | 32.3 | 79.5 | osc, extracted |
+| osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | 0.24 | 0.31 | 0.27 | osc, extracted |
+| mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 89.5 to 89.57 over the corners | | | mode, extracted |
+| core_quad_error (drawn core alone between its coils) | at most 2 deg | 0.318 | 0.274 | 0.346 | core, extracted |
+| quad_error | at most 3 deg | 0.372 | 0.422 | 0.395 | quad, extracted |
+| quad_error_mismatch (worst of 8 samples at tt) | at most 3 deg | **3.631, missed** (8 samples, 0.697 to 3.631) | | | quad, extracted |
+| duty_low, duty_high (worst of 8 samples a corner) | 48 to 52 % | 49.55 to 50.45 over the corners | | | duty, swing from the extracted core, converter schematic |
 | div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
 | loop.locked | 1 | 1 | 1 | 1 | loop, settling run, phase model fitted to the extracted core |
 | loop.count_ok, sign_ok | 1 | 1, 1 | 1, 1 | 1, 1 | loop, transistor step run, extracted |
-| loop.power_mw | at most 45 mW (tt) | 27.872 | 26.516 | 29.795 | loop, transistor step run, extracted |
-| loop.dj_pp_ps | at most 4 ps | 1.219 (model 1.818) | 1.038 (model 0.829) | 1.139 (model 1.171) | loop, transistor DJ run, extracted |
-| loop.agreement_pct | at most 20 % | 1.66 | 2.61 | 2.73 | loop, step run against the model, extracted |
-| lock_time | at most 20 us | 18.08 | 17.96 | 17.56 | model, fitted to the extracted core |
-| peaking | at most 2 dB | 0.26 | 0.33 | 0.27 | model, fitted to the extracted core |
-| bandwidth | at most 10 MHz | 0.66 | 0.49 | 1.02 | model, fitted to the extracted core |
+| loop.power_mw | at most 45 mW (tt) | 27.837 | 27.211 | 29.675 | loop, transistor step run, extracted |
+| loop.dj_pp_ps | at most 4 ps | 1.555 (model 2.042) | 0.765 (model 0.843) | 1.842 (model 1.684) | loop, transistor DJ run, extracted |
+| loop.agreement_pct | at most 20 % | 0.87 | 2.13 | 2.10 | loop, step run against the model, extracted |
+| lock_time | at most 20 us | 18.09 | 18.29 | 17.58 | model, fitted to the extracted core |
+| peaking | at most 2 dB | 0.51 | 0.36 | 0.27 | model, fitted to the extracted core |
+| bandwidth | at most 10 MHz | 0.68 | 0.50 | 1.02 | model, fitted to the extracted core |
+| jitter_rms (10 kHz to 50 MHz, stretch 1.0 ps) | at most 1.5 ps (tt) | 0.639 | | | model at tt with the noise budget's sources, extracted core; an estimate from simulated sensitivities and device noise |
 | model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model |
 | logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 20, 0, 0 | | | logic, RTL in Icarus around the model |
+| flow_route, flow_antenna | 0, 0 | 0, 0 | | | flow, routed logic (OpenROAD, sky130hd) |
+| flow_setup, flow_hold (5 % derate) | at least 0 ns | setup 0.094 (slow corner), hold 0.120 (fast corner) | | | flow, OpenSTA on the routed logic |
 
-The loop's `locked` comes from the settling run of the two-run form (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band of the extracted core). In the clean-clone run the phase first changes sign at cycle 16, 16 and 11 at tt, ss and ff, the logic shifts from gear 2 into tracking by itself at cycle 100 or 101, and the last 32 cycles hold 1.08, 0.89 and 1.38 ps peak to peak. The DJ run's model figure is the model's peak to peak over the same window. The lock code sits at 187.96 (tt, bank 8), 95.63 (ss, bank 3) and 135.24 (ff, bank 13), with a local gain of 0.339, 0.284 and 0.443 MHz a code. The plot shows the tt settling run of the clean-clone run.
+The loop's `locked` comes from the settling run of the two-run form (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band of the extracted core). In the clean-clone run the phase first changes sign at cycle 23, 24 and 15 at tt, ss and ff, the logic shifts from gear 2 into tracking by itself at cycle 99 to 101, and the last 32 cycles hold 1.14, 0.77 and 1.64 ps peak to peak. The DJ run's model figure is the model's peak to peak over the same window. The lock code sits at 188.93 (tt, bank 8), 95.75 (ss, bank 3) and 136.15 (ff, bank 13), with a local gain of 0.338, 0.288 and 0.451 MHz a code. The plot shows the tt settling run of an earlier clean-clone run, before the bias block was enlarged.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
 | Oscillator at 3.2 GHz (osc bench, extracted, clean-clone run) | tt | ss | ff |
 |---|---|---|---|
-| Bank and fine code | 8, 186.5 | 3, 93.2 | 13, 133.8 |
-| m | 2.43 | 1.62 | 1.93 |
-| Fine range, least to most over the bands | 78.2 to 85.2 MHz | 58.4 to 64.7 MHz | 88.5 to 109.7 MHz |
-| Bank steps | 30.4 to 50.0 MHz | 28.8 to 47.2 MHz | 31.1 to 52.3 MHz |
+| Bank and fine code | 8, 187.5 | 3, 93.4 | 13, 134.7 |
+| m | 2.44 | 1.62 | 1.94 |
+| Fine range, least to most over the bands | 77.7 to 85.0 MHz | 58.9 to 65.3 MHz | 88.1 to 109.3 MHz |
+| Bank steps | 30.4 to 50.0 MHz | 28.8 to 47.1 MHz | 31.1 to 52.4 MHz |
 | Fine-gain ratio | 1.04 | 1.04 | 1.06 |
-| Swing a node | 0.36 to 0.67 V | 0.29 to 0.68 V | 0.39 to 0.68 V |
+| Swing a node | 0.35 to 0.66 V | 0.30 to 0.69 V | 0.38 to 0.67 V |
 
-Extraction lowered every band by about 4.5 % against the schematic with its wire-load estimates, and it shrank the fine range more than the frequency alone explains (Design notes, section Drawn core), so the fine range at ss now sets the overlap (30.5 % at bank 0 to 1, against the 25 % of the row). Both benches put 3.2 GHz in the same bank, and the loop bench's lock code sits 1.4 to 2.4 codes above the osc bench's, because the loop bench reads its lock band at 1/100 of a cycle, where the trapezoidal rule runs the tanks about 0.8 MHz slower than at the 1/200 of the osc bench's fine law.
+Extraction lowered every band by about 4.5 % against the schematic with its wire-load estimates, and it shrank the fine range more than the frequency alone explains (Design notes, section Drawn core), so the fine range at ss now sets the overlap (32.3 % at its worst, against the 25 % of the row). Both benches put 3.2 GHz in the same bank, and the loop bench's lock code sits 1.4 to 2.4 codes above the osc bench's (in this run 1.4 at tt, 2.4 at ss and 1.5 at ff), because the loop bench reads its lock band at 1/100 of a cycle, where the trapezoidal rule runs the tanks about 0.8 MHz slower than at the 1/200 of the osc bench's fine law.
 
 ![Tuning curves at tt](doc/tuning_curves_tt.png)
 
@@ -68,21 +70,54 @@ Extraction lowered every band by about 4.5 % against the schematic with its wire
 
 qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`, LVS figure of the clean-clone run), and its extraction adds 1301.3 fF of wiring capacitance in all (pex figure of the same run). The I and Q tanks are one drawn tank placed twice, the Q tank mirrored about the cell's vertical axis; each bank sits beside its tank with each bit's switch at the differential centre of its units, and the coil terminals are pins at the cell's edge. DRC has zero errors in both decks, LVS matches, and the planted layout fault (the two I crossings to the Q coupling gates swapped, tests/faults/layout_crossed_coupling.patch) is refused by LVS. The mode bench on the extracted core also ran at the four crossing corners (make crossings, doc/crossings.md), with I leading Q by 89.49 to 89.74 degrees everywhere.
 
-| CPU a corner (clean-clone run, 8 cores) | tt | ss | ff | Budget |
+| CPU a corner (first clean-clone run of this design, 8 cores) | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| osc | 791 s | 813 s | 792 s | 20 min |
-| mode | 393 s | 391 s | 363 s | 6 min |
-| quad, nominal (8 samples at tt: 306 to 379 s each) | 355 s | 307 s | 310 s | 5 min, and 15 for the 8 samples |
-| duty, one sample (8 samples a corner) | 47 to 69 s | 51 to 73 s | 58 to 73 s | 3 min a sample |
-| div | 184 s | 180 s | 214 s | 5 min |
-| model | 475 s | 434 s | 659 s | 15 min |
-| loop | 2253 s (24 min of wall time) | 2632 s (29 min) | 2130 s (20 min) | 60 min |
-| core (signoff/qvco_core.toml) | 58 s | 117 s | 111 s | |
-| logic | 7 s, one corner | | | |
+| osc | 691 s | 670 s | 705 s | 20 min |
+| mode | 281 s | 276 s | 237 s | 6 min |
+| quad, nominal (8 samples at tt: 113 to 155 s each, 1089 s in all) | 160 s | 152 s | 154 s | 5 min, and 15 for the 8 samples |
+| duty, one sample (8 samples a corner) | 34 to 48 s over the three corners | | | 3 min a sample |
+| div | 169 s | 148 s | 179 s | 5 min |
+| model (the noise budget and the jitter runs at tt) | 992 s (584 s of noise budget) | 394 s | 561 s | 15 min |
+| loop | 2567 s | 2005 s | 2222 s | 60 min |
+| flow (no corners) | 1973 s (1589 s of wall time on 2 cores) | | | |
+| core (signoff/qvco_core.toml) | 52 s | 113 s | 111 s | |
+| logic | 5 s, one corner | | | |
 
-The whole clean-clone .ci/run took 46.5 minutes of wall time on 8 cores, against a budget of 75. The loop bench is within its 60 minutes of CPU a corner since its whole-deck runs step at 1/100 of a cycle and its settling run at 20 ps for 224 cycles. The mode bench, the quad bench and its mismatch samples are over their budgets, which is open in signoff/pending.
+The whole clean-clone .ci/run took 46.4 minutes of wall time on 8 cores, against a budget of 75. The quad bench's mismatch samples and the model bench at tt are over their budgets, which is open in signoff/pending.
 
-The whole specification table and every open item are in signoff/pending, which `make test` prints at its end. Among them: the flow of the logic and its rows, the noise budget and jitter_rms, the datasheet, the divider chain and the detector testbench at the slow-cold crossing corner, and the later steps (quadrature trim and a 3.0 GHz mode). The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate nothing.
+### Noise and integrated jitter
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an estimate from simulated sensitivities and device noise. At tt the model bench runs the noise budget (benches/noise.py) on the extracted core at the lock point (bank 8, code 188). The impulse sensitivity of every tank and tail node comes from 32 small charge kicks in one transient against an unkicked run, and the noise of the core pairs, coupling pairs, tail cascodes and tank loss from .noise of each device at 16 bias points of a settled cycle. The DAC's and the bias block's current noise comes from .noise at the lock code, taken to frequency through gains measured by injecting current into the tails. The detector, the divider and the reference enter as jitter on the detector's decision, the reference with an assumed floor of -150 dBc/Hz. The model then runs the locked loop with these sources as seeded noise for 65,536 reference cycles and integrates the phase of fb from 10 kHz to 50 MHz.
+
+| Source, free-running at 3.2 GHz (model bench at tt, first clean-clone run) | L at 100 kHz | L at 1 MHz | Share through a first-order loop at 0.68 MHz |
+|---|---|---|---|
+| bias block | -76.2 dBc/Hz | -101.4 dBc/Hz | 78 % (1.15 ps) |
+| fine DAC | -81.9 dBc/Hz | -109.6 dBc/Hz | 18 % (0.55 ps) |
+| coupling pairs | -95.4 dBc/Hz | -115.8 dBc/Hz | 1.8 % |
+| tail cascodes | -97.3 dBc/Hz | -117.3 dBc/Hz | 1.2 % |
+| tank loss | -106.0 dBc/Hz | -126.0 dBc/Hz | 0.2 % |
+| core pairs | -108.5 dBc/Hz | -128.8 dBc/Hz | 0.1 % |
+| detector, divider, reference | 0.05, 0.16 and 0.50 ps on the decision | | 0.3 % in all |
+
+The bias block's flicker, mirrored about 63 times into every tail, dominates. It carries about four times the power of the DAC's own noise in that estimate, even after its devices were made three times larger for about a ninth of their flicker (Design notes, section Noise). The first-order shares overstate the flicker, because the tracking gear's integral path suppresses it further. With the whole loop the model reads jitter_rms = 0.639 ps, against 1.5 ps and the stretch goal of 1.0 ps, of which the noiseless limit cycle alone gives 0.357 ps. `make budget` redraws the plot from the latest model run at tt.
+
+![Phase noise at tt by source](doc/phase_noise_tt.png)
+
+### Logic, power and area
+
+gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, run by the flow bench inside sign-off) with no route or antenna violation. OpenSTA on the routed design with its parasitics gives 0.094 ns of setup slack at the slow corner (the bank code line, which must settle within half a cycle) and 0.120 ns of hold slack at the fast corner, with the 5 % derate. The input early is constrained from the detector's clock-to-output of 0.43 ns, the worst of the model bench's detector runs, so the retime of early on the falling edge is timed. The flow's extraction has one set of rules, so the slow corner is not at maximum RC. The logic has 610 flops and 3,671 other cells in 46,058 um² of cells on a 321.4 by 321.4 um die, and the flow estimates 8.44 mW at tt with its default switching activity (6.71 and 9.73 mW at the slow and fast corners), 2.68 mW of it in the clock tree. With the analog blocks' 27.84 mW in lock at tt (loop bench), the whole IP draws about 36.3 mW, against the 45 mW limit on the analog blocks and a plan of 2.0 mW for the logic.
+
+### Open items
+
+Every open item is in signoff/pending, which `make test` prints at its end:
+
+- quad_error_mismatch misses at tt sample 7 (3.631 degrees against 3), since the quad bench reads the converters once their coupling bias has settled. The converters' delay mismatch is not mended.
+- The quad bench's mismatch samples and the model bench at tt run over their CPU budgets.
+- The planted DAC fault runs only in release runs.
+- At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
+- The later steps (quadrature trim and a 3.0 GHz mode) are not built.
+
+The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate nothing, and both are met. The loop benches and the model change the codes within about 55 ps of the reference edge, while the routed logic takes up to 3.84 ns at the slow corner, so the loop's extra delay is not in dj_pp or jitter_rms (Design notes, section Logic).
 
 ## Getting started
 
