@@ -154,7 +154,7 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The quadrature error missed its row under mismatch.** On the first constant-sum design the 8 tt samples of the quad bench read 1.3 to 4.5 degrees, and on the committed DAC the first three samples of the clean-clone run read 4.7, 4.1 and 5.4 degrees, against 3. The tanks' own quadrature stayed within 0.5 degree in every sample, so the error came from the delay mismatch of the four converters. These were two recorded attempts on the oscillator side. Scratch runs that put a gate offset on one converter device at a time found the spread in every inverter on the rising path, most of all in the input inverter's nfet, and none in the trim switches. The input inverter cannot simply grow, because a larger gate behind the same coupling capacitor loads the tank more, and a smaller coupling capacitor cuts the swing that reaches the gate. The converter now uses inp alone. Each tank node drives one converter input instead of two, and the input inverter takes the capacitance that the inn path used (8 and 4 um instead of 4 and 2 um). The second inverter has its own coupling capacitor and bias resistor, the keeper and the inn path are gone, and the trim stage's nfet is 4 by 0.3 um. This is the third recorded attempt. In the run quad_tt_mm (signoff sim quad --corner tt --samples 8, schematic) the samples read 0.39, 1.97, 2.59, 1.41, 2.68, 2.38, 1.25 and 1.77 degrees and the nominal run 0.21 degree, with the tanks' own quadrature within 0.5 degree. signoff sim reports the row met, but sample 5 was measured at 3.131 GHz (see below), so the worst sample at 3.2 GHz is sample 3 with 2.59 degrees, which leaves little margin. The input inverter remains the largest share, and a layout's parasitics will add to it.
 
-**The ss quad error read 1.87 degrees from unsettled outputs.** The converter outputs were still settling 10 ns after the kick. The measured run now settles 12 ns from the confirming run's state, and ss reads 0.08 degree.
+**The ss quad error read 1.87 degrees from unsettled outputs.** The converter outputs were still settling 10 ns after the kick. The measured run then settled 12 ns from the confirming run's state, and ss read 0.08 degree on the schematic core (the extracted core later read 1.15 degrees at the same point, see below).
 
 **The Q converters settled slowly in the duty deck.** Sinusoids that started at their peak made the operating point charge the coupling capacitors off their mean, which took about 2 ns to decay. The Q sources now start a quarter cycle late, so every node starts at its mean.
 
@@ -173,6 +173,16 @@ The first five entries below come from development runs of `signoff run signoff/
 **tune's settling was too costly for quad.** A full search took 1009 s of CPU at tt on the first design. quad passes tune a runner with settling capped at 6 ns from a cold start and 2 ns from a warm one, and takes 590 to 680 s a run.
 
 **The core bench's first correction parked the fine code at 0.** The core bench starts from fixed codes and corrects them from the measured frequency. In scratch runs of the bench with 90 fF added on each tank node, which lowered the tanks by about 72 MHz as an extraction would, the tt correction from bank 7, code 41 rounded 1.57 banks to 2 and then asked for code 0, because the starting code sat near the bottom of the range. The correction now takes, of the two banks around 3.2 GHz, the one whose code lies nearer the middle of the range, and a second correction may move the code alone. The tt starting codes moved to bank 8, code 159 by the same rule. In the same scratch runs (build/scratch/tt, ss and ff, schematic with the added load, run outside signoff sim with its header, netlist and .spiceinit) one correction then landed within 3 MHz of 3.2 GHz at every corner: bank 6, code 110 at tt, bank 2, code 135 at ss and bank 11, code 118 at ff.
+
+**The quad bench read its error while the converters still settled.** Long cold starts of the whole deck at tt (bank 8, fine 188, 30 ns) and ss (bank 3, fine 96, 40 ns), at 1/100 of a cycle on the extracted core, were read in 2 ns windows. The tanks settled within 4 ns, but the converters' AC-coupled bias settled with a time constant of about 4 ns at tt and 6 ns at ss. From 20 ns after the kick, where the window used to open, the error read 0.30 degree at tt and 1.17 at ss, against 0.36 at 28 ns and 0.42 at 38 ns (development runs). The window now opens 38 ns after the kick.
+
+**Read on settled converters, one mismatch sample misses quad_error_mismatch.** In the clean-clone run with the window at 38 ns, the 8 samples at tt read 0.697 to 3.631 degrees, against 0.192 to 2.134 from 20 ns in the run before. In sample 7 the tanks sit 0.9 degree from quadrature, and the four converters spread the phases between 87.0 and 93.6 degrees, so the converters' delay mismatch sets the miss. It is not mended, and no fix has been tried yet. A larger first inverter in the converter would cut its mismatch at the cost of tank load.
+
+**The quad bench spent most of its CPU finding the codes.** The old search ran three or four cold starts and three warm runs before a measured run at 1/200 of a cycle. The bench now starts from each corner's codes, probes 6 ns, moves the fine code where the probe lands more than 2 MHz from 3.2 GHz, and runs on to its window. Every run steps at 1/100 of a cycle, and over a 30 ns start at tt the error at 1/100 and 1/200 differed by at most 0.02 degree, while a run at 1/50 cost as much as one at 1/100 (development runs).
+
+**A bank change in a running state takes over 10 ns.** Moving tt sample 2 from bank 8 to bank 7 inside the running state left the tanks 318 MHz high 4 ns later and still drifting 4.8 MHz 16 ns later. Corrections now hold the bank unless the code would run off its range, and a bank change starts again from a kick.
+
+**Mode bench CPU.** KLU with the whole deck's solver options, a save list of the tank nodes alone and a judging window of 35 to 37 ns cut its decks by about 20 and 30 % in side-by-side runs, with the leads unchanged to two decimals at tt, ss and ff (development runs).
 
 ## Model
 
