@@ -83,7 +83,7 @@ qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`,
 | core (signoff/qvco_core.toml) | 52 s | 113 s | 111 s | |
 | logic | 5 s, one corner | | | |
 
-The whole clean-clone .ci/run took 46.4 minutes of wall time on 8 cores, against a budget of 75. The quad bench's mismatch samples and the model bench at tt are over their budgets, which is open in signoff/pending.
+The whole clean-clone .ci/run took 46.4 minutes of wall time on 8 cores, against a budget of 75, and a second one on the same design 35.1 minutes, with the same figures and less CPU on a less loaded machine (loop 1233 to 1507 s a corner, model 648 s at tt). The quad bench's mismatch samples (about 1088 s in both runs) and, in the first run, the model bench at tt are over their budgets, which is open in signoff/pending.
 
 ### Noise and integrated jitter
 
