@@ -210,6 +210,8 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **Noise hardly adds to the limit cycle.** With the noise budget's sources the model's integrated jitter at tt is 0.430 ps against 0.414 ps for the noiseless limit cycle (model bench at tt, extracted core). The proportional step fires every cycle either way, and the noise mostly turns the periodic pattern into broadband jitter.
 
+**The jitter run stops the model bench when the loop does not lock.** Under the planted DAC fault (release run, in progress when this was written), the model bench printed lock_time_us = 40.0 at two corners, but at tt the locked jitter run then ended with no lock after 4000 cycles and the bench exited 1. A loop that cannot lock should leave jitter_rms unprinted and let the other figures stand, which is not done yet.
+
 ## Noise
 
 **The bias block's flicker noise broke lock in the noisy model run.** The noise budget at tt (bank 8, fine 188, extracted core) gave the bias block a flicker FM of h = 1.64e8 Hz², 13 times the DAC's own, and the noisy jitter run of the model bench lost lock after 36564 of 65536 cycles (run build/signoff/gayqo.model.tt.before of that change). A common change of all four tails does not cancel in m, because the core tails' gain is not the coupling tails' gain scaled by the current ratio. A .noise of the DAC with the bias block put most of the bias's share in xnref (about 60 %), xnout, xnwide and the pfet mirror, all of them small devices at L = 1 um, whose 50 uA unit every tail mirrors about 63 times.
