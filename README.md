@@ -113,7 +113,7 @@ Every open item is in signoff/pending, which `make test` prints at its end:
 
 - quad_error_mismatch misses at tt sample 7 (3.631 degrees against 3), since the quad bench reads the converters once their coupling bias has settled. The converters' delay mismatch is not mended.
 - The quad bench's mismatch samples and the model bench at tt run over their CPU budgets.
-- The planted DAC fault runs only in release runs.
+- The planted DAC fault runs only in release runs, and the release run did not count it as caught, because the model bench's jitter run ends the bench when the loop cannot lock.
 - At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
 - The later steps (quadrature trim and a 3.0 GHz mode) are not built.
 

@@ -268,5 +268,5 @@ These items are open (signoff/pending). Sign-off still runs and prints each of t
 | quad_trim | quadrature-error trim is later work of the specification |
 | mode_3g0 | the 3.0 GHz mode is later work of the specification |
 | bench_cpu | in two clean-clone .ci/runs on the enlarged bias block (46.4 and 35.1 minutes of wall time on 8 cores, within its 75), the quad bench's 8 mismatch samples at tt took 1089 and 1087 s of CPU in all against 15 minutes, because its window now opens 38 ns after the kick, once the converters have settled; the model bench at tt took 992 s in the first run against 15 minutes (648 s in the second, on a less loaded machine); every other bench kept to its budget in both |
-| fault_circuit_model_in_ci | the planted DAC fault (tests/faults/dac_lsb_mirror.patch, caught by lock_time) runs only in release runs: rerunning the model bench at three corners after the whole run would add about 17 minutes of wall time to the 46-minute .ci/run (the model bench at tt now carries the noise budget), and it has not been moved into every run; applied by hand to a copy of an earlier design and run at tt (model bench), it gave lock_time 40 us (no lock) and 3 failed assertions, so the row missed |
+| fault_circuit_model_in_ci | the planted DAC fault (tests/faults/dac_lsb_mirror.patch, meant to be caught by lock_time) runs only in release runs, and the release run on the enlarged bias block did not count it as caught: the model bench printed lock_time_us = 40.0 under it, but at tt its locked jitter run ended with no lock and the bench exited 1, so 2 of 3 runs gave no value; the jitter run must leave a loop that cannot lock without ending the bench |
 | crossing_bbpd_ss_cold | at ss_cold (ss, 1.71 V, -40 C) the detector turns 3.1 to 3.6 ps after the d/db crossing of fb (hand runs), later than the detector testbench's 2 ps skew, so that testbench run fails (make crossings); a static phase for the loop, not mended |
