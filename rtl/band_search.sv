@@ -9,6 +9,7 @@ module band_search #(
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        active,
     input  logic [7:0]  search_code,
     input  logic [11:0] fine_gain,
     input  logic [5:0]  kp_acquisition,
@@ -155,150 +156,158 @@ module band_search #(
             fail        <= 1'b0;
             implausible <= 1'b0;
 
-            case (state)
-                IDLE:
-                    if (start) begin
-                        trial            <= '0;
-                        decided          <= '0;
-                        used             <= '0;
-                        fifth_taken      <= 1'b0;
-                        second           <= 1'b0;
-                        fallback_valid   <= 1'b0;
-                        nearest_distance <= 10'h3ff;
-                        trial_bank       <= 4'd8;
-                        settle           <= 4'(SETTLE_CYCLES - 1);
-                        for (int s = 0; s < SLOTS; s++)
-                            slot_valid[s] <= 1'b0;
-                        state <= SETTLE;
-                    end
-
-                // Let the tank settle at the new bank
-                SETTLE:
-                    if (settle == '0) begin
-                        count_start <= 1'b1;
-                        state       <= COUNT;
-                    end else
-                        settle <= settle - 1'b1;
-
-                // Store the count and take the next bit
-                COUNT:
-                    if (count_done) begin
-                        slot_valid[used] <= 1'b1;
-                        slot_bank[used]  <= bank;
-                        slot_count[used] <= count;
-                        used             <= used + 3'd1;
-                        if (distance(count) < nearest_distance) begin
-                            nearest          <= used;
-                            nearest_distance <= distance(count);
+            // Abandon a search whenever the sequencer leaves SEARCH
+            // A later start then runs a whole new search, so no result of a stale one reaches the loop.
+            if (!active)
+                state <= IDLE;
+            else
+                case (state)
+                    IDLE:
+                        if (start) begin
+                            trial            <= '0;
+                            decided          <= '0;
+                            used             <= '0;
+                            fifth_taken      <= 1'b0;
+                            second           <= 1'b0;
+                            fallback_valid   <= 1'b0;
+                            nearest_distance <= 10'h3ff;
+                            trial_bank       <= 4'd8;
+                            settle           <= 4'(SETTLE_CYCLES - 1);
+                            for (int s = 0; s < SLOTS; s++) begin
+                                slot_valid[s] <= 1'b0;
+                                slot_bank[s]  <= '0;
+                                slot_count[s] <= '0;
+                            end
+                            state <= SETTLE;
                         end
 
-                        if (trial == '0 && (count < COUNT_LOW || count > COUNT_HIGH)) begin
-                            implausible <= 1'b1;
-                            state       <= IDLE;
-                        end else if (trial == 3'd4)
-                            state <= CHOOSE;
-                        else begin
-                            if (count >= COUNT_TARGET)
-                                decided <= bank;
-                            trial      <= trial + 3'd1;
-                            trial_bank <= ((count >= COUNT_TARGET) ? bank : decided) | (4'd4 >> trial);
-                            if (trial == 3'd3)
+                    // Let the tank settle at the new bank
+                    SETTLE:
+                        if (settle == '0) begin
+                            count_start <= 1'b1;
+                            state       <= COUNT;
+                        end else
+                            settle <= settle - 1'b1;
+
+                    // Store the count and take the next bit
+                    COUNT:
+                        if (count_done) begin
+                            slot_valid[used] <= 1'b1;
+                            slot_bank[used]  <= bank;
+                            slot_count[used] <= count;
+                            used             <= used + 3'd1;
+                            if (distance(count) < nearest_distance) begin
+                                nearest          <= used;
+                                nearest_distance <= distance(count);
+                            end
+
+                            if (trial == '0 && (count < COUNT_LOW || count > COUNT_HIGH)) begin
+                                implausible <= 1'b1;
+                                state       <= IDLE;
+                            end else if (trial == 3'd4)
                                 state <= CHOOSE;
                             else begin
-                                settle <= 4'(SETTLE_CYCLES - 1);
-                                state  <= SETTLE;
+                                if (count >= COUNT_TARGET)
+                                    decided <= bank;
+                                trial      <= trial + 3'd1;
+                                trial_bank <= ((count >= COUNT_TARGET) ? bank : decided) | (4'd4 >> trial);
+                                if (trial == 3'd3)
+                                    state <= CHOOSE;
+                                else begin
+                                    settle <= 4'(SETTLE_CYCLES - 1);
+                                    state  <= SETTLE;
+                                end
                             end
                         end
+
+                    CHOOSE: begin
+                        chosen_slot <= nearest;
+                        chosen_bank <= slot_bank[nearest];
+                        state       <= CHECK;
                     end
 
-                CHOOSE: begin
-                    chosen_slot <= nearest;
-                    chosen_bank <= slot_bank[nearest];
-                    state       <= CHECK;
-                end
+                    // Count the far neighbour once where the search ended at the end of the range
+                    CHECK: begin
+                        wanted_bank <= neighbour_bank;
+                        if (fifth_taken || !neighbour_exists)
+                            state <= LOAD;
+                        else if (wanted_bank == neighbour_bank && !wanted_counted) begin
+                            fifth_taken <= 1'b1;
+                            trial       <= 3'd4;
+                            trial_bank  <= neighbour_bank[3:0];
+                            settle      <= 4'(SETTLE_CYCLES - 1);
+                            state       <= SETTLE;
+                        end else if (wanted_bank == neighbour_bank)
+                            state <= LOAD;
+                    end
 
-                // Count the far neighbour once where the search ended at the end of the range
-                CHECK: begin
-                    wanted_bank <= neighbour_bank;
-                    if (fifth_taken || !neighbour_exists)
-                        state <= LOAD;
-                    else if (wanted_bank == neighbour_bank && !wanted_counted) begin
-                        fifth_taken <= 1'b1;
-                        trial       <= 3'd4;
-                        trial_bank  <= neighbour_bank[3:0];
-                        settle      <= 4'(SETTLE_CYCLES - 1);
-                        state       <= SETTLE;
-                    end else if (wanted_bank == neighbour_bank)
-                        state <= LOAD;
-                end
+                    LOAD: begin
+                        multiplicand   <= 25'($signed({1'b0, second ? slot_count[alternate_slot] : chosen_count})
+                                            - $signed({1'b0, COUNT_TARGET}));
+                        multiplier     <= fine_gain;
+                        preset_product <= '0;
+                        state          <= MULTIPLY;
+                    end
 
-                LOAD: begin
-                    multiplicand   <= 25'($signed({1'b0, second ? slot_count[alternate_slot] : chosen_count})
-                                        - $signed({1'b0, COUNT_TARGET}));
-                    multiplier     <= fine_gain;
-                    preset_product <= '0;
-                    state          <= MULTIPLY;
-                end
+                    // Multiply by shift and add, one bit of the fine gain a cycle
+                    // A single-cycle multiplier missed setup at the slow corner in a trial of the flow.
+                    MULTIPLY: begin
+                        if (multiplier[0])
+                            preset_product <= preset_product + multiplicand;
+                        multiplicand <= multiplicand <<< 1;
+                        multiplier   <= multiplier >> 1;
+                        if (multiplier[11:1] == '0)
+                            state <= JUDGE;
+                    end
 
-                // Multiply by shift and add, one bit of the fine gain a cycle
-                // A single-cycle multiplier missed setup at the slow corner in a trial of the flow.
-                MULTIPLY: begin
-                    if (multiplier[0])
-                        preset_product <= preset_product + multiplicand;
-                    multiplicand <= multiplicand <<< 1;
-                    multiplier   <= multiplier >> 1;
-                    if (multiplier[11:1] == '0)
-                        state <= JUDGE;
-                end
-
-                // Keep the chosen bank where its preset clears both ends by Kp
-                // A preset near code 0 asks for a slower band, one bank up, and one near 255 for a faster one.
-                JUDGE:
-                    if (!second) begin
-                        fallback_valid    <= preset_in_range;
-                        fallback_bank     <= chosen_bank;
-                        fallback_integral <= preset_value[17:0];
-                        wanted_bank       <= preset_low ? {1'b0, chosen_bank} + 5'd1 : {1'b0, chosen_bank} - 5'd1;
-                        if (preset_clear) begin
+                    // Keep the chosen bank where its preset clears both ends by Kp
+                    // A preset near code 0 asks for a slower band, one bank up, and one near 255 for a faster one.
+                    JUDGE:
+                        if (!second) begin
+                            fallback_valid    <= preset_in_range;
+                            fallback_bank     <= chosen_bank;
+                            fallback_integral <= preset_value[17:0];
+                            wanted_bank       <= preset_low ? {1'b0, chosen_bank} + 5'd1 : {1'b0, chosen_bank} - 5'd1;
+                            if (preset_clear) begin
+                                preset_integral <= preset_value[17:0];
+                                state           <= FINISH;
+                            end else
+                                state <= ALTERNATE;
+                        end else if (preset_clear || (preset_in_range && !fallback_valid)) begin
                             preset_integral <= preset_value[17:0];
                             state           <= FINISH;
-                        end else
-                            state <= ALTERNATE;
-                    end else if (preset_clear || (preset_in_range && !fallback_valid)) begin
-                        preset_integral <= preset_value[17:0];
-                        state           <= FINISH;
-                    end else if (fallback_valid) begin
-                        chosen_bank     <= fallback_bank;
-                        preset_integral <= fallback_integral;
-                        state           <= FINISH;
-                    end else begin
-                        fail  <= 1'b1;
+                        end else if (fallback_valid) begin
+                            chosen_bank     <= fallback_bank;
+                            preset_integral <= fallback_integral;
+                            state           <= FINISH;
+                        end else begin
+                            fail  <= 1'b1;
+                            state <= IDLE;
+                        end
+
+                    // Take the counted neighbour instead, or fall back to the chosen bank
+                    ALTERNATE:
+                        if (wanted_counted) begin
+                            alternate_slot <= wanted_slot;
+                            chosen_bank    <= slot_bank[wanted_slot];
+                            second         <= 1'b1;
+                            state          <= LOAD;
+                        end else if (fallback_valid) begin
+                            preset_integral <= fallback_integral;
+                            state           <= FINISH;
+                        end else begin
+                            fail  <= 1'b1;
+                            state <= IDLE;
+                        end
+
+                    FINISH: begin
+                        done  <= 1'b1;
                         state <= IDLE;
                     end
 
-                // Take the counted neighbour instead, or fall back to the chosen bank
-                ALTERNATE:
-                    if (wanted_counted) begin
-                        alternate_slot <= wanted_slot;
-                        chosen_bank    <= slot_bank[wanted_slot];
-                        second         <= 1'b1;
-                        state          <= LOAD;
-                    end else if (fallback_valid) begin
-                        preset_integral <= fallback_integral;
-                        state           <= FINISH;
-                    end else begin
-                        fail  <= 1'b1;
+                    default:
                         state <= IDLE;
-                    end
-
-                FINISH: begin
-                    done  <= 1'b1;
-                    state <= IDLE;
-                end
-
-                default:
-                    state <= IDLE;
-            endcase
+                endcase
         end
 
 endmodule

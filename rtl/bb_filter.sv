@@ -13,6 +13,7 @@ module bb_filter #(
     input  logic        early,
     input  logic        run,
     input  logic        allow_shift,
+    input  logic        backoff,
     input  logic        load,
     input  logic [17:0] load_integral,
     input  logic [39:0] gear_settings,
@@ -111,8 +112,8 @@ module bb_filter #(
         logic [18:0] integral_step;
 
         assign change        = (SIGN != sign);
-        assign next_shift[c] = run && shift_ready && change;
-        assign next_gear[c]  = gear + {1'b0, next_shift[c]};
+        assign next_shift[c] = run && ((backoff && gear != 2'd0) || (shift_ready && change));
+        assign next_gear[c]  = !next_shift[c] ? gear : backoff ? gear - 2'd1 : gear + 2'd1;
         assign kp            = (next_gear[c] == TRACKING_GEAR) ? 6'd0 : gear_kp(gear_settings, next_gear[c]);
         assign code_sum      = SIGN ? {1'b0, base} - {4'd0, kp} : {1'b0, base} + {4'd0, kp};
         assign next_fine[c]  = code_sum[9] ? 8'd0 : code_sum[8] ? 8'd255 : code_sum[7:0];
@@ -229,6 +230,7 @@ module bb_filter #(
             window_done <= 1'b0;
         end
 
-    assign railed = (integral == 18'd0) || (integral == 18'h3ffff);
+    // Flag a mean code at either end of the DAC
+    assign railed = (integral[17:10] == 8'd0) || (integral[17:10] == 8'd255);
 
 endmodule

@@ -7,6 +7,7 @@ module freq_counter #(
     input  logic       fb_clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       abort,
     output logic       done,
     output logic [9:0] count
 );
@@ -77,7 +78,9 @@ module freq_counter #(
             count <= '0;
         end else begin
             done <= 1'b0;
-            if (start) begin
+            if (abort)
+                busy <= 1'b0;
+            else if (start) begin
                 first <= binary_sync;
                 timer <= TIMER_WIDTH'(WINDOW_CYCLES - 1);
                 busy  <= 1'b1;

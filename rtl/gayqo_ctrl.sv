@@ -64,7 +64,7 @@ module gayqo_ctrl #(
     logic [11:0] fine_gain;
     logic [7:0]  search_code;
     logic [10:0] startup_wait;
-    logic [7:0]  lock_window, loss_run;
+    logic [7:0]  lock_window, backoff_run;
     logic [15:0] trims;
     logic [79:0] slots;
     logic [2:0]  state;
@@ -101,7 +101,7 @@ module gayqo_ctrl #(
         .search_code  (search_code),
         .startup_wait (startup_wait),
         .lock_window  (lock_window),
-        .loss_run     (loss_run),
+        .backoff_run     (backoff_run),
         .trims        (trims)
     );
 
@@ -147,6 +147,7 @@ module gayqo_ctrl #(
         .fb_clk (fb_clk),
         .rst_n  (reset_n),
         .start  (count_start),
+        .abort  (state != SEARCH),
         .done   (count_done),
         .count  (count)
     );
@@ -155,6 +156,7 @@ module gayqo_ctrl #(
         .ref_clk        (ref_clk),
         .rst_n          (reset_n),
         .start          (search_start),
+        .active         (state == SEARCH),
         .search_code    (search_code),
         .fine_gain      (fine_gain),
         .kp_acquisition (gear_settings[5:0]),
@@ -195,7 +197,7 @@ module gayqo_ctrl #(
 
     // Filter the detector sign
     logic [7:0]  filter_fine;
-    logic        filter_p, filter_tracking, sign, shifted, railed;
+    logic        filter_p, filter_tracking, sign, shifted, railed, backoff;
     logic [17:0] integral;
 
     bb_filter #(
@@ -211,6 +213,7 @@ module gayqo_ctrl #(
         .early        (early),
         .run          (filter_run),
         .allow_shift  (allow_shift),
+        .backoff      (backoff),
         .load         (filter_load),
         .load_integral(from_manual ? {manual_fine, 10'd0} : preset_integral),
         .gear_settings(gear_settings),
@@ -224,20 +227,36 @@ module gayqo_ctrl #(
         .railed       (railed)
     );
 
+    // Watch for cycle slips
+    logic watching, slip;
+
+    slip_monitor slips (
+        .ref_clk(ref_clk),
+        .fb_clk (fb_clk),
+        .rst_n  (reset_n),
+        .watch  (watching),
+        .slip   (slip)
+    );
+
     // Detect lock in the tracking gear
     lock_detect lock (
-        .ref_clk (ref_clk),
-        .rst_n   (reset_n),
-        .run     (filter_run),
-        .restart (filter_load),
-        .tracking(filter_tracking),
-        .sign    (sign),
-        .shifted (shifted),
-        .railed  (railed),
-        .window  (lock_window),
-        .loss_run(loss_run),
-        .locked  (locked),
-        .loss    (loss)
+        .ref_clk      (ref_clk),
+        .rst_n        (reset_n),
+        .run          (filter_run),
+        .restart      (filter_load),
+        .tracking     (filter_tracking),
+        .fastest      (gear == 2'd0),
+        .allow_backoff(allow_shift),
+        .sign         (sign),
+        .shifted      (shifted),
+        .railed       (railed),
+        .slip         (slip),
+        .window       (lock_window),
+        .backoff_run  (backoff_run),
+        .locked       (locked),
+        .loss         (loss),
+        .backoff      (backoff),
+        .watching     (watching)
     );
 
     // Drive the codes

@@ -1,14 +1,14 @@
 // Register block on APB
 
 module regs #(
-    parameter logic [15:0] TRIM_RESET        = 16'h8888,
-    parameter logic        AUTO_RELOCK_RESET = 1'b1,
-    parameter logic [39:0] GEAR_DEFAULTS     = {4'd10, 6'd0, 4'd5, 6'd1, 4'd3, 6'd8, 4'd0, 6'd24},
-    parameter logic [11:0] FINE_GAIN_DEFAULT = 12'd493,
-    parameter logic [7:0]  SEARCH_DEFAULT    = 8'd137,
-    parameter logic [7:0]  WAIT_DEFAULT      = 8'd13,
-    parameter logic [7:0]  WINDOW_DEFAULT    = 8'd32,
-    parameter logic [7:0]  LOSS_RUN_DEFAULT  = 8'd128
+    parameter logic [15:0] TRIM_RESET          = 16'h8888,
+    parameter logic        AUTO_RELOCK_RESET   = 1'b1,
+    parameter logic [39:0] GEAR_DEFAULTS       = {4'd10, 6'd0, 4'd5, 6'd1, 4'd3, 6'd8, 4'd0, 6'd24},
+    parameter logic [11:0] FINE_GAIN_DEFAULT   = 12'd493,
+    parameter logic [7:0]  SEARCH_DEFAULT      = 8'd137,
+    parameter logic [7:0]  WAIT_DEFAULT        = 8'd13,
+    parameter logic [7:0]  WINDOW_DEFAULT      = 8'd32,
+    parameter logic [7:0]  BACKOFF_RUN_DEFAULT = 8'd128
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -37,7 +37,7 @@ module regs #(
     output logic [7:0]  search_code,
     output logic [10:0] startup_wait,
     output logic [7:0]  lock_window,
-    output logic [7:0]  loss_run,
+    output logic [7:0]  backoff_run,
     output logic [15:0] trims
 );
 
@@ -71,7 +71,7 @@ module regs #(
             search_code   <= SEARCH_DEFAULT;
             wait_units    <= WAIT_DEFAULT;
             lock_window   <= WINDOW_DEFAULT;
-            loss_run      <= LOSS_RUN_DEFAULT;
+            backoff_run   <= BACKOFF_RUN_DEFAULT;
             trims         <= TRIM_RESET;
         end else if (write)
             case (paddr)
@@ -101,7 +101,7 @@ module regs #(
                 end
                 LOCK: begin
                     lock_window <= pwdata[7:0];
-                    loss_run    <= pwdata[15:8];
+                    backoff_run <= pwdata[15:8];
                 end
                 TRIMS:
                     trims <= pwdata;
@@ -121,7 +121,7 @@ module regs #(
                        read_value = {6'd0, gear_settings[10 * (paddr - GEAR0) +: 10]};
             FINE_GAIN: read_value = {4'd0, fine_gain};
             SEARCH:    read_value = {wait_units, search_code};
-            LOCK:      read_value = {loss_run, lock_window};
+            LOCK:      read_value = {backoff_run, lock_window};
             TRIMS:     read_value = trims;
             default:   read_value = slots[16 * (paddr - COUNT0) +: 16];
         endcase
