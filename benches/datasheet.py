@@ -177,8 +177,13 @@ def render(root, runs, analog, logic, links, own, register_map, state_list, pend
     add("You can follow the sequence in the STATUS register:\n")
     add(table(["State", "Code", "en", "div_rst_n", "What happens"],
               [[name, code, *STATES[name]] for name, code in state_list]) + "\n")
-    add("Loss of lock is a run of one sign as long as the loss run or a railed integral. With auto relock set, "
-        "the sequencer returns straight to SEARCH with en held high. cal_fail is asserted when the search runs "
+    add("A run of one sign as long as the back-off run, in any gear but gear 0, shifts the filter one gear "
+        "faster with the bank and the integral kept. locked falls with it and is asserted again after the "
+        "handover back to the tracking gear. Loss of lock comes only from a cycle slip, when fb counted against "
+        "the reference over a 256-cycle window is more than one count off, or from the mean code at 0 or 255, "
+        "where locked falls at once. With auto relock set, a loss sends the sequencer straight to SEARCH with en "
+        "held high. Clearing the enable bit, or setting the manual bit, abandons a search in progress, and the "
+        "next search starts afresh. cal_fail is asserted when the search runs "
         "off either end of the bank range or when the first count is implausible twice. To try again, clear and "
         "set the enable bit. In manual mode the filter holds and the codes come from the CODES register, and "
         "setting the manual bit first copies the live codes there so that the oscillator does not jump. When you "

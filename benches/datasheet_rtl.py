@@ -62,7 +62,7 @@ FIELDS = {
     "search_code": ("search code", "fine code held during the search, the midpoint of the fine law"),
     "wait_units": ("start-up wait", "cycles from en to the first count, in units of 8"),
     "lock_window": ("lock window", "cycles a lock window"),
-    "loss_run": ("loss run", "run of one sign that means loss of lock"),
+    "backoff_run": ("back-off run", "run of one sign that shifts the filter one gear faster"),
     "trims": ("trims", "trim3, trim2, trim1, trim0, 4 bits each"),
 }
 SUBFIELDS = {

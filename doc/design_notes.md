@@ -212,6 +212,10 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The jitter run stops the model bench when the loop does not lock.** Under the planted DAC fault (release run, in progress when this was written), the model bench printed lock_time_us = 40.0 at two corners, but at tt the locked jitter run then ended with no lock after 4000 cycles and the bench exited 1. A loop that cannot lock should leave jitter_rms unprinted and let the other figures stand, which is not done yet.
 
+**A run of one sign in tracking ended lock and started a band search.** Under the noise budget of the clean-clone sign-off run at tt (white FM 5.7e-19 s, flicker FM 6.0e7 Hz², 0.53 ps at the detector), the locked noisy model lost lock with seeds 4, 6 and 7, and the ss model with every seed tried, because a run of 128 cycles of one sign was taken as loss and auto relock ran the whole search, 17 us with the clock sweeping the bands. The runs come from flicker wander past the p cell's reach (about 0.16 code) while the tracking integral (1/1024 code a cycle) catches up, with the phase only a few picoseconds off. A run of one sign now shifts the filter one gear faster with the bank and the integral kept, and loss of lock comes only from a cycle slip (fb counted against the reference over 256-cycle windows, more than one count off) or from the mean code at a rail, where `locked` falls at once.
+
+**The back-off alone did not hold lock at ss.** With the tracking Ki still at 1/1024, the same budget, 8 seeds and the committed model parameters (hand runs of a copy of the jitter testbench that counts back-offs), tt held lock at the budget with 6 of 8 seeds and backed off 5 to 11 times with every seed at twice the noise power, and ss backed off 7 to 13 times with each of seeds 1 to 7 at the budget alone, with jitter of 0.84 to 1.0 ps there and 1.9 to 2.3 ps at twice the power. Ki = 1/512 left ss at twice the power with 16 to 29 back-offs with each of seeds 1 to 6. The tracking gear is slew-limited by the flicker, so its Ki is now 1/128: tt, ss and ff then held lock with all 8 seeds at the budget and at twice its power, with no back-off, and the jitter at tt fell to 0.60 to 0.63 ps (0.91 to 0.99 ps at twice the power). The model bench's jitter transfer at tt and ss with the committed parameters gave 0.15 and 0.06 dB of peaking and 1.3 and 1.0 MHz of bandwidth (0.26 and 0.33 dB, 0.66 and 0.49 MHz at 1/1024), and its lock-code sweep 1.8 and 1.6 ps peak to peak (2.4 and 1.3 ps before). The run of 128 cycles was kept, because 255 made no difference at 1/128 and recovers later from a phase hit. Both were run with the tt budget at ss and ff as a stand-in before those corners had budgets of their own.
+
 ## Noise
 
 **The bias block's flicker noise broke lock in the noisy model run.** The noise budget at tt (bank 8, fine 188, extracted core) gave the bias block a flicker FM of h = 1.64e8 Hz², 13 times the DAC's own, and the noisy jitter run of the model bench lost lock after 36564 of 65536 cycles (run build/signoff/gayqo.model.tt.before of that change). A common change of all four tails does not cancel in m, because the core tails' gain is not the coupling tails' gain scaled by the current ratio. A .noise of the DAC with the bias block put most of the bias's share in xnref (about 60 %), xnout, xnwide and the pfet mirror, all of them small devices at L = 1 um, whose 50 uA unit every tail mirrors about 63 times.
