@@ -37,6 +37,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
     real phase = 0.0;           // oscillator cycles since time 0
     real phase_time_ns = 0.0;
     real freq_hz = 0.0;
+    real offset_hz = 0.0;
     real next_toggle = 2.0;     // phase of the next divider output toggle
     bit running = 0;
     bit counting = 0;
@@ -234,8 +235,17 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
         if (!running)
             freq_hz = 0.0;
         else if ((^{bank, fine, p}) !== 1'bx)
-            freq_hz = frequency(int'(bank), real'(fine) + (p ? p_codes : 0.0)) + flicker_hz;
+            freq_hz = frequency(int'(bank), real'(fine) + (p ? p_codes : 0.0)) + flicker_hz + offset_hz;
         counting = running && (div_rst_n === 1'b1);
+    endtask
+
+    // Offset the oscillator from its law, as a testbench's frequency hit or drift
+    task automatic set_offset(input real hz);
+        wait (loaded);
+        advance();
+        offset_hz = hz;
+        update_frequency();
+        ->wake;
     endtask
 
     // Start the oscillator after the cold-start time

@@ -30,13 +30,16 @@ module gayqo_harness #(
     logic [7:0]  fine;
 
     // Model outputs and what the logic sees of them
-    // A testbench sets fb_stuck to stop fb, and early_delay_ns to delay the sign.
+    // A testbench sets fb_stuck to stop fb, early_delay_ns to delay the sign and offset_hz through
+    // offset_frequency to move the oscillator.
     int         corner = 0;
     logic [2:0] corner_fb, corner_early;
     logic       fb_clk, early;
     logic       fb_logic, early_logic = 1'b0;
     bit         fb_stuck = 0;
     real        early_delay_ns = 0.0;
+    real        offset_hz = 0.0;
+    event       offset_changed;
 
     assign fb_logic = fb_clk && !fb_stuck;
 
@@ -72,6 +75,9 @@ module gayqo_harness #(
         .ref_clk(ref_clk), .en(en && corner == 0), .div_rst_n(div_rst_n), .p(p), .bank(bank), .fine(fine),
         .fb_clk(corner_fb[0]), .early(corner_early[0]));
 
+    always @(offset_changed)
+        analog.set_offset(offset_hz);
+
     if (CORNERS == 3) begin : other_corners
         gayqo_analog_model #(.PARAMS("tests/cases/model_ss.params")) analog_ss (
             .ref_clk(ref_clk), .en(en && corner == 1), .div_rst_n(div_rst_n), .p(p), .bank(bank), .fine(fine),
@@ -80,12 +86,38 @@ module gayqo_harness #(
         gayqo_analog_model #(.PARAMS("tests/cases/model_ff.params")) analog_ff (
             .ref_clk(ref_clk), .en(en && corner == 2), .div_rst_n(div_rst_n), .p(p), .bank(bank), .fine(fine),
             .fb_clk(corner_fb[2]), .early(corner_early[2]));
+
+        always @(offset_changed) begin
+            analog_ss.set_offset(offset_hz);
+            analog_ff.set_offset(offset_hz);
+        end
     end
+
+    // Offset the oscillator of every model from its law (Hz)
+    // The offset holds until the next call, across resets.
+    task automatic offset_frequency(input real hz);
+        offset_hz = hz;
+        ->offset_changed;
+    endtask
 
     // Write a register
     task automatic apb_write(input logic [3:0] address, input logic [15:0] data);
         @(posedge ref_clk);
         #1 psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = data;
+        @(posedge ref_clk);
+        #1 penable = 1'b1;
+        @(posedge ref_clk);
+        #1 psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+    endtask
+
+    // Write a register twice in back-to-back transfers, so the first value holds for exactly 2 cycles
+    task automatic apb_write_twice(input logic [3:0] address, input logic [15:0] first, input logic [15:0] second);
+        @(posedge ref_clk);
+        #1 psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = first;
+        @(posedge ref_clk);
+        #1 penable = 1'b1;
+        @(posedge ref_clk);
+        #1 penable = 1'b0; pwdata = second;
         @(posedge ref_clk);
         #1 penable = 1'b1;
         @(posedge ref_clk);
