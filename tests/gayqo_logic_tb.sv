@@ -4,25 +4,63 @@
 
 module gayqo_logic_tb;
 
-    localparam real NOMINAL_HZ           = 3.2e9;
-    localparam real COUNT_HZ             = 12.5e6;
-    localparam real LOCK_FROM_ENABLE_US  = 20.0;
-    localparam real LOCK_AFTER_PRESET_US = 8.0;
-    localparam real ENTRY_LIMIT_CODES    = 0.1;
-    localparam int  HOLD_CYCLES          = 2000;
-    localparam int  SEARCH_CODE          = 137;
-    localparam int  FINE_GAIN_DEFAULT    = 493;
-    localparam real CODES_PER_COUNT      = FINE_GAIN_DEFAULT / 16.0;
-    localparam int  KP_ACQUISITION       = 24;
+    localparam real NOMINAL_HZ             = 3.2e9;
+    localparam real COUNT_HZ               = 12.5e6;
+    localparam real LOCK_FROM_ENABLE_US    = 20.0;
+    localparam real LOCK_AFTER_PRESET_US   = 8.0;
+    localparam real ENTRY_LIMIT_CODES      = 0.1;
+    localparam int  HOLD_CYCLES            = 2000;
+    localparam int  SEARCH_CODE            = 137;
+    localparam int  FINE_GAIN_DEFAULT      = 493;
+    localparam real CODES_PER_COUNT        = FINE_GAIN_DEFAULT / 16.0;
+    localparam int  KP_ACQUISITION         = 24;
 
-    localparam logic [3:0] CTRL      = 4'h0;
-    localparam logic [3:0] STATUS    = 4'h1;
-    localparam logic [3:0] CODES     = 4'h2;
-    localparam logic [3:0] GEAR1     = 4'h4;
-    localparam logic [3:0] FINE_GAIN = 4'h7;
-    localparam logic [3:0] SEARCH    = 4'h8;
-    localparam logic [3:0] TRIMS     = 4'ha;
-    localparam logic [3:0] COUNT0    = 4'hb;
+    // Limits of the event cases
+    localparam real STEP_RECOVERY_US       = 6.0;
+    localparam real WIDE_STEP_RECOVERY_US  = 10.0;
+    localparam real LARGE_STEP_RECOVERY_US = 16.0;
+    localparam real JUMP_RECOVERY_US       = 20.0;
+    localparam real REENABLE_LOCK_US       = 20.0;
+    localparam int  RAIL_DROP_CYCLES       = 2;
+    localparam real MANUAL_HOLD_CODES      = 1.25;
+    localparam real MOVE_TOLERANCE_CODES   = 0.15;
+
+    // Events
+    localparam int  SHORT_HOLD_CYCLES      = 200;
+    localparam int  RELOCK_HOLD_CYCLES     = 500;
+    localparam int  WRITE_HOLD_CYCLES      = 1000;
+    localparam int  MANUAL_CYCLES          = 200;
+    localparam real FREQUENCY_STEP_CODES   = 0.3;
+    localparam real SMALL_REF_STEP_PPM     = 50.0;
+    localparam real LARGE_REF_STEP_PPM     = 1000.0;
+    localparam real JUMP_NS                = 3.0;
+    localparam int  DROPPED_PULSES         = 3;
+    localparam int  DRIFT_START_CODE       = 6;
+    localparam real DRIFT_SHARE_OF_KI      = 0.5;
+    localparam real RAIL_STEP_CODES        = 10.0;
+    localparam real ENABLE_OFF_US          = 3.0;
+    localparam int  COUNT_WINDOW_CYCLES    = 256;
+
+    localparam logic [3:0] CTRL          = 4'h0;
+    localparam logic [3:0] STATUS        = 4'h1;
+    localparam logic [3:0] CODES         = 4'h2;
+    localparam logic [3:0] GEAR1         = 4'h4;
+    localparam logic [3:0] GEAR2         = 4'h5;
+    localparam logic [3:0] GEAR3         = 4'h6;
+    localparam logic [3:0] FINE_GAIN     = 4'h7;
+    localparam logic [3:0] SEARCH        = 4'h8;
+    localparam logic [3:0] LOCK          = 4'h9;
+    localparam logic [3:0] TRIMS         = 4'ha;
+    localparam logic [3:0] COUNT0        = 4'hb;
+
+    localparam logic [2:0] IDLE_STATE    = 3'd0;
+    localparam logic [2:0] SEARCH_STATE  = 3'd2;
+    localparam logic [2:0] RESTART_STATE = 3'd4;
+    localparam logic [2:0] RUN_STATE     = 3'd5;
+    localparam logic [2:0] MANUAL_STATE  = 3'd7;
+    localparam logic [3:0] COUNTING      = 4'd2;
+
+    real phase_steps_ps [6] = '{30.0, -30.0, 100.0, -100.0, 300.0, -300.0};
 
     int cases_run = 0;
     int failures = 0;
@@ -78,6 +116,17 @@ module gayqo_logic_tb;
         end
     end
 
+    // Flag locked outside the tracking gear, once a case
+    string outside_case = "";
+
+    always @(posedge ref_clk) begin : lock_only_in_tracking
+        #0.2;
+        if (dut.locked && !dut.tracking && outside_case != case_name) begin
+            outside_case = case_name;
+            check(0, $sformatf("locked high in gear %0d, outside tracking", dut.ctrl.gear));
+        end
+    end
+
     // Watch the filter: entry to tracking, losses of lock
     real entry_integral = -1.0;
     real entry_ns = 0.0;
@@ -109,11 +158,183 @@ module gayqo_logic_tb;
         repeat (n) @(posedge ref_clk);
     endtask
 
+    // Clock of the selected model, and the integral in codes
+    function automatic real clock_hz();
+        case (dut.corner)
+            1: return dut.other_corners.analog_ss.freq_hz;
+            2: return dut.other_corners.analog_ff.freq_hz;
+            default: return dut.analog.freq_hz;
+        endcase
+    endfunction
+
+    function automatic real integral_codes();
+        return real'(dut.ctrl.integral) / 1024.0;
+    endfunction
+
+    // Record the counts of the present search as it takes them
+    int search_banks [$];
+    int search_counts [$];
+    int count_windows = 0;
+
+    always @(posedge ref_clk) begin : search_record
+        #0.2;
+        if (dut.ctrl.search_start) begin
+            search_banks.delete();
+            search_counts.delete();
+            count_windows = 0;
+        end
+        if (dut.ctrl.count_start)
+            count_windows++;
+        if (dut.ctrl.count_done && dut.ctrl.state == SEARCH_STATE && dut.ctrl.search.state == COUNTING) begin
+            search_banks.push_back(dut.ctrl.search.bank);
+            search_counts.push_back(dut.ctrl.count);
+        end
+    end
+
+    // Watch the loop through an event
+    // Recovery runs from event_ns, which a case may move to the end of the event, as to a re-enable.
+    bit         watching = 0;
+    real        watch_ns, event_ns, fell_ns, rose_ns, rail_ns, loss_ns, stopped_ns;
+    real        deviation_low_hz, deviation_high_hz, integral_before;
+    int         fine_low, fine_high, event_losses, event_searches, event_backoffs, event_slips;
+    real        restart_integral;
+    bit         event_cal_fail, event_left_run, event_idle, bank_moved, locked_seen, locked_at_start;
+    logic [3:0] bank_before;
+
+    task automatic start_watch();
+        watch_ns = $realtime;
+        event_ns = $realtime;
+        fell_ns = -1.0;
+        rose_ns = -1.0;
+        rail_ns = -1.0;
+        loss_ns = -1.0;
+        stopped_ns = 0.0;
+        deviation_low_hz = 1.0e12;
+        deviation_high_hz = -1.0e12;
+        integral_before = integral_codes();
+        fine_low = 255;
+        fine_high = 0;
+        event_losses = 0;
+        event_searches = 0;
+        event_backoffs = 0;
+        event_slips = 0;
+        event_cal_fail = 0;
+        event_left_run = 0;
+        event_idle = 0;
+        bank_moved = 0;
+        restart_integral = -1.0;
+        locked_seen = dut.locked;
+        locked_at_start = dut.locked;
+        if (!dut.locked)
+            fell_ns = $realtime;
+        bank_before = dut.bank;
+        watching = 1;
+    endtask
+
+    always @(posedge ref_clk) begin : watch
+        real deviation;
+        #0.2;
+        if (watching) begin
+            if (locked_seen && !dut.locked && fell_ns < 0.0)
+                fell_ns = $realtime;
+            if (!locked_seen && dut.locked)
+                rose_ns = $realtime;
+            locked_seen = dut.locked;
+            if (dut.ctrl.loss && loss_ns < 0.0)
+                loss_ns = $realtime;
+            if (dut.ctrl.railed && dut.ctrl.state == RUN_STATE && rail_ns < 0.0)
+                rail_ns = $realtime;
+            if (dut.ctrl.state == RESTART_STATE && restart_integral < 0.0)
+                restart_integral = integral_codes();
+            event_losses += dut.ctrl.loss;
+            event_searches += dut.ctrl.search_start;
+            event_backoffs += dut.ctrl.backoff;
+            event_slips += dut.ctrl.slip;
+            event_cal_fail |= dut.cal_fail;
+            event_left_run |= (dut.ctrl.state != RUN_STATE);
+            event_idle |= (dut.ctrl.state == IDLE_STATE);
+            bank_moved |= (dut.bank != bank_before);
+            if (dut.fine < fine_low) fine_low = dut.fine;
+            if (dut.fine > fine_high) fine_high = dut.fine;
+            if (clock_hz() == 0.0)
+                stopped_ns += ref_period_ns;
+            else begin
+                deviation = clock_hz() - 32.0e9 / ref_period_ns;
+                if (deviation < deviation_low_hz) deviation_low_hz = deviation;
+                if (deviation > deviation_high_hz) deviation_high_hz = deviation;
+            end
+        end
+    end
+
+    // Run until the loop has held lock again for a while, or the window ends
+    task automatic observe(input real window_us);
+        int steady;
+        steady = 0;
+        while ($realtime - event_ns < window_us * 1.0e3 && steady < RELOCK_HOLD_CYCLES) begin
+            @(posedge ref_clk);
+            #0.3;
+            steady = (fell_ns >= 0.0 && rose_ns > fell_ns && dut.locked) ? steady + 1 : 0;
+        end
+        watching = 0;
+    endtask
+
+    // Time from the event to lock again, 0 where lock held and -1 where it did not come back
+    function automatic real recovery_us();
+        if (fell_ns < 0.0 && dut.locked)
+            return 0.0;
+        if (dut.locked && rose_ns > fell_ns)
+            return (rose_ns - event_ns) / 1.0e3;
+        return -1.0;
+    endfunction
+
+    // Print what the event did, as one line
+    task automatic report(input string detail);
+        string lock_text, loss_text, search_text, bank_text, clock_text;
+        if (fell_ns < 0.0 && dut.locked)
+            lock_text = "locked held";
+        else if (!locked_at_start && recovery_us() >= 0.0)
+            lock_text = $sformatf("locked low, high after %0.2f us", recovery_us());
+        else if (!locked_at_start)
+            lock_text = $sformatf("locked low, not high after %0.2f us", ($realtime - event_ns) / 1.0e3);
+        else if (recovery_us() >= 0.0)
+            lock_text = $sformatf("locked fell after %0.2f us, high again after %0.2f us", (fell_ns - watch_ns) / 1.0e3,
+                                  recovery_us());
+        else
+            lock_text = $sformatf("locked fell after %0.2f us, not high again after %0.2f us",
+                                  (fell_ns - watch_ns) / 1.0e3, ($realtime - event_ns) / 1.0e3);
+        if (event_losses == 0)
+            loss_text = "no loss";
+        else
+            loss_text = $sformatf("%0d loss after %0.2f us, %0d slip, rail %0s", event_losses,
+                                  (loss_ns - watch_ns) / 1.0e3, event_slips, (rail_ns >= 0.0) ? "reached" : "not reached");
+        if (event_searches == 0)
+            search_text = "no search";
+        else
+            search_text = $sformatf("%0d search", event_searches);
+        if (event_searches == 0 && !bank_moved)
+            bank_text = $sformatf("bank %0d kept", bank_before);
+        else
+            bank_text = $sformatf("bank %0d, now %0d", bank_before, dut.bank);
+        if (deviation_high_hz < deviation_low_hz)
+            clock_text = "clock stopped";
+        else
+            clock_text = $sformatf("clock %+0.2f to %+0.2f MHz from 32 x ref", deviation_low_hz / 1.0e6,
+                                   deviation_high_hz / 1.0e6);
+        if (stopped_ns > 0.0)
+            clock_text = $sformatf("%s, stopped %0.2f us", clock_text, stopped_ns / 1.0e3);
+        $display("logic_tb: %s: %s; %0d back-off, %s, %s, cal_fail %b; %s; fine %0d to %0d, integral %0.3f to %0.3f; %s%s",
+                 case_name, lock_text, event_backoffs, loss_text, search_text, event_cal_fail, bank_text, fine_low,
+                 fine_high, integral_before, integral_codes(), clock_text, detail);
+    endtask
+
     // Restart the logic and the selected model at a reference frequency
     task automatic restart(input int new_corner, input real target_hz);
         rst_n = 1'b0;
         dut.fb_stuck = 0;
         dut.early_delay_ns = 0.0;
+        dut.offset_frequency(0.0);
+        ref_jump_ns = 0.0;
+        count_windows = 0;
         cycles(2);
         dut.corner = new_corner;
         ref_period_ns = 32.0e9 / target_hz;
@@ -221,6 +442,13 @@ module gayqo_logic_tb;
         return band_low[c][0] + 0.7 * (band_high[c][0] - band_low[c][0]);
     endfunction
 
+    // Lock point of each corner, from its residual cases
+    real targets [3];
+    int  lock_banks [3];
+    real lock_codes [3];
+    real hz_per_code [3];
+    int  trials [3];
+
     // Run the loop from a manual code and check the handover
     task automatic lock_from_code(input int c, input string name, input real hz, input int b,
                                   input real offset_counts, input real offset_codes);
@@ -231,6 +459,10 @@ module gayqo_logic_tb;
         restart(c, hz);
         enter_manual();
         lock_code(b, hz, code, codes_per_count);
+        targets[c] = hz;
+        lock_banks[c] = b;
+        lock_codes[c] = code;
+        hz_per_code[c] = COUNT_HZ / codes_per_count;
         manual_code = $rtoi($floor(code + offset_counts * codes_per_count + offset_codes + 0.5));
         manual_code = (manual_code < 0) ? 0 : (manual_code > 255) ? 255 : manual_code;
         dut.apb_write(CODES, 16'((b << 8) | manual_code));
@@ -263,8 +495,9 @@ module gayqo_logic_tb;
         cases_run++;
         restart(c, hz);
         wait_lock(LOCK_FROM_ENABLE_US, taken_us);
-        $display("logic_tb: %s: target %0.4f GHz, bank %0d, fine %0d, cal_fail %b, locked after %0.3f us from enable",
-                 case_name, hz / 1e9, dut.bank, dut.fine, dut.cal_fail, taken_us);
+        trials[c] = search_counts.size();
+        $display("logic_tb: %s: target %0.4f GHz, bank %0d, fine %0d, cal_fail %b, locked after %0.3f us from enable, %0d trials",
+                 case_name, hz / 1e9, dut.bank, dut.fine, dut.cal_fail, taken_us, trials[c]);
         check(dut.locked && !dut.cal_fail, "the loop did not lock from enable");
         check(taken_us <= LOCK_FROM_ENABLE_US, $sformatf("lock took %0.3f us", taken_us));
     endtask
@@ -272,6 +505,7 @@ module gayqo_logic_tb;
     // Read the counts kept by the search
     int banks [5];
     int counts [5];
+    bit taken [5];
     int valid;
 
     task automatic read_slots();
@@ -281,9 +515,331 @@ module gayqo_logic_tb;
             dut.apb_read(COUNT0 + 4'(s), data);
             banks[s] = data[13:10];
             counts[s] = data[9:0];
+            taken[s] = data[15];
             if (data[15])
                 valid = s + 1;
         end
+    endtask
+
+    // Compare every count slot with the counts that the last search took
+    task automatic check_slots();
+        bit same;
+        read_slots();
+        same = (search_counts.size() > 0);
+        for (int s = 0; s < 5; s++)
+            if (s < search_counts.size())
+                same &= taken[s] && banks[s] == search_banks[s] && counts[s] == search_counts[s];
+            else
+                same &= !taken[s] && banks[s] == 0 && counts[s] == 0;
+        check(same, $sformatf("count slots %0d/%0d %0d/%0d %0d/%0d %0d/%0d %0d/%0d are not the %0d counts of the new search",
+                              banks[0], counts[0], banks[1], counts[1], banks[2], counts[2], banks[3], counts[3],
+                              banks[4], counts[4], search_counts.size()));
+    endtask
+
+
+    // Lock again at the lock code of a corner, where an earlier case left the loop out of lock
+    task automatic settle_in_lock(input int c);
+        real taken_us;
+        restart(c, targets[c]);
+        enter_manual();
+        wait (dut.ctrl.state == MANUAL_STATE);
+        dut.apb_write(CODES, 16'((lock_banks[c] << 8) | $rtoi(lock_codes[c] + 0.5)));
+        dut.apb_write(CTRL, 16'b101);
+        wait_lock(LOCK_AFTER_PRESET_US, taken_us);
+        $display("logic_tb: %s: loop restarted from bank %0d, code %0d, locked %b after %0.3f us", case_name,
+                 lock_banks[c], $rtoi(lock_codes[c] + 0.5), dut.locked, taken_us);
+    endtask
+
+    // Start an event case from lock after a short hold
+    // A case that must start on the target's own bank with no offset restarts the loop where an earlier
+    // case left it elsewhere. The step back of a pair starts where the first step left the loop.
+    task automatic begin_event(input int c, input string name, input bit from_target = 1);
+        case_name = $sformatf("%s %s", corner_names[c], name);
+        cases_run++;
+        if (dut.corner != c || !dut.locked || dut.cal_fail
+                || (from_target && (dut.offset_hz != 0.0 || ref_period_ns != 32.0e9 / targets[c]
+                                    || dut.bank != lock_banks[c])))
+            settle_in_lock(c);
+        cycles(SHORT_HOLD_CYCLES);
+        check(dut.locked, "not locked before the event");
+    endtask
+
+    function automatic real hold_us();
+        return RELOCK_HOLD_CYCLES * ref_period_ns / 1.0e3;
+    endfunction
+
+    function automatic real magnitude(input real value);
+        return (value < 0.0) ? -value : value;
+    endfunction
+
+    // Check an event that the loop must ride out in RUN on its bank
+    task automatic check_in_run(input real limit_us);
+        check(!event_left_run && event_searches == 0, "the sequencer left RUN");
+        check(event_losses == 0, "a loss of lock fired");
+        check(!bank_moved, "the bank changed");
+        check(!event_cal_fail, "cal_fail was raised");
+        check(dut.locked && recovery_us() >= 0.0 && recovery_us() <= limit_us,
+              $sformatf("not locked again within %0.1f us", limit_us));
+    endtask
+
+    // Check a relock within a limit from event_ns
+    task automatic check_relock(input real limit_us);
+        check(!event_cal_fail, "cal_fail was raised");
+        check(dut.locked && recovery_us() >= 0.0 && recovery_us() <= limit_us,
+              $sformatf("not locked again within %0.1f us", limit_us));
+    endtask
+
+    // Wait until the present search has started a number of count windows
+    task automatic wait_windows(input int windows, input real limit_us, output bit started);
+        real start_ns;
+        start_ns = $realtime;
+        while (!(dut.ctrl.state == SEARCH_STATE && count_windows >= windows) && !dut.cal_fail
+               && $realtime - start_ns < limit_us * 1.0e3)
+            @(posedge ref_clk);
+        started = (dut.ctrl.state == SEARCH_STATE && count_windows >= windows);
+    endtask
+
+    // Clear enable for 2 cycles, or for ENABLE_OFF_US, and mark the re-enable as the event
+    task automatic clear_enable(input bit long_clear);
+        if (long_clear) begin
+            dut.apb_write(CTRL, 16'b100);
+            cycles($rtoi(ENABLE_OFF_US * 1.0e3 / ref_period_ns));
+            dut.apb_write(CTRL, 16'b101);
+        end else
+            dut.apb_write_twice(CTRL, 16'b100, 16'b101);
+        event_ns = $realtime;
+    endtask
+
+    // Step the reference phase in lock
+    task automatic phase_step(input int c, input real step_ps, input real limit_us);
+        real move;
+        begin_event(c, $sformatf("reference phase step %+0.0f ps", step_ps));
+        @(posedge ref_clk);
+        #1 ref_jump_ns = step_ps * 1.0e-3;
+        start_watch();
+        observe(limit_us + hold_us());
+        move = integral_codes() - integral_before;
+        report("");
+        check_in_run(limit_us);
+        check(magnitude(move) <= MOVE_TOLERANCE_CODES, $sformatf("the integral moved %0.3f code", move));
+    endtask
+
+    // Step the oscillator from its present offset, in codes of the local gain
+    task automatic frequency_step(input int c, input real step_codes);
+        real move;
+        begin_event(c, $sformatf("oscillator step %+0.1f code", step_codes), step_codes > 0.0);
+        start_watch();
+        dut.offset_frequency(dut.offset_hz + step_codes * hz_per_code[c]);
+        observe(STEP_RECOVERY_US + hold_us());
+        move = integral_codes() - integral_before;
+        report($sformatf(", integral moved %+0.3f code", move));
+        check_in_run(STEP_RECOVERY_US);
+        check(magnitude(move + step_codes) <= MOVE_TOLERANCE_CODES,
+              $sformatf("the integral moved %0.3f code for a step of %0.1f", move, step_codes));
+    endtask
+
+    // Step the reference frequency from one offset from the target to another
+    task automatic reference_step(input int c, input real from_ppm, input real to_ppm, input real limit_us,
+                                  input bit backoff_expected);
+        real new_period_ns, expected, move;
+        begin_event(c, $sformatf("reference step %+0.0f ppm", to_ppm - from_ppm), from_ppm == 0.0);
+        new_period_ns = 32.0e9 / (targets[c] * (1.0 + to_ppm * 1.0e-6));
+        expected = (32.0e9 / new_period_ns - 32.0e9 / ref_period_ns) / hz_per_code[c];
+        @(posedge ref_clk);
+        #1 ref_period_ns = new_period_ns;
+        start_watch();
+        observe(limit_us + hold_us());
+        move = integral_codes() - integral_before;
+        report($sformatf(", integral moved %+0.3f code for %+0.3f", move, expected));
+        check_in_run(limit_us);
+        check(magnitude(move - expected) <= MOVE_TOLERANCE_CODES,
+              $sformatf("the integral moved %0.3f code, not %0.3f", move, expected));
+        if (backoff_expected)
+            check(event_backoffs > 0, "no back-off for a step past the p cell");
+    endtask
+
+    // Write registers in lock without changing the loop
+    task automatic register_writes(input int c);
+        logic [15:0] gear2_value, gear3_value, lock_value, trims_value;
+        begin_event(c, "register writes in lock");
+        start_watch();
+        dut.apb_read(GEAR3, gear3_value);
+        dut.apb_write(GEAR3, gear3_value);
+        dut.apb_read(GEAR2, gear2_value);
+        dut.apb_write(GEAR2, gear2_value);
+        dut.apb_read(LOCK, lock_value);
+        dut.apb_write(LOCK, lock_value);
+        dut.apb_write(TRIMS, 16'h79a6);
+        cycles(WRITE_HOLD_CYCLES);
+        watching = 0;
+        dut.apb_read(TRIMS, trims_value);
+        report($sformatf(", GEAR2 %h, GEAR3 %h and LOCK %h rewritten, trims %h written", gear2_value, gear3_value,
+                         lock_value, trims_value));
+        check(fell_ns < 0.0 && dut.locked, "locked fell");
+        check(event_backoffs == 0 && !event_left_run && !bank_moved, "the loop changed");
+        check(trims_value == 16'h79a6 && {dut.trim3, dut.trim2, dut.trim1, dut.trim0} == 16'h79a6, "the trims were not written");
+    endtask
+
+    // Enter manual mode in lock, hold, and leave it again
+    task automatic manual_round_trip(input int c);
+        real off_codes;
+        int  held_fine;
+        begin_event(c, "manual mode entered and left");
+        start_watch();
+        dut.apb_write(CTRL, 16'b111);
+        cycles(2);
+        off_codes = (clock_hz() - 32.0e9 / ref_period_ns) / hz_per_code[c];
+        held_fine = dut.fine;
+        check(dut.ctrl.state == MANUAL_STATE, "manual mode not entered");
+        cycles(MANUAL_CYCLES);
+        dut.apb_write(CTRL, 16'b101);
+        event_ns = $realtime;
+        observe(LOCK_AFTER_PRESET_US + hold_us());
+        report($sformatf(", held at fine %0d, %+0.3f code from 32 x ref, restarted from %0.3f, recovery from the exit",
+                         held_fine, off_codes, restart_integral));
+        check(magnitude(off_codes) <= MANUAL_HOLD_CODES, $sformatf("the clock jumped %0.3f code on entry", off_codes));
+        check(restart_integral == real'(held_fine), "the loop did not restart from the held code");
+        check(event_searches == 0 && event_losses == 0 && !bank_moved, "a search ran or the bank changed");
+        check_relock(LOCK_AFTER_PRESET_US);
+    endtask
+
+    // Jump the reference phase by 3 ns
+    task automatic phase_jump(input int c);
+        begin_event(c, $sformatf("reference phase jump of %0.0f ns", JUMP_NS));
+        @(posedge ref_clk);
+        #1 ref_jump_ns = JUMP_NS;
+        start_watch();
+        observe(JUMP_RECOVERY_US + hold_us());
+        report("");
+        check_relock(JUMP_RECOVERY_US);
+    endtask
+
+    // Drop fb pulses at the logic, as a divider upset, for a cycle slip
+    task automatic dropped_pulses(input int c);
+        begin_event(c, $sformatf("%0d fb pulses dropped (cycle slip)", DROPPED_PULSES));
+        @(negedge dut.fb_clk);
+        start_watch();
+        dut.fb_stuck = 1;
+        repeat (DROPPED_PULSES) @(negedge dut.fb_clk);
+        dut.fb_stuck = 0;
+        observe(LOCK_FROM_ENABLE_US + hold_us());
+        report("");
+        check(event_slips > 0 && event_losses > 0, "the slip did not fire a loss");
+        check_relock(LOCK_FROM_ENABLE_US);
+    endtask
+
+    // Clear enable for 2 cycles in lock
+    task automatic enable_in_lock(input int c);
+        begin_event(c, "enable cleared for 2 cycles in lock");
+        start_watch();
+        clear_enable(0);
+        observe(REENABLE_LOCK_US + hold_us());
+        report(", recovery from the re-enable");
+        check(event_idle, "the sequencer did not see enable low");
+        check_relock(REENABLE_LOCK_US);
+        check_slots();
+    endtask
+
+    // Reset in lock, in the middle of a cycle
+    task automatic reset_in_lock(input int c);
+        begin_event(c, "reset in lock");
+        check(dut.tracking, "not tracking before the reset");
+        start_watch();
+        #3.7 rst_n = 1'b0;
+        #1;
+        check((^outputs) !== 1'bx, "outputs unknown in reset");
+        check(!dut.locked && !dut.tracking && !dut.cal_fail && !dut.p && !dut.en && !dut.div_rst_n && dut.bank == 4'd8 &&
+              dut.fine == 8'd128 && {dut.trim3, dut.trim2, dut.trim1, dut.trim0} == 16'h8888,
+              "outputs not at their reset values");
+        cycles(3);
+        rst_n = 1'b1;
+        event_ns = $realtime;
+        observe(LOCK_FROM_ENABLE_US + hold_us());
+        report(", outputs at their reset values, recovery from the release");
+        check_relock(LOCK_FROM_ENABLE_US);
+    endtask
+
+    // Drift the oscillator slowly up until the loop walks the code to 0
+    // The loop is entered near code 0 because acquisition from the divider restart swings the integral
+    // up by 25 to 45 codes first. The ramp runs at a share of the tracking gear's own slew, so the loop
+    // follows it in lock.
+    task automatic drift_to_rail(input int c);
+        real hz, taken_us, rate_codes, drop_cycles;
+        int  ramp_cycles, limit_cycles;
+        logic [15:0] gear3_value;
+        case_name = $sformatf("%s drift to the bottom rail", corner_names[c]);
+        cases_run++;
+        restart(c, targets[c]);
+        enter_manual();
+        wait (dut.ctrl.state == MANUAL_STATE);
+        cycles(100);
+        measure(lock_banks[c], DRIFT_START_CODE, hz);
+        ref_period_ns = 32.0e9 / hz;
+        dut.apb_write(CTRL, 16'b101);
+        wait_lock(LOCK_AFTER_PRESET_US, taken_us);
+        check(dut.locked, $sformatf("no lock at code %0d of bank %0d", DRIFT_START_CODE, lock_banks[c]));
+        cycles(SHORT_HOLD_CYCLES);
+        dut.apb_read(GEAR3, gear3_value);
+        rate_codes = DRIFT_SHARE_OF_KI * 2.0 ** (-real'(gear3_value[9:6]));
+        limit_cycles = $rtoi((DRIFT_START_CODE + 2.0) / rate_codes);
+        start_watch();
+        ramp_cycles = 0;
+        while (ramp_cycles < limit_cycles && rail_ns < 0.0) begin
+            @(posedge ref_clk);
+            ramp_cycles++;
+            dut.offset_frequency(real'(ramp_cycles) * rate_codes * hz_per_code[c]);
+        end
+        event_ns = (rail_ns >= 0.0) ? rail_ns : $realtime;
+        observe(LOCK_FROM_ENABLE_US + hold_us());
+        drop_cycles = (fell_ns - rail_ns) / ref_period_ns;
+        report($sformatf(", drift of %0.5f code a cycle from code %0d reached the rail after %0.2f us, locked fell %0.0f cycles after it, recovery from the rail",
+                         rate_codes, DRIFT_START_CODE, (rail_ns - watch_ns) / 1.0e3, drop_cycles));
+        check(rail_ns >= 0.0, "the code never reached the rail");
+        check(fell_ns >= rail_ns, "locked fell before the code reached the rail");
+        check(drop_cycles <= RAIL_DROP_CYCLES, $sformatf("locked fell %0.0f cycles after the rail", drop_cycles));
+        check(event_losses > 0, "no loss of lock at the rail");
+        check(dut.bank != bank_before, "the relock did not move to another band");
+        check_relock(LOCK_FROM_ENABLE_US);
+    endtask
+
+    // Force a loss with an oscillator step past the top rail, then clear enable in the relock search
+    task automatic enable_in_relock(input int c);
+        bit started;
+        begin_event(c, "enable cleared for 2 cycles in an auto-relock search");
+        start_watch();
+        dut.offset_frequency(-(255.0 - lock_codes[c] + RAIL_STEP_CODES) * hz_per_code[c]);
+        wait_windows(2, LOCK_FROM_ENABLE_US, started);
+        check(started, "no relock search started");
+        cycles(COUNT_WINDOW_CYCLES / 2);
+        clear_enable(0);
+        observe(REENABLE_LOCK_US + hold_us());
+        report($sformatf(", loss %0.2f us after the step, recovery from the re-enable", (loss_ns - watch_ns) / 1.0e3));
+        check(event_losses > 0, "no loss of lock");
+        check(event_idle, "the sequencer did not see enable low");
+        check_relock(REENABLE_LOCK_US);
+        check_slots();
+    endtask
+
+    // Clear enable in one trial of the search from enable
+    task automatic enable_in_search(input int c, input int trial, input bit long_clear);
+        bit    started;
+        string length;
+        length = "2 cycles";
+        if (long_clear)
+            length = $sformatf("%0.0f us", ENABLE_OFF_US);
+        case_name = $sformatf("%s enable cleared for %0s in trial %0d", corner_names[c], length, trial + 1);
+        cases_run++;
+        restart(c, targets[c]);
+        wait_windows(trial + 1, LOCK_FROM_ENABLE_US, started);
+        check(started, "the trial never started");
+        cycles(COUNT_WINDOW_CYCLES / 2);
+        start_watch();
+        clear_enable(long_clear);
+        observe(REENABLE_LOCK_US + hold_us());
+        report(", recovery from the re-enable");
+        check(event_idle, "the sequencer did not see enable low");
+        check_relock(REENABLE_LOCK_US);
+        check_slots();
     endtask
 
     // Run every case
@@ -297,7 +853,7 @@ module gayqo_logic_tb;
         for (int c = 0; c < 3; c++)
             characterise(c);
 
-        // Lock at each corner from enable and from a residual of one count either way
+        // Lock at each corner from enable and from a residual of one count either way, then run every event
         for (int c = 0; c < 3; c++) begin
             hz = target_of(c);
             b = band_of(c, hz);
@@ -306,6 +862,35 @@ module gayqo_logic_tb;
             lock_from_enable(c, "lock from enable", hz, taken_us);
             lock_from_code(c, "residual of plus one count", hz, b, 1.0, 0.0);
             lock_from_code(c, "residual of minus one count", hz, b, -1.0, 0.0);
+
+            // Ride out phase and frequency hits in RUN
+            foreach (phase_steps_ps[i])
+                phase_step(c, phase_steps_ps[i], (magnitude(phase_steps_ps[i]) > 100.0) ? WIDE_STEP_RECOVERY_US
+                                                                                        : STEP_RECOVERY_US);
+            frequency_step(c, FREQUENCY_STEP_CODES);
+            frequency_step(c, -FREQUENCY_STEP_CODES);
+            reference_step(c, 0.0, SMALL_REF_STEP_PPM, STEP_RECOVERY_US, 0);
+            reference_step(c, SMALL_REF_STEP_PPM, 0.0, STEP_RECOVERY_US, 0);
+            reference_step(c, 0.0, LARGE_REF_STEP_PPM, LARGE_STEP_RECOVERY_US, 1);
+            reference_step(c, LARGE_REF_STEP_PPM, 0.0, LARGE_STEP_RECOVERY_US, 1);
+
+            // Leave the loop alone through writes, and restart it from manual mode
+            register_writes(c);
+            manual_round_trip(c);
+
+            // Relock after a jump, a slip, enable and reset
+            phase_jump(c);
+            dropped_pulses(c);
+            enable_in_lock(c);
+            reset_in_lock(c);
+
+            // Walk the code to the rail, and interrupt searches
+            drift_to_rail(c);
+            enable_in_relock(c);
+            for (int trial = 0; trial < trials[c]; trial++) begin
+                enable_in_search(c, trial, 0);
+                enable_in_search(c, trial, 1);
+            end
         end
 
         // Start one code off the lock code
@@ -413,23 +998,6 @@ module gayqo_logic_tb;
         check(preset_code >= KP_ACQUISITION && preset_code <= 255 - KP_ACQUISITION, "preset within Kp of an end");
         check(dut.locked && losses == 0, "the loop did not lock without a loss");
 
-        // Move the reference phase in lock and wait for the relock
-        case_name = "tt reference phase jump";
-        cases_run++;
-        hz = target_of(0);
-        restart(0, hz);
-        wait_lock(LOCK_FROM_ENABLE_US, taken_us);
-        cycles(100);
-        check(dut.locked, "not locked before the jump");
-        ref_jump_ns = 3.0;
-        for (int n = 0; n < 2000 && dut.locked; n++)
-            @(posedge ref_clk);
-        wait_lock(LOCK_FROM_ENABLE_US, code);
-        $display("logic_tb: %s: lock lost after the 3 ns jump, %0d loss events, relocked %b after %0.3f us",
-                 case_name, losses, dut.locked, code);
-        check(losses > 0, "no loss of lock after the jump");
-        check(dut.locked, "no relock");
-
         // Write and read back in manual mode
         case_name = "tt manual mode";
         cases_run++;
@@ -455,25 +1023,6 @@ module gayqo_logic_tb;
         check(data == 16'(FINE_GAIN_DEFAULT), $sformatf("fine gain default %0d", data));
         $display("logic_tb: %s: codes, trims, gear 1 and status read back", case_name);
 
-        // Reset in the middle of tracking
-        case_name = "tt reset in tracking";
-        cases_run++;
-        hz = target_of(0);
-        restart(0, hz);
-        wait_lock(LOCK_FROM_ENABLE_US, taken_us);
-        check(dut.tracking, "not tracking before the reset");
-        #3.7 rst_n = 1'b0;
-        #1;
-        check((^outputs) !== 1'bx, "outputs unknown in reset");
-        check(!dut.locked && !dut.tracking && !dut.cal_fail && !dut.p && !dut.en && !dut.div_rst_n && dut.bank == 4'd8 &&
-              dut.fine == 8'd128 && {dut.trim3, dut.trim2, dut.trim1, dut.trim0} == 16'h8888,
-              "outputs not at their reset values");
-        cycles(3);
-        rst_n = 1'b1;
-        wait_lock(LOCK_FROM_ENABLE_US, taken_us);
-        $display("logic_tb: %s: outputs at reset values, relocked %b after %0.3f us", case_name, dut.locked, taken_us);
-        check(dut.locked, "no lock after the reset");
-
         // Delay the sign to just before the falling edge
         case_name = "tt early arriving late";
         cases_run++;
@@ -495,9 +1044,9 @@ module gayqo_logic_tb;
 
     // Stop a case that hangs
     initial begin : watchdog
-        #3.0e6;
+        #4.0e6;
         failures++;
-        $display("logic_tb: FAIL in %s: the run passed 3 ms", case_name);
+        $display("logic_tb: FAIL in %s: the run passed 4 ms", case_name);
         $display("cases_run = %0d", cases_run);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
