@@ -101,7 +101,7 @@ module gayqo_ctrl #(
         .search_code  (search_code),
         .startup_wait (startup_wait),
         .lock_window  (lock_window),
-        .backoff_run     (backoff_run),
+        .backoff_run  (backoff_run),
         .trims        (trims)
     );
 
@@ -239,6 +239,8 @@ module gayqo_ctrl #(
     );
 
     // Detect lock in the tracking gear
+    logic lock_held;
+
     lock_detect lock (
         .ref_clk      (ref_clk),
         .rst_n        (reset_n),
@@ -253,7 +255,7 @@ module gayqo_ctrl #(
         .slip         (slip),
         .window       (lock_window),
         .backoff_run  (backoff_run),
-        .locked       (locked),
+        .locked       (lock_held),
         .loss         (loss),
         .backoff      (backoff),
         .watching     (watching)
@@ -268,5 +270,10 @@ module gayqo_ctrl #(
                 : loop_bank;
     assign p        = filter_p && filter_run;
     assign tracking = filter_tracking && filter_run;
+
+    // Report lock only in the tracking gear of RUN
+    // The detector clears its flag one edge after a back-off or a change of state, so the gate
+    // drops locked on the same edge as tracking.
+    assign locked = lock_held && tracking;
 
 endmodule
