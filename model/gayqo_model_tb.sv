@@ -16,6 +16,9 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
     localparam int  FRACTION_SETTLE = 2048;
     localparam int  FRACTION_WINDOW = 1024;
     localparam real RAMP_CODES_PER_CYCLE = 1.0 / 4096.0;
+    localparam real HIT_RECOVERY_US = 8.0;
+    localparam int  HIT_HOLD_CYCLES = 200;
+    localparam int  RELOCK_HOLD_CYCLES = 500;
     localparam logic [2:0] SEARCH = 3'd2, PRESET = 3'd3, RESTART = 3'd4, RUN = 3'd5;
     localparam logic [1:0] P_GEAR = 2'd2;
 
@@ -315,6 +318,70 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
         check(spread_ps <= 10.0, "the phase did not settle within 10 ps peak to peak in lock");
     endtask
 
+    // Hit the loop in tracking with a reference phase step or an oscillator step in codes
+    // The loop must stay in RUN on its bank, with no loss, and lock again.
+    task automatic hit_in_tracking(input string label, input real jump_ps, input real step_codes);
+        real   start_ns, fell_ns, rose_ns, code, gain_hz;
+        int    steady, losses;
+        string recovery;
+        bit    left_run;
+        logic [3:0] bank_before;
+
+        // Wait for lock held over a short hold
+        start_ns = $realtime;
+        steady = 0;
+        while (steady < HIT_HOLD_CYCLES && $realtime - start_ns < LOCK_LIMIT_US * 1.0e3) begin
+            @(posedge ref_clk);
+            steady = dut.locked ? steady + 1 : 0;
+        end
+        check(dut.locked, $sformatf("not locked before the %s", label));
+        code = lock_code_of(dut.bank, 32.0e9 / ref_period_ns);
+        gain_hz = dut.analog.frequency(dut.bank, code + 0.5) - dut.analog.frequency(dut.bank, code - 0.5);
+        bank_before = dut.bank;
+
+        // Apply the hit just after a reference edge
+        @(posedge ref_clk);
+        #1;
+        start_ns = $realtime;
+        ref_base_ns = ref_base_ns + jump_ps * 1.0e-3;
+        if (step_codes != 0.0)
+            dut.offset_frequency(dut.offset_hz + step_codes * gain_hz);
+
+        fell_ns = -1.0;
+        rose_ns = -1.0;
+        steady = 0;
+        losses = 0;
+        left_run = 0;
+        while ($realtime - start_ns < (HIT_RECOVERY_US + RELOCK_HOLD_CYCLES * REF_NS * 1.0e-3) * 1.0e3
+               && steady < RELOCK_HOLD_CYCLES) begin
+            @(posedge ref_clk);
+            #1;
+            if (!dut.locked && fell_ns < 0.0)
+                fell_ns = $realtime;
+            if (dut.locked && fell_ns >= 0.0 && rose_ns < fell_ns)
+                rose_ns = $realtime;
+            losses += dut.ctrl.loss;
+            left_run |= (`STATE != RUN);
+            steady = (dut.locked && fell_ns >= 0.0) ? steady + 1 : 0;
+        end
+
+        if (fell_ns < 0.0)
+            recovery = "locked held";
+        else if (rose_ns > fell_ns)
+            recovery = $sformatf("locked fell after %0.2f us, locked again after %0.2f us", (fell_ns - start_ns) * 1.0e-3,
+                                 (rose_ns - start_ns) * 1.0e-3);
+        else
+            recovery = $sformatf("locked fell after %0.2f us, not locked again", (fell_ns - start_ns) * 1.0e-3);
+        if (left_run)
+            recovery = {recovery, ", the sequencer left RUN"};
+        $display("model: %s in tracking: %s, bank %0d before and %0d after, %0d loss", label, recovery, bank_before,
+                 dut.bank, losses);
+        check(!left_run && losses == 0 && dut.bank == bank_before,
+              $sformatf("the %s in tracking started a search", label));
+        check(dut.locked && (fell_ns < 0.0 || (rose_ns - start_ns) * 1.0e-3 <= HIT_RECOVERY_US),
+              $sformatf("no lock within %0.1f us of the %s in tracking", HIT_RECOVERY_US, label));
+    endtask
+
     initial begin : run
         real lock_us, entry_error, worst_lock_us, worst_entry, gain_db, peaking_db, bandwidth_mhz;
         real previous_db, previous_mhz, modulation_mhz, centre_hz, step_hz, target_hz, spread_ps, base_code;
@@ -440,6 +507,17 @@ module gayqo_model_tb #(parameter PARAMS = "tests/cases/model_tt.params");
         lock_from_enable("below bank 15", lock_us, entry_error, low_flagged);
         check(low_flagged && !dut.locked, "a target below bank 15 did not flag cal_fail");
         set_ref_period(REF_NS);
+
+        // Relock after phase and frequency hits in tracking
+        // They run last, from a new lock at 3.2 GHz, so that the cases above start as they always have.
+        lock_from_enable("3.2 GHz for the hits in tracking", lock_us, entry_error, flagged);
+        check(dut.locked, "the loop did not lock from enable at 3.2 GHz for the hits in tracking");
+        if (dut.locked) begin
+            hit_in_tracking("reference phase step +100 ps", 100.0, 0.0);
+            hit_in_tracking("reference phase step -100 ps", -100.0, 0.0);
+            hit_in_tracking("oscillator step +0.3 code", 0.0, 0.3);
+            dut.offset_frequency(0.0);
+        end
 
         // Print only what was measured
         // A case that never locked counts as the whole simulated span, a bound and not a lock time.
