@@ -8,7 +8,8 @@ The loop logic runs on the buffered reference (ref_clk, 100 MHz). Only the count
 | freq_counter | counts fb_clk over 256 reference cycles, passed to the reference in Gray code |
 | band_search | 4-bit binary search of the bank, with the count of every tried bank kept, and the fine preset |
 | bb_filter | proportional-integral filter on the detector sign, four gears, first-order sigma-delta on the fraction |
-| lock_detect | lock in the tracking gear, loss of lock from a long sign run or a railed integral |
+| lock_detect | lock in the tracking gear, back-off on a long run of one sign, loss of lock from a cycle slip or a code at a rail |
+| slip_monitor | counts fb_clk against the reference over back-to-back 256-cycle windows and flags a cycle slip |
 | regs | register block on an APB port |
 
 ## Start-up
@@ -29,6 +30,8 @@ Out of reset with the product defaults, the logic starts by itself, because the 
 The start-up wait must be twice the enable-to-stable-fb time that a cold start measures at the slowest corner. Its default is 104 cycles (1.04 µs), twice the 0.5 µs of the first ss estimate, and you can change it in the SEARCH register. The fitted ss model starts in 0.14 µs, so the wait can be shortened once a cold-start bench confirms that time. div_rst_n is released on a rising reference edge at the end of RESTART, on the same edge on which the filter starts, so acquisition begins with the phase error that the divider latency leaves (about 1 ns).
 
 When lock is lost in RUN and the auto relock bit is set, the sequencer goes straight back to SEARCH. en stays high, so no start-up wait is needed. Clearing the enable bit returns the logic to IDLE from any state.
+
+The band search and its counter abort on the cycle after the sequencer leaves SEARCH, so clearing enable, setting manual mode or a relock can interrupt a search at any cycle. Every visit of SEARCH starts a new search, which clears the count slots first, and the sequencer takes a result only from the search that the present visit started.
 
 In manual mode the filter holds, and the fine and bank codes come from the CODES register. Setting the manual bit copies the present codes into that register, so the oscillator does not jump. When you clear the manual bit, the sequencer closes the loop from the written codes through PRESET and RESTART, without a search. The logic bench uses this to start acquisition from a chosen residual.
 
@@ -77,7 +80,7 @@ A gear hands over to the next when either of the following holds, and then only 
 - it has dwelt three of its time constants, counting only cycles in which the sign has changed within the last 31 cycles (in gear 0 also only after the phase has crossed zero twice), or
 - two 64-cycle windows in a row were balanced. A window's sum counts +1 for each early and −1 for each late. The limit in the last column is 8 times the next gear's Kp, and 2 for the p cell of tracking, which keeps the error within the next gear's reach.
 
-The hand-over condition is registered, so a shift comes at the first sign change at least one cycle after the condition is met. This keeps the dwell compare off the path from the gear through Kp to the code. The integral is not changed at a shift, and the code on the shift edge already uses the new gear's Kp. The gear never goes up except by a new preset or reset.
+The hand-over condition is registered, so a shift comes at the first sign change at least one cycle after the condition is met. This keeps the dwell compare off the path from the gear through Kp to the code. The integral is not changed at a shift, and the code on the shift edge already uses the new gear's Kp. A hand-over moves one gear toward tracking. The only step back is a back-off (see Lock detection), which moves one gear toward gear 0 with the bank and the integral kept, and a new preset or reset returns the filter to gear 0.
 
 The gains were chosen with a cycle-by-cycle model of this filter, swept over a phase step β of 0.5, 0.8, 1.1 and 1.6 ps a code, residuals of ±20, ±30 and ±40 codes (one count is 25 to 40 codes), initial phase errors of −1000 to 1000 ps and lock fractions of 0, 0.25, 0.5 and 0.75. The chosen set entered tracking within 594 cycles in every case, with the integral at most 0.088 code from its tracking value and at most 4.8 ps of phase error after the entry. Raising only the intermediate Ki of the first plan (Kp 6 and 2) left up to 0.26 code at the entry, and the first plan's Ki of 1/16 and 1/128 took 700 to 900 cycles. Counting the dwell only while the sign keeps changing was added after the model showed a premature shift at β = 0.3 ps with a 1 ns initial phase error. Ki of gear 0 was 1/2 in that model. It went to 1 when the extracted core lowered the ss fine gain to 51.8 codes a count, beyond the swept 40: with 1/2 the residual case of −1 count at ss took 8.02 µs to lock, over its 8 µs (logic bench with the model parameters of the clean-clone sign-off run on the extracted core), and with 1 it took 6.84 µs. The filter testbench and every case of the logic bench pass with it.
 
@@ -85,9 +88,39 @@ The gains are registers, so you can set other gears without a new build.
 
 ## Lock detection
 
-Lock is declared only in the tracking gear, when two lock windows in a row (32 cycles each by default) are balanced, which means that one sign outnumbers the other by at most a quarter of the window. A single window can be balanced by a slow phase swing passing through zero, which is why two are needed.
+Lock is declared only in the tracking gear, when two lock windows in a row (32 cycles each by default) are balanced, which means that one sign outnumbers the other by at most a quarter of the window. A single window can be balanced by a slow phase swing passing through zero, which is why two are needed. The locked output is gated with the tracking gear in RUN, so it falls on the same edge as a back-off, a loss or any change of the sequencer's state.
 
-Loss of lock is a run of one sign of at least the loss run (128 cycles by default), or the integral at either saturation limit. It is blanked for 256 cycles after every gear shift, after every loss and after each preset.
+A long run of one sign is normal for a bang-bang loop, for example when the oscillator's flicker moves the frequency beyond the reach of the p cell, and it does not end lock by itself. A run of at least the back-off run (LOCK bits 15:8, 128 cycles by default) in any gear but gear 0 pulses back-off instead. The filter then moves one gear toward gear 0 (tracking to gear 2, and so on) with the bank and the integral kept. locked falls with it, and lock is declared again after the normal hand-over back to tracking and two balanced windows. A run that is still going on when the blank after the back-off ends (see below) backs off once more.
+
+Loss of lock, which starts a band search when auto relock is set, comes only from one of these:
+
+- a cycle slip: slip_monitor counts fb against the reference over back-to-back 256-cycle windows, and a window that reads more than one count off 256 is a slip. fb and the reference rise together in lock, so either end of a window may read one count either way.
+- the mean code at a rail: the integer part of the integral at 0 or 255 (railed of bb_filter). locked falls on the next edge after the integral reaches the rail, also during a blank.
+
+The back-off and the slip monitor are blanked for 256 cycles after every gear change (a hand-over or a back-off), after every loss and after each preset, and the slip windows run only outside the blank. At a frequency error of more than about one count (12.5 MHz at the oscillator), the phase slips a whole reference cycle in less than 256 cycles. The sign then beats in runs shorter than the default back-off run, no back-off comes, and the slip monitor ends lock. The oscillator steps past code 255 in the logic bench did exactly that.
+
+## Recovery from events
+
+The table gives what each event that can reach a running loop does, from the logic bench (RTL in Icarus around the model with the committed parameters of tests/cases/, `make logic` on the RTL and testbench of this guide). Every figure is a model figure. Recovery runs from the event to locked high again, and from the re-enable, the reset release, the exit from manual mode or the rail where the row says so. Where a cell gives two figures, the first is for the positive step. In every row cal_fail stayed low, and "search" means a band search from bank 8 at the search code, during which the clock sweeps the bands.
+
+| Event | locked | Bank and codes | Clock against 32 times the reference | Recovery tt, ss, ff (µs) |
+|---|---|---|---|---|
+| enable cleared for 2 cycles in lock | falls at once | search, same bank again | stopped 0.12 to 0.16 µs, then −199 to +182 MHz in the search | 17.13, 18.02, 17.42 from the re-enable |
+| enable cleared for 2 cycles or 3 µs in a search (each of the 4 trials) | low | the search is abandoned and a new one runs, with new count slots | stopped for the clear and the cold start | 17.10 to 17.67, 17.58 to 18.18, 17.07 to 17.88 from the re-enable |
+| reset in lock | falls at once | outputs at their reset values (bank 8, fine 128), then search, same bank | stopped 0.15 to 0.19 µs, then the search | 17.51, 17.89, 17.10 from the release |
+| manual mode entered, left after 2 µs | falls on entry | codes held on entry, bank kept, no search, the loop restarts in gear 0 from the held code on exit | −0.15, +0.63 and +0.47 code off in manual mode, then −10.6 to +21.1 MHz in acquisition | 5.67, 5.87, 5.15 from the exit |
+| register write that leaves the loop alone (GEAR2, GEAR3 and LOCK rewritten, TRIMS) | held | unchanged | unchanged | held |
+| reference phase step of 30 or 100 ps, either sign | falls at the back-off, 1.25 to 1.34 µs after the step | bank kept, fine within 3 codes of the lock code, one back-off | −1.10 to +1.15 MHz | 3.67 to 4.68, 3.45 to 4.16, 3.62 to 3.64 |
+| reference phase step of 300 ps, either sign | as above | bank kept, fine within 10 codes, one back-off (two at ss) | −2.51 to +2.31 MHz | 6.25 and 8.16, 7.99 and 8.29, 5.22 and 6.53 |
+| reference phase jump of 3 ns | as above | bank kept, fine within 47 codes, two back-offs (three at ss), no loss | −9.70 to +10.97 MHz | 10.05, 11.40, 9.36 |
+| oscillator step of 0.3 code, either sign | as above | bank kept, one back-off, the integral moves by the step | −0.97 to +0.84 MHz | 3.45 to 3.79, 3.45 to 3.50, 3.74 to 3.75 |
+| reference step of 50 ppm, either sign | as above | bank kept, one back-off, the integral moves by the step (0.37 to 0.67 code) | −0.82 to +0.99 MHz | 3.97 and 4.25, 4.12 and 3.79, 3.54 and 3.87 |
+| reference step of 1000 ppm, either sign | as above | bank kept, two or three back-offs, the integral moves by the step (7.3 to 13.4 codes) | −11.88 to +11.20 MHz | 11.64 and 11.38, 12.85 and 12.47, 9.81 and 9.80 |
+| drift that walks the code to a rail | held until the rail, falls 1 cycle after the integral reaches it | loss, search, another bank (8 to 9, 3 to 4, 13 to 15) | the search, then the new band | 16.75, 17.26, 16.41 from the rail |
+| cycle slip (3 fb pulses dropped at the logic) | falls at the loss, 2.1 to 2.4 µs after the slip | loss, search, same bank | the search | 18.15, 19.13, 18.14 |
+| oscillator step 10 codes past code 255 | falls at the loss, from a slip 1.9 to 2.2 µs after the step, with no back-off | loss, search, the next faster bank | the search | relock within 20 µs of a re-enable in that search (17.99, 17.84, 17.00) |
+
+In these runs every event in the table brought locked back by itself within 20 µs, except manual mode, which waits for you to leave it, and the step past code 255, whose relock ran only with enable cleared in its search. Firmware that sees locked fall can therefore wait for it. Clearing and setting enable in answer restarts the whole start-up with its wait, and the logic bench found that safe in every count window of a search.
 
 ## Ports
 
@@ -108,7 +141,7 @@ Loss of lock is a run of one sign of at least the loss run (128 cycles by defaul
 | fine | out | 8 | fine code of the DAC |
 | p | out | 1 | proportional cell of gears 2 and 3 |
 | trim0 to trim3 | out | 4 each | duty trims |
-| locked | out | 1 | lock status |
+| locked | out | 1 | lock status, high only in the tracking gear of RUN |
 | cal_fail | out | 1 | calibration failure |
 | tracking | out | 1 | high when the filter runs in gear 3 |
 
@@ -134,13 +167,13 @@ Every register is 16 bits wide. A write takes effect at the end of the APB acces
 | 0x8 | SEARCH | 7:0 | search code | read, write | 137 |
 | | | 15:8 | start-up wait in units of 8 cycles | read, write | 13 |
 | 0x9 | LOCK | 7:0 | lock window in cycles | read, write | 32 |
-| | | 15:8 | loss run in cycles | read, write | 128 |
+| | | 15:8 | back-off run in cycles | read, write | 128 |
 | 0xA | TRIMS | 15:0 | trim3, trim2, trim1, trim0, 4 bits each | read, write | TRIM_RESET |
 | 0xB to 0xF | COUNT0 to COUNT4 | 9:0 | count of the trial | read | 0 |
 | | | 13:10 | bank of the trial | read | 0 |
 | | | 15 | trial taken | read | 0 |
 
-CODES reads the live codes in every state. A write to CODES outside manual mode is ignored. The defaults of FINE_GAIN and SEARCH come from the fitted tt model (30.8 codes a count at the midpoint code 137 of bank 7). The count registers hold the trials of the last search in the order in which they were taken.
+CODES reads the live codes in every state. A write to CODES outside manual mode is ignored. The defaults of FINE_GAIN and SEARCH come from the fitted tt model (30.8 codes a count at the midpoint code 137 of bank 7). The count registers hold the trials of the search that the last visit of SEARCH started, in the order in which they were taken, and a new search clears them first.
 
 ## Parameters
 
@@ -219,22 +252,34 @@ A closed-loop case passes when the loop is in tracking within 700 cycles, the in
 
 ### Logic bench
 
-The logic bench (bench logic, `python3 benches/blocks.py logic`) runs tests/gayqo_logic_tb.sv in Icarus with the whole gayqo_ctrl at its product defaults around model/gayqo_analog_model.sv, both wired by the loop harness model/gayqo_harness.sv with CORNERS = 3. One model instance a corner reads tests/cases/model_tt.params, model_ss.params or model_ff.params, and only the selected one sees en. The testbench drives the reference from a schedule, so a case can place 32 times the reference at any frequency or jump its phase. It first measures every band at fine codes 0, 137 and 255 through manual mode, then runs the cases below. It prints one line a case and counts every unknown output (X or Z) at 0.7 ns after every clock edge from 1 ns on, with the reset driven from X to low at 0.5 ns. It ends with the figures cases_run, failures and unknown_outputs. benches/logic.py builds it with `iverilog -g2012`, runs vvp, prints the figures and logic_cpu_s, and exits non-zero when the build or the run fails or a figure line is missing.
+The logic bench (bench logic, `python3 benches/blocks.py logic`) runs tests/gayqo_logic_tb.sv in Icarus with the whole gayqo_ctrl at its product defaults around model/gayqo_analog_model.sv, both wired by the loop harness model/gayqo_harness.sv with CORNERS = 3. One model instance a corner reads tests/cases/model_tt.params, model_ss.params or model_ff.params, and only the selected one sees en. The testbench drives the reference from a schedule, so a case can place 32 times the reference at any frequency, step it or jump its phase. The harness task offset_frequency adds an offset in Hz to the oscillator of every model, which gives the frequency hits and the drift. The testbench first measures every band at fine codes 0, 137 and 255 through manual mode, then runs the cases below. It counts every unknown output (X or Z) at 0.7 ns after every clock edge from 1 ns on, with the reset driven from X to low at 0.5 ns, and in every case it fails locked high outside the tracking gear. It ends with the figures cases_run, failures and unknown_outputs. benches/logic.py builds it with `iverilog -g2012`, runs vvp, prints the figures and logic_cpu_s, and exits non-zero when the build or the run fails or a figure line is missing.
 
 | Case | Corner | Checks |
 |---|---|---|
 | lock from enable | tt, ss, ff | locked within 20 µs of the reset release, no cal_fail |
 | residual of plus and minus one count | tt, ss, ff | from manual codes one count (at the local gain) above and below the lock code: locked within 8 µs, the integral within 2 codes of the lock code ten cycles after every shift, tracking entered within 0.1 code of the tracking value (lock code − 0.1), lock held for 2000 cycles (20 µs) with no loss |
-| one code off the preset | tt | as above, one code above the lock code |
+| reference phase step of +30, −30, +100, −100, +300 and −300 ps | tt, ss, ff | applied in tracking after lock and a 200-cycle hold: the sequencer stays in RUN, no loss, no search, bank kept, no cal_fail, locked again within 6 µs (10 µs for 300 ps), the integral back within 0.15 code of its value before |
+| oscillator step of +0.3 code, then back | tt, ss, ff | an offset of 0.3 code at the local gain: as above within 6 µs, and the integral moved by the step within 0.15 code |
+| reference step of +50 ppm, then back, and of +1000 ppm, then back | tt, ss, ff | as above within 6 µs (16 µs for 1000 ppm), the integral moved by the step within 0.15 code, at least one back-off at 1000 ppm |
+| register writes in lock | tt, ss, ff | GEAR2, GEAR3 and LOCK written with their own values and TRIMS with a new one: locked held over 1000 cycles with no back-off, trims read back |
+| manual mode entered and left | tt, ss, ff | the clock in manual mode within 1.25 codes of 32 times the reference, and after 200 cycles the exit restarts the loop from the held code: no search, bank kept, no cal_fail, locked within 8 µs of the exit |
+| reference phase jump of 3 ns | tt, ss, ff | locked again within 20 µs, no cal_fail, and the line says whether a loss or a search occurred |
+| 3 fb pulses dropped (cycle slip) | tt, ss, ff | fb held low at the logic for three periods: a slip and a loss, locked again within 20 µs, no cal_fail |
+| enable cleared for 2 cycles in lock | tt, ss, ff | locked within 20 µs of the re-enable, no cal_fail, every count slot read back equal to the counts that the new search took |
+| reset in lock | tt, ss, ff | reset asserted mid-cycle: every output known and at its reset value, locked within 20 µs of the release |
+| drift to the bottom rail | tt, ss, ff | locked from manual code 6 with the reference placed there, then the oscillator ramped up each cycle by half the tracking gear's Ki in codes at the local gain: locked held until the integral reaches code 0 and low within 2 cycles of it, a loss, locked on another bank within 20 µs of the rail, no cal_fail |
+| enable cleared for 2 cycles in an auto-relock search | tt, ss, ff | an oscillator step 10 codes past code 255 forces a loss, and enable is cleared in the middle of the relock search's second count window: a loss, locked within 20 µs of the re-enable, no cal_fail, every count slot from the new search |
+| enable cleared for 2 cycles and for 3 µs in trial 1 to 4 | tt, ss, ff | cleared in the middle of each count window of the search from enable: as above |
+| one code off the preset | tt | as the residual cases, one code above the lock code |
 | search off the low end, off the high end | tt | 3.2 GHz placed 30 MHz above bank 0 at code 255 or below bank 15 at code 0: cal_fail, bank 0 counted fifth, or bank 15 counted last |
 | implausible first count twice | tt | fb held low: cal_fail after the retry |
 | chosen bank counted before the last | tt | target 0.3 count above bank 10 at the search code: bank 10 chosen while bank 11 is counted last, preset from bank 10's own count, lock, preset within 1.2 counts of the lock integral |
 | half a step plus one count above a band | tt | target half a step plus one count above bank 11 at the search code: preset at least Kp from both ends, lock with no loss |
 | search code near an end | tt | search code 10 and the target 0.3 count below bank 11 there: bank 12 is taken, preset at least Kp from both ends, lock with no loss |
-| reference phase jump | tt | a 3 ns jump in lock: loss of lock, then relock |
 | manual mode | tt | CODES ignored outside manual mode, CODES, TRIMS and GEAR1 written and read back, outputs follow, status and the fine gain default read |
-| reset in tracking | tt | reset asserted mid-cycle in tracking: every output known and at its reset value, then relock |
 | early arriving late | tt | the sign delayed by 4.5 ns: lock and 2000 cycles without loss |
+
+Each event case prints one line with what the event did to locked (held, or when it fell and the recovery time to locked high again), the back-offs, losses and searches, cal_fail, the bank, the range of the fine code, the integral before and after, and the clock's range against 32 times the reference with the time it was stopped. The drift is entered near code 0, because acquisition from the divider restart first swings the integral up by 25 to 45 codes (the fine code reached 241 from a start at 186 at tt, and 199 from 125 at ss, in the manual-mode cases). In an earlier form of the case, entered at code 252 and drifted to the top rail, that swing railed the integral at all three models before lock and a search took another bank. Entered at code 245 it still did so at ss.
 
 Results with the committed model parameters, which the model bench wrote from its fit to the extracted core in the clean-clone sign-off run (tests/cases/model_*.params), from `make logic`:
 
@@ -243,28 +288,31 @@ Results with the committed model parameters, which the model bench wrote from it
 | lock from enable (µs) | 17.59 | 17.98 | 17.65 |
 | residual of +1 count: tracking, lock (µs), entry error (code) | 4.76, 5.73, −0.014 | 5.15, 6.44, 0.077 | 4.48, 5.77, 0.069 |
 | residual of −1 count: tracking, lock (µs), entry error (code) | 4.65, 5.94, −0.046 | 5.55, 6.84, 0.077 | 4.37, 5.34, −0.024 |
-| one code off: tracking, lock (µs), entry error (code) | 4.41, 5.70, 0.079 | | |
+| one code off: tracking, lock (µs), entry error (code) | 4.25, 5.86, **0.111, missed** | | |
 | codes a count at the lock code | 36.1 (bank 8) | 51.8 (bank 3) | 28.8 (bank 13) |
 
-Times of the residual cases run from the release of manual mode and include PRESET and RESTART (0.09 µs). Every case passes (cases_run = 20, failures = 0, unknown_outputs = 0). The search presets bank 10 from its own count in the case whose last count is bank 9, the search with the search code at 10 takes bank 12 (preset 71.6) in place of bank 11, and the 3 ns phase jump is detected and relocked after 16.6 µs. The whole bench takes about 5 s of CPU.
+Times of the residual cases run from the release of manual mode and include PRESET and RESTART (0.09 µs). Of 102 cases, 101 pass (cases_run = 102, failures = 1, unknown_outputs = 0). The event cases are summarised in the section Recovery from events. The search presets bank 10 from its own count in the case whose last count is bank 9, and the search with the search code at 10 takes bank 12 (preset 71.6) in place of bank 11. The logic bench took 41.9 to 62.5 s of CPU (logic_cpu_s) in four runs with the same results on a shared machine, and the filter testbench a few seconds more.
+
+The case "one code off the preset" misses: tracking is entered 0.111 code above the tracking value, against the limit of 0.1. Its start phase is the one that the event cases before it leave, and the entry error depends on that phase. In a separate sweep at tt (a copy of the bench running only this case 40 times, with the reference phase moved by 0.25 ns before each), 6 of the 40 start phases entered tracking 0.111 code off and the others at most 0.079. The RTL before the back-off and the slip monitor were added gave the same 40 figures. The loop locked and held lock in every run of the sweep. The hand-over is not changed.
 
 The tt lock time from enable is made up of the start-up wait (1.04 µs), four counts with their settling (10.7 µs), the preset and restart (0.3 µs), and the loop from acquisition to lock (about 5.5 µs here, and 5.3 to 6.8 µs from the residual cases). The lock-time budget gives the loop 5.6 µs, so the loop runs up to about 1.2 µs over its line at ss, while the total stays under the specification's 20 µs.
 
 The first estimates of the model parameters, before the fit, compressed the ss fine law to about 0.07 MHz a code at the lock code (173 codes a count, β of about 0.2 ps). From a residual of one count, seven times Kp of gear 0, acquisition then overshot to the end of the code range, the railed integral counted as a loss of lock, and the relock repeated the same search, so the ss cases failed. The gears were designed for 25 to 45 codes a count and a β of 0.5 to 1.6 ps; the extracted core reaches 51.8 codes a count at ss, which the logic bench covers with Ki of gear 0 at 1.
 
-The fault tests/faults/logic_preset_last_count.patch presets the fine code from the last count of the search. With it, the bench reports 11 failures (a copy of the design with the patch applied, logic bench with the committed model parameters): the tt lock from enable does not lock within 30 µs, the case "chosen bank counted before the last" fails two checks (preset not from the chosen bank's count, preset more than a count from the lock code), "half a step plus one count above a band" fails on a loss of lock, and the phase jump, reset-in-tracking and late-sign cases fail because the loop was not locked before them.
+The fault tests/faults/logic_preset_last_count.patch presets the fine code from the last count of the search. With it, the bench reports 10 failures (a copy of the design with the patch applied, logic bench with the committed model parameters). The cases whose search ends on a bank other than the last one counted fail. At tt the dropped pulses and enable cleared for 2 cycles in trial 1 and in trial 4 (and for 3 µs in trial 4) do not lock within 20 µs, and "chosen bank counted before the last" fails two checks (preset not from the chosen bank's count, preset more than a count from the lock code). At ss the relock after the drift to the rail ends in cal_fail, and the relock after enable cleared in an auto-relock search takes more than 20 µs.
 
 ### Synthesis
 
-`make synth` maps gayqo_ctrl in Yosys with read_slang and prints the cell and flop counts. The whole top maps to 4359 generic cells with 610 flops. Synthesised one at a time, the modules hold these flops:
+`make synth` maps gayqo_ctrl in Yosys with read_slang and prints the cell and flop counts. The whole top maps to 4705 generic cells with 684 flops. Synthesised one at a time, the modules hold these flops:
 
 | Module | Flops | Generic cells |
 |---|---|---|
 | startup_seq | 19 | 149 |
-| freq_counter | 72 | 201 |
-| band_search | 234 | 1276 |
-| bb_filter | 110 | 1513 |
-| lock_detect | 38 | 281 |
+| freq_counter | 72 | 203 |
+| band_search | 234 | 1385 |
+| bb_filter | 110 | 1451 |
+| lock_detect | 39 | 288 |
+| slip_monitor | 75 | 228 |
 | regs | 131 | 914 |
 
 ## Place and route
@@ -296,7 +344,7 @@ The code lines drive the kit's buf_2 of each line in the analog part, which noth
 
 ### Results
 
-From `make flow` on the committed RTL (build/flow, routed layout with OpenRCX parasitics):
+From `make flow` on the RTL before the back-off, the slip monitor and the search abort were added (build/flow, routed layout with OpenRCX parasitics). The flow has not been run on the present RTL, which synthesises to 74 more flops.
 
 | Figure | Slow | Fast |
 |---|---|---|

@@ -18,6 +18,8 @@ gayqo_analog_model holds the oscillator as a phase accumulator and advances it o
 
 The frequency of a band is the quadratic through the table's frequencies at codes 0, 128 and 255, evaluated at fine + p_codes·p. After the divider's release, fb rises at the first rise of the divide-by-2 output (an even oscillator cycle) and every 32 cycles after it, each edge delayed by divider_delay_s. The detector decides detector_delay_s after each rising edge of ref_clk, from the level of fb at the edge plus detector_offset_s.
 
+A testbench can move the oscillator off this law with the harness task offset_frequency, which adds an offset in Hz to the frequency of every model instance at once. The offset holds across resets until the next call.
+
 The module parameter PARAMS names the parameter file. It is untyped because Icarus 13 cannot bind a parameter of the instantiating module to a string-typed one. The file is read at time 0, and the model stops with $fatal when the file is missing, a line is garbled, a name is unknown or a required value is absent.
 
 ## Parameter file
@@ -55,6 +57,8 @@ tests/cases/model_tt.params, model_ss.params and model_ff.params are generated b
 | Divider | cml_div2 and four tspc_div2 on a sine through 50 ohm at 3.2, 2.9 and 2.6 GHz, fb loaded by the detector | divider_delay_s. The CML part is known only modulo one input period at one frequency, so three frequencies pin it down |
 | Detector | bbpd with the reference through the kit's clock buffer and fb through 200 ohm, a coarse and a fine skew sweep | detector_offset_s and the clock-to-output time |
 | Jitter, tt only | model/gayqo_jitter_tb.sv in Icarus, twice: locked from enable at 3.2 GHz, 8192 cycles of settling in the tracking gear, then the fb phase of 65536 reference cycles, once with the noise of the noise budget and once without noise | jitter_rms_ps, limit_cycle_rms_ps and jitter_psd.csv |
+
+After the cases that give the figures, the model testbench locks once more at 3.2 GHz and hits the loop in tracking with reference phase steps of +100 and −100 ps and an oscillator step of +0.3 code at the local gain. Each hit must relock within 8 µs with the sequencer kept in RUN on its bank and no loss, and prints a line starting with model: with its recovery time. A failed check counts in assert_failures. The model testbench alone in Icarus, run by hand on the committed parameters of tests/cases/ (not the model bench with a fresh fit), relocked after 3.75 to 4.69 µs at tt, 3.78 to 4.47 µs at ss and 3.61 to 4.24 µs at ff, each time with no loss.
 
 At most two ngspice runs go at once. The bench prints each block figure as it arrives, the fitted parameters, the model's progress and these figures:
 
