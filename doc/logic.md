@@ -71,7 +71,7 @@ The gears are numbered 0 to 3, and the status register and the filter's gear out
 | 0, acquisition | 24 | 1 | 1024 | 0 | low | 24 | 72 | 64 |
 | 1 | 8 | 1/8 | 128 | 3 | low | 64 | 192 | 8 |
 | 2 | 1 | 1/32 | 32 | 5 | inverted sign | 32 | 96 | 2 |
-| 3, tracking | 0 | 1/1024 | 1 | 10 | inverted sign | | | |
+| 3, tracking | 0 | 1/128 | 8 | 7 | inverted sign | | | |
 
 p drives one DAC cell of about 0.2 LSB that raises the frequency when high. It follows the inverted sign in gears 2 and 3 and is held low in gears 0 and 1. In gear 3 it is the whole proportional path. Because p is high half the time in lock, the integral settles about 0.1 code below the code that puts the oscillator exactly on frequency.
 
@@ -83,6 +83,8 @@ A gear hands over to the next when either of the following holds, and then only 
 The hand-over condition is registered, so a shift comes at the first sign change at least one cycle after the condition is met. This keeps the dwell compare off the path from the gear through Kp to the code. The integral is not changed at a shift, and the code on the shift edge already uses the new gear's Kp. A hand-over moves one gear toward tracking. The only step back is a back-off (see Lock detection), which moves one gear toward gear 0 with the bank and the integral kept, and a new preset or reset returns the filter to gear 0.
 
 The gains were chosen with a cycle-by-cycle model of this filter, swept over a phase step β of 0.5, 0.8, 1.1 and 1.6 ps a code, residuals of ±20, ±30 and ±40 codes (one count is 25 to 40 codes), initial phase errors of −1000 to 1000 ps and lock fractions of 0, 0.25, 0.5 and 0.75. The chosen set entered tracking within 594 cycles in every case, with the integral at most 0.088 code from its tracking value and at most 4.8 ps of phase error after the entry. Raising only the intermediate Ki of the first plan (Kp 6 and 2) left up to 0.26 code at the entry, and the first plan's Ki of 1/16 and 1/128 took 700 to 900 cycles. Counting the dwell only while the sign keeps changing was added after the model showed a premature shift at β = 0.3 ps with a 1 ns initial phase error. Ki of gear 0 was 1/2 in that model. It went to 1 when the extracted core lowered the ss fine gain to 51.8 codes a count, beyond the swept 40: with 1/2 the residual case of −1 count at ss took 8.02 µs to lock, over its 8 µs (logic bench with the model parameters of the clean-clone sign-off run on the extracted core), and with 1 it took 6.84 µs. The filter testbench and every case of the logic bench pass with it.
+
+The tracking gear's Ki is 1/128. With 1/1024, the oscillator's flicker moved the frequency past the p cell's reach faster than the integral could follow, and the loop model under the noise budget backed off several times a millisecond at ss and at twice the noise power at tt (design notes, section Logic). With 1/128 the locked noisy model held lock at every corner at the budget and at twice its power, and its jitter transfer gave less peaking than before.
 
 The gains are registers, so you can set other gears without a new build.
 
@@ -105,20 +107,21 @@ The table gives what each event that can reach a running loop does, from the log
 
 | Event | locked | Bank and codes | Clock against 32 times the reference | Recovery tt, ss, ff (µs) |
 |---|---|---|---|---|
-| enable cleared for 2 cycles in lock | falls at once | search, same bank again | stopped 0.12 to 0.16 µs, then −199 to +182 MHz in the search | 17.13, 18.02, 17.42 from the re-enable |
-| enable cleared for 2 cycles or 3 µs in a search (each of the 4 trials) | low | the search is abandoned and a new one runs, with new count slots | stopped for the clear and the cold start | 17.10 to 17.67, 17.58 to 18.18, 17.07 to 17.88 from the re-enable |
-| reset in lock | falls at once | outputs at their reset values (bank 8, fine 128), then search, same bank | stopped 0.15 to 0.19 µs, then the search | 17.51, 17.89, 17.10 from the release |
-| manual mode entered, left after 2 µs | falls on entry | codes held on entry, bank kept, no search, the loop restarts in gear 0 from the held code on exit | −0.15, +0.63 and +0.47 code off in manual mode, then −10.6 to +21.1 MHz in acquisition | 5.67, 5.87, 5.15 from the exit |
+| enable cleared for 2 cycles in lock | falls at once | search, same bank again | stopped 0.12 to 0.16 µs, then −199 to +182 MHz in the search | 17.15, 18.06, 17.12 from the re-enable |
+| enable cleared for 2 cycles or 3 µs in a search (each of the 4 trials) | low | the search is abandoned and a new one runs, with new count slots | stopped for the clear and the cold start | 16.78 to 17.59, 17.52 to 17.87, 16.88 to 17.64 from the re-enable |
+| reset in lock | falls at once | outputs at their reset values (bank 8, fine 128), then search, same bank | stopped 0.15 to 0.19 µs, then the search | 17.19, 17.57, 17.45 from the release |
+| manual mode entered, left after 2 µs | falls on entry | codes held on entry, bank kept, no search, the loop restarts in gear 0 from the held code on exit | −0.15, −0.37 and +0.47 code off in manual mode, then −10.6 to +21.1 MHz in acquisition | 5.32, 5.58, 5.12 from the exit |
 | register write that leaves the loop alone (GEAR2, GEAR3 and LOCK rewritten, TRIMS) | held | unchanged | unchanged | held |
-| reference phase step of 30 or 100 ps, either sign | falls at the back-off, 1.25 to 1.34 µs after the step | bank kept, fine within 3 codes of the lock code, one back-off | −1.10 to +1.15 MHz | 3.67 to 4.68, 3.45 to 4.16, 3.62 to 3.64 |
-| reference phase step of 300 ps, either sign | as above | bank kept, fine within 10 codes, one back-off (two at ss) | −2.51 to +2.31 MHz | 6.25 and 8.16, 7.99 and 8.29, 5.22 and 6.53 |
-| reference phase jump of 3 ns | as above | bank kept, fine within 47 codes, two back-offs (three at ss), no loss | −9.70 to +10.97 MHz | 10.05, 11.40, 9.36 |
-| oscillator step of 0.3 code, either sign | as above | bank kept, one back-off, the integral moves by the step | −0.97 to +0.84 MHz | 3.45 to 3.79, 3.45 to 3.50, 3.74 to 3.75 |
-| reference step of 50 ppm, either sign | as above | bank kept, one back-off, the integral moves by the step (0.37 to 0.67 code) | −0.82 to +0.99 MHz | 3.97 and 4.25, 4.12 and 3.79, 3.54 and 3.87 |
-| reference step of 1000 ppm, either sign | as above | bank kept, two or three back-offs, the integral moves by the step (7.3 to 13.4 codes) | −11.88 to +11.20 MHz | 11.64 and 11.38, 12.85 and 12.47, 9.81 and 9.80 |
-| drift that walks the code to a rail | held until the rail, falls 1 cycle after the integral reaches it | loss, search, another bank (8 to 9, 3 to 4, 13 to 15) | the search, then the new band | 16.75, 17.26, 16.41 from the rail |
-| cycle slip (3 fb pulses dropped at the logic) | falls at the loss, 2.1 to 2.4 µs after the slip | loss, search, same bank | the search | 18.15, 19.13, 18.14 |
-| oscillator step 10 codes past code 255 | falls at the loss, from a slip 1.9 to 2.2 µs after the step, with no back-off | loss, search, the next faster bank | the search | relock within 20 µs of a re-enable in that search (17.99, 17.84, 17.00) |
+| reference phase step of 30 ps, either sign | falls at the back-off 2.06 to 2.26 µs after the step (held at ff) | bank kept, fine within 3 codes of the lock code, one back-off (none at ff) | −0.74 to +0.70 MHz | 3.77 and 4.06, 4.31 and 4.36, held |
+| reference phase step of 100 ps, either sign | falls at the back-off, 1.28 to 1.33 µs after the step | bank kept, fine within 4 codes, one back-off | −1.10 to +1.15 MHz | 3.03 and 3.03, 3.41 and 3.73, 3.27 and 2.99 |
+| reference phase step of 300 ps, either sign | as above | bank kept, fine within 11 codes, one back-off (two at ss) | −2.51 to +2.31 MHz | 4.64 and 4.96, 7.90 and 8.21, 4.23 and 4.24 |
+| reference phase jump of 3 ns | as above | bank kept, fine within 44 codes, two back-offs (three at ss), no loss | −9.27 to +10.28 MHz | 9.46, 11.38, 8.75 |
+| oscillator step of 0.3 code, either sign | held | bank kept, no back-off, the integral moves by the step | −0.40 to +0.41 MHz | held |
+| reference step of 50 ppm, either sign | held (at ss falls at a back-off 1.32 µs after the step) | bank kept, the integral moves by the step (0.37 to 0.69 code) | −0.57 to +0.51 MHz | held, 3.06 and 3.06, held |
+| reference step of 1000 ppm, either sign | falls at the back-off, 1.28 to 1.32 µs after the step | bank kept, two or three back-offs, the integral moves by the step (7.3 to 13.4 codes) | −11.14 to +10.74 MHz | 9.71 and 10.03, 11.98 and 12.59, 9.00 and 8.76 |
+| drift that walks the code to a rail | held until the rail, falls 1 cycle after the integral reaches it | loss, search, another bank (8 to 9, 3 to 4, 13 to 15) | the search, then the new band | 16.49, 16.99, 16.01 from the rail |
+| cycle slip (3 fb pulses dropped at the logic) | falls at the loss, 2.40 µs after the slip | loss, search, same bank | the search | 18.81, 18.83, 18.79 |
+| oscillator step 10 codes past code 255 | falls at the loss, from a slip 2.52 µs after the step, with no back-off | loss, search, the next faster bank | the search | relock within 20 µs of a re-enable in that search (17.11, 17.78, 17.02) |
 
 In these runs every event in the table brought locked back by itself within 20 µs, except manual mode, which waits for you to leave it, and the step past code 255, whose relock ran only with enable cleared in its search. Firmware that sees locked fall can therefore wait for it. Clearing and setting enable in answer restarts the whole start-up with its wait, and the logic bench found that safe in every count window of a search.
 
@@ -162,7 +165,7 @@ Every register is 16 bits wide. A write takes effect at the end of the APB acces
 | 0x2 | CODES | 7:0 | fine code | read, write in manual mode | |
 | | | 11:8 | bank code | read, write in manual mode | |
 | 0x3 to 0x6 | GEAR0 to GEAR3 | 5:0 | Kp in codes (unused in gear 3) | read, write | 24, 8, 1, 0 |
-| | | 9:6 | Ki exponent k, Ki = 2^−k codes (at most 10) | read, write | 0, 3, 5, 10 |
+| | | 9:6 | Ki exponent k, Ki = 2^−k codes (at most 10) | read, write | 0, 3, 5, 7 |
 | 0x7 | FINE_GAIN | 11:0 | fine gain in codes a count, 4 fractional bits | read, write | 493 (30.8) |
 | 0x8 | SEARCH | 7:0 | search code | read, write | 137 |
 | | | 15:8 | start-up wait in units of 8 cycles | read, write | 13 |
