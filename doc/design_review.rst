@@ -15,12 +15,12 @@ The plan was reviewed against the specification before design work, and again by
    * - R1
      - Adding (Kp_acq - Kp_trk) times the sign to the integral at the gear shift moves it about 31 codes, so the loop slips and relocks forever.
      - High
-     - The shift happens on a sign change and leaves the integral unchanged. Loss of lock is blanked for 256 cycles after the shift.
+     - The shift happens on a sign change and leaves the integral unchanged. The back-off and the slip monitor are blanked for 256 cycles after the shift.
      - tests/bb_filter_tb.sv checks that each shift waits for a sign change and keeps the integral. The logic bench checks the integral within 2 codes of the lock code ten cycles after every shift and no loss of lock for 20 us after lock, at the tt, ss and ff models. The model bench prints lock_time_us at every corner.
    * - R2
      - A truncated integral with a one-cycle delay gives a limit cycle of up to 6 beta, over the 4 ps row, with 2.2 to 3.8 dB of peaking.
      - High
-     - 10 fractional bits, a first-order sigma-delta into the code, and a separate p cell of about 0.2 LSB in the tracking gear with Ki = 1/1024.
+     - 10 fractional bits, a first-order sigma-delta into the code, and a separate p cell of about 0.2 LSB in the tracking gear with Ki = 1/1024, raised to 1/128 for the oscillator's flicker (row B3).
      - tests/bb_filter_tb.sv checks the sigma-delta mean at fractions 0, 0.25, 0.5 and 0.75. The model bench sweeps the lock-code fraction (limit_cycle_pp_ps) and prints peaking_db and bandwidth_mhz at every corner, and the loop bench's DJ run prints dj_pp_ps at every corner. The model bench at tt runs the locked loop with the noise budget's sources as seeded noise and prints jitter_rms_ps (row jitter_rms) and limit_cycle_rms_ps.
    * - R3
      - The search residual (up to 35.5 MHz) does not fit a plus or minus 35 MHz fine half-range, so acquisition rails and lock time reaches 21.9 us.
@@ -127,3 +127,28 @@ The plan was reviewed against the specification before design work, and again by
      - High
      - The bias block's reference, its wide device and its pfet mirror are three times as wide and as long, for about a ninth of their flicker. An RC filter on the DAC's tail gates, tried first, held the model's lock but broke the transistor loop bench at tt (dj_pp 3.447 ps, no lock in the settling run) and was taken out.
      - The model bench at tt runs the noise budget on the extracted core and the locked jitter run, which must hold lock to print jitter_rms_ps (row jitter_rms), and its cold start gives startup_s for lock_time at every corner.
+   * - B1
+     - Clearing enable during the band search sent the sequencer to IDLE while the search and its counter ran on, so after the re-enable the sequencer took the old search's result. On the loop model, enable cleared 4 us after reset for 3 us ended in cal_fail at ss and ff.
+     - High
+     - band_search and its freq_counter abort whenever the sequencer is not in SEARCH, and a search starts only from the start pulse of the present visit of SEARCH, so no stale done or count reaches the loop. The count slots are cleared at each start.
+     - The logic bench clears enable for 2 cycles and for 3 us in each of the four trials of a search, and for 2 cycles in an auto-relock search, at the tt, ss and ff models. Each case must lock within 20 us of the re-enable with no cal_fail, and every count slot read back over APB must match the counts that the new search took.
+   * - B2
+     - The 3.0 GHz mode cannot reach 2.93 GHz at ff (bank 15, code 0 at 3.080 GHz on the extracted core), and the divider chain cannot divide by 30.
+     - High
+     - A switched mode capacitor in each tank and a divide-by-15 after the CML divider, chosen by a mode register.
+     - None yet. The 3.0 GHz mode is not built, and it is open in signoff/pending (mode_3g0).
+   * - B3
+     - A run of 128 cycles of one sign in tracking ended lock and started a 17 us band search. The design's own noise did it (the noisy model at tt lost lock with 3 of 7 seeds, and at ss with every seed), and so did a reference phase step of about 20 ps or more. A code at a rail kept locked high until the integral saturated.
+     - High
+     - A run of one sign now backs the filter off one gear with the bank and the integral kept. Loss of lock, and the band search, come only from a cycle slip (slip_monitor, fb counted over 256-cycle windows) or from the mean code at a rail, where locked falls at once. The tracking gear's Ki went from 1/1024 to 1/128, because the back-off alone still backed off several times a millisecond at ss under the noise budget. The oscillator's flicker was left as it is, since the logic change alone held lock at twice the noise power at every corner.
+     - The logic bench at the tt, ss and ff models: reference phase steps of 30, 100 and 300 ps of either sign, oscillator steps of 0.3 code, reference steps of 50 and 1000 ppm and the 3 ns jump, each relocking with no band search, a drift to the rail that drops locked within 2 cycles and relocks on another band, and a cycle slip. The model bench at every corner runs the noise budget of its corner and the locked noisy model with 8 seeds at that budget and at twice its power (rows lock_hold and lock_hold_2x), and jitter_rms is the worst of the 8 seeds at tt. The model bench also steps the reference phase by 100 ps of either sign and the oscillator by 0.3 code in tracking.
+   * - B4
+     - The quad row is read with every duty trim at code 8, while the duty bench chooses the trims per corner and sample, and the product trims once.
+     - Medium
+     - The quad bench reads the converters at the duty bench's trim codes, and the duty after a trim at 27 C and 1.8 V is read at both ends of temperature and supply.
+     - None yet. The quad bench still reads every trim at code 8. This is later work.
+   * - B5
+     - The DAC's carry hits lie outside the DJ row's runs. The carry bench recorded +1.38 and +0.89 ps at ff across the major carry, while dj_pp is read only at each corner's own lock code.
+     - Medium
+     - The upper DAC bits segmented, or the cells held off the swinging tail node, and a DJ run preset to the major carry beside the run at the natural lock code.
+     - None yet. The carry bench runs at bank 3 by hand (make carry), and no row reads it. This is later work.
