@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import math
+import os
 import re
 import time
 from pathlib import Path
@@ -11,11 +12,10 @@ import numpy as np
 import measure
 import model_decks
 from decks import F_OUT, F_REF, ROOT, Corner, children_cpu, dac_alone, dac_lines, initial_state, run_deck, say
+from quad import GUESSES
 from tanks import oscillator_deck, read_tanks
 
 PARALLEL = 2
-LOCK_BANK = 8
-LOCK_FINE = 188
 BOLTZMANN = 1.380649e-23
 
 # The ISF runs step at 1/100 of a cycle. Kicked and unkicked runs share every breakpoint, so the
@@ -437,13 +437,19 @@ def coil_values():
     return values
 
 
-# Tank loss at 27 C, the typical corner of the specification
-TEMPERATURE_K = 300.15
+def corner_temperature_k():
+    """Temperature of the corner that signoff runs, for the thermal noise of the loss resistors."""
+    try:
+        return float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError):
+        raise SystemExit(f"blocks: SIGNOFF_TEMP is {os.environ.get('SIGNOFF_TEMP')!r}, not a temperature") from None
+
+
 # Bit 3 holds two 10 um units a side, about 208 fF each at tt (analog/cap_bank.sp)
 BANK_SIDE_F = 416e-15
 
 
-def tank_loss_psd(f0, switch_white):
+def tank_loss_psd(f0, switch_white, temperature_k):
     """Norton current PSD into one tank node of the coil's series and substrate loss, and across the
     tank of the bank's bit-3 switch.
 
@@ -453,7 +459,7 @@ def tank_loss_psd(f0, switch_white):
     channel noise gives its on-resistance as 4kT / S, in series with the two 416 fF sides.
     """
     coil = coil_values()
-    kt4 = 4 * BOLTZMANN * TEMPERATURE_K
+    kt4 = 4 * BOLTZMANN * temperature_k
     w0 = 2 * math.pi * f0
     series = kt4 * coil["r1"] / (coil["r1"] ** 2 + (w0 * coil["l1"]) ** 2)
     substrate = kt4 * coil["rsub1"] / (coil["rsub1"] ** 2 + 1 / (w0 * coil["cox1"]) ** 2)
@@ -485,7 +491,7 @@ def oscillator_copies(phases, bias, vdd):
     return copies
 
 
-def oscillator_sources(fits, phases, device, f0, switch_white):
+def oscillator_sources(fits, phases, device, f0, switch_white, temperature_k):
     """c and h of the four oscillator classes.
 
     A drain-source current leaves the drain node and enters the source node, so it moves the phase by
@@ -510,7 +516,7 @@ def oscillator_sources(fits, phases, device, f0, switch_white):
         white = [device[f"{name}_{index}"]["white"] for index in range(phases.size)]
         c += white_fm(sensitivity - np.mean(sensitivity), white, f0)
     results["tails"] = (c, 0.0)
-    coil, switch = tank_loss_psd(f0, switch_white)
+    coil, switch = tank_loss_psd(f0, switch_white, temperature_k)
     c = sum(white_fm(node_isf(fits, node, phases), np.full(phases.size, coil), f0) for node in TANK_SHIFTS)
     for positive, negative in (("ip", "in"), ("qp", "qn")):
         c += white_fm(node_isf(fits, positive, phases) - node_isf(fits, negative, phases),
@@ -640,7 +646,7 @@ def edge_copies(corner, detector, divider):
     ]
 
 
-def edge_jitters(corner, detector, divider, device):
+def edge_jitters(corner, detector, divider, device, temperature_k):
     """Input-referred rms timing of the detector and the divider.
 
     Detector: the pair integrates its input for T, so its input-referred noise is S_id / (gm^2 T), read
@@ -651,7 +657,7 @@ def edge_jitters(corner, detector, divider, device):
     crossing, over its tail current. The converter inside cml_div2 and the inner TSPC nodes are left out.
     """
     vdd = corner.vdd
-    kt4 = 4 * BOLTZMANN * TEMPERATURE_K
+    kt4 = 4 * BOLTZMANN * temperature_k
     pair = device["det"]
     input_psd = pair["white"] / pair["gm"] ** 2
     detector_s = math.sqrt(input_psd / detector["integration"]) / detector["slew"]
@@ -672,9 +678,21 @@ def edge_jitters(corner, detector, divider, device):
 
 
 # Whole budget
-def budget(corner, bank=LOCK_BANK, fine=LOCK_FINE):
+def lock_point(name):
+    """Bank and fine code of the corner's lock point, the quad bench's starting codes for 3.2 GHz."""
+    if name not in GUESSES:
+        raise ValueError(f"no lock point for corner {name}, only for {', '.join(GUESSES)}")
+    return GUESSES[name]
+
+
+def budget(corner, bank=None, fine=None):
     """Noise sources at the lock point; an estimate from simulated sensitivities and device noise."""
     started = children_cpu()
+    if bank is None or fine is None:
+        try:
+            bank, fine = lock_point(corner.name)
+        except ValueError as error:
+            raise SystemExit(f"blocks: {error}") from None
     core = measure.core_source(Path(corner.netlist).parent)
     say(f"noise sources at bank {bank}, fine code {fine}, {core}; ngspice devices are silent in transient, so "
         "these are estimates from simulated sensitivities (ISF kicks) and device noise (.noise at sampled bias)")
@@ -697,7 +715,8 @@ def budget(corner, bank=LOCK_BANK, fine=LOCK_FINE):
     detector, divider = detector_and_divider(corner)
     copies = oscillator_copies(phases, bias, corner.vdd) + edge_copies(corner, detector, divider)
     device = device_noise(corner, copies)
-    results = oscillator_sources(fits, phases, device, f0, device["xs3"]["white"])
+    temperature_k = corner_temperature_k()
+    results = oscillator_sources(fits, phases, device, f0, device["xs3"]["white"], temperature_k)
 
     # DAC and bias through the tails' DC gains
     # The core and coupling tails' gains cancel for a common change, so a few percent of error in
@@ -734,7 +753,7 @@ def budget(corner, bank=LOCK_BANK, fine=LOCK_FINE):
         handle.writelines(f"{source},{offset:.6g},{level:.3f}\n" for source, offset, level in rows)
 
     # Input-referred timing at the detector
-    detector_s, divider_s = edge_jitters(corner, detector, divider, device)
+    detector_s, divider_s = edge_jitters(corner, detector, divider, device, temperature_k)
     reference_s = reference_jitter(REFERENCE_FLOOR_DBC)
     jitters = {"detector": detector_s, "divider": divider_s, "reference": reference_s}
     with open(corner.folder / "noise_jitter.csv", "w") as handle:
@@ -774,7 +793,7 @@ def plot_isf(corner, points, fits, core):
         axis.set_ylabel("phase step a charge (rad/pC)")
         axis.legend(fontsize=8)
         axis.grid(True)
-    figure.suptitle(f"ISF from charge kicks at tt, {core}, an estimate from simulated sensitivities")
+    figure.suptitle(f"ISF from charge kicks at {corner.name}, {core}, an estimate from simulated sensitivities")
     figure.tight_layout()
     figure.savefig(corner.folder / "isf.png", dpi=110)
     plt.close(figure)
@@ -783,8 +802,8 @@ def plot_isf(corner, points, fits, core):
 def main():
     started = time.time()
     corner = Corner()
-    if corner.name != "tt":
-        raise SystemExit(f"blocks: the noise sources are built at tt only, not {corner.name}")
+    if corner.name not in GUESSES:
+        raise SystemExit(f"blocks: the noise sources are built at {', '.join(GUESSES)} only, not {corner.name}")
     budget(corner)
     say(f"wall time {time.time() - started:.0f} s")
 

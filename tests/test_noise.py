@@ -165,3 +165,91 @@ def test_injection_gain_refuses_garbled_input():
     for bad in ((np.nan, 3.2e9, 50e-6, 2), (3.2e9, 0.0, 50e-6, 2), (3.2e9, 3.2e9, 0.0, 2), (3.2e9, 3.2e9, 50e-6, 0)):
         with pytest.raises(ValueError):
             noise.injection_gain(*bad)
+
+
+# Lock point and temperature of each corner
+
+def test_lock_point_of_each_corner():
+    assert noise.lock_point("tt") == (8, 188)
+    assert noise.lock_point("ss") == (3, 95)
+    assert noise.lock_point("ff") == (13, 135)
+    with pytest.raises(ValueError, match="sf"):
+        noise.lock_point("sf")
+
+
+class FakeCorner:
+    def __init__(self, name, folder="."):
+        self.name = name
+        self.folder = Path(folder)
+        self.netlist = Path(folder) / "netlist.spice"
+        self.vdd = 1.8
+
+
+class Stop(Exception):
+    pass
+
+
+def test_budget_settles_at_the_lock_point_of_its_corner(monkeypatch):
+    seen = []
+    monkeypatch.setattr(noise.measure, "core_source", lambda folder: "extracted core")
+
+    def settle(corner, bank, fine):
+        seen.append((corner.name, bank, fine))
+        raise Stop
+
+    monkeypatch.setattr(noise, "settle", settle)
+    for name in ("ss", "ff", "tt"):
+        with pytest.raises(Stop):
+            noise.budget(FakeCorner(name))
+    assert seen == [("ss", 3, 95), ("ff", 13, 135), ("tt", 8, 188)]
+    with pytest.raises(SystemExit, match="no lock point"):
+        noise.budget(FakeCorner("sf"))
+
+
+def test_main_runs_at_each_corner_of_the_specification(monkeypatch):
+    ran = []
+    monkeypatch.setattr(noise, "budget", lambda corner: ran.append(corner.name))
+    for name in ("tt", "ss", "ff"):
+        monkeypatch.setattr(noise, "Corner", lambda name=name: FakeCorner(name))
+        noise.main()
+    assert ran == ["tt", "ss", "ff"]
+    monkeypatch.setattr(noise, "Corner", lambda: FakeCorner("ss_cold"))
+    with pytest.raises(SystemExit, match="ss_cold"):
+        noise.main()
+
+
+def test_corner_temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    assert noise.corner_temperature_k() == pytest.approx(398.15)
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert noise.corner_temperature_k() == pytest.approx(233.15)
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(SystemExit):
+        noise.corner_temperature_k()
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(SystemExit):
+        noise.corner_temperature_k()
+
+
+def test_tank_loss_follows_the_temperature():
+    cold = noise.tank_loss_psd(F0, 1e-22, 233.15)
+    warm = noise.tank_loss_psd(F0, 1e-22, 300.15)
+    hot = noise.tank_loss_psd(F0, 1e-22, 398.15)
+    assert hot[0] / warm[0] == pytest.approx(398.15 / 300.15)
+    assert cold[0] / warm[0] == pytest.approx(233.15 / 300.15)
+    assert warm[1] > 0 and hot[1] > warm[1]
+    # 4kTR / |Z|^2 of the coil alone at 27 C lies within a decade of 4kT / 600 ohm
+    assert 4 * noise.BOLTZMANN * 300.15 / 6000 < warm[0] < 4 * noise.BOLTZMANN * 300.15 / 60
+
+
+def test_isf_plot_names_its_corner(tmp_path, monkeypatch):
+    import matplotlib.figure
+    titles = []
+    monkeypatch.setattr(matplotlib.figure.Figure, "savefig",
+                        lambda figure, *arguments, **keywords: titles.append(figure._suptitle.get_text()))
+    x = 2 * math.pi * (np.arange(16) + 0.5) / 16
+    points = [(node, (value + noise.NODE_SHIFT[node]) % (2 * math.pi), 1e12 * math.cos(value))
+              for node in noise.NODE_GROUP for value in x]
+    fits = noise.fit_isf(points)
+    noise.plot_isf(FakeCorner("ff", tmp_path), points, fits, "extracted core")
+    assert len(titles) == 1 and titles[0].startswith("ISF from charge kicks at ff, extracted core")
