@@ -24,6 +24,11 @@ NOISE_NAMES = ("osc_white_fm_s", "osc_flicker_fm_hz2", "detector_noise_s")
 JITTER_SETTLE_CYCLES = 8192
 JITTER_CYCLES = 65536
 JITTER_BAND_HZ = (10e3, 50e6)
+JITTER_SEEDS = tuple(range(1, 9))
+JITTER_WORKERS = 4
+NOISE_POWERS = {"budget": 1.0, "2x": 2.0}
+HOLD_COUNTS = ("lock_from_enable", "record_cycles", "watched_cycles", "unlocked_cycles", "loss_cycles",
+               "off_run_cycles", "held_cycles")
 
 
 # Icarus
@@ -242,9 +247,15 @@ def main():
     # Run the loop model
     say("loop model in Icarus: lock, jitter transfer, lock-code fractions, residual cases, search run-off")
     vvp = build(corner.folder, "gayqo_model_tb", "model/gayqo_model_tb.sv", {"PARAMS": f'"{path}"'})
-    text = run_vvp(vvp, corner.folder / "model.log")
+    report_model(corner, path, run_vvp(vvp, corner.folder / "model.log"))
+    print(f"model_cpu_s = {children_cpu():.1f}")
+    say(f"wall time {time.time() - started:.0f} s")
+
+
+def report_model(corner, params, text):
+    """Print the loop model's figures, then run the noise budget and the jitter runs where it locked."""
     try:
-        figures, failures = fit.model_figures(text)
+        figures, _ = model_figures(text)
     except ValueError as error:
         raise SystemExit(f"blocks: {error}") from None
     for line in text.splitlines():
@@ -256,10 +267,43 @@ def main():
             continue
         value = figures[name]
         print(f"{name} = {int(value) if name in ('assert_failures', 'runoff_flagged') else round(value, 4)}")
-    if corner.name == "tt":
-        jitter_at_tt(corner, path)
-    print(f"model_cpu_s = {children_cpu():.1f}")
-    say(f"wall time {time.time() - started:.0f} s")
+
+    # Noise budget and the locked jitter runs, only for a loop that locks
+    if locked_at_target(text, figures):
+        return jitter_at_corner(corner, params)
+    say("the loop model did not lock from enable at 3.2 GHz, so the noise budget and the jitter runs are "
+        "skipped and no jitter or hold figure is printed")
+    return None
+
+
+def model_figures(text):
+    """fit.model_figures, except that a testbench that printed no lock_time_us still gives its other figures."""
+    if re.search(r"^lock_time_us = ", text, re.M):
+        return fit.model_figures(text)
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M):
+        if name in figures:
+            raise ValueError(f"the model printed {name} twice")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise ValueError(f"the model printed {name} = {value!r}, not a number") from None
+    missing = [name for name in fit.REQUIRED if name not in figures and name != "lock_time_us"]
+    if missing:
+        raise ValueError(f"the model did not print {', '.join(missing)}")
+    failures = re.findall(r"^ASSERT FAIL.*$", text, re.M)
+    if len(failures) > figures["assert_failures"]:
+        raise ValueError("the model printed more assertion failures than it counted")
+    return figures, failures
+
+
+def locked_at_target(text, figures):
+    """Whether the model testbench locked from enable at 3.2 GHz, the jitter runs' own target."""
+    if "lock_time_us" not in figures:
+        return False
+    if re.search(r"^model: 3\.2 GHz did not lock", text, re.M):
+        return False
+    return bool(re.search(r"^model: 3\.2 GHz locked at bank \d+", text, re.M))
 
 
 # Noise and the locked jitter run
@@ -274,8 +318,8 @@ def white_fm_kick_s(white_fm_s, f0=F_OUT, divide=N_DIV):
     return float(np.sqrt(white_fm_s * divide / f0))
 
 
-def noise_params(params, budget, path):
-    """Copy the parameter file params to path with the noise of budget, a dict of NOISE_NAMES."""
+def read_budget(budget):
+    """The NOISE_NAMES of a noise budget as finite, non-negative numbers."""
     if not isinstance(budget, dict):
         raise ValueError(f"the noise budget is a {type(budget).__name__}, not a dict")
     missing = [name for name in NOISE_NAMES if name not in budget]
@@ -289,13 +333,33 @@ def noise_params(params, budget, path):
             raise ValueError(f"the noise budget gives {name} = {budget[name]!r}, not a number") from None
         if not np.isfinite(values[name]) or values[name] < 0:
             raise ValueError(f"the noise budget gives {name} = {values[name]!r}")
+    return values
+
+
+def scaled_budget(budget, power):
+    """The budget at power times its noise power: c and h scale with the power, the detector's rms with its root."""
+    values = read_budget(budget)
+    if not np.isfinite(power) or power < 0:
+        raise ValueError(f"a noise power of {power!r} times the budget")
+    return {"osc_white_fm_s": values["osc_white_fm_s"] * power,
+            "osc_flicker_fm_hz2": values["osc_flicker_fm_hz2"] * power,
+            "detector_noise_s": values["detector_noise_s"] * float(np.sqrt(power))}
+
+
+def noise_params(params, budget, path, seed=1):
+    """Copy the parameter file params to path with the noise of budget, a dict of NOISE_NAMES, and the seed."""
+    values = read_budget(budget)
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or seed < 1:
+        raise ValueError(f"seed {seed!r} is not a positive integer")
     source = fit.read_params(params)
     scalars = dict(source["scalars"])
     scalars["osc_jitter_s"] = white_fm_kick_s(values["osc_white_fm_s"])
     scalars["detector_noise_s"] = values["detector_noise_s"]
+    scalars["seed"] = int(seed)
     extra = dict(source["extra"]) | {"osc_flicker_fm_hz2": values["osc_flicker_fm_hz2"]}
     header = [f"Copy of {params} with noise: white FM c {values['osc_white_fm_s']:.4g} s, "
-              f"flicker FM h {values['osc_flicker_fm_hz2']:.4g} Hz^2, detector {values['detector_noise_s']:.4g} s rms"]
+              f"flicker FM h {values['osc_flicker_fm_hz2']:.4g} Hz^2, detector {values['detector_noise_s']:.4g} s rms, "
+              f"seed {int(seed)}"]
     fit.write_params(path, header, scalars, source["table"], extra)
     return path
 
@@ -322,70 +386,145 @@ def read_record(path, cycles):
     return phase
 
 
-def jitter_record(params, folder, name, settle=JITTER_SETTLE_CYCLES, cycles=JITTER_CYCLES):
-    """Lock the model from enable, settle, and return the fb phase error of every following reference cycle."""
+def read_hold(text, cycles):
+    """The hold counts that the jitter testbench printed, and whether the run held lock.
+
+    A run holds lock when it locked from enable, recorded every cycle, and from the first lock on
+    `locked` never fell, the logic never flagged a loss and the sequencer never left RUN.
+    """
+    counts = {}
+    for name, value in re.findall(rf"^({'|'.join(HOLD_COUNTS)}) = (\S+)\s*$", text, re.M):
+        if name in counts:
+            raise ValueError(f"the jitter testbench printed {name} twice")
+        try:
+            counts[name] = int(value)
+        except ValueError:
+            raise ValueError(f"the jitter testbench printed {name} = {value!r}, not a count") from None
+        if counts[name] < 0:
+            raise ValueError(f"the jitter testbench printed {name} = {value}")
+    missing = [name for name in HOLD_COUNTS if name not in counts]
+    if missing:
+        raise ValueError(f"the jitter testbench did not print {', '.join(missing)}")
+    if counts["lock_from_enable"] not in (0, 1):
+        raise ValueError(f"lock_from_enable = {counts['lock_from_enable']}, not 0 or 1")
+    if counts["record_cycles"] != (cycles if counts["lock_from_enable"] else 0):
+        raise ValueError(f"{counts['record_cycles']} cycles recorded, not {cycles if counts['lock_from_enable'] else 0}")
+    faults = ("unlocked_cycles", "loss_cycles", "off_run_cycles", "held_cycles")
+    if any(counts[name] > counts["watched_cycles"] for name in faults):
+        raise ValueError(f"a count exceeds the {counts['watched_cycles']} watched cycles")
+    held = bool(counts["lock_from_enable"]) and counts["watched_cycles"] > cycles and \
+        not any(counts[name] for name in ("unlocked_cycles", "loss_cycles", "off_run_cycles"))
+    return counts, held
+
+
+def hold_text(counts, held):
+    if held:
+        return "held lock"
+    if not counts["lock_from_enable"]:
+        return "no lock from enable"
+    return (f"lost lock {counts['held_cycles']} cycles after the first lock (locked low {counts['unlocked_cycles']}, "
+            f"loss flagged {counts['loss_cycles']}, out of RUN {counts['off_run_cycles']} of "
+            f"{counts['watched_cycles']} cycles)")
+
+
+def jitter_run(params, folder, settle=JITTER_SETTLE_CYCLES, cycles=JITTER_CYCLES):
+    """Lock the model from enable, settle and record, in folder of its own.
+
+    Returns the hold counts, whether the run held lock, and for a run that held lock its fb phase
+    error of every recorded reference cycle, its integrated jitter (s) and spectrum.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    record = folder / f"{name}.txt"
+    record = folder / "record.txt"
     if record.exists():
         record.unlink()
     vvp = build(folder, "gayqo_jitter_tb", "model/gayqo_jitter_tb.sv",
                 {"PARAMS": f'"{params}"', "RECORD": f'"{record}"', "SETTLE": int(settle), "CYCLES": int(cycles)})
-    vvp = vvp.rename(folder / f"{name}.vvp")
-    text = run_vvp(vvp, folder / f"{name}.log")
-    for line in text.splitlines():
-        if line.startswith("jitter:"):
-            say(f"{name} {line}")
-    found = dict(re.findall(r"^(record_cycles|lock_lost_cycles) = (\d+)\s*$", text, re.M))
-    if sorted(found) != ["lock_lost_cycles", "record_cycles"] or int(found["record_cycles"]) != cycles:
-        raise SystemExit(f"blocks: the {name} jitter run did not finish its record, log in {folder / name}.log")
-    if int(found["lock_lost_cycles"]):
-        raise SystemExit(f"blocks: the {name} jitter run lost lock in {found['lock_lost_cycles']} cycles")
+    text = run_vvp(vvp, folder / "jitter.log")
     try:
-        return read_record(record, cycles)
+        counts, held = read_hold(text, cycles)
     except ValueError as error:
-        raise SystemExit(f"blocks: {error}") from None
+        raise SystemExit(f"blocks: the jitter run in {folder}: {error}") from None
+    result = {"counts": counts, "held": held, "rms_s": None}
+    if held:
+        try:
+            phase = read_record(record, cycles)
+            rms, offsets, levels = measure.integrated_jitter(phase, F_OUT / N_DIV, *JITTER_BAND_HZ, F_OUT)
+        except ValueError as error:
+            raise SystemExit(f"blocks: the jitter run in {folder}: {error}") from None
+        result |= {"rms_s": rms, "offsets": offsets, "levels": levels}
+    return result
 
 
-def jitter(params, folder, budget, spectrum, settle=JITTER_SETTLE_CYCLES, cycles=JITTER_CYCLES):
-    """Integrated jitter of the locked model with the budget's noise and of its noiseless limit cycle.
+def seed_figures(runs, seeds=JITTER_SEEDS):
+    """Hold count and worst rms in ps over the seeds; the worst is None unless every seed held lock."""
+    if sorted(runs) != sorted(seeds):
+        raise ValueError(f"runs of seeds {sorted(runs)}, not {list(seeds)}")
+    held = [seed for seed in seeds if runs[seed]["held"]]
+    values = [runs[seed]["rms_s"] * 1e12 for seed in held]
+    spread = (min(values), max(values)) if values else None
+    worst_seed = max(held, key=lambda seed: runs[seed]["rms_s"]) if len(held) == len(seeds) else None
+    return {"held": len(held), "spread_ps": spread, "worst_ps": max(values) if worst_seed is not None else None,
+            "worst_seed": worst_seed}
 
-    Writes noise.params, quiet.params and both records into folder, and the noisy run's spectrum at the
-    3.2 GHz output over the band into the file spectrum (columns offset_hz, l_dbc_hz). Returns the two
-    rms figures in ps and the CPU seconds of both runs.
+
+def jitter(params, folder, budget, spectrum, settle=JITTER_SETTLE_CYCLES, cycles=JITTER_CYCLES, seeds=JITTER_SEEDS,
+           workers=JITTER_WORKERS):
+    """The locked jitter runs over the seeds at the budget and at twice its power, and the noiseless run.
+
+    Every run has its own folder under folder, and up to workers runs go at once. Where every seed
+    held lock at the budget, the worst seed's spectrum at the 3.2 GHz output over the band is written
+    into the file spectrum (columns offset_hz, l_dbc_hz). Returns the figures of each noise power, the
+    noiseless run and the CPU seconds of all runs.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    Path(spectrum).unlink(missing_ok=True)
     started = children_cpu()
     try:
-        noisy_params = noise_params(params, budget, folder / "noise.params")
-        quiet_params = noise_params(params, dict.fromkeys(NOISE_NAMES, 0.0), folder / "quiet.params")
+        plan = {"quiet": noise_params(params, dict.fromkeys(NOISE_NAMES, 0.0), folder / "quiet.params")}
+        for power_name, power in NOISE_POWERS.items():
+            powered = scaled_budget(budget, power)
+            for seed in seeds:
+                name = f"{power_name}_seed{seed}"
+                plan[name] = noise_params(params, powered, folder / f"{name}.params", seed)
     except ValueError as error:
         raise SystemExit(f"blocks: {error}") from None
-    for name, value in fit.read_params(noisy_params)["scalars"].items():
-        if name in ("osc_jitter_s", "detector_noise_s"):
-            say(f"jitter run: {name} = {value:.4g}")
-    say(f"jitter run: osc_flicker_fm_hz2 = {float(budget['osc_flicker_fm_hz2']):.4g}")
-    sample_hz = F_OUT / N_DIV
-    figures = {}
-    for name, source in (("quiet", quiet_params), ("noisy", noisy_params)):
-        phase = jitter_record(source, folder, name, settle, cycles)
-        try:
-            rms, offsets, levels = measure.integrated_jitter(phase, sample_hz, *JITTER_BAND_HZ, F_OUT)
-        except ValueError as error:
-            raise SystemExit(f"blocks: {name} jitter record: {error}") from None
-        figures[name] = rms * 1e12
-        if name == "noisy":
-            keep = (offsets >= JITTER_BAND_HZ[0]) & (offsets <= JITTER_BAND_HZ[1])
-            lines = ["offset_hz,l_dbc_hz"] + [f"{offset:.6g},{level:.3f}" for offset, level in
-                                             zip(offsets[keep], levels[keep])]
-            Path(spectrum).write_text("\n".join(lines) + "\n")
-    return {"jitter_rms_ps": figures["noisy"], "limit_cycle_rms_ps": figures["quiet"],
+    kicks = fit.read_params(plan[f"budget_seed{seeds[0]}"])["scalars"]
+    say(f"jitter runs: osc_jitter_s = {kicks['osc_jitter_s']:.4g}, detector_noise_s = {kicks['detector_noise_s']:.4g}, "
+        f"osc_flicker_fm_hz2 = {float(budget['osc_flicker_fm_hz2']):.4g} at the budget; seeds "
+        f"{seeds[0]} to {seeds[-1]} at the budget and at twice its noise power, and one noiseless run, "
+        f"{workers} at a time")
+
+    # Run every seed, each in its own folder
+    runs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {pool.submit(jitter_run, path, folder / name, settle, cycles): name for name, path in plan.items()}
+        for job in concurrent.futures.as_completed(jobs):
+            name = jobs[job]
+            run = runs[name] = job.result()
+            label = "noiseless run" if name == "quiet" else \
+                f"seed {name.split('seed')[1]} at {'the budget' if name.startswith('budget') else 'twice the noise power'}"
+            value = f"{run['rms_s'] * 1e12:.4f} ps rms, " if run["held"] else ""
+            say(f"jitter {label}: {value}{hold_text(run['counts'], run['held'])}")
+
+    # Judge each noise power over the seeds
+    figures = {power_name: seed_figures({seed: runs[f"{power_name}_seed{seed}"] for seed in seeds}, seeds)
+               for power_name in NOISE_POWERS}
+    worst = figures["budget"]["worst_seed"]
+    if worst is not None:
+        run = runs[f"budget_seed{worst}"]
+        keep = (run["offsets"] >= JITTER_BAND_HZ[0]) & (run["offsets"] <= JITTER_BAND_HZ[1])
+        lines = ["offset_hz,l_dbc_hz"] + [f"{offset:.6g},{level:.3f}" for offset, level in
+                                         zip(run["offsets"][keep], run["levels"][keep])]
+        Path(spectrum).write_text("\n".join(lines) + "\n")
+    quiet = runs["quiet"]
+    return {"powers": figures, "seeds": len(seeds), "limit_cycle_ps": quiet["rms_s"] * 1e12 if quiet["held"] else None,
             "cpu_s": children_cpu() - started}
 
 
-def jitter_at_tt(corner, params):
-    """The locked jitter run on the fitted parameters with the noise budget of the corner."""
+def jitter_at_corner(corner, params):
+    """The locked jitter runs on the fitted parameters with the noise budget of the corner."""
     import noise
 
     # The one place where the noise budget enters the model
@@ -397,8 +536,23 @@ def jitter_at_tt(corner, params):
 
 def report_jitter(result):
     say(f"jitter runs: {result['cpu_s']:.1f} s of CPU")
-    print(f"jitter_rms_ps = {result['jitter_rms_ps']:.4f}")
-    print(f"limit_cycle_rms_ps = {result['limit_cycle_rms_ps']:.4f}")
+    seeds = result["seeds"]
+    for power_name, label, figure in (("budget", "at the budget", "jitter_rms_ps"),
+                                      ("2x", "at twice the noise power", "jitter_2x_rms_ps")):
+        found = result["powers"][power_name]
+        print(f"hold{'' if power_name == 'budget' else '_2x'}_seeds = {found['held']}")
+        if found["spread_ps"] is not None:
+            say(f"jitter {label}: {found['spread_ps'][0]:.4f} to {found['spread_ps'][1]:.4f} ps rms over the "
+                f"{found['held']} of {seeds} seeds that held lock")
+        if found["worst_ps"] is not None:
+            print(f"{figure} = {found['worst_ps']:.4f}")
+        else:
+            say(f"no {figure}: {seeds - found['held']} of {seeds} seeds lost lock {label}, and a run that loses "
+                "lock gives no figure")
+    if result["limit_cycle_ps"] is not None:
+        print(f"limit_cycle_rms_ps = {result['limit_cycle_ps']:.4f}")
+    else:
+        say("no limit_cycle_rms_ps: the noiseless run lost lock")
 
 
 # Loop model started running, for the loop bench

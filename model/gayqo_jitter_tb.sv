@@ -9,8 +9,9 @@ module gayqo_jitter_tb #(
     parameter int CYCLES = 65536
 );
 
-    localparam real REF_NS = 10.0;
-    localparam int  LOCK_CYCLES_MAX = 4000;
+    localparam real        REF_NS = 10.0;
+    localparam int         LOCK_CYCLES_MAX = 4000;
+    localparam logic [2:0] RUN = 3'd5;
 
     // Reference without noise
     // The detector's noise stands in for the reference's own, so the fb phase is taken against ideal edges.
@@ -38,9 +39,32 @@ module gayqo_jitter_tb #(
     always @(posedge dut.fb_clk)
         fb_rise_ns = $realtime;
 
+    // Watch the hold of lock once per reference cycle, from the first lock on
+    // The logic's outputs change on the rising edge, so the falling edge sees each cycle's values once.
+    bit watching = 1'b0;
+    int watched_cycles = 0;
+    int unlocked_cycles = 0;
+    int loss_cycles = 0;
+    int off_run_cycles = 0;
+    int held_cycles = -1;
+
+    always @(negedge ref_clk)
+        if (watching) begin
+            if (held_cycles < 0 && (!dut.locked || dut.ctrl.loss || dut.ctrl.state != RUN))
+                held_cycles = watched_cycles;
+            watched_cycles++;
+            if (!dut.locked)
+                unlocked_cycles++;
+            if (dut.ctrl.loss)
+                loss_cycles++;
+            if (dut.ctrl.state != RUN)
+                off_run_cycles++;
+        end
+
     initial begin : run
         integer file;
-        int cycles, lost;
+        int cycles, recorded;
+        bit lock_from_enable;
         real edge_ns, enable_ns;
 
         $display("jitter: parameters %s, %0d cycles of settling, %0d cycles recorded", PARAMS, SETTLE, CYCLES);
@@ -59,36 +83,43 @@ module gayqo_jitter_tb #(
             #1;
             cycles++;
         end
-        if (!dut.locked)
-            $fatal(1, "gayqo_jitter_tb: no lock after %0d cycles (cal_fail %b, bank %0d)", cycles, dut.cal_fail, dut.bank);
-        $display("jitter: locked at bank %0d in %0.3f us", dut.bank, ($realtime - enable_ns) * 1.0e-3);
+        recorded = 0;
+        lock_from_enable = dut.locked;
+        if (lock_from_enable) begin
+            $display("jitter: locked at bank %0d in %0.3f us", dut.bank, ($realtime - enable_ns) * 1.0e-3);
+            watching = 1'b1;
 
-        // Settle in the tracking gear
-        lost = 0;
-        repeat (SETTLE) begin
-            @(posedge ref_clk);
-            #1;
-            if (!dut.locked)
-                lost++;
-        end
-        $display("jitter: settled %0d cycles, integral %0.4f codes", SETTLE, real'(dut.ctrl.integral) / 1024.0);
+            // Settle in the tracking gear
+            repeat (SETTLE) @(posedge ref_clk);
+            $display("jitter: settled %0d cycles, integral %0.4f codes", SETTLE, real'(dut.ctrl.integral) / 1024.0);
 
-        // Record the fb phase of every reference cycle
-        // fb rises within a few picoseconds of the reference edge in lock, so half a cycle later the
-        // last rise is the one that belongs to the edge.
-        for (int k = 0; k < CYCLES; k++) begin
-            @(posedge ref_clk);
-            edge_ns = ref_edge_ns;
-            #(REF_NS / 2.0);
-            $fdisplay(file, "%0d %0.6f", k, (fb_rise_ns - edge_ns) * 1.0e3);
-            if (!dut.locked)
-                lost++;
-            if ((k + 1) % 16384 == 0)
-                $display("jitter: %0d cycles recorded", k + 1);
-        end
+            // Record the fb phase of every reference cycle
+            // fb rises within a few picoseconds of the reference edge in lock, so half a cycle later the
+            // last rise is the one that belongs to the edge.
+            for (int k = 0; k < CYCLES; k++) begin
+                @(posedge ref_clk);
+                edge_ns = ref_edge_ns;
+                #(REF_NS / 2.0);
+                $fdisplay(file, "%0d %0.6f", k, (fb_rise_ns - edge_ns) * 1.0e3);
+                recorded++;
+                if ((k + 1) % 16384 == 0)
+                    $display("jitter: %0d cycles recorded", k + 1);
+            end
+            #(REF_NS / 4.0);
+            watching = 1'b0;
+        end else
+            $display("jitter: no lock after %0d cycles (cal_fail %b, bank %0d, state %0d)", cycles, dut.cal_fail,
+                     dut.bank, dut.ctrl.state);
         $fclose(file);
-        $display("record_cycles = %0d", CYCLES);
-        $display("lock_lost_cycles = %0d", lost);
+
+        // Print the counts, which the bench judges
+        $display("lock_from_enable = %0d", lock_from_enable);
+        $display("record_cycles = %0d", recorded);
+        $display("watched_cycles = %0d", watched_cycles);
+        $display("unlocked_cycles = %0d", unlocked_cycles);
+        $display("loss_cycles = %0d", loss_cycles);
+        $display("off_run_cycles = %0d", off_run_cycles);
+        $display("held_cycles = %0d", held_cycles < 0 ? watched_cycles : held_cycles);
         $finish;
     end
 

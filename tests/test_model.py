@@ -1,6 +1,7 @@
 """Tests of the model bench's fit, its block measurements and the analog model."""
 
 import json
+import math
 import shutil
 import subprocess
 import sys
@@ -536,15 +537,14 @@ class FakeCorner:
         self.name = "tt"
 
 
-def test_jitter_at_tt_passes_the_budget_of_its_corner(tmp_path, monkeypatch, capsys):
+def test_jitter_at_corner_passes_the_budget_of_its_corner(tmp_path, monkeypatch, capsys):
     corner = FakeCorner(tmp_path)
     asked, ran = [], []
     budget = json.loads(STANDIN.read_text())
     monkeypatch.setitem(sys.modules, "noise", type(sys)("noise"))
     sys.modules["noise"].budget = lambda which: asked.append(which) or budget
-    monkeypatch.setattr(model, "jitter", lambda *arguments: ran.append(arguments) or
-                        {"jitter_rms_ps": 0.9, "limit_cycle_rms_ps": 0.5, "cpu_s": 1.0})
-    model.jitter_at_tt(corner, tmp_path / "model.params")
+    monkeypatch.setattr(model, "jitter", lambda *arguments: ran.append(arguments) or held_result(0.9, 1.3, 0.5))
+    model.jitter_at_corner(corner, tmp_path / "model.params")
     assert asked == [corner]
     assert ran == [(tmp_path / "model.params", tmp_path / "jitter", budget, tmp_path / "jitter_psd.csv")]
     output = capsys.readouterr().out
@@ -556,3 +556,256 @@ def test_jitter_refuses_a_garbled_budget_before_any_run(tmp_path):
         model.jitter(ROOT / "tests/cases/model_tt.params", tmp_path, {"osc_white_fm_s": 1e-19, "detector_noise_s": 0.0},
                      tmp_path / "jitter_psd.csv")
     assert not (tmp_path / "jitter_psd.csv").exists()
+
+
+# Seeds, hold of lock and the figures chosen from them
+def held_result(worst_ps, worst_2x_ps, limit_cycle_ps):
+    powers = {name: {"held": 8, "spread_ps": (worst / 2, worst), "worst_ps": worst, "worst_seed": 3}
+              for name, worst in (("budget", worst_ps), ("2x", worst_2x_ps))}
+    return {"powers": powers, "seeds": 8, "limit_cycle_ps": limit_cycle_ps, "cpu_s": 1.0}
+
+
+HOLD_TEXT = """jitter: locked at bank 8 in 17.311 us
+lock_from_enable = 1
+record_cycles = 1024
+watched_cycles = 1537
+unlocked_cycles = 0
+loss_cycles = 0
+off_run_cycles = 0
+held_cycles = 1537
+"""
+
+
+def test_read_hold_of_a_run_that_held():
+    counts, held = model.read_hold(HOLD_TEXT, 1024)
+    assert held
+    assert counts["watched_cycles"] == 1537 and counts["held_cycles"] == 1537
+
+
+@pytest.mark.parametrize("name, value", [("unlocked_cycles", 40), ("loss_cycles", 1), ("off_run_cycles", 1200)])
+def test_read_hold_fails_any_one_count(name, value):
+    text = HOLD_TEXT.replace(f"{name} = 0", f"{name} = {value}").replace("held_cycles = 1537", "held_cycles = 900")
+    counts, held = model.read_hold(text, 1024)
+    assert not held
+    assert counts[name] == value
+    assert "lost lock 900 cycles after the first lock" in model.hold_text(counts, held)
+
+
+def test_read_hold_of_a_run_that_never_locked():
+    text = HOLD_TEXT.replace("lock_from_enable = 1", "lock_from_enable = 0").replace("record_cycles = 1024",
+                                                                                    "record_cycles = 0")
+    text = text.replace("1537", "0")
+    counts, held = model.read_hold(text, 1024)
+    assert not held
+    assert model.hold_text(counts, held) == "no lock from enable"
+
+
+@pytest.mark.parametrize("change", [
+    ("loss_cycles = 0\n", ""), ("off_run_cycles = 0\n", ""), ("unlocked_cycles = 0", "unlocked_cycles = none"),
+    ("record_cycles = 1024", "record_cycles = 1000"), ("held_cycles = 1537", "held_cycles = 2000"),
+    ("lock_from_enable = 1", "lock_from_enable = 2"), ("loss_cycles = 0", "loss_cycles = -1"),
+    ("loss_cycles = 0\n", "loss_cycles = 0\nloss_cycles = 0\n")],
+    ids=["no loss count", "no run count", "garbled", "short record", "held past the run", "bad flag", "negative",
+         "twice"])
+def test_read_hold_refuses_a_log_without_its_counts(change):
+    with pytest.raises(ValueError):
+        model.read_hold(HOLD_TEXT.replace(*change), 1024)
+    with pytest.raises(ValueError, match="did not print"):
+        model.read_hold("jitter: locked at bank 8 in 17.311 us\nrecord_cycles = 1024\n", 1024)
+
+
+def test_twice_the_noise_power():
+    budget = {"osc_white_fm_s": 5.7e-19, "osc_flicker_fm_hz2": 6.0e7, "detector_noise_s": 5.3e-13}
+    doubled = model.scaled_budget(budget, 2.0)
+    assert doubled["osc_white_fm_s"] == pytest.approx(1.14e-18)
+    assert doubled["osc_flicker_fm_hz2"] == pytest.approx(1.2e8)
+    assert doubled["detector_noise_s"] == pytest.approx(5.3e-13 * math.sqrt(2))
+    assert model.scaled_budget(budget, 1.0) == pytest.approx(budget)
+    # The white kick is the root of c, so twice the power is sqrt 2 in the kick
+    assert model.white_fm_kick_s(doubled["osc_white_fm_s"]) == pytest.approx(
+        math.sqrt(2) * model.white_fm_kick_s(budget["osc_white_fm_s"]))
+    with pytest.raises(ValueError):
+        model.scaled_budget(budget, -1.0)
+    with pytest.raises(ValueError):
+        model.scaled_budget({"osc_white_fm_s": 1e-19}, 2.0)
+
+
+def test_noise_params_carry_the_seed(tmp_path):
+    budget = json.loads(STANDIN.read_text())
+    path = model.noise_params(ROOT / "tests/cases/model_tt.params", budget, tmp_path / "noise.params", seed=7)
+    assert fit.read_params(path)["scalars"]["seed"] == 7
+    for bad in (0, -3, 1.5, True):
+        with pytest.raises(ValueError):
+            model.noise_params(ROOT / "tests/cases/model_tt.params", budget, tmp_path / "noise.params", seed=bad)
+
+
+def seed_runs(values_ps, lost=()):
+    return {seed: {"held": seed not in lost, "rms_s": None if seed in lost else value * 1e-12}
+            for seed, value in zip(range(1, len(values_ps) + 1), values_ps)}
+
+
+def test_seed_figures_take_the_worst_in_both_orders():
+    values = [0.61, 0.64, 0.70, 0.62, 0.66, 0.63, 0.65, 0.60]
+    for order in (values, values[::-1]):
+        found = model.seed_figures(seed_runs(order))
+        assert found["held"] == 8
+        assert found["worst_ps"] == pytest.approx(0.70)
+        assert found["spread_ps"] == pytest.approx((0.60, 0.70))
+        assert found["worst_seed"] == 1 + order.index(0.70)
+
+
+def test_seed_figures_give_no_worst_when_a_seed_lost_lock():
+    found = model.seed_figures(seed_runs([0.61] * 8, lost=(4, 6)))
+    assert found["held"] == 6
+    assert found["worst_ps"] is None and found["worst_seed"] is None
+    assert found["spread_ps"] == pytest.approx((0.61, 0.61))
+    found = model.seed_figures(seed_runs([0.61] * 8, lost=range(1, 9)))
+    assert found["held"] == 0 and found["spread_ps"] is None
+    with pytest.raises(ValueError):
+        model.seed_figures(seed_runs([0.61] * 7))
+
+
+def fake_run(rms_ps, held=True):
+    counts = dict.fromkeys(model.HOLD_COUNTS, 0) | {"lock_from_enable": 1, "held_cycles": 100, "watched_cycles": 200,
+                                                     "unlocked_cycles": 0 if held else 50}
+    offsets = np.array([1e4, 1e5, 1e6, 1e7])
+    return {"counts": counts, "held": held, "rms_s": rms_ps * 1e-12 if held else None, "offsets": offsets,
+            "levels": -100 - rms_ps - np.log10(offsets)}
+
+
+def run_fake_jitter(tmp_path, monkeypatch, lost=()):
+    """model.jitter with every Icarus run replaced by a fake one, each seed's rms known from its file."""
+    def fake(params, folder, settle, cycles):
+        scalars = fit.read_params(params)["scalars"]
+        if scalars["osc_jitter_s"] == 0:
+            return fake_run(0.35)
+        seed = int(scalars["seed"])
+        doubled = Path(folder).name.startswith("2x")
+        return fake_run(0.6 + 0.01 * ((seed * 5) % 8) + (0.5 if doubled else 0.0), held=seed not in lost)
+    monkeypatch.setattr(model, "jitter_run", fake)
+    budget = json.loads(STANDIN.read_text())
+    return model.jitter(ROOT / "tests/cases/model_tt.params", tmp_path, budget, tmp_path / "jitter_psd.csv")
+
+
+def test_jitter_reports_the_worst_seed_when_all_held(tmp_path, monkeypatch, capsys):
+    result = run_fake_jitter(tmp_path, monkeypatch)
+    model.report_jitter(result)
+    output = capsys.readouterr().out
+    assert "hold_seeds = 8" in output and "hold_2x_seeds = 8" in output
+    # Seed 3 gives the largest of (5 seed) mod 8
+    assert "jitter_rms_ps = 0.6700" in output and "jitter_2x_rms_ps = 1.1700" in output
+    assert "limit_cycle_rms_ps = 0.3500" in output
+    assert "0.6000 to 0.6700 ps rms over the 8 of 8 seeds" in output
+    assert (tmp_path / "jitter_psd.csv").read_text().startswith("offset_hz,l_dbc_hz\n")
+    assert sorted(path.name for path in tmp_path.glob("*.params")) == sorted(
+        ["quiet.params"] + [f"{power}_seed{seed}.params" for power in ("budget", "2x") for seed in range(1, 9)])
+
+
+def test_jitter_gives_no_figure_when_a_seed_lost_lock(tmp_path, monkeypatch, capsys):
+    (tmp_path / "jitter_psd.csv").write_text("stale\n")
+    model.report_jitter(run_fake_jitter(tmp_path, monkeypatch, lost=(5,)))
+    output = capsys.readouterr().out
+    assert "hold_seeds = 7" in output and "hold_2x_seeds = 7" in output
+    assert "jitter_rms_ps =" not in output and "jitter_2x_rms_ps =" not in output
+    assert "no jitter_rms_ps: 1 of 8 seeds lost lock at the budget" in output
+    assert "seed 5 at the budget: lost lock 100 cycles after the first lock" in output
+    assert not (tmp_path / "jitter_psd.csv").exists()
+
+
+# Loop model that cannot lock
+LOCKED_TEXT = "model: 3.2 GHz locked at bank 8 in 17.311 us\n" + MODEL_TEXT
+UNLOCKED_TEXT = ("model: 3.2 GHz did not lock (cal_fail 1, state 6, gear 0, bank 15) after 40.000 us\n"
+                 "model: no lock at 3.2 GHz, so the jitter transfer and the limit cycle were not measured\n"
+                 "lock_time_us = 40.000\nrunoff_flagged = 1\nassert_failures = 1\n"
+                 "ASSERT FAIL at 40000 ns: the loop did not lock from enable at 3.2 GHz\n")
+
+
+def test_locked_at_target_reads_the_lock_line():
+    assert model.locked_at_target(LOCKED_TEXT, model.model_figures(LOCKED_TEXT)[0])
+    assert not model.locked_at_target(UNLOCKED_TEXT, model.model_figures(UNLOCKED_TEXT)[0])
+    # A lock time without the lock line is no lock
+    text = MODEL_TEXT.split("\n", 1)[1]
+    assert not model.locked_at_target(text, model.model_figures(text)[0])
+
+
+def test_model_figures_without_a_lock_time():
+    text = UNLOCKED_TEXT.replace("lock_time_us = 40.000\n", "")
+    figures, failures = model.model_figures(text)
+    assert "lock_time_us" not in figures and figures["assert_failures"] == 1 and len(failures) == 1
+    assert not model.locked_at_target(text, figures)
+    with pytest.raises(ValueError, match="assert_failures"):
+        model.model_figures(text.replace("assert_failures = 1\n", ""))
+    with pytest.raises(ValueError, match="twice"):
+        model.model_figures(text + "runoff_flagged = 1\n")
+
+
+def test_a_loop_that_cannot_lock_skips_the_noise_and_jitter(tmp_path, monkeypatch, capsys):
+    ran = []
+    monkeypatch.setattr(model, "jitter_at_corner", lambda *arguments: ran.append(arguments))
+    for text in (UNLOCKED_TEXT, UNLOCKED_TEXT.replace("lock_time_us = 40.000\n", "")):
+        assert model.report_model(FakeCorner(tmp_path), tmp_path / "model.params", text) is None
+        output = capsys.readouterr().out
+        assert "runoff_flagged = 1" in output and "assert_failures = 1" in output
+        assert "did not lock from enable at 3.2 GHz, so the noise budget and the jitter runs are skipped" in output
+        assert "hold_seeds" not in output and "jitter_rms_ps" not in output
+    assert ran == []
+    model.report_model(FakeCorner(tmp_path), tmp_path / "model.params", LOCKED_TEXT)
+    assert len(ran) == 1 and ran[0][1] == tmp_path / "model.params"
+
+
+# The jitter testbench in Icarus
+def short_jitter_run(tmp_path, budget, seed=1, table_scale=1.0):
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not installed")
+    source = fit.read_params(ROOT / "tests/cases/model_tt.params")
+    table = {bank: tuple(value * table_scale for value in row) for bank, row in source["table"].items()}
+    base = tmp_path / "base.params"
+    fit.write_params(base, ["test"], source["scalars"], table, source["extra"])
+    params = model.noise_params(base, budget, tmp_path / "noise.params", seed)
+    # The Welch average of the record needs two segments of 16384 cycles
+    return model.jitter_run(params, tmp_path / "run", settle=1024, cycles=32768)
+
+
+def test_jitter_testbench_holds_lock_without_noise(tmp_path):
+    run = short_jitter_run(tmp_path, dict.fromkeys(model.NOISE_NAMES, 0.0))
+    assert run["held"], run["counts"]
+    assert run["counts"]["watched_cycles"] > 1024 + 32768
+    assert 0 < run["rms_s"] < 5e-12
+
+
+def test_jitter_testbench_finishes_when_the_loop_cannot_lock(tmp_path):
+    # Every band 20 % slow puts 3.2 GHz above bank 0, so the search fails
+    run = short_jitter_run(tmp_path, dict.fromkeys(model.NOISE_NAMES, 0.0), table_scale=0.8)
+    assert not run["held"] and run["rms_s"] is None
+    assert run["counts"]["lock_from_enable"] == 0 and run["counts"]["record_cycles"] == 0
+    assert "no lock after" in (tmp_path / "run/jitter.log").read_text()
+
+
+STEP_TB = """`timescale 1ns / 1fs
+module step;
+    initial #40000 gayqo_jitter_tb.dut.analog.detector_offset_s = gayqo_jitter_tb.dut.analog.detector_offset_s + 3.0e-9;
+endmodule
+"""
+
+
+def test_jitter_testbench_counts_a_loss_of_lock(tmp_path):
+    # A 3 ns step of the detector's offset at 40 us, after lock and inside the settling or the record
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not installed")
+    (tmp_path / "step.sv").write_text(STEP_TB)
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(path) for path in model.MODEL_FILES]
+    top = "gayqo_jitter_tb"
+    overrides = {"PARAMS": f'"{ROOT / "tests/cases/model_tt.params"}"', "RECORD": f'"{tmp_path / "record.txt"}"',
+                 "SETTLE": 1024, "CYCLES": 4096}
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "step.vvp"), "-s", top, "-s", "step",
+                    *[f"-P{top}.{name}={value}" for name, value in overrides.items()], *sources,
+                    str(ROOT / "model/gayqo_jitter_tb.sv"), str(tmp_path / "step.sv")], check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "step.vvp")], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stdout + done.stderr
+    counts, held = model.read_hold(done.stdout, 4096)
+    assert counts["lock_from_enable"] == 1 and not held
+    assert counts["unlocked_cycles"] + counts["loss_cycles"] + counts["off_run_cycles"] > 0
+    # Lock came before 25 us, so the first fault is at least 1500 cycles after it
+    assert 1500 < counts["held_cycles"] < counts["watched_cycles"]
+    print(f"3 ns step: {model.hold_text(counts, held)}")
+    assert "lost lock" in model.hold_text(counts, held)
