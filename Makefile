@@ -122,11 +122,14 @@ build/crossings/%.log: $(ANALOG) $(CROSSINGS) $(CONFIG) $(filter-out benches/cro
 datasheet:
 	$(PYTHON) benches/datasheet.py
 
-# Noise budget by source from the latest model run at tt, with doc/phase_noise_tt.png (needs matplotlib)
+# Noise budget by source from a model run at tt, with its plot (needs matplotlib)
+# BUDGET_RUN names the run folder; left empty, the newer of the two model runs at tt is taken
+BUDGET_RUN ?=
+BUDGET_PLOT ?= doc/phase_noise_tt.png
 budget:
-	$(PYTHON) benches/budget.py
+	$(PYTHON) benches/budget.py --plot $(BUDGET_PLOT) $(if $(BUDGET_RUN),--run $(BUDGET_RUN))
 
-# Everything from source, then sign-off on each configuration, then the open list
+# Everything from source, then sign-off on each configuration, the noise budget of its model run, then the open list
 # The other configurations run beside the whole block's, which prints as it goes
 # The flow of the logic is not listed, because the flow bench runs it inside sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -146,7 +149,11 @@ test: unit logic synth cosim layout
 	done; \
 	for config in $(CONFIGS); do \
 	  tail -1 build/signoff_$$(basename $$config .toml).log | grep -qE "^SIGNOFF (PASS|OPEN)" || status=1; \
-	done; exit $$status
+	done; \
+	echo "make budget on the model run of this sign-off at tt, plot in build/"; \
+	$(MAKE) --no-print-directory budget BUDGET_RUN=build/signoff/gayqo/spec/model/tt \
+	  BUDGET_PLOT=build/phase_noise_tt.png || status=1; \
+	exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -1,5 +1,6 @@
 """Gayqo noise budget at tt from the latest model run."""
 
+import argparse
 import math
 import re
 import sys
@@ -161,7 +162,7 @@ def plot(curves, closed_loop, folder, core, path=PLOT):
     first = next(iter(curves.values()))[0]
     axis.semilogx(first, 10 * np.log10(total), "k--", label="free-running sum")
     if closed_loop is not None:
-        axis.semilogx(closed_loop[0], closed_loop[1], "k-", linewidth=2, label="closed loop (model)")
+        axis.semilogx(closed_loop[0], closed_loop[1], "k-", linewidth=2, label="closed loop (model, worst seed)")
     axis.set_ylim(bottom=PLOT_FLOOR_DBC)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L (dBc/Hz) at 3.2 GHz")
@@ -174,9 +175,15 @@ def plot(curves, closed_loop, folder, core, path=PLOT):
     plt.close(figure)
 
 
-def main():
-    folder = latest_run()
-    run = folder.relative_to(ROOT)
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Noise budget by source from a model run at tt")
+    parser.add_argument("--run", type=Path, help="model run folder (default: the newer of the two at tt)")
+    parser.add_argument("--plot", type=Path, default=PLOT, help=f"plot file (default: {PLOT.relative_to(ROOT)})")
+    options = parser.parse_args(arguments)
+    folder = options.run.resolve() if options.run else latest_run()
+    if not (folder / "noise_sources.csv").is_file():
+        raise SystemExit(f"budget: {folder} holds no noise_sources.csv")
+    run = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
     print(f"budget: model run {run}")
     try:
         curves = read_sources(folder / "noise_sources.csv")
@@ -187,6 +194,7 @@ def main():
         if (folder / "jitter_psd.csv").is_file():
             rows = np.array(read_table(folder / "jitter_psd.csv", "offset_hz,l_dbc_hz"))
             closed_loop = (measure._increasing("closed-loop offsets", rows[:, 0], 3), rows[:, 1])
+        holds = {name: read_figure(folder, name) for name in ("hold_seeds", "hold_2x_seeds")}
     except ValueError as error:
         raise SystemExit(f"budget: {error}") from None
     print(f"budget: {core}; every figure is an estimate from simulated sensitivities and device noise")
@@ -200,16 +208,23 @@ def main():
     for source, value in values.items():
         print(f"{source:<16}{value * 1e12:>10.4f}{100 * value ** 2 / squares:>11.1f}")
     print(f"{'rss':<16}{math.sqrt(squares) * 1e12:>10.4f}{100.0:>11.1f}")
+    print(f"budget: seeds that held lock, {holds['hold_seeds']:.0f} at the budget and {holds['hold_2x_seeds']:.0f} "
+          "at twice its noise power")
     if closed_loop is not None:
         # The model's own Welch bins start just above 10 kHz, so its printed figure is taken, not the curve
-        print(f"budget: closed-loop total of the model (limit cycle included) "
-              f"{read_figure(folder, 'jitter_rms_ps'):.4f} ps rms, limit cycle alone "
-              f"{read_figure(folder, 'limit_cycle_rms_ps'):.4f} ps rms")
+        try:
+            total, limit_cycle = (read_figure(folder, name) for name in ("jitter_rms_ps", "limit_cycle_rms_ps"))
+        except ValueError as error:
+            raise SystemExit(f"budget: {error}") from None
+        print(f"budget: closed-loop total of the model (limit cycle included, worst seed) {total:.4f} ps rms, "
+              f"limit cycle alone {limit_cycle:.4f} ps rms")
     else:
-        print("budget: no jitter_psd.csv in the model run, so no closed-loop total")
+        print("budget: no jitter_psd.csv in the model run, which is written only when every seed held lock at the "
+              "budget, so no closed-loop total")
 
-    plot(curves, closed_loop, run, core)
-    print(f"budget: wrote {PLOT.relative_to(ROOT)}")
+    options.plot.parent.mkdir(parents=True, exist_ok=True)
+    plot(curves, closed_loop, run, core, options.plot)
+    print(f"budget: wrote {options.plot}")
 
 
 if __name__ == "__main__":

@@ -102,3 +102,46 @@ def test_read_figure_takes_the_last_value_and_refuses_a_garbled_one(tmp_path):
     (tmp_path / "command.log").write_text("jitter_rms_ps = fast\n")
     with pytest.raises(ValueError, match="not a number"):
         budget.read_figure(tmp_path, "jitter_rms_ps")
+
+
+# Whole budget on a run folder
+
+def write_run(folder, log="bandwidth_mhz = 0.68\nhold_seeds = 8\nhold_2x_seeds = 6\n", spectrum=False):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_sources(folder / "noise_sources.csv")
+    (folder / "noise_jitter.csv").write_text("source,jitter_s\ndetector,1e-13\ndivider,2e-14\nreference,5e-13\n")
+    (folder / "cells.spice").write_text("* qvco_core, extracted by the project\n")
+    (folder / "command.log").write_text(log)
+    if spectrum:
+        (folder / "jitter_psd.csv").write_text("offset_hz,l_dbc_hz\n" + "".join(
+            f"{offset:.6g},{-100 - 10 * math.log10(offset / 1e4):.3f}\n" for offset in GRID[:-4]))
+    return folder
+
+
+def test_budget_writes_its_plot_where_asked(tmp_path, capsys):
+    folder = write_run(tmp_path / "run")
+    budget.main(["--run", str(folder), "--plot", str(tmp_path / "out/plot.png")])
+    output = capsys.readouterr().out
+    assert (tmp_path / "out/plot.png").stat().st_size > 1000
+    assert "8 at the budget and 6 at twice its noise power" in output
+    assert "no closed-loop total" in output
+    assert f"wrote {tmp_path / 'out/plot.png'}" in output
+
+
+def test_budget_reads_the_closed_loop_figures(tmp_path, capsys):
+    log = "bandwidth_mhz = 0.68\nhold_seeds = 8\nhold_2x_seeds = 8\njitter_rms_ps = 0.6391\nlimit_cycle_rms_ps = 0.357\n"
+    folder = write_run(tmp_path / "run", log, spectrum=True)
+    budget.main(["--run", str(folder), "--plot", str(tmp_path / "plot.png")])
+    assert "worst seed) 0.6391 ps rms, limit cycle alone 0.3570 ps rms" in capsys.readouterr().out
+
+
+def test_budget_fails_on_a_run_without_its_figures(tmp_path):
+    with pytest.raises(SystemExit, match="noise_sources.csv"):
+        budget.main(["--run", str(tmp_path), "--plot", str(tmp_path / "plot.png")])
+    folder = write_run(tmp_path / "run", "bandwidth_mhz = 0.68\nhold_seeds = 8\n")
+    with pytest.raises(SystemExit, match="hold_2x_seeds"):
+        budget.main(["--run", str(folder), "--plot", str(tmp_path / "plot.png")])
+    folder = write_run(tmp_path / "other", "bandwidth_mhz = 0.68\nhold_seeds = 8\nhold_2x_seeds = 8\n", spectrum=True)
+    with pytest.raises(SystemExit, match="jitter_rms_ps"):
+        budget.main(["--run", str(folder), "--plot", str(tmp_path / "plot.png")])
+    assert not (tmp_path / "plot.png").exists()
