@@ -1,4 +1,4 @@
-"""Gayqo noise budget at tt from the latest model run."""
+"""Gayqo noise budget by source from a model run."""
 
 import argparse
 import math
@@ -147,7 +147,7 @@ def shares(curves, jitters, bandwidth):
     return result
 
 
-def plot(curves, closed_loop, folder, core, path=PLOT):
+def plot(curves, closed_loop, folder, core, path=PLOT, corner="tt"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -166,7 +166,7 @@ def plot(curves, closed_loop, folder, core, path=PLOT):
     axis.set_ylim(bottom=PLOT_FLOOR_DBC)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L (dBc/Hz) at 3.2 GHz")
-    axis.set_title("Phase noise at tt by source, an estimate from simulated sensitivities and device noise")
+    axis.set_title(f"Phase noise at {corner} by source, an estimate from simulated sensitivities and device noise")
     axis.grid(True, which="both", alpha=0.4)
     axis.legend(fontsize=8)
     figure.text(0.01, 0.01, f"Run {folder}, {core}", fontsize=7)
@@ -223,7 +223,7 @@ def main(arguments=None):
               "budget, so no closed-loop total")
 
     options.plot.parent.mkdir(parents=True, exist_ok=True)
-    plot(curves, closed_loop, run, core, options.plot)
+    plot(curves, closed_loop, run, core, options.plot, folder.name)
     print(f"budget: wrote {options.plot}")
 
 

@@ -145,3 +145,12 @@ def test_budget_fails_on_a_run_without_its_figures(tmp_path):
     with pytest.raises(SystemExit, match="jitter_rms_ps"):
         budget.main(["--run", str(folder), "--plot", str(tmp_path / "plot.png")])
     assert not (tmp_path / "plot.png").exists()
+
+
+def test_budget_plot_names_the_corner_of_its_run(tmp_path, monkeypatch):
+    import matplotlib.figure
+    titles = []
+    monkeypatch.setattr(matplotlib.figure.Figure, "savefig",
+                        lambda figure, *arguments, **keywords: titles.append(figure.axes[0].get_title()))
+    budget.main(["--run", str(write_run(tmp_path / "model/ss")), "--plot", str(tmp_path / "plot.png")])
+    assert len(titles) == 1 and titles[0].startswith("Phase noise at ss by source")
