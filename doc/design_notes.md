@@ -216,6 +216,14 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The back-off alone did not hold lock at ss.** With the tracking Ki still at 1/1024, the same budget, 8 seeds and the committed model parameters (hand runs of a copy of the jitter testbench that counts back-offs), tt held lock at the budget with 6 of 8 seeds and backed off 5 to 11 times with every seed at twice the noise power, and ss backed off 7 to 13 times with each of seeds 1 to 7 at the budget alone, with jitter of 0.84 to 1.0 ps there and 1.9 to 2.3 ps at twice the power. Ki = 1/512 left ss at twice the power with 16 to 29 back-offs with each of seeds 1 to 6. The tracking gear is slew-limited by the flicker, so its Ki is now 1/128: tt, ss and ff then held lock with all 8 seeds at the budget and at twice its power, with no back-off, and the jitter at tt fell to 0.60 to 0.63 ps (0.91 to 0.99 ps at twice the power). The model bench's jitter transfer at tt and ss with the committed parameters gave 0.15 and 0.06 dB of peaking and 1.3 and 1.0 MHz of bandwidth (0.26 and 0.33 dB, 0.66 and 0.49 MHz at 1/1024), and its lock-code sweep 1.8 and 1.6 ps peak to peak (2.4 and 1.3 ps before). The run of 128 cycles was kept, because 255 made no difference at 1/128 and recovers later from a phase hit. Both were run with the tt budget at ss and ff as a stand-in before those corners had budgets of their own.
 
+**locked stayed high for a cycle after the tracking gear ended.** lock_detect clears its flag one edge after the filter leaves tracking, so every back-off, manual mode and a cleared enable read locked high for one cycle in gear 2 or outside RUN, and the model bench's check of locked outside the tracking gear failed 4 times at tt. The locked port is now the detector's flag gated with the tracking gear in RUN.
+
+**A drift entered near the top rail never locked.** Acquisition after the divider restart swings the integral by 25 to 45 codes, so a loop entered from manual mode at code 252 (245 at ss) railed before lock and a search took another bank. The logic bench enters its drift case at code 6 and walks it to the bottom rail, and you should expect a manual-mode exit within about 45 codes of either end to rail the same way.
+
+**Frequency hits above about one count go straight to a search.** Past about 12.5 MHz at the oscillator the phase slips a whole reference cycle in fewer than 128 cycles, so the sign beats in runs too short for a back-off and the slip monitor ends lock. In the logic bench an oscillator step of 10 codes past code 255 gave a slip 2.5 us after the step at all three models.
+
+**The entry to tracking still misses 0.1 code at some start phases.** A sweep of 40 start phases of the case that starts one code off the preset (logic bench at tt, hand runs) entered tracking 0.111 code off in 6 of them, with the RTL before and after the back-off, and the loop locked and held lock in every run. The committed bench passes that case at its own start phase. The entry error is the integral's swing in gear 2 (Ki = 1/32) at the sign change where the shift happens, and the hand-over was not changed.
+
 ## Noise
 
 **The bias block's flicker noise broke lock in the noisy model run.** The noise budget at tt (bank 8, fine 188, extracted core) gave the bias block a flicker FM of h = 1.64e8 Hz², 13 times the DAC's own, and the noisy jitter run of the model bench lost lock after 36564 of 65536 cycles (run build/signoff/gayqo.model.tt.before of that change). A common change of all four tails does not cancel in m, because the core tails' gain is not the coupling tails' gain scaled by the current ratio. A .noise of the DAC with the bias block put most of the bias's share in xnref (about 60 %), xnout, xnwide and the pfet mirror, all of them small devices at L = 1 um, whose 50 uA unit every tail mirrors about 63 times.
@@ -227,3 +235,11 @@ The first five entries below come from development runs of `signoff run signoff/
 **The ISF means underestimated the core tails' gain.** DC currents of ±50 uA into both tanks' tail nodes (injection runs of the noise budget) gave -11.48 MHz/mA into each coupling tail and +18.88 MHz/mA into each core tail, against -11.21 and +16.95 MHz/mA from the ISF means. The coupling tail agrees within 3 %, but the core tail's 11 % error is magnified in a common change. A 1 mV step of nbias driven from a source in the oscillator deck moved the tanks by +0.153 MHz, against +0.184 MHz from the injection gains and the tail currents' change (0.62 %) and +0.215 MHz from the ISF means. The remainder is the dividers' and converters' own use of nbias, which the DAC deck of the budget leaves out, so its bias share stays about 1.6 dB high. The budget now takes the DAC's and the bias's noise through the injection gains.
 
 **startup_s reads the settling of nbias alone.** In transients of the DAC and bias alone (scratch runs, schematic), the tail currents come within 1 % of their final values about 400 to 520 ns after en at ff to ss, because the LSB diode and the cells' gates charge from 60 uA. That is inside the logic's start-up wait of about 1.05 us.
+
+**The jitter run ended the model bench when the loop could not lock.** Under the planted DAC fault the loop model never locked, the jitter run raised an error and the bench exited 1, so sign-off did not count the fault as caught. The jitter testbench now always prints its hold counts and finishes, a run that loses lock gives no figure, and the bench runs neither the noise budget nor the jitter runs when the model did not lock at 3.2 GHz from enable. Under the fault at tt the bench then printed lock_time_us = 40.0 and no jitter figure in 590 s of CPU (development run on a patched copy).
+
+**The tank loss and the divider's thermal noise were taken at 27 C at every corner.** The noise budget now takes them at the corner's temperature.
+
+**The bias block's share at ss is a small difference.** At the ss lock point (bank 3, code 95, m = 1.62) the injection runs gave +13.9 MHz/mA into each core tail and −8.86 MHz/mA into each coupling tail, and at the tail currents of that m the two nearly cancel for a common change of every tail, far more than at tt and ff. The ss budget's bias flicker (h = 5.9e5 Hz²) therefore depends on a few percent of the tail gains, and the DAC leads there.
+
+**The noise budget at every corner costs the model bench its CPU budget.** The noise budget takes 600 to 900 s of CPU at each corner and the 17 jitter runs 400 to 540 s, so the model bench took 1459 to 2074 s a corner in development runs on a machine loaded to 9 to 11 on 8 cores, against 15 minutes.

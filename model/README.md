@@ -56,7 +56,7 @@ tests/cases/model_tt.params, model_ss.params and model_ff.params are generated b
 | Cold start | the same loop without converters: en rises on the idle loop (0.25 ns step). Where the tanks do not start by themselves in that run, a seeded thermal-noise source of the tank loss starts them from the settled state (31 ps step) | startup_s, en to a stable fb (three periods within 1%), or the bias settling to 1% plus the time to a stable fb in the second run |
 | Divider | cml_div2 and four tspc_div2 on a sine through 50 ohm at 3.2, 2.9 and 2.6 GHz, fb loaded by the detector | divider_delay_s. The CML part is known only modulo one input period at one frequency, so three frequencies pin it down |
 | Detector | bbpd with the reference through the kit's clock buffer and fb through 200 ohm, a coarse and a fine skew sweep | detector_offset_s and the clock-to-output time |
-| Jitter, tt only | model/gayqo_jitter_tb.sv in Icarus, twice: locked from enable at 3.2 GHz, 8192 cycles of settling in the tracking gear, then the fb phase of 65536 reference cycles, once with the noise of the noise budget and once without noise | jitter_rms_ps, limit_cycle_rms_ps and jitter_psd.csv |
+| Jitter, every corner | model/gayqo_jitter_tb.sv in Icarus, 17 times: locked from enable at 3.2 GHz, 8192 cycles of settling in the tracking gear, then the fb phase of 65536 reference cycles, with seeds 1 to 8 at the corner's noise budget, with the same seeds at twice its noise power, and once without noise | hold_seeds, hold_2x_seeds, jitter_rms_ps, jitter_2x_rms_ps, limit_cycle_rms_ps and jitter_psd.csv |
 
 After the cases that give the figures, the model testbench locks once more at 3.2 GHz and hits the loop in tracking with reference phase steps of +100 and −100 ps and an oscillator step of +0.3 code at the local gain. Each hit must relock within 8 µs with the sequencer kept in RUN on its bank and no loss, and prints a line starting with model: with its recovery time. A failed check counts in assert_failures. The model testbench alone in Icarus, run by hand on the committed parameters of tests/cases/ (not the model bench with a fresh fit), relocked after 3.75 to 4.69 µs at tt, 3.78 to 4.47 µs at ss and 3.61 to 4.24 µs at ff, each time with no loss.
 
@@ -71,17 +71,22 @@ At most two ngspice runs go at once. The bench prints each block figure as it ar
 | limit_cycle_pp_ps | largest peak to peak of the fb phase over the four lock-code fractions, printed only when all four held lock |
 | runoff_flagged | 1 when targets 2% above bank 0 and 2% below bank 15 both end in cal_fail |
 | assert_failures | invariant checks that failed |
-| jitter_rms_ps | integrated jitter of the fb phase from 10 kHz to 50 MHz with the noise of the budget, limit cycle included, at tt. An estimate from simulated device noise fed to the model |
+| hold_seeds | seeds of 8 whose run at the corner's noise budget held lock from the first lock on |
+| hold_2x_seeds | the same at twice the noise power |
+| jitter_rms_ps | integrated jitter of the fb phase from 10 kHz to 50 MHz with the noise of the budget, limit cycle included, the worst of the 8 seeds, printed only when all 8 held lock. An estimate from simulated device noise fed to the model |
+| jitter_2x_rms_ps | the same at twice the noise power |
 | limit_cycle_rms_ps | the same integral over the run without noise, the limit cycle alone |
 | model_cpu_s | CPU seconds of the whole bench, ngspice and Icarus included |
 
 ## Jitter run
 
-At tt the model bench asks benches/noise.py for the noise budget of the corner (`noise.budget(corner)`), which gives the oscillator's white FM c (s), its flicker FM h (Hz²) and the rms timing noise at the detector's decision (s, detector, divider and reference together). The bench writes these into noise.params, a copy of model.params, and a noiseless copy into quiet.params (both in the run folder's jitter/), and runs gayqo_jitter_tb on each. Where benches/noise.py is missing, the bench says so and prints no jitter_rms_ps, so the row fails.
+At every corner the model bench asks benches/noise.py for the noise budget of the corner at its own lock point (`noise.budget(corner)`), which gives the oscillator's white FM c (s), its flicker FM h (Hz²) and the rms timing noise at the detector's decision (s, detector, divider and reference together). The bench writes these into a copy of model.params for each seed, once at the budget and once at twice its noise power (c and h doubled, the detector's noise times √2), and a noiseless copy, each in its own folder under the run folder's jitter/, and runs gayqo_jitter_tb on each, four at a time. Where the loop model did not lock at 3.2 GHz from enable, the bench says so and runs neither the noise budget nor the jitter runs, so that lock_time fails on its own and no jitter figure is printed.
+
+A run holds lock when the loop locks from enable and, from the first lock on through the settling and the record, locked never falls, the logic never flags a loss and the sequencer never leaves RUN. The testbench prints these counts and always runs its whole length, and the bench judges them. A run that loses lock gives no figure, so jitter_rms_ps and jitter_2x_rms_ps are printed only when all 8 seeds of their noise power held lock, and the spectrum is that of the worst seed.
 
 The fb phase samples the oscillator's phase every 10 ns, so the record covers 10 kHz to 50 MHz. `integrated_jitter` in benches/measure.py takes a one-sided PSD as a Welch average of Hann-windowed segments of 16384 cycles with 50 % overlap, each with its own linear trend removed, and integrates it over the band. The noisy run's spectrum is written as L(Δf) at the 3.2 GHz output into jitter_psd.csv (columns offset_hz and l_dbc_hz) in the run folder. The loop locks at its natural lock code for 3.2 GHz, so the limit cycle is the one of that code's fraction.
 
-Both runs take about 20 s of CPU together (hand run on tests/cases/model_tt.params). You can run them by hand on any parameter file and a budget written as JSON:
+One noisy and one noiseless run took 30 s of CPU together in a hand run on an idle machine, and a noisy run took 33 to 36 s on a loaded one (development runs of the model bench). You can run the 17 runs by hand on any parameter file and a budget written as JSON:
 
 ```
 python3 benches/model.py tests/cases/model_tt.params tests/cases/noise_standin.json build/jitter
