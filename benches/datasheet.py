@@ -7,7 +7,8 @@ from pathlib import Path
 from datasheet_rtl import (ANALOG_PORTS, LINKS, LOGIC_PORTS, RESET_FORMATS, STATES, connections, registers,
                            spice_ports, states, strip_comments, sv_parameters, sv_ports)
 from datasheet_runs import (BENCH_SOURCES, CORNERS, ROOT, bench_figures, corner_rows, join_rows, load_config,
-                            read_pending, read_report, read_table, read_text, read_values, shown, source)
+                            read_pending, read_report, read_table, read_text, read_values, recovery_cases, shown,
+                            source)
 
 CONFIGS = ("signoff/gayqo.toml", "signoff/qvco_core.toml")
 OUTPUT = "doc/datasheet.md"
@@ -109,7 +110,41 @@ def layout_checks(report):
     return checks
 
 
-def render(root, runs, analog, logic, links, own, register_map, state_list, pending):
+def recovery_cell(figures):
+    """One corner's recovery from an event: held, or the time to locked with what it took."""
+    if figures is None:
+        return "not run"
+    recovery = figures["recovery_us"]
+    if recovery == "held":
+        text = "held"
+    elif recovery == "not relocked":
+        text = "not relocked"
+    else:
+        text = f"{recovery:.2f} µs"
+    steps = []
+    if figures["backoffs"]:
+        steps.append(f"{figures['backoffs']} back-off" + ("s" if figures["backoffs"] > 1 else ""))
+    if figures["searches"]:
+        steps.append("search")
+    if figures["cal_fail"]:
+        steps.append("cal_fail")
+    return text + (f" ({', '.join(steps)})" if steps else "")
+
+
+def recovery_rows(cases):
+    """Rows of the recovery table: event, reference point, each corner, and the clock over the corners."""
+    rows = []
+    for name, found in cases.items():
+        references = {figures["from"] for figures in found.values()}
+        clocks = [figures["clock_mhz"] for figures in found.values() if figures["clock_mhz"] is not None]
+        clock = (f"{min(low for low, _ in clocks):+.2f} to {max(high for _, high in clocks):+.2f} MHz"
+                 if clocks else "stopped")
+        rows.append([name, ", ".join(sorted(references)), *[recovery_cell(found.get(corner)) for corner in CORNERS],
+                     clock])
+    return rows
+
+
+def render(root, runs, analog, logic, links, own, register_map, state_list, pending, recovery):
     gayqo = runs["gayqo"]
     resets = {(register["name"], field["field"]): field["reset"]
               for register in register_map for field in register["fields"]}
@@ -188,6 +223,17 @@ def render(root, runs, analog, logic, links, own, register_map, state_list, pend
         "set the enable bit. In manual mode the filter holds and the codes come from the CODES register, and "
         "setting the manual bit first copies the live codes there so that the oscillator does not jump. When you "
         "clear it, the loop closes from the written codes through PRESET and RESTART without a search.\n")
+
+    add("## Recovery from events\n")
+    add("The table gives what each event that can reach a running loop did in the logic bench of the sign-off run "
+        "(the RTL in Icarus around the model of each corner, with the committed parameters of tests/cases/), so "
+        "every figure is a model figure. Recovery is the time from the event, or from the point that the second "
+        "column names, to locked asserted again. A back-off keeps the bank and the codes near the lock code and "
+        "moves the clock by the few MHz that the last column gives. A search sweeps the bands, and the clock "
+        "then runs up to about 200 MHz off until the loop locks again. The last column is the clock's "
+        "largest deviation from 32 times the reference over the three corners, from the event until lock. "
+        "cal_fail stayed low in every case that the table shows without it.\n")
+    add(table(["Event", "Recovery from", *CORNERS, "Clock"], recovery_rows(recovery)) + "\n")
 
     add("## Registers\n")
     add("Every register is 16 bits wide and is addressed by word. The reset values are those of gayqo_ctrl with "
@@ -274,7 +320,8 @@ def build(root=ROOT, output=OUTPUT):
     state_list = states(root / "rtl/startup_seq.sv")
     pending = read_pending(root / "signoff/pending")
 
-    text = render(root, runs, analog, logic_ports, links, own, register_map, state_list, pending)
+    recovery = recovery_cases(root / "build/signoff" / runs["gayqo"]["config"]["name"] / "spec/logic/tt/command.log")
+    text = render(root, runs, analog, logic_ports, links, own, register_map, state_list, pending, recovery)
     (root / output).write_text(text + "\n")
     say(f"wrote {output} ({sum(len(run['rows']) for run in runs.values())} rows, {len(register_map)} registers, "
         f"{len(pending)} open items)")

@@ -271,3 +271,59 @@ def corner_rows(rows, corner):
         cells.append([label, row["limit"] + unit, value if value is not None else "not measured", run,
                       source(row["config"], spec, netlist)])
     return cells
+
+
+# Recovery from events
+
+EVENT_LINE = re.compile(r"logic_tb: (tt|ss|ff) ([^:;]+): (.*)")
+LOCK_TEXTS = (
+    (re.compile(r"locked held"), None),
+    (re.compile(r"locked low, high after ([0-9.]+) us"), 1),
+    (re.compile(r"locked fell after [0-9.]+ us, high again after ([0-9.]+) us"), 1),
+    (re.compile(r"locked (?:low|fell after [0-9.]+ us), not high again after [0-9.]+ us|"
+                r"locked low, not high after [0-9.]+ us"), 0),
+)
+COUNTS_TEXT = re.compile(r"(\d+) back-off, (?:no loss|\d+ loss after [0-9.]+ us, \d+ slip, rail (?:not )?reached), "
+                         r"(no search|(\d+) search), cal_fail ([01])")
+CLOCK_TEXT = re.compile(r"clock ([-+][0-9.]+) to ([-+][0-9.]+) MHz from 32 x ref")
+
+
+def recovery_event(text, path, number):
+    """One event line of the logic bench after its case name: recovery, back-offs, searches and clock."""
+    clauses = text.split("; ")
+    if len(clauses) < 5:
+        raise ValueError(f"{path}:{number}: an event line with {len(clauses)} clauses: {text!r}")
+    recovery = "unknown"
+    for pattern, group in LOCK_TEXTS:
+        match = pattern.fullmatch(clauses[0])
+        if match:
+            recovery = "held" if group is None else float(match[1]) if group else "not relocked"
+            break
+    counts = COUNTS_TEXT.fullmatch(clauses[1])
+    if recovery == "unknown" or not counts:
+        raise ValueError(f"{path}:{number}: a garbled event line: {text!r}")
+    clock = CLOCK_TEXT.match(clauses[-1])
+    stopped = clauses[-1].startswith("clock stopped")
+    if not clock and not stopped:
+        raise ValueError(f"{path}:{number}: an event line without the clock: {text!r}")
+    reference = re.search(r"recovery from the ([a-z -]+)$", text)
+    return {"recovery_us": recovery, "backoffs": int(counts[1]), "searches": int(counts[3] or 0),
+            "cal_fail": counts[4] == "1", "clock_mhz": None if stopped else (float(clock[1]), float(clock[2])),
+            "from": reference[1] if reference else "event"}
+
+
+def recovery_cases(path):
+    """Every event case of a logic bench log by name, each with its figures at the corners where it ran."""
+    cases = {}
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        match = EVENT_LINE.fullmatch(line.strip())
+        if not match or " back-off, " not in match[3]:
+            continue
+        corner, name, text = match.groups()
+        found = cases.setdefault(name, {})
+        if corner in found:
+            raise ValueError(f"{path}:{number}: case {name!r} at {corner} reported twice")
+        found[corner] = recovery_event(text, path, number)
+    if not cases:
+        raise ValueError(f"{path}: no event case of the logic bench")
+    return cases

@@ -324,3 +324,78 @@ def test_flow_figures_join_the_power_table(tmp_path):
     assert "| Logic, core_area_um2 | 41234.5 |  |  | flow | routed logic (OpenROAD) |" in text
     assert "| Logic, power_mw | 2.1 |  |  | flow |" in text
     assert "route_violations" not in text.split("## Power and area")[1].split("## Plots")[0]
+
+
+# Recovery table from the logic bench's log
+LOGIC_LOG = CASES / "datasheet_run/gayqo/spec/logic/tt/command.log"
+
+
+def test_recovery_cases_read_known_figures():
+    cases = runs.recovery_cases(LOGIC_LOG)
+    assert list(cases) == ["reference phase step +100 ps", "oscillator step +0.3 code", "enable cleared for 2 cycles in lock",
+                           "3 fb pulses dropped (cycle slip)"]
+    step = cases["reference phase step +100 ps"]
+    assert step["tt"] == {"recovery_us": 3.03, "backoffs": 1, "searches": 0, "cal_fail": False,
+                          "clock_mhz": (-0.74, 0.35), "from": "event"}
+    assert step["ff"]["backoffs"] == 2 and step["ff"]["recovery_us"] == 3.27
+    assert cases["oscillator step +0.3 code"]["tt"]["recovery_us"] == "held"
+    assert cases["oscillator step +0.3 code"]["ff"] == {"recovery_us": "not relocked", "backoffs": 0, "searches": 0,
+                                                        "cal_fail": True, "clock_mhz": None, "from": "event"}
+    enable = cases["enable cleared for 2 cycles in lock"]["tt"]
+    assert enable["searches"] == 1 and enable["from"] == "re-enable" and enable["clock_mhz"] == (-16.77, 150.18)
+    assert cases["3 fb pulses dropped (cycle slip)"]["ss"]["recovery_us"] == 18.83
+
+
+def test_recovery_rows_show_each_corner_and_the_widest_clock():
+    rows = datasheet.recovery_rows(runs.recovery_cases(LOGIC_LOG))
+    assert rows[0] == ["reference phase step +100 ps", "event", "3.03 µs (1 back-off)", "3.41 µs (1 back-off)",
+                       "3.27 µs (2 back-offs)", "-1.10 to +0.71 MHz"]
+    assert rows[1] == ["oscillator step +0.3 code", "event", "held", "held", "not relocked (cal_fail)", "-0.29 to +0.26 MHz"]
+    assert rows[2][1:] == ["re-enable", "17.15 µs (search)", "not run", "not run", "-16.77 to +150.18 MHz"]
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_recovery_clock_is_the_widest_in_either_order(order):
+    figures = {"tt": {"recovery_us": "held", "backoffs": 0, "searches": 0, "cal_fail": False, "clock_mhz": (-0.5, 0.2),
+                      "from": "event"},
+               "ss": {"recovery_us": 2.5, "backoffs": 1, "searches": 0, "cal_fail": False, "clock_mhz": (-0.1, 0.9),
+                      "from": "event"}}
+    rows = datasheet.recovery_rows({"hit": {corner: figures[corner] for corner in order}})
+    assert rows[0][-1] == "-0.50 to +0.90 MHz"
+
+
+@pytest.mark.parametrize("line", [
+    "logic_tb: tt hit: locked wobbled; 1 back-off, no loss, no search, cal_fail 0; bank 8 kept; fine 1 to 2, integral 1 to 2; clock -0.1 to +0.1 MHz from 32 x ref",
+    "logic_tb: tt hit: locked held; one back-off, no loss, no search, cal_fail 0; bank 8 kept; fine 1 to 2, integral 1 to 2; clock -0.1 to +0.1 MHz from 32 x ref",
+    "logic_tb: tt hit: locked held; 1 back-off, no loss, no search, cal_fail 0; bank 8 kept; fine 1 to 2, integral 1 to 2; frequency -0.1 to +0.1 MHz",
+    "logic_tb: tt hit: locked held; 1 back-off, no loss, no search, cal_fail 0",
+])
+def test_garbled_event_line_fails(tmp_path, line):
+    with pytest.raises(ValueError, match="event line"):
+        runs.recovery_cases(write(tmp_path / "command.log", line + "\n"))
+
+
+def test_event_reported_twice_at_a_corner_fails(tmp_path):
+    line = LOGIC_LOG.read_text().splitlines()[2]
+    with pytest.raises(ValueError, match="reported twice"):
+        runs.recovery_cases(write(tmp_path / "command.log", line + "\n" + line + "\n"))
+
+
+def test_log_without_event_cases_fails(tmp_path):
+    with pytest.raises(ValueError, match="no event case"):
+        runs.recovery_cases(write(tmp_path / "command.log", "cases_run = 0\n"))
+
+
+def test_document_without_a_logic_log_fails(tmp_path):
+    root = project_copy(tmp_path)
+    (root / "build/signoff/gayqo/spec/logic/tt/command.log").unlink()
+    with pytest.raises(ValueError, match="logic/tt/command.log"):
+        datasheet.build(root)
+
+
+def test_document_holds_the_recovery_table(tmp_path):
+    root = project_copy(tmp_path)
+    datasheet.build(root)
+    text = (root / "doc/datasheet.md").read_text()
+    section = text.split("## Recovery from events")[1].split("## Registers")[0]
+    assert "| reference phase step +100 ps | event | 3.03 µs (1 back-off) | 3.41 µs (1 back-off) |" in section
