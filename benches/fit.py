@@ -105,11 +105,11 @@ def read_params(path):
     return {"header": header, "scalars": scalars, "table": table, "extra": extra}
 
 
-def model_figures(text):
+def model_figures(text, required=REQUIRED):
     """The `name = number` figures and the assertion lines that the model testbench printed.
 
     The transfer figures and the entry error are only printed by a model that locked, so only the
-    lock time, the run-off flag and the assertion count must be there.
+    lock time, the run-off flag and the assertion count must be there, or the names in required.
     """
     figures = {}
     for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M):
@@ -119,7 +119,7 @@ def model_figures(text):
             figures[name] = float(value)
         except ValueError:
             raise ValueError(f"the model printed {name} = {value!r}, not a number") from None
-    missing = [name for name in REQUIRED if name not in figures]
+    missing = [name for name in required if name not in figures]
     if missing:
         raise ValueError(f"the model did not print {', '.join(missing)}")
     failures = re.findall(r"^ASSERT FAIL.*$", text, re.M)

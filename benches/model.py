@@ -278,23 +278,7 @@ def report_model(corner, params, text):
 
 def model_figures(text):
     """fit.model_figures, except that a testbench that printed no lock_time_us still gives its other figures."""
-    if re.search(r"^lock_time_us = ", text, re.M):
-        return fit.model_figures(text)
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M):
-        if name in figures:
-            raise ValueError(f"the model printed {name} twice")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise ValueError(f"the model printed {name} = {value!r}, not a number") from None
-    missing = [name for name in fit.REQUIRED if name not in figures and name != "lock_time_us"]
-    if missing:
-        raise ValueError(f"the model did not print {', '.join(missing)}")
-    failures = re.findall(r"^ASSERT FAIL.*$", text, re.M)
-    if len(failures) > figures["assert_failures"]:
-        raise ValueError("the model printed more assertion failures than it counted")
-    return figures, failures
+    return fit.model_figures(text, [name for name in fit.REQUIRED if name != "lock_time_us"])
 
 
 def locked_at_target(text, figures):

@@ -121,7 +121,7 @@ The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate no
 
 ## Getting started
 
-You need the tools of a SKY130 analog flow on the machine: ngspice 45 with XSPICE and its Icarus code model (ivlng), Icarus Verilog 13, Yosys with read_slang, Python 3 with numpy and pytest, the SKY130A PDK under $PDK_ROOT, and `signoff`, the sign-off command that judges the project. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the tools of a SKY130 analog flow on the machine: ngspice 45 with XSPICE and its Icarus code model (ivlng), Icarus Verilog 13, Yosys with read_slang, Python 3 with numpy, pytest and matplotlib (bash .ci/run installs the three), the SKY130A PDK under $PDK_ROOT, and `signoff`, the sign-off command that judges the project. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The two commands you run are the main job and the tests:
 
@@ -144,7 +144,7 @@ bash .ci/run            # installs what the tests use, then make test
 | make layout | draws qvco_core with both banks (build/layout/qvco_core.gds), extracts it with `signoff extract` and merges each transistor's fingers into one device for the benches |
 | make layout-plot | the layout as doc/layout_qvco_core.png |
 | make flow | gayqo_ctrl through the stock OpenROAD flow on sky130hd, then OpenSTA on the routed design at the slow and fast corners (build/flow) |
-| make budget | the phase noise by source and each source's share of the integrated jitter, from the latest model run at tt, as doc/phase_noise_tt.png (needs matplotlib) |
+| make budget | the phase noise by source and each source's share of the integrated jitter, from the latest model run at tt, as doc/phase_noise_tt.png (BUDGET_RUN and BUDGET_PLOT name another run folder and plot; make test runs it on its own sign-off run with the plot in build/) |
 | make datasheet | doc/datasheet.md from the latest sign-off runs in build/signoff/ and the plots in doc/ |
 | make crossings | the five block testbenches, the div bench and the mode bench at tt, ss, ff and the four crossing corners, written into the Crossing corners document |
 | make unit | measurement tests (pytest) |
@@ -166,9 +166,9 @@ benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.p
 - carry settles the whole deck at bank 3, code 121, then steps the code from 127 to 128, 128 to 127 and 121 to 129 through the code-line buffers and prints each step's cycle-by-cycle frequency, largest deviation and phase hit. No row reads it.
 - core runs the drawn qvco_core alone between its two coils, its tails from the real DAC and bias, for the row core_quad_error of signoff/qvco_core.toml (`signoff sim signoff/qvco_core.toml core --corner tt`). It starts from fixed codes per corner, and where the tanks land more than 10 MHz from 3.2 GHz it corrects at most twice: first the bank, from 1/f² being linear in the bank, with the code that puts 3.2 GHz nearest the middle of the range, then the code alone. It reads the quadrature error between the differential tank voltages as quad reads it between the converter outputs, on the ports only, so the same bench runs on the extracted core.
 - div drives the whole divider chain through a source impedance at a fixed list of frequencies and reports the highest that still divides by exactly 32.
-- model fits the band table and fine law (banks 0, 8 and 15), the cold-start time, the divider delay and the detector offset at its corner, and runs model/ around the real logic: lock from enable with the band search, the run-off case and the jitter transfer of the tracking gear. At tt it also runs the noise budget (benches/noise.py) and the locked loop with those sources as seeded noise for 65,536 reference cycles, for jitter_rms_ps.
+- model fits the band table and fine law (banks 0, 8 and 15), the cold-start time, the divider delay and the detector offset at its corner, and runs model/ around the real logic: lock from enable with the band search, the run-off case, the jitter transfer of the tracking gear, and reference phase steps of 100 ps and an oscillator step of 0.3 code in tracking. At every corner it then runs the noise budget of the corner at its own lock point (benches/noise.py) and the locked loop with those sources as seeded noise for 65,536 reference cycles, with seeds 1 to 8 at the budget and again at twice its noise power, four Icarus runs at a time. It prints hold_seeds and hold_2x_seeds (seeds that held lock), jitter_rms_ps and jitter_2x_rms_ps (the worst seed, only when all 8 held), and limit_cycle_rms_ps. Where the loop model cannot lock from enable, it runs neither and prints no jitter figure.
 - flow runs `make flow` when build/flow is missing or older than rtl/ and flow/, then reads the route and antenna violations from the flow's logs and the setup and hold slack of each corner from OpenSTA on the routed design.
-- logic runs tests/gayqo_logic_tb.sv around the model with the committed fitted parameters of each corner.
+- logic runs tests/gayqo_logic_tb.sv around the model with the committed fitted parameters of each corner: lock from enable and from residuals, the search's end cases, and at every corner each event that can reach a running loop (enable, reset, manual mode, register writes, reference phase and frequency steps, oscillator steps, a drift to a rail, a cycle slip, and enable cleared in each trial of a search).
 - loop finds the bank and code with tune.py, reads the lock band at five or more codes, then runs side by side the settling run (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band, for `locked`), the step run (the whole transistor deck in gear 1 from a 100 ps phase step over ten reference cycles, for count_ok, sign_ok, power_mw and agreement_pct against the model started from the same state) and the DJ run (the whole deck in the tracking gear with the sigma-delta accumulator and integral preset from the model's pattern, for dj_pp_ps).
 
 ## Layout of the repository
