@@ -20,7 +20,7 @@ The plan was reviewed against the specification before design work, and again by
    * - R2
      - A truncated integral with a one-cycle delay gives a limit cycle of up to 6 beta, over the 4 ps row, with 2.2 to 3.8 dB of peaking.
      - High
-     - 10 fractional bits, a first-order sigma-delta into the code, and a separate p cell of about 0.2 LSB in the tracking gear with Ki = 1/1024, raised to 1/128 for the oscillator's flicker (row B3).
+     - 10 fractional bits, a first-order sigma-delta into the code, and a separate p cell of about 0.2 LSB in the tracking gear with Ki = 1/1024, raised to 1/256 for the oscillator's flicker (row B3).
      - tests/bb_filter_tb.sv checks the sigma-delta mean at fractions 0, 0.25, 0.5 and 0.75. The model bench sweeps the lock-code fraction (limit_cycle_pp_ps) and prints peaking_db and bandwidth_mhz at every corner, and the loop bench's DJ run prints dj_pp_ps at every corner. The model bench at tt runs the locked loop with the noise budget's sources as seeded noise and prints jitter_rms_ps (row jitter_rms) and limit_cycle_rms_ps.
    * - R3
      - The search residual (up to 35.5 MHz) does not fit a plus or minus 35 MHz fine half-range, so acquisition rails and lock time reaches 21.9 us.
@@ -140,7 +140,7 @@ The plan was reviewed against the specification before design work, and again by
    * - B3
      - A run of 128 cycles of one sign in tracking ended lock and started a 17 us band search. The design's own noise did it (the noisy model at tt lost lock with 3 of 7 seeds, and at ss with every seed), and so did a reference phase step of about 20 ps or more. A code at a rail kept locked high until the integral saturated.
      - High
-     - A run of one sign now backs the filter off one gear with the bank and the integral kept. Loss of lock, and the band search, come only from a cycle slip (slip_monitor, fb counted over 256-cycle windows) or from the mean code at a rail, where locked falls at once. The tracking gear's Ki went from 1/1024 to 1/128, because the back-off alone still backed off several times a millisecond at ss under the noise budget. The oscillator's flicker was left as it is, since the logic change alone held lock at twice the noise power at every corner.
+     - A run of one sign now backs the filter off one gear with the bank and the integral kept. Loss of lock, and the band search, come only from a cycle slip (slip_monitor, fb counted over 256-cycle windows) or from the mean code at a rail, where locked falls at once. The tracking gear's Ki went from 1/1024 to 1/256, because the back-off alone still backed off several times a millisecond under the noise budget, and 1/128 gave 2.1 dB of peaking at ff. The oscillator's flicker was left as it is, since the logic change alone held lock at twice the noise power at every corner.
      - The logic bench at the tt, ss and ff models: reference phase steps of 30, 100 and 300 ps of either sign, oscillator steps of 0.3 code, reference steps of 50 and 1000 ppm and the 3 ns jump, each relocking with no band search, a drift to the rail that drops locked within 2 cycles and relocks on another band, and a cycle slip. The model bench at every corner runs the noise budget of its corner and the locked noisy model with 8 seeds at that budget and at twice its power (rows lock_hold and lock_hold_2x), and jitter_rms is the worst of the 8 seeds at tt. The model bench also steps the reference phase by 100 ps of either sign and the oscillator by 0.3 code in tracking.
    * - B4
      - The quad row is read with every duty trim at code 8, while the duty bench chooses the trims per corner and sample, and the product trims once.

@@ -3,7 +3,7 @@
 module regs #(
     parameter logic [15:0] TRIM_RESET          = 16'h8888,
     parameter logic        AUTO_RELOCK_RESET   = 1'b1,
-    parameter logic [39:0] GEAR_DEFAULTS       = {4'd7, 6'd0, 4'd5, 6'd1, 4'd3, 6'd8, 4'd0, 6'd24},
+    parameter logic [39:0] GEAR_DEFAULTS       = {4'd8, 6'd0, 4'd5, 6'd1, 4'd3, 6'd8, 4'd0, 6'd24},
     parameter logic [11:0] FINE_GAIN_DEFAULT   = 12'd493,
     parameter logic [7:0]  SEARCH_DEFAULT      = 8'd137,
     parameter logic [7:0]  WAIT_DEFAULT        = 8'd13,

@@ -214,7 +214,7 @@ def test_registers_from_the_rtl():
         (0, 1), (1, 0), (2, 1)]
     assert registers["STATUS"]["fields"][4]["high"] == 7 and registers["STATUS"]["fields"][4]["access"] == "read"
     assert [field["reset"] for field in registers["GEAR0"]["fields"]] == [24, 0]
-    assert [field["reset"] for field in registers["GEAR3"]["fields"]] == [0, 7]
+    assert [field["reset"] for field in registers["GEAR3"]["fields"]] == [0, 8]
     assert registers["TRIMS"]["fields"][0]["reset"] == 0x8888
     assert registers["SEARCH"]["fields"][1]["reset"] == 13
     assert registers["COUNT4"]["address"] == 0xF

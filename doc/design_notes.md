@@ -214,7 +214,9 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **A run of one sign in tracking ended lock and started a band search.** Under the noise budget of the clean-clone sign-off run at tt (white FM 5.7e-19 s, flicker FM 6.0e7 Hz², 0.53 ps at the detector), the locked noisy model lost lock with seeds 4, 6 and 7, and the ss model with every seed tried, because a run of 128 cycles of one sign was taken as loss and auto relock ran the whole search, 17 us with the clock sweeping the bands. The runs come from flicker wander past the p cell's reach (about 0.16 code) while the tracking integral (1/1024 code a cycle) catches up, with the phase only a few picoseconds off. A run of one sign now shifts the filter one gear faster with the bank and the integral kept, and loss of lock comes only from a cycle slip (fb counted against the reference over 256-cycle windows, more than one count off) or from the mean code at a rail, where `locked` falls at once.
 
-**The back-off alone did not hold lock at ss.** With the tracking Ki still at 1/1024, the same budget, 8 seeds and the committed model parameters (hand runs of a copy of the jitter testbench that counts back-offs), tt held lock at the budget with 6 of 8 seeds and backed off 5 to 11 times with every seed at twice the noise power, and ss backed off 7 to 13 times with each of seeds 1 to 7 at the budget alone, with jitter of 0.84 to 1.0 ps there and 1.9 to 2.3 ps at twice the power. Ki = 1/512 left ss at twice the power with 16 to 29 back-offs with each of seeds 1 to 6. The tracking gear is slew-limited by the flicker, so its Ki is now 1/128: tt, ss and ff then held lock with all 8 seeds at the budget and at twice its power, with no back-off, and the jitter at tt fell to 0.60 to 0.63 ps (0.91 to 0.99 ps at twice the power). The model bench's jitter transfer at tt and ss with the committed parameters gave 0.15 and 0.06 dB of peaking and 1.3 and 1.0 MHz of bandwidth (0.26 and 0.33 dB, 0.66 and 0.49 MHz at 1/1024), and its lock-code sweep 1.8 and 1.6 ps peak to peak (2.4 and 1.3 ps before). The run of 128 cycles was kept, because 255 made no difference at 1/128 and recovers later from a phase hit. Both were run with the tt budget at ss and ff as a stand-in before those corners had budgets of their own.
+**The back-off alone did not hold lock at ss.** With the tracking Ki still at 1/1024, the same budget, 8 seeds and the committed model parameters (hand runs of a copy of the jitter testbench that counts back-offs), tt held lock at the budget with 6 of 8 seeds and backed off 5 to 11 times with every seed at twice the noise power, and ss backed off 7 to 13 times with each of seeds 1 to 7 at the budget alone, with jitter of 0.84 to 1.0 ps there and 1.9 to 2.3 ps at twice the power. Ki = 1/512 left ss at twice the power with 16 to 29 back-offs with each of seeds 1 to 6. The tracking gear is slew-limited by the flicker, so its Ki went to 1/128: tt, ss and ff then held lock with all 8 seeds at the budget and at twice its power, with no back-off, and the jitter at tt fell to 0.60 to 0.63 ps (0.91 to 0.99 ps at twice the power). The run of 128 cycles was kept, because 255 made no difference at 1/128 and recovers later from a phase hit. These runs used the tt budget at ss and ff as a stand-in before those corners had budgets of their own.
+
+**A tracking Ki of 1/128 gave 2.1 dB of peaking at ff.** In the first clean-clone sign-off run of the change, the model bench at ff read peaking_db = 2.108 against the specification's 2 dB, with the transfer at +2.11 dB at 1 MHz, where the 3.1 ps stimulus moves the phase about as fast as the p cell does at the ff fine gain (0.45 MHz a code). tt and ss read 0.148 and 0.130 dB. With the model testbench on that run's fitted parameters (hand runs), Ki = 1/256 gave 0.284, 0.270 and 0.185 dB at tt, ss and ff, with bandwidths of 0.94, 0.56 and 1.20 MHz and lock times of 17.83, 18.25 and 17.57 us, and the locked noisy model on that run's parameters and noise budgets held lock with all 8 seeds at every corner, at the budget and at twice its power, with no back-off. Its jitter was 0.59 to 0.61, 0.36 to 0.37 and 0.53 to 0.54 ps at tt, ss and ff, and 0.95 to 1.00, 0.47 to 0.49 and 0.72 to 0.74 ps at twice the power. The tracking Ki is now 1/256.
 
 **locked stayed high for a cycle after the tracking gear ended.** lock_detect clears its flag one edge after the filter leaves tracking, so every back-off, manual mode and a cleared enable read locked high for one cycle in gear 2 or outside RUN, and the model bench's check of locked outside the tracking gear failed 4 times at tt. The locked port is now the detector's flag gated with the tracking gear in RUN.
 

@@ -71,7 +71,7 @@ The gears are numbered 0 to 3, and the status register and the filter's gear out
 | 0, acquisition | 24 | 1 | 1024 | 0 | low | 24 | 72 | 64 |
 | 1 | 8 | 1/8 | 128 | 3 | low | 64 | 192 | 8 |
 | 2 | 1 | 1/32 | 32 | 5 | inverted sign | 32 | 96 | 2 |
-| 3, tracking | 0 | 1/128 | 8 | 7 | inverted sign | | | |
+| 3, tracking | 0 | 1/256 | 4 | 8 | inverted sign | | | |
 
 p drives one DAC cell of about 0.2 LSB that raises the frequency when high. It follows the inverted sign in gears 2 and 3 and is held low in gears 0 and 1. In gear 3 it is the whole proportional path. Because p is high half the time in lock, the integral settles about 0.1 code below the code that puts the oscillator exactly on frequency.
 
@@ -84,7 +84,7 @@ The hand-over condition is registered, so a shift comes at the first sign change
 
 The gains were chosen with a cycle-by-cycle model of this filter, swept over a phase step β of 0.5, 0.8, 1.1 and 1.6 ps a code, residuals of ±20, ±30 and ±40 codes (one count is 25 to 40 codes), initial phase errors of −1000 to 1000 ps and lock fractions of 0, 0.25, 0.5 and 0.75. The chosen set entered tracking within 594 cycles in every case, with the integral at most 0.088 code from its tracking value and at most 4.8 ps of phase error after the entry. Raising only the intermediate Ki of the first plan (Kp 6 and 2) left up to 0.26 code at the entry, and the first plan's Ki of 1/16 and 1/128 took 700 to 900 cycles. Counting the dwell only while the sign keeps changing was added after the model showed a premature shift at β = 0.3 ps with a 1 ns initial phase error. Ki of gear 0 was 1/2 in that model. It went to 1 when the extracted core lowered the ss fine gain to 51.8 codes a count, beyond the swept 40: with 1/2 the residual case of −1 count at ss took 8.02 µs to lock, over its 8 µs (logic bench with the model parameters of the clean-clone sign-off run on the extracted core), and with 1 it took 6.84 µs. The filter testbench and every case of the logic bench pass with it.
 
-The tracking gear's Ki is 1/128. With 1/1024, the oscillator's flicker moved the frequency past the p cell's reach faster than the integral could follow, and the loop model under the noise budget backed off several times a millisecond at ss and at twice the noise power at tt (design notes, section Logic). With 1/128 the locked noisy model held lock at every corner at the budget and at twice its power, and its jitter transfer gave less peaking than before.
+The tracking gear's Ki is 1/256. With 1/1024, the oscillator's flicker moved the frequency past the p cell's reach faster than the integral could follow, and the loop model under the noise budget backed off several times a millisecond at ss and at twice the noise power at tt. 1/128 held lock but gave 2.1 dB of jitter peaking at ff, over the specification's 2 dB. With 1/256 the locked noisy model held lock at every corner at the budget and at twice its power with less than 0.3 dB of peaking (design notes, section Logic).
 
 The gains are registers, so you can set other gears without a new build.
 
@@ -165,7 +165,7 @@ Every register is 16 bits wide. A write takes effect at the end of the APB acces
 | 0x2 | CODES | 7:0 | fine code | read, write in manual mode | |
 | | | 11:8 | bank code | read, write in manual mode | |
 | 0x3 to 0x6 | GEAR0 to GEAR3 | 5:0 | Kp in codes (unused in gear 3) | read, write | 24, 8, 1, 0 |
-| | | 9:6 | Ki exponent k, Ki = 2^−k codes (at most 10) | read, write | 0, 3, 5, 7 |
+| | | 9:6 | Ki exponent k, Ki = 2^−k codes (at most 10) | read, write | 0, 3, 5, 8 |
 | 0x7 | FINE_GAIN | 11:0 | fine gain in codes a count, 4 fractional bits | read, write | 493 (30.8) |
 | 0x8 | SEARCH | 7:0 | search code | read, write | 137 |
 | | | 15:8 | start-up wait in units of 8 cycles | read, write | 13 |
