@@ -103,27 +103,46 @@ The back-off and the slip monitor are blanked for 256 cycles after every gear ch
 
 ## Recovery from events
 
-The table gives what each event that can reach a running loop does, from the logic bench (RTL in Icarus around the model with the committed parameters of tests/cases/, `make logic` on the RTL and testbench of this guide). Every figure is a model figure. Recovery runs from the event to locked high again, and from the re-enable, the reset release, the exit from manual mode or the rail where the row says so. Where a cell gives two figures, the first is for the positive step. In every row cal_fail stayed low, and "search" means a band search from bank 8 at the search code, during which the clock sweeps the bands.
+Every event that can reach a running loop falls into one of three kinds:
 
-| Event | locked | Bank and codes | Clock against 32 times the reference | Recovery tt, ss, ff (µs) |
-|---|---|---|---|---|
-| enable cleared for 2 cycles in lock | falls at once | search, same bank again | stopped 0.12 to 0.16 µs, then −199 to +182 MHz in the search | 17.15, 18.06, 17.12 from the re-enable |
-| enable cleared for 2 cycles or 3 µs in a search (each of the 4 trials) | low | the search is abandoned and a new one runs, with new count slots | stopped for the clear and the cold start | 16.78 to 17.59, 17.52 to 17.87, 16.88 to 17.64 from the re-enable |
-| reset in lock | falls at once | outputs at their reset values (bank 8, fine 128), then search, same bank | stopped 0.15 to 0.19 µs, then the search | 17.19, 17.57, 17.45 from the release |
-| manual mode entered, left after 2 µs | falls on entry | codes held on entry, bank kept, no search, the loop restarts in gear 0 from the held code on exit | −0.15, −0.37 and +0.47 code off in manual mode, then −10.6 to +21.1 MHz in acquisition | 5.32, 5.58, 5.12 from the exit |
-| register write that leaves the loop alone (GEAR2, GEAR3 and LOCK rewritten, TRIMS) | held | unchanged | unchanged | held |
-| reference phase step of 30 ps, either sign | falls at the back-off 2.06 to 2.26 µs after the step (held at ff) | bank kept, fine within 3 codes of the lock code, one back-off (none at ff) | −0.74 to +0.70 MHz | 3.77 and 4.06, 4.31 and 4.36, held |
-| reference phase step of 100 ps, either sign | falls at the back-off, 1.28 to 1.33 µs after the step | bank kept, fine within 4 codes, one back-off | −1.10 to +1.15 MHz | 3.03 and 3.03, 3.41 and 3.73, 3.27 and 2.99 |
-| reference phase step of 300 ps, either sign | as above | bank kept, fine within 11 codes, one back-off (two at ss) | −2.51 to +2.31 MHz | 4.64 and 4.96, 7.90 and 8.21, 4.23 and 4.24 |
-| reference phase jump of 3 ns | as above | bank kept, fine within 44 codes, two back-offs (three at ss), no loss | −9.27 to +10.28 MHz | 9.46, 11.38, 8.75 |
-| oscillator step of 0.3 code, either sign | held | bank kept, no back-off, the integral moves by the step | −0.40 to +0.41 MHz | held |
-| reference step of 50 ppm, either sign | held (at ss falls at a back-off 1.32 µs after the step) | bank kept, the integral moves by the step (0.37 to 0.69 code) | −0.57 to +0.51 MHz | held, 3.06 and 3.06, held |
-| reference step of 1000 ppm, either sign | falls at the back-off, 1.28 to 1.32 µs after the step | bank kept, two or three back-offs, the integral moves by the step (7.3 to 13.4 codes) | −11.14 to +10.74 MHz | 9.71 and 10.03, 11.98 and 12.59, 9.00 and 8.76 |
-| drift that walks the code to a rail | held until the rail, falls 1 cycle after the integral reaches it | loss, search, another bank (8 to 9, 3 to 4, 13 to 15) | the search, then the new band | 16.49, 16.99, 16.01 from the rail |
-| cycle slip (3 fb pulses dropped at the logic) | falls at the loss, 2.40 µs after the slip | loss, search, same bank | the search | 18.81, 18.83, 18.79 |
-| oscillator step 10 codes past code 255 | falls at the loss, from a slip 2.52 µs after the step, with no back-off | loss, search, the next faster bank | the search | relock within 20 µs of a re-enable in that search (17.11, 17.78, 17.02) |
+- A phase or frequency hit within the reach of the filter backs it off one or more gears. The bank and the codes stay near the lock code, no search runs, and locked falls at the back-off (1.3 µs after a hit of 100 ps or more, 2.2 to 2.6 µs after one of 30 ps) and is asserted again after the hand-over back to tracking. A small frequency hit that the tracking gear follows by itself leaves locked high.
+- A cycle slip, or a code at a rail, is a loss of lock. With auto relock set, the band search runs again from bank 8 at the search code, so the clock sweeps the bands (up to about 200 MHz off) until the loop locks again, on the same bank after a slip and on another bank after a drift to a rail.
+- Enable cleared, a reset, or a search abandoned by enable restarts the whole start-up with its wait. Manual mode holds the codes on entry, so the clock does not jump, and the loop closes again from the written codes through PRESET and RESTART, without a search, when you leave it.
 
-In these runs every event in the table brought locked back by itself within 20 µs, except manual mode, which waits for you to leave it, and the step past code 255, whose relock ran only with enable cleared in its search. Firmware that sees locked fall can therefore wait for it. Clearing and setting enable in answer restarts the whole start-up with its wait, and the logic bench found that safe in every count window of a search.
+The table gives what each case of the logic bench did (RTL in Icarus around the model with the committed parameters of tests/cases/, `make logic` on the RTL and testbench of this guide), so every figure is a model figure. Recovery runs from the event, or from the point that the second column names, to locked high again. The last column is the largest deviation of the clock from 32 times the reference over the three corners, from the event until lock. cal_fail stayed low in every case.
+
+| Event | Recovery from | tt | ss | ff | Clock |
+|---|---|---|---|---|---|
+| reference phase step +30 ps | event | 4.72 µs (1 back-off) | 4.75 µs (1 back-off) | 4.54 µs (1 back-off) | -0.66 to +0.71 MHz |
+| reference phase step -30 ps | event | 4.68 µs (1 back-off) | 4.71 µs (1 back-off) | 4.23 µs (1 back-off) | -0.74 to +0.71 MHz |
+| reference phase step +100 ps | event | 3.25 µs (1 back-off) | 4.28 µs (1 back-off) | 3.81 µs (1 back-off) | -1.10 to +0.71 MHz |
+| reference phase step -100 ps | event | 3.80 µs (1 back-off) | 3.97 µs (1 back-off) | 3.47 µs (1 back-off) | -0.66 to +1.15 MHz |
+| reference phase step +300 ps | event | 6.11 µs (1 back-off) | 7.93 µs (2 back-offs) | 4.40 µs (1 back-off) | -2.03 to +2.31 MHz |
+| reference phase step -300 ps | event | 5.52 µs (1 back-off) | 7.90 µs (2 back-offs) | 5.38 µs (1 back-off) | -2.51 to +2.07 MHz |
+| oscillator step +0.3 code | event | held | held | held | -0.29 to +0.41 MHz |
+| oscillator step -0.3 code | event | held | 3.26 µs (1 back-off) | held | -0.34 to +0.43 MHz |
+| reference step +50 ppm | event | 3.43 µs (1 back-off) | 3.63 µs (1 back-off) | 3.30 µs (1 back-off) | -0.82 to +0.99 MHz |
+| reference step -50 ppm | event | 3.05 µs (1 back-off) | 3.62 µs (1 back-off) | 3.31 µs (1 back-off) | -0.74 to +0.71 MHz |
+| reference step +1000 ppm | event | 11.19 µs (3 back-offs) | 12.39 µs (3 back-offs) | 9.29 µs (2 back-offs) | -11.64 to +9.33 MHz |
+| reference step -1000 ppm | event | 11.60 µs (3 back-offs) | 12.36 µs (3 back-offs) | 9.29 µs (2 back-offs) | -8.85 to +11.20 MHz |
+| register writes in lock | event | held | held | held | -0.23 to +0.35 MHz |
+| manual mode entered and left | exit | 5.32 µs | 5.65 µs | 5.24 µs | -10.55 to +22.87 MHz |
+| reference phase jump of 3 ns | event | 9.93 µs (2 back-offs) | 11.40 µs (3 back-offs) | 8.87 µs (2 back-offs) | -9.27 to +10.51 MHz |
+| 3 fb pulses dropped (cycle slip) | event | 18.16 µs (search) | 18.82 µs (search) | 18.46 µs (search) | -199.20 to +181.62 MHz |
+| enable cleared for 2 cycles in lock | re-enable | 17.15 µs (search) | 17.74 µs (search) | 17.42 µs (search) | -199.20 to +181.62 MHz |
+| reset in lock | release | 17.21 µs (search) | 17.89 µs (search) | 17.43 µs (search) | -201.31 to +181.62 MHz |
+| drift to the bottom rail | rail | 16.82 µs (search) | 17.67 µs (search) | 16.71 µs (search) | -167.56 to +235.93 MHz |
+| enable cleared for 2 cycles in an auto-relock search | re-enable | 17.67 µs (search) | 17.99 µs (search) | 16.94 µs (search) | -233.10 to +124.47 MHz |
+| enable cleared for 2 cycles in trial 1 | re-enable | 17.44 µs (search) | 17.84 µs (search) | 17.62 µs (search) | -201.31 to +181.62 MHz |
+| enable cleared for 3 us in trial 1 | re-enable | 17.11 µs (search) | 18.19 µs (search) | 17.28 µs (search) | -201.31 to +181.62 MHz |
+| enable cleared for 2 cycles in trial 2 | re-enable | 17.62 µs (search) | 17.85 µs (search) | 17.53 µs (search) | -201.31 to +181.62 MHz |
+| enable cleared for 3 us in trial 2 | re-enable | 17.28 µs (search) | 17.83 µs (search) | 17.53 µs (search) | -201.31 to +181.62 MHz |
+| enable cleared for 2 cycles in trial 3 | re-enable | 17.01 µs (search) | 17.89 µs (search) | 17.24 µs (search) | -201.31 to +181.62 MHz |
+| enable cleared for 3 us in trial 3 | re-enable | 17.35 µs (search) | 17.59 µs (search) | 17.24 µs (search) | -201.31 to +181.62 MHz |
+| enable cleared for 2 cycles in trial 4 | re-enable | 17.25 µs (search) | 17.75 µs (search) | 17.07 µs (search) | -201.31 to +181.62 MHz |
+| enable cleared for 3 us in trial 4 | re-enable | 17.25 µs (search) | 18.07 µs (search) | 17.08 µs (search) | -201.31 to +181.62 MHz |
+
+In these runs every event in the table brought locked back by itself within 20 µs, except manual mode, which waits for you to leave it. Firmware that sees locked fall can therefore wait for it. Clearing and setting enable in answer restarts the whole start-up with its wait, and the logic bench found that safe in every count window of a search and in an auto-relock search. A frequency hit of more than about one count (12.5 MHz at the oscillator) slips a reference cycle before a back-off can come, and ends in a search (see Lock detection).
 
 ## Ports
 
