@@ -132,15 +132,18 @@ def recovery_cell(figures):
 
 
 def recovery_rows(cases):
-    """Rows of the recovery table: event, reference point, each corner, and the clock over the corners."""
+    """Rows of the recovery table: event, reference point, each corner, bank, codes and the clock over the corners."""
     rows = []
     for name, found in cases.items():
         references = {figures["from"] for figures in found.values()}
         clocks = [figures["clock_mhz"] for figures in found.values() if figures["clock_mhz"] is not None]
         clock = (f"{min(low for low, _ in clocks):+.2f} to {max(high for _, high in clocks):+.2f} MHz"
                  if clocks else "stopped")
+        kept = all(figures["searches"] == 0 and figures["bank"][0] == figures["bank"][1] for figures in found.values())
+        bank = "kept" if kept else "new search"
+        span = max(figures["fine_span"] for figures in found.values())
         rows.append([name, ", ".join(sorted(references)), *[recovery_cell(found.get(corner)) for corner in CORNERS],
-                     clock])
+                     bank, f"{span} codes", clock])
     return rows
 
 
@@ -231,9 +234,10 @@ def render(root, runs, analog, logic, links, own, register_map, state_list, pend
         "column names, to locked asserted again. A back-off keeps the bank and the codes near the lock code and "
         "moves the clock by the few MHz that the last column gives. A search sweeps the bands, and the clock "
         "then runs up to about 200 MHz off until the loop locks again. The last column is the clock's "
-        "largest deviation from 32 times the reference over the three corners, from the event until lock. "
+        "largest deviation from 32 times the reference over the three corners, from the event until lock, and the "
+        "fine code span the widest range of the fine code at any corner over the same time. "
         "cal_fail stayed low in every case that the table shows without it.\n")
-    add(table(["Event", "Recovery from", *CORNERS, "Clock"], recovery_rows(recovery)) + "\n")
+    add(table(["Event", "Recovery from", *CORNERS, "Bank", "Fine code span", "Clock"], recovery_rows(recovery)) + "\n")
 
     add("## Registers\n")
     add("Every register is 16 bits wide and is addressed by word. The reset values are those of gayqo_ctrl with "

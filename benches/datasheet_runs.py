@@ -286,6 +286,8 @@ LOCK_TEXTS = (
 COUNTS_TEXT = re.compile(r"(\d+) back-off, (?:no loss|\d+ loss after [0-9.]+ us, \d+ slip, rail (?:not )?reached), "
                          r"(no search|(\d+) search), cal_fail ([01])")
 CLOCK_TEXT = re.compile(r"clock ([-+][0-9.]+) to ([-+][0-9.]+) MHz from 32 x ref")
+BANK_TEXT = re.compile(r"bank (\d+)(?: kept|, now (\d+))")
+CODES_TEXT = re.compile(r"fine (\d+) to (\d+), integral [0-9.]+ to [0-9.]+")
 
 
 def recovery_event(text, path, number):
@@ -300,7 +302,9 @@ def recovery_event(text, path, number):
             recovery = "held" if group is None else float(match[1]) if group else "not relocked"
             break
     counts = COUNTS_TEXT.fullmatch(clauses[1])
-    if recovery == "unknown" or not counts:
+    bank = BANK_TEXT.fullmatch(clauses[2])
+    codes = CODES_TEXT.fullmatch(clauses[3])
+    if recovery == "unknown" or not counts or not bank or not codes:
         raise ValueError(f"{path}:{number}: a garbled event line: {text!r}")
     clock = CLOCK_TEXT.match(clauses[-1])
     stopped = clauses[-1].startswith("clock stopped")
@@ -309,6 +313,7 @@ def recovery_event(text, path, number):
     reference = re.search(r"recovery from the ([a-z -]+)$", text)
     return {"recovery_us": recovery, "backoffs": int(counts[1]), "searches": int(counts[3] or 0),
             "cal_fail": counts[4] == "1", "clock_mhz": None if stopped else (float(clock[1]), float(clock[2])),
+            "bank": (int(bank[1]), int(bank[2] or bank[1])), "fine_span": int(codes[2]) - int(codes[1]),
             "from": reference[1] if reference else "event"}
 
 

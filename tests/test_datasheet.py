@@ -336,11 +336,13 @@ def test_recovery_cases_read_known_figures():
                            "3 fb pulses dropped (cycle slip)"]
     step = cases["reference phase step +100 ps"]
     assert step["tt"] == {"recovery_us": 3.03, "backoffs": 1, "searches": 0, "cal_fail": False,
-                          "clock_mhz": (-0.74, 0.35), "from": "event"}
+                          "clock_mhz": (-0.74, 0.35), "bank": (8, 8), "fine_span": 3, "from": "event"}
     assert step["ff"]["backoffs"] == 2 and step["ff"]["recovery_us"] == 3.27
     assert cases["oscillator step +0.3 code"]["tt"]["recovery_us"] == "held"
     assert cases["oscillator step +0.3 code"]["ff"] == {"recovery_us": "not relocked", "backoffs": 0, "searches": 0,
-                                                        "cal_fail": True, "clock_mhz": None, "from": "event"}
+                                                        "cal_fail": True, "clock_mhz": None, "bank": (13, 13),
+                                                        "fine_span": 1, "from": "event"}
+    assert cases["3 fb pulses dropped (cycle slip)"]["ss"]["bank"] == (3, 3)
     enable = cases["enable cleared for 2 cycles in lock"]["tt"]
     assert enable["searches"] == 1 and enable["from"] == "re-enable" and enable["clock_mhz"] == (-16.77, 150.18)
     assert cases["3 fb pulses dropped (cycle slip)"]["ss"]["recovery_us"] == 18.83
@@ -349,19 +351,21 @@ def test_recovery_cases_read_known_figures():
 def test_recovery_rows_show_each_corner_and_the_widest_clock():
     rows = datasheet.recovery_rows(runs.recovery_cases(LOGIC_LOG))
     assert rows[0] == ["reference phase step +100 ps", "event", "3.03 µs (1 back-off)", "3.41 µs (1 back-off)",
-                       "3.27 µs (2 back-offs)", "-1.10 to +0.71 MHz"]
-    assert rows[1] == ["oscillator step +0.3 code", "event", "held", "held", "not relocked (cal_fail)", "-0.29 to +0.26 MHz"]
-    assert rows[2][1:] == ["re-enable", "17.15 µs (search)", "not run", "not run", "-16.77 to +150.18 MHz"]
+                       "3.27 µs (2 back-offs)", "kept", "5 codes", "-1.10 to +0.71 MHz"]
+    assert rows[1] == ["oscillator step +0.3 code", "event", "held", "held", "not relocked (cal_fail)", "kept", "2 codes",
+                       "-0.29 to +0.26 MHz"]
+    assert rows[2][1:] == ["re-enable", "17.15 µs (search)", "not run", "not run", "new search", "106 codes",
+                           "-16.77 to +150.18 MHz"]
 
 
 @pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
 def test_recovery_clock_is_the_widest_in_either_order(order):
     figures = {"tt": {"recovery_us": "held", "backoffs": 0, "searches": 0, "cal_fail": False, "clock_mhz": (-0.5, 0.2),
-                      "from": "event"},
+                      "bank": (8, 8), "fine_span": 7, "from": "event"},
                "ss": {"recovery_us": 2.5, "backoffs": 1, "searches": 0, "cal_fail": False, "clock_mhz": (-0.1, 0.9),
-                      "from": "event"}}
+                      "bank": (3, 3), "fine_span": 2, "from": "event"}}
     rows = datasheet.recovery_rows({"hit": {corner: figures[corner] for corner in order}})
-    assert rows[0][-1] == "-0.50 to +0.90 MHz"
+    assert rows[0][-1] == "-0.50 to +0.90 MHz" and rows[0][-2] == "7 codes"
 
 
 @pytest.mark.parametrize("line", [
@@ -369,6 +373,8 @@ def test_recovery_clock_is_the_widest_in_either_order(order):
     "logic_tb: tt hit: locked held; one back-off, no loss, no search, cal_fail 0; bank 8 kept; fine 1 to 2, integral 1 to 2; clock -0.1 to +0.1 MHz from 32 x ref",
     "logic_tb: tt hit: locked held; 1 back-off, no loss, no search, cal_fail 0; bank 8 kept; fine 1 to 2, integral 1 to 2; frequency -0.1 to +0.1 MHz",
     "logic_tb: tt hit: locked held; 1 back-off, no loss, no search, cal_fail 0",
+    "logic_tb: tt hit: locked held; 1 back-off, no loss, no search, cal_fail 0; band 8 kept; fine 1 to 2, integral 1 to 2; clock -0.1 to +0.1 MHz from 32 x ref",
+    "logic_tb: tt hit: locked held; 1 back-off, no loss, no search, cal_fail 0; bank 8 kept; fine 1 to two, integral 1 to 2; clock -0.1 to +0.1 MHz from 32 x ref",
 ])
 def test_garbled_event_line_fails(tmp_path, line):
     with pytest.raises(ValueError, match="event line"):

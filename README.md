@@ -87,21 +87,60 @@ The whole clean-clone .ci/run took 46.4 minutes of wall time on 8 cores, against
 
 ### Noise and integrated jitter
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an estimate from simulated sensitivities and device noise. At tt the model bench runs the noise budget (benches/noise.py) on the extracted core at the lock point (bank 8, code 188). The impulse sensitivity of every tank and tail node comes from 32 small charge kicks in one transient against an unkicked run, and the noise of the core pairs, coupling pairs, tail cascodes and tank loss from .noise of each device at 16 bias points of a settled cycle. The DAC's and the bias block's current noise comes from .noise at the lock code, taken to frequency through gains measured by injecting current into the tails. The detector, the divider and the reference enter as jitter on the detector's decision, the reference with an assumed floor of -150 dBc/Hz. The model then runs the locked loop with these sources as seeded noise for 65,536 reference cycles and integrates the phase of fb from 10 kHz to 50 MHz.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an estimate from simulated sensitivities and device noise. At every corner the model bench runs the noise budget (benches/noise.py) on the extracted core at that corner's lock point (bank 8, code 188 at tt, bank 3, code 95 at ss and bank 13, code 135 at ff). The impulse sensitivity of every tank and tail node comes from 32 small charge kicks in one transient against an unkicked run, and the noise of the core pairs, coupling pairs, tail cascodes and tank loss from .noise of each device at 16 bias points of a settled cycle. The DAC's and the bias block's current noise comes from .noise at the lock code, taken to frequency through gains measured by injecting current into the tails. The detector, the divider and the reference enter as jitter on the detector's decision, the reference with an assumed floor of -150 dBc/Hz. The model then runs the locked loop with these sources as seeded noise for 65,536 reference cycles with seeds 1 to 8, at the budget and again at twice its noise power, and integrates the phase of fb from 10 kHz to 50 MHz.
 
-| Source, free-running at 3.2 GHz (model bench at tt, first clean-clone run) | L at 100 kHz | L at 1 MHz | Share through a first-order loop at 0.68 MHz |
+⟨TT_SOURCES⟩
+
+| Noise budget (model bench, extracted core, ⟨RUN⟩) | tt | ss | ff |
 |---|---|---|---|
-| bias block | -76.2 dBc/Hz | -101.4 dBc/Hz | 78 % (1.15 ps) |
-| fine DAC | -81.9 dBc/Hz | -109.6 dBc/Hz | 18 % (0.55 ps) |
-| coupling pairs | -95.4 dBc/Hz | -115.8 dBc/Hz | 1.8 % |
-| tail cascodes | -97.3 dBc/Hz | -117.3 dBc/Hz | 1.2 % |
-| tank loss | -106.0 dBc/Hz | -126.0 dBc/Hz | 0.2 % |
-| core pairs | -108.5 dBc/Hz | -128.8 dBc/Hz | 0.1 % |
-| detector, divider, reference | 0.05, 0.16 and 0.50 ps on the decision | | 0.3 % in all |
+| White FM c | 5.74e-19 s | 3.82e-19 s | 5.12e-19 s |
+| Flicker FM h | 5.96e7 Hz² | 3.69e6 Hz² | 4.66e7 Hz² |
+| Timing noise at the detector's decision | 0.530 ps | 0.550 ps | 0.528 ps |
+| Bias block at 100 kHz and 1 MHz | -76.2, -101.4 dBc/Hz | -94.2, -115.1 dBc/Hz | -76.6, -102.3 dBc/Hz |
+| Fine DAC at 100 kHz and 1 MHz | -81.9, -109.6 dBc/Hz | -87.7, -114.1 dBc/Hz | -86.6, -114.2 dBc/Hz |
 
-The bias block's flicker, mirrored about 63 times into every tail, dominates. It carries about four times the power of the DAC's own noise in that estimate, even after its devices were made three times larger for about a ninth of their flicker (Design notes, section Noise). The first-order shares overstate the flicker, because the tracking gear's integral path suppresses it further. With the whole loop the model reads jitter_rms = 0.639 ps, against 1.5 ps and the stretch goal of 1.0 ps, of which the noiseless limit cycle alone gives 0.357 ps. `make budget` redraws the plot from the latest model run at tt.
+The bias block's flicker, mirrored about 63 times into every tail, dominates at tt and ff, even after its devices were made three times larger for about a ninth of their flicker (Design notes, section Noise). At ss the core and coupling tails' gains nearly cancel for a common change of the tails at that corner's m of 1.62, so the bias block falls behind the DAC, and the ss flicker is about 16 times lower than at tt. ⟨JITTER_TEXT⟩ `make budget` redraws the plot from the latest model run at tt.
 
 ![Phase noise at tt by source](doc/phase_noise_tt.png)
+
+### Staying locked
+
+A bang-bang loop under flicker noise sees long runs of one sign with its phase only a few picoseconds off, so a run of one sign is not a loss of lock. A run of 128 cycles (the back-off run) shifts the filter one gear faster with the bank and the integral kept, locked falls with it, and lock is declared again after the hand-over back to the tracking gear. Loss of lock, and the band search that auto relock runs, come only from a cycle slip (fb counted against the reference over 256-cycle windows, more than one count off) or from the mean code at a rail, where locked falls at once. The tracking gear's integral gain is 1/256 code a cycle, which follows the flicker's wander (Design notes, section Logic).
+
+⟨HOLD_TABLE⟩
+
+Every event that can reach a running loop has a case at the tt, ss and ff models in the logic bench (bench logic of the same sign-off run, the RTL in Icarus around the model with the committed parameters of tests/cases/), so every figure below is a model figure. Recovery runs from the event, or from the point that the second column names, to locked asserted again, the last column is the clock's largest deviation from 32 times the reference over the three corners until then, and the fine code span is the widest range of the fine code at any corner over the same time. cal_fail stayed low in every case. The Loop logic guide (doc/logic.md) describes each event.
+
+| Event | Recovery from | tt | ss | ff | Bank | Fine code span | Clock |
+|---|---|---|---|---|---|---|---|
+| reference phase step +30 ps | event | 4.72 µs (1 back-off) | 4.75 µs (1 back-off) | 4.54 µs (1 back-off) | kept | 3 codes | -0.66 to +0.71 MHz |
+| reference phase step -30 ps | event | 4.68 µs (1 back-off) | 4.71 µs (1 back-off) | 4.23 µs (1 back-off) | kept | 4 codes | -0.74 to +0.71 MHz |
+| reference phase step +100 ps | event | 3.25 µs (1 back-off) | 4.28 µs (1 back-off) | 3.81 µs (1 back-off) | kept | 5 codes | -1.10 to +0.71 MHz |
+| reference phase step -100 ps | event | 3.80 µs (1 back-off) | 3.97 µs (1 back-off) | 3.47 µs (1 back-off) | kept | 5 codes | -0.66 to +1.15 MHz |
+| reference phase step +300 ps | event | 6.11 µs (1 back-off) | 7.93 µs (2 back-offs) | 4.40 µs (1 back-off) | kept | 18 codes | -2.03 to +2.31 MHz |
+| reference phase step -300 ps | event | 5.52 µs (1 back-off) | 7.90 µs (2 back-offs) | 5.38 µs (1 back-off) | kept | 19 codes | -2.51 to +2.07 MHz |
+| oscillator step +0.3 code | event | held | held | held | kept | 2 codes | -0.29 to +0.41 MHz |
+| oscillator step -0.3 code | event | held | 3.26 µs (1 back-off) | held | kept | 3 codes | -0.34 to +0.43 MHz |
+| reference step +50 ppm | event | 3.43 µs (1 back-off) | 3.63 µs (1 back-off) | 3.30 µs (1 back-off) | kept | 4 codes | -0.82 to +0.99 MHz |
+| reference step -50 ppm | event | 3.05 µs (1 back-off) | 3.62 µs (1 back-off) | 3.31 µs (1 back-off) | kept | 4 codes | -0.74 to +0.71 MHz |
+| reference step +1000 ppm | event | 11.19 µs (3 back-offs) | 12.39 µs (3 back-offs) | 9.29 µs (2 back-offs) | kept | 79 codes | -11.64 to +9.33 MHz |
+| reference step -1000 ppm | event | 11.60 µs (3 back-offs) | 12.36 µs (3 back-offs) | 9.29 µs (2 back-offs) | kept | 78 codes | -8.85 to +11.20 MHz |
+| register writes in lock | event | held | held | held | kept | 1 codes | -0.23 to +0.35 MHz |
+| manual mode entered and left | exit | 5.32 µs | 5.65 µs | 5.24 µs | kept | 92 codes | -10.55 to +22.87 MHz |
+| reference phase jump of 3 ns | event | 9.93 µs (2 back-offs) | 11.40 µs (3 back-offs) | 8.87 µs (2 back-offs) | kept | 75 codes | -9.27 to +10.51 MHz |
+| 3 fb pulses dropped (cycle slip) | event | 18.16 µs (search) | 18.82 µs (search) | 18.46 µs (search) | new search | 97 codes | -199.20 to +181.62 MHz |
+| enable cleared for 2 cycles in lock | re-enable | 17.15 µs (search) | 17.74 µs (search) | 17.42 µs (search) | new search | 115 codes | -199.20 to +181.62 MHz |
+| reset in lock | release | 17.21 µs (search) | 17.89 µs (search) | 17.43 µs (search) | new search | 118 codes | -201.31 to +181.62 MHz |
+| drift to the bottom rail | rail | 16.82 µs (search) | 17.67 µs (search) | 16.71 µs (search) | new search | 252 codes | -167.56 to +235.93 MHz |
+| enable cleared for 2 cycles in an auto-relock search | re-enable | 17.67 µs (search) | 17.99 µs (search) | 16.94 µs (search) | new search | 118 codes | -233.10 to +124.47 MHz |
+| enable cleared for 2 cycles in trial 1 | re-enable | 17.44 µs (search) | 17.84 µs (search) | 17.62 µs (search) | new search | 122 codes | -201.31 to +181.62 MHz |
+| enable cleared for 3 us in trial 1 | re-enable | 17.11 µs (search) | 18.19 µs (search) | 17.28 µs (search) | new search | 122 codes | -201.31 to +181.62 MHz |
+| enable cleared for 2 cycles in trial 2 | re-enable | 17.62 µs (search) | 17.85 µs (search) | 17.53 µs (search) | new search | 120 codes | -201.31 to +181.62 MHz |
+| enable cleared for 3 us in trial 2 | re-enable | 17.28 µs (search) | 17.83 µs (search) | 17.53 µs (search) | new search | 120 codes | -201.31 to +181.62 MHz |
+| enable cleared for 2 cycles in trial 3 | re-enable | 17.01 µs (search) | 17.89 µs (search) | 17.24 µs (search) | new search | 123 codes | -201.31 to +181.62 MHz |
+| enable cleared for 3 us in trial 3 | re-enable | 17.35 µs (search) | 17.59 µs (search) | 17.24 µs (search) | new search | 123 codes | -201.31 to +181.62 MHz |
+| enable cleared for 2 cycles in trial 4 | re-enable | 17.25 µs (search) | 17.75 µs (search) | 17.07 µs (search) | new search | 118 codes | -201.31 to +181.62 MHz |
+| enable cleared for 3 us in trial 4 | re-enable | 17.25 µs (search) | 18.07 µs (search) | 17.08 µs (search) | new search | 118 codes | -201.31 to +181.62 MHz |
 
 ### Logic, power and area
 
@@ -112,8 +151,8 @@ gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, 
 Every open item is in signoff/pending, which `make test` prints at its end:
 
 - quad_error_mismatch misses at tt sample 7 (3.631 degrees against 3), since the quad bench reads the converters once their coupling bias has settled. The converters' delay mismatch is not mended.
-- The quad bench's mismatch samples and the model bench at tt run over their CPU budgets.
-- The planted DAC fault runs only in release runs, and the release run did not count it as caught, because the model bench's jitter run ends the bench when the loop cannot lock.
+- The whole .ci/run took ⟨CI_WALL⟩ on this machine against its budget of 75 minutes, and the model bench, the quad bench's mismatch samples and others run over their CPU budgets.
+- The planted DAC fault runs only in release runs, because it reruns the model bench at every corner at the end of a run that is already over its time budget. Under it the model bench now prints lock_time_us = 40.0 and no jitter figure (development run at tt on a patched copy), but no release run was made on this design.
 - At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
 - The later steps (quadrature trim and a 3.0 GHz mode) are not built.
 

@@ -109,38 +109,38 @@ Every event that can reach a running loop falls into one of three kinds:
 - A cycle slip, or a code at a rail, is a loss of lock. With auto relock set, the band search runs again from bank 8 at the search code, so the clock sweeps the bands (up to about 200 MHz off) until the loop locks again, on the same bank after a slip and on another bank after a drift to a rail.
 - Enable cleared, a reset, or a search abandoned by enable restarts the whole start-up with its wait. Manual mode holds the codes on entry, so the clock does not jump, and the loop closes again from the written codes through PRESET and RESTART, without a search, when you leave it.
 
-The table gives what each case of the logic bench did (RTL in Icarus around the model with the committed parameters of tests/cases/, `make logic` on the RTL and testbench of this guide), so every figure is a model figure. Recovery runs from the event, or from the point that the second column names, to locked high again. The last column is the largest deviation of the clock from 32 times the reference over the three corners, from the event until lock. cal_fail stayed low in every case.
+The table gives what each case of the logic bench did (RTL in Icarus around the model with the committed parameters of tests/cases/, `make logic` on the RTL and testbench of this guide), so every figure is a model figure. Recovery runs from the event, or from the point that the second column names, to locked high again. The last column is the largest deviation of the clock from 32 times the reference over the three corners, from the event until lock, and the fine code span is the widest range of the fine code at any corner over the same time. cal_fail stayed low in every case.
 
-| Event | Recovery from | tt | ss | ff | Clock |
-|---|---|---|---|---|---|
-| reference phase step +30 ps | event | 4.72 µs (1 back-off) | 4.75 µs (1 back-off) | 4.54 µs (1 back-off) | -0.66 to +0.71 MHz |
-| reference phase step -30 ps | event | 4.68 µs (1 back-off) | 4.71 µs (1 back-off) | 4.23 µs (1 back-off) | -0.74 to +0.71 MHz |
-| reference phase step +100 ps | event | 3.25 µs (1 back-off) | 4.28 µs (1 back-off) | 3.81 µs (1 back-off) | -1.10 to +0.71 MHz |
-| reference phase step -100 ps | event | 3.80 µs (1 back-off) | 3.97 µs (1 back-off) | 3.47 µs (1 back-off) | -0.66 to +1.15 MHz |
-| reference phase step +300 ps | event | 6.11 µs (1 back-off) | 7.93 µs (2 back-offs) | 4.40 µs (1 back-off) | -2.03 to +2.31 MHz |
-| reference phase step -300 ps | event | 5.52 µs (1 back-off) | 7.90 µs (2 back-offs) | 5.38 µs (1 back-off) | -2.51 to +2.07 MHz |
-| oscillator step +0.3 code | event | held | held | held | -0.29 to +0.41 MHz |
-| oscillator step -0.3 code | event | held | 3.26 µs (1 back-off) | held | -0.34 to +0.43 MHz |
-| reference step +50 ppm | event | 3.43 µs (1 back-off) | 3.63 µs (1 back-off) | 3.30 µs (1 back-off) | -0.82 to +0.99 MHz |
-| reference step -50 ppm | event | 3.05 µs (1 back-off) | 3.62 µs (1 back-off) | 3.31 µs (1 back-off) | -0.74 to +0.71 MHz |
-| reference step +1000 ppm | event | 11.19 µs (3 back-offs) | 12.39 µs (3 back-offs) | 9.29 µs (2 back-offs) | -11.64 to +9.33 MHz |
-| reference step -1000 ppm | event | 11.60 µs (3 back-offs) | 12.36 µs (3 back-offs) | 9.29 µs (2 back-offs) | -8.85 to +11.20 MHz |
-| register writes in lock | event | held | held | held | -0.23 to +0.35 MHz |
-| manual mode entered and left | exit | 5.32 µs | 5.65 µs | 5.24 µs | -10.55 to +22.87 MHz |
-| reference phase jump of 3 ns | event | 9.93 µs (2 back-offs) | 11.40 µs (3 back-offs) | 8.87 µs (2 back-offs) | -9.27 to +10.51 MHz |
-| 3 fb pulses dropped (cycle slip) | event | 18.16 µs (search) | 18.82 µs (search) | 18.46 µs (search) | -199.20 to +181.62 MHz |
-| enable cleared for 2 cycles in lock | re-enable | 17.15 µs (search) | 17.74 µs (search) | 17.42 µs (search) | -199.20 to +181.62 MHz |
-| reset in lock | release | 17.21 µs (search) | 17.89 µs (search) | 17.43 µs (search) | -201.31 to +181.62 MHz |
-| drift to the bottom rail | rail | 16.82 µs (search) | 17.67 µs (search) | 16.71 µs (search) | -167.56 to +235.93 MHz |
-| enable cleared for 2 cycles in an auto-relock search | re-enable | 17.67 µs (search) | 17.99 µs (search) | 16.94 µs (search) | -233.10 to +124.47 MHz |
-| enable cleared for 2 cycles in trial 1 | re-enable | 17.44 µs (search) | 17.84 µs (search) | 17.62 µs (search) | -201.31 to +181.62 MHz |
-| enable cleared for 3 us in trial 1 | re-enable | 17.11 µs (search) | 18.19 µs (search) | 17.28 µs (search) | -201.31 to +181.62 MHz |
-| enable cleared for 2 cycles in trial 2 | re-enable | 17.62 µs (search) | 17.85 µs (search) | 17.53 µs (search) | -201.31 to +181.62 MHz |
-| enable cleared for 3 us in trial 2 | re-enable | 17.28 µs (search) | 17.83 µs (search) | 17.53 µs (search) | -201.31 to +181.62 MHz |
-| enable cleared for 2 cycles in trial 3 | re-enable | 17.01 µs (search) | 17.89 µs (search) | 17.24 µs (search) | -201.31 to +181.62 MHz |
-| enable cleared for 3 us in trial 3 | re-enable | 17.35 µs (search) | 17.59 µs (search) | 17.24 µs (search) | -201.31 to +181.62 MHz |
-| enable cleared for 2 cycles in trial 4 | re-enable | 17.25 µs (search) | 17.75 µs (search) | 17.07 µs (search) | -201.31 to +181.62 MHz |
-| enable cleared for 3 us in trial 4 | re-enable | 17.25 µs (search) | 18.07 µs (search) | 17.08 µs (search) | -201.31 to +181.62 MHz |
+| Event | Recovery from | tt | ss | ff | Bank | Fine code span | Clock |
+|---|---|---|---|---|---|---|---|
+| reference phase step +30 ps | event | 4.72 µs (1 back-off) | 4.75 µs (1 back-off) | 4.54 µs (1 back-off) | kept | 3 codes | -0.66 to +0.71 MHz |
+| reference phase step -30 ps | event | 4.68 µs (1 back-off) | 4.71 µs (1 back-off) | 4.23 µs (1 back-off) | kept | 4 codes | -0.74 to +0.71 MHz |
+| reference phase step +100 ps | event | 3.25 µs (1 back-off) | 4.28 µs (1 back-off) | 3.81 µs (1 back-off) | kept | 5 codes | -1.10 to +0.71 MHz |
+| reference phase step -100 ps | event | 3.80 µs (1 back-off) | 3.97 µs (1 back-off) | 3.47 µs (1 back-off) | kept | 5 codes | -0.66 to +1.15 MHz |
+| reference phase step +300 ps | event | 6.11 µs (1 back-off) | 7.93 µs (2 back-offs) | 4.40 µs (1 back-off) | kept | 18 codes | -2.03 to +2.31 MHz |
+| reference phase step -300 ps | event | 5.52 µs (1 back-off) | 7.90 µs (2 back-offs) | 5.38 µs (1 back-off) | kept | 19 codes | -2.51 to +2.07 MHz |
+| oscillator step +0.3 code | event | held | held | held | kept | 2 codes | -0.29 to +0.41 MHz |
+| oscillator step -0.3 code | event | held | 3.26 µs (1 back-off) | held | kept | 3 codes | -0.34 to +0.43 MHz |
+| reference step +50 ppm | event | 3.43 µs (1 back-off) | 3.63 µs (1 back-off) | 3.30 µs (1 back-off) | kept | 4 codes | -0.82 to +0.99 MHz |
+| reference step -50 ppm | event | 3.05 µs (1 back-off) | 3.62 µs (1 back-off) | 3.31 µs (1 back-off) | kept | 4 codes | -0.74 to +0.71 MHz |
+| reference step +1000 ppm | event | 11.19 µs (3 back-offs) | 12.39 µs (3 back-offs) | 9.29 µs (2 back-offs) | kept | 79 codes | -11.64 to +9.33 MHz |
+| reference step -1000 ppm | event | 11.60 µs (3 back-offs) | 12.36 µs (3 back-offs) | 9.29 µs (2 back-offs) | kept | 78 codes | -8.85 to +11.20 MHz |
+| register writes in lock | event | held | held | held | kept | 1 codes | -0.23 to +0.35 MHz |
+| manual mode entered and left | exit | 5.32 µs | 5.65 µs | 5.24 µs | kept | 92 codes | -10.55 to +22.87 MHz |
+| reference phase jump of 3 ns | event | 9.93 µs (2 back-offs) | 11.40 µs (3 back-offs) | 8.87 µs (2 back-offs) | kept | 75 codes | -9.27 to +10.51 MHz |
+| 3 fb pulses dropped (cycle slip) | event | 18.16 µs (search) | 18.82 µs (search) | 18.46 µs (search) | new search | 97 codes | -199.20 to +181.62 MHz |
+| enable cleared for 2 cycles in lock | re-enable | 17.15 µs (search) | 17.74 µs (search) | 17.42 µs (search) | new search | 115 codes | -199.20 to +181.62 MHz |
+| reset in lock | release | 17.21 µs (search) | 17.89 µs (search) | 17.43 µs (search) | new search | 118 codes | -201.31 to +181.62 MHz |
+| drift to the bottom rail | rail | 16.82 µs (search) | 17.67 µs (search) | 16.71 µs (search) | new search | 252 codes | -167.56 to +235.93 MHz |
+| enable cleared for 2 cycles in an auto-relock search | re-enable | 17.67 µs (search) | 17.99 µs (search) | 16.94 µs (search) | new search | 118 codes | -233.10 to +124.47 MHz |
+| enable cleared for 2 cycles in trial 1 | re-enable | 17.44 µs (search) | 17.84 µs (search) | 17.62 µs (search) | new search | 122 codes | -201.31 to +181.62 MHz |
+| enable cleared for 3 us in trial 1 | re-enable | 17.11 µs (search) | 18.19 µs (search) | 17.28 µs (search) | new search | 122 codes | -201.31 to +181.62 MHz |
+| enable cleared for 2 cycles in trial 2 | re-enable | 17.62 µs (search) | 17.85 µs (search) | 17.53 µs (search) | new search | 120 codes | -201.31 to +181.62 MHz |
+| enable cleared for 3 us in trial 2 | re-enable | 17.28 µs (search) | 17.83 µs (search) | 17.53 µs (search) | new search | 120 codes | -201.31 to +181.62 MHz |
+| enable cleared for 2 cycles in trial 3 | re-enable | 17.01 µs (search) | 17.89 µs (search) | 17.24 µs (search) | new search | 123 codes | -201.31 to +181.62 MHz |
+| enable cleared for 3 us in trial 3 | re-enable | 17.35 µs (search) | 17.59 µs (search) | 17.24 µs (search) | new search | 123 codes | -201.31 to +181.62 MHz |
+| enable cleared for 2 cycles in trial 4 | re-enable | 17.25 µs (search) | 17.75 µs (search) | 17.07 µs (search) | new search | 118 codes | -201.31 to +181.62 MHz |
+| enable cleared for 3 us in trial 4 | re-enable | 17.25 µs (search) | 18.07 µs (search) | 17.08 µs (search) | new search | 118 codes | -201.31 to +181.62 MHz |
 
 In these runs every event in the table brought locked back by itself within 20 µs, except manual mode, which waits for you to leave it. Firmware that sees locked fall can therefore wait for it. Clearing and setting enable in answer restarts the whole start-up with its wait, and the logic bench found that safe in every count window of a search and in an auto-relock search. A frequency hit of more than about one count (12.5 MHz at the oscillator) slips a reference cycle before a back-off can come, and ends in a search (see Lock detection).
 
