@@ -19,7 +19,7 @@ Gayqo is a 3.2 GHz quadrature clock IP on SKY130 at 1.8 V for the PHY of a wide 
 
 ## Results
 
-The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. Unless a line says otherwise, each figure comes from the first clean-clone sign-off run of .ci/run on the design as committed (the commit before the open list gained quad_error_mismatch) (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples.
+The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. Unless a line says otherwise, each figure comes from the clean-clone sign-off run of .ci/run on commit 5af46f7 (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -36,18 +36,19 @@ The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and
 | loop.locked | 1 | 1 | 1 | 1 | loop, settling run, phase model fitted to the extracted core |
 | loop.count_ok, sign_ok | 1 | 1, 1 | 1, 1 | 1, 1 | loop, transistor step run, extracted |
 | loop.power_mw | at most 45 mW (tt) | 27.837 | 27.211 | 29.675 | loop, transistor step run, extracted |
-| loop.dj_pp_ps | at most 4 ps | 1.555 (model 2.042) | 0.765 (model 0.843) | 1.842 (model 1.684) | loop, transistor DJ run, extracted |
+| loop.dj_pp_ps | at most 4 ps | 1.125 (model 1.375) | 1.381 (model 1.188) | 1.841 (model 1.684) | loop, transistor DJ run, extracted |
 | loop.agreement_pct | at most 20 % | 0.87 | 2.13 | 2.10 | loop, step run against the model, extracted |
-| lock_time | at most 20 us | 18.09 | 18.29 | 17.58 | model, fitted to the extracted core |
-| peaking | at most 2 dB | 0.51 | 0.36 | 0.27 | model, fitted to the extracted core |
-| bandwidth | at most 10 MHz | 0.68 | 0.50 | 1.02 | model, fitted to the extracted core |
-| jitter_rms (10 kHz to 50 MHz, stretch 1.0 ps) | at most 1.5 ps (tt) | 0.639 | | | model at tt with the noise budget's sources, extracted core; an estimate from simulated sensitivities and device noise |
+| lock_time | at most 20 us | 17.83 | 18.25 | 17.57 | model, fitted to the extracted core |
+| peaking | at most 2 dB | 0.28 | 0.27 | 0.19 | model, fitted to the extracted core |
+| bandwidth | at most 10 MHz | 0.94 | 0.56 | 1.20 | model, fitted to the extracted core |
+| jitter_rms (10 kHz to 50 MHz, worst of 8 seeds, stretch 1.0 ps) | at most 1.5 ps (tt) | 0.606 | 0.370 | 0.536 | model with each corner's own noise budget, extracted core; an estimate from simulated sensitivities and device noise |
+| lock_hold, lock_hold_2x (own rows, seeds of 8 that held lock at the budget and at twice its noise power) | at least 8, 8 | 8, 8 | 8, 8 | 8, 8 | model, locked noisy run, extracted core |
 | model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model |
-| logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 20, 0, 0 | | | logic, RTL in Icarus around the model |
+| logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 102, 0, 0 | | | logic, RTL in Icarus around the model |
 | flow_route, flow_antenna | 0, 0 | 0, 0 | | | flow, routed logic (OpenROAD, sky130hd) |
-| flow_setup, flow_hold (5 % derate) | at least 0 ns | setup 0.094 (slow corner), hold 0.120 (fast corner) | | | flow, OpenSTA on the routed logic |
+| flow_setup, flow_hold (5 % derate) | at least 0 ns | **setup -0.018, missed** (slow corner), hold 0.171 (fast corner) | | | flow, OpenSTA on the routed logic |
 
-The loop's `locked` comes from the settling run of the two-run form (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band of the extracted core). In the clean-clone run the phase first changes sign at cycle 23, 24 and 15 at tt, ss and ff, the logic shifts from gear 2 into tracking by itself at cycle 99 to 101, and the last 32 cycles hold 1.14, 0.77 and 1.64 ps peak to peak. The DJ run's model figure is the model's peak to peak over the same window. The lock code sits at 188.93 (tt, bank 8), 95.75 (ss, bank 3) and 136.15 (ff, bank 13), with a local gain of 0.338, 0.288 and 0.451 MHz a code. The plot shows the tt settling run of an earlier clean-clone run, before the bias block was enlarged.
+The loop's `locked` comes from the settling run of the two-run form (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band of the extracted core). In the clean-clone run the phase first changes sign at cycle 23, 24 and 15 at tt, ss and ff, the logic shifts from gear 2 into tracking by itself at cycle 99 to 101, and the last 32 cycles hold 1.07, 0.76 and 1.86 ps peak to peak. The DJ run's model figure is the model's peak to peak over the same window, and the DJ run lasts 11, 30 and 16 cycles at tt, ss and ff, placed by the model's pattern at the tracking Ki of 1/256. The lock code sits at 188.93 (tt, bank 8), 95.75 (ss, bank 3) and 136.15 (ff, bank 13), with a local gain of 0.338, 0.288 and 0.451 MHz a code. The plot shows the tt settling run of an earlier clean-clone run, before the bias block was enlarged and the tracking Ki was raised.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
@@ -70,28 +71,38 @@ Extraction lowered every band by about 4.5 % against the schematic with its wire
 
 qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`, LVS figure of the clean-clone run), and its extraction adds 1301.3 fF of wiring capacitance in all (pex figure of the same run). The I and Q tanks are one drawn tank placed twice, the Q tank mirrored about the cell's vertical axis; each bank sits beside its tank with each bit's switch at the differential centre of its units, and the coil terminals are pins at the cell's edge. DRC has zero errors in both decks, LVS matches, and the planted layout fault (the two I crossings to the Q coupling gates swapped, tests/faults/layout_crossed_coupling.patch) is refused by LVS. The mode bench on the extracted core also ran at the four crossing corners (make crossings, doc/crossings.md), with I leading Q by 89.49 to 89.74 degrees everywhere.
 
-| CPU a corner (first clean-clone run of this design, 8 cores) | tt | ss | ff | Budget |
+| CPU a corner (clean-clone run of commit 5af46f7, 8 cores) | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| osc | 691 s | 670 s | 705 s | 20 min |
-| mode | 281 s | 276 s | 237 s | 6 min |
-| quad, nominal (8 samples at tt: 113 to 155 s each, 1089 s in all) | 160 s | 152 s | 154 s | 5 min, and 15 for the 8 samples |
-| duty, one sample (8 samples a corner) | 34 to 48 s over the three corners | | | 3 min a sample |
-| div | 169 s | 148 s | 179 s | 5 min |
-| model (the noise budget and the jitter runs at tt) | 992 s (584 s of noise budget) | 394 s | 561 s | 15 min |
-| loop | 2567 s | 2005 s | 2222 s | 60 min |
-| flow (no corners) | 1973 s (1589 s of wall time on 2 cores) | | | |
-| core (signoff/qvco_core.toml) | 52 s | 113 s | 111 s | |
-| logic | 5 s, one corner | | | |
+| osc | 1535 s | 1405 s | 1547 s | 20 min |
+| mode | 401 s | 381 s | 403 s | 6 min |
+| quad, nominal (8 samples at tt: 254 to 328 s each, 2357 s in all) | 264 s | 263 s | 283 s | 5 min, and 15 for the 8 samples |
+| duty, one sample (8 samples a corner) | 65 to 143 s over the three corners | | | 3 min a sample |
+| div | 340 s | 334 s | 350 s | 5 min |
+| model (of it the noise budget) | 2233 s (915 s) | 2280 s (920 s) | 2372 s (952 s) | 15 min |
+| loop | 3371 s | 4297 s | 3724 s | 60 min |
+| flow (no corners) | 3473 s (3065 s of wall time on 2 cores) | | | |
+| core (signoff/qvco_core.toml) | 89 s | 187 s | 181 s | |
+| logic | 48 s, one corner | | | |
 
-The whole clean-clone .ci/run took 46.4 minutes of wall time on 8 cores, against a budget of 75, and a second one on the same design 35.1 minutes, with the same figures and less CPU on a less loaded machine (loop 1233 to 1507 s a corner, model 648 s at tt). The quad bench's mismatch samples (about 1088 s in both runs) and, in the first run, the model bench at tt are over their budgets, which is open in signoff/pending.
+⟨CI_TEXT⟩
 
 ### Noise and integrated jitter
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an estimate from simulated sensitivities and device noise. At every corner the model bench runs the noise budget (benches/noise.py) on the extracted core at that corner's lock point (bank 8, code 188 at tt, bank 3, code 95 at ss and bank 13, code 135 at ff). The impulse sensitivity of every tank and tail node comes from 32 small charge kicks in one transient against an unkicked run, and the noise of the core pairs, coupling pairs, tail cascodes and tank loss from .noise of each device at 16 bias points of a settled cycle. The DAC's and the bias block's current noise comes from .noise at the lock code, taken to frequency through gains measured by injecting current into the tails. The detector, the divider and the reference enter as jitter on the detector's decision, the reference with an assumed floor of -150 dBc/Hz. The model then runs the locked loop with these sources as seeded noise for 65,536 reference cycles with seeds 1 to 8, at the budget and again at twice its noise power, and integrates the phase of fb from 10 kHz to 50 MHz.
 
-⟨TT_SOURCES⟩
+| Source, free-running at 3.2 GHz (model bench at tt, run of commit 5af46f7) | L at 100 kHz | L at 1 MHz | Share through a first-order loop at 0.94 MHz |
+|---|---|---|---|
+| bias block | -76.2 dBc/Hz | -101.4 dBc/Hz | 78 % (0.90 ps) |
+| fine DAC | -81.9 dBc/Hz | -109.6 dBc/Hz | 17 % (0.42 ps) |
+| coupling pairs | -95.4 dBc/Hz | -115.8 dBc/Hz | 2.1 % |
+| tail cascodes | -97.3 dBc/Hz | -117.3 dBc/Hz | 1.4 % |
+| tank loss | -106.0 dBc/Hz | -126.0 dBc/Hz | 0.2 % |
+| core pairs | -108.5 dBc/Hz | -128.8 dBc/Hz | 0.1 % |
+| detector, divider, reference | 0.05, 0.16 and 0.50 ps on the decision | | 0.8 % in all |
 
-| Noise budget (model bench, extracted core, ⟨RUN⟩) | tt | ss | ff |
+The shares come from `make budget` on that run (benches/budget.py), which takes each source through a first-order loop at the model's tracking bandwidth. They overstate the flicker, because the tracking gear's integral path suppresses it further.
+
+| Noise budget (model bench, extracted core, run of commit 5af46f7) | tt | ss | ff |
 |---|---|---|---|
 | White FM c | 5.74e-19 s | 3.82e-19 s | 5.12e-19 s |
 | Flicker FM h | 5.96e7 Hz² | 3.69e6 Hz² | 4.66e7 Hz² |
@@ -99,7 +110,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | Bias block at 100 kHz and 1 MHz | -76.2, -101.4 dBc/Hz | -94.2, -115.1 dBc/Hz | -76.6, -102.3 dBc/Hz |
 | Fine DAC at 100 kHz and 1 MHz | -81.9, -109.6 dBc/Hz | -87.7, -114.1 dBc/Hz | -86.6, -114.2 dBc/Hz |
 
-The bias block's flicker, mirrored about 63 times into every tail, dominates at tt and ff, even after its devices were made three times larger for about a ninth of their flicker (Design notes, section Noise). At ss the core and coupling tails' gains nearly cancel for a common change of the tails at that corner's m of 1.62, so the bias block falls behind the DAC, and the ss flicker is about 16 times lower than at tt. ⟨JITTER_TEXT⟩ `make budget` redraws the plot from the latest model run at tt.
+The bias block's flicker, mirrored about 63 times into every tail, dominates at tt and ff, even after its devices were made three times larger for about a ninth of their flicker (Design notes, section Noise). At ss the core and coupling tails' gains nearly cancel for a common change of the tails at that corner's m of 1.62, so the bias block falls behind the DAC, and the ss flicker is about 16 times lower than at tt. With the whole loop the model reads jitter_rms = 0.606 ps at tt, the worst of 8 seeds (0.590 to 0.606 ps), against 1.5 ps and the stretch goal of 1.0 ps, of which the noiseless limit cycle alone gives 0.352 ps. At twice the noise power the worst seed reads 1.001 ps. `make budget` redraws the plot from the latest model run at tt.
 
 ![Phase noise at tt by source](doc/phase_noise_tt.png)
 
@@ -107,7 +118,15 @@ The bias block's flicker, mirrored about 63 times into every tail, dominates at 
 
 A bang-bang loop under flicker noise sees long runs of one sign with its phase only a few picoseconds off, so a run of one sign is not a loss of lock. A run of 128 cycles (the back-off run) shifts the filter one gear faster with the bank and the integral kept, locked falls with it, and lock is declared again after the hand-over back to the tracking gear. Loss of lock, and the band search that auto relock runs, come only from a cycle slip (fb counted against the reference over 256-cycle windows, more than one count off) or from the mean code at a rail, where locked falls at once. The tracking gear's integral gain is 1/256 code a cycle, which follows the flicker's wander (Design notes, section Logic).
 
-⟨HOLD_TABLE⟩
+| Locked noisy model, 8 seeds (model bench, extracted core, run of commit 5af46f7) | tt | ss | ff |
+|---|---|---|---|
+| Seeds that held lock at the budget | 8 of 8 | 8 of 8 | 8 of 8 |
+| Seeds that held lock at twice the noise power | 8 of 8 | 8 of 8 | 8 of 8 |
+| Integrated jitter at the budget, least to worst seed | 0.590 to 0.606 ps | 0.359 to 0.370 ps | 0.528 to 0.536 ps |
+| Integrated jitter at twice the noise power | 0.935 to 1.001 ps | 0.475 to 0.488 ps | 0.724 to 0.747 ps |
+| Noiseless limit cycle alone | 0.352 ps | 0.282 ps | 0.349 ps |
+
+A seed holds lock when the loop locks from enable and, from the first lock on through 8,192 cycles of settling and the 65,536 recorded cycles, locked never falls, no loss is flagged and the sequencer never leaves RUN. No seed backed off at any corner or noise power. Even at twice the noise power the worst seed stays within the 1.5 ps of the specification's row.
 
 Every event that can reach a running loop has a case at the tt, ss and ff models in the logic bench (bench logic of the same sign-off run, the RTL in Icarus around the model with the committed parameters of tests/cases/), so every figure below is a model figure. Recovery runs from the event, or from the point that the second column names, to locked asserted again, the last column is the clock's largest deviation from 32 times the reference over the three corners until then, and the fine code span is the widest range of the fine code at any corner over the same time. cal_fail stayed low in every case. The Loop logic guide (doc/logic.md) describes each event.
 
@@ -144,12 +163,13 @@ Every event that can reach a running loop has a case at the tt, ss and ff models
 
 ### Logic, power and area
 
-gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, run by the flow bench inside sign-off) with no route or antenna violation. OpenSTA on the routed design with its parasitics gives 0.094 ns of setup slack at the slow corner (the bank code line, which must settle within half a cycle) and 0.120 ns of hold slack at the fast corner, with the 5 % derate. The input early is constrained from the detector's clock-to-output of 0.43 ns, the worst of the model bench's detector runs, so the retime of early on the falling edge is timed. The flow's extraction has one set of rules, so the slow corner is not at maximum RC. The logic has 610 flops and 3,671 other cells in 46,058 um² of cells on a 321.4 by 321.4 um die, and the flow estimates 8.44 mW at tt with its default switching activity (6.71 and 9.73 mW at the slow and fast corners), 2.68 mW of it in the clock tree. With the analog blocks' 27.84 mW in lock at tt (loop bench), the whole IP draws about 36.3 mW, against the 45 mW limit on the analog blocks and a plan of 2.0 mW for the logic.
+gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, run by the flow bench inside sign-off) with no route or antenna violation. OpenSTA on the routed design with its parasitics gives 0.171 ns of hold slack at the fast corner with the 5 % derate, but -0.018 ns of setup slack at the slow corner, on the path from the sequencer state through the decode of the fine code's select to the port fine[7], which must settle within half a cycle. A development flow of the logic before its last small changes met the same path by 0.188 ns, and the miss is open in signoff/pending. The input early is constrained from the detector's clock-to-output of 0.43 ns, so the retime of early on the falling edge is timed. The flow's extraction has one set of rules, so the slow corner is not at maximum RC. The logic has 48,431 um² of cells on a die of 108,663 um², and the flow estimates 7.90 mW at tt with its default switching activity (6.27 and 9.13 mW at the slow and fast corners). With the analog blocks' 27.84 mW in lock at tt (loop bench), the whole IP draws about 35.7 mW, against the 45 mW limit on the analog blocks and a plan of 2.0 mW for the logic.
 
 ### Open items
 
 Every open item is in signoff/pending, which `make test` prints at its end:
 
+- flow_setup misses by 0.018 ns at the slow corner on the fine code's output path (above).
 - quad_error_mismatch misses at tt sample 7 (3.631 degrees against 3), since the quad bench reads the converters once their coupling bias has settled. The converters' delay mismatch is not mended.
 - The whole .ci/run took ⟨CI_WALL⟩ on this machine against its budget of 75 minutes, and the model bench, the quad bench's mismatch samples and others run over their CPU budgets.
 - The planted DAC fault runs only in release runs, because it reruns the model bench at every corner at the end of a run that is already over its time budget. Under it the model bench now prints lock_time_us = 40.0 and no jitter figure (development run at tt on a patched copy), but no release run was made on this design.

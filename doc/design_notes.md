@@ -226,6 +226,8 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The entry to tracking still misses 0.1 code at some start phases.** A sweep of 40 start phases of the case that starts one code off the preset (logic bench at tt, hand runs) entered tracking 0.111 code off in 6 of them, with the RTL before and after the back-off, and the loop locked and held lock in every run. The committed bench passes that case at its own start phase. The entry error is the integral's swing in gear 2 (Ki = 1/32) at the sign change where the shift happens, and the hand-over was not changed.
 
+**The fine code's output path missed setup by 18 ps after the last RTL changes.** The flow in the clean-clone sign-off run of commit 5af46f7 gave -0.0176 ns of setup slack at the slow corner, on the path from sequencer.state[2] through an and3_1 of 1.02 ns (the decode of the fine code's select) and two gates to the port fine[7], against its half-cycle output budget. A development flow of the RTL before the gate of locked, with the tracking Ki at 1/128, met the same budget by 0.188 ns (make flow), so the routing of small changes moves this path by about 0.2 ns. Registering the decode of the code select would take the and3 off the path. It was not tried, and the miss is open.
+
 ## Noise
 
 **The bias block's flicker noise broke lock in the noisy model run.** The noise budget at tt (bank 8, fine 188, extracted core) gave the bias block a flicker FM of h = 1.64e8 Hz², 13 times the DAC's own, and the noisy jitter run of the model bench lost lock after 36564 of 65536 cycles (run build/signoff/gayqo.model.tt.before of that change). A common change of all four tails does not cancel in m, because the core tails' gain is not the coupling tails' gain scaled by the current ratio. A .noise of the DAC with the bias block put most of the bias's share in xnref (about 60 %), xnout, xnwide and the pfet mirror, all of them small devices at L = 1 um, whose 50 uA unit every tail mirrors about 63 times.

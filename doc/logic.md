@@ -366,7 +366,7 @@ The code lines drive the kit's buf_2 of each line in the analog part, which noth
 
 ### Results
 
-From `make flow` on the RTL before the back-off, the slip monitor and the search abort were added (build/flow, routed layout with OpenRCX parasitics). The flow has not been run on the present RTL, which synthesises to 74 more flops.
+The figures below come from `make flow` on the RTL before the back-off, the slip monitor and the search abort were added (build/flow, routed layout with OpenRCX parasitics). On the present RTL the flow bench of the clean-clone sign-off run of commit 5af46f7 gave no route or antenna violation, 0.171 ns of hold slack at the fast corner and -0.0176 ns of setup slack at the slow corner, on the path from the sequencer state through the decode of the fine code's select to fine[7], which is open. It placed 48431 µm² of cells on a die of 108663 µm² and estimated 6.27, 7.90 and 9.13 mW at the slow, typical and fast corners.
 
 | Figure | Slow | Fast |
 |---|---|---|
