@@ -84,7 +84,7 @@ qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`,
 | core (signoff/qvco_core.toml) | 89 s | 187 s | 181 s | |
 | logic | 48 s, one corner | | | |
 
-⟨CI_TEXT⟩
+The whole clean-clone .ci/run of commit 5af46f7 took 89.7 minutes of wall time on 8 cores, against a budget of 75, and it exited with an error, because flow_setup missed before it was on the open list. Every bench took about twice the CPU of the earlier clean-clone runs of the commit before this change, on a machine loaded to 17 to 20 through most of the run. Sign-off runs 8 bench runs at a time in the order of the rows, so the loop benches start about 21 minutes in, after the osc, quad, duty and div runs, and the flow bench about 30 minutes in. The model bench, the quad bench's mismatch samples and the other benches over their budgets are open in signoff/pending. A first clean-clone run of this change, with the tracking Ki at 1/128, was stopped after 90 minutes, with the flow and the faults still to run, once its model bench at ff had read 2.108 dB of peaking.
 
 ### Noise and integrated jitter
 
@@ -171,7 +171,7 @@ Every open item is in signoff/pending, which `make test` prints at its end:
 
 - flow_setup misses by 0.018 ns at the slow corner on the fine code's output path (above).
 - quad_error_mismatch misses at tt sample 7 (3.631 degrees against 3), since the quad bench reads the converters once their coupling bias has settled. The converters' delay mismatch is not mended.
-- The whole .ci/run took ⟨CI_WALL⟩ on this machine against its budget of 75 minutes, and the model bench, the quad bench's mismatch samples and others run over their CPU budgets.
+- The whole .ci/run took 89.7 minutes on this machine against its budget of 75 minutes, and the model bench, the quad bench's mismatch samples and others run over their CPU budgets.
 - The planted DAC fault runs only in release runs, because it reruns the model bench at every corner at the end of a run that is already over its time budget. Under it the model bench now prints lock_time_us = 40.0 and no jitter figure (development run at tt on a patched copy), but no release run was made on this design.
 - At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
 - The later steps (quadrature trim and a 3.0 GHz mode) are not built.
