@@ -84,7 +84,7 @@ qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`,
 | core (signoff/qvco_core.toml) | 89 s | 187 s | 181 s | |
 | logic | 48 s, one corner | | | |
 
-The whole clean-clone .ci/run of commit 5af46f7 took 89.7 minutes of wall time on 8 cores, against a budget of 75, and it exited with an error, because flow_setup missed before it was on the open list. Every bench took about twice the CPU of the earlier clean-clone runs of the commit before this change, on a machine loaded to 17 to 20 through most of the run. Sign-off runs 8 bench runs at a time in the order of the rows, so the loop benches start about 21 minutes in, after the osc, quad, duty and div runs, and the flow bench about 30 minutes in. The model bench, the quad bench's mismatch samples and the other benches over their budgets are open in signoff/pending. A first clean-clone run of this change, with the tracking Ki at 1/128, was stopped after 90 minutes, with the flow and the faults still to run, once its model bench at ff had read 2.108 dB of peaking.
+The whole clean-clone .ci/run of commit 5af46f7 took 89.7 minutes of wall time on 8 cores, against a budget of 75, and it exited with an error, because flow_setup missed before it was on the open list. Every bench took about twice the CPU of the earlier clean-clone runs of the commit before this change, on a machine loaded to 17 to 20 through most of the run. Sign-off runs 8 bench runs at a time in the order of the rows, so the loop benches start about 21 minutes in, after the osc, quad, duty and div runs, and the flow bench about 30 minutes in. The model bench, the quad bench's mismatch samples and the other benches over their budgets are open in signoff/pending. A first clean-clone run of this change, with the tracking Ki at 1/128, was stopped after about 92 minutes, with the flow and the faults still to run, once its model bench at ff had read 2.108 dB of peaking.
 
 ### Noise and integrated jitter
 
