@@ -310,6 +310,6 @@ These items are open (signoff/pending). Sign-off still runs and prints each of t
 | gayqo:spec:quad_error_mismatch | 3.631 deg at tt sample 7 (limit 3; 8 samples from 0.697 to 3.631) in the clean-clone .ci/run, extracted core, since the quad bench reads the converters 38 ns after the kick, once their coupling bias has settled; the same samples read at most 2.134 deg 20 ns after the kick, while that bias still moved. In sample 7 the tanks are 0.9 deg from quadrature and the four converters' delays spread the rest (87.9, 93.6, 87.0 and 91.5 deg between phases); the converters' delay mismatch is not mended, and no fix has been tried yet |
 | quad_trim | quadrature-error trim is later work of the specification |
 | mode_3g0 | the 3.0 GHz mode is later work of the specification |
-| bench_cpu | the clean-clone .ci/run of commit 5af46f7 took ⟨CI_WALL⟩ of wall time on this machine against its 75 minutes; in it the model bench, which now runs the noise budget and 17 locked jitter runs at every corner, took 2233 to 2372 s of CPU a corner against 15 minutes, the quad bench's 8 mismatch samples at tt 2357 s in all against 15 minutes, the osc bench 1405 to 1547 s against 20 minutes, the mode bench 381 to 403 s against 6 minutes and the div bench 334 to 350 s against 5 minutes; the same benches took about half that CPU in the clean-clone runs of the commit before this change on a less loaded machine |
+| bench_cpu | the clean-clone .ci/run of commit 5af46f7 took 89.7 minutes of wall time on this machine against its 75 minutes; in it the model bench, which now runs the noise budget and 17 locked jitter runs at every corner, took 2233 to 2372 s of CPU a corner against 15 minutes, the quad bench's 8 mismatch samples at tt 2357 s in all against 15 minutes, the osc bench 1405 to 1547 s against 20 minutes, the mode bench 381 to 403 s against 6 minutes and the div bench 334 to 350 s against 5 minutes; the same benches took about half that CPU in the clean-clone runs of the commit before this change on a less loaded machine |
 | crossing_bbpd_ss_cold | at ss_cold (ss, 1.71 V, -40 C) the detector turns 3.1 to 3.6 ps after the d/db crossing of fb (hand runs), later than the detector testbench's 2 ps skew, so that testbench run fails (make crossings); a static phase for the loop, not mended |
 | fault_circuit_model_in_ci | the planted DAC fault (tests/faults/dac_lsb_mirror.patch, caught by lock_time) runs only in release runs: the model bench under it no longer ends with an error (at tt it printed lock_time_us = 40.0 and no jitter figure, development run on a patched copy, 590 s of CPU), but it reruns the model bench at every corner after every other check, and the whole clean-clone .ci/run already ran past its 75-minute budget on this machine; no release run was made on this design |
