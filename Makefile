@@ -7,7 +7,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
 
-.PHONY: all loop carry plot mode osc layout gds layout-plot model model-params budget datasheet crossings logic unit flow test clean
+.PHONY: all loop carry dac plot mode osc layout gds layout-plot model model-params budget datasheet crossings logic unit flow flow-start test clean
 
 all: test
 
@@ -18,6 +18,10 @@ loop:
 # Fine code steps across the DAC's carries at bank 3, where ss locks (make carry CORNER=ss)
 carry:
 	signoff sim $(CONFIG) carry --corner $(CORNER)
+
+# The fine DAC alone at DC: span and static DNL over all 256 codes
+dac:
+	signoff sim $(CONFIG) dac --corner $(CORNER)
 
 # Lock transient plot from the last make loop run (needs matplotlib)
 plot:
@@ -135,7 +139,15 @@ budget:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
-test: unit logic synth cosim layout
+# Start the flow in the background where build/flow is stale, so that it runs beside everything else at
+# the niceness of the benches that are not in a hurry; the flow bench of the sign-off run waits for it
+# through build/flow.lock
+flow-start:
+	@mkdir -p build
+	@echo "make flow in the background, log in build/flow_background.log"
+	@( nice -n 5 $(MAKE) --no-print-directory flow > build/flow_background.log 2>&1 & )
+
+test: flow-start unit logic synth cosim layout
 	@mkdir -p build
 	@for config in $(OTHER_CONFIGS); do \
 	  echo "signoff run $$config in the background, log in build/signoff_$$(basename $$config .toml).log"; \

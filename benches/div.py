@@ -1,5 +1,7 @@
 """Gayqo div bench: divider chain against input frequency."""
 
+import concurrent.futures
+
 import numpy as np
 
 import measure
@@ -10,6 +12,8 @@ FREQUENCIES_GHZ = [round(2.6 + 0.2 * index, 1) for index in range(11)]
 SETTLE_S = 5e-9
 COUNTED_PERIODS = 2
 POINTS_PER_CYCLE = 64
+# Decks run side by side, each with every third frequency of the list
+WORKERS = 3
 
 
 # Measurements
@@ -124,19 +128,32 @@ def chain_deck(corner, frequencies, amplitude, common_mode):
 
 
 def run_chain(corner, frequencies, amplitude, common_mode):
-    """Pass or fail, the counts and the median nbias at each frequency."""
-    folder = corner.folder / "chain"
-    folder.mkdir(parents=True, exist_ok=True)
-    run_deck(folder, "chain", chain_deck(corner, frequencies, amplitude, common_mode))
-    results = []
-    for index in range(len(frequencies)):
-        data = measure.read_wrdata(folder / f"chain_{index}", ["v(ip)", "v(in)", "v(fb)", "v(nbias)"])
-        t = data["time"]
-        inputs = measure.crossings(t, data["v(ip)"] - data["v(in)"], 0.0, "rise")
-        outputs = measure.crossings(t, data["v(fb)"], corner.vdd / 2, "rise")
-        counts = division_counts(inputs, outputs, SETTLE_S, COUNTED_PERIODS)
-        nbias = float(np.median(data["v(nbias)"][t > SETTLE_S]))
-        results.append((divides_exactly(counts, N_DIV, COUNTED_PERIODS), counts, nbias))
+    """Pass or fail, the counts and the median nbias at each frequency.
+
+    The list is dealt out to WORKERS decks, one folder and one ngspice thread each, run side by side.
+    """
+    groups = [list(range(start, len(frequencies), WORKERS)) for start in range(min(WORKERS, len(frequencies)))]
+    folders = []
+    for group, indices in enumerate(groups):
+        folder = corner.folder / f"chain{group}"
+        folder.mkdir(parents=True, exist_ok=True)
+        folders.append(folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        jobs = [pool.submit(run_deck, folder, "chain",
+                            chain_deck(corner, [frequencies[index] for index in indices], amplitude, common_mode))
+                for folder, indices in zip(folders, groups)]
+        for job in jobs:
+            job.result()
+    results = [None] * len(frequencies)
+    for folder, indices in zip(folders, groups):
+        for run, index in enumerate(indices):
+            data = measure.read_wrdata(folder / f"chain_{run}", ["v(ip)", "v(in)", "v(fb)", "v(nbias)"])
+            t = data["time"]
+            inputs = measure.crossings(t, data["v(ip)"] - data["v(in)"], 0.0, "rise")
+            outputs = measure.crossings(t, data["v(fb)"], corner.vdd / 2, "rise")
+            counts = division_counts(inputs, outputs, SETTLE_S, COUNTED_PERIODS)
+            nbias = float(np.median(data["v(nbias)"][t > SETTLE_S]))
+            results[index] = (divides_exactly(counts, N_DIV, COUNTED_PERIODS), counts, nbias)
     return results
 
 

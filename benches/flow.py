@@ -1,13 +1,17 @@
 """Gayqo flow bench: figures of the routed logic from the OpenROAD flow's own reports."""
 
+import fcntl
 import json
 import re
+import time
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "build/flow"
+# flow/run_flow.py holds this lock while it runs; make test starts it beside the sign-off run
+LOCK = ROOT / "build/flow.lock"
 STAGES = FLOW / "logs/sky130hd/gayqo_ctrl/base"
 REPORTS = FLOW / "reports/sky130hd/gayqo_ctrl/base"
 CORNERS = ("slow", "fast")
@@ -118,6 +122,16 @@ def stale_sources(run_file):
     return [path for path in SOURCES if path.stat().st_mtime > run_file.stat().st_mtime]
 
 
+def wait_for_flow(lock_path=LOCK):
+    """Wait until no flow run holds the lock, and return the seconds waited."""
+    start = time.monotonic()
+    lock_path.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock_path, "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        fcntl.flock(lock, fcntl.LOCK_UN)
+    return time.monotonic() - start
+
+
 def build():
     """Run the flow into build/flow; any failure stops the bench."""
     done = subprocess.run([sys.executable, str(ROOT / "flow/run_flow.py"), str(FLOW)], cwd=ROOT)
@@ -127,6 +141,11 @@ def build():
 
 def main():
     run_file = FLOW / "flow_run.txt"
+
+    # Wait for a flow that is running already, as the one that make test starts
+    waited = wait_for_flow()
+    if waited >= 1:
+        say(f"waited {waited:.0f} s for the flow run that held {LOCK.relative_to(ROOT)}")
 
     # Run the flow unless build/flow is newer than the RTL and the flow's own files
     stale = stale_sources(run_file)

@@ -11,6 +11,7 @@ import logic_build
 import model
 import measure
 import tune
+from quad import FINE_GAIN_HZ, GUESSES
 from decks import (F_OUT, F_REF, FINE_BITS, N_DIV, ROOT, SOLVER_OPTIONS, STEP, Corner, bias_state, children_cpu,
                    dac_lines, dac_weight, deck_head, initial_state, pll_instance, reference, run_deck, sampler_loads,
                    say)
@@ -376,10 +377,19 @@ def main():
     cpu = {}
 
     # Bank and code, then the lock band on settled tanks
-    try:
-        tuned = tune.tune(corner, F_OUT, workers=WORKERS, refine=False, step=LOOP_STEP)
-    except tune.TuneError as error:
-        raise SystemExit(f"blocks: {error}") from None
+    # A corner with known codes starts from one run there, and searches only where that run lands far off
+    tuned, tried = None, []
+    if corner.name in GUESSES:
+        tuned, run = tune.from_guess(corner, *GUESSES[corner.name], FINE_GAIN_HZ[corner.name], step=LOOP_STEP)
+        tried = [run]
+        if tuned is None:
+            say("the known codes are off; searching")
+    if tuned is None:
+        try:
+            tuned = tune.tune(corner, F_OUT, workers=WORKERS, refine=False, step=LOOP_STEP)
+        except tune.TuneError as error:
+            raise SystemExit(f"blocks: {error}") from None
+        tuned["runs"] = tried + tuned["runs"]
     cpu["tune"] = sum(run["cpu_s"] for run in tuned["runs"])
     band = lock_band(corner, tuned)
     cpu["lock_band"] = sum(run["cpu_s"] for run in band["all"])

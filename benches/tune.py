@@ -17,6 +17,8 @@ CONFIRM_SETTLE_S = 15e-9
 WARM_SETTLE_S = 5e-9
 WINDOW_S = 3e-9
 REFINE_ROUNDS = 3
+# A known starting code further than this from the target is taken as stale, and the search runs instead
+GUESS_REACH_CODES = 30
 BAND_SIGNALS = ["v(xpll.ip)", "v(xpll.in)", "v(xpll.qp)", "v(xpll.qn)", "v(ref_in)", "v(ref_clk)", "v(fb_clk)"]
 
 
@@ -176,6 +178,35 @@ def local_code(runs, target):
     if gain <= 0:
         raise TuneError(f"the frequency falls between codes {closest['fine']} and {other['fine']}")
     return float(np.clip(closest["fine"] + (target - closest["frequency"]) / gain, 0, CODES - 1)), gain
+
+
+def from_guess(corner, bank, fine, gain, target=F_OUT, runner=None, step=STEP, reach=GUESS_REACH_CODES):
+    """One cold run at a corner's known bank and code, settled as long as tune's confirming run, and the
+    code estimate from a known fine gain (Hz a code).
+
+    Returns (found, run): found is tune's dict without refining (the run is the confirming and the nearest
+    run), or None where the run is not in the I-leads-Q mode, or the estimate lies more than `reach` codes
+    from the known code or off the fine range, so that the caller searches with tune() instead. runner is
+    as for tune().
+    """
+    if not gain > 0:
+        raise ValueError(f"gain: expected a positive fine gain, got {gain!r}")
+    if runner is None:
+        def runner(bank, fine, settle, state_run):
+            return run_band(corner, bank, fine, settle=settle, name="tune", step=step)
+    run = runner(bank, fine, CONFIRM_SETTLE_S, None)
+    say(f"  tune bank {run['bank']:2d} fine {run['fine']:3d}: {run['frequency'] / 1e9:.5f} GHz, "
+        f"drift {run.get('drift', 0.0) / 1e6:+.2f} MHz, I leads Q by {run['lead_deg']:.1f} deg (known codes)")
+    if not in_mode(run):
+        say("tune: the run at the known codes did not settle with I leading Q")
+        return None, run
+    code = fine + (target - run["frequency"]) / gain
+    if abs(code - fine) > reach or not 0 <= code <= CODES - 1:
+        say(f"tune: the known codes give code {code:.2f}, more than {reach} codes away or off the range")
+        return None, run
+    say(f"tune: bank {bank}, code estimate {code:.2f} from the known codes and a gain of {gain / 1e6:.3f} MHz a code")
+    return {"bank": bank, "code": float(code), "gain": float(gain), "bracketed": False, "runs": [run],
+            "nearest": run, "confirm": run}, run
 
 
 def tune(corner, target=F_OUT, runner=None, workers=WORKERS, refine=True, step=STEP):

@@ -46,7 +46,7 @@ The plan was reviewed against the specification before design work, and again by
      - The detector's clock-to-output grows near lock and races the logic's capturing edge.
      - Medium
      - early is retimed on the falling reference edge.
-     - tests/bb_filter_tb.sv and the logic bench drive a sign that arrives 4 to 4.5 ns late. The flow bench constrains early 0.43 ns after the rising edge, the worst clock-to-output of the model bench's detector runs, and OpenSTA on the routed logic gives 4.63 ns of setup slack into the retime at the slow corner (rows flow_setup and flow_hold, make flow).
+     - tests/bb_filter_tb.sv and the logic bench drive a sign that arrives 4 to 4.5 ns late. The flow bench constrains early 0.43 ns after the rising edge, the worst clock-to-output of the model bench's detector runs, and OpenSTA on the routed logic gives 4.69 ns of setup slack and 4.61 ns of hold slack into the retime at the slow corner (rows flow_setup and flow_hold, development run of make flow on the present RTL).
    * - R8
      - A preset three codes off takes 779 cycles and a 263 ps excursion, and a fit at codes 0 and 255 misses the lock code by about a code.
      - Medium
@@ -106,7 +106,7 @@ The plan was reviewed against the specification before design work, and again by
      - The half-cycle path from the falling-edge retime of early through the gear, Kp, the add and the saturation to fine missed setup at the slow corner by 0.04 to 2.77 ns in a trial of the stock OpenROAD flow.
      - High
      - bb_filter computes both candidate codes, integrals and gear decisions from the previous state during the full cycle, and the retimed sign only selects one of them at the rising edge.
-     - The flow bench (rows flow_setup and flow_hold, 5 % derate, OpenSTA on the routed logic) gives 0.733 ns of setup slack on the half-cycle paths at the slow corner and 0.094 ns on the worst path of the block (make flow, development runs, and the clean-clone sign-off run for the worst path).
+     - The flow bench (rows flow_setup and flow_hold, 5 % derate, OpenSTA on the routed logic) judges every path. On the present RTL, a development run of make flow gives 0.286 ns of setup slack on the half-cycle paths at the slow corner (from the retime through the dwell counter's next value, which synthesis merged into one chain of logic after the select) and 0.215 ns on the worst path of the block, the search code's register to fine[0]. An earlier RTL gave 0.733 ns on the half-cycle paths.
    * - L1
      - A drawn core whose I and Q tanks differ in wiring gives each tank its own capacitance, so the two resonate apart and the quadrature error grows with the difference.
      - High

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """gayqo_ctrl through the OpenROAD flow on sky130hd, then OpenSTA on the routed design."""
 
+import fcntl
 import os
 import shutil
 import subprocess
@@ -49,6 +50,12 @@ def main():
     for tool in ("make", "yosys", "openroad"):
         if shutil.which(tool) is None:
             raise SystemExit(f"flow: {tool} is missing")
+
+    # Hold the flow's lock for the whole run, so that the flow bench of a sign-off run started beside it
+    # waits for it instead of starting another
+    work.parent.mkdir(parents=True, exist_ok=True)
+    lock = open(work.parent / f"{work.name}.lock", "w")
+    fcntl.flock(lock, fcntl.LOCK_EX)
 
     # Start from empty folders
     for folder in ("logs", "objects", "reports", "results"):

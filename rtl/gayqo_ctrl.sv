@@ -39,9 +39,7 @@ module gayqo_ctrl #(
     output logic        tracking
 );
 
-    localparam logic [2:0] WAIT   = 3'd1;
     localparam logic [2:0] SEARCH = 3'd2;
-    localparam logic [2:0] MANUAL = 3'd7;
 
     // Synchronise the reset release
     logic [1:0] reset_sync;
@@ -110,6 +108,7 @@ module gayqo_ctrl #(
     // Sequence the start-up
     logic search_start, search_done, search_fail, search_implausible;
     logic filter_load, filter_run, from_manual, loss;
+    logic drive_manual, drive_search_code, drive_search_bank;
 
     startup_seq #(
         .START_RUNNING  (START_RUNNING),
@@ -133,7 +132,10 @@ module gayqo_ctrl #(
         .filter_load       (filter_load),
         .filter_run        (filter_run),
         .from_manual       (from_manual),
-        .cal_fail          (cal_fail)
+        .cal_fail          (cal_fail),
+        .drive_manual      (drive_manual),
+        .drive_search_code (drive_search_code),
+        .drive_search_bank (drive_search_bank)
     );
 
     // Count fb and search the bank
@@ -262,11 +264,12 @@ module gayqo_ctrl #(
     );
 
     // Drive the codes
-    assign fine = (state == MANUAL) ? manual_fine
-                : (state == WAIT || state == SEARCH) ? search_code
+    // The selects are the sequencer's flops for MANUAL, WAIT or SEARCH, and SEARCH.
+    assign fine = drive_manual ? manual_fine
+                : drive_search_code ? search_code
                 : filter_fine;
-    assign bank = (state == MANUAL) ? manual_bank
-                : (state == SEARCH) ? search_bank
+    assign bank = drive_manual ? manual_bank
+                : drive_search_bank ? search_bank
                 : loop_bank;
     assign p        = filter_p && filter_run;
     assign tracking = filter_tracking && filter_run;

@@ -23,7 +23,10 @@ module startup_seq #(
     output logic        filter_load,
     output logic        filter_run,
     output logic        from_manual,
-    output logic        cal_fail
+    output logic        cal_fail,
+    output logic        drive_manual,
+    output logic        drive_search_code,
+    output logic        drive_search_bank
 );
 
     localparam logic [2:0] IDLE    = 3'd0;
@@ -35,95 +38,124 @@ module startup_seq #(
     localparam logic [2:0] FAIL    = 3'd6;
     localparam logic [2:0] MANUAL  = 3'd7;
 
-    logic [10:0] timer;
-    logic        retried;
+    logic [10:0] timer, timer_d;
+    logic        retried, retried_d;
+    logic [2:0]  state_d;
+    logic        en_d, div_rst_n_d, search_start_d, from_manual_d;
 
-    assign filter_run  = (state == RUN);
     assign filter_load = (state == PRESET);
     assign cal_fail    = (state == FAIL);
 
+    // Next state
+    always_comb begin
+        state_d        = state;
+        en_d           = en;
+        div_rst_n_d    = div_rst_n;
+        search_start_d = 1'b0;
+        from_manual_d  = from_manual;
+        timer_d        = timer;
+        retried_d      = retried;
+
+        if (!enable) begin
+            state_d     = IDLE;
+            en_d        = 1'b0;
+            div_rst_n_d = 1'b0;
+        end else if (manual && state != MANUAL) begin
+            state_d     = MANUAL;
+            en_d        = 1'b1;
+            div_rst_n_d = 1'b1;
+        end else
+            case (state)
+                // Power the bias and every tail, then wait for the oscillator
+                IDLE: begin
+                    en_d        = 1'b1;
+                    div_rst_n_d = 1'b1;
+                    timer_d     = startup_wait;
+                    retried_d   = 1'b0;
+                    state_d     = WAIT;
+                end
+
+                WAIT:
+                    if (timer == '0) begin
+                        search_start_d = 1'b1;
+                        state_d        = SEARCH;
+                    end else
+                        timer_d = timer - 1'b1;
+
+                // Retry an implausible first count once after another wait
+                SEARCH:
+                    if (search_done) begin
+                        from_manual_d = 1'b0;
+                        state_d       = PRESET;
+                    end else if (search_fail || (search_implausible && retried))
+                        state_d = FAIL;
+                    else if (search_implausible) begin
+                        retried_d = 1'b1;
+                        timer_d   = startup_wait;
+                        state_d   = WAIT;
+                    end
+
+                // Hold the divider in reset while the new codes settle
+                PRESET: begin
+                    div_rst_n_d = 1'b0;
+                    timer_d     = 11'(RESTART_CYCLES - 1);
+                    state_d     = RESTART;
+                end
+
+                // Release the divider on a reference edge, as acquisition starts
+                RESTART:
+                    if (timer == '0) begin
+                        div_rst_n_d = 1'b1;
+                        state_d     = RUN;
+                    end else
+                        timer_d = timer - 1'b1;
+
+                RUN:
+                    if (loss && auto_relock) begin
+                        search_start_d = 1'b1;
+                        retried_d      = 1'b1;
+                        state_d        = SEARCH;
+                    end
+
+                // Close the loop from the written codes
+                MANUAL:
+                    if (!manual) begin
+                        from_manual_d = 1'b1;
+                        state_d       = PRESET;
+                    end
+
+                default: ;
+            endcase
+    end
+
+    // State, and the selects of the code lines decoded from the next state
+    // The selects are flops of their own, so a code line's path to its port starts at a flop
+    // with a small load instead of at a decode of the state.
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
-            state        <= START_RUNNING ? RUN : IDLE;
-            en           <= EN_RESET;
-            div_rst_n    <= DIV_RST_N_RESET;
-            search_start <= 1'b0;
-            from_manual  <= 1'b0;
-            timer        <= '0;
-            retried      <= 1'b0;
+            state             <= START_RUNNING ? RUN : IDLE;
+            en                <= EN_RESET;
+            div_rst_n         <= DIV_RST_N_RESET;
+            search_start      <= 1'b0;
+            from_manual       <= 1'b0;
+            timer             <= '0;
+            retried           <= 1'b0;
+            filter_run        <= START_RUNNING;
+            drive_manual      <= 1'b0;
+            drive_search_code <= 1'b0;
+            drive_search_bank <= 1'b0;
         end else begin
-            search_start <= 1'b0;
-
-            if (!enable) begin
-                state     <= IDLE;
-                en        <= 1'b0;
-                div_rst_n <= 1'b0;
-            end else if (manual && state != MANUAL) begin
-                state     <= MANUAL;
-                en        <= 1'b1;
-                div_rst_n <= 1'b1;
-            end else
-                case (state)
-                    // Power the bias and every tail, then wait for the oscillator
-                    IDLE: begin
-                        en        <= 1'b1;
-                        div_rst_n <= 1'b1;
-                        timer     <= startup_wait;
-                        retried   <= 1'b0;
-                        state     <= WAIT;
-                    end
-
-                    WAIT:
-                        if (timer == '0) begin
-                            search_start <= 1'b1;
-                            state        <= SEARCH;
-                        end else
-                            timer <= timer - 1'b1;
-
-                    // Retry an implausible first count once after another wait
-                    SEARCH:
-                        if (search_done) begin
-                            from_manual <= 1'b0;
-                            state       <= PRESET;
-                        end else if (search_fail || (search_implausible && retried))
-                            state <= FAIL;
-                        else if (search_implausible) begin
-                            retried <= 1'b1;
-                            timer   <= startup_wait;
-                            state   <= WAIT;
-                        end
-
-                    // Hold the divider in reset while the new codes settle
-                    PRESET: begin
-                        div_rst_n <= 1'b0;
-                        timer     <= 11'(RESTART_CYCLES - 1);
-                        state     <= RESTART;
-                    end
-
-                    // Release the divider on a reference edge, as acquisition starts
-                    RESTART:
-                        if (timer == '0) begin
-                            div_rst_n <= 1'b1;
-                            state     <= RUN;
-                        end else
-                            timer <= timer - 1'b1;
-
-                    RUN:
-                        if (loss && auto_relock) begin
-                            search_start <= 1'b1;
-                            retried      <= 1'b1;
-                            state        <= SEARCH;
-                        end
-
-                    // Close the loop from the written codes
-                    MANUAL:
-                        if (!manual) begin
-                            from_manual <= 1'b1;
-                            state       <= PRESET;
-                        end
-
-                    default: ;
-                endcase
+            state             <= state_d;
+            en                <= en_d;
+            div_rst_n         <= div_rst_n_d;
+            search_start      <= search_start_d;
+            from_manual       <= from_manual_d;
+            timer             <= timer_d;
+            retried           <= retried_d;
+            filter_run        <= (state_d == RUN);
+            drive_manual      <= (state_d == MANUAL);
+            drive_search_code <= (state_d == WAIT) || (state_d == SEARCH);
+            drive_search_bank <= (state_d == SEARCH);
         end
 
 endmodule

@@ -150,3 +150,29 @@ def test_bench_reruns_the_flow_when_a_source_is_newer(tmp_path, monkeypatch):
     assert flow.stale_sources(run_file) == [source]
     os.utime(source, (50, 50))
     assert flow.stale_sources(run_file) == []
+
+
+# Waiting for a running flow
+
+def test_wait_for_a_free_lock_returns_at_once(tmp_path):
+    assert flow.wait_for_flow(tmp_path / "flow.lock") < 1
+
+
+def test_wait_blocks_while_another_run_holds_the_lock(tmp_path):
+    import fcntl
+    import subprocess
+    path = tmp_path / "flow.lock"
+    # A child holds the lock until it reads a line, which the parent writes from a timer thread
+    holder = subprocess.Popen([sys.executable, "-c",
+                               "import fcntl, sys; f = open(sys.argv[1], 'w'); fcntl.flock(f, fcntl.LOCK_EX); "
+                               "print('held', flush=True); sys.stdin.readline()", str(path)],
+                              stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True)
+    assert holder.stdout.readline().strip() == "held"
+    with open(path) as probe:
+        with pytest.raises(BlockingIOError):
+            fcntl.flock(probe, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    import threading
+    threading.Timer(1.5, lambda: (holder.stdin.write("go\n"), holder.stdin.flush())).start()
+    waited = flow.wait_for_flow(path)
+    holder.wait()
+    assert waited >= 1.0

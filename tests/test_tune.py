@@ -143,3 +143,60 @@ def test_without_refining_the_spread_gives_the_estimate():
     assert not found["bracketed"]
     assert found["code"] == pytest.approx(100.3, abs=2.0)
     assert found["confirm"]["fine"] == tune.MIDDLE_CODE
+
+
+# from_guess
+
+def test_known_codes_give_the_code_from_the_gain():
+    table = Table()
+    gain = table.frequency(7, 101) - table.frequency(7, 100)
+    target = target_between(table, 7, 104, 0.25)
+    found, run = tune.from_guess(None, 7, 100, gain, target, runner=table)
+    assert len(table.calls) == 1
+    assert table.calls[0][2] == tune.CONFIRM_SETTLE_S
+    assert found["bank"] == 7
+    assert found["code"] == pytest.approx(104.25, abs=0.05)
+    assert found["runs"] == [run] and found["nearest"] is run
+    # Below the known code the estimate falls below it
+    found, _ = tune.from_guess(None, 7, 100, gain, target_between(table, 7, 96, 0.5), runner=table)
+    assert found["code"] == pytest.approx(96.5, abs=0.05)
+
+
+def test_twice_the_gain_halves_the_move():
+    table = Table()
+    gain = table.frequency(7, 101) - table.frequency(7, 100)
+    target = target_between(table, 7, 110, 0.0)
+    one, _ = tune.from_guess(None, 7, 100, gain, target, runner=table)
+    two, _ = tune.from_guess(None, 7, 100, 2 * gain, target, runner=table)
+    assert two["code"] - 100 == pytest.approx((one["code"] - 100) / 2, rel=1e-9)
+
+
+def test_stale_known_codes_fall_back_to_the_search():
+    table = Table()
+    gain = table.frequency(7, 101) - table.frequency(7, 100)
+    # The target sits in another bank, far beyond the reach
+    found, run = tune.from_guess(None, 7, 100, gain, table.frequency(3, 100), runner=table)
+    assert found is None
+    assert run["bank"] == 7
+
+
+def test_known_codes_off_the_range_fall_back():
+    table = Table()
+    gain = table.frequency(7, 101) - table.frequency(7, 100)
+    # The estimate is code 260, within the reach but past code 255
+    found, _ = tune.from_guess(None, 7, 250, gain, table.frequency(7, 250) + 10 * gain, runner=table, reach=40)
+    assert found is None
+    found, _ = tune.from_guess(None, 7, 250, gain, table.frequency(7, 250) + 4 * gain, runner=table, reach=40)
+    assert found["code"] == pytest.approx(254.0)
+
+
+def test_known_codes_in_the_other_mode_fall_back():
+    table = Table(lead_deg=-90.0)
+    found, _ = tune.from_guess(None, 7, 100, 1e5, table.frequency(7, 100), runner=table)
+    assert found is None
+
+
+@pytest.mark.parametrize("gain", [0.0, -1e5, float("nan")])
+def test_a_bad_gain_raises(gain):
+    with pytest.raises(ValueError):
+        tune.from_guess(None, 7, 100, gain, 3.2e9, runner=Table())

@@ -189,7 +189,7 @@ make loop CORNER=tt     # the whole loop on transistors, started near lock with 
 bash .ci/run            # installs what the tests use, then make test
 ```
 
-`make test` runs the unit tests, the filter testbench and the logic bench, a synthesis check and the d_cosim smoke deck, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`make test` starts `make flow` in the background, runs the unit tests, the filter testbench and the logic bench, a synthesis check and the d_cosim smoke deck, then `signoff run` on each configuration in signoff/ (its flow bench waits for the flow), and prints signoff/pending.
 
 | Target | What it does |
 |---|---|
@@ -197,6 +197,7 @@ bash .ci/run            # installs what the tests use, then make test
 | make plot CORNER=tt | the settling run of the last make loop run as doc/lock_transient_tt.png (needs matplotlib) |
 | make osc TEMP=27 | all 16 bands at fine codes 0 and 255, the step table, fine range, swing, m at 3.2 GHz, gain ratio and DNL |
 | make mode CORNER=tt | the tanks started in the other quadrature mode at banks 15 and 0 |
+| make dac CORNER=tt | the fine DAC alone at DC over all 256 codes: each output's span, worst DNL and INL |
 | make carry CORNER=ss | fine code steps across the DAC's major carries at bank 3 from a settled tank, with the frequency dip and phase hit of each |
 | make model CORNER=tt | block runs at the corner, the fit, and the SystemVerilog model around the real logic |
 | make model-params | copies the fitted parameters of the latest model runs into tests/cases/ |
@@ -216,7 +217,7 @@ The benches quad, duty and div have no target of their own: run them with `signo
 
 ## How the benches work
 
-benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.py NAME` runs main() of benches/NAME.py. Every deck that feeds a fit or a preset uses a maximum step of 1.5625 ps (1/200 of a 3.2 GHz cycle), except that the loop bench runs all its whole-deck runs (tune, lock band, step and DJ runs) at 1/100 of a cycle, so that the lock band and the runs that it places share one trapezoidal shift, and the quad and mode benches run every deck at 1/100 of a cycle. Every ngspice run uses one thread.
+benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.py NAME` runs main() of benches/NAME.py. It runs every bench but the loop bench at a niceness of 5, so that in a sign-off run the loop bench's chain of transistor runs, the longest, and the flow, which signoff starts outside blocks.py, get the CPU first; each run is one thread in its own folder, so no figure depends on it. Every deck that feeds a fit or a preset uses a maximum step of 1.5625 ps (1/200 of a 3.2 GHz cycle), except that the loop bench runs all its whole-deck runs (tune, lock band, step and DJ runs) at 1/100 of a cycle, so that the lock band and the runs that it places share one trapezoidal shift, and the quad and mode benches run every deck at 1/100 of a cycle. Every ngspice run uses one thread.
 
 - osc runs the oscillator deck (both tanks, coils, DAC, bias, both CML dividers and the four converters with sampler loads) for every band at fine codes 0 and 255 at 1/100 of a cycle, and states the trap shift of that step (about 1 MHz). It reads the DNL at the major carries on settled tanks at 1/200 of a cycle.
 - mode settles the tanks at fine code 0, mirrors the Q tank's state so that Q leads I, runs 37 ns, judges the lead from 35 to 37 ns, and prints the worse lead of banks 15 and 0.
@@ -224,11 +225,12 @@ benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.p
 - duty reads the smallest tank swing at its corner, then drives each converter alone through the tank's source impedance at that swing and searches its 4-bit trim.
 - carry settles the whole deck at bank 3, code 121, then steps the code from 127 to 128, 128 to 127 and 121 to 129 through the code-line buffers and prints each step's cycle-by-cycle frequency, largest deviation and phase hit. No row reads it.
 - core runs the drawn qvco_core alone between its two coils, its tails from the real DAC and bias, for the row core_quad_error of signoff/qvco_core.toml (`signoff sim signoff/qvco_core.toml core --corner tt`). It starts from fixed codes per corner, and where the tanks land more than 10 MHz from 3.2 GHz it corrects at most twice: first the bank, from 1/f² being linear in the bank, with the code that puts 3.2 GHz nearest the middle of the range, then the code alone. It reads the quadrature error between the differential tank voltages as quad reads it between the converter outputs, on the ports only, so the same bench runs on the extracted core.
-- div drives the whole divider chain through a source impedance at a fixed list of frequencies and reports the highest that still divides by exactly 32.
+- div drives the whole divider chain through a source impedance at a fixed list of frequencies, dealt out to three decks run side by side, and reports the highest that still divides by exactly 32.
+- dac runs the fine DAC and the bias block alone at DC, each tail output held at a fixed voltage near its mean in the loop bench's lock band (0.8 V on the coupling side, 1.0 V on the core side), sweeps the fine code from 0 to 255 in one DC sweep, and prints the least coupling-tail span of the two tanks (span_low_ma, own row dac_span) and the worst static step error of the four outputs (dnl_lsb, own row dac_dnl). It takes a few seconds a corner, and it is the bench that catches the planted DAC fault.
 - model fits the band table and fine law (banks 0, 8 and 15), the cold-start time, the divider delay and the detector offset at its corner, and runs model/ around the real logic: lock from enable with the band search, the run-off case, the jitter transfer of the tracking gear, and reference phase steps of 100 ps and an oscillator step of 0.3 code in tracking. At every corner it then runs the noise budget of the corner at its own lock point (benches/noise.py) and the locked loop with those sources as seeded noise for 65,536 reference cycles, with seeds 1 to 8 at the budget and again at twice its noise power, four Icarus runs at a time. It prints hold_seeds and hold_2x_seeds (seeds that held lock), jitter_rms_ps and jitter_2x_rms_ps (the worst seed, only when all 8 held), and limit_cycle_rms_ps. Where the loop model cannot lock from enable, it runs neither and prints no jitter figure.
-- flow runs `make flow` when build/flow is missing or older than rtl/ and flow/, then reads the route and antenna violations from the flow's logs and the setup and hold slack of each corner from OpenSTA on the routed design.
+- flow waits for a flow run that holds build/flow.lock (the one that `make test` starts), runs `make flow` itself where build/flow is then missing or older than rtl/ and flow/, then reads the route and antenna violations from the flow's logs and the setup and hold slack of each corner from OpenSTA on the routed design.
 - logic runs tests/gayqo_logic_tb.sv around the model with the committed fitted parameters of each corner: lock from enable and from residuals, the search's end cases, and at every corner each event that can reach a running loop (enable, reset, manual mode, register writes, reference phase and frequency steps, oscillator steps, a drift to a rail, a cycle slip, and enable cleared in each trial of a search).
-- loop finds the bank and code with tune.py, reads the lock band at five or more codes, then runs side by side the settling run (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band, for `locked`), the step run (the whole transistor deck in gear 1 from a 100 ps phase step over ten reference cycles, for count_ok, sign_ok, power_mw and agreement_pct against the model started from the same state) and the DJ run (the whole deck in the tracking gear with the sigma-delta accumulator and integral preset from the model's pattern, for dj_pp_ps).
+- loop starts from one run at its corner's known codes (the quad bench's starting codes) and takes the code from the known fine gain, or searches with tune.py where that run lands more than 30 codes from 3.2 GHz; it then reads the lock band at five or more codes, then runs side by side the settling run (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band, for `locked`), the step run (the whole transistor deck in gear 1 from a 100 ps phase step over ten reference cycles, for count_ok, sign_ok, power_mw and agreement_pct against the model started from the same state) and the DJ run (the whole deck in the tracking gear with the sigma-delta accumulator and integral preset from the model's pattern, for dj_pp_ps).
 
 ## Layout of the repository
 

@@ -144,6 +144,8 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The code lines missed a 2 ns output budget after the clock tree.** With the codes required within 2 ns of the reference edge, the routed logic missed by 2.1 ns at the slow corner, because the clock tree alone takes about 1.2 ns at ss_100C_1v60 before the clock-to-output and the code select (make flow). The code lines now have half a cycle, which the bank output meets by 0.094 ns, the worst setup slack of the flow.
 
+**The decode of the sequencer's state missed the code lines' half cycle.** After the slip monitor, the back-off and the search abort were added, the flow bench of a clean-clone sign-off run read −0.018 ns of setup slack at the slow corner on fine[7]: the state flop (1.30 ns to its output under its load) fed an and3 that decoded the code select and drove the multiplexer of every code line (1.02 ns), after 1.14 ns of clock tree. The sequencer now computes its next state in one combinational block and registers the selects of the code lines and the RUN flag beside the state, so each code line starts at a flop of small load. The logic bench printed the same lines as before the change, CPU time aside, and `make flow` gave +0.215 ns at the slow corner, on the path from the search-code register through its select to fine[0].
+
 **The flow's own log holds neither power nor area.** The flow bench reads the power from 6_finish.rpt and the area from 6_report.json, and fails when either is missing.
 
 **Detailed routing dominates the flow's CPU.** About 5,000 cells (610 flops) take 38 to 41 minutes of CPU on 2 cores, most of it in detailed routing, which starts with about 3,000 violations and runs its pin access three times. The flow bench therefore runs the flow inside sign-off, beside the long benches, rather than ahead of them.

@@ -31,6 +31,8 @@ The start-up wait must be twice the enable-to-stable-fb time that a cold start m
 
 When lock is lost in RUN and the auto relock bit is set, the sequencer goes straight back to SEARCH. en stays high, so no start-up wait is needed. Clearing the enable bit returns the logic to IDLE from any state.
 
+The sequencer computes its next state in one block and registers, beside the state, the RUN flag and the selects of the code lines (MANUAL; WAIT or SEARCH; SEARCH), so the multiplexer in front of each code line is driven by flops of small load rather than by a decode of the state (Place and route).
+
 The band search and its counter abort on the cycle after the sequencer leaves SEARCH, so clearing enable, setting manual mode or a relock can interrupt a search at any cycle. Every visit of SEARCH starts a new search, which clears the count slots first, and the sequencer takes a result only from the search that the present visit started.
 
 In manual mode the filter holds, and the fine and bank codes come from the CODES register. Setting the manual bit copies the present codes into that register, so the oscillator does not jump. When you clear the manual bit, the sequencer closes the loop from the written codes through PRESET and RESTART, without a search. The logic bench uses this to start acquisition from a chosen residual.
@@ -325,11 +327,11 @@ The fault tests/faults/logic_preset_last_count.patch presets the fine code from 
 
 ### Synthesis
 
-`make synth` maps gayqo_ctrl in Yosys with read_slang and prints the cell and flop counts. The whole top maps to 4705 generic cells with 684 flops. Synthesised one at a time, the modules hold these flops:
+`make synth` maps gayqo_ctrl in Yosys with read_slang and prints the cell and flop counts. The whole top maps to 4687 generic cells with 688 flops. Synthesised one at a time, the modules hold these flops:
 
 | Module | Flops | Generic cells |
 |---|---|---|
-| startup_seq | 19 | 149 |
+| startup_seq | 23 | 160 |
 | freq_counter | 72 | 203 |
 | band_search | 234 | 1385 |
 | bb_filter | 110 | 1451 |
@@ -343,7 +345,7 @@ The fault tests/faults/logic_preset_last_count.patch presets the fine code from 
 
 After the flow, flow/slack.tcl loads 6_final.odb with its SDC and SPEF into OpenSTA and prints the worst setup and hold slack at each corner (build/flow/slack.log). The platform has one set of OpenRCX rules and no max-RC set, so the slow corner is timed with the same parasitics as the fast one, and its slack is optimistic against a max-RC corner.
 
-The flow bench (`python3 benches/flow.py`, bench flow of signoff/gayqo.toml) reads the flow's own reports and prints route_violations, antenna_violations, setup_slack_ns and hold_slack_ns for the rows flow_route, flow_antenna, flow_setup and flow_hold, with the cell and die area, the power and the flow's CPU time. It runs the flow itself when build/flow is missing or older than rtl/ or flow/, so that within `make test` the flow runs beside the long benches of the sign-off run. A missing report or a line that does not parse stops the bench with an error.
+The flow bench (`python3 benches/flow.py`, bench flow of signoff/gayqo.toml) reads the flow's own reports and prints route_violations, antenna_violations, setup_slack_ns and hold_slack_ns for the rows flow_route, flow_antenna, flow_setup and flow_hold, with the cell and die area, the power and the flow's CPU time. `make test` starts `make flow` in the background before anything else (at the niceness of the benches that are not in a hurry), and flow/run_flow.py holds build/flow.lock while it runs, so the bench first waits for that lock. It runs the flow itself only where build/flow is then missing or older than rtl/ or flow/. A missing report or a line that does not parse stops the bench with an error.
 
 ### Constraints
 
@@ -366,21 +368,21 @@ The code lines drive the kit's buf_2 of each line in the analog part, which noth
 
 ### Results
 
-The figures below come from `make flow` on the RTL before the back-off, the slip monitor and the search abort were added (build/flow, routed layout with OpenRCX parasitics). On the present RTL the flow bench of the clean-clone sign-off run of commit 5af46f7 gave no route or antenna violation, 0.171 ns of hold slack at the fast corner and -0.0176 ns of setup slack at the slow corner, on the path from the sequencer state through the decode of the fine code's select to fine[7], which is open. It placed 48431 µm² of cells on a die of 108663 µm² and estimated 6.27, 7.90 and 9.13 mW at the slow, typical and fast corners.
+The figures below come from a development run of `make flow` on the present RTL (build/flow, routed layout with OpenRCX parasitics, OpenSTA with the flow's SDC). The flow bench of each sign-off run reads the route and antenna violations and the worst setup and hold slack again from its own flow run.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| setup slack (ns) | 0.094 | 3.248 |
-| hold slack (ns) | 0.276 | 0.120 |
-| half-cycle paths from the retimed early, setup slack (ns) | 0.733 | 3.635 |
-| early into the falling-edge flop, setup and hold slack (ns) | 4.626, 4.676 | 4.691, 5.114 |
-| fb_clk to ref_clk, slack against 8.45 ns | 7.841 | 8.339 |
-| power at the default activities (mW) | 6.71 | 9.73 |
+| setup slack (ns) | 0.215 | 3.329 |
+| hold slack (ns) | 0.213 | 0.107 |
+| half-cycle paths from the retimed early, setup slack (ns) | 0.286 | 3.500 |
+| early into the falling-edge flop, setup and hold slack (ns) | 4.687, 4.613 | 4.717, 5.087 |
+| fb_clk to ref_clk, slack against 8.45 ns | 7.794 | 8.321 |
+| power at the default activities (mW) | 6.76 | 9.82 |
 
-Detailed routing ends with 0 violations, and the antenna check finds 0 net and 0 pin violations after the flow placed 2 diodes. The design has 610 flops and 3671 other logic cells in 46058 µm² of cells on a die of 321.4 x 321.4 µm (103279 µm²). Three runs gave the same figures and took 2275 to 2455 s of CPU and 1297 to 1388 s of wall time on 2 cores of a shared machine, most of it in detailed routing.
+Detailed routing ends with 0 violations, and the antenna check finds 0 net and 0 pin violations after the flow placed 7 diodes. The design has 688 flops and 3755 other logic cells in 48754 µm² of cells on a die of 330.5 x 330.5 µm (109237 µm²). The run took 3162 s of CPU and 1771 s of wall time on 2 cores of an otherwise idle machine, most of it in detailed routing and its three passes of pin access.
 
-The worst setup path at the slow corner is the bank output (0.094 ns), from the sequencer state through the code select to the port, against the half-cycle budget of the code lines. In the loop, the filter's codes reach the ports at most 3.84 ns after the reference edge at the slow corner and at least 0.88 ns after it at the fast corner, where the loop bench changes them after a few picoseconds. The worst hold figure is the removal check of the synchronised reset at a register flop at the fast corner (0.120 ns).
+The worst setup path at the slow corner runs from the search code's register (a set flop, 1.63 ns from its clock to its output at the slow corner) through the select of the fine code to the port fine[0] (0.215 ns), against the half-cycle budget of the code lines. Before the sequencer registered the selects of the code lines, the worst was the decode of its state on the way to fine[7], which missed by 0.018 ns in a clean-clone sign-off run. The half-cycle paths from the retimed early end at the dwell counter of the filter: synthesis merged the select into the counter's next-value logic, which leaves 0.286 ns. In the loop, the filter's codes reach the ports at most about 3.8 ns after the reference edge at the slow corner and at least about 0.9 ns after it at the fast corner, where the loop bench changes them after a few picoseconds. The worst hold figure is at the fast corner (0.107 ns).
 
-Power comes from OpenSTA with its default switching activities, not from a simulated workload. At the typical corner (tt_025C_1v80, same parasitics) it is 8.44 mW, of which the clock tree takes 2.68 mW and the flops 3.03 mW, so the logic alone is over the 2.0 mW that the power budget gives it.
+Power comes from OpenSTA with its default switching activities, not from a simulated workload. At the typical corner (tt_025C_1v80, same parasitics) it is 8.51 mW, so the logic alone is over the 2.0 mW that the power budget gives it.
 
 Earlier trials of this logic through the flow, before the script existed, found the preset multiplier, the nearest-count search, the bank output, the read data of the register port and the restart of the gear windows on the shift edge too slow. Each was registered, split over several cycles or moved a cycle later, and the filter computes both candidate next states so that only a select follows the falling-edge flop.
