@@ -122,8 +122,9 @@ def stale_sources(run_file):
     return [path for path in SOURCES if path.stat().st_mtime > run_file.stat().st_mtime]
 
 
-def wait_for_flow(lock_path=LOCK):
-    """Wait until no flow run holds the lock, and return the seconds waited."""
+def wait_for_flow(lock_path=None):
+    """Wait until no flow run holds the lock (LOCK unless given), and return the seconds waited."""
+    lock_path = LOCK if lock_path is None else lock_path
     start = time.monotonic()
     lock_path.parent.mkdir(parents=True, exist_ok=True)
     with open(lock_path, "a") as lock:
@@ -145,7 +146,7 @@ def main():
     # Wait for a flow that is running already, as the one that make test starts
     waited = wait_for_flow()
     if waited >= 1:
-        say(f"waited {waited:.0f} s for the flow run that held {LOCK.relative_to(ROOT)}")
+        say(f"waited {waited:.0f} s for the flow run that held {LOCK}")
 
     # Run the flow unless build/flow is newer than the RTL and the flow's own files
     stale = stale_sources(run_file)

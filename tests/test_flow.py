@@ -131,6 +131,8 @@ def test_power_rejects_a_missing_or_garbled_block(text):
 # The bench as a whole
 def test_bench_fails_when_the_flow_leaves_nothing(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(flow, "FLOW", tmp_path / "flow")
+    # Its own lock, so that a flow that make test runs beside the tests does not hold it up
+    monkeypatch.setattr(flow, "LOCK", tmp_path / "flow.lock")
     monkeypatch.setattr(flow, "build", lambda: None)
     with pytest.raises(SystemExit) as stop:
         flow.main()
