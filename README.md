@@ -19,7 +19,7 @@ Gayqo is a 3.2 GHz quadrature clock IP on SKY130 at 1.8 V for the PHY of a wide 
 
 ## Results
 
-The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. Unless a line says otherwise, each figure comes from the clean-clone sign-off run of .ci/run on commit 5af46f7 (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples.
+The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. Unless a line says otherwise, each figure comes from the clean-clone sign-off run of .ci/run on commit 1f9a4fe (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -36,8 +36,8 @@ The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and
 | loop.locked | 1 | 1 | 1 | 1 | loop, settling run, phase model fitted to the extracted core |
 | loop.count_ok, sign_ok | 1 | 1, 1 | 1, 1 | 1, 1 | loop, transistor step run, extracted |
 | loop.power_mw | at most 45 mW (tt) | 27.837 | 27.211 | 29.675 | loop, transistor step run, extracted |
-| loop.dj_pp_ps | at most 4 ps | 1.125 (model 1.375) | 1.381 (model 1.188) | 1.841 (model 1.684) | loop, transistor DJ run, extracted |
-| loop.agreement_pct | at most 20 % | 0.87 | 2.13 | 2.10 | loop, step run against the model, extracted |
+| loop.dj_pp_ps | at most 4 ps | 1.247 | 0.811 | 1.710 | loop, transistor DJ run, extracted |
+| loop.agreement_pct | at most 20 % | 2.39 | 1.72 | 2.22 | loop, step run against the model, extracted |
 | lock_time | at most 20 us | 17.83 | 18.25 | 17.57 | model, fitted to the extracted core |
 | peaking | at most 2 dB | 0.28 | 0.27 | 0.19 | model, fitted to the extracted core |
 | bandwidth | at most 10 MHz | 0.94 | 0.56 | 1.20 | model, fitted to the extracted core |
@@ -46,9 +46,11 @@ The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and
 | model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model |
 | logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 102, 0, 0 | | | logic, RTL in Icarus around the model |
 | flow_route, flow_antenna | 0, 0 | 0, 0 | | | flow, routed logic (OpenROAD, sky130hd) |
-| flow_setup, flow_hold (5 % derate) | at least 0 ns | **setup -0.018, missed** (slow corner), hold 0.171 (fast corner) | | | flow, OpenSTA on the routed logic |
+| flow_setup, flow_hold (5 % derate) | at least 0 ns | setup 0.215 (slow corner), hold 0.107 (fast corner) | | | flow, OpenSTA on the routed logic |
+| dac_span (own row, least coupling-tail span of the two tanks) | at least 1.0 mA | 1.296 | 1.365 | 1.296 | dac, fine DAC and bias schematic at DC |
+| dac_dnl (own row, worst static step of the four outputs) | -0.5 to 0.5 LSB | 0.021 | 0.103 | -0.067 | dac, fine DAC and bias schematic at DC |
 
-The loop's `locked` comes from the settling run of the two-run form (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band of the extracted core). In the clean-clone run the phase first changes sign at cycle 23, 24 and 15 at tt, ss and ff, the logic shifts from gear 2 into tracking by itself at cycle 99 to 101, and the last 32 cycles hold 1.07, 0.76 and 1.86 ps peak to peak. The DJ run's model figure is the model's peak to peak over the same window, and the DJ run lasts 11, 30 and 16 cycles at tt, ss and ff, placed by the model's pattern at the tracking Ki of 1/256. The lock code sits at 188.93 (tt, bank 8), 95.75 (ss, bank 3) and 136.15 (ff, bank 13), with a local gain of 0.338, 0.288 and 0.451 MHz a code. The plot shows the tt settling run of an earlier clean-clone run, before the bias block was enlarged and the tracking Ki was raised.
+The loop's `locked` comes from the settling run of the two-run form (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band of the extracted core). In the clean-clone run the phase first changes sign at cycle 22, 25 and 15 at tt, ss and ff, the logic shifts from gear 2 into tracking by itself at cycle 99 to 102, and the last 32 cycles hold 1.01, 0.77 and 1.99 ps peak to peak. The DJ run lasts 30, 14 and 15 cycles at tt, ss and ff, placed by the model's pattern at the tracking Ki of 1/256. The lock code sits at 188.84 (tt, bank 8), 95.74 (ss, bank 3) and 136.15 (ff, bank 13), with a local gain of 0.339, 0.287 and 0.450 MHz a code; the bench starts from one run at its corner's known codes. The plot shows the tt settling run of an earlier clean-clone run, before the bias block was enlarged and the tracking Ki was raised.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
@@ -71,26 +73,26 @@ Extraction lowered every band by about 4.5 % against the schematic with its wire
 
 qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`, LVS figure of the clean-clone run), and its extraction adds 1301.3 fF of wiring capacitance in all (pex figure of the same run). The I and Q tanks are one drawn tank placed twice, the Q tank mirrored about the cell's vertical axis; each bank sits beside its tank with each bit's switch at the differential centre of its units, and the coil terminals are pins at the cell's edge. DRC has zero errors in both decks, LVS matches, and the planted layout fault (the two I crossings to the Q coupling gates swapped, tests/faults/layout_crossed_coupling.patch) is refused by LVS. The mode bench on the extracted core also ran at the four crossing corners (make crossings, doc/crossings.md), with I leading Q by 89.49 to 89.74 degrees everywhere.
 
-| CPU a corner (clean-clone run of commit 5af46f7, 8 cores) | tt | ss | ff | Budget |
+| CPU a corner (clean-clone run of commit 1f9a4fe, 8 cores) | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| osc | 1535 s | 1405 s | 1547 s | 20 min |
-| mode | 401 s | 381 s | 403 s | 6 min |
-| quad, nominal (8 samples at tt: 254 to 328 s each, 2357 s in all) | 264 s | 263 s | 283 s | 5 min, and 15 for the 8 samples |
-| duty, one sample (8 samples a corner) | 65 to 143 s over the three corners | | | 3 min a sample |
-| div | 340 s | 334 s | 350 s | 5 min |
-| model (of it the noise budget) | 2233 s (915 s) | 2280 s (920 s) | 2372 s (952 s) | 15 min |
-| loop | 3371 s | 4297 s | 3724 s | 60 min |
-| flow (no corners) | 3473 s (3065 s of wall time on 2 cores) | | | |
-| core (signoff/qvco_core.toml) | 89 s | 187 s | 181 s | |
-| logic | 48 s, one corner | | | |
+| osc | 1408 s | 1406 s | 1440 s | 20 min |
+| mode | 563 s | 561 s | 565 s | 6 min |
+| quad, nominal (8 samples at tt: 240 to 284 s each, 2071 s in all) | 260 s | 258 s | 301 s | 5 min, and 15 for the 8 samples |
+| duty, one sample (8 samples a corner) | 61 to 104 s over the three corners | | | 3 min a sample |
+| div | 419 s | 463 s | 543 s | 5 min |
+| dac | 9 s | 8 s | 145 s | |
+| model (of it the noise budget) | 2787 s (1230 s) | 2897 s (1270 s) | 2987 s (1188 s) | 15 min |
+| loop | 5450 s | 4228 s | 4451 s | 60 min |
+| flow (no corners) | 4601 s (5233 s of wall time on 2 cores) | | | |
+| logic | 72 s, one corner | | | |
 
-The whole clean-clone .ci/run of commit 5af46f7 took 89.7 minutes of wall time on 8 cores, against a budget of 75, and it exited with an error, because flow_setup missed before it was on the open list. Every bench took about twice the CPU of the earlier clean-clone runs of the commit before this change, on a machine loaded to 17 to 20 through most of the run. Sign-off runs 8 bench runs at a time in the order of the rows, so the loop benches start about 21 minutes in, after the osc, quad, duty and div runs, and the flow bench about 30 minutes in. The model bench, the quad bench's mismatch samples and the other benches over their budgets are open in signoff/pending. A first clean-clone run of this change, with the tracking Ki at 1/128, was stopped after about 92 minutes, with the flow and the faults still to run, once its model bench at ff had read 2.108 dB of peaking.
+The whole clean-clone .ci/run of commit 1f9a4fe took 94.6 minutes of wall time on 8 cores, against a budget of 75, and it passed (SIGNOFF OPEN, with only quad_error_mismatch failing among the rows, which is on the open list, and all three planted faults caught, the DAC fault now by dac_span; SIGNOFF PASS for qvco_core). doc/datasheet.md was not rebuilt from this run. The run before, of commit 5af46f7, took 89.7 minutes. In this run `make test` started the flow in the background, and every bench but the loop, mode, dac and logic benches ran at a niceness of 5, as did the flow; the flow then took 87 minutes of wall time instead of 51, and the loop bench's DJ run at tt grew from 11 to 30 cycles, as the model placed it on a longer swing of a lock code 0.09 code lower. The benches' CPU adds up to about 570 minutes, against a budget of about 200, so the run is bound by the machine's throughput; the overrun is open in signoff/pending (bench_cpu).
 
 ### Noise and integrated jitter
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an estimate from simulated sensitivities and device noise. At every corner the model bench runs the noise budget (benches/noise.py) on the extracted core at that corner's lock point (bank 8, code 188 at tt, bank 3, code 95 at ss and bank 13, code 135 at ff). The impulse sensitivity of every tank and tail node comes from 32 small charge kicks in one transient against an unkicked run, and the noise of the core pairs, coupling pairs, tail cascodes and tank loss from .noise of each device at 16 bias points of a settled cycle. The DAC's and the bias block's current noise comes from .noise at the lock code, taken to frequency through gains measured by injecting current into the tails. The detector, the divider and the reference enter as jitter on the detector's decision, the reference with an assumed floor of -150 dBc/Hz. The model then runs the locked loop with these sources as seeded noise for 65,536 reference cycles with seeds 1 to 8, at the budget and again at twice its noise power, and integrates the phase of fb from 10 kHz to 50 MHz.
 
-| Source, free-running at 3.2 GHz (model bench at tt, run of commit 5af46f7) | L at 100 kHz | L at 1 MHz | Share through a first-order loop at 0.94 MHz |
+| Source, free-running at 3.2 GHz (model bench at tt, run of commit 1f9a4fe) | L at 100 kHz | L at 1 MHz | Share through a first-order loop at 0.94 MHz |
 |---|---|---|---|
 | bias block | -76.2 dBc/Hz | -101.4 dBc/Hz | 78 % (0.90 ps) |
 | fine DAC | -81.9 dBc/Hz | -109.6 dBc/Hz | 17 % (0.42 ps) |
@@ -102,7 +104,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The shares come from `make budget` on that run (benches/budget.py), which takes each source through a first-order loop at the model's tracking bandwidth. They overstate the flicker, because the tracking gear's integral path suppresses it further.
 
-| Noise budget (model bench, extracted core, run of commit 5af46f7) | tt | ss | ff |
+| Noise budget (model bench, extracted core, run of commit 1f9a4fe) | tt | ss | ff |
 |---|---|---|---|
 | White FM c | 5.74e-19 s | 3.82e-19 s | 5.12e-19 s |
 | Flicker FM h | 5.96e7 Hz² | 3.69e6 Hz² | 4.66e7 Hz² |
@@ -118,7 +120,7 @@ The bias block's flicker, mirrored about 63 times into every tail, dominates at 
 
 A bang-bang loop under flicker noise sees long runs of one sign with its phase only a few picoseconds off, so a run of one sign is not a loss of lock. A run of 128 cycles (the back-off run) shifts the filter one gear faster with the bank and the integral kept, locked falls with it, and lock is declared again after the hand-over back to the tracking gear. Loss of lock, and the band search that auto relock runs, come only from a cycle slip (fb counted against the reference over 256-cycle windows, more than one count off) or from the mean code at a rail, where locked falls at once. The tracking gear's integral gain is 1/256 code a cycle, which follows the flicker's wander (Design notes, section Logic).
 
-| Locked noisy model, 8 seeds (model bench, extracted core, run of commit 5af46f7) | tt | ss | ff |
+| Locked noisy model, 8 seeds (model bench, extracted core, run of commit 1f9a4fe) | tt | ss | ff |
 |---|---|---|---|
 | Seeds that held lock at the budget | 8 of 8 | 8 of 8 | 8 of 8 |
 | Seeds that held lock at twice the noise power | 8 of 8 | 8 of 8 | 8 of 8 |
@@ -163,16 +165,14 @@ Every event that can reach a running loop has a case at the tt, ss and ff models
 
 ### Logic, power and area
 
-gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, run by the flow bench inside sign-off) with no route or antenna violation. OpenSTA on the routed design with its parasitics gives 0.171 ns of hold slack at the fast corner with the 5 % derate, but -0.018 ns of setup slack at the slow corner, on the path from the sequencer state through the decode of the fine code's select to the port fine[7], which must settle within half a cycle. A development flow of the logic before its last small changes met the same path by 0.188 ns, and the miss is open in signoff/pending. The input early is constrained from the detector's clock-to-output of 0.43 ns, so the retime of early on the falling edge is timed. The flow's extraction has one set of rules, so the slow corner is not at maximum RC. The logic has 48,431 um² of cells on a die of 108,663 um², and the flow estimates 7.90 mW at tt with its default switching activity (6.27 and 9.13 mW at the slow and fast corners). With the analog blocks' 27.84 mW in lock at tt (loop bench), the whole IP draws about 35.7 mW, against the 45 mW limit on the analog blocks and a plan of 2.0 mW for the logic.
+gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, started in the background by `make test` and read by the flow bench) with no route or antenna violation. OpenSTA on the routed design with its parasitics gives 0.215 ns of setup slack at the slow corner, on the path from the search code's register through its select to the port fine[0], which must settle within half a cycle, and 0.107 ns of hold slack at the fast corner, with the 5 % derate. The sequencer now registers the selects of the code lines from its next state; before that, the decode of its state on the way to fine[7] missed by 0.018 ns (Design notes, section Logic). The input early is constrained from the detector's clock-to-output of 0.43 ns, so the retime of early on the falling edge is timed. The flow's extraction has one set of rules, so the slow corner is not at maximum RC. The logic has 48,754 um² of cells (688 flops) on a die of 109,237 um², and the flow estimates 8.51 mW at tt with its default switching activity (6.76 and 9.82 mW at the slow and fast corners). With the analog blocks' 27.84 mW in lock at tt (loop bench), the whole IP draws about 36.4 mW, against the 45 mW limit on the analog blocks and a plan of 2.0 mW for the logic.
 
 ### Open items
 
 Every open item is in signoff/pending, which `make test` prints at its end:
 
-- flow_setup misses by 0.018 ns at the slow corner on the fine code's output path (above).
 - quad_error_mismatch misses at tt sample 7 (3.631 degrees against 3), since the quad bench reads the converters once their coupling bias has settled. The converters' delay mismatch is not mended.
-- The whole .ci/run took 89.7 minutes on this machine against its budget of 75 minutes, and the model bench, the quad bench's mismatch samples and others run over their CPU budgets.
-- The planted DAC fault runs only in release runs, because it reruns the model bench at every corner at the end of a run that is already over its time budget. Under it the model bench now prints lock_time_us = 40.0 and no jitter figure (development run at tt on a patched copy), but no release run was made on this design.
+- The whole .ci/run took 94.6 minutes on this machine against its budget of 75 minutes, and the model, quad, osc, mode and div benches run over their CPU budgets.
 - At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
 - The later steps (quadrature trim and a 3.0 GHz mode) are not built.
 
