@@ -35,7 +35,7 @@ The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and
 | div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
 | loop.locked | 1 | 1 | 1 | 1 | loop, settling run, phase model fitted to the extracted core |
 | loop.count_ok, sign_ok | 1 | 1, 1 | 1, 1 | 1, 1 | loop, transistor step run, extracted |
-| loop.power_mw | at most 45 mW (tt) | 27.837 | 27.211 | 29.675 | loop, transistor step run, extracted |
+| loop.power_mw | at most 45 mW (tt) | 27.841 | 27.204 | 29.676 | loop, transistor step run, extracted |
 | loop.dj_pp_ps | at most 4 ps | 1.247 | 0.811 | 1.710 | loop, transistor DJ run, extracted |
 | loop.agreement_pct | at most 20 % | 2.39 | 1.72 | 2.22 | loop, step run against the model, extracted |
 | lock_time | at most 20 us | 17.83 | 18.25 | 17.57 | model, fitted to the extracted core |
@@ -84,6 +84,7 @@ qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`,
 | model (of it the noise budget) | 2787 s (1230 s) | 2897 s (1270 s) | 2987 s (1188 s) | 15 min |
 | loop | 5450 s | 4228 s | 4451 s | 60 min |
 | flow (no corners) | 4601 s (5233 s of wall time on 2 cores) | | | |
+| core (signoff/qvco_core.toml) | 96 s | 192 s | 189 s | |
 | logic | 72 s, one corner | | | |
 
 The whole clean-clone .ci/run of commit 1f9a4fe took 94.6 minutes of wall time on 8 cores, against a budget of 75, and it passed (SIGNOFF OPEN, with only quad_error_mismatch failing among the rows, which is on the open list, and all three planted faults caught, the DAC fault now by dac_span; SIGNOFF PASS for qvco_core). doc/datasheet.md was not rebuilt from this run. The run before, of commit 5af46f7, took 89.7 minutes. In this run `make test` started the flow in the background, and every bench but the loop, mode, dac and logic benches ran at a niceness of 5, as did the flow; the flow then took 87 minutes of wall time instead of 51, and the loop bench's DJ run at tt grew from 11 to 30 cycles, as the model placed it on a longer swing of a lock code 0.09 code lower. The benches' CPU adds up to about 570 minutes, against a budget of about 200, so the run is bound by the machine's throughput; the overrun is open in signoff/pending (bench_cpu).
