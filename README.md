@@ -84,7 +84,7 @@ qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`,
 | model (of it the noise budget) | 2787 s (1230 s) | 2897 s (1270 s) | 2987 s (1188 s) | 15 min |
 | loop | 5450 s | 4228 s | 4451 s | 60 min |
 | flow (no corners) | 4601 s (5233 s of wall time on 2 cores) | | | |
-| core (signoff/qvco_core.toml) | 96 s | 192 s | 189 s | |
+| core (signoff/qvco_core.toml) | 96 s | 189 s | 192 s | |
 | logic | 72 s, one corner | | | |
 
 The whole clean-clone .ci/run of commit 1f9a4fe took 94.6 minutes of wall time on 8 cores, against a budget of 75, and it passed (SIGNOFF OPEN, with only quad_error_mismatch failing among the rows, which is on the open list, and all three planted faults caught, the DAC fault now by dac_span; SIGNOFF PASS for qvco_core). doc/datasheet.md was not rebuilt from this run. The run before, of commit 5af46f7, took 89.7 minutes. In this run `make test` started the flow in the background, and every bench but the loop, mode, dac and logic benches ran at a niceness of 5, as did the flow; the flow then took 87 minutes of wall time instead of 51, and the loop bench's DJ run at tt grew from 11 to 30 cycles, as the model placed it on a longer swing of a lock code 0.09 code lower. The benches' CPU adds up to about 570 minutes, against a budget of about 200, so the run is bound by the machine's throughput; the overrun is open in signoff/pending (bench_cpu).
