@@ -140,12 +140,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
 # Start the flow in the background where build/flow is stale, so that it runs beside everything else at
-# the niceness of the benches that are not in a hurry; the flow bench of the sign-off run waits for it
-# through build/flow.lock
+# the default priority, as one of the longest chains of the run; the flow bench of the sign-off run waits
+# for it through build/flow.lock
 flow-start:
 	@mkdir -p build
 	@echo "make flow in the background, log in build/flow_background.log"
-	@( nice -n 5 $(MAKE) --no-print-directory flow > build/flow_background.log 2>&1 & )
+	@( $(MAKE) --no-print-directory flow > build/flow_background.log 2>&1 & )
 
 test: flow-start unit logic synth cosim layout
 	@mkdir -p build

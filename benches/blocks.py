@@ -11,8 +11,8 @@ sys.path.insert(0, str(HERE))
 
 # In a sign-off run the loop bench's chain of transistor runs is the longest, and the mode, dac and logic
 # benches queue one after another behind it for the last free slot, so these take the CPU first, and every
-# other bench, with its ngspice and Icarus runs, after them (make test starts the flow at the same niceness
-# as the others). The figures do not depend on it: each run is one thread on its own folder.
+# other bench, with its ngspice and Icarus runs, after them (make test starts the flow, the other long
+# chain, at the default priority). The figures do not depend on it: each run is one thread on its own folder.
 NICE = {"loop": 0, "mode": 0, "dac": 0, "logic": 0}
 NICE_DEFAULT = 5
 

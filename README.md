@@ -218,7 +218,7 @@ The benches quad, duty and div have no target of their own: run them with `signo
 
 ## How the benches work
 
-benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.py NAME` runs main() of benches/NAME.py. It runs every bench but the loop bench at a niceness of 5, so that in a sign-off run the loop bench's chain of transistor runs, the longest, and the flow, which signoff starts outside blocks.py, get the CPU first; each run is one thread in its own folder, so no figure depends on it. Every deck that feeds a fit or a preset uses a maximum step of 1.5625 ps (1/200 of a 3.2 GHz cycle), except that the loop bench runs all its whole-deck runs (tune, lock band, step and DJ runs) at 1/100 of a cycle, so that the lock band and the runs that it places share one trapezoidal shift, and the quad and mode benches run every deck at 1/100 of a cycle. Every ngspice run uses one thread.
+benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.py NAME` runs main() of benches/NAME.py. It runs every bench but the loop, mode, dac and logic benches at a niceness of 5, so that in a sign-off run the loop bench's chain of transistor runs and the flow, which `make test` starts in the background at the default priority, the two longest chains, get the CPU first; each run is one thread in its own folder, so no figure depends on it. Every deck that feeds a fit or a preset uses a maximum step of 1.5625 ps (1/200 of a 3.2 GHz cycle), except that the loop bench runs all its whole-deck runs (tune, lock band, step and DJ runs) at 1/100 of a cycle, so that the lock band and the runs that it places share one trapezoidal shift, and the quad and mode benches run every deck at 1/100 of a cycle. Every ngspice run uses one thread.
 
 - osc runs the oscillator deck (both tanks, coils, DAC, bias, both CML dividers and the four converters with sampler loads) for every band at fine codes 0 and 255 at 1/100 of a cycle, and states the trap shift of that step (about 1 MHz). It reads the DNL at the major carries on settled tanks at 1/200 of a cycle.
 - mode settles the tanks at fine code 0, mirrors the Q tank's state so that Q leads I, runs 37 ns, judges the lead from 35 to 37 ns, and prints the worse lead of banks 15 and 0.

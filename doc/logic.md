@@ -345,7 +345,7 @@ The fault tests/faults/logic_preset_last_count.patch presets the fine code from 
 
 After the flow, flow/slack.tcl loads 6_final.odb with its SDC and SPEF into OpenSTA and prints the worst setup and hold slack at each corner (build/flow/slack.log). The platform has one set of OpenRCX rules and no max-RC set, so the slow corner is timed with the same parasitics as the fast one, and its slack is optimistic against a max-RC corner.
 
-The flow bench (`python3 benches/flow.py`, bench flow of signoff/gayqo.toml) reads the flow's own reports and prints route_violations, antenna_violations, setup_slack_ns and hold_slack_ns for the rows flow_route, flow_antenna, flow_setup and flow_hold, with the cell and die area, the power and the flow's CPU time. `make test` starts `make flow` in the background before anything else (at the niceness of the benches that are not in a hurry), and flow/run_flow.py holds build/flow.lock while it runs, so the bench first waits for that lock. It runs the flow itself only where build/flow is then missing or older than rtl/ or flow/. A missing report or a line that does not parse stops the bench with an error.
+The flow bench (`python3 benches/flow.py`, bench flow of signoff/gayqo.toml) reads the flow's own reports and prints route_violations, antenna_violations, setup_slack_ns and hold_slack_ns for the rows flow_route, flow_antenna, flow_setup and flow_hold, with the cell and die area, the power and the flow's CPU time. `make test` starts `make flow` in the background before anything else, at the default priority like the loop bench, the other long chain of the run, and flow/run_flow.py holds build/flow.lock while it runs, so the bench first waits for that lock. It runs the flow itself only where build/flow is then missing or older than rtl/ or flow/. A missing report or a line that does not parse stops the bench with an error.
 
 ### Constraints
 
