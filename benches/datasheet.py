@@ -6,9 +6,9 @@ from pathlib import Path
 
 from datasheet_rtl import (ANALOG_PORTS, LINKS, LOGIC_PORTS, RESET_FORMATS, STATES, connections, registers,
                            spice_ports, states, strip_comments, sv_parameters, sv_ports)
-from datasheet_runs import (BENCH_SOURCES, CORNERS, ROOT, bench_figures, corner_rows, join_rows, load_config,
-                            read_pending, read_report, read_table, read_text, read_values, recovery_cases, shown,
-                            source)
+from datasheet_runs import (BENCH_SOURCES, CORNERS, ROOT, bench_figures, corner_rows, jitter_seeds, join_rows,
+                            load_config, read_pending, read_report, read_table, read_text, read_values, recovery_cases,
+                            shown, source)
 
 CONFIGS = ("signoff/gayqo.toml", "signoff/qvco_core.toml")
 OUTPUT = "doc/datasheet.md"
@@ -147,7 +147,22 @@ def recovery_rows(cases):
     return rows
 
 
-def render(root, runs, analog, logic, links, own, register_map, state_list, pending, recovery):
+def jitter_cells(found):
+    """Seeds held, the spread over them and the worst of one noise power; no worst where a seed lost lock."""
+    held = f"{found['held']} of {found['seeds']}" if found["seeds"] else f"{found['held']}"
+    spread = "" if found["spread_ps"] is None else f"{found['spread_ps'][0]:.3f} to {found['spread_ps'][1]:.3f}"
+    worst = "no figure (lock lost)" if found["worst_ps"] is None else f"{found['worst_ps']:.3f}"
+    return [held, spread, worst]
+
+
+def jitter_rows(jitter):
+    """A row a corner: both noise powers and the noiseless limit cycle."""
+    return [[corner, *jitter_cells(jitter[corner]["budget"]), *jitter_cells(jitter[corner]["2x"]),
+             "lock lost" if jitter[corner]["limit_cycle_ps"] is None else f"{jitter[corner]['limit_cycle_ps']:.3f}"]
+            for corner in CORNERS]
+
+
+def render(root, runs, analog, logic, links, own, register_map, state_list, pending, recovery, jitter):
     gayqo = runs["gayqo"]
     resets = {(register["name"], field["field"]): field["reset"]
               for register in register_map for field in register["fields"]}
@@ -272,6 +287,20 @@ def render(root, runs, analog, logic, links, own, register_map, state_list, pend
         add(f"### {corner}\n")
         add(table(["Row", "Limit", "Value", "Run", "Source"], corner_rows(rows, corner)) + "\n")
 
+    add("## Integrated jitter over seeds\n")
+    add("At every corner the model bench runs the locked loop with that corner's noise budget as seeded noise, for "
+        "65,536 reference cycles with seeds 1 to 8, at the budget and again at twice its noise power, and integrates "
+        "the phase of the divided clock from 10 kHz to 50 MHz. The table gives how many seeds held lock from the "
+        "first lock on, the spread of the rms jitter over them and the worst, which is the figure of the results "
+        "tables; a run that loses lock gives no figure. The last column is the noiseless run, the limit cycle "
+        "alone. Every figure is an estimate from simulated sensitivities and device noise, from the model bench "
+        f"of the sign-off run (spec/model/CORNER), {source(gayqo['config'], {'figure': 'model.jitter_rms_ps'}, '')}. "
+        "The specification limits the jitter at tt alone; the figures at twice the noise power show the margin "
+        "that you keep if your device noise runs higher than the kit's models.\n")
+    add(table(["Corner", "Seeds held", "rms jitter (ps)", "Worst (ps)", "Seeds held, twice the noise",
+               "rms jitter, twice the noise (ps)", "Worst, twice the noise (ps)", "Limit cycle alone (ps)"],
+              jitter_rows(jitter)) + "\n")
+
     add("## Power and area\n")
     add(table(["Figure", *CORNERS, "Run", "Source"], power_area(root, runs)) + "\n")
     add(f"The specification limits power at tt alone. The layout checks of the drawn core in its run gave "
@@ -325,7 +354,9 @@ def build(root=ROOT, output=OUTPUT):
     pending = read_pending(root / "signoff/pending")
 
     recovery = recovery_cases(root / "build/signoff" / runs["gayqo"]["config"]["name"] / "spec/logic/tt/command.log")
-    text = render(root, runs, analog, logic_ports, links, own, register_map, state_list, pending, recovery)
+    spec = root / "build/signoff" / runs["gayqo"]["config"]["name"] / "spec"
+    jitter = {corner: jitter_seeds(spec / "model" / corner / "command.log") for corner in CORNERS}
+    text = render(root, runs, analog, logic_ports, links, own, register_map, state_list, pending, recovery, jitter)
     (root / output).write_text(text + "\n")
     say(f"wrote {output} ({sum(len(run['rows']) for run in runs.values())} rows, {len(register_map)} registers, "
         f"{len(pending)} open items)")

@@ -332,3 +332,47 @@ def recovery_cases(path):
     if not cases:
         raise ValueError(f"{path}: no event case of the logic bench")
     return cases
+
+
+# Jitter over seeds from the model bench's log
+SPREAD_LINE = re.compile(r"blocks: jitter (at the budget|at twice the noise power): (\d+\.\d+) to (\d+\.\d+) ps rms "
+                         r"over the (\d+) of (\d+) seeds that held lock")
+JITTER_POWERS = {"budget": ("at the budget", "hold_seeds", "jitter_rms_ps"),
+                 "2x": ("at twice the noise power", "hold_2x_seeds", "jitter_2x_rms_ps")}
+
+
+def jitter_seeds(path):
+    """Seeds that held lock, the spread of rms jitter over them and the worst, at the budget and at twice it.
+
+    The worst is given only where every seed held lock, since a run that loses lock gives no figure.
+    """
+    text = read_text(path)
+    figures = bench_figures(path)
+    spreads = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line.startswith("blocks: jitter at "):
+            continue
+        match = SPREAD_LINE.fullmatch(line)
+        if not match:
+            raise ValueError(f"{path}:{number}: a garbled jitter spread line: {line!r}")
+        low, high, held, seeds = float(match[2]), float(match[3]), int(match[4]), int(match[5])
+        if low > high or held > seeds:
+            raise ValueError(f"{path}:{number}: a jitter spread out of order: {line!r}")
+        spreads[match[1]] = (low, high, held, seeds)
+    result = {}
+    for power, (label, hold_name, worst_name) in JITTER_POWERS.items():
+        if hold_name not in figures:
+            raise ValueError(f"{path}: no {hold_name}")
+        held = int(figures[hold_name])
+        spread = spreads.get(label)
+        if held and (spread is None or spread[2] != held):
+            raise ValueError(f"{path}: {hold_name} = {held} without its spread line")
+        seeds = spread[3] if spread else None
+        worst = float(figures[worst_name]) if worst_name in figures else None
+        if worst is not None and (seeds is None or held != seeds or worst != spread[1]):
+            raise ValueError(f"{path}: {worst_name} = {worst} is not the worst of every seed")
+        result[power] = {"held": held, "seeds": seeds, "spread_ps": spread[:2] if spread else None, "worst_ps": worst}
+    limit_cycle = figures.get("limit_cycle_rms_ps")
+    result["limit_cycle_ps"] = float(limit_cycle) if limit_cycle is not None else None
+    return result

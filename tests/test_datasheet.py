@@ -405,3 +405,52 @@ def test_document_holds_the_recovery_table(tmp_path):
     text = (root / "doc/datasheet.md").read_text()
     section = text.split("## Recovery from events")[1].split("## Registers")[0]
     assert "| reference phase step +100 ps | event | 3.03 µs (1 back-off) | 3.41 µs (1 back-off) |" in section
+
+
+# Jitter over seeds from the model bench's log
+MODEL_LOGS = CASES / "datasheet_run/gayqo/spec/model"
+
+
+def test_jitter_seeds_read_known_figures():
+    found = runs.jitter_seeds(MODEL_LOGS / "tt/command.log")
+    assert found["budget"] == {"held": 8, "seeds": 8, "spread_ps": (0.5904, 0.6055), "worst_ps": 0.6055}
+    assert found["2x"] == {"held": 8, "seeds": 8, "spread_ps": (0.9354, 1.0005), "worst_ps": 1.0005}
+    assert found["limit_cycle_ps"] == 0.3517
+
+
+def test_jitter_seeds_give_no_worst_where_a_seed_lost_lock():
+    found = runs.jitter_seeds(MODEL_LOGS / "ff/command.log")
+    assert found["2x"] == {"held": 7, "seeds": 8, "spread_ps": (0.701, 0.747), "worst_ps": None}
+    assert found["budget"]["worst_ps"] == 0.536
+
+
+def test_jitter_table_in_the_document(tmp_path):
+    root = project_copy(tmp_path)
+    datasheet.build(root)
+    section = (root / "doc/datasheet.md").read_text().split("## Integrated jitter over seeds")[1].split("## Power")[0]
+    assert "| ss | 8 of 8 | 0.360 to 0.370 | 0.370 | 8 of 8 | 0.475 to 0.488 | 0.488 | 0.210 |" in section
+    assert "| ff | 8 of 8 | 0.520 to 0.536 | 0.536 | 7 of 8 | 0.701 to 0.747 | no figure (lock lost) | 0.300 |" in section
+    assert "model, fitted to the extracted layout" in section
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("0.5904 to 0.6055 ps rms", "0.5904 to 0.6055 ps", "garbled"),
+    ("0.5904 to 0.6055 ps rms", "0.6055 to 0.5904 ps rms", "out of order"),
+    ("over the 8 of 8 seeds that held lock\njitter_rms_ps", "over the 9 of 8 seeds that held lock\njitter_rms_ps",
+     "out of order"),
+    ("jitter_rms_ps = 0.6055", "jitter_rms_ps = 0.5904", "not the worst"),
+    ("hold_seeds = 8\n", "", "no hold_seeds"),
+    ("hold_2x_seeds = 8", "hold_2x_seeds = 7", "without its spread line"),
+])
+def test_garbled_jitter_log_fails(tmp_path, old, new, message):
+    text = (MODEL_LOGS / "tt/command.log").read_text()
+    assert old in text
+    with pytest.raises(ValueError, match=message):
+        runs.jitter_seeds(write(tmp_path / "command.log", text.replace(old, new, 1)))
+
+
+def test_document_without_a_model_log_fails(tmp_path):
+    root = project_copy(tmp_path)
+    (root / "build/signoff/gayqo/spec/model/ss/command.log").unlink()
+    with pytest.raises(ValueError, match="model/ss/command.log"):
+        datasheet.build(root)
