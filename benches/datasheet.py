@@ -148,17 +148,18 @@ def recovery_rows(cases):
 
 
 def jitter_cells(found):
-    """Seeds held, the spread over them and the worst of one noise power; no worst where a seed lost lock."""
+    """Seeds held, the spread over them and the worst of one noise power, as the bench printed them; no worst
+    where a seed lost lock."""
     held = f"{found['held']} of {found['seeds']}" if found["seeds"] else f"{found['held']}"
-    spread = "" if found["spread_ps"] is None else f"{found['spread_ps'][0]:.3f} to {found['spread_ps'][1]:.3f}"
-    worst = "no figure (lock lost)" if found["worst_ps"] is None else f"{found['worst_ps']:.3f}"
+    spread = "" if found["spread_ps"] is None else f"{found['spread_ps'][0]:.4f} to {found['spread_ps'][1]:.4f}"
+    worst = "no figure (lock lost)" if found["worst_ps"] is None else f"{found['worst_ps']:.4f}"
     return [held, spread, worst]
 
 
 def jitter_rows(jitter):
     """A row a corner: both noise powers and the noiseless limit cycle."""
     return [[corner, *jitter_cells(jitter[corner]["budget"]), *jitter_cells(jitter[corner]["2x"]),
-             "lock lost" if jitter[corner]["limit_cycle_ps"] is None else f"{jitter[corner]['limit_cycle_ps']:.3f}"]
+             "lock lost" if jitter[corner]["limit_cycle_ps"] is None else f"{jitter[corner]['limit_cycle_ps']:.4f}"]
             for corner in CORNERS]
 
 

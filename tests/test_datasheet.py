@@ -428,8 +428,8 @@ def test_jitter_table_in_the_document(tmp_path):
     root = project_copy(tmp_path)
     datasheet.build(root)
     section = (root / "doc/datasheet.md").read_text().split("## Integrated jitter over seeds")[1].split("## Power")[0]
-    assert "| ss | 8 of 8 | 0.360 to 0.370 | 0.370 | 8 of 8 | 0.475 to 0.488 | 0.488 | 0.210 |" in section
-    assert "| ff | 8 of 8 | 0.520 to 0.536 | 0.536 | 7 of 8 | 0.701 to 0.747 | no figure (lock lost) | 0.300 |" in section
+    assert "| ss | 8 of 8 | 0.3601 to 0.3702 | 0.3702 | 8 of 8 | 0.4750 to 0.4880 | 0.4880 | 0.2100 |" in section
+    assert "| ff | 8 of 8 | 0.5200 to 0.5360 | 0.5360 | 7 of 8 | 0.7010 to 0.7470 | no figure (lock lost) | 0.3000 |" in section
     assert "model, fitted to the extracted layout" in section
 
 

@@ -19,7 +19,7 @@ Gayqo is a 3.2 GHz quadrature clock IP on SKY130 at 1.8 V for the PHY of a wide 
 
 ## Results
 
-The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. Unless a line says otherwise, each figure comes from the clean-clone sign-off run of .ci/run on commit 1f9a4fe (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples.
+The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. Unless a line says otherwise, each figure comes from the clean-clone sign-off run of .ci/run on commit 092c3dc, whose figures were all the same as those of the run of commit 1f9a4fe before it (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -73,27 +73,28 @@ Extraction lowered every band by about 4.5 % against the schematic with its wire
 
 qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`, LVS figure of the clean-clone run), and its extraction adds 1301.3 fF of wiring capacitance in all (pex figure of the same run). The I and Q tanks are one drawn tank placed twice, the Q tank mirrored about the cell's vertical axis; each bank sits beside its tank with each bit's switch at the differential centre of its units, and the coil terminals are pins at the cell's edge. DRC has zero errors in both decks, LVS matches, and the planted layout fault (the two I crossings to the Q coupling gates swapped, tests/faults/layout_crossed_coupling.patch) is refused by LVS. The mode bench on the extracted core also ran at the four crossing corners (make crossings, doc/crossings.md), with I leading Q by 89.49 to 89.74 degrees everywhere.
 
-| CPU a corner (clean-clone run of commit 1f9a4fe, 8 cores) | tt | ss | ff | Budget |
+| CPU a corner (clean-clone run of commit 092c3dc, 8 cores) | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| osc | 1408 s | 1406 s | 1440 s | 20 min |
-| mode | 563 s | 561 s | 565 s | 6 min |
-| quad, nominal (8 samples at tt: 240 to 284 s each, 2071 s in all) | 260 s | 258 s | 301 s | 5 min, and 15 for the 8 samples |
-| duty, one sample (8 samples a corner) | 61 to 104 s over the three corners | | | 3 min a sample |
-| div | 419 s | 463 s | 543 s | 5 min |
-| dac | 9 s | 8 s | 145 s | |
-| model (of it the noise budget) | 2787 s (1230 s) | 2897 s (1270 s) | 2987 s (1188 s) | 15 min |
-| loop | 5450 s | 4228 s | 4451 s | 60 min |
-| flow (no corners) | 4601 s (5233 s of wall time on 2 cores) | | | |
-| core (signoff/qvco_core.toml) | 96 s | 189 s | 192 s | |
-| logic | 72 s, one corner | | | |
+| osc | 502 s | 511 s | 524 s | 20 min |
+| mode | 166 s | 148 s | 140 s | 6 min |
+| quad, nominal (8 samples at tt: 88 to 138 s each, 835 s in all) | 135 s | 134 s | 140 s | 5 min, and 15 for the 8 samples |
+| duty, one sample (8 samples a corner, 823 s in all) | 26 to 49 s over the three corners | | | 3 min a sample |
+| div | 133 s | 125 s | 141 s | 5 min |
+| dac | 3 s | 3 s | 37 s | |
+| model (of it the noise budget) | 900 s (323 s) | 891 s (347 s) | 870 s (291 s) | 15 min |
+| loop (of it the DJ run) | 1562 s (667 s) | 1246 s (378 s) | 1261 s (378 s) | 60 min |
+| flow (no corners) | 1769 s (1265 s of wall time on 2 cores) | | | |
+| core (signoff/qvco_core.toml) | 31 s | 70 s | 67 s | |
+| logic | 21 s, one corner | | | |
+| planted faults (dac and div benches at every corner, logic) | 410 s in all | | | |
 
-The whole clean-clone .ci/run of commit 1f9a4fe took 94.6 minutes of wall time on 8 cores, against a budget of 75, and it passed (SIGNOFF OPEN, with only quad_error_mismatch failing among the rows, which is on the open list, and all three planted faults caught, the DAC fault now by dac_span; SIGNOFF PASS for qvco_core). doc/datasheet.md was not rebuilt from this run. The run before, of commit 5af46f7, took 89.7 minutes. In this run `make test` started the flow in the background, and every bench but the loop, mode, dac and logic benches ran at a niceness of 5, as did the flow; the flow then took 87 minutes of wall time instead of 51, and the loop bench's DJ run at tt grew from 11 to 30 cycles, as the model placed it on a longer swing of a lock code 0.09 code lower. The benches' CPU adds up to about 570 minutes, against a budget of about 200, so the run is bound by the machine's throughput; the overrun is open in signoff/pending (bench_cpu).
+The whole clean-clone .ci/run of commit 092c3dc took 31.2 minutes of wall time on 8 cores, against a budget of 75, and it passed (SIGNOFF OPEN, with only quad_error_mismatch failing among the rows, which is on the open list, and all three planted faults caught; SIGNOFF PASS for qvco_core). In it `make test` started the flow in the background at the default priority, beside the loop bench, and the other benches ran at a niceness of 5. Every bench kept its own CPU budget, but the CPU of the benches, the faults and the core's sign-off adds up to about 227 minutes, against a budget of about 200, which stays open in signoff/pending (bench_cpu). The same benches took about three times that CPU on the machine of the run of commit 1f9a4fe (94.6 minutes of wall time, with the flow at a niceness of 5), so the wall time depends on the machine as much as on the benches.
 
 ### Noise and integrated jitter
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an estimate from simulated sensitivities and device noise. At every corner the model bench runs the noise budget (benches/noise.py) on the extracted core at that corner's lock point (bank 8, code 188 at tt, bank 3, code 95 at ss and bank 13, code 135 at ff). The impulse sensitivity of every tank and tail node comes from 32 small charge kicks in one transient against an unkicked run, and the noise of the core pairs, coupling pairs, tail cascodes and tank loss from .noise of each device at 16 bias points of a settled cycle. The DAC's and the bias block's current noise comes from .noise at the lock code, taken to frequency through gains measured by injecting current into the tails. The detector, the divider and the reference enter as jitter on the detector's decision, the reference with an assumed floor of -150 dBc/Hz. The model then runs the locked loop with these sources as seeded noise for 65,536 reference cycles with seeds 1 to 8, at the budget and again at twice its noise power, and integrates the phase of fb from 10 kHz to 50 MHz.
 
-| Source, free-running at 3.2 GHz (model bench at tt, run of commit 1f9a4fe) | L at 100 kHz | L at 1 MHz | Share through a first-order loop at 0.94 MHz |
+| Source, free-running at 3.2 GHz (model bench at tt, run of commit 092c3dc) | L at 100 kHz | L at 1 MHz | Share through a first-order loop at 0.94 MHz |
 |---|---|---|---|
 | bias block | -76.2 dBc/Hz | -101.4 dBc/Hz | 78 % (0.90 ps) |
 | fine DAC | -81.9 dBc/Hz | -109.6 dBc/Hz | 17 % (0.42 ps) |
@@ -105,7 +106,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The shares come from `make budget` on that run (benches/budget.py), which takes each source through a first-order loop at the model's tracking bandwidth. They overstate the flicker, because the tracking gear's integral path suppresses it further.
 
-| Noise budget (model bench, extracted core, run of commit 1f9a4fe) | tt | ss | ff |
+| Noise budget (model bench, extracted core, run of commit 092c3dc) | tt | ss | ff |
 |---|---|---|---|
 | White FM c | 5.74e-19 s | 3.82e-19 s | 5.12e-19 s |
 | Flicker FM h | 5.96e7 Hz² | 3.69e6 Hz² | 4.66e7 Hz² |
@@ -121,7 +122,7 @@ The bias block's flicker, mirrored about 63 times into every tail, dominates at 
 
 A bang-bang loop under flicker noise sees long runs of one sign with its phase only a few picoseconds off, so a run of one sign is not a loss of lock. A run of 128 cycles (the back-off run) shifts the filter one gear faster with the bank and the integral kept, locked falls with it, and lock is declared again after the hand-over back to the tracking gear. Loss of lock, and the band search that auto relock runs, come only from a cycle slip (fb counted against the reference over 256-cycle windows, more than one count off) or from the mean code at a rail, where locked falls at once. The tracking gear's integral gain is 1/256 code a cycle, which follows the flicker's wander (Design notes, section Logic).
 
-| Locked noisy model, 8 seeds (model bench, extracted core, run of commit 1f9a4fe) | tt | ss | ff |
+| Locked noisy model, 8 seeds (model bench, extracted core, run of commit 092c3dc) | tt | ss | ff |
 |---|---|---|---|
 | Seeds that held lock at the budget | 8 of 8 | 8 of 8 | 8 of 8 |
 | Seeds that held lock at twice the noise power | 8 of 8 | 8 of 8 | 8 of 8 |
@@ -173,7 +174,7 @@ gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, 
 Every open item is in signoff/pending, which `make test` prints at its end:
 
 - quad_error_mismatch misses at tt sample 7 (3.631 degrees against 3), since the quad bench reads the converters once their coupling bias has settled. The converters' delay mismatch is not mended.
-- The whole .ci/run took 94.6 minutes on this machine against its budget of 75 minutes, and the model, quad, osc, mode and div benches run over their CPU budgets.
+- The benches' CPU adds up to about 227 minutes against the budget of about 200, although the whole .ci/run took 31.2 minutes against its 75 and every bench kept its own CPU budget.
 - At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
 - The later steps (quadrature trim and a 3.0 GHz mode) are not built.
 

@@ -150,7 +150,7 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **Detailed routing dominates the flow's CPU.** About 5,000 cells (610 flops) take 38 to 41 minutes of CPU on 2 cores, most of it in detailed routing, which starts with about 3,000 violations and runs its pin access three times. The flow bench therefore runs the flow inside sign-off, beside the long benches, rather than ahead of them. A trial of the flow by hand with the placement density at 0.5 instead of 0.6 started detailed routing with more violations (3,448 against 2,951) and no shorter first iterations, so the density stays at the platform's 0.6.
 
-**Starting the flow first at a low priority made the run longer.** In the clean-clone run of commit 1f9a4fe, `make test` started the flow in the background and every bench but the loop, mode, dac and logic benches, and the flow, ran at a niceness of 5. The flow then took 87 minutes of wall time (51 in the run before) and the whole run 94.6 minutes (89.7 before), with the benches' CPU adding up to about 570 minutes on 8 cores. The run is bound by throughput, so priorities do not shorten it, but the flow, with two threads among about twenty, is then its last chain to finish. Fix: `make test` starts the flow at the default priority, like the loop bench, and only the shorter benches run at a niceness of 5.
+**Starting the flow first at a low priority made the run longer.** In the clean-clone run of commit 1f9a4fe, `make test` started the flow in the background and every bench but the loop, mode, dac and logic benches, and the flow, ran at a niceness of 5. The flow then took 87 minutes of wall time (51 in the run before) and the whole run 94.6 minutes (89.7 before), with the benches' CPU adding up to about 570 minutes on 8 cores. The run is bound by throughput, so priorities do not shorten it, but the flow, with two threads among about twenty, is then its last chain to finish. Fix: `make test` starts the flow at the default priority, like the loop bench, and only the shorter benches run at a niceness of 5. In the clean-clone run of commit 092c3dc the flow then took 21 minutes of wall time and the whole run 31.2 minutes, on a machine where the same benches took about a third of the CPU that they took in the run of commit 1f9a4fe; their CPU still adds up to about 227 minutes against the budget of about 200.
 
 **The loop benches and the model leave out the logic's output delay.** In the routed logic the codes reach the ports 0.88 ns (fast) to 3.84 ns (slow) after the reference edge, about 1.1 ns of it in the clock tree, while the loop bench's cosimulation and the model change them within about 55 ps (make flow, OpenSTA on the routed design). A bang-bang loop's limit cycle grows with its delay, so up to 0.4 cycle of extra delay is not yet in dj_pp, jitter_rms or peaking, and this stays open.
 
