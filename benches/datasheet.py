@@ -354,8 +354,8 @@ def build(root=ROOT, output=OUTPUT):
     state_list = states(root / "rtl/startup_seq.sv")
     pending = read_pending(root / "signoff/pending")
 
-    recovery = recovery_cases(root / "build/signoff" / runs["gayqo"]["config"]["name"] / "spec/logic/tt/command.log")
     spec = root / "build/signoff" / runs["gayqo"]["config"]["name"] / "spec"
+    recovery = recovery_cases(spec / "logic/tt/command.log")
     jitter = {corner: jitter_seeds(spec / "model" / corner / "command.log") for corner in CORNERS}
     text = render(root, runs, analog, logic_ports, links, own, register_map, state_list, pending, recovery, jitter)
     (root / output).write_text(text + "\n")

@@ -206,8 +206,13 @@ def read_pending(path):
 
 def bench_figures(path):
     """Figures that a bench printed as "name = number" in its command log."""
+    return figures_in(read_text(path))
+
+
+def figures_in(text):
+    """Figures printed as "name = number" in a bench's log text."""
     figures = {}
-    for line in read_text(path).splitlines():
+    for line in text.splitlines():
         match = re.fullmatch(r"([a-z]\w*) = (-?[0-9.]+(?:e[-+]?\d+)?)", line.strip())
         if match:
             figures[match[1]] = match[2]
@@ -347,7 +352,7 @@ def jitter_seeds(path):
     The worst is given only where every seed held lock, since a run that loses lock gives no figure.
     """
     text = read_text(path)
-    figures = bench_figures(path)
+    figures = figures_in(text)
     spreads = {}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
