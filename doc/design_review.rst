@@ -152,3 +152,28 @@ The plan was reviewed against the specification before design work, and again by
      - Medium
      - The upper DAC bits segmented, or the cells held off the swinging tail node, and a DJ run preset to the major carry beside the run at the natural lock code.
      - None yet. The carry bench runs at bank 3 by hand (make carry), and no row reads it. This is later work.
+   * - C1
+     - The slip monitor judges back-to-back 256-cycle windows, flags only a count two or more off, and is blanked after every gear change, so a beat of one count a window kept locked high through 119 cycle slips in 30,000 cycles at tt (4000 ppm oscillator step, loop model).
+     - High
+     - A running count of fb against the reference from the moment of lock, sampled on the falling reference edge and never blanked, so that one slip drops locked within two cycles and sets a sticky status bit. A persistent run shifts the filter to a faster gear.
+     - None yet. This belongs to the work on the lock detector, which follows the 3.0 GHz mode.
+   * - C2
+     - Every slip or rail reruns the whole band search from bank 8, sweeping the clock by up to about 200 MHz for about 17 us, although a slip never means a wrong band.
+     - High
+     - A slip backs off to the fastest gear with the bank and integral kept. A rail steps one bank toward it, counts that bank alone and presets from it.
+     - None yet. This belongs to the work on the lock detector.
+   * - C3
+     - Four independent single-ended converters set the quadrature under mismatch. At tt sample 7 the converters' delays put the rising edges at 0, -2.13, +1.50 and -1.51 degrees, and quad_error_mismatch read 3.631 degrees.
+     - High
+     - The converters' own design holds the edges of complementary phases together, with no trim.
+     - The quad bench reads quad_error_mismatch over 8 samples at tt on the extracted core at the duty-trimmed codes, and prints each phase's rising and falling edges, pulse centre and width. The 8 samples at ss were a development run.
+   * - C4
+     - The 3.0 GHz mode needs an odd divide-by-15 that runs at up to about 1.8 GHz during the search at ff, faster than a TSPC 2/3 cell.
+     - High
+     - A CML divide-by-3 followed by a static divide-by-5, retimed into the detector's fb pair, beside the untouched divide-by-32 path.
+     - None yet. The 3.0 GHz mode is not built (mode_3g0 in signoff/pending).
+   * - C5
+     - Lock time at ss is 18.25 us of 20 at the corner's own band placement, so one more count window or the retry of an implausible count goes past 20 us, and the benches' CPU of about 227 minutes is over its budget of about 200.
+     - Medium
+     - A preset nearer the lock code and faster acquisition gears, so that any band placement and a forced retry fit in 20 us. The runs that carry most CPU are shortened without easing any row.
+     - None yet. The lock time over band placements belongs to the work on the lock detector, and the CPU stays open in signoff/pending (bench_cpu).
