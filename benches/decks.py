@@ -1,8 +1,11 @@
 """Deck pieces shared by the Gayqo benches."""
 
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +21,9 @@ STEP = 1 / (F_OUT * 200)
 # KLU and looser absolute tolerances cut the cost of a step, and moved no tank edge by 1 fs over 2 ns
 SOLVER_OPTIONS = ".option klu abstol=1e-10 vntol=1e-5"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# Benches run side by side share SPICE_SLOTS ngspice runs at once through lock files in SLOT_FOLDER (make osc)
+SLOT_FOLDER = ROOT / "build/spice_slots"
+SLOT_WAIT_S = 0.5
 
 FINE_BITS = [f"fine{bit}" for bit in range(8)]
 BANK_BITS = [f"bank{bit}" for bit in range(4)]
@@ -59,9 +65,55 @@ def failed_lines(text):
     return [line for line in text.splitlines() if NGSPICE_FAILURES.search(line)]
 
 
+def slot_count(text):
+    """The number of shared ngspice slots from SPICE_SLOTS, or None where it is unset or empty."""
+    if text is None or not text.strip():
+        return None
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise SystemExit(f"blocks: SPICE_SLOTS is {text!r}, not a whole number of at least 1")
+    return count
+
+
+def take_slot(folder, count):
+    """One free slot of count in folder, locked and open, or None where every slot is taken."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for index in range(count):
+        handle = open(folder / f"slot{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+@contextlib.contextmanager
+def spice_slot(count=None, folder=SLOT_FOLDER):
+    """Hold a shared slot for one ngspice run, waiting for one to come free; no slot is taken without a count."""
+    if count is None:
+        count = slot_count(os.environ.get("SPICE_SLOTS"))
+    if count is None:
+        yield None
+        return
+    handle = take_slot(folder, count)
+    while handle is None:
+        time.sleep(SLOT_WAIT_S)
+        handle = take_slot(folder, count)
+    try:
+        yield handle
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
 def ngspice(deck_path, log_path):
     """Run one deck on one thread and return its CPU seconds; an error line or a non-zero exit stops the bench."""
-    with open(log_path, "w") as log:
+    with spice_slot(), open(log_path, "w") as log:
         child = subprocess.Popen(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
                                  cwd=deck_path.parent)
         # Reap the child here so that its own CPU time is known while other runs go on beside it

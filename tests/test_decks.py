@@ -46,3 +46,43 @@ def test_every_failure_of_a_log_is_listed():
     print("test: two failures in one log", flush=True)
     text = "\n".join([CLEAN[0], FAILURES[1], CLEAN[1], FAILURES[5]])
     assert decks.failed_lines(text) == [FAILURES[1], FAILURES[5]]
+
+
+# Shared ngspice slots
+
+def test_slot_count_reads_a_whole_number():
+    assert decks.slot_count(None) is None
+    assert decks.slot_count(" ") is None
+    assert decks.slot_count("2") == 2
+    for bad in ("0", "-1", "two", "1.5"):
+        with pytest.raises(SystemExit, match="SPICE_SLOTS"):
+            decks.slot_count(bad)
+
+
+def test_slots_are_taken_one_a_run_until_none_is_free(tmp_path):
+    print("test: two slots, three takers", flush=True)
+    first = decks.take_slot(tmp_path, 2)
+    second = decks.take_slot(tmp_path, 2)
+    assert Path(first.name).name == "slot0" and Path(second.name).name == "slot1"
+    assert decks.take_slot(tmp_path, 2) is None
+    first.close()
+    again = decks.take_slot(tmp_path, 2)
+    assert Path(again.name).name == "slot0"
+    again.close()
+    second.close()
+
+
+def test_a_held_slot_is_released_after_the_run(tmp_path):
+    with decks.spice_slot(1, tmp_path) as held:
+        assert held is not None
+        assert decks.take_slot(tmp_path, 1) is None
+    free = decks.take_slot(tmp_path, 1)
+    assert free is not None
+    free.close()
+
+
+def test_no_slot_is_taken_without_a_count(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_SLOTS", raising=False)
+    with decks.spice_slot(folder=tmp_path) as held:
+        assert held is None
+    assert not any(tmp_path.iterdir())
