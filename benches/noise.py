@@ -1,6 +1,7 @@
 """Gayqo noise sources at the lock point."""
 
 import concurrent.futures
+import itertools
 import math
 import os
 import re
@@ -12,8 +13,10 @@ import numpy as np
 import measure
 import model_decks
 from decks import F_OUT, F_REF, ROOT, Corner, children_cpu, dac_alone, dac_lines, initial_state, run_deck, say
-from quad import GUESSES
+import quad
+from quad import BANK_STEP_HZ, FINE_GAIN_HZ, GUESSES
 from tanks import oscillator_deck, read_tanks
+from tune import TuneError
 
 PARALLEL = 2
 BOLTZMANN = 1.380649e-23
@@ -764,7 +767,8 @@ def budget(corner, bank=None, fine=None):
 
     figures = {"osc_white_fm_s": sum(c for c, _ in results.values()),
                "osc_flicker_fm_hz2": sum(h for _, h in results.values()),
-               "detector_noise_s": math.sqrt(sum(value ** 2 for value in jitters.values()))}
+               "detector_noise_s": math.sqrt(sum(value ** 2 for value in jitters.values())),
+               "frequency_hz": f0}
     print(f"noise_osc_white_fm_s = {figures['osc_white_fm_s']:.4g}")
     print(f"noise_osc_flicker_fm_hz2 = {figures['osc_flicker_fm_hz2']:.4g}")
     print(f"noise_detector_noise_ps = {figures['detector_noise_s'] * 1e12:.4f}")
@@ -799,11 +803,46 @@ def plot_isf(corner, points, fits, core):
     plt.close(figure)
 
 
+def codes_near_target(corner):
+    """The whole-deck run at the bank and fine code nearest 3.2 GHz at the corner and temperature that it runs at.
+
+    A short run starts at the corner's known codes, which were found at its own temperature, and at most
+    two moves follow, as in the quad bench, so another temperature or supply finds its own codes.
+    """
+    count = itertools.count()
+    try:
+        if corner.name in GUESSES:
+            run = quad.started(corner, *GUESSES[corner.name], count)
+            run = quad.approach(run, lambda last, bank, fine: quad.moved(corner, last, bank, fine, count),
+                                BANK_STEP_HZ[corner.name], FINE_GAIN_HZ[corner.name])
+        else:
+            say(f"no starting codes for corner {corner.name}, searching")
+            run = quad.started(corner, *quad.search(corner), count)
+    except (TuneError, ValueError) as error:
+        raise SystemExit(f"blocks: finding the codes failed: {error}") from None
+    if not quad.near_target(run["frequency"]):
+        raise SystemExit(f"blocks: bank {run['bank']} fine {run['fine']} ran at {run['frequency'] / 1e9:.5f} GHz, more "
+                         f"than {quad.FREQUENCY_TOLERANCE_HZ / 1e6:.0f} MHz from {F_OUT / 1e9} GHz")
+    return run
+
+
 def main():
     started = time.time()
     corner = Corner()
-    if corner.name not in GUESSES:
-        raise SystemExit(f"blocks: the noise sources are built at {', '.join(GUESSES)} only, not {corner.name}")
-    budget(corner)
-    say(f"wall time {time.time() - started:.0f} s")
+    say(f"corner {corner.name} at {os.environ.get('SIGNOFF_TEMP')} C: noise sources at the codes nearest "
+        f"{F_OUT / 1e9} GHz")
 
+    # Find the lock point at this corner and temperature
+    run = codes_near_target(corner)
+    search_cpu = children_cpu()
+    say(f"lock point: bank {run['bank']} fine {run['fine']}, {run['frequency'] / 1e9:.5f} GHz on the whole deck at "
+        f"1/100 of a cycle, {search_cpu:.0f} s of CPU")
+    print(f"lock_bank = {run['bank']}")
+    print(f"lock_fine = {run['fine']}")
+    print(f"lock_frequency_ghz = {run['frequency'] / 1e9:.5f}")
+    print(f"lock_cpu_s = {search_cpu:.1f}")
+
+    # Run the budget there
+    figures = budget(corner, run["bank"], run["fine"])
+    print(f"noise_f0_ghz = {figures['frequency_hz'] / 1e9:.5f}")
+    say(f"wall time {time.time() - started:.0f} s")

@@ -206,16 +206,66 @@ def test_budget_settles_at_the_lock_point_of_its_corner(monkeypatch):
         noise.budget(FakeCorner("sf"))
 
 
-def test_main_runs_at_each_corner_of_the_specification(monkeypatch):
+def fake_run(bank, fine, frequency):
+    return {"bank": bank, "fine": fine, "frequency": frequency}
+
+
+def test_codes_start_at_the_known_codes_and_move_toward_the_target(monkeypatch):
+    calls = []
+
+    def started(corner, bank, fine, count):
+        calls.append(("started", corner.name, bank, fine))
+        return fake_run(bank, fine, 3.17e9)
+
+    def approach(run, move, bank_step, gain):
+        calls.append(("approach", run["bank"], run["fine"], bank_step, gain))
+        return move(run, run["bank"] - 1, 40)
+
+    def moved(corner, last, bank, fine, count):
+        calls.append(("moved", last["bank"], bank, fine))
+        return fake_run(bank, fine, 3.2012e9)
+
+    monkeypatch.setattr(noise.quad, "started", started)
+    monkeypatch.setattr(noise.quad, "approach", approach)
+    monkeypatch.setattr(noise.quad, "moved", moved)
+    run = noise.codes_near_target(FakeCorner("ss"))
+    assert (run["bank"], run["fine"]) == (2, 40)
+    assert calls == [("started", "ss", 3, 95), ("approach", 3, 95, 45e6, 0.284e6), ("moved", 3, 2, 40)]
+
+
+def test_codes_of_a_corner_without_known_codes_come_from_the_search(monkeypatch):
+    monkeypatch.setattr(noise.quad, "search", lambda corner: (11, 77))
+    monkeypatch.setattr(noise.quad, "started", lambda corner, bank, fine, count: fake_run(bank, fine, 3.203e9))
+    monkeypatch.setattr(noise.quad, "approach", lambda *args: pytest.fail("no approach without known codes"))
+    run = noise.codes_near_target(FakeCorner("ss_cold"))
+    assert (run["bank"], run["fine"]) == (11, 77)
+
+
+def test_codes_that_stay_far_from_the_target_fail(monkeypatch):
+    monkeypatch.setattr(noise.quad, "started", lambda corner, bank, fine, count: fake_run(bank, fine, 3.185e9))
+    monkeypatch.setattr(noise.quad, "approach", lambda run, *args: run)
+    with pytest.raises(SystemExit, match="3.18500 GHz"):
+        noise.codes_near_target(FakeCorner("tt"))
+    monkeypatch.setattr(noise.quad, "started", lambda *args: (_ for _ in ()).throw(noise.TuneError("no start")))
+    with pytest.raises(SystemExit, match="no start"):
+        noise.codes_near_target(FakeCorner("tt"))
+
+
+def test_main_runs_the_budget_at_the_codes_it_found(monkeypatch, capsys):
     ran = []
-    monkeypatch.setattr(noise, "budget", lambda corner: ran.append(corner.name))
-    for name in ("tt", "ss", "ff"):
-        monkeypatch.setattr(noise, "Corner", lambda name=name: FakeCorner(name))
-        noise.main()
-    assert ran == ["tt", "ss", "ff"]
-    monkeypatch.setattr(noise, "Corner", lambda: FakeCorner("ss_cold"))
-    with pytest.raises(SystemExit, match="ss_cold"):
-        noise.main()
+    monkeypatch.setattr(noise, "Corner", lambda: FakeCorner("tt"))
+    monkeypatch.setattr(noise, "codes_near_target", lambda corner: fake_run(7, 201, 3.2008e9))
+
+    def budget(corner, bank, fine):
+        ran.append((corner.name, bank, fine))
+        return {"frequency_hz": 3.19912e9}
+
+    monkeypatch.setattr(noise, "budget", budget)
+    noise.main()
+    printed = capsys.readouterr().out
+    assert ran == [("tt", 7, 201)]
+    for line in ("lock_bank = 7", "lock_fine = 201", "lock_frequency_ghz = 3.20080", "noise_f0_ghz = 3.19912"):
+        assert line in printed.splitlines()
 
 
 def test_corner_temperature(monkeypatch):
