@@ -31,9 +31,29 @@ plot:
 mode:
 	signoff sim $(CONFIG) mode --corner $(CORNER)
 
-# Bank table, fine law and DNL of the oscillator at tt and TEMP
+# Coverage, bank table, fine range, swing and DNL (osc), quadrature error (quad) and phase noise by source from the
+# ISF and .noise (noise) at tt and TEMP, each bench at its own codes nearest 3.2 GHz, then one table of their figures.
+# The benches run side by side into build/signoff/BENCH.tTEMP, without mismatch samples, and share SPICE_SLOTS
+# ngspice runs at once.
+OSC_BENCHES := osc quad noise
+SPICE_SLOTS ?= $(shell nproc)
 osc:
-	signoff sim $(CONFIG) osc --corner tt --at temp=$(TEMP)
+	@mkdir -p build/signoff
+	@pids=""; for bench in $(OSC_BENCHES); do \
+	  out=build/signoff/$$bench.t$(TEMP); \
+	  echo "osc: $$bench at tt and $(TEMP) C into $$out, log in $$out.log"; \
+	  SPICE_SLOTS=$(SPICE_SLOTS) /usr/bin/time -f "cpu_user_s = %U\ncpu_system_s = %S\nwall_s = %e" -o $$out.cpu \
+	    signoff sim $(CONFIG) $$bench --corner tt --at temp=$(TEMP) --samples 0 -j 1 --out $$out > $$out.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(OSC_BENCHES); do \
+	  out=build/signoff/$$bench.t$(TEMP); \
+	  echo "osc: $$bench finished, $$(tr '\n' ' ' < $$out.cpu)"; \
+	done; \
+	$(PYTHON) benches/osc_report.py --corner tt --temp $(TEMP) \
+	  $(foreach bench,$(OSC_BENCHES),build/signoff/$(bench).t$(TEMP)) || status=1; \
+	exit $$status
 
 # Logic and measurement tests
 RTL := $(sort $(wildcard rtl/*.sv))

@@ -1,0 +1,5 @@
+* The cells of bench quad
+* qvco_core, extracted by the project
+* qvco_core
+.subckt qvco_core ip in
+.ends
