@@ -185,6 +185,21 @@ def fit_frequency_noise(frequencies, psd):
     return max(float(white), 0.0), max(float(h), 0.0)
 
 
+def fit_positive(frequencies, psd):
+    """fit_frequency_noise over the points where the PSD is above zero.
+
+    The bias block's spectrum is the difference of two .noise runs, which dips below zero where the bias
+    adds next to nothing (above 50 MHz at tt and 125 C). Such a point, clamped to a tiny PSD, outweighed
+    every other point of the relative fit and gave c = h = 0, so it is left out instead.
+    """
+    f = measure._vector("frequencies", frequencies)
+    s = measure._vector("psd", psd)
+    if f.size != s.size:
+        raise ValueError(f"{f.size} frequencies for {s.size} PSD points")
+    keep = s > 0
+    return fit_frequency_noise(f[keep], s[keep])
+
+
 def flicker_coefficient(frequencies, flicker_psd, band=(1e4, 50e6)):
     """K of S(f) = K / f from a flicker PSD, the geometric mean of S f over the band."""
     f = measure._increasing("frequencies", frequencies, 2)
@@ -732,10 +747,9 @@ def budget(corner, bank=None, fine=None):
     dac = dac_noise(corner, state, bias, gains, fine)
     say(f"fine gain from the injection gains and the DAC's step: {dac['with_bias']['gain_hz_per_code'] / 1e6:.3f} MHz a code")
     frequency = dac["with_bias"]["frequency"]
-    spectra = {"dac": dac["nbias_held"]["psd"],
-               "bias": np.maximum(dac["with_bias"]["psd"] - dac["nbias_held"]["psd"], 1e-30)}
+    spectra = {"dac": dac["nbias_held"]["psd"], "bias": dac["with_bias"]["psd"] - dac["nbias_held"]["psd"]}
     for source, psd in spectra.items():
-        white, h = fit_frequency_noise(frequency, psd)
+        white, h = fit_positive(frequency, psd)
         results[source] = (white / (2 * f0 ** 2), h)
 
     # Free-running phase noise by source
@@ -743,7 +757,8 @@ def budget(corner, bank=None, fine=None):
     for source in SOURCES:
         c, h = results[source]
         if source in spectra:
-            levels = 10 * np.log10(np.interp(np.log(GRID_HZ), np.log(frequency), spectra[source]) / (2 * GRID_HZ ** 2))
+            levels = 10 * np.log10(np.interp(np.log(GRID_HZ), np.log(frequency), np.maximum(spectra[source], 1e-30)) /
+                                    (2 * GRID_HZ ** 2))
         else:
             levels = phase_noise_dbc(GRID_HZ, c, h, f0)
         rows += [(source, offset, level) for offset, level in zip(GRID_HZ, levels)]

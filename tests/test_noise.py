@@ -131,6 +131,27 @@ def test_frequency_noise_fit_splits_white_and_flicker():
         noise.fit_frequency_noise(f, np.zeros_like(f))
 
 
+def test_bias_fit_leaves_out_points_below_zero():
+    print("test: a flicker spectrum whose two top points dip below zero", flush=True)
+    f = np.logspace(4, 8, 41)
+    psd = 2e7 / f
+    psd[-2:] = [-0.1, -0.05]
+    white, h = noise.fit_positive(f, psd)
+    assert h == pytest.approx(2e7, rel=1e-6) and white == pytest.approx(0.0, abs=1e-6)
+    # Clamping the two points instead loses the flicker
+    assert noise.fit_frequency_noise(f, np.maximum(psd, 1e-30))[1] < 1.0
+
+
+def test_bias_fit_refuses_a_spectrum_without_three_points_above_zero():
+    f = np.logspace(4, 8, 41)
+    with pytest.raises(ValueError):
+        noise.fit_positive(f, np.where(f < 1.3e4, 1.0, -1.0))
+    with pytest.raises(ValueError):
+        noise.fit_positive(f, np.full(f.size - 1, 1.0))
+    with pytest.raises(ValueError):
+        noise.fit_positive(f, np.where(f < 1e6, 1.0, np.nan))
+
+
 def test_flicker_coefficient_of_a_one_over_f_psd():
     f = np.logspace(4, 8, 21)
     assert noise.flicker_coefficient(f, 3e-14 / f) == pytest.approx(3e-14)
