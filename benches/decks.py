@@ -93,10 +93,12 @@ def deck_head(corner, title):
     ])
 
 
-def reference(corner, first_edge_s):
-    """100 MHz reference through a 50 ohm source with 40 ps edges; first_edge_s is the start of its first rise."""
+def reference(corner, first_edge_s, period_s=1 / F_REF):
+    """Reference through a 50 ohm source with 40 ps edges; first_edge_s is the start of its first rise."""
+    if not 1e-9 < period_s < 1e-6:
+        raise ValueError(f"period_s: expected a reference period in seconds, got {period_s!r}")
     return "\n".join([
-        f"vrefsrc refsrc 0 pulse(0 {corner.vdd} {first_edge_s:.6e} 40p 40p 4.96n 10n)",
+        f"vrefsrc refsrc 0 pulse(0 {corner.vdd} {first_edge_s:.6e} 40p 40p {period_s / 2 - 40e-12:.9e} {period_s:.9e})",
         "rrefsrc refsrc ref_in 50",
         "",
     ])
@@ -227,9 +229,9 @@ def dac_alone(corner, title, bias, code, p_level):
     ]
 
 
-def dac_weight(corner, tails, bias, code):
+def dac_weight(corner, tails, bias, code, name="dac"):
     """DAC currents at a code, the next code and the code with p, with the real bias block at its lock-band state."""
-    folder = corner.folder / "dac"
+    folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     instance, control = dac_lines(tails)
     lines = [

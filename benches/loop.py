@@ -1,7 +1,8 @@
-"""Gayqo loop bench: lock band, settling run, step run and DJ run."""
+"""Gayqo loop bench: lock bands, settling run, step run and DJ runs."""
 
 import concurrent.futures
 import re
+import threading
 import time
 
 import numpy as np
@@ -20,7 +21,9 @@ from decks import (F_OUT, F_REF, FINE_BITS, N_DIV, ROOT, SOLVER_OPTIONS, STEP, C
 LOGIC_OUTPUTS = ["tracking", *[f"trim{phase}_{bit}" for phase in (3, 2, 1, 0) for bit in (3, 2, 1, 0)],
                  "div_rst_n", "en", *[f"bank{bit}" for bit in (3, 2, 1, 0)], *[f"fine{bit}" for bit in range(7, -1, -1)], "p"]
 
-WORKERS = 3
+WORKERS = 4
+# Every ngspice run of this bench takes a slot, so that the two lock bands read side by side stay within WORKERS
+RUN_SLOTS = threading.BoundedSemaphore(WORKERS)
 # Every whole-deck run of this bench steps at 1/100 of a 3.2 GHz cycle, which halves its cost. The
 # trapezoidal rule then runs the tanks about 1 MHz slow, the same in the lock band as in the step
 # and DJ runs, so the lock code and the model's law stay consistent with the runs they place.
@@ -41,11 +44,27 @@ SETTLING_STEP = 20e-12
 SETTLING_HOLD_S = 100e-9
 INITIAL_ERROR_S = 10e-12
 LOCK_WINDOW = 32
+# The carry run sits between codes 127 and 128, where the sigma-delta crosses the major carry on every cycle
+CARRY_BELOW = 127
+CARRY_FRACTION = 0.5
+CARRY_CODES = [125, 126, 127, 128, 129, 130]
+CARRY_SETTLE_S = tune.CONFIRM_SETTLE_S
 LOOP_SIGNALS = ["v(xpll.ip)", "v(xpll.in)", "v(ref_clk)", "v(fb_clk)", "v(early)", "v(p)", "v(tracking)", "i(vdd)",
                 *[f"v({name})" for name in FINE_BITS]]
 
 
 # Lock band
+def band_run(corner, bank, code, state, settle, window, name):
+    """One lock-band read in a free run slot, reported and checked for the wanted mode."""
+    with RUN_SLOTS:
+        run = tune.run_band(corner, bank, code, settle=settle, window=window, state=state, name=name, step=LOOP_STEP)
+    say(f"  {name} fine {run['fine']:3d}: {run['frequency'] / 1e9:.6f} GHz, drift {run['drift'] / 1e6:+.3f} MHz "
+        f"over the read, I leads Q by {run['lead_deg']:.1f} deg, {run['cpu_s']:.0f} s")
+    if not tune.in_mode(run):
+        raise SystemExit(f"blocks: {name} band code {run['fine']} did not settle with I leading Q")
+    return run
+
+
 def lock_code(runs):
     """Fine code, with its fraction, at which the frequency read between adjacent codes reaches 3.2 GHz.
 
@@ -117,13 +136,8 @@ def lock_band(corner, tuned):
         say(f"lock band at bank {bank}, codes {codes}: {LOCK_SETTLE_S * 1e9:.0f} ns to settle, "
             f"{window * 1e9:.1f} ns read")
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            for run in pool.map(lambda code: tune.run_band(corner, bank, code, settle=LOCK_SETTLE_S, window=window,
-                                                           state=state, name="lock", step=LOOP_STEP), codes):
+            for run in pool.map(lambda code: band_run(corner, bank, code, state, LOCK_SETTLE_S, window, "lock"), codes):
                 found[run["fine"]] = run
-                say(f"  fine {run['fine']:3d}: {run['frequency'] / 1e9:.6f} GHz, drift {run['drift'] / 1e6:+.3f} MHz "
-                    f"over the read, I leads Q by {run['lead_deg']:.1f} deg, {run['cpu_s']:.0f} s")
-                if not tune.in_mode(run):
-                    raise SystemExit(f"blocks: lock-band code {run['fine']} did not settle with I leading Q")
 
     # Bracket 3.2 GHz first, moving once along the line where the first three codes miss it
     below = int(np.floor(tuned["code"]))
@@ -146,6 +160,85 @@ def lock_band(corner, tuned):
     slope = np.polyfit([run["fine"] for run in near], [run["frequency"] for run in near], 1)[0]
     return {"near": near, "all": sorted(found.values(), key=lambda run: run["fine"]), "bank": bank, "slope": slope,
             "local_gain": gain, "lock_code": estimate, "steps": steps}
+
+
+# Lock band at the major carry
+def carry_point(runs, below=CARRY_BELOW, fraction=CARRY_FRACTION, least=5):
+    """Tank frequency at code below + fraction, from the step to the next code, and the reference that locks there.
+
+    The frequency is interpolated along the step from below to below + 1, which must rise, since the loop
+    cannot settle on a falling step. The band must hold at least `least` distinct codes.
+    """
+    found = {}
+    for run in runs:
+        code, frequency = run["fine"], float(run["frequency"])
+        if code in found:
+            raise ValueError(f"carry band: code {code} read twice")
+        if not np.isfinite(frequency) or frequency <= 0:
+            raise ValueError(f"carry band: code {code} has no frequency ({frequency!r})")
+        found[code] = frequency
+    if len(found) < least:
+        raise ValueError(f"carry band: {len(found)} codes, at least {least} needed")
+    if below not in found or below + 1 not in found:
+        raise ValueError(f"carry band: codes {below} and {below + 1} are both needed")
+    if not 0 < fraction < 1:
+        raise ValueError(f"carry band: fraction {fraction!r} is not between the two codes")
+    gain = found[below + 1] - found[below]
+    if not gain > 0:
+        raise ValueError(f"carry band: the step from {below} to {below + 1} falls by {-gain / 1e6:.4f} MHz")
+    frequency = found[below] + fraction * gain
+    return {"code": below + fraction, "frequency": frequency, "gain": gain, "reference_hz": frequency / N_DIV}
+
+
+def carry_band(corner, tuned):
+    """The lock band around the major carry at the tuned bank, on the loop's deck and step.
+
+    One read settles from tune's state at the code above the carry, and the other codes start from its state.
+    """
+    bank = tuned["bank"]
+    first = CARRY_BELOW + 1
+    say(f"carry band at bank {bank}: code {first} settles {CARRY_SETTLE_S * 1e9:.0f} ns from code "
+        f"{tuned['nearest']['fine']}, then codes {[code for code in CARRY_CODES if code != first]}")
+    runs = [band_run(corner, bank, first, initial_state(tuned["nearest"]), CARRY_SETTLE_S, LOCK_WINDOW_S, "carry")]
+    state = initial_state(runs[0])
+    others = [code for code in CARRY_CODES if code != first]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(others)) as pool:
+        runs += pool.map(lambda code: band_run(corner, bank, code, state, LOCK_SETTLE_S, LOCK_WINDOW_S, "carry"), others)
+    runs.sort(key=lambda run: run["fine"])
+    try:
+        point = carry_point(runs)
+    except ValueError as error:
+        raise SystemExit(f"blocks: {error}") from None
+
+    # Scale the band to the reference that locks at the carry, which is what the loop and the model see
+    scale = F_OUT / point["frequency"]
+    scaled = [run | {"frequency": run["frequency"] * scale} for run in runs]
+    code, gain, bracketed = lock_code(scaled)
+    if not bracketed or abs(code - point["code"]) > 1e-6:
+        raise SystemExit(f"blocks: the scaled carry band locks at {code:.4f}, not {point['code']}")
+    say("carry band steps in mean codes: " + ", ".join(
+        f"{low['fine']}-{high['fine']} {step:.2f}" for low, high, step in zip(runs, runs[1:], steps_codes(runs))))
+    return {"all": runs, "scaled": scaled, "bank": bank, "lock_code": code, "local_gain": gain,
+            "frequency": point["frequency"], "reference_hz": point["reference_hz"],
+            "start": min(runs, key=lambda run: abs(run["fine"] + 0.5 - code))}
+
+
+def worse_dj(runs):
+    """Name and peak to peak of the DJ run with the larger peak to peak, from a dict of name to seconds."""
+    if not runs:
+        raise ValueError("worse_dj: no DJ run")
+    values = {name: float(value) for name, value in runs.items()}
+    bad = [name for name, value in values.items() if not np.isfinite(value) or value < 0]
+    if bad:
+        raise ValueError(f"worse_dj: run {bad[0]} has no peak to peak ({values[bad[0]]!r})")
+    name = max(values, key=values.get)
+    return name, values[name]
+
+
+def drift_per_cycle(errors_s):
+    """Least-squares slope of the phase error against the cycle, in seconds a cycle."""
+    errors_s = measure._vector("errors_s", errors_s, 3)
+    return float(np.polyfit(np.arange(errors_s.size), errors_s, 1)[0])
 
 
 # Logic in the loop
@@ -179,9 +272,9 @@ def build_logic(folder, bank, gear, integral, sigma, p=0):
 
 
 # Whole transistor deck with the logic
-def transistor_deck(corner, title, state_lines, reference_start, stop):
+def transistor_deck(corner, title, state_lines, reference_start, stop, period_s=1 / F_REF):
     body = deck_head(corner, title)
-    body += reference(corner, reference_start) + pll_instance() + sampler_loads()
+    body += reference(corner, reference_start, period_s) + pll_instance() + sampler_loads()
     body += "\n".join([
         *logic_lines(corner, "logic.vvp"),
         # The lock-band deck's code sources are not in this deck
@@ -283,8 +376,21 @@ def save_cycles(path, title, columns):
     np.savetxt(path, np.column_stack(columns), header=f"{title}: ref_edge_s phase_error_s early p fine")
 
 
+def read_dj(corner, folder, edge_s, dj, title):
+    """Phase error of a DJ run at each edge, its peak to peak over the read cycles and its drift a cycle."""
+    data = measure.read_wrdata(folder / "loop.txt", LOOP_SIGNALS)
+    edges, _, errors, early, p, _, fine = cycles(corner, data["time"], data, edge_s)
+    if len(edges) < dj["cycles"]:
+        raise SystemExit(f"blocks: the {title} holds {len(edges)} reference edges, not {dj['cycles']}")
+    read = errors[dj["lead"]:dj["cycles"]]
+    say(f"{title} phase error: " + ", ".join(f"{value * 1e12:.2f}" for value in errors) + " ps")
+    say(f"{title}: codes {fine.tolist()}, p {p.tolist()}")
+    save_cycles(folder.parent / f"{folder.name}_cycles.txt", f"{title} at {corner.name}", [edges, errors, early, p, fine])
+    return measure.peak_to_peak(read), errors, drift_per_cycle(read)
+
+
 # Model beside the runs
-def model_params(corner, band, weight):
+def model_params(corner, band, weight, name="model_loop"):
     """Model parameters for this corner: the first estimates, with the measured p cell and this bank's law
     replaced by a least-squares quadratic through the lock band, written as the row at codes 0, 128 and 255."""
     source = fit.read_params(ROOT / f"tests/cases/model_{corner.name}.params")
@@ -297,9 +403,9 @@ def model_params(corner, band, weight):
     residual = np.polyval(law, codes) - frequencies
     say("model law less lock band: " + ", ".join(f"{code} {value / 1e3:+.0f}" for code, value in zip(codes, residual))
         + " kHz")
-    path = corner.folder / "model_loop.params"
+    path = corner.folder / f"{name}.params"
     fit.write_params(path, [f"Generated by benches/loop.py at {corner.name} from tests/cases/model_{corner.name}.params "
-                            "with the measured p cell and the lock band's law"],
+                            f"with the measured p cell and the law of the lock band ({name})"],
                      source["scalars"] | {"p_codes": weight}, dict(source["table"]) | {band["bank"]: row})
     return path
 
@@ -391,8 +497,14 @@ def main():
             raise SystemExit(f"blocks: {error}") from None
         tuned["runs"] = tried + tuned["runs"]
     cpu["tune"] = sum(run["cpu_s"] for run in tuned["runs"])
-    band = lock_band(corner, tuned)
+
+    # Read the natural lock band and the carry band side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        natural_job = pool.submit(lock_band, corner, tuned)
+        carry_job = pool.submit(carry_band, corner, tuned)
+        band, carry = natural_job.result(), carry_job.result()
     cpu["lock_band"] = sum(run["cpu_s"] for run in band["all"])
+    cpu["carry_band"] = sum(run["cpu_s"] for run in carry["all"])
     bank = band["bank"]
     tails = {net: float(np.mean([run["tails"][net] for run in band["near"]])) for net in band["near"][0]["tails"]}
     band["tails"] = tails
@@ -433,28 +545,61 @@ def main():
         f"read from cycle {dj['lead']}; the model's rerun departs from the pattern's shape by "
         f"{dj['departure_s'] * 1e12:.3f} ps")
 
-    # Build the three logics
-    folders = {name: corner.folder / name for name in ("settling", "step", "dj")}
+    # Place the carry's DJ run on its own model, at the reference that locks at the carry
+    carry_near = [run for run in carry["all"] if run["fine"] in (CARRY_BELOW, CARRY_BELOW + 1)]
+    carry_tails = {net: float(np.mean([run["tails"][net] for run in carry_near])) for net in carry_near[0]["tails"]}
+    carry_state = initial_state(carry["start"])
+    carry_weight, _ = dac_weight(corner, carry_tails, bias_state(carry_state), CARRY_BELOW, "dac_carry")
+    carry_integral = int(round((carry["lock_code"] - carry_weight / 2) * 1024))
+    carry_period = 1 / carry["reference_hz"]
+    scale = F_OUT / carry["frequency"]
+    carry_law = carry["scaled"] + [run | {"frequency": run["frequency"] * scale} for run in band["all"]]
+    carry_params = model_params(corner, {"all": carry_law, "bank": bank}, carry_weight, "model_carry")
+    carry_local = (carry["lock_code"], carry["local_gain"])
+    say(f"carry: tank {carry['frequency'] / 1e9:.6f} GHz at code {carry['lock_code']:.2f}, reference "
+        f"{carry['reference_hz'] / 1e6:.6f} MHz, local gain {carry['local_gain'] / 1e6:.4f} MHz a code at that "
+        f"reference, p cell {carry_weight:.3f} of the step at code {CARRY_BELOW}, runs start from the state at code "
+        f"{carry['start']['fine']}")
+    carry_pattern = model.simulate(carry_params, corner.folder / "model_carry_pattern", bank, TRACKING_GEAR,
+                                   carry_integral / 1024, 0, 0.0, 8 * DJ_MAX_CYCLES, local_gain=carry_local)
+    carry_dj, carry_preset, carry_model = dj_start(carry_params, corner.folder / "model_carry_dj", bank, carry_pattern,
+                                                   carry_local)
+    carry_model_pp = measure.peak_to_peak(carry_model["phase_error_s"][carry_dj["lead"]:])
+    say(f"carry model pattern: {carry_dj['pattern_pp_s'] * 1e12:.3f} ps peak to peak, largest swing over "
+        f"{carry_dj['span']} cycles; carry DJ run from model cycle {carry_dj['first']}: integral "
+        f"{carry_preset['integral'] / 1024:.4f}, accumulator {carry_preset['sigma']}, p {carry_preset['p']}, phase "
+        f"{carry_preset['error_s'] * 1e12:.2f} ps, {carry_dj['cycles']} cycles, read from cycle {carry_dj['lead']}; "
+        f"the model's rerun departs from the pattern's shape by {carry_dj['departure_s'] * 1e12:.3f} ps")
+
+    # Build the four logics
+    folders = {name: corner.folder / name for name in ("settling", "step", "dj", "dj_carry")}
     build_logic(folders["settling"], bank, SETTLING_GEAR, track_integral, 0)
     build_logic(folders["step"], bank, STEP_GEAR, step_integral, 0)
     build_logic(folders["dj"], bank, TRACKING_GEAR, dj_preset["integral"], dj_preset["sigma"], dj_preset["p"])
+    build_logic(folders["dj_carry"], bank, TRACKING_GEAR, carry_preset["integral"], carry_preset["sigma"],
+                carry_preset["p"])
 
-    # Run the three decks side by side
+    # Run the four decks side by side
     step_edge_s = reference_start(start, step_error)
     dj_edge_s = reference_start(start, dj_preset["error_s"])
+    carry_edge_s = reference_start(carry["start"], carry_preset["error_s"])
     settling_edge_s = SETTLING_HOLD_S + 2e-9
     step_stop = step_edge_s + STEP_CYCLES / F_REF + 6.5e-9
     dj_stop = dj_edge_s + dj["cycles"] / F_REF + 6.5e-9
+    carry_stop = carry_edge_s + carry_dj["cycles"] * carry_period + 6.5e-9
     settling_stop = settling_edge_s + SETTLING_CYCLES / F_REF + 6.5e-9
     say(f"step run: gear {STEP_GEAR}, {STEP_CYCLES} cycles from {step_error * 1e12:.0f} ps at codes {codes}; "
-        f"DJ run: tracking, {dj['cycles']} cycles; settling run: {SETTLING_CYCLES} cycles at "
-        f"{SETTLING_STEP * 1e12:.0f} ps from {INITIAL_ERROR_S * 1e12:.0f} ps")
+        f"DJ runs: tracking, {dj['cycles']} cycles at the lock code and {carry_dj['cycles']} at the carry; "
+        f"settling run: {SETTLING_CYCLES} cycles at {SETTLING_STEP * 1e12:.0f} ps from {INITIAL_ERROR_S * 1e12:.0f} ps")
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {
             "step": pool.submit(run_deck, folders["step"], "loop", transistor_deck(
                 corner, f"Gayqo step run, whole deck in gear {STEP_GEAR}", state, step_edge_s, step_stop)),
             "dj": pool.submit(run_deck, folders["dj"], "loop", transistor_deck(
                 corner, "Gayqo DJ run, whole deck in the tracking gear", state, dj_edge_s, dj_stop)),
+            "dj_carry": pool.submit(run_deck, folders["dj_carry"], "loop", transistor_deck(
+                corner, "Gayqo DJ run at the major carry, whole deck in the tracking gear", carry_state, carry_edge_s,
+                carry_stop, carry_period)),
             "settling": pool.submit(run_deck, folders["settling"], "settle",
                                     settling_deck(corner, band, currents, settling_edge_s, settling_stop)),
         }
@@ -486,15 +631,12 @@ def main():
     say("model phase error:    " + ", ".join(f"{value * 1e12:.2f}" for value in model_errors) + " ps")
     say(f"model codes {record['fine'].tolist()}")
 
-    # DJ run: peak to peak over the settled cycles
-    data = measure.read_wrdata(folders["dj"] / "loop.txt", LOOP_SIGNALS)
-    dj_edges, _, dj_errors, dj_early, dj_p, _, dj_fine = cycles(corner, data["time"], data, dj_edge_s)
-    if len(dj_edges) < dj["cycles"]:
-        raise SystemExit(f"blocks: the DJ run holds {len(dj_edges)} reference edges, not {dj['cycles']}")
-    dj_pp = measure.peak_to_peak(dj_errors[dj["lead"]:dj["cycles"]])
-    say("DJ run phase error: " + ", ".join(f"{value * 1e12:.2f}" for value in dj_errors) + " ps")
-    say(f"DJ run: codes {dj_fine.tolist()}, p {dj_p.tolist()}")
-    save_cycles(corner.folder / "dj_cycles.txt", f"DJ run at {corner.name}", [dj_edges, dj_errors, dj_early, dj_p, dj_fine])
+    # DJ runs: peak to peak over the settled cycles
+    dj_pp, dj_errors, _ = read_dj(corner, folders["dj"], dj_edge_s, dj, "DJ run")
+    carry_pp, carry_errors, carry_drift = read_dj(corner, folders["dj_carry"], carry_edge_s, carry_dj, "carry DJ run")
+    worst_name, worst_pp = worse_dj({"natural": dj_pp, "carry": carry_pp})
+    say(f"DJ runs: {dj_pp * 1e12:.3f} ps at the lock code, {carry_pp * 1e12:.3f} ps at the carry, the {worst_name} "
+        f"run is the worse")
 
     # Settling run: lock
     data = measure.read_wrdata(folders["settling"] / "settle.txt", ["v(ref_clk)", "v(fb_clk)", "v(early)", "v(p)", "v(tracking)",
@@ -524,6 +666,7 @@ def main():
     print(f"tracking_preset_error_codes = {track_error:.5f}")
     print(f"step_initial_error_ps = {step_errors[0] * 1e12:.3f}")
     print(f"dj_initial_error_ps = {dj_errors[0] * 1e12:.3f}")
+    print(f"dj_carry_initial_error_ps = {carry_errors[0] * 1e12:.3f}")
     print(f"settling_initial_error_ps = {settle_errors[0] * 1e12:.3f}")
     print(f"settle_cycles = {int(crossing[0]) if crossing.size else -1}")
     print(f"window_pp_ps = {details['pp_s'] * 1e12:.3f}")
@@ -531,9 +674,19 @@ def main():
     print(f"count_ok = {int(bool(np.all(counts == N_DIV)))}")
     print(f"sign_ok = {int(sign_ok)}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"dj_pp_ps = {dj_pp * 1e12:.3f}")
+    print(f"dj_pp_ps = {worst_pp * 1e12:.3f}")
+    print(f"dj_natural_pp_ps = {dj_pp * 1e12:.3f}")
     print(f"model_dj_window_pp_ps = {dj_model_pp * 1e12:.3f}")
     print(f"model_dj_pattern_pp_ps = {dj['pattern_pp_s'] * 1e12:.3f}")
+    print(f"dj_cycles = {dj['cycles']}")
+    print(f"dj_carry_pp_ps = {carry_pp * 1e12:.3f}")
+    print(f"model_dj_carry_window_pp_ps = {carry_model_pp * 1e12:.3f}")
+    print(f"model_dj_carry_pattern_pp_ps = {carry_dj['pattern_pp_s'] * 1e12:.3f}")
+    print(f"carry_dj_cycles = {carry_dj['cycles']}")
+    print(f"carry_lock_code = {carry['lock_code']:.4f}")
+    print(f"carry_ref_mhz = {carry['reference_hz'] / 1e6:.6f}")
+    print(f"carry_local_gain_mhz = {carry['local_gain'] / 1e6:.4f}")
+    print(f"carry_drift_ps_per_cycle = {carry_drift * 1e12:.4f}")
     print(f"agreement_pct = {agreement:.2f}")
     for name, seconds in cpu.items():
         print(f"{name}_cpu_s = {seconds:.1f}")
