@@ -201,6 +201,134 @@ def test_lock_code_refuses_a_falling_or_single_band():
         loop.lock_code(band_runs([(50, 3.1e9), (50, 3.3e9)]))
 
 
+# Lock band at the major carry
+
+def carry_runs(carry_step=0.3e6, gain=0.4e6, codes=range(125, 131)):
+    """A band of 0.4 MHz a code whose step from 127 to 128 is carry_step."""
+    runs = []
+    for code in codes:
+        frequency = 3.19e9 + gain * (code - 125) + (carry_step - gain) * (code >= 128)
+        runs.append({"fine": code, "frequency": frequency})
+    return runs
+
+
+def test_carry_point_sits_halfway_along_the_carry_step():
+    print("test: carry point of a band with a short carry step", flush=True)
+    point = loop.carry_point(carry_runs())
+    assert point["code"] == 127.5
+    assert point["gain"] == pytest.approx(0.3e6)
+    assert point["frequency"] == pytest.approx(3.19e9 + 0.8e6 + 0.15e6)
+    assert point["reference_hz"] == pytest.approx((3.19e9 + 0.95e6) / 32)
+
+
+def test_carry_point_ignores_the_order_of_the_runs():
+    print("test: carry point from runs in reverse order", flush=True)
+    assert loop.carry_point(carry_runs()[::-1])["frequency"] == pytest.approx(3.19e9 + 0.95e6)
+
+
+def test_carry_point_follows_the_fraction():
+    print("test: carry point at a quarter of the step", flush=True)
+    assert loop.carry_point(carry_runs(), fraction=0.25)["frequency"] == pytest.approx(3.19e9 + 0.8e6 + 0.075e6)
+
+
+def test_carry_point_refuses_a_falling_carry():
+    print("test: a carry step that falls", flush=True)
+    with pytest.raises(ValueError, match="falls"):
+        loop.carry_point(carry_runs(carry_step=-0.1e6))
+
+
+@pytest.mark.parametrize("runs", [
+    carry_runs(codes=[125, 126, 127, 129, 130]),
+    carry_runs(codes=[126, 127, 128, 129]),
+    carry_runs()[:3] + carry_runs()[2:],
+    carry_runs()[:2] + [{"fine": 127, "frequency": float("nan")}] + carry_runs()[3:],
+    [{"fine": 127}],
+])
+def test_carry_point_refuses_a_short_or_garbled_band(runs):
+    print(f"test: carry band of codes {[run['fine'] for run in runs]}", flush=True)
+    with pytest.raises((ValueError, KeyError)):
+        loop.carry_point(runs)
+
+
+def test_carry_band_scales_the_band_to_lock_at_the_carry(monkeypatch, tmp_path):
+    print("test: carry band read on stand-in runs", flush=True)
+    law = {run["fine"]: run["frequency"] for run in carry_runs()}
+    started = []
+
+    def stand_in(corner, bank, code, state, settle, window, name):
+        started.append((code, state, settle))
+        return {"fine": code, "frequency": law[code], "bank": bank, "state": code}
+
+    monkeypatch.setattr(loop, "band_run", stand_in)
+    monkeypatch.setattr(loop, "initial_state", lambda run: f"state of {run['fine']}")
+    carry = loop.carry_band(FakeCorner(), {"bank": 13, "nearest": {"fine": 135}})
+    assert started[0] == (128, "state of 135", loop.CARRY_SETTLE_S)
+    assert sorted(code for code, _, _ in started) == list(range(125, 131))
+    assert all(state == "state of 128" for _, state, _ in started[1:])
+    assert carry["lock_code"] == pytest.approx(127.5)
+    assert carry["reference_hz"] == pytest.approx((3.19e9 + 0.95e6) / 32)
+    scale = 3.2e9 / (3.19e9 + 0.95e6)
+    assert carry["local_gain"] == pytest.approx(0.3e6 * scale)
+    assert carry["scaled"][2]["frequency"] == pytest.approx(law[127] * scale)
+    assert carry["start"]["fine"] == 127
+
+
+def test_carry_band_stops_on_a_falling_carry(monkeypatch):
+    law = {run["fine"]: run["frequency"] for run in carry_runs(carry_step=-0.05e6)}
+    monkeypatch.setattr(loop, "band_run", lambda corner, bank, code, *rest: {"fine": code, "frequency": law[code]})
+    monkeypatch.setattr(loop, "initial_state", lambda run: [])
+    with pytest.raises(SystemExit):
+        loop.carry_band(FakeCorner(), {"bank": 13, "nearest": {"fine": 135}})
+
+
+# The worse DJ run and the drift of a run
+
+@pytest.mark.parametrize("order", [("natural", "carry"), ("carry", "natural")])
+def test_worse_dj_takes_the_larger_in_either_order(order):
+    values = {"natural": 1.7e-12, "carry": 3.1e-12}
+    print(f"test: worse DJ run of {order}", flush=True)
+    assert loop.worse_dj({name: values[name] for name in order}) == ("carry", pytest.approx(3.1e-12))
+    values = {"natural": 3.1e-12, "carry": 1.7e-12}
+    assert loop.worse_dj({name: values[name] for name in order}) == ("natural", pytest.approx(3.1e-12))
+
+
+@pytest.mark.parametrize("runs", [{}, {"natural": 1e-12, "carry": float("nan")}, {"natural": -1e-12, "carry": 0.0},
+                                  {"natural": 1e-12, "carry": None}])
+def test_worse_dj_refuses_a_missing_value(runs):
+    with pytest.raises((ValueError, TypeError)):
+        loop.worse_dj(runs)
+
+
+@pytest.mark.parametrize("slope", [0.5e-12, -0.25e-12])
+def test_drift_per_cycle_reads_the_slope(slope):
+    print(f"test: drift of {slope * 1e12} ps a cycle under an alternating pattern", flush=True)
+    errors = slope * np.arange(20) + np.where(np.arange(20) % 2, 1e-12, -1e-12)
+    assert loop.drift_per_cycle(errors) == pytest.approx(slope, rel=0.02)
+
+
+@pytest.mark.parametrize("errors", [[1e-12, 2e-12], [0, float("nan"), 1e-12, 2e-12], "ab"])
+def test_drift_per_cycle_refuses_a_short_or_garbled_run(errors):
+    with pytest.raises(ValueError):
+        loop.drift_per_cycle(errors)
+
+
+# Reference period
+
+def test_reference_period_sets_the_pulse():
+    print("test: reference pulse at 99.9 MHz", flush=True)
+    line = decks.reference(FakeCorner(), 2e-9, 1 / 99.9e6).splitlines()[0]
+    fields = line.replace("(", " ").replace(")", " ").split()
+    assert float(fields[-1]) == pytest.approx(1 / 99.9e6, rel=1e-8)
+    assert float(fields[-2]) == pytest.approx(0.5 / 99.9e6 - 40e-12, rel=1e-8)
+    assert "4.960000000e-09 1.000000000e-08" in decks.reference(FakeCorner(), 2e-9)
+
+
+@pytest.mark.parametrize("period", [0.0, 1e4, -1e-8, 10])
+def test_reference_refuses_a_period_out_of_range(period):
+    with pytest.raises(ValueError):
+        decks.reference(FakeCorner(), 2e-9, period)
+
+
 # Sampling the logic at each reference cycle
 
 class FakeCorner:
