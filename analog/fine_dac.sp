@@ -16,10 +16,14 @@ xrcas ncr vss vss sky130_fd_pr__res_high_po w=1 l=16  $ about 6 kohm, holds the 
 * Cascodes
 * Every tail current enters its tank through one of these, so the cell switches and their
 * code-dependent capacitance stay off the common sources, which swing at twice the carrier.
+* The core cascodes have 11 of the coupling cascodes' 24 fingers, so that both run at about the same
+* current density near code 128 (3.7 against 1.9 mA) and hold the two sum nodes of a tank within a few
+* millivolts there at every corner. Equal cascodes left the core sum node 30 to 70 mV high, and every
+* cell that changed sides at a major carry moved its node by that much.
 xkci csi ncas sumci vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 3.15 to 4.7 mA with about 0.2 V of overdrive
-xkti ti ncas sumti vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 1.3 to 2.85 mA, matched to the coupling side
+xkti ti ncas sumti vss sky130_fd_pr__nfet_01v8 w=55 l=0.15 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48  $ 1.3 to 2.85 mA, 5 um fingers as on the coupling side
 xkcq csq ncas sumcq vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 3.15 to 4.7 mA with about 0.2 V of overdrive
-xktq tq ncas sumtq vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 1.3 to 2.85 mA, matched to the coupling side
+xktq tq ncas sumtq vss sky130_fd_pr__nfet_01v8 w=55 l=0.15 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48  $ 1.3 to 2.85 mA, 5 um fingers as on the coupling side
 
 * Fixed tails
 * 63 nbias units on the coupling side and 26 on the core side give m = 1.1 at code 0 and 3.6 at code 255
@@ -31,12 +35,10 @@ xftq sumtq nbias vss vss sky130_fd_pr__nfet_01v8 w=130 l=1 nf=26 ad=18.85 as=20.
 * Code cells
 * Each cell steers its current between the coupling and the core tail of its own tank, so the sum
 * stays 6 mA a tank. Every cell is built of 7 um fingers at L = 2 um, so all cells and the LSB diode
-* fall into the same model bin of the kit, which bins by total width. Coupling switch widths follow
-* the cell current at 12 uA a micrometre, so every cell sees the same drop.
-* Core switches are a quarter as strong, so that a cell node sits at the same voltage on either side
-* near code 128, where the core sum node runs about 60 mV above the coupling one. With equal switches
-* every cell node moved by that step when its cell changed sides, and the charge came out of the tails
-* as a frequency dip at each major carry.
+* fall into the same model bin of the kit, which bins by total width. Switch widths follow the cell
+* current at 12 uA a micrometre, so every cell sees the same drop, and each cell's core switch equals
+* its coupling switch. A cell node then sits at the same voltage on either side wherever the two sum
+* nodes do, whatever the corner. Core switches of a quarter the strength matched the nodes at ss alone.
 
 * Switch drivers
 * Each code line feeds an inverter and a pass gate of the same size, and each of them an output stage
@@ -52,22 +54,24 @@ xtn0 t0 vdd d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xtp0 t0 vss d0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ pass gate sized as the input inverter
 xgn0 g0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ smallest output stage
 xgp0 g0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ smallest output stage
-xhn0 g0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest output stage
-xhp0 g0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest output stage
+xhn0 g0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ as the true line's stage
+xhp0 g0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the true line's stage
 xqnn0 vss n0 vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.284 as=0.284 pd=2.54 ps=2.54  $ pad, holds the stage at bit 7's fanout
 xqpn0 vdd n0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38  $ pad, holds the stage at bit 7's fanout
-xqnt0 vss t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
-xqpt0 vdd t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
+xqnt0 vss t0 vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.284 as=0.284 pd=2.54 ps=2.54  $ pad, as the true line's
+xqpt0 vdd t0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38  $ pad, as the true line's
 xqng0 vss g0 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.51 as=0.51 pd=4.1 ps=4.1  $ pad, holds the stage at bit 7's fanout
 xqpg0 vdd g0 vdd vdd sky130_fd_pr__pfet_01v8 w=7.05 l=0.15 nf=2 ad=1.022 as=2.044 pd=7.63 ps=15.26  $ pad, holds the stage at bit 7's fanout
-xmn0 vss d0 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ pad, every code line sees bit 7's load
-xmp0 vdd d0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=2 ad=0.974 as=1.949 pd=7.3 ps=14.6  $ pad, every code line sees bit 7's load
+xqng0b vss g0b vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.51 as=0.51 pd=4.1 ps=4.1  $ pad, as the true line's
+xqpg0b vdd g0b vdd vdd sky130_fd_pr__pfet_01v8 w=7.05 l=0.15 nf=2 ad=1.022 as=2.044 pd=7.63 ps=15.26  $ pad, as the true line's
+xmn0 vss d0 vss vss sky130_fd_pr__nfet_01v8 w=4.27 l=0.15 ad=1.238 as=1.238 pd=9.12 ps=9.12  $ pad, every code line sees bit 7's load
+xmp0 vdd d0 vdd vdd sky130_fd_pr__pfet_01v8 w=17.09 l=0.15 nf=4 ad=2.478 as=3.717 pd=18.25 ps=27.38  $ pad, every code line sees bit 7's load
 xc0i c0i nlsb vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xs0i sumci g0 c0i vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd0i sumti g0b c0i vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a quarter of the coupling switch, by length
+xd0i sumti g0b c0i vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as the coupling switch
 xc0q c0q nlsb vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xs0q sumcq g0 c0q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xd0q sumtq g0b c0q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a quarter of the coupling switch, by length
+xd0q sumtq g0b c0q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as the coupling switch
 
 * Bit 1, 2 LSB a tail
 xin1 n1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest input stage
@@ -76,24 +80,24 @@ xtn1 t1 vdd d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xtp1 t1 vss d1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ pass gate sized as the input inverter
 xgn1 g1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ smallest output stage
 xgp1 g1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ smallest output stage
-xhn1 g1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest output stage
-xhp1 g1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest output stage
+xhn1 g1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ as the true line's stage
+xhp1 g1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the true line's stage
 xqnn1 vss n1 vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.284 as=0.284 pd=2.54 ps=2.54  $ pad, holds the stage at bit 7's fanout
 xqpn1 vdd n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38  $ pad, holds the stage at bit 7's fanout
-xqnt1 vss t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
-xqpt1 vdd t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
+xqnt1 vss t1 vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.284 as=0.284 pd=2.54 ps=2.54  $ pad, as the true line's
+xqpt1 vdd t1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38  $ pad, as the true line's
 xqng1 vss g1 vss vss sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 ad=0.452 as=0.452 pd=3.7 ps=3.7  $ pad, holds the stage at bit 7's fanout
 xqpg1 vdd g1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=0.15 nf=2 ad=0.906 as=1.812 pd=6.83 ps=13.66  $ pad, holds the stage at bit 7's fanout
-xqng1b vss g1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pad, holds the stage at bit 7's fanout
-xqpg1b vdd g1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.98 l=0.15 ad=0.574 as=0.574 pd=4.54 ps=4.54  $ pad, holds the stage at bit 7's fanout
-xmn1 vss d1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ pad, every code line sees bit 7's load
-xmp1 vdd d1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=2 ad=0.974 as=1.949 pd=7.3 ps=14.6  $ pad, every code line sees bit 7's load
+xqng1b vss g1b vss vss sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 ad=0.452 as=0.452 pd=3.7 ps=3.7  $ pad, as the true line's
+xqpg1b vdd g1b vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=0.15 nf=2 ad=0.906 as=1.812 pd=6.83 ps=13.66  $ pad, as the true line's
+xmn1 vss d1 vss vss sky130_fd_pr__nfet_01v8 w=4.27 l=0.15 ad=1.238 as=1.238 pd=9.12 ps=9.12  $ pad, every code line sees bit 7's load
+xmp1 vdd d1 vdd vdd sky130_fd_pr__pfet_01v8 w=17.09 l=0.15 nf=4 ad=2.478 as=3.717 pd=18.25 ps=27.38  $ pad, every code line sees bit 7's load
 xc1i c1i nlsb vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xs1i sumci g1 c1i vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1i sumti g1b c1i vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a quarter of the coupling switch, by length
+xd1i sumti g1b c1i vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the coupling switch
 xc1q c1q nlsb vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xs1q sumcq g1 c1q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1q sumtq g1b c1q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a quarter of the coupling switch, by length
+xd1q sumtq g1b c1q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the coupling switch
 
 * Bit 2, 4 LSB a tail
 xin2 n2 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest input stage
@@ -102,24 +106,24 @@ xtn2 t2 vdd d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xtp2 t2 vss d2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ pass gate sized as the input inverter
 xgn2 g2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ smallest output stage
 xgp2 g2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ smallest output stage
-xhn2 g2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest output stage
-xhp2 g2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest output stage
+xhn2 g2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ as the true line's stage
+xhp2 g2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the true line's stage
 xqnn2 vss n2 vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.284 as=0.284 pd=2.54 ps=2.54  $ pad, holds the stage at bit 7's fanout
 xqpn2 vdd n2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38  $ pad, holds the stage at bit 7's fanout
-xqnt2 vss t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
-xqpt2 vdd t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
+xqnt2 vss t2 vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.284 as=0.284 pd=2.54 ps=2.54  $ pad, as the true line's
+xqpt2 vdd t2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38  $ pad, as the true line's
 xqng2 vss g2 vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.15 ad=0.336 as=0.336 pd=2.9 ps=2.9  $ pad, holds the stage at bit 7's fanout
 xqpg2 vdd g2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.65 l=0.15 nf=2 ad=0.674 as=1.349 pd=5.23 ps=10.46  $ pad, holds the stage at bit 7's fanout
-xqng2b vss g2b vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ pad, holds the stage at bit 7's fanout
-xqpg2b vdd g2b vdd vdd sky130_fd_pr__pfet_01v8 w=2.78 l=0.15 ad=0.806 as=0.806 pd=6.14 ps=6.14  $ pad, holds the stage at bit 7's fanout
-xmn2 vss d2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ pad, every code line sees bit 7's load
-xmp2 vdd d2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=2 ad=0.974 as=1.949 pd=7.3 ps=14.6  $ pad, every code line sees bit 7's load
+xqng2b vss g2b vss vss sky130_fd_pr__nfet_01v8 w=1.16 l=0.15 ad=0.336 as=0.336 pd=2.9 ps=2.9  $ pad, as the true line's
+xqpg2b vdd g2b vdd vdd sky130_fd_pr__pfet_01v8 w=4.65 l=0.15 nf=2 ad=0.674 as=1.349 pd=5.23 ps=10.46  $ pad, as the true line's
+xmn2 vss d2 vss vss sky130_fd_pr__nfet_01v8 w=4.27 l=0.15 ad=1.238 as=1.238 pd=9.12 ps=9.12  $ pad, every code line sees bit 7's load
+xmp2 vdd d2 vdd vdd sky130_fd_pr__pfet_01v8 w=17.09 l=0.15 nf=4 ad=2.478 as=3.717 pd=18.25 ps=27.38  $ pad, every code line sees bit 7's load
 xc2i c2i nlsb vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xs2i sumci g2 c2i vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd2i sumti g2b c2i vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a quarter of the coupling switch
+xd2i sumti g2b c2i vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the coupling switch
 xc2q c2q nlsb vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 xs2q sumcq g2 c2q vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd2q sumtq g2b c2q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a quarter of the coupling switch
+xd2q sumtq g2b c2q vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the coupling switch
 
 * Bit 3, 8 LSB a tail
 xin3 n3 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest input stage
@@ -128,24 +132,24 @@ xtn3 t3 vdd d3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xtp3 t3 vss d3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ pass gate sized as the input inverter
 xgn3 g3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ smallest output stage
 xgp3 g3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ smallest output stage
-xhn3 g3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest output stage
-xhp3 g3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest output stage
+xhn3 g3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ as the true line's stage
+xhp3 g3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the true line's stage
 xqnn3 vss n3 vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.284 as=0.284 pd=2.54 ps=2.54  $ pad, holds the stage at bit 7's fanout
 xqpn3 vdd n3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38  $ pad, holds the stage at bit 7's fanout
-xqnt3 vss t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
-xqpt3 vdd t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
+xqnt3 vss t3 vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.284 as=0.284 pd=2.54 ps=2.54  $ pad, as the true line's
+xqpt3 vdd t3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38  $ pad, as the true line's
 xqng3 vss g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
 xqpg3 vdd g3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.39 l=0.15 ad=0.403 as=0.403 pd=3.36 ps=3.36  $ pad, holds the stage at bit 7's fanout
-xqng3b vss g3b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pad, holds the stage at bit 7's fanout
-xqpg3b vdd g3b vdd vdd sky130_fd_pr__pfet_01v8 w=1.98 l=0.15 ad=0.574 as=0.574 pd=4.54 ps=4.54  $ pad, holds the stage at bit 7's fanout
-xmn3 vss d3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ pad, every code line sees bit 7's load
-xmp3 vdd d3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=2 ad=0.974 as=1.949 pd=7.3 ps=14.6  $ pad, every code line sees bit 7's load
+xqng3b vss g3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, as the true line's
+xqpg3b vdd g3b vdd vdd sky130_fd_pr__pfet_01v8 w=1.39 l=0.15 ad=0.403 as=0.403 pd=3.36 ps=3.36  $ pad, as the true line's
+xmn3 vss d3 vss vss sky130_fd_pr__nfet_01v8 w=4.27 l=0.15 ad=1.238 as=1.238 pd=9.12 ps=9.12  $ pad, every code line sees bit 7's load
+xmp3 vdd d3 vdd vdd sky130_fd_pr__pfet_01v8 w=17.09 l=0.15 nf=4 ad=2.478 as=3.717 pd=18.25 ps=27.38  $ pad, every code line sees bit 7's load
 xc3i c3i nlsb vss vss sky130_fd_pr__nfet_01v8 w=56 l=2 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
 xs3i sumci g3 c3i vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xd3i sumti g3b c3i vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the coupling switch
+xd3i sumti g3b c3i vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ as the coupling switch
 xc3q c3q nlsb vss vss sky130_fd_pr__nfet_01v8 w=56 l=2 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
 xs3q sumcq g3 c3q vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xd3q sumtq g3b c3q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the coupling switch
+xd3q sumtq g3b c3q vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ as the coupling switch
 
 * Bit 4, 16 LSB a tail
 xin4 n4 d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest input stage
@@ -154,22 +158,20 @@ xtn4 t4 vdd d4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xtp4 t4 vss d4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ pass gate sized as the input inverter
 xgn4 g4 n4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 16 um of coupling switch gate
 xgp4 g4 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 16 um of coupling switch gate
-xhn4 g4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ a quarter of the true line's stage
-xhp4 g4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a quarter of the true line's stage
+xhn4 g4b t4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the true line's stage
+xhp4 g4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the true line's stage
 xqnn4 vss n4 vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.215 as=0.215 pd=2.06 ps=2.06  $ pad, holds the stage at bit 7's fanout
 xqpn4 vdd n4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.98 l=0.15 ad=0.864 as=0.864 pd=6.54 ps=6.54  $ pad, holds the stage at bit 7's fanout
-xqnt4 vss t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
-xqpt4 vdd t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
-xqng4b vss g4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
-xqpg4b vdd g4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.49 l=0.15 ad=0.142 as=0.142 pd=1.56 ps=1.56  $ pad, holds the stage at bit 7's fanout
-xmn4 vss d4 vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.15 ad=0.481 as=0.481 pd=3.9 ps=3.9  $ pad, every code line sees bit 7's load
-xmp4 vdd d4 vdd vdd sky130_fd_pr__pfet_01v8 w=6.66 l=0.15 nf=2 ad=0.966 as=1.931 pd=7.24 ps=14.48  $ pad, every code line sees bit 7's load
+xqnt4 vss t4 vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.215 as=0.215 pd=2.06 ps=2.06  $ pad, as the true line's
+xqpt4 vdd t4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.98 l=0.15 ad=0.864 as=0.864 pd=6.54 ps=6.54  $ pad, as the true line's
+xmn4 vss d4 vss vss sky130_fd_pr__nfet_01v8 w=4.27 l=0.15 ad=1.238 as=1.238 pd=9.12 ps=9.12  $ pad, every code line sees bit 7's load
+xmp4 vdd d4 vdd vdd sky130_fd_pr__pfet_01v8 w=17.09 l=0.15 nf=4 ad=2.478 as=3.717 pd=18.25 ps=27.38  $ pad, every code line sees bit 7's load
 xc4i c4i nlsb vss vss sky130_fd_pr__nfet_01v8 w=112 l=2 nf=16 ad=16.24 as=18.27 pd=116.6 ps=131.2
 xs4i sumci g4 c4i vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xd4i sumti g4b c4i vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a quarter of the coupling switch
+xd4i sumti g4b c4i vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ as the coupling switch
 xc4q c4q nlsb vss vss sky130_fd_pr__nfet_01v8 w=112 l=2 nf=16 ad=16.24 as=18.27 pd=116.6 ps=131.2
 xs4q sumcq g4 c4q vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xd4q sumtq g4b c4q vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a quarter of the coupling switch
+xd4q sumtq g4b c4q vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ as the coupling switch
 
 * Bit 5, 32 LSB a tail
 xin5 n5 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest input stage
@@ -178,18 +180,20 @@ xtn5 t5 vdd d5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xtp5 t5 vss d5 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ pass gate sized as the input inverter
 xgn5 g5 n5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 32 um of coupling switch gate
 xgp5 g5 n5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 32 um of coupling switch gate
-xhn5 g5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a quarter of the true line's stage
-xhp5 g5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the true line's stage
+xhn5 g5b t5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the true line's stage
+xhp5 g5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the true line's stage
 xqnn5 vss n5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
 xqpn5 vdd n5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
-xmn5 vss d5 vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 ad=0.449 as=0.449 pd=3.68 ps=3.68  $ pad, every code line sees bit 7's load
-xmp5 vdd d5 vdd vdd sky130_fd_pr__pfet_01v8 w=6.19 l=0.15 nf=2 ad=0.898 as=1.795 pd=6.77 ps=13.54  $ pad, every code line sees bit 7's load
+xqnt5 vss t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, as the true line's
+xqpt5 vdd t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, as the true line's
+xmn5 vss d5 vss vss sky130_fd_pr__nfet_01v8 w=4.08 l=0.15 ad=1.183 as=1.183 pd=8.74 ps=8.74  $ pad, every code line sees bit 7's load
+xmp5 vdd d5 vdd vdd sky130_fd_pr__pfet_01v8 w=16.32 l=0.15 nf=4 ad=2.366 as=3.55 pd=17.48 ps=26.22  $ pad, every code line sees bit 7's load
 xc5i c5i nlsb vss vss sky130_fd_pr__nfet_01v8 w=224 l=2 nf=32 ad=32.48 as=34.51 pd=233.3 ps=247.9
 xs5i sumci g5 c5i vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xd5i sumti g5b c5i vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a quarter of the coupling switch
+xd5i sumti g5b c5i vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ as the coupling switch
 xc5q c5q nlsb vss vss sky130_fd_pr__nfet_01v8 w=224 l=2 nf=32 ad=32.48 as=34.51 pd=233.3 ps=247.9
 xs5q sumcq g5 c5q vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-xd5q sumtq g5b c5q vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a quarter of the coupling switch
+xd5q sumtq g5b c5q vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ as the coupling switch
 
 * Bit 6, 64 LSB a tail
 xin6 n6 d6 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08  $ a quarter of the output stage
@@ -198,16 +202,16 @@ xtn6 t6 vdd d6 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.
 xtp6 t6 vss d6 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ pass gate sized as the input inverter
 xgn6 g6 n6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 64 um of coupling switch gate
 xgp6 g6 n6 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 64 um of coupling switch gate
-xhn6 g6b t6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the true line's stage
-xhp6 g6b t6 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a quarter of the true line's stage
-xmn6 vss d6 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.304 as=0.304 pd=2.68 ps=2.68  $ pad, every code line sees bit 7's load
-xmp6 vdd d6 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56  $ pad, every code line sees bit 7's load
+xhn6 g6b t6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the true line's stage
+xhp6 g6b t6 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ as the true line's stage
+xmn6 vss d6 vss vss sky130_fd_pr__nfet_01v8 w=2.85 l=0.15 ad=0.827 as=0.827 pd=6.28 ps=6.28  $ pad, every code line sees bit 7's load
+xmp6 vdd d6 vdd vdd sky130_fd_pr__pfet_01v8 w=11.4 l=0.15 nf=4 ad=1.653 as=2.479 pd=12.56 ps=18.84  $ pad, every code line sees bit 7's load
 xc6i c6i nlsb vss vss sky130_fd_pr__nfet_01v8 w=448 l=2 nf=64 ad=64.96 as=66.99 pd=466.6 ps=481.1
 xs6i sumci g6 c6i vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-xd6i sumti g6b c6i vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ a quarter of the coupling switch
+xd6i sumti g6b c6i vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22  $ as the coupling switch
 xc6q c6q nlsb vss vss sky130_fd_pr__nfet_01v8 w=448 l=2 nf=64 ad=64.96 as=66.99 pd=466.6 ps=481.1
 xs6q sumcq g6 c6q vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-xd6q sumtq g6b c6q vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ a quarter of the coupling switch
+xd6q sumtq g6b c6q vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22  $ as the coupling switch
 
 * Bit 7, 128 LSB a tail
 xin7 n7 d7 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ a quarter of the output stage
@@ -216,14 +220,14 @@ xtn7 t7 vdd d7 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.5
 xtp7 t7 vss d7 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ pass gate sized as the input inverter
 xgn7 g7 n7 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 128 um of coupling switch gate
 xgp7 g7 n7 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ 128 um of coupling switch gate
-xhn7 g7b t7 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a quarter of the true line's stage
-xhp7 g7b t7 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a quarter of the true line's stage
+xhn7 g7b t7 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ as the true line's stage
+xhp7 g7b t7 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ as the true line's stage
 xc7i c7i nlsb vss vss sky130_fd_pr__nfet_01v8 w=896 l=2 nf=128 ad=129.9 as=131.9 pd=933.1 ps=947.7
 xs7i sumci g7 c7i vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86
-xd7i sumti g7b c7i vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ a quarter of the coupling switch
+xd7i sumti g7b c7i vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ as the coupling switch
 xc7q c7q nlsb vss vss sky130_fd_pr__nfet_01v8 w=896 l=2 nf=128 ad=129.9 as=131.9 pd=933.1 ps=947.7
 xs7q sumcq g7 c7q vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86
-xd7q sumtq g7b c7q vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ a quarter of the coupling switch
+xd7q sumtq g7b c7q vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86  $ as the coupling switch
 
 * Proportional cell, one fifth of an LSB by width, steered by p in the tracking gear
 xinp np p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest input stage
@@ -232,22 +236,24 @@ xtnp tp vdd p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 xtpp tp vss p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ pass gate sized as the input inverter
 xgnp gp np vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ smallest output stage
 xgpp gp np vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ smallest output stage
-xhnp gpb tp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest output stage
-xhpp gpb tp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ smallest output stage
+xhnp gpb tp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ as the true line's stage
+xhpp gpb tp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the true line's stage
 xqnnp vss np vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.284 as=0.284 pd=2.54 ps=2.54  $ pad, holds the stage at bit 7's fanout
 xqpnp vdd np vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38  $ pad, holds the stage at bit 7's fanout
-xqntp vss tp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
-xqptp vdd tp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ pad, holds the stage at bit 7's fanout
+xqntp vss tp vss vss sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.284 as=0.284 pd=2.54 ps=2.54  $ pad, as the true line's
+xqptp vdd tp vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38  $ pad, as the true line's
 xqngp vss gp vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.51 as=0.51 pd=4.1 ps=4.1  $ pad, holds the stage at bit 7's fanout
 xqpgp vdd gp vdd vdd sky130_fd_pr__pfet_01v8 w=7.05 l=0.15 nf=2 ad=1.022 as=2.044 pd=7.63 ps=15.26  $ pad, holds the stage at bit 7's fanout
-xmnp vss p vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ pad, every code line sees bit 7's load
-xmpp vdd p vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=2 ad=0.974 as=1.949 pd=7.3 ps=14.6  $ pad, every code line sees bit 7's load
+xqngpb vss gpb vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.51 as=0.51 pd=4.1 ps=4.1  $ pad, as the true line's
+xqpgpb vdd gpb vdd vdd sky130_fd_pr__pfet_01v8 w=7.05 l=0.15 nf=2 ad=1.022 as=2.044 pd=7.63 ps=15.26  $ pad, as the true line's
+xmnp vss p vss vss sky130_fd_pr__nfet_01v8 w=4.27 l=0.15 ad=1.238 as=1.238 pd=9.12 ps=9.12  $ pad, every code line sees bit 7's load
+xmpp vdd p vdd vdd sky130_fd_pr__pfet_01v8 w=17.09 l=0.15 nf=4 ad=2.478 as=3.717 pd=18.25 ps=27.38  $ pad, every code line sees bit 7's load
 xcpi cpi nlsb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xspi sumci gp cpi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdpi sumti gpb cpi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a quarter of the coupling switch, by length
+xdpi sumti gpb cpi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as the coupling switch
 xcpq cpq nlsb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xspq sumcq gp cpq vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdpq sumtq gpb cpq vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a quarter of the coupling switch, by length
+xdpq sumtq gpb cpq vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as the coupling switch
 
 * Wire load estimates
 * Each tail line runs about 200 um from the DAC to its pair

@@ -7,13 +7,14 @@ import numpy as np
 
 import measure
 import tune
+from quad import GUESSES
 from decks import (ROOT, SOLVER_OPTIONS, STEP, Corner, bias_state, children_cpu, dac_alone, dac_lines, deck_head,
                    initial_state, pll_instance, reference, run_deck, sampler_loads, say, static_codes)
 
-BANK = 3
-START_CODE = 121
+# Every step starts from a state settled at the major carry, in the bank where the corner locks
+START_CODE = 127
 CARRIES = [(127, 128), (128, 127), (121, 129)]
-WORKERS = 3
+WORKERS = 2
 STATE_SETTLE_S = 15e-9
 STATE_WINDOW_S = 3e-9
 STEP_AT_S = 5e-9
@@ -69,6 +70,14 @@ def carry_hit(edges, step_s, before_s, tail_s):
             "duration_s": duration, "times": times, "deviation": deviation}
 
 
+def worst_magnitude(values):
+    """The largest magnitude among the values."""
+    values = [abs(measure._scalar("hit", value)) for value in values]
+    if not values:
+        raise ValueError("no value to judge")
+    return max(values)
+
+
 def switch_gates(bits=range(3, 8)):
     """Probe names of every bit's coupling-side and core-side switch gate in the I tank, read from the DAC."""
     text = (ROOT / "analog/fine_dac.sp").read_text()
@@ -87,15 +96,15 @@ def switch_gates(bits=range(3, 8)):
     return gates
 
 
-def carry_deck(corner, first, second, state):
+def carry_deck(corner, bank, first, second, state):
     gates = switch_gates()
     probes = ["v(xpll.ip)", "v(xpll.in)", *[f"v(xpll.fine{bit}_b)" for bit in gates],
               *[net for pair in gates.values() for net in pair],
               *[f"v(xpll.xdac.c{bit}i)" for bit in gates]]
     probes = list(dict.fromkeys(probes))
-    body = deck_head(corner, f"Gayqo fine carry {first} to {second}, bank {BANK}")
+    body = deck_head(corner, f"Gayqo fine carry {first} to {second}, bank {bank}")
     body += reference(corner, 2e-9) + pll_instance() + sampler_loads()
-    body += static_codes(corner, BANK, first, 0, (second, STEP_AT_S, EDGE_S))
+    body += static_codes(corner, bank, first, 0, (second, STEP_AT_S, EDGE_S))
     body += "\n".join(line for line in state if line.startswith(".ic")) + "\n"
     body += "\n".join([
         ".save " + " ".join(probes),
@@ -114,10 +123,10 @@ def carry_deck(corner, first, second, state):
     return body, probes, gates
 
 
-def run_carry(corner, first, second, state):
+def run_carry(corner, bank, first, second, state):
     folder = corner.folder / f"carry_{first}_{second}"
     folder.mkdir(parents=True, exist_ok=True)
-    body, probes, gates = carry_deck(corner, first, second, state)
+    body, probes, gates = carry_deck(corner, bank, first, second, state)
     cpu = run_deck(folder, "carry", body)
     data = measure.read_wrdata(folder / "carry.txt", probes)
     t = data["time"]
@@ -164,11 +173,14 @@ def static_tails(corner, tails, bias):
 
 def main():
     corner = Corner()
-    say(f"carry: corner {corner.name}, bank {BANK}, state at code {START_CODE} after "
+    if corner.name not in GUESSES:
+        raise SystemExit(f"carry: no lock bank is known for corner {corner.name}")
+    bank = GUESSES[corner.name][0]
+    say(f"carry: corner {corner.name}, bank {bank}, state at code {START_CODE} after "
         f"{STATE_SETTLE_S * 1e9:.0f} ns, steps at {STEP_AT_S * 1e9:.0f} ns through the code-line buffers")
 
     # Settled tank state
-    state_run = tune.run_band(corner, BANK, START_CODE, settle=STATE_SETTLE_S, window=STATE_WINDOW_S, name="carry")
+    state_run = tune.run_band(corner, bank, START_CODE, settle=STATE_SETTLE_S, window=STATE_WINDOW_S, name="carry")
     say(f"carry: code {START_CODE} runs at {state_run['frequency'] / 1e9:.5f} GHz, drift "
         f"{state_run['drift'] / 1e6:+.2f} MHz, {state_run['cpu_s']:.0f} s of CPU")
     state = initial_state(state_run)
@@ -181,8 +193,8 @@ def main():
 
     # Code steps across the carries
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda pair: run_carry(corner, *pair, state), CARRIES))
-    worst = 0.0
+        results = list(pool.map(lambda pair: run_carry(corner, bank, *pair, state), CARRIES))
+    hits = []
     for result in results:
         name = f"{result['first']}->{result['second']}"
         say(f"carry {name}: {result['f_before'] / 1e9:.5f} to {result['f_after'] / 1e9:.5f} GHz, "
@@ -192,6 +204,7 @@ def main():
         say("  gate crossings ps after the step: " + " ".join(
             f"{net} {(time - STEP_AT_S) * 1e12:.0f}" for net, time in result["gate_crossings"].items()))
         say("  lowest cell node V: " + " ".join(f"c{bit}i {value:.3f}" for bit, value in result["cell_low"].items()))
-        worst = max(worst, abs(result["hit_s"]), key=abs)
-    print(f"carry_hit_ps = {worst * 1e12:.3f}")
+        print(f"carry_{result['first']}_{result['second']}_hit_ps = {result['hit_s'] * 1e12:.3f}")
+        hits.append(result["hit_s"])
+    print(f"carry_hit_ps = {worst_magnitude(hits) * 1e12:.3f}")
     print(f"carry_cpu_s = {children_cpu():.1f}")

@@ -74,3 +74,20 @@ def test_missing_or_garbled_edges_fail():
         carry.carry_hit(edges[edges < 6 * NS], STEP_S, 2 * NS, 2.5 * NS)
     with pytest.raises(ValueError):
         carry.carry_hit(edges, "five", 2 * NS, 2.5 * NS)
+
+
+@pytest.mark.parametrize("hits", [[0.2 * PS, -0.45 * PS, 0.3 * PS], [-0.45 * PS, 0.3 * PS, 0.2 * PS]])
+def test_worst_magnitude_takes_the_largest_of_either_sign_in_any_order(hits):
+    print(f"worst_magnitude of {hits}")
+    assert carry.worst_magnitude(hits) == pytest.approx(0.45 * PS)
+    assert carry.worst_magnitude([-hit for hit in hits]) == pytest.approx(0.45 * PS)
+
+
+def test_worst_magnitude_refuses_missing_or_garbled_hits():
+    with pytest.raises(ValueError):
+        carry.worst_magnitude([])
+    with pytest.raises(ValueError):
+        carry.worst_magnitude([0.1 * PS, float("nan")])
+    with pytest.raises(ValueError):
+        carry.worst_magnitude([0.1 * PS, "late"])
+
