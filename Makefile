@@ -15,7 +15,7 @@ all: test
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# Fine code steps across the DAC's carries at bank 3, where ss locks (make carry CORNER=ss)
+# Fine code steps across the DAC's major carry in the bank where the corner locks (make carry CORNER=ss)
 carry:
 	signoff sim $(CONFIG) carry --corner $(CORNER)
 
