@@ -6,9 +6,10 @@ from pathlib import Path
 
 from datasheet_rtl import (ANALOG_PORTS, LINKS, LOGIC_PORTS, RESET_FORMATS, STATES, connections, registers,
                            spice_ports, states, strip_comments, sv_parameters, sv_ports)
-from datasheet_runs import (BENCH_SOURCES, CORNERS, ROOT, bench_figures, corner_rows, jitter_seeds, join_rows,
-                            load_config, read_pending, read_report, read_table, read_text, read_values, recovery_cases,
-                            shown, source)
+from datasheet_runs import (BENCH_SOURCES, CORNERS, HOLD_ENDS, ROOT, bench_figures, bench_runs, carry_hits,
+                            corner_rows, dj_runs, duty_hold, jitter_seeds, join_rows, load_config, quad_trimmed,
+                            read_pending, read_report, read_table, read_text, read_values, recovery_cases, shown,
+                            source, widest)
 
 CONFIGS = ("signoff/gayqo.toml", "signoff/qvco_core.toml")
 OUTPUT = "doc/datasheet.md"
@@ -163,7 +164,98 @@ def jitter_rows(jitter):
             for corner in CORNERS]
 
 
-def render(root, runs, analog, logic, links, own, register_map, state_list, pending, recovery, jitter):
+def trim_figures(spec):
+    """Quad, duty, carry and both DJ runs at every corner, each from its bench's logs in the sign-off run."""
+    found = {}
+    for corner in CORNERS:
+        quad = {run: quad_trimmed(path) for run, path in bench_runs(spec, "quad", corner).items()}
+        duty = {run: duty_hold(path) for run, path in bench_runs(spec, "duty", corner).items()}
+        if "nominal" not in quad:
+            raise ValueError(f"{spec}/quad: no nominal run at {corner}")
+        found[corner] = {"quad": quad, "duty": duty,
+                         "carry": carry_hits(bench_runs(spec, "carry", corner)["nominal"]),
+                         "dj": dj_runs(bench_runs(spec, "loop", corner)["nominal"])}
+    return found
+
+
+def span(pair):
+    return f"{pair[0]:.2f} to {pair[1]:.2f}"
+
+
+def trim_rows(trims):
+    """Rows of the trim table, a column a corner."""
+    rows = [["Quadrature error at code 8 (deg)"], ["Quadrature error at the duty-trimmed codes (deg)"],
+            ["Trim codes, clk0 to clk270"], ["Quadrature error at the duty-trimmed codes, mismatch samples (deg)"],
+            ["Duty after a trim at the corner (%)"]]
+    rows += [[f"Duty after a trim at 27 C and 1.8 V, read at {label} (%)"] for label in ("-40 C and 1.89 V",
+                                                                                        "125 C and 1.71 V")]
+    for corner in CORNERS:
+        quad, duty = trims[corner]["quad"], trims[corner]["duty"]
+        nominal = quad["nominal"]
+        samples = [figures["quad_error_deg"] for run, figures in quad.items() if run != "nominal"]
+        rows[0].append(f"{nominal['quad_error_untrimmed_deg']:.3f}")
+        rows[1].append(f"{nominal['quad_error_deg']:.3f}")
+        rows[2].append(" ".join(str(code) for code in nominal["trims"]))
+        rows[3].append(f"{min(samples):.3f} to {max(samples):.3f} ({len(samples)} samples)" if samples else "not run")
+        rows[4].append(span(widest(figures["trimmed"] for figures in duty.values())))
+        for row, end in zip(rows[5:], HOLD_ENDS):
+            row.append(span(widest(figures[end] for figures in duty.values())))
+    return rows
+
+
+def trim_section(config, trims):
+    samples = {corner: len([run for run in trims[corner]["duty"] if run != "nominal"]) for corner in CORNERS}
+    parts = ["## Duty trim and quadrature\n"]
+    parts.append(
+        "Each converter serves one tank and drives two complementary clocks, clk0 and clk180 from the I tank and "
+        "clk90 and clk270 from the Q tank. A differential pair reads both tank nodes, and the two chains behind it "
+        "are tied by a weak latch, so the rising edges of complementary clocks stay together under mismatch. The "
+        "quadrature is set by the tanks and the converters' design, and no trim moves it. Each clock has a 4-bit "
+        "duty trim in the TRIMS register (trim0 for clk0 in bits 3:0 up to trim3 for clk270 in bits 15:12, code 8 "
+        "at reset). The trim adds pull-down strength to the clock's output stage, so a higher code moves the "
+        "falling edge earlier and leaves the rising edge where it is.\n")
+    parts.append(
+        "You trim once, at 27 C and 1.8 V. Measure the duty cycle of each clock, step its trim code toward 50 %, and "
+        "keep the code whose duty is nearest 50 % once both neighbours of it have been measured. The quad bench "
+        "follows the same procedure on the converters of its own run, because the mismatch of a sample is drawn "
+        "deck by deck, and reads the quadrature at the codes that it found. The duty bench trims at the corner's "
+        "own conditions for the rows, and trims again at 27 C and 1.8 V to read those codes at both ends of "
+        "temperature and supply, which shows what a drift after your trim does to the duty.\n")
+    parts.append(
+        f"The table gives the nominal run of each corner and the range over the mismatch samples "
+        f"({', '.join(f'{samples[corner]} at {corner}' for corner in CORNERS)} duty samples), from the quad and duty "
+        f"benches of the sign-off run (spec/quad/CORNER and spec/duty/CORNER_sample_N), "
+        f"{source(config, {'figure': 'quad.quad_error_deg'}, '')} for the quadrature and "
+        f"{source(config, {'figure': 'duty.duty_min_pct'}, '')} for the duty.\n")
+    parts.append(table(["Figure", *CORNERS], trim_rows(trims)) + "\n")
+    return "\n".join(parts)
+
+
+def carry_section(config, trims):
+    steps = sorted({step for corner in CORNERS for step in trims[corner]["carry"]["steps"]})
+    rows = [[f"Phase hit, code {first} to {second} (ps)",
+             *[f"{trims[corner]['carry']['steps'][(first, second)]:+.3f}"
+               if (first, second) in trims[corner]["carry"]["steps"] else "not run" for corner in CORNERS]]
+            for first, second in steps]
+    rows += [["DJ at the natural lock code (ps pp)", *[f"{trims[c]['dj']['dj_natural_pp_ps']:.3f}" for c in CORNERS]],
+             ["Natural lock code", *[f"{trims[c]['dj']['lock_code']:.2f}" for c in CORNERS]],
+             ["DJ at the major carry (ps pp)", *[f"{trims[c]['dj']['dj_carry_pp_ps']:.3f}" for c in CORNERS]],
+             ["Lock code of that run", *[f"{trims[c]['dj']['carry_lock_code']:.2f}" for c in CORNERS]],
+             ["Reference of that run (MHz)", *[f"{trims[c]['dj']['carry_ref_mhz']:.4f}" for c in CORNERS]]]
+    return "\n".join([
+        "## Fine DAC carries and deterministic jitter\n",
+        "The fine code moves by one LSB a reference cycle at most in the tracking gear, but at a carry many DAC "
+        "cells change sides at once. The carry bench steps the code across the carries on the whole analog deck at "
+        "the bank where each corner locks, from a settled tank, and gives the phase hit of each step against an "
+        "ideal step (a positive hit is a late tank). Because a die's lock code is not the bench's, the loop bench "
+        "runs its DJ run twice, at the corner's natural lock code and with the reference moved so that the loop "
+        "locks at the major carry, where the sigma-delta toggles the carry, and the row dj_pp takes the worse of "
+        f"the two. Carry and loop benches of the sign-off run (spec/carry/CORNER and spec/loop/CORNER), "
+        f"{source(config, {'figure': 'loop.dj_pp_ps'}, '')}.\n",
+        table(["Figure", *CORNERS], rows) + "\n"])
+
+
+def render(root, runs, analog, logic, links, own, register_map, state_list, pending, recovery, jitter, trims):
     gayqo = runs["gayqo"]
     resets = {(register["name"], field["field"]): field["reset"]
               for register in register_map for field in register["fields"]}
@@ -302,6 +394,9 @@ def render(root, runs, analog, logic, links, own, register_map, state_list, pend
                "rms jitter, twice the noise (ps)", "Worst, twice the noise (ps)", "Limit cycle alone (ps)"],
               jitter_rows(jitter)) + "\n")
 
+    add(trim_section(gayqo["config"], trims))
+    add(carry_section(gayqo["config"], trims))
+
     add("## Power and area\n")
     add(table(["Figure", *CORNERS, "Run", "Source"], power_area(root, runs)) + "\n")
     add(f"The specification limits power at tt alone. The layout checks of the drawn core in its run gave "
@@ -357,7 +452,9 @@ def build(root=ROOT, output=OUTPUT):
     spec = root / "build/signoff" / runs["gayqo"]["config"]["name"] / "spec"
     recovery = recovery_cases(spec / "logic/tt/command.log")
     jitter = {corner: jitter_seeds(spec / "model" / corner / "command.log") for corner in CORNERS}
-    text = render(root, runs, analog, logic_ports, links, own, register_map, state_list, pending, recovery, jitter)
+    trims = trim_figures(spec)
+    text = render(root, runs, analog, logic_ports, links, own, register_map, state_list, pending, recovery, jitter,
+                  trims)
     (root / output).write_text(text + "\n")
     say(f"wrote {output} ({sum(len(run['rows']) for run in runs.values())} rows, {len(register_map)} registers, "
         f"{len(pending)} open items)")

@@ -32,7 +32,7 @@ FIGURE_RUNS = {
     "loop.sign_ok": "loop, step run",
     "loop.power_mw": "loop, step run",
     "loop.agreement_pct": "loop, step run and model",
-    "loop.dj_pp_ps": "loop, DJ run",
+    "loop.dj_pp_ps": "loop, the worse of the DJ runs at the natural lock code and at the major carry",
 }
 
 def read_text(path):
@@ -381,3 +381,96 @@ def jitter_seeds(path):
     limit_cycle = figures.get("limit_cycle_rms_ps")
     result["limit_cycle_ps"] = float(limit_cycle) if limit_cycle is not None else None
     return result
+
+
+# Trims, quadrature and the DAC's carries
+SAMPLE_FOLDER = re.compile(r"(?P<corner>[a-z]\w*?)(?:_sample_(?P<sample>\d+))?")
+CARRY_STEP = re.compile(r"carry_(\d+)_(\d+)_hit_ps")
+HOLD_ENDS = ("cold", "hot")
+
+
+def bench_runs(spec, bench, corner):
+    """Command logs of a bench at one corner, by run: "nominal" and each mismatch sample's number."""
+    folder = Path(spec) / bench
+    if not folder.is_dir():
+        raise ValueError(f"{folder}: no runs of bench {bench}")
+    found = {}
+    for path in sorted(folder.glob("*/command.log")):
+        match = SAMPLE_FOLDER.fullmatch(path.parent.name)
+        if not match or match["corner"] != corner:
+            continue
+        found["nominal" if match["sample"] is None else int(match["sample"])] = path
+    if not found:
+        raise ValueError(f"{folder / corner / 'command.log'}: no run of bench {bench} at {corner}")
+    return found
+
+
+def _number(figures, name, path):
+    if name not in figures:
+        raise ValueError(f"{path}: no {name}")
+    try:
+        value = float(figures[name])
+    except ValueError:
+        raise ValueError(f"{path}: {name} = {figures[name]!r} is not a number") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise ValueError(f"{path}: {name} = {figures[name]!r} is not finite")
+    return value
+
+
+def carry_hits(path):
+    """Phase hit of every carry step that the carry bench printed, and the worst magnitude, which must match them."""
+    text = read_text(path)
+    figures = figures_in(text)
+    steps = {}
+    for line in text.splitlines():
+        name, _, value = line.strip().partition(" = ")
+        match = CARRY_STEP.fullmatch(name)
+        if match:
+            steps[(int(match[1]), int(match[2]))] = _number({name: value}, name, path)
+    if not steps:
+        raise ValueError(f"{path}: no carry step figures")
+    worst = _number(figures, "carry_hit_ps", path)
+    if abs(worst - max(abs(value) for value in steps.values())) > 0.0015:
+        raise ValueError(f"{path}: carry_hit_ps = {worst} is not the largest step hit")
+    return {"steps": steps, "worst_ps": worst}
+
+
+def dj_runs(path):
+    """Both DJ runs of the loop bench and the reference of the run at the major carry; dj_pp_ps must be the worse."""
+    figures = bench_figures(path)
+    names = ("dj_natural_pp_ps", "dj_carry_pp_ps", "dj_pp_ps", "lock_code", "carry_lock_code", "carry_ref_mhz")
+    found = {name: _number(figures, name, path) for name in names}
+    if abs(found["dj_pp_ps"] - max(found["dj_natural_pp_ps"], found["dj_carry_pp_ps"])) > 0.0015:
+        raise ValueError(f"{path}: dj_pp_ps = {found['dj_pp_ps']} is not the worse DJ run")
+    return found
+
+
+def quad_trimmed(path):
+    """Quadrature error of one quad run untrimmed and at its duty-trimmed codes, with the codes."""
+    figures = bench_figures(path)
+    result = {name: _number(figures, name, path) for name in ("quad_error_untrimmed_deg", "quad_error_deg")}
+    result["trims"] = [int(_number(figures, f"trim{index}", path)) for index in range(4)]
+    if any(not 0 <= code <= 15 for code in result["trims"]):
+        raise ValueError(f"{path}: a trim code outside 0 to 15: {result['trims']}")
+    return result
+
+
+def duty_hold(path):
+    """Duty range of one duty run after its own trim, and with the trim of 27 C and 1.8 V read at both ends."""
+    figures = bench_figures(path)
+    result = {"trimmed": (_number(figures, "duty_min_pct", path), _number(figures, "duty_max_pct", path))}
+    for end in HOLD_ENDS:
+        result[end] = (_number(figures, f"duty_hold_{end}_min_pct", path),
+                       _number(figures, f"duty_hold_{end}_max_pct", path))
+    for name, (low, high) in result.items():
+        if low > high:
+            raise ValueError(f"{path}: the {name} duty range runs from {low} down to {high}")
+    return result
+
+
+def widest(ranges):
+    """The widest span of (low, high) pairs: the least low and the greatest high."""
+    ranges = list(ranges)
+    if not ranges:
+        raise ValueError("no ranges")
+    return min(low for low, _ in ranges), max(high for _, high in ranges)

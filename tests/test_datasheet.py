@@ -454,3 +454,113 @@ def test_document_without_a_model_log_fails(tmp_path):
     (root / "build/signoff/gayqo/spec/model/ss/command.log").unlink()
     with pytest.raises(ValueError, match="model/ss/command.log"):
         datasheet.build(root)
+
+
+SPEC = CASES / "datasheet_run/gayqo/spec"
+
+
+def test_bench_runs_name_the_nominal_run_and_each_sample():
+    found = runs.bench_runs(SPEC, "quad", "tt")
+    assert sorted(found, key=str) == [1, 2, "nominal"]
+    assert found[2].parent.name == "tt_sample_2"
+    assert list(runs.bench_runs(SPEC, "duty", "ss")) == [1, 2]
+
+
+def test_bench_runs_without_a_run_at_the_corner_fail(tmp_path):
+    write(tmp_path / "carry/tt/command.log", "carry_hit_ps = 0.1\n")
+    with pytest.raises(ValueError, match="carry/ss/command.log"):
+        runs.bench_runs(tmp_path, "carry", "ss")
+    with pytest.raises(ValueError, match="no runs of bench quad"):
+        runs.bench_runs(tmp_path, "quad", "tt")
+
+
+def test_carry_hits_read_every_step_with_its_sign():
+    found = runs.carry_hits(SPEC / "carry/ss/command.log")
+    assert found["steps"] == {(127, 128): -0.322, (128, 127): 0.422, (121, 129): 0.222}
+    assert found["worst_ps"] == 0.422
+
+
+@pytest.mark.parametrize("worst", ["0.211", "0.844", "-0.422"])
+def test_carry_worst_that_is_not_the_largest_hit_fails(tmp_path, worst):
+    write(tmp_path / "command.log", "carry_127_128_hit_ps = -0.422\ncarry_128_127_hit_ps = 0.211\n"
+                                    f"carry_hit_ps = {worst}\n")
+    with pytest.raises(ValueError, match="not the largest step hit"):
+        runs.carry_hits(tmp_path / "command.log")
+
+
+@pytest.mark.parametrize("text, message", [("carry_hit_ps = 0.4\n", "no carry step"),
+                                           ("carry_127_128_hit_ps = nan\ncarry_hit_ps = 0.4\n", "not finite"),
+                                           ("carry_127_128_hit_ps = 0.4\n", "no carry_hit_ps")])
+def test_garbled_carry_log_fails(tmp_path, text, message):
+    write(tmp_path / "command.log", text)
+    with pytest.raises(ValueError, match=message):
+        runs.carry_hits(tmp_path / "command.log")
+
+
+@pytest.mark.parametrize("natural, carry", [(1.5, 3.25), (3.25, 1.5)])
+def test_dj_runs_take_the_worse_run_in_either_order(tmp_path, natural, carry):
+    text = (f"dj_natural_pp_ps = {natural}\ndj_carry_pp_ps = {carry}\nlock_code = 188.8\ncarry_lock_code = 127.5\n"
+            "carry_ref_mhz = 99.88\n")
+    write(tmp_path / "good.log", text + "dj_pp_ps = 3.25\n")
+    assert runs.dj_runs(tmp_path / "good.log")["dj_pp_ps"] == 3.25
+    write(tmp_path / "bad.log", text + "dj_pp_ps = 1.5\n")
+    with pytest.raises(ValueError, match="not the worse DJ run"):
+        runs.dj_runs(tmp_path / "bad.log")
+
+
+def test_dj_runs_without_the_carry_run_fail(tmp_path):
+    write(tmp_path / "command.log", "dj_pp_ps = 1.2\ndj_natural_pp_ps = 1.2\nlock_code = 188.8\n")
+    with pytest.raises(ValueError, match="no dj_carry_pp_ps"):
+        runs.dj_runs(tmp_path / "command.log")
+
+
+def test_quad_trimmed_reads_both_errors_and_the_codes():
+    found = runs.quad_trimmed(SPEC / "quad/ff/command.log")
+    assert found == {"quad_error_untrimmed_deg": 0.333, "quad_error_deg": 0.35, "trims": [8, 9, 7, 13]}
+
+
+def test_quad_trim_code_out_of_range_fails(tmp_path):
+    text = (SPEC / "quad/tt/command.log").read_text().replace("trim3 = 11", "trim3 = 16")
+    write(tmp_path / "command.log", text)
+    with pytest.raises(ValueError, match="outside 0 to 15"):
+        runs.quad_trimmed(tmp_path / "command.log")
+
+
+def test_duty_hold_reads_both_ends_and_refuses_a_reversed_range(tmp_path):
+    found = runs.duty_hold(SPEC / "duty/tt_sample_2/command.log")
+    assert found == {"trimmed": (49.71, 50.21), "cold": (49.31, 50.91), "hot": (48.21, 49.51)}
+    text = (SPEC / "duty/tt_sample_2/command.log").read_text().replace("hot_min_pct = 48.21", "hot_min_pct = 49.81")
+    write(tmp_path / "command.log", text)
+    with pytest.raises(ValueError, match="hot duty range"):
+        runs.duty_hold(tmp_path / "command.log")
+    write(tmp_path / "short.log", "duty_min_pct = 49.7\nduty_max_pct = 50.2\n")
+    with pytest.raises(ValueError, match="no duty_hold_cold_min_pct"):
+        runs.duty_hold(tmp_path / "short.log")
+
+
+@pytest.mark.parametrize("order", [[(49.0, 50.5), (48.2, 49.9)], [(48.2, 49.9), (49.0, 50.5)]])
+def test_widest_range_in_either_order(order):
+    assert runs.widest(order) == (48.2, 50.5)
+
+
+def test_document_holds_the_trim_and_carry_tables(tmp_path):
+    root = project_copy(tmp_path)
+    datasheet.build(root)
+    text = (root / "doc/datasheet.md").read_text()
+    trim = text.split("## Duty trim and quadrature")[1].split("## ")[0]
+    assert "| Quadrature error at the duty-trimmed codes (deg) | 0.150 | 0.250 | 0.350 |" in trim
+    assert "| Quadrature error at the duty-trimmed codes, mismatch samples (deg) | 0.640 to 1.250 (2 samples) |" \
+           " not run | not run |" in trim
+    assert "| Trim codes, clk0 to clk270 | 8 9 7 11 | 8 9 7 12 | 8 9 7 13 |" in trim
+    assert "| Duty after a trim at 27 C and 1.8 V, read at 125 C and 1.71 V (%) | 48.21 to 49.91 |" in trim
+    carry = text.split("## Fine DAC carries and deterministic jitter")[1].split("## ")[0]
+    assert "| Phase hit, code 127 to 128 (ps) | -0.311 | -0.322 | -0.333 |" in carry
+    assert "| DJ at the major carry (ps pp) | 2.111 | 2.222 | 2.333 |" in carry
+    assert "| Reference of that run (MHz) | 99.8100 | 99.8200 | 99.8300 |" in carry
+
+
+def test_document_without_a_carry_run_fails(tmp_path):
+    root = project_copy(tmp_path)
+    shutil.rmtree(root / "build/signoff/gayqo/spec/carry/ff")
+    with pytest.raises(ValueError, match="carry/ff/command.log"):
+        datasheet.build(root)
