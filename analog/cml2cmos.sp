@@ -1,54 +1,62 @@
 * cml2cmos converter
 
-.subckt cml2cmos inp inn out t0 t1 t2 t3 nbias vdd vss
-* inn and nbias are not used. Each tank node drives one converter input, and the capacitance that the
-* inn path took now goes to a larger first inverter, which cuts its mismatch at the same tank load.
+.subckt cml2cmos inp inn outp outn t0 t1 t2 t3 u0 u1 u2 u3 nbias vdd vss
 
-* Couple from the tank
-xca inp ga sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ about 150 fF, nine times the gate, sized so the tank sees no more than before
+* Compare the two tank nodes
+* The pair sits on the tank's common mode at vdd. Its offset moves the rising edge of outp and the
+* rising edge of outn by equal and opposite amounts, and its delay is set by the load resistors and
+* the coupling capacitors, not by any device's current.
+xmp an inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 15 fF on each tank node, as much as the single-ended converter took
+xmn ap inn tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4  $ 20 nbias units, 1 mA; large, because its current sets the delay common to outp and outn
+xrp vdd an vss sky130_fd_pr__res_high_po_0p69 l=1.2  $ about 0.66 kohm, 0.66 V swing with a pole near 5 GHz
+xrn vdd ap vss sky130_fd_pr__res_high_po_0p69 l=1.2
+cwan an vss 2f  $ wire-load estimate
+cwap ap vss 2f  $ wire-load estimate
+
+* Couple into the self-biased inverters
+xca ga ap sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ about 250 fF, eight times the gate
+xsbpa xa ga vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ wide for matching, its nfet sets the rising edge of outp
+xsbna xa ga vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ half the pfet, threshold near mid-supply
+xrfa xa ga vss sky130_fd_pr__res_high_po_0p35 l=20  $ about 20 kohm, high-pass near 30 MHz with xca
 cwga ga vss 2f  $ wire-load estimate
+cwxa xa vss 2f  $ wire-load estimate
+xcb gb an sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ matches xca
+xsbpb xb gb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ matches xsbpa
+xsbnb xb gb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matches xsbna
+xrfb xb gb vss sky130_fd_pr__res_high_po_0p35 l=20  $ matches xrfa
+cwgb gb vss 2f  $ wire-load estimate
+cwxb xb vss 2f  $ wire-load estimate
 
-* Amplify in a self-biased inverter
-xp1a ya ga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ area sets the mismatch, the tank load caps it
-xn1a ya ga vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ half the pfet, threshold near mid-supply
-xra ya ga vss sky130_fd_pr__res_high_po_0p35 l=40  $ about 41 kohm, sets the bias with little loading at 3.2 GHz
-cwya ya vss 2f  $ wire-load estimate
+* Tie the complementary edges
+* A fifth of the self-biased inverters. Stronger, the latch slowed both edges and raised the spread.
+xkpa xb xa vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ weak, so the self-bias holds
+xkna xb xa vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xkpb xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xknb xa xb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* Couple into the second inverter
-* The second inverter biases itself too. A shared DC level would turn every threshold mismatch between
-* the two inverters into a duty error, which reached 25 % at the weakest ss swing.
-xcb ya ha sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ about 130 fF, ten times the gate
-xrb za ha vss sky130_fd_pr__res_high_po_0p35 l=40  $ matches xra
-cwha ha vss 2f  $ wire-load estimate
-
-* Amplify again
-xp2a za ha vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ larger would slow the first inverter more than it gains
-xn2a za ha vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ half the pfet
-cwza za vss 2f  $ wire-load estimate
-
-* Trim the threshold
-xp3a wa za spa vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ drives the 14 um output stage
-xn3a wa za sna vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for mismatch, width sets 50 % at code 8
-xta sna spa t0 t1 t2 t3 vdd vss cml2cmos_trim
-cwwa wa vss 2f  $ wire-load estimate
-
-* Drive the sampler
-xp4 out wa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ drives the 36 fF sampler load
-xn4 out wa vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ ratio to xp4 sets 50 % at code 8
-cwo out vss 2f  $ wire-load estimate, inside the block
+* Drive the samplers
+* The pfet sets the rising edge alone. The pull-down is a fixed nfet and the trim branches, so the
+* trim moves the falling edge.
+xopa outp xa vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16  $ drives the 36 fF sampler load
+xona outp xa vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ with the branches at code 8, 50 % duty at tt
+xta outp xa t0 t1 t2 t3 vss cml2cmos_trim
+cwoa outp vss 2f  $ wire-load estimate, inside the block
+xopb outn xb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16  $ matches xopa
+xonb outn xb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ matches xona
+xtb outn xb u0 u1 u2 u3 vss cml2cmos_trim
+cwob outn vss 2f  $ wire-load estimate, inside the block
 .ends cml2cmos
 
-* Source switches of the trim stage
-* A set bit adds pull-down strength and a clear bit adds pull-up strength, so the duty cycle rises with the code.
-.subckt cml2cmos_trim sn sp t0 t1 t2 t3 vdd vss
-xnb sn vdd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ always on, sets the smallest pull-down
-xn0 sn t0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one step, about 0.9 % duty at tt
-xn1 sn t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two steps
-xn2 sn t2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four steps
-xn3 sn t3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight steps
-xpb sp vss vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ always on, sets the smallest pull-up
-xp0 sp t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ one step, 2.8 times the nfet for the weaker holes
-xp1 sp t1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ two steps
-xp2 sp t2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78  $ four steps
-xp3 sp t3 vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 nf=1 ad=3.248 as=3.248 pd=22.98 ps=22.98  $ eight steps
+* Pull-down branches of the duty trim
+* A set bit adds a branch, so the duty cycle falls as the code rises.
+.subckt cml2cmos_trim out in t0 t1 t2 t3 vss
+xn0 out in m0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one step, about 0.25 % duty at tt
+xs0 m0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn1 out in m1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two steps
+xs1 m1 t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 out in m2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four steps
+xs2 m2 t2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3 out in m3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight steps
+xs3 m3 t3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends cml2cmos_trim

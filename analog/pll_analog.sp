@@ -62,9 +62,7 @@ xdiv32 div16 fb_clk fb_clkb div_rst_n_b vdd vss tspc_div2
 * Phase detector
 xbbpd ref_clk fb_clk fb_clkb early late vdd vss bbpd
 
-* Quadrature outputs
-xclk0 ip in clk0 trim0_0_b trim0_1_b trim0_2_b trim0_3_b nbias vdd vss cml2cmos
-xclk90 qp qn clk90 trim1_0_b trim1_1_b trim1_2_b trim1_3_b nbias vdd vss cml2cmos
-xclk180 in ip clk180 trim2_0_b trim2_1_b trim2_2_b trim2_3_b nbias vdd vss cml2cmos
-xclk270 qn qp clk270 trim3_0_b trim3_1_b trim3_2_b trim3_3_b nbias vdd vss cml2cmos
+* Quadrature outputs, one converter a tank
+xconvi ip in clk0 clk180 trim0_0_b trim0_1_b trim0_2_b trim0_3_b trim2_0_b trim2_1_b trim2_2_b trim2_3_b nbias vdd vss cml2cmos
+xconvq qp qn clk90 clk270 trim1_0_b trim1_1_b trim1_2_b trim1_3_b trim3_0_b trim3_1_b trim3_2_b trim3_3_b nbias vdd vss cml2cmos
 .ends pll_analog

@@ -1,5 +1,6 @@
 * cml2cmos testbench
 .include "../analog/cml2cmos.sp"
+.include "../analog/bias.sp"
 
 .param vdd=1.8
 .param code=8
@@ -7,9 +8,10 @@
 .param freq=3.2e9
 .param period={1/freq}
 
-* Supply the converter on its own source, so power_mw leaves out the drive
+* Supply the converter on its own source, so power_mw leaves out the drive and the bias
 vsup vddc 0 {vdd}
 vref vdd 0 {vdd}
+xbias vdd nbias vdd 0 bias
 
 * Drive the tank nodes around vdd through 50 ohm
 vip srcp vdd dc 0 sin(0 {amp} {freq})
@@ -28,13 +30,17 @@ vt1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vt2 t2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vt3 t3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 
-xdut inp inn out t0 t1 t2 t3 0 vddc 0 cml2cmos
+xdut inp inn out outn t0 t1 t2 t3 t0 t1 t2 t3 nbias vddc 0 cml2cmos
 
-* Load with a sampler clock input
+* Load each output with a sampler clock input
 xsn 0 out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsp1 vdd out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsp2 vdd out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire out 0 30f  $ wire-load estimate, route to the sampler
+xsnn 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp1n vdd outn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp2n vdd outn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwiren outn 0 30f  $ wire-load estimate, route to the sampler
 
 * Run 4 ns to settle the coupling, then measure
 .options method=trap seed=1
@@ -50,6 +56,12 @@ cwire out 0 30f  $ wire-load estimate, route to the sampler
 .meas tran f2 when v(out)={vdd/2} fall=2 td=4n
 .meas tran f5 when v(out)={vdd/2} fall=5 td=4n
 .meas tran f6 when v(out)={vdd/2} fall=6 td=4n
+.meas tran rn1 when v(outn)={vdd/2} rise=1 td=4n
+.meas tran rn5 when v(outn)={vdd/2} rise=5 td=4n
+.meas tran fn1 when v(outn)={vdd/2} fall=1 td=4n
+.meas tran fn2 when v(outn)={vdd/2} fall=2 td=4n
+.meas tran fn5 when v(outn)={vdd/2} fall=5 td=4n
+.meas tran fn6 when v(outn)={vdd/2} fall=6 td=4n
 
 * Measure swing and supply current
 .meas tran isup avg i(vsup) from=4n to={4n+4*period}
@@ -68,10 +80,11 @@ cwire out 0 30f  $ wire-load estimate, route to the sampler
 
 * Take the first falling edge after each rising edge
 .meas tran duty_pct param='50*((f1>r1 ? f1 : f2) - r1 + (f5>r5 ? f5 : f6) - r5)/((r5-r1)/4)'
+.meas tran duty_n_pct param='50*((fn1>rn1 ? fn1 : fn2) - rn1 + (fn5>rn5 ? fn5 : fn6) - rn5)/((rn5-rn1)/4)'
 .meas tran delay_ps param='1e12*((r1>tin ? r1 : r2) - tin)'
 .meas tran power_mw param='-1e3*isup*vdd'
 
-* Add both inputs, because every tank node drives one inp and one inn
+* Add both inputs, because every tank node drives the inp of one converter and the inn of the other
 .meas tran cin_ff param='1e15*((icp*vsp-isp*vcp)/(vcp*vcp+vsp*vsp)+(icn*vsn-isn*vcn)/(vcn*vcn+vsn*vsn))/(6.2831853*freq)'
 
 .control

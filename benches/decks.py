@@ -40,6 +40,8 @@ class Corner:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+            # Only the duty bench needs the corner's temperature
+            self.temp = float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None
         except KeyError as missing:
             raise SystemExit(f"blocks: {missing} is not set; run through signoff (make loop CORNER=tt)") from None
         for path in (self.header, self.netlist, KIT_CELLS):
@@ -130,15 +132,16 @@ def pll_instance():
     return "xpll " + " ".join(PLL_PORTS) + " pll_analog\n"
 
 
-def static_codes(corner, bank, fine, p, fine_step=None):
+def static_codes(corner, bank, fine, p, fine_step=None, trims=(8, 8, 8, 8)):
     """Code lines held by sources through 1 kohm, as the logic's drivers would hold them.
 
     fine_step = (code, time, edge) moves the fine lines to another code at that time, over that edge.
+    trims are the duty trim codes of clk0, clk90, clk180 and clk270.
     """
     levels = {"en": 1, "div_rst_n": 1, "p": p}
     levels |= {f"bank{bit}": bank >> bit & 1 for bit in range(4)}
     levels |= {f"fine{bit}": fine >> bit & 1 for bit in range(8)}
-    levels |= {f"trim{phase}_{bit}": int(bit == 3) for phase in range(4) for bit in range(4)}
+    levels |= {f"trim{phase}_{bit}": trims[phase] >> bit & 1 for phase in range(4) for bit in range(4)}
     lines = []
     for name in CODE_LINES:
         source = f"{corner.vdd * levels[name]}"

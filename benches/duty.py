@@ -22,7 +22,10 @@ PHASES = ("clk0", "clk90", "clk180", "clk270")
 TANK_NODES = ("ip", "in", "qp", "qn")
 # Start each node at its mean, so the coupling capacitors take no step. Q lags I by a quarter cycle.
 NODE_STARTS = {"ip": (0, 0), "in": (0, 180), "qp": (0.25, 0), "qn": (0.25, 180)}
-CONVERTER_INPUTS = {"clk0": ("ip", "in"), "clk90": ("qp", "qn"), "clk180": ("in", "ip"), "clk270": ("qn", "qp")}
+# One converter a tank, each with two outputs: (positive node, negative node, outp, outn)
+CONVERTERS = {"xconvi": ("ip", "in", "clk0", "clk180"), "xconvq": ("qp", "qn", "clk90", "clk270")}
+# A set trim bit adds pull-down to the output driver, so the duty cycle falls as the code rises
+CODE_RAISES_DUTY = False
 SEARCH_ROUNDS = 5
 # Runs after the bisection that fill in the untried neighbours of each best code
 CHECK_ROUNDS = 6
@@ -32,6 +35,10 @@ MEASURED_CYCLES = 6
 DRIVE_SETTLE_S = 6e-9
 DRIVE_WINDOW_S = 2.5e-9
 DRIVE_STEP = 2 * STEP
+# The duty hold: trim at TRIM_CONDITIONS, then read the same codes at each of HOLD_CONDITIONS (temperature in C,
+# supply in V)
+TRIM_CONDITIONS = (27, 1.8)
+HOLD_CONDITIONS = {"cold": (-40, 1.89), "hot": (125, 1.71)}
 
 
 # Measurements
@@ -89,6 +96,19 @@ def nearest_trim(duties):
     return min(duties, key=lambda code: (abs(duties[code] - 50.0), abs(code - 8)))
 
 
+def slope_code(duties):
+    """The code, 0 to 15, at which a straight line through the measured duties reaches 50%."""
+    if not isinstance(duties, dict) or len(duties) < 2:
+        raise ValueError("duties: expected a {code: percent} dict of at least two codes")
+    nearest_trim(duties)
+    codes = np.array(list(duties), dtype=float)
+    values = np.array(list(duties.values()), dtype=float)
+    slope, offset = np.polyfit(codes, values, 1)
+    if CODE_RAISES_DUTY and slope <= 0 or not CODE_RAISES_DUTY and slope >= 0:
+        raise ValueError(f"the duty moves by {slope:+.3f} % a code, the wrong way")
+    return int(np.clip(round((50.0 - offset) / slope), 0, 15))
+
+
 class TrimRangeError(ValueError):
     """The trim range ends short of 50% duty."""
 
@@ -105,11 +125,11 @@ def choose_trim(duties):
     missing = missing_neighbours(duties)
     if missing:
         raise ValueError(f"code {best} is best but its neighbours {missing} were not tried")
-    if best == 15 and duties[best] < 50.0:
-        inner = 14
-    elif best == 0 and duties[best] > 50.0:
-        inner = 1
-    else:
+    if best not in (0, 15):
+        return best
+    inner = 14 if best == 15 else 1
+    # 50% lies between the end code and its neighbour, so the range reaches it
+    if (duties[best] - 50.0) * (duties[inner] - 50.0) <= 0:
         return best
     if abs(duties[best] - 50.0) > abs(duties[best] - duties[inner]) / 2:
         raise TrimRangeError(f"the trim range ends at code {best} with {duties[best]:.2f} % "
@@ -200,40 +220,43 @@ def weakest_swing(corner):
 
 
 # Converter trim search
-def converter_deck(corner, amplitude, common_mode, codes=(8, 8, 8, 8), control=None):
-    """Four converters as wired in the analog top level, each tank node a sinusoid through the tank's resistance.
+def converter_deck(corner, amplitude, common_mode, codes=(8, 8, 8, 8), control=None, conditions=None):
+    """Both converters as wired in the analog top level, each tank node a sinusoid through the tank's resistance.
 
-    The control block defaults to the bisection. The netlist does not depend on it or on the codes, so
-    every deck of one sample draws the same mismatch.
+    The control block defaults to the bisection. conditions = (temperature, supply) runs the deck there instead
+    of at the corner's own, with the common mode the same distance below the supply. The netlist does not
+    depend on the control, the codes or the conditions, so every deck of one sample draws the same mismatch.
     """
     stop = DRIVE_SETTLE_S + DRIVE_WINDOW_S
-    threshold = corner.vdd / 2
+    supply = corner.vdd if conditions is None else conditions[1]
     if control is None:
-        control = search_control(threshold, stop)
+        control = search_control(supply / 2, stop)
     lines = [
         "* Gayqo converter trim search",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
-        f"vdd vdd 0 {corner.vdd}",
-        f"ven en 0 {corner.vdd}",
+        # The last .temp of a deck holds, so this one overrides the header's
+        *([f".temp {conditions[0]}"] if conditions is not None else []),
+        f".param supply={supply} drop={corner.vdd - common_mode:.4f}",
+        "vdd vdd 0 {supply}",
+        "ven en 0 {supply}",
         "xbias en nbias vdd 0 bias",
         ".param " + " ".join(f"code{index}={code}" for index, code in enumerate(codes)),
         "",
         "* Drive the tank nodes",
     ]
     for node, (delay, phase) in NODE_STARTS.items():
-        lines += [f"vs{node} s{node} 0 sin({common_mode:.4f} {amplitude:.4f} {F_OUT:.6e} {delay / F_OUT:.6e} 0 {phase})",
+        lines += [f"vs{node} s{node} 0 sin({{supply-drop}} {amplitude:.4f} {F_OUT:.6e} {delay / F_OUT:.6e} 0 {phase})",
                   f"rs{node} s{node} {node} {TANK_RESISTANCE}"]
     lines += ["", "* Hold each trim through 1 kohm as the code-line buffers would"]
     for index in range(4):
         for bit in range(4):
-            level = f"{corner.vdd}*(floor(code{index}/{2 ** bit})-2*floor(code{index}/{2 ** (bit + 1)}))"
+            level = f"supply*(floor(code{index}/{2 ** bit})-2*floor(code{index}/{2 ** (bit + 1)}))"
             lines += [f"vt{index}_{bit} ts{index}_{bit} 0 {{{level}}}", f"rt{index}_{bit} ts{index}_{bit} t{index}_{bit} 1k"]
     lines += ["", "* Convert"]
-    for index, phase in enumerate(PHASES):
-        positive, negative = CONVERTER_INPUTS[phase]
-        trims = " ".join(f"t{index}_{bit}" for bit in range(4))
-        lines.append(f"x{phase} {positive} {negative} {phase} {trims} nbias vdd 0 cml2cmos")
+    for name, (positive, negative, first, second) in CONVERTERS.items():
+        trims = [" ".join(f"t{PHASES.index(phase)}_{bit}" for bit in range(4)) for phase in (first, second)]
+        lines.append(f"{name} {positive} {negative} {first} {second} {trims[0]} {trims[1]} nbias vdd 0 cml2cmos")
     lines += [sampler_loads(), SOLVER_OPTIONS, *control, ".end", ""]
     return "\n".join(lines)
 
@@ -242,8 +265,10 @@ def search_control(threshold, stop):
     """Control block that bisects each converter's trim code toward 50% duty, one transient a round."""
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
-    # Bisect between lo (duty below 50%) and hi, starting from the open range. A converter that has
-    # finished repeats a code that it has tried.
+    # Bisect between lo and hi, starting from the open range. lo is the side whose duty lies below 50%
+    # where the duty rises with the code, and above it where it falls. A converter that has finished
+    # repeats a code that it has tried.
+    short, long = ("lo", "hi") if CODE_RAISES_DUTY else ("hi", "lo")
     lines += [f"let lo{index} = -1" for index in range(4)] + [f"let hi{index} = 16" for index in range(4)]
     lines.append(f"foreach round {' '.join(str(number) for number in range(1, SEARCH_ROUNDS + 1))}")
     for index in range(4):
@@ -274,9 +299,9 @@ def search_control(threshold, stop):
                   "  end",
                   f"  if hi{index} - lo{index} > 1",
                   f"    if high{index} < period{index} / 2",
-                  f"      let lo{index} = code{index}",
+                  f"      let {short}{index} = code{index}",
                   "    else",
-                  f"      let hi{index} = code{index}",
+                  f"      let {long}{index} = code{index}",
                   "    end",
                   "  end"]
     lines += ["  if " + " & ".join(f"(hi{index} - lo{index} <= 1)" for index in range(4)),
@@ -323,12 +348,12 @@ def read_search(folder, threshold):
     return duties
 
 
-def trim_search(corner, amplitude, common_mode):
+def trim_search(corner, amplitude, common_mode, conditions=None, name="trim"):
     """Bisect every trim, then try the untried neighbours of each best code until none is left."""
-    folder = corner.folder / "trim"
+    folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    threshold = corner.vdd / 2
-    run_deck(folder, "trim", converter_deck(corner, amplitude, common_mode))
+    threshold = (corner.vdd if conditions is None else conditions[1]) / 2
+    run_deck(folder, "trim", converter_deck(corner, amplitude, common_mode, conditions=conditions))
     duties = read_search(folder, threshold)
 
     # Fill in neighbours; a phase with none left repeats its best code as a check on the mismatch draw
@@ -337,14 +362,106 @@ def trim_search(corner, amplitude, common_mode):
         if not any(wanted.values()):
             break
         codes = [wanted[phase][0] if wanted[phase] else nearest_trim(duties[phase]) for phase in PHASES]
-        name = f"check_{number}"
-        control = fixed_control(name, DRIVE_SETTLE_S + DRIVE_WINDOW_S)
-        run_deck(folder, name, converter_deck(corner, amplitude, common_mode, codes, control))
-        read_round(folder, name, codes, threshold, duties)
+        check = f"check_{number}"
+        control = fixed_control(check, DRIVE_SETTLE_S + DRIVE_WINDOW_S)
+        run_deck(folder, check, converter_deck(corner, amplitude, common_mode, codes, control, conditions))
+        read_round(folder, check, codes, threshold, duties)
     else:
         if any(missing_neighbours(duties[phase]) for phase in PHASES):
             raise SystemExit(f"blocks: neighbours of the best codes still untried after {CHECK_ROUNDS} check runs")
     return duties
+
+
+def chosen_codes(duties):
+    """{phase: code} from choose_trim, the nearest code where the range ends short, and the shortfalls."""
+    chosen, short = {}, []
+    for phase in PHASES:
+        try:
+            chosen[phase] = choose_trim(duties[phase])
+        except TrimRangeError as error:
+            chosen[phase] = nearest_trim(duties[phase])
+            short.append(f"{phase}: {error}")
+    return chosen, short
+
+
+# Duty hold over temperature and supply
+def hold_control(stop):
+    """Control block that runs the held codes at the trim conditions, then at each hold condition.
+
+    reset reloads the deck, which restores its own .temp, so the temperature is set after it. The bias
+    voltage and the supply current are measured in each run to show that the conditions took effect.
+    """
+    window = f"from={DRIVE_SETTLE_S:.6e} to={stop:.6e}"
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    runs = [("trim", None), *HOLD_CONDITIONS.items()]
+    for name, conditions in runs:
+        if conditions is not None:
+            lines += [f"alterparam supply={conditions[1]}", "reset", f"option temp={conditions[0]}"]
+        lines += [f"tran {DRIVE_STEP:.6e} {stop:.6e} {DRIVE_SETTLE_S:.6e} {DRIVE_STEP:.6e}",
+                  f"wrdata hold_{name} " + " ".join(f"v({phase})" for phase in PHASES),
+                  f"meas tran nbias_{name} avg v(nbias) {window}",
+                  f"meas tran current_{name} avg i(vdd) {window}",
+                  f"meas tran supply_{name} avg v(vdd) {window}"]
+    return lines + [".endc"]
+
+
+def read_hold_log(log):
+    """{run: (nbias V, supply current A, supply V)} from the measures of a hold run's log."""
+    values = {}
+    for name in ("trim", *HOLD_CONDITIONS):
+        found = []
+        for quantity in ("nbias", "current", "supply"):
+            match = re.findall(rf"^{quantity}_{name}\s*=\s*(\S+)", log, re.M)
+            if len(match) != 1:
+                raise ValueError(f"the hold run printed {len(match)} values of {quantity}_{name}")
+            found.append(float(match[0]))
+        values[name] = tuple(found)
+    return values
+
+
+def hold_extremes(duties):
+    """(lowest, highest) duty over the phases for each hold condition, from {condition: {phase: percent}}."""
+    if not isinstance(duties, dict) or set(duties) != set(HOLD_CONDITIONS):
+        raise ValueError(f"expected duties at {', '.join(HOLD_CONDITIONS)}")
+    extremes = {}
+    for name, values in duties.items():
+        if not isinstance(values, dict) or set(values) != set(PHASES):
+            raise ValueError(f"{name}: expected a duty for each of {', '.join(PHASES)}")
+        numbers = np.array([values[phase] for phase in PHASES], dtype=float)
+        if not np.all(np.isfinite(numbers)) or np.any(numbers <= 0) or np.any(numbers >= 100):
+            raise ValueError(f"{name}: duties out of range: {numbers}")
+        extremes[name] = (float(numbers.min()), float(numbers.max()))
+    return extremes
+
+
+def duty_hold(corner, amplitude, common_mode, codes, trimmed):
+    """Duty of every phase at the codes trimmed at TRIM_CONDITIONS, read at each hold condition."""
+    folder = corner.folder / "hold"
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = DRIVE_SETTLE_S + DRIVE_WINDOW_S
+    ordered = [codes[phase] for phase in PHASES]
+    run_deck(folder, "hold", converter_deck(corner, amplitude, common_mode, ordered, hold_control(stop),
+                                            TRIM_CONDITIONS))
+    try:
+        measured = read_hold_log((folder / "hold.log").read_text(errors="replace"))
+    except ValueError as error:
+        raise SystemExit(f"blocks: {error}") from None
+
+    # Check the first run against the trim search, so the hold deck drew the same mismatch
+    duties = {}
+    for name, (temperature, supply) in [("trim", TRIM_CONDITIONS), *HOLD_CONDITIONS.items()]:
+        data = measure.read_wrdata(folder / f"hold_{name}", [f"v({phase})" for phase in PHASES])
+        duties[name] = {phase: duty_cycle(data["time"], data[f"v({phase})"], supply / 2) for phase in PHASES}
+        nbias, current, level = measured[name]
+        if abs(level - supply) > 1e-3:
+            raise SystemExit(f"blocks: the hold run at {name} held the supply at {level:.4f} V, not {supply} V")
+        say(f"hold {name} ({temperature} C, {supply} V): nbias {nbias:.4f} V, supply current {-current * 1e3:.3f} mA, "
+            + ", ".join(f"{phase} {duties[name][phase]:.2f} %" for phase in PHASES))
+    for phase in PHASES:
+        if abs(duties["trim"][phase] - trimmed[phase]) > REPEAT_TOLERANCE_PCT:
+            raise SystemExit(f"blocks: {phase} read {duties['trim'][phase]:.3f} % in the hold run against "
+                             f"{trimmed[phase]:.3f} % in the trim search, so the runs did not draw the same mismatch")
+    return hold_extremes({name: duties[name] for name in HOLD_CONDITIONS}), measured
 
 
 def main():
@@ -355,17 +472,26 @@ def main():
     amplitude, common_mode = weakest_swing(corner)
     say(f"drive: {amplitude:.3f} V a node around {common_mode:.3f} V through {TANK_RESISTANCE} ohm at {F_OUT / 1e9} GHz")
 
-    # Search the trims
+    # Search the trims at the corner's own conditions
     duties = trim_search(corner, amplitude, common_mode)
-    chosen, short = {}, []
+    chosen, short = chosen_codes(duties)
     for phase in PHASES:
-        try:
-            chosen[phase] = choose_trim(duties[phase])
-        except TrimRangeError as error:
-            chosen[phase] = nearest_trim(duties[phase])
-            short.append(f"{phase}: {error}")
         say(f"{phase}: trim {chosen[phase]}, duty {duties[phase][chosen[phase]]:.2f} %")
     trimmed = [duties[phase][chosen[phase]] for phase in PHASES]
+
+    # Trim again at the trim conditions, where the corner's own differ, then read those codes at both ends
+    temperature, supply = TRIM_CONDITIONS
+    if corner.temp is None:
+        raise SystemExit("blocks: SIGNOFF_TEMP is not set, so the duty hold cannot tell the corner's temperature")
+    if (corner.temp, corner.vdd) == (temperature, supply):
+        held_duties = duties
+    else:
+        say(f"trim search at {temperature} C and {supply} V with the corner's process, passives and swing")
+        held_duties = trim_search(corner, amplitude, common_mode, TRIM_CONDITIONS, "trim_hold")
+    held, held_short = chosen_codes(held_duties)
+    short += [f"at {temperature} C and {supply} V, {text}" for text in held_short]
+    extremes, measured = duty_hold(corner, amplitude, common_mode, held,
+                                   {phase: held_duties[phase][held[phase]] for phase in PHASES})
 
     print(f"swing_v = {amplitude:.4f}")
     for index, phase in enumerate(PHASES):
@@ -374,6 +500,14 @@ def main():
         print(f"duty{index}_pct = {duties[phase][chosen[phase]]:.3f}")
     print(f"duty_min_pct = {min(trimmed):.3f}")
     print(f"duty_max_pct = {max(trimmed):.3f}")
+    for index, phase in enumerate(PHASES):
+        print(f"hold_trim{index} = {held[phase]}")
+    for name, (low, high) in extremes.items():
+        print(f"duty_hold_{name}_min_pct = {low:.3f}")
+        print(f"duty_hold_{name}_max_pct = {high:.3f}")
+    for name, (nbias, current, _) in measured.items():
+        print(f"hold_{name}_nbias_v = {nbias:.4f}")
+        print(f"hold_{name}_current_ma = {-current * 1e3:.4f}")
     print(f"duty_cpu_s = {children_cpu():.1f}")
     if short:
         raise SystemExit("blocks: " + "; ".join(short))

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+import duty
 import measure
 import rawfile
 from decks import F_OUT, STEP, Corner, children_cpu, dac_outputs, initial_state, quadrature, run_deck, say
@@ -47,6 +48,11 @@ TUNE_STEP = 2 * STEP
 
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 PAIRS = tuple(zip(PHASES, PHASES[1:] + PHASES[:1]))
+# The duty trim as the product runs it: the untrimmed duty at code 8, one run at a code this far toward
+# 50% for the slope, the code that the slope predicts, then the untried neighbours of each best code
+UNTRIMMED_CODE = 8
+SLOPE_STEP = 4
+TRIM_ROUNDS = 5
 
 
 def settled_run(run_once, settle, limit=COLD_DRIFT_LIMIT_HZ, retries=COLD_RETRIES):
@@ -154,6 +160,55 @@ def quad_error(phases):
     return float(np.max(np.abs(values - 90.0)))
 
 
+def _circular_mean_deg(fractions):
+    angles = 2 * np.pi * np.asarray(fractions, dtype=float)
+    return float(np.degrees(np.arctan2(np.mean(np.sin(angles)), np.mean(np.cos(angles)))))
+
+
+def edge_positions(rises, falls, reference, start):
+    """Each output's rising and falling edge, pulse centre and width in degrees, from their ideal places.
+
+    The ideal rising edge of the k-th output lies k quarter cycles after a rising edge of reference (the
+    I tank's differential crossing) and its ideal falling edge half a cycle after that. Each position is
+    the circular mean over the edges after start, so it includes the converters' common delay. Returns
+    {phase: (rise, fall, centre, width)}, with the width 180 for a duty cycle of 50%.
+    """
+    if not isinstance(rises, dict) or set(rises) != set(PHASES) or not isinstance(falls, dict) or \
+            set(falls) != set(PHASES):
+        raise ValueError(f"rises, falls: expected the edges of {', '.join(PHASES)}")
+    reference = _edges("reference", reference)
+    if reference.size < 3:
+        raise ValueError(f"reference: {reference.size} edges, at least 3 needed")
+    index = np.arange(reference.size)
+    period, origin = np.polyfit(index, reference, 1)
+    positions = {}
+    for quarter, phase in enumerate(PHASES):
+        places = {}
+        for name, edges, shift in (("rise", rises[phase], 0.0), ("fall", falls[phase], 0.5)):
+            own = _edges(phase, edges)
+            own = own[own >= start]
+            if own.size < 2:
+                raise ValueError(f"{phase}: {own.size} {name} edges after {start:.4g} s, at least 2 needed")
+            places[name] = _circular_mean_deg((own - origin) / period - quarter / 4 - shift)
+        rise, fall = places["rise"], places["fall"]
+        # Take the falling edge on the same turn as the rising edge
+        fall = rise + (fall - rise + 180.0) % 360.0 - 180.0
+        positions[phase] = (rise, fall, (rise + fall) / 2, 180.0 + fall - rise)
+    return positions
+
+
+def relative_positions(positions):
+    """positions with each edge and centre taken from the rising edge of clk0, widths unchanged."""
+    if not isinstance(positions, dict) or set(positions) != set(PHASES):
+        raise ValueError(f"positions: expected {', '.join(PHASES)}")
+    zero = positions["clk0"][0]
+    relative = {}
+    for phase, (rise, fall, centre, width) in positions.items():
+        shift = (rise - zero + 180.0) % 360.0 - 180.0 - rise
+        relative[phase] = (rise + shift, fall + shift, centre + shift, width)
+    return relative
+
+
 def raw_columns(path, names):
     """Time and the named vectors of every point of a real binary raw file."""
     all_names, points, offset = rawfile.read_header(path)
@@ -230,11 +285,12 @@ def tail_ratio(log, outputs):
     return currents["csi"] / currents["ti"]
 
 
-def chained(corner, bank, fine, length, previous=None, name="probe"):
+def chained(corner, bank, fine, length, previous=None, name="probe", trims=(8, 8, 8, 8)):
     """A whole-deck run of length at RUN_STEP from a kick, or from the end of previous, read over its last WINDOW_S."""
     state = initial_state(previous) if previous else ()
     run = run_band(corner, bank, fine, settle=length - WINDOW_S, window=WINDOW_S, state=state, name=name,
-                   step=RUN_STEP)
+                   step=RUN_STEP, trims=tuple(trims))
+    run["trims"] = tuple(trims)
     run["since_kick"] = (previous["since_kick"] if previous else 0.0) + length
     say(f"  {name} bank {bank:2d} fine {fine:3d}: {run['frequency'] / 1e9:.5f} GHz, drift "
         f"{run['drift'] / 1e6:+.2f} MHz, I leads Q by {run['lead_deg']:.1f} deg, "
@@ -267,6 +323,69 @@ def search(corner):
 
     found = tune(corner, runner=runner, workers=WORKERS, refine=False)
     return found["bank"], int(np.clip(round(found["code"]), 0, 255))
+
+
+def read_outputs(corner, run):
+    """The window of a run: its data, the rising edges, duty and edge positions of each output."""
+    tails = ["nbias", *dac_outputs()[1]]
+    tank = [f"v(xpll.{node})" for node in ("ip", "in", "qp", "qn")]
+    names = [f"v({phase})" for phase in PHASES] + tank + [f"v(xpll.{net})" for net in tails]
+    try:
+        data = raw_columns(run["state"], names)
+        t = data["time"]
+        rises = {phase: measure.crossings(t, data[f"v({phase})"], corner.vdd / 2, "rise") for phase in PHASES}
+        falls = {phase: measure.crossings(t, data[f"v({phase})"], corner.vdd / 2, "fall") for phase in PHASES}
+        duties = {phase: duty.duty_cycle(t, data[f"v({phase})"], corner.vdd / 2) for phase in PHASES}
+        reference = measure.crossings(t, data["v(xpll.ip)"] - data["v(xpll.in)"], 0.0, "rise")
+        positions = edge_positions(rises, falls, reference, t[0])
+    except ValueError as error:
+        raise SystemExit(f"blocks: {run['state']}: {error}") from None
+    return data, rises, duties, positions
+
+
+def trimmed_run(corner, run, count):
+    """Run on from run through the duty trim, and return the run at the chosen codes with every duty read."""
+    def step(last, codes, label):
+        moved_run = chained(corner, last["bank"], last["fine"], MOVE_SETTLE_S + WINDOW_S, last,
+                            name=f"{label}{next(count)}", trims=codes)
+        _, _, read, _ = read_outputs(corner, moved_run)
+        for phase, code in zip(PHASES, codes):
+            duties[phase][code] = read[phase]
+        say(f"  trims {' '.join(str(code) for code in codes)}: "
+            + ", ".join(f"{phase} {read[phase]:.2f} %" for phase in PHASES))
+        return moved_run
+
+    # Read the untrimmed duty, then the slope toward 50%
+    _, _, untrimmed, _ = read_outputs(corner, run)
+    duties = {phase: {UNTRIMMED_CODE: untrimmed[phase]} for phase in PHASES}
+    say("  untrimmed: " + ", ".join(f"{phase} {untrimmed[phase]:.2f} %" for phase in PHASES))
+    toward = [UNTRIMMED_CODE + SLOPE_STEP * (1 if (untrimmed[phase] < 50) == duty.CODE_RAISES_DUTY else -1)
+              for phase in PHASES]
+    last = step(run, toward, "slope")
+
+    # Go to the predicted codes, then fill in the neighbours of each best code
+    try:
+        codes = [duty.slope_code(duties[phase]) for phase in PHASES]
+    except ValueError as error:
+        raise SystemExit(f"blocks: the duty trim slope: {error}") from None
+    for _ in range(TRIM_ROUNDS):
+        if any(code not in duties[phase] for phase, code in zip(PHASES, codes)):
+            last = step(last, codes, "trim")
+        wanted = {phase: duty.missing_neighbours(duties[phase]) for phase in PHASES}
+        if not any(wanted.values()):
+            break
+        codes = [wanted[phase][0] if wanted[phase] else duty.nearest_trim(duties[phase]) for phase in PHASES]
+    else:
+        raise SystemExit(f"blocks: neighbours of the best duty trims still untried after {TRIM_ROUNDS} runs")
+    chosen, short = duty.chosen_codes(duties)
+    if short:
+        raise SystemExit("blocks: " + "; ".join(short))
+
+    # Measure at the chosen codes
+    codes = [chosen[phase] for phase in PHASES]
+    if list(last["trims"]) != codes:
+        last = step(last, codes, "trimmed")
+    return last, run
 
 
 def main():
@@ -302,18 +421,21 @@ def main():
         raise SystemExit(f"blocks: bank {run['bank']} fine {run['fine']} ran at {run['frequency'] / 1e9:.5f} GHz, more "
                          f"than {FREQUENCY_TOLERANCE_HZ / 1e6:.0f} MHz from {F_OUT / 1e9} GHz")
 
-    # Read the converter outputs and the tail voltages
-    tails = ["nbias", *dac_outputs()[1]]
-    tank = [f"v(xpll.{node})" for node in ("ip", "in", "qp", "qn")]
-    names = [f"v({phase})" for phase in PHASES] + tank + [f"v(xpll.{net})" for net in tails]
-    try:
-        data = raw_columns(run["state"], names)
-    except ValueError as error:
-        raise SystemExit(f"blocks: {error}") from None
+    # Trim the duty of every output as the product does, then read there
+    say("duty trim of the converters in this deck")
+    run, untrimmed_run = trimmed_run(corner, run, count)
+    _, untrimmed_edges, _, untrimmed_positions = read_outputs(corner, untrimmed_run)
+    untrimmed_error = quad_error(pair_phases(untrimmed_edges, untrimmed_edges["clk0"][0]))
+    data, edges, duties, positions = read_outputs(corner, run)
     t = data["time"]
-    edges = {phase: measure.crossings(t, data[f"v({phase})"], corner.vdd / 2, "rise") for phase in PHASES}
+    tails = ["nbias", *dac_outputs()[1]]
     phases = pair_phases(edges, t[0])
     error = quad_error(phases)
+    say(f"quadrature error {untrimmed_error:.3f} deg at code {UNTRIMMED_CODE}, {error:.3f} deg at the trimmed codes")
+    for phase in PHASES:
+        shift = positions[phase][0] - untrimmed_positions[phase][0]
+        say(f"{phase}: rising edge {positions[phase][0]:.3f} deg after its ideal place at code {run['trims'][PHASES.index(phase)]}, "
+            f"{shift:+.3f} deg from code {UNTRIMMED_CODE}")
     cycles = min(len(values) for values in edges.values())
     say(f"{cycles} cycles from {t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns, step {np.median(np.diff(t)) * 1e12:.4f} ps")
     for (first, second), value in phases.items():
@@ -339,5 +461,17 @@ def main():
     for (first, second), value in phases.items():
         print(f"phase_{first}_{second}_deg = {value:.3f}")
     print(f"tank_lead_deg = {tank_lead:.3f}")
+    for index, phase in enumerate(PHASES):
+        print(f"trim{index} = {run['trims'][index]}")
+        print(f"duty{index}_pct = {duties[phase]:.3f}")
+    relative = relative_positions(positions)
+    for index, phase in enumerate(PHASES):
+        rise, fall, centre, width = relative[phase]
+        print(f"rise{index}_deg = {rise:.3f}")
+        print(f"fall{index}_deg = {fall:.3f}")
+        print(f"centre{index}_deg = {centre:.3f}")
+        print(f"width{index}_deg = {width:.3f}")
+        print(f"rise{index}_shift_deg = {positions[phase][0] - untrimmed_positions[phase][0]:.3f}")
+    print(f"quad_error_untrimmed_deg = {untrimmed_error:.3f}")
     print(f"quad_error_deg = {error:.3f}")
     print(f"quad_cpu_s = {children_cpu():.1f}")

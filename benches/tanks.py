@@ -65,8 +65,8 @@ def oscillator_deck(corner, title, schedule, step, stop, save_from, state_lines=
         *CORE_INSTANCES,
         "xdivi ip in divip divin div2 nbias vdd 0 cml_div2",
         "xdivq qp qn divqp divqn divq2 nbias vdd 0 cml_div2",
-        *[f"xclk{name} {a} {b} clk{name} t0 t1 t2 t3 nbias vdd 0 cml2cmos"
-          for name, a, b in (("0", "ip", "in"), ("90", "qp", "qn"), ("180", "in", "ip"), ("270", "qn", "qp"))],
+        "xconvi ip in clk0 clk180 t0 t1 t2 t3 t0 t1 t2 t3 nbias vdd 0 cml2cmos",
+        "xconvq qp qn clk90 clk270 t0 t1 t2 t3 t0 t1 t2 t3 nbias vdd 0 cml2cmos",
         sampler_loads().rstrip("\n"),
         *[line for line in state_lines if line.startswith(".ic")],
         *([] if state_lines else [f".ic v(ip)={corner.vdd + 0.3} v(in)={corner.vdd - 0.3}"]),

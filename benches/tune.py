@@ -31,12 +31,12 @@ def band_signals():
     return BAND_SIGNALS + [f"v(xpll.{net})" for net in dac_outputs()[1]]
 
 
-def band_deck(corner, bank, fine, p, dump, settle, window, state=(), step=STEP):
+def band_deck(corner, bank, fine, p, dump, settle, window, state=(), step=STEP, trims=(8, 8, 8, 8)):
     """The whole analog deck with the codes held, started from a kick on the I tank or from a saved state."""
     stop = settle + window
     signals = band_signals()
     body = deck_head(corner, f"Gayqo lock band, bank {bank} fine {fine} p {p}")
-    body += reference(corner, 2e-9) + pll_instance() + sampler_loads() + static_codes(corner, bank, fine, p)
+    body += reference(corner, 2e-9) + pll_instance() + sampler_loads() + static_codes(corner, bank, fine, p, trims=trims)
     if state:
         body += "\n".join(line for line in state if line.startswith(".ic")) + "\n"
     else:
@@ -63,12 +63,12 @@ def band_deck(corner, bank, fine, p, dump, settle, window, state=(), step=STEP):
 
 
 def run_band(corner, bank, fine, p=0, dump=True, settle=COLD_SETTLE_S, window=WINDOW_S, state=(), name="band",
-             step=STEP):
+             step=STEP, trims=(8, 8, 8, 8)):
     """One whole-deck run; returns its frequency, drift across the window, quadrature, DAC output voltages and folder."""
     folder = corner.folder / f"{name}_b{bank}_f{fine}_p{p}"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "band.sp"
-    deck.write_text(band_deck(corner, bank, fine, p, dump, settle, window, state, step))
+    deck.write_text(band_deck(corner, bank, fine, p, dump, settle, window, state, step, trims))
     cpu = ngspice(deck, folder / "band.log")
     data = measure.read_wrdata(folder / "band.txt", band_signals())
     t = data["time"]

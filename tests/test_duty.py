@@ -144,6 +144,42 @@ def test_choose_trim_accepts_an_end_within_half_a_step():
     assert duty.choose_trim({0: 50.3, 1: 51.0, 8: 56.0}) == 0
 
 
+def test_choose_trim_ends_with_the_duty_falling_as_the_code_rises():
+    # The range reaches 50% within half a step of an end, or crosses it between the end and its neighbour
+    assert duty.choose_trim({15: 50.3, 14: 51.0, 8: 53.0}) == 15
+    assert duty.choose_trim({0: 49.7, 1: 50.4, 8: 52.0}) == 0
+    assert duty.choose_trim({0: 50.1, 1: 49.8, 8: 48.0}) == 0
+    with pytest.raises(duty.TrimRangeError, match="code 15"):
+        duty.choose_trim({8: 56.0, 14: 54.0, 15: 53.6})
+    with pytest.raises(duty.TrimRangeError, match="code 0"):
+        duty.choose_trim({8: 44.0, 1: 46.0, 0: 46.4})
+
+
+# slope_code
+
+def test_slope_code_of_a_falling_trim():
+    # 0.25 % a code, 50 % at code 6
+    assert duty.slope_code({8: 49.5, 4: 50.5}) == 6
+    assert duty.slope_code({4: 50.5, 8: 49.5}) == 6
+    # 0.5 % a code, 50 % between codes 10 and 11, nearer 11
+    assert duty.slope_code({8: 51.3, 12: 49.3}) == 11
+
+
+def test_slope_code_stays_in_the_range():
+    assert duty.slope_code({8: 45.0, 4: 46.0}) == 0
+    assert duty.slope_code({8: 55.0, 12: 54.0}) == 15
+
+
+def test_slope_code_refuses_a_wrong_slope_or_garbled_input():
+    with pytest.raises(ValueError, match="wrong way"):
+        duty.slope_code({8: 49.5, 12: 50.5})
+    with pytest.raises(ValueError, match="wrong way"):
+        duty.slope_code({8: 49.5, 4: 49.5})
+    for bad in ({8: 49.5}, {8: 49.5, 16: 48.0}, {8: float("nan"), 4: 50.0}, None):
+        with pytest.raises(ValueError):
+            duty.slope_code(bad)
+
+
 def test_choose_trim_fails_when_the_range_ends_short_of_50():
     # The ss sample whose clk90 ran 25.4% untrimmed and ended at 45.9% at code 15
     with pytest.raises(duty.TrimRangeError, match="code 15"):
@@ -236,14 +272,86 @@ def test_converter_deck_wires_each_phase_to_its_tank_nodes():
         header, netlist, vdd = Path("h.spice"), Path("n.spice"), 1.8
 
     text = duty.converter_deck(Corner(), 0.35, 1.79)
-    assert "xclk0 ip in clk0 t0_0 t0_1 t0_2 t0_3 nbias vdd 0 cml2cmos" in text
-    assert "xclk90 qp qn clk90 t1_0" in text
-    assert "xclk180 in ip clk180 t2_0" in text
-    assert "xclk270 qn qp clk270 t3_0" in text
-    # Q lags I by a quarter of a 3.2 GHz cycle
-    assert "vsqp sqp 0 sin(1.7900 0.3500 3.200000e+09 7.812500e-11 0 0)" in text
-    assert "vsin sin 0 sin(1.7900 0.3500 3.200000e+09 0.000000e+00 0 180)" in text
+    assert ("xconvi ip in clk0 clk180 t0_0 t0_1 t0_2 t0_3 t2_0 t2_1 t2_2 t2_3 nbias vdd 0 cml2cmos") in text
+    assert ("xconvq qp qn clk90 clk270 t1_0 t1_1 t1_2 t1_3 t3_0 t3_1 t3_2 t3_3 nbias vdd 0 cml2cmos") in text
+    assert text.count("cml2cmos") == 2
+    # Q lags I by a quarter of a 3.2 GHz cycle, both around the common mode 10 mV below the supply
+    assert ".param supply=1.8 drop=0.0100" in text
+    assert "vsqp sqp 0 sin({supply-drop} 0.3500 3.200000e+09 7.812500e-11 0 0)" in text
+    assert "vsin sin 0 sin({supply-drop} 0.3500 3.200000e+09 0.000000e+00 0 180)" in text
+    assert ".temp" not in text
     assert "trnoise" not in text
+
+
+def test_converter_deck_at_other_conditions_overrides_the_header():
+    class Corner:
+        header, netlist, vdd = Path("h.spice"), Path("n.spice"), 1.71
+
+    text = duty.converter_deck(Corner(), 0.25, 1.70, conditions=(27, 1.8))
+    lines = text.splitlines()
+    # The override follows the header, since the last .temp holds
+    assert lines.index(".temp 27") > lines.index('.include "h.spice"')
+    assert ".param supply=1.8 drop=0.0100" in text
+    assert "vdd vdd 0 {supply}" in text
+    assert "when v(clk0)=0.9 " in text
+
+
+# Duty hold
+
+def test_hold_control_sets_the_temperature_after_each_reset():
+    lines = duty.hold_control(8.5e-9)
+    for name, (temperature, supply) in duty.HOLD_CONDITIONS.items():
+        reset = lines.index(f"alterparam supply={supply}") + 1
+        assert lines[reset] == "reset"
+        assert lines[reset + 1] == f"option temp={temperature}"
+        assert lines[reset + 2].startswith("tran ")
+        assert f"wrdata hold_{name} v(clk0) v(clk90) v(clk180) v(clk270)" in lines
+    # The first run keeps the deck's own conditions
+    assert lines.index("wrdata hold_trim v(clk0) v(clk90) v(clk180) v(clk270)") < lines.index("reset")
+
+
+HOLD_LOG = """nbias_trim          =  8.642e-01 from=  6.0e-09 to=  8.5e-09
+current_trim        = -5.85e-03 from=  6.0e-09 to=  8.5e-09
+supply_trim         =  1.8e+00 from=  6.0e-09 to=  8.5e-09
+nbias_cold          =  8.47e-01 from=  6.0e-09 to=  8.5e-09
+current_cold        = -5.5e-03 from=  6.0e-09 to=  8.5e-09
+supply_cold         =  1.89e+00 from=  6.0e-09 to=  8.5e-09
+nbias_hot           =  9.11e-01 from=  6.0e-09 to=  8.5e-09
+current_hot         = -6.7e-03 from=  6.0e-09 to=  8.5e-09
+supply_hot          =  1.71e+00 from=  6.0e-09 to=  8.5e-09
+"""
+
+
+def test_read_hold_log_reads_each_run():
+    values = duty.read_hold_log(HOLD_LOG)
+    assert values["trim"] == pytest.approx((0.8642, -5.85e-3, 1.8))
+    assert values["cold"] == pytest.approx((0.847, -5.5e-3, 1.89))
+    assert values["hot"] == pytest.approx((0.911, -6.7e-3, 1.71))
+
+
+def test_read_hold_log_refuses_a_missing_or_doubled_measure():
+    with pytest.raises(ValueError, match="nbias_hot"):
+        duty.read_hold_log(HOLD_LOG.replace("nbias_hot ", "nbias_hotx "))
+    with pytest.raises(ValueError, match="current_cold"):
+        duty.read_hold_log(HOLD_LOG + "current_cold = 1e-3\n")
+    with pytest.raises(ValueError):
+        duty.read_hold_log(HOLD_LOG.replace("supply_trim         =  1.8e+00", "supply_trim = failed"))
+
+
+def test_hold_extremes_take_the_lowest_and_highest_phase():
+    duties = {"cold": {"clk0": 49.2, "clk90": 50.1, "clk180": 49.6, "clk270": 50.8},
+              "hot": {"clk0": 50.9, "clk90": 48.7, "clk180": 50.2, "clk270": 49.9}}
+    assert duty.hold_extremes(duties) == {"cold": (49.2, 50.8), "hot": (48.7, 50.9)}
+    swapped = {name: dict(reversed(list(values.items()))) for name, values in reversed(list(duties.items()))}
+    assert duty.hold_extremes(swapped) == {"cold": (49.2, 50.8), "hot": (48.7, 50.9)}
+
+
+def test_hold_extremes_refuse_garbled_input():
+    good = {phase: 50.0 for phase in duty.PHASES}
+    for bad in ({"cold": good}, {"cold": good, "hot": {"clk0": 50.0}}, {"cold": good, "hot": {**good, "clk90": 0.0}},
+                {"cold": good, "hot": {**good, "clk90": float("nan")}}, None):
+        with pytest.raises(ValueError):
+            duty.hold_extremes(bad)
 
 
 # Trim search in ngspice
@@ -252,7 +360,7 @@ def search_deck(percent_at_zero, percent_per_code):
     """Four ideal clocks whose duty follows their code, with the bench's own search block."""
     lines = ["* trim search test", ".param " + " ".join(f"code{index}=8" for index in range(4))]
     for index, phase in enumerate(duty.PHASES):
-        high = f"{{({percent_at_zero[index]}+{percent_per_code}*code{index})/100*{PERIOD}-20p}}"
+        high = f"{{({percent_at_zero[index]}{percent_per_code:+}*code{index})/100*{PERIOD}-20p}}"
         lines.append(f"v{phase} {phase} 0 pulse(0 1.8 0.1n 20p 20p {high} {PERIOD})")
         lines.append(f"r{phase} {phase} 0 1k")
     lines += duty.search_control(0.9, duty.DRIVE_SETTLE_S + duty.DRIVE_WINDOW_S)
@@ -263,11 +371,13 @@ def test_search_finds_the_code_nearest_50_and_both_ends(tmp_path):
     print("test: trim search on ideal clocks in ngspice", flush=True)
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    # Crossings at codes 10 and 3, then duties that stay below and above 50% over the whole range
-    decks.run_deck(tmp_path, "trim", search_deck([40.3, 46.8, 30.0, 60.0], 1.0))
+    # The duty falls as the code rises. Crossings at codes 10 and 3, then duties that stay below and
+    # above 50% over the whole range.
+    assert not duty.CODE_RAISES_DUTY
+    decks.run_deck(tmp_path, "trim", search_deck([60.3, 52.8, 45.0, 80.0], -1.0))
     duties = duty.read_search(tmp_path, 0.9)
     chosen = {phase: duty.nearest_trim(duties[phase]) for phase in duty.PHASES}
-    assert chosen == {"clk0": 10, "clk90": 3, "clk180": 15, "clk270": 0}
+    assert chosen == {"clk0": 10, "clk90": 3, "clk180": 0, "clk270": 15}
     assert duties["clk0"][10] == pytest.approx(50.3, abs=0.05)
     assert duties["clk90"][3] == pytest.approx(49.8, abs=0.05)
-    assert 9 in duties["clk0"] and 4 in duties["clk90"]
+    assert 11 in duties["clk0"] and 2 in duties["clk90"]

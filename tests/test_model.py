@@ -239,7 +239,7 @@ def test_oscillator_subckt_keeps_every_block_and_drops_the_buffers():
     text = model_decks.oscillator_subckt()
     assert "sky130_fd_sc_hd__buf_2" not in text
     assert "xcore " in text and "xdac " in text and "xdivi " in text
-    assert text.count("cml2cmos") >= 4
+    assert text.count("cml2cmos") >= 2
     assert "cml2cmos" not in model_decks.oscillator_subckt(drop_converters=True).split(".subckt", 1)[1].split("\n", 1)[1]
 
 

@@ -332,3 +332,79 @@ def test_measured_settle_refuses_a_garbled_time():
     for bad in (float("nan"), -1e-9):
         with pytest.raises(ValueError):
             quad.measured_settle(bad)
+
+
+# edge_positions and relative_positions
+
+def reference_edges(cycles=12):
+    return np.arange(cycles) * PERIOD + 0.1e-9
+
+
+def edge_sets(rises_deg, widths_deg, delay_deg=150.0, cycles=12):
+    """Rising and falling edges of the four outputs after the reference, with their offsets and widths."""
+    base = reference_edges(cycles)
+    rises, falls = {}, {}
+    for quarter, (phase, rise, width) in enumerate(zip(quad.PHASES, rises_deg, widths_deg)):
+        start = base + (delay_deg + 90 * quarter + rise) / 360 * PERIOD
+        rises[phase] = start
+        falls[phase] = start + width / 360 * PERIOD
+    return rises, falls
+
+
+def test_edge_positions_of_known_edges():
+    rises, falls = edge_sets([0.0, -2.13, 1.5, -1.51], [180.0, 179.0, 181.4, 180.0])
+    positions = quad.edge_positions(rises, falls, reference_edges(), 0.0)
+    assert positions["clk0"] == pytest.approx((150.0, 150.0, 150.0, 180.0), abs=1e-6)
+    rise, fall, centre, width = positions["clk90"]
+    assert rise == pytest.approx(147.87, abs=1e-6)
+    assert fall == pytest.approx(146.87, abs=1e-6)
+    assert centre == pytest.approx(147.37, abs=1e-6)
+    assert width == pytest.approx(179.0, abs=1e-6)
+    assert positions["clk180"][1] == pytest.approx(151.5 + 1.4, abs=1e-6)
+    assert positions["clk180"][3] == pytest.approx(181.4, abs=1e-6)
+
+
+def test_relative_positions_take_clk0_as_zero():
+    rises, falls = edge_sets([0.0, -2.13, 1.5, -1.51], [180.69, 180.9, 178.59, 180.55])
+    relative = quad.relative_positions(quad.edge_positions(rises, falls, reference_edges(), 0.0))
+    # The C3 sample: rising edges and falling edges from their ideal places, and the pulse centres
+    expected_rises = [0.0, -2.13, 1.5, -1.51]
+    expected_falls = [0.69, -1.23, 0.09, -0.96]
+    for index, phase in enumerate(quad.PHASES):
+        rise, fall, centre, width = relative[phase]
+        assert rise == pytest.approx(expected_rises[index], abs=1e-6)
+        assert fall == pytest.approx(expected_falls[index], abs=1e-6)
+        assert centre == pytest.approx((expected_rises[index] + expected_falls[index]) / 2, abs=1e-6)
+
+
+def test_edge_positions_across_the_wrap_and_with_an_early_output():
+    # A delay near half a cycle puts some edges on either side of the wrap
+    rises, falls = edge_sets([0.4, -0.3, 0.2, -0.5], [170.0, 190.0, 180.0, 180.0], delay_deg=179.8)
+    positions = quad.edge_positions(rises, falls, reference_edges(), 0.0)
+    relative = quad.relative_positions(positions)
+    assert relative["clk90"][0] == pytest.approx(-0.7, abs=1e-6)
+    assert relative["clk270"][0] == pytest.approx(-0.9, abs=1e-6)
+    assert positions["clk0"][3] == pytest.approx(170.0, abs=1e-6)
+    assert positions["clk90"][3] == pytest.approx(190.0, abs=1e-6)
+
+
+def test_edge_positions_leave_out_edges_before_start():
+    rises, falls = edge_sets([0.0, 0.0, 0.0, 0.0], [180.0] * 4)
+    rises["clk90"] = np.concatenate([[rises["clk90"][0] - 0.3 * PERIOD], rises["clk90"]])
+    start = rises["clk90"][1] - 0.01 * PERIOD
+    positions = quad.edge_positions(rises, falls, reference_edges(), start)
+    assert positions["clk90"][0] == pytest.approx(150.0, abs=1e-6)
+
+
+def test_edge_positions_refuse_garbled_input():
+    rises, falls = edge_sets([0.0] * 4, [180.0] * 4)
+    with pytest.raises(ValueError):
+        quad.edge_positions({phase: rises[phase] for phase in quad.PHASES[:3]}, falls, reference_edges(), 0.0)
+    with pytest.raises(ValueError):
+        quad.edge_positions(rises, falls, reference_edges()[:2], 0.0)
+    with pytest.raises(ValueError):
+        quad.edge_positions(rises, {**falls, "clk0": falls["clk0"][::-1]}, reference_edges(), 0.0)
+    with pytest.raises(ValueError, match="clk270"):
+        quad.edge_positions(rises, {**falls, "clk270": falls["clk270"][:1]}, reference_edges(), 0.0)
+    with pytest.raises(ValueError):
+        quad.relative_positions({"clk0": (0.0, 0.0, 0.0, 180.0)})
