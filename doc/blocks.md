@@ -22,33 +22,43 @@ Every analog block is one subcircuit in analog/, on the SKY130 devices, supplied
 | fine_dac | fine_dac.sp | csi csq ti tq d0 d1 d2 d3 d4 d5 d6 d7 p nbias vdd vss | supplies every tail current of both tanks through cascodes. Each unit (about 5.2 µA) is steered between the coupling tail and the core tail of its tank at a constant sum of about 5.5 mA a tank, so m = I_c/(S − I_c) runs from 1.12 at code 0 to about 3.4 at code 255. p steers a cell of about 0.2 LSB the same way. Every code line, p included, drives its own true and complement switch drivers of equal delay, so the switches of a carry change together and every cell always has a path. The core-side switches are a quarter as strong as the coupling-side ones, so a cell node sits at nearly the same voltage on either side near code 128 |
 | cml_div2 | cml_div2.sp | clkp clkn outp outn out nbias vdd vss | CML divide-by-2 on a tank; out is a CMOS copy for the TSPC chain. A second copy loads the Q tank as a dummy |
 | tspc_div2 | tspc_div2.sp | clk q qb rstn vdd vss | TSPC divide-by-2, rstn low forces q low |
-| cml2cmos | cml2cmos.sp | inp inn out t0 t1 t2 t3 nbias vdd vss | converter from inp alone: two self-biased inverters, each AC coupled, then a trim inverter and the output inverter. t3..t0 trim the duty cycle, code 8 is the centre. inn and nbias are not connected inside |
+| cml2cmos | cml2cmos.sp | inp inn outp outn t0 t1 t2 t3 u0 u1 u2 u3 nbias vdd vss | one converter a tank: a differential pair on both tank nodes, two AC-coupled self-biased inverters tied by a weak latch, and an output driver each. outp follows inp and outn follows inn. t3..t0 trim the duty cycle of outp and u3..u0 that of outn, code 8 is the centre |
 | bbpd | bbpd.sp | ck d db early late vdd vss | StrongARM sense amplifier clocked by the buffered reference, sampling fb (d) against its complement (db), followed by an SR latch. early is high when fb rose before ck |
 | bias | bias.sp | en nbias vdd vss | beta multiplier on res_high_po with start-up |
 
 ## Converter
 
-Each converter takes its tank node on inp through a 150 fF MIM capacitor into a self-biased inverter (pfet 8 µm, nfet 4 µm, L = 0.15 µm, 41 kΩ of res_high_po from output to input). A second self-biased inverter follows behind its own 130 fF capacitor, so each of the two inverters switches about its own threshold and a threshold mismatch between them does not reach the duty cycle. The third inverter is the trim stage. Its source switches add pull-down strength for each set bit of t3..t0 and pull-up strength for each clear bit, so the duty cycle rises with the code, by about 0.9 % a code at tt. The output inverter drives the sampler's clock input (36 fF with its wire).
+One converter serves each tank and gives both of its phases: the I tank drives clk0 and clk180 and the Q tank clk90 and clk270. Both tank nodes drive an nfet_01v8 differential pair (W = 5 µm, L = 0.15 µm) with a tail of 20 nbias units (1 mA) and 0.66 kΩ loads of res_high_po. The pair sits directly on the tank's common mode at vdd, so it needs no coupling capacitor at the tank, and each tank node sees about as much capacitance as the single-ended converter took. Each pair output is AC coupled (250 fF) into a self-biased inverter (pfet 24 µm, nfet 12 µm, 20 kΩ feedback), and a weak cross-coupled inverter pair (a fifth of that size) ties the two inverter outputs, so that the rising edge of one output and the falling edge of the other switch together. An output driver follows on each side.
 
-inn and nbias are not connected inside. Each tank node therefore drives exactly one converter input, and the four nodes carry equal loads. The input inverter is as large as the tank's load allows, because its mismatch sets most of the converters' share of the quadrature error.
+The rising edge of each output is set by the pair, the self-biased inverter's nfet and the driver's pfet, and the falling edge by the driver's pull-down. That pull-down is a fixed nfet (W = 5 µm) beside four binary branches (0.5 to 4 µm, each with an nfet switch in series), so the duty trim moves the falling edge and leaves the rising edge, and with it the quadrature, where it is. A set bit adds a branch, so the duty cycle falls as the code rises, by about 0.25 % a code at tt near code 8.
 
-You can run the converter alone with `signoff sim signoff/gayqo.toml cml2cmos_tb --corner tt`. The testbench drives it differentially through 50 Ω with 0.5 V a node and prints duty_pct, delay_ps, power_mw and cin_ff. cin_ff is the capacitance that one tank node sees from the converters, the sum over inp and inn, taken from the fundamental of each input current.
+The pair's offset moves the rising edges of outp and outn by equal and opposite amounts, and its delay is set by its load resistors and the coupling capacitors rather than by a device's own current. The inverters' mismatch is what remains. In converter-only development decks (the four tank nodes driven by sinusoids through 300 Ω, 8 fixed-seed mismatch samples at tt and 0.38 V a node), the worst adjacent rising-edge spacing error of the converters alone was 1.18 degrees (0.55 degree rms), against 1.98 degrees (0.91 degree rms) for four single-ended converters. A stronger latch slowed both edges and raised the spread, and longer gates did the same.
 
-| Figure (cml2cmos_tb, schematic) | Two-path converter, tt | Now, tt | Two-path converter, ss | Now, ss |
-|---|---|---|---|---|
-| cin_ff (fF a tank node) | 15.79 | 14.72 | 16.12 | 14.69 |
-| power_mw (one converter) | 1.58 | 1.34 | 1.41 | 1.19 |
-| delay_ps | 183.6 | 170.4 | 219.6 | 208.5 |
-| duty_pct at code 8 | 50.32 | 49.78 | 51.44 | 49.03 |
-
-The runs are tb_before (the previous converter, with the input inverters of both inp and inn paths at 4 and 2 µm) and tb_now, each `signoff sim signoff/gayqo.toml cml2cmos_tb --corner tt,ss`. The tank also sees less loss from the converters, which moves the quadrature oscillator slightly toward its LC resonance, so the frequency at a given code can fall slightly although the capacitance fell. The osc bench has not been rerun with the new converter.
-
-The converter's figures under mismatch come from the quad and duty benches. Each run is `signoff sim signoff/gayqo.toml BENCH --corner C --samples 8 --out build/signoff/RUN`.
-
-| Row | Run | Result (schematic) |
+| Device count | Single-ended converters (four) | Tank converters (two) |
 |---|---|---|
-| quad_error_mismatch, 8 samples at tt | quad_tt_mm | 0.39 to 2.68 deg (2.59 deg at 3.2 GHz, sample 3) |
-| quad_error at tt | quad_tt_mm | 0.21 deg |
-| duty_low and duty_high, 8 samples at ss | duty_ss_new | 49.53 to 50.67 %, untrimmed 46.5 to 48.3 % |
-| duty_low and duty_high, 8 samples at tt | duty_tt_new | 49.67 to 50.32 %, untrimmed 48.5 to 49.7 % |
-| duty_low and duty_high, 8 samples at ff | duty_ff_new | 49.75 to 50.26 % on samples 2 to 8, sample 1 stopped in its tank run's operating point (see the design notes) |
+| MOSFETs | 72 | 62 |
+| res_high_po | 8 | 8 |
+| cap_mim_m3_1 | 8 | 4 |
+
+You can run the converter alone with `signoff sim signoff/gayqo.toml cml2cmos_tb --corner tt`. The testbench drives it differentially through 50 Ω with 0.5 V a node, sets both trims to one code, and prints duty_pct (outp), duty_n_pct (outn), delay_ps (outp), power_mw and cin_ff. cin_ff is the capacitance that one tank node sees from the converter, the sum over inp and inn, taken from the fundamental of each input current. power_mw includes the tail but leaves out the bias block.
+
+| Figure (cml2cmos_tb, schematic, tt) | Single-ended converter | Tank converter |
+|---|---|---|
+| cin_ff (fF a tank node) | 14.72 | 14.60 |
+| power_mw | 1.34 a phase | 5.03 a tank |
+| delay_ps | 170.4 | 126.0 |
+| duty_pct at code 8 | 49.78 | 49.24 (outn 49.72) |
+
+The converter's figures under mismatch come from the quad and duty benches. Each run is `signoff sim signoff/gayqo.toml BENCH --corner C --samples 8 -j 3 --out build/signoff/RUN`. The quad bench reads the converters in its own deck at their own duty-trimmed codes. The duty bench trims at the corner's conditions for its rows, then trims again at 27 C and 1.8 V (with the corner's process, passives and tank swing) and reads those codes at -40 C, 1.89 V (cold) and at 125 C, 1.71 V (hot).
+
+| Row or figure | Run | Result (duty: converter schematic, swing from the extracted core; quad: extracted core) |
+|---|---|---|
+| quad_error at ss, nominal, trimmed codes 6, 6, 6, 7 | q_ss | 0.395 deg (0.404 deg at code 8) |
+| duty_low and duty_high, 8 samples at tt | d_tt | 49.85 to 50.11 %, untrimmed 49.17 to 49.95 % |
+| duty_low and duty_high, 8 samples at ss | d_ss | 49.75 to 50.34 %, untrimmed 48.66 to 49.75 % |
+| duty_low and duty_high, ff samples 2 to 8 | d_ff | 49.90 to 50.14 %, untrimmed 49.08 to 49.75 %. Sample 1 stalled in its tank run's operating point |
+| duty hold at tt, cold and hot | d_tt | 49.21 to 49.81 %, 49.93 to 50.46 % |
+| duty hold at ss, cold and hot | d_ss | 49.31 to 50.58 %, 50.17 to 50.81 % |
+| duty hold at ff samples 2 to 8, cold and hot | d_ff | 49.96 to 50.20 %, 49.72 to 50.39 % |
+
+The duty trim moves the rising edges very little. At ss, nominal, the rising edges moved by -0.17 to -0.24 degree, alike for all four outputs, between code 8 and the trimmed codes (q_ss), so the quadrature error moved by 0.01 degree.
