@@ -53,6 +53,8 @@ The converter's figures under mismatch come from the quad and duty benches. Each
 
 | Row or figure | Run | Result (duty: converter schematic, swing from the extracted core; quad: extracted core) |
 |---|---|---|
+| quad_error_mismatch, 8 samples at tt, trimmed codes 3 to 7 | q_tt8 | 0.451 to 1.573 deg (sample 1), 0.389 to 1.507 deg at code 8 |
+| quad_error at tt, nominal, trimmed codes 5, 5, 5, 5 | q_tt8 | 0.336 deg (0.310 deg at code 8) |
 | quad_error at ss, nominal, trimmed codes 6, 6, 6, 7 | q_ss | 0.395 deg (0.404 deg at code 8) |
 | duty_low and duty_high, 8 samples at tt | d_tt | 49.85 to 50.11 %, untrimmed 49.17 to 49.95 % |
 | duty_low and duty_high, 8 samples at ss | d_ss | 49.75 to 50.34 %, untrimmed 48.66 to 49.75 % |
@@ -61,4 +63,6 @@ The converter's figures under mismatch come from the quad and duty benches. Each
 | duty hold at ss, cold and hot | d_ss | 49.31 to 50.58 %, 50.17 to 50.81 % |
 | duty hold at ff samples 2 to 8, cold and hot | d_ff | 49.96 to 50.20 %, 49.72 to 50.39 % |
 
-The duty trim moves the rising edges very little. At ss, nominal, the rising edges moved by -0.17 to -0.24 degree, alike for all four outputs, between code 8 and the trimmed codes (q_ss), so the quadrature error moved by 0.01 degree.
+The duty trim moves the rising edges very little. Between the run at code 8 and the run at the trimmed codes, 8 to 20 ns later, the rising edges moved by -0.17 to -0.24 degree at ss, nominal (q_ss), and by -0.17 to -0.41 degree over the 8 tt samples (q_tt8), nearly alike for the four outputs of a sample and not in proportion to each output's code step, so most of it is the settling between the two runs. The quadrature error moved by -0.04 to +0.12 degree.
+
+In the worst tt sample (q_tt8 sample 1) the rising edges sit at 0, -0.12, +1.45 and -0.08 degrees from their ideal places (clk0 at 0), the falling edges at -0.11, +0.07, +1.81 and +0.26, and the widths at 179.9 to 180.4 degrees. Most of the error is clk180 against clk0, within one converter.
