@@ -56,6 +56,7 @@ The converter's figures under mismatch come from the quad and duty benches. Each
 | quad_error_mismatch, 8 samples at tt, trimmed codes 3 to 7 | q_tt8 | 0.451 to 1.573 deg (sample 1), 0.389 to 1.507 deg at code 8 |
 | quad_error at tt, nominal, trimmed codes 5, 5, 5, 5 | q_tt8 | 0.336 deg (0.310 deg at code 8) |
 | quad_error at ss, nominal, trimmed codes 6, 6, 6, 7 | q_ss | 0.395 deg (0.404 deg at code 8) |
+| quad_error at ff, nominal, trimmed codes 4, 4, 4, 4 | q_ff | 0.332 deg (0.333 deg at code 8) |
 | duty_low and duty_high, 8 samples at tt | d_tt | 49.85 to 50.11 %, untrimmed 49.17 to 49.95 % |
 | duty_low and duty_high, 8 samples at ss | d_ss | 49.75 to 50.34 %, untrimmed 48.66 to 49.75 % |
 | duty_low and duty_high, ff samples 2 to 8 | d_ff | 49.90 to 50.14 %, untrimmed 49.08 to 49.75 %. Sample 1 stalled in its tank run's operating point |
