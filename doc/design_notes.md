@@ -50,6 +50,12 @@ Each entry gives the largest cycle deviation from the settled frequency, the tim
 
 **Scratch decks disagreed with signoff.** Decks run outside signoff lacked `set ngbehavior=hsa` and gave about 9 % more DAC current. Every figure in the documents comes from signoff sim or signoff run.
 
+**Equal switches and equal sum nodes alone did not cure the carry.** The carry hits that were left came from the two cell nodes of every cell sitting 22 to 27 mV apart at tt and ff, because equal cascodes carried different currents into the two sum nodes. The core cascodes now run at the coupling side's current density near code 128 (11 fingers of 5 um against 24), and every core switch equals its coupling switch. At code 127 the sum nodes then sat within 1 mV at ff, but the ff hits still read +1.42, +1.32 and +2.11 ps for the steps 127 to 128, 128 to 127 and 121 to 129 (carry bench at ff, bank 13, extracted core, development run). The complement stages, now four times larger, loaded every code line with about 28 um of gate, and the kit's buf_2 rose about 60 ps slower than it fell, so in either direction the leaving bits switched before the arriving ones. Two inverters inside the DAC on every code line now give the kit buffers a light and equal load and drive the switch drivers, and bit 7's second pull-up is sized so that its crossings bracket the lower bits'. The same steps then read -0.315, -0.419 and +0.273 ps at tt, -0.188, -0.211 and +0.308 ps at ss and -0.305, -0.399 and +0.420 ps at ff (carry bench at each corner's lock bank, development runs), against +1.371, +0.901 and +1.905 ps at ff before. The DAC went from 200 to 240 MOSFETs.
+
+**A servo on the core cascode gate settled too slowly.** A two-stage amplifier that held the core sum node at the coupling one removed the gap at DC at every code and corner (DAC alone), but after a jump over the whole code range it took 40 to 60 ns to settle and overshot the core tail by about 9 LSB at ss. The osc bench reads codes 0 and 255 within 4 ns segments, so the passive cascode sizing was kept instead.
+
+**Cascodes at the exact current ratio did not match the sum nodes.** Core cascodes at the current ratio of mid code (13 fingers against 25) still left the core sum node 8 to 13 mV high, because the core tail's drain sits higher and drain-induced barrier lowering moves the cascode's threshold. Eleven fingers against 24 hold the gap within 6 mV over the corners (DAC alone at DC). The bit-6 carries (63 to 64 and 191 to 192) were not mended, and their cell nodes still sit about 25 mV apart; their hits at ff before the change were +0.30 and +0.81 ps, and the carry bench no longer steps them, since their own settled states cost about 25 CPU-minutes a corner.
+
 ## Drawn core
 
 The first five entries below come from development runs of `signoff run signoff/qvco_core.toml --only drc,lvs,pex` on the layout that layout/qvco_core.py draws. The later ones come from the benches on the extracted core, each named with its run.
@@ -187,6 +193,16 @@ The first five entries below come from development runs of `signoff run signoff/
 **A bank change in a running state takes over 10 ns.** Moving tt sample 2 from bank 8 to bank 7 inside the running state left the tanks 318 MHz high 4 ns later and still drifting 4.8 MHz 16 ns later. Corrections now hold the bank unless the code would run off its range, and a bank change starts again from a kick.
 
 **Mode bench CPU.** KLU with the whole deck's solver options, a save list of the tank nodes alone and a judging window of 35 to 37 ns cut its decks by about 20 and 30 % in side-by-side runs, with the leads unchanged to two decimals at tt, ss and ff (development runs).
+
+**Four single-ended converters set the quadrature under mismatch.** Each phase had its own AC-coupled chain from one tank node, and nothing tied clk0 to clk180, so in tt sample 7 the converters' delays put the rising edges 2.5 degrees apart although the tanks were 0.9 degree from quadrature. Each tank now has one converter: an nfet pair on both tank nodes with a 1 mA tail and 0.66 kohm loads, whose offset moves the two rising edges equally and oppositely, then one AC-coupled self-biased inverter a side, tied by a weak cross-coupled pair, and the output driver. In a converter-only development deck (tt, 0.38 V a node, 8 seeds) the worst rising-edge spacing error went from 1.98 to 1.18 degrees. On the quad bench at the duty-trimmed codes the 8 tt samples read 0.451 to 1.573 degrees (development run, extracted core), against 0.697 to 3.631 before.
+
+**A pair in front of a slow inverter did not cut the spread.** The first cut fed a 400 uA pair through a coupling capacitor into a small self-biased inverter, then a trim inverter and the output inverter, and read up to 6.9 degrees over the samples in the converter-only deck. The small inverter lagged 78 ps and crossed the next stage's threshold slowly, so every later device's threshold became edge error (0.5 to 1.5 degrees a device for a 10 mV offset on one gate). The pair now runs at 1 mA with 0.66 kohm loads into a 24/12 um inverter with only the driver behind it.
+
+**A strong latch, longer gates and a wide pair each made it worse.** A cross-coupled pair at 0.375 of the inverter's width read 0.73 degree rms against 0.50 at 0.19, because it slowed both edges, and the latch is now 0.21 of the inverter. Gates of 0.3 um in the inverter and trim stage raised the worst sample from 1.9 to 4.0 degrees for the same reason. A pair of W = 8 um loaded each tank node with 22.9 fF, and W = 5 um gives 14.6 fF (14.7 fF before the change) with the same spread.
+
+**A trim in the source of the output pull-down moved the rising edge.** A source-switched bank under the driver's nfet gave a strongly nonlinear trim (54.8 to 48.7 % over the codes at tt), and at ss with a 0.22 V swing code 0 moved the rising edge by 5.5 degrees against code 8. The trim is now four binary branches (nfet and switch) beside a fixed 5 um nfet of the pull-down, so it moves the falling edge. At ss with a 0.22 V swing the rising edge moves 0.95 degree from code 0 to 8 and 0.25 degree from 8 to 15, and the codes in use lie between 3 and 8. A set bit now adds pull-down, so the duty falls as the code rises.
+
+**Mismatch sample 1 at ff stalled in the duty bench's tank run.** Under the sign-off init file the whole-deck tank run of ff sample 1 failed dynamic gmin, true gmin and source stepping with the new converter and fell back to the transient operating point, which had not finished after 15 minutes. Extra gmin and source steps let sample 1 converge but made samples 4 and 5 stall. A shunt of 1 Gohm on every node with a gmin of 1e-11 in that deck alone lets dynamic gmin stepping finish on sample 1 in 53 s of CPU (hand run of the deck).
 
 ## Model
 
