@@ -15,7 +15,7 @@ import tune
 from quad import FINE_GAIN_HZ, GUESSES
 from decks import (F_OUT, F_REF, FINE_BITS, N_DIV, ROOT, SOLVER_OPTIONS, STEP, Corner, bias_state, children_cpu,
                    dac_lines, dac_weight, deck_head, initial_state, pll_instance, reference, run_deck, sampler_loads,
-                   say)
+                   say, static_codes)
 
 # Cosim output vector, most significant bit first
 LOGIC_OUTPUTS = ["tracking", *[f"trim{phase}_{bit}" for phase in (3, 2, 1, 0) for bit in (3, 2, 1, 0)],
@@ -49,6 +49,12 @@ CARRY_BELOW = 127
 CARRY_FRACTION = 0.5
 CARRY_CODES = [125, 126, 127, 128, 129, 130]
 CARRY_SETTLE_S = tune.CONFIRM_SETTLE_S
+# The toggling run changes the fine code on every reference period, settles over the first two changes and
+# reads the next four, so its window holds two whole periods of the pattern
+TOGGLE_FIRST_S = 1e-9
+TOGGLE_SETTLE_CHANGES = 2
+TOGGLE_READ_CHANGES = 4
+TOGGLE_EDGE_S = 50e-12
 LOOP_SIGNALS = ["v(xpll.ip)", "v(xpll.in)", "v(ref_clk)", "v(fb_clk)", "v(early)", "v(p)", "v(tracking)", "i(vdd)",
                 *[f"v({name})" for name in FINE_BITS]]
 
@@ -190,10 +196,99 @@ def carry_point(runs, below=CARRY_BELOW, fraction=CARRY_FRACTION, least=5):
     return {"code": below + fraction, "frequency": frequency, "gain": gain, "reference_hz": frequency / N_DIV}
 
 
+def toggle_frequency(edges, changes_s, settle, read):
+    """Mean tank frequency over `read` code changes after `settle` of them, and the mean of each toggle period.
+
+    The window runs from one code change to another an even number of changes later, so it holds whole
+    periods of the toggling. The tank's cycle count at each end is interpolated between its rising edges.
+    """
+    edges = measure._increasing("edges", edges, 3)
+    changes_s = measure._increasing("changes_s", changes_s, 2)
+    if settle < 0 or read < 2 or read % 2:
+        raise ValueError(f"toggling window: {read} changes after {settle} is not a whole number of periods")
+    if settle + read >= changes_s.size:
+        raise ValueError(f"toggling window: {changes_s.size} code changes, {settle + read + 1} needed")
+    bounds = changes_s[settle:settle + read + 1:2]
+    if bounds[0] < edges[0] or bounds[-1] > edges[-1]:
+        raise ValueError("toggling window: the tank's edges do not span the read")
+    count = np.interp(bounds, edges, np.arange(edges.size, dtype=float))
+    periods = np.diff(count) / np.diff(bounds)
+    return float((count[-1] - count[0]) / (bounds[-1] - bounds[0])), periods
+
+
+def toggle_hit(toggling_hz, static_hz, reference_hz=F_REF):
+    """Mean phase hit a code change, in seconds, of a tank toggling at each reference period against its static mean.
+
+    A toggling tank that runs slower than the static mean falls behind, which is a positive (late) hit.
+    """
+    toggling_hz = measure._scalar("toggling_hz", toggling_hz)
+    static_hz = measure._scalar("static_hz", static_hz)
+    reference_hz = measure._scalar("reference_hz", reference_hz)
+    if min(toggling_hz, static_hz, reference_hz) <= 0:
+        raise ValueError("toggle_hit needs positive frequencies")
+    return (static_hz - toggling_hz) / (reference_hz * static_hz)
+
+
+def toggle_codes(corner, bank, codes, changes_s, edge_s=TOGGLE_EDGE_S):
+    """Code lines held as in the lock band, with the fine lines stepping through codes at the given times."""
+    lines = [line for line in static_codes(corner, bank, codes[0], 0).splitlines()
+             if not line.startswith(("vc_fine", "rc_fine"))]
+    for bit, name in enumerate(FINE_BITS):
+        levels = [(code >> bit & 1) * corner.vdd for code in codes]
+        points = [f"0 {levels[0]}"]
+        for time, before, after in zip(changes_s, levels, levels[1:]):
+            points.append(f"{time:.6e} {before} {time + edge_s:.6e} {after}")
+        lines += [f"vc_{name} cs_{name} 0 pwl({' '.join(points)})", f"rc_{name} cs_{name} {name} 1k"]
+    return "\n".join(lines) + "\n"
+
+
+def toggle_run(corner, bank, start, state):
+    """Tank frequency with the fine code toggling across the major carry on every nominal reference period.
+
+    The run starts from the settled state at code `start` (one side of the carry), and the fine lines pass
+    through the same code-line buffers as in the loop.
+    """
+    other = 2 * CARRY_BELOW + 1 - start
+    changes = TOGGLE_FIRST_S + np.arange(TOGGLE_SETTLE_CHANGES + TOGGLE_READ_CHANGES + 1) / F_REF
+    codes = [start if index % 2 == 0 else other for index in range(changes.size + 1)]
+    stop = changes[-1] + 0.5e-9
+    folder = corner.folder / f"carry_toggle_b{bank}"
+    folder.mkdir(parents=True, exist_ok=True)
+    signals = ["v(xpll.ip)", "v(xpll.in)"]
+    body = deck_head(corner, f"Gayqo fine code toggling {start} and {other} each reference period, bank {bank}")
+    body += reference(corner, 2e-9) + pll_instance() + sampler_loads() + toggle_codes(corner, bank, codes, changes)
+    body += "\n".join([
+        *[line for line in state if line.startswith(".ic")],
+        ".save " + " ".join(signals),
+        SOLVER_OPTIONS,
+        ".control",
+        "set num_threads=1",
+        *[line for line in state if line.startswith("alter")],
+        f"tran {LOOP_STEP:.6e} {stop:.6e} 0 {LOOP_STEP:.6e} uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata toggle.txt " + " ".join(signals),
+        ".endc",
+        ".end",
+        "",
+    ])
+    with RUN_SLOTS:
+        cpu = run_deck(folder, "toggle", body)
+    data = measure.read_wrdata(folder / "toggle.txt", signals)
+    edges = measure.crossings(data["time"], data["v(xpll.ip)"] - data["v(xpll.in)"], 0.0, "rise")
+    frequency, periods = toggle_frequency(edges, changes, TOGGLE_SETTLE_CHANGES, TOGGLE_READ_CHANGES)
+    say(f"  toggling {start} and {other}: {frequency / 1e9:.6f} GHz over {TOGGLE_READ_CHANGES} changes, periods "
+        + ", ".join(f"{value / 1e9:.6f}" for value in periods) + f" GHz, {cpu:.0f} s")
+    return {"frequency": frequency, "periods": periods, "cpu_s": cpu}
+
+
 def carry_band(corner, tuned):
-    """The lock band around the major carry at the tuned bank, on the loop's deck and step.
+    """The lock band around the major carry at the tuned bank, on the loop's deck and step, and the reference
+    that puts the loop's toggling lock at the carry.
 
     One read settles from tune's state at the code above the carry, and the other codes start from its state.
+    The static band gives the model's law and local gain. The reference comes from the toggling run instead,
+    because every carry of the sigma-delta shifts the tank's mean frequency away from the static mean.
     """
     bank = tuned["bank"]
     first = CARRY_BELOW + 1
@@ -218,8 +313,16 @@ def carry_band(corner, tuned):
         raise SystemExit(f"blocks: the scaled carry band locks at {code:.4f}, not {point['code']}")
     say("carry band steps in mean codes: " + ", ".join(
         f"{low['fine']}-{high['fine']} {step:.2f}" for low, high, step in zip(runs, runs[1:], steps_codes(runs))))
+
+    # Lock the loop where its toggling mean, not the static mean, is 32 reference periods
+    toggling = toggle_run(corner, bank, first, state)
+    hit = toggle_hit(toggling["frequency"], point["frequency"])
+    say(f"carry: toggling {toggling['frequency'] / 1e9:.6f} GHz against {point['frequency'] / 1e9:.6f} GHz static, "
+        f"a mean hit of {hit * 1e12:+.4f} ps a code change")
     return {"all": runs, "scaled": scaled, "bank": bank, "lock_code": code, "local_gain": gain,
-            "frequency": point["frequency"], "reference_hz": point["reference_hz"],
+            "frequency": point["frequency"], "static_reference_hz": point["reference_hz"],
+            "toggling_frequency": toggling["frequency"], "toggle_hit_s": hit, "toggle_cpu_s": toggling["cpu_s"],
+            "reference_hz": toggling["frequency"] / N_DIV,
             "start": min(runs, key=lambda run: abs(run["fine"] + 0.5 - code))}
 
 
@@ -505,6 +608,7 @@ def main():
         band, carry = natural_job.result(), carry_job.result()
     cpu["lock_band"] = sum(run["cpu_s"] for run in band["all"])
     cpu["carry_band"] = sum(run["cpu_s"] for run in carry["all"])
+    cpu["carry_toggle"] = carry["toggle_cpu_s"]
     bank = band["bank"]
     tails = {net: float(np.mean([run["tails"][net] for run in band["near"]])) for net in band["near"][0]["tails"]}
     band["tails"] = tails
@@ -684,6 +788,10 @@ def main():
     print(f"model_dj_carry_pattern_pp_ps = {carry_dj['pattern_pp_s'] * 1e12:.3f}")
     print(f"carry_dj_cycles = {carry_dj['cycles']}")
     print(f"carry_lock_code = {carry['lock_code']:.4f}")
+    print(f"carry_static_ghz = {carry['frequency'] / 1e9:.6f}")
+    print(f"carry_toggling_ghz = {carry['toggling_frequency'] / 1e9:.6f}")
+    print(f"carry_toggle_hit_ps = {carry['toggle_hit_s'] * 1e12:.4f}")
+    print(f"carry_static_ref_mhz = {carry['static_reference_hz'] / 1e6:.6f}")
     print(f"carry_ref_mhz = {carry['reference_hz'] / 1e6:.6f}")
     print(f"carry_local_gain_mhz = {carry['local_gain'] / 1e6:.4f}")
     print(f"carry_drift_ps_per_cycle = {carry_drift * 1e12:.4f}")

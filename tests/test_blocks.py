@@ -259,14 +259,24 @@ def test_carry_band_scales_the_band_to_lock_at_the_carry(monkeypatch, tmp_path):
         started.append((code, state, settle))
         return {"fine": code, "frequency": law[code], "bank": bank, "state": code}
 
+    toggled = []
+
+    def toggle_stand_in(corner, bank, start, state):
+        toggled.append((bank, start, state))
+        return {"frequency": 3.19e9 + 0.95e6 - 0.112e6, "periods": [], "cpu_s": 1.0}
+
     monkeypatch.setattr(loop, "band_run", stand_in)
+    monkeypatch.setattr(loop, "toggle_run", toggle_stand_in)
     monkeypatch.setattr(loop, "initial_state", lambda run: f"state of {run['fine']}")
     carry = loop.carry_band(FakeCorner(), {"bank": 13, "nearest": {"fine": 135}})
     assert started[0] == (128, "state of 135", loop.CARRY_SETTLE_S)
     assert sorted(code for code, _, _ in started) == list(range(125, 131))
     assert all(state == "state of 128" for _, state, _ in started[1:])
+    assert toggled == [(13, 128, "state of 128")]
     assert carry["lock_code"] == pytest.approx(127.5)
-    assert carry["reference_hz"] == pytest.approx((3.19e9 + 0.95e6) / 32)
+    assert carry["static_reference_hz"] == pytest.approx((3.19e9 + 0.95e6) / 32)
+    assert carry["reference_hz"] == pytest.approx((3.19e9 + 0.95e6 - 0.112e6) / 32)
+    assert carry["toggle_hit_s"] == pytest.approx(0.112e6 / (100e6 * (3.19e9 + 0.95e6)))
     scale = 3.2e9 / (3.19e9 + 0.95e6)
     assert carry["local_gain"] == pytest.approx(0.3e6 * scale)
     assert carry["scaled"][2]["frequency"] == pytest.approx(law[127] * scale)
@@ -279,6 +289,99 @@ def test_carry_band_stops_on_a_falling_carry(monkeypatch):
     monkeypatch.setattr(loop, "initial_state", lambda run: [])
     with pytest.raises(SystemExit):
         loop.carry_band(FakeCorner(), {"bank": 13, "nearest": {"fine": 135}})
+
+
+
+# Tank frequency with the fine code toggling at the carry
+def toggling_edges(low_hz=3.1998e9, high_hz=3.2002e9, hit_s=0.3e-12, changes=7, first_s=1e-9, period_s=10e-9):
+    """Rising edges of a tank that alternates between two frequencies at each code change and takes a
+    phase step of hit_s (late when positive) just after each change; the first change goes to low_hz."""
+    changes_s = first_s + np.arange(changes) * period_s
+    stop = changes_s[-1] + 0.5e-9
+
+    def phase(t):
+        cycles = high_hz * np.minimum(t, first_s)
+        for index, change in enumerate(changes_s):
+            end = changes_s[index + 1] if index + 1 < changes else stop
+            rate = low_hz if index % 2 == 0 else high_hz
+            cycles += rate * np.clip(t - change, 0, end - change)
+            cycles -= hit_s * rate * (t > change + 0.1e-9)
+        return cycles
+
+    t = np.linspace(0, stop, 400001)
+    count = phase(t)
+    whole = np.arange(np.ceil(count[0]), np.floor(count[-1]) + 1)
+    return np.interp(whole, count, t), changes_s
+
+
+def test_toggle_frequency_reads_the_mean_of_the_two_codes_less_the_hits():
+    print("test: tank toggling between two frequencies with a late hit at each change", flush=True)
+    edges, changes = toggling_edges()
+    frequency, periods = loop.toggle_frequency(edges, changes, 2, 4)
+    # Each 20 ns period loses two hits of 0.3 ps, about 96 kHz
+    expected = 3.2e9 * (1 - 2 * 0.3e-12 / 20e-9)
+    assert frequency == pytest.approx(expected, abs=3e3)
+    assert periods == pytest.approx([expected] * 2, abs=3e3)
+
+
+def test_toggle_frequency_gives_an_early_hit_a_higher_mean():
+    print("test: tank toggling with an early hit at each change", flush=True)
+    edges, changes = toggling_edges(hit_s=-0.3e-12)
+    frequency, _ = loop.toggle_frequency(edges, changes, 2, 4)
+    assert frequency == pytest.approx(3.2e9 * (1 + 2 * 0.3e-12 / 20e-9), abs=3e3)
+
+
+def test_toggle_frequency_without_hits_is_the_static_mean():
+    print("test: tank toggling with no hit", flush=True)
+    edges, changes = toggling_edges(hit_s=0.0, low_hz=3.1990e9, high_hz=3.2030e9)
+    frequency, _ = loop.toggle_frequency(edges, changes, 0, 6)
+    assert frequency == pytest.approx(3.2010e9, abs=3e3)
+
+
+@pytest.mark.parametrize("settle, read", [(2, 3), (2, 0), (-1, 4), (2, 6)])
+def test_toggle_frequency_refuses_a_window_of_part_periods_or_past_the_changes(settle, read):
+    print(f"test: toggling window of {read} changes after {settle}", flush=True)
+    edges, changes = toggling_edges()
+    with pytest.raises(ValueError):
+        loop.toggle_frequency(edges, changes, settle, read)
+
+
+def test_toggle_frequency_refuses_edges_that_stop_short_or_garbled_input():
+    print("test: toggling run whose edges stop before the window ends", flush=True)
+    edges, changes = toggling_edges()
+    with pytest.raises(ValueError):
+        loop.toggle_frequency(edges[edges < 40e-9], changes, 2, 4)
+    with pytest.raises(ValueError):
+        loop.toggle_frequency(edges[::-1], changes, 2, 4)
+    with pytest.raises(ValueError):
+        loop.toggle_frequency(np.where(edges > 30e-9, np.nan, edges), changes, 2, 4)
+    with pytest.raises(ValueError):
+        loop.toggle_frequency(edges, [], 2, 4)
+
+
+def test_toggle_hit_is_late_when_the_toggling_tank_runs_slow():
+    print("test: mean hit of a toggling tank 112 kHz slow and fast", flush=True)
+    assert loop.toggle_hit(3.2e9 - 112e3, 3.2e9) == pytest.approx(0.35e-12, rel=1e-3)
+    assert loop.toggle_hit(3.2e9 + 112e3, 3.2e9) == pytest.approx(-0.35e-12, rel=1e-3)
+    assert loop.toggle_hit(3.2e9 - 112e3, 3.2e9, 50e6) == pytest.approx(0.7e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("values", [(float("nan"), 3.2e9), (3.2e9, -3.2e9), (3.2e9, None), ("fast", 3.2e9)])
+def test_toggle_hit_refuses_a_missing_or_garbled_frequency(values):
+    print(f"test: toggle hit of {values}", flush=True)
+    with pytest.raises((ValueError, TypeError)):
+        loop.toggle_hit(*values)
+
+
+def test_toggle_codes_step_every_fine_line_at_the_changes():
+    print("test: fine lines across the major carry", flush=True)
+    text = loop.toggle_codes(FakeCorner(), 13, [128, 127, 128], [1e-9, 11e-9])
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert "pwl(0 1.8 1.000000e-09 1.8 1.050000e-09 0.0 1.100000e-08 0.0 1.105000e-08 1.8)" in lines["vc_fine7"]
+    assert "pwl(0 0.0 1.000000e-09 0.0 1.050000e-09 1.8 1.100000e-08 1.8 1.105000e-08 0.0)" in lines["vc_fine0"]
+    assert lines["vc_bank0"].split()[-1] == "1.8" and lines["vc_bank1"].split()[-1] == "0.0"
+    assert sum(name.startswith("vc_fine") for name in lines) == 8
+    assert sum(name.startswith("rc_") for name in lines) == len(decks.CODE_LINES)
 
 
 # The worse DJ run and the drift of a run
