@@ -146,12 +146,12 @@ The plan was reviewed against the specification before design work, and again by
      - The quad row is read with every duty trim at code 8, while the duty bench chooses the trims per corner and sample, and the product trims once.
      - Medium
      - The quad bench reads the converters at the duty bench's trim codes, and the duty after a trim at 27 C and 1.8 V is read at both ends of temperature and supply.
-     - None yet. The quad bench still reads every trim at code 8. This is later work.
+     - The quad bench applies the duty bench's trim procedure to its own converters and reads quad_error and quad_error_mismatch (8 samples at tt) at those codes, printing both the untrimmed and the trimmed error. The duty trim now moves the falling edge alone. The duty bench trims at 27 C and 1.8 V and reads the same codes at -40 C, 1.89 V and at 125 C, 1.71 V in the same deck at every corner and sample, and the datasheet gives those hold figures with the trim procedure.
    * - B5
      - The DAC's carry hits lie outside the DJ row's runs. The carry bench recorded +1.38 and +0.89 ps at ff across the major carry, while dj_pp is read only at each corner's own lock code.
      - Medium
-     - The upper DAC bits segmented, or the cells held off the swinging tail node, and a DJ run preset to the major carry beside the run at the natural lock code.
-     - None yet. The carry bench runs at bank 3 by hand (make carry), and no row reads it. This is later work.
+     - The core cascodes run at the coupling side's current density near the major carry and the core switches equal the coupling ones, so both cell nodes of every cell sit together. Two inverters inside the DAC on every code line give the kit's buffers an equal light load, so the bits of a carry cross together.
+     - The carry bench steps 127 to 128, 128 to 127 and 121 to 129 at each corner's lock bank at tt, ss and ff, and the own row carry_hit holds the worst hit to 0.5 ps. The loop bench runs a second DJ run at every corner with the reference set so that the loop's own equilibrium, the sigma-delta toggling the carry, lies at code 127.5, and row dj_pp judges the worse of the two DJ runs. The bit-6 carries are not stepped.
    * - C1
      - The slip monitor judges back-to-back 256-cycle windows, flags only a count two or more off, and is blanked after every gear change, so a beat of one count a window kept locked high through 119 cycle slips in 30,000 cycles at tt (4000 ppm oscillator step, loop model).
      - High

@@ -102,6 +102,8 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The loop bench took 121 to 125 minutes of CPU a corner.** In the clean-clone sign-off run of the previous design the loop bench took 7254 to 7480 s at tt, ss and ff, and the whole .ci/run 96.8 minutes, because every whole-deck run stepped at 1/200 of a cycle and the settling run (about 2200 s) ran 260 cycles at 10 ps. Every point of those runs sat at the maximum step, and a 130 ns probe of the settling deck spent 70 % of its time loading the device equations. The whole-deck runs of the loop bench (tune, lock band, step and DJ runs) now step at 1/100 of a cycle. The trapezoidal rule then runs the tanks about 1 MHz slow, but the lock band and the runs that it places share the step, so the lock code stays consistent. The settling run steps at 20 ps and stops after 224 cycles, because in that sign-off run it first met the lock test at cycle 138, 196 and 144 (tt, ss and ff) with tracking from cycle 99 to 101. A 20 ps rerun of the tt settling deck followed the 10 ps run within 0.6 ps a cycle over its first 20 cycles, and within 0.4 ps at 30 ps, before the bang-bang decisions parted the two runs. The loop bench at tt (development run build/signoff/loop.tt, schematic with its wire-load estimates) then read locked 1, count_ok 1, sign_ok 1, power_mw 27.995, dj_pp_ps 1.240 and agreement_pct 4.81 in 3902 s of CPU (tune 466, lock band 679, step 679, DJ 1079, settling 995 s), against 1.198 ps and 5.01 % in the sign-off run. In the clean-clone sign-off run on the extracted core the loop bench took 2253, 2632 and 2130 s of CPU at tt, ss and ff, within its 60 minutes, and the whole .ci/run 46.5 minutes.
 
+**The DJ run at the major carry drifted off its preset.** The first carry run set the reference to the static tank frequency at code 127.5 divided by 32. Every toggle of the sigma-delta across the carry moves the tank's phase, so the toggling tank's mean frequency is not the static mean of codes 127 and 128, the preset integral was not the loop's equilibrium, and at a tracking Ki of 1/256 the run could not settle in its 16 cycles. On the previous DAC the phase ramped 0.99 ps a cycle at ff and 0.41 ps at tt, and dj_carry_pp_ps read 7.724 and 4.345 ps against the model's 1.393 and 1.223 ps (loop bench, extracted core, development runs). The bench now runs the tank with the fine code toggling between 127 and 128 on every reference period through the code-line buffers and sets the reference to that mean divided by 32. On the mended DAC at ff the toggling tank ran 56 kHz above the static mean (a hit of -0.17 ps a toggle), the carry run drifted -0.046 ps a cycle and read 1.498 ps peak to peak against the model's 1.293 ps (development run). The toggling read gives about half the carry bench's hit, because the tanks still drift slowly after their saved states.
+
 ## Divider
 
 **Starved CML tails.** With the clock gates biased at 1.0 V the tail node sat at 0.11 to 0.16 V and the tail gave 307 of its 400 uA. The clock common mode was raised to 1.18 V.
@@ -267,3 +269,7 @@ The first five entries below come from development runs of `signoff run signoff/
 **The bias block's share at ss is a small difference.** At the ss lock point (bank 3, code 95, m = 1.62) the injection runs gave +13.9 MHz/mA into each core tail and −8.86 MHz/mA into each coupling tail, and at the tail currents of that m the two nearly cancel for a common change of every tail, far more than at tt and ff. The ss budget's bias flicker (h = 5.9e5 Hz²) therefore depends on a few percent of the tail gains, and the DAC leads there.
 
 **The noise budget at every corner costs the model bench its CPU budget.** The noise budget takes 600 to 900 s of CPU at each corner and the 17 jitter runs 400 to 540 s, so the model bench took 1459 to 2074 s a corner in development runs on a machine loaded to 9 to 11 on 8 cores, against 15 minutes.
+
+**At 125 C the bias block's noise fitted to zero.** The bias block's spectrum is the difference of two DAC .noise runs, with the bias block and with nbias held, and at tt and 125 C it dips below zero at 79 and 100 MHz. The budget clamped those points to 1e-30, and in the fit weighted by 1/S they outweighed every other point, so c and h came out 0 while the bias block read -84.07 dBc/Hz at 100 kHz (noise bench at tt and 125 C, make osc TEMP=125, extracted core). The fit now takes only the points above zero, which gives h = 7.28e6 Hz² for the bias block and a total h of 1.559e7 Hz² there. At 27 C no point dips, so nothing changes.
+
+**The known codes ran 9.8 MHz low at 125 C.** Bank 8, fine code 188, found at 27 C, ran at 3.19017 GHz at tt and 125 C, so the noise bench now finds its own codes nearest 3.2 GHz before the budget (fine code 217 at 3.20006 GHz there).
