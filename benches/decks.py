@@ -19,7 +19,10 @@ N_DIV = 32
 F_OUT = F_REF * N_DIV
 STEP = 1 / (F_OUT * 200)
 # KLU and looser absolute tolerances cut the cost of a step, and moved no tank edge by 1 fs over 2 ns
-SOLVER_OPTIONS = ".option klu abstol=1e-10 vntol=1e-5"
+# Some mismatch samples of the whole deck (ff sample 1 in the duty bench's tank run, tt sample 8 in the quad bench's
+# probe) stalled in the operating point through every stepping method since the tank converters came in. A shunt of
+# 1 Gohm on every node and a gmin of 1e-11 let it converge, against about 3 mS of tank loss.
+SOLVER_OPTIONS = ".option klu abstol=1e-10 vntol=1e-5 rshunt=1e9 gmin=1e-11"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # Benches run side by side share SPICE_SLOTS ngspice runs at once through lock files in SLOT_FOLDER (make osc)
 SLOT_FOLDER = ROOT / "build/spice_slots"

@@ -138,11 +138,6 @@ def choose_trim(duties):
 
 
 # Tank run
-# Mismatch sample 1 at ff stalled in the operating point of this deck, through every stepping method. A shunt of
-# 1 Gohm on every node and a gmin of 1e-11 let dynamic gmin stepping finish, and draw 1.8 nA at most.
-TANK_SOLVER_OPTIONS = SOLVER_OPTIONS + " rshunt=1e9 gmin=1e-11"
-
-
 def tank_deck(corner, bank, fine, settle):
     """The whole analog deck with its codes held, started from a kick on the I tank."""
     stop = settle + TANK_WINDOW_S
@@ -151,7 +146,7 @@ def tank_deck(corner, bank, fine, settle):
     body += reference(corner, 2e-9) + pll_instance() + sampler_loads() + static_codes(corner, bank, fine, 0)
     body += f".ic v(xpll.ip)={corner.vdd + 0.3} v(xpll.in)={corner.vdd - 0.3}\n"
     body += "\n".join([
-        TANK_SOLVER_OPTIONS,
+        SOLVER_OPTIONS,
         ".control",
         "set num_threads=1",
         f"tran {step:.6e} {stop:.6e} {settle:.6e} {step:.6e}",

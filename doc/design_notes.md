@@ -204,7 +204,7 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **A trim in the source of the output pull-down moved the rising edge.** A source-switched bank under the driver's nfet gave a strongly nonlinear trim (54.8 to 48.7 % over the codes at tt), and at ss with a 0.22 V swing code 0 moved the rising edge by 5.5 degrees against code 8. The trim is now four binary branches (nfet and switch) beside a fixed 5 um nfet of the pull-down, so it moves the falling edge. At ss with a 0.22 V swing the rising edge moves 0.95 degree from code 0 to 8 and 0.25 degree from 8 to 15, and the codes in use lie between 3 and 8. A set bit now adds pull-down, so the duty falls as the code rises.
 
-**Mismatch sample 1 at ff stalled in the duty bench's tank run.** Under the sign-off init file the whole-deck tank run of ff sample 1 failed dynamic gmin, true gmin and source stepping with the new converter and fell back to the transient operating point, which had not finished after 15 minutes. Extra gmin and source steps let sample 1 converge but made samples 4 and 5 stall. A shunt of 1 Gohm on every node with a gmin of 1e-11 in that deck alone lets dynamic gmin stepping finish on sample 1 in 53 s of CPU (hand run of the deck).
+**Mismatch sample 1 at ff stalled in the duty bench's tank run.** Under the sign-off init file the whole-deck tank run of ff sample 1 failed dynamic gmin, true gmin and source stepping with the new converter and fell back to the transient operating point, which had not finished after 15 minutes. Extra gmin and source steps let sample 1 converge but made samples 4 and 5 stall. A shunt of 1 Gohm on every node with a gmin of 1e-11 let dynamic gmin stepping finish on sample 1 in 53 s of CPU (hand run of the deck), and all 8 ff samples then converged (duty bench at ff, development run). In the clean-clone run of commit 753f548, which had that option in the duty bench alone, the quad bench's first probe of tt sample 8 stalled the same way until the bench's time limit, so quad_error_mismatch had no figure for it. The same deck with the option converged without any stepping in 58 s (hand run), so every bench's decks now carry it. Against the tank's loss of about 3 mS a node, 1 nS is negligible.
 
 ## Model
 
