@@ -12,43 +12,45 @@ Gayqo is a 3.2 GHz quadrature clock IP on SKY130 at 1.8 V for the PHY of a wide 
   bias   coil ═ qvco_core (I tank + bank) ◄─ fine_dac ─► (Q tank + bank) ═ coil
                      │ I                                   │ Q
            cml_div2 ─┤ (dummy cml_div2 on Q)               │
-              │      └──► cml2cmos ×2 ─► clk0, clk180      └──► cml2cmos ×2 ─► clk90, clk270
+              │      └──► cml2cmos ─► clk0, clk180         └──► cml2cmos ─► clk90, clk270
               ▼
        tspc_div2 ×4 ─► fb (100 MHz) ─► bbpd
 ```
 
 ## Results
 
-The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. Unless a line says otherwise, each figure comes from the clean-clone sign-off run of .ci/run on commit 092c3dc, whose figures were all the same as those of the run of commit 1f9a4fe before it (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Mismatch rows ran 8 fixed-seed samples.
+The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. The rows table below comes from the clean-clone sign-off run of .ci/run on commit 753f548 (rows whose last column names the run of commit 092c3dc had not finished in it when this README was written) (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low), which holds the mended fine DAC, the tank converters and the loop bench's DJ run at the major carry. Mismatch rows ran 8 fixed-seed samples. The sections after the table (the oscillator at 3.2 GHz, the drawn core, the CPU table, noise, staying locked and the recovery table) still give the clean-clone run of commit 092c3dc, before those changes, unless a line says otherwise. The datasheet (doc/datasheet.md) was not rebuilt from the run of commit 753f548, which had not finished.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| osc_fmin (bank 15, code 0) | at most 3.12 GHz | 2.898 | 2.737 | 3.080 | osc, extracted |
-| osc_fmax (bank 0, code 255) | at least 3.28 GHz | 3.581 | 3.372 | 3.784 | osc, extracted |
-| osc_overlap | at least 25 % | 58.7 | 32.3 | 79.5 | osc, extracted |
-| osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | 0.24 | 0.31 | 0.27 | osc, extracted |
-| mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 89.5 to 89.57 over the corners | | | mode, extracted |
-| core_quad_error (drawn core alone between its coils) | at most 2 deg | 0.318 | 0.274 | 0.346 | core, extracted |
-| quad_error | at most 3 deg | 0.372 | 0.422 | 0.395 | quad, extracted |
-| quad_error_mismatch (worst of 8 samples at tt) | at most 3 deg | **3.631, missed** (8 samples, 0.697 to 3.631) | | | quad, extracted |
-| duty_low, duty_high (worst of 8 samples a corner) | 48 to 52 % | 49.55 to 50.45 over the corners | | | duty, swing from the extracted core, converter schematic |
+| osc_fmin (bank 15, code 0) | at most 3.12 GHz | 2.899 | 2.741 | 3.080 | osc, extracted |
+| osc_fmax (bank 0, code 255) | at least 3.28 GHz | 3.600 | 3.381 | 3.812 | osc, extracted |
+| osc_overlap | at least 25 % | 63.6 | 34.9 | 97.6 | osc, extracted |
+| osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | 0.20 | 0.23 | -0.23 | osc, extracted |
+| mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 89.49 to 89.56 over the corners | | | mode, extracted |
+| core_quad_error (drawn core alone between its coils) | at most 2 deg | 0.318 | 0.274 | 0.346 | core, extracted, run of commit 092c3dc |
+| quad_error (at the duty-trimmed codes; at code 8 in brackets) | at most 3 deg | 0.319 (0.314) | 0.397 (0.407) | 0.332 (0.338) | quad, extracted |
+| quad_error_mismatch (worst of 8 samples at tt, at each sample's duty-trimmed codes) | at most 3 deg | 0.184 to 2.525 over samples 1 to 7 (sample 6 worst); sample 8 stalled in its first probe's operating point and gave no figure, see Open items | | | quad, extracted |
+| duty_low, duty_high (worst of 8 samples a corner) | 48 to 52 % | 49.850 to 50.109 | 49.622 to 50.255 | 49.912 to 50.149 | duty, swing from the extracted core, converter schematic |
+| duty after a trim at 27 C and 1.8 V, read at -40 C, 1.89 V and at 125 C, 1.71 V (no row, 8 samples a corner) | | 49.232 to 49.828, 49.889 to 50.419 | 49.304 to 50.499, 50.073 to 50.734 | 49.956 to 50.213, 49.696 to 50.379 | duty, as above |
 | div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
 | loop.locked | 1 | 1 | 1 | 1 | loop, settling run, phase model fitted to the extracted core |
 | loop.count_ok, sign_ok | 1 | 1, 1 | 1, 1 | 1, 1 | loop, transistor step run, extracted |
-| loop.power_mw | at most 45 mW (tt) | 27.841 | 27.204 | 29.676 | loop, transistor step run, extracted |
-| loop.dj_pp_ps | at most 4 ps | 1.247 | 0.811 | 1.710 | loop, transistor DJ run, extracted |
-| loop.agreement_pct | at most 20 % | 2.39 | 1.72 | 2.22 | loop, step run against the model, extracted |
-| lock_time | at most 20 us | 17.83 | 18.25 | 17.57 | model, fitted to the extracted core |
-| peaking | at most 2 dB | 0.28 | 0.27 | 0.19 | model, fitted to the extracted core |
-| bandwidth | at most 10 MHz | 0.94 | 0.56 | 1.20 | model, fitted to the extracted core |
-| jitter_rms (10 kHz to 50 MHz, worst of 8 seeds, stretch 1.0 ps) | at most 1.5 ps (tt) | 0.606 | 0.370 | 0.536 | model with each corner's own noise budget, extracted core; an estimate from simulated sensitivities and device noise |
-| lock_hold, lock_hold_2x (own rows, seeds of 8 that held lock at the budget and at twice its noise power) | at least 8, 8 | 8, 8 | 8, 8 | 8, 8 | model, locked noisy run, extracted core |
-| model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model |
-| logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 102, 0, 0 | | | logic, RTL in Icarus around the model |
-| flow_route, flow_antenna | 0, 0 | 0, 0 | | | flow, routed logic (OpenROAD, sky130hd) |
-| flow_setup, flow_hold (5 % derate) | at least 0 ns | setup 0.215 (slow corner), hold 0.107 (fast corner) | | | flow, OpenSTA on the routed logic |
+| loop.power_mw | at most 45 mW (tt) | 32.529 | 31.613 | 35.058 | loop, transistor step run, extracted |
+| loop.dj_pp_ps (worse of the DJ runs at the natural lock code and at the major carry) | at most 4 ps | 1.435 (natural 1.435, carry 1.144) | 1.125 (natural 0.776, carry 1.125) | 1.992 (natural 1.992, carry 1.541) | loop, transistor DJ runs, extracted |
+| carry_hit (own row, worst carry step at the corner's lock bank) | at most 0.5 ps | 0.419 (development run) | 0.308 (development run) | 0.408 | carry, extracted |
+| loop.agreement_pct | at most 20 % | 3.11 | 3.81 | 3.83 | loop, step run against the model, extracted |
+| lock_time | at most 20 us | 17.90 | 17.98 | 17.57 (run of commit 092c3dc) | model, fitted to the extracted core |
+| peaking | at most 2 dB | 0.34 | 0.37 | 0.19 (run of commit 092c3dc) | model, fitted to the extracted core |
+| bandwidth | at most 10 MHz | 1.02 | 0.59 | 1.20 (run of commit 092c3dc) | model, fitted to the extracted core |
+| jitter_rms (10 kHz to 50 MHz, worst of 8 seeds, stretch 1.0 ps) | at most 1.5 ps (tt) | 0.606 | 0.370 | 0.536 | model with each corner's own noise budget, extracted core; an estimate from simulated sensitivities and device noise, run of commit 092c3dc |
+| lock_hold, lock_hold_2x (own rows, seeds of 8 that held lock at the budget and at twice its noise power) | at least 8, 8 | 8, 8 | 8, 8 | 8, 8 | model, locked noisy run, extracted core, run of commit 092c3dc |
+| model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model, run of commit 092c3dc |
+| logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 102, 0, 0 | | | logic, RTL in Icarus around the model, run of commit 092c3dc |
+| flow_route, flow_antenna | 0, 0 | 0, 0 | | | flow, routed logic (OpenROAD, sky130hd), run of commit 092c3dc |
+| flow_setup, flow_hold (5 % derate) | at least 0 ns | setup 0.215 (slow corner), hold 0.107 (fast corner) | | | flow, OpenSTA on the routed logic, run of commit 092c3dc |
 | dac_span (own row, least coupling-tail span of the two tanks) | at least 1.0 mA | 1.296 | 1.365 | 1.296 | dac, fine DAC and bias schematic at DC |
-| dac_dnl (own row, worst static step of the four outputs) | -0.5 to 0.5 LSB | 0.021 | 0.103 | -0.067 | dac, fine DAC and bias schematic at DC |
+| dac_dnl (own row, worst static step of the four outputs) | -0.5 to 0.5 LSB | -0.028 | 0.056 | -0.067 | dac, fine DAC and bias schematic at DC |
 
 The loop's `locked` comes from the settling run of the two-run form (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band of the extracted core). In the clean-clone run the phase first changes sign at cycle 22, 25 and 15 at tt, ss and ff, the logic shifts from gear 2 into tracking by itself at cycle 99 to 102, and the last 32 cycles hold 1.01, 0.77 and 1.99 ps peak to peak. The DJ run lasts 30, 14 and 15 cycles at tt, ss and ff, placed by the model's pattern at the tracking Ki of 1/256. The lock code sits at 188.84 (tt, bank 8), 95.74 (ss, bank 3) and 136.15 (ff, bank 13), with a local gain of 0.339, 0.287 and 0.450 MHz a code; the bench starts from one run at its corner's known codes. The plot shows the tt settling run of an earlier clean-clone run, before the bias block was enlarged and the tracking Ki was raised.
 
@@ -63,7 +65,7 @@ The loop's `locked` comes from the settling run of the two-run form (transistor 
 | Fine-gain ratio | 1.04 | 1.04 | 1.06 |
 | Swing a node | 0.35 to 0.66 V | 0.30 to 0.69 V | 0.38 to 0.67 V |
 
-Extraction lowered every band by about 4.5 % against the schematic with its wire-load estimates, and it shrank the fine range more than the frequency alone explains (Design notes, section Drawn core), so the fine range at ss now sets the overlap (32.3 % at its worst, against the 25 % of the row). Both benches put 3.2 GHz in the same bank, and the loop bench's lock code sits 1.4 to 2.4 codes above the osc bench's (in this run 1.4 at tt, 2.4 at ss and 1.5 at ff), because the loop bench reads its lock band at 1/100 of a cycle, where the trapezoidal rule runs the tanks about 0.8 MHz slower than at the 1/200 of the osc bench's fine law.
+Extraction lowered every band by about 4.5 % against the schematic with its wire-load estimates, and it shrank the fine range more than the frequency alone explains (Design notes, section Drawn core), so the fine range at ss now sets the overlap (34.9 % at its worst in the run of commit 753f548, against the 25 % of the row). Both benches put 3.2 GHz in the same bank, and the loop bench's lock code sits 1.4 to 2.4 codes above the osc bench's (in this run 1.4 at tt, 2.4 at ss and 1.5 at ff), because the loop bench reads its lock band at 1/100 of a cycle, where the trapezoidal rule runs the tanks about 0.8 MHz slower than at the 1/200 of the osc bench's fine law.
 
 ![Tuning curves at tt](doc/tuning_curves_tt.png)
 
@@ -173,9 +175,10 @@ gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, 
 
 Every open item is in signoff/pending, which `make test` prints at its end:
 
-- quad_error_mismatch misses at tt sample 7 (3.631 degrees against 3), since the quad bench reads the converters once their coupling bias has settled. The converters' delay mismatch is not mended.
-- The benches' CPU adds up to about 227 minutes against the budget of about 200, although the whole .ci/run took 31.2 minutes against its 75 and every bench kept its own CPU budget.
+- quad_error_mismatch had no figure for tt sample 8 in the clean-clone run of commit 753f548: the first probe of that sample stalled in the operating point until the bench's time limit. Every deck now carries a node shunt and a larger gmin (Design notes, section Quadrature, duty and divider benches), which let that deck converge by hand, but the whole run was not repeated on it.
+- The benches' CPU is over its budget of about 200 minutes, and the clean-clone run of commit 753f548 ran past the 75 minutes of wall time, because the quad and duty benches cost about three times their old CPU and the loop bench started about 35 minutes into the sign-off run.
 - At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
+- The lock detector's work (every slip seen, recovery without a full search, lock time over band placements) is not built.
 - The later steps (quadrature trim and a 3.0 GHz mode) are not built.
 
 The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate nothing, and both are met. The loop benches and the model change the codes within about 55 ps of the reference edge, while the routed logic takes up to 3.84 ns at the slow corner, so the loop's extra delay is not in dj_pp or jitter_rms (Design notes, section Logic).
@@ -197,10 +200,10 @@ bash .ci/run            # installs what the tests use, then make test
 |---|---|
 | make loop CORNER=tt | bank, lock band, settling run, step run and DJ run at one corner (signoff sim of bench loop) |
 | make plot CORNER=tt | the settling run of the last make loop run as doc/lock_transient_tt.png (needs matplotlib) |
-| make osc TEMP=27 | all 16 bands at fine codes 0 and 255, the step table, fine range, swing, m at 3.2 GHz, gain ratio and DNL |
+| make osc TEMP=27 | the osc, quad and noise benches at tt and TEMP side by side, each into build/signoff/BENCH.tTEMP, then one table of their figures with each figure's run and source: coverage, bank table, fine range, swing, m, gain ratio and DNL (osc), the quadrature error at the codes nearest 3.2 GHz and at the duty-trimmed codes (quad), and the phase noise by source at 100 kHz, 1 MHz and 10 MHz with c and h at the codes nearest 3.2 GHz found at TEMP (noise, an estimate); SPICE_SLOTS caps the ngspice runs at once (default: the machine's cores) |
 | make mode CORNER=tt | the tanks started in the other quadrature mode at banks 15 and 0 |
 | make dac CORNER=tt | the fine DAC alone at DC over all 256 codes: each output's span, worst DNL and INL |
-| make carry CORNER=ss | fine code steps across the DAC's major carries at bank 3 from a settled tank, with the frequency dip and phase hit of each |
+| make carry CORNER=ff | fine code steps across the DAC's major carry at the corner's lock bank from a settled tank, with the frequency dip and phase hit of each step (own row carry_hit) |
 | make model CORNER=tt | block runs at the corner, the fit, and the SystemVerilog model around the real logic |
 | make model-params | copies the fitted parameters of the latest model runs into tests/cases/ |
 | make layout | draws qvco_core with both banks (build/layout/qvco_core.gds), extracts it with `signoff extract` and merges each transistor's fingers into one device for the benches |
@@ -215,7 +218,7 @@ bash .ci/run            # installs what the tests use, then make test
 | make cosim | the d_cosim round trip with the logic in Icarus |
 | make test | everything above, then sign-off and the open list |
 
-The benches quad, duty and div have no target of their own: run them with `signoff sim signoff/gayqo.toml quad --corner tt` (add `--samples 8` for the mismatch run).
+The benches quad, duty, div and noise have no target of their own: run them with `signoff sim signoff/gayqo.toml quad --corner tt` (add `--samples 8` for the mismatch run).
 
 ## How the benches work
 
@@ -223,16 +226,17 @@ benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.p
 
 - osc runs the oscillator deck (both tanks, coils, DAC, bias, both CML dividers and the four converters with sampler loads) for every band at fine codes 0 and 255 at 1/100 of a cycle, and states the trap shift of that step (about 1 MHz). It reads the DNL at the major carries on settled tanks at 1/200 of a cycle.
 - mode settles the tanks at fine code 0, mirrors the Q tank's state so that Q leads I, runs 37 ns, judges the lead from 35 to 37 ns, and prints the worse lead of banks 15 and 0.
-- quad starts the whole analog deck from each corner's codes, moves the fine code where a 6 ns probe lands more than 2 MHz from 3.2 GHz, and reads the four converter outputs from 38 ns after the kick, once the converters' coupling bias has settled. A corner without starting codes falls back to the search of benches/tune.py.
-- duty reads the smallest tank swing at its corner, then drives each converter alone through the tank's source impedance at that swing and searches its 4-bit trim.
-- carry settles the whole deck at bank 3, code 121, then steps the code from 127 to 128, 128 to 127 and 121 to 129 through the code-line buffers and prints each step's cycle-by-cycle frequency, largest deviation and phase hit. No row reads it.
+- quad starts the whole analog deck from each corner's codes, moves the fine code where a 6 ns probe lands more than 2 MHz from 3.2 GHz, and reads the two converter outputs of each tank from 38 ns after the kick, once the converters' coupling bias has settled. It then trims the duty of its own converters by the duty bench's procedure (a sample's mismatch is drawn deck by deck, so the duty bench's converters are another die): it reads each clock's duty at code 8, runs 4 ns chained from that state 4 codes toward 50 % for each clock's slope, goes to the predicted code and fills in untried neighbours until the choice is made, and reads the quadrature at those codes. It prints the codes, the duties, the rising and falling edge, pulse centre and width of each clock, quad_error_untrimmed_deg and quad_error_deg (rows quad_error and quad_error_mismatch). A corner without starting codes falls back to the search of benches/tune.py.
+- duty reads the smallest tank swing at its corner, then drives the two converters alone through the tank's source impedance at that swing and searches each clock's 4-bit trim (rows duty_low and duty_high). It then trims again at 27 C and 1.8 V with the corner's process and passives, and reads those codes at -40 C, 1.89 V and at 125 C, 1.71 V in the same deck, so the same mismatch draw, printing duty_hold_cold_min_pct, duty_hold_cold_max_pct, duty_hold_hot_min_pct and duty_hold_hot_max_pct with the bias voltage and supply current of each condition.
+- carry settles the whole deck at the corner's lock bank (8 at tt, 3 at ss, 13 at ff) at code 127, then steps the code from 127 to 128, 128 to 127 and 121 to 129 through the code-line buffers and prints each step's cycle-by-cycle frequency, largest deviation and phase hit, and the worst magnitude as carry_hit_ps (own row carry_hit, at most 0.5 ps).
 - core runs the drawn qvco_core alone between its two coils, its tails from the real DAC and bias, for the row core_quad_error of signoff/qvco_core.toml (`signoff sim signoff/qvco_core.toml core --corner tt`). It starts from fixed codes per corner, and where the tanks land more than 10 MHz from 3.2 GHz it corrects at most twice: first the bank, from 1/f² being linear in the bank, with the code that puts 3.2 GHz nearest the middle of the range, then the code alone. It reads the quadrature error between the differential tank voltages as quad reads it between the converter outputs, on the ports only, so the same bench runs on the extracted core.
 - div drives the whole divider chain through a source impedance at a fixed list of frequencies, dealt out to three decks run side by side, and reports the highest that still divides by exactly 32.
+- noise finds the codes nearest 3.2 GHz at its corner and temperature from a run at the corner's known codes, then runs the noise budget there (the ISF from charge kicks, .noise of every device at sampled bias points, the DAC and bias through measured tail gains, the detector, divider and reference) and prints the phase noise of each source at 100 kHz, 1 MHz and 10 MHz with the fitted white FM c and flicker FM h. These are estimates from simulated sensitivities and device noise. `make osc` runs it.
 - dac runs the fine DAC and the bias block alone at DC, each tail output held at a fixed voltage near its mean in the loop bench's lock band (0.8 V on the coupling side, 1.0 V on the core side), sweeps the fine code from 0 to 255 in one DC sweep, and prints the least coupling-tail span of the two tanks (span_low_ma, own row dac_span) and the worst static step error of the four outputs (dnl_lsb, own row dac_dnl). It takes a few seconds a corner, and it is the bench that catches the planted DAC fault.
 - model fits the band table and fine law (banks 0, 8 and 15), the cold-start time, the divider delay and the detector offset at its corner, and runs model/ around the real logic: lock from enable with the band search, the run-off case, the jitter transfer of the tracking gear, and reference phase steps of 100 ps and an oscillator step of 0.3 code in tracking. At every corner it then runs the noise budget of the corner at its own lock point (benches/noise.py) and the locked loop with those sources as seeded noise for 65,536 reference cycles, with seeds 1 to 8 at the budget and again at twice its noise power, four Icarus runs at a time. It prints hold_seeds and hold_2x_seeds (seeds that held lock), jitter_rms_ps and jitter_2x_rms_ps (the worst seed, only when all 8 held), and limit_cycle_rms_ps. Where the loop model cannot lock from enable, it runs neither and prints no jitter figure.
 - flow waits for a flow run that holds build/flow.lock (the one that `make test` starts), runs `make flow` itself where build/flow is then missing or older than rtl/ and flow/, then reads the route and antenna violations from the flow's logs and the setup and hold slack of each corner from OpenSTA on the routed design.
 - logic runs tests/gayqo_logic_tb.sv around the model with the committed fitted parameters of each corner: lock from enable and from residuals, the search's end cases, and at every corner each event that can reach a running loop (enable, reset, manual mode, register writes, reference phase and frequency steps, oscillator steps, a drift to a rail, a cycle slip, and enable cleared in each trial of a search).
-- loop starts from one run at its corner's known codes (the quad bench's starting codes) and takes the code from the known fine gain, or searches with tune.py where that run lands more than 30 codes from 3.2 GHz; it then reads the lock band at five or more codes, then runs side by side the settling run (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band, for `locked`), the step run (the whole transistor deck in gear 1 from a 100 ps phase step over ten reference cycles, for count_ok, sign_ok, power_mw and agreement_pct against the model started from the same state) and the DJ run (the whole deck in the tracking gear with the sigma-delta accumulator and integral preset from the model's pattern, for dj_pp_ps).
+- loop starts from one run at its corner's known codes (the quad bench's starting codes) and takes the code from the known fine gain, or searches with tune.py where that run lands more than 30 codes from 3.2 GHz; it then reads the lock band at five or more codes, then runs side by side the settling run (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band, for `locked`), the step run (the whole transistor deck in gear 1 from a 100 ps phase step over ten reference cycles, for count_ok, sign_ok, power_mw and agreement_pct against the model started from the same state) and the DJ run (the whole deck in the tracking gear with the sigma-delta accumulator and integral preset from the model's pattern, for dj_pp_ps). Beside these it runs a second DJ run at the fine DAC's major carry: it reads the lock band at codes 125 to 130 of the same bank, runs the tank with the fine code toggling between 127 and 128 on every reference period through the code-line buffers, and sets the reference to that toggling mean divided by 32, so that the loop's own equilibrium, with the sigma-delta toggling the carry, lies at code 127.5. That run is placed by the model's pattern like the other (at most 30 cycles), and dj_pp_ps is the worse of the two (dj_natural_pp_ps, dj_carry_pp_ps). The four runs go side by side.
 
 ## Layout of the repository
 
