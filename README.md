@@ -30,7 +30,7 @@ The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and
 | mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 89.49 to 89.56 over the corners | | | mode, extracted |
 | core_quad_error (drawn core alone between its coils) | at most 2 deg | 0.318 | 0.274 | 0.346 | core, extracted, run of commit 092c3dc |
 | quad_error (at the duty-trimmed codes; at code 8 in brackets) | at most 3 deg | 0.319 (0.314) | 0.397 (0.407) | 0.332 (0.338) | quad, extracted |
-| quad_error_mismatch (worst of 8 samples at tt, at each sample's duty-trimmed codes) | at most 3 deg | 0.184 to 2.525 over samples 1 to 7 (sample 6 worst); sample 8 stalled in its first probe's operating point and gave no figure, see Open items | | | quad, extracted |
+| quad_error_mismatch (worst of 8 samples at tt, at each sample's duty-trimmed codes) | at most 3 deg | 2.524 (8 samples, 0.184 to 2.524, development run of commit 90b9bce; in the clean-clone run samples 1 to 7 read 0.184 to 2.525 and sample 8 stalled, see Open items) | | | quad, extracted |
 | duty_low, duty_high (worst of 8 samples a corner) | 48 to 52 % | 49.850 to 50.109 | 49.622 to 50.255 | 49.912 to 50.149 | duty, swing from the extracted core, converter schematic |
 | duty after a trim at 27 C and 1.8 V, read at -40 C, 1.89 V and at 125 C, 1.71 V (no row, 8 samples a corner) | | 49.232 to 49.828, 49.889 to 50.419 | 49.304 to 50.499, 50.073 to 50.734 | 49.956 to 50.213, 49.696 to 50.379 | duty, as above |
 | div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
@@ -175,7 +175,7 @@ gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, 
 
 Every open item is in signoff/pending, which `make test` prints at its end:
 
-- quad_error_mismatch had no figure for tt sample 8 in the clean-clone run of commit 753f548: the first probe of that sample stalled in the operating point until the bench's time limit. Every deck now carries a node shunt and a larger gmin (Design notes, section Quadrature, duty and divider benches), which let that deck converge by hand, but the whole run was not repeated on it.
+- quad_error_mismatch had no figure for tt sample 8 in the clean-clone run of commit 753f548: the first probe of that sample stalled in the operating point until the bench's time limit. Every deck now carries a node shunt and a larger gmin (Design notes, section Quadrature, duty and divider benches), which let that deck converge by hand, and a development run of the quad bench with 8 samples at tt on it (build/signoff/quad.tt8) read 0.184 to 2.524 degrees with every sample, but the whole run was not repeated on it.
 - The benches' CPU is over its budget of about 200 minutes, and the clean-clone run of commit 753f548 ran past the 75 minutes of wall time, because the quad and duty benches cost about three times their old CPU and the loop bench started about 35 minutes into the sign-off run.
 - At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
 - The lock detector's work (every slip seen, recovery without a full search, lock time over band placements) is not built.
