@@ -102,6 +102,20 @@ def power(text, corners=CORNERS):
     return {corner: found[corner] for corner in corners}
 
 
+def stage_time(text):
+    """CPU and wall seconds of one flow step, from the last Elapsed time line of its log."""
+    lines = [line.strip() for line in text.splitlines() if line.startswith("Elapsed time:")]
+    if not lines:
+        raise ValueError("no 'Elapsed time' line")
+    found = re.fullmatch(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d*)?)\[h:\]min:sec\. "
+                         rf"CPU time: user ({NUMBER}) sys ({NUMBER}) .*", lines[-1])
+    if not found:
+        raise ValueError(f"the last 'Elapsed time' line does not parse: '{lines[-1]}'")
+    hours, minutes, seconds, user, system = found.groups()
+    wall = 3600 * int(hours or 0) + 60 * int(minutes) + float(seconds)
+    return float(user) + float(system), wall
+
+
 def run_figure(name, text):
     values = re.findall(rf"^{name} = ({NUMBER})\s*$", text, re.M)
     if len(values) != 1:
@@ -175,6 +189,14 @@ def main():
         wall = run_figure("flow_wall_s", run_text)
     except ValueError as problem:
         raise SystemExit(f"flow: {problem}")
+
+    # Print the time of each step
+    for log in sorted(STAGES.glob("[0-9]_*.log")):
+        try:
+            step_cpu, step_wall = stage_time(read(log))
+        except ValueError as problem:
+            raise SystemExit(f"flow: {log.name}: {problem}")
+        say(f"{log.stem}: {step_cpu:.0f} s of CPU, {step_wall:.0f} s of wall time")
 
     # Print each corner, then the worst
     for corner in CORNERS:

@@ -23,3 +23,13 @@ export ADDER_MAP_FILE :=
 # Floorplan and repair
 export CORE_UTILIZATION = 40
 export HOLD_SLACK_MARGIN = 0.1
+
+# Placement
+# One site of padding on each side of every cell keeps the pin stubs of neighbours apart. Abutted at a
+# density of 0.6, detailed routing started from about 3,000 violations, most of them met1 shorts between
+# nets beside the pins, and pin access took twice as long.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Global routing
+export FASTROUTE_TCL = $(FLOW_DESIGN_DIR)/fastroute.tcl

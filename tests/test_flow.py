@@ -128,6 +128,32 @@ def test_power_rejects_a_missing_or_garbled_block(text):
         flow.power(text)
 
 
+# Step times
+def test_stage_time_adds_user_and_system():
+    text = ("Took 82 seconds: pin_access\n"
+            "Elapsed time: 2:13.17[h:]min:sec. CPU time: user 236.97 sys 8.31 (184%). Peak memory: 355696KB.\n")
+    cpu, wall = flow.stage_time(text)
+    assert cpu == pytest.approx(245.28)
+    assert wall == pytest.approx(133.17)
+
+
+def test_stage_time_reads_hours_and_the_last_line():
+    text = ("Elapsed time: 0:05.00[h:]min:sec. CPU time: user 1.00 sys 0.00 (20%). Peak memory: 1KB.\n"
+            "Elapsed time: 1:02:03[h:]min:sec. CPU time: user 7000.5 sys 20.5 (188%). Peak memory: 1KB.\n")
+    assert flow.stage_time(text) == pytest.approx((7021.0, 3723.0))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Took 82 seconds: pin_access\n",
+    "Elapsed time: 2:13.17[h:]min:sec. CPU time: user n/a sys 8.31 (184%).\n",
+    "Elapsed time: soon[h:]min:sec. CPU time: user 1.0 sys 1.0 (100%).\n",
+])
+def test_stage_time_rejects_a_missing_or_garbled_line(text):
+    with pytest.raises(ValueError):
+        flow.stage_time(text)
+
+
 # The bench as a whole
 def test_bench_fails_when_the_flow_leaves_nothing(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(flow, "FLOW", tmp_path / "flow")
