@@ -156,7 +156,9 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The flow's own log holds neither power nor area.** The flow bench reads the power from 6_finish.rpt and the area from 6_report.json, and fails when either is missing.
 
-**Detailed routing dominates the flow's CPU.** About 5,000 cells (610 flops) take 38 to 41 minutes of CPU on 2 cores, most of it in detailed routing, which starts with about 3,000 violations and runs its pin access three times. The flow bench therefore runs the flow inside sign-off, beside the long benches, rather than ahead of them. A trial of the flow by hand with the placement density at 0.5 instead of 0.6 started detailed routing with more violations (3,448 against 2,951) and no shorter first iterations, so the density stays at the platform's 0.6.
+**Detailed routing of the logic fought met1 shorts beside the cell pins.** With abutted cells at a placement density of 0.6 and the kit's 20 % reserve on every layer, global routing put as much wire on met1 as on met2 and left met3 at 8 %. Detailed routing then started from 2951 violations, 1570 of them met1 shorts between nets next to the pins, and the flow took 3523 s of CPU and 34 minutes of wall time on 2 threads in the clean-clone run of commit 753f548. Fix: every cell is padded by one site on each side, and global routing reserves 80 % of met1 (flow/fastroute.tcl), so horizontal wires move up to met3. Detailed routing now starts from 1274 violations and reaches 0 after six passes, and the flow takes 1532 s of CPU and 882 s of wall time (flow bench, development run), with +0.2545 ns of setup slack at the slow corner and +0.1111 ns of hold slack at the fast corner. Pin access still runs three times (in global routing, in detailed routing and after the antenna diodes), about 2.5 minutes of CPU each. A trial with the placement density at 0.5 instead of 0.6 had started detailed routing with more violations (3,448 against 2,951), so the density stays at the platform's 0.6.
+
+**Reusing the pin access of global routing breaks antenna repair.** Detailed routing with `-no_pin_access` reads the access points that global routing stored, and gave the same violation counts as a run that repeated pin access, 2.5 minutes of CPU sooner. The 2 diodes that antenna repair inserts after routing have no access points, though, and the next detailed-route call aborted with signal 6 (development run). The flow therefore keeps the stock pin access inside detailed routing.
 
 **Starting the flow first at a low priority made the run longer.** In the clean-clone run of commit 1f9a4fe, `make test` started the flow in the background and every bench but the loop, mode, dac and logic benches, and the flow, ran at a niceness of 5. The flow then took 87 minutes of wall time (51 in the run before) and the whole run 94.6 minutes (89.7 before), with the benches' CPU adding up to about 570 minutes on 8 cores. The run is bound by throughput, so priorities do not shorten it, but the flow, with two threads among about twenty, is then its last chain to finish. Fix: `make test` starts the flow at the default priority, like the loop bench, and only the shorter benches run at a niceness of 5. In the clean-clone run of commit 092c3dc the flow then took 21 minutes of wall time and the whole run 31.2 minutes, on a machine where the same benches took about a third of the CPU that they took in the run of commit 1f9a4fe; their CPU still adds up to about 227 minutes against the budget of about 200.
 
