@@ -1,7 +1,9 @@
 """Gayqo quad bench: quadrature error at the converter outputs near 3.2 GHz."""
 
 import itertools
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +11,9 @@ import numpy as np
 import duty
 import measure
 import rawfile
-from decks import F_OUT, STEP, Corner, children_cpu, dac_outputs, initial_state, quadrature, run_deck, say
+from decks import (F_OUT, SOLVER_OPTIONS, STEP, Corner, children_cpu, dac_outputs, deck_head, failed_lines,
+                   initial_state, pll_instance, quadrature, reference, run_deck, sampler_loads, say, spice_slot,
+                   static_codes)
 from tune import CODES, TuneError, next_codes, run_band, tune
 from tuning import trap_shift
 
@@ -36,9 +40,17 @@ COLD_DRIFT_LIMIT_HZ = 3e6
 COLD_RETRIES = 2
 # The measured run must land this near 3.2 GHz, or the error belongs to another code
 FREQUENCY_TOLERANCE_HZ = 10e6
-# Open the window 38 ns after the kick, six time constants of the converters' coupling bias at ss
-# (about 4 ns at tt and 6 ns at ss). A 40 ns start at ss read 1.17 deg from 20 ns and 0.42 deg from 38 ns.
-MEASURED_FROM_S = 38e-9
+# Open the window 18 ns after the kick. On 45 ns starts of the tank converters at tt (nominal and sample 6)
+# the error read from 18 ns lay within 0.01 deg of that from 34 ns, and every duty within 0.01 %. The run
+# also writes the window before, and runs on while any pair phase moves more than QUAD_DRIFT_LIMIT_DEG
+# between the two, at most QUAD_RETRIES times, since ss settles more slowly than tt.
+MEASURED_FROM_S = 18e-9
+QUAD_DRIFT_LIMIT_DEG = 0.02
+QUAD_RETRIES = 3
+
+# A session's transient ends here unless the bench stops it sooner, which it always does
+SESSION_STOP_S = 200e-9
+TANK_SIGNALS = ["v(xpll.ip)", "v(xpll.in)", "v(xpll.qp)", "v(xpll.qn)"]
 
 # Search where a corner has no starting codes
 WORKERS = 1
@@ -53,6 +65,11 @@ PAIRS = tuple(zip(PHASES, PHASES[1:] + PHASES[:1]))
 UNTRIMMED_CODE = 8
 SLOPE_STEP = 4
 TRIM_ROUNDS = 5
+# Each trim step runs on from the last one. A code step settled within one cycle, after which the duty of
+# every cycle lay within 0.005 % (trim steps 8 to 4, 5, 6 and back to 8 at tt, nominal and sample 6), so a
+# step reads three cycles after 0.5 ns.
+TRIM_SETTLE_S = 0.5e-9
+TRIM_WINDOW_S = 1e-9
 
 
 def settled_run(run_once, settle, limit=COLD_DRIFT_LIMIT_HZ, retries=COLD_RETRIES):
@@ -158,6 +175,17 @@ def quad_error(phases):
     if not np.all(np.isfinite(values)) or np.any(values <= 0) or np.any(values >= 360):
         raise ValueError(f"phases out of range: {values}")
     return float(np.max(np.abs(values - 90.0)))
+
+
+def phase_drift(early, late):
+    """Largest change of a pair phase in degrees from early to late, two results of pair_phases."""
+    for phases in (early, late):
+        if not isinstance(phases, dict) or set(phases) != set(PAIRS):
+            raise ValueError("phases: expected the four adjacent pairs")
+    change = np.array([late[pair] - early[pair] for pair in PAIRS], dtype=float)
+    if not np.all(np.isfinite(change)):
+        raise ValueError(f"phases not finite: {change}")
+    return float(np.max(np.abs(change)))
 
 
 def _circular_mean_deg(fractions):
@@ -285,30 +313,143 @@ def tail_ratio(log, outputs):
     return currents["csi"] / currents["ti"]
 
 
-def chained(corner, bank, fine, length, previous=None, name="probe", trims=(8, 8, 8, 8)):
-    """A whole-deck run of length at RUN_STEP from a kick, or from the end of previous, read over its last WINDOW_S."""
-    state = initial_state(previous) if previous else ()
-    run = run_band(corner, bank, fine, settle=length - WINDOW_S, window=WINDOW_S, state=state, name=name,
-                   step=RUN_STEP, trims=tuple(trims))
-    run["trims"] = tuple(trims)
-    run["since_kick"] = (previous["since_kick"] if previous else 0.0) + length
-    say(f"  {name} bank {bank:2d} fine {fine:3d}: {run['frequency'] / 1e9:.5f} GHz, drift "
-        f"{run['drift'] / 1e6:+.2f} MHz, I leads Q by {run['lead_deg']:.1f} deg, "
-        f"{run['since_kick'] * 1e9:.0f} ns after the kick, {run['cpu_s']:.0f} s of CPU")
+# Session on the whole deck
+class Session:
+    """The whole deck in one ngspice process in pipe mode, run on in steps, with its code lines altered between them.
+
+    A run chained from a saved state starts the body nodes of the kit's transistors at 0 V, since .ic cannot
+    name them. At tt sample 6 that moved the duties by up to 0.2 % after the restart and still by 0.03 % 2 ns
+    later, so every step of one start runs on in the same process instead.
+    """
+
+    def __init__(self, corner, bank, fine, name):
+        self.corner, self.bank, self.fine, self.trims = corner, bank, fine, (8, 8, 8, 8)
+        self.folder = corner.folder / f"{name}_b{bank}_f{fine}"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        deck = self.folder / "session.sp"
+        deck.write_text(session_deck(corner, bank, fine))
+        self.log = open(self.folder / "session.log", "w")
+        self.slot = spice_slot()
+        self.slot.__enter__()
+        self.child = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.time, self.running, self.marks, self.cpu_s = 0.0, False, itertools.count(), None
+        self.send("set num_threads=1", "set filetype=binary")
+
+    def send(self, *commands):
+        """Send commands and wait for their output; an error line stops the bench."""
+        if self.child is None:
+            raise SystemExit(f"blocks: the session in {self.folder} is closed")
+        mark = f"done{next(self.marks)}"
+        self.child.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
+        self.child.stdin.flush()
+        lines = []
+        for line in self.child.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            self.close()
+            raise SystemExit(f"blocks: ngspice ended in {self.folder} during {commands[-1]!r}")
+        bad = failed_lines("".join(lines))
+        if bad:
+            self.close()
+            raise SystemExit(f"blocks: ngspice failed in {self.folder}: {bad[0]}")
+        return lines
+
+    def run_to(self, time):
+        """Run on to time after the kick."""
+        if not time > self.time:
+            raise ValueError(f"cannot run on to {time:.4g} s from {self.time:.4g} s")
+        first = f"tran {RUN_STEP:.6e} {SESSION_STOP_S:.6e} 0 {RUN_STEP:.6e}"
+        self.send(f"stop when time = {time:.6e}", "resume" if self.running else first)
+        self.running, self.time = True, time
+
+    def set_codes(self, fine=None, trims=None):
+        """Step the fine or trim code lines at the present time, through the code-line buffers as the logic would."""
+        vdd = self.corner.vdd
+        lines = []
+        if fine is not None:
+            lines += [f"alter vc_fine{bit} dc = {vdd * (fine >> bit & 1)}" for bit in range(8)]
+            self.fine = fine
+        if trims is not None:
+            lines += [f"alter vc_trim{phase}_{bit} dc = {vdd * (trims[phase] >> bit & 1)}"
+                      for phase in range(4) for bit in range(4)]
+            self.trims = tuple(trims)
+        if lines:
+            self.send(*lines)
+
+    def read(self, window, name, tank=True):
+        """A run dict for the last window, its data written to a raw file; tank adds frequency, drift and lead."""
+        path = self.folder / f"{name}.raw"
+        self.send(f"write {path.name}")
+        run = {"bank": self.bank, "fine": self.fine, "p": 0, "trims": self.trims, "since_kick": self.time,
+               "state": path, "stop": self.time, "read_from": self.time - window, "session": self,
+               "folder": self.folder}
+        if tank:
+            try:
+                data = raw_columns(path, TANK_SIGNALS)
+                inside = data["time"] >= run["read_from"]
+                t = data["time"][inside]
+                data = {name: values[inside] for name, values in data.items()}
+                run["frequency"], run["lead_deg"] = quadrature(t, data, "xpll.")
+                edges = measure.crossings(t, data["v(xpll.ip)"] - data["v(xpll.in)"], 0.0, "rise")
+                half = len(edges) // 2
+                run["drift"] = measure.frequency(edges[half:]) - measure.frequency(edges[:half + 1])
+            except ValueError as error:
+                raise SystemExit(f"blocks: {path}: {error}") from None
+        return run
+
+    def close(self):
+        """End ngspice and return its CPU seconds."""
+        if self.child is not None:
+            self.child.stdin.close()
+            self.child.stdout.read()
+            _, status, usage = os.wait4(self.child.pid, 0)
+            self.child, self.cpu_s = None, usage.ru_utime + usage.ru_stime
+            self.slot.__exit__(None, None, None)
+            self.log.close()
+            if status != 0:
+                raise SystemExit(f"blocks: ngspice ended with status {status} in {self.folder}")
+        return self.cpu_s
+
+
+def session_deck(corner, bank, fine):
+    """The whole deck with its codes on sources through 1 kohm, kicked on the I tank, saving what the bench reads."""
+    tails = [f"v(xpll.{net})" for net in ["nbias", *dac_outputs()[1]]]
+    saved = [f"v({phase})" for phase in PHASES] + TANK_SIGNALS + tails
+    body = deck_head(corner, f"Gayqo quad session, bank {bank} fine {fine}")
+    body += reference(corner, 2e-9) + pll_instance() + sampler_loads() + static_codes(corner, bank, fine, 0)
+    body += f".ic v(xpll.ip)={corner.vdd + 0.3} v(xpll.in)={corner.vdd - 0.3}\n"
+    return body + "\n".join([".save " + " ".join(dict.fromkeys(saved)), SOLVER_OPTIONS, ".end", ""])
+
+
+def advance(session, length, window, name, tank=True):
+    """Run the session on by length and read its last window."""
+    session.run_to(session.time + length)
+    run = session.read(window, name, tank)
+    if tank:
+        say(f"  {name} bank {run['bank']:2d} fine {run['fine']:3d}: {run['frequency'] / 1e9:.5f} GHz, drift "
+            f"{run['drift'] / 1e6:+.2f} MHz, I leads Q by {run['lead_deg']:.1f} deg, "
+            f"{run['since_kick'] * 1e9:.0f} ns after the kick")
     return run
 
 
 def started(corner, bank, fine, count):
-    """A start from a kick at bank and fine, run on from its end until it no longer drifts."""
-    return settled_start(lambda: chained(corner, bank, fine, PROBE_S, name=f"probe{next(count)}"),
-                         lambda last: chained(corner, bank, fine, PROBE_S, last, name=f"probe{next(count)}"))
+    """A start from a kick at bank and fine, run on until it no longer drifts."""
+    session = Session(corner, bank, fine, f"start{next(count)}")
+    return settled_start(lambda: advance(session, PROBE_S, WINDOW_S, f"probe{next(count)}"),
+                         lambda last: advance(session, PROBE_S, WINDOW_S, f"probe{next(count)}"))
 
 
 def moved(corner, last, bank, fine, count):
-    """The codes changed at the end of last, or a new start where the bank changes."""
+    """The fine code stepped in the running session, or a new start where the bank changes."""
     if bank != last["bank"]:
+        last["session"].close()
         return started(corner, bank, fine, count)
-    return chained(corner, bank, fine, MOVE_SETTLE_S + WINDOW_S, last, name=f"move{next(count)}")
+    last["session"].set_codes(fine=fine)
+    return advance(last["session"], MOVE_SETTLE_S + WINDOW_S, WINDOW_S, f"move{next(count)}")
 
 
 def search(corner):
@@ -325,13 +466,16 @@ def search(corner):
     return found["bank"], int(np.clip(round(found["code"]), 0, 255))
 
 
-def read_outputs(corner, run):
-    """The window of a run: its data, the rising edges, duty and edge positions of each output."""
+def read_outputs(corner, run, start=None, stop=None):
+    """A run's data from start to stop (its window by default): the rising edges, duty and edge positions."""
     tails = ["nbias", *dac_outputs()[1]]
     tank = [f"v(xpll.{node})" for node in ("ip", "in", "qp", "qn")]
     names = [f"v({phase})" for phase in PHASES] + tank + [f"v(xpll.{net})" for net in tails]
     try:
         data = raw_columns(run["state"], names)
+        inside = (data["time"] >= (run["read_from"] if start is None else start)) & \
+            (data["time"] <= (run["stop"] if stop is None else stop))
+        data = {name: values[inside] for name, values in data.items()}
         t = data["time"]
         rises = {phase: measure.crossings(t, data[f"v({phase})"], corner.vdd / 2, "rise") for phase in PHASES}
         falls = {phase: measure.crossings(t, data[f"v({phase})"], corner.vdd / 2, "fall") for phase in PHASES}
@@ -345,9 +489,11 @@ def read_outputs(corner, run):
 
 def trimmed_run(corner, run, count):
     """Run on from run through the duty trim, and return the run at the chosen codes with every duty read."""
-    def step(last, codes, label):
-        moved_run = chained(corner, last["bank"], last["fine"], MOVE_SETTLE_S + WINDOW_S, last,
-                            name=f"{label}{next(count)}", trims=codes)
+    def step(last, codes, label, final=False):
+        settle = 0.0 if list(codes) == list(last["trims"]) else TRIM_SETTLE_S
+        window = WINDOW_S if final else TRIM_WINDOW_S
+        last["session"].set_codes(trims=codes)
+        moved_run = advance(last["session"], settle + window, window, f"{label}{next(count)}", tank=final)
         _, _, read, _ = read_outputs(corner, moved_run)
         for phase, code in zip(PHASES, codes):
             duties[phase][code] = read[phase]
@@ -381,11 +527,29 @@ def trimmed_run(corner, run, count):
     if short:
         raise SystemExit("blocks: " + "; ".join(short))
 
-    # Measure at the chosen codes
-    codes = [chosen[phase] for phase in PHASES]
-    if list(last["trims"]) != codes:
-        last = step(last, codes, "trimmed")
+    # Measure at the chosen codes over a whole window
+    last = step(last, [chosen[phase] for phase in PHASES], "trimmed", final=True)
     return last, run
+
+
+def measured_run(corner, run, count):
+    """Run on from run to the measured window, and on again while a pair phase still moves from the window before."""
+    length = measured_settle(run["since_kick"]) + WINDOW_S
+    for attempt in range(QUAD_RETRIES + 1):
+        run = advance(run["session"], length, 2 * WINDOW_S, f"quad{next(count)}")
+        run["read_from"] = run["stop"] - WINDOW_S
+        early = read_outputs(corner, run, start=run["stop"] - 2 * WINDOW_S, stop=run["read_from"])
+        late = read_outputs(corner, run)
+        try:
+            moved = phase_drift(pair_phases(early[1], early[0]["time"][0]), pair_phases(late[1], late[0]["time"][0]))
+        except ValueError as error:
+            raise SystemExit(f"blocks: {run['state']}: {error}") from None
+        say(f"  pair phases moved by at most {moved:.3f} deg over the last {WINDOW_S * 1e9:.0f} ns")
+        if moved <= QUAD_DRIFT_LIMIT_DEG:
+            return run
+        length = 2 * WINDOW_S
+    raise SystemExit(f"blocks: the pair phases still move by {moved:.3f} deg {run['since_kick'] * 1e9:.0f} ns after "
+                     "the kick")
 
 
 def main():
@@ -406,8 +570,7 @@ def main():
         raise SystemExit(f"blocks: finding the codes failed: {error}") from None
 
     # Run on at those codes to the window
-    settle = measured_settle(run["since_kick"])
-    run = chained(corner, run["bank"], run["fine"], settle + WINDOW_S, run, name="quad")
+    run = measured_run(corner, run, count)
     if abs(run["lead_deg"] - 90) > 20:
         raise SystemExit(f"blocks: bank {run['bank']} fine {run['fine']} settled with I leading Q by "
                          f"{run['lead_deg']:.1f} deg")
@@ -424,6 +587,8 @@ def main():
     # Trim the duty of every output as the product does, then read there
     say("duty trim of the converters in this deck")
     run, untrimmed_run = trimmed_run(corner, run, count)
+    cpu = run["session"].close()
+    say(f"the session ran {run['since_kick'] * 1e9:.1f} ns in {cpu:.0f} s of CPU")
     _, untrimmed_edges, _, untrimmed_positions = read_outputs(corner, untrimmed_run)
     untrimmed_error = quad_error(pair_phases(untrimmed_edges, untrimmed_edges["clk0"][0]))
     data, edges, duties, positions = read_outputs(corner, run)

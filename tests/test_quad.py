@@ -1,5 +1,6 @@
 """Quad bench measurements."""
 
+import shutil
 import sys
 from pathlib import Path
 
@@ -296,18 +297,95 @@ def test_approach_holds_the_bank_while_the_code_stays_in_range():
     assert moves == [(8, 188, 8, 199)]
 
 
-def test_moved_starts_again_from_a_kick_only_where_the_bank_changes(monkeypatch):
+def test_moved_steps_the_running_session_or_starts_again_on_a_bank_change(monkeypatch):
     calls = []
 
-    def fake_chained(corner, bank, fine, length, previous=None, name="probe"):
-        calls.append((bank, fine, previous, name))
-        return {"bank": bank, "fine": fine, "frequency": 3.2e9, "drift": 0.0, "since_kick": length}
-    monkeypatch.setattr(quad, "chained", fake_chained)
-    last = {"bank": 8, "fine": 188, "since_kick": 6e-9}
+    class FakeSession:
+        def set_codes(self, fine=None, trims=None):
+            calls.append(("codes", fine))
+
+        def close(self):
+            calls.append(("close",))
+
+    def fake_advance(session, length, window, name, tank=True):
+        calls.append(("advance", round(length * 1e12), name))
+        return {"bank": 8, "fine": 199, "frequency": 3.2e9, "drift": 0.0, "since_kick": 10e-9}
+
+    def fake_started(corner, bank, fine, count):
+        calls.append(("start", bank, fine))
+        return {"bank": bank, "fine": fine, "frequency": 3.2e9, "drift": 0.0, "since_kick": 6e-9}
+
+    monkeypatch.setattr(quad, "advance", fake_advance)
+    monkeypatch.setattr(quad, "started", fake_started)
+    last = {"bank": 8, "fine": 188, "since_kick": 6e-9, "session": FakeSession()}
     count = iter(range(10))
     quad.moved(None, last, 8, 199, count)
     quad.moved(None, last, 9, 120, count)
-    assert calls == [(8, 199, last, "move0"), (9, 120, None, "probe1")]
+    assert calls == [("codes", 199), ("advance", 4000, "move0"), ("close",), ("start", 9, 120)]
+
+
+# Session in ngspice
+
+def small_deck(corner, bank, fine):
+    """A source for one fine line and one trim line, each through 1 kohm into 1 pF, in place of the whole deck."""
+    lines = ["* session test", f"vc_fine0 f 0 {corner.vdd * (fine & 1)}", "rf f fo 1k", "cf fo 0 1p",
+             "vc_trim2_1 t 0 0", "rt t to 1k", "ct to 0 1p"]
+    lines += [f"vc_fine{bit} f{bit} 0 0\nrf{bit} f{bit} 0 1k" for bit in range(1, 8)]
+    lines += [f"vc_trim{phase}_{bit} t{phase}{bit} 0 0\nrt{phase}{bit} t{phase}{bit} 0 1k"
+              for phase in range(4) for bit in range(4) if (phase, bit) != (2, 1)]
+    return "\n".join(lines + [".save v(fo) v(to)", ".end", ""])
+
+
+def session_corner(tmp_path):
+    class Corner:
+        folder, vdd = tmp_path, 1.8
+    return Corner()
+
+
+def test_session_steps_the_code_lines_between_runs(tmp_path, monkeypatch):
+    print("test: a session run on in steps in ngspice", flush=True)
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    monkeypatch.setattr(quad, "session_deck", small_deck)
+    session = quad.Session(session_corner(tmp_path), 8, 1, "start")
+    session.run_to(5e-9)
+    session.set_codes(fine=0, trims=(8, 8, 10, 8))
+    session.run_to(12e-9)
+    run = session.read(2e-9, "last", tank=False)
+    assert session.close() > 0
+    data = quad.raw_columns(run["state"], ["v(fo)", "v(to)"])
+    t = data["time"]
+    assert t[-1] == pytest.approx(12e-9)
+    # Fine bit 0 falls and trim2 bit 1 rises at 5 ns, each with 1 ns of time constant
+    assert np.interp(4.9e-9, t, data["v(fo)"]) == pytest.approx(1.8, abs=1e-3)
+    assert np.interp(6e-9, t, data["v(fo)"]) == pytest.approx(1.8 * np.exp(-1), abs=0.02)
+    assert np.interp(4.9e-9, t, data["v(to)"]) == pytest.approx(0.0, abs=1e-3)
+    assert np.interp(12e-9, t, data["v(to)"]) == pytest.approx(1.8, abs=0.01)
+    assert run["read_from"] == pytest.approx(10e-9) and run["trims"] == (8, 8, 10, 8) and run["fine"] == 0
+
+
+def test_session_stops_on_an_ngspice_error_or_a_step_back(tmp_path, monkeypatch):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    monkeypatch.setattr(quad, "session_deck", small_deck)
+    session = quad.Session(session_corner(tmp_path), 8, 1, "start")
+    session.run_to(2e-9)
+    with pytest.raises(ValueError):
+        session.run_to(1e-9)
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        session.send("nosuchcommand")
+    with pytest.raises(SystemExit, match="closed"):
+        session.run_to(3e-9)
+
+
+def test_session_deck_saves_what_the_bench_reads():
+    class Corner:
+        header, netlist, vdd = Path("h.spice"), Path("n.spice"), 1.8
+    text = quad.session_deck(Corner(), 8, 188)
+    saved = next(line for line in text.splitlines() if line.startswith(".save"))
+    for name in ("v(clk0)", "v(clk270)", "v(xpll.ip)", "v(xpll.qn)", "v(xpll.nbias)", "v(xpll.csi)"):
+        assert name in saved.split()
+    assert "tran" not in text and "vc_trim3_3" in text and ".ic v(xpll.ip)=2.1 v(xpll.in)=1.5" in text
 
 
 def test_approach_refuses_a_garbled_frequency():
@@ -318,14 +396,31 @@ def test_approach_refuses_a_garbled_frequency():
 
 # measured_settle
 
-def test_measured_window_opens_38_ns_after_the_kick():
-    assert quad.measured_settle(6e-9) == pytest.approx(32e-9)
-    assert quad.measured_settle(14e-9) == pytest.approx(24e-9)
+def test_measured_window_opens_18_ns_after_the_kick():
+    assert quad.measured_settle(6e-9) == pytest.approx(12e-9)
+    assert quad.measured_settle(14e-9) == pytest.approx(4e-9)
 
 
 def test_measured_run_settles_at_least_after_the_last_move():
     assert quad.measured_settle(37e-9) == pytest.approx(2e-9)
     assert quad.measured_settle(50e-9) == pytest.approx(2e-9)
+
+
+def test_phase_drift_takes_the_largest_change_either_way():
+    early = dict(zip(quad.PAIRS, [88.828, 91.825, 87.508, 91.839]))
+    later = dict(zip(quad.PAIRS, [88.829, 91.835, 87.530, 91.806]))
+    assert quad.phase_drift(early, later) == pytest.approx(0.033)
+    assert quad.phase_drift(later, early) == pytest.approx(0.033)
+    assert quad.phase_drift(early, early) == 0.0
+
+
+def test_phase_drift_refuses_garbled_phases():
+    good = {pair: 90.0 for pair in quad.PAIRS}
+    for bad in ({pair: 90.0 for pair in quad.PAIRS[:3]}, {**good, quad.PAIRS[2]: float("nan")}, None):
+        with pytest.raises(ValueError):
+            quad.phase_drift(good, bad)
+        with pytest.raises(ValueError):
+            quad.phase_drift(bad, good)
 
 
 def test_measured_settle_refuses_a_garbled_time():
