@@ -1,19 +1,15 @@
 """Gayqo quad bench: quadrature error at the converter outputs near 3.2 GHz."""
 
 import itertools
-import os
 import re
-import subprocess
-from pathlib import Path
 
 import numpy as np
 
 import duty
 import measure
-import rawfile
-from decks import (F_OUT, SOLVER_OPTIONS, STEP, Corner, children_cpu, dac_outputs, deck_head, failed_lines,
-                   initial_state, pll_instance, quadrature, reference, run_deck, sampler_loads, say, spice_slot,
-                   static_codes)
+from decks import (F_OUT, SOLVER_OPTIONS, STEP, Corner, children_cpu, dac_outputs, deck_head, initial_state,
+                   pll_instance, quadrature, reference, run_deck, sampler_loads, say, static_codes)
+from session import SpiceSession, raw_columns
 from tune import CODES, TuneError, next_codes, run_band, tune
 from tuning import trap_shift
 
@@ -67,7 +63,9 @@ SLOPE_STEP = 4
 TRIM_ROUNDS = 5
 # Each trim step runs on from the last one. A code step settled within one cycle, after which the duty of
 # every cycle lay within 0.005 % (trim steps 8 to 4, 5, 6 and back to 8 at tt, nominal and sample 6), so a
-# step reads three cycles after 0.5 ns.
+# step reads three cycles after 0.5 ns, and so does the measured window after the last step. At tt sample 6 the
+# error read 2.568 deg from 0.5 ns after the step to the chosen codes and 2.565 deg from 2 ns, while four windows
+# from 2.5 to 10.5 ns after it read 2.579 to 2.590 deg.
 TRIM_SETTLE_S = 0.5e-9
 TRIM_WINDOW_S = 1e-9
 
@@ -237,24 +235,6 @@ def relative_positions(positions):
     return relative
 
 
-def raw_columns(path, names):
-    """Time and the named vectors of every point of a real binary raw file."""
-    all_names, points, offset = rawfile.read_header(path)
-    missing = [name for name in names if name not in all_names]
-    if missing or all_names[0] != "time":
-        raise ValueError(f"{path}: lacks {', '.join(missing) or 'time as its first vector'}")
-    size = Path(path).stat().st_size
-    if points < 2 or size < offset + points * len(all_names) * 8:
-        raise ValueError(f"{path}: {size - offset} data bytes for {points} points of {len(all_names)} vectors")
-    data = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(points, len(all_names)))
-    columns = {"time": np.array(data[:, 0])}
-    for name in names:
-        columns[name] = np.array(data[:, all_names.index(name)])
-    if not all(np.all(np.isfinite(values)) for values in columns.values()):
-        raise ValueError(f"{path}: NaN or infinity in the data")
-    return columns
-
-
 def tail_deck(corner, fine, levels):
     """The DAC and the bias alone at a fine code, each DAC output held at its voltage from the quad run."""
     instance, outputs = dac_outputs()
@@ -314,57 +294,13 @@ def tail_ratio(log, outputs):
 
 
 # Session on the whole deck
-class Session:
-    """The whole deck in one ngspice process in pipe mode, run on in steps, with its code lines altered between them.
-
-    A run chained from a saved state starts the body nodes of the kit's transistors at 0 V, since .ic cannot
-    name them. At tt sample 6 that moved the duties by up to 0.2 % after the restart and still by 0.03 % 2 ns
-    later, so every step of one start runs on in the same process instead.
-    """
+class Session(SpiceSession):
+    """The whole deck in one ngspice process from a kick, with its fine and trim code lines stepped between runs."""
 
     def __init__(self, corner, bank, fine, name):
         self.corner, self.bank, self.fine, self.trims = corner, bank, fine, (8, 8, 8, 8)
-        self.folder = corner.folder / f"{name}_b{bank}_f{fine}"
-        self.folder.mkdir(parents=True, exist_ok=True)
-        deck = self.folder / "session.sp"
-        deck.write_text(session_deck(corner, bank, fine))
-        self.log = open(self.folder / "session.log", "w")
-        self.slot = spice_slot()
-        self.slot.__enter__()
-        self.child = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
-                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.time, self.running, self.marks, self.cpu_s = 0.0, False, itertools.count(), None
-        self.send("set num_threads=1", "set filetype=binary")
-
-    def send(self, *commands):
-        """Send commands and wait for their output; an error line stops the bench."""
-        if self.child is None:
-            raise SystemExit(f"blocks: the session in {self.folder} is closed")
-        mark = f"done{next(self.marks)}"
-        self.child.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
-        self.child.stdin.flush()
-        lines = []
-        for line in self.child.stdout:
-            self.log.write(line)
-            if line.strip() == mark:
-                break
-            lines.append(line)
-        else:
-            self.close()
-            raise SystemExit(f"blocks: ngspice ended in {self.folder} during {commands[-1]!r}")
-        bad = failed_lines("".join(lines))
-        if bad:
-            self.close()
-            raise SystemExit(f"blocks: ngspice failed in {self.folder}: {bad[0]}")
-        return lines
-
-    def run_to(self, time):
-        """Run on to time after the kick."""
-        if not time > self.time:
-            raise ValueError(f"cannot run on to {time:.4g} s from {self.time:.4g} s")
-        first = f"tran {RUN_STEP:.6e} {SESSION_STOP_S:.6e} 0 {RUN_STEP:.6e}"
-        self.send(f"stop when time = {time:.6e}", "resume" if self.running else first)
-        self.running, self.time = True, time
+        super().__init__(corner.folder / f"{name}_b{bank}_f{fine}", session_deck(corner, bank, fine), RUN_STEP,
+                         SESSION_STOP_S)
 
     def set_codes(self, fine=None, trims=None):
         """Step the fine or trim code lines at the present time, through the code-line buffers as the logic would."""
@@ -382,8 +318,7 @@ class Session:
 
     def read(self, window, name, tank=True):
         """A run dict for the last window, its data written to a raw file; tank adds frequency, drift and lead."""
-        path = self.folder / f"{name}.raw"
-        self.send(f"write {path.name}")
+        path = self.write(name)
         run = {"bank": self.bank, "fine": self.fine, "p": 0, "trims": self.trims, "since_kick": self.time,
                "state": path, "stop": self.time, "read_from": self.time - window, "session": self,
                "folder": self.folder}
@@ -400,19 +335,6 @@ class Session:
             except ValueError as error:
                 raise SystemExit(f"blocks: {path}: {error}") from None
         return run
-
-    def close(self):
-        """End ngspice and return its CPU seconds."""
-        if self.child is not None:
-            self.child.stdin.close()
-            self.child.stdout.read()
-            _, status, usage = os.wait4(self.child.pid, 0)
-            self.child, self.cpu_s = None, usage.ru_utime + usage.ru_stime
-            self.slot.__exit__(None, None, None)
-            self.log.close()
-            if status != 0:
-                raise SystemExit(f"blocks: ngspice ended with status {status} in {self.folder}")
-        return self.cpu_s
 
 
 def session_deck(corner, bank, fine):
