@@ -208,6 +208,14 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **Mismatch sample 1 at ff stalled in the duty bench's tank run.** Under the sign-off init file the whole-deck tank run of ff sample 1 failed dynamic gmin, true gmin and source stepping with the new converter and fell back to the transient operating point, which had not finished after 15 minutes. Extra gmin and source steps let sample 1 converge but made samples 4 and 5 stall. A shunt of 1 Gohm on every node with a gmin of 1e-11 let dynamic gmin stepping finish on sample 1 in 53 s of CPU (hand run of the deck), and all 8 ff samples then converged (duty bench at ff, development run). In the clean-clone run of commit 753f548, which had that option in the duty bench alone, the quad bench's first probe of tt sample 8 stalled the same way until the bench's time limit, so quad_error_mismatch had no figure for it. The same deck with the option converged without any stepping in 58 s (hand run), so every bench's decks now carry it. Against the tank's loss of about 3 mS a node, 1 nS is negligible.
 
+**Chained whole-deck runs disturbed the converters.** The quad bench started every trim step and its measured run from the saved state of the previous run. `initial_state` sets every node voltage and coil current, but ngspice takes no `.ic` on the body nodes inside the kit's transistors ("IC on non-existent node ... ignored"), so each chained run started them at 0 V, 1.8 V off for every pfet. In a continuation of tt sample 6 at unchanged trim codes, clk180 read 49.77 % in the first ns and 49.94 % after 3 ns, and a first cut with 0.5 ns trim steps on chained runs chose trims 5 5 4 4 at tt instead of 5 5 5 5 and read 0.365 degree instead of 0.319 (development runs). Fix: the quad bench runs each start in one ngspice process in pipe mode (benches/session.py), stops the transient at each step and steps the fine and trim code lines with `alter`, and the duty bench's trim search does the same on the converter deck. A quad run now takes 126 to 130 s of CPU at tt, against 361 to 364 s. The other benches that start from a saved state (loop, carry, tune, mode) read several ns later, but how much of this start-up they still carry has not been measured.
+
+**The quad window opens at 18 ns.** On 45 ns continuous starts at tt, the error read from 18 ns lay within 0.01 degree of that read from 34 ns (0.318 against 0.315 nominal, 2.500 against 2.510 at sample 6), and every duty within 0.01 %. The run also writes the 2 ns before the window and runs on by 4 ns, at most three times, while a pair phase moves more than 0.02 degree. After a trim code step only the first cycle's duty is off, so trim steps read three cycles after 0.5 ns. The trimmed error scatters by about 0.013 degree from window to window (2.565 to 2.590 degrees at tt sample 6, development runs).
+
+**A chained read picked a neighbour in the duty hold.** At ff sample 5, in the search at 27 C and 1.8 V, clk270 read 50.06 % at code 6 and 49.95 % at code 7 in fresh decks, so code 7 was kept. In the session it read 50.04 % and 49.92 %, 9 to 13 ns after the start, where the converter's coupling bias has settled further, so code 6 is kept. Both codes lie within 0.08 % of 50 %, and with code 6 duty_hold_hot_min_pct reads 49.921 % instead of 49.696 % (development runs). The trims of the duty rows did not change.
+
+**The weakest ss swing is still falling at 6 ns.** In a 12 ns run of the duty bench's tank deck at ss nominal, the weakest node read 0.2551 V from 4 ns, 0.2510 V from 6 ns (the bench's window) and 0.2497 V from 9 ns. The 2 % drift limit passes all three, so the ss converters are driven about 0.5 % above the settled weakest swing. At tt and ff the swing has settled within 0.3 mV by 4 to 6 ns. This is not mended, and it keeps the duty bench's tank run at about 60 s of CPU a sample.
+
 ## Model
 
 **Icarus 13 cannot bind a parameter to a string-typed one.** The model's PARAMS parameter is untyped.
