@@ -21,11 +21,13 @@ MODEL_FILES = [ROOT / "model/gayqo_analog_model.sv", ROOT / "model/gayqo_harness
 P_STEP_CODES = 8
 LOCAL_SPAN_CODES = 3.0
 NOISE_NAMES = ("osc_white_fm_s", "osc_flicker_fm_hz2", "detector_noise_s")
-JITTER_SETTLE_CYCLES = 8192
+# Records taken straight from the first lock already hold the settled phase mean and spread in their first
+# 512 cycles, at tt, ss and ff, without noise and with it (development runs), so 1024 cycles leave a margin.
+JITTER_SETTLE_CYCLES = 1024
 JITTER_CYCLES = 65536
 JITTER_BAND_HZ = (10e3, 50e6)
 JITTER_SEEDS = tuple(range(1, 9))
-JITTER_WORKERS = 4
+JITTER_WORKERS = PARALLEL
 NOISE_POWERS = {"budget": 1.0, "2x": 2.0}
 HOLD_COUNTS = ("lock_from_enable", "record_cycles", "watched_cycles", "unlocked_cycles", "loss_cycles",
                "off_run_cycles", "held_cycles")

@@ -37,6 +37,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
     real phase = 0.0;           // oscillator cycles since time 0
     real phase_time_ns = 0.0;
     real freq_hz = 0.0;
+    real law_hz = 0.0;
     real offset_hz = 0.0;
     real next_toggle = 2.0;     // phase of the next divider output toggle
     bit running = 0;
@@ -49,6 +50,8 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
 
     // Flicker FM state
     real flicker_state [FLICKER_POLES];
+    real flicker_rate [FLICKER_POLES];
+    real flicker_rms [FLICKER_POLES];
     real flicker_hz = 0.0;
     real flicker_time_ns = 0.0;
 
@@ -171,8 +174,12 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
 
         // Start every flicker source from its stationary spread
         if (osc_flicker_fm_hz2 > 0.0) begin
+            for (int i = 0; i < FLICKER_POLES; i++) begin
+                flicker_rate[i] = -2.0 * 3.14159265358979 * flicker_pole_hz(i);
+                flicker_rms[i] = flicker_rms_hz(i);
+            end
             for (int i = 0; i < FLICKER_POLES; i++)
-                flicker_state[i] = flicker_rms_hz(i) * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
+                flicker_state[i] = flicker_rms[i] * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
             flicker_hz = 0.0;
             for (int i = 0; i < FLICKER_POLES; i++)
                 flicker_hz += flicker_state[i];
@@ -200,9 +207,9 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
         flicker_time_ns = $realtime;
         flicker_hz = 0.0;
         for (int i = 0; i < FLICKER_POLES; i++) begin
-            decay = $exp(-2.0 * 3.14159265358979 * flicker_pole_hz(i) * elapsed_s);
+            decay = $exp(flicker_rate[i] * elapsed_s);
             flicker_state[i] = decay * flicker_state[i]
-                + $sqrt(1.0 - decay * decay) * flicker_rms_hz(i) * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
+                + $sqrt(1.0 - decay * decay) * flicker_rms[i] * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
             flicker_hz += flicker_state[i];
         end
     endtask
@@ -234,9 +241,18 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
     task automatic update_frequency();
         if (!running)
             freq_hz = 0.0;
-        else if ((^{bank, fine, p}) !== 1'bx)
-            freq_hz = frequency(int'(bank), real'(fine) + (p ? p_codes : 0.0)) + flicker_hz + offset_hz;
+        else if ((^{bank, fine, p}) !== 1'bx) begin
+            law_hz = frequency(int'(bank), real'(fine) + (p ? p_codes : 0.0));
+            freq_hz = law_hz + flicker_hz + offset_hz;
+        end
         counting = running && (div_rst_n === 1'b1);
+    endtask
+
+    // Add the stepped flicker to the law of the present codes
+    // The codes cannot change inside a step, so the law from their last change still holds.
+    task automatic update_flicker();
+        if (running && (^{bank, fine, p}) !== 1'bx)
+            freq_hz = law_hz + flicker_hz + offset_hz;
     endtask
 
     // Offset the oscillator from its law, as a testbench's frequency hit or drift
@@ -344,7 +360,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
                 end
                 if (osc_flicker_fm_hz2 > 0.0) begin
                     step_flicker();
-                    update_frequency();
+                    update_flicker();
                 end
             end
         end

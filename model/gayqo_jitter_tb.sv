@@ -5,7 +5,7 @@
 module gayqo_jitter_tb #(
     parameter     PARAMS = "tests/cases/model_tt.params",
     parameter     RECORD = "jitter.txt",
-    parameter int SETTLE = 8192,
+    parameter int SETTLE = 1024,
     parameter int CYCLES = 65536
 );
 

@@ -56,7 +56,7 @@ tests/cases/model_tt.params, model_ss.params and model_ff.params are generated b
 | Cold start | the same loop without converters: en rises on the idle loop (0.25 ns step). Where the tanks do not start by themselves in that run, a seeded thermal-noise source of the tank loss starts them from the settled state (31 ps step) | startup_s, en to a stable fb (three periods within 1%), or the bias settling to 1% plus the time to a stable fb in the second run |
 | Divider | cml_div2 and four tspc_div2 on a sine through 50 ohm at 3.2, 2.9 and 2.6 GHz, fb loaded by the detector | divider_delay_s. The CML part is known only modulo one input period at one frequency, so three frequencies pin it down |
 | Detector | bbpd with the reference through the kit's clock buffer and fb through 200 ohm, a coarse and a fine skew sweep | detector_offset_s and the clock-to-output time |
-| Jitter, every corner | model/gayqo_jitter_tb.sv in Icarus, 17 times: locked from enable at 3.2 GHz, 8192 cycles of settling in the tracking gear, then the fb phase of 65536 reference cycles, with seeds 1 to 8 at the corner's noise budget, with the same seeds at twice its noise power, and once without noise | hold_seeds, hold_2x_seeds, jitter_rms_ps, jitter_2x_rms_ps, limit_cycle_rms_ps and jitter_psd.csv |
+| Jitter, every corner | model/gayqo_jitter_tb.sv in Icarus, 17 times: locked from enable at 3.2 GHz, 1024 cycles of settling in the tracking gear, then the fb phase of 65536 reference cycles, with seeds 1 to 8 at the corner's noise budget, with the same seeds at twice its noise power, and once without noise | hold_seeds, hold_2x_seeds, jitter_rms_ps, jitter_2x_rms_ps, limit_cycle_rms_ps and jitter_psd.csv |
 
 After the cases that give the figures, the model testbench locks once more at 3.2 GHz and hits the loop in tracking with reference phase steps of +100 and −100 ps and an oscillator step of +0.3 code at the local gain. Each hit must relock within 8 µs with the sequencer kept in RUN on its bank and no loss, and prints a line starting with model: with its recovery time. A failed check counts in assert_failures. The model testbench alone in Icarus, run by hand on the committed parameters of tests/cases/ (not the model bench with a fresh fit), relocked after 3.75 to 4.69 µs at tt, 3.78 to 4.47 µs at ss and 3.61 to 4.24 µs at ff, each time with no loss.
 
@@ -80,7 +80,7 @@ At most two ngspice runs go at once. The bench prints each block figure as it ar
 
 ## Jitter run
 
-At every corner the model bench asks benches/noise.py for the noise budget of the corner at its own lock point (`noise.budget(corner)`), which gives the oscillator's white FM c (s), its flicker FM h (Hz²) and the rms timing noise at the detector's decision (s, detector, divider and reference together). The bench writes these into a copy of model.params for each seed, once at the budget and once at twice its noise power (c and h doubled, the detector's noise times √2), and a noiseless copy, each in its own folder under the run folder's jitter/, and runs gayqo_jitter_tb on each, four at a time. Where the loop model did not lock at 3.2 GHz from enable, the bench says so and runs neither the noise budget nor the jitter runs, so that lock_time fails on its own and no jitter figure is printed.
+At every corner the model bench asks benches/noise.py for the noise budget of the corner at its own lock point (`noise.budget(corner)`), which gives the oscillator's white FM c (s), its flicker FM h (Hz²) and the rms timing noise at the detector's decision (s, detector, divider and reference together). The bench writes these into a copy of model.params for each seed, once at the budget and once at twice its noise power (c and h doubled, the detector's noise times √2), and a noiseless copy, each in its own folder under the run folder's jitter/, and runs gayqo_jitter_tb on each, two at a time. Where the loop model did not lock at 3.2 GHz from enable, the bench says so and runs neither the noise budget nor the jitter runs, so that lock_time fails on its own and no jitter figure is printed.
 
 A run holds lock when the loop locks from enable and, from the first lock on through the settling and the record, locked never falls, the logic never flags a loss and the sequencer never leaves RUN. The testbench prints these counts and always runs its whole length, and the bench judges them. A run that loses lock gives no figure, so jitter_rms_ps and jitter_2x_rms_ps are printed only when all 8 seeds of their noise power held lock, and the spectrum is that of the worst seed.
 
