@@ -29,11 +29,8 @@ KICK_CHARGE_C = 10e-15
 KICK_WIDTH_S = 2 * ISF_STEP
 KICKS_PER_NODE = 4
 # The I and Q phases ring for about 3 ns after a kick. Their mean 7 cycles on is within about 2 % of its end value.
-# Steps read 5 cycles on moved the tail ISF means by 17 to 19 % (tt, clean-clone run), so 7 stays.
+# Steps read 5 cycles on moved the tail ISF means by 16 to 19 % (tt, clean-clone run), so 7 stays.
 KICK_SPACING_CYCLES = 7
-# Every kicked run starts from the settled state, so one unkicked run serves them all. Four runs of 8 kicks
-# simulate 305 cycles in all against 458 for one kicked and one unkicked run of 32 kicks.
-KICKED_RUNS = 4
 LEAD_CYCLES = 3
 READ_CYCLES = 2
 BIAS_POINTS = 16
@@ -221,23 +218,14 @@ def reference_jitter(floor_dbc, band=BAND_HZ, f_ref=F_REF):
 
 
 # Decks
-def kick_sources(kicks, charges):
-    """One PWL current source a kicked node, charges[i] into kicks[i].
-
-    A zero charge keeps the kick's breakpoints, so every run of one plan steps alike.
-    """
-    if len(charges) != len(kicks):
-        raise ValueError(f"{len(charges)} charges for {len(kicks)} kicks")
+def kick_sources(kicks, charge):
+    """One PWL current source a kicked node. A zero charge keeps every breakpoint of the kicked run."""
     lines = []
     for node in sorted({node for node, _ in kicks}):
+        peak = 2 * charge / KICK_WIDTH_S
         points = ["0 0"]
-        last = 0.0
-        for moment, charge in sorted((moment, charge) for (name, moment), charge in zip(kicks, charges) if name == node):
-            if moment - KICK_WIDTH_S / 2 <= last:
-                raise ValueError(f"kicks on {node} overlap at {moment:.4e} s")
-            points += [f"{moment - KICK_WIDTH_S / 2:.6e} 0", f"{moment:.6e} {2 * charge / KICK_WIDTH_S:.6e}",
-                       f"{moment + KICK_WIDTH_S / 2:.6e} 0"]
-            last = moment + KICK_WIDTH_S / 2
+        for _, moment in sorted((item for item in kicks if item[0] == node), key=lambda item: item[1]):
+            points += [f"{moment - KICK_WIDTH_S / 2:.6e} 0", f"{moment:.6e} {peak:.6e}", f"{moment + KICK_WIDTH_S / 2:.6e} 0"]
         lines.append(f"ikick_{node} 0 {node} pwl({' '.join(points)})")
     return "\n".join(lines)
 
@@ -253,11 +241,8 @@ def settle(corner, bank, fine):
     return folder, data, cpu
 
 
-def kick_plan(period, start, runs=KICKED_RUNS):
-    """(node, time, run) of every kick, each group's kicks spread evenly over its own period.
-
-    The kicks are dealt to the runs in turn, and each run spaces its own kicks KICK_SPACING_CYCLES apart.
-    """
+def kick_plan(period, start):
+    """(node, time) of every kick, each group's kicks spread evenly over its own period."""
     plan = []
     for group, nodes in GROUPS.items():
         count = KICKS_PER_NODE * len(nodes)
@@ -267,19 +252,18 @@ def kick_plan(period, start, runs=KICKED_RUNS):
             target = span * (index + 0.5) / count
             plan.append(((index + 0.5) / count, node, (target + NODE_SHIFT[node]) % (2 * math.pi)))
 
-    # Interleave the groups, so that no group sits at one end of a run
+    # Interleave the groups, so that no group sits at one end of the run
     plan.sort(key=lambda item: item[0])
-    return [(node, start + (slot // runs * KICK_SPACING_CYCLES + phase / (2 * math.pi)) * period, slot % runs)
+    return [(node, start + (slot * KICK_SPACING_CYCLES + phase / (2 * math.pi)) * period)
             for slot, (_, node, phase) in enumerate(plan)]
 
 
-def isf_run(corner, name, state, kicks, charges, stop, bank, fine):
+def isf_run(corner, name, state, kicks, charge, stop, bank, fine):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    count = sum(1 for charge in charges if charge)
-    deck = oscillator_deck(corner, f"Gayqo noise, {count} of {len(kicks)} kicks of {max(charges) * 1e15:.1f} fC",
-                           [(0.0, bank, fine, 0)], ISF_STEP, stop, 0.0, state_lines=state)
-    deck = deck.replace(".control", kick_sources(kicks, charges) + "\n.control", 1)
+    deck = oscillator_deck(corner, f"Gayqo noise, {len(kicks)} kicks of {charge * 1e15:.1f} fC", [(0.0, bank, fine, 0)],
+                           ISF_STEP, stop, 0.0, state_lines=state)
+    deck = deck.replace(".control", kick_sources(kicks, charge) + "\n.control", 1)
     cpu = run_deck(folder, "tanks", deck)
     data = read_tanks(folder)
     return {"rise_i": measure.crossings(data["time"], data["v(ip)"] - data["v(in)"], 0.0, "rise"),
@@ -287,34 +271,27 @@ def isf_run(corner, name, state, kicks, charges, stop, bank, fine):
 
 
 def measure_isf(corner, state, period, bank, fine):
-    """Kicked runs beside one unkicked run; the ISF of every node in rad/C at its kicks."""
+    """Kicked and unkicked runs side by side; the ISF of every node in rad/C at its kicks."""
     start = LEAD_CYCLES * period
-    plan = kick_plan(period, start)
-    kicks = [(node, moment) for node, moment, _ in plan]
-    stop = max(moment for _, moment in kicks) + (KICK_SPACING_CYCLES + 1) * period
-    names = {None: "noise_unkicked"} | {run: f"noise_kicked{run}" for run in range(KICKED_RUNS)}
+    kicks = kick_plan(period, start)
+    stop = kicks[-1][1] + (KICK_SPACING_CYCLES + 1) * period
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        jobs = {run: pool.submit(isf_run, corner, name, state, kicks,
-                                 [KICK_CHARGE_C if own == run else 0.0 for _, _, own in plan], stop, bank, fine)
-                for run, name in names.items()}
-        runs = {run: job.result() for run, job in jobs.items()}
-    reference = runs[None]
-
-    # Read each kicked run against the unkicked one
-    steps = np.zeros((2, len(plan)))
-    for run in range(KICKED_RUNS):
-        chosen = [index for index, (_, _, own) in enumerate(plan) if own == run]
-        times = np.array([plan[index][1] for index in chosen])
-        for row, edge in enumerate(("rise_i", "rise_q")):
-            count = min(reference[edge].size, runs[run][edge].size)
-            steps[row, chosen] = phase_steps(reference[edge][:count], runs[run][edge][:count], times, period)
+        jobs = {charge: pool.submit(isf_run, corner, name, state, kicks, charge, stop, bank, fine)
+                for name, charge in (("noise_unkicked", 0.0), ("noise_kicked", KICK_CHARGE_C))}
+        runs = {charge: job.result() for charge, job in jobs.items()}
+    reference, kicked = runs[0.0], runs[KICK_CHARGE_C]
+    times = np.array([moment for _, moment in kicks])
+    steps = []
+    for edge in ("rise_i", "rise_q"):
+        count = min(reference[edge].size, kicked[edge].size)
+        steps.append(phase_steps(reference[edge][:count], kicked[edge][:count], times, period))
     sensitivity = (steps[0] + steps[1]) / 2 / KICK_CHARGE_C
-    phases = kick_phases(reference["rise_i"], [moment for _, moment in kicks])
-    cpu = sum(run["cpu"] for run in runs.values())
-    say(f"ISF runs: {len(kicks)} kicks of {KICK_CHARGE_C * 1e15:.0f} fC in {KICKED_RUNS} kicked runs and one unkicked "
-        f"run, {stop * 1e9:.1f} ns each, {cpu:.0f} s in all; I and Q steps agree within "
+    phases = kick_phases(reference["rise_i"], times)
+    say(f"ISF runs: {len(kicks)} kicks of {KICK_CHARGE_C * 1e15:.0f} fC, {stop * 1e9:.1f} ns each, "
+        f"{reference['cpu']:.0f} and {kicked['cpu']:.0f} s; I and Q steps agree within "
         f"{np.max(np.abs(steps[0] - steps[1])) / np.max(np.abs(steps[0])) * 100:.1f} % of the largest")
-    return [(node, phase, value) for (node, _), phase, value in zip(kicks, phases, sensitivity)], cpu
+    return [(node, phase, value) for (node, _), phase, value in zip(kicks, phases, sensitivity)], \
+        reference["cpu"] + kicked["cpu"]
 
 
 def fit_isf(points):

@@ -53,37 +53,6 @@ def test_phase_step_refuses_unequal_runs_and_large_kicks():
         noise.phase_steps(reference, reference, [np.nan], PERIOD)
 
 
-def test_kick_plan_deals_every_node_to_the_runs():
-    plan = noise.kick_plan(PERIOD, 3 * PERIOD)
-    assert len(plan) == 32
-    for node in noise.NODE_GROUP:
-        assert sum(1 for name, _, _ in plan if name == node) == noise.KICKS_PER_NODE
-    for run in range(noise.KICKED_RUNS):
-        times = np.array([moment for _, moment, own in plan if own == run])
-        assert times.size == 32 // noise.KICKED_RUNS
-        gaps = np.diff(times) / PERIOD
-        assert np.all(gaps > noise.KICK_SPACING_CYCLES - 1) and np.all(gaps < noise.KICK_SPACING_CYCLES + 1)
-    assert max(moment for _, moment, _ in plan) < (3 + 8 * noise.KICK_SPACING_CYCLES) * PERIOD
-
-
-def test_kick_sources_charge_only_the_chosen_kicks():
-    kicks = [("ip", 2e-9), ("ti", 3e-9), ("ip", 4e-9)]
-    text = noise.kick_sources(kicks, [0.0, 10e-15, 0.0])
-    peak = 2 * 10e-15 / noise.KICK_WIDTH_S
-    ip = next(line for line in text.splitlines() if line.startswith("ikick_ip "))
-    ti = next(line for line in text.splitlines() if line.startswith("ikick_ti "))
-    assert f"{2e-9:.6e} {0.0:.6e}" in ip and f"{4e-9:.6e} {0.0:.6e}" in ip
-    assert f"{3e-9:.6e} {peak:.6e}" in ti
-    assert ip.count(" ") == ti.count(" ") + 6
-
-
-def test_kick_sources_refuse_overlaps_and_missing_charges():
-    with pytest.raises(ValueError):
-        noise.kick_sources([("ip", 2e-9), ("ip", 2e-9 + noise.KICK_WIDTH_S / 2)], [1e-15, 0.0])
-    with pytest.raises(ValueError):
-        noise.kick_sources([("ip", 2e-9), ("ti", 3e-9)], [1e-15])
-
-
 def test_kick_phase_reads_the_fraction_of_the_cycle():
     rises = np.arange(10) * PERIOD
     assert noise.kick_phases(rises, [3.25 * PERIOD])[0] == pytest.approx(math.pi / 2)
