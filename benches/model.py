@@ -27,6 +27,7 @@ JITTER_SETTLE_CYCLES = 1024
 JITTER_CYCLES = 65536
 JITTER_BAND_HZ = (10e3, 50e6)
 JITTER_SEEDS = tuple(range(1, 9))
+# Sign-off already keeps every core busy, so more Icarus runs at once only add load, not speed
 JITTER_WORKERS = PARALLEL
 NOISE_POWERS = {"budget": 1.0, "2x": 2.0}
 HOLD_COUNTS = ("lock_from_enable", "record_cycles", "watched_cycles", "unlocked_cycles", "loss_cycles",
