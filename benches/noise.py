@@ -29,14 +29,16 @@ KICK_CHARGE_C = 10e-15
 KICK_WIDTH_S = 2 * ISF_STEP
 KICKS_PER_NODE = 4
 # The I and Q phases ring for about 3 ns after a kick. Their mean 7 cycles on is within about 2 % of its end value.
+# Steps read 5 cycles on moved the tail ISF means by 16 to 19 % (tt, clean-clone run), so 7 stays.
 KICK_SPACING_CYCLES = 7
 LEAD_CYCLES = 3
 READ_CYCLES = 2
 BIAS_POINTS = 16
-# The tails' gains come from DC currents into the tail nodes. The tanks settle within 6 ns of the step.
+# The tails' gains come from DC currents into the tail nodes. Read from 4 to 10 ns, the gains of the 6 to 16 ns
+# runs come out within 0.2 % at tt and ss (clean-clone run), and their sum within 0.2 %.
 INJECTION_A = 50e-6
-INJECTION_STOP_S = 16e-9
-INJECTION_FROM_S = 6e-9
+INJECTION_STOP_S = 10e-9
+INJECTION_FROM_S = 4e-9
 DEVICE_DECK = 12
 TANK_HARMONICS = 4
 TAIL_HARMONICS = 2
