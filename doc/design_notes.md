@@ -260,6 +260,10 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The fine code's output path missed setup by 18 ps after the last RTL changes.** The flow in the clean-clone sign-off run of commit 5af46f7 gave -0.0176 ns of setup slack at the slow corner, on the path from sequencer.state[2] through an and3_1 of 1.02 ns (the decode of the fine code's select) and two gates to the port fine[7], against its half-cycle output budget. A development flow of the RTL before the gate of locked, with the tracking Ki at 1/128, met the same budget by 0.188 ns (make flow), so the routing of small changes moves this path by about 0.2 ns. Registering the decode of the code select would take the and3 off the path. It was not tried, and the miss is open.
 
+**Spreading the charge kicks over four runs moved the pair shares.** Four kicked runs of 8 kicks, all against one unkicked run, simulate 305 cycles against 458 and saved 88 s of CPU at tt, but they raised the ISF rms by 3 to 6 % in every group and moved the core and coupling pair shares by +7.9 % and +5.2 % (model bench at tt, development run, extracted core). Each reading also holds the unsettled ringing of the kick before it, and that kick differs between the two plans. The budget keeps one kicked run of 32 kicks, and the injection runs now read from 4 to 10 ns instead of 6 to 16 ns, which holds every share within 0.2 % at tt and 0.8 % at ss. The model bench's noise part now takes about 540 to 570 s of CPU at tt, against 982 s in the clean-clone run of commit 753f548.
+
+**The jitter records were settled from the first lock.** Records taken straight from the first lock at tt, ss and ff, with and without noise, show the settled phase mean (within 0.1 ps) and spread in their first 512 cycles, so the settling before the 65536-cycle record went from 8192 to 1024 cycles. Per-seed figures move by up to 2 % because the record covers another stretch of the same random stream, and the worst-seed figures moved by -0.3 % (budget) and -0.8 % (twice its power) on the same parameters (development runs). The model's flicker constants are now computed once at load and the code law is held between code changes, which leaves every record bit-for-bit unchanged and cut a noisy run in Icarus by about a third. The model bench took 1356 s of CPU at tt and 1279 s at ss, against 2203 s and 2192 s (development runs against the clean-clone run).
+
 ## Noise
 
 **The bias block's flicker noise broke lock in the noisy model run.** The noise budget at tt (bank 8, fine 188, extracted core) gave the bias block a flicker FM of h = 1.64e8 Hz², 13 times the DAC's own, and the noisy jitter run of the model bench lost lock after 36564 of 65536 cycles (run build/signoff/gayqo.model.tt.before of that change). A common change of all four tails does not cancel in m, because the core tails' gain is not the coupling tails' gain scaled by the current ratio. A .noise of the DAC with the bias block put most of the bias's share in xnref (about 60 %), xnout, xnwide and the pfet mirror, all of them small devices at L = 1 um, whose 50 uA unit every tail mirrors about 63 times.
