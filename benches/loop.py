@@ -22,16 +22,18 @@ LOGIC_OUTPUTS = ["tracking", *[f"trim{phase}_{bit}" for phase in (3, 2, 1, 0) fo
                  "div_rst_n", "en", *[f"bank{bit}" for bit in (3, 2, 1, 0)], *[f"fine{bit}" for bit in range(7, -1, -1)], "p"]
 
 WORKERS = 4
-# Every ngspice run of this bench takes a slot, so that the two lock bands read side by side stay within WORKERS
+# Every ngspice run of this bench takes a slot, so that the bands and the runs started from them stay within WORKERS
 RUN_SLOTS = threading.BoundedSemaphore(WORKERS)
 # Every whole-deck run of this bench steps at 1/100 of a 3.2 GHz cycle, which halves its cost. The
 # trapezoidal rule then runs the tanks about 1 MHz slow, the same in the lock band as in the step
 # and DJ runs, so the lock code and the model's law stay consistent with the runs they place.
 LOOP_STEP = 2 * STEP
+# Every lock-band and carry-band run settles as long as before and reads its frequency over the last
+# LOCK_READ_S. The record spans a reference period, so that it holds an fb edge to place the next runs from.
+# At tt the 3 ns reads matched the 10.5 ns reads of the same runs within the drift that those showed.
 LOCK_SETTLE_S = 8e-9
-# A read spans a reference period, so that it holds an fb edge to place the next runs from
-LOCK_WINDOW_S = 10.5e-9
-STEP_CODE_WINDOW_S = 5e-9
+LOCK_READ_S = 3e-9
+LOCK_RECORD_S = 10.5e-9
 STEP_GEAR = 1
 TRACKING_GEAR = 3
 SETTLING_GEAR = 2
@@ -60,10 +62,11 @@ LOOP_SIGNALS = ["v(xpll.ip)", "v(xpll.in)", "v(ref_clk)", "v(fb_clk)", "v(early)
 
 
 # Lock band
-def band_run(corner, bank, code, state, settle, window, name):
+def band_run(corner, bank, code, state, settle, name):
     """One lock-band read in a free run slot, reported and checked for the wanted mode."""
     with RUN_SLOTS:
-        run = tune.run_band(corner, bank, code, settle=settle, window=window, state=state, name=name, step=LOOP_STEP)
+        run = tune.run_band(corner, bank, code, settle=settle, window=LOCK_READ_S, state=state, name=name,
+                            step=LOOP_STEP, record=LOCK_RECORD_S)
     say(f"  {name} fine {run['fine']:3d}: {run['frequency'] / 1e9:.6f} GHz, drift {run['drift'] / 1e6:+.3f} MHz "
         f"over the read, I leads Q by {run['lead_deg']:.1f} deg, {run['cpu_s']:.0f} s")
     if not tune.in_mode(run):
@@ -137,12 +140,12 @@ def lock_band(corner, tuned):
     state = initial_state(tuned["nearest"])
     found = {}
 
-    def read(codes, window=LOCK_WINDOW_S):
+    def read(codes):
         codes = [code for code in codes if 0 <= code <= 255 and code not in found]
         say(f"lock band at bank {bank}, codes {codes}: {LOCK_SETTLE_S * 1e9:.0f} ns to settle, "
-            f"{window * 1e9:.1f} ns read")
+            f"{LOCK_READ_S * 1e9:.1f} ns read")
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            for run in pool.map(lambda code: band_run(corner, bank, code, state, LOCK_SETTLE_S, window, "lock"), codes):
+            for run in pool.map(lambda code: band_run(corner, bank, code, state, LOCK_SETTLE_S, "lock"), codes):
                 found[run["fine"]] = run
 
     # Bracket 3.2 GHz first, moving once along the line where the first three codes miss it
@@ -156,9 +159,9 @@ def lock_band(corner, tuned):
     if not bracketed:
         raise SystemExit(f"blocks: no rising step of the lock band brackets {F_OUT / 1e9} GHz (estimate {estimate:.2f})")
 
-    # Read the step run's codes, which no run starts from, so a shorter read will do
+    # Read the step run's codes
     below = int(np.floor(estimate))
-    read(step_codes(estimate, gear_gains(STEP_GEAR)[0])[1], STEP_CODE_WINDOW_S)
+    read(step_codes(estimate, gear_gains(STEP_GEAR)[0])[1])
     near = sorted((run for run in found.values() if abs(run["fine"] - below) <= 3), key=lambda run: run["fine"])
     steps = steps_codes(near)
     say("lock band steps in mean codes: " + ", ".join(f"{low['fine']}-{high['fine']} {step:.2f}"
@@ -294,11 +297,14 @@ def carry_band(corner, tuned):
     first = CARRY_BELOW + 1
     say(f"carry band at bank {bank}: code {first} settles {CARRY_SETTLE_S * 1e9:.0f} ns from code "
         f"{tuned['nearest']['fine']}, then codes {[code for code in CARRY_CODES if code != first]}")
-    runs = [band_run(corner, bank, first, initial_state(tuned["nearest"]), CARRY_SETTLE_S, LOCK_WINDOW_S, "carry")]
+    runs = [band_run(corner, bank, first, initial_state(tuned["nearest"]), CARRY_SETTLE_S, "carry")]
     state = initial_state(runs[0])
     others = [code for code in CARRY_CODES if code != first]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(others)) as pool:
-        runs += pool.map(lambda code: band_run(corner, bank, code, state, LOCK_SETTLE_S, LOCK_WINDOW_S, "carry"), others)
+    # Start the toggling run, the longest, beside the other codes, since it needs only the state above the carry
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(others) + 1) as pool:
+        toggle_job = pool.submit(toggle_run, corner, bank, first, state)
+        runs += pool.map(lambda code: band_run(corner, bank, code, state, LOCK_SETTLE_S, "carry"), others)
+        toggling = toggle_job.result()
     runs.sort(key=lambda run: run["fine"])
     try:
         point = carry_point(runs)
@@ -315,7 +321,6 @@ def carry_band(corner, tuned):
         f"{low['fine']}-{high['fine']} {step:.2f}" for low, high, step in zip(runs, runs[1:], steps_codes(runs))))
 
     # Lock the loop where its toggling mean, not the static mean, is 32 reference periods
-    toggling = toggle_run(corner, bank, first, state)
     hit = toggle_hit(toggling["frequency"], point["frequency"])
     say(f"carry: toggling {toggling['frequency'] / 1e9:.6f} GHz against {point['frequency'] / 1e9:.6f} GHz static, "
         f"a mean hit of {hit * 1e12:+.4f} ps a code change")
@@ -375,6 +380,12 @@ def build_logic(folder, bank, gear, integral, sigma, p=0):
 
 
 # Whole transistor deck with the logic
+def slotted(folder, name, body):
+    """One deck in a free run slot; returns its CPU seconds."""
+    with RUN_SLOTS:
+        return run_deck(folder, name, body)
+
+
 def transistor_deck(corner, title, state_lines, reference_start, stop, period_s=1 / F_REF):
     body = deck_head(corner, title)
     body += reference(corner, reference_start, period_s) + pll_instance() + sampler_loads()
@@ -400,10 +411,10 @@ def transistor_deck(corner, title, state_lines, reference_start, stop, period_s=
 
 def reference_start(run, error_s):
     """Start of the first reference edge that puts fb error_s after the buffered reference (fb minus ref)."""
-    if not len(run["fb_edges"]) or run["buffer_delay"] is None:
+    if run.get("fb_next_s") is None or run["buffer_delay"] is None:
         raise SystemExit("blocks: the lock-band run to start from shows no fb or reference edge")
     period = N_DIV / run["frequency"]
-    fb_next = run["fb_edges"][-1] + period - run["stop"]
+    fb_next = run["fb_next_s"]
     while fb_next - error_s < 3e-9:
         fb_next += period
     return fb_next - error_s - run["buffer_delay"] - 20e-12
@@ -601,21 +612,19 @@ def main():
         tuned["runs"] = tried + tuned["runs"]
     cpu["tune"] = sum(run["cpu_s"] for run in tuned["runs"])
 
-    # Read the natural lock band and the carry band side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        natural_job = pool.submit(lock_band, corner, tuned)
-        carry_job = pool.submit(carry_band, corner, tuned)
-        band, carry = natural_job.result(), carry_job.result()
+    # Read the natural lock band and the carry band side by side, and start each run once its band is read
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=8)
+    carry_job = pool.submit(carry_band, corner, tuned)
+    band = lock_band(corner, tuned)
     cpu["lock_band"] = sum(run["cpu_s"] for run in band["all"])
-    cpu["carry_band"] = sum(run["cpu_s"] for run in carry["all"])
-    cpu["carry_toggle"] = carry["toggle_cpu_s"]
     bank = band["bank"]
     tails = {net: float(np.mean([run["tails"][net] for run in band["near"]])) for net in band["near"][0]["tails"]}
     band["tails"] = tails
     start = band["start"] = min(band["near"], key=lambda run: abs(run["fine"] + 0.5 - band["lock_code"]))
     state = initial_state(start)
     band["bias"] = bias_state(state)
-    weight, currents = dac_weight(corner, tails, band["bias"], int(np.floor(band["lock_code"])))
+    with RUN_SLOTS:
+        weight, currents = dac_weight(corner, tails, band["bias"], int(np.floor(band["lock_code"])))
     say("DAC outputs at " + ", ".join(f"{net} {value:.3f} V" for net, value in tails.items())
         + f": {currents['low'] * 1e3:.4f} mA at code {currents['code']}, "
         f"step {currents['step'] * 1e6:.3f} uA, p cell {weight:.3f} of the step")
@@ -649,11 +658,38 @@ def main():
         f"read from cycle {dj['lead']}; the model's rerun departs from the pattern's shape by "
         f"{dj['departure_s'] * 1e12:.3f} ps")
 
+    # Start the DJ, step and settling runs, the longest first
+    folders = {name: corner.folder / name for name in ("settling", "step", "dj", "dj_carry")}
+    build_logic(folders["settling"], bank, SETTLING_GEAR, track_integral, 0)
+    build_logic(folders["step"], bank, STEP_GEAR, step_integral, 0)
+    build_logic(folders["dj"], bank, TRACKING_GEAR, dj_preset["integral"], dj_preset["sigma"], dj_preset["p"])
+    step_edge_s = reference_start(start, step_error)
+    dj_edge_s = reference_start(start, dj_preset["error_s"])
+    settling_edge_s = SETTLING_HOLD_S + 2e-9
+    step_stop = step_edge_s + STEP_CYCLES / F_REF + 6.5e-9
+    dj_stop = dj_edge_s + dj["cycles"] / F_REF + 6.5e-9
+    settling_stop = settling_edge_s + SETTLING_CYCLES / F_REF + 6.5e-9
+    say(f"step run: gear {STEP_GEAR}, {STEP_CYCLES} cycles from {step_error * 1e12:.0f} ps at codes {codes}; "
+        f"DJ run: tracking, {dj['cycles']} cycles at the lock code; "
+        f"settling run: {SETTLING_CYCLES} cycles at {SETTLING_STEP * 1e12:.0f} ps from {INITIAL_ERROR_S * 1e12:.0f} ps")
+    jobs = {
+        "dj": pool.submit(slotted, folders["dj"], "loop", transistor_deck(
+            corner, "Gayqo DJ run, whole deck in the tracking gear", state, dj_edge_s, dj_stop)),
+        "settling": pool.submit(slotted, folders["settling"], "settle",
+                                settling_deck(corner, band, currents, settling_edge_s, settling_stop)),
+        "step": pool.submit(slotted, folders["step"], "loop", transistor_deck(
+            corner, f"Gayqo step run, whole deck in gear {STEP_GEAR}", state, step_edge_s, step_stop)),
+    }
+
     # Place the carry's DJ run on its own model, at the reference that locks at the carry
+    carry = carry_job.result()
+    cpu["carry_band"] = sum(run["cpu_s"] for run in carry["all"])
+    cpu["carry_toggle"] = carry["toggle_cpu_s"]
     carry_near = [run for run in carry["all"] if run["fine"] in (CARRY_BELOW, CARRY_BELOW + 1)]
     carry_tails = {net: float(np.mean([run["tails"][net] for run in carry_near])) for net in carry_near[0]["tails"]}
     carry_state = initial_state(carry["start"])
-    carry_weight, _ = dac_weight(corner, carry_tails, bias_state(carry_state), CARRY_BELOW, "dac_carry")
+    with RUN_SLOTS:
+        carry_weight, _ = dac_weight(corner, carry_tails, bias_state(carry_state), CARRY_BELOW, "dac_carry")
     carry_integral = int(round((carry["lock_code"] - carry_weight / 2) * 1024))
     carry_period = 1 / carry["reference_hz"]
     scale = F_OUT / carry["frequency"]
@@ -675,41 +711,19 @@ def main():
         f"{carry_preset['error_s'] * 1e12:.2f} ps, {carry_dj['cycles']} cycles, read from cycle {carry_dj['lead']}; "
         f"the model's rerun departs from the pattern's shape by {carry_dj['departure_s'] * 1e12:.3f} ps")
 
-    # Build the four logics
-    folders = {name: corner.folder / name for name in ("settling", "step", "dj", "dj_carry")}
-    build_logic(folders["settling"], bank, SETTLING_GEAR, track_integral, 0)
-    build_logic(folders["step"], bank, STEP_GEAR, step_integral, 0)
-    build_logic(folders["dj"], bank, TRACKING_GEAR, dj_preset["integral"], dj_preset["sigma"], dj_preset["p"])
+    # Start the carry's DJ run
     build_logic(folders["dj_carry"], bank, TRACKING_GEAR, carry_preset["integral"], carry_preset["sigma"],
                 carry_preset["p"])
-
-    # Run the four decks side by side
-    step_edge_s = reference_start(start, step_error)
-    dj_edge_s = reference_start(start, dj_preset["error_s"])
     carry_edge_s = reference_start(carry["start"], carry_preset["error_s"])
-    settling_edge_s = SETTLING_HOLD_S + 2e-9
-    step_stop = step_edge_s + STEP_CYCLES / F_REF + 6.5e-9
-    dj_stop = dj_edge_s + dj["cycles"] / F_REF + 6.5e-9
     carry_stop = carry_edge_s + carry_dj["cycles"] * carry_period + 6.5e-9
-    settling_stop = settling_edge_s + SETTLING_CYCLES / F_REF + 6.5e-9
-    say(f"step run: gear {STEP_GEAR}, {STEP_CYCLES} cycles from {step_error * 1e12:.0f} ps at codes {codes}; "
-        f"DJ runs: tracking, {dj['cycles']} cycles at the lock code and {carry_dj['cycles']} at the carry; "
-        f"settling run: {SETTLING_CYCLES} cycles at {SETTLING_STEP * 1e12:.0f} ps from {INITIAL_ERROR_S * 1e12:.0f} ps")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {
-            "step": pool.submit(run_deck, folders["step"], "loop", transistor_deck(
-                corner, f"Gayqo step run, whole deck in gear {STEP_GEAR}", state, step_edge_s, step_stop)),
-            "dj": pool.submit(run_deck, folders["dj"], "loop", transistor_deck(
-                corner, "Gayqo DJ run, whole deck in the tracking gear", state, dj_edge_s, dj_stop)),
-            "dj_carry": pool.submit(run_deck, folders["dj_carry"], "loop", transistor_deck(
-                corner, "Gayqo DJ run at the major carry, whole deck in the tracking gear", carry_state, carry_edge_s,
-                carry_stop, carry_period)),
-            "settling": pool.submit(run_deck, folders["settling"], "settle",
-                                    settling_deck(corner, band, currents, settling_edge_s, settling_stop)),
-        }
-        for name, job in jobs.items():
-            cpu[name] = job.result()
-            say(f"{name} run done, {cpu[name]:.0f} s of CPU")
+    say(f"carry DJ run: tracking, {carry_dj['cycles']} cycles at the carry")
+    jobs["dj_carry"] = pool.submit(slotted, folders["dj_carry"], "loop", transistor_deck(
+        corner, "Gayqo DJ run at the major carry, whole deck in the tracking gear", carry_state, carry_edge_s,
+        carry_stop, carry_period))
+    for name, job in jobs.items():
+        cpu[name] = job.result()
+        say(f"{name} run done, {cpu[name]:.0f} s of CPU")
+    pool.shutdown()
 
     # Step run: count, sign, power and the model beside it
     data = measure.read_wrdata(folders["step"] / "loop.txt", LOOP_SIGNALS)

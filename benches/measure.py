@@ -155,6 +155,33 @@ def frequency(times):
     return float(1.0 / period)
 
 
+def next_divided_edge(tank_edges, divided_edge, ratio, stop, frequency):
+    """Time of the first divided-clock edge after stop, counted in tank cycles from one known divided edge.
+
+    The tank's cycle count is interpolated between its rising edges, and beyond the last edge it runs on at
+    frequency, the tank frequency after stop. The divided clock rises every ratio cycles of the tank.
+    """
+    tank_edges = _increasing("tank_edges", tank_edges, 2)
+    divided_edge = _scalar("divided_edge", divided_edge)
+    stop = _scalar("stop", stop)
+    frequency = _scalar("frequency", frequency)
+    if isinstance(ratio, bool) or not isinstance(ratio, (int, np.integer)) or ratio < 1:
+        raise ValueError(f"ratio: expected a whole number of at least 1, got {ratio!r}")
+    if frequency <= 0:
+        raise ValueError("frequency: must be positive")
+    if not tank_edges[0] <= divided_edge <= tank_edges[-1] or stop < tank_edges[0]:
+        raise ValueError("the tank's edges do not reach the divided edge or the stop")
+
+    def count(time):
+        if time <= tank_edges[-1]:
+            return float(np.interp(time, tank_edges, np.arange(tank_edges.size, dtype=float)))
+        return tank_edges.size - 1 + (time - tank_edges[-1]) * frequency
+
+    known, now = count(divided_edge), count(stop)
+    target = known + ratio * (np.floor((now - known) / ratio) + 1)
+    return stop + (target - now) / frequency
+
+
 def phase_errors(ref_edges, fb_edges):
     """fb edge minus reference edge in seconds, one value per reference edge.
 

@@ -5,7 +5,7 @@ import concurrent.futures
 import numpy as np
 
 import measure
-from decks import F_OUT, SOLVER_OPTIONS, STEP, dac_outputs, deck_head, initial_state, ngspice, pll_instance, \
+from decks import F_OUT, N_DIV, SOLVER_OPTIONS, STEP, dac_outputs, deck_head, initial_state, ngspice, pll_instance, \
     quadrature, reference, sampler_loads, say, static_codes
 
 MIDDLE_CODE = 128
@@ -31,9 +31,13 @@ def band_signals():
     return BAND_SIGNALS + [f"v(xpll.{net})" for net in dac_outputs()[1]]
 
 
-def band_deck(corner, bank, fine, p, dump, settle, window, state=(), step=STEP, trims=(8, 8, 8, 8)):
-    """The whole analog deck with the codes held, started from a kick on the I tank or from a saved state."""
+def band_deck(corner, bank, fine, p, dump, settle, window, state=(), step=STEP, trims=(8, 8, 8, 8), record=None):
+    """The whole analog deck with the codes held, started from a kick on the I tank or from a saved state.
+
+    The last `record` seconds are stored (the window where record is None or shorter).
+    """
     stop = settle + window
+    start = max(0.0, stop - max(window, record or 0.0))
     signals = band_signals()
     body = deck_head(corner, f"Gayqo lock band, bank {bank} fine {fine} p {p}")
     body += reference(corner, 2e-9) + pll_instance() + sampler_loads() + static_codes(corner, bank, fine, p, trims=trims)
@@ -50,7 +54,7 @@ def band_deck(corner, bank, fine, p, dump, settle, window, state=(), step=STEP, 
         ".control",
         "set num_threads=1",
         *[line for line in state if line.startswith("alter")],
-        f"tran {step:.6e} {stop:.6e} {settle:.6e} {step:.6e}" + (" uic" if state else ""),
+        f"tran {step:.6e} {stop:.6e} {start:.6e} {step:.6e}" + (" uic" if state else ""),
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata band.txt " + " ".join(signals),
@@ -63,14 +67,20 @@ def band_deck(corner, bank, fine, p, dump, settle, window, state=(), step=STEP, 
 
 
 def run_band(corner, bank, fine, p=0, dump=True, settle=COLD_SETTLE_S, window=WINDOW_S, state=(), name="band",
-             step=STEP, trims=(8, 8, 8, 8)):
-    """One whole-deck run; returns its frequency, drift across the window, quadrature, DAC output voltages and folder."""
+             step=STEP, trims=(8, 8, 8, 8), record=None):
+    """One whole-deck run; returns its frequency, drift across the window, quadrature, DAC output voltages and folder.
+
+    The frequency, quadrature, drift and DAC outputs come from the last `window` seconds. A longer record
+    holds an fb edge for a window shorter than a reference period.
+    """
     folder = corner.folder / f"{name}_b{bank}_f{fine}_p{p}"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "band.sp"
-    deck.write_text(band_deck(corner, bank, fine, p, dump, settle, window, state, step, trims))
+    deck.write_text(band_deck(corner, bank, fine, p, dump, settle, window, state, step, trims, record))
     cpu = ngspice(deck, folder / "band.log")
-    data = measure.read_wrdata(folder / "band.txt", band_signals())
+    whole = measure.read_wrdata(folder / "band.txt", band_signals())
+    inside = whole["time"] >= whole["time"][-1] - window - step / 2
+    data = {name: values[inside] for name, values in whole.items()}
     t = data["time"]
     frequency, lead_deg = quadrature(t, data, "xpll.")
 
@@ -79,14 +89,24 @@ def run_band(corner, bank, fine, p=0, dump=True, settle=COLD_SETTLE_S, window=WI
     half = len(edges) // 2
     drift = measure.frequency(edges[half:]) - measure.frequency(edges[:half + 1])
 
-    source = measure.crossings(t, data["v(ref_in)"], corner.vdd / 2, "rise")
-    buffered = measure.crossings(t, data["v(ref_clk)"], corner.vdd / 2, "rise")
+    # Average the DAC outputs over whole tank cycles of the window
+    cycles = (t >= edges[0]) & (t <= edges[-1])
+    tails = {net: float(np.trapezoid(data[f"v(xpll.{net})"][cycles], t[cycles]) / (edges[-1] - edges[0]))
+             for net in dac_outputs()[1]}
+
+    # Take the reference buffer's delay from the whole record, and count the next fb edge after the stop in
+    # tank cycles from the record's last fb edge
+    t = whole["time"]
+    source = measure.crossings(t, whole["v(ref_in)"], corner.vdd / 2, "rise")
+    buffered = measure.crossings(t, whole["v(ref_clk)"], corner.vdd / 2, "rise")
     delays = [buffered[buffered > edge][0] - edge for edge in source if np.any((buffered > edge) & (buffered < edge + 1e-9))]
     buffer_delay = float(np.median(delays)) if delays else None
-    fb = measure.crossings(t, data["v(fb_clk)"], corner.vdd / 2, "rise")
-    tails = {net: float(np.trapezoid(data[f"v(xpll.{net})"], t) / (t[-1] - t[0])) for net in dac_outputs()[1]}
+    tank = measure.crossings(t, whole["v(xpll.ip)"] - whole["v(xpll.in)"], 0.0, "rise")
+    fb = measure.crossings(t, whole["v(fb_clk)"], corner.vdd / 2, "rise")
+    fb = fb[(fb >= tank[0]) & (fb <= tank[-1])] if len(tank) else fb[:0]
+    fb_next = measure.next_divided_edge(tank, fb[-1], N_DIV, t[-1], frequency) - t[-1] if len(fb) else None
     return {"bank": bank, "fine": fine, "p": p, "frequency": frequency, "drift": drift, "lead_deg": lead_deg,
-            "tails": tails, "buffer_delay": buffer_delay, "fb_edges": fb, "folder": folder,
+            "tails": tails, "buffer_delay": buffer_delay, "fb_edges": fb, "fb_next_s": fb_next, "folder": folder,
             "state": folder / "state.raw" if dump else None, "stop": t[-1], "cpu_s": cpu}
 
 

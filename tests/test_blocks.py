@@ -255,7 +255,7 @@ def test_carry_band_scales_the_band_to_lock_at_the_carry(monkeypatch, tmp_path):
     law = {run["fine"]: run["frequency"] for run in carry_runs()}
     started = []
 
-    def stand_in(corner, bank, code, state, settle, window, name):
+    def stand_in(corner, bank, code, state, settle, name):
         started.append((code, state, settle))
         return {"fine": code, "frequency": law[code], "bank": bank, "state": code}
 
@@ -286,6 +286,7 @@ def test_carry_band_scales_the_band_to_lock_at_the_carry(monkeypatch, tmp_path):
 def test_carry_band_stops_on_a_falling_carry(monkeypatch):
     law = {run["fine"]: run["frequency"] for run in carry_runs(carry_step=-0.05e6)}
     monkeypatch.setattr(loop, "band_run", lambda corner, bank, code, *rest: {"fine": code, "frequency": law[code]})
+    monkeypatch.setattr(loop, "toggle_run", lambda *rest: {"frequency": 3.19e9, "periods": [], "cpu_s": 1.0})
     monkeypatch.setattr(loop, "initial_state", lambda run: [])
     with pytest.raises(SystemExit):
         loop.carry_band(FakeCorner(), {"bank": 13, "nearest": {"fine": 135}})
@@ -602,3 +603,21 @@ def test_sigma_record_refuses_codes_that_do_not_follow():
     record["fine"][5] += 1
     with pytest.raises(SystemExit):
         loop.sigma_record(record, 19)
+
+
+# First reference edge of a run started from a lock-band state
+
+def test_reference_start_places_fb_the_error_after_the_buffered_reference():
+    print("test: first reference edge from the next fb edge of the state", flush=True)
+    run = {"fb_next_s": 2e-9, "buffer_delay": 50e-12, "frequency": 3.2e9}
+    assert loop.reference_start(run, 100e-12) == pytest.approx(12e-9 - 100e-12 - 50e-12 - 20e-12)
+    assert loop.reference_start(run | {"fb_next_s": 4e-9}, -100e-12) == pytest.approx(4e-9 + 100e-12 - 70e-12)
+
+
+@pytest.mark.parametrize("run", [{"fb_next_s": None, "buffer_delay": 50e-12, "frequency": 3.2e9},
+                                 {"fb_next_s": 2e-9, "buffer_delay": None, "frequency": 3.2e9},
+                                 {"buffer_delay": 50e-12, "frequency": 3.2e9}])
+def test_reference_start_needs_an_fb_edge_and_a_buffer_delay(run):
+    print(f"test: reference start from {run}", flush=True)
+    with pytest.raises(SystemExit):
+        loop.reference_start(run, 100e-12)

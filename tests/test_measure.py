@@ -620,3 +620,42 @@ def test_jitter_ignores_a_ramp():
 def test_jitter_bad_raises(phase, sample, low, high):
     with pytest.raises(ValueError):
         measure.integrated_jitter(phase, sample, low, high)
+
+
+# Divided edge after a state
+
+def test_next_divided_edge_counts_tank_cycles_from_a_known_edge():
+    print("test: divided edge after a stop, counted in tank cycles", flush=True)
+    period = 1 / 3.2e9
+    edges = np.arange(100) * period
+    # a divided edge 20 ps after tank edge 10, so the next ones follow tank edges 42, 74, 106
+    found = measure.next_divided_edge(edges, 10 * period + 20e-12, 32, 50 * period, 3.2e9)
+    assert found == pytest.approx(74 * period + 20e-12, abs=1e-15)
+    found = measure.next_divided_edge(edges, 10 * period + 20e-12, 32, 99 * period, 3.2e9)
+    assert found == pytest.approx(106 * period + 20e-12, abs=1e-15)
+
+
+def test_next_divided_edge_follows_a_change_of_frequency():
+    print("test: divided edge across a step of the tank frequency", flush=True)
+    slow, fast = 1 / 3.1e9, 1 / 3.3e9
+    edges = np.concatenate([np.arange(20) * slow, 19 * slow + np.arange(1, 60) * fast])
+    found = measure.next_divided_edge(edges, 0.0, 32, edges[40] + 1e-12, 3.3e9)
+    assert found == pytest.approx(19 * slow + 45 * fast, abs=1e-15)
+    # beyond the last tank edge the count runs on at the given frequency, not the first one
+    found = measure.next_divided_edge(edges, 0.0, 32, edges[-1] + 1e-12, 3.3e9)
+    assert found == pytest.approx(19 * slow + 77 * fast, abs=1e-15)
+
+
+@pytest.mark.parametrize("arguments", [
+    ([0.0], 0.0, 32, 1e-9, 3.2e9),
+    ([0.0, 2e-10, 1e-10], 0.0, 32, 1e-10, 3.2e9),
+    ([0.0, 1e-10, 2e-10], 5e-10, 32, 1e-10, 3.2e9),
+    ([0.0, 1e-10, 2e-10], 0.0, 0, 1e-10, 3.2e9),
+    ([0.0, 1e-10, 2e-10], 0.0, 32, 1e-10, -3.2e9),
+    ([0.0, 1e-10, 2e-10], float("nan"), 32, 1e-10, 3.2e9),
+    ([0.0, 1e-10, 2e-10], 0.0, 32, -1e-10, 3.2e9),
+])
+def test_next_divided_edge_refuses_missing_or_garbled_input(arguments):
+    print(f"test: divided edge from {arguments}", flush=True)
+    with pytest.raises(ValueError):
+        measure.next_divided_edge(*arguments)

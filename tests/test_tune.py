@@ -134,6 +134,21 @@ def test_the_band_deck_saves_only_what_it_reads_unless_it_dumps(tmp_path):
     assert np.isclose(float(quiet.split("vc_bank0 cs_bank0 0 ")[1].split()[0]), 1.8)
 
 
+def test_the_band_deck_stores_a_record_longer_than_its_window(tmp_path):
+    class Corner:
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+        vdd = 1.8
+    print("test: a 3 ns window in a 10.5 ns record", flush=True)
+    longer = tune.band_deck(Corner, 7, 100, 0, dump=True, settle=8e-9, window=3e-9, record=10.5e-9)
+    assert "tran 1.562500e-12 1.100000e-08 5.000000e-10 1.562500e-12" in longer
+    # a record longer than the whole run stores it all, and a shorter one than the window the window
+    whole = tune.band_deck(Corner, 7, 100, 0, dump=True, settle=8e-9, window=3e-9, record=20e-9)
+    assert "tran 1.562500e-12 1.100000e-08 0.000000e+00 1.562500e-12" in whole
+    short = tune.band_deck(Corner, 7, 100, 0, dump=True, settle=8e-9, window=3e-9, record=1e-9)
+    assert "tran 1.562500e-12 1.100000e-08 8.000000e-09 1.562500e-12" in short
+
+
 def test_without_refining_the_spread_gives_the_estimate():
     table = Table()
     target = target_between(table, 7, 100, 0.3)
