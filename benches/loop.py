@@ -28,9 +28,10 @@ RUN_SLOTS = threading.BoundedSemaphore(WORKERS)
 # trapezoidal rule then runs the tanks about 1 MHz slow, the same in the lock band as in the step
 # and DJ runs, so the lock code and the model's law stay consistent with the runs they place.
 LOOP_STEP = 2 * STEP
-# Every lock-band and carry-band run settles as long as before and reads its frequency over the last
-# LOCK_READ_S. The record spans a reference period, so that it holds an fb edge to place the next runs from.
-# At tt the 3 ns reads matched the 10.5 ns reads of the same runs within the drift that those showed.
+# Every lock-band and carry-band run reads its frequency over the last LOCK_READ_S of its run and stores
+# LOCK_RECORD_S, a reference period, so that the record holds an fb edge to place the next runs from. The
+# tanks still relax by about 3 kHz a ns after the jump from tune's code, so a 3 ns read ends 7.5 ns sooner
+# and reads 10 to 25 kHz higher at tt than a 10.5 ns read, about the drift that the longer read shows.
 LOCK_SETTLE_S = 8e-9
 LOCK_READ_S = 3e-9
 LOCK_RECORD_S = 10.5e-9
@@ -41,7 +42,11 @@ STEP_ERROR_S = 100e-12
 STEP_CYCLES = 10
 DJ_MAX_CYCLES = 30
 DJ_LEAD_CYCLES = 4
-SETTLING_CYCLES = 224
+# The logic enters tracking by itself at cycle 99 to 102, and the lock window is the last 32 cycles. In a
+# 224-cycle run at tt the lock held for every end from cycle 140 on, with the window's peak to peak at 1.11
+# to 1.22 ps from cycle 172 on (1.147 ps at 176, 1.133 ps at 224). A 40 ps step moved the phase error by up
+# to 0.6 ps in the first cycles and the window's peak to peak to 1.39 ps, so the step stays at 20 ps.
+SETTLING_CYCLES = 176
 SETTLING_STEP = 20e-12
 SETTLING_HOLD_S = 100e-9
 INITIAL_ERROR_S = 10e-12
