@@ -1,6 +1,5 @@
 """Gayqo duty bench: converter trim search at the weakest tank swing."""
 
-import math
 import re
 
 import numpy as np
@@ -8,7 +7,6 @@ import numpy as np
 import measure
 from decks import (F_OUT, SOLVER_OPTIONS, STEP, Corner, children_cpu, deck_head, pll_instance, quadrature,
                    reference, run_deck, sampler_loads, say, static_codes)
-from session import SpiceSession, raw_columns
 
 # The coil's parallel loss at 3.2 GHz, Q times the reactance of one 1.5 nH half
 TANK_RESISTANCE = 300
@@ -31,26 +29,16 @@ CODE_RAISES_DUTY = False
 SEARCH_ROUNDS = 5
 # Runs after the bisection that fill in the untried neighbours of each best code
 CHECK_ROUNDS = 6
-# A code read twice must read the same duty, and the hold deck's first run must repeat the search's reads, or
-# the two decks did not draw the same mismatch
+# A code run twice must read the same duty, or the two runs did not draw the same mismatch
 REPEAT_TOLERANCE_PCT = 0.05
+MEASURED_CYCLES = 6
 DRIVE_SETTLE_S = 6e-9
 DRIVE_WINDOW_S = 2.5e-9
 DRIVE_STEP = 2 * STEP
-# The search runs on in one session from its first round. A trim step settled within one cycle, after which the
-# duty of every cycle lay within 0.005 % from 8.5 ns on (steps from code 8 to 4, 5, 6, 7, 3 and 8 at ff sample 5),
-# so each later round reads four cycles after 0.5 ns.
-TRIM_SETTLE_S = 0.5e-9
-TRIM_WINDOW_S = 1.25e-9
-# A session's transient ends here unless the bench stops it sooner, which it always does
-SESSION_STOP_S = 200e-9
 # The duty hold: trim at TRIM_CONDITIONS, then read the same codes at each of HOLD_CONDITIONS (temperature in C,
 # supply in V)
 TRIM_CONDITIONS = (27, 1.8)
 HOLD_CONDITIONS = {"cold": (-40, 1.89), "hot": (125, 1.71)}
-# The hold's run at the trim conditions repeats the search's reads, which come 9 ns or more after the start,
-# so it reads from 11 ns, after which no cycle's duty moved by more than 0.001 % (ff sample 5)
-HOLD_TRIM_SETTLE_S = 11e-9
 
 
 # Measurements
@@ -235,13 +223,14 @@ def weakest_swing(corner):
 def converter_deck(corner, amplitude, common_mode, codes=(8, 8, 8, 8), control=None, conditions=None):
     """Both converters as wired in the analog top level, each tank node a sinusoid through the tank's resistance.
 
-    The control lines default to a session's save list. conditions = (temperature, supply) runs the deck there
-    instead of at the corner's own, with the common mode the same distance below the supply. The netlist does not
+    The control block defaults to the bisection. conditions = (temperature, supply) runs the deck there instead
+    of at the corner's own, with the common mode the same distance below the supply. The netlist does not
     depend on the control, the codes or the conditions, so every deck of one sample draws the same mismatch.
     """
+    stop = DRIVE_SETTLE_S + DRIVE_WINDOW_S
     supply = corner.vdd if conditions is None else conditions[1]
     if control is None:
-        control = session_control()
+        control = search_control(supply / 2, stop)
     lines = [
         "* Gayqo converter trim search",
         f'.include "{corner.header}"',
@@ -272,116 +261,114 @@ def converter_deck(corner, amplitude, common_mode, codes=(8, 8, 8, 8), control=N
     return "\n".join(lines)
 
 
-def session_control():
-    """Save list of a session on the converter deck, which gets its commands through the pipe."""
-    return [".save " + " ".join(f"v({phase})" for phase in PHASES) + " v(nbias) v(vdd) i(vdd)"]
+def search_control(threshold, stop):
+    """Control block that bisects each converter's trim code toward 50% duty, one transient a round."""
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+    # Bisect between lo and hi, starting from the open range. lo is the side whose duty lies below 50%
+    # where the duty rises with the code, and above it where it falls. A converter that has finished
+    # repeats a code that it has tried.
+    short, long = ("lo", "hi") if CODE_RAISES_DUTY else ("hi", "lo")
+    lines += [f"let lo{index} = -1" for index in range(4)] + [f"let hi{index} = 16" for index in range(4)]
+    lines.append(f"foreach round {' '.join(str(number) for number in range(1, SEARCH_ROUNDS + 1))}")
+    for index in range(4):
+        lines += [f"  let code{index} = ceil((lo{index} + hi{index}) / 2)",
+                  f"  if hi{index} - lo{index} <= 1",
+                  f"    let code{index} = lo{index}",
+                  f"    if hi{index} < 16",
+                  f"      let code{index} = hi{index}",
+                  "    end",
+                  "  end",
+                  f"  alterparam code{index}=$&code{index}"]
+    lines += ["  reset",
+              f"  tran {DRIVE_STEP:.6e} {stop:.6e} {DRIVE_SETTLE_S:.6e} {DRIVE_STEP:.6e}",
+              "  wrdata round_$round " + " ".join(f"v({phase})" for phase in PHASES),
+              "  echo search round $round codes " + " ".join(f"$&code{index}" for index in range(4))]
+
+    # Steer by a duty from the measured edges; the bench recomputes every duty from the written data
+    for index, phase in enumerate(PHASES):
+        for edge in ("rise", "fall"):
+            for count in (1, MEASURED_CYCLES + 1):
+                lines.append(f"  meas tran {edge[0]}{count}_{index} when v({phase})={threshold} {edge}={count} "
+                             f"td={DRIVE_SETTLE_S:.6e}")
+        first, last = f"r1_{index}", f"r{MEASURED_CYCLES + 1}_{index}"
+        lines += [f"  let period{index} = ({last} - {first}) / {MEASURED_CYCLES}",
+                  f"  let high{index} = (f1_{index} - {first} + f{MEASURED_CYCLES + 1}_{index} - {last}) / 2",
+                  f"  if high{index} < 0",
+                  f"    let high{index} = high{index} + period{index}",
+                  "  end",
+                  f"  if hi{index} - lo{index} > 1",
+                  f"    if high{index} < period{index} / 2",
+                  f"      let {short}{index} = code{index}",
+                  "    else",
+                  f"      let {long}{index} = code{index}",
+                  "    end",
+                  "  end"]
+    lines += ["  if " + " & ".join(f"(hi{index} - lo{index} <= 1)" for index in range(4)),
+              "    break",
+              "  end",
+              "end",
+              ".endc"]
+    return lines
 
 
-def next_trim(bounds):
-    """The code that a bisection tries within (lo, hi); a finished bisection repeats a tried end."""
-    low, high = bounds
-    if high - low <= 1:
-        return high if high < 16 else low
-    return math.ceil((low + high) / 2)
+def fixed_control(name, stop):
+    """Control block that runs the held codes once."""
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"tran {DRIVE_STEP:.6e} {stop:.6e} {DRIVE_SETTLE_S:.6e} {DRIVE_STEP:.6e}",
+            f"wrdata {name} " + " ".join(f"v({phase})" for phase in PHASES), ".endc"]
 
 
-def narrowed(bounds, code, duty):
-    """(lo, hi) after code read duty; lo is the side below 50 % where the duty rises with the code."""
-    low, high = bounds
-    if high - low <= 1:
-        return bounds
-    if (duty < 50.0) == CODE_RAISES_DUTY:
-        return code, high
-    return low, code
-
-
-def record(duties, codes, values, name):
-    """Add the duty of each phase at its code to duties; a repeated code must agree."""
+def read_round(folder, name, codes, threshold, duties):
+    """Add the duty of each phase at its code in one written run to duties; a repeated code must agree."""
+    data = measure.read_wrdata(folder / name, [f"v({phase})" for phase in PHASES])
     for phase, code in zip(PHASES, codes):
+        value = duty_cycle(data["time"], data[f"v({phase})"], threshold)
         earlier = duties[phase].get(code)
-        if earlier is not None and abs(values[phase] - earlier) > REPEAT_TOLERANCE_PCT:
-            raise SystemExit(f"blocks: {phase} read {values[phase]:.3f} % at code {code} in {name} against "
-                             f"{earlier:.3f} % before, so the reads do not repeat")
-        duties[phase][code] = values[phase]
+        if earlier is not None and abs(value - earlier) > REPEAT_TOLERANCE_PCT:
+            raise SystemExit(f"blocks: {phase} read {value:.3f} % at code {code} in {name} against {earlier:.3f} % "
+                             "before, so the runs did not draw the same mismatch")
+        duties[phase][code] = value
     say(f"trim {name}: " + ", ".join(f"{phase} code {code} {duties[phase][code]:.2f} %"
                                       for phase, code in zip(PHASES, codes)))
 
 
-def search_trims(read):
-    """Bisect every trim, then read the untried neighbours of each best code until none is left.
-
-    read(codes, name) returns {phase: percent} with each phase at its code. Returns {phase: {code: percent}}.
-    """
+def read_search(folder, threshold):
+    """Duty of every phase at each trim code that the bisection tried, {phase: {code: percent}}."""
+    log = (folder / "trim.log").read_text(errors="replace")
+    rounds = re.findall(r"^search round (\d+) codes ([-\d. ]+)$", log, re.M)
+    if not rounds:
+        raise SystemExit("blocks: the trim search printed no round")
     duties = {phase: {} for phase in PHASES}
-    bounds = {phase: (-1, 16) for phase in PHASES}
-    for number in range(1, SEARCH_ROUNDS + 1):
-        codes = [next_trim(bounds[phase]) for phase in PHASES]
-        name = f"round_{number}"
-        values = read(codes, name)
-        record(duties, codes, values, name)
-        bounds = {phase: narrowed(bounds[phase], code, values[phase]) for phase, code in zip(PHASES, codes)}
-        if all(high - low <= 1 for low, high in bounds.values()):
-            break
-
-    # Fill in neighbours; a phase with none left repeats its best code
-    for number in range(1, CHECK_ROUNDS + 1):
-        wanted = {phase: missing_neighbours(duties[phase]) for phase in PHASES}
-        if not any(wanted.values()):
-            return duties
-        codes = [wanted[phase][0] if wanted[phase] else nearest_trim(duties[phase]) for phase in PHASES]
-        name = f"check_{number}"
-        record(duties, codes, read(codes, name), name)
-    if any(missing_neighbours(duties[phase]) for phase in PHASES):
-        raise SystemExit(f"blocks: neighbours of the best codes still untried after {CHECK_ROUNDS} check runs")
+    for number, codes in rounds:
+        codes = [int(float(code)) for code in codes.split()]
+        if len(codes) != 4:
+            raise SystemExit(f"blocks: round {number} of the trim search printed {codes}")
+        read_round(folder, f"round_{number}", codes, threshold, duties)
     return duties
 
 
-class DriveSession(SpiceSession):
-    """The converter deck in one ngspice process, with the trim lines stepped between runs."""
-
-    def __init__(self, corner, amplitude, common_mode, conditions, folder):
-        self.supply = corner.vdd if conditions is None else conditions[1]
-        self.codes = [8, 8, 8, 8]
-        text = converter_deck(corner, amplitude, common_mode, self.codes, session_control(), conditions)
-        super().__init__(folder, text, DRIVE_STEP, SESSION_STOP_S)
-
-    def set_codes(self, codes):
-        """Step the trim sources at the present time."""
-        self.send(*[f"alter vt{index}_{bit} dc = {self.supply * (code >> bit & 1)}"
-                    for index, code in enumerate(codes) for bit in range(4)])
-        self.codes = list(codes)
-
-    def duties(self, codes, name):
-        """Run on at codes and read every phase's duty over the window: the first run settles from the start."""
-        if not self.running:
-            if list(codes) != self.codes:
-                self.set_codes(codes)
-            self.run_to(DRIVE_SETTLE_S + DRIVE_WINDOW_S)
-            window = DRIVE_WINDOW_S
-        else:
-            settle = 0.0 if list(codes) == self.codes else TRIM_SETTLE_S
-            self.set_codes(codes)
-            self.run_to(self.time + settle + TRIM_WINDOW_S)
-            window = TRIM_WINDOW_S
-        return self.window_duties(window, name)
-
-    def window_duties(self, window, name):
-        """{phase: percent} over the last window, from the written data."""
-        path = self.write(name)
-        try:
-            data = raw_columns(path, [f"v({phase})" for phase in PHASES])
-            inside = data["time"] >= self.time - window
-            return {phase: duty_cycle(data["time"][inside], data[f"v({phase})"][inside], self.supply / 2)
-                    for phase in PHASES}
-        except ValueError as error:
-            raise SystemExit(f"blocks: {path}: {error}") from None
-
-
 def trim_search(corner, amplitude, common_mode, conditions=None, name="trim"):
-    """The trim search in one session on the converter deck, {phase: {code: percent}}."""
-    session = DriveSession(corner, amplitude, common_mode, conditions, corner.folder / name)
-    duties = search_trims(session.duties)
-    say(f"the {name} session ran {session.time * 1e9:.2f} ns in {session.close():.1f} s of CPU")
+    """Bisect every trim, then try the untried neighbours of each best code until none is left."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    threshold = (corner.vdd if conditions is None else conditions[1]) / 2
+    run_deck(folder, "trim", converter_deck(corner, amplitude, common_mode, conditions=conditions))
+    duties = read_search(folder, threshold)
+
+    # Fill in neighbours; a phase with none left repeats its best code as a check on the mismatch draw
+    for number in range(1, CHECK_ROUNDS + 1):
+        wanted = {phase: missing_neighbours(duties[phase]) for phase in PHASES}
+        if not any(wanted.values()):
+            break
+        codes = [wanted[phase][0] if wanted[phase] else nearest_trim(duties[phase]) for phase in PHASES]
+        check = f"check_{number}"
+        control = fixed_control(check, DRIVE_SETTLE_S + DRIVE_WINDOW_S)
+        run_deck(folder, check, converter_deck(corner, amplitude, common_mode, codes, control, conditions))
+        read_round(folder, check, codes, threshold, duties)
+    else:
+        if any(missing_neighbours(duties[phase]) for phase in PHASES):
+            raise SystemExit(f"blocks: neighbours of the best codes still untried after {CHECK_ROUNDS} check runs")
     return duties
 
 
@@ -398,21 +385,19 @@ def chosen_codes(duties):
 
 
 # Duty hold over temperature and supply
-def hold_control():
+def hold_control(stop):
     """Control block that runs the held codes at the trim conditions, then at each hold condition.
 
     reset reloads the deck, which restores its own .temp, so the temperature is set after it. The bias
     voltage and the supply current are measured in each run to show that the conditions took effect.
     """
+    window = f"from={DRIVE_SETTLE_S:.6e} to={stop:.6e}"
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     runs = [("trim", None), *HOLD_CONDITIONS.items()]
     for name, conditions in runs:
-        settle = HOLD_TRIM_SETTLE_S if conditions is None else DRIVE_SETTLE_S
-        stop = settle + DRIVE_WINDOW_S
-        window = f"from={settle:.6e} to={stop:.6e}"
         if conditions is not None:
             lines += [f"alterparam supply={conditions[1]}", "reset", f"option temp={conditions[0]}"]
-        lines += [f"tran {DRIVE_STEP:.6e} {stop:.6e} {settle:.6e} {DRIVE_STEP:.6e}",
+        lines += [f"tran {DRIVE_STEP:.6e} {stop:.6e} {DRIVE_SETTLE_S:.6e} {DRIVE_STEP:.6e}",
                   f"wrdata hold_{name} " + " ".join(f"v({phase})" for phase in PHASES),
                   f"meas tran nbias_{name} avg v(nbias) {window}",
                   f"meas tran current_{name} avg i(vdd) {window}",
@@ -453,8 +438,9 @@ def duty_hold(corner, amplitude, common_mode, codes, trimmed):
     """Duty of every phase at the codes trimmed at TRIM_CONDITIONS, read at each hold condition."""
     folder = corner.folder / "hold"
     folder.mkdir(parents=True, exist_ok=True)
+    stop = DRIVE_SETTLE_S + DRIVE_WINDOW_S
     ordered = [codes[phase] for phase in PHASES]
-    run_deck(folder, "hold", converter_deck(corner, amplitude, common_mode, ordered, hold_control(),
+    run_deck(folder, "hold", converter_deck(corner, amplitude, common_mode, ordered, hold_control(stop),
                                             TRIM_CONDITIONS))
     try:
         measured = read_hold_log((folder / "hold.log").read_text(errors="replace"))

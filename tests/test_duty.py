@@ -236,64 +236,34 @@ def test_tank_swings_refuse_a_garbled_record():
         duty.tank_swings(t, data)
 
 
-# record
+# read_round
 
-def test_record_adds_each_phase_at_its_code():
+def write_round(path, fractions):
+    t, _ = square(0.5)
+    columns = [t] + [square(fraction)[1] for fraction in fractions]
+    header = "time " + " ".join(f"v({phase})" for phase in duty.PHASES)
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+
+
+def test_read_round_adds_each_phase_at_its_code(tmp_path):
+    write_round(tmp_path / "check_1", [0.47, 0.5, 0.531, 0.49])
     duties = {phase: {8: 45.0} for phase in duty.PHASES}
-    duty.record(duties, [7, 9, 15, 0], dict(zip(duty.PHASES, [47.0, 50.0, 53.1, 49.0])), "check_1")
-    assert duties["clk0"] == {8: 45.0, 7: 47.0}
-    assert duties["clk90"][9] == 50.0 and duties["clk180"][15] == 53.1 and duties["clk270"][0] == 49.0
+    duty.read_round(tmp_path, "check_1", [7, 9, 15, 0], 0.9, duties)
+    assert duties["clk0"][7] == pytest.approx(47.0, abs=0.02)
+    assert duties["clk90"][9] == pytest.approx(50.0, abs=0.02)
+    assert duties["clk180"][15] == pytest.approx(53.1, abs=0.02)
+    assert duties["clk270"][0] == pytest.approx(49.0, abs=0.02)
 
 
-def test_record_stops_when_a_repeated_code_disagrees():
+def test_read_round_stops_when_a_repeated_code_disagrees(tmp_path):
+    write_round(tmp_path / "check_1", [0.47, 0.5, 0.531, 0.49])
     duties = {phase: {8: 50.0} for phase in duty.PHASES}
     duties["clk180"][15] = 53.0
-    values = dict(zip(duty.PHASES, [47.0, 50.0, 53.1, 49.0]))
-    with pytest.raises(SystemExit, match="do not repeat"):
-        duty.record(duties, [7, 9, 15, 0], values, "check_1")
-    duties["clk180"][15] = 53.14
-    duty.record(duties, [7, 9, 15, 0], values, "check_1")
-    assert duties["clk180"][15] == 53.1
+    with pytest.raises(SystemExit, match="same mismatch"):
+        duty.read_round(tmp_path, "check_1", [7, 9, 15, 0], 0.9, duties)
+    with pytest.raises((OSError, ValueError)):
+        duty.read_round(tmp_path, "check_2", [7, 9, 15, 0], 0.9, duties)
 
-
-# Bisection
-
-def test_next_trim_halves_the_range_then_repeats_a_tried_end():
-    assert duty.next_trim((-1, 16)) == 8
-    assert duty.next_trim((8, 16)) == 12 and duty.next_trim((-1, 8)) == 4
-    assert duty.next_trim((9, 10)) == 10
-    assert duty.next_trim((15, 16)) == 15 and duty.next_trim((-1, 0)) == 0
-
-
-def test_narrowed_keeps_the_side_of_50_either_way():
-    # The duty falls as the code rises, so a duty below 50 % moves hi down to the code
-    assert not duty.CODE_RAISES_DUTY
-    assert duty.narrowed((-1, 16), 8, 49.3) == (-1, 8)
-    assert duty.narrowed((-1, 16), 8, 50.7) == (8, 16)
-    assert duty.narrowed((9, 10), 10, 49.0) == (9, 10)
-
-
-def linear_reader(percent_at_zero, percent_per_code, calls):
-    def read(codes, name):
-        calls.append((name, list(codes)))
-        return {phase: percent_at_zero[index] + percent_per_code * code
-                for index, (phase, code) in enumerate(zip(duty.PHASES, codes))}
-    return read
-
-
-def test_search_trims_finds_the_code_nearest_50_and_both_ends():
-    # Crossings at codes 10.3 and 2.8, then duties that stay below and above 50 % over the whole range
-    calls = []
-    duties = duty.search_trims(linear_reader([60.3, 52.8, 45.0, 80.0], -1.0, calls))
-    chosen, short = duty.chosen_codes(duties)
-    assert chosen == {"clk0": 10, "clk90": 3, "clk180": 0, "clk270": 15}
-    assert len(short) == 2 and "clk180" in short[0] and "clk270" in short[1]
-    assert duties["clk0"][10] == pytest.approx(50.3) and duties["clk90"][3] == pytest.approx(49.8)
-    assert 11 in duties["clk0"] and 9 in duties["clk0"] and 2 in duties["clk90"] and 4 in duties["clk90"]
-    assert calls[0] == ("round_1", [8, 8, 8, 8]) and calls[1] == ("round_2", [12, 4, 4, 12])
-
-
-# Deck
 
 # Deck
 
@@ -323,17 +293,13 @@ def test_converter_deck_at_other_conditions_overrides_the_header():
     assert lines.index(".temp 27") > lines.index('.include "h.spice"')
     assert ".param supply=1.8 drop=0.0100" in text
     assert "vdd vdd 0 {supply}" in text
-    assert ".save v(clk0) v(clk90) v(clk180) v(clk270) v(nbias) v(vdd) i(vdd)" in lines
+    assert "when v(clk0)=0.9 " in text
 
 
 # Duty hold
 
 def test_hold_control_sets_the_temperature_after_each_reset():
-    lines = duty.hold_control()
-    # The run at the trim conditions reads from 11 ns, the others from 6 ns
-    assert "tran 3.125000e-12 1.350000e-08 1.100000e-08 3.125000e-12" in lines
-    assert "meas tran nbias_trim avg v(nbias) from=1.100000e-08 to=1.350000e-08" in lines
-    assert "meas tran current_hot avg i(vdd) from=6.000000e-09 to=8.500000e-09" in lines
+    lines = duty.hold_control(8.5e-9)
     for name, (temperature, supply) in duty.HOLD_CONDITIONS.items():
         reset = lines.index(f"alterparam supply={supply}") + 1
         assert lines[reset] == "reset"
@@ -388,35 +354,30 @@ def test_hold_extremes_refuse_garbled_input():
             duty.hold_extremes(bad)
 
 
-# Trim search in an ngspice session
+# Trim search in ngspice
 
-def ideal_deck(percent_at_zero, percent_per_code):
-    """Four ideal clocks whose duty follows the code on their trim sources, in place of the converter deck."""
-    def deck(corner, amplitude, common_mode, codes, control, conditions):
-        lines = ["* trim search test"]
-        for index, phase in enumerate(duty.PHASES):
-            code = "+".join(f"{2 ** bit}*v(t{index}_{bit})" for bit in range(4))
-            lines += [f"vt{index}_{bit} t{index}_{bit} 0 {corner.vdd * (codes[index] >> bit & 1)}" for bit in range(4)]
-            level = f"cos(pi*({percent_at_zero[index]}{percent_per_code:+}*({code})/{corner.vdd})/100)"
-            lines += [f"b{phase} {phase} 0 v=0.9*(1+tanh(8*(sin(2*pi*{1 / PERIOD}*time)-{level})))",
-                      f"r{phase} {phase} 0 1k"]
-        return "\n".join(lines + [*control, ".end", ""])
-    return deck
+def search_deck(percent_at_zero, percent_per_code):
+    """Four ideal clocks whose duty follows their code, with the bench's own search block."""
+    lines = ["* trim search test", ".param " + " ".join(f"code{index}=8" for index in range(4))]
+    for index, phase in enumerate(duty.PHASES):
+        high = f"{{({percent_at_zero[index]}{percent_per_code:+}*code{index})/100*{PERIOD}-20p}}"
+        lines.append(f"v{phase} {phase} 0 pulse(0 1.8 0.1n 20p 20p {high} {PERIOD})")
+        lines.append(f"r{phase} {phase} 0 1k")
+    lines += duty.search_control(0.9, duty.DRIVE_SETTLE_S + duty.DRIVE_WINDOW_S)
+    return "\n".join(lines + [".end", ""])
 
 
-def test_search_in_a_session_finds_the_code_nearest_50(tmp_path, monkeypatch):
-    print("test: trim search on ideal clocks in an ngspice session", flush=True)
+def test_search_finds_the_code_nearest_50_and_both_ends(tmp_path):
+    print("test: trim search on ideal clocks in ngspice", flush=True)
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-
-    class Corner:
-        folder, vdd = tmp_path, 1.8
-    monkeypatch.setattr(duty, "converter_deck", ideal_deck([60.3, 52.8, 45.0, 80.0], -1.0))
-    monkeypatch.setattr(duty, "session_control", lambda: [".save v(clk0) v(clk90) v(clk180) v(clk270)"])
-    duties = duty.trim_search(Corner(), 0.3, 1.79)
-    chosen, short = duty.chosen_codes(duties)
+    # The duty falls as the code rises. Crossings at codes 10 and 3, then duties that stay below and
+    # above 50% over the whole range.
+    assert not duty.CODE_RAISES_DUTY
+    decks.run_deck(tmp_path, "trim", search_deck([60.3, 52.8, 45.0, 80.0], -1.0))
+    duties = duty.read_search(tmp_path, 0.9)
+    chosen = {phase: duty.nearest_trim(duties[phase]) for phase in duty.PHASES}
     assert chosen == {"clk0": 10, "clk90": 3, "clk180": 0, "clk270": 15}
-    assert len(short) == 2
     assert duties["clk0"][10] == pytest.approx(50.3, abs=0.05)
     assert duties["clk90"][3] == pytest.approx(49.8, abs=0.05)
-    assert duties["clk270"][15] == pytest.approx(65.0, abs=0.05)
+    assert 11 in duties["clk0"] and 2 in duties["clk90"]

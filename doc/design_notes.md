@@ -214,6 +214,8 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **A chained read picked a neighbour in the duty hold.** At ff sample 5, in the search at 27 C and 1.8 V, clk270 read 50.06 % at code 6 and 49.95 % at code 7 in fresh decks, so code 7 was kept. In the session it read 50.04 % and 49.92 %, 9 to 13 ns after the start, where the converter's coupling bias has settled further, so code 6 is kept. Both codes lie within 0.08 % of 50 %, and with code 6 duty_hold_hot_min_pct reads 49.921 % instead of 49.696 % (development runs). The trims of the duty rows did not change.
 
+**The duty search in one session did not repeat its reads at ss.** A version of the duty bench ran each trim search on in one ngspice session, stepping the trim lines between rounds and reading 1.25 ns windows 0.5 ns after each step, which cut ff sample 5 from 114 to 99 s of CPU. At ss, 7 of 8 mismatch samples then stopped on the bench's repeat check (clk180 read 49.942 % at code 5 in the neighbour check against 50.015 % in the search, sample 1), because at ss the converters' coupling bias and the tank swing still drift over the session's later reads. The duty bench keeps one deck a search round, as before, and only the quad bench runs in a session.
+
 **The weakest ss swing is still falling at 6 ns.** In a 12 ns run of the duty bench's tank deck at ss nominal, the weakest node read 0.2551 V from 4 ns, 0.2510 V from 6 ns (the bench's window) and 0.2497 V from 9 ns. The 2 % drift limit passes all three, so the ss converters are driven about 0.5 % above the settled weakest swing. At tt and ff the swing has settled within 0.3 mV by 4 to 6 ns. This is not mended, and it keeps the duty bench's tank run at about 60 s of CPU a sample.
 
 ## Model
