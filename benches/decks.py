@@ -225,7 +225,8 @@ def initial_state(run):
     for name, value in zip(names, values):
         voltage = re.fullmatch(r"v\((.+)\)", name)
         current = re.fullmatch(r"i\((l\..+)\)", name)
-        # Body nodes inside the kit's transistors take no .ic, and settle within picoseconds
+        # Body nodes inside the kit's transistors take no .ic and start at 0 V, which upsets the converters' duty
+        # by up to 0.2 % for a few ns after the start, so a bench reads later than that
         if voltage and "#" not in name:
             ics.append(f".ic v({voltage[1]})={value:.9e}")
         elif current:

@@ -104,6 +104,10 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The DJ run at the major carry drifted off its preset.** The first carry run set the reference to the static tank frequency at code 127.5 divided by 32. Every toggle of the sigma-delta across the carry moves the tank's phase, so the toggling tank's mean frequency is not the static mean of codes 127 and 128, the preset integral was not the loop's equilibrium, and at a tracking Ki of 1/256 the run could not settle in its 16 cycles. On the previous DAC the phase ramped 0.99 ps a cycle at ff and 0.41 ps at tt, and dj_carry_pp_ps read 7.724 and 4.345 ps against the model's 1.393 and 1.223 ps (loop bench, extracted core, development runs). The bench now runs the tank with the fine code toggling between 127 and 128 on every reference period through the code-line buffers and sets the reference to that mean divided by 32. On the mended DAC at ff the toggling tank ran 56 kHz above the static mean (a hit of -0.17 ps a toggle), the carry run drifted -0.046 ps a cycle and read 1.498 ps peak to peak against the model's 1.293 ps (development run). The toggling read gives about half the carry bench's hit, because the tanks still drift slowly after their saved states.
 
+**A chained band read biased the code steps.** One deck a band was tried, stepping the fine code from one settled state (4 ns settle and 3 ns read a code). The code-to-code steps came out about 6 % small in the lock band and the carry step 10 % large, because the tanks still relax by about 3 kHz a ns for over 50 ns after the jump from tune's code (12 codes to the lock band and 60 to the carry band at tt). In a chain each code is read at another time after the jump, so the relaxation enters every step, while in separate runs it is common to all codes. The loop bench keeps one run a code with the same settling, and reads each code over the last 3 ns of its run instead of 10.5 ns (lock code 176.2743 against 176.3042, local gain within 0.2 %, carry reference within 0.1 kHz, tt, development runs). Every band run still stores a whole reference period, so the run that a deck starts from holds an fb edge. The lock band, carry band and toggling runs took 1065 s of CPU at tt, against 1691 s in the clean-clone run of commit 753f548.
+
+**The settling run was longer than its figures need, but not coarser.** In a 224-cycle settling record at tt, cut afterwards to shorter lengths, settle_cycles (21), the gear shift into tracking (cycle 99) and lock held for every end from cycle 140 on, and the last 32 cycles read 1.11 to 1.22 ps peak to peak from an end of 172 cycles on, so the run now lasts 176 cycles. The same deck at a 40 ps step halved the CPU but moved the phase error by up to 0.6 ps and the window's peak to peak from 1.13 to 1.39 ps, so the step stays at 20 ps. The whole loop bench took 3309 s of CPU at tt, against 5227 s (development run on 2 workers, extracted core).
+
 ## Divider
 
 **Starved CML tails.** With the clock gates biased at 1.0 V the tail node sat at 0.11 to 0.16 V and the tail gave 307 of its 400 uA. The clock common mode was raised to 1.18 V.
