@@ -19,7 +19,7 @@ Gayqo is a 3.2 GHz quadrature clock IP on SKY130 at 1.8 V for the PHY of a wide 
 
 ## Results
 
-The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. The rows table below comes from the clean-clone sign-off run of .ci/run on commit 753f548 (rows whose last column names the run of commit 092c3dc had not finished in it when this README was written) (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low), which holds the mended fine DAC, the tank converters and the loop bench's DJ run at the major carry. Mismatch rows ran 8 fixed-seed samples. The sections after the table (the oscillator at 3.2 GHz, the drawn core, the CPU table, noise, staying locked and the recovery table) still give the clean-clone run of commit 092c3dc, before those changes, unless a line says otherwise. The datasheet (doc/datasheet.md) was not rebuilt from the run of commit 753f548, which had not finished.
+The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. The rows table below and the sections after it, unless a line names another run, come from the clean-clone sign-off run of .ci/run on commit d2c357d (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Both configurations signed off with SIGNOFF PASS, and all four planted faults were caught. Mismatch rows ran 8 fixed-seed samples. The datasheet (doc/datasheet.md) was rebuilt from that run.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -27,45 +27,45 @@ The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and
 | osc_fmax (bank 0, code 255) | at least 3.28 GHz | 3.600 | 3.381 | 3.812 | osc, extracted |
 | osc_overlap | at least 25 % | 63.6 | 34.9 | 97.6 | osc, extracted |
 | osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | 0.20 | 0.23 | -0.23 | osc, extracted |
-| mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 89.49 to 89.56 over the corners | | | mode, extracted |
-| core_quad_error (drawn core alone between its coils) | at most 2 deg | 0.318 | 0.274 | 0.346 | core, extracted, run of commit 092c3dc |
-| quad_error (at the duty-trimmed codes; at code 8 in brackets) | at most 3 deg | 0.319 (0.314) | 0.397 (0.407) | 0.332 (0.338) | quad, extracted |
-| quad_error_mismatch (worst of 8 samples at tt, at each sample's duty-trimmed codes) | at most 3 deg | 2.524 (8 samples, 0.184 to 2.524, development run of commit 90b9bce; in the clean-clone run samples 1 to 7 read 0.184 to 2.525 and sample 8 stalled, see Open items) | | | quad, extracted |
-| duty_low, duty_high (worst of 8 samples a corner) | 48 to 52 % | 49.850 to 50.109 | 49.622 to 50.255 | 49.912 to 50.149 | duty, swing from the extracted core, converter schematic |
-| duty after a trim at 27 C and 1.8 V, read at -40 C, 1.89 V and at 125 C, 1.71 V (no row, 8 samples a corner) | | 49.232 to 49.828, 49.889 to 50.419 | 49.304 to 50.499, 50.073 to 50.734 | 49.956 to 50.213, 49.696 to 50.379 | duty, as above |
+| mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 89.53 | 89.56 | 89.49 | mode, extracted |
+| core_quad_error (drawn core alone between its coils) | at most 2 deg | 0.304 | | | core, extracted (signoff/qvco_core.toml) |
+| quad_error (at the duty-trimmed codes; untrimmed in brackets) | at most 3 deg | 0.317 (0.314) | 0.415 (0.412) | 0.339 (0.331) | quad, extracted |
+| quad_error_mismatch (8 samples at tt, each at its own duty-trimmed codes) | at most 3 deg | 2.568 worst (samples 0.661, 0.770, 0.975, 0.438, 0.236, 2.568, 1.578, 0.849) | | | quad, extracted |
+| duty_low, duty_high (worst of 8 samples a corner) | 48 to 52 % | 49.849 to 50.109 | 49.621 to 50.254 | 49.911 to 50.149 | duty, swing from the extracted core, converter schematic |
+| duty after a trim at 27 C and 1.8 V, read at -40 C, 1.89 V and at 125 C, 1.71 V (no row, 8 samples a corner) | | cold 49.231 to 49.826, hot 49.888 to 50.418 | cold 49.303 to 50.498, hot 50.072 to 50.733 | cold 49.956 to 50.213, hot 49.696 to 50.378 | duty, as above |
 | div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
 | loop.locked | 1 | 1 | 1 | 1 | loop, settling run, phase model fitted to the extracted core |
 | loop.count_ok, sign_ok | 1 | 1, 1 | 1, 1 | 1, 1 | loop, transistor step run, extracted |
-| loop.power_mw | at most 45 mW (tt) | 32.529 | 31.613 | 35.058 | loop, transistor step run, extracted |
-| loop.dj_pp_ps (worse of the DJ runs at the natural lock code and at the major carry) | at most 4 ps | 1.435 (natural 1.435, carry 1.144) | 1.125 (natural 0.776, carry 1.125) | 1.992 (natural 1.992, carry 1.541) | loop, transistor DJ runs, extracted |
-| carry_hit (own row, worst carry step at the corner's lock bank) | at most 0.5 ps | 0.419 (development run) | 0.308 (development run) | 0.408 | carry, extracted |
-| loop.agreement_pct | at most 20 % | 3.11 | 3.81 | 3.83 | loop, step run against the model, extracted |
-| lock_time | at most 20 us | 17.90 | 17.98 | 17.57 (run of commit 092c3dc) | model, fitted to the extracted core |
-| peaking | at most 2 dB | 0.34 | 0.37 | 0.19 (run of commit 092c3dc) | model, fitted to the extracted core |
-| bandwidth | at most 10 MHz | 1.02 | 0.59 | 1.20 (run of commit 092c3dc) | model, fitted to the extracted core |
-| jitter_rms (10 kHz to 50 MHz, worst of 8 seeds, stretch 1.0 ps) | at most 1.5 ps (tt) | 0.606 | 0.370 | 0.536 | model with each corner's own noise budget, extracted core; an estimate from simulated sensitivities and device noise, run of commit 092c3dc |
-| lock_hold, lock_hold_2x (own rows, seeds of 8 that held lock at the budget and at twice its noise power) | at least 8, 8 | 8, 8 | 8, 8 | 8, 8 | model, locked noisy run, extracted core, run of commit 092c3dc |
-| model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model, run of commit 092c3dc |
-| logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 102, 0, 0 | | | logic, RTL in Icarus around the model, run of commit 092c3dc |
-| flow_route, flow_antenna | 0, 0 | 0, 0 | | | flow, routed logic (OpenROAD, sky130hd), run of commit 092c3dc |
-| flow_setup, flow_hold (5 % derate) | at least 0 ns | setup 0.215 (slow corner), hold 0.107 (fast corner) | | | flow, OpenSTA on the routed logic, run of commit 092c3dc |
+| loop.power_mw | at most 45 mW (tt) | 32.533 | 31.606 | 35.062 | loop, transistor step run, extracted |
+| loop.dj_pp_ps (worse of the DJ runs at the natural lock code and at the major carry) | at most 4 ps | 2.115 (natural 2.115, carry 0.929) | 0.959 (natural 0.959, carry 0.831) | 1.973 (natural 1.973, carry 1.596) | loop, transistor DJ runs, extracted |
+| carry_hit (own row, worst of the steps 127 to 128, 128 to 127 and 121 to 129 at the corner's lock bank) | at most 0.5 ps | 0.419 (-0.311, -0.419, +0.272) | 0.309 (-0.188, -0.209, +0.309) | 0.408 (-0.311, -0.392, +0.408) | carry, extracted |
+| loop.agreement_pct | at most 20 % | 3.35 | 4.01 | 4.25 | loop, step run against the model, extracted |
+| lock_time | at most 20 us | 17.92 | 18.00 | 17.67 | model, fitted to the extracted core |
+| peaking | at most 2 dB | 0.33 | 0.34 | 0.14 | model, fitted to the extracted core |
+| bandwidth | at most 10 MHz | 1.02 | 0.60 | 1.22 | model, fitted to the extracted core |
+| jitter_rms (10 kHz to 50 MHz, worst of 8 seeds, stretch 1.0 ps) | at most 1.5 ps (tt) | 0.582 | 0.388 | 0.543 | model with each corner's own noise budget, extracted core; an estimate from simulated sensitivities and device noise |
+| lock_hold, lock_hold_2x (own rows, seeds of 8 that held lock at the budget and at twice its noise power) | at least 8, 8 | 8, 8 | 8, 8 | 8, 8 | model, locked noisy run, extracted core |
+| model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model |
+| logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 102, 0, 0 | | | logic, RTL in Icarus around the model |
+| flow_route, flow_antenna | 0, 0 | 0, 0 | | | flow, routed logic (OpenROAD, sky130hd) |
+| flow_setup, flow_hold (5 % derate) | at least 0 ns | setup 0.2545 (slow corner), hold 0.1111 (fast corner) | | | flow, OpenSTA on the routed logic |
 | dac_span (own row, least coupling-tail span of the two tanks) | at least 1.0 mA | 1.296 | 1.365 | 1.296 | dac, fine DAC and bias schematic at DC |
 | dac_dnl (own row, worst static step of the four outputs) | -0.5 to 0.5 LSB | -0.028 | 0.056 | -0.067 | dac, fine DAC and bias schematic at DC |
 
-The loop's `locked` comes from the settling run of the two-run form (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band of the extracted core). In the clean-clone run the phase first changes sign at cycle 22, 25 and 15 at tt, ss and ff, the logic shifts from gear 2 into tracking by itself at cycle 99 to 102, and the last 32 cycles hold 1.01, 0.77 and 1.99 ps peak to peak. The DJ run lasts 30, 14 and 15 cycles at tt, ss and ff, placed by the model's pattern at the tracking Ki of 1/256. The lock code sits at 188.84 (tt, bank 8), 95.74 (ss, bank 3) and 136.15 (ff, bank 13), with a local gain of 0.339, 0.287 and 0.450 MHz a code; the bench starts from one run at its corner's known codes. The plot shows the tt settling run of an earlier clean-clone run, before the bias block was enlarged and the tracking Ki was raised.
+The loop's `locked` comes from the settling run of the two-run form (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band of the extracted core). In the clean-clone run of commit d2c357d the phase first changes sign at cycle 21, 24 and 15 at tt, ss and ff, the logic shifts from gear 2 into tracking by itself (cycle 99 at tt), and the last 32 of the 176 cycles hold 1.147, 0.920 and 1.552 ps peak to peak. The DJ run at the natural lock code lasts 16, 15 and 12 cycles at tt, ss and ff, and the one at the major carry 11, 12 and 21, each placed by the model's pattern at the tracking Ki of 1/256. The carry run's reference is 99.464, 100.450 and 99.945 MHz, set from the tank's mean frequency with the code toggling 127/128 on every reference period (a mean hit of -0.170, -0.220 and -0.047 ps a toggle), and the run drifts by -0.052, -0.042 and +0.015 ps a cycle. The lock code sits at 176.27 (tt, bank 8), 73.41 (ss, bank 3) and 131.26 (ff, bank 13), with a local gain of 0.354, 0.261 and 0.461 MHz a code; the node shunt and gmin that every deck now carries moved these codes down by 5 to 22 codes against the run of commit 092c3dc. The plot shows the tt settling run of an earlier clean-clone run, before the bias block was enlarged and the tracking Ki was raised.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
-| Oscillator at 3.2 GHz (osc bench, extracted, clean-clone run) | tt | ss | ff |
+| Oscillator at 3.2 GHz (osc bench, extracted; bank and fine code from the clean-clone run of commit d2c357d, the other lines from that of commit 092c3dc) | tt | ss | ff |
 |---|---|---|---|
-| Bank and fine code | 8, 187.5 | 3, 93.4 | 13, 134.7 |
+| Bank and fine code | 8, 174.2 | 3, 72.2 | 13, 130.3 |
 | m | 2.44 | 1.62 | 1.94 |
 | Fine range, least to most over the bands | 77.7 to 85.0 MHz | 58.9 to 65.3 MHz | 88.1 to 109.3 MHz |
 | Bank steps | 30.4 to 50.0 MHz | 28.8 to 47.1 MHz | 31.1 to 52.4 MHz |
 | Fine-gain ratio | 1.04 | 1.04 | 1.06 |
 | Swing a node | 0.35 to 0.66 V | 0.30 to 0.69 V | 0.38 to 0.67 V |
 
-Extraction lowered every band by about 4.5 % against the schematic with its wire-load estimates, and it shrank the fine range more than the frequency alone explains (Design notes, section Drawn core), so the fine range at ss now sets the overlap (34.9 % at its worst in the run of commit 753f548, against the 25 % of the row). Both benches put 3.2 GHz in the same bank, and the loop bench's lock code sits 1.4 to 2.4 codes above the osc bench's (in this run 1.4 at tt, 2.4 at ss and 1.5 at ff), because the loop bench reads its lock band at 1/100 of a cycle, where the trapezoidal rule runs the tanks about 0.8 MHz slower than at the 1/200 of the osc bench's fine law.
+Extraction lowered every band by about 4.5 % against the schematic with its wire-load estimates, and it shrank the fine range more than the frequency alone explains (Design notes, section Drawn core), so the fine range at ss now sets the overlap (34.9 % at its worst, against the 25 % of the row). Both benches put 3.2 GHz in the same bank, and the loop bench's lock code sits 1 to 2 codes above the osc bench's (2.1 at tt, 1.2 at ss and 1.0 at ff in this run), because the loop bench reads its lock band at 1/100 of a cycle, where the trapezoidal rule runs the tanks about 0.8 MHz slower than at the 1/200 of the osc bench's fine law.
 
 ![Tuning curves at tt](doc/tuning_curves_tt.png)
 
@@ -75,26 +75,27 @@ Extraction lowered every band by about 4.5 % against the schematic with its wire
 
 qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`, LVS figure of the clean-clone run), and its extraction adds 1301.3 fF of wiring capacitance in all (pex figure of the same run). The I and Q tanks are one drawn tank placed twice, the Q tank mirrored about the cell's vertical axis; each bank sits beside its tank with each bit's switch at the differential centre of its units, and the coil terminals are pins at the cell's edge. DRC has zero errors in both decks, LVS matches, and the planted layout fault (the two I crossings to the Q coupling gates swapped, tests/faults/layout_crossed_coupling.patch) is refused by LVS. The mode bench on the extracted core also ran at the four crossing corners (make crossings, doc/crossings.md), with I leading Q by 89.49 to 89.74 degrees everywhere.
 
-| CPU a corner (clean-clone run of commit 092c3dc, 8 cores) | tt | ss | ff | Budget |
-|---|---|---|---|---|
-| osc | 502 s | 511 s | 524 s | 20 min |
-| mode | 166 s | 148 s | 140 s | 6 min |
-| quad, nominal (8 samples at tt: 88 to 138 s each, 835 s in all) | 135 s | 134 s | 140 s | 5 min, and 15 for the 8 samples |
-| duty, one sample (8 samples a corner, 823 s in all) | 26 to 49 s over the three corners | | | 3 min a sample |
-| div | 133 s | 125 s | 141 s | 5 min |
-| dac | 3 s | 3 s | 37 s | |
-| model (of it the noise budget) | 900 s (323 s) | 891 s (347 s) | 870 s (291 s) | 15 min |
-| loop (of it the DJ run) | 1562 s (667 s) | 1246 s (378 s) | 1261 s (378 s) | 60 min |
-| flow (no corners) | 1769 s (1265 s of wall time on 2 cores) | | | |
-| core (signoff/qvco_core.toml) | 31 s | 70 s | 67 s | |
-| logic | 21 s, one corner | | | |
-| planted faults (dac and div benches at every corner, logic) | 410 s in all | | | |
+| CPU a corner (clean-clone run of commit d2c357d, 8 cores at a load of about 20) | tt | ss | ff |
+|---|---|---|---|
+| osc | 1327 s | 1309 s | 1372 s |
+| mode | 472 s | 458 s | 479 s |
+| quad, nominal (8 samples at tt: 146 to 183 s each, 1280 s in all) | 159 s | 186 s | 190 s |
+| duty, one sample (8 samples a corner, 2354 s in all) | 78 to 86 s | 93 to 107 s | 88 to 138 s |
+| div | 269 s | 275 s | 345 s |
+| dac | 8 s | 9 s | 137 s |
+| carry | 610 s | 615 s | 622 s |
+| model (of it the noise budget) | 1887 s (937 s) | 1949 s (897 s) | 2183 s (926 s) |
+| loop (of it the DJ run, the carry DJ run) | 4759 s (1049 s, 752 s) | 4883 s (1137 s, 770 s) | 5340 s (798 s, 1493 s) |
+| flow (no corners) | 1736 s | | |
+| core (signoff/qvco_core.toml) | 175 s | 181 s | 81 s |
+| logic | 55 s, one corner | | |
+| planted faults (dac and div benches at every corner, logic) | 884 s in all | | |
 
-The whole clean-clone .ci/run of commit 092c3dc took 31.2 minutes of wall time on 8 cores, against a budget of 75, and it passed (SIGNOFF OPEN, with only quad_error_mismatch failing among the rows, which is on the open list, and all three planted faults caught; SIGNOFF PASS for qvco_core). In it `make test` started the flow in the background at the default priority, beside the loop bench, and the other benches ran at a niceness of 5. Every bench kept its own CPU budget, but the CPU of the benches, the faults and the core's sign-off adds up to about 227 minutes, against a budget of about 200, which stays open in signoff/pending (bench_cpu). The same benches took about three times that CPU on the machine of the run of commit 1f9a4fe (94.6 minutes of wall time, with the flow at a niceness of 5), so the wall time depends on the machine as much as on the benches.
+The whole clean-clone .ci/run of commit d2c357d took 82.6 minutes of wall time (4955 s) on this machine's 8 cores, against a budget of 75, and it passed (SIGNOFF PASS on both configurations). The benches' CPU adds up to about 610 minutes, against a budget of about 200. Both stay open in signoff/pending (bench_cpu). signoff starts the bench runs in the order of the rows on 8 workers, so the loop and model benches, whose chains set the end, start 21 to 23 minutes in, behind the osc, quad, duty and div runs, and the loop benches then ran 40 to 51 minutes at a load of about 20. CPU read at that load is well above an idle machine's: the loop bench took 3309 s at tt on a machine loaded about 5 to 6 times (development run). Against the run of commit 753f548 (91 minutes, about 700 CPU-minutes), the flow now routes in 1736 s instead of 3523 s, a quad run takes about 160 s instead of 360 s, the model bench settles its jitter records over 1024 cycles instead of 8192 and its noise budget reads shorter injection runs, and the loop bench reads its band runs over their last 3 ns and runs 176 settling cycles instead of 224 (Design notes).
 
 ### Noise and integrated jitter
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an estimate from simulated sensitivities and device noise. At every corner the model bench runs the noise budget (benches/noise.py) on the extracted core at that corner's lock point (bank 8, code 188 at tt, bank 3, code 95 at ss and bank 13, code 135 at ff). The impulse sensitivity of every tank and tail node comes from 32 small charge kicks in one transient against an unkicked run, and the noise of the core pairs, coupling pairs, tail cascodes and tank loss from .noise of each device at 16 bias points of a settled cycle. The DAC's and the bias block's current noise comes from .noise at the lock code, taken to frequency through gains measured by injecting current into the tails. The detector, the divider and the reference enter as jitter on the detector's decision, the reference with an assumed floor of -150 dBc/Hz. The model then runs the locked loop with these sources as seeded noise for 65,536 reference cycles with seeds 1 to 8, at the budget and again at twice its noise power, and integrates the phase of fb from 10 kHz to 50 MHz.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an estimate from simulated sensitivities and device noise. At every corner the model bench runs the noise budget (benches/noise.py) on the extracted core at that corner's known codes (bank 8, code 188 at tt, bank 3, code 95 at ss and bank 13, code 135 at ff). Since every deck gained its node shunt and gmin, these lie 5 to 23 codes above the codes nearest 3.2 GHz (174.2, 72.2 and 130.3 in the osc bench), so the budget is read a little off the lock point, which stays open in signoff/pending. The impulse sensitivity of every tank and tail node comes from 32 small charge kicks in one transient against an unkicked run, and the noise of the core pairs, coupling pairs, tail cascodes and tank loss from .noise of each device at 16 bias points of a settled cycle. The DAC's and the bias block's current noise comes from .noise at the lock code, taken to frequency through gains measured by injecting current into the tails. The detector, the divider and the reference enter as jitter on the detector's decision, the reference with an assumed floor of -150 dBc/Hz. The model then runs the locked loop with these sources as seeded noise for 65,536 reference cycles after 1,024 of settling, with seeds 1 to 8, at the budget and again at twice its noise power, and integrates the phase of fb from 10 kHz to 50 MHz.
 
 | Source, free-running at 3.2 GHz (model bench at tt, run of commit 092c3dc) | L at 100 kHz | L at 1 MHz | Share through a first-order loop at 0.94 MHz |
 |---|---|---|---|
@@ -106,7 +107,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | core pairs | -108.5 dBc/Hz | -128.8 dBc/Hz | 0.1 % |
 | detector, divider, reference | 0.05, 0.16 and 0.50 ps on the decision | | 0.8 % in all |
 
-The shares come from `make budget` on that run (benches/budget.py), which takes each source through a first-order loop at the model's tracking bandwidth. They overstate the flicker, because the tracking gear's integral path suppresses it further.
+The shares in the table come from `make budget` on that run (benches/budget.py); on the model run of commit d2c357d at tt it gives the bias block 81.2 % (0.811 ps), the fine DAC 13.3 % (0.328 ps), the coupling pairs 2.7 % and the tails 1.4 %, with 0.900 ps in all through a first-order loop at 1.02 MHz, which takes each source through a first-order loop at the model's tracking bandwidth. They overstate the flicker, because the tracking gear's integral path suppresses it further.
 
 | Noise budget (model bench, extracted core, run of commit 092c3dc) | tt | ss | ff |
 |---|---|---|---|
@@ -116,7 +117,7 @@ The shares come from `make budget` on that run (benches/budget.py), which takes 
 | Bias block at 100 kHz and 1 MHz | -76.2, -101.4 dBc/Hz | -94.2, -115.1 dBc/Hz | -76.6, -102.3 dBc/Hz |
 | Fine DAC at 100 kHz and 1 MHz | -81.9, -109.6 dBc/Hz | -87.7, -114.1 dBc/Hz | -86.6, -114.2 dBc/Hz |
 
-The bias block's flicker, mirrored about 63 times into every tail, dominates at tt and ff, even after its devices were made three times larger for about a ninth of their flicker (Design notes, section Noise). At ss the core and coupling tails' gains nearly cancel for a common change of the tails at that corner's m of 1.62, so the bias block falls behind the DAC, and the ss flicker is about 16 times lower than at tt. With the whole loop the model reads jitter_rms = 0.606 ps at tt, the worst of 8 seeds (0.590 to 0.606 ps), against 1.5 ps and the stretch goal of 1.0 ps, of which the noiseless limit cycle alone gives 0.352 ps. At twice the noise power the worst seed reads 1.001 ps. `make budget` redraws the plot from the latest model run at tt.
+The bias block's flicker, mirrored about 63 times into every tail, dominates at tt and ff, even after its devices were made three times larger for about a ninth of their flicker (Design notes, section Noise). At ss the core and coupling tails' gains nearly cancel for a common change of the tails at that corner's m of 1.62, so the bias block falls behind the DAC, and the ss flicker is about 16 times lower than at tt. With the whole loop the model reads jitter_rms = 0.582 ps at tt in the clean-clone run of commit d2c357d, the worst of 8 seeds (0.567 to 0.582 ps), against 1.5 ps and the stretch goal of 1.0 ps, of which the noiseless limit cycle alone gives 0.281 ps. At twice the noise power the worst seed reads 0.892 ps. `make budget` redraws the plot from the latest model run at tt.
 
 ![Phase noise at tt by source](doc/phase_noise_tt.png)
 
@@ -124,15 +125,15 @@ The bias block's flicker, mirrored about 63 times into every tail, dominates at 
 
 A bang-bang loop under flicker noise sees long runs of one sign with its phase only a few picoseconds off, so a run of one sign is not a loss of lock. A run of 128 cycles (the back-off run) shifts the filter one gear faster with the bank and the integral kept, locked falls with it, and lock is declared again after the hand-over back to the tracking gear. Loss of lock, and the band search that auto relock runs, come only from a cycle slip (fb counted against the reference over 256-cycle windows, more than one count off) or from the mean code at a rail, where locked falls at once. The tracking gear's integral gain is 1/256 code a cycle, which follows the flicker's wander (Design notes, section Logic).
 
-| Locked noisy model, 8 seeds (model bench, extracted core, run of commit 092c3dc) | tt | ss | ff |
+| Locked noisy model, 8 seeds (model bench, extracted core, clean-clone run of commit d2c357d) | tt | ss | ff |
 |---|---|---|---|
 | Seeds that held lock at the budget | 8 of 8 | 8 of 8 | 8 of 8 |
 | Seeds that held lock at twice the noise power | 8 of 8 | 8 of 8 | 8 of 8 |
-| Integrated jitter at the budget, least to worst seed | 0.590 to 0.606 ps | 0.359 to 0.370 ps | 0.528 to 0.536 ps |
-| Integrated jitter at twice the noise power | 0.935 to 1.001 ps | 0.475 to 0.488 ps | 0.724 to 0.747 ps |
-| Noiseless limit cycle alone | 0.352 ps | 0.282 ps | 0.349 ps |
+| Integrated jitter at the budget, least to worst seed | 0.567 to 0.582 ps | 0.377 to 0.388 ps | 0.532 to 0.543 ps |
+| Integrated jitter at twice the noise power | 0.844 to 0.892 ps | 0.497 to 0.513 ps | 0.720 to 0.741 ps |
+| Noiseless limit cycle alone | 0.281 ps | 0.249 ps | 0.370 ps |
 
-A seed holds lock when the loop locks from enable and, from the first lock on through 8,192 cycles of settling and the 65,536 recorded cycles, locked never falls, no loss is flagged and the sequencer never leaves RUN. No seed backed off at any corner or noise power. Even at twice the noise power the worst seed stays within the 1.5 ps of the specification's row.
+A seed holds lock when the loop locks from enable and, from the first lock on through 1,024 cycles of settling and the 65,536 recorded cycles, locked never falls, no loss is flagged and the sequencer never leaves RUN. In the run of commit 092c3dc no seed backed off at any corner or noise power; the run of commit d2c357d prints no back-off count. Even at twice the noise power the worst seed stays within the 1.5 ps of the specification's row.
 
 Every event that can reach a running loop has a case at the tt, ss and ff models in the logic bench (bench logic of the same sign-off run, the RTL in Icarus around the model with the committed parameters of tests/cases/), so every figure below is a model figure. Recovery runs from the event, or from the point that the second column names, to locked asserted again, the last column is the clock's largest deviation from 32 times the reference over the three corners until then, and the fine code span is the widest range of the fine code at any corner over the same time. cal_fail stayed low in every case. The Loop logic guide (doc/logic.md) describes each event.
 
@@ -169,14 +170,14 @@ Every event that can reach a running loop has a case at the tt, ss and ff models
 
 ### Logic, power and area
 
-gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, started in the background by `make test` and read by the flow bench) with no route or antenna violation. OpenSTA on the routed design with its parasitics gives 0.215 ns of setup slack at the slow corner, on the path from the search code's register through its select to the port fine[0], which must settle within half a cycle, and 0.107 ns of hold slack at the fast corner, with the 5 % derate. The sequencer now registers the selects of the code lines from its next state; before that, the decode of its state on the way to fine[7] missed by 0.018 ns (Design notes, section Logic). The input early is constrained from the detector's clock-to-output of 0.43 ns, so the retime of early on the falling edge is timed. The flow's extraction has one set of rules, so the slow corner is not at maximum RC. The logic has 48,754 um² of cells (688 flops) on a die of 109,237 um², and the flow estimates 8.51 mW at tt with its default switching activity (6.76 and 9.82 mW at the slow and fast corners). With the analog blocks' 27.84 mW in lock at tt (loop bench), the whole IP draws about 36.4 mW, against the 45 mW limit on the analog blocks and a plan of 2.0 mW for the logic.
+gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, started in the background by `make test` and read by the flow bench) with no route or antenna violation. OpenSTA on the routed design with its parasitics gives 0.2545 ns of setup slack at the slow corner, on the path from the search code's register through its select to the port fine[0], which must settle within half a cycle, and 0.1111 ns of hold slack at the fast corner, with the 5 % derate (clean-clone run of commit d2c357d; the path names come from the run of commit 092c3dc). Every cell is padded by one site and global routing keeps 80 % of met1 for pin access, so detailed routing starts from about 1,300 violations instead of about 3,000 and the flow takes 1736 s of CPU. The sequencer now registers the selects of the code lines from its next state; before that, the decode of its state on the way to fine[7] missed by 0.018 ns (Design notes, section Logic). The input early is constrained from the detector's clock-to-output of 0.43 ns, so the retime of early on the falling edge is timed. The flow's extraction has one set of rules, so the slow corner is not at maximum RC. The logic has about 49,100 um² of cells (688 flops) on a die of 109,237 um² (development run of the flow), and the flow estimates 8.72 mW at tt with its default switching activity (6.93 and 10.10 mW at the slow and fast corners). With the analog blocks' 32.53 mW in lock at tt (loop bench), the whole IP draws about 41.3 mW, against the 45 mW limit on the analog blocks and a plan of 2.0 mW for the logic.
 
 ### Open items
 
 Every open item is in signoff/pending, which `make test` prints at its end:
 
-- quad_error_mismatch had no figure for tt sample 8 in the clean-clone run of commit 753f548: the first probe of that sample stalled in the operating point until the bench's time limit. Every deck now carries a node shunt and a larger gmin (Design notes, section Quadrature, duty and divider benches), which let that deck converge by hand, and a development run of the quad bench with 8 samples at tt on it (build/signoff/quad.tt8) read 0.184 to 2.524 degrees with every sample, but the whole run was not repeated on it.
-- The benches' CPU is over its budget of about 200 minutes, and the clean-clone run of commit 753f548 ran past the 75 minutes of wall time, because the quad and duty benches cost about three times their old CPU and the loop bench started about 35 minutes into the sign-off run.
+- The clean-clone run took 82.6 minutes of wall time against a budget of 75, and the benches' CPU adds up to about 610 minutes against about 200.
+- The benches' known starting codes lie 5 to 23 codes above the codes nearest 3.2 GHz since every deck gained its node shunt and gmin, so the noise budget is read off the lock point and the loop bench's band reads start from a jump of 12 codes at tt.
 - At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
 - The lock detector's work (every slip seen, recovery without a full search, lock time over band placements) is not built.
 - The later steps (quadrature trim and a 3.0 GHz mode) are not built.
