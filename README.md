@@ -69,7 +69,7 @@ Extraction lowered every band by about 4.5 % against the schematic with its wire
 
 ![Tuning curves at tt](doc/tuning_curves_tt.png)
 
-`make osc TEMP=125` on commit c901498 (development run, tt process and 1.8 V at 125 C, extracted core) reads fmin 2.900 GHz, fmax 3.570 GHz, an overlap of 74.9 % at its least and an osc DNL of 0.19 LSB, quad_error 0.317 degree at the duty-trimmed codes (0.311 untrimmed), and a free-running oscillator with a white FM c of 4.2e-19 s and a flicker FM h of 3.5e6 Hz² (coupling pairs -116.0 dBc/Hz and the fine DAC -116.3 dBc/Hz at 1 MHz, estimates from the ISF and .noise). The three benches took 1208, 180 and 700 s of CPU and 10.3 minutes of wall time side by side.
+`make osc TEMP=125` on commit b7142bd, whose benches are those of the clean-clone run (development run, tt process and 1.8 V at 125 C, extracted core) reads fmin 2.900 GHz, fmax 3.570 GHz, an overlap of 74.9 % at its least and an osc DNL of 0.19 LSB, quad_error 0.317 degree at the duty-trimmed codes (0.311 untrimmed), and a free-running oscillator with a white FM c of 4.2e-19 s and a flicker FM h of 3.5e6 Hz² (coupling pairs -116.0 dBc/Hz and the fine DAC -116.3 dBc/Hz at 1 MHz, estimates from the ISF and .noise). The three benches took 1208, 180 and 700 s of CPU and 10.3 minutes of wall time side by side.
 
 ### The drawn core
 
