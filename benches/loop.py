@@ -280,8 +280,7 @@ def toggle_run(corner, bank, start, state):
         ".end",
         "",
     ])
-    with RUN_SLOTS:
-        cpu = run_deck(folder, "toggle", body)
+    cpu = slotted(folder, "toggle", body)
     data = measure.read_wrdata(folder / "toggle.txt", signals)
     edges = measure.crossings(data["time"], data["v(xpll.ip)"] - data["v(xpll.in)"], 0.0, "rise")
     frequency, periods = toggle_frequency(edges, changes, TOGGLE_SETTLE_CHANGES, TOGGLE_READ_CHANGES)

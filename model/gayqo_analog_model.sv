@@ -174,15 +174,13 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
 
         // Start every flicker source from its stationary spread
         if (osc_flicker_fm_hz2 > 0.0) begin
+            flicker_hz = 0.0;
             for (int i = 0; i < FLICKER_POLES; i++) begin
                 flicker_rate[i] = -2.0 * 3.14159265358979 * flicker_pole_hz(i);
                 flicker_rms[i] = flicker_rms_hz(i);
-            end
-            for (int i = 0; i < FLICKER_POLES; i++)
                 flicker_state[i] = flicker_rms[i] * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
-            flicker_hz = 0.0;
-            for (int i = 0; i < FLICKER_POLES; i++)
                 flicker_hz += flicker_state[i];
+            end
         end
         loaded = 1;
     end
