@@ -5,11 +5,14 @@ import json
 import re
 
 import tuning
-from decks import F_OUT, STEP, Corner, children_cpu, quadrature, run_deck, say
-from tanks import oscillator_deck, read_tanks, window
+from decks import F_OUT, KLU_OPTION, STEP, Corner, children_cpu, quadrature, run_deck, say
+from tanks import bank_alters, oscillator_deck, read_tanks, window
 
 WORKERS = 4
 BAND_STEP = 1 / (F_OUT * 100)
+# The fine law steps at 1/100 of a cycle and each code is moved to 1/200 by the trap shift. The shift changes by
+# about 0.3 Hz across a code step, so the step errors read as at 1/200.
+CHAIN_STEP = BAND_STEP
 FIRST_S = 6.5e-9
 SEGMENT_S = 4e-9
 BAND_MEASURE_S = 2e-9
@@ -46,24 +49,36 @@ def segments(codes, first, dwell):
     return times
 
 
-def band_run(corner, bank):
-    """One band at fine code 0, then 255."""
-    folder = corner.folder / f"bank{bank:02d}"
+def band_groups(workers=WORKERS):
+    """The banks dealt out to one ngspice process a worker, each process running its banks one after another."""
+    return [list(range(tuning.BANKS))[first::workers] for first in range(workers)]
+
+
+def band_run(corner, banks):
+    """Each band of banks at fine code 0, then 255, one transient a band in one ngspice process."""
+    folder = corner.folder / f"banks{banks[0]:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     codes = (0, tuning.TOP_CODE)
     times = segments(codes, FIRST_S, lambda previous, current: SEGMENT_S)
-    schedule = [(start, bank, code, 0) for (start, _), code in zip(times, codes)]
-    run_deck(folder, "tanks", oscillator_deck(corner, f"Gayqo tanks, bank {bank} at fine codes 0 and 255",
-                                              schedule, BAND_STEP, times[-1][1], FIRST_S - GUARD_S - BAND_MEASURE_S))
-    data = read_tanks(folder)
-    result = {}
-    for code, (_, stop) in zip(codes, times):
-        part = window(data, stop - GUARD_S - BAND_MEASURE_S, stop - GUARD_S)
-        frequency, lead = quadrature(part["time"], part)
-        if abs(lead - 90) > 10:
-            raise SystemExit(f"blocks: bank {bank} code {code} runs with I leading Q by {lead:.1f} deg")
-        result[code] = (frequency, swing(part))
-    return bank, result
+    schedule = [(start, banks[0], code, 0) for (start, _), code in zip(times, codes)]
+    title = f"Gayqo tanks, banks {', '.join(map(str, banks))} at fine codes 0 and 255"
+    cpu = run_deck(folder, "tanks", oscillator_deck(corner, title, schedule, BAND_STEP, times[-1][1],
+                                                    FIRST_S - GUARD_S - BAND_MEASURE_S, options=[KLU_OPTION],
+                                                    written_only=True,
+                                                    reruns=[(f"bank{bank:02d}", bank_alters(corner, bank))
+                                                            for bank in banks[1:]]))
+    results = {}
+    for index, bank in enumerate(banks):
+        data = read_tanks(folder, "tanks" if index == 0 else f"bank{bank:02d}")
+        result = {}
+        for code, (_, stop) in zip(codes, times):
+            part = window(data, stop - GUARD_S - BAND_MEASURE_S, stop - GUARD_S)
+            frequency, lead = quadrature(part["time"], part)
+            if abs(lead - 90) > 10:
+                raise SystemExit(f"blocks: bank {bank} code {code} runs with I leading Q by {lead:.1f} deg")
+            result[code] = (frequency, swing(part))
+        results[bank] = result
+    return results, cpu
 
 
 def dwell(previous, current):
@@ -74,13 +89,15 @@ def dwell(previous, current):
 
 
 def chain_run(corner, bank, codes):
-    """Step through codes on one band at the loop's step; frequency of each code and its drift over the window."""
+    """Step through codes on one band; frequency of each code at STEP and its drift over the window, with the CPU."""
     folder = corner.folder / "fine"
     folder.mkdir(parents=True, exist_ok=True)
     times = segments(codes, CHAIN_FIRST_S, dwell)
     schedule = [(start, bank, code, 0) for (start, _), code in zip(times, codes)]
-    run_deck(folder, "tanks", oscillator_deck(corner, f"Gayqo fine law, bank {bank}, codes {codes}",
-                                              schedule, STEP, times[-1][1], CHAIN_FIRST_S - GUARD_S - MEASURE_S))
+    cpu = run_deck(folder, "tanks", oscillator_deck(corner, f"Gayqo fine law, bank {bank}, codes {codes}",
+                                                    schedule, CHAIN_STEP, times[-1][1],
+                                                    CHAIN_FIRST_S - GUARD_S - MEASURE_S, options=[KLU_OPTION],
+                                                    written_only=True))
     data = read_tanks(folder)
     result = {}
     for code, (_, stop) in zip(codes, times):
@@ -90,8 +107,8 @@ def chain_run(corner, bank, codes):
         frequency, _ = quadrature(part["time"], part)
         halves = [window(data, begin, begin + MEASURE_S / 2), window(data, end - MEASURE_S / 2, end)]
         early, late = (quadrature(half["time"], half)[0] for half in halves)
-        result[code] = (frequency, late - early)
-    return result
+        result[code] = (tuning.restep(frequency, CHAIN_STEP, STEP), late - early)
+    return result, cpu
 
 
 def tail_currents(corner):
@@ -134,8 +151,11 @@ def main():
         f"(1/100 of a 3.2 GHz cycle), {WORKERS} runs at a time")
 
     # Sweep the bands
+    bands, band_cpu = {}, 0.0
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        bands = dict(pool.map(lambda bank: band_run(corner, bank), range(tuning.BANKS)))
+        for results, cpu in pool.map(lambda banks: band_run(corner, banks), band_groups()):
+            bands |= results
+            band_cpu += cpu
     rows = {bank: (bands[bank][0][0], bands[bank][tuning.TOP_CODE][0]) for bank in bands}
     figures = tuning.band_figures(rows)
     say("bank  code 0 GHz  code 255 GHz  fine MHz  step to next MHz  overlap %")
@@ -145,16 +165,19 @@ def main():
             f"{figures['ranges'][bank] / 1e6:8.1f}  {step}")
     swings = [values[1] for result in bands.values() for values in result.values()]
     shift = tuning.trap_shift(F_OUT, BAND_STEP)
+    say(f"band runs: {band_cpu:.0f} s of CPU")
     say(f"band figures are as simulated; the trap shift (omega*h)^2/12 lowers them by {shift / 1e6:.2f} MHz "
-        f"at 3.2 GHz, and the fine runs by {tuning.trap_shift(F_OUT, STEP) / 1e6:.2f} MHz")
+        f"at 3.2 GHz, and it would lower the fine law by {tuning.trap_shift(F_OUT, STEP) / 1e6:.2f} MHz")
 
     # Read the fine law on the band nearest 3.2 GHz
     bank = tuning.nearest_band(rows, F_OUT)
-    say(f"fine law on bank {bank} at step {STEP * 1e12:.4f} ps (1/200 of a cycle)")
+    say(f"fine law on bank {bank} at step {CHAIN_STEP * 1e12:.4f} ps (1/100 of a cycle), each code moved to "
+        f"{STEP * 1e12:.4f} ps (1/200 of a cycle) by the trap shift")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         chain = pool.submit(chain_run, corner, bank, FINE_CODES)
         tails = pool.submit(tail_currents, corner).result()
-        fine = chain.result()
+        fine, chain_cpu = chain.result()
+    say(f"fine law run: {chain_cpu:.0f} s of CPU")
     points = {code: values[0] for code, values in fine.items()}
     points[0] = tuning.restep(rows[bank][0], BAND_STEP, STEP)
     errors = tuning.step_errors(points, DNL_PAIRS)

@@ -50,12 +50,27 @@ CORE_INSTANCES = [
 ]
 
 
+def bank_alters(corner, bank):
+    """alter lines that move the static bank code lines of an oscillator deck to bank."""
+    return [f"alter vc_{name} dc={level * corner.vdd}" for name, level in code_levels(bank, 0, 0).items()
+            if name.startswith("b")]
+
+
 def oscillator_deck(corner, title, schedule, step, stop, save_from, state_lines=(), dump=False, probes=(), options=(),
-                    written_only=False):
+                    written_only=False, reruns=()):
     """Both tanks with coils, DAC, bias, both CML dividers and the four converters with sampler loads.
 
     options are extra option lines. With written_only the run keeps only the vectors that it writes.
+    reruns are (name, alter lines): each repeats the transient in the same ngspice process after its
+    alter lines and writes NAME.txt, which saves the deck's parse (about 8 s) a run.
     """
+    if reruns and dump:
+        raise ValueError("a deck with reruns writes no state")
+    again = []
+    for name, alters in reruns:
+        again += ["destroy all", *alters,
+                  f"tran {step:.6e} {stop:.6e} {save_from:.6e} {step:.6e}" + (" uic" if state_lines else ""),
+                  f"wrdata {name}.txt " + " ".join(TANK_NODES)]
     lines = [
         f"* {title}",
         f'.include "{corner.header}"',
@@ -80,6 +95,7 @@ def oscillator_deck(corner, title, schedule, step, stop, save_from, state_lines=
         "set wr_vecnames",
         "wrdata tanks.txt " + " ".join(TANK_NODES),
         *([f"wrdata probes.txt {' '.join(probes)}"] if probes else []),
+        *again,
         *(["set filetype=binary", "write state.raw"] if dump else []),
         ".endc",
         ".end",
@@ -88,8 +104,8 @@ def oscillator_deck(corner, title, schedule, step, stop, save_from, state_lines=
     return "\n".join(lines)
 
 
-def read_tanks(folder):
-    return measure.read_wrdata(folder / "tanks.txt", TANK_NODES)
+def read_tanks(folder, name="tanks"):
+    return measure.read_wrdata(folder / f"{name}.txt", TANK_NODES)
 
 
 def window(data, start, stop):

@@ -231,6 +231,43 @@ def test_written_only_keeps_the_tank_nodes_and_the_probes():
     assert ".save" not in plain and ".option" not in plain
 
 
+def test_bank_alters_set_each_bank_line():
+    alters = tanks.bank_alters(FakeCorner(), 9)
+    assert alters == ["alter vc_b0 dc=1.8", "alter vc_b1 dc=0.0", "alter vc_b2 dc=0.0", "alter vc_b3 dc=1.8"]
+    assert tanks.bank_alters(FakeCorner(), 6) == ["alter vc_b0 dc=0.0", "alter vc_b1 dc=1.8", "alter vc_b2 dc=1.8",
+                                                  "alter vc_b3 dc=0.0"]
+
+
+def test_reruns_repeat_the_transient_after_their_alters():
+    deck = tanks.oscillator_deck(FakeCorner(), "t", [(0.0, 0, 0, 0)], 3e-12, 1e-9, 0, written_only=True,
+                                 reruns=[("bank01", ["alter vc_b0 dc=1.8"]), ("bank02", ["alter vc_b1 dc=1.8"])])
+    lines = deck.splitlines()
+    transients = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(transients) == 3
+    assert lines.index("wrdata tanks.txt v(ip) v(in) v(qp) v(qn)") < lines.index("alter vc_b0 dc=1.8") < transients[1]
+    assert lines.index("wrdata bank01.txt v(ip) v(in) v(qp) v(qn)") > transients[1]
+    assert lines.index("wrdata bank02.txt v(ip) v(in) v(qp) v(qn)") > transients[2] > lines.index("alter vc_b1 dc=1.8")
+    assert lines.count("destroy all") == 2
+    started = tanks.oscillator_deck(FakeCorner(), "t", [(0.0, 0, 0, 0)], 3e-12, 1e-9, 0,
+                                    state_lines=[".ic v(ip)=1.9"], reruns=[("again", [])]).splitlines()
+    assert all(line.endswith(" uic") for line in started if line.startswith("tran "))
+    with pytest.raises(ValueError):
+        tanks.oscillator_deck(FakeCorner(), "t", [(0.0, 0, 0, 0)], 3e-12, 1e-9, 0, dump=True, reruns=[("again", [])])
+
+
+def test_band_groups_hold_every_bank_once():
+    groups = osc.band_groups()
+    assert len(groups) == osc.WORKERS
+    assert sorted(bank for group in groups for bank in group) == list(range(16))
+    assert groups[0] == [0, 4, 8, 12] and groups[3] == [3, 7, 11, 15]
+
+
+def test_fine_law_moves_to_the_finer_step():
+    assert osc.CHAIN_STEP == osc.BAND_STEP
+    moved = tuning.restep(3.2e9, osc.CHAIN_STEP, osc.STEP)
+    assert moved - 3.2e9 == pytest.approx(tuning.trap_shift(3.2e9, osc.CHAIN_STEP) * 0.75, rel=0.01)
+
+
 # Mode bench
 
 def test_worst_lead_is_farthest_from_ninety_in_both_orders():
