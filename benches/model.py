@@ -16,7 +16,8 @@ import measure
 import model_decks
 from decks import F_OUT, N_DIV, ROOT, Corner, children_cpu, initial_state, run_deck, say
 
-PARALLEL = 2
+# The model bench's runs follow one another in its own chain, so four at a time shorten it in a loaded sign-off run
+PARALLEL = 4
 MODEL_FILES = [ROOT / "model/gayqo_analog_model.sv", ROOT / "model/gayqo_harness.sv"]
 P_STEP_CODES = 8
 LOCAL_SPAN_CODES = 3.0
@@ -27,7 +28,6 @@ JITTER_SETTLE_CYCLES = 1024
 JITTER_CYCLES = 65536
 JITTER_BAND_HZ = (10e3, 50e6)
 JITTER_SEEDS = tuple(range(1, 9))
-# Sign-off already keeps every core busy, so more Icarus runs at once only add load, not speed
 JITTER_WORKERS = PARALLEL
 NOISE_POWERS = {"budget": 1.0, "2x": 2.0}
 HOLD_COUNTS = ("lock_from_enable", "record_cycles", "watched_cycles", "unlocked_cycles", "loss_cycles",
@@ -105,27 +105,30 @@ def measure_blocks(corner):
     """The oscillator runs, the cold start, the divider and the detector, PARALLEL at a time."""
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        oscillator = {pool.submit(model_decks.run_osc, corner, bank, code): (bank, code)
-                      for bank, code in model_decks.FIT_RUNS}
+        # Start the chains of runs first, since each waits on its own runs
+        detector = pool.submit(detector_run, corner)
         cold = pool.submit(cold_start, corner)
         divider = pool.submit(divider_run, corner)
-        detector = pool.submit(detector_run, corner)
+        oscillator = [pool.submit(model_decks.run_osc, corner, runs) for runs in model_decks.FIT_GROUPS]
         for job in concurrent.futures.as_completed(oscillator):
-            run = job.result()
-            say(f"oscillator bank {run['bank']:2d} fine {run['fine']:3d}: {run['frequency'] / 1e9:.5f} GHz, "
-                f"I leads Q by {run['lead_deg']:.1f} deg, {run['cpu']:.0f} s")
-            if abs(run["lead_deg"] - 90) > 20:
-                raise SystemExit(f"blocks: bank {run['bank']} fine {run['fine']} settled in the other mode")
-            results[(run["bank"], run["fine"])] = run
-        bias, oscillator, final_period = cold.result()
+            runs, cpu = job.result()
+            for run in runs:
+                say(f"oscillator bank {run['bank']:2d} fine {run['fine']:3d}: {run['frequency'] / 1e9:.5f} GHz, "
+                    f"I leads Q by {run['lead_deg']:.1f} deg")
+                if abs(run["lead_deg"] - 90) > 20:
+                    raise SystemExit(f"blocks: bank {run['bank']} fine {run['fine']} settled in the other mode")
+                results[(run["bank"], run["fine"])] = run
+            say(f"oscillator runs of bank {runs[0]['bank']}: {cpu:.0f} s of CPU")
+        bias, oscillator, final_period, cold_cpu = cold.result()
         startup = bias + oscillator
-        delay, chain = divider.result()
-        offset, band, clock_to_output = detector.result()
+        delay, chain, divider_cpu = divider.result()
+        offset, band, clock_to_output, detector_cpu = detector.result()
     say(f"cold start: bias and tails settled {bias * 1e9:.1f} ns after en, fb stable {oscillator * 1e9:.1f} ns "
-        f"later ({final_period * 1e9:.3f} ns period), {startup * 1e9:.1f} ns in all")
-    say(f"divider: {delay * 1e12:.1f} ps from the tank crossing to fb, {chain * 1e12:.1f} ps of it in the TSPC chain")
+        f"later ({final_period * 1e9:.3f} ns period), {startup * 1e9:.1f} ns in all, {cold_cpu:.0f} s of CPU")
+    say(f"divider: {delay * 1e12:.1f} ps from the tank crossing to fb, {chain * 1e12:.1f} ps of it in the TSPC chain, "
+        f"{divider_cpu:.0f} s of CPU")
     say(f"detector: offset {offset * 1e12:.2f} ps (turning band {band * 1e12:.2f} ps), "
-        f"clock to output {clock_to_output * 1e12:.0f} ps")
+        f"clock to output {clock_to_output * 1e12:.0f} ps, {detector_cpu:.0f} s of CPU")
     return {"osc": results, "startup": startup, "divider": delay, "offset": offset, "clock_to_output": clock_to_output}
 
 
@@ -137,7 +140,7 @@ def cold_start(corner):
     """
     folder = corner.folder / "cold_bias"
     folder.mkdir(parents=True, exist_ok=True)
-    run_deck(folder, "bias", model_decks.cold_bias_deck(corner))
+    cpu = run_deck(folder, "bias", model_decks.cold_bias_deck(corner))
     data = measure.read_wrdata(folder / "bias.txt", ["v(en)", "v(xpll.nbias)", "v(fb_clk)"])
     try:
         en = measure.crossings(data["time"], data["v(en)"], corner.vdd / 2, "rise")
@@ -149,29 +152,29 @@ def cold_start(corner):
     try:
         whole, period = model_decks.stable_fb(data["time"], data["v(fb_clk)"], corner.vdd, en[0])
         say(f"cold start: the tanks started by themselves in the bias run, fb stable {whole * 1e9:.1f} ns after en")
-        return bias, whole - bias, period
+        return bias, whole - bias, period, cpu
     except ValueError:
         pass
     state = initial_state({"folder": folder})
     folder = corner.folder / "cold_osc"
     folder.mkdir(parents=True, exist_ok=True)
-    run_deck(folder, "cold", model_decks.cold_osc_deck(corner, state))
+    cpu += run_deck(folder, "cold", model_decks.cold_osc_deck(corner, state))
     data = measure.read_wrdata(folder / "cold.txt", ["v(fb_clk)"])
     try:
         oscillator, period = model_decks.stable_fb(data["time"], data["v(fb_clk)"], corner.vdd)
     except ValueError as error:
         raise SystemExit(f"blocks: cold start, oscillation: {error}") from None
-    return bias, oscillator, period
+    return bias, oscillator, period, cpu
 
 
 def divider_run(corner):
     """The divider at three input frequencies, which pins down the CML delay past one input period."""
-    residuals, chains = {}, []
+    residuals, chains, cpu = {}, [], 0.0
     names = ["v(clkp)", "v(clkn)", "v(div2)", "v(div4)", "v(rstn)", "v(fb)"]
     for f_in in model_decks.DIVIDER_FREQUENCIES:
         folder = corner.folder / f"divider_{f_in / 1e9:.1f}g"
         folder.mkdir(parents=True, exist_ok=True)
-        run_deck(folder, "divider", model_decks.divider_deck(corner, f_in))
+        cpu += run_deck(folder, "divider", model_decks.divider_deck(corner, f_in))
         data = measure.read_wrdata(folder / "divider.txt", names)
         try:
             residuals[f_in], chain = model_decks.divider_delay(data["time"], *[data[name] for name in names],
@@ -183,28 +186,36 @@ def divider_run(corner):
         cml, _ = model_decks.resolve_delay(residuals)
     except ValueError as error:
         raise SystemExit(f"blocks: divider: {error}") from None
-    return cml + chains[0], chains[0]
+    return cml + chains[0], chains[0], cpu
 
 
 def detector_run(corner):
-    """A coarse skew sweep, then a fine one around the turning point."""
-    centre = 0.0
-    for name, skews in (("coarse", model_decks.COARSE_SKEWS_S), ("fine", None)):
+    """A coarse skew sweep, widened where it finds no turn, then a fine one around the turning point."""
+    centre, cpu = 0.0, 0.0
+    sweeps = [("coarse", model_decks.COARSE_SKEWS_S), ("wide", model_decks.WIDE_SKEWS_S), ("fine", None)]
+    while sweeps:
+        name, skews = sweeps.pop(0)
         if skews is None:
             skews = centre + np.linspace(-model_decks.FINE_SPAN_S, model_decks.FINE_SPAN_S, model_decks.FINE_SKEWS)
         folder = corner.folder / f"detector_{name}"
         folder.mkdir(parents=True, exist_ok=True)
-        run_deck(folder, "detector", model_decks.detector_deck(corner, skews, name))
+        cpu += run_deck(folder, "detector", model_decks.detector_deck(corner, skews, name))
         data = measure.read_wrdata(folder / "detector.txt", ["v(ck)", "v(fb)", "v(early)"])
         try:
             pins, decisions, delays = model_decks.detector_decisions(data["time"], data["v(ck)"], data["v(fb)"],
                                                                     data["v(early)"], corner.vdd)
             threshold, band = model_decks.detector_threshold(pins, decisions)
         except ValueError as error:
+            if name == "coarse":
+                say(f"detector: the coarse sweep found no turn ({error}), so it is widened")
+                continue
             raise SystemExit(f"blocks: detector ({name}): {error}") from None
+        if name == "coarse":
+            sweeps.pop(0)
+
         # Move the source skews so that the fine sweep is centred on the pins' turning point
         centre = float(np.median(skews - pins[:len(skews)])) + threshold if len(pins) == len(skews) else threshold
-    return threshold, band, float(np.max(delays))
+    return threshold, band, float(np.max(delays)), cpu
 
 
 def parameters(corner, blocks):

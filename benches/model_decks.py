@@ -9,6 +9,8 @@ from decks import F_OUT, FINE_BITS, ROOT, SOLVER_OPTIONS, STEP, deck_head, quadr
 
 # The end banks at three codes give the fit; the middle bank checks that 1/f^2 is straight in the bank code
 FIT_RUNS = ((0, 0), (0, 128), (0, 255), (15, 0), (15, 128), (15, 255), (8, 128))
+# Each group is one ngspice process, which parses the deck once (about 8 s) for its runs
+FIT_GROUPS = (FIT_RUNS[:3], FIT_RUNS[3:6], FIT_RUNS[6:])
 OSC_SETTLE_S = 4.8e-9
 OSC_WINDOW_S = 1.2e-9
 BIAS_STEP = 0.25e-9
@@ -24,7 +26,10 @@ DIVIDER_RELEASE_S = 4e-9
 RESOLVE_SPREAD_S = 30e-12
 DIVIDER_STOP_S = 12e-9
 DETECTOR_STEP = 1e-12
-COARSE_SKEWS_S = np.arange(-150e-12, 150.1e-12, 15e-12)
+# The turning point lay within 8 ps of zero at tt, ss and ff, so the coarse sweep spans 45 ps each way and falls
+# back to 150 ps each way only where that finds no turn
+COARSE_SKEWS_S = np.arange(-45e-12, 45.1e-12, 15e-12)
+WIDE_SKEWS_S = np.arange(-150e-12, 150.1e-12, 15e-12)
 BUFFER_GUESS_S = 110e-12
 DIVIDER_STAGE_GUESS_S = 150e-12
 FINE_SPAN_S = 6e-12
@@ -92,21 +97,38 @@ def dac_instance():
     return instance, outputs
 
 
-def osc_deck(corner, bank, fine, outputs, p=0):
+def code_alters(corner, bank, fine):
+    """alter lines that move the static bank and fine code lines of static_codes to bank and fine."""
+    levels = {f"bank{bit}": bank >> bit & 1 for bit in range(4)} | {f"fine{bit}": fine >> bit & 1 for bit in range(8)}
+    return [f"alter vc_{name} dc={corner.vdd * level}" for name, level in levels.items()]
+
+
+def osc_deck(corner, runs, outputs, p=0):
+    """The oscillator at each (bank, fine) of runs, one transient after another in one ngspice process."""
     stop = OSC_SETTLE_S + OSC_WINDOW_S
-    body = deck_head(corner, f"Gayqo model fit, oscillator at bank {bank} fine {fine} p {p}")
+    probes = "v(xpll.ip) v(xpll.in) v(xpll.qp) v(xpll.qn) " + " ".join(f"v(xpll.{net})" for net in outputs)
+    (bank, fine), later = runs[0], runs[1:]
+    listed = ", ".join(f"bank {run_bank} fine {run_fine}" for run_bank, run_fine in runs)
+    body = deck_head(corner, f"Gayqo model fit, oscillator at {listed}, p {p}")
     body += oscillator_subckt() + osc_instance() + sampler_loads() + static_codes(corner, bank, fine, p)
+    transient = f"tran {STEP:.6e} {stop:.6e} {OSC_SETTLE_S:.6e} {STEP:.6e}"
+    again = []
+    for run_bank, run_fine in later:
+        again += ["destroy all", *code_alters(corner, run_bank, run_fine), transient,
+                  f"wrdata {osc_name(run_bank, run_fine)}.txt {probes}"]
     body += "\n".join([
         "vrefsrc refsrc 0 0",
         "rrefsrc refsrc ref_in 50",
         f".ic v(xpll.ip)={corner.vdd + 0.3} v(xpll.in)={corner.vdd - 0.3}",
         SOLVER_OPTIONS,
+        f".save {probes}",
         ".control",
         "set num_threads=1",
-        f"tran {STEP:.6e} {stop:.6e} {OSC_SETTLE_S:.6e} {STEP:.6e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata osc.txt v(xpll.ip) v(xpll.in) v(xpll.qp) v(xpll.qn) " + " ".join(f"v(xpll.{net})" for net in outputs),
+        transient,
+        f"wrdata {osc_name(bank, fine)}.txt {probes}",
+        *again,
         ".endc",
         ".end",
         "",
@@ -114,16 +136,25 @@ def osc_deck(corner, bank, fine, outputs, p=0):
     return body
 
 
-def run_osc(corner, bank, fine):
-    folder = corner.folder / f"osc_b{bank}_f{fine}"
+def osc_name(bank, fine):
+    return f"osc_b{bank}_f{fine}"
+
+
+def run_osc(corner, runs):
+    """Frequency, lead and the DAC's mean output voltages of each (bank, fine) of runs, from one ngspice process."""
+    folder = corner.folder / osc_name(*runs[0])
     folder.mkdir(parents=True, exist_ok=True)
     outputs = dac_instance()[1]
-    cpu = run_deck(folder, "osc", osc_deck(corner, bank, fine, outputs))
-    data = measure.read_wrdata(folder / "osc.txt", ["v(xpll.ip)", "v(xpll.in)", "v(xpll.qp)", "v(xpll.qn)",
-                                                    *[f"v(xpll.{net})" for net in outputs]])
-    frequency, lead = quadrature(data["time"], data, "xpll.")
-    voltages = {net: float(np.mean(data[f"v(xpll.{net})"])) for net in outputs}
-    return {"bank": bank, "fine": fine, "frequency": frequency, "lead_deg": lead, "cpu": cpu, "voltages": voltages}
+    cpu = run_deck(folder, "osc", osc_deck(corner, runs, outputs))
+    results = []
+    for bank, fine in runs:
+        data = measure.read_wrdata(folder / f"{osc_name(bank, fine)}.txt",
+                                   ["v(xpll.ip)", "v(xpll.in)", "v(xpll.qp)", "v(xpll.qn)",
+                                    *[f"v(xpll.{net})" for net in outputs]])
+        frequency, lead = quadrature(data["time"], data, "xpll.")
+        voltages = {net: float(np.mean(data[f"v(xpll.{net})"])) for net in outputs}
+        results.append({"bank": bank, "fine": fine, "frequency": frequency, "lead_deg": lead, "voltages": voltages})
+    return results, cpu
 
 
 # Cold start

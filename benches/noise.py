@@ -12,13 +12,15 @@ import numpy as np
 
 import measure
 import model_decks
-from decks import F_OUT, F_REF, ROOT, Corner, children_cpu, dac_alone, dac_lines, initial_state, run_deck, say
+from decks import (F_OUT, F_REF, KLU_OPTION, ROOT, Corner, children_cpu, dac_alone, dac_lines, initial_state, run_deck,
+                   say)
 import quad
 from quad import BANK_STEP_HZ, FINE_GAIN_HZ, GUESSES
 from tanks import oscillator_deck, read_tanks
 from tune import TuneError
 
-PARALLEL = 2
+# The two ISF runs, the two injection runs and the detector and divider runs go side by side
+PARALLEL = 4
 BOLTZMANN = 1.380649e-23
 
 # The ISF runs step at 1/100 of a cycle. Kicked and unkicked runs share every breakpoint, so the
@@ -235,7 +237,7 @@ def settle(corner, bank, fine):
     folder.mkdir(parents=True, exist_ok=True)
     probes = [f"v({net})" for net in PROBES]
     deck = oscillator_deck(corner, f"Gayqo noise, tanks settled at bank {bank} fine {fine}", [(0.0, bank, fine, 0)],
-                           ISF_STEP, SETTLE_S, SETTLE_S - 2e-9, dump=True, probes=probes)
+                           ISF_STEP, SETTLE_S, SETTLE_S - 2e-9, dump=True, probes=probes, options=[KLU_OPTION])
     cpu = run_deck(folder, "tanks", deck)
     data = measure.read_wrdata(folder / "probes.txt", probes)
     return folder, data, cpu
@@ -262,7 +264,7 @@ def isf_run(corner, name, state, kicks, charge, stop, bank, fine):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = oscillator_deck(corner, f"Gayqo noise, {len(kicks)} kicks of {charge * 1e15:.1f} fC", [(0.0, bank, fine, 0)],
-                           ISF_STEP, stop, 0.0, state_lines=state)
+                           ISF_STEP, stop, 0.0, state_lines=state, options=[KLU_OPTION], written_only=True)
     deck = deck.replace(".control", kick_sources(kicks, charge) + "\n.control", 1)
     cpu = run_deck(folder, "tanks", deck)
     data = read_tanks(folder)
@@ -270,15 +272,19 @@ def isf_run(corner, name, state, kicks, charge, stop, bank, fine):
             "rise_q": measure.crossings(data["time"], data["v(qp)"] - data["v(qn)"], 0.0, "rise"), "cpu": cpu}
 
 
-def measure_isf(corner, state, period, bank, fine):
-    """Kicked and unkicked runs side by side; the ISF of every node in rad/C at its kicks."""
+def isf_jobs(pool, corner, state, period, bank, fine):
+    """The kicks, and the unkicked and kicked runs started in pool, keyed by their charge."""
     start = LEAD_CYCLES * period
     kicks = kick_plan(period, start)
     stop = kicks[-1][1] + (KICK_SPACING_CYCLES + 1) * period
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        jobs = {charge: pool.submit(isf_run, corner, name, state, kicks, charge, stop, bank, fine)
-                for name, charge in (("noise_unkicked", 0.0), ("noise_kicked", KICK_CHARGE_C))}
-        runs = {charge: job.result() for charge, job in jobs.items()}
+    jobs = {charge: pool.submit(isf_run, corner, name, state, kicks, charge, stop, bank, fine)
+            for name, charge in (("noise_unkicked", 0.0), ("noise_kicked", KICK_CHARGE_C))}
+    return kicks, stop, jobs
+
+
+def isf_points(kicks, stop, jobs, period):
+    """The ISF of every node in rad/C at its kicks, from the kicked and unkicked runs, and their CPU."""
+    runs = {charge: job.result() for charge, job in jobs.items()}
     reference, kicked = runs[0.0], runs[KICK_CHARGE_C]
     times = np.array([moment for _, moment in kicks])
     steps = []
@@ -324,35 +330,43 @@ def injection_gain(f_plus, f_minus, current, nodes):
 
 
 def injection_run(corner, state, bank, fine, nodes, current):
-    name = f"noise_inject_{'_'.join(nodes)}_{'plus' if current > 0 else 'minus'}"
+    """Frequencies with +current and then -current into each of nodes, one transient each in one ngspice process."""
+    name = f"noise_inject_{'_'.join(nodes)}"
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = oscillator_deck(corner, f"Gayqo noise, {current * 1e6:+.0f} uA into {' and '.join(nodes)}",
-                           [(0.0, bank, fine, 0)], ISF_STEP, INJECTION_STOP_S, 0.0, state_lines=state)
+    minus = [f"alter iinject_{node} dc={-current:.6e}" for node in nodes]
+    deck = oscillator_deck(corner, f"Gayqo noise, {current * 1e6:+.0f} uA and then {-current * 1e6:+.0f} uA into "
+                           f"{' and '.join(nodes)}", [(0.0, bank, fine, 0)], ISF_STEP, INJECTION_STOP_S, 0.0,
+                           state_lines=state, options=[KLU_OPTION], written_only=True, reruns=[("minus", minus)])
     sources = "\n".join(f"iinject_{node} 0 {node} dc {current:.6e}" for node in nodes)
     deck = deck.replace(".control", sources + "\n.control", 1)
     cpu = run_deck(folder, "tanks", deck)
-    data = read_tanks(folder)
-    rises = measure.crossings(data["time"], data["v(ip)"] - data["v(in)"], 0.0, "rise")
-    return measure.frequency(rises[rises > INJECTION_FROM_S]), cpu
+    frequencies = []
+    for part in ("tanks", "minus"):
+        data = read_tanks(folder, part)
+        rises = measure.crossings(data["time"], data["v(ip)"] - data["v(in)"], 0.0, "rise")
+        frequencies.append(measure.frequency(rises[rises > INJECTION_FROM_S]))
+    return frequencies, cpu
 
 
-def tail_gains(corner, state, bank, fine, current=INJECTION_A):
+def injection_jobs(pool, corner, state, bank, fine, current=INJECTION_A):
+    """The injection runs of the coupling and the core tails started in pool, keyed by group."""
+    return {group: pool.submit(injection_run, corner, state, bank, fine, GROUPS[group], current)
+            for group in ("coupling_tail", "core_tail")}
+
+
+def tail_gains(jobs, current=INJECTION_A):
     """Hz/A of a DC current into each tail node, from runs with +-current into both tanks' nodes of a group.
 
     Injected current adds to the node, so a larger tail current reads as a negative injection.
     """
-    runs = [(group, sign) for group in ("coupling_tail", "core_tail") for sign in (1, -1)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        results = list(pool.map(lambda item: injection_run(corner, state, bank, fine, GROUPS[item[0]],
-                                                           item[1] * current), runs))
-    found = dict(zip(runs, results))
-    gains = {}
-    for group in ("coupling_tail", "core_tail"):
-        gain = injection_gain(found[(group, 1)][0], found[(group, -1)][0], current, len(GROUPS[group]))
+    gains, cpu = {}, 0.0
+    for group, job in jobs.items():
+        (f_plus, f_minus), run_cpu = job.result()
+        cpu += run_cpu
+        gain = injection_gain(f_plus, f_minus, current, len(GROUPS[group]))
         gains |= {node: gain for node in GROUPS[group]}
-    say(f"tail injection runs: {current * 1e6:.0f} uA into each tail node of a group, "
-        f"{sum(cpu for _, cpu in results):.0f} s in all")
+    say(f"tail injection runs: {current * 1e6:.0f} uA into each tail node of a group, {cpu:.0f} s in all")
     return gains
 
 
@@ -380,14 +394,14 @@ def noise_copy(tag, fields, drain, gate, source, gate_resistor=None, bulk_at_sou
     return lines
 
 
-def device_noise(corner, copies):
+def device_noise(corner, copies, workers=PARALLEL):
     """White and flicker drain-current PSD of each copy, from one .noise each, DEVICE_DECK copies a deck.
 
     Every .noise solves the whole deck, so small decks cost far less than one large one.
     """
     chunks = [copies[index:index + DEVICE_DECK] for index in range(0, len(copies), DEVICE_DECK)]
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         for part in pool.map(lambda item: device_deck(corner, *item), enumerate(chunks)):
             results |= part
     return results
@@ -725,16 +739,21 @@ def budget(corner, bank=None, fine=None):
     f0 = measure.frequency(rises[-5:])
     say(f"settled tanks: {f0 / 1e9:.5f} GHz at 1/100 of a cycle, {cpu:.0f} s")
 
-    # Kick every tail and tank node
-    points, isf_cpu = measure_isf(corner, state, 1 / f0, bank, fine)
+    # Kick every tail and tank node, inject into the tails and run the detector and divider, side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        kicks, stop, isf = isf_jobs(pool, corner, state, 1 / f0, bank, fine)
+        injections = injection_jobs(pool, corner, state, bank, fine)
+        edges = pool.submit(detector_and_divider, corner)
+        detector, divider = edges.result()
+
+        # Take the device noise at the sampled bias one small deck at a time, beside the long runs
+        phases, bias = bias_points(probes)
+        copies = oscillator_copies(phases, bias, corner.vdd) + edge_copies(corner, detector, divider)
+        device = device_noise(corner, copies, workers=1)
+        points, isf_cpu = isf_points(kicks, stop, isf, 1 / f0)
+        gains = tail_gains(injections)
     fits = fit_isf(points)
     plot_isf(corner, points, fits, core)
-
-    # Device noise at the sampled bias
-    phases, bias = bias_points(probes)
-    detector, divider = detector_and_divider(corner)
-    copies = oscillator_copies(phases, bias, corner.vdd) + edge_copies(corner, detector, divider)
-    device = device_noise(corner, copies)
     temperature_k = corner_temperature_k()
     results = oscillator_sources(fits, phases, device, f0, device["xs3"]["white"], temperature_k)
 
@@ -744,7 +763,6 @@ def budget(corner, bank=None, fine=None):
     means = {node: float(node_isf(fits, node, np.linspace(0, 2 * math.pi, 64, endpoint=False)).mean() / (2 * math.pi))
              for node in TAIL_NODES.values()}
     say("tail gains from the ISF means: " + ", ".join(f"{node} {value * 1e-9:.3f} MHz/mA" for node, value in means.items()))
-    gains = tail_gains(corner, state, bank, fine)
     say("tail gains from DC injection: " + ", ".join(f"{node} {value * 1e-9:.3f} MHz/mA" for node, value in gains.items()))
     dac = dac_noise(corner, state, bias, gains, fine)
     say(f"fine gain from the injection gains and the DAC's step: {dac['with_bias']['gain_hz_per_code'] / 1e6:.3f} MHz a code")

@@ -243,6 +243,67 @@ def test_oscillator_subckt_keeps_every_block_and_drops_the_buffers():
     assert "cml2cmos" not in model_decks.oscillator_subckt(drop_converters=True).split(".subckt", 1)[1].split("\n", 1)[1]
 
 
+class DeckCorner:
+    vdd = 1.8
+    header = "header.spice"
+    netlist = "cells.spice"
+
+
+def test_code_alters_move_bank_and_fine_lines():
+    alters = model_decks.code_alters(DeckCorner(), 8, 129)
+    assert "alter vc_bank3 dc=1.8" in alters and "alter vc_bank0 dc=0.0" in alters
+    assert "alter vc_fine7 dc=1.8" in alters and "alter vc_fine0 dc=1.8" in alters and "alter vc_fine1 dc=0.0" in alters
+    assert len(alters) == 12
+
+
+def test_osc_deck_writes_one_file_a_run():
+    lines = model_decks.osc_deck(DeckCorner(), ((0, 0), (0, 128), (0, 255)), ["csi"]).splitlines()
+    writes = [line.split()[1] for line in lines if line.startswith("wrdata ")]
+    assert writes == ["osc_b0_f0.txt", "osc_b0_f128.txt", "osc_b0_f255.txt"]
+    assert sum(line.startswith("tran ") for line in lines) == 3
+    assert lines.index("alter vc_fine7 dc=1.8") < [i for i, line in enumerate(lines) if line.startswith("tran ")][1]
+    assert ".save v(xpll.ip) v(xpll.in) v(xpll.qp) v(xpll.qn) v(xpll.csi)" in lines
+
+
+def test_fit_groups_hold_every_fit_run_once():
+    runs = [run for group in model_decks.FIT_GROUPS for run in group]
+    assert sorted(runs) == sorted(model_decks.FIT_RUNS) and len(runs) == len(model_decks.FIT_RUNS)
+
+
+def test_detector_widens_a_coarse_sweep_that_finds_no_turn(tmp_path, monkeypatch):
+    turn = -66e-12
+    swept = []
+
+    def run(folder, name, text):
+        swept.append(folder.name)
+        return 1.0
+
+    def decisions(t, ck, fb, early, vdd):
+        skews = current["skews"]
+        return skews, (skews < turn).astype(int), np.full(skews.size, 300e-12)
+
+    current = {}
+
+    def deck(corner, skews, name):
+        current["skews"] = np.asarray(skews)
+        return ""
+
+    monkeypatch.setattr(model, "run_deck", run)
+    monkeypatch.setattr(model.model_decks, "detector_deck", deck)
+    monkeypatch.setattr(model.model_decks, "detector_decisions", decisions)
+    monkeypatch.setattr(model.measure, "read_wrdata", lambda path, names: {"time": None, **dict.fromkeys(names)})
+    monkeypatch.setattr(model, "say", lambda text: None)
+    corner = FakeCorner(tmp_path)
+    corner.vdd = 1.8
+    threshold, band, delay, cpu = model.detector_run(corner)
+    assert swept == ["detector_coarse", "detector_wide", "detector_fine"]
+    assert abs(threshold - turn) < 1e-12 and band == pytest.approx(1e-12, rel=0.01) and cpu == 3.0
+    turn = 5e-12
+    swept.clear()
+    threshold, _, _, cpu = model.detector_run(corner)
+    assert swept == ["detector_coarse", "detector_fine"] and abs(threshold - turn) < 1e-12 and cpu == 2.0
+
+
 # The analog model in Icarus
 CHECK_TB = """`timescale 1ns / 1fs
 module check_tb;

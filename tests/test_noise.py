@@ -182,6 +182,48 @@ def test_injection_gain_of_a_known_slope():
     assert noise.injection_gain(3.2e9 + 1.1e6, 3.2e9 - 1.1e6, 50e-6, 1) == pytest.approx(22e9)
 
 
+class Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def test_tail_gains_take_the_plus_run_first(monkeypatch):
+    monkeypatch.setattr(noise, "say", lambda text: None)
+    jobs = {"coupling_tail": Done(((3.2e9 - 1.1e6, 3.2e9 + 1.1e6), 10.0)),
+            "core_tail": Done(((3.2e9 + 1.9e6, 3.2e9 - 1.9e6), 12.0))}
+    gains = noise.tail_gains(jobs, 50e-6)
+    assert gains["csi"] == gains["csq"] == pytest.approx(-11e9)
+    assert gains["ti"] == gains["tq"] == pytest.approx(19e9)
+    jobs["coupling_tail"] = Done(((3.2e9 - 1.1e6, float("nan")), 10.0))
+    with pytest.raises(ValueError):
+        noise.tail_gains(jobs, 50e-6)
+
+
+def test_injection_run_drives_plus_then_minus(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(noise, "run_deck", lambda folder, name, text: decks.append(text) or 5.0)
+    t = np.arange(0, 10e-9, 1e-12)
+    waves = {"tanks": 3.2e9 - 1e6, "minus": 3.2e9 + 1e6}
+    monkeypatch.setattr(noise, "read_tanks", lambda folder, name: {
+        "time": t, "v(ip)": np.sin(2 * np.pi * waves[name] * t), "v(in)": -np.sin(2 * np.pi * waves[name] * t)})
+
+    class Corner:
+        vdd = 1.8
+        header = "h.spice"
+        netlist = "n.spice"
+        folder = tmp_path
+
+    frequencies, cpu = noise.injection_run(Corner(), [".ic v(ip)=1.9"], 8, 188, ("ti", "tq"), 50e-6)
+    assert frequencies == pytest.approx([3.2e9 - 1e6, 3.2e9 + 1e6], rel=1e-6) and cpu == 5.0
+    lines = decks[0].splitlines()
+    assert "iinject_ti 0 ti dc 5.000000e-05" in lines and "iinject_tq 0 tq dc 5.000000e-05" in lines
+    second = [index for index, line in enumerate(lines) if line.startswith("tran ")][1]
+    assert lines.index("alter iinject_ti dc=-5.000000e-05") < second < lines.index("wrdata minus.txt v(ip) v(in) v(qp) v(qn)")
+
+
 def test_injection_gain_refuses_garbled_input():
     for bad in ((np.nan, 3.2e9, 50e-6, 2), (3.2e9, 0.0, 50e-6, 2), (3.2e9, 3.2e9, 0.0, 2), (3.2e9, 3.2e9, 50e-6, 0)):
         with pytest.raises(ValueError):
