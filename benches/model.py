@@ -190,11 +190,9 @@ def divider_run(corner):
 
 
 def detector_run(corner):
-    """A coarse skew sweep, widened where it finds no turn, then a fine one around the turning point."""
+    """A coarse skew sweep, then a fine one around the turning point."""
     centre, cpu = 0.0, 0.0
-    sweeps = [("coarse", model_decks.COARSE_SKEWS_S), ("wide", model_decks.WIDE_SKEWS_S), ("fine", None)]
-    while sweeps:
-        name, skews = sweeps.pop(0)
+    for name, skews in (("coarse", model_decks.COARSE_SKEWS_S), ("fine", None)):
         if skews is None:
             skews = centre + np.linspace(-model_decks.FINE_SPAN_S, model_decks.FINE_SPAN_S, model_decks.FINE_SKEWS)
         folder = corner.folder / f"detector_{name}"
@@ -206,13 +204,7 @@ def detector_run(corner):
                                                                     data["v(early)"], corner.vdd)
             threshold, band = model_decks.detector_threshold(pins, decisions)
         except ValueError as error:
-            if name == "coarse":
-                say(f"detector: the coarse sweep found no turn ({error}), so it is widened")
-                continue
             raise SystemExit(f"blocks: detector ({name}): {error}") from None
-        if name == "coarse":
-            sweeps.pop(0)
-
         # Move the source skews so that the fine sweep is centred on the pins' turning point
         centre = float(np.median(skews - pins[:len(skews)])) + threshold if len(pins) == len(skews) else threshold
     return threshold, band, float(np.max(delays)), cpu

@@ -26,10 +26,9 @@ DIVIDER_RELEASE_S = 4e-9
 RESOLVE_SPREAD_S = 30e-12
 DIVIDER_STOP_S = 12e-9
 DETECTOR_STEP = 1e-12
-# The turning point lay within 8 ps of zero at tt, ss and ff, so the coarse sweep spans 45 ps each way and falls
-# back to 150 ps each way only where that finds no turn
-COARSE_SKEWS_S = np.arange(-45e-12, 45.1e-12, 15e-12)
-WIDE_SKEWS_S = np.arange(-150e-12, 150.1e-12, 15e-12)
+# A shorter coarse sweep moves the fine sweep's centre by some femtoseconds through the median of the pins, and the
+# loop model's figures move with the offset, so every coarse skew stays
+COARSE_SKEWS_S = np.arange(-150e-12, 150.1e-12, 15e-12)
 BUFFER_GUESS_S = 110e-12
 DIVIDER_STAGE_GUESS_S = 150e-12
 FINE_SPAN_S = 6e-12

@@ -270,38 +270,32 @@ def test_fit_groups_hold_every_fit_run_once():
     assert sorted(runs) == sorted(model_decks.FIT_RUNS) and len(runs) == len(model_decks.FIT_RUNS)
 
 
-def test_detector_widens_a_coarse_sweep_that_finds_no_turn(tmp_path, monkeypatch):
-    turn = -66e-12
-    swept = []
-
-    def run(folder, name, text):
-        swept.append(folder.name)
-        return 1.0
-
-    def decisions(t, ck, fb, early, vdd):
-        skews = current["skews"]
-        return skews, (skews < turn).astype(int), np.full(skews.size, 300e-12)
-
-    current = {}
+def test_detector_run_centres_the_fine_sweep_on_the_coarse_turn(tmp_path, monkeypatch):
+    turn = -30e-12
+    swept, current = [], {}
 
     def deck(corner, skews, name):
+        swept.append(name)
         current["skews"] = np.asarray(skews)
         return ""
 
-    monkeypatch.setattr(model, "run_deck", run)
+    # Pins 20 ps after the source skews, as at tt, so the fine sweep is placed on the sources
+    def decisions(t, ck, fb, early, vdd):
+        pins = current["skews"] + 20e-12
+        return pins, (pins < turn).astype(int), np.full(pins.size, 300e-12)
+
+    monkeypatch.setattr(model, "run_deck", lambda folder, name, text: 2.0)
     monkeypatch.setattr(model.model_decks, "detector_deck", deck)
     monkeypatch.setattr(model.model_decks, "detector_decisions", decisions)
     monkeypatch.setattr(model.measure, "read_wrdata", lambda path, names: {"time": None, **dict.fromkeys(names)})
-    monkeypatch.setattr(model, "say", lambda text: None)
     corner = FakeCorner(tmp_path)
     corner.vdd = 1.8
     threshold, band, delay, cpu = model.detector_run(corner)
-    assert swept == ["detector_coarse", "detector_wide", "detector_fine"]
-    assert abs(threshold - turn) < 1e-12 and band == pytest.approx(1e-12, rel=0.01) and cpu == 3.0
-    turn = 5e-12
-    swept.clear()
-    threshold, _, _, cpu = model.detector_run(corner)
-    assert swept == ["detector_coarse", "detector_fine"] and abs(threshold - turn) < 1e-12 and cpu == 2.0
+    assert swept == ["coarse", "fine"]
+    assert abs(threshold - turn) < 1e-12 and band == pytest.approx(1e-12, rel=0.01)
+    assert delay == pytest.approx(300e-12) and cpu == 4.0
+    fine = current["skews"] + 20e-12
+    assert fine.min() < turn < fine.max()
 
 
 # The analog model in Icarus
