@@ -11,7 +11,8 @@ from tanks import bank_alters, oscillator_deck, read_tanks, window
 WORKERS = 4
 BAND_STEP = 1 / (F_OUT * 100)
 # The fine law steps at 1/100 of a cycle and each code is moved to 1/200 by the trap shift. The shift changes by
-# about 0.3 Hz across a code step, so the step errors read as at 1/200.
+# about 0.3 Hz across a code step, so every step error read within 0.02 LSB of the run at 1/200 at tt and ss, and
+# the lock code 0.2 code lower, because the formula moves each code 20 to 90 kHz more than a run at 1/200 does.
 CHAIN_STEP = BAND_STEP
 FIRST_S = 6.5e-9
 SEGMENT_S = 4e-9
