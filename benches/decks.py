@@ -23,8 +23,9 @@ STEP = 1 / (F_OUT * 200)
 # probe) stalled in the operating point through every stepping method since the tank converters came in. A shunt of
 # 1 Gohm on every node and a gmin of 1e-11 let it converge, against about 3 mS of tank loss.
 SOLVER_OPTIONS = ".option klu abstol=1e-10 vntol=1e-5 rshunt=1e9 gmin=1e-11"
-# KLU alone changes only the sparse solver. On the oscillator deck of the osc bench it wrote every sample of a 6 ns
-# kicked start exactly as before and took about a fifth less CPU a step (development runs).
+# KLU alone changes only the sparse solver. The osc bench's band runs at tt and ss wrote every sample within 1e-10 V of
+# the runs without it, the noise budget's tank voltages moved by at most 2e-8 V, and a step took about a fifth less
+# CPU (development runs).
 KLU_OPTION = ".option klu"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # Benches run side by side share SPICE_SLOTS ngspice runs at once through lock files in SLOT_FOLDER (make osc)
