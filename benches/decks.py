@@ -189,23 +189,29 @@ def pll_instance():
     return "xpll " + " ".join(PLL_PORTS) + " pll_analog\n"
 
 
-def static_codes(corner, bank, fine, p, fine_step=None, trims=(8, 8, 8, 8)):
+def static_codes(corner, bank, fine, p, fine_steps=(), trims=(8, 8, 8, 8)):
     """Code lines held by sources through 1 kohm, as the logic's drivers would hold them.
 
-    fine_step = (code, time, edge) moves the fine lines to another code at that time, over that edge.
-    trims are the duty trim codes of clk0, clk90, clk180 and clk270.
+    fine_steps = [(code, time, edge), ...] moves the fine lines to each code at its time, over its edge, in
+    order of time. trims are the duty trim codes of clk0, clk90, clk180 and clk270.
     """
     levels = {"en": 1, "div_rst_n": 1, "p": p}
     levels |= {f"bank{bit}": bank >> bit & 1 for bit in range(4)}
     levels |= {f"fine{bit}": fine >> bit & 1 for bit in range(8)}
     levels |= {f"trim{phase}_{bit}": trims[phase] >> bit & 1 for phase in range(4) for bit in range(4)}
+    times = [time for _, time, _ in fine_steps]
+    if any(later <= earlier + edge for (_, earlier, edge), later in zip(fine_steps, times[1:])):
+        raise ValueError(f"fine code steps overlap or are out of order at {times}")
     lines = []
     for name in CODE_LINES:
         source = f"{corner.vdd * levels[name]}"
-        if fine_step is not None and name.startswith("fine"):
-            second, time, edge = fine_step
-            high = (second >> int(name[4:]) & 1) * corner.vdd
-            source = f"pwl(0 {source} {time:.6e} {source} {time + edge:.6e} {high})"
+        if fine_steps and name.startswith("fine"):
+            level, points = source, ["0", source]
+            for code, time, edge in fine_steps:
+                high = (code >> int(name[4:]) & 1) * corner.vdd
+                points += [f"{time:.6e}", level, f"{time + edge:.6e}", f"{high}"]
+                level = f"{high}"
+            source = f"pwl({' '.join(points)})"
         lines += [f"vc_{name} cs_{name} 0 {source}", f"rc_{name} cs_{name} {name} 1k"]
     return "\n".join(lines) + "\n"
 

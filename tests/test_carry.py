@@ -91,3 +91,39 @@ def test_worst_magnitude_refuses_missing_or_garbled_hits():
     with pytest.raises(ValueError):
         carry.worst_magnitude([0.1 * PS, "late"])
 
+
+
+def test_schedule_runs_the_steps_in_order_with_a_jump_where_the_code_differs():
+    print("step_schedule of the three carry steps from code 127")
+    changes, steps, stop = carry.step_schedule(127, [(127, 128), (128, 127), (121, 129)], 20 * NS, 5 * NS, 6 * NS)
+    assert [code for code, _ in changes] == [128, 127, 121, 129]
+    assert [time / NS for _, time in changes] == pytest.approx([20, 26, 32, 37])
+    assert [(first, second) for first, second, _ in steps] == [(127, 128), (128, 127), (121, 129)]
+    assert [time / NS for _, _, time in steps] == pytest.approx([20, 26, 37])
+    assert stop == pytest.approx(43 * NS)
+
+
+def test_schedule_jumps_before_a_first_step_away_from_the_start():
+    changes, steps, stop = carry.step_schedule(127, [(121, 129)], 20 * NS, 5 * NS, 6 * NS)
+    assert [(code, round(time / NS, 6)) for code, time in changes] == [(121, 20), (129, 25)]
+    assert steps[0][2] == pytest.approx(25 * NS)
+    assert stop == pytest.approx(31 * NS)
+
+
+def test_schedule_refuses_missing_or_garbled_steps():
+    with pytest.raises(ValueError):
+        carry.step_schedule(127, [], 20 * NS, 5 * NS, 6 * NS)
+    with pytest.raises(ValueError):
+        carry.step_schedule(127, [(127, 127)], 20 * NS, 5 * NS, 6 * NS)
+    with pytest.raises(ValueError):
+        carry.step_schedule(127, [(127, 128)], 20 * NS, -5 * NS, 6 * NS)
+    with pytest.raises(ValueError):
+        carry.step_schedule(127, [(127, 128)], "soon", 5 * NS, 6 * NS)
+
+
+def test_bias_nodes_are_the_bias_blocks_own_nets():
+    nodes = carry.bias_nodes()
+    print(f"bias nodes {nodes}")
+    assert nodes[0] == "nbias"
+    assert {"xbias.vp", "xbias.vn", "xbias.vsrc"} <= set(nodes)
+    assert not {"xbias.en", "xbias.vdd", "xbias.vss", "xbias.nbias"} & set(nodes)

@@ -1,6 +1,7 @@
 """ngspice log screening."""
 
 import sys
+import types
 from pathlib import Path
 
 import pytest
@@ -86,3 +87,23 @@ def test_no_slot_is_taken_without_a_count(tmp_path, monkeypatch):
     with decks.spice_slot(folder=tmp_path) as held:
         assert held is None
     assert not any(tmp_path.iterdir())
+
+
+def test_fine_steps_follow_each_other_on_every_fine_line():
+    corner = types.SimpleNamespace(vdd=1.8)
+    print("test: static_codes with fine steps 127 to 128 at 20 ns and back at 26 ns", flush=True)
+    text = decks.static_codes(corner, 8, 127, 0, [(128, 20e-9, 50e-12), (127, 26e-9, 50e-12)])
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert lines["vc_fine7"] == ("vc_fine7 cs_fine7 0 pwl(0 0.0 2.000000e-08 0.0 2.005000e-08 1.8 "
+                                 "2.600000e-08 1.8 2.605000e-08 0.0)")
+    assert lines["vc_fine0"] == ("vc_fine0 cs_fine0 0 pwl(0 1.8 2.000000e-08 1.8 2.005000e-08 0.0 "
+                                 "2.600000e-08 0.0 2.605000e-08 1.8)")
+    assert lines["vc_bank3"] == "vc_bank3 cs_bank3 0 1.8"
+
+
+def test_fine_steps_out_of_order_are_refused():
+    corner = types.SimpleNamespace(vdd=1.8)
+    with pytest.raises(ValueError):
+        decks.static_codes(corner, 8, 127, 0, [(128, 26e-9, 50e-12), (127, 20e-9, 50e-12)])
+    with pytest.raises(ValueError):
+        decks.static_codes(corner, 8, 127, 0, [(128, 20e-9, 50e-12), (127, 20.01e-9, 50e-12)])
