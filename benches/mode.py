@@ -9,7 +9,9 @@ from tanks import oscillator_deck, read_tanks, window
 STEP = 1 / (F_OUT * 100)
 MODE_BANKS = (15, 0)
 MODE_FINE = 0
-SETTLE_S = 25e-9
+# The wanted mode only has to be there before the Q tank is mirrored. In a 25 ns run at tt, bank 0, the
+# frequency came within 0.1 MHz of its end by 7 ns and every node's swing within 0.2 % by 12 ns.
+SETTLE_S = 12e-9
 JUDGED_FROM_S = 35e-9
 OTHER_S = JUDGED_FROM_S + 2e-9
 
