@@ -11,9 +11,15 @@ from duty import TANK_RESISTANCE, weakest_swing
 FREQUENCIES_GHZ = [round(2.6 + 0.2 * index, 1) for index in range(11)]
 SETTLE_S = 5e-9
 COUNTED_PERIODS = 2
+# A chain that divides by exactly 32 puts its first output edge after SETTLE_S within one output period, so
+# the counted edges end within COUNTED_PERIODS + 1 periods of it; the runs at tt, ss and ff put that first
+# edge 0.08 to 0.76 of a period after SETTLE_S at every frequency of the list. STOP_MARGIN is the part of a
+# period that each run goes on beyond that.
+STOP_MARGIN = 0.1
 POINTS_PER_CYCLE = 64
-# Decks run side by side, each with every third frequency of the list
-WORKERS = 3
+# Decks run side by side, each with every sixth frequency of the list. The planted fault on the TSPC stage
+# reruns this bench with the machine otherwise idle, where more decks side by side end sooner.
+WORKERS = 6
 
 
 # Measurements
@@ -68,6 +74,14 @@ def highest_passing(frequencies, passed):
     return float(top)
 
 
+def stop_time(frequency):
+    """End of the run at an input frequency: room for the counted periods after the first edge past SETTLE_S."""
+    frequency = float(frequency)
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise ValueError(f"frequency {frequency!r} is not a positive number")
+    return SETTLE_S + (COUNTED_PERIODS + 1 + STOP_MARGIN) * N_DIV / frequency
+
+
 # Deck
 def chain_deck(corner, frequencies, amplitude, common_mode):
     """CML divider and four TSPC stages as wired in the analog top level, fed by a sinusoid through the tank's
@@ -116,7 +130,7 @@ def chain_deck(corner, frequencies, amplitude, common_mode):
     ]
     for index, frequency in enumerate(frequencies):
         step = 1 / (frequency * POINTS_PER_CYCLE)
-        stop = SETTLE_S + (COUNTED_PERIODS + 1.5) * N_DIV / frequency
+        stop = stop_time(frequency)
         lines += [f"alterparam freq={frequency:.6e}",
                   "reset",
                   f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",

@@ -100,3 +100,24 @@ def test_garbled_list_raises():
         div.highest_passing([2.6, 2.8], [1, 0])
     with pytest.raises(ValueError):
         div.highest_passing([], [])
+
+
+# stop_time
+
+@pytest.mark.parametrize("first_after", [0.0, 0.5, 0.99])
+def test_stop_leaves_room_for_the_counted_periods(first_after):
+    frequency = 4.6e9
+    period = 32 / frequency
+    print(f"stop_time at 4.6 GHz with the first output edge {first_after} period after the settling")
+    inputs = (np.arange(0, 200) + 0.3) / frequency
+    outputs = 5e-9 + (first_after + np.arange(0, 5)) * period
+    stop = div.stop_time(frequency)
+    counts = div.division_counts(inputs[inputs <= stop], outputs[outputs <= stop], 5e-9, div.COUNTED_PERIODS)
+    assert div.divides_exactly(counts, 32, div.COUNTED_PERIODS)
+    assert stop < 5e-9 + (div.COUNTED_PERIODS + 1.5) * period
+
+
+def test_stop_refuses_a_garbled_frequency():
+    for frequency in (0, -3e9, float("nan"), "fast"):
+        with pytest.raises(ValueError):
+            div.stop_time(frequency)
