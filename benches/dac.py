@@ -16,6 +16,11 @@ CODES = 256
 HELD_V = {"csi": 0.8, "csq": 0.8, "ti": 1.0, "tq": 1.0}
 # Design full scale of a tank's coupling tail: 255 LSB cells of 6 uA
 DESIGN_SPAN_A = 255 * 6e-6
+# At -40 C plain Newton fails at every code of the sweep, even from the solution of the same code, and each
+# code then steps gmin. Below this temperature the sweep goes straight to gmin stepping (option noopiter):
+# at ff every current came out bit for bit the same in 60 s of CPU instead of 124 s. At 27 C plain Newton
+# converges in about 14 iterations a code, and going straight to stepping took 22 s instead of 9 s at tt.
+NOOPITER_BELOW_C = 0
 
 
 # Measurements
@@ -87,6 +92,15 @@ def read_currents(text, outputs, codes):
 
 
 # Deck
+def sweep_options(temperature):
+    """Solver options of the sweep at a temperature in C (None where the corner does not give one)."""
+    if temperature is None:
+        return []
+    if not np.isfinite(temperature):
+        raise ValueError(f"temperature {temperature!r} is not a number")
+    return [".option noopiter"] if temperature < NOOPITER_BELOW_C else []
+
+
 def dac_deck(corner, instance, outputs):
     """One DC sweep of a code source from 0 to 255; each code line is a bit of it, at 0 or the supply."""
     lines = [
@@ -104,6 +118,7 @@ def dac_deck(corner, instance, outputs):
         "vp p_b 0 0",
         "vvss vss 0 0",
         instance,
+        *sweep_options(corner.temp),
         ".control",
         "set num_threads=1",
         f"dc vcode 0 {CODES - 1} 1",

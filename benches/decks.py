@@ -49,7 +49,7 @@ class Corner:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.name = os.environ.get("SIGNOFF_CORNER", "tt")
-            # Only the duty bench needs the corner's temperature
+            # Only the duty and dac benches need the corner's temperature
             self.temp = float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None
         except KeyError as missing:
             raise SystemExit(f"blocks: {missing} is not set; run through signoff (make loop CORNER=tt)") from None

@@ -132,3 +132,16 @@ def test_a_garbled_value_fails():
 def test_an_empty_file_fails():
     with pytest.raises(ValueError):
         dac.read_currents("", ["csi"], 256)
+
+
+@pytest.mark.parametrize("temperature, options", [(-40, [".option noopiter"]), (27, []), (125, []), (None, [])])
+def test_only_a_cold_sweep_skips_plain_newton(temperature, options):
+    print(f"sweep options at {temperature} C")
+    assert dac.sweep_options(temperature) == options
+
+
+def test_a_garbled_temperature_fails():
+    with pytest.raises((ValueError, TypeError)):
+        dac.sweep_options(float("nan"))
+    with pytest.raises((ValueError, TypeError)):
+        dac.sweep_options("cold")
