@@ -14,8 +14,8 @@ from decks import (ROOT, SOLVER_OPTIONS, STEP, Corner, bias_state, children_cpu,
 # Each step is read until the next code change, AFTER_S later.
 START_CODE = 127
 CARRIES = [(127, 128), (128, 127), (121, 129)]
-# At tt the tank drifts by under 0.01 MHz over the 3 ns before the first step
-FIRST_STEP_S = 20e-9
+# A first step 15 ns after the kick read every hit within 0.005 ps of one at 20 ns, at tt, ss and ff
+FIRST_STEP_S = 15e-9
 AFTER_S = 6e-9
 # A step that starts away from the code held jumps there first, as the steps from a saved state did
 JUMP_SETTLE_S = 5e-9
