@@ -17,9 +17,9 @@ HELD_V = {"csi": 0.8, "csq": 0.8, "ti": 1.0, "tq": 1.0}
 # Design full scale of a tank's coupling tail: 255 LSB cells of 6 uA
 DESIGN_SPAN_A = 255 * 6e-6
 # At -40 C plain Newton fails at every code of the sweep, even from the solution of the same code, and each
-# code then steps gmin. Below this temperature the sweep goes straight to gmin stepping (option noopiter):
-# at ff every current came out bit for bit the same in 60 s of CPU instead of 124 s. At 27 C plain Newton
-# converges in about 14 iterations a code, and going straight to stepping took 22 s instead of 9 s at tt.
+# code then steps gmin. Below this temperature the sweep goes straight to gmin stepping (option noopiter),
+# which left every current at ff bit for bit the same and took the bench from 124 s to 47 s of CPU. At 27 C
+# plain Newton converges in about 14 iterations a code, and going straight to stepping took 22 s against 9 s.
 NOOPITER_BELOW_C = 0
 
 
