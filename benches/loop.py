@@ -41,7 +41,15 @@ SETTLING_GEAR = 2
 STEP_ERROR_S = 100e-12
 STEP_CYCLES = 10
 DJ_MAX_CYCLES = 30
-DJ_LEAD_CYCLES = 4
+# The logic holds its reset codes through the first two cycles of a run, so a DJ run is preset with the
+# pattern's state after its second cycle and with the phase that puts its second edge on the pattern. Where
+# the held codes are the pattern's own in that cycle, the model's rerun follows the pattern from the second
+# edge, and the read starts there, after the deck's warm start. A departure of 0.05 ps allows the 1 ns of
+# the first cycle that the divider's delay carries into the second. Where no tried lead follows the
+# pattern that closely, the lead whose rerun departs least is kept.
+DJ_LEAD_CYCLES = 1
+DJ_LEAD_TRIES = 7
+DJ_MATCH_S = 0.05e-12
 # The logic enters tracking by itself at cycle 99 to 102, and the lock window is the last 32 cycles. In a
 # 224-cycle run at tt the lock held for every end from cycle 140 on, with the window's peak to peak at 1.11
 # to 1.22 ps from cycle 172 on (1.147 ps at 176, 1.133 ps at 224). A 40 ps step moved the phase error by up
@@ -570,19 +578,37 @@ def dj_window(record, lead, most):
             "pattern_pp_s": measure.peak_to_peak(values), "span": int(abs(high - low) + 1)}
 
 
-def dj_start(params, folder, bank, pattern, local):
-    """DJ run preset from the model's pattern, with the number of lead cycles whose rerun departs least from the pattern.
+def dj_preset(pattern, sigmas, first):
+    """Logic presets for a run whose first edge is the pattern's cycle `first`.
 
-    The logic holds its reset codes for two cycles, which can push the phase off the pattern, so four
-    leads are tried on the model and the one whose rerun keeps the pattern's shape best is kept.
+    The integral, accumulator and p are the pattern's after cycle first + 1, since the logic holds its reset
+    codes through two cycles and first updates at the third edge. The phase error is that of cycle `first`,
+    which dj_start then moves for the held codes.
+    """
+    if not 0 <= first < len(pattern["phase_error_s"]) - 1:
+        raise ValueError(f"dj_preset: cycle {first} leaves no next cycle in the pattern")
+    return {"integral": int(round(pattern["integral"][first + 1] * 1024)), "sigma": int(sigmas[first + 1]),
+            "p": int(pattern["p"][first + 1]), "error_s": float(pattern["phase_error_s"][first])}
+
+
+def dj_start(params, folder, bank, pattern, local):
+    """DJ run preset from the model's pattern, with the shortest lead whose rerun follows the pattern.
+
+    Leads are tried from DJ_LEAD_CYCLES up. The first whose rerun departs from the pattern's shape by no
+    more than DJ_MATCH_S is kept, or else the one that departs least. The preset phase error is moved so
+    that the model's rerun meets the pattern at its second edge.
     """
     sigmas = sigma_record(pattern, 0)
     best = None
-    for lead in range(DJ_LEAD_CYCLES, DJ_LEAD_CYCLES + 4):
+    for lead in range(DJ_LEAD_CYCLES, DJ_LEAD_CYCLES + DJ_LEAD_TRIES):
         dj = dj_window(pattern, lead, DJ_MAX_CYCLES)
         first = dj["first"]
-        preset = {"integral": int(round(pattern["integral"][first] * 1024)), "sigma": int(sigmas[first]),
-                  "p": int(pattern["p"][first]), "error_s": float(pattern["phase_error_s"][first])}
+        preset = dj_preset(pattern, sigmas, first)
+
+        # Move the preset phase by what the held codes of the first cycle add at the second edge
+        rerun = model.simulate(params, folder / f"lead{lead}_first", bank, TRACKING_GEAR, preset["integral"] / 1024,
+                               preset["sigma"], preset["error_s"], 2, local_gain=local, p_reset=preset["p"])
+        preset["error_s"] -= float(rerun["phase_error_s"][1] - pattern["phase_error_s"][first + 1])
         rerun = model.simulate(params, folder / f"lead{lead}", bank, TRACKING_GEAR, preset["integral"] / 1024,
                                preset["sigma"], preset["error_s"], dj["cycles"], local_gain=local, p_reset=preset["p"])
         # Judge the rerun by its shape, since a constant phase offset leaves the peak to peak alone
@@ -590,6 +616,8 @@ def dj_start(params, folder, bank, pattern, local):
         dj |= {"lead": lead, "departure_s": float(np.max(np.abs(offset - offset.mean())))}
         if best is None or dj["departure_s"] < best[0]["departure_s"]:
             best = (dj, preset, rerun)
+        if dj["departure_s"] <= DJ_MATCH_S:
+            break
     return best
 
 
@@ -671,7 +699,8 @@ def main():
     dj_edge_s = reference_start(start, dj_preset["error_s"])
     settling_edge_s = SETTLING_HOLD_S + 2e-9
     step_stop = step_edge_s + STEP_CYCLES / F_REF + 6.5e-9
-    dj_stop = dj_edge_s + dj["cycles"] / F_REF + 6.5e-9
+    # A DJ run reads its edges up to cycles - 1, and the last of them needs 6 ns of record
+    dj_stop = dj_edge_s + (dj["cycles"] - 1) / F_REF + 6.5e-9
     settling_stop = settling_edge_s + SETTLING_CYCLES / F_REF + 6.5e-9
     say(f"step run: gear {STEP_GEAR}, {STEP_CYCLES} cycles from {step_error * 1e12:.0f} ps at codes {codes}; "
         f"DJ run: tracking, {dj['cycles']} cycles at the lock code; "
@@ -719,7 +748,7 @@ def main():
     build_logic(folders["dj_carry"], bank, TRACKING_GEAR, carry_preset["integral"], carry_preset["sigma"],
                 carry_preset["p"])
     carry_edge_s = reference_start(carry["start"], carry_preset["error_s"])
-    carry_stop = carry_edge_s + carry_dj["cycles"] * carry_period + 6.5e-9
+    carry_stop = carry_edge_s + (carry_dj["cycles"] - 1) * carry_period + 6.5e-9
     say(f"carry DJ run: tracking, {carry_dj['cycles']} cycles at the carry")
     jobs["dj_carry"] = pool.submit(slotted, folders["dj_carry"], "loop", transistor_deck(
         corner, "Gayqo DJ run at the major carry, whole deck in the tracking gear", carry_state, carry_edge_s,

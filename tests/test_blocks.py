@@ -605,6 +605,26 @@ def test_sigma_record_refuses_codes_that_do_not_follow():
         loop.sigma_record(record, 19)
 
 
+# DJ run presets from the model's pattern
+
+def test_dj_preset_takes_the_state_after_the_second_cycle():
+    print("test: DJ preset from the pattern's state one cycle after the first edge", flush=True)
+    pattern = {"integral": np.array([85.25, 85.5, 85.75, 86.0]), "p": np.array([0, 1, 0, 1]),
+               "phase_error_s": np.array([-3e-12, 2e-12, -1e-12, 4e-12])}
+    sigmas = np.array([10, 300, 900, 40])
+    preset = loop.dj_preset(pattern, sigmas, 1)
+    assert preset == {"integral": int(85.75 * 1024), "sigma": 900, "p": 0, "error_s": pytest.approx(2e-12)}
+    preset = loop.dj_preset(pattern, sigmas, 0)
+    assert preset == {"integral": int(85.5 * 1024), "sigma": 300, "p": 1, "error_s": pytest.approx(-3e-12)}
+
+
+@pytest.mark.parametrize("first", [-1, 3])
+def test_dj_preset_needs_a_next_cycle(first):
+    pattern = {"integral": np.full(4, 85.5), "p": np.zeros(4, int), "phase_error_s": np.zeros(4)}
+    with pytest.raises(ValueError):
+        loop.dj_preset(pattern, np.zeros(4, int), first)
+
+
 # First reference edge of a run started from a lock-band state
 
 def test_reference_start_places_fb_the_error_after_the_buffered_reference():
