@@ -43,13 +43,14 @@ STEP_CYCLES = 10
 DJ_MAX_CYCLES = 30
 # The logic holds its reset codes through the first two cycles of a run, so a DJ run is preset with the
 # pattern's state after its second cycle and with the phase that puts its second edge on the pattern. Where
-# the held codes are the pattern's own in that cycle, the model's rerun follows the pattern from the second
-# edge, and the read starts there, after the deck's warm start. A departure of 0.05 ps allows the 1 ns of
-# the first cycle that the divider's delay carries into the second. Where no tried lead follows the
-# pattern that closely, the lead whose rerun departs least is kept.
+# the held codes are the pattern's own, the model's rerun follows the pattern from the second edge, and the
+# read starts there, after the deck's warm start. Codes before the preset that differ from the held ones
+# still reach the second cycle through the divider's 1 ns delay, so the shortest lead whose rerun departs
+# from the pattern's shape by at most 0.15 ps is kept, under a fifth of the smallest pattern's peak to peak
+# (0.90 ps at ss).
 DJ_LEAD_CYCLES = 1
 DJ_LEAD_TRIES = 7
-DJ_MATCH_S = 0.05e-12
+DJ_MATCH_S = 0.15e-12
 # The logic enters tracking by itself at cycle 99 to 102, and the lock window is the last 32 cycles. In a
 # 224-cycle run at tt the lock held for every end from cycle 140 on, with the window's peak to peak at 1.11
 # to 1.22 ps from cycle 172 on (1.147 ps at 176, 1.133 ps at 224). A 40 ps step moved the phase error by up
@@ -62,7 +63,9 @@ LOCK_WINDOW = 32
 # The carry run sits between codes 127 and 128, where the sigma-delta crosses the major carry on every cycle
 CARRY_BELOW = 127
 CARRY_FRACTION = 0.5
-CARRY_CODES = [125, 126, 127, 128, 129, 130]
+# The carry runs drive codes 127 and 128 alone, and their model takes the law of that step within 3 codes of
+# the carry, so the carry band reads those two codes
+CARRY_CODES = [127, 128]
 CARRY_SETTLE_S = tune.CONFIRM_SETTLE_S
 # The toggling run changes the fine code on every reference period, settles over the first two changes and
 # reads the next four, so its window holds two whole periods of the pattern
@@ -301,8 +304,8 @@ def carry_band(corner, tuned):
     """The lock band around the major carry at the tuned bank, on the loop's deck and step, and the reference
     that puts the loop's toggling lock at the carry.
 
-    One read settles from tune's state at the code above the carry, and the other codes start from its state.
-    The static band gives the model's law and local gain. The reference comes from the toggling run instead,
+    One read settles from tune's state at the code above the carry, and the code below starts from its state.
+    The static step between them gives the model's local gain. The reference comes from the toggling run instead,
     because every carry of the sigma-delta shifts the tank's mean frequency away from the static mean.
     """
     bank = tuned["bank"]
@@ -319,7 +322,7 @@ def carry_band(corner, tuned):
         toggling = toggle_job.result()
     runs.sort(key=lambda run: run["fine"])
     try:
-        point = carry_point(runs)
+        point = carry_point(runs, least=len(CARRY_CODES))
     except ValueError as error:
         raise SystemExit(f"blocks: {error}") from None
 
@@ -329,8 +332,6 @@ def carry_band(corner, tuned):
     code, gain, bracketed = lock_code(scaled)
     if not bracketed or abs(code - point["code"]) > 1e-6:
         raise SystemExit(f"blocks: the scaled carry band locks at {code:.4f}, not {point['code']}")
-    say("carry band steps in mean codes: " + ", ".join(
-        f"{low['fine']}-{high['fine']} {step:.2f}" for low, high, step in zip(runs, runs[1:], steps_codes(runs))))
 
     # Lock the loop where its toggling mean, not the static mean, is 32 reference periods
     hit = toggle_hit(toggling["frequency"], point["frequency"])
@@ -614,6 +615,7 @@ def dj_start(params, folder, bank, pattern, local):
         # Judge the rerun by its shape, since a constant phase offset leaves the peak to peak alone
         offset = rerun["phase_error_s"][lead:] - pattern["phase_error_s"][first + lead:first + dj["cycles"]]
         dj |= {"lead": lead, "departure_s": float(np.max(np.abs(offset - offset.mean())))}
+        say(f"  lead {lead}: the model's rerun departs from the pattern's shape by {dj['departure_s'] * 1e12:.3f} ps")
         if best is None or dj["departure_s"] < best[0]["departure_s"]:
             best = (dj, preset, rerun)
         if dj["departure_s"] <= DJ_MATCH_S:

@@ -270,7 +270,7 @@ def test_carry_band_scales_the_band_to_lock_at_the_carry(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "initial_state", lambda run: f"state of {run['fine']}")
     carry = loop.carry_band(FakeCorner(), {"bank": 13, "nearest": {"fine": 135}})
     assert started[0] == (128, "state of 135", loop.CARRY_SETTLE_S)
-    assert sorted(code for code, _, _ in started) == list(range(125, 131))
+    assert sorted(code for code, _, _ in started) == [127, 128]
     assert all(state == "state of 128" for _, state, _ in started[1:])
     assert toggled == [(13, 128, "state of 128")]
     assert carry["lock_code"] == pytest.approx(127.5)
@@ -279,7 +279,7 @@ def test_carry_band_scales_the_band_to_lock_at_the_carry(monkeypatch, tmp_path):
     assert carry["toggle_hit_s"] == pytest.approx(0.112e6 / (100e6 * (3.19e9 + 0.95e6)))
     scale = 3.2e9 / (3.19e9 + 0.95e6)
     assert carry["local_gain"] == pytest.approx(0.3e6 * scale)
-    assert carry["scaled"][2]["frequency"] == pytest.approx(law[127] * scale)
+    assert carry["scaled"][0]["frequency"] == pytest.approx(law[127] * scale)
     assert carry["start"]["fine"] == 127
 
 
