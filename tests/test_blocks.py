@@ -625,6 +625,50 @@ def test_dj_preset_needs_a_next_cycle(first):
         loop.dj_preset(pattern, np.zeros(4, int), first)
 
 
+def dj_pattern():
+    record = tracking_record(87704, 0, cycles=80)
+    record["phase_error_s"] = pattern_record(20, cycles=80)["phase_error_s"]
+    record["p"] = np.zeros(80, int)
+    return record
+
+
+def stand_in_simulate(pattern, bumps, calls):
+    """Model reruns that follow the pattern from edge 1, with the last cycle off by bumps[lead]."""
+    def simulate(params, folder, bank, gear, integral, sigma, phase_error_s, cycles, local_gain=None, p_reset=0):
+        lead = int(str(folder.name).removeprefix("lead").removesuffix("_first"))
+        first = loop.dj_window(pattern, lead, loop.DJ_MAX_CYCLES)["first"]
+        calls.append((folder.name, phase_error_s, cycles))
+        if folder.name.endswith("_first"):
+            return {"phase_error_s": np.array([phase_error_s, phase_error_s + 0.3e-12])}
+        errors = pattern["phase_error_s"][first:first + cycles].copy()
+        errors[-1] += bumps[lead]
+        return {"phase_error_s": errors}
+    return simulate
+
+
+def test_dj_start_keeps_the_first_lead_that_follows_the_pattern(monkeypatch, tmp_path):
+    print("test: DJ lead from stand-in model reruns", flush=True)
+    pattern, calls = dj_pattern(), []
+    monkeypatch.setattr(loop.model, "simulate", stand_in_simulate(pattern, {1: 0.5e-12, 2: 0.1e-12, 3: 0.0}, calls))
+    dj, preset, _ = loop.dj_start("params", tmp_path, 8, pattern, None)
+    assert dj["lead"] == 2
+    assert [name for name, _, _ in calls] == ["lead1_first", "lead1", "lead2_first", "lead2"]
+    first = dj["first"]
+    assert preset["integral"] == 87704 and preset["p"] == 0
+    # The first rerun gains 0.3 ps over its first cycle, so the preset lies 0.3 ps before the pattern's second edge
+    assert preset["error_s"] == pytest.approx(pattern["phase_error_s"][first + 1] - 0.3e-12)
+
+
+def test_dj_start_keeps_the_least_departure_when_no_lead_follows(monkeypatch, tmp_path):
+    print("test: DJ lead when every rerun departs", flush=True)
+    pattern, calls = dj_pattern(), []
+    bumps = {lead: 1e-12 for lead in range(1, 8)} | {5: 0.4e-12}
+    monkeypatch.setattr(loop.model, "simulate", stand_in_simulate(pattern, bumps, calls))
+    dj, _, _ = loop.dj_start("params", tmp_path, 8, pattern, None)
+    assert dj["lead"] == 5
+    assert len(calls) == 2 * loop.DJ_LEAD_TRIES
+
+
 # First reference edge of a run started from a lock-band state
 
 def test_reference_start_places_fb_the_error_after_the_buffered_reference():
