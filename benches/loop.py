@@ -146,8 +146,18 @@ def step_codes(lock, kp):
     return -1, [below - kp - 1, below - kp, below - kp + 1]
 
 
+def read_lock_codes(corner, bank, state, codes, found):
+    """Lock-band runs side by side at the codes not yet in found, each settled from the given state."""
+    codes = [code for code in codes if 0 <= code <= 255 and code not in found]
+    say(f"lock band at bank {bank}, codes {codes}: {LOCK_SETTLE_S * 1e9:.0f} ns to settle, "
+        f"{LOCK_READ_S * 1e9:.1f} ns read")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for run in pool.map(lambda code: band_run(corner, bank, code, state, LOCK_SETTLE_S, "lock"), codes):
+            found[run["fine"]] = run
+
+
 def lock_band(corner, tuned):
-    """Codes around the tuned one and the step run's codes, each settled from the state of tune's run nearest them.
+    """Codes around the tuned one until a rising step brackets 3.2 GHz, each settled from the state of tune's run.
 
     Each read starts where the tanks have already run near its code, because after a large code step the
     tanks drift by tens of kHz a nanosecond for over 10 ns.
@@ -156,35 +166,36 @@ def lock_band(corner, tuned):
     state = initial_state(tuned["nearest"])
     found = {}
 
-    def read(codes):
-        codes = [code for code in codes if 0 <= code <= 255 and code not in found]
-        say(f"lock band at bank {bank}, codes {codes}: {LOCK_SETTLE_S * 1e9:.0f} ns to settle, "
-            f"{LOCK_READ_S * 1e9:.1f} ns read")
-        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            for run in pool.map(lambda code: band_run(corner, bank, code, state, LOCK_SETTLE_S, "lock"), codes):
-                found[run["fine"]] = run
-
-    # Bracket 3.2 GHz first, moving once along the line where the first three codes miss it
+    # Bracket 3.2 GHz, moving once along the line where the first three codes miss it
     below = int(np.floor(tuned["code"]))
-    read([below - 1, below, below + 1])
+    read_lock_codes(corner, bank, state, [below - 1, below, below + 1], found)
     estimate, gain, bracketed = lock_code(list(found.values()))
     if not bracketed:
         below = int(np.floor(estimate))
-        read([below - 1, below, below + 1])
+        read_lock_codes(corner, bank, state, [below - 1, below, below + 1], found)
         estimate, gain, bracketed = lock_code(list(found.values()))
     if not bracketed:
         raise SystemExit(f"blocks: no rising step of the lock band brackets {F_OUT / 1e9} GHz (estimate {estimate:.2f})")
 
-    # Read the step run's codes
     below = int(np.floor(estimate))
-    read(step_codes(estimate, gear_gains(STEP_GEAR)[0])[1])
     near = sorted((run for run in found.values() if abs(run["fine"] - below) <= 3), key=lambda run: run["fine"])
     steps = steps_codes(near)
     say("lock band steps in mean codes: " + ", ".join(f"{low['fine']}-{high['fine']} {step:.2f}"
                                                        for low, high, step in zip(near, near[1:], steps)))
     slope = np.polyfit([run["fine"] for run in near], [run["frequency"] for run in near], 1)[0]
     return {"near": near, "all": sorted(found.values(), key=lambda run: run["fine"]), "bank": bank, "slope": slope,
-            "local_gain": gain, "lock_code": estimate, "steps": steps}
+            "local_gain": gain, "lock_code": estimate, "steps": steps, "state": state}
+
+
+def step_band(corner, band):
+    """The lock band with the step run's codes added, read as the rest of it.
+
+    The step codes lie Kp = 8 codes or more from the lock code, so they leave the near codes alone.
+    """
+    found = {run["fine"]: run for run in band["all"]}
+    read_lock_codes(corner, band["bank"], band["state"], step_codes(band["lock_code"], gear_gains(STEP_GEAR)[0])[1],
+                    found)
+    band["all"] = sorted(found.values(), key=lambda run: run["fine"])
 
 
 # Lock band at the major carry
@@ -650,7 +661,6 @@ def main():
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=8)
     carry_job = pool.submit(carry_band, corner, tuned)
     band = lock_band(corner, tuned)
-    cpu["lock_band"] = sum(run["cpu_s"] for run in band["all"])
     bank = band["bank"]
     tails = {net: float(np.mean([run["tails"][net] for run in band["near"]])) for net in band["near"][0]["tails"]}
     band["tails"] = tails
@@ -675,6 +685,17 @@ def main():
     if max(abs(preset_error), abs(track_error)) > 0.5:
         raise SystemExit(f"blocks: the preset lies {preset_error:.3f} codes from the lock code")
 
+    # Start the settling run, the longest, which needs only the bracket, while the step run's codes are read
+    folders = {name: corner.folder / name for name in ("settling", "step", "dj", "dj_carry")}
+    build_logic(folders["settling"], bank, SETTLING_GEAR, track_integral, 0)
+    settling_edge_s = SETTLING_HOLD_S + 2e-9
+    settling_stop = settling_edge_s + SETTLING_CYCLES / F_REF + 6.5e-9
+    say(f"settling run: {SETTLING_CYCLES} cycles at {SETTLING_STEP * 1e12:.0f} ps from {INITIAL_ERROR_S * 1e12:.0f} ps")
+    jobs = {"settling": pool.submit(slotted, folders["settling"], "settle",
+                                    settling_deck(corner, band, currents, settling_edge_s, settling_stop))}
+    step_band(corner, band)
+    cpu["lock_band"] = sum(run["cpu_s"] for run in band["all"])
+
     # Give the model the lock band's law, which holds the codes that the step run drives
     step_sign, codes = step_codes(band["lock_code"], gear_gains(STEP_GEAR)[0])
     step_error = step_sign * STEP_ERROR_S
@@ -692,29 +713,20 @@ def main():
         f"read from cycle {dj['lead']}; the model's rerun departs from the pattern's shape by "
         f"{dj['departure_s'] * 1e12:.3f} ps")
 
-    # Start the DJ, step and settling runs, the longest first
-    folders = {name: corner.folder / name for name in ("settling", "step", "dj", "dj_carry")}
-    build_logic(folders["settling"], bank, SETTLING_GEAR, track_integral, 0)
+    # Start the DJ and step runs
     build_logic(folders["step"], bank, STEP_GEAR, step_integral, 0)
     build_logic(folders["dj"], bank, TRACKING_GEAR, dj_preset["integral"], dj_preset["sigma"], dj_preset["p"])
     step_edge_s = reference_start(start, step_error)
     dj_edge_s = reference_start(start, dj_preset["error_s"])
-    settling_edge_s = SETTLING_HOLD_S + 2e-9
     step_stop = step_edge_s + STEP_CYCLES / F_REF + 6.5e-9
     # A DJ run reads its edges up to cycles - 1, and the last of them needs 6 ns of record
     dj_stop = dj_edge_s + (dj["cycles"] - 1) / F_REF + 6.5e-9
-    settling_stop = settling_edge_s + SETTLING_CYCLES / F_REF + 6.5e-9
     say(f"step run: gear {STEP_GEAR}, {STEP_CYCLES} cycles from {step_error * 1e12:.0f} ps at codes {codes}; "
-        f"DJ run: tracking, {dj['cycles']} cycles at the lock code; "
-        f"settling run: {SETTLING_CYCLES} cycles at {SETTLING_STEP * 1e12:.0f} ps from {INITIAL_ERROR_S * 1e12:.0f} ps")
-    jobs = {
-        "dj": pool.submit(slotted, folders["dj"], "loop", transistor_deck(
-            corner, "Gayqo DJ run, whole deck in the tracking gear", state, dj_edge_s, dj_stop)),
-        "settling": pool.submit(slotted, folders["settling"], "settle",
-                                settling_deck(corner, band, currents, settling_edge_s, settling_stop)),
-        "step": pool.submit(slotted, folders["step"], "loop", transistor_deck(
-            corner, f"Gayqo step run, whole deck in gear {STEP_GEAR}", state, step_edge_s, step_stop)),
-    }
+        f"DJ run: tracking, {dj['cycles']} cycles at the lock code")
+    jobs["dj"] = pool.submit(slotted, folders["dj"], "loop", transistor_deck(
+        corner, "Gayqo DJ run, whole deck in the tracking gear", state, dj_edge_s, dj_stop))
+    jobs["step"] = pool.submit(slotted, folders["step"], "loop", transistor_deck(
+        corner, f"Gayqo step run, whole deck in gear {STEP_GEAR}", state, step_edge_s, step_stop))
 
     # Place the carry's DJ run on its own model, at the reference that locks at the carry
     carry = carry_job.result()
@@ -755,8 +767,8 @@ def main():
     jobs["dj_carry"] = pool.submit(slotted, folders["dj_carry"], "loop", transistor_deck(
         corner, "Gayqo DJ run at the major carry, whole deck in the tracking gear", carry_state, carry_edge_s,
         carry_stop, carry_period))
-    for name, job in jobs.items():
-        cpu[name] = job.result()
+    for name in ("dj", "settling", "step", "dj_carry"):
+        cpu[name] = jobs[name].result()
         say(f"{name} run done, {cpu[name]:.0f} s of CPU")
     pool.shutdown()
 
