@@ -40,6 +40,13 @@ TRACKING_GEAR = 3
 SETTLING_GEAR = 2
 STEP_ERROR_S = 100e-12
 STEP_CYCLES = 10
+# The step run reads the codes 3 ns after its last edge, and a DJ run only the phase error at its last read
+# edge, so each stops that long after it plus the reference buffer's delay (under 0.3 ns) and a margin. The
+# settling run keeps 6.5 ns, since its lock window reads early at its last edge.
+STEP_TAIL_S = 3.2e-9
+STEP_STOP_S = 4e-9
+DJ_TAIL_S = 0.5e-9
+DJ_STOP_S = 1.5e-9
 DJ_MAX_CYCLES = 30
 # The logic holds its reset codes through the first two cycles of a run, so a DJ run is preset with the
 # pattern's state after its second cycle and with the phase that puts its second edge on the pattern. Where
@@ -490,23 +497,29 @@ def settling_deck(corner, band, currents, reference_start_s, stop):
     return "\n".join(lines)
 
 
-def cycles(corner, t, data, first_edge_s):
+def cycles(corner, t, data, first_edge_s, tail_s=6e-9):
     """Phase error, early, p, fine and the gear at each reference edge from the source's first edge on.
 
-    Only edges with 6 ns of record after them count. early is read 5 ns after the edge, the codes 3 ns
-    after it, so p and fine are those that the decision of the previous cycle set.
+    Only edges with tail_s of record after them count. early is read 5 ns after the edge, the codes 3 ns
+    after it, so p and fine are those that the decision of the previous cycle set. A value whose reading
+    time lies past the record is -1.
     """
     half = corner.vdd / 2
     ref_edges = measure.crossings(t, data["v(ref_clk)"], half, "rise")
     fb_edges = measure.crossings(t, data["v(fb_clk)"], half, "rise")
     # The buffered reference can cross on the way from its saved state, before the source's first edge
-    ref_edges = ref_edges[(ref_edges > first_edge_s) & (ref_edges + 6e-9 < t[-1])]
+    ref_edges = ref_edges[(ref_edges > first_edge_s) & (ref_edges + tail_s < t[-1])]
     errors = measure.phase_errors(ref_edges, fb_edges)
-    early = (np.interp(ref_edges + 5e-9, t, data["v(early)"]) > half).astype(int)
-    p = (np.interp(ref_edges + 3e-9, t, data["v(p)"]) > half).astype(int)
-    tracking = (np.interp(ref_edges + 3e-9, t, data["v(tracking)"]) > half).astype(int)
-    fine = sum((np.interp(ref_edges + 3e-9, t, data[f"v({name})"]) > half).astype(int) << bit
-               for bit, name in enumerate(FINE_BITS))
+
+    def level(name, after_s):
+        values = (np.interp(ref_edges + after_s, t, data[name]) > half).astype(int)
+        return np.where(ref_edges + after_s < t[-1], values, -1)
+
+    early = level("v(early)", 5e-9)
+    p = level("v(p)", 3e-9)
+    tracking = level("v(tracking)", 3e-9)
+    bits = [level(f"v({name})", 3e-9) for name in FINE_BITS]
+    fine = np.where(bits[0] < 0, -1, sum(bit << index for index, bit in enumerate(bits)))
     return ref_edges, fb_edges, errors, early, p, tracking, fine
 
 
@@ -517,7 +530,7 @@ def save_cycles(path, title, columns):
 def read_dj(corner, folder, edge_s, dj, title):
     """Phase error of a DJ run at each edge, its peak to peak over the read cycles and its drift a cycle."""
     data = measure.read_wrdata(folder / "loop.txt", LOOP_SIGNALS)
-    edges, _, errors, early, p, _, fine = cycles(corner, data["time"], data, edge_s)
+    edges, _, errors, early, p, _, fine = cycles(corner, data["time"], data, edge_s, DJ_TAIL_S)
     if len(edges) < dj["cycles"]:
         raise SystemExit(f"blocks: the {title} holds {len(edges)} reference edges, not {dj['cycles']}")
     read = errors[dj["lead"]:dj["cycles"]]
@@ -718,9 +731,8 @@ def main():
     build_logic(folders["dj"], bank, TRACKING_GEAR, dj_preset["integral"], dj_preset["sigma"], dj_preset["p"])
     step_edge_s = reference_start(start, step_error)
     dj_edge_s = reference_start(start, dj_preset["error_s"])
-    step_stop = step_edge_s + STEP_CYCLES / F_REF + 6.5e-9
-    # A DJ run reads its edges up to cycles - 1, and the last of them needs 6 ns of record
-    dj_stop = dj_edge_s + (dj["cycles"] - 1) / F_REF + 6.5e-9
+    step_stop = step_edge_s + STEP_CYCLES / F_REF + STEP_STOP_S
+    dj_stop = dj_edge_s + (dj["cycles"] - 1) / F_REF + DJ_STOP_S
     say(f"step run: gear {STEP_GEAR}, {STEP_CYCLES} cycles from {step_error * 1e12:.0f} ps at codes {codes}; "
         f"DJ run: tracking, {dj['cycles']} cycles at the lock code")
     jobs["dj"] = pool.submit(slotted, folders["dj"], "loop", transistor_deck(
@@ -762,7 +774,7 @@ def main():
     build_logic(folders["dj_carry"], bank, TRACKING_GEAR, carry_preset["integral"], carry_preset["sigma"],
                 carry_preset["p"])
     carry_edge_s = reference_start(carry["start"], carry_preset["error_s"])
-    carry_stop = carry_edge_s + (carry_dj["cycles"] - 1) * carry_period + 6.5e-9
+    carry_stop = carry_edge_s + (carry_dj["cycles"] - 1) * carry_period + DJ_STOP_S
     say(f"carry DJ run: tracking, {carry_dj['cycles']} cycles at the carry")
     jobs["dj_carry"] = pool.submit(slotted, folders["dj_carry"], "loop", transistor_deck(
         corner, "Gayqo DJ run at the major carry, whole deck in the tracking gear", carry_state, carry_edge_s,
@@ -775,7 +787,7 @@ def main():
     # Step run: count, sign, power and the model beside it
     data = measure.read_wrdata(folders["step"] / "loop.txt", LOOP_SIGNALS)
     t = data["time"]
-    edges, fb_edges, errors, early, p, _, fine = cycles(corner, t, data, step_edge_s)
+    edges, fb_edges, errors, early, p, _, fine = cycles(corner, t, data, step_edge_s, STEP_TAIL_S)
     if len(edges) < STEP_CYCLES + 1:
         raise SystemExit(f"blocks: the step run holds {len(edges)} reference edges, not {STEP_CYCLES + 1}")
     osc = measure.crossings(t, data["v(xpll.ip)"] - data["v(xpll.in)"], 0.0, "rise")

@@ -496,6 +496,24 @@ def test_cycles_drops_an_edge_without_6_ns_after_it():
     assert len(loop.cycles(FakeCorner(), short["time"], short, 0.0)[0]) == 8
 
 
+@pytest.mark.parametrize("after, codes_read, early_read", [(1e-9, False, False), (4e-9, True, False),
+                                                         (5.5e-9, True, True)])
+def test_cycles_with_a_short_tail_marks_what_the_record_misses(after, codes_read, early_read):
+    print(f"test: record ending {after * 1e9:.1f} ns after the last edge", flush=True)
+    errors = [12, -3, 4, -5, 6, -7, 8, -9, 10]
+    codes = [52, 53, 52, 52, 53, 200, 1, 128, 52]
+    t, data = logic_waveforms(errors, [1] * 9, [1] * 9, codes)
+    keep = t < 2e-9 + 80e-9 + after
+    short = {name: values[keep] for name, values in data.items()}
+    edges, _, measured, early, p, tracking, fine = loop.cycles(FakeCorner(), short["time"], short, 0.0, 0.5e-9)
+    assert len(edges) == 9
+    assert np.allclose(measured * 1e12, errors, atol=0.01)
+    assert fine[:-1].tolist() == codes[:-1] and early[:-1].tolist() == [1] * 8
+    assert fine[-1] == (codes[-1] if codes_read else -1)
+    assert p[-1] == tracking[-1] == (1 if codes_read else -1)
+    assert early[-1] == (1 if early_read else -1)
+
+
 def test_cycles_refuses_a_slip():
     t, data = logic_waveforms([0] * 9, [0] * 9, [0] * 9, [0] * 9)
     data["v(fb_clk)"] = square(t, 2e-9 + 10e-9 * np.arange(4), 5e-9)
