@@ -48,16 +48,7 @@ STEP_STOP_S = 4e-9
 DJ_TAIL_S = 0.5e-9
 DJ_STOP_S = 1.5e-9
 DJ_MAX_CYCLES = 30
-# The logic holds its reset codes through the first two cycles of a run, so a DJ run is preset with the
-# pattern's state after its second cycle and with the phase that puts its second edge on the pattern. Where
-# the held codes are the pattern's own, the model's rerun follows the pattern from the second edge, and the
-# read starts there, after the deck's warm start. Codes before the preset that differ from the held ones
-# still reach the second cycle through the divider's 1 ns delay, so the shortest lead whose rerun departs
-# from the pattern's shape by at most 0.15 ps is kept, under a fifth of the smallest pattern's peak to peak
-# (0.90 ps at ss).
-DJ_LEAD_CYCLES = 1
-DJ_LEAD_TRIES = 7
-DJ_MATCH_S = 0.15e-12
+DJ_LEAD_CYCLES = 4
 # The logic enters tracking by itself at cycle 99 to 102, and the lock window is the last 32 cycles. In a
 # 224-cycle run at tt the lock held for every end from cycle 140 on, with the window's peak to peak at 1.11
 # to 1.22 ps from cycle 172 on (1.147 ps at 176, 1.133 ps at 224). A 40 ps step moved the phase error by up
@@ -603,47 +594,26 @@ def dj_window(record, lead, most):
             "pattern_pp_s": measure.peak_to_peak(values), "span": int(abs(high - low) + 1)}
 
 
-def dj_preset(pattern, sigmas, first):
-    """Logic presets for a run whose first edge is the pattern's cycle `first`.
-
-    The integral, accumulator and p are the pattern's after cycle first + 1, since the logic holds its reset
-    codes through two cycles and first updates at the third edge. The phase error is that of cycle `first`,
-    which dj_start then moves for the held codes.
-    """
-    if not 0 <= first < len(pattern["phase_error_s"]) - 1:
-        raise ValueError(f"dj_preset: cycle {first} leaves no next cycle in the pattern")
-    return {"integral": int(round(pattern["integral"][first + 1] * 1024)), "sigma": int(sigmas[first + 1]),
-            "p": int(pattern["p"][first + 1]), "error_s": float(pattern["phase_error_s"][first])}
-
-
 def dj_start(params, folder, bank, pattern, local):
-    """DJ run preset from the model's pattern, with the shortest lead whose rerun follows the pattern.
+    """DJ run preset from the model's pattern, with the number of lead cycles whose rerun departs least from the pattern.
 
-    Leads are tried from DJ_LEAD_CYCLES up. The first whose rerun departs from the pattern's shape by no
-    more than DJ_MATCH_S is kept, or else the one that departs least. The preset phase error is moved so
-    that the model's rerun meets the pattern at its second edge.
+    The logic holds its reset codes for two cycles, which can push the phase off the pattern, so four
+    leads are tried on the model and the one whose rerun keeps the pattern's shape best is kept.
     """
     sigmas = sigma_record(pattern, 0)
     best = None
-    for lead in range(DJ_LEAD_CYCLES, DJ_LEAD_CYCLES + DJ_LEAD_TRIES):
+    for lead in range(DJ_LEAD_CYCLES, DJ_LEAD_CYCLES + 4):
         dj = dj_window(pattern, lead, DJ_MAX_CYCLES)
         first = dj["first"]
-        preset = dj_preset(pattern, sigmas, first)
-
-        # Move the preset phase by what the held codes of the first cycle add at the second edge
-        rerun = model.simulate(params, folder / f"lead{lead}_first", bank, TRACKING_GEAR, preset["integral"] / 1024,
-                               preset["sigma"], preset["error_s"], 2, local_gain=local, p_reset=preset["p"])
-        preset["error_s"] -= float(rerun["phase_error_s"][1] - pattern["phase_error_s"][first + 1])
+        preset = {"integral": int(round(pattern["integral"][first] * 1024)), "sigma": int(sigmas[first]),
+                  "p": int(pattern["p"][first]), "error_s": float(pattern["phase_error_s"][first])}
         rerun = model.simulate(params, folder / f"lead{lead}", bank, TRACKING_GEAR, preset["integral"] / 1024,
                                preset["sigma"], preset["error_s"], dj["cycles"], local_gain=local, p_reset=preset["p"])
         # Judge the rerun by its shape, since a constant phase offset leaves the peak to peak alone
         offset = rerun["phase_error_s"][lead:] - pattern["phase_error_s"][first + lead:first + dj["cycles"]]
         dj |= {"lead": lead, "departure_s": float(np.max(np.abs(offset - offset.mean())))}
-        say(f"  lead {lead}: the model's rerun departs from the pattern's shape by {dj['departure_s'] * 1e12:.3f} ps")
         if best is None or dj["departure_s"] < best[0]["departure_s"]:
             best = (dj, preset, rerun)
-        if dj["departure_s"] <= DJ_MATCH_S:
-            break
     return best
 
 
