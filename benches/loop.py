@@ -668,7 +668,7 @@ def main():
     if max(abs(preset_error), abs(track_error)) > 0.5:
         raise SystemExit(f"blocks: the preset lies {preset_error:.3f} codes from the lock code")
 
-    # Start the settling run, the longest, which needs only the bracket, while the step run's codes are read
+    # Start the settling run, which needs only the bracket, while the step run's codes are read
     folders = {name: corner.folder / name for name in ("settling", "step", "dj", "dj_carry")}
     build_logic(folders["settling"], bank, SETTLING_GEAR, track_integral, 0)
     settling_edge_s = SETTLING_HOLD_S + 2e-9
