@@ -40,6 +40,13 @@ TRACKING_GEAR = 3
 SETTLING_GEAR = 2
 STEP_ERROR_S = 100e-12
 STEP_CYCLES = 10
+# The step run reads the codes 3 ns after its last edge, and a DJ run only the phase error at its last read
+# edge, so each stops that long after it plus the reference buffer's delay (under 0.3 ns) and a margin. The
+# settling run keeps 6.5 ns, since its lock window reads early at its last edge.
+STEP_TAIL_S = 3.2e-9
+STEP_STOP_S = 4e-9
+DJ_TAIL_S = 0.5e-9
+DJ_STOP_S = 1.5e-9
 DJ_MAX_CYCLES = 30
 DJ_LEAD_CYCLES = 4
 # The logic enters tracking by itself at cycle 99 to 102, and the lock window is the last 32 cycles. In a
@@ -54,7 +61,9 @@ LOCK_WINDOW = 32
 # The carry run sits between codes 127 and 128, where the sigma-delta crosses the major carry on every cycle
 CARRY_BELOW = 127
 CARRY_FRACTION = 0.5
-CARRY_CODES = [125, 126, 127, 128, 129, 130]
+# The carry runs drive codes 127 and 128 alone, and their model takes the law of that step within 3 codes of
+# the carry, so the carry band reads those two codes
+CARRY_CODES = [127, 128]
 CARRY_SETTLE_S = tune.CONFIRM_SETTLE_S
 # The toggling run changes the fine code on every reference period, settles over the first two changes and
 # reads the next four, so its window holds two whole periods of the pattern
@@ -135,8 +144,18 @@ def step_codes(lock, kp):
     return -1, [below - kp - 1, below - kp, below - kp + 1]
 
 
+def read_lock_codes(corner, bank, state, codes, found):
+    """Lock-band runs side by side at the codes not yet in found, each settled from the given state."""
+    codes = [code for code in codes if 0 <= code <= 255 and code not in found]
+    say(f"lock band at bank {bank}, codes {codes}: {LOCK_SETTLE_S * 1e9:.0f} ns to settle, "
+        f"{LOCK_READ_S * 1e9:.1f} ns read")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for run in pool.map(lambda code: band_run(corner, bank, code, state, LOCK_SETTLE_S, "lock"), codes):
+            found[run["fine"]] = run
+
+
 def lock_band(corner, tuned):
-    """Codes around the tuned one and the step run's codes, each settled from the state of tune's run nearest them.
+    """Codes around the tuned one until a rising step brackets 3.2 GHz, each settled from the state of tune's run.
 
     Each read starts where the tanks have already run near its code, because after a large code step the
     tanks drift by tens of kHz a nanosecond for over 10 ns.
@@ -145,35 +164,36 @@ def lock_band(corner, tuned):
     state = initial_state(tuned["nearest"])
     found = {}
 
-    def read(codes):
-        codes = [code for code in codes if 0 <= code <= 255 and code not in found]
-        say(f"lock band at bank {bank}, codes {codes}: {LOCK_SETTLE_S * 1e9:.0f} ns to settle, "
-            f"{LOCK_READ_S * 1e9:.1f} ns read")
-        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            for run in pool.map(lambda code: band_run(corner, bank, code, state, LOCK_SETTLE_S, "lock"), codes):
-                found[run["fine"]] = run
-
-    # Bracket 3.2 GHz first, moving once along the line where the first three codes miss it
+    # Bracket 3.2 GHz, moving once along the line where the first three codes miss it
     below = int(np.floor(tuned["code"]))
-    read([below - 1, below, below + 1])
+    read_lock_codes(corner, bank, state, [below - 1, below, below + 1], found)
     estimate, gain, bracketed = lock_code(list(found.values()))
     if not bracketed:
         below = int(np.floor(estimate))
-        read([below - 1, below, below + 1])
+        read_lock_codes(corner, bank, state, [below - 1, below, below + 1], found)
         estimate, gain, bracketed = lock_code(list(found.values()))
     if not bracketed:
         raise SystemExit(f"blocks: no rising step of the lock band brackets {F_OUT / 1e9} GHz (estimate {estimate:.2f})")
 
-    # Read the step run's codes
     below = int(np.floor(estimate))
-    read(step_codes(estimate, gear_gains(STEP_GEAR)[0])[1])
     near = sorted((run for run in found.values() if abs(run["fine"] - below) <= 3), key=lambda run: run["fine"])
     steps = steps_codes(near)
     say("lock band steps in mean codes: " + ", ".join(f"{low['fine']}-{high['fine']} {step:.2f}"
                                                        for low, high, step in zip(near, near[1:], steps)))
     slope = np.polyfit([run["fine"] for run in near], [run["frequency"] for run in near], 1)[0]
     return {"near": near, "all": sorted(found.values(), key=lambda run: run["fine"]), "bank": bank, "slope": slope,
-            "local_gain": gain, "lock_code": estimate, "steps": steps}
+            "local_gain": gain, "lock_code": estimate, "steps": steps, "state": state}
+
+
+def step_band(corner, band):
+    """The lock band with the step run's codes added, read as the rest of it.
+
+    The step codes lie Kp = 8 codes or more from the lock code, so they leave the near codes alone.
+    """
+    found = {run["fine"]: run for run in band["all"]}
+    read_lock_codes(corner, band["bank"], band["state"], step_codes(band["lock_code"], gear_gains(STEP_GEAR)[0])[1],
+                    found)
+    band["all"] = sorted(found.values(), key=lambda run: run["fine"])
 
 
 # Lock band at the major carry
@@ -293,8 +313,8 @@ def carry_band(corner, tuned):
     """The lock band around the major carry at the tuned bank, on the loop's deck and step, and the reference
     that puts the loop's toggling lock at the carry.
 
-    One read settles from tune's state at the code above the carry, and the other codes start from its state.
-    The static band gives the model's law and local gain. The reference comes from the toggling run instead,
+    One read settles from tune's state at the code above the carry, and the code below starts from its state.
+    The static step between them gives the model's local gain. The reference comes from the toggling run instead,
     because every carry of the sigma-delta shifts the tank's mean frequency away from the static mean.
     """
     bank = tuned["bank"]
@@ -311,7 +331,7 @@ def carry_band(corner, tuned):
         toggling = toggle_job.result()
     runs.sort(key=lambda run: run["fine"])
     try:
-        point = carry_point(runs)
+        point = carry_point(runs, least=len(CARRY_CODES))
     except ValueError as error:
         raise SystemExit(f"blocks: {error}") from None
 
@@ -321,8 +341,6 @@ def carry_band(corner, tuned):
     code, gain, bracketed = lock_code(scaled)
     if not bracketed or abs(code - point["code"]) > 1e-6:
         raise SystemExit(f"blocks: the scaled carry band locks at {code:.4f}, not {point['code']}")
-    say("carry band steps in mean codes: " + ", ".join(
-        f"{low['fine']}-{high['fine']} {step:.2f}" for low, high, step in zip(runs, runs[1:], steps_codes(runs))))
 
     # Lock the loop where its toggling mean, not the static mean, is 32 reference periods
     hit = toggle_hit(toggling["frequency"], point["frequency"])
@@ -470,23 +488,29 @@ def settling_deck(corner, band, currents, reference_start_s, stop):
     return "\n".join(lines)
 
 
-def cycles(corner, t, data, first_edge_s):
+def cycles(corner, t, data, first_edge_s, tail_s=6e-9):
     """Phase error, early, p, fine and the gear at each reference edge from the source's first edge on.
 
-    Only edges with 6 ns of record after them count. early is read 5 ns after the edge, the codes 3 ns
-    after it, so p and fine are those that the decision of the previous cycle set.
+    Only edges with tail_s of record after them count. early is read 5 ns after the edge, the codes 3 ns
+    after it, so p and fine are those that the decision of the previous cycle set. A value whose reading
+    time lies past the record is -1.
     """
     half = corner.vdd / 2
     ref_edges = measure.crossings(t, data["v(ref_clk)"], half, "rise")
     fb_edges = measure.crossings(t, data["v(fb_clk)"], half, "rise")
     # The buffered reference can cross on the way from its saved state, before the source's first edge
-    ref_edges = ref_edges[(ref_edges > first_edge_s) & (ref_edges + 6e-9 < t[-1])]
+    ref_edges = ref_edges[(ref_edges > first_edge_s) & (ref_edges + tail_s < t[-1])]
     errors = measure.phase_errors(ref_edges, fb_edges)
-    early = (np.interp(ref_edges + 5e-9, t, data["v(early)"]) > half).astype(int)
-    p = (np.interp(ref_edges + 3e-9, t, data["v(p)"]) > half).astype(int)
-    tracking = (np.interp(ref_edges + 3e-9, t, data["v(tracking)"]) > half).astype(int)
-    fine = sum((np.interp(ref_edges + 3e-9, t, data[f"v({name})"]) > half).astype(int) << bit
-               for bit, name in enumerate(FINE_BITS))
+
+    def level(name, after_s):
+        values = (np.interp(ref_edges + after_s, t, data[name]) > half).astype(int)
+        return np.where(ref_edges + after_s < t[-1], values, -1)
+
+    early = level("v(early)", 5e-9)
+    p = level("v(p)", 3e-9)
+    tracking = level("v(tracking)", 3e-9)
+    bits = [level(f"v({name})", 3e-9) for name in FINE_BITS]
+    fine = np.where(bits[0] < 0, -1, sum(bit << index for index, bit in enumerate(bits)))
     return ref_edges, fb_edges, errors, early, p, tracking, fine
 
 
@@ -497,7 +521,7 @@ def save_cycles(path, title, columns):
 def read_dj(corner, folder, edge_s, dj, title):
     """Phase error of a DJ run at each edge, its peak to peak over the read cycles and its drift a cycle."""
     data = measure.read_wrdata(folder / "loop.txt", LOOP_SIGNALS)
-    edges, _, errors, early, p, _, fine = cycles(corner, data["time"], data, edge_s)
+    edges, _, errors, early, p, _, fine = cycles(corner, data["time"], data, edge_s, DJ_TAIL_S)
     if len(edges) < dj["cycles"]:
         raise SystemExit(f"blocks: the {title} holds {len(edges)} reference edges, not {dj['cycles']}")
     read = errors[dj["lead"]:dj["cycles"]]
@@ -620,7 +644,6 @@ def main():
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=8)
     carry_job = pool.submit(carry_band, corner, tuned)
     band = lock_band(corner, tuned)
-    cpu["lock_band"] = sum(run["cpu_s"] for run in band["all"])
     bank = band["bank"]
     tails = {net: float(np.mean([run["tails"][net] for run in band["near"]])) for net in band["near"][0]["tails"]}
     band["tails"] = tails
@@ -645,6 +668,17 @@ def main():
     if max(abs(preset_error), abs(track_error)) > 0.5:
         raise SystemExit(f"blocks: the preset lies {preset_error:.3f} codes from the lock code")
 
+    # Start the settling run, which needs only the bracket, while the step run's codes are read
+    folders = {name: corner.folder / name for name in ("settling", "step", "dj", "dj_carry")}
+    build_logic(folders["settling"], bank, SETTLING_GEAR, track_integral, 0)
+    settling_edge_s = SETTLING_HOLD_S + 2e-9
+    settling_stop = settling_edge_s + SETTLING_CYCLES / F_REF + 6.5e-9
+    say(f"settling run: {SETTLING_CYCLES} cycles at {SETTLING_STEP * 1e12:.0f} ps from {INITIAL_ERROR_S * 1e12:.0f} ps")
+    jobs = {"settling": pool.submit(slotted, folders["settling"], "settle",
+                                    settling_deck(corner, band, currents, settling_edge_s, settling_stop))}
+    step_band(corner, band)
+    cpu["lock_band"] = sum(run["cpu_s"] for run in band["all"])
+
     # Give the model the lock band's law, which holds the codes that the step run drives
     step_sign, codes = step_codes(band["lock_code"], gear_gains(STEP_GEAR)[0])
     step_error = step_sign * STEP_ERROR_S
@@ -662,28 +696,19 @@ def main():
         f"read from cycle {dj['lead']}; the model's rerun departs from the pattern's shape by "
         f"{dj['departure_s'] * 1e12:.3f} ps")
 
-    # Start the DJ, step and settling runs, the longest first
-    folders = {name: corner.folder / name for name in ("settling", "step", "dj", "dj_carry")}
-    build_logic(folders["settling"], bank, SETTLING_GEAR, track_integral, 0)
+    # Start the DJ and step runs
     build_logic(folders["step"], bank, STEP_GEAR, step_integral, 0)
     build_logic(folders["dj"], bank, TRACKING_GEAR, dj_preset["integral"], dj_preset["sigma"], dj_preset["p"])
     step_edge_s = reference_start(start, step_error)
     dj_edge_s = reference_start(start, dj_preset["error_s"])
-    settling_edge_s = SETTLING_HOLD_S + 2e-9
-    step_stop = step_edge_s + STEP_CYCLES / F_REF + 6.5e-9
-    dj_stop = dj_edge_s + dj["cycles"] / F_REF + 6.5e-9
-    settling_stop = settling_edge_s + SETTLING_CYCLES / F_REF + 6.5e-9
+    step_stop = step_edge_s + STEP_CYCLES / F_REF + STEP_STOP_S
+    dj_stop = dj_edge_s + (dj["cycles"] - 1) / F_REF + DJ_STOP_S
     say(f"step run: gear {STEP_GEAR}, {STEP_CYCLES} cycles from {step_error * 1e12:.0f} ps at codes {codes}; "
-        f"DJ run: tracking, {dj['cycles']} cycles at the lock code; "
-        f"settling run: {SETTLING_CYCLES} cycles at {SETTLING_STEP * 1e12:.0f} ps from {INITIAL_ERROR_S * 1e12:.0f} ps")
-    jobs = {
-        "dj": pool.submit(slotted, folders["dj"], "loop", transistor_deck(
-            corner, "Gayqo DJ run, whole deck in the tracking gear", state, dj_edge_s, dj_stop)),
-        "settling": pool.submit(slotted, folders["settling"], "settle",
-                                settling_deck(corner, band, currents, settling_edge_s, settling_stop)),
-        "step": pool.submit(slotted, folders["step"], "loop", transistor_deck(
-            corner, f"Gayqo step run, whole deck in gear {STEP_GEAR}", state, step_edge_s, step_stop)),
-    }
+        f"DJ run: tracking, {dj['cycles']} cycles at the lock code")
+    jobs["dj"] = pool.submit(slotted, folders["dj"], "loop", transistor_deck(
+        corner, "Gayqo DJ run, whole deck in the tracking gear", state, dj_edge_s, dj_stop))
+    jobs["step"] = pool.submit(slotted, folders["step"], "loop", transistor_deck(
+        corner, f"Gayqo step run, whole deck in gear {STEP_GEAR}", state, step_edge_s, step_stop))
 
     # Place the carry's DJ run on its own model, at the reference that locks at the carry
     carry = carry_job.result()
@@ -719,20 +744,20 @@ def main():
     build_logic(folders["dj_carry"], bank, TRACKING_GEAR, carry_preset["integral"], carry_preset["sigma"],
                 carry_preset["p"])
     carry_edge_s = reference_start(carry["start"], carry_preset["error_s"])
-    carry_stop = carry_edge_s + carry_dj["cycles"] * carry_period + 6.5e-9
+    carry_stop = carry_edge_s + (carry_dj["cycles"] - 1) * carry_period + DJ_STOP_S
     say(f"carry DJ run: tracking, {carry_dj['cycles']} cycles at the carry")
     jobs["dj_carry"] = pool.submit(slotted, folders["dj_carry"], "loop", transistor_deck(
         corner, "Gayqo DJ run at the major carry, whole deck in the tracking gear", carry_state, carry_edge_s,
         carry_stop, carry_period))
-    for name, job in jobs.items():
-        cpu[name] = job.result()
+    for name in ("dj", "settling", "step", "dj_carry"):
+        cpu[name] = jobs[name].result()
         say(f"{name} run done, {cpu[name]:.0f} s of CPU")
     pool.shutdown()
 
     # Step run: count, sign, power and the model beside it
     data = measure.read_wrdata(folders["step"] / "loop.txt", LOOP_SIGNALS)
     t = data["time"]
-    edges, fb_edges, errors, early, p, _, fine = cycles(corner, t, data, step_edge_s)
+    edges, fb_edges, errors, early, p, _, fine = cycles(corner, t, data, step_edge_s, STEP_TAIL_S)
     if len(edges) < STEP_CYCLES + 1:
         raise SystemExit(f"blocks: the step run holds {len(edges)} reference edges, not {STEP_CYCLES + 1}")
     osc = measure.crossings(t, data["v(xpll.ip)"] - data["v(xpll.in)"], 0.0, "rise")

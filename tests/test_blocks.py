@@ -270,7 +270,7 @@ def test_carry_band_scales_the_band_to_lock_at_the_carry(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "initial_state", lambda run: f"state of {run['fine']}")
     carry = loop.carry_band(FakeCorner(), {"bank": 13, "nearest": {"fine": 135}})
     assert started[0] == (128, "state of 135", loop.CARRY_SETTLE_S)
-    assert sorted(code for code, _, _ in started) == list(range(125, 131))
+    assert sorted(code for code, _, _ in started) == [127, 128]
     assert all(state == "state of 128" for _, state, _ in started[1:])
     assert toggled == [(13, 128, "state of 128")]
     assert carry["lock_code"] == pytest.approx(127.5)
@@ -279,7 +279,7 @@ def test_carry_band_scales_the_band_to_lock_at_the_carry(monkeypatch, tmp_path):
     assert carry["toggle_hit_s"] == pytest.approx(0.112e6 / (100e6 * (3.19e9 + 0.95e6)))
     scale = 3.2e9 / (3.19e9 + 0.95e6)
     assert carry["local_gain"] == pytest.approx(0.3e6 * scale)
-    assert carry["scaled"][2]["frequency"] == pytest.approx(law[127] * scale)
+    assert carry["scaled"][0]["frequency"] == pytest.approx(law[127] * scale)
     assert carry["start"]["fine"] == 127
 
 
@@ -494,6 +494,24 @@ def test_cycles_drops_an_edge_without_6_ns_after_it():
     keep = t < 2e-9 + 80e-9 + 5.9e-9
     short = {name: values[keep] for name, values in data.items()}
     assert len(loop.cycles(FakeCorner(), short["time"], short, 0.0)[0]) == 8
+
+
+@pytest.mark.parametrize("after, codes_read, early_read", [(1e-9, False, False), (4e-9, True, False),
+                                                         (5.5e-9, True, True)])
+def test_cycles_with_a_short_tail_marks_what_the_record_misses(after, codes_read, early_read):
+    print(f"test: record ending {after * 1e9:.1f} ns after the last edge", flush=True)
+    errors = [12, -3, 4, -5, 6, -7, 8, -9, 10]
+    codes = [52, 53, 52, 52, 53, 200, 1, 128, 52]
+    t, data = logic_waveforms(errors, [1] * 9, [1] * 9, codes)
+    keep = t < 2e-9 + 80e-9 + after
+    short = {name: values[keep] for name, values in data.items()}
+    edges, _, measured, early, p, tracking, fine = loop.cycles(FakeCorner(), short["time"], short, 0.0, 0.5e-9)
+    assert len(edges) == 9
+    assert np.allclose(measured * 1e12, errors, atol=0.01)
+    assert fine[:-1].tolist() == codes[:-1] and early[:-1].tolist() == [1] * 8
+    assert fine[-1] == (codes[-1] if codes_read else -1)
+    assert p[-1] == tracking[-1] == (1 if codes_read else -1)
+    assert early[-1] == (1 if early_read else -1)
 
 
 def test_cycles_refuses_a_slip():
