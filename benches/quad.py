@@ -13,9 +13,10 @@ from session import SpiceSession, raw_columns
 from tune import CODES, TuneError, next_codes, run_band, tune
 from tuning import trap_shift
 
-# Starting codes of each corner: tune's codes for 3.2 GHz at 1/100 of a cycle on the extracted core, the bank
-# step from 1/f^2 across banks 0 and 15, and the loop bench's fine gain at its lock code
-GUESSES = {"tt": (8, 188), "ss": (3, 95), "ff": (13, 135)}
+# Starting codes of each corner: the loop bench's lock codes at 1/100 of a cycle on the extracted core
+# (176.27, 73.41 and 131.26 in the clean-clone sign-off run of commit d2c357d), the bank step from 1/f^2
+# across banks 0 and 15, and the loop bench's fine gain at its lock code
+GUESSES = {"tt": (8, 176), "ss": (3, 73), "ff": (13, 131)}
 BANK_STEP_HZ = {"tt": 39e6, "ss": 45e6, "ff": 33e6}
 FINE_GAIN_HZ = {"tt": 0.339e6, "ss": 0.284e6, "ff": 0.443e6}
 # Every run steps at 1/100 of a cycle. The trapezoidal rule then runs the tanks about 1 MHz slow, and
