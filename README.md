@@ -97,7 +97,7 @@ The whole clean-clone .ci/run of commit d2c357d took 82.6 minutes of wall time (
 
 ### Noise and integrated jitter
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an estimate from simulated sensitivities and device noise. At every corner the model bench runs the noise budget (benches/noise.py) on the extracted core at that corner's known codes (bank 8, code 188 at tt, bank 3, code 95 at ss and bank 13, code 135 at ff). Since every deck gained its node shunt and gmin, these lie 5 to 23 codes above the codes nearest 3.2 GHz (174.2, 72.2 and 130.3 in the osc bench), so the budget is read a little off the lock point, which stays open in signoff/pending. The impulse sensitivity of every tank and tail node comes from 32 small charge kicks in one transient against an unkicked run, and the noise of the core pairs, coupling pairs, tail cascodes and tank loss from .noise of each device at 16 bias points of a settled cycle. The DAC's and the bias block's current noise comes from .noise at the lock code, taken to frequency through gains measured by injecting current into the tails. The detector, the divider and the reference enter as jitter on the detector's decision, the reference with an assumed floor of -150 dBc/Hz. The model then runs the locked loop with these sources as seeded noise for 65,536 reference cycles after 1,024 of settling, with seeds 1 to 8, at the budget and again at twice its noise power, and integrates the phase of fb from 10 kHz to 50 MHz.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an estimate from simulated sensitivities and device noise. At every corner the model bench runs the noise budget (benches/noise.py) on the extracted core at that corner's known codes, which are the loop bench's lock codes (bank 8, code 176 at tt, bank 3, code 73 at ss and bank 13, code 131 at ff). The impulse sensitivity of every tank and tail node comes from 32 small charge kicks in one transient against an unkicked run, and the noise of the core pairs, coupling pairs, tail cascodes and tank loss from .noise of each device at 16 bias points of a settled cycle. The DAC's and the bias block's current noise comes from .noise at the lock code, taken to frequency through gains measured by injecting current into the tails. The detector, the divider and the reference enter as jitter on the detector's decision, the reference with an assumed floor of -150 dBc/Hz. The model then runs the locked loop with these sources as seeded noise for 65,536 reference cycles after 1,024 of settling, with seeds 1 to 8, at the budget and again at twice its noise power, and integrates the phase of fb from 10 kHz to 50 MHz.
 
 | Source, free-running at 3.2 GHz (model bench at tt, run of commit 092c3dc) | L at 100 kHz | L at 1 MHz | Share through a first-order loop at 0.94 MHz |
 |---|---|---|---|
@@ -179,7 +179,6 @@ gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, 
 Every open item is in signoff/pending, which `make test` prints at its end:
 
 - The clean-clone run took 82.6 minutes of wall time against a budget of 75, and the benches' CPU adds up to about 610 minutes against about 200.
-- The benches' known starting codes lie 5 to 23 codes above the codes nearest 3.2 GHz since every deck gained its node shunt and gmin, so the noise budget is read off the lock point and the loop bench's band reads start from a jump of 12 codes at tt.
 - At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
 - The lock detector's work (every slip seen, recovery without a full search, lock time over band placements) is not built.
 - The later steps (quadrature trim and a 3.0 GHz mode) are not built.
@@ -225,21 +224,21 @@ The benches quad, duty, div and noise have no target of their own: run them with
 
 ## How the benches work
 
-benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.py NAME` runs main() of benches/NAME.py. It runs every bench but the loop, mode, dac and logic benches at a niceness of 5, so that in a sign-off run the loop bench's chain of transistor runs and the flow, which `make test` starts in the background at the default priority, the two longest chains, get the CPU first; each run is one thread in its own folder, so no figure depends on it. Every deck that feeds a fit or a preset uses a maximum step of 1.5625 ps (1/200 of a 3.2 GHz cycle), except that the loop bench runs all its whole-deck runs (tune, lock band, step and DJ runs) at 1/100 of a cycle, so that the lock band and the runs that it places share one trapezoidal shift, and the quad and mode benches run every deck at 1/100 of a cycle. Every ngspice run uses one thread.
+benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.py NAME` runs main() of benches/NAME.py. It runs every bench but the loop, mode, dac and logic benches at a niceness of 5, so that in a sign-off run the loop bench's chain of transistor runs and the flow, which `make test` starts in the background at the default priority, the two longest chains, get the CPU first; each run is one thread in its own folder, so no figure depends on it. Every deck that feeds a fit or a preset uses a maximum step of 1.5625 ps (1/200 of a 3.2 GHz cycle), except that the loop bench runs all its whole-deck runs (tune, lock band, step and DJ runs) at 1/100 of a cycle, so that the lock band and the runs that it places share one trapezoidal shift, the quad and mode benches run every deck at 1/100 of a cycle, and the osc bench reads its fine law at 1/100 of a cycle moved to 1/200 by the trap shift. Every ngspice run uses one thread.
 
-- osc runs the oscillator deck (both tanks, coils, DAC, bias, both CML dividers and the four converters with sampler loads) for every band at fine codes 0 and 255 at 1/100 of a cycle, and states the trap shift of that step (about 1 MHz). It reads the DNL at the major carries on settled tanks at 1/200 of a cycle.
+- osc runs the oscillator deck (both tanks, coils, DAC, bias, both CML dividers and the four converters with sampler loads) for every band at fine codes 0 and 255 at 1/100 of a cycle, and states the trap shift of that step (about 1 MHz). It runs four bands to an ngspice process, one after another, because loading the deck costs about 8 s a process. It reads the DNL at the major carries on settled tanks at 1/100 of a cycle and moves each code to its 1/200 value by the trap shift; a DNL step moved by at most 0.02 LSB against a run at 1/200 at tt and ss.
 - mode settles the tanks at fine code 0, mirrors the Q tank's state so that Q leads I, runs 37 ns, judges the lead from 35 to 37 ns, and prints the worse lead of banks 15 and 0.
 - quad starts the whole analog deck from each corner's codes, moves the fine code where a 6 ns probe lands more than 2 MHz from 3.2 GHz, and runs each start in one ngspice process (benches/session.py), which stops the transient at each step and moves the fine and trim code lines with `alter`, because a deck started from a saved state starts the transistors' body nodes at 0 V. It reads the two converter outputs of each tank from 18 ns after the kick, and runs on by 4 ns, at most three times, while a pair phase still moves by more than 0.02 degree. It then trims the duty of its own converters by the duty bench's procedure (a sample's mismatch is drawn deck by deck, so the duty bench's converters are another die): it reads each clock's duty at code 8, steps 4 codes toward 50 % for each clock's slope, goes to the predicted code and fills in untried neighbours until the choice is made, each step settling 0.5 ns and reading 1 ns, and reads the quadrature over 2 ns at those codes. It prints the codes, the duties, the rising and falling edge, pulse centre and width of each clock, quad_error_untrimmed_deg and quad_error_deg (rows quad_error and quad_error_mismatch). A corner without starting codes falls back to the search of benches/tune.py.
 - duty reads the smallest tank swing at its corner, then drives the two converters alone through the tank's source impedance at that swing and searches each clock's 4-bit trim (rows duty_low and duty_high). It then trims again at 27 C and 1.8 V with the corner's process and passives, and reads those codes at -40 C, 1.89 V and at 125 C, 1.71 V in the same deck, so the same mismatch draw, printing duty_hold_cold_min_pct, duty_hold_cold_max_pct, duty_hold_hot_min_pct and duty_hold_hot_max_pct with the bias voltage and supply current of each condition.
-- carry settles the whole deck at the corner's lock bank (8 at tt, 3 at ss, 13 at ff) at code 127, then steps the code from 127 to 128, 128 to 127 and 121 to 129 through the code-line buffers and prints each step's cycle-by-cycle frequency, largest deviation and phase hit, and the worst magnitude as carry_hit_ps (own row carry_hit, at most 0.5 ps).
+- carry starts the whole deck from a kick at the corner's lock bank (8 at tt, 3 at ss, 13 at ff) at code 127 and, in the same transient, steps the code from 127 to 128 at 15 ns, 128 to 127 at 21 ns and 121 to 129 at 32 ns through the code-line buffers, so no step starts from a restarted state, and prints each step's cycle-by-cycle frequency, largest deviation and phase hit, and the worst magnitude as carry_hit_ps (own row carry_hit, at most 0.5 ps).
 - core runs the drawn qvco_core alone between its two coils, its tails from the real DAC and bias, for the row core_quad_error of signoff/qvco_core.toml (`signoff sim signoff/qvco_core.toml core --corner tt`). It starts from fixed codes per corner, and where the tanks land more than 10 MHz from 3.2 GHz it corrects at most twice: first the bank, from 1/f² being linear in the bank, with the code that puts 3.2 GHz nearest the middle of the range, then the code alone. It reads the quadrature error between the differential tank voltages as quad reads it between the converter outputs, on the ports only, so the same bench runs on the extracted core.
-- div drives the whole divider chain through a source impedance at a fixed list of frequencies, dealt out to three decks run side by side, and reports the highest that still divides by exactly 32.
+- div drives the whole divider chain through a source impedance at a fixed list of frequencies, dealt out to six decks run side by side, and reports the highest that still divides by exactly 32.
 - noise finds the codes nearest 3.2 GHz at its corner and temperature from a run at the corner's known codes, then runs the noise budget there (the ISF from charge kicks, .noise of every device at sampled bias points, the DAC and bias through measured tail gains, the detector, divider and reference) and prints the phase noise of each source at 100 kHz, 1 MHz and 10 MHz with the fitted white FM c and flicker FM h. These are estimates from simulated sensitivities and device noise. `make osc` runs it.
-- dac runs the fine DAC and the bias block alone at DC, each tail output held at a fixed voltage near its mean in the loop bench's lock band (0.8 V on the coupling side, 1.0 V on the core side), sweeps the fine code from 0 to 255 in one DC sweep, and prints the least coupling-tail span of the two tanks (span_low_ma, own row dac_span) and the worst static step error of the four outputs (dnl_lsb, own row dac_dnl). It takes a few seconds a corner, and it is the bench that catches the planted DAC fault.
-- model fits the band table and fine law (banks 0, 8 and 15), the cold-start time, the divider delay and the detector offset at its corner, and runs model/ around the real logic: lock from enable with the band search, the run-off case, the jitter transfer of the tracking gear, and reference phase steps of 100 ps and an oscillator step of 0.3 code in tracking. At every corner it then runs the noise budget of the corner at its own lock point (benches/noise.py) and the locked loop with those sources as seeded noise for 65,536 reference cycles, after 1024 cycles of settling from the first lock, with seeds 1 to 8 at the budget and again at twice its noise power, two Icarus runs at a time. It prints hold_seeds and hold_2x_seeds (seeds that held lock), jitter_rms_ps and jitter_2x_rms_ps (the worst seed, only when all 8 held), and limit_cycle_rms_ps. Where the loop model cannot lock from enable, it runs neither and prints no jitter figure.
+- dac runs the fine DAC and the bias block alone at DC, each tail output held at a fixed voltage near its mean in the loop bench's lock band (0.8 V on the coupling side, 1.0 V on the core side), sweeps the fine code from 0 to 255 in one DC sweep, and prints the least coupling-tail span of the two tanks (span_low_ma, own row dac_span) and the worst static step error of the four outputs (dnl_lsb, own row dac_dnl). Below 0 C the sweep goes straight to gmin stepping, since plain Newton fails at every code at -40 C. It takes a few seconds a corner at tt and ss and about 47 s at ff, and it is the bench that catches the planted DAC fault.
+- model fits the band table and fine law (banks 0, 8 and 15), the cold-start time, the divider delay and the detector offset at its corner, and runs model/ around the real logic: lock from enable with the band search, the run-off case, the jitter transfer of the tracking gear, and reference phase steps of 100 ps and an oscillator step of 0.3 code in tracking. At every corner it then runs the noise budget of the corner at its own lock point (benches/noise.py) and the locked loop with those sources as seeded noise for 65,536 reference cycles, after 1024 cycles of settling from the first lock, with seeds 1 to 8 at the budget and again at twice its noise power, four Icarus runs at a time, and its block runs and the noise budget's runs go four at a time with the longest chains first. It prints hold_seeds and hold_2x_seeds (seeds that held lock), jitter_rms_ps and jitter_2x_rms_ps (the worst seed, only when all 8 held), and limit_cycle_rms_ps. Where the loop model cannot lock from enable, it runs neither and prints no jitter figure.
 - flow waits for a flow run that holds build/flow.lock (the one that `make test` starts), runs `make flow` itself where build/flow is then missing or older than rtl/ and flow/, then reads the route and antenna violations from the flow's logs and the setup and hold slack of each corner from OpenSTA on the routed design.
 - logic runs tests/gayqo_logic_tb.sv around the model with the committed fitted parameters of each corner: lock from enable and from residuals, the search's end cases, and at every corner each event that can reach a running loop (enable, reset, manual mode, register writes, reference phase and frequency steps, oscillator steps, a drift to a rail, a cycle slip, and enable cleared in each trial of a search).
-- loop starts from one run at its corner's known codes (the quad bench's starting codes) and takes the code from the known fine gain, or searches with tune.py where that run lands more than 30 codes from 3.2 GHz; it then reads the lock band at five or more codes, one run a code that settles 8 ns from tune's state and reads its last 3 ns, and as soon as that band is read it runs side by side the settling run (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band, 176 reference cycles at a 20 ps step, for `locked`), the step run (the whole transistor deck in gear 1 from a 100 ps phase step over ten reference cycles, for count_ok, sign_ok, power_mw and agreement_pct against the model started from the same state) and the DJ run (the whole deck in the tracking gear with the sigma-delta accumulator and integral preset from the model's pattern, for dj_pp_ps). Beside these it runs a second DJ run at the fine DAC's major carry: it reads the lock band at codes 125 to 130 of the same bank, runs the tank with the fine code toggling between 127 and 128 on every reference period through the code-line buffers, and sets the reference to that toggling mean divided by 32, so that the loop's own equilibrium, with the sigma-delta toggling the carry, lies at code 127.5. That run is placed by the model's pattern like the other (at most 30 cycles), and dj_pp_ps is the worse of the two (dj_natural_pp_ps, dj_carry_pp_ps). The four runs go side by side.
+- loop starts from one run at its corner's known codes (the quad bench's starting codes) and takes the code from the known fine gain, or searches with tune.py where that run lands more than 30 codes from 3.2 GHz; it then reads the lock band at five or more codes, one run a code that settles 8 ns from tune's state and reads its last 3 ns, and runs side by side the settling run (started as soon as the codes around the lock code are read, with the transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band, 176 reference cycles at a 20 ps step, for `locked`), the step run (the whole transistor deck in gear 1 from a 100 ps phase step over ten reference cycles, for count_ok, sign_ok, power_mw and agreement_pct against the model started from the same state) and the DJ run (the whole deck in the tracking gear with the sigma-delta accumulator and integral preset from the model's pattern, for dj_pp_ps). Beside these it runs a second DJ run at the fine DAC's major carry: it reads the lock band at codes 127 and 128 of the same bank, runs the tank with the fine code toggling between 127 and 128 on every reference period through the code-line buffers, and sets the reference to that toggling mean divided by 32, so that the loop's own equilibrium, with the sigma-delta toggling the carry, lies at code 127.5. That run is placed by the model's pattern like the other (at most 30 cycles), and dj_pp_ps is the worse of the two (dj_natural_pp_ps, dj_carry_pp_ps). The four runs go side by side.
 
 ## Layout of the repository
 

@@ -56,6 +56,8 @@ Each entry gives the largest cycle deviation from the settled frequency, the tim
 
 **Cascodes at the exact current ratio did not match the sum nodes.** Core cascodes at the current ratio of mid code (13 fingers against 25) still left the core sum node 8 to 13 mV high, because the core tail's drain sits higher and drain-induced barrier lowering moves the cascode's threshold. Eleven fingers against 24 hold the gap within 6 mV over the corners (DAC alone at DC). The bit-6 carries (63 to 64 and 191 to 192) were not mended, and their cell nodes still sit about 25 mV apart; their hits at ff before the change were +0.30 and +0.81 ps, and the carry bench no longer steps them, since their own settled states cost about 25 CPU-minutes a corner.
 
+**The trap-shift formula moves the fine law 20 to 90 kHz too far.** The osc bench now steps its fine law at 1/100 of a cycle and moves each code to its 1/200 value by (omega*h)^2/12. Each code then read 60 to 92 kHz (tt) and 21 to 74 kHz (ss) above the run at 1/200. The step errors stayed within 0.02 LSB, but lock_code fell by 0.2 code (174.2 to 174.0 at tt, 72.2 to 72.0 at ss), while m_3g2 and fine_gain_ratio did not change (development runs, extracted core). The DNL is a difference of neighbouring codes, so it keeps the cheaper step.
+
 ## Drawn core
 
 The first five entries below come from development runs of `signoff run signoff/qvco_core.toml --only drc,lvs,pex` on the layout that layout/qvco_core.py draws. The later ones come from the benches on the extracted core, each named with its run.
@@ -107,6 +109,10 @@ The first five entries below come from development runs of `signoff run signoff/
 **A chained band read biased the code steps.** One deck a band was tried, stepping the fine code from one settled state (4 ns settle and 3 ns read a code). The code-to-code steps came out about 6 % small in the lock band and the carry step 10 % large, because the tanks still relax by about 3 kHz a ns for over 50 ns after the jump from tune's code (12 codes to the lock band and 60 to the carry band at tt). In a chain each code is read at another time after the jump, so the relaxation enters every step, while in separate runs it is common to all codes. The loop bench keeps one run a code with the same settling, and reads each code over the last 3 ns of its run instead of 10.5 ns (lock code 176.2743 against 176.3042, local gain within 0.2 %, carry reference within 0.1 kHz, tt, development runs). Every band run still stores a whole reference period, so the run that a deck starts from holds an fb edge. The lock band, carry band and toggling runs took 1065 s of CPU at tt, against 1691 s in the clean-clone run of commit 753f548.
 
 **The settling run was longer than its figures need, but not coarser.** In a 224-cycle settling record at tt, cut afterwards to shorter lengths, settle_cycles (21), the gear shift into tracking (cycle 99) and lock held for every end from cycle 140 on, and the last 32 cycles read 1.11 to 1.22 ps peak to peak from an end of 172 cycles on, so the run now lasts 176 cycles. The same deck at a 40 ps step halved the CPU but moved the phase error by up to 0.6 ps and the window's peak to peak from 1.13 to 1.39 ps, so the step stays at 20 ps. The whole loop bench took 3309 s of CPU at tt, against 5227 s (development run on 2 workers, extracted core).
+
+**Shorter DJ leads moved the ff DJ figures.** The DJ runs were preset from the pattern's state after the second cycle, with the preset phase moved by what the held codes add over the first cycle, and the shortest lead whose model rerun stayed within 0.15 ps of the pattern was kept. The model reruns then followed the pattern within 0.02 ps at tt and 0.14 ps at ff, and loop_cpu_s fell to 4004 and 3949 s (development runs, extracted core). The transistor runs were not on their own limit cycle after the held codes, though. At the ff carry the phase slewed from -4.00 to -1.34 ps over the first three cycles, and the natural runs drifted by +0.15 to +0.28 ps a cycle. dj_natural_pp_ps read 1.887 against 2.115 at tt and 2.348 against 1.973 at ff, and dj_carry_pp_ps 0.919 against 0.929 and 2.215 against 1.596. Moving the read start by one cycle changes the peak to peak by up to 0.9 ps in these runs and by up to 0.36 ps in the sign-off runs. The DJ runs keep the earlier placement (leads 4 to 7, preset at the first edge), and only the unread tail of each run was cut.
+
+**Fewer bridged logic outputs did not speed up the settling deck.** A 200 ns copy of the tt settling deck with only en, fine, p and tracking bridged took 53.9 s of CPU against 52.8 s with all 32 bridged, and a save list made no difference either. The deck's cost lies in its roughly 245 DAC devices, the kit's buffers and the detector. The gear-2 dwell that puts the shift at cycle 99 to 102 is the product's own (three time constants, 96 cycles), so the settling run keeps its 176 cycles.
 
 ## Divider
 
@@ -212,7 +218,7 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **Mismatch sample 1 at ff stalled in the duty bench's tank run.** Under the sign-off init file the whole-deck tank run of ff sample 1 failed dynamic gmin, true gmin and source stepping with the new converter and fell back to the transient operating point, which had not finished after 15 minutes. Extra gmin and source steps let sample 1 converge but made samples 4 and 5 stall. A shunt of 1 Gohm on every node with a gmin of 1e-11 let dynamic gmin stepping finish on sample 1 in 53 s of CPU (hand run of the deck), and all 8 ff samples then converged (duty bench at ff, development run). In the clean-clone run of commit 753f548, which had that option in the duty bench alone, the quad bench's first probe of tt sample 8 stalled the same way until the bench's time limit, so quad_error_mismatch had no figure for it. The same deck with the option converged without any stepping in 58 s (hand run), so every bench's decks now carry it. Against the tank's loss of about 3 mS a node, 1 nS is negligible.
 
-**Chained whole-deck runs disturbed the converters.** The quad bench started every trim step and its measured run from the saved state of the previous run. `initial_state` sets every node voltage and coil current, but ngspice takes no `.ic` on the body nodes inside the kit's transistors ("IC on non-existent node ... ignored"), so each chained run started them at 0 V, 1.8 V off for every pfet. In a continuation of tt sample 6 at unchanged trim codes, clk180 read 49.77 % in the first ns and 49.94 % after 3 ns, and a first cut with 0.5 ns trim steps on chained runs chose trims 5 5 4 4 at tt instead of 5 5 5 5 and read 0.365 degree instead of 0.319 (development runs). Fix: the quad bench runs each start in one ngspice process in pipe mode (benches/session.py), stops the transient at each step and steps the fine and trim code lines with `alter`, and the duty bench's trim search does the same on the converter deck. A quad run now takes 126 to 130 s of CPU at tt, against 361 to 364 s. The other benches that start from a saved state (loop, carry, tune, mode) read several ns later, but how much of this start-up they still carry has not been measured.
+**Chained whole-deck runs disturbed the converters.** The quad bench started every trim step and its measured run from the saved state of the previous run. `initial_state` sets every node voltage and coil current, but ngspice takes no `.ic` on the body nodes inside the kit's transistors ("IC on non-existent node ... ignored"), so each chained run started them at 0 V, 1.8 V off for every pfet. In a continuation of tt sample 6 at unchanged trim codes, clk180 read 49.77 % in the first ns and 49.94 % after 3 ns, and a first cut with 0.5 ns trim steps on chained runs chose trims 5 5 4 4 at tt instead of 5 5 5 5 and read 0.365 degree instead of 0.319 (development runs). Fix: the quad bench runs each start in one ngspice process in pipe mode (benches/session.py), stops the transient at each step and steps the fine and trim code lines with `alter`, while the duty bench keeps one deck a search round (The duty search in one session did not repeat its reads at ss, below). A quad run now takes 126 to 130 s of CPU at tt, against 361 to 364 s. The other benches that start from a saved state (loop, tune, mode) read several ns later, but how much of this start-up they still carry has not been measured. The carry bench's share was measured and removed (The carry steps ran on a restarted state, below).
 
 **The quad window opens at 18 ns.** On 45 ns continuous starts at tt, the error read from 18 ns lay within 0.01 degree of that read from 34 ns (0.318 against 0.315 nominal, 2.500 against 2.510 at sample 6), and every duty within 0.01 %. The run also writes the 2 ns before the window and runs on by 4 ns, at most three times, while a pair phase moves more than 0.02 degree. After a trim code step only the first cycle's duty is off, so trim steps read three cycles after 0.5 ns. The trimmed error scatters by about 0.013 degree from window to window (2.565 to 2.590 degrees at tt sample 6, development runs).
 
@@ -221,6 +227,16 @@ The first five entries below come from development runs of `signoff run signoff/
 **The duty search in one session did not repeat its reads at ss.** A version of the duty bench ran each trim search on in one ngspice session, stepping the trim lines between rounds and reading 1.25 ns windows 0.5 ns after each step, which cut ff sample 5 from 114 to 99 s of CPU. At ss, 7 of 8 mismatch samples then stopped on the bench's repeat check (clk180 read 49.942 % at code 5 in the neighbour check against 50.015 % in the search, sample 1), because at ss the converters' coupling bias and the tank swing still drift over the session's later reads. The duty bench keeps one deck a search round, as before, and only the quad bench runs in a session.
 
 **The weakest ss swing is still falling at 6 ns.** In a 12 ns run of the duty bench's tank deck at ss nominal, the weakest node read 0.2551 V from 4 ns, 0.2510 V from 6 ns (the bench's window) and 0.2497 V from 9 ns. The 2 % drift limit passes all three, so the ss converters are driven about 0.5 % above the settled weakest swing. At tt and ff the swing has settled within 0.3 mV by 4 to 6 ns. This is not mended, and it keeps the duty bench's tank run at about 60 s of CPU a sample.
+
+**The carry steps ran on a restarted state.** Each step deck of the carry bench restarted from the saved state at code 127, with the transistors' body nodes at 0 V. Five ns after the restart the tank ran 0.07, 0.01 and 0.11 MHz faster at tt, ss and ff than at the end of the state run, and was still relaxing when the step came. One transient from a kick now holds all three steps. The hits moved by 0.009 to 0.016 ps at tt, 0.003 ps at ss and 0.022 to 0.027 ps at ff, in the order of those frequency jumps, and the run simulates 38 ns instead of 51 ns (development runs, extracted core). Ending each step's read at 5 ns instead of 6 ns moved the hits by up to 0.027 ps and at 4 ns by up to 0.1 ps, so the read stays at 6 ns. Moving the first step from 20 to 15 ns after the kick moved no hit by more than 0.005 ps.
+
+**The mode bench's wanted run was longer than the mirror needs.** In a 25 ns wanted-mode run at tt, bank 0, the frequency came within 0.1 MHz of its end by 7 ns, and every node's swing within 0.2 % by 12 ns. With 12 ns the leads read the same at tt and ff and 0.01 degree lower at ss bank 15. With 8 ns bank 0 at tt read 89.54 instead of 89.53, so 12 ns was kept.
+
+**At -40 C the fine DAC's operating point never converges by plain Newton.** At ff every code of the dac sweep took 100 failing Newton iterations and then about 160 of gmin stepping, even where the code did not change. At 27 C the same deck converges in about 13 iterations a code. Tighter or looser tolerances, rshunt, gmin of 1e-11 to 1e-9, KLU, itl2 and gminfactor changed nothing, plain code sources behaved like the B-sources, and the bias block alone converged. The sweep now goes straight to gmin stepping below 0 C, which gave the same currents to the last bit in 47 s of CPU instead of 124 s. The device at fault was not found, and the same failure slows every whole-deck operating point at ff (duty ff samples 2, 5 and 8 fell back to source stepping in the clean-clone run).
+
+**The quad window cannot open sooner.** Read from the clean-clone quad records, the error in 2 ns windows opening at 14, 16 and 18 ns was still moving (tt sample 8 read 0.803, 0.827 and 0.840 degree, ss 0.486, 0.419 and 0.399), so the window stays at 18 ns.
+
+**Most of the duty bench's CPU is its tank run.** In hand runs of tt sample 1 the tank took 52 s, the search 12.6 s, the check 5.3 s and the hold 13.6 s. A save list did not speed the tank run. `.option bypass=1` cut it from 58.7 to 40.7 s but moved the weakest swing from 0.33877 to 0.34202 V, so it is not used. On a 15 ns copy of the tt DJ deck the same option took 16 % less CPU but ran the tanks 0.0165 ps a cycle slow (about 170 kHz, half a fine code), so the whole-deck runs do without it too (hand runs).
 
 ## Model
 
@@ -270,6 +286,8 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The jitter records were settled from the first lock.** Records taken straight from the first lock at tt, ss and ff, with and without noise, show the settled phase mean (within 0.1 ps) and spread in their first 512 cycles, so the settling before the 65536-cycle record went from 8192 to 1024 cycles. Per-seed figures move by up to 2 % because the record covers another stretch of the same random stream, and the worst-seed figures moved by -0.3 % (budget) and -0.8 % (twice its power) on the same parameters (development runs). The model's flicker constants are now computed once at load and the code law is held between code changes, which leaves every record bit-for-bit unchanged and cut a noisy run in Icarus by about a third. The model bench took 1356 s of CPU at tt and 1279 s at ss, against 2203 s and 2192 s (development runs against the clean-clone run).
 
+**A shorter coarse detector sweep moved the loop model's figures.** The coarse sweep (21 cycles, -150 to +150 ps) only centres the fine sweep. The turn lay at source skews of -40, -26 and -10 ps at ss, tt and ff, and a sweep from -45 to +45 ps put the ss turn next to the first cycle, whose pin reads about 0.7 ps off the others. That moved the fine sweep by 0.3 ps, and the ss offset read -3.98 against -4.66 ps. A sweep from -90 to +45 ps found the same turn at every corner but still moved the offset by about 10 fs through the median of fewer pins, and the model bench at tt read peaking 0.321 against 0.326 dB and bandwidth 1.012 against 1.021 MHz (development runs). The detector keeps its whole coarse sweep.
+
 ## Noise
 
 **The bias block's flicker noise broke lock in the noisy model run.** The noise budget at tt (bank 8, fine 188, extracted core) gave the bias block a flicker FM of h = 1.64e8 Hz², 13 times the DAC's own, and the noisy jitter run of the model bench lost lock after 36564 of 65536 cycles (run build/signoff/gayqo.model.tt.before of that change). A common change of all four tails does not cancel in m, because the core tails' gain is not the coupling tails' gain scaled by the current ratio. A .noise of the DAC with the bias block put most of the bias's share in xnref (about 60 %), xnout, xnwide and the pfet mirror, all of them small devices at L = 1 um, whose 50 uA unit every tail mirrors about 63 times.
@@ -293,3 +311,7 @@ The first five entries below come from development runs of `signoff run signoff/
 **At 125 C the bias block's noise fitted to zero.** The bias block's spectrum is the difference of two DAC .noise runs, with the bias block and with nbias held, and at tt and 125 C it dips below zero at 79 and 100 MHz. The budget clamped those points to 1e-30, and in the fit weighted by 1/S they outweighed every other point, so c and h came out 0 while the bias block read -84.07 dBc/Hz at 100 kHz (noise bench at tt and 125 C, make osc TEMP=125, extracted core). The fit now takes only the points above zero, which gives h = 7.28e6 Hz² for the bias block and a total h of 1.559e7 Hz² there. At 27 C no point dips, so nothing changes.
 
 **The known codes ran 9.8 MHz low at 125 C.** Bank 8, fine code 188, found at 27 C, ran at 3.19017 GHz at tt and 125 C, so the noise bench now finds its own codes nearest 3.2 GHz before the budget (fine code 217 at 3.20006 GHz there).
+
+**KLU moved three noisy jitter records at tt.** With KLU in the noise budget's runs the tank voltages moved by at most 2e-8 V. Every printed noise figure stayed the same at tt, ss and ff, but the flicker h at tt moved in its ninth digit and the bang-bang model turned that into other decisions. At twice the noise power seed 3 read 0.8478 against 0.8442 ps and seed 7 0.8928 against 0.8916 ps, so jitter_2x_rms_ps became 0.8928, while jitter_rms_ps and limit_cycle_rms_ps did not move (development runs). This lies within the spread of the seeds, so KLU stays.
+
+**The known codes sat off the lock point.** Since every deck gained its node shunt and gmin, the benches' starting codes (bank 8 code 188, bank 3 code 95, bank 13 code 135) lay 5 to 23 codes above the codes nearest 3.2 GHz, so the noise budget was read off the lock point and the quad bench moved its codes after the probe. The starting codes are now the loop bench's lock codes (176, 73 and 131). At tt the quad probe then landed at 3.19975 GHz with no move, and the model bench read its noise budget at code 176 (white FM c 5.24e-19 s against 5.40e-19 s, jitter_rms_ps 0.5683 against 0.5817; development runs, extracted core).
