@@ -29,21 +29,21 @@ The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and
 | osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | 0.20 | 0.23 | -0.23 | osc, extracted |
 | mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 89.53 | 89.56 | 89.49 | mode, extracted |
 | core_quad_error (drawn core alone between its coils) | at most 2 deg | 0.304 | | | core, extracted (signoff/qvco_core.toml) |
-| quad_error (at the duty-trimmed codes; untrimmed in brackets) | at most 3 deg | 0.317 (0.314) | 0.415 (0.412) | 0.339 (0.331) | quad, extracted |
-| quad_error_mismatch (8 samples at tt, each at its own duty-trimmed codes) | at most 3 deg | 2.568 worst (samples 0.661, 0.770, 0.975, 0.438, 0.236, 2.568, 1.578, 0.849) | | | quad, extracted |
+| quad_error (at the duty-trimmed codes; untrimmed in brackets) | at most 3 deg | 0.319 | 0.408 | 0.345 | quad, extracted |
+| quad_error_mismatch (8 samples at tt, each at its own duty-trimmed codes) | at most 3 deg | 2.586 worst (samples 0.687, 0.788, 0.966, 0.436, 0.230, 2.586, 1.571, 0.860) | | | quad, extracted |
 | duty_low, duty_high (worst of 8 samples a corner) | 48 to 52 % | 49.849 to 50.109 | 49.621 to 50.254 | 49.911 to 50.149 | duty, swing from the extracted core, converter schematic |
 | duty after a trim at 27 C and 1.8 V, read at -40 C, 1.89 V and at 125 C, 1.71 V (no row, 8 samples a corner) | | cold 49.231 to 49.826, hot 49.888 to 50.418 | cold 49.303 to 50.498, hot 50.072 to 50.733 | cold 49.956 to 50.213, hot 49.696 to 50.378 | duty, as above |
 | div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
 | loop.locked | 1 | 1 | 1 | 1 | loop, settling run, phase model fitted to the extracted core |
 | loop.count_ok, sign_ok | 1 | 1, 1 | 1, 1 | 1, 1 | loop, transistor step run, extracted |
-| loop.power_mw | at most 45 mW (tt) | 32.533 | 31.606 | 35.062 | loop, transistor step run, extracted |
-| loop.dj_pp_ps (worse of the DJ runs at the natural lock code and at the major carry) | at most 4 ps | 2.115 (natural 2.115, carry 0.929) | 0.959 (natural 0.959, carry 0.831) | 1.973 (natural 1.973, carry 1.596) | loop, transistor DJ runs, extracted |
-| carry_hit (own row, worst of the steps 127 to 128, 128 to 127 and 121 to 129 at the corner's lock bank) | at most 0.5 ps | 0.419 (-0.311, -0.419, +0.272) | 0.309 (-0.188, -0.209, +0.309) | 0.408 (-0.311, -0.392, +0.408) | carry, extracted |
-| loop.agreement_pct | at most 20 % | 3.35 | 4.01 | 4.25 | loop, step run against the model, extracted |
+| loop.power_mw | at most 45 mW (tt) | 32.532 | 31.617 | 35.062 | loop, transistor step run, extracted |
+| loop.dj_pp_ps (worse of the DJ runs at the natural lock code and at the major carry) | at most 4 ps | 3.001 (natural 3.001, carry 0.907) | 1.253 (natural 0.402, carry 1.253) | 1.996 (natural 1.996, carry 1.544) | loop, transistor DJ runs, extracted |
+| carry_hit (own row, worst of the steps 127 to 128, 128 to 127 and 121 to 129 at the corner's lock bank) | at most 0.5 ps | 0.405 (-0.304, -0.405, +0.289) | 0.312 (-0.185, -0.210, +0.312) | 0.429 (-0.289, -0.370, +0.429) | carry, extracted |
+| loop.agreement_pct | at most 20 % | 3.06 | 0.87 | 4.19 | loop, step run against the model, extracted |
 | lock_time | at most 20 us | 17.92 | 18.00 | 17.67 | model, fitted to the extracted core |
 | peaking | at most 2 dB | 0.33 | 0.34 | 0.14 | model, fitted to the extracted core |
 | bandwidth | at most 10 MHz | 1.02 | 0.60 | 1.22 | model, fitted to the extracted core |
-| jitter_rms (10 kHz to 50 MHz, worst of 8 seeds, stretch 1.0 ps) | at most 1.5 ps (tt) | 0.582 | 0.388 | 0.543 | model with each corner's own noise budget, extracted core; an estimate from simulated sensitivities and device noise |
+| jitter_rms (10 kHz to 50 MHz, worst of 8 seeds, stretch 1.0 ps) | at most 1.5 ps (tt) | 0.568 | 0.405 | 0.538 | model with each corner's own noise budget, extracted core; an estimate from simulated sensitivities and device noise |
 | lock_hold, lock_hold_2x (own rows, seeds of 8 that held lock at the budget and at twice its noise power) | at least 8, 8 | 8, 8 | 8, 8 | 8, 8 | model, locked noisy run, extracted core |
 | model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model |
 | logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 102, 0, 0 | | | logic, RTL in Icarus around the model |
@@ -93,7 +93,7 @@ qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`,
 | logic | 55 s, one corner | | |
 | planted faults (dac and div benches at every corner, logic) | 884 s in all | | |
 
-The whole clean-clone .ci/run of commit d2c357d took 82.6 minutes of wall time (4955 s) on this machine's 8 cores, against a budget of 75, and it passed (SIGNOFF PASS on both configurations). The benches' CPU adds up to about 610 minutes, against a budget of about 200. Both stay open in signoff/pending (bench_cpu). signoff starts the bench runs in the order of the rows on 8 workers, so the loop and model benches, whose chains set the end, start 21 to 23 minutes in, behind the osc, quad, duty and div runs, and the loop benches then ran 40 to 51 minutes at a load of about 20. CPU read at that load is well above an idle machine's: the loop bench took 3309 s at tt on a machine loaded about 5 to 6 times (development run). Against the run of commit 753f548 (91 minutes, about 700 CPU-minutes), the flow now routes in 1736 s instead of 3523 s, a quad run takes about 160 s instead of 360 s, the model bench settles its jitter records over 1024 cycles instead of 8192 and its noise budget reads shorter injection runs, and the loop bench reads its band runs over their last 3 ns and runs 176 settling cycles instead of 224 (Design notes).
+The whole clean-clone .ci/run of commit 1f347aa took 58.6 minutes of wall time (3516 s) on this machine's 8 cores, within the budget of 75, and it passed (SIGNOFF PASS on both configurations). The benches' CPU adds up to about 430 minutes, against a budget of about 200, which stays open in signoff/pending (bench_cpu). In that run the loop bench took 3682, 3349 and 3808 s of CPU, the model bench 1573, 1382 and 1364 s, the osc bench 792, 734 and 732 s, the carry bench 307, 349 and 347 s and the mode bench 233, 234 and 241 s (tt, ss, ff); the table below and the rest of this paragraph give the earlier run of commit d2c357d. signoff starts the bench runs in the order of the rows on 8 workers, so the loop and model benches, whose chains set the end, start 21 to 23 minutes in, behind the osc, quad, duty and div runs, and the loop benches then ran 40 to 51 minutes at a load of about 20. CPU read at that load is well above an idle machine's: the loop bench took 3309 s at tt on a machine loaded about 5 to 6 times (development run). Against the run of commit 753f548 (91 minutes, about 700 CPU-minutes), the flow now routes in 1736 s instead of 3523 s, a quad run takes about 160 s instead of 360 s, the model bench settles its jitter records over 1024 cycles instead of 8192 and its noise budget reads shorter injection runs, and the loop bench reads its band runs over their last 3 ns and runs 176 settling cycles instead of 224 (Design notes).
 
 ### Noise and integrated jitter
 
@@ -178,7 +178,7 @@ gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, 
 
 Every open item is in signoff/pending, which `make test` prints at its end:
 
-- The clean-clone run took 82.6 minutes of wall time against a budget of 75, and the benches' CPU adds up to about 610 minutes against about 200.
+- The benches' CPU adds up to about 430 minutes against about 200 (the clean-clone run took 58.6 minutes of wall time, within its 75).
 - At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
 - The lock detector's work (every slip seen, recovery without a full search, lock time over band placements) is not built.
 - The later steps (quadrature trim and a 3.0 GHz mode) are not built.
