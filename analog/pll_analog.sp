@@ -1,7 +1,8 @@
 * Gayqo analog part
 .subckt pll_analog ref_in ref_clk fb_clk early clk0 clk90 clk180 clk270
 + en div_rst_n bank0 bank1 bank2 bank3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 p
-+ trim0_0 trim0_1 trim0_2 trim0_3 trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3 vdd vss
++ trim0_0 trim0_1 trim0_2 trim0_3 trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
++ qtrim0_0 qtrim0_1 qtrim0_2 qtrim0_3 qtrim1_0 qtrim1_1 qtrim1_2 qtrim1_3 qtrim2_0 qtrim2_1 qtrim2_2 qtrim2_3 qtrim3_0 qtrim3_1 qtrim3_2 qtrim3_3 mode vdd vss
 
 * Reference buffer
 * The logic and the detector share one buffered edge, so their clocks cannot skew apart
@@ -39,6 +40,23 @@ xb_trim3_0 trim3_0 vss vss vdd vdd trim3_0_b sky130_fd_sc_hd__buf_2
 xb_trim3_1 trim3_1 vss vss vdd vdd trim3_1_b sky130_fd_sc_hd__buf_2
 xb_trim3_2 trim3_2 vss vss vdd vdd trim3_2_b sky130_fd_sc_hd__buf_2
 xb_trim3_3 trim3_3 vss vss vdd vdd trim3_3_b sky130_fd_sc_hd__buf_2
+xb_qtrim0_0 qtrim0_0 vss vss vdd vdd qtrim0_0_b sky130_fd_sc_hd__buf_2
+xb_qtrim0_1 qtrim0_1 vss vss vdd vdd qtrim0_1_b sky130_fd_sc_hd__buf_2
+xb_qtrim0_2 qtrim0_2 vss vss vdd vdd qtrim0_2_b sky130_fd_sc_hd__buf_2
+xb_qtrim0_3 qtrim0_3 vss vss vdd vdd qtrim0_3_b sky130_fd_sc_hd__buf_2
+xb_qtrim1_0 qtrim1_0 vss vss vdd vdd qtrim1_0_b sky130_fd_sc_hd__buf_2
+xb_qtrim1_1 qtrim1_1 vss vss vdd vdd qtrim1_1_b sky130_fd_sc_hd__buf_2
+xb_qtrim1_2 qtrim1_2 vss vss vdd vdd qtrim1_2_b sky130_fd_sc_hd__buf_2
+xb_qtrim1_3 qtrim1_3 vss vss vdd vdd qtrim1_3_b sky130_fd_sc_hd__buf_2
+xb_qtrim2_0 qtrim2_0 vss vss vdd vdd qtrim2_0_b sky130_fd_sc_hd__buf_2
+xb_qtrim2_1 qtrim2_1 vss vss vdd vdd qtrim2_1_b sky130_fd_sc_hd__buf_2
+xb_qtrim2_2 qtrim2_2 vss vss vdd vdd qtrim2_2_b sky130_fd_sc_hd__buf_2
+xb_qtrim2_3 qtrim2_3 vss vss vdd vdd qtrim2_3_b sky130_fd_sc_hd__buf_2
+xb_qtrim3_0 qtrim3_0 vss vss vdd vdd qtrim3_0_b sky130_fd_sc_hd__buf_2
+xb_qtrim3_1 qtrim3_1 vss vss vdd vdd qtrim3_1_b sky130_fd_sc_hd__buf_2
+xb_qtrim3_2 qtrim3_2 vss vss vdd vdd qtrim3_2_b sky130_fd_sc_hd__buf_2
+xb_qtrim3_3 qtrim3_3 vss vss vdd vdd qtrim3_3_b sky130_fd_sc_hd__buf_2
+xb_mode mode vss vss vdd vdd mode_b sky130_fd_sc_hd__buf_2
 
 * Bias
 xbias en_b nbias vdd vss bias

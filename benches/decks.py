@@ -35,9 +35,10 @@ SLOT_WAIT_S = 0.5
 FINE_BITS = [f"fine{bit}" for bit in range(8)]
 BANK_BITS = [f"bank{bit}" for bit in range(4)]
 TRIM_BITS = [f"trim{phase}_{bit}" for phase in range(4) for bit in range(4)]
-CODE_LINES = ["en", "div_rst_n", *BANK_BITS, *FINE_BITS, "p", *TRIM_BITS]
+QTRIM_BITS = [f"qtrim{phase}_{bit}" for phase in range(4) for bit in range(4)]
+CODE_LINES = ["en", "div_rst_n", *BANK_BITS, *FINE_BITS, "p", *TRIM_BITS, *QTRIM_BITS, "mode"]
 PLL_PORTS = ["ref_in", "ref_clk", "fb_clk", "early", "clk0", "clk90", "clk180", "clk270", "en", "div_rst_n",
-             *BANK_BITS, *FINE_BITS, "p", *TRIM_BITS, "vdd", "0"]
+             *BANK_BITS, *FINE_BITS, "p", *TRIM_BITS, *QTRIM_BITS, "mode", "vdd", "0"]
 
 
 
@@ -193,16 +194,19 @@ def pll_instance():
     return "xpll " + " ".join(PLL_PORTS) + " pll_analog\n"
 
 
-def static_codes(corner, bank, fine, p, fine_steps=(), trims=(8, 8, 8, 8)):
+def static_codes(corner, bank, fine, p, fine_steps=(), trims=(8, 8, 8, 8), qtrims=(8, 8, 8, 8), mode=0):
     """Code lines held by sources through 1 kohm, as the logic's drivers would hold them.
 
     fine_steps = [(code, time, edge), ...] moves the fine lines to each code at its time, over its edge, in
-    order of time. trims are the duty trim codes of clk0, clk90, clk180 and clk270.
+    order of time. trims and qtrims are the duty and quadrature trim codes of clk0, clk90, clk180 and clk270, and
+    mode is 1 in the 3.0 GHz mode.
     """
     levels = {"en": 1, "div_rst_n": 1, "p": p}
     levels |= {f"bank{bit}": bank >> bit & 1 for bit in range(4)}
     levels |= {f"fine{bit}": fine >> bit & 1 for bit in range(8)}
     levels |= {f"trim{phase}_{bit}": trims[phase] >> bit & 1 for phase in range(4) for bit in range(4)}
+    levels |= {f"qtrim{phase}_{bit}": qtrims[phase] >> bit & 1 for phase in range(4) for bit in range(4)}
+    levels["mode"] = mode
     times = [time for _, time, _ in fine_steps]
     if any(later <= earlier + edge for (_, earlier, edge), later in zip(fine_steps, times[1:])):
         raise ValueError(f"fine code steps overlap or are out of order at {times}")

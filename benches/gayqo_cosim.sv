@@ -17,10 +17,12 @@ module gayqo_cosim #(
     parameter int          SHIFT_AFTER_CYCLES = 0
 ) (
     input  logic [3:0]  din,
-    output logic [31:0] dout
+    output logic [31:0] dout,
+    output logic [16:0] dext
 );
 
-    // Use one vector each way, because d_cosim orders its nodes by port position
+    // Use vectors of at most 32 bits, in port order, because d_cosim orders its nodes by port position and a
+    // wider port stalled the run
     logic [3:0]  trim0, trim1, trim2, trim3;
     logic        locked, cal_fail, pready;
     logic [15:0] prdata;
@@ -68,5 +70,9 @@ module gayqo_cosim #(
     assign dout[22:19] = trim1;
     assign dout[26:23] = trim2;
     assign dout[30:27] = trim3;
+
+    // Hold the quadrature trims at their centre and the 3.2 GHz mode
+    assign dext[15:0] = 16'h8888;
+    assign dext[16]    = 1'b0;
 
 endmodule

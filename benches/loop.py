@@ -17,9 +17,10 @@ from decks import (F_OUT, F_REF, FINE_BITS, N_DIV, ROOT, SOLVER_OPTIONS, STEP, C
                    dac_lines, dac_weight, deck_head, initial_state, pll_instance, reference, run_deck, sampler_loads,
                    say, static_codes)
 
-# Cosim output vector, most significant bit first
+# Cosim outputs dout then dext, each most significant bit first
 LOGIC_OUTPUTS = ["tracking", *[f"trim{phase}_{bit}" for phase in (3, 2, 1, 0) for bit in (3, 2, 1, 0)],
-                 "div_rst_n", "en", *[f"bank{bit}" for bit in (3, 2, 1, 0)], *[f"fine{bit}" for bit in range(7, -1, -1)], "p"]
+                 "div_rst_n", "en", *[f"bank{bit}" for bit in (3, 2, 1, 0)], *[f"fine{bit}" for bit in range(7, -1, -1)], "p",
+                 "mode", *[f"qtrim{phase}_{bit}" for phase in (3, 2, 1, 0) for bit in (3, 2, 1, 0)]]
 
 WORKERS = 4
 # Every ngspice run of this bench takes a slot, so that the bands and the runs started from them stay within WORKERS

@@ -40,7 +40,8 @@ NOISE_STEP_S = COLD_STEP
 
 OSC_PORTS = ["ref_in", "ref_clk", "fb_clk", "early", "clk0", "clk90", "clk180", "clk270", "en", "div_rst_n",
              *[f"bank{bit}" for bit in range(4)], *FINE_BITS, "p",
-             *[f"trim{phase}_{bit}" for phase in range(4) for bit in range(4)], "vdd", "vss"]
+             *[f"trim{phase}_{bit}" for phase in range(4) for bit in range(4)],
+             *[f"qtrim{phase}_{bit}" for phase in range(4) for bit in range(4)], "mode", "vdd", "vss"]
 
 
 # Oscillator deck
