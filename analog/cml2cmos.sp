@@ -1,6 +1,6 @@
 * cml2cmos converter
 
-.subckt cml2cmos inp inn outp outn t0 t1 t2 t3 u0 u1 u2 u3 nbias vdd vss
+.subckt cml2cmos inp inn outp outn t0 t1 t2 t3 u0 u1 u2 u3 q0 q1 q2 q3 r0 r1 r2 r3 nbias vdd vss
 
 * Compare the two tank nodes
 * The pair sits on the tank's common mode at vdd. Its offset moves the rising edge of outp and the
@@ -36,14 +36,16 @@ xkpb xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10
 xknb xa xb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * Drive the samplers
-* The pfet sets the rising edge alone. The pull-down is a fixed nfet and the trim branches, so the
-* trim moves the falling edge.
-xopa outp xa vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16  $ drives the 36 fF sampler load
-xona outp xa vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ with the branches at code 8, 50 % duty at tt
+* The pull-up is a fixed pfet and the quadrature trim branches, so that trim moves the rising edge. The
+* pull-down is a fixed nfet and the duty trim branches, so the duty trim moves the falling edge.
+xopa outp xa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ was 14 um; at code 8 the edge lies 3.9 ps later at tt
+xqa outp xa q0 q1 q2 q3 vdd cml2cmos_qtrim
+xona outp xa vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 nf=1 ad=1.537 as=1.537 pd=11.18 ps=11.18  $ was 5 um; 5.3 um takes back the fall delay that the branches' load on xa adds, so the duty at code 8 stays
 xta outp xa t0 t1 t2 t3 vss cml2cmos_trim
 cwoa outp vss 2f  $ wire-load estimate, inside the block
-xopb outn xb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16  $ matches xopa
-xonb outn xb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ matches xona
+xopb outn xb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ matches xopa
+xqb outn xb r0 r1 r2 r3 vdd cml2cmos_qtrim
+xonb outn xb vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 nf=1 ad=1.537 as=1.537 pd=11.18 ps=11.18  $ matches xona
 xtb outn xb u0 u1 u2 u3 vss cml2cmos_trim
 cwob outn vss 2f  $ wire-load estimate, inside the block
 .ends cml2cmos
@@ -60,3 +62,17 @@ xs2 m2 t2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.5
 xn3 out in m3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight steps
 xs3 m3 t3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends cml2cmos_trim
+
+* Pull-up branches of the quadrature trim
+* The switch sits at vdd and takes its bit as it comes. A set bit turns its switch off and takes its branch out,
+* so the rising edge moves later as the code rises.
+.subckt cml2cmos_qtrim out in q0 q1 q2 q3 vdd
+xp0 out in m0 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ one step, 0.3 to 0.5 ps at tt; every gate here loads xa, so the steps stay small
+xs0 m0 q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ twice the branch, so the switch costs little of its current and no load on xa
+xp1 out in m1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ two steps
+xs1 m1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xp2 out in m2 vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ four steps
+xs2 m2 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xp3 out in m3 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ eight steps, codes 0 to 15 span 5.1 ps at ff and 8.5 ps at ss
+xs3 m3 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+.ends cml2cmos_qtrim

@@ -81,6 +81,6 @@ xdiv32 div16 fb_clk fb_clkb div_rst_n_b vdd vss tspc_div2
 xbbpd ref_clk fb_clk fb_clkb early late vdd vss bbpd
 
 * Quadrature outputs, one converter a tank
-xconvi ip in clk0 clk180 trim0_0_b trim0_1_b trim0_2_b trim0_3_b trim2_0_b trim2_1_b trim2_2_b trim2_3_b nbias vdd vss cml2cmos
-xconvq qp qn clk90 clk270 trim1_0_b trim1_1_b trim1_2_b trim1_3_b trim3_0_b trim3_1_b trim3_2_b trim3_3_b nbias vdd vss cml2cmos
+xconvi ip in clk0 clk180 trim0_0_b trim0_1_b trim0_2_b trim0_3_b trim2_0_b trim2_1_b trim2_2_b trim2_3_b qtrim0_0_b qtrim0_1_b qtrim0_2_b qtrim0_3_b qtrim2_0_b qtrim2_1_b qtrim2_2_b qtrim2_3_b nbias vdd vss cml2cmos
+xconvq qp qn clk90 clk270 trim1_0_b trim1_1_b trim1_2_b trim1_3_b trim3_0_b trim3_1_b trim3_2_b trim3_3_b qtrim1_0_b qtrim1_1_b qtrim1_2_b qtrim1_3_b qtrim3_0_b qtrim3_1_b qtrim3_2_b qtrim3_3_b nbias vdd vss cml2cmos
 .ends pll_analog

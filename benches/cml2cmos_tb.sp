@@ -4,6 +4,7 @@
 
 .param vdd=1.8
 .param code=8
+.param qcode=8
 .param amp=0.5
 .param freq=3.2e9
 .param period={1/freq}
@@ -30,7 +31,13 @@ vt1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vt2 t2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vt3 t3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 
-xdut inp inn out outn t0 t1 t2 t3 t0 t1 t2 t3 nbias vddc 0 cml2cmos
+* Set the quadrature trim code, q3 is the MSB
+vq0 q0 0 {vdd*(qcode - 2*floor(qcode/2))}
+vq1 q1 0 {vdd*(floor(qcode/2) - 2*floor(qcode/4))}
+vq2 q2 0 {vdd*(floor(qcode/4) - 2*floor(qcode/8))}
+vq3 q3 0 {vdd*(floor(qcode/8) - 2*floor(qcode/16))}
+
+xdut inp inn out outn t0 t1 t2 t3 t0 t1 t2 t3 q0 q1 q2 q3 q0 q1 q2 q3 nbias vddc 0 cml2cmos
 
 * Load each output with a sampler clock input
 xsn 0 out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

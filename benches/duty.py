@@ -26,6 +26,8 @@ NODE_STARTS = {"ip": (0, 0), "in": (0, 180), "qp": (0.25, 0), "qn": (0.25, 180)}
 CONVERTERS = {"xconvi": ("ip", "in", "clk0", "clk180"), "xconvq": ("qp", "qn", "clk90", "clk270")}
 # A set trim bit adds pull-down to the output driver, so the duty cycle falls as the code rises
 CODE_RAISES_DUTY = False
+# The quadrature trims stay at their centre code in this bench
+QUADRATURE_CODE = 8
 SEARCH_ROUNDS = 5
 # Runs after the bisection that fill in the untried neighbours of each best code
 CHECK_ROUNDS = 6
@@ -253,10 +255,15 @@ def converter_deck(corner, amplitude, common_mode, codes=(8, 8, 8, 8), control=N
         for bit in range(4):
             level = f"supply*(floor(code{index}/{2 ** bit})-2*floor(code{index}/{2 ** (bit + 1)}))"
             lines += [f"vt{index}_{bit} ts{index}_{bit} 0 {{{level}}}", f"rt{index}_{bit} ts{index}_{bit} t{index}_{bit} 1k"]
+    lines += ["", "* Hold every quadrature trim at code 8"]
+    for bit in range(4):
+        lines += [f"vq{bit} qs{bit} 0 {{supply*{QUADRATURE_CODE >> bit & 1}}}", f"rq{bit} qs{bit} q{bit} 1k"]
     lines += ["", "* Convert"]
+    quadrature_trims = " ".join(f"q{bit}" for bit in range(4))
     for name, (positive, negative, first, second) in CONVERTERS.items():
         trims = [" ".join(f"t{PHASES.index(phase)}_{bit}" for bit in range(4)) for phase in (first, second)]
-        lines.append(f"{name} {positive} {negative} {first} {second} {trims[0]} {trims[1]} nbias vdd 0 cml2cmos")
+        lines.append(f"{name} {positive} {negative} {first} {second} {trims[0]} {trims[1]} {quadrature_trims} "
+                     f"{quadrature_trims} nbias vdd 0 cml2cmos")
     lines += [sampler_loads(), SOLVER_OPTIONS, *control, ".end", ""]
     return "\n".join(lines)
 

@@ -272,9 +272,14 @@ def test_converter_deck_wires_each_phase_to_its_tank_nodes():
         header, netlist, vdd = Path("h.spice"), Path("n.spice"), 1.8
 
     text = duty.converter_deck(Corner(), 0.35, 1.79)
-    assert ("xconvi ip in clk0 clk180 t0_0 t0_1 t0_2 t0_3 t2_0 t2_1 t2_2 t2_3 nbias vdd 0 cml2cmos") in text
-    assert ("xconvq qp qn clk90 clk270 t1_0 t1_1 t1_2 t1_3 t3_0 t3_1 t3_2 t3_3 nbias vdd 0 cml2cmos") in text
+    assert ("xconvi ip in clk0 clk180 t0_0 t0_1 t0_2 t0_3 t2_0 t2_1 t2_2 t2_3 q0 q1 q2 q3 q0 q1 q2 q3 nbias vdd 0 "
+            "cml2cmos") in text
+    assert ("xconvq qp qn clk90 clk270 t1_0 t1_1 t1_2 t1_3 t3_0 t3_1 t3_2 t3_3 q0 q1 q2 q3 q0 q1 q2 q3 nbias vdd 0 "
+            "cml2cmos") in text
     assert text.count("cml2cmos") == 2
+    # Every quadrature trim sits at code 8
+    assert "vq3 qs3 0 {supply*1}" in text
+    assert all(f"vq{bit} qs{bit} 0 {{supply*0}}" in text for bit in range(3))
     # Q lags I by a quarter of a 3.2 GHz cycle, both around the common mode 10 mV below the supply
     assert ".param supply=1.8 drop=0.0100" in text
     assert "vsqp sqp 0 sin({supply-drop} 0.3500 3.200000e+09 7.812500e-11 0 0)" in text
