@@ -69,6 +69,13 @@ TRIM_ROUNDS = 5
 # from 2.5 to 10.5 ns after it read 2.579 to 2.590 deg.
 TRIM_SETTLE_S = 0.5e-9
 TRIM_WINDOW_S = 1e-9
+# The quadrature trim: one probe at the codes that a fixed step predicts, which measures each phase's own step,
+# then the codes from those steps with the duty trim moved along, read over a whole window. The fixed step is
+# the mean of codes 0 to 15 in cml2cmos_tb at each corner (6.15, 8.51 and 5.14 ps over 15 codes, schematic).
+QTRIM_CENTRE = 8
+QTRIM_STEP_DEG = {"tt": 0.472, "ss": 0.654, "ff": 0.394}
+# A measured step outside this range of the fixed one means the trim does not work as drawn
+QTRIM_STEP_RANGE = (0.25, 4.0)
 
 
 def settled_run(run_once, settle, limit=COLD_DRIFT_LIMIT_HZ, retries=COLD_RETRIES):
@@ -294,17 +301,90 @@ def tail_ratio(log, outputs):
     return currents["csi"] / currents["ti"]
 
 
+def _wrapped(value):
+    return (value + 180.0) % 360.0 - 180.0
+
+
+def _phase_values(name, values, low=-np.inf, high=np.inf):
+    if not isinstance(values, dict) or set(values) != set(PHASES):
+        raise ValueError(f"{name}: expected a value for each of {', '.join(PHASES)}")
+    for phase, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) or \
+                not np.isfinite(value) or not low <= value <= high:
+            raise ValueError(f"{name}: {phase} has {value!r}")
+    return values
+
+
+def quadrature_codes(rises, codes, steps):
+    """Quadrature trim codes that bring every rising edge to the middle of their spread.
+
+    rises are the rising edges in degrees from their ideal places at codes, and steps the degrees by which a
+    code moves each rising edge later. Returns {phase: code}, each 0 to 15.
+    """
+    _phase_values("rises", rises, -180.0, 180.0)
+    _phase_values("codes", codes, 0, 15)
+    _phase_values("steps", steps, 1e-3, 90.0)
+    target = (max(rises.values()) + min(rises.values())) / 2
+    return {phase: int(np.clip(round(codes[phase] + (target - rises[phase]) / steps[phase]), 0, 15))
+            for phase in PHASES}
+
+
+def measured_steps(before, after, codes_before, codes_after, fixed):
+    """Each phase's step in degrees a code from its rising edge before and after a code change.
+
+    A phase whose code did not change keeps the fixed step. A step outside QTRIM_STEP_RANGE of the fixed one,
+    or of the wrong sign, fails.
+    """
+    for name, values in (("before", before), ("after", after)):
+        _phase_values(name, values, -360.0, 360.0)
+    for name, values in (("codes before", codes_before), ("codes after", codes_after)):
+        _phase_values(name, values, 0, 15)
+    if isinstance(fixed, bool) or not isinstance(fixed, (int, float)) or not np.isfinite(fixed) or fixed <= 0:
+        raise ValueError(f"fixed step {fixed!r} is not a positive number")
+    steps = {}
+    for phase in PHASES:
+        moved = codes_after[phase] - codes_before[phase]
+        if moved == 0:
+            steps[phase] = fixed
+            continue
+        step = _wrapped(after[phase] - before[phase]) / moved
+        low, high = (fixed * bound for bound in QTRIM_STEP_RANGE)
+        if not low <= step <= high:
+            raise ValueError(f"{phase}: the rising edge moved {step:+.3f} deg a code, against {fixed:.3f} expected")
+        steps[phase] = step
+    return steps
+
+
+def retrimmed_duty_code(duties, code, duty_now):
+    """The duty trim code nearest 50% once the quadrature trim moved the duty at code to duty_now.
+
+    duties are the duty trim's own reads {code: percent} at the centre quadrature code; the move is taken as
+    the same at every code.
+    """
+    if not isinstance(duties, dict) or code not in duties or len(duties) < 2:
+        raise ValueError(f"duties: expected reads at duty code {code!r} and at least one other")
+    duty.nearest_trim(duties)
+    if isinstance(duty_now, bool) or not isinstance(duty_now, (int, float)) or not np.isfinite(duty_now) or \
+            not 0 < duty_now < 100:
+        raise ValueError(f"duty {duty_now!r} is not a percentage")
+    slope = np.polyfit(np.array(list(duties), dtype=float), np.array(list(duties.values()), dtype=float), 1)[0]
+    if duty.CODE_RAISES_DUTY and slope <= 0 or not duty.CODE_RAISES_DUTY and slope >= 0:
+        raise ValueError(f"the duty moves by {slope:+.3f} % a code, the wrong way")
+    return int(np.clip(round(code + (50.0 - duty_now) / slope), 0, 15))
+
+
 # Session on the whole deck
 class Session(SpiceSession):
     """The whole deck in one ngspice process from a kick, with its fine and trim code lines stepped between runs."""
 
     def __init__(self, corner, bank, fine, name):
         self.corner, self.bank, self.fine, self.trims = corner, bank, fine, (8, 8, 8, 8)
+        self.qtrims = (QTRIM_CENTRE,) * 4
         super().__init__(corner.folder / f"{name}_b{bank}_f{fine}", session_deck(corner, bank, fine), RUN_STEP,
                          SESSION_STOP_S)
 
-    def set_codes(self, fine=None, trims=None):
-        """Step the fine or trim code lines at the present time, through the code-line buffers as the logic would."""
+    def set_codes(self, fine=None, trims=None, qtrims=None):
+        """Step the fine, duty trim or quadrature trim code lines at the present time, through the code-line buffers."""
         vdd = self.corner.vdd
         lines = []
         if fine is not None:
@@ -314,13 +394,18 @@ class Session(SpiceSession):
             lines += [f"alter vc_trim{phase}_{bit} dc = {vdd * (trims[phase] >> bit & 1)}"
                       for phase in range(4) for bit in range(4)]
             self.trims = tuple(trims)
+        if qtrims is not None:
+            lines += [f"alter vc_qtrim{phase}_{bit} dc = {vdd * (qtrims[phase] >> bit & 1)}"
+                      for phase in range(4) for bit in range(4)]
+            self.qtrims = tuple(qtrims)
         if lines:
             self.send(*lines)
 
     def read(self, window, name, tank=True):
         """A run dict for the last window, its data written to a raw file; tank adds frequency, drift and lead."""
         path = self.write(name)
-        run = {"bank": self.bank, "fine": self.fine, "p": 0, "trims": self.trims, "since_kick": self.time,
+        run = {"bank": self.bank, "fine": self.fine, "p": 0, "trims": self.trims, "qtrims": self.qtrims,
+               "since_kick": self.time,
                "state": path, "stop": self.time, "read_from": self.time - window, "session": self,
                "folder": self.folder}
         if tank:
@@ -452,7 +537,60 @@ def trimmed_run(corner, run, count):
 
     # Measure at the chosen codes over a whole window
     last = step(last, [chosen[phase] for phase in PHASES], "trimmed", final=True)
-    return last, run
+    return last, run, duties
+
+
+def quadrature_trimmed_run(corner, run, duties, count):
+    """Run on from the duty-trimmed run through the quadrature trim, and return the run at the chosen codes.
+
+    Also returns each phase's measured step in degrees a code.
+    """
+    def step(last, qtrims, trims, label, final=False):
+        window = WINDOW_S if final else TRIM_WINDOW_S
+        last["session"].set_codes(trims=[trims[phase] for phase in PHASES], qtrims=[qtrims[phase] for phase in PHASES])
+        moved_run = advance(last["session"], TRIM_SETTLE_S + window, window, f"{label}{next(count)}", tank=final)
+        _, _, read, positions = read_outputs(corner, moved_run)
+        say(f"  qtrims {' '.join(str(qtrims[phase]) for phase in PHASES)}, trims "
+            f"{' '.join(str(trims[phase]) for phase in PHASES)}: "
+            + ", ".join(f"{phase} rise {relative_positions(positions)[phase][0]:+.3f} deg {read[phase]:.2f} %"
+                        for phase in PHASES))
+        return moved_run, read, positions
+
+    fixed = QTRIM_STEP_DEG.get(corner.name, QTRIM_STEP_DEG["tt"])
+    centre = {phase: QTRIM_CENTRE for phase in PHASES}
+    trims = dict(zip(PHASES, run["trims"]))
+    _, _, start_duties, start_positions = read_outputs(corner, run)
+    start_rises = {phase: values[0] for phase, values in relative_positions(start_positions).items()}
+
+    # Probe at the codes of the fixed step, unless every edge already lies within half a step
+    try:
+        probe_codes = quadrature_codes(start_rises, centre, dict.fromkeys(PHASES, fixed))
+    except ValueError as error:
+        raise SystemExit(f"blocks: the quadrature trim: {error}") from None
+    if probe_codes == centre:
+        say("  every rising edge lies within half a step of the middle, the quadrature trims stay at code "
+            f"{QTRIM_CENTRE}")
+        return run, dict.fromkeys(PHASES, fixed)
+    probe, probe_duties, probe_positions = step(run, probe_codes, trims, "qprobe")
+
+    # Choose the codes from each phase's own step, and move the duty trim by what the probe moved
+    try:
+        steps = measured_steps({phase: start_positions[phase][0] for phase in PHASES},
+                               {phase: probe_positions[phase][0] for phase in PHASES}, centre, probe_codes, fixed)
+        probe_rises = {phase: values[0] for phase, values in relative_positions(probe_positions).items()}
+        codes = quadrature_codes(probe_rises, probe_codes, steps)
+        # A later rising edge shortens the high time
+        predicted = {phase: probe_duties[phase] - 100.0 * steps[phase] * (codes[phase] - probe_codes[phase]) / 360.0
+                     for phase in PHASES}
+        new_trims = {phase: retrimmed_duty_code(duties[phase], trims[phase], predicted[phase]) for phase in PHASES}
+    except ValueError as error:
+        raise SystemExit(f"blocks: the quadrature trim: {error}") from None
+    say("  steps " + ", ".join(f"{phase} {steps[phase]:.3f} deg" for phase in PHASES)
+        + "; duty at code 8 " + ", ".join(f"{start_duties[phase]:.2f} %" for phase in PHASES))
+
+    # Measure at the chosen codes over a whole window
+    final, _, _ = step(probe, codes, new_trims, "qtrimmed", final=True)
+    return final, steps
 
 
 def measured_run(corner, run, count):
@@ -509,9 +647,11 @@ def main():
 
     # Trim the duty of every output as the product does, then read there
     say("duty trim of the converters in this deck")
-    run, untrimmed_run = trimmed_run(corner, run, count)
+    run, untrimmed_run, duties = trimmed_run(corner, run, count)
+    say("quadrature trim of the converters' rising edges")
+    qtrimmed, steps = quadrature_trimmed_run(corner, run, duties, count)
     cpu = run["session"].close()
-    say(f"the session ran {run['since_kick'] * 1e9:.1f} ns in {cpu:.0f} s of CPU")
+    say(f"the session ran {qtrimmed['since_kick'] * 1e9:.1f} ns in {cpu:.0f} s of CPU")
     _, untrimmed_edges, _, untrimmed_positions = read_outputs(corner, untrimmed_run)
     untrimmed_error = quad_error(pair_phases(untrimmed_edges, untrimmed_edges["clk0"][0]))
     data, edges, duties, positions = read_outputs(corner, run)
@@ -541,6 +681,13 @@ def main():
     else:
         say(f"m = {ratio:.3f} from the DAC tails at the mean tail voltages of the run")
 
+    # Read the run at the quadrature trim codes
+    trimmed_data, trimmed_edges, trimmed_duties, trimmed_positions = read_outputs(corner, qtrimmed)
+    trimmed_phases = pair_phases(trimmed_edges, trimmed_data["time"][0])
+    trimmed_error = quad_error(trimmed_phases)
+    say(f"quadrature error {trimmed_error:.3f} deg at quadrature trims {' '.join(map(str, qtrimmed['qtrims']))}, "
+        f"duty trims {' '.join(map(str, qtrimmed['trims']))}")
+
     print(f"frequency_ghz = {run['frequency'] / 1e9:.5f}")
     if ratio is not None:
         print(f"m = {ratio:.4f}")
@@ -560,6 +707,16 @@ def main():
         print(f"centre{index}_deg = {centre:.3f}")
         print(f"width{index}_deg = {width:.3f}")
         print(f"rise{index}_shift_deg = {positions[phase][0] - untrimmed_positions[phase][0]:.3f}")
+    trimmed_relative = relative_positions(trimmed_positions)
+    for index, phase in enumerate(PHASES):
+        print(f"qtrim{index} = {qtrimmed['qtrims'][index]}")
+        print(f"qtrim{index}_step_deg = {steps[phase]:.3f}")
+        print(f"trim{index}_qtrimmed = {qtrimmed['trims'][index]}")
+        print(f"duty{index}_qtrimmed_pct = {trimmed_duties[phase]:.3f}")
+        print(f"rise{index}_trimmed_deg = {trimmed_relative[phase][0]:.3f}")
+    for (first, second), value in trimmed_phases.items():
+        print(f"phase_{first}_{second}_trimmed_deg = {value:.3f}")
     print(f"quad_error_untrimmed_deg = {untrimmed_error:.3f}")
     print(f"quad_error_deg = {error:.3f}")
+    print(f"quad_error_trimmed_deg = {trimmed_error:.3f}")
     print(f"quad_cpu_s = {children_cpu():.1f}")

@@ -333,7 +333,10 @@ def small_deck(corner, bank, fine):
     lines += [f"vc_fine{bit} f{bit} 0 0\nrf{bit} f{bit} 0 1k" for bit in range(1, 8)]
     lines += [f"vc_trim{phase}_{bit} t{phase}{bit} 0 0\nrt{phase}{bit} t{phase}{bit} 0 1k"
               for phase in range(4) for bit in range(4) if (phase, bit) != (2, 1)]
-    return "\n".join(lines + [".save v(fo) v(to)", ".end", ""])
+    lines += ["vc_qtrim3_2 q 0 0", "rq q qo 1k", "cq qo 0 1p"]
+    lines += [f"vc_qtrim{phase}_{bit} q{phase}{bit} 0 0\nrq{phase}{bit} q{phase}{bit} 0 1k"
+              for phase in range(4) for bit in range(4) if (phase, bit) != (3, 2)]
+    return "\n".join(lines + [".save v(fo) v(to) v(qo)", ".end", ""])
 
 
 def session_corner(tmp_path):
@@ -362,6 +365,27 @@ def test_session_steps_the_code_lines_between_runs(tmp_path, monkeypatch):
     assert np.interp(4.9e-9, t, data["v(to)"]) == pytest.approx(0.0, abs=1e-3)
     assert np.interp(12e-9, t, data["v(to)"]) == pytest.approx(1.8, abs=0.01)
     assert run["read_from"] == pytest.approx(10e-9) and run["trims"] == (8, 8, 10, 8) and run["fine"] == 0
+
+
+def test_session_steps_the_quadrature_trim_lines(tmp_path, monkeypatch):
+    print("test: quadrature trim lines stepped in a running session", flush=True)
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    monkeypatch.setattr(quad, "session_deck", small_deck)
+    session = quad.Session(session_corner(tmp_path), 8, 1, "start")
+    assert session.qtrims == (8, 8, 8, 8)
+    session.run_to(5e-9)
+    # Code 12 sets bit 2 of clk270's quadrature trim, code 11 leaves it clear
+    session.set_codes(qtrims=(8, 8, 11, 12))
+    session.run_to(12e-9)
+    run = session.read(2e-9, "last", tank=False)
+    session.close()
+    data = quad.raw_columns(run["state"], ["v(qo)", "v(to)"])
+    t = data["time"]
+    assert np.interp(4.9e-9, t, data["v(qo)"]) == pytest.approx(0.0, abs=1e-3)
+    assert np.interp(6e-9, t, data["v(qo)"]) == pytest.approx(1.8 * (1 - np.exp(-1)), abs=0.02)
+    assert np.interp(12e-9, t, data["v(to)"]) == pytest.approx(0.0, abs=1e-3)
+    assert run["qtrims"] == (8, 8, 11, 12) and run["trims"] == (8, 8, 8, 8)
 
 
 def test_session_stops_on_an_ngspice_error_or_a_step_back(tmp_path, monkeypatch):
@@ -503,3 +527,112 @@ def test_edge_positions_refuse_garbled_input():
         quad.edge_positions(rises, {**falls, "clk270": falls["clk270"][:1]}, reference_edges(), 0.0)
     with pytest.raises(ValueError):
         quad.relative_positions({"clk0": (0.0, 0.0, 0.0, 180.0)})
+
+
+# Quadrature trim
+
+def phase_dict(values):
+    return dict(zip(quad.PHASES, values))
+
+
+CENTRE = phase_dict([8, 8, 8, 8])
+
+
+def test_quadrature_codes_bring_the_edges_to_their_middle():
+    print("test: quadrature trim codes from known rising edges", flush=True)
+    # Rising edges of the worst mismatch sample, 0.5 deg a code: the middle of the spread is -0.315 deg
+    codes = quad.quadrature_codes(phase_dict([0.0, -2.13, 1.5, -1.51]), CENTRE, phase_dict([0.5] * 4))
+    assert codes == phase_dict([7, 12, 4, 10])
+    # An edge that lags takes a lower code, one that leads a higher one
+    codes = quad.quadrature_codes(phase_dict([1.0, -1.0, 0.0, 0.0]), CENTRE, phase_dict([0.5] * 4))
+    assert codes == phase_dict([6, 10, 8, 8])
+
+
+def test_quadrature_codes_take_the_middle_in_either_order():
+    rises = [0.0, -2.0, 1.0, 0.5]
+    steps = phase_dict([0.25] * 4)
+    forward = quad.quadrature_codes(phase_dict(rises), CENTRE, steps)
+    backward = quad.quadrature_codes(phase_dict([-value for value in rises]), CENTRE, steps)
+    assert forward == phase_dict([6, 14, 2, 4])
+    assert backward == phase_dict([10, 2, 14, 12])
+
+
+def test_quadrature_codes_use_each_phase_step_and_start_code():
+    # Twice the step moves half as many codes, from the codes already set
+    codes = quad.quadrature_codes(phase_dict([-1.0, 1.0, 0.0, 0.0]), phase_dict([10, 6, 8, 9]),
+                                  phase_dict([0.25, 0.5, 0.5, 0.5]))
+    assert codes == phase_dict([14, 4, 8, 9])
+    # The range ends at 0 and 15
+    codes = quad.quadrature_codes(phase_dict([-5.0, 5.0, 0.0, 0.0]), CENTRE, phase_dict([0.5] * 4))
+    assert codes == phase_dict([15, 0, 8, 8])
+
+
+def test_quadrature_codes_refuse_garbled_input():
+    good = phase_dict([0.0, 0.1, 0.2, 0.3])
+    steps = phase_dict([0.5] * 4)
+    with pytest.raises(ValueError):
+        quad.quadrature_codes({"clk0": 0.0, "clk90": 0.1, "clk180": 0.2}, CENTRE, steps)
+    with pytest.raises(ValueError):
+        quad.quadrature_codes(phase_dict([0.0, float("nan"), 0.2, 0.3]), CENTRE, steps)
+    with pytest.raises(ValueError):
+        quad.quadrature_codes(good, CENTRE, phase_dict([0.5, 0.0, 0.5, 0.5]))
+    with pytest.raises(ValueError):
+        quad.quadrature_codes(good, phase_dict([8, 8, 16, 8]), steps)
+    with pytest.raises(ValueError):
+        quad.quadrature_codes(good, CENTRE, phase_dict([0.5, -0.5, 0.5, 0.5]))
+
+
+def test_measured_steps_of_known_moves():
+    print("test: quadrature trim steps from a probe", flush=True)
+    before = phase_dict([150.0, 149.0, 179.8, 151.0])
+    # clk0 up 4 codes, clk90 down 2 codes, clk180 up 2 codes across the wrap, clk270 unmoved
+    after = phase_dict([152.0, 148.2, -179.2, 151.3])
+    steps = quad.measured_steps(before, after, CENTRE, phase_dict([12, 6, 10, 8]), 0.47)
+    assert steps["clk0"] == pytest.approx(0.5)
+    assert steps["clk90"] == pytest.approx(0.4)
+    assert steps["clk180"] == pytest.approx(0.5)
+    assert steps["clk270"] == 0.47
+
+
+def test_measured_steps_refuse_a_wrong_sign_or_size():
+    before = phase_dict([0.0] * 4)
+    codes = phase_dict([12, 8, 8, 8])
+    # A higher code that moves the edge earlier, or ten times too far, means the trim is wired wrong
+    with pytest.raises(ValueError, match="clk0"):
+        quad.measured_steps(before, phase_dict([-2.0, 0, 0, 0]), CENTRE, codes, 0.5)
+    with pytest.raises(ValueError, match="clk0"):
+        quad.measured_steps(before, phase_dict([20.0, 0, 0, 0]), CENTRE, codes, 0.5)
+    with pytest.raises(ValueError, match="clk0"):
+        quad.measured_steps(before, phase_dict([0.1, 0, 0, 0]), CENTRE, codes, 0.5)
+    with pytest.raises(ValueError):
+        quad.measured_steps(before, {"clk0": 2.0}, CENTRE, codes, 0.5)
+    with pytest.raises(ValueError):
+        quad.measured_steps(before, phase_dict([float("nan"), 0, 0, 0]), CENTRE, codes, 0.5)
+    with pytest.raises(ValueError):
+        quad.measured_steps(before, phase_dict([2.0, 0, 0, 0]), CENTRE, codes, 0.0)
+
+
+def test_retrimmed_duty_code_follows_the_moved_duty():
+    print("test: duty trim code after the quadrature trim", flush=True)
+    # A quarter of a percent a code, falling as the code rises; 50.0 % at code 12 before the quadrature trim
+    duties = {8: 51.0, 4: 52.0, 12: 50.0, 11: 50.25, 13: 49.75}
+    assert quad.retrimmed_duty_code(duties, 12, 50.02) == 12
+    assert quad.retrimmed_duty_code(duties, 12, 49.5) == 10
+    assert quad.retrimmed_duty_code(duties, 12, 50.5) == 14
+    assert quad.retrimmed_duty_code(duties, 12, 48.0) == 4
+    assert quad.retrimmed_duty_code(duties, 12, 53.0) == 15
+
+
+def test_retrimmed_duty_code_refuses_garbled_input():
+    duties = {8: 51.0, 4: 52.0, 12: 50.0}
+    with pytest.raises(ValueError):
+        quad.retrimmed_duty_code(duties, 10, 50.0)
+    with pytest.raises(ValueError):
+        quad.retrimmed_duty_code({12: 50.0}, 12, 50.0)
+    with pytest.raises(ValueError):
+        quad.retrimmed_duty_code(duties, 12, float("nan"))
+    with pytest.raises(ValueError):
+        quad.retrimmed_duty_code(duties, 12, 150.0)
+    # A duty that rises with the code is the wrong way for this trim
+    with pytest.raises(ValueError, match="wrong way"):
+        quad.retrimmed_duty_code({8: 49.0, 4: 48.0, 12: 50.0}, 12, 50.0)
