@@ -316,17 +316,23 @@ def _phase_values(name, values, low=-np.inf, high=np.inf):
 
 
 def quadrature_codes(rises, codes, steps):
-    """Quadrature trim codes that bring every rising edge to the middle of their spread.
+    """Quadrature trim codes whose predicted rising edges give the least quadrature error.
 
     rises are the rising edges in degrees from their ideal places at codes, and steps the degrees by which a
-    code moves each rising edge later. Returns {phase: code}, each 0 to 15.
+    code moves each rising edge later. Every combination of codes 0 to 15 is predicted, and the error is the
+    largest difference between adjacent phases' edges, as quad_error reads it. Errors within 0.01 deg count as
+    a tie, which goes to the codes nearest the centre code, to keep the most range. Returns {phase: code}.
     """
     _phase_values("rises", rises, -180.0, 180.0)
     _phase_values("codes", codes, 0, 15)
     _phase_values("steps", steps, 1e-3, 90.0)
-    target = (max(rises.values()) + min(rises.values())) / 2
-    return {phase: int(np.clip(round(codes[phase] + (target - rises[phase]) / steps[phase]), 0, 15))
-            for phase in PHASES}
+    grid = np.stack(np.meshgrid(*[np.arange(16)] * 4, indexing="ij"), axis=-1).reshape(-1, 4)
+    start = np.array([codes[phase] for phase in PHASES])
+    edges = np.array([rises[phase] for phase in PHASES]) + np.array([steps[phase] for phase in PHASES]) * (grid - start)
+    error = np.max(np.abs(np.roll(edges, -1, axis=1) - edges), axis=1)
+    spread = np.sum((grid - QTRIM_CENTRE) ** 2, axis=1)
+    best = np.lexsort((spread, np.round(error, 2)))[0]
+    return {phase: int(code) for phase, code in zip(PHASES, grid[best])}
 
 
 def measured_steps(before, after, codes_before, codes_after, fixed):
@@ -562,14 +568,13 @@ def quadrature_trimmed_run(corner, run, duties, count):
     _, _, start_duties, start_positions = read_outputs(corner, run)
     start_rises = {phase: values[0] for phase, values in relative_positions(start_positions).items()}
 
-    # Probe at the codes of the fixed step, unless every edge already lies within half a step
+    # Probe at the codes of the fixed step, unless the centre codes already give the least error
     try:
         probe_codes = quadrature_codes(start_rises, centre, dict.fromkeys(PHASES, fixed))
     except ValueError as error:
         raise SystemExit(f"blocks: the quadrature trim: {error}") from None
     if probe_codes == centre:
-        say("  every rising edge lies within half a step of the middle, the quadrature trims stay at code "
-            f"{QTRIM_CENTRE}")
+        say(f"  no code move predicts a smaller error, the quadrature trims stay at code {QTRIM_CENTRE}")
         return run, dict.fromkeys(PHASES, fixed)
     probe, probe_duties, probe_positions = step(run, probe_codes, trims, "qprobe")
 

@@ -538,33 +538,36 @@ def phase_dict(values):
 CENTRE = phase_dict([8, 8, 8, 8])
 
 
-def test_quadrature_codes_bring_the_edges_to_their_middle():
+def test_quadrature_codes_of_known_edges():
     print("test: quadrature trim codes from known rising edges", flush=True)
-    # Rising edges of the worst mismatch sample, 0.5 deg a code: the middle of the spread is -0.315 deg
+    # Rising edges like those of a worst mismatch sample, 0.5 deg a code: every edge lands within 0.13 deg of
+    # -0.5 deg, the codes nearest 8 that do so
     codes = quad.quadrature_codes(phase_dict([0.0, -2.13, 1.5, -1.51]), CENTRE, phase_dict([0.5] * 4))
-    assert codes == phase_dict([7, 12, 4, 10])
+    assert codes == phase_dict([7, 11, 4, 10])
     # An edge that lags takes a lower code, one that leads a higher one
     codes = quad.quadrature_codes(phase_dict([1.0, -1.0, 0.0, 0.0]), CENTRE, phase_dict([0.5] * 4))
     assert codes == phase_dict([6, 10, 8, 8])
+    # Edges within 0.1 deg of each other stay at the centre
+    codes = quad.quadrature_codes(phase_dict([0.1, 0.0, 0.1, 0.0]), CENTRE, phase_dict([0.5] * 4))
+    assert codes == CENTRE
 
 
-def test_quadrature_codes_take_the_middle_in_either_order():
-    rises = [0.0, -2.0, 1.0, 0.5]
-    steps = phase_dict([0.25] * 4)
-    forward = quad.quadrature_codes(phase_dict(rises), CENTRE, steps)
-    backward = quad.quadrature_codes(phase_dict([-value for value in rises]), CENTRE, steps)
-    assert forward == phase_dict([6, 14, 2, 4])
-    assert backward == phase_dict([10, 2, 14, 12])
+def test_quadrature_codes_move_the_odd_edge_in_either_order():
+    # Rounding each edge to the middle of the spread would leave these at 0.5 deg
+    steps = phase_dict([0.5] * 4)
+    assert quad.quadrature_codes(phase_dict([0.0, 0.5, 0.5, 0.5]), CENTRE, steps) == phase_dict([9, 8, 8, 8])
+    assert quad.quadrature_codes(phase_dict([0.0, -0.5, -0.5, -0.5]), CENTRE, steps) == phase_dict([7, 8, 8, 8])
+    assert quad.quadrature_codes(phase_dict([0.5, 0.5, 0.0, 0.5]), CENTRE, steps) == phase_dict([8, 8, 9, 8])
 
 
 def test_quadrature_codes_use_each_phase_step_and_start_code():
-    # Twice the step moves half as many codes, from the codes already set
+    # From codes 10, 6, 8, 9 every edge reaches -0.5 deg with codes 12, 3, 7, 8
     codes = quad.quadrature_codes(phase_dict([-1.0, 1.0, 0.0, 0.0]), phase_dict([10, 6, 8, 9]),
                                   phase_dict([0.25, 0.5, 0.5, 0.5]))
-    assert codes == phase_dict([14, 4, 8, 9])
+    assert codes == phase_dict([12, 3, 7, 8])
     # The range ends at 0 and 15
     codes = quad.quadrature_codes(phase_dict([-5.0, 5.0, 0.0, 0.0]), CENTRE, phase_dict([0.5] * 4))
-    assert codes == phase_dict([15, 0, 8, 8])
+    assert codes["clk0"] == 15 and codes["clk90"] == 0
 
 
 def test_quadrature_codes_refuse_garbled_input():

@@ -22,7 +22,7 @@ Every analog block is one subcircuit in analog/, on the SKY130 devices, supplied
 | fine_dac | fine_dac.sp | csi csq ti tq d0 d1 d2 d3 d4 d5 d6 d7 p nbias vdd vss | supplies every tail current of both tanks through cascodes. Each unit (about 5.2 µA) is steered between the coupling tail and the core tail of its tank at a constant sum of about 5.5 mA a tank, so m = I_c/(S − I_c) runs from 1.12 at code 0 to about 3.4 at code 255. p steers a cell of about 0.2 LSB the same way. Every code line, p included, drives its own true and complement switch drivers of equal delay, so the switches of a carry change together and every cell always has a path. The core-side switches are a quarter as strong as the coupling-side ones, so a cell node sits at nearly the same voltage on either side near code 128 |
 | cml_div2 | cml_div2.sp | clkp clkn outp outn out nbias vdd vss | CML divide-by-2 on a tank; out is a CMOS copy for the TSPC chain. A second copy loads the Q tank as a dummy |
 | tspc_div2 | tspc_div2.sp | clk q qb rstn vdd vss | TSPC divide-by-2, rstn low forces q low |
-| cml2cmos | cml2cmos.sp | inp inn outp outn t0 t1 t2 t3 u0 u1 u2 u3 nbias vdd vss | one converter a tank: a differential pair on both tank nodes, two AC-coupled self-biased inverters tied by a weak latch, and an output driver each. outp follows inp and outn follows inn. t3..t0 trim the duty cycle of outp and u3..u0 that of outn, code 8 is the centre |
+| cml2cmos | cml2cmos.sp | inp inn outp outn t0 t1 t2 t3 u0 u1 u2 u3 q0 q1 q2 q3 r0 r1 r2 r3 nbias vdd vss | one converter a tank: a differential pair on both tank nodes, two AC-coupled self-biased inverters tied by a weak latch, and an output driver each. outp follows inp and outn follows inn. t3..t0 trim the duty cycle of outp and u3..u0 that of outn, q3..q0 trim the rising edge of outp and r3..r0 that of outn. Code 8 is the centre of every trim |
 | bbpd | bbpd.sp | ck d db early late vdd vss | StrongARM sense amplifier clocked by the buffered reference, sampling fb (d) against its complement (db), followed by an SR latch. early is high when fb rose before ck |
 | bias | bias.sp | en nbias vdd vss | beta multiplier on res_high_po with start-up |
 
@@ -32,6 +32,18 @@ One converter serves each tank and gives both of its phases: the I tank drives c
 
 The rising edge of each output is set by the pair, the self-biased inverter's nfet and the driver's pfet, and the falling edge by the driver's pull-down. That pull-down is a fixed nfet (W = 5 µm) beside four binary branches (0.5 to 4 µm, each with an nfet switch in series), so the duty trim moves the falling edge and leaves the rising edge, and with it the quadrature, where it is. A set bit adds a branch, so the duty cycle falls as the code rises, by about 0.25 % a code at tt near code 8.
 
+The driver's pull-up is split the same way for the quadrature trim. A fixed pfet (W = 10 µm, two fingers) sits beside four binary branches, each a pfet of 0.6 to 4.8 µm gated by the inverter output in series with a switch pfet of twice its width gated by the trim bit. The switch sits at vdd and takes the bit as it comes, so a set bit turns its branch off and the rising edge moves later as the code rises. At code 8 seven of the fifteen branch steps are in. Every branch gate loads the self-biased inverter, which slows both of its edges, so the branches are kept small and the pull-down nfet grew from 5 to 5.3 µm to keep the duty at code 8 where it was. The quadrature trim adds 16 MOSFETs a converter.
+
+| Quadrature trim (cml2cmos_tb, schematic) | tt | ss | ff |
+|---|---|---|---|
+| rising edge, code 0 to code 8 | -2.57 ps | -3.21 ps | -2.40 ps |
+| rising edge, code 8 to code 15 | +3.58 ps | +5.30 ps | +2.73 ps |
+| mean step | 0.41 ps (0.47 deg) | 0.57 ps (0.65 deg) | 0.34 ps (0.39 deg) |
+| largest step (code 7 to 8) | 0.48 ps | 0.59 ps | 0.63 ps |
+| duty_pct at code 0, 8, 15 | 50.42, 49.44, 47.84 % | 51.15, 49.64, 46.93 % | 50.13, 49.34, 48.34 % |
+
+A code of the quadrature trim moves the duty cycle too, by about 0.1 to 0.2 % (a later rising edge shortens the high time), so the duty trim follows the quadrature trim.
+
 The pair's offset moves the rising edges of outp and outn by equal and opposite amounts, and its delay is set by its load resistors and the coupling capacitors rather than by a device's own current. The inverters' mismatch is what remains. In converter-only development decks (the four tank nodes driven by sinusoids through 300 Ω, 8 fixed-seed mismatch samples at tt and 0.38 V a node), the worst adjacent rising-edge spacing error of the converters alone was 1.18 degrees (0.55 degree rms), against 1.98 degrees (0.91 degree rms) for four single-ended converters. A stronger latch slowed both edges and raised the spread, and longer gates did the same.
 
 | Device count | Single-ended converters (four) | Tank converters (two) |
@@ -40,14 +52,14 @@ The pair's offset moves the rising edges of outp and outn by equal and opposite 
 | res_high_po | 8 | 8 |
 | cap_mim_m3_1 | 8 | 4 |
 
-You can run the converter alone with `signoff sim signoff/gayqo.toml cml2cmos_tb --corner tt`. The testbench drives it differentially through 50 Ω with 0.5 V a node, sets both trims to one code, and prints duty_pct (outp), duty_n_pct (outn), delay_ps (outp), power_mw and cin_ff. cin_ff is the capacitance that one tank node sees from the converter, the sum over inp and inn, taken from the fundamental of each input current. power_mw includes the tail but leaves out the bias block.
+You can run the converter alone with `signoff sim signoff/gayqo.toml cml2cmos_tb --corner tt`. The testbench drives it differentially through 50 Ω with 0.5 V a node, sets both duty trims to one code (code) and both quadrature trims to another (qcode), and prints duty_pct (outp), duty_n_pct (outn), delay_ps (outp), power_mw and cin_ff. cin_ff is the capacitance that one tank node sees from the converter, the sum over inp and inn, taken from the fundamental of each input current. power_mw includes the tail but leaves out the bias block.
 
 | Figure (cml2cmos_tb, schematic, tt) | Single-ended converter | Tank converter |
 |---|---|---|
-| cin_ff (fF a tank node) | 14.72 | 14.60 |
-| power_mw | 1.34 a phase | 5.03 a tank |
-| delay_ps | 170.4 | 126.0 |
-| duty_pct at code 8 | 49.78 | 49.24 (outn 49.72) |
+| cin_ff (fF a tank node) | 14.72 | 14.62 |
+| power_mw | 1.34 a phase | 5.23 a tank |
+| delay_ps | 170.4 | 129.9 |
+| duty_pct at code 8 | 49.78 | 49.44 (outn 49.91) |
 
 The converter's figures under mismatch come from the quad and duty benches. Each run is `signoff sim signoff/gayqo.toml BENCH --corner C --samples 8 -j 3 --out build/signoff/RUN`. The quad bench reads the converters in its own deck at their own duty-trimmed codes. The duty bench trims at the corner's conditions for its rows, then trims again at 27 C and 1.8 V (with the corner's process, passives and tank swing) and reads those codes at -40 C, 1.89 V (cold) and at 125 C, 1.71 V (hot).
 
