@@ -69,13 +69,30 @@ TRIM_ROUNDS = 5
 # from 2.5 to 10.5 ns after it read 2.579 to 2.590 deg.
 TRIM_SETTLE_S = 0.5e-9
 TRIM_WINDOW_S = 1e-9
-# The quadrature trim: one probe at the codes that a fixed step predicts, which measures each phase's own step,
-# then the codes from those steps with the duty trim moved along, read over a whole window. The fixed step is
-# the mean of codes 0 to 15 in cml2cmos_tb at each corner (6.15, 8.51 and 5.14 ps over 15 codes, schematic).
+# The quadrature trim: one probe at the codes that the corner's curve predicts, which measures each phase's own
+# gain on that curve, then the codes from those gains with the duty trim moved along, read over a whole window.
+# Each curve is the rising edge in degrees from code 8 at codes 0 to 15 in cml2cmos_tb (schematic). Its steps
+# grow with the code, since each branch taken out weakens a smaller pull-up, and the step from code 7 to 8 is
+# the largest at ff.
 QTRIM_CENTRE = 8
-QTRIM_STEP_DEG = {"tt": 0.472, "ss": 0.654, "ff": 0.394}
-# A measured step outside this range of the fixed one means the trim does not work as drawn
-QTRIM_STEP_RANGE = (0.25, 4.0)
+QTRIM_CURVE_DEG = {
+    "tt": (-2.958, -2.688, -2.348, -2.054, -1.652, -1.324, -0.915, -0.551, 0.0, 0.423, 0.948, 1.435, 2.094, 2.683,
+           3.404, 4.124),
+    "ss": (-3.698, -3.388, -2.963, -2.608, -2.107, -1.703, -1.158, -0.68, 0.0, 0.575, 1.329, 2.023, 2.979, 3.848,
+           4.982, 6.1),
+    "ff": (-2.768, -2.505, -2.267, -1.983, -1.642, -1.335, -1.059, -0.726, 0.0, 0.382, 0.728, 1.154, 1.67, 2.152,
+           2.591, 3.147),
+}
+# A measured gain outside this range means the trim does not work as drawn
+QTRIM_GAIN_RANGE = (0.25, 4.0)
+# After the probe the codes move at most this far from it. A fit of the gains further out let the search play two
+# phases' gain errors against each other across many codes (nominal tt went from 0.33 to 0.61 deg).
+QTRIM_REACH = 2
+# Predicted errors within QTRIM_TIE_DEG of each other, or all below QTRIM_ENOUGH_DEG, count as equal, and the codes
+# nearer the centre win. Below about half a step the prediction is no better than the curve, and from the centre
+# the search found 0.03 deg on nominal tt by moving every code by 3 or 4, against 0.15 deg by moving two by one.
+QTRIM_TIE_DEG = 0.05
+QTRIM_ENOUGH_DEG = 0.25
 
 
 def settled_run(run_once, settle, limit=COLD_DRIFT_LIMIT_HZ, retries=COLD_RETRIES):
@@ -315,50 +332,60 @@ def _phase_values(name, values, low=-np.inf, high=np.inf):
     return values
 
 
-def quadrature_codes(rises, codes, steps):
+def _curve(curve):
+    curve = np.asarray(curve, dtype=float)
+    if curve.shape != (16,) or not np.all(np.isfinite(curve)) or np.any(np.diff(curve) <= 0):
+        raise ValueError("curve: expected 16 finite rising-edge positions that grow with the code")
+    return curve
+
+
+def quadrature_codes(rises, codes, gains, curve, reach=None):
     """Quadrature trim codes whose predicted rising edges give the least quadrature error.
 
-    rises are the rising edges in degrees from their ideal places at codes, and steps the degrees by which a
-    code moves each rising edge later. Every combination of codes 0 to 15 is predicted, and the error is the
-    largest difference between adjacent phases' edges, as quad_error reads it. Errors within 0.01 deg count as
-    a tie, which goes to the codes nearest the centre code, to keep the most range. Returns {phase: code}.
+    rises are the rising edges in degrees from their ideal places at codes. A phase's edge moves by its gain
+    times the change of curve (degrees at codes 0 to 15). Every combination of codes within reach of codes
+    (all codes by default) is predicted, and the error is the largest difference between adjacent phases'
+    edges, as quad_error reads it. Errors within QTRIM_TIE_DEG count as equal, and the codes nearest the centre
+    code win, to keep the most range. Returns {phase: code}.
     """
     _phase_values("rises", rises, -180.0, 180.0)
     _phase_values("codes", codes, 0, 15)
-    _phase_values("steps", steps, 1e-3, 90.0)
+    _phase_values("gains", gains, 1e-3, 100.0)
+    curve = _curve(curve)
+    start = np.array([int(codes[phase]) for phase in PHASES])
     grid = np.stack(np.meshgrid(*[np.arange(16)] * 4, indexing="ij"), axis=-1).reshape(-1, 4)
-    start = np.array([codes[phase] for phase in PHASES])
-    edges = np.array([rises[phase] for phase in PHASES]) + np.array([steps[phase] for phase in PHASES]) * (grid - start)
+    if reach is not None:
+        grid = grid[np.all(np.abs(grid - start) <= reach, axis=1)]
+    gain = np.array([gains[phase] for phase in PHASES])
+    edges = np.array([rises[phase] for phase in PHASES]) + gain * (curve[grid] - curve[start])
     error = np.max(np.abs(np.roll(edges, -1, axis=1) - edges), axis=1)
     spread = np.sum((grid - QTRIM_CENTRE) ** 2, axis=1)
-    best = np.lexsort((spread, np.round(error, 2)))[0]
+    best = np.lexsort((spread, np.round(np.maximum(error, QTRIM_ENOUGH_DEG) / QTRIM_TIE_DEG)))[0]
     return {phase: int(code) for phase, code in zip(PHASES, grid[best])}
 
 
-def measured_steps(before, after, codes_before, codes_after, fixed):
-    """Each phase's step in degrees a code from its rising edge before and after a code change.
+def measured_gains(before, after, codes_before, codes_after, curve):
+    """Each phase's rising-edge move over the move that curve predicts, from its edge before and after a code change.
 
-    A phase whose code did not change keeps the fixed step. A step outside QTRIM_STEP_RANGE of the fixed one,
-    or of the wrong sign, fails.
+    A phase whose code did not change keeps a gain of 1. A gain outside QTRIM_GAIN_RANGE fails, as does one of the
+    wrong sign.
     """
     for name, values in (("before", before), ("after", after)):
         _phase_values(name, values, -360.0, 360.0)
     for name, values in (("codes before", codes_before), ("codes after", codes_after)):
         _phase_values(name, values, 0, 15)
-    if isinstance(fixed, bool) or not isinstance(fixed, (int, float)) or not np.isfinite(fixed) or fixed <= 0:
-        raise ValueError(f"fixed step {fixed!r} is not a positive number")
-    steps = {}
+    curve = _curve(curve)
+    gains = {}
     for phase in PHASES:
-        moved = codes_after[phase] - codes_before[phase]
-        if moved == 0:
-            steps[phase] = fixed
+        expected = curve[int(codes_after[phase])] - curve[int(codes_before[phase])]
+        if expected == 0:
+            gains[phase] = 1.0
             continue
-        step = _wrapped(after[phase] - before[phase]) / moved
-        low, high = (fixed * bound for bound in QTRIM_STEP_RANGE)
-        if not low <= step <= high:
-            raise ValueError(f"{phase}: the rising edge moved {step:+.3f} deg a code, against {fixed:.3f} expected")
-        steps[phase] = step
-    return steps
+        gain = _wrapped(after[phase] - before[phase]) / expected
+        if not QTRIM_GAIN_RANGE[0] <= gain <= QTRIM_GAIN_RANGE[1]:
+            raise ValueError(f"{phase}: the rising edge moved {gain:.2f} times the {expected:+.3f} deg expected")
+        gains[phase] = gain
+    return gains
 
 
 def retrimmed_duty_code(duties, code, duty_now):
@@ -549,7 +576,7 @@ def trimmed_run(corner, run, count):
 def quadrature_trimmed_run(corner, run, duties, count):
     """Run on from the duty-trimmed run through the quadrature trim, and return the run at the chosen codes.
 
-    Also returns each phase's measured step in degrees a code.
+    Also returns each phase's measured gain on the corner's curve.
     """
     def step(last, qtrims, trims, label, final=False):
         window = WINDOW_S if final else TRIM_WINDOW_S
@@ -562,40 +589,40 @@ def quadrature_trimmed_run(corner, run, duties, count):
                         for phase in PHASES))
         return moved_run, read, positions
 
-    fixed = QTRIM_STEP_DEG.get(corner.name, QTRIM_STEP_DEG["tt"])
+    curve = QTRIM_CURVE_DEG.get(corner.name, QTRIM_CURVE_DEG["tt"])
     centre = {phase: QTRIM_CENTRE for phase in PHASES}
     trims = dict(zip(PHASES, run["trims"]))
     _, _, start_duties, start_positions = read_outputs(corner, run)
     start_rises = {phase: values[0] for phase, values in relative_positions(start_positions).items()}
 
-    # Probe at the codes of the fixed step, unless the centre codes already give the least error
+    # Probe at the codes that the curve predicts, unless the centre codes already give the least error
     try:
-        probe_codes = quadrature_codes(start_rises, centre, dict.fromkeys(PHASES, fixed))
+        probe_codes = quadrature_codes(start_rises, centre, dict.fromkeys(PHASES, 1.0), curve)
     except ValueError as error:
         raise SystemExit(f"blocks: the quadrature trim: {error}") from None
     if probe_codes == centre:
         say(f"  no code move predicts a smaller error, the quadrature trims stay at code {QTRIM_CENTRE}")
-        return run, dict.fromkeys(PHASES, fixed)
+        return run, dict.fromkeys(PHASES, 1.0)
     probe, probe_duties, probe_positions = step(run, probe_codes, trims, "qprobe")
 
     # Choose the codes from each phase's own step, and move the duty trim by what the probe moved
     try:
-        steps = measured_steps({phase: start_positions[phase][0] for phase in PHASES},
-                               {phase: probe_positions[phase][0] for phase in PHASES}, centre, probe_codes, fixed)
+        gains = measured_gains({phase: start_positions[phase][0] for phase in PHASES},
+                               {phase: probe_positions[phase][0] for phase in PHASES}, centre, probe_codes, curve)
         probe_rises = {phase: values[0] for phase, values in relative_positions(probe_positions).items()}
-        codes = quadrature_codes(probe_rises, probe_codes, steps)
+        codes = quadrature_codes(probe_rises, probe_codes, gains, curve, reach=QTRIM_REACH)
         # A later rising edge shortens the high time
-        predicted = {phase: probe_duties[phase] - 100.0 * steps[phase] * (codes[phase] - probe_codes[phase]) / 360.0
-                     for phase in PHASES}
+        predicted = {phase: probe_duties[phase] - 100.0 * gains[phase] *
+                     (curve[codes[phase]] - curve[probe_codes[phase]]) / 360.0 for phase in PHASES}
         new_trims = {phase: retrimmed_duty_code(duties[phase], trims[phase], predicted[phase]) for phase in PHASES}
     except ValueError as error:
         raise SystemExit(f"blocks: the quadrature trim: {error}") from None
-    say("  steps " + ", ".join(f"{phase} {steps[phase]:.3f} deg" for phase in PHASES)
+    say("  gains " + ", ".join(f"{phase} {gains[phase]:.3f}" for phase in PHASES)
         + "; duty at code 8 " + ", ".join(f"{start_duties[phase]:.2f} %" for phase in PHASES))
 
     # Measure at the chosen codes over a whole window
     final, _, _ = step(probe, codes, new_trims, "qtrimmed", final=True)
-    return final, steps
+    return final, gains
 
 
 def measured_run(corner, run, count):
@@ -654,7 +681,7 @@ def main():
     say("duty trim of the converters in this deck")
     run, untrimmed_run, duties = trimmed_run(corner, run, count)
     say("quadrature trim of the converters' rising edges")
-    qtrimmed, steps = quadrature_trimmed_run(corner, run, duties, count)
+    qtrimmed, gains = quadrature_trimmed_run(corner, run, duties, count)
     cpu = run["session"].close()
     say(f"the session ran {qtrimmed['since_kick'] * 1e9:.1f} ns in {cpu:.0f} s of CPU")
     _, untrimmed_edges, _, untrimmed_positions = read_outputs(corner, untrimmed_run)
@@ -715,7 +742,7 @@ def main():
     trimmed_relative = relative_positions(trimmed_positions)
     for index, phase in enumerate(PHASES):
         print(f"qtrim{index} = {qtrimmed['qtrims'][index]}")
-        print(f"qtrim{index}_step_deg = {steps[phase]:.3f}")
+        print(f"qtrim{index}_gain = {gains[phase]:.3f}")
         print(f"trim{index}_qtrimmed = {qtrimmed['trims'][index]}")
         print(f"duty{index}_qtrimmed_pct = {trimmed_duties[phase]:.3f}")
         print(f"rise{index}_trimmed_deg = {trimmed_relative[phase][0]:.3f}")

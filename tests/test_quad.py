@@ -536,83 +536,114 @@ def phase_dict(values):
 
 
 CENTRE = phase_dict([8, 8, 8, 8])
+# Half a degree a code
+LINEAR = [0.5 * (code - 8) for code in range(16)]
+UNIT = phase_dict([1.0] * 4)
 
 
 def test_quadrature_codes_of_known_edges():
     print("test: quadrature trim codes from known rising edges", flush=True)
-    # Rising edges like those of a worst mismatch sample, 0.5 deg a code: every edge lands within 0.13 deg of
-    # -0.5 deg, the codes nearest 8 that do so
-    codes = quad.quadrature_codes(phase_dict([0.0, -2.13, 1.5, -1.51]), CENTRE, phase_dict([0.5] * 4))
+    # Rising edges like those of a worst mismatch sample: every edge lands within 0.13 deg of -0.5 deg, with the
+    # codes nearest 8 that do so
+    codes = quad.quadrature_codes(phase_dict([0.0, -2.13, 1.5, -1.51]), CENTRE, UNIT, LINEAR)
     assert codes == phase_dict([7, 11, 4, 10])
     # An edge that lags takes a lower code, one that leads a higher one
-    codes = quad.quadrature_codes(phase_dict([1.0, -1.0, 0.0, 0.0]), CENTRE, phase_dict([0.5] * 4))
+    codes = quad.quadrature_codes(phase_dict([1.0, -1.0, 0.0, 0.0]), CENTRE, UNIT, LINEAR)
     assert codes == phase_dict([6, 10, 8, 8])
     # Edges within 0.1 deg of each other stay at the centre
-    codes = quad.quadrature_codes(phase_dict([0.1, 0.0, 0.1, 0.0]), CENTRE, phase_dict([0.5] * 4))
-    assert codes == CENTRE
+    assert quad.quadrature_codes(phase_dict([0.1, 0.0, 0.1, 0.0]), CENTRE, UNIT, LINEAR) == CENTRE
 
 
 def test_quadrature_codes_move_the_odd_edge_in_either_order():
     # Rounding each edge to the middle of the spread would leave these at 0.5 deg
-    steps = phase_dict([0.5] * 4)
-    assert quad.quadrature_codes(phase_dict([0.0, 0.5, 0.5, 0.5]), CENTRE, steps) == phase_dict([9, 8, 8, 8])
-    assert quad.quadrature_codes(phase_dict([0.0, -0.5, -0.5, -0.5]), CENTRE, steps) == phase_dict([7, 8, 8, 8])
-    assert quad.quadrature_codes(phase_dict([0.5, 0.5, 0.0, 0.5]), CENTRE, steps) == phase_dict([8, 8, 9, 8])
+    assert quad.quadrature_codes(phase_dict([0.0, 0.5, 0.5, 0.5]), CENTRE, UNIT, LINEAR) == phase_dict([9, 8, 8, 8])
+    assert quad.quadrature_codes(phase_dict([0.0, -0.5, -0.5, -0.5]), CENTRE, UNIT, LINEAR) == phase_dict([7, 8, 8, 8])
+    assert quad.quadrature_codes(phase_dict([0.5, 0.5, 0.0, 0.5]), CENTRE, UNIT, LINEAR) == phase_dict([8, 8, 9, 8])
 
 
-def test_quadrature_codes_use_each_phase_step_and_start_code():
-    # From codes 10, 6, 8, 9 every edge reaches -0.5 deg with codes 12, 3, 7, 8
+def test_quadrature_codes_follow_the_curve_gain_and_start_code():
+    # From codes 10, 6, 8, 9, with half the gain on clk0, codes 11, 3, 7, 8 bring every edge within 0.25 deg
     codes = quad.quadrature_codes(phase_dict([-1.0, 1.0, 0.0, 0.0]), phase_dict([10, 6, 8, 9]),
-                                  phase_dict([0.25, 0.5, 0.5, 0.5]))
-    assert codes == phase_dict([12, 3, 7, 8])
+                                  phase_dict([0.5, 1.0, 1.0, 1.0]), LINEAR)
+    assert codes == phase_dict([11, 3, 7, 8])
+    # A step of 1 deg from code 7 to 8 and 0.5 deg elsewhere: one code closes 1 deg across it, two above it
+    curve = [0.5 * (code - 7) - 1.0 for code in range(8)] + [0.5 * (code - 8) for code in range(8, 16)]
+    codes = quad.quadrature_codes(phase_dict([-1.0, 0.0, 0.0, 0.0]), phase_dict([7, 8, 8, 8]), UNIT, curve)
+    assert codes == phase_dict([8, 8, 8, 8])
+    codes = quad.quadrature_codes(phase_dict([-1.0, 0.0, 0.0, 0.0]), CENTRE, UNIT, curve)
+    assert codes == phase_dict([8, 7, 7, 7])
+    codes = quad.quadrature_codes(phase_dict([-1.0, 0.0, 0.0, 0.0]), phase_dict([8, 12, 12, 12]), UNIT, curve,
+                                  reach=2)
+    assert codes == phase_dict([8, 10, 10, 10])
     # The range ends at 0 and 15
-    codes = quad.quadrature_codes(phase_dict([-5.0, 5.0, 0.0, 0.0]), CENTRE, phase_dict([0.5] * 4))
+    codes = quad.quadrature_codes(phase_dict([-5.0, 5.0, 0.0, 0.0]), CENTRE, UNIT, LINEAR)
     assert codes["clk0"] == 15 and codes["clk90"] == 0
+
+
+def test_quadrature_codes_stay_within_reach():
+    # Two edges 3 deg late need three codes each way, which reach 2 does not allow
+    rises = phase_dict([0.0, 3.0, 0.0, 3.0])
+    assert quad.quadrature_codes(rises, CENTRE, UNIT, LINEAR) == phase_dict([11, 5, 11, 5])
+    assert quad.quadrature_codes(rises, CENTRE, UNIT, LINEAR, reach=2) == phase_dict([10, 6, 10, 6])
+
+
+def test_quadrature_codes_take_any_error_below_enough_as_equal():
+    # 0.2 deg needs no move, 0.3 deg does
+    assert quad.quadrature_codes(phase_dict([0.0, 0.2, 0.0, 0.2]), CENTRE, UNIT, LINEAR) == CENTRE
+    assert quad.quadrature_codes(phase_dict([0.0, 0.3, 0.0, 0.3]), CENTRE, UNIT, LINEAR) != CENTRE
 
 
 def test_quadrature_codes_refuse_garbled_input():
     good = phase_dict([0.0, 0.1, 0.2, 0.3])
-    steps = phase_dict([0.5] * 4)
     with pytest.raises(ValueError):
-        quad.quadrature_codes({"clk0": 0.0, "clk90": 0.1, "clk180": 0.2}, CENTRE, steps)
+        quad.quadrature_codes({"clk0": 0.0, "clk90": 0.1, "clk180": 0.2}, CENTRE, UNIT, LINEAR)
     with pytest.raises(ValueError):
-        quad.quadrature_codes(phase_dict([0.0, float("nan"), 0.2, 0.3]), CENTRE, steps)
+        quad.quadrature_codes(phase_dict([0.0, float("nan"), 0.2, 0.3]), CENTRE, UNIT, LINEAR)
     with pytest.raises(ValueError):
-        quad.quadrature_codes(good, CENTRE, phase_dict([0.5, 0.0, 0.5, 0.5]))
+        quad.quadrature_codes(good, CENTRE, phase_dict([1.0, 0.0, 1.0, 1.0]), LINEAR)
     with pytest.raises(ValueError):
-        quad.quadrature_codes(good, phase_dict([8, 8, 16, 8]), steps)
+        quad.quadrature_codes(good, phase_dict([8, 8, 16, 8]), UNIT, LINEAR)
     with pytest.raises(ValueError):
-        quad.quadrature_codes(good, CENTRE, phase_dict([0.5, -0.5, 0.5, 0.5]))
+        quad.quadrature_codes(good, CENTRE, UNIT, LINEAR[:15])
+    # A curve that falls with the code has the trim the wrong way round
+    with pytest.raises(ValueError):
+        quad.quadrature_codes(good, CENTRE, UNIT, LINEAR[::-1])
 
 
-def test_measured_steps_of_known_moves():
-    print("test: quadrature trim steps from a probe", flush=True)
+def test_measured_gains_of_known_moves():
+    print("test: quadrature trim gains from a probe", flush=True)
     before = phase_dict([150.0, 149.0, 179.8, 151.0])
-    # clk0 up 4 codes, clk90 down 2 codes, clk180 up 2 codes across the wrap, clk270 unmoved
+    # clk0 up 4 codes, clk90 down 2 codes at 0.8 of the curve, clk180 up 2 codes across the wrap, clk270 unmoved
     after = phase_dict([152.0, 148.2, -179.2, 151.3])
-    steps = quad.measured_steps(before, after, CENTRE, phase_dict([12, 6, 10, 8]), 0.47)
-    assert steps["clk0"] == pytest.approx(0.5)
-    assert steps["clk90"] == pytest.approx(0.4)
-    assert steps["clk180"] == pytest.approx(0.5)
-    assert steps["clk270"] == 0.47
+    gains = quad.measured_gains(before, after, CENTRE, phase_dict([12, 6, 10, 8]), LINEAR)
+    assert gains["clk0"] == pytest.approx(1.0)
+    assert gains["clk90"] == pytest.approx(0.8)
+    assert gains["clk180"] == pytest.approx(1.0)
+    assert gains["clk270"] == 1.0
 
 
-def test_measured_steps_refuse_a_wrong_sign_or_size():
+def test_measured_gains_refuse_a_wrong_sign_or_size():
     before = phase_dict([0.0] * 4)
     codes = phase_dict([12, 8, 8, 8])
     # A higher code that moves the edge earlier, or ten times too far, means the trim is wired wrong
     with pytest.raises(ValueError, match="clk0"):
-        quad.measured_steps(before, phase_dict([-2.0, 0, 0, 0]), CENTRE, codes, 0.5)
+        quad.measured_gains(before, phase_dict([-2.0, 0, 0, 0]), CENTRE, codes, LINEAR)
     with pytest.raises(ValueError, match="clk0"):
-        quad.measured_steps(before, phase_dict([20.0, 0, 0, 0]), CENTRE, codes, 0.5)
+        quad.measured_gains(before, phase_dict([20.0, 0, 0, 0]), CENTRE, codes, LINEAR)
     with pytest.raises(ValueError, match="clk0"):
-        quad.measured_steps(before, phase_dict([0.1, 0, 0, 0]), CENTRE, codes, 0.5)
+        quad.measured_gains(before, phase_dict([0.1, 0, 0, 0]), CENTRE, codes, LINEAR)
     with pytest.raises(ValueError):
-        quad.measured_steps(before, {"clk0": 2.0}, CENTRE, codes, 0.5)
+        quad.measured_gains(before, {"clk0": 2.0}, CENTRE, codes, LINEAR)
     with pytest.raises(ValueError):
-        quad.measured_steps(before, phase_dict([float("nan"), 0, 0, 0]), CENTRE, codes, 0.5)
+        quad.measured_gains(before, phase_dict([float("nan"), 0, 0, 0]), CENTRE, codes, LINEAR)
     with pytest.raises(ValueError):
-        quad.measured_steps(before, phase_dict([2.0, 0, 0, 0]), CENTRE, codes, 0.0)
+        quad.measured_gains(before, phase_dict([2.0, 0, 0, 0]), CENTRE, codes, [0.0] * 16)
+
+
+def test_corner_curves_rise_with_the_code_from_zero_at_the_centre():
+    for name, curve in quad.QTRIM_CURVE_DEG.items():
+        assert len(curve) == 16 and curve[quad.QTRIM_CENTRE] == 0.0, name
+        assert np.all(np.diff(curve) > 0.15) and np.all(np.diff(curve) < 1.6), name
 
 
 def test_retrimmed_duty_code_follows_the_moved_duty():
