@@ -67,7 +67,7 @@ xs3 m3 t3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.5
 * The switch sits at vdd and takes its bit as it comes. A set bit turns its switch off and takes its branch out,
 * so the rising edge moves later as the code rises.
 .subckt cml2cmos_qtrim out in q0 q1 q2 q3 vdd
-xp0 out in m0 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ one step, 0.3 to 0.5 ps at tt; every gate here loads xa, so the steps stay small
+xp0 out in m0 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ one step, 0.24 to 0.63 ps at tt, larger at higher codes; every gate here loads xa, so the steps stay small
 xs0 m0 q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ twice the branch, so the switch costs little of its current and no load on xa
 xp1 out in m1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ two steps
 xs1 m1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38

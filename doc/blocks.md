@@ -39,7 +39,8 @@ The driver's pull-up is split the same way for the quadrature trim. A fixed pfet
 | rising edge, code 0 to code 8 | -2.57 ps | -3.21 ps | -2.40 ps |
 | rising edge, code 8 to code 15 | +3.58 ps | +5.30 ps | +2.73 ps |
 | mean step | 0.41 ps (0.47 deg) | 0.57 ps (0.65 deg) | 0.34 ps (0.39 deg) |
-| largest step (code 7 to 8) | 0.48 ps | 0.59 ps | 0.63 ps |
+| steps, code 0 to 1 and code 14 to 15 | 0.24, 0.63 ps | 0.27, 0.97 ps | 0.23, 0.48 ps |
+| step from code 7 to 8 | 0.48 ps | 0.59 ps | 0.63 ps |
 | duty_pct at code 0, 8, 15 | 50.42, 49.44, 47.84 % | 51.15, 49.64, 46.93 % | 50.13, 49.34, 48.34 % |
 
 A code of the quadrature trim moves the duty cycle too, by about 0.1 to 0.2 % (a later rising edge shortens the high time), so the duty trim follows the quadrature trim.
