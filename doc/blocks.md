@@ -45,6 +45,17 @@ The driver's pull-up is split the same way for the quadrature trim. A fixed pfet
 
 A code of the quadrature trim moves the duty cycle too, by about 0.1 to 0.2 % (a later rising edge shortens the high time), so the duty trim follows the quadrature trim.
 
+The quad bench trims the quadrature after the duty trim, in the same session. From the rising edges at the duty-trimmed codes it predicts the codes with the corner's curve from cml2cmos_tb, runs a probe there, and takes each phase's gain on that curve from the probe. It then moves the codes at most two from the probe, moves the duty trim by the duty change that the move predicts, and reads quad_error_trimmed_deg over a whole 2 ns window. The trim adds 4 ns to a session, or nothing where the centre codes already predict less than 0.25 degree.
+
+| Run (signoff sim quad, extracted core, converters schematic) | quad_error_deg, duty-trimmed codes | quad_error_trimmed_deg | qtrim0 to qtrim3 |
+|---|---|---|---|
+| tt nominal (quad_tt_mm3) | 0.325 | 0.183 | 8, 9, 8, 9 |
+| tt samples 1 to 7 (quad_tt_mm3) | 0.716 to 2.100 (sample 1) | 0.142 to 0.421 (sample 2) | 6 to 10 |
+| ss nominal (quad_ss) | 0.424 | 0.205 | 8, 9, 8, 9 |
+| ff nominal (quad_ff) | 0.340 | 0.137 | 8, 9, 8, 9 |
+
+Sample 8 at tt was not run with the quadrature trim.
+
 The pair's offset moves the rising edges of outp and outn by equal and opposite amounts, and its delay is set by its load resistors and the coupling capacitors rather than by a device's own current. The inverters' mismatch is what remains. In converter-only development decks (the four tank nodes driven by sinusoids through 300 Ω, 8 fixed-seed mismatch samples at tt and 0.38 V a node), the worst adjacent rising-edge spacing error of the converters alone was 1.18 degrees (0.55 degree rms), against 1.98 degrees (0.91 degree rms) for four single-ended converters. A stronger latch slowed both edges and raised the spread, and longer gates did the same.
 
 | Device count | Single-ended converters (four) | Tank converters (two) |
