@@ -44,6 +44,11 @@ LINKS = {
     "trim1": "duty trim of clk90",
     "trim2": "duty trim of clk180",
     "trim3": "duty trim of clk270",
+    "qtrim0": "quadrature trim of the rising edge of clk0, code 8 is the centre, a higher code is later",
+    "qtrim1": "quadrature trim of the rising edge of clk90",
+    "qtrim2": "quadrature trim of the rising edge of clk180",
+    "qtrim3": "quadrature trim of the rising edge of clk270",
+    "mode": "3.0 GHz mode when high (N = 30 and the mode capacitors on), 3.2 GHz mode when low",
 }
 
 # Register fields by the signal they read
@@ -64,6 +69,10 @@ FIELDS = {
     "lock_window": ("lock window", "cycles a lock window"),
     "backoff_run": ("back-off run", "run of one sign that shifts the filter one gear faster"),
     "trims": ("trims", "trim3, trim2, trim1, trim0, 4 bits each"),
+    "qtrims": ("quadrature trims", "qtrim3, qtrim2, qtrim1, qtrim0, 4 bits each, taking effect at the write"),
+    "mode": ("mode", "3.0 GHz mode when set; a change while enabled restarts the start-up"),
+    "mode_search_code": ("search code, 3.0 GHz", "search code of the 3.0 GHz mode (first estimate)"),
+    "mode_fine_gain": ("fine gain, 3.0 GHz", "fine gain of the 3.0 GHz mode, 4 fractional bits (first estimate)"),
 }
 SUBFIELDS = {
     "gear_settings": [(0, 6, "Kp", "proportional step in codes (unused in gear 3)"),
@@ -75,8 +84,10 @@ SUBFIELDS = {
 WRITTEN_THROUGH = {"fine": "manual_fine", "bank": "manual_bank"}
 RESET_FORMATS = {
     "fine_gain": lambda value: f"{value} ({value / 16:.1f})",
+    "mode_fine_gain": lambda value: f"{value} ({value / 16:.1f})",
     "wait_units": lambda value: f"{value} ({8 * value} cycles)",
     "trims": lambda value: f"0x{value:04X}",
+    "qtrims": lambda value: f"0x{value:04X}",
 }
 
 STATES = {
@@ -230,10 +241,13 @@ def registers(regs_path, top_path):
     widths = {}
     for match in re.finditer(r"(?:input|output)?\s*\blogic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)\s*[,;)]", text):
         widths[match[3]] = int(match[1]) - int(match[2]) + 1 if match[1] else 1
-    addresses = {name: literal(value) for name, value in
-                 re.findall(r"localparam\s+logic\s*\[3:0\]\s*(\w+)\s*=\s*([\w']+)\s*;", text)}
-    if not addresses:
+    found = re.findall(r"localparam\s+logic\s*\[(\d+):0\]\s*(\w+)\s*=\s*([\w']+)\s*;", text)
+    if not found:
         raise ValueError(f"{regs_path}: no register addresses")
+    if len({width for width, _, _ in found}) != 1:
+        raise ValueError(f"{regs_path}: the register addresses differ in width")
+    space = 1 << (int(found[0][0]) + 1)
+    addresses = {name: literal(value) for _, name, value in found}
     reset_block = re.search(r"if\s*\(!rst_n\)\s*begin(.*?)end\s*else\s*if\s*\(write\)", text, re.S)
     if not reset_block:
         raise ValueError(f"{regs_path}: no reset branch of the register writes")
@@ -260,14 +274,14 @@ def registers(regs_path, top_path):
         if not expression:
             raise ValueError(f"{regs_path}: read item {labels} is not understood")
         if labels == ["default"]:
-            spots = [address for address in range(16) if address not in claimed]
+            spots = [address for address in range(space) if address not in claimed]
         else:
             spots = [addresses[label] if label in addresses else literal(label) for label in labels]
         label_names = {address: label for label in labels if label in addresses for address in [addresses[label]]}
         for address in spots:
             claimed.add(address)
             register = read_fields(expression[1], address, addresses, widths, resets, regs_path)
-            if register is None:
+            if register is None or not register[1]:
                 continue
             name, fields = register
             name = label_names.get(address) or names.get(address) or name

@@ -290,7 +290,7 @@ LOCK_TEXTS = (
 )
 COUNTS_TEXT = re.compile(r"(\d+) back-off, (?:no loss|\d+ loss after [0-9.]+ us, \d+ slip, rail (?:not )?reached), "
                          r"(no search|(\d+) search), cal_fail ([01])")
-CLOCK_TEXT = re.compile(r"clock ([-+][0-9.]+) to ([-+][0-9.]+) MHz from 32 x ref")
+CLOCK_TEXT = re.compile(r"clock ([-+][0-9.]+) to ([-+][0-9.]+) MHz from (?:32|N) x ref")
 BANK_TEXT = re.compile(r"bank (\d+)(?: kept|, now (\d+))")
 CODES_TEXT = re.compile(r"fine (\d+) to (\d+), integral [0-9.]+ to [0-9.]+")
 

@@ -8,7 +8,7 @@ import numpy as np
 BANKS = 16
 TABLE_CODES = (0, 128, 255)
 SCALARS = ("divide", "startup_s", "divider_delay_s", "detector_offset_s", "detector_delay_s", "p_codes",
-           "osc_jitter_s", "detector_noise_s", "seed")
+           "osc_jitter_s", "detector_noise_s", "seed", "mode_cap_ratio")
 OPTIONAL = ("local_bank", "local_code", "local_hz", "local_gain_hz", "local_span_codes", "osc_flicker_fm_hz2")
 FIGURES = ("lock_time_us", "tracking_entry_error_codes", "peaking_db", "bandwidth_mhz", "limit_cycle_pp_ps",
            "runoff_flagged", "assert_failures")

@@ -7,6 +7,7 @@ module gayqo_cosim #(
     parameter logic        EN_RESET           = 1'b0,
     parameter logic        DIV_RST_N_RESET    = 1'b0,
     parameter logic [15:0] TRIM_RESET         = 16'h8888,
+    parameter logic [15:0] QTRIM_RESET        = 16'h8888,
     parameter logic [17:0] INTEGRAL_RESET     = 18'd131072,
     parameter logic [9:0]  SIGMA_RESET        = 10'd0,
     parameter logic [1:0]  GEAR_RESET         = 2'd0,
@@ -32,6 +33,7 @@ module gayqo_cosim #(
         .EN_RESET          (EN_RESET),
         .DIV_RST_N_RESET   (DIV_RST_N_RESET),
         .TRIM_RESET        (TRIM_RESET),
+        .QTRIM_RESET       (QTRIM_RESET),
         .INTEGRAL_RESET    (INTEGRAL_RESET),
         .SIGMA_RESET       (SIGMA_RESET),
         .GEAR_RESET        (GEAR_RESET),
@@ -48,7 +50,7 @@ module gayqo_cosim #(
         .psel     (1'b0),
         .penable  (1'b0),
         .pwrite   (1'b0),
-        .paddr    (4'd0),
+        .paddr    (5'd0),
         .pwdata   (16'd0),
         .prdata   (prdata),
         .pready   (pready),
@@ -61,6 +63,11 @@ module gayqo_cosim #(
         .trim1    (trim1),
         .trim2    (trim2),
         .trim3    (trim3),
+        .qtrim0   (dext[3:0]),
+        .qtrim1   (dext[7:4]),
+        .qtrim2   (dext[11:8]),
+        .qtrim3   (dext[15:12]),
+        .mode     (dext[16]),
         .locked   (locked),
         .cal_fail (cal_fail),
         .tracking (dout[31])
@@ -70,9 +77,5 @@ module gayqo_cosim #(
     assign dout[22:19] = trim1;
     assign dout[26:23] = trim2;
     assign dout[30:27] = trim3;
-
-    // Hold the quadrature trims at their centre and the 3.2 GHz mode
-    assign dext[15:0] = 16'h8888;
-    assign dext[16]    = 1'b0;
 
 endmodule

@@ -21,6 +21,9 @@ PARALLEL = 4
 MODEL_FILES = [ROOT / "model/gayqo_analog_model.sv", ROOT / "model/gayqo_harness.sv"]
 P_STEP_CODES = 8
 LOCAL_SPAN_CODES = 3.0
+# Mode capacitor of the 3.0 GHz mode over the tank capacitance of bank 8 at code 128. This is an estimate
+# until the oscillator bench runs in that mode.
+MODE_CAP_RATIO = 0.12
 NOISE_NAMES = ("osc_white_fm_s", "osc_flicker_fm_hz2", "detector_noise_s")
 # Records taken straight from the first lock already hold the settled phase mean and spread in their first
 # 512 cycles, at tt, ss and ff, without noise and with it (development runs), so 1024 cycles leave a margin.
@@ -224,6 +227,7 @@ def parameters(corner, blocks):
         "osc_jitter_s": 0.0,
         "detector_noise_s": 0.0,
         "seed": 1,
+        "mode_cap_ratio": MODE_CAP_RATIO,
     }
     return scalars, table
 

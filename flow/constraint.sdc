@@ -45,7 +45,8 @@ set_output_delay 2.0 -clock ref_clk [get_ports {prdata[*] pready locked cal_fail
 # The sign taken at one rising edge sets the codes at the next, and the loop model changes them on that edge.
 # Every code line must reach its buf_2 within half a cycle of the edge, which keeps the loop delay under
 # 1.5 cycles. The lines have no hold requirement, because nothing in the analog part samples them.
-set code_lines [get_ports {en div_rst_n bank[*] fine[*] p trim0[*] trim1[*] trim2[*] trim3[*]}]
+set code_lines [get_ports {en div_rst_n bank[*] fine[*] p trim0[*] trim1[*] trim2[*] trim3[*] qtrim0[*] qtrim1[*] qtrim2[*]
+    qtrim3[*] mode}]
 set_output_delay -max [expr {$clk_period / 2}] -clock ref_clk $code_lines
 set_output_delay -min 0.0 -clock ref_clk $code_lines
 

@@ -4,17 +4,22 @@
 // PARAMS is untyped because Icarus 13 cannot bind a parameter of the instantiating module to a
 // string-typed one. A string literal or a parameter can be passed either way.
 module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
-    input  logic       ref_clk, en, div_rst_n, p,
+    input  logic       ref_clk, en, div_rst_n, p, mode,
     input  logic [3:0] bank,
     input  logic [7:0] fine,
     output logic       fb_clk, early);
 
     localparam int BANKS = 16;
     localparam int FLICKER_POLES = 7;
+    localparam int FIELDS = 10;
+    localparam real MODE_DIVIDE = 30.0;
+    localparam real PI = 3.14159265358979;
 
     // Parameters read from PARAMS
     real band_hz [BANKS][3];
+    real mode_band_hz [BANKS][3];
     real divide_ratio;
+    real mode_cap_ratio;
     real startup_s;
     real divider_delay_s;
     real detector_offset_s;
@@ -80,6 +85,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
             6: return "osc_jitter_s";
             7: return "detector_noise_s";
             8: return "seed";
+            9: return "mode_cap_ratio";
             default: return "";
         endcase
     endfunction
@@ -88,7 +94,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
         integer file, fields, row, line_number, index;
         string line, name;
         real value, low, middle, high;
-        bit [8:0] seen;
+        bit [FIELDS-1:0] seen;
         bit [BANKS-1:0] seen_band;
 
         seen = '0;
@@ -127,7 +133,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
             if (fields != 2)
                 $fatal(1, "gayqo_analog_model: %s line %0d has no value: %s", PARAMS, line_number, line);
             index = -1;
-            for (int i = 0; i < 9; i++)
+            for (int i = 0; i < FIELDS; i++)
                 if (name == field_name(i))
                     index = i;
             if (index >= 0)
@@ -142,6 +148,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
             else if (name == "detector_noise_s") detector_noise_s = value;
             else if (name == "osc_flicker_fm_hz2") osc_flicker_fm_hz2 = value;
             else if (name == "seed") seed = integer'(value);
+            else if (name == "mode_cap_ratio") mode_cap_ratio = value;
             else if (name == "local_bank") local_bank = integer'(value);
             else if (name == "local_code") local_code = value;
             else if (name == "local_hz") local_hz = value;
@@ -154,7 +161,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
         $fclose(file);
 
         // Check that nothing is missing
-        for (int i = 0; i < 9; i++)
+        for (int i = 0; i < FIELDS; i++)
             if (!seen[i])
                 $fatal(1, "gayqo_analog_model: %s has no %s", PARAMS, field_name(i));
         for (int b = 0; b < BANKS; b++)
@@ -166,17 +173,20 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
             $fatal(1, "gayqo_analog_model: detector_delay_s must exceed the offset and noise in %s", PARAMS);
         if (startup_s < 0.0 || divider_delay_s < 0.0 || osc_jitter_s < 0.0 || detector_noise_s < 0.0)
             $fatal(1, "gayqo_analog_model: a time in %s is negative", PARAMS);
+        if (!(mode_cap_ratio >= 0.0) || mode_cap_ratio >= 1.0)
+            $fatal(1, "gayqo_analog_model: mode_cap_ratio in %s must lie in 0 to 1", PARAMS);
         if (osc_flicker_fm_hz2 < 0.0)
             $fatal(1, "gayqo_analog_model: osc_flicker_fm_hz2 in %s is negative", PARAMS);
         if (preset_first_fb_s >= 0.0 && preset_first_fb_s <= divider_delay_s)
             $fatal(1, "gayqo_analog_model: preset_first_fb_s must exceed divider_delay_s in %s", PARAMS);
         preset_hold = (preset_first_fb_s >= 0.0);
+        tune_mode_bands();
 
         // Start every flicker source from its stationary spread
         if (osc_flicker_fm_hz2 > 0.0) begin
             flicker_hz = 0.0;
             for (int i = 0; i < FLICKER_POLES; i++) begin
-                flicker_rate[i] = -2.0 * 3.14159265358979 * flicker_pole_hz(i);
+                flicker_rate[i] = -2.0 * PI * flicker_pole_hz(i);
                 flicker_rms[i] = flicker_rms_hz(i);
                 flicker_state[i] = flicker_rms[i] * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
                 flicker_hz += flicker_state[i];
@@ -184,6 +194,28 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
         end
         loaded = 1;
     end
+
+    // Band table of the 3.0 GHz mode from the tank equation
+    // Each point's tank capacitance follows from its frequency against a fixed inductance, and the mode
+    // capacitor adds mode_cap_ratio times the capacitance of bank 8 at code 128 to every point. The
+    // inductance cancels, so its value is arbitrary.
+    function automatic real tank_capacitance(input real hz, input real inductance);
+        return 1.0 / ((2.0 * PI * hz) ** 2 * inductance);
+    endfunction
+
+    function automatic real tank_frequency(input real capacitance, input real inductance);
+        return 1.0 / (2.0 * PI * $sqrt(inductance * capacitance));
+    endfunction
+
+    task automatic tune_mode_bands();
+        real inductance, mode_capacitance;
+        inductance = 1.0e-9;
+        mode_capacitance = mode_cap_ratio * tank_capacitance(band_hz[8][1], inductance);
+        for (int b = 0; b < BANKS; b++)
+            for (int k = 0; k < 3; k++)
+                mode_band_hz[b][k] = tank_frequency(tank_capacitance(band_hz[b][k], inductance) + mode_capacitance,
+                                                    inductance);
+    endtask
 
     // Flicker FM as a sum of first-order low-passed white sources
     // One pole a decade from 100 Hz to 10 MHz, each source with a variance of h ln 10, sums to S_f = h/f
@@ -212,18 +244,25 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
         end
     endtask
 
-    // Frequency from bank, code and p
+    // Frequency from bank, code, p and mode
     // Each band holds a quadratic through codes 0, 128 and 255. A local gain from the loop bench
-    // replaces it near the lock code where one is given.
-    function automatic real frequency(input int b, input real code);
+    // replaces it near the lock code of the 3.2 GHz mode where one is given.
+    function automatic real frequency(input int b, input real code, input bit tuned);
         real l0, l1, l2;
+        if (tuned)
+            return quadratic(mode_band_hz[b][0], mode_band_hz[b][1], mode_band_hz[b][2], code);
         if (local_gain_hz > 0.0 && b == local_bank && code >= local_code - local_span_codes
                 && code <= local_code + local_span_codes)
             return local_hz + local_gain_hz * (code - local_code);
+        return quadratic(band_hz[b][0], band_hz[b][1], band_hz[b][2], code);
+    endfunction
+
+    function automatic real quadratic(input real f0, input real f128, input real f255, input real code);
+        real l0, l1, l2;
         l0 = (code - 128.0) * (code - 255.0) / ((0.0 - 128.0) * (0.0 - 255.0));
         l1 = (code - 0.0) * (code - 255.0) / ((128.0 - 0.0) * (128.0 - 255.0));
         l2 = (code - 0.0) * (code - 128.0) / ((255.0 - 0.0) * (255.0 - 128.0));
-        return l0 * band_hz[b][0] + l1 * band_hz[b][1] + l2 * band_hz[b][2];
+        return l0 * f0 + l1 * f128 + l2 * f255;
     endfunction
 
     // Advance the phase to the present time
@@ -239,8 +278,8 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
     task automatic update_frequency();
         if (!running)
             freq_hz = 0.0;
-        else if ((^{bank, fine, p}) !== 1'bx) begin
-            law_hz = frequency(int'(bank), real'(fine) + (p ? p_codes : 0.0));
+        else if ((^{bank, fine, p, mode}) !== 1'bx) begin
+            law_hz = frequency(int'(bank), real'(fine) + (p ? p_codes : 0.0), mode);
             freq_hz = law_hz + flicker_hz + offset_hz;
         end
         counting = running && (div_rst_n === 1'b1);
@@ -249,7 +288,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
     // Add the stepped flicker to the law of the present codes
     // The codes cannot change inside a step, so the law from their last change still holds.
     task automatic update_flicker();
-        if (running && (^{bank, fine, p}) !== 1'bx)
+        if (running && (^{bank, fine, p, mode}) !== 1'bx)
             freq_hz = law_hz + flicker_hz + offset_hz;
     endtask
 
@@ -308,7 +347,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
     end
 
     // Follow the codes
-    always @(bank, fine, p) begin
+    always @(bank, fine, p, mode) begin
         wait (loaded);
         advance();
         update_frequency();
@@ -351,7 +390,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
             // The timer rounds to 1 fs, which can leave the phase a few millionths of a cycle short
             if (counting && phase >= next_toggle - 1.0e-5) begin
                 fb_raw = !fb_raw;
-                next_toggle = next_toggle + divide_ratio / 2.0;
+                next_toggle = next_toggle + ((mode === 1'b1) ? MODE_DIVIDE : divide_ratio) / 2.0;
                 if (fb_raw && osc_jitter_s > 0.0) begin
                     kick = osc_jitter_s * freq_hz * real'($dist_normal(seed, 0, 1000000)) / 1.0e6;
                     phase = phase - kick;

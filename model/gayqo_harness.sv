@@ -19,14 +19,14 @@ module gayqo_harness #(
 
     // Bus, driven by the tasks below
     logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-    logic [3:0]  paddr = '0;
+    logic [4:0]  paddr = '0;
     logic [15:0] pwdata = '0;
     logic [15:0] prdata;
     logic        pready;
 
     // Codes and status
-    logic        en, div_rst_n, p, locked, cal_fail, tracking;
-    logic [3:0]  bank, trim0, trim1, trim2, trim3;
+    logic        en, div_rst_n, p, mode, locked, cal_fail, tracking;
+    logic [3:0]  bank, trim0, trim1, trim2, trim3, qtrim0, qtrim1, qtrim2, qtrim3;
     logic [7:0]  fine;
 
     // Model outputs and what the logic sees of them
@@ -72,7 +72,7 @@ module gayqo_harness #(
     assign early  = corner_early[corner];
 
     gayqo_analog_model #(.PARAMS(PARAMS)) analog (
-        .ref_clk(ref_clk), .en(en && corner == 0), .div_rst_n(div_rst_n), .p(p), .bank(bank), .fine(fine),
+        .ref_clk(ref_clk), .en(en && corner == 0), .div_rst_n(div_rst_n), .p(p), .mode(mode), .bank(bank), .fine(fine),
         .fb_clk(corner_fb[0]), .early(corner_early[0]));
 
     always @(offset_changed)
@@ -80,11 +80,11 @@ module gayqo_harness #(
 
     if (CORNERS == 3) begin : other_corners
         gayqo_analog_model #(.PARAMS("tests/cases/model_ss.params")) analog_ss (
-            .ref_clk(ref_clk), .en(en && corner == 1), .div_rst_n(div_rst_n), .p(p), .bank(bank), .fine(fine),
+            .ref_clk(ref_clk), .en(en && corner == 1), .div_rst_n(div_rst_n), .p(p), .mode(mode), .bank(bank), .fine(fine),
             .fb_clk(corner_fb[1]), .early(corner_early[1]));
 
         gayqo_analog_model #(.PARAMS("tests/cases/model_ff.params")) analog_ff (
-            .ref_clk(ref_clk), .en(en && corner == 2), .div_rst_n(div_rst_n), .p(p), .bank(bank), .fine(fine),
+            .ref_clk(ref_clk), .en(en && corner == 2), .div_rst_n(div_rst_n), .p(p), .mode(mode), .bank(bank), .fine(fine),
             .fb_clk(corner_fb[2]), .early(corner_early[2]));
 
         always @(offset_changed) begin
@@ -101,7 +101,7 @@ module gayqo_harness #(
     endtask
 
     // Write a register
-    task automatic apb_write(input logic [3:0] address, input logic [15:0] data);
+    task automatic apb_write(input logic [4:0] address, input logic [15:0] data);
         @(posedge ref_clk);
         #1 psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = data;
         @(posedge ref_clk);
@@ -111,7 +111,7 @@ module gayqo_harness #(
     endtask
 
     // Write a register twice in back-to-back transfers, so the first value holds for exactly 2 cycles
-    task automatic apb_write_twice(input logic [3:0] address, input logic [15:0] first, input logic [15:0] second);
+    task automatic apb_write_twice(input logic [4:0] address, input logic [15:0] first, input logic [15:0] second);
         @(posedge ref_clk);
         #1 psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = first;
         @(posedge ref_clk);
@@ -125,7 +125,7 @@ module gayqo_harness #(
     endtask
 
     // Read a register
-    task automatic apb_read(input logic [3:0] address, output logic [15:0] data);
+    task automatic apb_read(input logic [4:0] address, output logic [15:0] data);
         @(posedge ref_clk);
         #1 psel = 1'b1; pwrite = 1'b0; paddr = address;
         @(posedge ref_clk);

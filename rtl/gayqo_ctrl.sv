@@ -5,6 +5,7 @@ module gayqo_ctrl #(
     parameter logic        EN_RESET           = 1'b0,
     parameter logic        DIV_RST_N_RESET    = 1'b0,
     parameter logic [15:0] TRIM_RESET         = 16'h8888,
+    parameter logic [15:0] QTRIM_RESET        = 16'h8888,
     parameter logic [17:0] INTEGRAL_RESET     = 18'd131072,
     parameter logic [9:0]  SIGMA_RESET        = 10'd0,
     parameter logic [1:0]  GEAR_RESET         = 2'd0,
@@ -21,7 +22,7 @@ module gayqo_ctrl #(
     input  logic        psel,
     input  logic        penable,
     input  logic        pwrite,
-    input  logic [3:0]  paddr,
+    input  logic [4:0]  paddr,
     input  logic [15:0] pwdata,
     output logic [15:0] prdata,
     output logic        pready,
@@ -34,6 +35,11 @@ module gayqo_ctrl #(
     output logic [3:0]  trim1,
     output logic [3:0]  trim2,
     output logic [3:0]  trim3,
+    output logic [3:0]  qtrim0,
+    output logic [3:0]  qtrim1,
+    output logic [3:0]  qtrim2,
+    output logic [3:0]  qtrim3,
+    output logic        mode,
     output logic        locked,
     output logic        cal_fail,
     output logic        tracking
@@ -63,47 +69,63 @@ module gayqo_ctrl #(
     logic [7:0]  search_code;
     logic [10:0] startup_wait;
     logic [7:0]  lock_window, backoff_run;
-    logic [15:0] trims;
+    logic [15:0] trims, qtrims;
     logic [79:0] slots;
     logic [2:0]  state;
     logic [1:0]  gear;
 
     regs #(
         .TRIM_RESET       (TRIM_RESET),
+        .QTRIM_RESET      (QTRIM_RESET),
         .AUTO_RELOCK_RESET(!START_RUNNING)
     ) registers (
-        .ref_clk      (ref_clk),
-        .rst_n        (reset_n),
-        .psel         (psel),
-        .penable      (penable),
-        .pwrite       (pwrite),
-        .paddr        (paddr),
-        .pwdata       (pwdata),
-        .prdata       (prdata),
-        .pready       (pready),
-        .locked       (locked),
-        .cal_fail     (cal_fail),
-        .tracking     (tracking),
-        .gear         (gear),
-        .state        (state),
-        .fine         (fine),
-        .bank         (bank),
-        .slots        (slots),
-        .enable       (enable),
-        .manual       (manual),
-        .auto_relock  (auto_relock),
-        .manual_fine  (manual_fine),
-        .manual_bank  (manual_bank),
-        .gear_settings(gear_settings),
-        .fine_gain    (fine_gain),
-        .search_code  (search_code),
-        .startup_wait (startup_wait),
-        .lock_window  (lock_window),
-        .backoff_run  (backoff_run),
-        .trims        (trims)
+        .ref_clk         (ref_clk),
+        .rst_n           (reset_n),
+        .psel            (psel),
+        .penable         (penable),
+        .pwrite          (pwrite),
+        .paddr           (paddr),
+        .pwdata          (pwdata),
+        .prdata          (prdata),
+        .pready          (pready),
+        .locked          (locked),
+        .cal_fail        (cal_fail),
+        .tracking        (tracking),
+        .gear            (gear),
+        .state           (state),
+        .fine            (fine),
+        .bank            (bank),
+        .slots           (slots),
+        .enable          (enable),
+        .manual          (manual),
+        .auto_relock     (auto_relock),
+        .manual_fine     (manual_fine),
+        .manual_bank     (manual_bank),
+        .gear_settings   (gear_settings),
+        .live_fine_gain  (fine_gain),
+        .live_search_code(search_code),
+        .startup_wait    (startup_wait),
+        .lock_window     (lock_window),
+        .backoff_run     (backoff_run),
+        .trims           (trims),
+        .qtrims          (qtrims),
+        .mode            (mode)
     );
 
-    assign {trim3, trim2, trim1, trim0} = trims;
+    assign {trim3, trim2, trim1, trim0}     = trims;
+    assign {qtrim3, qtrim2, qtrim1, qtrim0} = qtrims;
+
+    // Restart the start-up on a change of mode
+    // The new N and tank move the lock point by whole bands, so the loop starts again from the search.
+    logic applied_mode, mode_changed;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n)
+            applied_mode <= 1'b0;
+        else
+            applied_mode <= mode;
+
+    assign mode_changed = (mode != applied_mode);
 
     // Sequence the start-up
     logic search_start, search_done, search_fail, search_implausible;
@@ -118,6 +140,7 @@ module gayqo_ctrl #(
         .ref_clk           (ref_clk),
         .rst_n             (reset_n),
         .enable            (enable),
+        .restart           (mode_changed),
         .manual            (manual),
         .auto_relock       (auto_relock),
         .startup_wait      (startup_wait),

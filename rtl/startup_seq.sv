@@ -9,6 +9,7 @@ module startup_seq #(
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        enable,
+    input  logic        restart,
     input  logic        manual,
     input  logic        auto_relock,
     input  logic [10:0] startup_wait,
@@ -64,6 +65,12 @@ module startup_seq #(
             state_d     = MANUAL;
             en_d        = 1'b1;
             div_rst_n_d = 1'b1;
+
+        // Start again from IDLE, as enable cleared for a cycle would
+        end else if (restart && state != IDLE && state != MANUAL) begin
+            state_d     = IDLE;
+            en_d        = 1'b0;
+            div_rst_n_d = 1'b0;
         end else
             case (state)
                 // Power the bias and every tail, then wait for the oscillator

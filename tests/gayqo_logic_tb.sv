@@ -40,18 +40,24 @@ module gayqo_logic_tb;
     localparam real RAIL_STEP_CODES        = 10.0;
     localparam real ENABLE_OFF_US          = 3.0;
     localparam int  COUNT_WINDOW_CYCLES    = 256;
+    localparam logic [15:0] QTRIM_WRITTEN  = 16'h5b37;
+    localparam real MODE_LOCK_US           = 20.0;
 
-    localparam logic [3:0] CTRL          = 4'h0;
-    localparam logic [3:0] STATUS        = 4'h1;
-    localparam logic [3:0] CODES         = 4'h2;
-    localparam logic [3:0] GEAR1         = 4'h4;
-    localparam logic [3:0] GEAR2         = 4'h5;
-    localparam logic [3:0] GEAR3         = 4'h6;
-    localparam logic [3:0] FINE_GAIN     = 4'h7;
-    localparam logic [3:0] SEARCH        = 4'h8;
-    localparam logic [3:0] LOCK          = 4'h9;
-    localparam logic [3:0] TRIMS         = 4'ha;
-    localparam logic [3:0] COUNT0        = 4'hb;
+    localparam logic [4:0] CTRL          = 5'h00;
+    localparam logic [4:0] STATUS        = 5'h01;
+    localparam logic [4:0] CODES         = 5'h02;
+    localparam logic [4:0] GEAR1         = 5'h04;
+    localparam logic [4:0] GEAR2         = 5'h05;
+    localparam logic [4:0] GEAR3         = 5'h06;
+    localparam logic [4:0] FINE_GAIN     = 5'h07;
+    localparam logic [4:0] SEARCH        = 5'h08;
+    localparam logic [4:0] LOCK          = 5'h09;
+    localparam logic [4:0] TRIMS         = 5'h0a;
+    localparam logic [4:0] COUNT0        = 5'h0b;
+    localparam logic [4:0] QTRIM         = 5'h10;
+    localparam logic [4:0] MODE          = 5'h11;
+    localparam logic [4:0] MODE_GAIN     = 5'h12;
+    localparam logic [4:0] UNUSED        = 5'h1f;
 
     localparam logic [2:0] IDLE_STATE    = 3'd0;
     localparam logic [2:0] SEARCH_STATE  = 3'd2;
@@ -100,10 +106,11 @@ module gayqo_logic_tb;
 
     // Count unknown outputs from 1 ns on, twice a cycle
     // The reset is driven from X to low at 0.5 ns, so the asynchronous reset sees an edge before the first clock.
-    logic [41:0] outputs;
+    logic [58:0] outputs;
 
     assign outputs = {dut.en, dut.div_rst_n, dut.bank, dut.fine, dut.p, dut.trim0, dut.trim1, dut.trim2, dut.trim3,
-                      dut.locked, dut.cal_fail, dut.tracking, dut.pready, dut.prdata[0]};
+                      dut.qtrim0, dut.qtrim1, dut.qtrim2, dut.qtrim3, dut.mode, dut.locked, dut.cal_fail,
+                      dut.tracking, dut.pready, dut.prdata[0]};
 
     initial #0.5 rst_n = 1'b0;
 
@@ -158,13 +165,17 @@ module gayqo_logic_tb;
         repeat (n) @(posedge ref_clk);
     endtask
 
-    // Clock of the selected model, and the integral in codes
+    // Clock of the selected model, its divide ratio in the present mode, and the integral in codes
     function automatic real clock_hz();
         case (dut.corner)
             1: return dut.other_corners.analog_ss.freq_hz;
             2: return dut.other_corners.analog_ff.freq_hz;
             default: return dut.analog.freq_hz;
         endcase
+    endfunction
+
+    function automatic real divide_ratio();
+        return dut.mode ? 30.0 : 32.0;
     endfunction
 
     function automatic real integral_codes();
@@ -198,7 +209,7 @@ module gayqo_logic_tb;
     real        deviation_low_hz, deviation_high_hz, integral_before;
     int         fine_low, fine_high, event_losses, event_searches, event_backoffs, event_slips;
     real        restart_integral;
-    bit         event_cal_fail, event_left_run, event_idle, bank_moved, locked_seen, locked_at_start;
+    bit         event_cal_fail, event_left_run, event_idle, bank_moved, locked_seen, locked_at_start, mode_seen;
     logic [3:0] bank_before;
 
     task automatic start_watch();
@@ -223,6 +234,7 @@ module gayqo_logic_tb;
         event_idle = 0;
         bank_moved = 0;
         restart_integral = -1.0;
+        mode_seen = dut.mode;
         locked_seen = dut.locked;
         locked_at_start = dut.locked;
         if (!dut.locked)
@@ -254,12 +266,13 @@ module gayqo_logic_tb;
             event_left_run |= (dut.ctrl.state != RUN_STATE);
             event_idle |= (dut.ctrl.state == IDLE_STATE);
             bank_moved |= (dut.bank != bank_before);
+            mode_seen |= dut.mode;
             if (dut.fine < fine_low) fine_low = dut.fine;
             if (dut.fine > fine_high) fine_high = dut.fine;
             if (clock_hz() == 0.0)
                 stopped_ns += ref_period_ns;
             else begin
-                deviation = clock_hz() - 32.0e9 / ref_period_ns;
+                deviation = clock_hz() - divide_ratio() * 1.0e9 / ref_period_ns;
                 if (deviation < deviation_low_hz) deviation_low_hz = deviation;
                 if (deviation > deviation_high_hz) deviation_high_hz = deviation;
             end
@@ -318,8 +331,8 @@ module gayqo_logic_tb;
         if (deviation_high_hz < deviation_low_hz)
             clock_text = "clock stopped";
         else
-            clock_text = $sformatf("clock %+0.2f to %+0.2f MHz from 32 x ref", deviation_low_hz / 1.0e6,
-                                   deviation_high_hz / 1.0e6);
+            clock_text = $sformatf("clock %+0.2f to %+0.2f MHz from %0s x ref", deviation_low_hz / 1.0e6,
+                                   deviation_high_hz / 1.0e6, mode_seen ? "N" : "32");
         if (stopped_ns > 0.0)
             clock_text = $sformatf("%s, stopped %0.2f us", clock_text, stopped_ns / 1.0e3);
         $display("logic_tb: %s: %s; %0d back-off, %s, %s, cal_fail %b; %s; fine %0d to %0d, integral %0.3f to %0.3f; %s%s",
@@ -512,7 +525,7 @@ module gayqo_logic_tb;
         logic [15:0] data;
         valid = 0;
         for (int s = 0; s < 5; s++) begin
-            dut.apb_read(COUNT0 + 4'(s), data);
+            dut.apb_read(COUNT0 + 5'(s), data);
             banks[s] = data[13:10];
             counts[s] = data[9:0];
             taken[s] = data[15];
@@ -557,7 +570,7 @@ module gayqo_logic_tb;
         case_name = $sformatf("%s %s", corner_names[c], name);
         cases_run++;
         if (dut.corner != c || !dut.locked || dut.cal_fail
-                || (from_target && (dut.offset_hz != 0.0 || ref_period_ns != 32.0e9 / targets[c]
+                || (from_target && (dut.mode || dut.offset_hz != 0.0 || ref_period_ns != 32.0e9 / targets[c]
                                     || dut.bank != lock_banks[c])))
             settle_in_lock(c);
         cycles(SHORT_HOLD_CYCLES);
@@ -703,6 +716,70 @@ module gayqo_logic_tb;
         check_relock(LOCK_AFTER_PRESET_US);
     endtask
 
+    // Write the quadrature trims in lock
+    task automatic qtrim_write(input int c);
+        logic [15:0] written, previous;
+        bit          at_once;
+        begin_event(c, "quadrature trim write in lock");
+        start_watch();
+        previous = {dut.qtrim3, dut.qtrim2, dut.qtrim1, dut.qtrim0};
+        dut.apb_write(QTRIM, QTRIM_WRITTEN);
+        at_once = ({dut.qtrim3, dut.qtrim2, dut.qtrim1, dut.qtrim0} == QTRIM_WRITTEN);
+        cycles(WRITE_HOLD_CYCLES);
+        watching = 0;
+        dut.apb_read(QTRIM, written);
+        report($sformatf(", qtrims %h written over %h, on the outputs %0s", written, previous,
+                         at_once ? "at the write" : "late"));
+        check(fell_ns < 0.0 && dut.locked, "locked fell");
+        check(event_backoffs == 0 && event_searches == 0 && !event_left_run && !bank_moved, "the loop changed");
+        check(at_once, "the quadrature trims did not reach the outputs at the write");
+        check(written == QTRIM_WRITTEN && {dut.qtrim3, dut.qtrim2, dut.qtrim1, dut.qtrim0} == QTRIM_WRITTEN,
+              $sformatf("quadrature trims read back %h", written));
+    endtask
+
+    // Write the mode in lock, to the 3.0 GHz mode and back
+    // The write restarts the start-up, so recovery runs from the write through a whole search.
+    task automatic mode_write(input int c, input bit to_mode);
+        logic [15:0] value;
+        real         error_hz;
+        begin_event(c, to_mode ? "mode write to 3.0 GHz in lock" : "mode write back to 3.2 GHz in lock", to_mode);
+        check(dut.mode == !to_mode, "not in the other mode before the write");
+        dut.apb_read(MODE, value);
+        start_watch();
+        dut.apb_write(MODE, {value[15:1], to_mode});
+        event_ns = $realtime;
+        observe(MODE_LOCK_US + hold_us());
+        error_hz = clock_hz() - divide_ratio() * 1.0e9 / ref_period_ns;
+        report($sformatf(", mode %b, clock %+0.3f MHz from %0.0f x ref at the end, recovery from the write", dut.mode,
+                         error_hz / 1.0e6, divide_ratio()));
+        check(dut.mode == to_mode, "the mode was not written");
+        check(event_idle && event_searches > 0, "the write did not restart the start-up");
+        check(magnitude(error_hz) <= COUNT_HZ, "the clock is not at N times the reference");
+        check_relock(MODE_LOCK_US);
+    endtask
+
+    // Lock from enable in the 3.0 GHz mode
+    task automatic lock_from_enable_in_mode(input int c, input real hz);
+        logic [15:0] value;
+        real         taken_us;
+        case_name = $sformatf("%s lock from enable in the 3.0 GHz mode", corner_names[c]);
+        cases_run++;
+        restart(c, hz);
+        dut.apb_write(CTRL, 16'b100);
+        dut.apb_read(MODE, value);
+        dut.apb_write(MODE, {value[15:1], 1'b1});
+        cycles(2);
+        dut.apb_write(CTRL, 16'b101);
+        losses = 0;
+        wait_lock(LOCK_FROM_ENABLE_US, taken_us);
+        $display("logic_tb: %s: target %0.4f GHz, bank %0d, fine %0d, cal_fail %b, locked after %0.3f us from enable, %0d trials",
+                 case_name, 30.0 / ref_period_ns, dut.bank, dut.fine, dut.cal_fail, taken_us, search_counts.size());
+        check(dut.mode, "not in the 3.0 GHz mode");
+        check(dut.locked && !dut.cal_fail, "the loop did not lock from enable");
+        check(taken_us <= LOCK_FROM_ENABLE_US, $sformatf("lock took %0.3f us", taken_us));
+        check(magnitude(clock_hz() - 30.0e9 / ref_period_ns) <= COUNT_HZ, "the clock is not at 30 times the reference");
+    endtask
+
     // Jump the reference phase by 3 ns
     task automatic phase_jump(input int c);
         begin_event(c, $sformatf("reference phase jump of %0.0f ns", JUMP_NS));
@@ -749,7 +826,8 @@ module gayqo_logic_tb;
         #1;
         check((^outputs) !== 1'bx, "outputs unknown in reset");
         check(!dut.locked && !dut.tracking && !dut.cal_fail && !dut.p && !dut.en && !dut.div_rst_n && dut.bank == 4'd8 &&
-              dut.fine == 8'd128 && {dut.trim3, dut.trim2, dut.trim1, dut.trim0} == 16'h8888,
+              dut.fine == 8'd128 && {dut.trim3, dut.trim2, dut.trim1, dut.trim0} == 16'h8888 &&
+              {dut.qtrim3, dut.qtrim2, dut.qtrim1, dut.qtrim0} == 16'h8888 && !dut.mode,
               "outputs not at their reset values");
         cycles(3);
         rst_n = 1'b1;
@@ -876,6 +954,10 @@ module gayqo_logic_tb;
 
             // Leave the loop alone through writes, and restart it from manual mode
             register_writes(c);
+            qtrim_write(c);
+            mode_write(c, 1);
+            mode_write(c, 0);
+            lock_from_enable_in_mode(c, hz);
             manual_round_trip(c);
 
             // Relock after a jump, a slip, enable and reset
@@ -1021,7 +1103,19 @@ module gayqo_logic_tb;
         check(data[7:5] == 3'd7 && !data[0] && !data[1], $sformatf("status %h in manual mode", data));
         dut.apb_read(FINE_GAIN, data);
         check(data == 16'(FINE_GAIN_DEFAULT), $sformatf("fine gain default %0d", data));
-        $display("logic_tb: %s: codes, trims, gear 1 and status read back", case_name);
+        dut.apb_read(QTRIM, data);
+        check(data == 16'h8888, $sformatf("quadrature trims default %h", data));
+        dut.apb_read(MODE, data);
+        check(data == 16'((SEARCH_CODE << 8) | 0), $sformatf("mode register default %h", data));
+        dut.apb_read(MODE_GAIN, data);
+        check(data == 16'(FINE_GAIN_DEFAULT), $sformatf("fine gain default of the 3.0 GHz mode %0d", data));
+        dut.apb_write(MODE_GAIN, 16'h0123);
+        dut.apb_read(MODE_GAIN, data);
+        check(data == 16'h0123 && dut.ctrl.fine_gain == 12'(FINE_GAIN_DEFAULT),
+              $sformatf("fine gain of the 3.0 GHz mode read back %h, live %0d", data, dut.ctrl.fine_gain));
+        dut.apb_read(UNUSED, data);
+        check(data == 16'h0000, $sformatf("unused address read %h", data));
+        $display("logic_tb: %s: codes, trims, gear 1, status and the mode registers read back", case_name);
 
         // Delay the sign to just before the falling edge
         case_name = "tt early arriving late";

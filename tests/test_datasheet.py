@@ -208,7 +208,7 @@ def test_missing_subcircuit_fails():
 def test_registers_from_the_rtl():
     registers = {register["name"]: register for register in
                  rtl.registers(ROOT / "rtl/regs.sv", ROOT / "rtl/gayqo_ctrl.sv")}
-    assert len(registers) == 16
+    assert len(registers) == 19
     ctrl = registers["CTRL"]
     assert ctrl["address"] == 0 and [(field["low"], field["reset"]) for field in ctrl["fields"]] == [
         (0, 1), (1, 0), (2, 1)]
@@ -220,6 +220,12 @@ def test_registers_from_the_rtl():
     assert registers["COUNT4"]["address"] == 0xF
     assert [(field["low"], field["high"]) for field in registers["COUNT0"]["fields"]] == [(0, 9), (10, 13), (15, 15)]
     assert registers["CODES"]["fields"][0]["access"] == "read, write"
+    assert registers["QTRIM"]["address"] == 0x10 and registers["QTRIM"]["fields"][0]["reset"] == 0x8888
+    assert [(field["signal"], field["low"], field["high"], field["reset"], field["access"])
+            for field in registers["MODE"]["fields"]] == [("mode", 0, 0, 0, "read, write"),
+                                                          ("mode_search_code", 8, 15, 137, "read, write")]
+    assert registers["MODE_GAIN"]["address"] == 0x12 and registers["MODE_GAIN"]["fields"][0]["reset"] == 493
+    assert max(register["address"] for register in registers.values()) == 0x12
 
 
 def test_register_block_without_its_read_multiplexer_fails(tmp_path):

@@ -78,7 +78,8 @@ def test_fine_law_is_the_quadratic_through_the_row():
 # Parameter files
 def scalars():
     return {"divide": 32, "startup_s": 1.04e-7, "divider_delay_s": 9.9e-10, "detector_offset_s": -1.9e-12,
-            "detector_delay_s": 3.1e-10, "p_codes": 0.21, "osc_jitter_s": 0.0, "detector_noise_s": 0.0, "seed": 1}
+            "detector_delay_s": 3.1e-10, "p_codes": 0.21, "osc_jitter_s": 0.0, "detector_noise_s": 0.0, "seed": 1,
+            "mode_cap_ratio": 0.12}
 
 
 def test_params_round_trip(tmp_path):
@@ -301,7 +302,7 @@ def test_detector_run_centres_the_fine_sweep_on_the_coarse_turn(tmp_path, monkey
 # The analog model in Icarus
 CHECK_TB = """`timescale 1ns / 1fs
 module check_tb;
-    logic ref_clk = 0, en = 0, div_rst_n = 0, p = 0;
+    logic ref_clk = 0, en = 0, div_rst_n = 0, p = 0, mode = `MODE;
     logic [3:0] bank = 8;
     logic [7:0] fine = 128;
     logic fb_clk, early;
@@ -331,11 +332,11 @@ endmodule
 """
 
 
-def run_check(tmp_path, params, start_ns=500):
+def run_check(tmp_path, params, start_ns=500, mode=0):
     if not shutil.which("iverilog"):
         pytest.fail("iverilog is not installed")
     tb = tmp_path / "check_tb.sv"
-    tb.write_text(CHECK_TB.replace("`PARAMS", f'"{params}"').replace("`START_NS", str(start_ns)))
+    tb.write_text(CHECK_TB.replace("`PARAMS", f'"{params}"').replace("`START_NS", str(start_ns)).replace("`MODE", str(mode)))
     vvp = tmp_path / "check.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/gayqo_analog_model.sv"), str(tb)],
                    check=True, capture_output=True)
@@ -357,6 +358,46 @@ def test_model_period_follows_the_band_row(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     period = float(done.stdout.split("period")[1].split()[0])
     assert period == pytest.approx(32 / table[8][1] * 1e9, rel=1e-6)
+
+
+def test_model_divides_by_30_on_the_tuned_band_in_the_mode(tmp_path):
+    path, table = check_params(tmp_path)
+    done = run_check(tmp_path, path, mode=1)
+    assert done.returncode == 0, done.stdout + done.stderr
+    period = float(done.stdout.split("period")[1].split()[0])
+    # Bank 8 at code 128 is the reference of the ratio, so its capacitance grows by exactly 12 %
+    assert period == pytest.approx(30 / (table[8][1] / np.sqrt(1.12)) * 1e9, rel=1e-6)
+    # A ratio of 0.24 doubles the added capacitance
+    path.write_text(path.read_text().replace("mode_cap_ratio 0.12", "mode_cap_ratio 0.24"))
+    done = run_check(tmp_path, path, mode=1)
+    period = float(done.stdout.split("period")[1].split()[0])
+    assert period == pytest.approx(30 / (table[8][1] / np.sqrt(1.24)) * 1e9, rel=1e-6)
+
+
+def test_model_tunes_each_band_by_its_own_capacitance(tmp_path):
+    path, table = check_params(tmp_path)
+    text = CHECK_TB.replace("logic [3:0] bank = 8;", "logic [3:0] bank = 15;")
+    tb = tmp_path / "check_tb.sv"
+    tb.write_text(text.replace("`PARAMS", f'"{path}"').replace("`START_NS", "500").replace("`MODE", "1"))
+    vvp = tmp_path / "check.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/gayqo_analog_model.sv"), str(tb)],
+                   check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    period = float(done.stdout.split("period")[1].split()[0])
+    # 1/f^2 grows by the same amount as bank 8's at code 128, not by the same factor
+    expected = 1 / np.sqrt(1 / table[15][1] ** 2 + 0.12 / table[8][1] ** 2)
+    assert period == pytest.approx(30 / expected * 1e9, rel=1e-6)
+
+
+def test_model_refuses_a_missing_or_wild_mode_ratio(tmp_path):
+    path, _ = check_params(tmp_path)
+    path.write_text(path.read_text().replace("mode_cap_ratio 0.12\n", ""))
+    done = run_check(tmp_path, path)
+    assert done.returncode != 0 and "has no mode_cap_ratio" in done.stdout + done.stderr
+    path, _ = check_params(tmp_path)
+    path.write_text(path.read_text().replace("mode_cap_ratio 0.12", "mode_cap_ratio -0.12"))
+    done = run_check(tmp_path, path)
+    assert done.returncode != 0 and "mode_cap_ratio" in done.stdout + done.stderr
 
 
 def test_model_restart_and_cold_start(tmp_path):
@@ -453,7 +494,7 @@ def test_harness_refuses_an_unmodelled_corner_count(tmp_path):
 STANDIN = ROOT / "tests/cases/noise_standin.json"
 FREE_TB = """`timescale 1ns / 1fs
 module free_tb;
-    logic ref_clk = 0, en = 0, div_rst_n = 0, p = 0;
+    logic ref_clk = 0, en = 0, div_rst_n = 0, p = 0, mode = `MODE;
     logic [3:0] bank = 8;
     logic [7:0] fine = 128;
     logic fb_clk, early;
@@ -481,7 +522,7 @@ def free_running_phase(tmp_path, extra_scalars, extra=None, periods=16384):
     path = tmp_path / "free.params"
     fit.write_params(path, ["test"], scalars() | extra_scalars, table, extra)
     tb = tmp_path / "free_tb.sv"
-    tb.write_text(FREE_TB.replace("`PARAMS", f'"{path}"').replace("`PERIODS", str(periods)))
+    tb.write_text(FREE_TB.replace("`PARAMS", f'"{path}"').replace("`PERIODS", str(periods)).replace("`MODE", "0"))
     vvp = tmp_path / "free.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/gayqo_analog_model.sv"), str(tb)],
                    check=True, capture_output=True)
