@@ -247,7 +247,7 @@ module gayqo_analog_model #(parameter PARAMS = "tests/cases/model_tt.params") (
     // Frequency from bank, code, p and mode
     // Each band holds a quadratic through codes 0, 128 and 255. A local gain from the loop bench
     // replaces it near the lock code of the 3.2 GHz mode where one is given.
-    function automatic real frequency(input int b, input real code, input bit tuned);
+    function automatic real frequency(input int b, input real code, input bit tuned = 0);
         real l0, l1, l2;
         if (tuned)
             return quadratic(mode_band_hz[b][0], mode_band_hz[b][1], mode_band_hz[b][2], code);

@@ -13,10 +13,13 @@ gayqo_analog_model holds the oscillator as a phase accumulator and advances it o
 | div_rst_n | in | 1 | divider reset, active low. fb is held low in reset |
 | bank | in | 4 | band code |
 | fine, p | in | 8, 1 | fine code and the proportional cell |
-| fb_clk | out | 1 | divided clock, 32 oscillator cycles a period |
+| mode | in | 1 | 3.0 GHz mode when high: the tuned band table and a divide ratio of 30 |
+| fb_clk | out | 1 | divided clock, 32 oscillator cycles a period (30 in the 3.0 GHz mode) |
 | early | out | 1 | detector sign, high when fb rose before ref_clk plus the offset |
 
 The frequency of a band is the quadratic through the table's frequencies at codes 0, 128 and 255, evaluated at fine + p_codes·p. After the divider's release, fb rises at the first rise of the divide-by-2 output (an even oscillator cycle) and every 32 cycles after it, each edge delayed by divider_delay_s. The detector decides detector_delay_s after each rising edge of ref_clk, from the level of fb at the edge plus detector_offset_s.
+
+In the 3.0 GHz mode every point of the band table is moved by the tank equation. Each point's tank capacitance C = 1/((2π f)² L) follows from its frequency against a fixed inductance L, the mode capacitor adds mode_cap_ratio times the capacitance of bank 8 at code 128 to it, and the point's frequency in the mode is 1/(2π sqrt(L (C + C_mode))). L cancels. The fine law of each band is then the quadratic through the three moved points, the local gain lines do not apply, and fb rises every 30 oscillator cycles. A change of mode moves the frequency at once and the divide ratio from the next fb edge, and the logic restarts the start-up on it.
 
 A testbench can move the oscillator off this law with the harness task offset_frequency, which adds an offset in Hz to the frequency of every model instance at once. The offset holds across resets until the next call.
 
@@ -37,6 +40,7 @@ Each line holds a name and a value, and a line that starts with # is a comment. 
 | osc_jitter_s | s rms | phase kick on every fb period from a seeded generator, the oscillator's white FM, 0 for a noiseless run |
 | detector_noise_s | s rms | white noise on the detector's sampling instant, 0 for a noiseless run |
 | seed | | seed of every generator |
+| mode_cap_ratio | | mode capacitor over the tank capacitance of bank 8 at code 128, from 0 to 1. The model bench writes 0.12, an estimate until the oscillator bench runs in the 3.0 GHz mode |
 | band B f0 f128 f255 | Hz | frequencies of bank B at codes 0, 128 and 255 |
 
 The optional line osc_flicker_fm_hz2 (Hz², default 0) adds the oscillator's flicker FM, a one-sided frequency-noise PSD of h/f at the output. It is built from seven seeded white sources, each through a first-order low-pass, one pole a decade from 100 Hz to 10 MHz with a variance of h ln 10 each and a last pole at 45 MHz with half that variance. Every source is stepped exactly over the time since its last step, once a divider toggle (every 16 oscillator cycles), and the sum is added to the frequency. Stepped at 5 ns, the sum follows h/f within 0.5 dB from 1 kHz to 100 MHz. A white FM of L(Δf) = f0² c / Δf² is given as osc_jitter_s = sqrt(c T_fb), with T_fb = 32/f0 (`white_fm_kick_s` in benches/model.py). With every noise input at 0 the model draws no random number, so its figures are those of a noiseless run.
