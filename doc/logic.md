@@ -347,17 +347,17 @@ The fault tests/faults/logic_preset_last_count.patch presets the fine code from 
 
 ### Synthesis
 
-`make synth` maps gayqo_ctrl in Yosys with read_slang and prints the cell and flop counts. The whole top maps to 4687 generic cells with 688 flops. Synthesised one at a time, the modules hold these flops:
+`make synth` maps gayqo_ctrl in Yosys with read_slang and prints the cell and flop counts. The whole top maps to 4903 generic cells with 746 flops. Synthesised one at a time, the modules hold these flops:
 
 | Module | Flops | Generic cells |
 |---|---|---|
-| startup_seq | 23 | 160 |
+| startup_seq | 23 | 169 |
 | freq_counter | 72 | 203 |
 | band_search | 234 | 1385 |
 | bb_filter | 110 | 1451 |
 | lock_detect | 39 | 288 |
 | slip_monitor | 75 | 228 |
-| regs | 131 | 914 |
+| regs | 188 | 1140 |
 
 ## Place and route
 
