@@ -113,9 +113,9 @@ Every event that can reach a running loop falls into one of three kinds:
 
 - A phase or frequency hit within the reach of the filter backs it off one or more gears. The bank and the codes stay near the lock code, no search runs, and locked falls at the back-off (1.3 µs after a hit of 100 ps or more, 2.2 to 2.6 µs after one of 30 ps) and is asserted again after the hand-over back to tracking. A small frequency hit that the tracking gear follows by itself leaves locked high.
 - A cycle slip, or a code at a rail, is a loss of lock. With auto relock set, the band search runs again from bank 8 at the search code, so the clock sweeps the bands (up to about 200 MHz off) until the loop locks again, on the same bank after a slip and on another bank after a drift to a rail.
-- Enable cleared, a reset, or a search abandoned by enable restarts the whole start-up with its wait. Manual mode holds the codes on entry, so the clock does not jump, and the loop closes again from the written codes through PRESET and RESTART, without a search, when you leave it.
+- Enable cleared, a reset, a change of mode, or a search abandoned by enable restarts the whole start-up with its wait. A write of the trims or the quadrature trims changes no code of the loop. Manual mode holds the codes on entry, so the clock does not jump, and the loop closes again from the written codes through PRESET and RESTART, without a search, when you leave it.
 
-The table gives what each case of the logic bench did (RTL in Icarus around the model with the committed parameters of tests/cases/, the development run of the logic bench named in the section Logic bench), so every figure is a model figure. Recovery runs from the event, or from the point that the second column names, to locked high again. The last column is the largest deviation of the clock from N times the reference over the three corners (N of the mode at each cycle), from the event until lock, and the fine code span is the widest range of the fine code at any corner over the same time. cal_fail stayed low in every case.
+The table gives what each case of the logic bench did (RTL in Icarus around the model with the committed parameters of tests/cases/, from the development run of the logic bench that the section Logic bench gives), so every figure is a model figure. Recovery runs from the event, or from the point that the second column names, to locked high again. The last column is the largest deviation of the clock from N times the reference over the three corners (N of the mode at each cycle), from the event until lock, and the fine code span is the widest range of the fine code at any corner over the same time. cal_fail stayed low in every case.
 
 | Event | Recovery from | tt | ss | ff | Bank | Fine code span | Clock |
 |---|---|---|---|---|---|---|---|
