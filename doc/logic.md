@@ -335,7 +335,7 @@ Results with the committed model parameters, which the model bench wrote from it
 | one code off: tracking, lock (µs), entry error (code) | 4.25, 5.22, −0.014 | | |
 | codes a count at the lock code | 36.1 (bank 8) | 51.8 (bank 3) | 28.8 (bank 13) |
 
-Times of the residual cases run from the release of manual mode and include PRESET and RESTART (0.09 µs). All 114 cases pass (cases_run = 114, failures = 0, unknown_outputs = 0). The 3.2 GHz figures of every case up to the register writes in lock equal those of the bench before the mode and quadrature trim cases were added. The cases after them start at other reference phases, and their recovery times moved by at most 0.42 µs, with the same back-offs and searches. The relock after enable cleared in an auto-relock search at ff ended on bank 12 instead of bank 11 and locked there. The 3.0 GHz mode runs on the tuned band table of the model, with the mode capacitor at 12 % of the tank capacitance of bank 8 at code 128 (an estimate), and with the search code and fine gain of the 3.2 GHz mode. The event cases are summarised in the section Recovery from events. The search presets bank 10 from its own count in the case whose last count is bank 9, and the search with the search code at 10 takes bank 12 (preset 71.6) in place of bank 11. The logic bench took 52.9 s of CPU (logic_cpu_s) in this run on a shared machine, and the filter testbench a few seconds more.
+Times of the residual cases run from the release of manual mode and include PRESET and RESTART (0.09 µs). All 114 cases pass (cases_run = 114, failures = 0, unknown_outputs = 0). The 3.2 GHz figures of every case up to the register writes in lock equal those of the bench before the mode and quadrature trim cases were added. The cases after them start at other reference phases, and their recovery times moved by at most 0.42 µs, with the same back-offs and searches. The relock after enable cleared in an auto-relock search at ff ended on bank 12 instead of bank 11 and locked there. The 3.0 GHz mode runs on the tuned band table of the model, with the mode capacitor at 12 % of the tank capacitance of bank 8 at code 128 (an estimate), and with the search code and fine gain of the 3.2 GHz mode. The event cases are summarised in the section Recovery from events. The search presets bank 10 from its own count in the case whose last count is bank 9, and the search with the search code at 10 takes bank 12 (preset 71.6) in place of bank 11. The logic bench took 46.9 and 52.9 s of CPU (logic_cpu_s) in two runs with the same results on a shared machine, and the filter testbench a few seconds more.
 
 The case "one code off the preset" depends on the start phase that the event cases before it leave. It passes in this run, but an earlier run of the bench entered tracking 0.111 code above the tracking value, against the limit of 0.1. In a separate sweep at tt (a copy of the bench running only this case 40 times, with the reference phase moved by 0.25 ns before each), 6 of the 40 start phases entered tracking 0.111 code off and the others at most 0.079. The RTL before the back-off and the slip monitor were added gave the same 40 figures. The loop locked and held lock in every run of the sweep. The hand-over is not changed.
 
@@ -388,21 +388,21 @@ The code lines drive the kit's buf_2 of each line in the analog part, which noth
 
 ### Results
 
-The figures below come from a development run of `make flow` on the present RTL (build/flow, routed layout with OpenRCX parasitics, OpenSTA with the flow's SDC). The flow bench of each sign-off run reads the route and antenna violations and the worst setup and hold slack again from its own flow run.
+The figures below come from a development run of the flow bench (`signoff sim signoff/gayqo.toml flow`) on the present RTL, which ran the flow into build/flow (routed layout with OpenRCX parasitics, OpenSTA with the flow's SDC). The rows of the half-cycle paths, of early and of fb_clk were read from the run before the mode and quadrature trim registers were added, and were not read again. The flow bench of each sign-off run reads the route and antenna violations and the worst setup and hold slack again from its own flow run.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| setup slack (ns) | 0.215 | 3.329 |
-| hold slack (ns) | 0.213 | 0.107 |
+| setup slack (ns) | 0.367 | 3.377 |
+| hold slack (ns) | 0.227 | 0.102 |
 | half-cycle paths from the retimed early, setup slack (ns) | 0.286 | 3.500 |
 | early into the falling-edge flop, setup and hold slack (ns) | 4.687, 4.613 | 4.717, 5.087 |
 | fb_clk to ref_clk, slack against 8.45 ns | 7.794 | 8.321 |
-| power at the default activities (mW) | 6.76 | 9.82 |
+| power at the default activities (mW) | 6.05 | 8.84 |
 
-Detailed routing ends with 0 violations, and the antenna check finds 0 net and 0 pin violations after the flow placed 7 diodes. The design has 688 flops and 3755 other logic cells in 48754 µm² of cells on a die of 330.5 x 330.5 µm (109237 µm²). The run took 3162 s of CPU and 1771 s of wall time on 2 cores of an otherwise idle machine, most of it in detailed routing and its three passes of pin access.
+Detailed routing ends with 0 violations, and the antenna check finds 0 net and 0 pin violations after the flow placed 6 diodes. The design holds 51781 µm² of cells (746 flops in the Yosys mapping) on a die of 114214 µm² (about 338 x 338 µm). The run took 1723 s of CPU and 987 s of wall time on 2 cores of a shared machine, most of it in detailed routing.
 
-The worst setup path at the slow corner runs from the search code's register (a set flop, 1.63 ns from its clock to its output at the slow corner) through the select of the fine code to the port fine[0] (0.215 ns), against the half-cycle budget of the code lines. Before the sequencer registered the selects of the code lines, the worst was the decode of its state on the way to fine[7], which missed by 0.018 ns in a clean-clone sign-off run. The half-cycle paths from the retimed early end at the dwell counter of the filter: synthesis merged the select into the counter's next-value logic, which leaves 0.286 ns. In the loop, the filter's codes reach the ports at most about 3.8 ns after the reference edge at the slow corner and at least about 0.9 ns after it at the fast corner, where the loop bench changes them after a few picoseconds. The worst hold figure is at the fast corner (0.107 ns).
+The worst setup path at the slow corner runs from the search's chosen bank (a set flop) through the select of the bank code to the port bank[3] (0.367 ns), against the half-cycle budget of the code lines. In the run before the mode registers, the worst was the search code's register through the select of the fine code to fine[0] (0.215 ns). The search code now comes from a flop of its own that follows the mode, so that path still starts at a flop. Before the sequencer registered the selects of the code lines, the worst was the decode of its state on the way to fine[7], which missed by 0.018 ns in a clean-clone sign-off run. The half-cycle paths from the retimed early end at the dwell counter of the filter: synthesis merged the select into the counter's next-value logic, which leaves 0.286 ns. In the loop, the filter's codes reach the ports at most about 3.8 ns after the reference edge at the slow corner and at least about 0.9 ns after it at the fast corner, where the loop bench changes them after a few picoseconds. The worst hold figure is at the fast corner (0.102 ns).
 
-Power comes from OpenSTA with its default switching activities, not from a simulated workload. At the typical corner (tt_025C_1v80, same parasitics) it is 8.51 mW, so the logic alone is over the 2.0 mW that the power budget gives it.
+Power comes from OpenSTA with its default switching activities, not from a simulated workload. At the typical corner (tt_025C_1v80, same parasitics) it is 7.63 mW, so the logic alone is over the 2.0 mW that the power budget gives it.
 
 Earlier trials of this logic through the flow, before the script existed, found the preset multiplier, the nearest-count search, the bank output, the read data of the register port and the restart of the gear windows on the shift edge too slow. Each was registered, split over several cycles or moved a cycle later, and the filter computes both candidate next states so that only a select follows the falling-edge flop.
