@@ -48,7 +48,7 @@ LINKS = {
     "qtrim1": "quadrature trim of the rising edge of clk90",
     "qtrim2": "quadrature trim of the rising edge of clk180",
     "qtrim3": "quadrature trim of the rising edge of clk270",
-    "mode": "3.0 GHz mode when high (N = 30 and the mode capacitors on), 3.2 GHz mode when low",
+    "mode": "3.0 GHz mode when high, 3.2 GHz mode when low; not yet used inside pll_analog (see the open items)",
 }
 
 # Register fields by the signal they read
@@ -70,7 +70,8 @@ FIELDS = {
     "backoff_run": ("back-off run", "run of one sign that shifts the filter one gear faster"),
     "trims": ("trims", "trim3, trim2, trim1, trim0, 4 bits each"),
     "qtrims": ("quadrature trims", "qtrim3, qtrim2, qtrim1, qtrim0, 4 bits each, taking effect at the write"),
-    "mode": ("mode", "3.0 GHz mode when set; a change while enabled restarts the start-up"),
+    "mode": ("mode", "3.0 GHz mode when set; a change while enabled restarts the start-up. The analog part does not "
+                     "act on it yet, so keep it clear"),
     "mode_search_code": ("search code, 3.0 GHz", "search code of the 3.0 GHz mode (first estimate)"),
     "mode_fine_gain": ("fine gain, 3.0 GHz", "fine gain of the 3.0 GHz mode, 4 fractional bits (first estimate)"),
 }

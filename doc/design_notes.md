@@ -315,3 +315,23 @@ The first five entries below come from development runs of `signoff run signoff/
 **KLU moved three noisy jitter records at tt.** With KLU in the noise budget's runs the tank voltages moved by at most 2e-8 V. Every printed noise figure stayed the same at tt, ss and ff, but the flicker h at tt moved in its ninth digit and the bang-bang model turned that into other decisions. At twice the noise power seed 3 read 0.8478 against 0.8442 ps and seed 7 0.8928 against 0.8916 ps, so jitter_2x_rms_ps became 0.8928, while jitter_rms_ps and limit_cycle_rms_ps did not move (development runs). This lies within the spread of the seeds, so KLU stays.
 
 **The known codes sat off the lock point.** Since every deck gained its node shunt and gmin, the benches' starting codes (bank 8 code 188, bank 3 code 95, bank 13 code 135) lay 5 to 23 codes above the codes nearest 3.2 GHz, so the noise budget was read off the lock point and the quad bench moved its codes after the probe. The starting codes are now the loop bench's lock codes (176, 73 and 131). At tt the quad probe then landed at 3.19975 GHz with no move, and the model bench read its noise budget at code 176 (white FM c 5.24e-19 s against 5.40e-19 s, jitter_rms_ps 0.5683 against 0.5817; development runs, extracted core).
+
+## Quadrature trim and the 3.0 GHz mode
+
+**Rounding each edge toward the middle of the spread left a one-step error.** The first code choice rounded each phase's edge error to the nearest code, and Python rounds a half to even, so in tt sample 2 (edges at 0, +0.50, +0.47 and +0.45 degrees) clk0 kept its code and the sample read 0.477 degrees after trim. The codes now come from a search over every combination, scored as quad_error reads the error.
+
+**A free search over all codes played one phase's gain error against another's.** With a straight step per phase fitted from the probe, the search moved whole sets of codes far from the probe, and nominal tt went from 0.325 to 0.609 degrees (codes 1 0 1 0). The fit also missed the large step from code 7 to 8. The prediction now uses each corner's measured code curve from the converter testbench, scaled by each phase's gain from the probe, moves at most two codes after the probe, and keeps the codes nearest 8 while the predicted error stays below 0.25 degree (quad bench at tt, nominal and samples 1 to 7, development runs).
+
+**The trim branches slowed both converter edges.** The branch gates load xa and xb, so at code 8 the rising edge came 3.9 ps later at tt and the duty rose by up to 0.65 %. The pull-down nfets went from 5 to 5.3 um, which brings the code-8 duty back within 0.2 % of before at every corner (converter testbench, schematic). The 3.9 ps of common delay stays.
+
+**A cosim output port wider than 32 bits stalled ngspice.** With the quadrature trims and the mode added, one 49-bit output vector of the cosim wrapper hung the transient at its first step. The wrapper now has two output ports, dout (32 bits) and dext (17 bits), and the loop bench lists dout's bits and then dext's.
+
+**A new logic-bench case ahead of the residual cases moved their start phase.** Lock from enable in the 3.0 GHz mode, placed right after the tt lock from enable, made the +1 count residual case enter tracking 0.111 code off against its 0.1 limit, since each case starts at the reference phase that the cases before it leave. The new cases now run after the register writes, so every earlier case keeps its start phase.
+
+**The write back to the 3.2 GHz mode found the loop already there.** The logic bench restarted the loop from reset before that case, and the reset cleared the mode. Only a case that starts from its target restarts the loop now, and the mode counts among the target conditions.
+
+**The datasheet generator missed fields declared two to a line.** It read only the first name of a declaration such as `logic [11:0] fine_gain, mode_fine_gain;`. regs.sv now declares one field a line.
+
+**The mode capacitor cost the 3.2 GHz mode its ss overlap (first attempt).** One 12.5 um cap_mim_m3_1 a side in each tank (about 161 fF in series across it, 12.5 % of the bank-15 tank capacitance), switched by an nfet of 32 um, with the fixed units cut from 10 x 8.7 to 10 x 8.3 um for its off-state load of about 20 fF, covered 2.93 to 3.07 GHz at every corner: fmin_3g0 2.7310, 2.5842 and 2.9010 GHz and fmax_3g0 3.3195, 3.1258 and 3.5189 GHz at tt, ss and ff (osc bench, development runs on the extracted core). But the 3.2 GHz overlap at ss fell from 34.9 to 23.3 % against 25, between banks 0 and 1, where the fine range fell from 62.9 to 60.5 MHz and the bit-0 step grew from 47.6 to 49.9 MHz. The first drawing also coupled 4 fF from the mode strip into bit 0's switch node, which raised bit 0's step by about 10 % at tt, and a larger plate broke capm.11, capm.2b_a and capm.8; both were mended in the drawing. Removing the mode devices while keeping the fixed-unit trim still read 24.3 %, so the trim's higher top band at ss (steps grow with f^3) costs most of the overlap. The capacitor is not in the product. Next: keep the fixed units, since ss fmax has about 3 % over its limit, and move the mode units away from bit 0's string.
+
+**The divide-by-30 path is not yet fit for the product (first attempt).** A CML divide-by-3 from the cml_div2 latches, a divide-by-5 from kit flops with a retime, and a select of the fb pair divided by exactly 30 at tt and ss, but at ss the 30 path counted 29 at 4.6 GHz, so it reached only 4.2 GHz against 1.1 times the ff top band, the ff run did not finish within the div bench's 20 minutes, and the odd path's devices tripled the div bench's CPU. A kit mux2i as the select skewed the fb pair by about 150 ps, because its stacked pull-up rises at half the speed of its fall, and a dfrbp flop's Q and Q_N were 212 ps apart. Transmission gates and a pair split from one flop output by inverter branches gave 27 to 42 ps of pass delay and 1.1 ps of skew in the 3.2 GHz mode, but 19 to 31 ps of pair skew at the detector's load in the 3.0 GHz mode. The path is not in the product.
