@@ -29,8 +29,9 @@ The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and
 | osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | 0.20 | 0.23 | -0.23 | osc, extracted |
 | mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 89.53 | 89.56 | 89.49 | mode, extracted |
 | core_quad_error (drawn core alone between its coils) | at most 2 deg | 0.304 | | | core, extracted (signoff/qvco_core.toml) |
-| quad_error (at the duty-trimmed codes; untrimmed in brackets) | at most 3 deg | 0.319 | 0.408 | 0.345 | quad, extracted |
-| quad_error_mismatch (8 samples at tt, each at its own duty-trimmed codes) | at most 3 deg | 2.586 worst (samples 0.687, 0.788, 0.966, 0.436, 0.230, 2.586, 1.571, 0.860) | | | quad, extracted |
+| quad_error (at the duty-trimmed codes) | at most 3 deg | 0.325 | 0.424 | 0.340 | quad, extracted, run of commit 88497c5 |
+| quad_error_mismatch (8 samples at tt, each at its own duty-trimmed codes) | at most 3 deg | 2.100 worst (samples 2.100, 0.778, 1.011, 1.557, 0.716, 1.777, 1.138, 0.914) | | | quad, extracted, run of commit 88497c5 |
+| quad_error_trimmed, quad_error_trimmed_mismatch (own stretch rows, after the quadrature trim) | at most 1.5 deg | 0.183; samples 0.142, 0.421, 0.239, 0.175, 0.206, 0.394, 0.342, 0.221 | 0.205 | 0.137 | quad, extracted, run of commit 88497c5 |
 | duty_low, duty_high (worst of 8 samples a corner) | 48 to 52 % | 49.849 to 50.109 | 49.621 to 50.254 | 49.911 to 50.149 | duty, swing from the extracted core, converter schematic |
 | duty after a trim at 27 C and 1.8 V, read at -40 C, 1.89 V and at 125 C, 1.71 V (no row, 8 samples a corner) | | cold 49.231 to 49.826, hot 49.888 to 50.418 | cold 49.303 to 50.498, hot 50.072 to 50.733 | cold 49.956 to 50.213, hot 49.696 to 50.378 | duty, as above |
 | div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
@@ -181,7 +182,7 @@ Every open item is in signoff/pending, which `make test` prints at its end:
 - The benches' CPU adds up to about 430 minutes against about 200 (the clean-clone run took 58.6 minutes of wall time, within its 75).
 - At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
 - The lock detector's work (every slip seen, recovery without a full search, lock time over band placements) is not built.
-- The later steps (quadrature trim and a 3.0 GHz mode) are not built.
+- The 3.0 GHz mode is built only in the logic and the model. The mode register restarts the start-up on a change and the loop model divides by 30, but the mode line of pll_analog drives nothing yet, because the first mode capacitor cost the 3.2 GHz mode its ss overlap and the first divide-by-30 path was not fit for the product (Design notes, section Quadrature trim and the 3.0 GHz mode). Keep the mode bit clear.
 
 The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate nothing, and both are met. The loop benches and the model change the codes within about 55 ps of the reference edge, while the routed logic takes up to 3.84 ns at the slow corner, so the loop's extra delay is not in dj_pp or jitter_rms (Design notes, section Logic).
 
@@ -228,7 +229,7 @@ benches/blocks.py is the one entry that signoff calls: `python3 benches/blocks.p
 
 - osc runs the oscillator deck (both tanks, coils, DAC, bias, both CML dividers and the four converters with sampler loads) for every band at fine codes 0 and 255 at 1/100 of a cycle, and states the trap shift of that step (about 1 MHz). It runs four bands to an ngspice process, one after another, because loading the deck costs about 8 s a process. It reads the DNL at the major carries on settled tanks at 1/100 of a cycle and moves each code to its 1/200 value by the trap shift; a DNL step moved by at most 0.02 LSB against a run at 1/200 at tt and ss.
 - mode settles the tanks at fine code 0, mirrors the Q tank's state so that Q leads I, runs 37 ns, judges the lead from 35 to 37 ns, and prints the worse lead of banks 15 and 0.
-- quad starts the whole analog deck from each corner's codes, moves the fine code where a 6 ns probe lands more than 2 MHz from 3.2 GHz, and runs each start in one ngspice process (benches/session.py), which stops the transient at each step and moves the fine and trim code lines with `alter`, because a deck started from a saved state starts the transistors' body nodes at 0 V. It reads the two converter outputs of each tank from 18 ns after the kick, and runs on by 4 ns, at most three times, while a pair phase still moves by more than 0.02 degree. It then trims the duty of its own converters by the duty bench's procedure (a sample's mismatch is drawn deck by deck, so the duty bench's converters are another die): it reads each clock's duty at code 8, steps 4 codes toward 50 % for each clock's slope, goes to the predicted code and fills in untried neighbours until the choice is made, each step settling 0.5 ns and reading 1 ns, and reads the quadrature over 2 ns at those codes. It prints the codes, the duties, the rising and falling edge, pulse centre and width of each clock, quad_error_untrimmed_deg and quad_error_deg (rows quad_error and quad_error_mismatch). A corner without starting codes falls back to the search of benches/tune.py.
+- quad starts the whole analog deck from each corner's codes, moves the fine code where a 6 ns probe lands more than 2 MHz from 3.2 GHz, and runs each start in one ngspice process (benches/session.py), which stops the transient at each step and moves the fine and trim code lines with `alter`, because a deck started from a saved state starts the transistors' body nodes at 0 V. It reads the two converter outputs of each tank from 18 ns after the kick, and runs on by 4 ns, at most three times, while a pair phase still moves by more than 0.02 degree. It then trims the duty of its own converters by the duty bench's procedure (a sample's mismatch is drawn deck by deck, so the duty bench's converters are another die): it reads each clock's duty at code 8, steps 4 codes toward 50 % for each clock's slope, goes to the predicted code and fills in untried neighbours until the choice is made, each step settling 0.5 ns and reading 1 ns, and reads the quadrature over 2 ns at those codes. It prints the codes, the duties, the rising and falling edge, pulse centre and width of each clock, quad_error_untrimmed_deg and quad_error_deg (rows quad_error and quad_error_mismatch). Then it sets the quadrature trims: it predicts codes from the rising edges and the corner's code curve of the converter testbench, reads a 1 ns probe after 0.5 ns, scales each phase's step by its measured gain, moves each code at most 2 from the probe (keeping the codes nearest 8 while the predicted error stays under 0.25 degree), moves the duty trims by the duty change that the move predicts, and reads the quadrature over 2 ns (quad_error_trimmed_deg, stretch rows quad_error_trimmed and quad_error_trimmed_mismatch). A corner without starting codes falls back to the search of benches/tune.py.
 - duty reads the smallest tank swing at its corner, then drives the two converters alone through the tank's source impedance at that swing and searches each clock's 4-bit trim (rows duty_low and duty_high). It then trims again at 27 C and 1.8 V with the corner's process and passives, and reads those codes at -40 C, 1.89 V and at 125 C, 1.71 V in the same deck, so the same mismatch draw, printing duty_hold_cold_min_pct, duty_hold_cold_max_pct, duty_hold_hot_min_pct and duty_hold_hot_max_pct with the bias voltage and supply current of each condition.
 - carry starts the whole deck from a kick at the corner's lock bank (8 at tt, 3 at ss, 13 at ff) at code 127 and, in the same transient, steps the code from 127 to 128 at 15 ns, 128 to 127 at 21 ns and 121 to 129 at 32 ns through the code-line buffers, so no step starts from a restarted state, and prints each step's cycle-by-cycle frequency, largest deviation and phase hit, and the worst magnitude as carry_hit_ps (own row carry_hit, at most 0.5 ps).
 - core runs the drawn qvco_core alone between its two coils, its tails from the real DAC and bias, for the row core_quad_error of signoff/qvco_core.toml (`signoff sim signoff/qvco_core.toml core --corner tt`). It starts from fixed codes per corner, and where the tanks land more than 10 MHz from 3.2 GHz it corrects at most twice: first the bank, from 1/f² being linear in the bank, with the code that puts 3.2 GHz nearest the middle of the range, then the code alone. It reads the quadrature error between the differential tank voltages as quad reads it between the converter outputs, on the ports only, so the same bench runs on the extracted core.
