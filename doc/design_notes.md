@@ -335,3 +335,7 @@ The first five entries below come from development runs of `signoff run signoff/
 **The mode capacitor cost the 3.2 GHz mode its ss overlap (first attempt).** One 12.5 um cap_mim_m3_1 a side in each tank (about 161 fF in series across it, 12.5 % of the bank-15 tank capacitance), switched by an nfet of 32 um, with the fixed units cut from 10 x 8.7 to 10 x 8.3 um for its off-state load of about 20 fF, covered 2.93 to 3.07 GHz at every corner: fmin_3g0 2.7310, 2.5842 and 2.9010 GHz and fmax_3g0 3.3195, 3.1258 and 3.5189 GHz at tt, ss and ff (osc bench, development runs on the extracted core). But the 3.2 GHz overlap at ss fell from 34.9 to 23.3 % against 25, between banks 0 and 1, where the fine range fell from 62.9 to 60.5 MHz and the bit-0 step grew from 47.6 to 49.9 MHz. The first drawing also coupled 4 fF from the mode strip into bit 0's switch node, which raised bit 0's step by about 10 % at tt, and a larger plate broke capm.11, capm.2b_a and capm.8; both were mended in the drawing. Removing the mode devices while keeping the fixed-unit trim still read 24.3 %, so the trim's higher top band at ss (steps grow with f^3) costs most of the overlap. The capacitor is not in the product. Next: keep the fixed units, since ss fmax has about 3 % over its limit, and move the mode units away from bit 0's string.
 
 **The divide-by-30 path is not yet fit for the product (first attempt).** A CML divide-by-3 from the cml_div2 latches, a divide-by-5 from kit flops with a retime, and a select of the fb pair divided by exactly 30 at tt and ss, but at ss the 30 path counted 29 at 4.6 GHz, so it reached only 4.2 GHz against 1.1 times the ff top band, the ff run did not finish within the div bench's 20 minutes, and the odd path's devices tripled the div bench's CPU. A kit mux2i as the select skewed the fb pair by about 150 ps, because its stacked pull-up rises at half the speed of its fall, and a dfrbp flop's Q and Q_N were 212 ps apart. Transmission gates and a pair split from one flop output by inverter branches gave 27 to 42 ps of pass delay and 1.1 ps of skew in the 3.2 GHz mode, but 19 to 31 ps of pair skew at the detector's load in the 3.0 GHz mode. The path is not in the product.
+
+## Sign-off runs
+
+**The clean-clone run of commit 88497c5 failed after 110 minutes.** Its last lines show the qvco_core configuration at SIGNOFF PASS and make test ending with an error, so the verdict of signoff/gayqo.toml was neither PASS nor OPEN. The lines that named the failing item were not kept, so the cause was not read. That day every bench took about 1.9 times the CPU of the run of commit 1f347aa (duty 146 to 286 s a sample, div 500 s a corner, osc up to 1494 s), and signoff's minutes is the time-out of each single run, which was 15 for duty and dac, 20 for div and 10 for logic. At a load of 17 to 30 on 8 cores a single-threaded run gets about a third of a core, so a duty sample needed 12 to 18 minutes of wall time against its 15. Every time-out is now about three times a run's loaded wall time on a fast day (duty 45, dac 40, div 60, osc, quad, mode and noise 60, carry 90, logic 20, model 110, the core's bench 30).

@@ -238,7 +238,7 @@ With START_RUNNING = 1 the sequencer leaves reset in RUN, so the filter runs in 
 
 ## Running the logic in ngspice
 
-The loop bench runs the real RTL inside ngspice through the d_cosim code model and Icarus Verilog. benches/gayqo_cosim.sv wraps gayqo_ctrl with one input vector and one output vector, holds the APB port idle, and passes every parameter through. Build it with
+The loop bench runs the real RTL inside ngspice through the d_cosim code model and Icarus Verilog. benches/gayqo_cosim.sv wraps gayqo_ctrl with one input vector and two output vectors (dout, then dext), holds the APB port idle, and passes every parameter through. Build it with
 
 ```
 python3 benches/logic_build.py build/loop.vvp START_RUNNING=1 EN_RESET=1 DIV_RST_N_RESET=1 GEAR_RESET=3 INTEGRAL_RESET=102656
@@ -259,10 +259,12 @@ The script compiles the wrapper and rtl/*.sv with `iverilog -g2012 -s gayqo_cosi
 | | | 30:27 | trim3 |
 | | | 31 | tracking |
 
+dext carries qtrim0 to qtrim3 in bits 3:0, 7:4, 11:8 and 15:12 and mode in bit 16; its nodes follow dout's in the output bracket, from dext[16] down.
+
 d_cosim maps the first node in each bracket to the most significant bit, so the nodes are listed from din[3] and dout[31] down. The model and instance lines that work with ngspice 45 and Icarus 13 are
 
 ```
-acosim [d_fb d_early d_rst d_ref] [d_tracking d_trim3_3 ... d_fine0 d_p] gayqo_logic
+acosim [d_fb d_early d_rst d_ref] [d_tracking d_trim3_3 ... d_fine0 d_p d_mode d_qtrim3_3 ... d_qtrim0_0] gayqo_logic
 .model gayqo_logic d_cosim simulation="ivlng" sim_args=["build/cosim_smoke.vvp"] delay=5p
 .model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=2p fall_delay=2p
 .model from_logic dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=50p t_fall=50p
@@ -270,7 +272,7 @@ acosim [d_fb d_early d_rst d_ref] [d_tracking d_trim3_3 ... d_fine0 d_p] gayqo_l
 
 The bridges and d_cosim default to 1 ns delays, which would move the codes by a tenth of a cycle, so every delay is set to a few picoseconds. Note that adc_bridge can add up to one time step of jitter to ref_clk. The wrapper has a timescale of 1 ns / 1 ps, and the shim finds the only top-level module in the .vvp file, so nothing else may be compiled into it. libvvp is found in /usr/local/lib/ngspice without a lib_args entry.
 
-tests/cases/cosim_smoke.sp (`make cosim`) builds its own .vvp started in the tracking gear at an integral of 100.25 and runs 11 reference cycles. It compares p and fine after every edge with a model of the filter in the control script, checks bank, trims, en, div_rst_n and tracking, and exits with status 1 on any mismatch. The two-flop synchroniser delays the first update to the third edge. p follows the inverted sign one cycle later, and fine reads 101 on every fourth cycle, as the sigma-delta gives for a fraction of 0.25.
+tests/cases/cosim_smoke.sp (`make cosim`) builds its own .vvp started in the tracking gear at an integral of 100.25 and runs 11 reference cycles. It compares p and fine after every edge with a model of the filter in the control script, checks bank, trims, en, div_rst_n and tracking on dout, and the quadrature trims (reset to 0x1D6B) and the mode line on dext, and exits with status 1 on any mismatch. The two-flop synchroniser delays the first update to the third edge. p follows the inverted sign one cycle later, and fine reads 101 on every fourth cycle, as the sigma-delta gives for a fraction of 0.25.
 
 ## Tests
 
