@@ -153,7 +153,8 @@ BUDGET_PLOT ?= doc/phase_noise_tt.png
 budget:
 	$(PYTHON) benches/budget.py --plot $(BUDGET_PLOT) $(if $(BUDGET_RUN),--run $(BUDGET_RUN))
 
-# Everything from source, then sign-off on each configuration, the noise budget of its model run, then the open list
+# Everything from source, then sign-off on each configuration, the noise budget of its model run, the open list
+# and each configuration's verdict last, so that the end of a CI log names what failed
 # The other configurations run beside the whole block's, which prints as it goes
 # The flow of the logic is not listed, because the flow bench runs it inside sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -185,9 +186,15 @@ test: flow-start unit logic synth cosim layout
 	echo "make budget on the model run of this sign-off at tt, plot in build/"; \
 	$(MAKE) --no-print-directory budget BUDGET_RUN=build/signoff/gayqo/spec/model/tt \
 	  BUDGET_PLOT=build/phase_noise_tt.png || status=1; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	echo "Lines of the sign-off logs that name a failure or a time-out (at most 20 each):"; \
+	for config in $(CONFIGS); do \
+	  grep -iE "fail|not measured|time-?out|timed out" build/signoff_$$(basename $$config .toml).log | grep -v "^SIGNOFF" | tail -20; \
+	done; \
+	echo "Verdicts:"; \
+	for config in $(CONFIGS); do tail -1 build/signoff_$$(basename $$config .toml).log; done; \
 	exit $$status
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
 
 clean:
 	rm -rf build
