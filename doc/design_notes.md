@@ -334,6 +334,8 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The mode capacitor cost the 3.2 GHz mode its ss overlap (first attempt).** One 12.5 um cap_mim_m3_1 a side in each tank (about 161 fF in series across it, 12.5 % of the bank-15 tank capacitance), switched by an nfet of 32 um, with the fixed units cut from 10 x 8.7 to 10 x 8.3 um for its off-state load of about 20 fF, covered 2.93 to 3.07 GHz at every corner: fmin_3g0 2.7310, 2.5842 and 2.9010 GHz and fmax_3g0 3.3195, 3.1258 and 3.5189 GHz at tt, ss and ff (osc bench, development runs on the extracted core). But the 3.2 GHz overlap at ss fell from 34.9 to 23.3 % against 25, between banks 0 and 1, where the fine range fell from 62.9 to 60.5 MHz and the bit-0 step grew from 47.6 to 49.9 MHz. The first drawing also coupled 4 fF from the mode strip into bit 0's switch node, which raised bit 0's step by about 10 % at tt, and a larger plate broke capm.11, capm.2b_a and capm.8; both were mended in the drawing. Removing the mode devices while keeping the fixed-unit trim still read 24.3 %, so the trim's higher top band at ss (steps grow with f^3) costs most of the overlap. The capacitor is not in the product. Next: keep the fixed units, since ss fmax has about 3 % over its limit, and move the mode units away from bit 0's string.
 
+**The mode capacitor keeps the 3.2 GHz rows when the fixed units stay as they are (second attempt, not yet in the product).** One 12.5 by 12.5 um cap_mim_m3_1 on each tank node (about 170 fF across the tank when on) with one 12 um nfet_01v8 (nf=6) between the two units, placed below each tank's core rows and away from bit 0's string, and the fixed units left at 10 x 8.7 um. In the 3.2 GHz mode each switch node is held at vdd through 18 kohm of res_high_po from a new moden line (a kit inv_2 in pll_analog makes it from mode_b), which leaves about 6 fF on each switch node and about 2.5 fF on each tank node. The 3.2 GHz mode read fmin 2.8856, 2.7284 and 3.0649 GHz, fmax 3.5729, 3.3595 and 3.7735 GHz, overlap 62.6, 35.1 and 92.7 % and osc DNL 0.22, 0.23 and -0.22 LSB at tt, ss and ff, and the 3.0 GHz mode spanned 2.7189 to 3.3099, 2.5814 to 3.1320 and 2.8798 to 3.5150 GHz, which covers 2.93 to 3.07 GHz at every corner with 2.0 % left at the ss top and 1.7 % at the ff bottom (osc bench with a development switch for the 3.0 GHz band table, extracted core, development runs). The first attempt's loss of overlap came from its trim of the fixed units, since ss now reads 35.1 % against 34.9 % before. 12 um units left the ff bottom only 1.3 % below 2.93 GHz. The drawn core passed DRC and LVS and read core_quad_error 0.297, 0.374 and 0.306 degree (signoff run of signoff/qvco_core.toml on that drawing), and the mode bench read 89.54, 89.57 and 89.49 degrees. The core grows from 30332 to 35296 um². Still open: the overlap between banks 7 and 8 in the 3.0 GHz mode is 24.3 % at ss, in the 3.2 GHz mode the off switch's drain swings to about 2.65 V with its gate at 0 at ff, as the bank's off switches do under the same bias, and that stress was not examined, and the quad, loop and carry benches, whose known codes move by about a third of a bank, were not run on it. It joins the product with the divide-by-30 path, because alone it would move the bands in the 3.0 GHz mode while the loop still divides by 32.
+
 **The divide-by-30 path is not yet fit for the product (first attempt).** A CML divide-by-3 from the cml_div2 latches, a divide-by-5 from kit flops with a retime, and a select of the fb pair divided by exactly 30 at tt and ss, but at ss the 30 path counted 29 at 4.6 GHz, so it reached only 4.2 GHz against 1.1 times the ff top band, the ff run did not finish within the div bench's 20 minutes, and the odd path's devices tripled the div bench's CPU. A kit mux2i as the select skewed the fb pair by about 150 ps, because its stacked pull-up rises at half the speed of its fall, and a dfrbp flop's Q and Q_N were 212 ps apart. Transmission gates and a pair split from one flop output by inverter branches gave 27 to 42 ps of pass delay and 1.1 ps of skew in the 3.2 GHz mode, but 19 to 31 ps of pair skew at the detector's load in the 3.0 GHz mode. The path is not in the product.
 
 ## Sign-off runs
