@@ -57,6 +57,7 @@ xb_qtrim3_1 qtrim3_1 vss vss vdd vdd qtrim3_1_b sky130_fd_sc_hd__buf_2
 xb_qtrim3_2 qtrim3_2 vss vss vdd vdd qtrim3_2_b sky130_fd_sc_hd__buf_2
 xb_qtrim3_3 qtrim3_3 vss vss vdd vdd qtrim3_3_b sky130_fd_sc_hd__buf_2
 xb_mode mode vss vss vdd vdd mode_b sky130_fd_sc_hd__buf_2
+xi_mode mode_b vss vss vdd vdd mode_n sky130_fd_sc_hd__inv_2
 
 * Bias
 xbias en_b nbias vdd vss bias
@@ -64,7 +65,7 @@ xbias en_b nbias vdd vss bias
 * Tanks
 xcoili ip in vdd coil
 xcoilq qp qn vdd coil
-xcore ip in qp qn csi csq ti tq bank0_b bank1_b bank2_b bank3_b vdd vss qvco_core
+xcore ip in qp qn csi csq ti tq bank0_b bank1_b bank2_b bank3_b mode_b mode_n vdd vss qvco_core
 xdac csi csq ti tq fine0_b fine1_b fine2_b fine3_b fine4_b fine5_b fine6_b fine7_b p_b nbias vdd vss fine_dac
 
 * Feedback divider

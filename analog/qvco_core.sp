@@ -1,5 +1,5 @@
 * Quadrature LC oscillator core
-.subckt qvco_core ip in qp qn csi csq ti tq b0 b1 b2 b3 vdd vss
+.subckt qvco_core ip in qp qn csi csq ti tq b0 b1 b2 b3 mode moden vdd vss
 
 * I tank core pair
 * Junction areas take 0.29 um contacted diffusion strips, shared between fingers
@@ -41,4 +41,19 @@ xfi3 ip in sky130_fd_pr__cap_mim_m3_1 w=10 l=8.7
 xfq1 qp qn sky130_fd_pr__cap_mim_m3_1 w=10 l=8.7
 xfq2 qp qn sky130_fd_pr__cap_mim_m3_1 w=10 l=8.7
 xfq3 qp qn sky130_fd_pr__cap_mim_m3_1 w=10 l=8.7
+
+* 3.0 GHz mode capacitors
+* One switched pair a tank is placed below the core rows, away from bit 0's string. The switch
+* nodes are pulled to moden. In the 3.2 GHz mode they sit at vdd, which keeps the switch off and its
+* junctions reversed under the tank swing, where their capacitance is least.
+xcmip ip mia sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5  $ about 170 fF across the tank when on, every band 6 to 7 % lower
+xcmin in mib sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xsmi mia mode mib vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32  $ about 16 ohm, Q near 20, with a small off-state load
+xrmia mia moden vss sky130_fd_pr__res_high_po w=0.35 l=20  $ about 18 kohm, under 1.5 % of the tank loss
+xrmib mib moden vss sky130_fd_pr__res_high_po w=0.35 l=20
+xcmqp qp mqa sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xcmqn qn mqb sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xsmq mqa mode mqb vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xrmqa mqa moden vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrmqb mqb moden vss sky130_fd_pr__res_high_po w=0.35 l=20
 .ends qvco_core

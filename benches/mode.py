@@ -18,6 +18,7 @@ OTHER_S = JUDGED_FROM_S + 2e-9
 # Mode start
 STRING_STAGES = {0: 3, 1: 2}
 TANK_SWAP = [("qp", "qn"), ("xcoilq.a1", "xcoilq.b1"), ("xcoilq.s1", "xcoilq.s2"), ("xcore.gqp", "xcore.gqn"),
+             ("xcore.mqa", "xcore.mqb"),
              *[(f"xcore.xbq.b{bit}a", f"xcore.xbq.b{bit}b") for bit in range(4)],
              *[(f"xcore.xbq.b{bit}p{stage}", f"xcore.xbq.b{bit}n{stage}")
                for bit, stages in STRING_STAGES.items() for stage in range(1, stages)]]

@@ -6,6 +6,7 @@ import re
 
 import tuning
 from decks import F_OUT, KLU_OPTION, STEP, Corner, children_cpu, quadrature, run_deck, say
+import tanks
 from tanks import bank_alters, oscillator_deck, read_tanks, window
 
 WORKERS = 4
@@ -169,6 +170,15 @@ def main():
     say(f"band runs: {band_cpu:.0f} s of CPU")
     say(f"band figures are as simulated; the trap shift (omega*h)^2/12 lowers them by {shift / 1e6:.2f} MHz "
         f"at 3.2 GHz, and it would lower the fine law by {tuning.trap_shift(F_OUT, STEP) / 1e6:.2f} MHz")
+
+    # Stop at the band ends in the 3.0 GHz mode
+    if tanks.MODE:
+        say("3.0 GHz mode: band table only")
+        print(f"fmin_3g0_ghz = {figures['fmin'] / 1e9:.4f}")
+        print(f"fmax_3g0_ghz = {figures['fmax'] / 1e9:.4f}")
+        print(f"overlap_3g0_pct = {figures['overlap_pct']:.1f}")
+        print(f"osc_cpu_s = {children_cpu():.1f}")
+        return
 
     # Read the fine law on the band nearest 3.2 GHz
     bank = tuning.nearest_band(rows, F_OUT)

@@ -1,5 +1,7 @@
 """Oscillator deck shared by the osc and mode benches."""
 
+import os
+
 import numpy as np
 
 import measure
@@ -7,12 +9,14 @@ from decks import sampler_loads
 
 EDGE_S = 50e-12
 TANK_NODES = ["v(ip)", "v(in)", "v(qp)", "v(qn)"]
+# GAYQO_MODE=1 runs the tank decks in the 3.0 GHz mode, for development runs only
+MODE = int(os.environ.get("GAYQO_MODE", "0"))
 
 
 def code_levels(bank, fine, p):
     levels = {f"b{bit}": bank >> bit & 1 for bit in range(4)}
     levels |= {f"d{bit}": fine >> bit & 1 for bit in range(8)}
-    return levels | {"p": p, "en": 1, "t3": 1, "t2": 0, "t1": 0, "t0": 0}
+    return levels | {"p": p, "en": 1, "t3": 1, "t2": 0, "t1": 0, "t0": 0, "m": MODE, "mn": 1 - MODE}
 
 
 def code_sources(corner, schedule):
@@ -45,7 +49,7 @@ CORE_INSTANCES = [
     "xbias en nbias vdd 0 bias",
     "xcoili ip in vdd coil",
     "xcoilq qp qn vdd coil",
-    "xcore ip in qp qn csi csq ti tq b0 b1 b2 b3 vdd 0 qvco_core",
+    "xcore ip in qp qn csi csq ti tq b0 b1 b2 b3 m mn vdd 0 qvco_core",
     "xdac csi csq ti tq d0 d1 d2 d3 d4 d5 d6 d7 p nbias vdd 0 fine_dac",
 ]
 

@@ -492,12 +492,60 @@ def fixed_caps(cell):
         cuts(cell, "via3", BUS[0] + 0.3, yc - 3.3, BUS[1] - 0.3, yc - 1.7, 0.2, 0.2)
 
 
-def tank_cell(bank):
+# Set the 3.0 GHz mode pair below the core rows
+MODE_UNIT = 12.5
+MODE_Y = -12.0
+MODE_SWITCH_Y = -16.5
+MODE_STRAP = (-16.0, -14.0)
+MODE_BIAS_LENGTH = 20.0
+MODE_BIAS_X = 4.0
+MODE_LINES = {"mode": -21.0, "moden": -37.0}
+
+
+def mode_caps(cell, switch):
+    half = MODE_UNIT / 2
+    xc = COLUMNS[0]
+    plate = abs(xc) - half
+    bias_bottom = MODE_STRAP[0] - 2.0 - MODE_BIAS_LENGTH
+    for sx in (1, -1):
+        def side_box(layer, x1, y1, x2, y2):
+            box(cell, layer, sx * x1, y1, sx * x2, y2)
+
+        # Place the unit and bridge its top plate to the node bus
+        mim(cell, sx * xc, MODE_Y, MODE_UNIT)
+        side_box("met4", -plate, MODE_Y + 2.0, -BUS[0], MODE_Y + half)
+        side_box("met4", -BUS[1], MODE_Y + 2.0, -BUS[0], 5.6)
+
+        # Take the bottom plate to the switch collector
+        side_box("met3", -plate + 0.25, MODE_STRAP[0], -1.5, MODE_STRAP[1])
+        vx = sorted((sx * -2.4, sx * -1.8))
+        cuts(cell, "via2", vx[0] + 0.05, MODE_STRAP[0] + 0.1, vx[1] - 0.05, MODE_STRAP[1] - 0.1, 0.2, 0.2)
+
+        # Pull the switch node to moden
+        x = sx * -MODE_BIAS_X
+        hipo(cell, x, bias_bottom, 0.35, MODE_BIAS_LENGTH)
+        hipo_cover(cell, x - 0.55, bias_bottom - 0.15, x + 0.55, MODE_STRAP[1] + 0.15)
+        middle = sum(MODE_STRAP) / 2
+        stack(cell, x - 0.25, middle - 0.25, x + 0.25, middle + 0.25, "met1", "met3")
+        line = MODE_LINES["moden"]
+        stack(cell, x - 0.25, line - 0.25, x + 0.25, line + 0.25, "met1", "met3")
+
+    # Place the switch between the collectors
+    cell.insert(db.CellInstArray(switch.cell_index(), db.Trans(db.Trans.R90, nm(0), nm(MODE_SWITCH_Y))))
+    tap(cell, -0.9, MODE_SWITCH_Y - 1.95, 0.9, MODE_SWITCH_Y - 1.54)
+    pad_y = MODE_SWITCH_Y - 0.55
+    line = MODE_LINES["mode"]
+    vline(cell, "met1", 1.365, line, pad_y + 0.115, 0.29)
+    stack(cell, 1.115, line - 0.25, 1.615, line + 0.25, "met1", "met3")
+
+
+def tank_cell(bank, mode_switch):
     cell = layout.create_cell("qvco_tank")
     cell.insert(db.CellInstArray(bank.cell_index(), db.Trans()))
     core_rows(cell)
     lag_resistors(cell)
     fixed_caps(cell)
+    mode_caps(cell, mode_switch)
 
     # Run node buses to the coil pins
     stack(cell, -BUS[1], 4.2, -BUS[0], 5.2, "met2", "met4")
@@ -521,7 +569,7 @@ def main():
     print("qvco_core: drawing the bank and the tank")
     switches = {bit: switch_cell(nf) for bit, nf in enumerate((4, 6, 12, 24))}
     bank = bank_cell(switches)
-    tank = tank_cell(bank)
+    tank = tank_cell(bank, switches[1])
 
     # Place both tanks
     print("qvco_core: placing the tanks and their crossings")
@@ -542,6 +590,11 @@ def main():
     # Run the shared bit and supply buses
     for name, y in BUSES.items():
         hline(top, "met3", -OFFSET - 2.0, OFFSET + 2.0, y, 0.5)
+        label(top, "met3", name, 0.0, y)
+
+    # Run the mode lines under both tanks
+    for name, y in MODE_LINES.items():
+        hline(top, "met3", -OFFSET - 2.0 * MODE_BIAS_X, OFFSET + 2.0 * MODE_BIAS_X, y, 0.5)
         label(top, "met3", name, 0.0, y)
 
     # Label the ports

@@ -207,5 +207,5 @@ def test_deck_holds_the_blocks_and_the_codes(tmp_path):
     assert "vc_b0 cs_b0 0 1.8" in lines and "vc_b1 cs_b1 0 0.0" in lines and "vc_b2 cs_b2 0 1.8" in lines
     assert "vc_d0 cs_d0 0 1.8" in lines and "vc_d1 cs_d1 0 1.8" in lines and "vc_d2 cs_d2 0 0.0" in lines
     assert not any(line.startswith(("vc_t", "rc_t")) for line in lines)
-    assert any(line.startswith("xcore ip in qp qn csi csq ti tq b0 b1 b2 b3 vdd 0 qvco_core") for line in lines)
+    assert any(line.startswith("xcore ip in qp qn csi csq ti tq b0 b1 b2 b3 m mn vdd 0 qvco_core") for line in lines)
     assert any(line.startswith("tran 1.5625") and " 1.5000" in line for line in lines)
