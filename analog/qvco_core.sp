@@ -49,7 +49,7 @@ xfq3 qp qn sky130_fd_pr__cap_mim_m3_1 w=10 l=8.7
 xcmip ip mia sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5  $ about 170 fF across the tank when on, every band 6 to 7 % lower
 xcmin in mib sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 xsmi mia mode mib vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32  $ about 16 ohm, Q near 20, with a small off-state load
-xrmia mia moden vss sky130_fd_pr__res_high_po w=0.35 l=20  $ about 18 kohm, under 1.5 % of the tank loss
+xrmia mia moden vss sky130_fd_pr__res_high_po w=0.35 l=20  $ about 18 kohm, which adds under 2 % to the tank loss
 xrmib mib moden vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcmqp qp mqa sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 xcmqn qn mqb sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
