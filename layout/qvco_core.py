@@ -498,16 +498,24 @@ MODE_Y = -12.0
 MODE_SWITCH_Y = -16.5
 MODE_STRAP = (-16.0, -14.0)
 MODE_BIAS_LENGTH = 20.0
-MODE_BIAS_X = 4.0
-MODE_LINES = {"mode": -21.0, "moden": -37.0}
+MODE_BIAS = (3.0, -20.5)
+MODE_LINES = {"moden": -22.5, "mode": -23.5}
 
 
-def mode_caps(cell, switch):
+def bias_cell():
+    cell = layout.create_cell("mode_bias")
+    hipo(cell, 0.0, 0.0, 0.35, MODE_BIAS_LENGTH)
+    hipo_cover(cell, -0.55, -0.15, 0.55, MODE_BIAS_LENGTH + 4.15)
+    return cell
+
+
+def mode_caps(cell, switch, bias):
     half = MODE_UNIT / 2
     xc = COLUMNS[0]
     plate = abs(xc) - half
-    bias_bottom = MODE_STRAP[0] - 2.0 - MODE_BIAS_LENGTH
-    for sx in (1, -1):
+    x_bias, y_bias = MODE_BIAS
+    far = x_bias + MODE_BIAS_LENGTH + 3.0
+    for sx, turn in ((1, db.Trans.R90), (-1, db.Trans.R270)):
         def side_box(layer, x1, y1, x2, y2):
             box(cell, layer, sx * x1, y1, sx * x2, y2)
 
@@ -521,14 +529,15 @@ def mode_caps(cell, switch):
         vx = sorted((sx * -2.4, sx * -1.8))
         cuts(cell, "via2", vx[0] + 0.05, MODE_STRAP[0] + 0.1, vx[1] - 0.05, MODE_STRAP[1] - 0.1, 0.2, 0.2)
 
-        # Pull the switch node to moden
-        x = sx * -MODE_BIAS_X
-        hipo(cell, x, bias_bottom, 0.35, MODE_BIAS_LENGTH)
-        hipo_cover(cell, x - 0.55, bias_bottom - 0.15, x + 0.55, MODE_STRAP[1] + 0.15)
-        middle = sum(MODE_STRAP) / 2
-        stack(cell, x - 0.25, middle - 0.25, x + 0.25, middle + 0.25, "met1", "met3")
+        # Lay the bias resistor along the bottom edge
+        # The resistor runs outward from the switch so that its near head is the switch node.
+        cell.insert(db.CellInstArray(bias.cell_index(), db.Trans(turn, nm(-sx * x_bias), nm(y_bias))))
+        near = -sx * (x_bias + 1.0)
+        stack(cell, near - 0.25, y_bias - 0.25, near + 0.25, y_bias + 0.25, "met1", "met3")
+        vline(cell, "met3", near, y_bias - 0.25, MODE_STRAP[0] + 0.5, 0.5)
         line = MODE_LINES["moden"]
-        stack(cell, x - 0.25, line - 0.25, x + 0.25, line + 0.25, "met1", "met3")
+        stack(cell, -sx * far - 0.25, y_bias - 0.25, -sx * far + 0.25, y_bias + 0.25, "met1", "met3")
+        vline(cell, "met3", -sx * far, line - 0.25, y_bias, 0.5)
 
     # Place the switch between the collectors
     cell.insert(db.CellInstArray(switch.cell_index(), db.Trans(db.Trans.R90, nm(0), nm(MODE_SWITCH_Y))))
@@ -539,13 +548,13 @@ def mode_caps(cell, switch):
     stack(cell, 1.115, line - 0.25, 1.615, line + 0.25, "met1", "met3")
 
 
-def tank_cell(bank, mode_switch):
+def tank_cell(bank, mode_switch, mode_bias):
     cell = layout.create_cell("qvco_tank")
     cell.insert(db.CellInstArray(bank.cell_index(), db.Trans()))
     core_rows(cell)
     lag_resistors(cell)
     fixed_caps(cell)
-    mode_caps(cell, mode_switch)
+    mode_caps(cell, mode_switch, mode_bias)
 
     # Run node buses to the coil pins
     stack(cell, -BUS[1], 4.2, -BUS[0], 5.2, "met2", "met4")
@@ -569,7 +578,7 @@ def main():
     print("qvco_core: drawing the bank and the tank")
     switches = {bit: switch_cell(nf) for bit, nf in enumerate((4, 6, 12, 24))}
     bank = bank_cell(switches)
-    tank = tank_cell(bank, switches[1])
+    tank = tank_cell(bank, switches[1], bias_cell())
 
     # Place both tanks
     print("qvco_core: placing the tanks and their crossings")
@@ -589,12 +598,14 @@ def main():
 
     # Run the shared bit and supply buses
     for name, y in BUSES.items():
-        hline(top, "met3", -OFFSET - 2.0, OFFSET + 2.0, y, 0.5)
+        reach = OFFSET + MODE_BIAS[0] + MODE_BIAS_LENGTH + 3.25
+        hline(top, "met3", -reach, reach, y, 0.5)
         label(top, "met3", name, 0.0, y)
 
     # Run the mode lines under both tanks
     for name, y in MODE_LINES.items():
-        hline(top, "met3", -OFFSET - 2.0 * MODE_BIAS_X, OFFSET + 2.0 * MODE_BIAS_X, y, 0.5)
+        reach = OFFSET + MODE_BIAS[0] + MODE_BIAS_LENGTH + 3.25
+        hline(top, "met3", -reach, reach, y, 0.5)
         label(top, "met3", name, 0.0, y)
 
     # Label the ports
