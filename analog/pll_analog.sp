@@ -68,14 +68,16 @@ xcore ip in qp qn csi csq ti tq bank0_b bank1_b bank2_b bank3_b vdd vss qvco_cor
 xdac csi csq ti tq fine0_b fine1_b fine2_b fine3_b fine4_b fine5_b fine6_b fine7_b p_b nbias vdd vss fine_dac
 
 * Feedback divider
-* The Q tank carries a matched dummy of the CML divider, loaded like the real one
+* The Q tank carries a matched dummy of the CML divider, loaded like the real one. In the 3.0 GHz mode
+* the divide-by-15 takes over from the last four stages, which rest in reset.
 xdivi ip in divip divin div2 nbias vdd vss cml_div2
 xdivq qp qn divqp divqn divq2 nbias vdd vss cml_div2
 xdummyload divq2 vss vss vdd vdd dummy_out sky130_fd_sc_hd__inv_1
-xdiv4 div2 div4 div4b div_rst_n_b vdd vss tspc_div2
-xdiv8 div4 div8 div8b div_rst_n_b vdd vss tspc_div2
-xdiv16 div8 div16 div16b div_rst_n_b vdd vss tspc_div2
-xdiv32 div16 fb_clk fb_clkb div_rst_n_b vdd vss tspc_div2
+xdiv15 div2 mode_b div_rst_n_b rstn32 div30 vdd vss div15
+xdiv4 div2 div4 div4b rstn32 vdd vss tspc_div2
+xdiv8 div4 div8 div8b rstn32 vdd vss tspc_div2
+xdiv16 div8 div16 div16b rstn32 vdd vss tspc_div2
+xdiv32 div16 div30 fb_clk fb_clkb div_rst_n_b rstn32 vdd vss tspc_div2_sel
 
 * Phase detector
 xbbpd ref_clk fb_clk fb_clkb early late vdd vss bbpd

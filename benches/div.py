@@ -1,6 +1,7 @@
 """Gayqo div bench: divider chain against input frequency."""
 
 import concurrent.futures
+import os
 
 import numpy as np
 
@@ -9,6 +10,9 @@ from decks import N_DIV, SOLVER_OPTIONS, Corner, children_cpu, run_deck, say
 from duty import TANK_RESISTANCE, weakest_swing
 
 FREQUENCIES_GHZ = [round(2.6 + 0.2 * index, 1) for index in range(11)]
+# DIV_FREQUENCIES_GHZ, a comma-separated list, replaces it in development runs
+if os.environ.get("DIV_FREQUENCIES_GHZ"):
+    FREQUENCIES_GHZ = [float(text) for text in os.environ["DIV_FREQUENCIES_GHZ"].split(",")]
 SETTLE_S = 5e-9
 COUNTED_PERIODS = 2
 # A chain that divides by exactly 32 puts its first output edge after SETTLE_S within one output period, so
@@ -18,8 +22,11 @@ COUNTED_PERIODS = 2
 STOP_MARGIN = 0.1
 POINTS_PER_CYCLE = 64
 # Decks run side by side, each with every sixth frequency of the list. The planted fault on the TSPC stage
-# reruns this bench with the machine otherwise idle, where more decks side by side end sooner.
-WORKERS = 6
+# reruns this bench with the machine otherwise idle, where more decks side by side end sooner. DIV_WORKERS
+# lowers it on a shared machine.
+WORKERS = int(os.environ.get("DIV_WORKERS", "6"))
+# DIV_RATIO=30 runs the chain in the 3.0 GHz mode
+RATIOS = {32: 0, 30: 1}
 
 
 # Measurements
@@ -74,18 +81,18 @@ def highest_passing(frequencies, passed):
     return float(top)
 
 
-def stop_time(frequency):
+def stop_time(frequency, ratio=N_DIV):
     """End of the run at an input frequency: room for the counted periods after the first edge past SETTLE_S."""
     frequency = float(frequency)
     if not np.isfinite(frequency) or frequency <= 0:
         raise ValueError(f"frequency {frequency!r} is not a positive number")
-    return SETTLE_S + (COUNTED_PERIODS + 1 + STOP_MARGIN) * N_DIV / frequency
+    return SETTLE_S + (COUNTED_PERIODS + 1 + STOP_MARGIN) * ratio / frequency
 
 
 # Deck
-def chain_deck(corner, frequencies, amplitude, common_mode):
-    """CML divider and four TSPC stages as wired in the analog top level, fed by a sinusoid through the tank's
-    resistance, one transient a frequency."""
+def chain_deck(corner, frequencies, amplitude, common_mode, ratio=N_DIV):
+    """CML divider, the four TSPC stages and the divide-by-15 as wired in the analog top level, fed by a sinusoid
+    through the tank's resistance, one transient a frequency."""
     lines = [
         "* Gayqo divider chain",
         f'.include "{corner.header}"',
@@ -99,6 +106,8 @@ def chain_deck(corner, frequencies, amplitude, common_mode):
         f"vrst rsts 0 {corner.vdd}",
         "rrst rsts rstn 1k",
         "cwrstn rstn 0 10f",
+        f"vmode modes 0 {corner.vdd * RATIOS[ratio]}",
+        "rmode modes mode 1k",
         "xbias en nbias vdd 0 bias",
         "",
         "* Drive the I tank nodes",
@@ -109,13 +118,14 @@ def chain_deck(corner, frequencies, amplitude, common_mode):
         "",
         "* Divide as in pll_analog",
         "xdivi ip in divip divin div2 nbias vdd 0 cml_div2",
-        "xdiv4 div2 div4 div4b rstn vdd 0 tspc_div2",
-        "xdiv8 div4 div8 div8b rstn vdd 0 tspc_div2",
-        "xdiv16 div8 div16 div16b rstn vdd 0 tspc_div2",
-        "xdiv32 div16 fb fbb rstn vdd 0 tspc_div2",
+        "xdiv15 div2 mode rstn rstn32 shared vdd 0 div15",
+        "xdiv4 div2 div4 div4b rstn32 vdd 0 tspc_div2",
+        "xdiv8 div4 div8 div8b rstn32 vdd 0 tspc_div2",
+        "xdiv16 div8 div16 div16b rstn32 vdd 0 tspc_div2",
+        "xdiv32 div16 shared fb fbb rstn rstn32 vdd 0 tspc_div2_sel",
         "",
         "* Load fb and its complement with the detector, clocked at the divided rate",
-        f"vck cks 0 pulse(0 {corner.vdd} {SETTLE_S:.6e} 40p 40p {{{N_DIV // 2}/freq-40p}} {{{N_DIV}/freq}})",
+        f"vck cks 0 pulse(0 {corner.vdd} {SETTLE_S:.6e} 40p 40p {{{ratio // 2}/freq-40p}} {{{ratio}/freq}})",
         "rck cks ck 50",
         "xbbpd ck fb fbb early late vdd 0 bbpd",
         "",
@@ -130,19 +140,34 @@ def chain_deck(corner, frequencies, amplitude, common_mode):
     ]
     for index, frequency in enumerate(frequencies):
         step = 1 / (frequency * POINTS_PER_CYCLE)
-        stop = stop_time(frequency)
+        stop = stop_time(frequency, ratio)
         lines += [f"alterparam freq={frequency:.6e}",
                   "reset",
                   f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-                  f"wrdata chain_{index} v(ip) v(in) v(fb) v(nbias)",
+                  f"wrdata chain_{index} v(ip) v(in) v(fb) v(fbb) v(nbias)",
                   f"echo chain run {index} done",
                   "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_chain(corner, frequencies, amplitude, common_mode):
-    """Pass or fail, the counts and the median nbias at each frequency.
+def pair_skew(t, fb, fbb, threshold, settle_s):
+    """Worst fb edge time less its fbb edge of the opposite sense, over the fb edges after settle_s."""
+    worst = 0.0
+    for fb_sense, fbb_sense in (("rise", "fall"), ("fall", "rise")):
+        fb_edges = np.asarray(measure.crossings(t, fb, threshold, fb_sense), dtype=float)
+        fbb_edges = np.asarray(measure.crossings(t, fbb, threshold, fbb_sense), dtype=float)
+        for edge in fb_edges[fb_edges > settle_s]:
+            if fbb_edges.size == 0:
+                return None
+            nearest = fbb_edges[np.argmin(np.abs(fbb_edges - edge))]
+            if abs(edge - nearest) > abs(worst):
+                worst = edge - nearest
+    return worst
+
+
+def run_chain(corner, frequencies, amplitude, common_mode, ratio=N_DIV):
+    """Pass or fail, the counts, the median nbias, the fb pair's skew and the first fb edge at each frequency.
 
     The list is dealt out to WORKERS decks, one folder and one ngspice thread each, run side by side.
     """
@@ -154,26 +179,32 @@ def run_chain(corner, frequencies, amplitude, common_mode):
         folders.append(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(groups)) as pool:
         jobs = [pool.submit(run_deck, folder, "chain",
-                            chain_deck(corner, [frequencies[index] for index in indices], amplitude, common_mode))
+                            chain_deck(corner, [frequencies[index] for index in indices], amplitude, common_mode,
+                                       ratio))
                 for folder, indices in zip(folders, groups)]
         for job in jobs:
             job.result()
     results = [None] * len(frequencies)
     for folder, indices in zip(folders, groups):
         for run, index in enumerate(indices):
-            data = measure.read_wrdata(folder / f"chain_{run}", ["v(ip)", "v(in)", "v(fb)", "v(nbias)"])
+            data = measure.read_wrdata(folder / f"chain_{run}", ["v(ip)", "v(in)", "v(fb)", "v(fbb)", "v(nbias)"])
             t = data["time"]
             inputs = measure.crossings(t, data["v(ip)"] - data["v(in)"], 0.0, "rise")
             outputs = measure.crossings(t, data["v(fb)"], corner.vdd / 2, "rise")
             counts = division_counts(inputs, outputs, SETTLE_S, COUNTED_PERIODS)
             nbias = float(np.median(data["v(nbias)"][t > SETTLE_S]))
-            results[index] = (divides_exactly(counts, N_DIV, COUNTED_PERIODS), counts, nbias)
+            skew = pair_skew(t, data["v(fb)"], data["v(fbb)"], corner.vdd / 2, SETTLE_S)
+            first = outputs[outputs >= SETTLE_S][0] if np.any(outputs >= SETTLE_S) else None
+            results[index] = (divides_exactly(counts, ratio, COUNTED_PERIODS), counts, nbias, skew, first)
     return results
 
 
 def main():
     corner = Corner()
-    say(f"corner {corner.name}: divider chain from {FREQUENCIES_GHZ[0]} to {FREQUENCIES_GHZ[-1]} GHz")
+    ratio = int(os.environ.get("DIV_RATIO", str(N_DIV)))
+    if ratio not in RATIOS:
+        raise SystemExit(f"blocks: DIV_RATIO {ratio} is not one of {sorted(RATIOS)}")
+    say(f"corner {corner.name}: divider chain by {ratio} from {FREQUENCIES_GHZ[0]} to {FREQUENCIES_GHZ[-1]} GHz")
 
     # Find the drive
     amplitude, common_mode = weakest_swing(corner)
@@ -181,15 +212,22 @@ def main():
 
     # Run the list
     results = []
-    runs = run_chain(corner, [frequency * 1e9 for frequency in FREQUENCIES_GHZ], amplitude, common_mode)
-    for frequency_ghz, (passed, counts, nbias) in zip(FREQUENCIES_GHZ, runs):
+    runs = run_chain(corner, [frequency * 1e9 for frequency in FREQUENCIES_GHZ], amplitude, common_mode, ratio)
+    skews = []
+    for frequency_ghz, (passed, counts, nbias, skew, first) in zip(FREQUENCIES_GHZ, runs):
         counted = "no whole periods" if counts is None else " ".join(str(count) for count in counts)
+        pair = "no fb edges" if skew is None else f"fb pair skew {skew * 1e12:.2f} ps"
+        edge = "" if first is None else f"; first fb edge {first * 1e12:.1f} ps"
         say(f"{frequency_ghz:.1f} GHz: {'pass' if passed else 'FAIL'} (input cycles a period: {counted}; "
-            f"nbias {nbias:.3f} V)")
+            f"nbias {nbias:.3f} V; {pair}{edge})")
         results.append(passed)
+        if passed and skew is not None:
+            skews.append(abs(skew))
 
     fmax = highest_passing(FREQUENCIES_GHZ, results)
     if fmax == FREQUENCIES_GHZ[-1]:
         say(f"the chain divides at the top of the list; it was not tried above {fmax} GHz")
     print(f"fmax_ghz = {fmax:.2f}")
+    if skews:
+        print(f"fb_skew_ps = {max(skews) * 1e12:.2f}")
     print(f"div_cpu_s = {children_cpu():.1f}")
