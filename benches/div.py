@@ -93,6 +93,12 @@ def stop_time(frequency, ratio=N_DIV):
 def chain_deck(corner, frequencies, amplitude, common_mode, ratio=N_DIV):
     """CML divider, the four TSPC stages and the divide-by-15 as wired in the analog top level, fed by a sinusoid
     through the tank's resistance, one transient a frequency."""
+    # Release the divider reset at 1 ns in the 3.0 GHz mode, as the sequencer does, so that the odd counters
+    # start from their reset state and not from the operating point. The 3.2 GHz run starts as it always has.
+    if ratio == N_DIV:
+        rst_source = f"vrst rsts 0 {corner.vdd}"
+    else:
+        rst_source = f"vrst rsts 0 pwl(0 0 1n 0 1.05n {corner.vdd})"
     lines = [
         "* Gayqo divider chain",
         f'.include "{corner.header}"',
@@ -103,7 +109,7 @@ def chain_deck(corner, frequencies, amplitude, common_mode, ratio=N_DIV):
         "* Hold enable and the divider reset as the code-line drivers would",
         f"ven ens 0 {corner.vdd}",
         "ren ens en 1k",
-        f"vrst rsts 0 {corner.vdd}",
+        rst_source,
         "rrst rsts rstn 1k",
         "cwrstn rstn 0 10f",
         f"vmode modes 0 {corner.vdd * RATIOS[ratio]}",
@@ -152,18 +158,18 @@ def chain_deck(corner, frequencies, amplitude, common_mode, ratio=N_DIV):
 
 
 def pair_skew(t, fb, fbb, threshold, settle_s):
-    """Worst fb edge time less its fbb edge of the opposite sense, over the fb edges after settle_s."""
-    worst = 0.0
+    """Worst skew of the fb pair after settle_s: fb rise less the nearest fbb fall, and fb fall less the nearest fbb
+    rise, in seconds; None where an edge has no partner."""
+    worst = []
     for fb_sense, fbb_sense in (("rise", "fall"), ("fall", "rise")):
         fb_edges = np.asarray(measure.crossings(t, fb, threshold, fb_sense), dtype=float)
         fbb_edges = np.asarray(measure.crossings(t, fbb, threshold, fbb_sense), dtype=float)
-        for edge in fb_edges[fb_edges > settle_s]:
-            if fbb_edges.size == 0:
-                return None
-            nearest = fbb_edges[np.argmin(np.abs(fbb_edges - edge))]
-            if abs(edge - nearest) > abs(worst):
-                worst = edge - nearest
-    return worst
+        fb_edges = fb_edges[fb_edges > settle_s]
+        if fb_edges.size == 0 or fbb_edges.size == 0:
+            return None
+        skews = [edge - fbb_edges[np.argmin(np.abs(fbb_edges - edge))] for edge in fb_edges]
+        worst.append(max(skews, key=abs))
+    return tuple(worst)
 
 
 def run_chain(corner, frequencies, amplitude, common_mode, ratio=N_DIV):
@@ -213,21 +219,24 @@ def main():
     # Run the list
     results = []
     runs = run_chain(corner, [frequency * 1e9 for frequency in FREQUENCIES_GHZ], amplitude, common_mode, ratio)
-    skews = []
+    rise_skews, fall_skews = [], []
     for frequency_ghz, (passed, counts, nbias, skew, first) in zip(FREQUENCIES_GHZ, runs):
         counted = "no whole periods" if counts is None else " ".join(str(count) for count in counts)
-        pair = "no fb edges" if skew is None else f"fb pair skew {skew * 1e12:.2f} ps"
+        pair = "no fb pair" if skew is None else f"fb pair skew {skew[0] * 1e12:.2f} ps rising, {skew[1] * 1e12:.2f} ps falling"
         edge = "" if first is None else f"; first fb edge {first * 1e12:.1f} ps"
         say(f"{frequency_ghz:.1f} GHz: {'pass' if passed else 'FAIL'} (input cycles a period: {counted}; "
             f"nbias {nbias:.3f} V; {pair}{edge})")
         results.append(passed)
         if passed and skew is not None:
-            skews.append(abs(skew))
+            rise_skews.append(skew[0])
+            fall_skews.append(skew[1])
 
     fmax = highest_passing(FREQUENCIES_GHZ, results)
     if fmax == FREQUENCIES_GHZ[-1]:
         say(f"the chain divides at the top of the list; it was not tried above {fmax} GHz")
     print(f"fmax_ghz = {fmax:.2f}")
-    if skews:
-        print(f"fb_skew_ps = {max(skews) * 1e12:.2f}")
+    # The loop locks on the fb rise, so that edge's skew is the figure that matters
+    if rise_skews:
+        print(f"fb_skew_ps = {max(rise_skews, key=abs) * 1e12:.2f}")
+        print(f"fb_skew_fall_ps = {max(fall_skews, key=abs) * 1e12:.2f}")
     print(f"div_cpu_s = {children_cpu():.1f}")
