@@ -121,3 +121,24 @@ def test_stop_refuses_a_garbled_frequency():
     for frequency in (0, -3e9, float("nan"), "fast"):
         with pytest.raises(ValueError):
             div.stop_time(frequency)
+
+
+# pair_skew
+def square(t, period, delay, high):
+    phase = np.mod(t - delay, period)
+    return np.where(phase < high, 1.8, 0.0)
+
+
+def test_pair_skew_reads_each_edge():
+    print("fb rises 2 ps after fb_clkb falls and falls 5 ps before it rises")
+    t = np.arange(0, 40e-9, 0.1e-12)
+    fb = square(t, 10e-9, 1.002e-9, 6e-9 - 0.007e-9)
+    fbb = 1.8 - square(t, 10e-9, 1.0e-9, 6e-9)
+    rise, fall = div.pair_skew(t, fb, fbb, 0.9, 5e-9)
+    assert rise == pytest.approx(2e-12, abs=0.2e-12)
+    assert fall == pytest.approx(-5e-12, abs=0.2e-12)
+
+
+def test_pair_skew_without_edges_is_none():
+    t = np.arange(0, 20e-9, 1e-12)
+    assert div.pair_skew(t, np.zeros_like(t), np.full_like(t, 1.8), 0.9, 5e-9) is None

@@ -336,6 +336,27 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The divide-by-30 path is not yet fit for the product (first attempt).** A CML divide-by-3 from the cml_div2 latches, a divide-by-5 from kit flops with a retime, and a select of the fb pair divided by exactly 30 at tt and ss, but at ss the 30 path counted 29 at 4.6 GHz, so it reached only 4.2 GHz against 1.1 times the ff top band, the ff run did not finish within the div bench's 20 minutes, and the odd path's devices tripled the div bench's CPU. A kit mux2i as the select skewed the fb pair by about 150 ps, because its stacked pull-up rises at half the speed of its fall, and a dfrbp flop's Q and Q_N were 212 ps apart. Transmission gates and a pair split from one flop output by inverter branches gave 27 to 42 ps of pass delay and 1.1 ps of skew in the 3.2 GHz mode, but 19 to 31 ps of pair skew at the detector's load in the 3.0 GHz mode. The path is not in the product.
 
+**The divide-by-30 path needs its own output stage and its own slow clock (second attempt).** The path must count up to 1.1 times the oscillator's top band in the 3.0 GHz mode at ff (3.52 GHz with the first mode capacitor, so 3.87 GHz), and it is held to 4.2 GHz, 1.1 times the ff top band of the 3.2 GHz mode (3.81 GHz), in case the mode capacitor does not switch. The odd stage is therefore a TSPC divide-by-3 on the CMOS output of the CML divide-by-2, which runs at 2.7 GHz at a 5.4 GHz input and needs no converter, followed by a TSPC divide-by-5 and an output stage that drives the state node of the last divide-by-2 stage (div15 and tspc_div2_sel). fb_clk and fb_clkb then come from one node through the same two chains in both modes. In the 3.0 GHz mode the four TSPC stages rest in reset, and in the 3.2 GHz mode the divide-by-15 rests in reset with its clock held low, which turns off its drivers of the shared node. Four versions were run on the div bench at tt, ss and ff (development runs, schematic, inputs of 2.6 to 5.4 GHz in steps of 0.2 GHz).
+
+- A NAND of the two paths' state nodes at the head of each output chain skewed the fb pair's falling edges by 19.3 to 19.9 ps at ss in both modes, and the rising edges by 5.5 ps in the 3.0 GHz mode against 0.4 ps in the 3.2 GHz mode, because the node inside each NAND's pull-down charges on the rise in one mode only.
+- An output stage clocked by the gated divide-by-2 clock (commit ce345ba) divided by exactly 30 up to 5.4 GHz at every corner, but the pair skew of the 3.0 GHz mode moved with frequency, from -1.1 to -5.3 ps at ss on the rising edge and up to -24.1 ps on the falling edge at 5.4 GHz at tt. The shared node floats while that clock is low, and at the top of the list the next clock edge came 185 ps after the last one, before the node had settled. The shared node's extra load delayed fb in the 3.2 GHz mode by 16.5 to 17.4, 24.5 to 25.0 and 8.5 to 9.6 ps at tt, ss and ff.
+- With the divide-by-5 and the output stage clocked on the fall of the divide-by-3's first state bit, high for two periods of the divide-by-2 clock, the skew of the 3.0 GHz mode moved by at most 0.4 ps over the list. The ss run read 31 and then 30 input cycles at 4.0 GHz, because the bench started the odd counters from the operating point. The bench now releases the divider reset at 1 ns in the 3.0 GHz mode.
+- Output-stage drivers of 1 um (pfet) and 1.5 um (nfets) in place of 2 um (commit ecb6ef3) cut the added delay of the 3.2 GHz mode from 15.2 to 16.2, 22.9 to 23.4 and 7.5 to 8.6 ps to the figures below.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Highest input divided by exactly 30, GHz | at least 6.4 | 6.0 | at least 6.4 |
+| Highest input divided by exactly 32, GHz | at least 6.4 | at least 6.4 | at least 6.4 |
+| fb pair skew on the fb rise, 3.2 GHz mode, ps (before: -0.65 to -0.41, -1.15 to -0.99, 3.16 to 3.42) | -1.12 to -0.86 | -2.10 to -1.93 | 2.75 to 3.06 |
+| fb pair skew on the fb rise, 3.0 GHz mode, ps | -0.71 to -0.47 | -1.18 to -1.04 | 2.91 to 3.25 |
+| fb pair skew on the fb fall, 3.2 GHz mode, ps (before: 11.7, 8.1, 12.0) | 10.7 | 6.8 | 11.0 |
+| fb pair skew on the fb fall, 3.0 GHz mode, ps | 4.3 | -2.3 | 5.0 |
+| Added fb delay in the 3.2 GHz mode, ps | 12.4 to 13.4 | 18.6 to 19.1 | 5.7 to 6.7 |
+| div bench CPU, 3.2 GHz mode, s (before) | 161.6 (102.5) | 197.1 (109.0) | 232.1 (148.1) |
+| div bench CPU, 3.0 GHz mode, s | 173.3 | 157.8 | 190.9 |
+
+The highest inputs come from a second run at 2.6 GHz and 5.6 to 6.4 GHz in steps of 0.2 GHz, in which the ss run of the 3.0 GHz mode counted 40 input cycles a period at 6.2 and 6.4 GHz, so there the divide-by-3 counted 4. Skew is the fb edge less the nearest opposite edge of fb_clkb at mid-rail, at the detector's load. The loop locks on the fb rise. The CPU rows are runs of the bench's own list with three decks side by side, and the added delay compares the first fb edge after the settling time with the same deck on the previous chain. In the 3.0 GHz mode fb is high for 61 % of its period. div15 holds 92 transistors against 160 in the rest of the div bench's deck, so the bench's CPU grew by 57 to 81 % even though the divide-by-15 is static in the 3.2 GHz mode. A search of every four-stage TSPC counter with an inverting or NAND input stage found no divide-by-15, so the divide-by-3 and divide-by-5 stay.
+
 ## Sign-off runs
 
 **The clean-clone run of commit 88497c5 failed after 110 minutes.** Its last lines show the qvco_core configuration at SIGNOFF PASS and make test ending with an error, so the verdict of signoff/gayqo.toml was neither PASS nor OPEN. The lines that named the failing item were not kept, so the cause was not read. That day every bench took about 1.9 times the CPU of the run of commit 1f347aa (duty 146 to 286 s a sample, div 500 s a corner, osc up to 1494 s), and signoff's minutes is the time-out of each single run, which was 15 for duty and dac, 20 for div and 10 for logic. At a load of 17 to 30 on 8 cores a single-threaded run gets about a third of a core, so a duty sample needed 12 to 18 minutes of wall time against its 15. Every time-out is now about three times a run's loaded wall time on a fast day (duty 45, dac 40, div 60, osc, quad, mode and noise 60, carry 90, logic 20, model 110, the core's bench 30).
