@@ -81,7 +81,7 @@ xk5cp ck5 ck5b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xk5cn ck5 ck5b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Divide by 5
-* Sequence of (t1, t2, t3): 110, 011, 001, 101, 100. Every unused state enters it within three clocks.
+* Sequence of (t1, t2, t3): 110, 011, 001, 101, 100. Every unused state enters it within two clocks.
 xfifth1 t2 ck5 t1 rstn30 vdd vss tspc_dff
 xfifth2 t3 ck5 t2 rstn30 vdd vss tspc_dff
 xfifth3 t1 t2b ck5 t3 rstn30 vdd vss tspc_nand
