@@ -136,7 +136,7 @@ The plan was reviewed against the specification before design work, and again by
      - The 3.0 GHz mode cannot reach 2.93 GHz at ff (bank 15, code 0 at 3.080 GHz on the extracted core), and the divider chain cannot divide by 30.
      - High
      - A switched mode capacitor in each tank and a divide-by-15 after the CML divider, chosen by a mode register.
-     - In part. The logic bench at the tt, ss and ff models writes the mode in lock, to the 3.0 GHz mode and back, and locks from enable in the 3.0 GHz mode with N = 30, with a band table scaled by an estimated mode capacitor. The osc bench in both modes, the div bench dividing by 30 and the mode bench with the mode capacitor are not run in sign-off, because the mode capacitor and the divide-by-30 path are not in the product yet (mode_3g0 in signoff/pending, with the first attempt of each in the design notes).
+     - In part. The logic bench at the tt, ss and ff models writes the mode in lock, to the 3.0 GHz mode and back, and locks from enable in the 3.0 GHz mode with N = 30, with a band table scaled by an estimated mode capacitor. The osc bench in both modes, the div bench dividing by 30 and the mode bench with the mode capacitor are not run in sign-off, because the mode capacitor and the divide-by-30 path are not in the product yet (mode_3g0 in signoff/pending, with the first and second attempts of each in the design notes).
    * - B3
      - A run of 128 cycles of one sign in tracking ended lock and started a 17 us band search. The design's own noise did it (the noisy model at tt lost lock with 3 of 7 seeds, and at ss with every seed), and so did a reference phase step of about 20 ps or more. A code at a rail kept locked high until the integral saturated.
      - High
@@ -171,7 +171,7 @@ The plan was reviewed against the specification before design work, and again by
      - The 3.0 GHz mode needs an odd divide-by-15 that runs at up to about 1.8 GHz during the search at ff, faster than a TSPC 2/3 cell.
      - High
      - A CML divide-by-3 followed by a static divide-by-5, retimed into the detector's fb pair, beside the untouched divide-by-32 path.
-     - None yet. A CML divide-by-3 and a static divide-by-5 were built and run by the div bench at tt and ss, but they are not in the product (mode_3g0 in signoff/pending).
+     - None yet. A CML divide-by-3 and a static divide-by-5 (first attempt), then a TSPC divide-by-3 and divide-by-5 on the CMOS output of the CML divider (second attempt), were run by the div bench in development runs. The second divided by exactly 30 up to 6.0 GHz at ss and at least 6.4 GHz at tt and ff, but it raised the div bench's CPU by 57 to 81 %, so neither is in the product (mode_3g0 in signoff/pending).
    * - C5
      - Lock time at ss is 18.25 us of 20 at the corner's own band placement, so one more count window or the retry of an implausible count goes past 20 us, and the benches' CPU of about 227 minutes is over its budget of about 200.
      - Medium
