@@ -176,4 +176,4 @@ The plan was reviewed against the specification before design work, and again by
      - Lock time at ss is 18.25 us of 20 at the corner's own band placement, so one more count window or the retry of an implausible count goes past 20 us, and the benches' CPU of about 227 minutes is over its budget of about 200.
      - Medium
      - A preset nearer the lock code and faster acquisition gears, so that any band placement and a forced retry fit in 20 us. The runs that carry most CPU are shortened without easing any row.
-     - None yet. The lock time over band placements belongs to the work on the lock detector. The CPU stays open in signoff/pending (bench_cpu): the clean-clone run of commit 1f347aa took 58.6 minutes and about 430 CPU-minutes, after the osc, model, loop, carry, mode, div and dac benches were cut from the 82.6 minutes and about 610 CPU-minutes of the run of commit d2c357d.
+     - None yet. The lock time over band placements belongs to the work on the lock detector. The CPU stays open in signoff/pending (bench_cpu): the clean-clone run of commit 6e4e70d took 38.0 minutes and about 274 CPU-minutes, and the benches before the quadrature trim took about 430 CPU-minutes in the run of commit 1f347aa on a slower day.

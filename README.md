@@ -19,7 +19,7 @@ Gayqo is a 3.2 GHz quadrature clock IP on SKY130 at 1.8 V for the PHY of a wide 
 
 ## Results
 
-The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. The rows table below and the sections after it, unless a line names another run, come from the clean-clone sign-off run of .ci/run on commit d2c357d (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Both configurations signed off with SIGNOFF PASS, and all four planted faults were caught. Mismatch rows ran 8 fixed-seed samples. The datasheet (doc/datasheet.md) was rebuilt from that run.
+The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. The rows table below comes from the clean-clone sign-off run of .ci/run on commit 6e4e70d, and the sections after it, unless a line names another run, from that on commit d2c357d (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Both configurations signed off with SIGNOFF PASS, and all four planted faults were caught. Mismatch rows ran 8 fixed-seed samples. The datasheet (doc/datasheet.md) was rebuilt from the run of commit 6e4e70d.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -28,28 +28,28 @@ The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and
 | osc_overlap | at least 25 % | 63.6 | 34.9 | 97.6 | osc, extracted |
 | osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | 0.20 | 0.23 | -0.23 | osc, extracted |
 | mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 89.53 | 89.56 | 89.49 | mode, extracted |
-| core_quad_error (drawn core alone between its coils) | at most 2 deg | 0.304 | | | core, extracted (signoff/qvco_core.toml) |
-| quad_error (at the duty-trimmed codes) | at most 3 deg | 0.325 | 0.424 | 0.340 | quad, extracted, run of commit 88497c5 |
-| quad_error_mismatch (8 samples at tt, each at its own duty-trimmed codes) | at most 3 deg | 2.100 worst (samples 2.100, 0.778, 1.011, 1.557, 0.716, 1.777, 1.138, 0.914) | | | quad, extracted, run of commit 88497c5 |
-| quad_error_trimmed, quad_error_trimmed_mismatch (own stretch rows, after the quadrature trim) | at most 1.5 deg | 0.183; samples 0.142, 0.421, 0.239, 0.175, 0.206, 0.394, 0.342, 0.221 | 0.205 | 0.137 | quad, extracted, run of commit 88497c5 |
-| duty_low, duty_high (worst of 8 samples a corner) | 48 to 52 % | 49.849 to 50.109 | 49.621 to 50.254 | 49.911 to 50.149 | duty, swing from the extracted core, converter schematic |
-| duty after a trim at 27 C and 1.8 V, read at -40 C, 1.89 V and at 125 C, 1.71 V (no row, 8 samples a corner) | | cold 49.231 to 49.826, hot 49.888 to 50.418 | cold 49.303 to 50.498, hot 50.072 to 50.733 | cold 49.956 to 50.213, hot 49.696 to 50.378 | duty, as above |
+| core_quad_error (drawn core alone between its coils) | at most 2 deg | 0.304 | 0.289 | 0.322 | core, extracted (signoff/qvco_core.toml) |
+| quad_error (at the duty-trimmed codes) | at most 3 deg | 0.325 | 0.424 | 0.340 | quad, extracted |
+| quad_error_mismatch (8 samples at tt, each at its own duty-trimmed codes) | at most 3 deg | 2.100 worst (samples 2.100, 0.778, 1.011, 1.557, 0.716, 1.777, 1.138, 0.914) | | | quad, extracted |
+| quad_error_trimmed, quad_error_trimmed_mismatch (own stretch rows, after the quadrature trim) | at most 1.5 deg | 0.183; samples 0.142, 0.421, 0.239, 0.175, 0.206, 0.394, 0.342, 0.221 | 0.205 | 0.137 | quad, extracted |
+| duty_low, duty_high (worst of 8 samples a corner) | 48 to 52 % | 49.775 to 50.144 | 49.719 to 50.353 | 49.910 to 50.227 | duty, swing from the extracted core, converter schematic |
+| duty after a trim at 27 C and 1.8 V, read at -40 C, 1.89 V and at 125 C, 1.71 V (no row, 8 samples a corner) | | cold 48.945 to 49.774, hot 49.865 to 50.515 | cold 49.174 to 50.897, hot 50.036 to 50.778 | cold 49.578 to 50.010, hot 49.539 to 50.298 | duty, as above |
 | div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
 | loop.locked | 1 | 1 | 1 | 1 | loop, settling run, phase model fitted to the extracted core |
 | loop.count_ok, sign_ok | 1 | 1, 1 | 1, 1 | 1, 1 | loop, transistor step run, extracted |
-| loop.power_mw | at most 45 mW (tt) | 32.532 | 31.617 | 35.062 | loop, transistor step run, extracted |
-| loop.dj_pp_ps (worse of the DJ runs at the natural lock code and at the major carry) | at most 4 ps | 3.001 (natural 3.001, carry 0.907) | 1.253 (natural 0.402, carry 1.253) | 1.996 (natural 1.996, carry 1.544) | loop, transistor DJ runs, extracted |
-| carry_hit (own row, worst of the steps 127 to 128, 128 to 127 and 121 to 129 at the corner's lock bank) | at most 0.5 ps | 0.405 (-0.304, -0.405, +0.289) | 0.312 (-0.185, -0.210, +0.312) | 0.429 (-0.289, -0.370, +0.429) | carry, extracted |
-| loop.agreement_pct | at most 20 % | 3.06 | 0.87 | 4.19 | loop, step run against the model, extracted |
-| lock_time | at most 20 us | 17.92 | 18.00 | 17.67 | model, fitted to the extracted core |
-| peaking | at most 2 dB | 0.33 | 0.34 | 0.14 | model, fitted to the extracted core |
-| bandwidth | at most 10 MHz | 1.02 | 0.60 | 1.22 | model, fitted to the extracted core |
-| jitter_rms (10 kHz to 50 MHz, worst of 8 seeds, stretch 1.0 ps) | at most 1.5 ps (tt) | 0.568 | 0.405 | 0.538 | model with each corner's own noise budget, extracted core; an estimate from simulated sensitivities and device noise |
+| loop.power_mw | at most 45 mW (tt) | 32.931 | 31.908 | 35.570 | loop, transistor step run, extracted |
+| loop.dj_pp_ps (worse of the DJ runs at the natural lock code and at the major carry) | at most 4 ps | 1.315 (natural 1.315, carry 0.871) | 1.358 (natural 0.829, carry 1.358) | 2.298 (natural 2.298, carry 1.559) | loop, transistor DJ runs, extracted |
+| carry_hit (own row, worst of the steps 127 to 128, 128 to 127 and 121 to 129 at the corner's lock bank) | at most 0.5 ps | 0.405 | 0.312 | 0.428 | carry, extracted |
+| loop.agreement_pct | at most 20 % | 3.12 | 0.74 | 4.23 | loop, step run against the model, extracted |
+| lock_time | at most 20 us | 17.57 | 18.00 | 17.01 | model, fitted to the extracted core |
+| peaking | at most 2 dB | 0.28 | 0.28 | 0.27 | model, fitted to the extracted core |
+| bandwidth | at most 10 MHz | 1.03 | 0.59 | 1.22 | model, fitted to the extracted core |
+| jitter_rms (10 kHz to 50 MHz, worst of 8 seeds, stretch 1.0 ps) | at most 1.5 ps (tt) | 0.563 | 0.405 | 0.541 | model with each corner's own noise budget, extracted core; an estimate from simulated sensitivities and device noise |
 | lock_hold, lock_hold_2x (own rows, seeds of 8 that held lock at the budget and at twice its noise power) | at least 8, 8 | 8, 8 | 8, 8 | 8, 8 | model, locked noisy run, extracted core |
 | model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model |
-| logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 102, 0, 0 | | | logic, RTL in Icarus around the model |
+| logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 114, 0, 0 | | | logic, RTL in Icarus around the model |
 | flow_route, flow_antenna | 0, 0 | 0, 0 | | | flow, routed logic (OpenROAD, sky130hd) |
-| flow_setup, flow_hold (5 % derate) | at least 0 ns | setup 0.2545 (slow corner), hold 0.1111 (fast corner) | | | flow, OpenSTA on the routed logic |
+| flow_setup, flow_hold (5 % derate) | at least 0 ns | setup 0.3669, hold 0.1020 (worst of the slow and fast corners) | | | flow, OpenSTA on the routed logic |
 | dac_span (own row, least coupling-tail span of the two tanks) | at least 1.0 mA | 1.296 | 1.365 | 1.296 | dac, fine DAC and bias schematic at DC |
 | dac_dnl (own row, worst static step of the four outputs) | -0.5 to 0.5 LSB | -0.028 | 0.056 | -0.067 | dac, fine DAC and bias schematic at DC |
 
@@ -78,23 +78,23 @@ Extraction lowered every band by about 4.5 % against the schematic with its wire
 
 qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`, LVS figure of the clean-clone run), and its extraction adds 1301.3 fF of wiring capacitance in all (pex figure of the same run). The I and Q tanks are one drawn tank placed twice, the Q tank mirrored about the cell's vertical axis; each bank sits beside its tank with each bit's switch at the differential centre of its units, and the coil terminals are pins at the cell's edge. DRC has zero errors in both decks, LVS matches, and the planted layout fault (the two I crossings to the Q coupling gates swapped, tests/faults/layout_crossed_coupling.patch) is refused by LVS. The mode bench on the extracted core also ran at the four crossing corners (make crossings, doc/crossings.md), with I leading Q by 89.49 to 89.74 degrees everywhere.
 
-| CPU a corner (clean-clone run of commit d2c357d, 8 cores at a load of about 20) | tt | ss | ff |
+| CPU a corner (clean-clone run of commit 6e4e70d, 8 cores at a load of about 20) | tt | ss | ff |
 |---|---|---|---|
-| osc | 1327 s | 1309 s | 1372 s |
-| mode | 472 s | 458 s | 479 s |
-| quad, nominal (8 samples at tt: 146 to 183 s each, 1280 s in all) | 159 s | 186 s | 190 s |
-| duty, one sample (8 samples a corner, 2354 s in all) | 78 to 86 s | 93 to 107 s | 88 to 138 s |
-| div | 269 s | 275 s | 345 s |
-| dac | 8 s | 9 s | 137 s |
-| carry | 610 s | 615 s | 622 s |
-| model (of it the noise budget) | 1887 s (937 s) | 1949 s (897 s) | 2183 s (926 s) |
-| loop (of it the DJ run, the carry DJ run) | 4759 s (1049 s, 752 s) | 4883 s (1137 s, 770 s) | 5340 s (798 s, 1493 s) |
-| flow (no corners) | 1736 s | | |
-| core (signoff/qvco_core.toml) | 175 s | 181 s | 81 s |
-| logic | 55 s, one corner | | |
-| planted faults (dac and div benches at every corner, logic) | 884 s in all | | |
+| osc | 382 s | 385 s | 413 s |
+| mode | 110 s | 103 s | 108 s |
+| quad, nominal (8 samples at tt: 101 to 132 s each, 912 s in all) | 118 s | 131 s | 144 s |
+| duty, one sample (8 samples a corner) | 41 to 48 s, 365 s in all | 49 to 59 s, 431 s in all | 52 to 81 s, 518 s in all |
+| div | 125 s | 125 s | 172 s |
+| dac | 3 s | 3 s | 31 s |
+| carry | 262 s | 251 s | 178 s |
+| model (of it the noise budget) | 852 s (338 s) | 884 s (332 s) | 985 s (334 s) |
+| loop (of it the DJ run, the carry DJ run) | 2339 s (523 s, 415 s) | 2243 s (476 s, 385 s) | 2404 s (388 s, 547 s) |
+| flow (no corners) | 818 s | | |
+| core (signoff/qvco_core.toml) | 39 s | 81 s | 80 s |
+| logic | 26 s, one corner | | |
+| planted faults (dac and div benches at every corner, logic) | 395 s in all | | |
 
-The whole clean-clone .ci/run of commit 1f347aa took 58.6 minutes of wall time (3516 s) on this machine's 8 cores, within the budget of 75, and it passed (SIGNOFF PASS on both configurations). The benches' CPU adds up to about 430 minutes, against a budget of about 200, which stays open in signoff/pending (bench_cpu). In that run the loop bench took 3682, 3349 and 3808 s of CPU, the model bench 1573, 1382 and 1364 s, the osc bench 792, 734 and 732 s, the carry bench 307, 349 and 347 s and the mode bench 233, 234 and 241 s (tt, ss, ff); the table below and the rest of this paragraph give the earlier run of commit d2c357d. signoff starts the bench runs in the order of the rows on 8 workers, so the loop and model benches, whose chains set the end, start 21 to 23 minutes in, behind the osc, quad, duty and div runs, and the loop benches then ran 40 to 51 minutes at a load of about 20. CPU read at that load is well above an idle machine's: the loop bench took 3309 s at tt on a machine loaded about 5 to 6 times (development run). Against the run of commit 753f548 (91 minutes, about 700 CPU-minutes), the flow now routes in 1736 s instead of 3523 s, a quad run takes about 160 s instead of 360 s, the model bench settles its jitter records over 1024 cycles instead of 8192 and its noise budget reads shorter injection runs, and the loop bench reads its band runs over their last 3 ns and runs 176 settling cycles instead of 224 (Design notes).
+The whole clean-clone .ci/run of commit 6e4e70d took 38.0 minutes of wall time (2279 s) on this machine's 8 cores, within the budget of 75, and it passed (SIGNOFF PASS on both configurations, every planted fault caught). The benches' CPU adds up to about 274 minutes, against a budget of about 200, which stays open in signoff/pending (bench_cpu). The benches take very different CPU from day to day on this machine: the run of commit 1f347aa, before the quadrature trim, took 58.6 minutes and about 430 CPU-minutes (the loop bench 3682, 3349 and 3808 s), and the run of commit 88497c5, whose benches are those of commit 6e4e70d, took every bench about 1.9 times the CPU of that run and failed after 110 minutes, which is why each bench's time-out in signoff/gayqo.toml is about three times its loaded wall time on a fast day (Design notes, section Sign-off runs). signoff starts the bench runs in the order of the rows on 8 workers, so the loop and model benches, whose chains set the end, start behind the osc, quad, duty and div runs, and in the run of commit 6e4e70d the loop benches then ran 21 to 25 minutes at a load of about 20. CPU read at that load is well above an idle machine's: the loop bench took 1839 s at tt and the model bench 639 s on a machine loaded about 2 to 5 times (development runs of commit 6c02a2f, whose benches are those of commit 6e4e70d).
 
 ### Noise and integrated jitter
 
@@ -173,16 +173,17 @@ Every event that can reach a running loop has a case at the tt, ss and ff models
 
 ### Logic, power and area
 
-gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, started in the background by `make test` and read by the flow bench) with no route or antenna violation. OpenSTA on the routed design with its parasitics gives 0.2545 ns of setup slack at the slow corner, on the path from the search code's register through its select to the port fine[0], which must settle within half a cycle, and 0.1111 ns of hold slack at the fast corner, with the 5 % derate (clean-clone run of commit d2c357d; the path names come from the run of commit 092c3dc). Every cell is padded by one site and global routing keeps 80 % of met1 for pin access, so detailed routing starts from about 1,300 violations instead of about 3,000 and the flow takes 1736 s of CPU. The sequencer now registers the selects of the code lines from its next state; before that, the decode of its state on the way to fine[7] missed by 0.018 ns (Design notes, section Logic). The input early is constrained from the detector's clock-to-output of 0.43 ns, so the retime of early on the falling edge is timed. The flow's extraction has one set of rules, so the slow corner is not at maximum RC. The logic has about 49,100 um² of cells (688 flops) on a die of 109,237 um² (development run of the flow), and the flow estimates 8.72 mW at tt with its default switching activity (6.93 and 10.10 mW at the slow and fast corners). With the analog blocks' 32.53 mW in lock at tt (loop bench), the whole IP draws about 41.3 mW, against the 45 mW limit on the analog blocks and a plan of 2.0 mW for the logic.
+gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, started in the background by `make test` and read by the flow bench) with no route or antenna violation. OpenSTA on the routed design with its parasitics gives 0.2545 ns of setup slack at the slow corner, on the path from the search code's register through its select to the port fine[0], which must settle within half a cycle, and 0.1111 ns of hold slack at the fast corner, with the 5 % derate (clean-clone run of commit d2c357d; the path names come from the run of commit 092c3dc). The clean-clone run of commit 6e4e70d read 0.3669 ns of setup slack and 0.1020 ns of hold slack, and its flow took 818 s of CPU. Every cell is padded by one site and global routing keeps 80 % of met1 for pin access, so detailed routing starts from about 1,300 violations instead of about 3,000 and the flow takes 1736 s of CPU. The sequencer now registers the selects of the code lines from its next state; before that, the decode of its state on the way to fine[7] missed by 0.018 ns (Design notes, section Logic). The input early is constrained from the detector's clock-to-output of 0.43 ns, so the retime of early on the falling edge is timed. The flow's extraction has one set of rules, so the slow corner is not at maximum RC. The logic has about 49,100 um² of cells (688 flops) on a die of 109,237 um² (development run of the flow), and the flow estimates 8.72 mW at tt with its default switching activity (6.93 and 10.10 mW at the slow and fast corners). With the analog blocks' 32.53 mW in lock at tt (loop bench), the whole IP draws about 41.3 mW, against the 45 mW limit on the analog blocks and a plan of 2.0 mW for the logic.
 
 ### Open items
 
 Every open item is in signoff/pending, which `make test` prints at its end:
 
-- The benches' CPU adds up to about 430 minutes against about 200 (the clean-clone run took 58.6 minutes of wall time, within its 75).
+- The benches' CPU adds up to about 274 minutes against about 200 (the clean-clone run of commit 6e4e70d took 38.0 minutes of wall time, within its 75).
 - At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
 - The lock detector's work (every slip seen, recovery without a full search, lock time over band placements) is not built.
-- The 3.0 GHz mode is built only in the logic and the model. The mode register restarts the start-up on a change and the loop model divides by 30, but the mode line of pll_analog drives nothing yet, because the first mode capacitor cost the 3.2 GHz mode its ss overlap and the first divide-by-30 path was not fit for the product (Design notes, section Quadrature trim and the 3.0 GHz mode). Keep the mode bit clear.
+- The 3.0 GHz mode is built only in the logic and the model. The mode register restarts the start-up on a change and the loop model divides by 30, but the mode line of pll_analog drives nothing yet. The second attempts at the mode capacitor and at a divide-by-30 path worked in development runs, but the capacitor was not run through the quad, loop and carry benches and the divider raised the div bench's CPU by 57 to 81 %, so neither is in the product (Design notes, section Quadrature trim and the 3.0 GHz mode). Keep the mode bit clear.
+- In a development run at ff the off switch of the second mode capacitor, whose nodes are held at vdd as the bank switches' are, saw about 2.65 V on its drain with its gate at 0 V, above the 1.8 V rating; the bank's own switches have not been read or judged against the kit's reliability rules.
 
 The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate nothing, and both are met. The loop benches and the model change the codes within about 55 ps of the reference edge, while the routed logic takes up to 3.84 ns at the slow corner, so the loop's extra delay is not in dj_pp or jitter_rms (Design notes, section Logic).
 

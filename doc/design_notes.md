@@ -362,3 +362,5 @@ The highest inputs come from a second run at 2.6 GHz and 5.6 to 6.4 GHz in steps
 ## Sign-off runs
 
 **The clean-clone run of commit 88497c5 failed after 110 minutes.** Its last lines show the qvco_core configuration at SIGNOFF PASS and make test ending with an error, so the verdict of signoff/gayqo.toml was neither PASS nor OPEN. The lines that named the failing item were not kept, so the cause was not read. That day every bench took about 1.9 times the CPU of the run of commit 1f347aa (duty 146 to 286 s a sample, div 500 s a corner, osc up to 1494 s), and signoff's minutes is the time-out of each single run, which was 15 for duty and dac, 20 for div and 10 for logic. At a load of 17 to 30 on 8 cores a single-threaded run gets about a third of a core, so a duty sample needed 12 to 18 minutes of wall time against its 15. Every time-out is now about three times a run's loaded wall time on a fast day (duty 45, dac 40, div 60, osc, quad, mode and noise 60, carry 90, logic 20, model 110, the core's bench 30).
+
+**The clean-clone run of commit 6e4e70d, with those time-outs, took 38.0 minutes.** It passed on both configurations, every planted fault was caught, and its benches took about 274 CPU-minutes, against about 430 in the run of commit 1f347aa, before the quadrature trim, and about 1.9 times that in the run of commit 88497c5, whose benches are those of this run. The loop bench alone took 2243 to 2404 s a corner against 3349 to 3808 s. So the machine's speed, not the benches, moved most of the CPU between these runs, and the CPU goal of about 200 minutes needs the loop and model benches cut on any day.
