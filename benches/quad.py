@@ -14,11 +14,12 @@ from tune import CODES, TuneError, next_codes, run_band, tune
 from tuning import trap_shift
 
 # Starting codes of each corner: the loop bench's lock codes at 1/100 of a cycle on the extracted core
-# (176.27, 73.41 and 131.26 in the clean-clone sign-off run of commit d2c357d), the bank step from 1/f^2
-# across banks 0 and 15, and the loop bench's fine gain at its lock code
-GUESSES = {"tt": (8, 176), "ss": (3, 73), "ff": (13, 131)}
+# (87.72, 144.15 and 164.44 in development runs with the 3.0 GHz mode capacitor in the core), the bank step
+# from 1/f^2 across banks 0 and 15, and the loop bench's fine gain at its lock code. The mode capacitor's
+# off-state load moved the tt lock point from bank 8 at code 176 to bank 7.
+GUESSES = {"tt": (7, 88), "ss": (3, 144), "ff": (13, 164)}
 BANK_STEP_HZ = {"tt": 39e6, "ss": 45e6, "ff": 33e6}
-FINE_GAIN_HZ = {"tt": 0.339e6, "ss": 0.284e6, "ff": 0.443e6}
+FINE_GAIN_HZ = {"tt": 0.341e6, "ss": 0.262e6, "ff": 0.478e6}
 # Every run steps at 1/100 of a cycle. The trapezoidal rule then runs the tanks about 1 MHz slow, and
 # the quadrature error moved by at most 0.02 deg against 1/200 over a 30 ns start at tt.
 RUN_STEP = 2 * STEP

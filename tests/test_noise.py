@@ -233,9 +233,9 @@ def test_injection_gain_refuses_garbled_input():
 # Lock point and temperature of each corner
 
 def test_lock_point_of_each_corner():
-    assert noise.lock_point("tt") == (8, 176)
-    assert noise.lock_point("ss") == (3, 73)
-    assert noise.lock_point("ff") == (13, 131)
+    assert noise.lock_point("tt") == (7, 88)
+    assert noise.lock_point("ss") == (3, 144)
+    assert noise.lock_point("ff") == (13, 164)
     with pytest.raises(ValueError, match="sf"):
         noise.lock_point("sf")
 
@@ -264,7 +264,7 @@ def test_budget_settles_at_the_lock_point_of_its_corner(monkeypatch):
     for name in ("ss", "ff", "tt"):
         with pytest.raises(Stop):
             noise.budget(FakeCorner(name))
-    assert seen == [("ss", 3, 73), ("ff", 13, 131), ("tt", 8, 176)]
+    assert seen == [("ss", 3, 144), ("ff", 13, 164), ("tt", 7, 88)]
     with pytest.raises(SystemExit, match="no lock point"):
         noise.budget(FakeCorner("sf"))
 
@@ -293,7 +293,7 @@ def test_codes_start_at_the_known_codes_and_move_toward_the_target(monkeypatch):
     monkeypatch.setattr(noise.quad, "moved", moved)
     run = noise.codes_near_target(FakeCorner("ss"))
     assert (run["bank"], run["fine"]) == (2, 40)
-    assert calls == [("started", "ss", 3, 73), ("approach", 3, 73, 45e6, 0.284e6), ("moved", 3, 2, 40)]
+    assert calls == [("started", "ss", 3, 144), ("approach", 3, 144, 45e6, 0.262e6), ("moved", 3, 2, 40)]
 
 
 def test_codes_of_a_corner_without_known_codes_come_from_the_search(monkeypatch):
