@@ -338,6 +338,8 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **The divide-by-30 path is not yet fit for the product (first attempt).** A CML divide-by-3 from the cml_div2 latches, a divide-by-5 from kit flops with a retime, and a select of the fb pair divided by exactly 30 at tt and ss, but at ss the 30 path counted 29 at 4.6 GHz, so it reached only 4.2 GHz against 1.1 times the ff top band, the ff run did not finish within the div bench's 20 minutes, and the odd path's devices tripled the div bench's CPU. A kit mux2i as the select skewed the fb pair by about 150 ps, because its stacked pull-up rises at half the speed of its fall, and a dfrbp flop's Q and Q_N were 212 ps apart. Transmission gates and a pair split from one flop output by inverter branches gave 27 to 42 ps of pass delay and 1.1 ps of skew in the 3.2 GHz mode, but 19 to 31 ps of pair skew at the detector's load in the 3.0 GHz mode. The path is not in the product.
 
+**The second mode capacitor moves every known code, and two benches failed on it (development runs, not in the product).** With the capacitor of the second attempt (commit 226a3d4, whose merge keeps main's documents and the capacitor), the lock codes moved to bank 7 code 88 at tt (bank 8 code 176 before), bank 3 code 144 at ss (73) and bank 13 code 164 at ff (131), and those codes went into GUESSES and FINE_GAIN_HZ of benches/quad.py. At those codes the loop read dj_pp 1.068, 0.953 and 2.283 ps, power 32.947, 31.886 and 35.555 mW and agreement 3.06, 1.89 and 3.73 % at tt, ss and ff, the quad bench quad_error 0.377, 0.366 and 0.307 degree (0.261, 0.133 and 0.142 after the quadrature trim), the carry bench carry_hit 0.401, 0.307 and 0.430 ps, the mode bench 89.54, 89.57 and 89.49 degrees, the core bench 0.297, 0.374 and 0.306 degree, and the model lock_time 17.521 and 17.553 us and jitter_rms 0.4443 and 0.6335 ps at tt and ff with 8 of 8 seeds holding at the budget and at twice its power (development runs at a load of 5 to 6, extracted core). Three things keep it out of the product. The model bench at ss stopped with "Timestep too small" at 38.216 ns in both ISF runs of its noise budget, where the ti kick ends, and a copy of the deck with that kick moved by 0.1 ps ran past it, so the kick times of benches/noise.py can meet a step that ngspice cannot take. The quad bench's mismatch sample 2 at tt still moved 0.027 degree after 32 ns against its 0.02 degree settling limit, so the mismatch rows gave no figure. And at ff the DJ run at the lock code drifted about +0.3 ps a cycle, which the model's pattern does not show, so dj_pp grew with the run's length, 3.594 ps over 21 cycles at an earlier code against 2.283 ps over 15. At ff two settled cold starts also disagreed by 10 to 14 MHz.
+
 **The divide-by-30 path needs its own output stage and its own slow clock (second attempt).** The path must count up to 1.1 times the oscillator's top band in the 3.0 GHz mode at ff (3.52 GHz with the first mode capacitor, so 3.87 GHz), and it is held to 4.2 GHz, 1.1 times the ff top band of the 3.2 GHz mode (3.81 GHz), in case the mode capacitor does not switch. The odd stage is therefore a TSPC divide-by-3 on the CMOS output of the CML divide-by-2, which runs at 2.7 GHz at a 5.4 GHz input and needs no converter, followed by a TSPC divide-by-5 and an output stage that drives the state node of the last divide-by-2 stage (div15 and tspc_div2_sel). fb_clk and fb_clkb then come from one node through the same two chains in both modes. In the 3.0 GHz mode the four TSPC stages rest in reset, and in the 3.2 GHz mode the divide-by-15 rests in reset with its clock held low, which turns off its drivers of the shared node. Four versions were run on the div bench at tt, ss and ff (development runs, schematic, inputs of 2.6 to 5.4 GHz in steps of 0.2 GHz).
 
 - A NAND of the two paths' state nodes at the head of each output chain skewed the fb pair's falling edges by 19.3 to 19.9 ps at ss in both modes, and the rising edges by 5.5 ps in the 3.0 GHz mode against 0.4 ps in the 3.2 GHz mode, because the node inside each NAND's pull-down charges on the rise in one mode only.
