@@ -33,6 +33,8 @@ FIGURE_RUNS = {
     "loop.power_mw": "loop, step run",
     "loop.agreement_pct": "loop, step run and model",
     "loop.dj_pp_ps": "loop, the worse of the DJ runs at the natural lock code and at the major carry",
+    "model.peaking_db": "model, largest of the readings at 0.1, 0.3, 1, 2, 5, 10, 20 and 33 MHz; the transfer "
+                        "between 0.3 and 1 MHz was not read, so the peak can be higher",
 }
 
 def read_text(path):

@@ -42,7 +42,7 @@ The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and
 | carry_hit (own row, worst of the steps 127 to 128, 128 to 127 and 121 to 129 at the corner's lock bank) | at most 0.5 ps | 0.405 | 0.312 | 0.428 | carry, extracted |
 | loop.agreement_pct | at most 20 % | 3.12 | 0.74 | 4.23 | loop, step run against the model, extracted |
 | lock_time | at most 20 us | 17.57 | 18.00 | 17.01 | model, fitted to the extracted core |
-| peaking | at most 2 dB | 0.28 | 0.28 | 0.27 | model, fitted to the extracted core |
+| peaking (largest of the readings at 0.1, 0.3, 1, 2, 5, 10, 20 and 33 MHz; the transfer between 0.3 and 1 MHz was not read, so the peak can be higher) | at most 2 dB | 0.28 | 0.28 | 0.27 | model, fitted to the extracted core |
 | bandwidth | at most 10 MHz | 1.03 | 0.59 | 1.22 | model, fitted to the extracted core |
 | jitter_rms (10 kHz to 50 MHz, worst of 8 seeds, stretch 1.0 ps) | at most 1.5 ps (tt) | 0.563 | 0.405 | 0.541 | model with each corner's own noise budget, extracted core; an estimate from simulated sensitivities and device noise |
 | lock_hold, lock_hold_2x (own rows, seeds of 8 that held lock at the budget and at twice its noise power) | at least 8, 8 | 8, 8 | 8, 8 | 8, 8 | model, locked noisy run, extracted core |

@@ -195,7 +195,7 @@ The Run column names the bench, whose logs are in spec/BENCH/CORNER of its run f
 | Power of the analog blocks in lock | at most 45 mW | 32.931 | loop, step run | extracted layout |
 | Model against transistors on the phase-step response | at most 20 % | 3.12 | loop, step run and model | extracted layout against the model |
 | Lock time from enable, band search included | at most 20 us | 17.572 | model | model, fitted to the extracted layout |
-| Jitter peaking in the tracking gear | at most 2 dB | 0.279 | model | model, fitted to the extracted layout |
+| Jitter peaking in the tracking gear | at most 2 dB | 0.279 | model, largest of the readings at 0.1, 0.3, 1, 2, 5, 10, 20 and 33 MHz; the transfer between 0.3 and 1 MHz was not read, so the peak can be higher | model, fitted to the extracted layout |
 | Jitter-transfer bandwidth of the tracking gear | at most 10 MHz | 1.03 | model | model, fitted to the extracted layout |
 | Integrated jitter, 10 kHz to 50 MHz, limit cycle included (estimate from device noise) | at most 1.5 ps | 0.5634 | model | model, fitted to the extracted layout |
 | Integrated jitter, stretch goal (stretch) | at most 1 ps | 0.5634 | model | model, fitted to the extracted layout |
@@ -237,7 +237,7 @@ The Run column names the bench, whose logs are in spec/BENCH/CORNER of its run f
 | Limit-cycle deterministic jitter in the tracking gear | at most 4 ps | 1.358 | loop, the worse of the DJ runs at the natural lock code and at the major carry | extracted layout |
 | Model against transistors on the phase-step response | at most 20 % | 0.74 | loop, step run and model | extracted layout against the model |
 | Lock time from enable, band search included | at most 20 us | 17.996 | model | model, fitted to the extracted layout |
-| Jitter peaking in the tracking gear | at most 2 dB | 0.277 | model | model, fitted to the extracted layout |
+| Jitter peaking in the tracking gear | at most 2 dB | 0.277 | model, largest of the readings at 0.1, 0.3, 1, 2, 5, 10, 20 and 33 MHz; the transfer between 0.3 and 1 MHz was not read, so the peak can be higher | model, fitted to the extracted layout |
 | Jitter-transfer bandwidth of the tracking gear | at most 10 MHz | 0.585 | model | model, fitted to the extracted layout |
 | Model invariant assertions that failed | at most 0 | 0 | model | model, fitted to the extracted layout |
 | A bank search that runs off the end flags a calibration failure | at least 1 | 1 | model | model, fitted to the extracted layout |
@@ -269,7 +269,7 @@ The Run column names the bench, whose logs are in spec/BENCH/CORNER of its run f
 | Limit-cycle deterministic jitter in the tracking gear | at most 4 ps | 2.298 | loop, the worse of the DJ runs at the natural lock code and at the major carry | extracted layout |
 | Model against transistors on the phase-step response | at most 20 % | 4.23 | loop, step run and model | extracted layout against the model |
 | Lock time from enable, band search included | at most 20 us | 17.01 | model | model, fitted to the extracted layout |
-| Jitter peaking in the tracking gear | at most 2 dB | 0.273 | model | model, fitted to the extracted layout |
+| Jitter peaking in the tracking gear | at most 2 dB | 0.273 | model, largest of the readings at 0.1, 0.3, 1, 2, 5, 10, 20 and 33 MHz; the transfer between 0.3 and 1 MHz was not read, so the peak can be higher | model, fitted to the extracted layout |
 | Jitter-transfer bandwidth of the tracking gear | at most 10 MHz | 1.215 | model | model, fitted to the extracted layout |
 | Model invariant assertions that failed | at most 0 | 0 | model | model, fitted to the extracted layout |
 | A bank search that runs off the end flags a calibration failure | at least 1 | 1 | model | model, fitted to the extracted layout |

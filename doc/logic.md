@@ -27,7 +27,7 @@ Out of reset with the product defaults, the logic starts by itself, because the 
 | FAIL | 6 | high | high | cal_fail is high until the enable bit is cleared |
 | MANUAL | 7 | high | high | the codes come from the CODES register and the filter holds |
 
-The start-up wait must be twice the enable-to-stable-fb time that a cold start measures at the slowest corner. Its default is 104 cycles (1.04 µs), twice the 0.5 µs of the first ss estimate, and you can change it in the SEARCH register. The fitted ss model starts in 0.14 µs, so the wait can be shortened once a cold-start bench confirms that time. div_rst_n is released on a rising reference edge at the end of RESTART, on the same edge on which the filter starts, so acquisition begins with the phase error that the divider latency leaves (about 1 ns).
+The start-up wait must be twice the enable-to-stable-fb time that a cold start measures at the slowest corner. Its default is 104 cycles (1.04 µs), twice the 0.5 µs of the first ss estimate, and you can change it in the SEARCH register. The tail currents settle within 1 % 0.40 to 0.52 µs after en at ff to ss (Design notes, section Noise), so do not shorten the wait. div_rst_n is released on a rising reference edge at the end of RESTART, on the same edge on which the filter starts, so acquisition begins with the phase error that the divider latency leaves (about 1 ns).
 
 When lock is lost in RUN and the auto relock bit is set, the sequencer goes straight back to SEARCH. en stays high, so no start-up wait is needed. Clearing the enable bit returns the logic to IDLE from any state.
 
@@ -90,7 +90,7 @@ The hand-over condition is registered, so a shift comes at the first sign change
 
 The gains were chosen with a cycle-by-cycle model of this filter, swept over a phase step β of 0.5, 0.8, 1.1 and 1.6 ps a code, residuals of ±20, ±30 and ±40 codes (one count is 25 to 40 codes), initial phase errors of −1000 to 1000 ps and lock fractions of 0, 0.25, 0.5 and 0.75. The chosen set entered tracking within 594 cycles in every case, with the integral at most 0.088 code from its tracking value and at most 4.8 ps of phase error after the entry. Raising only the intermediate Ki of the first plan (Kp 6 and 2) left up to 0.26 code at the entry, and the first plan's Ki of 1/16 and 1/128 took 700 to 900 cycles. Counting the dwell only while the sign keeps changing was added after the model showed a premature shift at β = 0.3 ps with a 1 ns initial phase error. Ki of gear 0 was 1/2 in that model. It went to 1 when the extracted core lowered the ss fine gain to 51.8 codes a count, beyond the swept 40: with 1/2 the residual case of −1 count at ss took 8.02 µs to lock, over its 8 µs (logic bench with the model parameters of the clean-clone sign-off run on the extracted core), and with 1 it took 6.84 µs. The filter testbench and every case of the logic bench pass with it.
 
-The tracking gear's Ki is 1/256. With 1/1024, the oscillator's flicker moved the frequency past the p cell's reach faster than the integral could follow, and the loop model under the noise budget backed off several times a millisecond at ss and at twice the noise power at tt. 1/128 held lock but gave 2.1 dB of jitter peaking at ff, over the specification's 2 dB. With 1/256 the locked noisy model held lock at every corner at the budget and at twice its power with less than 0.3 dB of peaking (design notes, section Logic).
+The tracking gear's Ki is 1/256. With 1/1024, the oscillator's flicker moved the frequency past the p cell's reach faster than the integral could follow, and the loop model under the noise budget backed off several times a millisecond at ss and at twice the noise power at tt. 1/128 held lock but gave 2.1 dB of jitter peaking at ff, over the specification's 2 dB. With 1/256 the locked noisy model held lock at every corner at the budget and at twice its power. Its peaking is the largest of the readings at 0.1, 0.3, 1, 2, 5, 10, 20 and 33 MHz; the transfer between 0.3 and 1 MHz was not read, so the peak can be higher (Design notes, section Logic).
 
 The gains are registers, so you can set other gears without a new build.
 
