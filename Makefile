@@ -7,7 +7,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
 
-.PHONY: all loop carry dac plot mode osc layout gds layout-plot model model-params budget datasheet crossings logic unit flow flow-start test clean
+.PHONY: all loop carry dac plot mode osc layout gds layout-plot model model-params budget datasheet crossings crossings-supply logic unit flow flow-start test clean
 
 all: test
 
@@ -127,11 +127,20 @@ BLOCK_RUNS := $(filter-out build/crossings/mode.%,$(CROSSING_RUNS))
 MODE_RUNS := $(filter build/crossings/mode.%,$(CROSSING_RUNS))
 ANALOG := $(wildcard analog/*.sp)
 
+# The osc, quad and duty benches at the supply and temperature crossings, into doc/crossings_supply.md
+SUPPLY_CORNERS := tt_low_cold tt_low_hot tt_high_cold tt_high_hot ss_low_cold ss_high_cold ss_high_hot ff_low_cold ff_low_hot ff_high_hot
+SUPPLY_RUNS := $(foreach bench,osc quad duty,$(foreach corner,$(SIGNOFF_CORNERS) $(SUPPLY_CORNERS),build/crossings/$(bench).$(corner).log))
+
 # Block testbenches and the divider chain two at a time, then the mode bench alone, since it runs two decks at once itself
 crossings:
 	$(MAKE) -j2 $(BLOCK_RUNS)
 	$(MAKE) -j1 $(MODE_RUNS)
 	$(PYTHON) benches/crossings.py build/crossings doc/crossings.md
+
+# Each bench runs one ngspice thread, so six runs share the machine
+crossings-supply:
+	$(MAKE) -j6 $(SUPPLY_RUNS)
+	$(PYTHON) benches/crossings.py build/crossings doc/crossings_supply.md supply
 
 build/crossings/%.log: $(ANALOG) $(CROSSINGS) $(CONFIG) $(filter-out benches/crossings.py,$(wildcard benches/*.py)) $(wildcard benches/*_tb.sp)
 	@mkdir -p build/crossings

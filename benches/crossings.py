@@ -20,8 +20,16 @@ BLOCKS = [
     ("qvco_core and fine_dac", "mode"),
     ("Divider chain", "div"),
 ]
-# What each bench simulates: the mode bench holds the drawn core's extraction from make layout
-SOURCES = {"mode": "extracted qvco_core (build/extracted/qvco_core_merged.spice from make layout), the other cells schematic"}
+SUPPLY_CORNERS = ["tt_low_cold", "tt_low_hot", "tt_high_cold", "tt_high_hot", "ss_low_cold", "ss_high_cold",
+                  "ss_high_hot", "ff_low_cold", "ff_low_hot", "ff_high_hot"]
+TANK_BENCHES = [
+    ("Oscillator bands", "osc"),
+    ("Quadrature at 3.2 GHz", "quad"),
+    ("Converter duty after trim", "duty"),
+]
+# What each bench simulates: these benches hold the drawn core's extraction from make layout
+EXTRACTED = "extracted qvco_core (build/extracted/qvco_core_merged.spice from make layout), the other cells schematic"
+SOURCES = {"mode": EXTRACTED, "osc": EXTRACTED, "quad": EXTRACTED, "duty": EXTRACTED}
 
 # A figure line of ngspice or of a bench script, with the trailing fields of a .meas
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)((?:\s+(?:targ|trig|from|to|at)\s*=\s*\S+)*)\s*$")
@@ -170,8 +178,7 @@ def status_text(run):
     return "ok" if run.ok else f"failed: {run.reason}"
 
 
-def block_table(block, bench, runs, limits):
-    corners = SIGNOFF_CORNERS + CROSSING_CORNERS
+def block_table(block, bench, runs, limits, corners):
     names = []
     for corner in corners:
         names += [name for name in runs[corner].figures if name not in names]
@@ -195,9 +202,9 @@ def block_table(block, bench, runs, limits):
     return lines
 
 
-def corner_table(corners):
+def corner_table(corners, names):
     lines = ["| Corner | Process | Supply | Temperature | Resistors | Capacitors |", "|---|---|---|---|---|---|"]
-    for name in SIGNOFF_CORNERS + CROSSING_CORNERS:
+    for name in names:
         corner = corners[name]
         lines.append(f"| {name} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | "
                      f"{corner.get('res', 'typical')} | {corner.get('cap', 'typical')} |")
@@ -217,6 +224,26 @@ Every figure comes from a simulation of the schematic, except the mode bench's, 
 """
 
 
+SUPPLY_INTRO = """# Supply and temperature crossings
+
+The specification's rows hold at 1.8 V plus or minus 5 % and from -40 to 125 C, and the sign-off corners visit only two of the four crossings of that supply and temperature range with the slow and fast transistors. These runs take the oscillator bench, the quadrature bench and the converter duty bench to every crossing of 1.71 and 1.89 V with -40 and 125 C at tt, ss and ff, each with the resistors and capacitors of its sign-off corner, and set the figures beside the sign-off corners.
+
+You run them with `make crossings-supply`. It runs the three benches at the ten crossing corners and the three sign-off corners, six runs at a time, and writes this file from the runs in build/crossings. A finished run keeps its log there, so a second run only rewrites the tables. The corners are defined in benches/crossings.toml beside the other crossing corners. The duty bench runs its nominal sample alone here, without the mismatch samples of sign-off.
+"""
+
+SUPPLY_READING = """## Reading the tables
+
+Every figure comes from a simulation of the extracted qvco_core with the other cells as schematics. A limit is given where a row of the specification holds that figure, and a figure outside it is marked (miss). A failed run keeps its column, with the reason in the run row and whatever figures its log printed before it stopped. "none" means that the run printed no such figure.
+"""
+
+GROUPS = {
+    "blocks": {"corners": CROSSING_CORNERS, "benches": BLOCKS, "intro": INTRO, "reading": READING,
+               "heading": "## Blocks"},
+    "supply": {"corners": SUPPLY_CORNERS, "benches": TANK_BENCHES, "intro": SUPPLY_INTRO,
+               "reading": SUPPLY_READING, "heading": "## Benches"},
+}
+
+
 def findings(path):
     """The hand-written Findings section of an earlier doc, which a rewrite keeps."""
     path = Path(path)
@@ -226,16 +253,21 @@ def findings(path):
     return [found[0].rstrip("\n"), ""] if found else []
 
 
-def write_doc(folder, path):
+def write_doc(folder, path, group="blocks"):
+    if group not in GROUPS:
+        raise SystemExit(f"crossings: no group {group!r}, only {', '.join(GROUPS)}")
+    settings = GROUPS[group]
+    names = SIGNOFF_CORNERS + settings["corners"]
     folder = Path(folder)
     if not folder.is_dir():
         raise SystemExit(f"crossings: {folder} is missing; run make crossings")
     limits = read_limits(ROOT / SIGNOFF_CONFIG)
     corners = read_corners(ROOT / SIGNOFF_CONFIG) | read_corners(ROOT / CROSSINGS_CONFIG)
-    lines = [INTRO, "## Corners", "", *corner_table(corners), "", *findings(path), READING, "## Blocks", ""]
+    lines = [settings["intro"], "## Corners", "", *corner_table(corners, names), "", *findings(path),
+             settings["reading"], settings["heading"], ""]
     failed, missed = [], []
-    for block, bench in BLOCKS:
-        runs = {corner: read_run(folder, bench, corner) for corner in SIGNOFF_CORNERS + CROSSING_CORNERS}
+    for block, bench in settings["benches"]:
+        runs = {corner: read_run(folder, bench, corner) for corner in names}
         for corner, run in runs.items():
             if run.ok:
                 say(f"{bench} {corner}: {len(run.figures)} figures, {run.cpu_s or 0:.0f} s of CPU")
@@ -246,16 +278,16 @@ def write_doc(folder, path):
                 limit = limits.get(f"{bench}.{name}")
                 if limit and misses(values, limit):
                     missed.append(f"{bench}.{corner}.{name}")
-        lines += block_table(block, bench, runs, limits) + [""]
+        lines += block_table(block, bench, runs, limits, names) + [""]
     Path(path).write_text("\n".join(lines).rstrip("\n") + "\n")
     say(f"wrote {path}")
     return failed, missed
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: crossings.py RUN_FOLDER DOC")
-    failed, missed = write_doc(argv[1], argv[2])
+    if len(argv) not in (3, 4):
+        raise SystemExit("usage: crossings.py RUN_FOLDER DOC [blocks|supply]")
+    failed, missed = write_doc(argv[1], argv[2], *argv[3:])
     if failed or missed:
         say(f"{len(failed)} runs failed ({', '.join(failed) or 'none'}), "
             f"{len(missed)} figures miss their limit ({', '.join(missed) or 'none'})")

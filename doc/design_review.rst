@@ -56,7 +56,7 @@ The plan was reviewed against the specification before design work, and again by
      - A beta multiplier on res_xhigh_po moves to 0.6 and 1.8 times its current over corners, so the swing spans 0.27 to 0.8 V.
      - Medium
      - res_high_po.
-     - benches/bias_tb.sp, run by hand at tt, ss, ff and two crossings (0.76 to 1.31 times the tt current). The osc bench prints the swing per corner (swing_min_v, swing_max_v), and the duty bench drives the converters at the smallest swing found at its corner. The crossing runs are not done yet.
+     - benches/bias_tb.sp, run by hand at tt, ss, ff and two crossings (0.76 to 1.31 times the tt current). The osc bench prints the swing per corner (swing_min_v, swing_max_v), and the duty bench drives the converters at the smallest swing found at its corner. make crossings-supply runs the osc, quad and duty benches at the ten crossings of supply and temperature, where ss_low_cold fails (rows S1 and S2).
    * - R10
      - Trap integration at 50 points a cycle shifts the tank by 4.2 MHz, and a 100-cycle transistor settling run takes 16 to 37 minutes.
      - Medium
@@ -177,3 +177,13 @@ The plan was reviewed against the specification before design work, and again by
      - Medium
      - A preset nearer the lock code and faster acquisition gears, so that any band placement and a forced retry fit in 20 us. The runs that carry most CPU are shortened without easing any row.
      - None yet. The lock time over band placements belongs to the work on the lock detector. The CPU stays open in signoff/pending (bench_cpu): the clean-clone run of commit 6e4e70d took 38.0 minutes and about 274 CPU-minutes, and the benches before the quadrature trim took about 430 CPU-minutes in the run of commit 1f347aa on a slower day.
+   * - S1
+     - At ss, 1.71 V and -40 C the bias falls to 30.3 uA and the converters lose edges.
+     - High
+     - Open after two attempts.
+     - make crossings-supply (quad and duty at ss_low_cold).
+   * - S2
+     - At ss_low_cold banks 0 and 1 overlap by 10.6 %.
+     - High
+     - Open after two attempts.
+     - make crossings-supply (osc at ss_low_cold and ss_high_cold).

@@ -172,3 +172,40 @@ def test_failed_runs_give_a_non_zero_exit(tmp_path):
     runs.mkdir()
     assert crossings.main(["crossings.py", str(runs), str(tmp_path / "crossings.md")]) == 1
     assert "failed: no run" in (tmp_path / "crossings.md").read_text()
+
+
+def test_supply_doc_lists_its_corners_and_marks_an_overlap_miss(tmp_path):
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    corners = crossings.SIGNOFF_CORNERS + crossings.SUPPLY_CORNERS
+    for corner in corners:
+        if corner == "ff_low_hot":
+            continue
+        overlap = "19.5" if corner == "ss_low_cold" else "40.0"
+        make_run(runs, "osc", corner, "cpu_user_s = 300\ncpu_system_s = 1\nexit = 0\n",
+                 f"blocks: bank table\noverlap_pct = {overlap}\nfmin_ghz = 2.9\n")
+    doc = tmp_path / "crossings_supply.md"
+    failed, missed = crossings.write_doc(runs, doc, "supply")
+    text = doc.read_text()
+    print(f"test: failed {failed}, missed {missed}")
+    assert "osc.ff_low_hot" in failed
+    assert "quad.tt" in failed and "duty.ss_low_cold" in failed
+    assert missed == ["osc.ss_low_cold.overlap_pct"]
+    header = next(line for line in text.splitlines() if line.startswith("| Figure |"))
+    assert [part.strip() for part in header.strip("|").split("|")][2:] == corners
+    row = next(line for line in text.splitlines() if line.startswith("| overlap_pct |"))
+    cells = [part.strip() for part in row.strip("|").split("|")]
+    assert cells[1] == "at least 25 % (osc_overlap)"
+    assert cells[2 + corners.index("ss_low_cold")] == "19.5 (miss)"
+    assert cells[2 + corners.index("ss_high_cold")] == "40"
+    assert cells[2 + corners.index("ff_low_hot")] == "none"
+    corner_rows = [line for line in text.split("## Corners")[1].split("##")[0].splitlines() if line.startswith("| ss_low_cold")]
+    assert corner_rows == ["| ss_low_cold | ss | 1.71 V | -40 C | high | high |"]
+    assert "Bench osc, extracted qvco_core" in text
+    assert "### Quadrature at 3.2 GHz" in text and "### Converter duty after trim" in text
+
+
+def test_unknown_group_fails(tmp_path):
+    (tmp_path / "runs").mkdir()
+    with pytest.raises(SystemExit):
+        crossings.write_doc(tmp_path / "runs", tmp_path / "doc.md", "nokit")

@@ -26,9 +26,9 @@ The divider chain divides by 32 up to 4.6 GHz, the top of the div bench's list, 
 
 The detector testbench now takes the fb edge where d crosses db, which is the pair that the detector compares, and each corner's align puts that crossing on the reference edge. Every decision is right at six of the seven corners. At ss_cold the detector turns between 3.1 and 3.6 ps after the crossing (hand runs, Design notes, section Detector), later than the testbench's 2 ps skew, so that run fails and stays a listed miss. The loop takes that offset as a static phase. The clock-to-early delay reaches 420.6 ps at ss_cold and 416.7 ps at ss_passive_low, against 441.0 ps at ss.
 
-The bias current spans 37.7 to 69.0 uA at the crossings against 48.8 to 51.7 uA at the sign-off corners, because mobility and resistance no longer cancel (Design notes, section Bias). Every tail follows it. The bias block was enlarged against its flicker noise after the other runs of these tables, so only the bias testbench's column reflects it, and the other block runs and the mode runs hold the earlier bias (49.6 to 50.5 uA at the sign-off corners, 38.0 to 69.9 uA at the crossings). The osc, quad and duty benches have not run at the crossings.
+The bias current spans 37.7 to 69.0 uA at the crossings against 48.8 to 51.7 uA at the sign-off corners, because mobility and resistance no longer cancel (Design notes, section Bias). Every tail follows it. The bias block was enlarged against its flicker noise after the other runs of these tables, so only the bias testbench's column reflects it, and the other block runs and the mode runs hold the earlier bias (49.6 to 50.5 uA at the sign-off corners, 38.0 to 69.9 uA at the crossings). The osc, quad and duty benches ran at the crossings of supply and temperature, which the Supply and temperature crossings document tables.
 
-The other blocks work at every crossing. The TSPC chain divides by 16 at every corner, with its q to qb skew up to 9.84 ps at ss_cold (7.41 ps at ss). The converter's duty at code 8 stays between 48.56 and 49.92 %, and its delay reaches 217.4 ps at ss_cold (208.5 ps at ss).
+The other blocks work at these crossings. The TSPC chain divides by 16 at every corner, with its q to qb skew up to 9.84 ps at ss_cold (7.41 ps at ss). The converter's testbench, which drives 0.5 V a node through 50 ohm, reads a duty at code 8 between 48.56 and 49.92 % and a delay of up to 217.4 ps at ss_cold (208.5 ps at ss). At the tank's own swing the converters do not work at every crossing. At ss transistors and passives with 1.71 V and -40 C they lose edges (Supply and temperature crossings).
 
 ## Reading the tables
 

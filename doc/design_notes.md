@@ -138,7 +138,7 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **Junction areas left at zero.** The kit's transistor subcircuit defaults to zero junction areas, so nf alone does not give them. The bias and TSPC devices carry explicit values.
 
-**Bias current at the crossing corners.** The beta multiplier's current goes as 1/(µCox R²). At the sign-off corners mobility and resistance move the same way and cancel, so iref stays within 49.6 to 50.5 uA, but at the crossings they add. bias_tb read 39.1 uA at ss_cold, 59.7 uA at ff_hot_low, 69.9 uA at ss_passive_low and 38.0 uA at ff_passive_high (make crossings, schematic). Every tail mirrors that current, so the tanks, the CML dividers and the converters run at 76 to 141 % of their tt current there. The mode bench still returned to I leading Q at every crossing, and the divider chain, which once stopped at ss_cold, now divides there (see Divider). The osc, quad and duty benches have not run at the crossings, so whether their rows hold there is still open.
+**Bias current at the crossing corners.** The beta multiplier's current goes as 1/(µCox R²). At the sign-off corners mobility and resistance move the same way and cancel, so iref stays within 49.6 to 50.5 uA, but at the crossings they add. bias_tb read 39.1 uA at ss_cold, 59.7 uA at ff_hot_low, 69.9 uA at ss_passive_low and 38.0 uA at ff_passive_high (make crossings, schematic). Every tail mirrors that current, so the tanks, the CML dividers and the converters run at 76 to 141 % of their tt current there. The mode bench still returned to I leading Q at every crossing, and the divider chain, which once stopped at ss_cold, now divides there (see Divider). The osc, quad and duty benches ran later at the crossings of supply and temperature (see Supply and temperature crossings).
 
 ## Logic
 
@@ -360,6 +360,14 @@ The first five entries below come from development runs of `signoff run signoff/
 | div bench CPU, 3.0 GHz mode, s | 173.3 | 157.8 | 190.9 |
 
 The highest inputs come from a second run at 2.6 GHz and 5.6 to 6.4 GHz in steps of 0.2 GHz, in which the ss run of the 3.0 GHz mode counted 40 input cycles a period at 6.2 and 6.4 GHz, so there the divide-by-3 counted 4. Skew is the fb edge less the nearest opposite edge of fb_clkb at mid-rail, at the detector's load. The loop locks on the fb rise. The CPU rows are runs of the bench's own list with three decks side by side, and the added delay compares the first fb edge after the settling time with the same deck on the previous chain. In the 3.0 GHz mode fb is high for 61 % of its period. div15 holds 92 transistors against 160 in the rest of the div bench's deck, so the bench's CPU grew by 57 to 81 % even though the divide-by-15 is static in the 3.2 GHz mode. A search of every four-stage TSPC counter with an inverting or NAND input stage found no divide-by-15, so the divide-by-3 and divide-by-5 stay. The path is not in the product. It joins it with the mode capacitor, once the model's divider decks hold it and the div bench's CPU is brought back, and the loop and the crossing corners were not run on it. Its cells are commit ecb6ef3, kept in main's history without its changes.
+
+## Supply and temperature crossings
+
+**The converters lose edges and the top banks lose their overlap at ss, 1.71 V and -40 C.** The osc, quad and duty benches had run only at tt, ss and ff. At the crossings of 1.71 and 1.89 V with -40 and 125 C, each process with its own sign-off passives (make crossings-supply, extracted core), ss_low_cold (ss, 1.71 V, -40 C, high resistors and capacitors) breaks both. The bias gives 30.3 uA there against 49.1 uA at tt (bias_tb), the weakest tank swing falls to 0.200 V a node, and the osc bench reads 10.6 % of overlap between banks 0 and 1, a step of 56.0 MHz against 60.1 MHz of fine range. The quad bench stops on a clock with 2 rising edges in its read window, and the duty bench's trim search stops on a missing edge at its 0.179 V drive. ss_high_cold (1.89 V) reads 19.8 % of overlap. The beta multiplier's current goes as 1/(µCox R²), so cold transistors and high resistors both lower it, and every tail, the fine range and the converters' drive follow it. The bank steps also grow at -40 C, to 56 MHz at the top against about 48 MHz at ss. These stay open (crossing_clocks_ss_low_cold and crossing_overlap_ss_cold).
+
+**A bias resistor of n+ diffusion narrows the spread but does not mend the converters (first attempt).** res_generic_nd has a temperature coefficient of +1.42e-3/K against +0.51e-3/K for res_high_po, and the kit's resistor corners move it by -10 to +7 % against about 13 % for high poly. With w = 2 um and l = 39.5 um the bias read 48.5 uA at tt and 36.6 to 65.5 uA over tt, ss, ff and the ten crossings, against 30.3 to 93.0 uA (bias_tb, development runs). At ss_low_cold the overlap rose to 19.5 % and the converters kept every edge down to a 0.26 V drive, but their duty at trim code 8 fell to 44.8 %, code 0 reached only 49.43 %, and the quad bench stopped there. The ss corner's overlap fell from 34.9 to 28.0 %, since its current fell from 51.7 to 47.7 uA.
+
+**The same bias at 55 uA with matched inverters holds ss_low_cold but not tt (second attempt).** l = 37.1 um sets about 55 uA at tt, and the self-biased inverters' nfets went from 12 to 15.7 um, so that their P/N ratio equals the output stage's at trim code 8 and both switch at the same level when the swing is small. At ss_low_cold the osc bench read 26.0 % of overlap, the quad bench 0.428 degree, and the duty bench 50.10 to 50.38 % after trim at code 2 (nominal sample). ss_high_cold read 31.2 % and ss 38.4 %. At tt the duty rose to about 51.2 % at code 8 and reached only 50.25 % at code 15, so the duty and quad benches stopped there (development runs). In a converter deck driven by sines, a wider output nfet moved the duty at tt code 15 by only 0.35 to 0.95 % while it pulled ss_low_cold's code 0 from 53.9 down to 47.8 %, because the trim's reach grows as the inverters' edges slow. A third inverter before the output stage kept every edge at 0.233 V but left 3.7 % of duty between corners at code 8 against about 3 % of trim span. Neither is in the product. The next attempt needs a duty trim whose reach does not fall with fast edges, and more overlap margin than 1 % at ss_low_cold.
 
 ## Sign-off runs
 
