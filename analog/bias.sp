@@ -14,7 +14,7 @@ xpout nbias vp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 nf=8 ad=17.4 as=21.75 p
 * Set the current
 xnref vn vn vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ one unit's W/L at three times its size, because its flicker led the tails' noise
 xnwide vp vn vsrc vss sky130_fd_pr__nfet_01v8 w=60 l=3 nf=4 ad=8.7 as=13.05 pd=63.48 ps=95.22  $ four of xnref, about 0.12 V across xrset
-xrset vsrc vss vss sky130_fd_pr__res_generic_nd w=2 l=39.5  $ n+ diffusion, +1.42e-3/K, about 48.5 uA at tt
+xrset vsrc vss vss sky130_fd_pr__res_generic_nd w=2 l=37.1  $ n+ diffusion, +1.42e-3/K, about 55 uA at tt
 
 * Copy to the reference diode
 xnout nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ the unit that every tail mirrors

@@ -17,13 +17,13 @@ cwap ap vss 2f  $ wire-load estimate
 * Couple into the self-biased inverters
 xca ga ap sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ about 250 fF, eight times the gate
 xsbpa xa ga vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ wide for matching, its nfet sets the rising edge of outp
-xsbna xa ga vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ half the pfet, threshold near mid-supply
+xsbna xa ga vss vss sky130_fd_pr__nfet_01v8 w=15.7 l=0.15 nf=1 ad=4.553 as=4.553 pd=31.98 ps=31.98  $ half the pfet, threshold near mid-supply
 xrfa xa ga vss sky130_fd_pr__res_high_po_0p35 l=20  $ about 20 kohm, high-pass near 30 MHz with xca
 cwga ga vss 2f  $ wire-load estimate
 cwxa xa vss 2f  $ wire-load estimate
 xcb gb an sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ matches xca
 xsbpb xb gb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ matches xsbpa
-xsbnb xb gb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matches xsbna
+xsbnb xb gb vss vss sky130_fd_pr__nfet_01v8 w=15.7 l=0.15 nf=1 ad=4.553 as=4.553 pd=31.98 ps=31.98  $ matches xsbna
 xrfb xb gb vss sky130_fd_pr__res_high_po_0p35 l=20  $ matches xrfa
 cwgb gb vss 2f  $ wire-load estimate
 cwxb xb vss 2f  $ wire-load estimate
