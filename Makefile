@@ -137,7 +137,7 @@ crossings:
 	$(MAKE) -j1 $(MODE_RUNS)
 	$(PYTHON) benches/crossings.py build/crossings doc/crossings.md
 
-# Each bench runs one ngspice thread, so six runs share the machine
+# Each bench runs one ngspice thread, so six runs share the machine. Every crossing run leaves out the mismatch samples.
 crossings-supply:
 	$(MAKE) -j6 $(SUPPLY_RUNS)
 	$(PYTHON) benches/crossings.py build/crossings doc/crossings_supply.md supply
@@ -147,7 +147,7 @@ build/crossings/%.log: $(ANALOG) $(CROSSINGS) $(CONFIG) $(filter-out benches/cro
 	@bench=$(basename $*); corner=$(subst .,,$(suffix $*)); \
 	case " $(SIGNOFF_CORNERS) " in *" $$corner "*) config=$(CONFIG);; *) config=$(CROSSINGS);; esac; \
 	echo "crossings: $$bench at $$corner ($$config)"; \
-	/usr/bin/time -f "cpu_user_s = %U\ncpu_system_s = %S" -o $@.cpu signoff sim $$config $$bench --corner $$corner --out build/crossings/$* > $@.part 2>&1; \
+	/usr/bin/time -f "cpu_user_s = %U\ncpu_system_s = %S" -o $@.cpu signoff sim $$config $$bench --corner $$corner --samples 0 --out build/crossings/$* > $@.part 2>&1; \
 	status=$$?; cat $@.cpu >> $@.part; echo "exit = $$status" >> $@.part; rm -f $@.cpu; mv $@.part $@; \
 	tail -3 $@ | sed "s/^/crossings: $$bench $$corner: /"
 

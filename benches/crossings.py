@@ -228,7 +228,7 @@ SUPPLY_INTRO = """# Supply and temperature crossings
 
 The specification's rows hold at 1.8 V plus or minus 5 % and from -40 to 125 C, and the sign-off corners visit only two of the four crossings of that supply and temperature range with the slow and fast transistors. These runs take the oscillator bench, the quadrature bench and the converter duty bench to every crossing of 1.71 and 1.89 V with -40 and 125 C at tt, ss and ff, each with the resistors and capacitors of its sign-off corner, and set the figures beside the sign-off corners.
 
-You run them with `make crossings-supply`. It runs the three benches at the ten crossing corners and the three sign-off corners, six runs at a time, and writes this file from the runs in build/crossings. A finished run keeps its log there, so a second run only rewrites the tables. The corners are defined in benches/crossings.toml beside the other crossing corners. The duty bench runs its nominal sample alone here, without the mismatch samples of sign-off.
+You run them with `make crossings-supply`. It runs the three benches at the ten crossing corners and the three sign-off corners, six runs at a time, and writes this file from the runs in build/crossings. A finished run keeps its log there, so a second run only rewrites the tables. The corners are defined in benches/crossings.toml beside the other crossing corners. The tables hold each bench's nominal run, without the mismatch samples of sign-off.
 """
 
 SUPPLY_READING = """## Reading the tables
