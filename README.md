@@ -94,7 +94,7 @@ qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`,
 | logic | 26 s, one corner | | |
 | planted faults (dac and div benches at every corner, logic) | 395 s in all | | |
 
-The whole clean-clone .ci/run of commit 6e4e70d took 38.0 minutes of wall time (2279 s) on this machine's 8 cores, within the budget of 75, and it passed (SIGNOFF PASS on both configurations, every planted fault caught). The benches' CPU adds up to about 274 minutes, against a budget of about 200, which stays open in signoff/pending (bench_cpu). The benches take very different CPU from day to day on this machine: the run of commit 1f347aa, before the quadrature trim, took 58.6 minutes and about 430 CPU-minutes (the loop bench 3682, 3349 and 3808 s), and the run of commit 88497c5, whose benches are those of commit 6e4e70d, took every bench about 1.9 times the CPU of that run and failed after 110 minutes, which is why each bench's time-out in signoff/gayqo.toml is about three times its loaded wall time on a fast day (Design notes, section Sign-off runs). signoff starts the bench runs in the order of the rows on 8 workers, so the loop and model benches, whose chains set the end, start behind the osc, quad, duty and div runs, and in the run of commit 6e4e70d the loop benches then ran 21 to 25 minutes at a load of about 20. CPU read at that load is well above an idle machine's: the loop bench took 1839 s at tt and the model bench 639 s on a machine loaded about 2 to 5 times (development runs of commit 6c02a2f, whose benches are those of commit 6e4e70d).
+The whole clean-clone .ci/run of commit 6e4e70d took 38.0 minutes of wall time (2279 s) on this machine's 8 cores, within the budget of 75, and it passed (SIGNOFF PASS on both configurations, every planted fault caught). The benches' CPU adds up to about 274 minutes, against a budget of about 200, which stays open in signoff/pending (bench_cpu). The benches take very different CPU from day to day on this machine: the run of commit 1f347aa, before the quadrature trim, took 58.6 minutes and about 430 CPU-minutes (the loop bench 3682, 3349 and 3808 s), and the run of commit 88497c5, whose benches are those of commit 6e4e70d, took every bench about 1.9 times the CPU of that run and failed after 110 minutes, which is why each bench's time-out in signoff/gayqo.toml is about three times its loaded wall time on a fast day (Design notes, section Sign-off runs). signoff starts the bench runs in the order of the rows on 8 workers, so the loop and model benches, whose chains set the end, start behind the osc, quad, duty and div runs, and in the run of commit 6e4e70d the loop benches then ran 21 to 25 minutes at a load of about 20. CPU read at that load is well above an idle machine's: the loop bench took 1839 s at tt and the model bench 639 s on a machine loaded about 2 to 5 times (development runs of commit 6c02a2f, whose benches are those of commit 6e4e70d). The clean-clone run of commit ebe93ad, whose benches and circuits are those of commit 6e4e70d, passed in 48.9 minutes (2935 s) with about 331 CPU-minutes, while development runs at the lowest priority shared the machine.
 
 ### Noise and integrated jitter
 
@@ -181,7 +181,7 @@ Every open item is in signoff/pending, which `make test` prints at its end:
 
 - The benches' CPU adds up to about 274 minutes against about 200 (the clean-clone run of commit 6e4e70d took 38.0 minutes of wall time, within its 75).
 - At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
-- At ss transistors, resistors and capacitors with 1.71 V and -40 C the bias falls to 30.3 uA and the converters lose edges, so neither the quadrature row nor the duty rows hold, and banks 0 and 1 overlap by 10.6 % (19.8 % at 1.89 V) against 25 % (make crossings-supply, extracted core). Two attempts are in the Design notes, section Supply and temperature crossings.
+- At ss transistors, resistors and capacitors with 1.71 V and -40 C the bias falls to 30.3 uA and the converters lose edges, so neither the quadrature row nor the duty rows hold, and banks 0 and 1 overlap by 10.6 % (19.8 % at 1.89 V) against 25 % (make crossings-supply, extracted core). At tt with 1.71 V and -40 C the quad bench's duty trim ends at 49.81 to 49.85 %, short of the 50 % that its search must bracket, so it prints no quadrature error. Two attempts are in the Design notes, section Supply and temperature crossings.
 - The lock detector's work (every slip seen, recovery without a full search, lock time over band placements) is not built.
 - The 3.0 GHz mode is built only in the logic and the model. The mode register restarts the start-up on a change and the loop model divides by 30, but the mode line of pll_analog drives nothing yet. The second attempts at the mode capacitor and at a divide-by-30 path worked in development runs, but the capacitor was not run through the quad, loop and carry benches and the divider raised the div bench's CPU by 57 to 81 %, so neither is in the product (Design notes, section Quadrature trim and the 3.0 GHz mode). Keep the mode bit clear.
 - In a development run at ff the off switch of the second mode capacitor, whose nodes are held at vdd as the bank switches' are, saw about 2.65 V on its drain with its gate at 0 V, above the 1.8 V rating; the bank's own switches have not been read or judged against the kit's reliability rules.
