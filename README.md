@@ -185,7 +185,7 @@ Every open item is in signoff/pending, which `make test` prints at its end:
 - The lock detector's work (every slip seen, recovery without a full search, lock time over band placements) is not built.
 - The 3.0 GHz mode is built only in the logic and the model. The mode register restarts the start-up on a change and the loop model divides by 30, but the mode line of pll_analog drives nothing yet. The second attempts at the mode capacitor and at a divide-by-30 path worked in development runs, but the capacitor was not run through the quad, loop and carry benches and the divider raised the div bench's CPU by 57 to 81 %, so neither is in the product (Design notes, section Quadrature trim and the 3.0 GHz mode). Keep the mode bit clear.
 - In a development run at ff the off switch of the second mode capacitor, whose nodes are held at vdd as the bank switches' are, saw about 2.65 V on its drain with its gate at 0 V, above the 1.8 V rating; the bank's own switches have not been read or judged against the kit's reliability rules.
-- The model bench's noise budget kicks the tanks at fixed times, and on the second mode-capacitor design at ss one kick's end met a step that ngspice could not take ("Timestep too small"). The committed design has not met it, and doc/datasheet.md, built before this was found, does not list it.
+- The model bench's noise budget kicks the tanks at fixed times, and on the second mode-capacitor design at ss one kick's end met a step that ngspice could not take ("Timestep too small"). The committed design has not met it.
 
 The two stretch rows (quadrature error of 1.5 degrees, jitter of 1.0 ps) gate nothing, and both are met. The loop benches and the model change the codes within about 55 ps of the reference edge, while the routed logic takes up to 3.84 ns at the slow corner, so the loop's extra delay is not in dj_pp or jitter_rms (Design notes, section Logic).
 
