@@ -137,7 +137,7 @@ crossings:
 	$(MAKE) -j1 $(MODE_RUNS)
 	$(PYTHON) benches/crossings.py build/crossings doc/crossings.md
 
-# Each bench runs one ngspice thread, so six runs share the machine. Every crossing run leaves out the mismatch samples.
+# Six runs at a time, though the osc bench runs several decks at once itself. Every crossing run leaves out the mismatch samples.
 crossings-supply:
 	$(MAKE) -j6 $(SUPPLY_RUNS)
 	$(PYTHON) benches/crossings.py build/crossings doc/crossings_supply.md supply

@@ -238,9 +238,9 @@ Every figure comes from a simulation of the extracted qvco_core with the other c
 
 GROUPS = {
     "blocks": {"corners": CROSSING_CORNERS, "benches": BLOCKS, "intro": INTRO, "reading": READING,
-               "heading": "## Blocks"},
+               "heading": "## Blocks", "target": "make crossings"},
     "supply": {"corners": SUPPLY_CORNERS, "benches": TANK_BENCHES, "intro": SUPPLY_INTRO,
-               "reading": SUPPLY_READING, "heading": "## Benches"},
+               "reading": SUPPLY_READING, "heading": "## Benches", "target": "make crossings-supply"},
 }
 
 
@@ -260,7 +260,7 @@ def write_doc(folder, path, group="blocks"):
     names = SIGNOFF_CORNERS + settings["corners"]
     folder = Path(folder)
     if not folder.is_dir():
-        raise SystemExit(f"crossings: {folder} is missing; run make crossings")
+        raise SystemExit(f"crossings: {folder} is missing; run {settings['target']}")
     limits = read_limits(ROOT / SIGNOFF_CONFIG)
     corners = read_corners(ROOT / SIGNOFF_CONFIG) | read_corners(ROOT / CROSSINGS_CONFIG)
     lines = [settings["intro"], "## Corners", "", *corner_table(corners, names), "", *findings(path),

@@ -31,6 +31,12 @@ mode_cpu_s = 603.2
 LIMIT = ("mode_start", 80, 100, "deg")
 
 
+def table_row(text, start):
+    """The cells of the first table line of text that starts with start."""
+    line = next(line for line in text.splitlines() if line.startswith(start))
+    return [part.strip() for part in line.strip("|").split("|")]
+
+
 def make_run(folder, bench, corner, log=None, bench_log=None):
     """A run as make crossings leaves it: the signoff sim log beside the run folder."""
     if log is not None:
@@ -131,8 +137,7 @@ def test_doc_lists_every_corner_and_marks_failures(tmp_path):
     print(f"test: failed {len(failed)}, missed {missed}")
     assert "mode.ff_hot_low" in failed
     assert missed == ["mode.ss_cold.lead_deg"]
-    row = next(line for line in text.splitlines() if line.startswith("| lead_deg |"))
-    cells = [part.strip() for part in row.strip("|").split("|")]
+    cells = table_row(text, "| lead_deg |")
     assert cells[1] == "80 to 100 deg (mode_start)"
     assert cells[2:] == ["90", "90", "90", "105 (miss)", "none", "90", "90"]
     run_row = next(line for line in text.split("### qvco_core and fine_dac")[1].splitlines()
@@ -191,10 +196,8 @@ def test_supply_doc_lists_its_corners_and_marks_an_overlap_miss(tmp_path):
     assert "osc.ff_low_hot" in failed
     assert "quad.tt" in failed and "duty.ss_low_cold" in failed
     assert missed == ["osc.ss_low_cold.overlap_pct"]
-    header = next(line for line in text.splitlines() if line.startswith("| Figure |"))
-    assert [part.strip() for part in header.strip("|").split("|")][2:] == corners
-    row = next(line for line in text.splitlines() if line.startswith("| overlap_pct |"))
-    cells = [part.strip() for part in row.strip("|").split("|")]
+    assert table_row(text, "| Figure |")[2:] == corners
+    cells = table_row(text, "| overlap_pct |")
     assert cells[1] == "at least 25 % (osc_overlap)"
     assert cells[2 + corners.index("ss_low_cold")] == "19.5 (miss)"
     assert cells[2 + corners.index("ss_high_cold")] == "40"
