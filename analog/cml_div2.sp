@@ -18,7 +18,7 @@ xrgp vb cp vss sky130_fd_pr__res_high_po_0p35 l=20  $ 20 k with 100 fF, high-pas
 xrgn vb cn vss sky130_fd_pr__res_high_po_0p35 l=20
 
 * Form the master latch (tracks while clkp is high)
-xrmp vdd mq vss sky130_fd_pr__res_high_po_0p69 l=6  $ 3.3 k, 0.6 V swing at 190 uA
+xrmp vdd mq vss sky130_fd_pr__res_high_po_0p69 l=6  $ 3.3 k, about 0.7 V swing at tt
 xrmn vdd mqb vss sky130_fd_pr__res_high_po_0p69 l=6
 xmtp mqb outn mt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ narrow to hold the free-running rate near 3 GHz out
 xmtn mq outp mt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -26,7 +26,7 @@ xmhp mqb mq mh vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 xmhn mq mqb mh vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmct mt cp mtail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ steers the whole tail with 0.3 V at the gate
 xmch mh cn mtail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmtail mtail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74  $ 4 units, 200 uA
+xmtail mtail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74  $ 4 units, 233 uA at tt
 
 * Form the slave latch (tracks while clkn is high)
 xrsp vdd outp vss sky130_fd_pr__res_high_po_0p69 l=6

@@ -3,13 +3,13 @@
 
 * LSB reference
 * Junction areas take 0.29 um contacted diffusion strips, shared between fingers
-xr0 nr nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one nbias unit, 50 uA
+xr0 nr nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one nbias unit, 58 uA at tt
 xr1 nr nr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ pfet diode of the copy
-xr2 nlsb nr vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ 60 uA into the LSB diode
-xr3 nlsb nlsb vss vss sky130_fd_pr__nfet_01v8 w=70 l=2 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48  $ ten LSB fingers, so one finger at nlsb sinks 6 uA
+xr2 nlsb nr vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ 70 uA at tt into the LSB diode
+xr3 nlsb nlsb vss vss sky130_fd_pr__nfet_01v8 w=70 l=2 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48  $ ten LSB fingers, so one finger at nlsb sinks 7 uA at tt
 
 * Cascode bias
-xr4 ncas nr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 50 uA
+xr4 ncas nr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 58 uA at tt
 xcas ncas ncas ncr vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ near the cascodes' current density
 xrcas ncr vss vss sky130_fd_pr__res_high_po w=1 l=16  $ about 6 kohm, holds the sum nodes near 0.3 V
 
@@ -17,26 +17,26 @@ xrcas ncr vss vss sky130_fd_pr__res_high_po w=1 l=16  $ about 6 kohm, holds the 
 * Every tail current enters its tank through one of these, so the cell switches and their
 * code-dependent capacitance stay off the common sources, which swing at twice the carrier.
 * The core cascodes have 11 of the coupling cascodes' 24 fingers, so that both run at about the same
-* current density near code 128 (3.7 against 1.9 mA) and hold the two sum nodes of a tank within a few
+* current density near code 128 (4.3 against 2.2 mA at tt) and hold the two sum nodes of a tank within a few
 * millivolts there at every corner. Equal cascodes left the core sum node 30 to 70 mV high, and every
 * cell that changed sides at a major carry moved its node by that much.
-xkci csi ncas sumci vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 3.15 to 4.7 mA with about 0.2 V of overdrive
-xkti ti ncas sumti vss sky130_fd_pr__nfet_01v8 w=55 l=0.15 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48  $ 1.3 to 2.85 mA, 5 um fingers as on the coupling side
-xkcq csq ncas sumcq vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 3.15 to 4.7 mA with about 0.2 V of overdrive
-xktq tq ncas sumtq vss sky130_fd_pr__nfet_01v8 w=55 l=0.15 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48  $ 1.3 to 2.85 mA, 5 um fingers as on the coupling side
+xkci csi ncas sumci vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 3.7 to 5.5 mA at tt with about 0.2 V of overdrive
+xkti ti ncas sumti vss sky130_fd_pr__nfet_01v8 w=55 l=0.15 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48  $ 1.5 to 3.3 mA at tt, 5 um fingers as on the coupling side
+xkcq csq ncas sumcq vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5  $ 3.7 to 5.5 mA at tt with about 0.2 V of overdrive
+xktq tq ncas sumtq vss sky130_fd_pr__nfet_01v8 w=55 l=0.15 nf=11 ad=8.7 as=8.7 pd=63.48 ps=63.48  $ 1.5 to 3.3 mA at tt, 5 um fingers as on the coupling side
 
 * Fixed tails
 * 63 nbias units on the coupling side and 26 on the core side give m = 1.1 at code 0 and 3.6 at code 255
-xfci sumci nbias vss vss sky130_fd_pr__nfet_01v8 w=315 l=1 nf=63 ad=46.4 as=46.4 pd=338.6 ps=338.6  $ 3.15 mA
-xfti sumti nbias vss vss sky130_fd_pr__nfet_01v8 w=130 l=1 nf=26 ad=18.85 as=20.3 pd=137.5 ps=148.1  $ 1.3 mA
-xfcq sumcq nbias vss vss sky130_fd_pr__nfet_01v8 w=315 l=1 nf=63 ad=46.4 as=46.4 pd=338.6 ps=338.6  $ 3.15 mA
-xftq sumtq nbias vss vss sky130_fd_pr__nfet_01v8 w=130 l=1 nf=26 ad=18.85 as=20.3 pd=137.5 ps=148.1  $ 1.3 mA
+xfci sumci nbias vss vss sky130_fd_pr__nfet_01v8 w=315 l=1 nf=63 ad=46.4 as=46.4 pd=338.6 ps=338.6  $ 3.7 mA at tt
+xfti sumti nbias vss vss sky130_fd_pr__nfet_01v8 w=130 l=1 nf=26 ad=18.85 as=20.3 pd=137.5 ps=148.1  $ 1.5 mA at tt
+xfcq sumcq nbias vss vss sky130_fd_pr__nfet_01v8 w=315 l=1 nf=63 ad=46.4 as=46.4 pd=338.6 ps=338.6  $ 3.7 mA at tt
+xftq sumtq nbias vss vss sky130_fd_pr__nfet_01v8 w=130 l=1 nf=26 ad=18.85 as=20.3 pd=137.5 ps=148.1  $ 1.5 mA at tt
 
 * Code cells
 * Each cell steers its current between the coupling and the core tail of its own tank, so the sum
-* stays 6 mA a tank. Every cell is built of 7 um fingers at L = 2 um, so all cells and the LSB diode
+* stays 7 mA a tank at tt. Every cell is built of 7 um fingers at L = 2 um, so all cells and the LSB diode
 * fall into the same model bin of the kit, which bins by total width. Switch widths follow the cell
-* current at 12 uA a micrometre, so every cell sees the same drop, and each cell's core switch equals
+* current at 14 uA a micrometre at tt, so every cell sees the same drop, and each cell's core switch equals
 * its coupling switch. A cell node then sits at the same voltage on either side wherever the two sum
 * nodes do, whatever the corner. Core switches of a quarter the strength matched the nodes at ss alone.
 

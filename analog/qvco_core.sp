@@ -3,7 +3,7 @@
 
 * I tank core pair
 * Junction areas take 0.29 um contacted diffusion strips, shared between fingers
-* The tail (ti) comes from the fine DAC, 2.8 mA at code 0 falling to 1.35 mA at code 255
+* The tail (ti) comes from the fine DAC, 3.3 mA at code 0 falling to 1.6 mA at code 255 at tt
 xm1 ip in ti vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48  $ 3 um fingers as in the first cut, start-up gain above 2 at ss and code 255
 xm2 in ip ti vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48
 
@@ -11,7 +11,7 @@ xm2 in ip ti vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32
 * The gate resistors (about 400 ohm) lag the coupling current. The lag adds loop gain to the wanted
 * mode and takes it from the other. A longer resistor holds the mode more firmly but compresses the
 * fine law, most of all at ss.
-xm3 ip gqp csi vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48  $ 3.2 to 4.6 mA; as wide as the core pair to keep csi high enough for the DAC cascode at ss
+xm3 ip gqp csi vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48  $ 3.7 to 5.4 mA at tt; as wide as the core pair to keep csi high enough for the DAC cascode at ss
 xm4 in gqn csi vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48
 xr3 qp gqp vss sky130_fd_pr__res_high_po w=1 l=0.8  $ 0.8 um, the tanks still leave the other mode at ff and code 0
 xr4 qn gqn vss sky130_fd_pr__res_high_po w=1 l=0.8

@@ -24,6 +24,8 @@ TANK_NODES = ("ip", "in", "qp", "qn")
 NODE_STARTS = {"ip": (0, 0), "in": (0, 180), "qp": (0.25, 0), "qn": (0.25, 180)}
 # One converter a tank, each with two outputs: (positive node, negative node, outp, outn)
 CONVERTERS = {"xconvi": ("ip", "in", "clk0", "clk180"), "xconvq": ("qp", "qn", "clk90", "clk270")}
+# The other output of each phase's converter
+PARTNERS = {"clk0": "clk180", "clk180": "clk0", "clk90": "clk270", "clk270": "clk90"}
 # A set trim bit adds pull-down to the output driver, so the duty cycle falls as the code rises
 CODE_RAISES_DUTY = False
 # The quadrature trims stay at their centre code in this bench
@@ -326,22 +328,35 @@ def fixed_control(name, stop):
             f"wrdata {name} " + " ".join(f"v({phase})" for phase in PHASES), ".endc"]
 
 
-def read_round(folder, name, codes, threshold, duties):
-    """Add the duty of each phase at its code in one written run to duties; a repeated code must agree."""
+def read_round(folder, name, codes, threshold, duties, partners=None):
+    """Add the duty of each phase at its code in one written run to duties; a repeated code must agree.
+
+    The latch of a converter ties its two outputs, so a phase's duty moves a little with its partner's code
+    (0.05 % for a move of two partner codes at ss_high_cold). partners, {phase: {code: partner code}}, keeps the
+    partner's code of each reading; a repeat is compared, and a reading replaced, only at the same partner code.
+    """
     data = measure.read_wrdata(folder / name, [f"v({phase})" for phase in PHASES])
+    coded = dict(zip(PHASES, codes))
     for phase, code in zip(PHASES, codes):
         value = duty_cycle(data["time"], data[f"v({phase})"], threshold)
+        partner = coded[PARTNERS[phase]]
         earlier = duties[phase].get(code)
+        if earlier is not None and partners is not None and partners[phase].get(code) != partner:
+            continue
         if earlier is not None and abs(value - earlier) > REPEAT_TOLERANCE_PCT:
             raise SystemExit(f"blocks: {phase} read {value:.3f} % at code {code} in {name} against {earlier:.3f} % "
                              "before, so the runs did not draw the same mismatch")
         duties[phase][code] = value
+        if partners is not None:
+            partners[phase][code] = partner
     say(f"trim {name}: " + ", ".join(f"{phase} code {code} {duties[phase][code]:.2f} %"
                                       for phase, code in zip(PHASES, codes)))
 
 
-def read_search(folder, threshold):
-    """Duty of every phase at each trim code that the bisection tried, {phase: {code: percent}}."""
+def read_search(folder, threshold, partners=None):
+    """Duty of every phase at each trim code that the bisection tried, {phase: {code: percent}}.
+
+    partners, if given, is filled as read_round fills it."""
     log = (folder / "trim.log").read_text(errors="replace")
     rounds = re.findall(r"^search round (\d+) codes ([-\d. ]+)$", log, re.M)
     if not rounds:
@@ -351,7 +366,7 @@ def read_search(folder, threshold):
         codes = [int(float(code)) for code in codes.split()]
         if len(codes) != 4:
             raise SystemExit(f"blocks: round {number} of the trim search printed {codes}")
-        read_round(folder, f"round_{number}", codes, threshold, duties)
+        read_round(folder, f"round_{number}", codes, threshold, duties, partners)
     return duties
 
 
@@ -361,7 +376,8 @@ def trim_search(corner, amplitude, common_mode, conditions=None, name="trim"):
     folder.mkdir(parents=True, exist_ok=True)
     threshold = (corner.vdd if conditions is None else conditions[1]) / 2
     run_deck(folder, "trim", converter_deck(corner, amplitude, common_mode, conditions=conditions))
-    duties = read_search(folder, threshold)
+    partners = {phase: {} for phase in PHASES}
+    duties = read_search(folder, threshold, partners)
 
     # Fill in neighbours; a phase with none left repeats its best code as a check on the mismatch draw
     for number in range(1, CHECK_ROUNDS + 1):
@@ -372,7 +388,7 @@ def trim_search(corner, amplitude, common_mode, conditions=None, name="trim"):
         check = f"check_{number}"
         control = fixed_control(check, DRIVE_SETTLE_S + DRIVE_WINDOW_S)
         run_deck(folder, check, converter_deck(corner, amplitude, common_mode, codes, control, conditions))
-        read_round(folder, check, codes, threshold, duties)
+        read_round(folder, check, codes, threshold, duties, partners)
     else:
         if any(missing_neighbours(duties[phase]) for phase in PHASES):
             raise SystemExit(f"blocks: neighbours of the best codes still untried after {CHECK_ROUNDS} check runs")

@@ -55,8 +55,8 @@ The plan was reviewed against the specification before design work, and again by
    * - R9
      - A beta multiplier on res_xhigh_po moves to 0.6 and 1.8 times its current over corners, so the swing spans 0.27 to 0.8 V.
      - Medium
-     - res_high_po.
-     - benches/bias_tb.sp, run by hand at tt, ss, ff and two crossings (0.76 to 1.31 times the tt current). The osc bench prints the swing per corner (swing_min_v, swing_max_v), and the duty bench drives the converters at the smallest swing found at its corner. make crossings-supply runs the osc, quad and duty benches at the ten crossings of supply and temperature, where ss_low_cold fails (rows S1 and S2).
+     - res_generic_nd (n+ diffusion), whose temperature coefficient offsets the mobility's.
+     - benches/bias_tb.sp in make crossings at tt, ss, ff and four crossings. The osc bench prints the swing per corner (swing_min_v, swing_max_v), and the duty bench drives the converters at the smallest swing found at its corner. make crossings-supply runs the osc, quad and duty benches at the ten crossings of supply and temperature (rows S1 and S2).
    * - R10
      - Trap integration at 50 points a cycle shifts the tank by 4.2 MHz, and a 100-cycle transistor settling run takes 16 to 37 minutes.
      - Medium
@@ -180,10 +180,10 @@ The plan was reviewed against the specification before design work, and again by
    * - S1
      - At ss, 1.71 V and -40 C the bias falls to 30.3 uA and the converters lose edges.
      - High
-     - Open after two attempts.
-     - make crossings-supply (quad and duty at ss_low_cold).
+     - A beta multiplier on n+ diffusion (58 uA at tt, 43 uA there), self-biased inverters matched to the driver and a duty trim 1.75 times as wide.
+     - make crossings-supply: the quad and duty benches finish at all 13 corners; ss_low_cold reads 0.327 degree and 50.26 to 50.48 %.
    * - S2
      - At ss_low_cold banks 0 and 1 overlap by 10.6 %.
      - High
-     - Open after two attempts.
-     - make crossings-supply (osc at ss_low_cold and ss_high_cold).
+     - The same bias keeps the tank swing, and with it the fine range, at the slow and cold corners.
+     - make crossings-supply: the osc bench at all 13 corners, least overlap 29.9 % at ss_low_cold.

@@ -265,6 +265,22 @@ def test_read_round_stops_when_a_repeated_code_disagrees(tmp_path):
         duty.read_round(tmp_path, "check_2", [7, 9, 15, 0], 0.9, duties)
 
 
+
+def test_read_round_compares_a_repeat_only_at_the_same_partner_code(tmp_path):
+    # clk180 repeats code 3 while its partner clk0 moves from 3 to 1: a small move is the latch, not a new draw
+    write_round(tmp_path / "check_1", [0.5062, 0.5062, 0.49729, 0.4968])
+    duties = {phase: {3: 49.78} for phase in duty.PHASES}
+    partners = {phase: {3: 3} for phase in duty.PHASES}
+    duty.read_round(tmp_path, "check_1", [1, 1, 3, 3], 0.9, duties, partners)
+    assert duties["clk180"][3] == pytest.approx(49.78)
+    assert duties["clk0"][1] == pytest.approx(50.62, abs=0.02)
+    assert partners["clk0"][1] == 3 and partners["clk180"][3] == 3
+    # The same move of clk180 with its partner where it was is a disagreement
+    write_round(tmp_path / "check_2", [0.4978, 0.4978, 0.49729, 0.4978])
+    with pytest.raises(SystemExit, match="clk180 read 49.7"):
+        duty.read_round(tmp_path, "check_2", [3, 3, 3, 3], 0.9, duties, partners)
+
+
 # Deck
 
 def test_converter_deck_wires_each_phase_to_its_tank_nodes():

@@ -181,7 +181,6 @@ Every open item is in signoff/pending, which `make test` prints at its end:
 
 - The benches' CPU adds up to about 274 minutes against about 200 (the clean-clone run of commit 6e4e70d took 38.0 minutes of wall time, within its 75).
 - At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
-- At ss transistors, resistors and capacitors with 1.71 V and -40 C the bias falls to 30.3 uA and the converters lose edges, so neither the quadrature row nor the duty rows hold, and banks 0 and 1 overlap by 10.6 % (19.8 % at 1.89 V) against 25 % (make crossings-supply, extracted core). At tt with 1.71 V and -40 C the quad bench's duty trim ends at 49.81 to 49.85 %, short of the 50 % that its search must bracket, so it prints no quadrature error. Two attempts are in the Design notes, section Supply and temperature crossings.
 - The lock detector's work (every slip seen, recovery without a full search, lock time over band placements) is not built.
 - The 3.0 GHz mode is built only in the logic and the model. The mode register restarts the start-up on a change and the loop model divides by 30, but the mode line of pll_analog drives nothing yet. The second attempts at the mode capacitor and at a divide-by-30 path worked in development runs, but the capacitor was not run through the quad, loop and carry benches and the divider raised the div bench's CPU by 57 to 81 %, so neither is in the product (Design notes, section Quadrature trim and the 3.0 GHz mode). Keep the mode bit clear.
 - In a development run at ff the off switch of the second mode capacitor, whose nodes are held at vdd as the bank switches' are, saw about 2.65 V on its drain with its gate at 0 V, above the 1.8 V rating; the bank's own switches have not been read or judged against the kit's reliability rules.

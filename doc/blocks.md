@@ -7,7 +7,7 @@ Every analog block is one subcircuit in analog/, on the SKY130 devices, supplied
 | Signal | Level | Meaning |
 |---|---|---|
 | vdd, vss | 1.8 V, 0 V | one supply for every block |
-| nbias | about 0.87 V at tt | gate and drain of the bias block's reference diode. A unit of one nfet_01v8 (W = 5 µm, L = 1 µm, nf = 1) whose gate is at nbias carries 50 µA at tt. Every tail mirrors whole units of that size |
+| nbias | about 0.87 V at tt | gate and drain of the bias block's reference diode. A unit of one nfet_01v8 (W = 5 µm, L = 1 µm, nf = 1) whose gate is at nbias carries 58 µA at tt (bias_tb, schematic) and 43 to 80 µA over the sign-off corners and the crossings of supply and temperature. Every tail mirrors whole units of that size |
 | en | CMOS | high powers the bias. Low pulls nbias to vss, so every tail turns off |
 | ip, in, qp, qn | sine, common mode at vdd | tank nodes: the coils' centre taps sit at vdd, so each node swings 0.35 to 0.7 V around vdd, 3.0 to 3.5 GHz, up to 4 GHz in the divider test. I leads Q by 90 degrees |
 | code lines | CMOS | every logic output reaches its block through a kit buffer (sky130_fd_sc_hd__buf_2) |
@@ -24,24 +24,24 @@ Every analog block is one subcircuit in analog/, on the SKY130 devices, supplied
 | tspc_div2 | tspc_div2.sp | clk q qb rstn vdd vss | TSPC divide-by-2, rstn low forces q low |
 | cml2cmos | cml2cmos.sp | inp inn outp outn t0 t1 t2 t3 u0 u1 u2 u3 q0 q1 q2 q3 r0 r1 r2 r3 nbias vdd vss | one converter a tank: a differential pair on both tank nodes, two AC-coupled self-biased inverters tied by a weak latch, and an output driver each. outp follows inp and outn follows inn. t3..t0 trim the duty cycle of outp and u3..u0 that of outn, q3..q0 trim the rising edge of outp and r3..r0 that of outn. Code 8 is the centre of every trim |
 | bbpd | bbpd.sp | ck d db early late vdd vss | StrongARM sense amplifier clocked by the buffered reference, sampling fb (d) against its complement (db), followed by an SR latch. early is high when fb rose before ck |
-| bias | bias.sp | en nbias vdd vss | beta multiplier on res_high_po with start-up |
+| bias | bias.sp | en nbias vdd vss | beta multiplier on an n+ diffusion resistor (res_generic_nd) with start-up |
 
 ## Converter
 
-One converter serves each tank and gives both of its phases: the I tank drives clk0 and clk180 and the Q tank clk90 and clk270. Both tank nodes drive an nfet_01v8 differential pair (W = 5 µm, L = 0.15 µm) with a tail of 20 nbias units (1 mA) and 0.66 kΩ loads of res_high_po. The pair sits directly on the tank's common mode at vdd, so it needs no coupling capacitor at the tank, and each tank node sees about as much capacitance as the single-ended converter took. Each pair output is AC coupled (250 fF) into a self-biased inverter (pfet 24 µm, nfet 12 µm, 20 kΩ feedback), and a weak cross-coupled inverter pair (a fifth of that size) ties the two inverter outputs, so that the rising edge of one output and the falling edge of the other switch together. An output driver follows on each side.
+One converter serves each tank and gives both of its phases: the I tank drives clk0 and clk180 and the Q tank clk90 and clk270. Both tank nodes drive an nfet_01v8 differential pair (W = 5 µm, L = 0.15 µm) with a tail of 20 nbias units (1.16 mA at tt) and 0.66 kΩ loads of res_high_po. The pair sits directly on the tank's common mode at vdd, so it needs no coupling capacitor at the tank, and each tank node sees about as much capacitance as the single-ended converter took. Each pair output is AC coupled (250 fF) into a self-biased inverter (pfet 24 µm, nfet 15.7 µm, 20 kΩ feedback), and a weak cross-coupled inverter pair (a fifth of that size) ties the two inverter outputs, so that the rising edge of one output and the falling edge of the other switch together. An output driver follows on each side.
 
-The rising edge of each output is set by the pair, the self-biased inverter's nfet and the driver's pfet, and the falling edge by the driver's pull-down. That pull-down is a fixed nfet (W = 5 µm) beside four binary branches (0.5 to 4 µm, each with an nfet switch in series), so the duty trim moves the falling edge and leaves the rising edge, and with it the quadrature, where it is. A set bit adds a branch, so the duty cycle falls as the code rises, by about 0.25 % a code at tt near code 8.
+The rising edge of each output is set by the pair, the self-biased inverter's nfet and the driver's pfet, and the falling edge by the driver's pull-down. That pull-down is a fixed nfet (W = 5.3 µm) beside four binary branches (0.875 to 7 µm, each with an nfet switch in series), so the duty trim moves the falling edge and leaves the rising edge, and with it the quadrature, where it is. A set bit adds a branch, so the duty cycle falls as the code rises: at tt from 51.89 % at code 0 to 49.21 % at code 8 and 48.23 % at code 15 (cml2cmos_tb, schematic, development run), about 0.34 % a code below code 8 and 0.14 % above it. The inverter's nfet gives it the P/N ratio of the driver at code 8, so both switch at one level when the tank swing is small, and the branches are wide enough that the codes reach 50 % at ss transistors and passives with 1.71 V and -40 C, where code 8 reads about 42 %.
 
-The driver's pull-up is split the same way for the quadrature trim. A fixed pfet (W = 10 µm, two fingers) sits beside four binary branches, each a pfet of 0.6 to 4.8 µm gated by the inverter output in series with a switch pfet of twice its width gated by the trim bit. The switch sits at vdd and takes the bit as it comes, so a set bit turns its branch off and the rising edge moves later as the code rises. At code 8 seven of the fifteen branch steps are in. Every branch gate loads the self-biased inverter, which slows both of its edges, so the branches are kept small and the pull-down nfet grew from 5 to 5.3 µm to keep the duty at code 8 where it was. The quadrature trim adds 16 MOSFETs a converter.
+The driver's pull-up is split the same way for the quadrature trim. A fixed pfet (W = 10 µm, two fingers) sits beside four binary branches, each a pfet of 0.6 to 4.8 µm gated by the inverter output in series with a switch pfet of twice its width gated by the trim bit. The switch sits at vdd and takes the bit as it comes, so a set bit turns its branch off and the rising edge moves later as the code rises. At code 8 seven of the fifteen branch steps are in. Every branch gate loads the self-biased inverter, which slows both of its edges, so the branches are kept small. The quadrature trim adds 16 MOSFETs a converter.
 
-| Quadrature trim (cml2cmos_tb, schematic) | tt | ss | ff |
+| Quadrature trim (cml2cmos_tb, schematic, development run with code and qcode set in its deck) | tt | ss | ff |
 |---|---|---|---|
-| rising edge, code 0 to code 8 | -2.57 ps | -3.21 ps | -2.40 ps |
-| rising edge, code 8 to code 15 | +3.58 ps | +5.30 ps | +2.73 ps |
-| mean step | 0.41 ps (0.47 deg) | 0.57 ps (0.65 deg) | 0.34 ps (0.39 deg) |
-| steps, code 0 to 1 and code 14 to 15 | 0.24, 0.63 ps | 0.27, 0.97 ps | 0.23, 0.48 ps |
-| step from code 7 to 8 | 0.48 ps | 0.59 ps | 0.63 ps |
-| duty_pct at code 0, 8, 15 | 50.42, 49.44, 47.84 % | 51.15, 49.64, 46.93 % | 50.13, 49.34, 48.34 % |
+| rising edge, code 0 to code 8 | -3.04 ps | -3.80 ps | -2.81 ps |
+| rising edge, code 8 to code 15 | +4.17 ps | +6.05 ps | +3.27 ps |
+| mean step | 0.48 ps (0.55 deg) | 0.66 ps (0.76 deg) | 0.41 ps (0.47 deg) |
+| steps, code 0 to 1 and code 14 to 15 | 0.28, 0.73 ps | 0.33, 1.10 ps | 0.27, 0.58 ps |
+| step from code 7 to 8 | 0.57 ps | 0.70 ps | 0.74 ps |
+| duty_pct at code 0, 8, 15 (duty trim, quadrature trim at 8) | 51.89, 49.21, 48.23 % | 53.11, 48.83, 47.69 % | 51.19, 48.96, 48.29 % |
 
 A code of the quadrature trim moves the duty cycle too, by about 0.1 to 0.2 % (a later rising edge shortens the high time), so the duty trim follows the quadrature trim.
 

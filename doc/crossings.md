@@ -18,17 +18,17 @@ You run them with `make crossings`. It runs the five block testbenches and the d
 
 ## Findings
 
-Every figure here comes from the runs in the tables below unless it names another run. The mode bench ran on the extracted qvco_core (the layout of layout/qvco_core.py, extracted by `make layout`), and every other bench on the schematic. The mode runs were kept from before the change to the divider's converter, which does not touch the tank load. Every other run was made on the design as committed.
+Every figure here comes from the runs in the tables below unless it names another run. The mode bench ran on the extracted qvco_core (the layout of layout/qvco_core.py, extracted by `make layout`), and every other bench on the schematic. Every run was made on the design as committed.
 
-The mode bench returned the extracted tanks to I leading Q by 89.49 to 89.74 degrees at every corner, crossings included, from starts between 261 and 278 degrees, so the drawn core keeps its quadrature sequence across the crossings. An earlier set of these runs on the schematic core, before the layout, read 90.0 degrees everywhere.
+The mode bench returned the extracted tanks to I leading Q by 89.50 to 89.74 degrees at every corner, crossings included, from starts between 262 and 278 degrees, so the drawn core keeps its quadrature sequence across the crossings. An earlier set of these runs on the schematic core, before the layout, read 90.0 degrees everywhere.
 
 The divider chain divides by 32 up to 4.6 GHz, the top of the div bench's list, at every corner, against at least 4.0 GHz for div_fmax. At ss_cold it used to stop above 2.8 GHz, because the converter's self-biased inverter had too little gain there to give the first TSPC stage a full clock (Design notes, section Divider). Three inverters now follow that inverter. The divider testbench reads 51.37 to 54.02 % duty at every corner, where ss_cold read 40.42 % before, and the divider draws 623.6 uA at tt, against 564.9 uA before.
 
 The detector testbench now takes the fb edge where d crosses db, which is the pair that the detector compares, and each corner's align puts that crossing on the reference edge. Every decision is right at six of the seven corners. At ss_cold the detector turns between 3.1 and 3.6 ps after the crossing (hand runs, Design notes, section Detector), later than the testbench's 2 ps skew, so that run fails and stays a listed miss. The loop takes that offset as a static phase. The clock-to-early delay reaches 420.6 ps at ss_cold and 416.7 ps at ss_passive_low, against 441.0 ps at ss.
 
-The bias current spans 37.7 to 69.0 uA at the crossings against 48.8 to 51.7 uA at the sign-off corners, because mobility and resistance no longer cancel (Design notes, section Bias). Every tail follows it. The bias block was enlarged against its flicker noise after the other runs of these tables, so only the bias testbench's column reflects it, and the other block runs and the mode runs hold the earlier bias (49.6 to 50.5 uA at the sign-off corners, 38.0 to 69.9 uA at the crossings). The osc, quad and duty benches ran at the crossings of supply and temperature, which the Supply and temperature crossings document tables.
+The bias current spans 45.8 to 76.4 uA at the crossings against 57.5 to 58.2 uA at the sign-off corners, because mobility and resistance no longer cancel (Design notes, section Bias). Every tail follows it. The resistor of n+ diffusion narrows that spread, since its temperature coefficient offsets the mobility's. The osc, quad and duty benches ran at the crossings of supply and temperature, which the Supply and temperature crossings document tables.
 
-The other blocks work at these crossings. The TSPC chain divides by 16 at every corner, with its q to qb skew up to 9.84 ps at ss_cold (7.41 ps at ss). The converter's testbench, which drives 0.5 V a node through 50 ohm, reads a duty at code 8 between 48.56 and 49.92 % and a delay of up to 217.4 ps at ss_cold (208.5 ps at ss). At the tank's own swing the converters do not work at every crossing. At ss transistors and passives with 1.71 V and -40 C they lose edges (Supply and temperature crossings).
+The other blocks work at these crossings. The TSPC chain divides by 16 at every corner, with its q to qb skew up to 9.84 ps at ss_cold (7.41 ps at ss). The converter's testbench, which drives 0.5 V a node through 50 ohm, reads a duty at code 8 between 46.52 % (ss_cold) and 48.92 % (tt) and a delay of up to 168.9 ps at ss_cold (147.3 ps at ss). At the tank's own swing the converters keep every edge and trim to 50 % at every crossing of supply and temperature, ss transistors and passives with 1.71 V and -40 C included (Supply and temperature crossings).
 
 ## Reading the tables
 
@@ -43,7 +43,7 @@ Bench tspc_div2_tb, schematic. Each column is the run build/crossings/tspc_div2_
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 22 | 21 | 28 | 22 | 21 | 22 | 22 |
+| CPU (s) | | 16 | 15 | 17 | 15 | 16 | 16 | 15 |
 | tfirst |  | 1.225e-08 / 1.382e-08 | 1.249e-08 / 1.405e-08 | 1.159e-08 / 1.365e-08 | 1.249e-08 / 1.406e-08 | 1.223e-08 / 1.379e-08 | 1.239e-08 / 1.396e-08 | 1.165e-08 / 1.372e-08 |
 | tlast |  | 4.425e-08 / 5.382e-08 | 4.449e-08 / 5.405e-08 | 4.359e-08 / 5.365e-08 | 4.449e-08 / 5.406e-08 | 4.423e-08 / 5.379e-08 | 4.439e-08 / 5.396e-08 | 4.365e-08 / 5.372e-08 |
 | fout_2g0_mhz |  | 125 | 125 | 125 | 125 | 125 | 125 | 125 |
@@ -71,7 +71,7 @@ Bench cml_div2_tb, schematic. Each column is the run build/crossings/cml_div2_tb
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 4 | 4 | 3 | 4 | 4 | 3 | 4 |
+| CPU (s) | | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
 | tfirst |  | 8.486e-09 | 8.564e-09 | 8.429e-09 | 8.611e-09 | 8.477e-09 | 8.52e-09 | 8.466e-09 |
 | tlast |  | 1.474e-08 | 1.481e-08 | 1.468e-08 | 1.486e-08 | 1.473e-08 | 1.477e-08 | 1.472e-08 |
 | tfall |  | 8.812e-09 | 8.894e-09 | 8.754e-09 | 8.943e-09 | 8.798e-09 | 8.858e-09 | 8.787e-09 |
@@ -88,31 +88,38 @@ Bench cml2cmos_tb, schematic. Each column is the run build/crossings/cml2cmos_tb
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 3 | 3 | 3 | 2 | 3 | 2 | 3 |
+| CPU (s) | | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
 | tin |  | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 | 4.063e-09 |
-| r1 |  | 4.233e-09 | 4.271e-09 | 4.194e-09 | 4.28e-09 | 4.226e-09 | 4.256e-09 | 4.211e-09 |
-| r2 |  | 4.546e-09 | 4.584e-09 | 4.506e-09 | 4.593e-09 | 4.539e-09 | 4.568e-09 | 4.523e-09 |
-| r5 |  | 5.483e-09 | 5.521e-09 | 5.444e-09 | 5.53e-09 | 5.476e-09 | 5.506e-09 | 5.461e-09 |
-| r6 |  | 5.796e-09 | 5.834e-09 | 5.756e-09 | 5.843e-09 | 5.788e-09 | 5.818e-09 | 5.773e-09 |
-| f1 |  | 4.076e-09 | 4.112e-09 | 4.039e-09 | 4.121e-09 | 4.065e-09 | 4.099e-09 | 4.053e-09 |
-| f2 |  | 4.389e-09 | 4.425e-09 | 4.352e-09 | 4.434e-09 | 4.378e-09 | 4.412e-09 | 4.366e-09 |
-| f5 |  | 5.326e-09 | 5.362e-09 | 5.289e-09 | 5.371e-09 | 5.315e-09 | 5.349e-09 | 5.304e-09 |
-| f6 |  | 5.639e-09 | 5.675e-09 | 5.602e-09 | 5.684e-09 | 5.628e-09 | 5.662e-09 | 5.616e-09 |
-| isup |  | -0.0007424 | -0.0006972 | -0.0007903 | -0.0006377 | -0.000767 | -0.0007183 | -0.0007707 |
-| out_high |  | 1.886 | 1.77 | 1.982 | 1.792 | 1.784 | 1.882 | 1.886 |
-| out_low |  | -0.04484 | -0.03617 | -0.04359 | -0.06379 | -0.02829 | -0.05049 | -0.03812 |
-| vcp |  | -1.375e-11 | -1.373e-11 | -1.402e-11 | -1.174e-11 | -1.468e-11 | -1.241e-11 | -1.488e-11 |
-| vsp |  | 9.333e-10 | 9.336e-10 | 9.33e-10 | 9.338e-10 | 9.337e-10 | 9.33e-10 | 9.337e-10 |
-| icp |  | 2.75e-13 | 2.747e-13 | 2.803e-13 | 2.348e-13 | 2.936e-13 | 2.481e-13 | 2.977e-13 |
-| isp |  | 8.415e-14 | 7.874e-14 | 8.898e-14 | 7.408e-14 | 7.578e-14 | 8.93e-14 | 7.528e-14 |
-| vcn |  | -5.637e-16 | -5.637e-16 | -5.637e-16 | -5.637e-16 | -5.637e-16 | -5.637e-16 | -5.637e-16 |
-| vsn |  | -9.375e-10 | -9.375e-10 | -9.375e-10 | -9.375e-10 | -9.375e-10 | -9.375e-10 | -9.375e-10 |
-| icn |  | -5.796e-30 | -6.884e-30 | -7.062e-30 | -6.884e-30 | -6.884e-30 | -5.796e-30 | -5.796e-30 |
-| isn |  | -5.698e-29 | -5.688e-29 | 7.631e-30 | -5.688e-29 | -5.688e-29 | -5.698e-29 | -5.698e-29 |
-| duty_pct |  | 49.78 | 49.03 | 50.64 | 49.17 | 48.56 | 49.92 | 49.67 |
-| delay_ps |  | 170.4 | 208.5 | 130.7 | 217.4 | 163.1 | 193 | 148.1 |
-| power_mw |  | 1.336 | 1.192 | 1.494 | 1.09 | 1.312 | 1.293 | 1.387 |
-| cin_ff |  | 14.72 | 14.69 | 15.01 | 12.55 | 15.7 | 13.29 | 15.92 |
+| r1 |  | 4.191e-09 | 4.21e-09 | 4.163e-09 | 4.232e-09 | 4.184e-09 | 4.2e-09 | 4.18e-09 |
+| r2 |  | 4.504e-09 | 4.523e-09 | 4.476e-09 | 4.544e-09 | 4.496e-09 | 4.513e-09 | 4.493e-09 |
+| r5 |  | 5.441e-09 | 5.46e-09 | 5.413e-09 | 5.482e-09 | 5.434e-09 | 5.45e-09 | 5.43e-09 |
+| r6 |  | 5.754e-09 | 5.773e-09 | 5.726e-09 | 5.795e-09 | 5.746e-09 | 5.763e-09 | 5.743e-09 |
+| f1 |  | 4.031e-09 | 4.049e-09 | 4.003e-09 | 4.065e-09 | 4.023e-09 | 4.04e-09 | 4.018e-09 |
+| f2 |  | 4.344e-09 | 4.362e-09 | 4.316e-09 | 4.378e-09 | 4.336e-09 | 4.353e-09 | 4.331e-09 |
+| f5 |  | 5.282e-09 | 5.299e-09 | 5.253e-09 | 5.315e-09 | 5.273e-09 | 5.291e-09 | 5.268e-09 |
+| f6 |  | 5.594e-09 | 5.612e-09 | 5.566e-09 | 5.627e-09 | 5.586e-09 | 5.603e-09 | 5.581e-09 |
+| rn1 |  | 4.034e-09 | 4.052e-09 | 4.006e-09 | 4.075e-09 | 4.026e-09 | 4.043e-09 | 4.023e-09 |
+| rn5 |  | 5.284e-09 | 5.303e-09 | 5.257e-09 | 5.326e-09 | 5.277e-09 | 5.294e-09 | 5.273e-09 |
+| fn1 |  | 4.189e-09 | 4.207e-09 | 4.16e-09 | 4.222e-09 | 4.18e-09 | 4.197e-09 | 4.176e-09 |
+| fn2 |  | 4.501e-09 | 4.519e-09 | 4.473e-09 | 4.534e-09 | 4.493e-09 | 4.51e-09 | 4.488e-09 |
+| fn5 |  | 5.438e-09 | 5.456e-09 | 5.41e-09 | 5.471e-09 | 5.43e-09 | 5.447e-09 | 5.425e-09 |
+| fn6 |  | 5.751e-09 | 5.769e-09 | 5.722e-09 | 5.784e-09 | 5.742e-09 | 5.759e-09 | 5.738e-09 |
+| isup |  | -0.003269 | -0.003109 | -0.0035 | -0.002629 | -0.003707 | -0.003483 | -0.003273 |
+| out_high |  | 1.867 | 1.731 | 1.978 | 1.723 | 1.754 | 1.855 | 1.87 |
+| out_low |  | -0.05789 | -0.05764 | -0.04415 | -0.08721 | -0.03661 | -0.07373 | -0.04146 |
+| vcp |  | -7.127e-12 | -7.012e-12 | -7.057e-12 | -6.878e-12 | -7.203e-12 | -7.252e-12 | -6.87e-12 |
+| vsp |  | 9.368e-10 | 9.368e-10 | 9.368e-10 | 9.369e-10 | 9.369e-10 | 9.369e-10 | 9.368e-10 |
+| icp |  | 1.425e-13 | 1.403e-13 | 1.412e-13 | 1.376e-13 | 1.441e-13 | 1.451e-13 | 1.374e-13 |
+| isp |  | 1.431e-14 | 1.373e-14 | 1.31e-14 | 1.294e-14 | 1.284e-14 | 1.287e-14 | 1.429e-14 |
+| vcn |  | 7.126e-12 | 7.012e-12 | 7.056e-12 | 6.878e-12 | 7.202e-12 | 7.252e-12 | 6.869e-12 |
+| vsn |  | -9.368e-10 | -9.368e-10 | -9.368e-10 | -9.369e-10 | -9.369e-10 | -9.369e-10 | -9.368e-10 |
+| icn |  | -1.425e-13 | -1.403e-13 | -1.411e-13 | -1.376e-13 | -1.441e-13 | -1.451e-13 | -1.374e-13 |
+| isn |  | -1.428e-14 | -1.37e-14 | -1.308e-14 | -1.294e-14 | -1.281e-14 | -1.287e-14 | -1.425e-14 |
+| duty_pct |  | 48.92 | 48.49 | 48.81 | 46.52 | 48.65 | 48.9 | 48.18 |
+| duty_n_pct |  | 49.4 | 49.2 | 49.12 | 46.73 | 49.13 | 49.13 | 48.82 |
+| delay_ps |  | 128.4 | 147.3 | 100.5 | 168.9 | 120.7 | 137.3 | 117.5 |
+| power_mw |  | 5.884 | 5.317 | 6.616 | 4.496 | 6.339 | 6.27 | 5.892 |
+| cin_ff |  | 15.15 | 14.9 | 15 | 14.62 | 15.31 | 15.41 | 14.6 |
 
 ### bbpd
 
@@ -121,7 +128,7 @@ Bench bbpd_tb, schematic. Each column is the run build/crossings/bbpd_tb.CORNER,
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | failed: the measure tcq_rise, tcq_fall found nothing, and other figures rest on it | ok | ok | ok |
-| CPU (s) | | 32 | 33 | 32 | 32 | 31 | 30 | 30 |
+| CPU (s) | | 24 | 23 | 21 | 22 | 22 | 20 | 25 |
 | tck1 |  | 1.211e-08 | 1.215e-08 | 1.209e-08 | 1.214e-08 | 1.211e-08 | 1.214e-08 | 1.21e-08 |
 | tck2 |  | 2.211e-08 | 2.215e-08 | 2.209e-08 | 2.214e-08 | 2.211e-08 | 2.214e-08 | 2.21e-08 |
 | tck3 |  | 3.211e-08 | 3.215e-08 | 3.209e-08 | 3.214e-08 | 3.211e-08 | 3.214e-08 | 3.21e-08 |
@@ -170,27 +177,27 @@ Bench bias_tb, schematic. Each column is the run build/crossings/bias_tb.CORNER,
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
+| CPU (s) | | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
 | ten1 |  | 1.012e-08 | 1.016e-08 | 1.01e-08 | 1.016e-08 | 1.012e-08 | 1.015e-08 | 1.011e-08 |
 | toff1 |  | 1e-06 | 1e-06 | 1e-06 | 1e-06 | 1e-06 | 1e-06 | 1e-06 |
 | ten2 |  | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 | 1.1e-06 |
 | toff2 |  | 1.6e-06 | 1.6e-06 | 1.6e-06 | 1.6e-06 | 1.6e-06 | 1.6e-06 | 1.6e-06 |
 | ten3 |  | 1.603e-06 | 1.603e-06 | 1.603e-06 | 1.603e-06 | 1.603e-06 | 1.603e-06 | 1.603e-06 |
-| vfin1 |  | 0.8653 | 0.8827 | 0.855 | 0.8613 | 0.8843 | 0.9403 | 0.8108 |
-| vfin2 |  | 0.8653 | 0.8827 | 0.855 | 0.8613 | 0.8843 | 0.9403 | 0.8108 |
-| vfin3 |  | 0.8653 | 0.8827 | 0.855 | 0.8613 | 0.8843 | 0.9403 | 0.8108 |
-| voff |  | 1.177e-07 | 7.881e-07 | 1.821e-06 | 1.304e-06 | 1.472e-07 | 6.985e-07 | -1.354e-07 |
-| iref |  | 4.909e-05 | 5.171e-05 | 4.884e-05 | 3.775e-05 | 6.403e-05 | 6.901e-05 | 3.774e-05 |
-| ioff |  | -1.596e-08 | -2.512e-08 | -1.509e-08 | -6.087e-08 | -7.246e-09 | -3.117e-08 | -8.727e-09 |
-| isup |  | -0.0001503 | -0.0001574 | -0.0001507 | -0.0001155 | -0.0001951 | -0.0002099 | -0.0001165 |
-| iref_ua |  | 49.09 | 51.71 | 48.84 | 37.75 | 64.03 | 69.01 | 37.74 |
-| vnbias_v |  | 0.8653 | 0.8827 | 0.855 | 0.8613 | 0.8843 | 0.9403 | 0.8108 |
-| power_mw |  | 0.2705 | 0.2691 | 0.2848 | 0.1975 | 0.3336 | 0.3778 | 0.2097 |
-| tstart_ns |  | 131.7 | 209.5 | 89.23 | 133.8 | 189.2 | 156.8 | 115.9 |
-| trestart_ns |  | 131.7 | 209 | 89.23 | 133.3 | 189.2 | 156.8 | 115.9 |
-| tglitch_ns |  | 85.65 | 159 | 63.74 | 69.3 | 159.7 | 113.8 | 77.41 |
-| voff_mv |  | 0.0001177 | 0.0007881 | 0.001821 | 0.001304 | 0.0001472 | 0.0006985 | -0.0001354 |
-| ioff_na |  | 15.96 | 25.12 | 15.09 | 60.87 | 7.246 | 31.17 | 8.727 |
+| vfin1 |  | 0.8916 | 0.9031 | 0.8766 | 0.8982 | 0.8798 | 0.9591 | 0.8366 |
+| vfin2 |  | 0.8916 | 0.9031 | 0.8766 | 0.8982 | 0.8797 | 0.9591 | 0.8366 |
+| vfin3 |  | 0.8916 | 0.9031 | 0.8766 | 0.8982 | 0.8797 | 0.9591 | 0.8366 |
+| voff |  | 2.781e-07 | 8.075e-07 | -7.778e-06 | 3.315e-07 | 1.268e-07 | 7.581e-07 | 8.886e-07 |
+| iref |  | 5.816e-05 | 5.751e-05 | 5.783e-05 | 5.146e-05 | 6.262e-05 | 7.638e-05 | 4.578e-05 |
+| ioff |  | -1.669e-08 | -2.49e-08 | -1.539e-08 | -6.256e-08 | -7.204e-09 | -3.199e-08 | -9.02e-09 |
+| isup |  | -0.0001775 | -0.0001748 | -0.0001777 | -0.0001567 | -0.0001909 | -0.000232 | -0.0001407 |
+| iref_ua |  | 58.16 | 57.51 | 57.83 | 51.46 | 62.62 | 76.38 | 45.78 |
+| vnbias_v |  | 0.8916 | 0.9031 | 0.8766 | 0.8982 | 0.8798 | 0.9591 | 0.8366 |
+| power_mw |  | 0.3195 | 0.2989 | 0.3359 | 0.268 | 0.3264 | 0.4176 | 0.2532 |
+| tstart_ns |  | 136.7 | 215 | 90.68 | 135.4 | 186.7 | 160.4 | 118.4 |
+| trestart_ns |  | 136.7 | 215 | 90.68 | 134.9 | 186.7 | 160.4 | 118.4 |
+| tglitch_ns |  | 95.2 | 165 | 65.17 | 74.39 | 155.8 | 118.9 | 80.41 |
+| voff_mv |  | 0.0002781 | 0.0008075 | -0.007778 | 0.0003315 | 0.0001268 | 0.0007581 | 0.0008886 |
+| ioff_na |  | 16.69 | 24.9 | 15.39 | 62.56 | 7.204 | 31.99 | 9.02 |
 
 ### qvco_core and fine_dac
 
@@ -199,13 +206,13 @@ Bench mode, extracted qvco_core (build/extracted/qvco_core_merged.spice from mak
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 268 | 293 | 350 | 326 | 339 | 225 | 236 |
-| start_lead_deg_bank15 |  | 275.6 | 278.2 | 275 | 268 | 270.4 | 261.2 | 264.2 |
-| lead_deg_bank15 |  | 89.7 | 89.74 | 89.66 | 89.7 | 89.7 | 89.68 | 89.73 |
-| start_lead_deg_bank0 |  | 262.5 | 270.8 | 272.6 | 265.2 | 269 | 263.1 | 261.7 |
-| lead_deg_bank0 |  | 89.54 | 89.56 | 89.49 | 89.53 | 89.54 | 89.53 | 89.55 |
-| lead_deg | 80 to 100 deg (mode_start) | 89.54 | 89.56 | 89.49 | 89.53 | 89.54 | 89.53 | 89.55 |
-| mode_cpu_s |  | 264.9 | 289.1 | 346.5 | 322.4 | 335.4 | 222.1 | 232.2 |
+| CPU (s) | | 136 | 124 | 171 | 151 | 145 | 161 | 121 |
+| start_lead_deg_bank15 |  | 273.8 | 277.9 | 272.7 | 275.8 | 272.1 | 266.9 | 275.3 |
+| lead_deg_bank15 |  | 89.7 | 89.74 | 89.66 | 89.71 | 89.71 | 89.68 | 89.73 |
+| start_lead_deg_bank0 |  | 262.6 | 271.8 | 265.6 | 272.2 | 272.5 | 273.3 | 267.8 |
+| lead_deg_bank0 |  | 89.55 | 89.57 | 89.5 | 89.56 | 89.54 | 89.53 | 89.56 |
+| lead_deg | 80 to 100 deg (mode_start) | 89.55 | 89.57 | 89.5 | 89.56 | 89.54 | 89.53 | 89.56 |
+| mode_cpu_s |  | 132.8 | 121.5 | 168.1 | 147.6 | 142.4 | 158.4 | 118.2 |
 
 ### Divider chain
 
@@ -214,6 +221,6 @@ Bench div, schematic. Each column is the run build/crossings/div.CORNER, made by
 | Figure | Limit | tt | ss | ff | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|---|
 | run | | ok | ok | ok | ok | ok | ok | ok |
-| CPU (s) | | 162 | 156 | 223 | 209 | 202 | 218 | 195 |
+| CPU (s) | | 165 | 152 | 192 | 149 | 164 | 154 | 134 |
 | fmax_ghz | at least 4.0 GHz (div_fmax) | 4.6 | 4.6 | 4.6 | 4.6 | 4.6 | 4.6 | 4.6 |
-| div_cpu_s |  | 159.6 | 152.4 | 218.9 | 205.1 | 198.3 | 213.8 | 191.5 |
+| div_cpu_s |  | 162.2 | 148.4 | 189.1 | 145.7 | 161.4 | 150.9 | 131.8 |

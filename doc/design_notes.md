@@ -138,7 +138,7 @@ The first five entries below come from development runs of `signoff run signoff/
 
 **Junction areas left at zero.** The kit's transistor subcircuit defaults to zero junction areas, so nf alone does not give them. The bias and TSPC devices carry explicit values.
 
-**Bias current at the crossing corners.** The beta multiplier's current goes as 1/(µCox R²). At the sign-off corners mobility and resistance move the same way and cancel, so iref stays within 49.6 to 50.5 uA, but at the crossings they add. bias_tb read 39.1 uA at ss_cold, 59.7 uA at ff_hot_low, 69.9 uA at ss_passive_low and 38.0 uA at ff_passive_high (make crossings, schematic). Every tail mirrors that current, so the tanks, the CML dividers and the converters run at 76 to 141 % of their tt current there. The mode bench still returned to I leading Q at every crossing, and the divider chain, which once stopped at ss_cold, now divides there (see Divider). The osc, quad and duty benches ran later at the crossings of supply and temperature (see Supply and temperature crossings).
+**Bias current at the crossing corners.** The beta multiplier's current goes as 1/(µCox R²). At the sign-off corners mobility and resistance move the same way and cancel, but at the crossings they add. With the resistor of high poly, bias_tb read 39.1 uA at ss_cold, 59.7 uA at ff_hot_low, 69.9 uA at ss_passive_low and 38.0 uA at ff_passive_high, and 30.3 uA at ss with 1.71 V and -40 C, where the converters lost edges (see Supply and temperature crossings). The resistor is now n+ diffusion, whose temperature coefficient (+1.42e-3/K against +0.51e-3/K) offsets the mobility's, sized for 58 uA at tt. bias_tb now reads 57.5 to 58.2 uA at the sign-off corners, 51.5 uA at ss_cold, 62.6 uA at ff_hot_low, 76.4 uA at ss_passive_low and 45.8 uA at ff_passive_high (make crossings, schematic). Every tail mirrors that current. The mode bench still returns to I leading Q at every crossing, and the divider chain divides at every crossing (see Divider).
 
 ## Logic
 
@@ -363,11 +363,19 @@ The highest inputs come from a second run at 2.6 GHz and 5.6 to 6.4 GHz in steps
 
 ## Supply and temperature crossings
 
-**The converters lose edges and the top banks lose their overlap at ss, 1.71 V and -40 C.** The osc, quad and duty benches had run only at tt, ss and ff. At the crossings of 1.71 and 1.89 V with -40 and 125 C, each process with its own sign-off passives (make crossings-supply, extracted core), ss_low_cold (ss, 1.71 V, -40 C, high resistors and capacitors) breaks both. The bias gives 30.3 uA there against 49.1 uA at tt (bias_tb), the weakest tank swing falls to 0.200 V a node, and the osc bench reads 10.6 % of overlap between banks 0 and 1, a step of 56.0 MHz against 60.1 MHz of fine range. The quad bench stops on a clock with 2 rising edges in its read window, and the duty bench's trim search stops on a missing edge at its 0.179 V drive. ss_high_cold (1.89 V) reads 19.8 % of overlap. The beta multiplier's current goes as 1/(µCox R²), so cold transistors and high resistors both lower it, and every tail, the fine range and the converters' drive follow it. The bank steps also grow at -40 C, to 56 MHz at the top against about 48 MHz at ss. These stay open (crossing_clocks_ss_low_cold and crossing_overlap_ss_cold).
+**The converters lose edges and the top banks lose their overlap at ss, 1.71 V and -40 C.** The osc, quad and duty benches had run only at tt, ss and ff. At the crossings of 1.71 and 1.89 V with -40 and 125 C, each process with its own sign-off passives (make crossings-supply, extracted core), ss_low_cold (ss, 1.71 V, -40 C, high resistors and capacitors) breaks both. The bias gives 30.3 uA there against 49.1 uA at tt (bias_tb), the weakest tank swing falls to 0.200 V a node, and the osc bench reads 10.6 % of overlap between banks 0 and 1, a step of 56.0 MHz against 60.1 MHz of fine range. The quad bench stops on a clock with 2 rising edges in its read window, and the duty bench's trim search stops on a missing edge at its 0.179 V drive. ss_high_cold (1.89 V) reads 19.8 % of overlap. The beta multiplier's current goes as 1/(µCox R²), so cold transistors and high resistors both lower it, and every tail, the fine range and the converters' drive follow it. The bank steps also grow at -40 C, to 56 MHz at the top against about 48 MHz at ss. The third attempt below mends both.
 
 **A bias resistor of n+ diffusion narrows the spread but does not mend the converters (first attempt).** res_generic_nd has a temperature coefficient of +1.42e-3/K against +0.51e-3/K for res_high_po, and the kit's resistor corners move it by -10 to +7 % against about 13 % for high poly. With w = 2 um and l = 39.5 um the bias read 48.5 uA at tt and 36.6 to 65.5 uA over tt, ss, ff and the ten crossings, against 30.3 to 93.0 uA (bias_tb, development runs). At ss_low_cold the overlap rose to 19.5 % and the converters kept every edge down to a 0.26 V drive, but their duty at trim code 8 fell to 44.8 %, code 0 reached only 49.43 %, and the quad bench stopped there. The ss corner's overlap fell from 34.9 to 28.0 %, since its current fell from 51.7 to 47.7 uA.
 
 **The same bias at 55 uA with matched inverters holds ss_low_cold but not tt (second attempt).** l = 37.1 um sets about 55 uA at tt, and the self-biased inverters' nfets went from 12 to 15.7 um, so that their P/N ratio equals the output stage's at trim code 8 and both switch at the same level when the swing is small. At ss_low_cold the osc bench read 26.0 % of overlap, the quad bench 0.428 degree, and the duty bench 50.10 to 50.38 % after trim at code 2 (nominal sample). ss_high_cold read 31.2 % and ss 38.4 %. At tt the duty rose to about 51.2 % at code 8 and reached only 50.25 % at code 15, so the duty and quad benches stopped there (development runs). In a converter deck driven by sines, a wider output nfet moved the duty at tt code 15 by only 0.35 to 0.95 % while it pulled ss_low_cold's code 0 from 53.9 down to 47.8 %, because the trim's reach grows as the inverters' edges slow. A third inverter before the output stage kept every edge at 0.233 V but left 3.7 % of duty between corners at code 8 against about 3 % of trim span. Neither is in the product. The next attempt needs a duty trim whose reach does not fall with fast edges, and more overlap margin than 1 % at ss_low_cold.
+
+**A bias of n+ diffusion at 58 uA with a wider duty trim holds every crossing (third attempt).** xrset is res_generic_nd with w = 2 um and l = 36 um. bias_tb reads 58.2 uA at tt and 43.2 to 80.5 uA over the sign-off corners and the ten crossings of supply and temperature, where ss_low_cold had 30.3 uA. The self-biased inverters keep the 15.7 um nfets of the second attempt, and the duty trim's branches are 1.75 times as wide (0.875 to 7 um), because in converter decks driven by sines through 300 ohm (development runs, schematic) the code-8 duty at ss_low_cold lay 4 to 5 % below the other corners', and the wider steps reach 50 % there at code 1 while tt still spans 52.1 to 48.3 %. In make crossings-supply (extracted core) the overlap is at least 29.9 % at every corner (ss_low_cold, with a fine range of 70.0 MHz against a top step of 54.6 MHz), ss_high_cold reads 35.4 % and ss 42.6 %, and coverage holds everywhere. Every quad run finishes, at 0.303 to 0.423 degree at the duty-trimmed codes, and every duty run trims to 49.83 to 50.48 %, ss_low_cold at code 1 from 41.9 % untrimmed. The weakest swing at ss_low_cold is 0.301 V a node, and the converter decks lost edges below about 0.25 V there, so that corner keeps about 0.05 V of swing margin. Power at tt grows with the tails (see the loop bench's power row).
+
+**The quadrature trim makes the error worse at several crossings.** With the wider duty-trim branches a duty-trim code moves the rising edges more, and the quad bench's trim takes the duty codes along with the quadrature codes. In make crossings-supply the error after the quadrature trim reads 0.085 to 1.117 degrees, better than at the duty-trimmed codes at seven corners and worse at six, most at ss_low_cold (1.117 against 0.327 degree, duty codes moving from 1 to 0 at the end of their range) and tt_low_cold (0.561 against 0.351). The stretch row still holds there. The trim's prediction does not hold the rising-edge move of the duty codes, and it is not mended.
+
+**The duty bench's repeat check read the latch as a new mismatch draw.** At ss_high_cold the trim search at 27 C and 1.8 V stopped with clk180 reading 49.729 % at code 3 in a check run against 49.780 % in the search. In the check run clk180 repeated its code while its partner clk0, on the same converter, moved from code 3 to 1, and the latch that ties the two outputs moved clk180 by 0.051 %, over the 0.05 % that a repeat may differ by. A repeat is now compared, and a reading replaced, only where the partner output sits at the same code as before. The same run then trimmed to 50.01 to 50.07 %.
+
+**bias_tb stalled at ff, 1.71 V and 125 C.** With the resistor of n+ diffusion, bias_tb's transient at ff_hot_low took time steps of about 1e-14 s from the re-enable after its 3 ns disable glitch and did not finish in 29 minutes of CPU. At the stall vsrc sat at -0.100 V: the fall of vn through xnwide's gate capacitance pulled xrset's top below vss onto its junction to the substrate. The same deck with an ideal resistor, or with a 1 um nfet from vsrc to vss switched by enb, ran to the end (62.6 uA, start-up 186 ns, hand runs). That switch, xnoffsrc, is in the bias block, and it is off while the bias runs.
 
 ## Sign-off runs
 
