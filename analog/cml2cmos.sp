@@ -17,7 +17,7 @@ cwap ap vss 2f  $ wire-load estimate
 * Couple into the self-biased inverters
 xca ga ap sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ about 250 fF, eight times the gate
 xsbpa xa ga vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ wide for matching, its nfet sets the rising edge of outp
-xsbna xa ga vss vss sky130_fd_pr__nfet_01v8 w=15.7 l=0.15 nf=1 ad=4.553 as=4.553 pd=31.98 ps=31.98  $ P/N of 1.53, as the output stage at trim code 8, so both switch at one level when the swing is small
+xsbna xa ga vss vss sky130_fd_pr__nfet_01v8 w=15.7 l=0.15 nf=1 ad=4.553 as=4.553 pd=31.98 ps=31.98  $ P/N of 1.53, a lower threshold than 2:1, which lifts the duty most where the swing is smallest (ss, 1.71 V, -40 C)
 xrfa xa ga vss sky130_fd_pr__res_high_po_0p35 l=20  $ about 20 kohm, high-pass near 30 MHz with xca
 cwga ga vss 2f  $ wire-load estimate
 cwxa xa vss 2f  $ wire-load estimate

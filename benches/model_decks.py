@@ -14,7 +14,8 @@ FIT_GROUPS = (FIT_RUNS[:3], FIT_RUNS[3:6], FIT_RUNS[6:])
 OSC_SETTLE_S = 4.8e-9
 OSC_WINDOW_S = 1.2e-9
 BIAS_STEP = 0.25e-9
-BIAS_STOP_S = 200e-9
+# The cold start's bias run: at ss the bias and tails settle about 208 ns after en (hand run of the ss deck)
+BIAS_STOP_S = 300e-9
 COLD_STEP = 1 / (F_OUT * 10)
 COLD_EN_S = 5e-9
 COLD_STOP_S = 52e-9

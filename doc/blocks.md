@@ -30,7 +30,7 @@ Every analog block is one subcircuit in analog/, on the SKY130 devices, supplied
 
 One converter serves each tank and gives both of its phases: the I tank drives clk0 and clk180 and the Q tank clk90 and clk270. Both tank nodes drive an nfet_01v8 differential pair (W = 5 µm, L = 0.15 µm) with a tail of 20 nbias units (1.16 mA at tt) and 0.66 kΩ loads of res_high_po. The pair sits directly on the tank's common mode at vdd, so it needs no coupling capacitor at the tank, and each tank node sees about as much capacitance as the single-ended converter took. Each pair output is AC coupled (250 fF) into a self-biased inverter (pfet 24 µm, nfet 15.7 µm, 20 kΩ feedback), and a weak cross-coupled inverter pair (a fifth of that size) ties the two inverter outputs, so that the rising edge of one output and the falling edge of the other switch together. An output driver follows on each side.
 
-The rising edge of each output is set by the pair, the self-biased inverter's nfet and the driver's pfet, and the falling edge by the driver's pull-down. That pull-down is a fixed nfet (W = 5.3 µm) beside four binary branches (0.875 to 7 µm, each with an nfet switch in series), so the duty trim moves the falling edge and leaves the rising edge, and with it the quadrature, where it is. A set bit adds a branch, so the duty cycle falls as the code rises: at tt from 51.89 % at code 0 to 49.21 % at code 8 and 48.23 % at code 15 (cml2cmos_tb, schematic, development run), about 0.34 % a code below code 8 and 0.14 % above it. The inverter's nfet gives it the P/N ratio of the driver at code 8, so both switch at one level when the tank swing is small, and the branches are wide enough that the codes reach 50 % at ss transistors and passives with 1.71 V and -40 C, where code 8 reads about 42 %.
+The rising edge of each output is set by the pair, the self-biased inverter's nfet and the driver's pfet, and the falling edge by the driver's pull-down. That pull-down is a fixed nfet (W = 5.3 µm) beside four binary branches (0.875 to 7 µm, each with an nfet switch in series), so the duty trim moves the falling edge and leaves the rising edge, and with it the quadrature, where it is. A set bit adds a branch, so the duty cycle falls as the code rises: at tt from 51.89 % at code 0 to 49.21 % at code 8 and 48.23 % at code 15 (cml2cmos_tb, schematic, development run), about 0.34 % a code below code 8 and 0.14 % above it. The inverter's P/N of 1.53 sets its threshold below that of a 2:1 inverter, which lifts the duty most where the tank swing is smallest, and the branches are wide enough that the codes reach 50 % at ss transistors and passives with 1.71 V and -40 C, where code 8 reads about 42 %.
 
 The driver's pull-up is split the same way for the quadrature trim. A fixed pfet (W = 10 µm, two fingers) sits beside four binary branches, each a pfet of 0.6 to 4.8 µm gated by the inverter output in series with a switch pfet of twice its width gated by the trim bit. The switch sits at vdd and takes the bit as it comes, so a set bit turns its branch off and the rising edge moves later as the code rises. At code 8 seven of the fifteen branch steps are in. Every branch gate loads the self-biased inverter, which slows both of its edges, so the branches are kept small. The quadrature trim adds 16 MOSFETs a converter.
 
@@ -66,12 +66,12 @@ The pair's offset moves the rising edges of outp and outn by equal and opposite 
 
 You can run the converter alone with `signoff sim signoff/gayqo.toml cml2cmos_tb --corner tt`. The testbench drives it differentially through 50 Ω with 0.5 V a node, sets both duty trims to one code (code) and both quadrature trims to another (qcode), and prints duty_pct (outp), duty_n_pct (outn), delay_ps (outp), power_mw and cin_ff. cin_ff is the capacitance that one tank node sees from the converter, the sum over inp and inn, taken from the fundamental of each input current. power_mw includes the tail but leaves out the bias block.
 
-| Figure (cml2cmos_tb, schematic, tt) | Single-ended converter | Tank converter |
+| Figure (cml2cmos_tb, schematic, tt; the tank converter from make crossings) | Single-ended converter | Tank converter |
 |---|---|---|
-| cin_ff (fF a tank node) | 14.72 | 14.62 |
-| power_mw | 1.34 a phase | 5.23 a tank |
-| delay_ps | 170.4 | 129.9 |
-| duty_pct at code 8 | 49.78 | 49.44 (outn 49.91) |
+| cin_ff (fF a tank node) | 14.72 | 15.15 |
+| power_mw | 1.34 a phase | 5.88 a tank |
+| delay_ps | 170.4 | 128.4 |
+| duty_pct at code 8 | 49.78 | 48.92 (outn 49.40) |
 
 The converter's figures under mismatch come from the quad and duty benches. Each run is `signoff sim signoff/gayqo.toml BENCH --corner C --samples 8 -j 3 --out build/signoff/RUN`. The quad bench reads the converters in its own deck at their own duty-trimmed codes. The duty bench trims at the corner's conditions for its rows, then trims again at 27 C and 1.8 V (with the corner's process, passives and tank swing) and reads those codes at -40 C, 1.89 V (cold) and at 125 C, 1.71 V (hot).
 

@@ -377,6 +377,8 @@ The highest inputs come from a second run at 2.6 GHz and 5.6 to 6.4 GHz in steps
 
 **bias_tb stalled at ff, 1.71 V and 125 C.** With the resistor of n+ diffusion, bias_tb's transient at ff_hot_low took time steps of about 1e-14 s from the re-enable after its 3 ns disable glitch and did not finish in 29 minutes of CPU. At the stall vsrc sat at -0.100 V: the fall of vn through xnwide's gate capacitance pulled xrset's top below vss onto its junction to the substrate. The same deck with an ideal resistor, or with a 1 um nfet from vsrc to vss switched by enb, ran to the end (62.6 uA, start-up 186 ns, hand runs). That switch, xnoffsrc, is in the bias block, and it is off while the bias runs.
 
+**The model bench's cold start at ss outlasted its bias run.** In the clean-clone run of commit b83ebb6 the model bench at ss stopped with "cold start, bias: the value has not settled by the end of the run": with the bias of n+ diffusion, nbias in the whole deck at ss settles 208 ns after en (hand run of that deck to 300 ns), against 175 ns in the run before, and the 200 ns run leaves the last 10 % for the check. The planted fault dac_lsb_mirror also failed to apply in that run, because its context held the fine DAC's old current comments. The bias run now lasts 300 ns, and the patch carries the new comments. The start-up stays inside the logic's start-up wait of 1.04 us.
+
 ## Sign-off runs
 
 **The clean-clone run of commit 88497c5 failed after 110 minutes.** Its last lines show the qvco_core configuration at SIGNOFF PASS and make test ending with an error, so the verdict of signoff/gayqo.toml was neither PASS nor OPEN. The lines that named the failing item were not kept, so the cause was not read. That day every bench took about 1.9 times the CPU of the run of commit 1f347aa (duty 146 to 286 s a sample, div 500 s a corner, osc up to 1494 s), and signoff's minutes is the time-out of each single run, which was 15 for duty and dac, 20 for div and 10 for logic. At a load of 17 to 30 on 8 cores a single-threaded run gets about a third of a core, so a duty sample needed 12 to 18 minutes of wall time against its 15. Every time-out is now about three times a run's loaded wall time on a fast day (duty 45, dac 40, div 60, osc, quad, mode and noise 60, carry 90, logic 20, model 110, the core's bench 30).
