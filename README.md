@@ -19,54 +19,54 @@ Gayqo is a 3.2 GHz quadrature clock IP on SKY130 at 1.8 V for the PHY of a wide 
 
 ## Results
 
-The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. The rows table below comes from the clean-clone sign-off run of .ci/run on commit 6e4e70d, and the sections after it, unless a line names another run, from that on commit d2c357d (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Both configurations signed off with SIGNOFF PASS, and all four planted faults were caught. Mismatch rows ran 8 fixed-seed samples. The datasheet (doc/datasheet.md) was rebuilt from the run of commit 6e4e70d.
+The oscillator core and both capacitor banks are drawn (layout/qvco_core.py) and every bench that holds the core simulates its extraction: `make layout` draws build/layout/qvco_core.gds, `signoff extract` extracts it (capacitance only) and the fingers of each transistor are merged back into one device. "Extracted" below means the extracted core with the other blocks as schematic; the coils stay pi models outside the drawn cell. The rows table below comes from the clean-clone sign-off run of .ci/run on commit a4211a5, and the sections after it, unless a line names another run, from that on commit d2c357d, before the bias of n+ diffusion (build/signoff/gayqo and build/signoff/qvco_core, corners of the specification: tt 1.8 V 27 C, ss 1.71 V 125 C with resistors and capacitors high, ff 1.89 V -40 C with them low). Both configurations signed off with SIGNOFF PASS, and all four planted faults were caught. Mismatch rows ran 8 fixed-seed samples. The datasheet (doc/datasheet.md) was rebuilt from the run of commit a4211a5.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| osc_fmin (bank 15, code 0) | at most 3.12 GHz | 2.899 | 2.741 | 3.080 | osc, extracted |
-| osc_fmax (bank 0, code 255) | at least 3.28 GHz | 3.600 | 3.381 | 3.812 | osc, extracted |
-| osc_overlap | at least 25 % | 63.6 | 34.9 | 97.6 | osc, extracted |
-| osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | 0.20 | 0.23 | -0.23 | osc, extracted |
-| mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 89.53 | 89.56 | 89.49 | mode, extracted |
-| core_quad_error (drawn core alone between its coils) | at most 2 deg | 0.304 | 0.289 | 0.322 | core, extracted (signoff/qvco_core.toml) |
-| quad_error (at the duty-trimmed codes) | at most 3 deg | 0.325 | 0.424 | 0.340 | quad, extracted |
-| quad_error_mismatch (8 samples at tt, each at its own duty-trimmed codes) | at most 3 deg | 2.100 worst (samples 2.100, 0.778, 1.011, 1.557, 0.716, 1.777, 1.138, 0.914) | | | quad, extracted |
-| quad_error_trimmed, quad_error_trimmed_mismatch (own stretch rows, after the quadrature trim) | at most 1.5 deg | 0.183; samples 0.142, 0.421, 0.239, 0.175, 0.206, 0.394, 0.342, 0.221 | 0.205 | 0.137 | quad, extracted |
-| duty_low, duty_high (worst of 8 samples a corner) | 48 to 52 % | 49.775 to 50.144 | 49.719 to 50.353 | 49.910 to 50.227 | duty, swing from the extracted core, converter schematic |
-| duty after a trim at 27 C and 1.8 V, read at -40 C, 1.89 V and at 125 C, 1.71 V (no row, 8 samples a corner) | | cold 48.945 to 49.774, hot 49.865 to 50.515 | cold 49.174 to 50.897, hot 50.036 to 50.778 | cold 49.578 to 50.010, hot 49.539 to 50.298 | duty, as above |
+| osc_fmin (bank 15, code 0) | at most 3.12 GHz | 2.902 | 2.743 | 3.083 | osc, extracted |
+| osc_fmax (bank 0, code 255) | at least 3.28 GHz | 3.601 | 3.380 | 3.808 | osc, extracted |
+| osc_overlap | at least 25 % | 80.0 | 42.6 | 104.0 | osc, extracted |
+| osc_dnl (own row, carries and an odd-even step) | -0.5 to 0.5 LSB | 0.23 | 0.24 | -0.20 | osc, extracted |
+| mode_start (worse of banks 15 and 0, code 0) | 80 to 100 deg | 89.55 | 89.57 | 89.50 | mode, extracted |
+| core_quad_error (drawn core alone between its coils) | at most 2 deg | 0.310 | 0.280 | 0.327 | core, extracted (signoff/qvco_core.toml) |
+| quad_error (at the duty-trimmed codes) | at most 3 deg | 0.303 | 0.423 | 0.334 | quad, extracted |
+| quad_error_mismatch (8 samples at tt, each at its own duty-trimmed codes) | at most 3 deg | 2.385 worst (samples 2.385, 1.129, 1.641, 1.448, 0.606, 1.695, 1.064, 0.771) | | | quad, extracted |
+| quad_error_trimmed, quad_error_trimmed_mismatch (own stretch rows, after the quadrature trim) | at most 1.5 deg | 0.355; samples 0.280, 0.527, 0.258, 0.164, 0.136, 0.320, 0.155, 0.271 | 0.085 | 0.273 | quad, extracted |
+| duty_low, duty_high (worst of 8 samples a corner) | 48 to 52 % | 49.834 to 50.220 | 49.532 to 50.398 | 49.911 to 50.136 | duty, swing from the extracted core, converter schematic |
+| duty after a trim at 27 C and 1.8 V, read at -40 C, 1.89 V and at 125 C, 1.71 V (no row, 8 samples a corner) | | cold 49.559 to 49.972, hot 49.686 to 50.432 | cold 49.551 to 50.183, hot 49.891 to 50.731 | cold 49.911 to 50.242, hot 49.584 to 50.369 | duty, as above |
 | div_fmax | at least 4.0 GHz | 4.60 | 4.60 | 4.60 | div, schematic |
 | loop.locked | 1 | 1 | 1 | 1 | loop, settling run, phase model fitted to the extracted core |
 | loop.count_ok, sign_ok | 1 | 1, 1 | 1, 1 | 1, 1 | loop, transistor step run, extracted |
-| loop.power_mw | at most 45 mW (tt) | 32.931 | 31.908 | 35.570 | loop, transistor step run, extracted |
-| loop.dj_pp_ps (worse of the DJ runs at the natural lock code and at the major carry) | at most 4 ps | 1.315 (natural 1.315, carry 0.871) | 1.358 (natural 0.829, carry 1.358) | 2.298 (natural 2.298, carry 1.559) | loop, transistor DJ runs, extracted |
-| carry_hit (own row, worst of the steps 127 to 128, 128 to 127 and 121 to 129 at the corner's lock bank) | at most 0.5 ps | 0.405 | 0.312 | 0.428 | carry, extracted |
-| loop.agreement_pct | at most 20 % | 3.12 | 0.74 | 4.23 | loop, step run against the model, extracted |
-| lock_time | at most 20 us | 17.57 | 18.00 | 17.01 | model, fitted to the extracted core |
-| peaking (largest of the readings at 0.1, 0.3, 1, 2, 5, 10, 20 and 33 MHz; the transfer between 0.3 and 1 MHz was not read, so the peak can be higher) | at most 2 dB | 0.28 | 0.28 | 0.27 | model, fitted to the extracted core |
-| bandwidth | at most 10 MHz | 1.03 | 0.59 | 1.22 | model, fitted to the extracted core |
-| jitter_rms (10 kHz to 50 MHz, worst of 8 seeds, stretch 1.0 ps) | at most 1.5 ps (tt) | 0.563 | 0.405 | 0.541 | model with each corner's own noise budget, extracted core; an estimate from simulated sensitivities and device noise |
+| loop.power_mw | at most 45 mW (tt) | 38.320 | 35.192 | 41.194 | loop, transistor step run, extracted |
+| loop.dj_pp_ps (worse of the DJ runs at the natural lock code and at the major carry) | at most 4 ps | 1.266 (natural 1.092, carry 1.266) | 1.521 (natural 1.104, carry 1.521) | 2.771 (natural 2.771, carry 1.572) | loop, transistor DJ runs, extracted |
+| carry_hit (own row, worst of the steps 127 to 128, 128 to 127 and 121 to 129 at the corner's lock bank) | at most 0.5 ps | 0.446 | 0.324 | 0.432 | carry, extracted |
+| loop.agreement_pct | at most 20 % | 1.55 | 0.21 | 2.91 | loop, step run against the model, extracted |
+| lock_time | at most 20 us | 17.43 | 17.73 | 17.51 | model, fitted to the extracted core |
+| peaking (largest of the readings at 0.1, 0.3, 1, 2, 5, 10, 20 and 33 MHz; the transfer between 0.3 and 1 MHz was not read, so the peak can be higher) | at most 2 dB | 0.17 | 0.21 | 0.28 | model, fitted to the extracted core |
+| bandwidth | at most 10 MHz | 1.06 | 0.61 | 1.25 | model, fitted to the extracted core |
+| jitter_rms (10 kHz to 50 MHz, worst of 8 seeds, stretch 1.0 ps) | at most 1.5 ps (tt) | 0.431 | 0.374 | 0.526 | model with each corner's own noise budget, extracted core; an estimate from simulated sensitivities and device noise |
 | lock_hold, lock_hold_2x (own rows, seeds of 8 that held lock at the budget and at twice its noise power) | at least 8, 8 | 8, 8 | 8, 8 | 8, 8 | model, locked noisy run, extracted core |
 | model_invariants, search_runoff | 0, 1 | 0, 1 | 0, 1 | 0, 1 | model |
 | logic_cases, logic_failures, logic_reset | at least 6, 0, 0 | 114, 0, 0 | | | logic, RTL in Icarus around the model |
 | flow_route, flow_antenna | 0, 0 | 0, 0 | | | flow, routed logic (OpenROAD, sky130hd) |
 | flow_setup, flow_hold (5 % derate) | at least 0 ns | setup 0.3669, hold 0.1020 (worst of the slow and fast corners) | | | flow, OpenSTA on the routed logic |
-| dac_span (own row, least coupling-tail span of the two tanks) | at least 1.0 mA | 1.296 | 1.365 | 1.296 | dac, fine DAC and bias schematic at DC |
-| dac_dnl (own row, worst static step of the four outputs) | -0.5 to 0.5 LSB | -0.028 | 0.056 | -0.067 | dac, fine DAC and bias schematic at DC |
+| dac_span (own row, least coupling-tail span of the two tanks) | at least 1.0 mA | 1.551 | 1.512 | 1.549 | dac, fine DAC and bias schematic at DC |
+| dac_dnl (own row, worst static step of the four outputs) | -0.5 to 0.5 LSB | -0.024 | 0.055 | -0.063 | dac, fine DAC and bias schematic at DC |
 
-The loop's `locked` comes from the settling run of the two-run form (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band of the extracted core). In the clean-clone run of commit d2c357d the phase first changes sign at cycle 21, 24 and 15 at tt, ss and ff, the logic shifts from gear 2 into tracking by itself (cycle 99 at tt), and the last 32 of the 176 cycles hold 1.147, 0.920 and 1.552 ps peak to peak. The DJ run at the natural lock code lasts 16, 15 and 12 cycles at tt, ss and ff, and the one at the major carry 11, 12 and 21, each placed by the model's pattern at the tracking Ki of 1/256. The carry run's reference is 99.464, 100.450 and 99.945 MHz, set from the tank's mean frequency with the code toggling 127/128 on every reference period (a mean hit of -0.170, -0.220 and -0.047 ps a toggle), and the run drifts by -0.052, -0.042 and +0.015 ps a cycle. The lock code sits at 176.27 (tt, bank 8), 73.41 (ss, bank 3) and 131.26 (ff, bank 13), with a local gain of 0.354, 0.261 and 0.461 MHz a code; the node shunt and gmin that every deck now carries moved these codes down by 5 to 22 codes against the run of commit 092c3dc. The plot shows the tt settling run of an earlier clean-clone run, before the bias block was enlarged and the tracking Ki was raised.
+The loop's `locked` comes from the settling run of the two-run form (transistor DAC, detector, buffers, bias and logic around a phase model fitted to the lock band of the extracted core). In the clean-clone run of commit d2c357d the phase first changes sign at cycle 21, 24 and 15 at tt, ss and ff, the logic shifts from gear 2 into tracking by itself (cycle 99 at tt), and the last 32 of the 176 cycles hold 1.147, 0.920 and 1.552 ps peak to peak. The DJ run at the natural lock code lasts 16, 15 and 12 cycles at tt, ss and ff, and the one at the major carry 11, 12 and 21, each placed by the model's pattern at the tracking Ki of 1/256. The carry run's reference is 99.464, 100.450 and 99.945 MHz, set from the tank's mean frequency with the code toggling 127/128 on every reference period (a mean hit of -0.170, -0.220 and -0.047 ps a toggle), and the run drifts by -0.052, -0.042 and +0.015 ps a cycle. The lock code sits at 176.27 (tt, bank 8), 73.41 (ss, bank 3) and 131.26 (ff, bank 13), with a local gain of 0.354, 0.261 and 0.461 MHz a code; the node shunt and gmin that every deck now carries moved these codes down by 5 to 22 codes against the run of commit 092c3dc. These lock codes and cycle counts predate the bias of n+ diffusion; in the run of commit a4211a5 the lock code sits at 165.37 (tt, bank 8), 76.51 (ss, bank 3) and 119.87 (ff, bank 13), with a local gain of 0.374, 0.269 and 0.469 MHz a code. The plot shows the tt settling run of the run of commit a4211a5.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
-| Oscillator at 3.2 GHz (osc bench, extracted; bank and fine code from the clean-clone run of commit d2c357d, the other lines from that of commit 092c3dc) | tt | ss | ff |
+| Oscillator at 3.2 GHz (osc bench, extracted, clean-clone run of commit a4211a5) | tt | ss | ff |
 |---|---|---|---|
-| Bank and fine code | 8, 174.2 | 3, 72.2 | 13, 130.3 |
-| m | 2.44 | 1.62 | 1.94 |
-| Fine range, least to most over the bands | 77.7 to 85.0 MHz | 58.9 to 65.3 MHz | 88.1 to 109.3 MHz |
-| Bank steps | 30.4 to 50.0 MHz | 28.8 to 47.1 MHz | 31.1 to 52.4 MHz |
-| Fine-gain ratio | 1.04 | 1.04 | 1.06 |
-| Swing a node | 0.35 to 0.66 V | 0.30 to 0.69 V | 0.38 to 0.67 V |
+| Bank and fine code | 8, 163.2 | 3, 74.7 | 13, 118.7 |
+| m | 2.23 | 1.55 | 1.84 |
+| Fine range, least to most over the bands | 89.1 to 91.7 MHz | 60.1 to 68.8 MHz | 98.5 to 120.7 MHz |
+| Bank steps | 30.3 to 50.5 MHz | 28.8 to 47.0 MHz | 31.2 to 53.2 MHz |
+| Fine-gain ratio | 1.10 | 1.05 | 1.15 |
+| Swing a node | 0.43 to 0.73 V | 0.34 to 0.74 V | 0.45 to 0.76 V |
 
-Extraction lowered every band by about 4.5 % against the schematic with its wire-load estimates, and it shrank the fine range more than the frequency alone explains (Design notes, section Drawn core), so the fine range at ss now sets the overlap (34.9 % at its worst, against the 25 % of the row). Both benches put 3.2 GHz in the same bank, and the loop bench's lock code sits 1 to 2 codes above the osc bench's (2.1 at tt, 1.2 at ss and 1.0 at ff in this run), because the loop bench reads its lock band at 1/100 of a cycle, where the trapezoidal rule runs the tanks about 0.8 MHz slower than at the 1/200 of the osc bench's fine law.
+Extraction lowered every band by about 4.5 % against the schematic with its wire-load estimates, and it shrank the fine range more than the frequency alone explains (Design notes, section Drawn core), so the fine range at ss sets the overlap among the sign-off corners (42.6 % in the run of commit a4211a5, against the 25 % of the row); over the crossings of supply and temperature the least is 29.9 % at ss transistors and passives with 1.71 V and -40 C (Supply and temperature crossings). Both benches put 3.2 GHz in the same bank, and the loop bench's lock code sits 1 to 2 codes above the osc bench's (2.2 at tt, 1.8 at ss and 1.2 at ff in the run of commit a4211a5), because the loop bench reads its lock band at 1/100 of a cycle, where the trapezoidal rule runs the tanks about 0.8 MHz slower than at the 1/200 of the osc bench's fine law.
 
 ![Tuning curves at tt](doc/tuning_curves_tt.png)
 
@@ -94,7 +94,7 @@ qvco_core is 243.0 x 124.8 um, 30332 um² (`signoff run signoff/qvco_core.toml`,
 | logic | 26 s, one corner | | |
 | planted faults (dac and div benches at every corner, logic) | 395 s in all | | |
 
-The whole clean-clone .ci/run of commit 6e4e70d took 38.0 minutes of wall time (2279 s) on this machine's 8 cores, within the budget of 75, and it passed (SIGNOFF PASS on both configurations, every planted fault caught). The benches' CPU adds up to about 274 minutes, against a budget of about 200, which stays open in signoff/pending (bench_cpu). The benches take very different CPU from day to day on this machine: the run of commit 1f347aa, before the quadrature trim, took 58.6 minutes and about 430 CPU-minutes (the loop bench 3682, 3349 and 3808 s), and the run of commit 88497c5, whose benches are those of commit 6e4e70d, took every bench about 1.9 times the CPU of that run and failed after 110 minutes, which is why each bench's time-out in signoff/gayqo.toml is about three times its loaded wall time on a fast day (Design notes, section Sign-off runs). signoff starts the bench runs in the order of the rows on 8 workers, so the loop and model benches, whose chains set the end, start behind the osc, quad, duty and div runs, and in the run of commit 6e4e70d the loop benches then ran 21 to 25 minutes at a load of about 20. CPU read at that load is well above an idle machine's: the loop bench took 1839 s at tt and the model bench 639 s on a machine loaded about 2 to 5 times (development runs of commit 6c02a2f, whose benches are those of commit 6e4e70d). The clean-clone run of commit ebe93ad, whose benches and circuits are those of commit 6e4e70d, passed in 48.9 minutes (2935 s) with about 331 CPU-minutes, while development runs at the lowest priority shared the machine.
+The whole clean-clone .ci/run of commit 6e4e70d took 38.0 minutes of wall time (2279 s) on this machine's 8 cores, within the budget of 75, and it passed (SIGNOFF PASS on both configurations, every planted fault caught). The benches' CPU adds up to about 274 minutes, against a budget of about 200, which stays open in signoff/pending (bench_cpu). The clean-clone run of commit a4211a5 took 48.2 minutes of wall time (2893 s), passed in the same way, and its benches printed about 335 CPU-minutes (the loop bench 152, the model bench 61). The benches take very different CPU from day to day on this machine: the run of commit 1f347aa, before the quadrature trim, took 58.6 minutes and about 430 CPU-minutes (the loop bench 3682, 3349 and 3808 s), and the run of commit 88497c5, whose benches are those of commit 6e4e70d, took every bench about 1.9 times the CPU of that run and failed after 110 minutes, which is why each bench's time-out in signoff/gayqo.toml is about three times its loaded wall time on a fast day (Design notes, section Sign-off runs). signoff starts the bench runs in the order of the rows on 8 workers, so the loop and model benches, whose chains set the end, start behind the osc, quad, duty and div runs, and in the run of commit 6e4e70d the loop benches then ran 21 to 25 minutes at a load of about 20. CPU read at that load is well above an idle machine's: the loop bench took 1839 s at tt and the model bench 639 s on a machine loaded about 2 to 5 times (development runs of commit 6c02a2f, whose benches are those of commit 6e4e70d). The clean-clone run of commit ebe93ad, whose benches and circuits are those of commit 6e4e70d, passed in 48.9 minutes (2935 s) with about 331 CPU-minutes, while development runs at the lowest priority shared the machine.
 
 ### Noise and integrated jitter
 
@@ -179,7 +179,7 @@ gayqo_ctrl goes through the kit's stock OpenROAD flow on sky130hd (`make flow`, 
 
 Every open item is in signoff/pending, which `make test` prints at its end:
 
-- The benches' CPU adds up to about 274 minutes against about 200 (the clean-clone run of commit 6e4e70d took 38.0 minutes of wall time, within its 75).
+- The benches' CPU adds up to about 335 minutes against about 200 (the clean-clone run of commit a4211a5 took 48.2 minutes of wall time, within its 75).
 - At the slow-cold crossing corner the detector turns up to 3.6 ps late, which its testbench reads as a miss.
 - The lock detector's work (every slip seen, recovery without a full search, lock time over band placements) is not built.
 - The 3.0 GHz mode is built only in the logic and the model. The mode register restarts the start-up on a change and the loop model divides by 30, but the mode line of pll_analog drives nothing yet. The second attempts at the mode capacitor and at a divide-by-30 path worked in development runs, but the capacitor was not run through the quad, loop and carry benches and the divider raised the div bench's CPU by 57 to 81 %, so neither is in the product (Design notes, section Quadrature trim and the 3.0 GHz mode). Keep the mode bit clear.

@@ -19,7 +19,7 @@ Every analog block is one subcircuit in analog/, on the SKY130 devices, supplied
 | coil | coil.sp | a b ct | pi model of the 3 nH differential coil (1.5 nH a half), Q = 10 at 3.2 GHz |
 | qvco_core | qvco_core.sp | ip in qp qn csi csq ti tq b0 b1 b2 b3 vdd vss | both tanks, their core pairs, the coupling pairs with their lag resistors (res_high_po, l = 0.8 µm) and both banks. csi and csq are the coupling pairs' common sources and ti and tq the core pairs', all fed by the fine DAC, so the core holds no tail device |
 | cap_bank | cap_bank.sp | p n b0 b1 b2 b3 vdd vss | 4-bit binary bank of cap_mim_m3_1 switched by nfet_01v8 |
-| fine_dac | fine_dac.sp | csi csq ti tq d0 d1 d2 d3 d4 d5 d6 d7 p nbias vdd vss | supplies every tail current of both tanks through cascodes. Each unit (about 5.2 µA) is steered between the coupling tail and the core tail of its tank at a constant sum of about 5.5 mA a tank, so m = I_c/(S − I_c) runs from 1.12 at code 0 to about 3.4 at code 255. p steers a cell of about 0.2 LSB the same way. Every code line, p included, drives its own true and complement switch drivers of equal delay, so the switches of a carry change together and every cell always has a path. The core-side switches are a quarter as strong as the coupling-side ones, so a cell node sits at nearly the same voltage on either side near code 128 |
+| fine_dac | fine_dac.sp | csi csq ti tq d0 d1 d2 d3 d4 d5 d6 d7 p nbias vdd vss | supplies every tail current of both tanks through cascodes. Each unit (about 6.1 µA at tt, from the dac span of the sign-off run of commit a4211a5) is steered between the coupling tail and the core tail of its tank at a constant sum of about 6.5 mA a tank, so m = I_c/(S − I_c) runs from 1.12 at code 0 to about 3.4 at code 255. p steers a cell of about 0.2 LSB the same way. Every code line, p included, drives its own true and complement switch drivers of equal delay, so the switches of a carry change together and every cell always has a path. The core-side switches are a quarter as strong as the coupling-side ones, so a cell node sits at nearly the same voltage on either side near code 128 |
 | cml_div2 | cml_div2.sp | clkp clkn outp outn out nbias vdd vss | CML divide-by-2 on a tank; out is a CMOS copy for the TSPC chain. A second copy loads the Q tank as a dummy |
 | tspc_div2 | tspc_div2.sp | clk q qb rstn vdd vss | TSPC divide-by-2, rstn low forces q low |
 | cml2cmos | cml2cmos.sp | inp inn outp outn t0 t1 t2 t3 u0 u1 u2 u3 q0 q1 q2 q3 r0 r1 r2 r3 nbias vdd vss | one converter a tank: a differential pair on both tank nodes, two AC-coupled self-biased inverters tied by a weak latch, and an output driver each. outp follows inp and outn follows inn. t3..t0 trim the duty cycle of outp and u3..u0 that of outn, q3..q0 trim the rising edge of outp and r3..r0 that of outn. Code 8 is the centre of every trim |
@@ -47,14 +47,14 @@ A code of the quadrature trim moves the duty cycle too, by about 0.1 to 0.2 % (a
 
 The quad bench trims the quadrature after the duty trim, in the same session. From the rising edges at the duty-trimmed codes it predicts the codes with the corner's curve from cml2cmos_tb, runs a probe there, and takes each phase's gain on that curve from the probe. It then moves the codes at most two from the probe, moves the duty trim by the duty change that the move predicts, and reads quad_error_trimmed_deg over a whole 2 ns window. The trim adds 4 ns to a session, or nothing where the centre codes already predict less than 0.25 degree.
 
-| Run (signoff sim quad, extracted core, converters schematic) | quad_error_deg, duty-trimmed codes | quad_error_trimmed_deg | qtrim0 to qtrim3 |
+| Run (clean-clone sign-off run of commit a4211a5, quad bench, extracted core, converters schematic) | quad_error_deg, duty-trimmed codes | quad_error_trimmed_deg | qtrim0 to qtrim3 |
 |---|---|---|---|
-| tt nominal (quad_tt_mm3) | 0.325 | 0.183 | 8, 9, 8, 9 |
-| tt samples 1 to 7 (quad_tt_mm3) | 0.716 to 2.100 (sample 1) | 0.142 to 0.421 (sample 2) | 6 to 10 |
-| ss nominal (quad_ss) | 0.424 | 0.205 | 8, 9, 8, 9 |
-| ff nominal (quad_ff) | 0.340 | 0.137 | 8, 9, 8, 9 |
+| tt nominal | 0.303 | 0.355 | 9, 9, 8, 9 |
+| tt samples 1 to 8 | 0.606 to 2.385 (sample 1) | 0.136 to 0.527 (sample 2) | 3 to 10 |
+| ss nominal | 0.423 | 0.085 | 4, 5, 4, 5 |
+| ff nominal | 0.334 | 0.273 | 8, 9, 8, 9 |
 
-Sample 8 at tt was not run with the quadrature trim.
+At tt nominal the quadrature trim ends above the duty-trimmed error, because the duty codes that it moves along also move the rising edges (Design notes, section Supply and temperature crossings).
 
 The pair's offset moves the rising edges of outp and outn by equal and opposite amounts, and its delay is set by its load resistors and the coupling capacitors rather than by a device's own current. The inverters' mismatch is what remains. In converter-only development decks (the four tank nodes driven by sinusoids through 300 Ω, 8 fixed-seed mismatch samples at tt and 0.38 V a node), the worst adjacent rising-edge spacing error of the converters alone was 1.18 degrees (0.55 degree rms), against 1.98 degrees (0.91 degree rms) for four single-ended converters. A stronger latch slowed both edges and raised the spread, and longer gates did the same.
 
@@ -77,17 +77,15 @@ The converter's figures under mismatch come from the quad and duty benches. Each
 
 | Row or figure | Run | Result (duty: converter schematic, swing from the extracted core; quad: extracted core) |
 |---|---|---|
-| quad_error_mismatch, 8 samples at tt, trimmed codes 3 to 7 | q_tt8 | 0.451 to 1.573 deg (sample 1), 0.389 to 1.507 deg at code 8 |
-| quad_error at tt, nominal, trimmed codes 5, 5, 5, 5 | q_tt8 | 0.336 deg (0.310 deg at code 8) |
-| quad_error at ss, nominal, trimmed codes 6, 6, 6, 7 | q_ss | 0.395 deg (0.404 deg at code 8) |
-| quad_error at ff, nominal, trimmed codes 4, 4, 4, 4 | q_ff | 0.332 deg (0.333 deg at code 8) |
-| duty_low and duty_high, 8 samples at tt | d_tt | 49.85 to 50.11 %, untrimmed 49.17 to 49.95 % |
-| duty_low and duty_high, 8 samples at ss | d_ss | 49.75 to 50.34 %, untrimmed 48.66 to 49.75 % |
-| duty_low and duty_high, ff samples 2 to 8 | d_ff | 49.90 to 50.14 %, untrimmed 49.08 to 49.75 %. Sample 1 stalled in its tank run's operating point |
-| duty hold at tt, cold and hot | d_tt | 49.21 to 49.81 %, 49.93 to 50.46 % |
-| duty hold at ss, cold and hot | d_ss | 49.31 to 50.58 %, 50.17 to 50.81 % |
-| duty hold at ff samples 2 to 8, cold and hot | d_ff | 49.96 to 50.20 %, 49.72 to 50.39 % |
+| quad_error_mismatch, 8 samples at tt, duty-trimmed codes 3 to 5 | sign-off run of commit a4211a5 | 0.606 to 2.385 deg (sample 1) |
+| quad_error at tt, nominal, duty-trimmed codes 4, 4, 4, 4 | same | 0.303 deg (0.303 deg at code 8) |
+| quad_error at ss, nominal, duty-trimmed codes 3, 3, 3, 3 | same | 0.423 deg (0.405 deg at code 8) |
+| quad_error at ff, nominal, duty-trimmed codes 4, 4, 4, 4 | same | 0.334 deg (0.331 deg at code 8) |
+| duty_low and duty_high, 8 samples at tt | same | 49.834 to 50.220 % |
+| duty_low and duty_high, 8 samples at ss | same | 49.532 to 50.398 % |
+| duty_low and duty_high, 8 samples at ff | same | 49.911 to 50.136 % |
+| duty hold at tt, cold and hot | same | 49.559 to 49.972 %, 49.686 to 50.432 % |
+| duty hold at ss, cold and hot | same | 49.551 to 50.183 %, 49.891 to 50.731 % |
+| duty hold at ff, cold and hot | same | 49.911 to 50.242 %, 49.584 to 50.369 % |
 
-The duty trim moves the rising edges very little. Between the run at code 8 and the run at the trimmed codes, 8 to 20 ns later, the rising edges moved by -0.17 to -0.24 degree at ss, nominal (q_ss), and by -0.17 to -0.41 degree over the 8 tt samples (q_tt8), nearly alike for the four outputs of a sample and not in proportion to each output's code step, so most of it is the settling between the two runs. The quadrature error moved by -0.04 to +0.12 degree.
-
-In the worst tt sample (q_tt8 sample 1) the rising edges sit at 0, -0.12, +1.45 and -0.08 degrees from their ideal places (clk0 at 0), the falling edges at -0.11, +0.07, +1.81 and +0.26, and the widths at 179.9 to 180.4 degrees. Most of the error is clk180 against clk0, within one converter.
+In the worst tt sample (sample 1 of that run) the rising edges sit at 0, -2.39, -1.32 and -1.59 degrees from their ideal places at the duty-trimmed codes (clk0 at 0), the falling edges at -0.54, -2.51, -1.29 and -2.35, and the widths at 179.2 to 180.0 degrees, so most of the error is clk90 against clk0, across the two converters. The quadrature trim at codes 6, 10, 8 and 9 brings it to 0.280 degree.

@@ -369,7 +369,7 @@ The highest inputs come from a second run at 2.6 GHz and 5.6 to 6.4 GHz in steps
 
 **The same bias at 55 uA with matched inverters holds ss_low_cold but not tt (second attempt).** l = 37.1 um sets about 55 uA at tt, and the self-biased inverters' nfets went from 12 to 15.7 um, so that their P/N ratio equals the output stage's at trim code 8 and both switch at the same level when the swing is small. At ss_low_cold the osc bench read 26.0 % of overlap, the quad bench 0.428 degree, and the duty bench 50.10 to 50.38 % after trim at code 2 (nominal sample). ss_high_cold read 31.2 % and ss 38.4 %. At tt the duty rose to about 51.2 % at code 8 and reached only 50.25 % at code 15, so the duty and quad benches stopped there (development runs). In a converter deck driven by sines, a wider output nfet moved the duty at tt code 15 by only 0.35 to 0.95 % while it pulled ss_low_cold's code 0 from 53.9 down to 47.8 %, because the trim's reach grows as the inverters' edges slow. A third inverter before the output stage kept every edge at 0.233 V but left 3.7 % of duty between corners at code 8 against about 3 % of trim span. Neither is in the product. The next attempt needs a duty trim whose reach does not fall with fast edges, and more overlap margin than 1 % at ss_low_cold.
 
-**A bias of n+ diffusion at 58 uA with a wider duty trim holds every crossing (third attempt).** xrset is res_generic_nd with w = 2 um and l = 36 um. bias_tb reads 58.2 uA at tt and 43.2 to 80.5 uA over the sign-off corners and the ten crossings of supply and temperature, where ss_low_cold had 30.3 uA. The self-biased inverters keep the 15.7 um nfets of the second attempt, and the duty trim's branches are 1.75 times as wide (0.875 to 7 um), because in converter decks driven by sines through 300 ohm (development runs, schematic) the code-8 duty at ss_low_cold lay 4 to 5 % below the other corners', and the wider steps reach 50 % there at code 1 while tt still spans 52.1 to 48.3 %. In make crossings-supply (extracted core) the overlap is at least 29.9 % at every corner (ss_low_cold, with a fine range of 70.0 MHz against a top step of 54.6 MHz), ss_high_cold reads 35.4 % and ss 42.6 %, and coverage holds everywhere. Every quad run finishes, at 0.303 to 0.423 degree at the duty-trimmed codes, and every duty run trims to 49.83 to 50.48 %, ss_low_cold at code 1 from 41.9 % untrimmed. The weakest swing at ss_low_cold is 0.301 V a node, and the converter decks lost edges below about 0.25 V there, so that corner keeps about 0.05 V of swing margin. Power at tt grows with the tails (see the loop bench's power row).
+**A bias of n+ diffusion at 58 uA with a wider duty trim holds every crossing (third attempt).** xrset is res_generic_nd with w = 2 um and l = 36 um. bias_tb reads 58.2 uA at tt and 43.2 to 80.5 uA over the sign-off corners and the ten crossings of supply and temperature, where ss_low_cold had 30.3 uA. The self-biased inverters keep the 15.7 um nfets of the second attempt, and the duty trim's branches are 1.75 times as wide (0.875 to 7 um), because in converter decks driven by sines through 300 ohm (development runs, schematic) the code-8 duty at ss_low_cold lay 4 to 5 % below the other corners', and the wider steps reach 50 % there at code 1 while tt still spans 52.1 to 48.3 %. In make crossings-supply (extracted core) the overlap is at least 29.9 % at every corner (ss_low_cold, with a fine range of 70.0 MHz against a top step of 54.6 MHz), ss_high_cold reads 35.4 % and ss 42.6 %, and coverage holds everywhere. Every quad run finishes, at 0.303 to 0.423 degree at the duty-trimmed codes, and every duty run trims to 49.83 to 50.48 %, ss_low_cold at code 1 from 41.9 % untrimmed. The weakest swing at ss_low_cold is 0.301 V a node, and the converter decks lost edges below about 0.25 V there, so that corner keeps about 0.05 V of swing margin. In the clean-clone run of commit a4211a5 the analog power at tt is 38.32 mW against 32.93 mW in that of commit ebe93ad (limit 45), and jitter_rms at tt 0.431 ps against 0.563 ps (model).
 
 **The quadrature trim makes the error worse at several crossings.** With the wider duty-trim branches a duty-trim code moves the rising edges more, and the quad bench's trim takes the duty codes along with the quadrature codes. In make crossings-supply the error after the quadrature trim reads 0.085 to 1.117 degrees, better than at the duty-trimmed codes at seven corners and worse at six, most at ss_low_cold (1.117 against 0.327 degree, duty codes moving from 1 to 0 at the end of their range) and tt_low_cold (0.561 against 0.351). The stretch row still holds there. The trim's prediction does not hold the rising-edge move of the duty codes, and it is not mended.
 
@@ -377,7 +377,7 @@ The highest inputs come from a second run at 2.6 GHz and 5.6 to 6.4 GHz in steps
 
 **bias_tb stalled at ff, 1.71 V and 125 C.** With the resistor of n+ diffusion, bias_tb's transient at ff_hot_low took time steps of about 1e-14 s from the re-enable after its 3 ns disable glitch and did not finish in 29 minutes of CPU. At the stall vsrc sat at -0.100 V: the fall of vn through xnwide's gate capacitance pulled xrset's top below vss onto its junction to the substrate. The same deck with an ideal resistor, or with a 1 um nfet from vsrc to vss switched by enb, ran to the end (62.6 uA, start-up 186 ns, hand runs). That switch, xnoffsrc, is in the bias block, and it is off while the bias runs.
 
-**The model bench's cold start at ss outlasted its bias run.** In the clean-clone run of commit b83ebb6 the model bench at ss stopped with "cold start, bias: the value has not settled by the end of the run": with the bias of n+ diffusion, nbias in the whole deck at ss settles 208 ns after en (hand run of that deck to 300 ns), against 175 ns in the run before, and the 200 ns run leaves the last 10 % for the check. The planted fault dac_lsb_mirror also failed to apply in that run, because its context held the fine DAC's old current comments. The bias run now lasts 300 ns, and the patch carries the new comments. The start-up stays inside the logic's start-up wait of 1.04 us.
+**The model bench's cold start at ss outlasted its bias run.** In the clean-clone run of commit b83ebb6 the model bench at ss stopped with "cold start, bias: the value has not settled by the end of the run": with the bias of n+ diffusion, nbias in the whole deck at ss settles 208 ns after en (hand run of that deck to 300 ns), against 175 ns in the run before, and the 200 ns run leaves the last 10 % for the check. The planted fault dac_lsb_mirror also failed to apply in that run, because its context held the fine DAC's old current comments. The bias run now lasts 300 ns, and the patch carries the new comments. The start-up stays inside the logic's start-up wait of 1.04 us. In the clean-clone run of commit a4211a5 fb is stable before nbias comes within 1 % of its final value, so the bench prints the wait after the bias as negative (-24.8 ns at ss, -3.6 ns at one other corner), and the sum, 182.9 ns at ss, is the start-up that the model takes.
 
 ## Sign-off runs
 
