@@ -25,7 +25,7 @@ NODE_STARTS = {"ip": (0, 0), "in": (0, 180), "qp": (0.25, 0), "qn": (0.25, 180)}
 # One converter a tank, each with two outputs: (positive node, negative node, outp, outn)
 CONVERTERS = {"xconvi": ("ip", "in", "clk0", "clk180"), "xconvq": ("qp", "qn", "clk90", "clk270")}
 # The other output of each phase's converter
-PARTNERS = {"clk0": "clk180", "clk180": "clk0", "clk90": "clk270", "clk270": "clk90"}
+PARTNERS = {**{p: n for _, _, p, n in CONVERTERS.values()}, **{n: p for _, _, p, n in CONVERTERS.values()}}
 # A set trim bit adds pull-down to the output driver, so the duty cycle falls as the code rises
 CODE_RAISES_DUTY = False
 # The quadrature trims stay at their centre code in this bench
@@ -328,7 +328,7 @@ def fixed_control(name, stop):
             f"wrdata {name} " + " ".join(f"v({phase})" for phase in PHASES), ".endc"]
 
 
-def read_round(folder, name, codes, threshold, duties, partners=None):
+def read_round(folder, name, codes, threshold, duties, partners):
     """Add the duty of each phase at its code in one written run to duties; a repeated code must agree.
 
     The latch of a converter ties its two outputs, so a phase's duty moves a little with its partner's code
@@ -341,22 +341,21 @@ def read_round(folder, name, codes, threshold, duties, partners=None):
         value = duty_cycle(data["time"], data[f"v({phase})"], threshold)
         partner = coded[PARTNERS[phase]]
         earlier = duties[phase].get(code)
-        if earlier is not None and partners is not None and partners[phase].get(code) != partner:
+        if earlier is not None and partners[phase].get(code) != partner:
             continue
         if earlier is not None and abs(value - earlier) > REPEAT_TOLERANCE_PCT:
             raise SystemExit(f"blocks: {phase} read {value:.3f} % at code {code} in {name} against {earlier:.3f} % "
                              "before, so the runs did not draw the same mismatch")
         duties[phase][code] = value
-        if partners is not None:
-            partners[phase][code] = partner
+        partners[phase][code] = partner
     say(f"trim {name}: " + ", ".join(f"{phase} code {code} {duties[phase][code]:.2f} %"
                                       for phase, code in zip(PHASES, codes)))
 
 
-def read_search(folder, threshold, partners=None):
+def read_search(folder, threshold, partners):
     """Duty of every phase at each trim code that the bisection tried, {phase: {code: percent}}.
 
-    partners, if given, is filled as read_round fills it."""
+    partners is filled as read_round fills it."""
     log = (folder / "trim.log").read_text(errors="replace")
     rounds = re.findall(r"^search round (\d+) codes ([-\d. ]+)$", log, re.M)
     if not rounds:
@@ -379,7 +378,8 @@ def trim_search(corner, amplitude, common_mode, conditions=None, name="trim"):
     partners = {phase: {} for phase in PHASES}
     duties = read_search(folder, threshold, partners)
 
-    # Fill in neighbours; a phase with none left repeats its best code as a check on the mismatch draw
+    # Fill in neighbours; a phase with none left repeats its best code, a check on the mismatch draw where its
+    # partner's code is also unchanged
     for number in range(1, CHECK_ROUNDS + 1):
         wanted = {phase: missing_neighbours(duties[phase]) for phase in PHASES}
         if not any(wanted.values()):

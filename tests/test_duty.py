@@ -248,7 +248,7 @@ def write_round(path, fractions):
 def test_read_round_adds_each_phase_at_its_code(tmp_path):
     write_round(tmp_path / "check_1", [0.47, 0.5, 0.531, 0.49])
     duties = {phase: {8: 45.0} for phase in duty.PHASES}
-    duty.read_round(tmp_path, "check_1", [7, 9, 15, 0], 0.9, duties)
+    duty.read_round(tmp_path, "check_1", [7, 9, 15, 0], 0.9, duties, {phase: {} for phase in duty.PHASES})
     assert duties["clk0"][7] == pytest.approx(47.0, abs=0.02)
     assert duties["clk90"][9] == pytest.approx(50.0, abs=0.02)
     assert duties["clk180"][15] == pytest.approx(53.1, abs=0.02)
@@ -259,11 +259,12 @@ def test_read_round_stops_when_a_repeated_code_disagrees(tmp_path):
     write_round(tmp_path / "check_1", [0.47, 0.5, 0.531, 0.49])
     duties = {phase: {8: 50.0} for phase in duty.PHASES}
     duties["clk180"][15] = 53.0
+    partners = {phase: {} for phase in duty.PHASES}
+    partners["clk180"][15] = 7
     with pytest.raises(SystemExit, match="same mismatch"):
-        duty.read_round(tmp_path, "check_1", [7, 9, 15, 0], 0.9, duties)
+        duty.read_round(tmp_path, "check_1", [7, 9, 15, 0], 0.9, duties, partners)
     with pytest.raises((OSError, ValueError)):
-        duty.read_round(tmp_path, "check_2", [7, 9, 15, 0], 0.9, duties)
-
+        duty.read_round(tmp_path, "check_2", [7, 9, 15, 0], 0.9, duties, partners)
 
 
 def test_read_round_compares_a_repeat_only_at_the_same_partner_code(tmp_path):
@@ -396,7 +397,7 @@ def test_search_finds_the_code_nearest_50_and_both_ends(tmp_path):
     # above 50% over the whole range.
     assert not duty.CODE_RAISES_DUTY
     decks.run_deck(tmp_path, "trim", search_deck([60.3, 52.8, 45.0, 80.0], -1.0))
-    duties = duty.read_search(tmp_path, 0.9)
+    duties = duty.read_search(tmp_path, 0.9, {phase: {} for phase in duty.PHASES})
     chosen = {phase: duty.nearest_trim(duties[phase]) for phase in duty.PHASES}
     assert chosen == {"clk0": 10, "clk90": 3, "clk180": 0, "clk270": 15}
     assert duties["clk0"][10] == pytest.approx(50.3, abs=0.05)
